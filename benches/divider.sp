@@ -1,0 +1,147 @@
+* divider testbench, ratios 8 9 10 at 1.0 and 1.1 ghz
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/divider.spice
+.temp 27
+.param vsup=1.8
+.options method=trap
+
+* supplies, the divider on its own source for power
+Vdut vdut 0 {vsup}
+Vaux vaux 0 {vsup}
+
+* clock through 50 ohm and two kit inverters
+Vck cksrc 0 pulse(0 {vsup} 0 60p 60p 440p 1n)
+Rck cksrc ck0 50
+Xck1 ck0 0 0 vaux vaux ck1 sky130_fd_sc_hd__inv_2
+Xck2 ck1 0 0 vaux vaux ck sky130_fd_sc_hd__inv_4
+
+* logic inputs through kit buffers, rst released 0.3 ns after a clock edge
+Vrst rstsrc 0 pwl(0 {vsup} 20.3n {vsup} 20.36n 0)
+Vn0 n0src 0 dc 0
+Vn1 n1src 0 dc 0
+Xbr rstsrc 0 0 vaux vaux rst sky130_fd_sc_hd__buf_2
+Xb0 n0src 0 0 vaux vaux n0 sky130_fd_sc_hd__buf_2
+Xb1 n1src 0 0 vaux vaux n1 sky130_fd_sc_hd__buf_2
+
+Xdut ck rst n0 n1 fb vdut 0 divider
+
+* detector input and wire
+Cfb fb 0 10f
+Xload fb 0 0 vaux vaux fbload sky130_fd_sc_hd__inv_1
+
+.control
+let vdd = 1.8
+set fails = 0
+
+foreach freq 1.0 1.1
+  let period = 1e-9 / $freq
+  let half = period / 2 - 60e-12
+  alter @vck[pulse] = [ 0 $&vdd 0 60p 60p $&half $&period ]
+  foreach ratio 8 9 10
+    if $ratio = 8
+      alter vn0 dc = 0
+      alter vn1 dc = 0
+    end
+    if $ratio = 9
+      alter vn0 dc = $&vdd
+      alter vn1 dc = 0
+    end
+    if $ratio = 10
+      alter vn0 dc = 0
+      alter vn1 dc = $&vdd
+    end
+    let tstep = period / 50
+    tran $&tstep 90n
+    let half_vdd = vdd / 2
+    let trel = -1
+    let tck1 = -1
+    let tfb1 = -1
+    let tfb2 = -1
+    let tfb5 = -1
+    let tfall2 = -1
+    let iavg = 0
+    meas tran trel when v(rst)=$&half_vdd fall=1
+    meas tran tck1 when v(ck)=$&half_vdd rise=1 td=$&trel
+    meas tran tfb1 when v(fb)=$&half_vdd rise=1 td=$&trel
+    meas tran tfb2 when v(fb)=$&half_vdd rise=2 td=$&trel
+    meas tran tfb5 when v(fb)=$&half_vdd rise=5 td=$&trel
+    meas tran tfall2 when v(fb)=$&half_vdd fall=2 td=$&trel
+    meas tran iavg avg i(vdut) from=$&tfb2 to=$&tfb5
+    let fb_period = (tfb5 - tfb2) / 3
+    let latency = floor((tfb1 - tck1) / period) + 1
+    let high_cycles = floor((tfall2 - tfb2) / period + 0.5)
+    let power = -iavg * vdd * 1e6
+    let low_from = tfall2 + period / 2
+    let low_to = tfall2 + 3.5 * period
+    let high_from = tfb2 + period / 2
+    let high_to = tfb2 + 3.5 * period
+    meas tran low_peak max v(fb) from=$&low_from to=$&low_to
+    meas tran high_dip min v(fb) from=$&high_from to=$&high_to
+    if abs(fb_period / period - $ratio) > 0.01
+      let count = $fails + 1
+      set fails = "$&count"
+    end
+    if tfb1 < 0
+      let count = $fails + 1
+      set fails = "$&count"
+    end
+    if $freq = 1.0
+      let fb_period_ns = fb_period * 1e9
+      echo "fb_period_ns_n$ratio = $&fb_period_ns"
+      echo "fb_high_cycles_n$ratio = $&high_cycles"
+      echo "release_latency_cycles_n$ratio = $&latency"
+      echo "power_uw_n$ratio = $&power"
+      echo "fb_low_peak_v_n$ratio = $&low_peak"
+      echo "fb_high_dip_v_n$ratio = $&high_dip"
+      if $ratio = 10
+        echo "release_latency_cycles = $&latency"
+      end
+      if $ratio = 8
+        echo "power_uw = $&power"
+      end
+    else
+      let fb_period_ns = fb_period * 1e9
+      echo "fb_period_ns_1g1_n$ratio = $&fb_period_ns"
+      echo "release_latency_cycles_1g1_n$ratio = $&latency"
+      echo "fb_low_peak_v_1g1_n$ratio = $&low_peak"
+      echo "fb_high_dip_v_1g1_n$ratio = $&high_dip"
+    end
+  end
+end
+
+* fmax at ratio 9, which has the slowest feedback gate
+alter vn0 dc = $&vdd
+alter vn1 dc = 0
+set top_freq = 0
+set broken = 0
+foreach freq 1.5 2.0 2.4 2.6 2.8 3.0
+  let period = 1e-9 / $freq
+  let half = period / 2 - 40e-12
+  alter @vck[pulse] = [ 0 $&vdd 0 40p 40p $&half $&period ]
+  let tstep = period / 40
+  tran $&tstep 60n
+  let half_vdd = vdd / 2
+  let tfb2 = -1
+  let tfb4 = -1
+  meas tran tfb2 when v(fb)=$&half_vdd rise=2 td=25n
+  meas tran tfb4 when v(fb)=$&half_vdd rise=4 td=25n
+  set pass = 0
+  if tfb2 > 0
+    if abs((tfb4 - tfb2) / 2 / period - 9) < 0.01
+      set pass = 1
+    end
+  end
+  if $pass = 0
+    set broken = 1
+  end
+  if $broken = 0
+    set top_freq = $freq
+  end
+end
+echo "fmax_ghz = $top_freq"
+echo "fails = $fails"
+.endc
+
+.end

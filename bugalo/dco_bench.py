@@ -1,0 +1,87 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import analog, spice
+
+WORKERS = 4
+EDGE_BANDS = (0, 1, 19, 20, 62, 63)
+
+
+def work_folder():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise spice.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
+
+
+def measure(points, folder):
+    """Frequency in GHz and power in mW of the DCO at each (band, fine)."""
+    points = sorted(set(points))
+
+    def one(point):
+        band, fine = point
+        return point, analog.dco_frequency(band, fine, folder / f"dco_b{band}_f{fine}")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(one, points))
+
+
+class Table:
+    """Measured DCO frequency against total code, interpolated in between."""
+
+    def __init__(self, measured):
+        by_code = {}
+        for (band, fine), (frequency, _) in measured.items():
+            by_code.setdefault(analog.total_code(band, fine), []).append(frequency)
+        self.codes = np.array(sorted(by_code))
+        self.frequencies = np.array([np.mean(by_code[code]) for code in self.codes])
+        if np.any(np.diff(self.frequencies) <= 0):
+            raise spice.SimulationError(
+                f"DCO frequency is not monotonic in code: {list(zip(self.codes, self.frequencies))}")
+
+    def frequency(self, band, fine):
+        code = analog.total_code(band, fine)
+        return float(np.interp(code, self.codes, self.frequencies))
+
+    def band_for(self, target_ghz):
+        for band in range(analog.BANDS + 1):
+            if self.frequency(band, 512) > target_ghz:
+                return max(band - 1, 0)
+        return analog.BANDS
+
+
+def overlap_pct(measured, bands):
+    worst = None
+    for band in bands:
+        if band + 1 not in bands:
+            continue
+        low_top = measured[(band, 1023)][0]
+        high_bottom = measured[(band + 1, 0)][0]
+        narrower = min(low_top - measured[(band, 0)][0], measured[(band + 1, 1023)][0] - high_bottom)
+        share = (low_top - high_bottom) / narrower * 100
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def main():
+    folder = work_folder()
+    points = [(band, fine) for band in EDGE_BANDS for fine in (0, 1023)]
+    measured = measure(points, folder)
+    print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
+    print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
+    print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")
+    for (band, fine), (frequency, power) in sorted(measured.items()):
+        print(f"f_ghz_b{band}_f{fine} = {frequency:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,304 @@
+import os
+
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file into {"time": t, name: values, ...}.
+
+    Benches write with `set wr_singlescale` and `set wr_vecnames`, which
+    gives one time column, then one column per vector, under a header line
+    of names.  The ngspice default (a time/value pair per vector, no header)
+    is also accepted; its time columns must agree.  With a header, its names
+    must match `names` in order, so a reordered wrdata line fails here
+    instead of swapping signals.  Long runs should also `set numdgt=12`:
+    the default 9 significant digits quantise time to 0.1 ps at 10 us and
+    to 1 ps at 100 us.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("read_wrdata needs at least one vector name")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: wrdata file not found")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    numbers = [number for number, line in enumerate(lines) if line.strip()]
+    if not numbers:
+        raise ValueError(f"{path}: file is empty")
+
+    # optional header
+    header = None
+    first_tokens = lines[numbers[0]].split()
+    if not _numeric(first_tokens[0]):
+        header = [token.lower() for token in first_tokens]
+        header_line = numbers[0] + 1
+        numbers = numbers[1:]
+        if not numbers:
+            raise ValueError(f"{path}: header only, no data rows")
+
+    # layout from the first data row
+    width = len(lines[numbers[0]].split())
+    count = len(names)
+    if width == count + 1:
+        single_scale = True
+    elif width == 2 * count:
+        single_scale = False
+    else:
+        raise ValueError(
+            f"{path}: line {numbers[0] + 1} has {width} columns, expected "
+            f"{count + 1} (wr_singlescale) or {2 * count} (time/value pairs) "
+            f"for {count} vectors")
+
+    if header is not None:
+        if single_scale:
+            expected = ["time"] + [name.lower() for name in names]
+        else:
+            expected = [item for name in names for item in ("time", name.lower())]
+        if header != expected:
+            raise ValueError(
+                f"{path}: header on line {header_line} is {' '.join(first_tokens)!r}, "
+                f"expected {' '.join(expected)!r}")
+
+    data = _parse_rows(path, lines, numbers, width)
+
+    # time columns
+    time = data[:, 0]
+    if single_scale:
+        values = [data[:, 1 + k] for k in range(count)]
+    else:
+        for k in range(1, count):
+            mismatch = np.nonzero(data[:, 2 * k] != time)[0]
+            if mismatch.size:
+                row = mismatch[0]
+                raise ValueError(
+                    f"{path}: line {numbers[row] + 1}: time column of {names[k]!r} "
+                    f"differs from the first time column")
+        values = [data[:, 2 * k + 1] for k in range(count)]
+
+    steps = np.diff(time)
+    bad = np.nonzero(steps <= 0)[0]
+    if bad.size:
+        row = bad[0] + 1
+        raise ValueError(
+            f"{path}: line {numbers[row] + 1}: time {time[row]:.9e} does not "
+            f"increase from {time[row - 1]:.9e}")
+
+    result = {"time": time}
+    for name, column in zip(names, values):
+        result[name] = column
+    return result
+
+
+def _numeric(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _parse_rows(path, lines, numbers, width):
+    # loadtxt for speed; the slow scan only runs to name the offending line
+    rows = [lines[number] for number in numbers]
+    try:
+        data = np.loadtxt(rows, ndmin=2, comments=None)
+    except ValueError:
+        for number in numbers:
+            tokens = lines[number].split()
+            if len(tokens) != width:
+                raise ValueError(
+                    f"{path}: line {number + 1} has {len(tokens)} columns, expected {width}")
+            for token in tokens:
+                if not _numeric(token):
+                    raise ValueError(f"{path}: line {number + 1}: {token!r} is not a number")
+        raise
+    finite = np.isfinite(data).all(axis=1)
+    if not finite.all():
+        row = np.nonzero(~finite)[0][0]
+        raise ValueError(f"{path}: line {numbers[row] + 1} holds a non-finite value")
+    return data
+
+
+def edges(t, v, threshold, rising=True):
+    """Times at which v crosses threshold, linearly interpolated.
+
+    A sample exactly at the threshold counts as high.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"edges: t and v must be 1-D and equal in length, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("edges: need at least two samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("edges: time does not increase")
+
+    high = v >= threshold
+    if rising:
+        index = np.nonzero(~high[:-1] & high[1:])[0]
+    else:
+        index = np.nonzero(high[:-1] & ~high[1:])[0]
+    if index.size == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"edges: no {direction} crossing of {threshold}")
+
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_error(ref_edges, fb_edges, period=None):
+    """Per reference edge, t_fb - t_ref of the nearest fb edge (positive = fb late).
+
+    A reference edge is kept only when fb edges lie on both sides of it, so
+    the nearest one is known, and that nearest edge is within half a
+    reference period.  The period defaults to the median reference interval.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.ndim != 1 or fb.ndim != 1:
+        raise ValueError("phase_error: edge lists must be 1-D")
+    if fb.size < 2:
+        raise ValueError("phase_error: need at least two fb edges")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise ValueError("phase_error: edge times must increase")
+    if period is None:
+        if ref.size < 2:
+            raise ValueError("phase_error: need two reference edges to find the period")
+        period = float(np.median(np.diff(ref)))
+
+    after = np.searchsorted(fb, ref, side="right")
+    bracketed = (after > 0) & (after < fb.size)
+    ref = ref[bracketed]
+    after = after[bracketed]
+
+    early = fb[after - 1] - ref
+    late = fb[after] - ref
+    error = np.where(np.abs(early) <= np.abs(late), early, late)
+
+    near = np.abs(error) <= period / 2
+    if not near.any():
+        raise ValueError("phase_error: no reference edge has an fb edge within half a period")
+    return ref[near], error[near]
+
+
+def lock_cycles(error, lock_flag_at_edges, band=30e-12, threshold=0.5):
+    """Largest n such that the last n cycles have lock high and every error
+    lies within band of the mean of those n errors.
+
+    Lock levels are compared with threshold; pass vdd/2 for sampled voltages.
+    """
+    error = np.asarray(error, dtype=float)
+    flag = np.asarray(lock_flag_at_edges)
+    if error.ndim != 1 or error.shape != flag.shape:
+        raise ValueError(f"lock_cycles: error and lock flags differ in shape, {error.shape} and {flag.shape}")
+    if not np.all(np.isfinite(error)):
+        raise ValueError("lock_cycles: error holds a non-finite value")
+    high = flag if flag.dtype == bool else flag.astype(float) > threshold
+
+    # trailing run of lock high
+    low = np.nonzero(~high)[0]
+    run = error.size if low.size == 0 else error.size - 1 - low[-1]
+    if run == 0:
+        return 0
+
+    # suffix statistics, index n-1 covers the last n errors
+    tail = error[::-1][:run]
+    n = np.arange(1, run + 1)
+    mean = np.cumsum(tail) / n
+    upper = np.maximum.accumulate(tail)
+    lower = np.minimum.accumulate(tail)
+    inside = (upper - mean <= band) & (mean - lower <= band)
+    return int(n[inside][-1])
+
+
+def tie_pp(edges_out, window):
+    """Peak-to-peak time-interval error of the edges inside window (t_start, t_stop).
+
+    The ideal clock is the least-squares line edge_i = t0 + i*T over those edges.
+    """
+    edges_out = np.asarray(edges_out, dtype=float)
+    start, stop = window
+    if stop <= start:
+        raise ValueError(f"tie_pp: empty window {window}")
+    inside = edges_out[(edges_out >= start) & (edges_out <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"tie_pp: {inside.size} edges in window {window}, need at least 3")
+
+    # fit relative to the first edge to keep the residuals well conditioned
+    relative = inside - inside[0]
+    index = np.arange(inside.size, dtype=float)
+    slope, offset = np.polyfit(index, relative, 1)
+    residual = relative - (offset + slope * index)
+    return float(residual.max() - residual.min())
+
+
+def settle_time(error, step_index, band=20e-12, average=10, final=20):
+    """Cycles from step_index to the point where the running mean of the
+    error last enters +-band around the final mean.
+
+    The running mean at cycle k covers cycles k-average+1 .. k; the final
+    mean covers the last `final` cycles.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1:
+        raise ValueError("settle_time: error must be 1-D")
+    if not 0 <= step_index < error.size:
+        raise ValueError(f"settle_time: step index {step_index} outside {error.size} cycles")
+    if error.size - step_index < final + average:
+        raise ValueError("settle_time: too few cycles after the step")
+
+    target = error[-final:].mean()
+    kernel = np.ones(average) / average
+    running = np.convolve(error, kernel, mode="valid")
+    cycle = np.arange(average - 1, error.size)
+    running = running[cycle >= step_index]
+    cycle = cycle[cycle >= step_index]
+
+    outside = np.nonzero(np.abs(running - target) > band)[0]
+    if outside.size == 0:
+        return 0
+    entered = outside[-1] + 1
+    # settling inside the final window would let the transient set its own target
+    if entered >= running.size or cycle[entered] >= error.size - final:
+        raise ValueError("settle_time: the phase error does not settle before the final window")
+    return int(cycle[entered] - step_index)
+
+
+def settle_error_pct(model_times, transistor_times):
+    """Largest per-step |model - transistor| / transistor in percent."""
+    model = np.asarray(model_times, dtype=float)
+    transistor = np.asarray(transistor_times, dtype=float)
+    if model.ndim != 1 or model.shape != transistor.shape or model.size == 0:
+        raise ValueError(
+            f"settle_error_pct: need one model and one transistor time per step, "
+            f"got {model.shape} and {transistor.shape}")
+    if np.any(transistor <= 0):
+        raise ValueError("settle_error_pct: transistor settling times must be positive")
+    return float(np.max(np.abs(model - transistor) / transistor * 100))
+
+
+def duty(t, v, threshold):
+    """High time over period in percent, over the whole cycles between the
+    first and last rising edges."""
+    rise = edges(t, v, threshold, rising=True)
+    fall = edges(t, v, threshold, rising=False)
+    if rise.size < 2:
+        raise ValueError("duty: need at least two rising edges")
+    fall = fall[(fall > rise[0]) & (fall < rise[-1])]
+    high = np.sum(fall - rise[:-1])
+    return float(high / (rise[-1] - rise[0]) * 100)
+
+
+def first_edge_offset(ref_edges, fb_edges, release_time):
+    """First fb rising edge after release minus the nearest reference edge."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.size == 0:
+        raise ValueError("first_edge_offset: no reference edges")
+    later = fb[fb > release_time]
+    if later.size == 0:
+        raise ValueError(f"first_edge_offset: no fb edge after release at {release_time}")
+    first = later.min()
+    nearest = ref[np.argmin(np.abs(ref - first))]
+    return float(first - nearest)

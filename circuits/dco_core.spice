@@ -1,0 +1,119 @@
+.subckt dco_core fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
++ fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 iband nbias en ck vdd vss
+
+* fine dac binary cells
+* the kit models stop at l=20, so the l=32 source of fine0 is two l=16 in series
+Xsw0 iband fine0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc0 tail0 nbias stack0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc0b stack0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw1 iband fine1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw2 iband fine2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw3 iband fine3 tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw4 iband fine4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw5 iband fine5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* fine dac thermometer cells, 64 lsb each
+Xsw6 iband fine6 tail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw7 iband fine7 tail7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc7 tail7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw8 iband fine8 tail8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc8 tail8 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw9 iband fine9 tail9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc9 tail9 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw10 iband fine10 tail10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc10 tail10 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw11 iband fine11 tail11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc11 tail11 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw12 iband fine12 tail12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc12 tail12 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw13 iband fine13 tail13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc13 tail13 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw14 iband fine14 tail14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc14 tail14 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw15 iband fine15 tail15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc15 tail15 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw16 iband fine16 tail16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc16 tail16 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw17 iband fine17 tail17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc17 tail17 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw18 iband fine18 tail18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc18 tail18 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw19 iband fine19 tail19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc19 tail19 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsw20 iband fine20 tail20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc20 tail20 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* control mirror
+* 40 um at 2x min length for flicker, vsg about 1.2 v at 1 ghz
+Xdiode iband iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica runs at half the diode current to save power
+Xreplica nmirror iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnmirror nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* starving devices, M = 3
+* keep these narrow, because a large phead or nfoot capacitance bypasses the
+* starving device and lets the ring fall into a small-swing mode at low codes
+Xpstarve1 phead1 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpstarve2 phead2 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpstarve3 phead3 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve1 nfoot1 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve2 nfoot2 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve3 nfoot3 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ring stage 1, gated by en
+* min length, 2x length here caps the top frequency at the slow corner
+Xp1 ring1 ring3 phead1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn1 ring1 ring3 ngate1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* twice the inverter width so the series gate costs little delay
+Xgate1 ngate1 en nfoot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xhold1 ring1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ring stages 2 and 3
+Xp2 ring2 ring1 phead2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn2 ring2 ring1 nfoot2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp3 ring3 ring2 phead3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn3 ring3 ring2 nfoot3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ring load
+* linear 128 fF per node, sets 1 ghz near T = 14000
+Xload1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xload2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xload3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* level restorer
+* ac coupled and self biased at its own trip point, which keeps the duty near 50 %
+Xcouple ring3 restore_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xbiasp restore_out restore_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbiasn restore_out restore_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long feedback gate keeps the bias corner far below the ring frequency
+Xfeedn restore_in en restore_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfeedp restore_in en_b restore_out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* parks the input high while disabled, so ck rests low and no current flows
+Xpark restore_in en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output buffer
+* last stage sized for about 40 fF of wire and three inv_2 inputs
+Xbuf1p ck_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbuf1n ck_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbuf2p ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbuf2n ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* enable inverter
+Xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimate
+Cw_iband iband vss 10f
+Cw_nbias nbias vss 10f
+Cw_nmirror nmirror vss 5f
+Cw_ring1 ring1 vss 2f
+Cw_ring2 ring2 vss 2f
+Cw_ring3 ring3 vss 3f
+Cw_ck ck vss 2f
+.ends dco_core

@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each failure met during design is kept here with its cause and fix. Figures come from schematic simulations at the corner named.
+
+Bias
+----
+
+False start-up state at tt, −40 °C
+   The core settled at 87 nA a unit with the start-up device still on. Cause: a weak kick pull-down (m = 4) lost against its pull-up. Fix: pull-down raised to m = 16.
+
+Lock-up at ss, 1.71 V, −40 °C
+   The core sat at 25 nA. Cause: the start-up device tied the mirror gate to the core's diode node, and Vtn + Vtp exceeds the supply there. Fix: the start-up device pulls the mirror gate to vss.
+
+Model check failure at ss
+   A single pfet_01v8 with w = 0.42 and l = 20 failed the model's checks (negative Pclm). Fix: two stacked devices of l = 8.
+
+Start-up of 11 µs against a budget of 1 µs
+   nbias drives about 4700 DAC unit gates (near 85 pF) from a 4 µA diode branch, and the beta-multiplier core settled slowly under its mirror load. Fix: the core runs at four times its current with a quarter of the resistance, the output diode carries 32 µA, and a replica-controlled boost charges nbias until it reaches 90 % of its target. Start-up is now 0.40 to 0.68 µs over corners and crossings. A comparator-switched boost was tried first and chattered after overshoots.
+
+Kick overshoot copied into nbias
+   A strong kick made the core overshoot, and the boost followed it to twice the final current. Fix: a weaker kick device (l = 4).
+
+DCO core
+--------
+
+Fine LSB source outside the model range
+   The 1 LSB source needs l = 32 µm, and the kit's models stop at l = 20 µm. Fix: two l = 16 µm sources in series.
+
+Small-swing mode at low codes
+   With wide mirror and starving devices, their capacitance bypassed the starving device at ring frequency, and the ring fell into a 0.7 to 1.0 V swing. Frequency was flat from code 4096 to 5119 at tt and fell with code at ff, −40 °C. Fix: narrow mirror devices, and the node load set by MIM capacitors on the ring nodes.
+
+Compressed top range
+   Inverters at twice the minimum length limited the ring instead of the starving devices, so frequency compressed above 1.3 GHz and the slow corner fell short of 1.05 GHz. Fix: inverters at minimum length, with the mirrors kept at twice the minimum.
+
+Gain per code below plan
+   Frequency rises more slowly than the total code (0.40 of its 1 GHz value at code 4096 and 1.64 at code 37375), so the gain near 1 GHz is 47 kHz per LSB at tt instead of about 70. kp is therefore about 22 LSB at tt, which is inside the calibration's range of 4 to 63 and above the floor of 8.
+
+Detector
+--------
+
+Slow decision with a mid-rail reference
+   A long-channel inverter as mid-rail reference settled at 0.68 V, so one input of the sense amplifier ran at low overdrive, took 770 ps and decided wrongly at +100 ps skew. Fix: fb is compared with its own inverted copy, so both inputs swing rail to rail.
+
+Offset of +24 ps with matched receivers
+   The sense amplifier samples about 25 ps after the clock's mid-crossing. Fix: a weaker fb receiver delays fb by the same amount, which brought every corner within ±8 ps.
+
+Divider and prescaler
+---------------------
+
+Prescaler ring of the wrong polarity
+   With inverting TSPC stages and no extra inversion, the loop divided by two. Fix: the chain is inverted and one static inverter closes the feedback.
+
+Logic and cosimulation
+----------------------
+
+Counter test blind to the carry hazard
+   In zero-delay simulation the Gray count changes at the same instant as the Johnson phase, so a counter that selected the count that had just changed still passed. Fix: the Gray flops are a leaf module, and the test compiles a copy whose outputs carry a clock-to-output delay of 400 ps or 2 ns. With that copy, a selection of the wrong count fails at 1.0 and 0.8 GHz.
+
+Plusargs lost and wide ports truncated in d_cosim
+   ngspice's stock Verilator shim does not pass sim_args on, cannot read a port wider than 32 bits, and deletes the Verilator context when set-up returns. Fix: rtl/cosim.mk builds the library from a patched copy of the shim.
+
+Bench measurements
+------------------
+
+Stale values after a new analysis in ngspice
+   A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.

@@ -1,0 +1,75 @@
+module drift_tracker (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        tracking,
+    input  logic        follow,
+    input  logic [5:0]  follow_band,
+    input  logic        seed,
+    input  logic [5:0]  seed_band,
+    input  logic [9:0]  integral_code,
+    output logic [5:0]  band_code,
+    output logic [62:0] band_therm,
+    output logic        hop_up,
+    output logic        hop_down,
+    output logic        out_of_band,
+    output logic [7:0]  hops_up,
+    output logic [7:0]  hops_down
+);
+
+    localparam logic [9:0] UPPER_THRESHOLD = 10'd832;
+    localparam logic [9:0] LOWER_THRESHOLD = 10'd192;
+
+    logic above;
+    logic below;
+
+    assign above       = tracking && (integral_code > UPPER_THRESHOLD);
+    assign below       = tracking && (integral_code < LOWER_THRESHOLD);
+    assign hop_up      = above && (band_code != 6'd63);
+    assign hop_down    = below && (band_code != 6'd0);
+    assign out_of_band = (above && band_code == 6'd63) || (below && band_code == 6'd0);
+
+    logic [5:0]  band_next;
+    logic [62:0] therm_next;
+
+    always_comb begin
+        if (seed)
+            band_next = seed_band;
+        else if (follow)
+            band_next = follow_band;
+        else if (hop_up)
+            band_next = band_code + 1'b1;
+        else if (hop_down)
+            band_next = band_code - 1'b1;
+        else
+            band_next = band_code;
+    end
+
+    thermometer #(.WIDTH(6)) u_band_therm (
+        .code  (band_next),
+        .therm (therm_next)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band_code  <= '0;
+            band_therm <= '0;
+            hops_up    <= '0;
+            hops_down  <= '0;
+        end else begin
+            band_code  <= band_next;
+            band_therm <= therm_next;
+
+            // hop log
+            if (seed) begin
+                hops_up   <= '0;
+                hops_down <= '0;
+            end else begin
+                if (hop_up && hops_up != 8'hff)
+                    hops_up <= hops_up + 1'b1;
+                if (hop_down && hops_down != 8'hff)
+                    hops_down <= hops_down + 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "behavioural" / "loop_behavioural.sp"
+LIBRARY = ROOT / "build" / "cosim" / "bugalo_cosim.so"
+
+FIGURE = re.compile(r"^(?:cosim: )?(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def tail(text, lines=40):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+@pytest.fixture(scope="module")
+def library():
+    for tool in ("ngspice", "verilator", "make"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    build = subprocess.run(["make", "-f", "rtl/cosim.mk", "cosim"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if build.returncode != 0 or not LIBRARY.is_file():
+        pytest.fail(f"cosim build failed:\n{tail(build.stdout + build.stderr)}")
+    return LIBRARY
+
+
+def substitute(text, old, new):
+    assert text.count(old) == 1, f"deck no longer contains {old!r} exactly once"
+    return text.replace(old, new)
+
+
+def run_deck(folder, library, stop=None, sim_args=None):
+    text = substitute(DECK.read_text(), 'simulation="build/cosim/bugalo_cosim.so"',
+                      f'simulation="{library}"')
+    if stop is not None:
+        text = substitute(text, "let tend = 42u", f"let tend = {stop}")
+    if sim_args is not None:
+        text = substitute(text, 'sim_args=["+n=10" "+mode=0" "+lock_window=128"]',
+                          "sim_args=[" + " ".join(f'"{arg}"' for arg in sim_args) + "]")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / DECK.name
+    deck.write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                             capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        pytest.fail("ngspice did not finish within 15 minutes")
+    output = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(output)
+    if run.returncode != 0:
+        pytest.fail(f"ngspice exited with {run.returncode}:\n{tail(output)}")
+    if "mismatched XSPICE/co-simulator" in output or "failed to load" in output:
+        pytest.fail(f"d_cosim does not match the wrapper:\n{tail(output)}")
+    return output
+
+
+def figures(output):
+    found = {}
+    errors = []
+    for name, value in FIGURE.findall(output):
+        if name == "phase_error_ps":
+            errors.append(value)
+        else:
+            found[name] = value
+    found["phase_error_ps"] = errors
+    return found
+
+
+def number(found, name, output):
+    value = found.get(name)
+    if value is None:
+        pytest.fail(f"figure {name} is missing:\n{tail(output)}")
+    try:
+        return float(value)
+    except ValueError:
+        pytest.fail(f"figure {name} is {value!r}:\n{tail(output)}")
+
+
+def check_phase(found, output):
+    errors = found["phase_error_ps"]
+    assert len(errors) == 8, f"expected 8 phase errors, got {errors}"
+    for value in errors:
+        if value == "failed":
+            pytest.fail(f"phase measurement failed:\n{tail(output)}")
+        assert abs(float(value)) <= 50, f"phase error {value} ps outside 50 ps"
+    assert abs(number(found, "phase_mean_ps", output)) <= 30
+
+
+@pytest.fixture(scope="module")
+def cold_start(library, tmp_path_factory):
+    output = run_deck(tmp_path_factory.mktemp("cold"), library)
+    return figures(output), output
+
+
+def test_cold_start_locks(cold_start):
+    found, output = cold_start
+    assert number(found, "lock_us", output) <= 40
+
+    band = number(found, "band", output)
+    assert 17 <= band <= 20
+    assert number(found, "band_out", output) == band
+    assert 12 <= number(found, "kp", output) <= 16
+    assert 256 <= number(found, "integral", output) <= 767
+    check_phase(found, output)
+
+
+def test_preset_start_locks(library, cold_start, tmp_path):
+    cold, cold_output = cold_start
+    band = int(number(cold, "band", cold_output))
+    integral = int(number(cold, "integral", cold_output))
+    kp = int(number(cold, "kp", cold_output))
+    sim_args = ["+n=10", "+mode=1", "+lock_window=128",
+                f"+preset_band={band}", f"+preset_fine={integral}", f"+preset_kp={kp}"]
+
+    output = run_deck(tmp_path / "preset", library, stop="10u", sim_args=sim_args)
+    found = figures(output)
+    assert number(found, "lock_us", output) <= 5
+    assert number(found, "band", output) == band
+    assert number(found, "kp", output) == kp
+    check_phase(found, output)

@@ -1,0 +1,353 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bugalo.measure import (
+    duty,
+    edges,
+    first_edge_offset,
+    lock_cycles,
+    phase_error,
+    read_wrdata,
+    settle_error_pct,
+    settle_time,
+    tie_pp,
+)
+
+NGSPICE = "/usr/local/bin/ngspice"
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+REF_PERIOD = 10 * NS
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+# read_wrdata
+
+def test_read_single_scale_with_names(tmp_path):
+    path = write(tmp_path / "w.txt",
+                 " time v(ref) v(fb)\n"
+                 " 0.0e+00 0.0 1.8\n"
+                 " 1.0e-12 0.9 1.7\n"
+                 " 2.5e-12 1.8 0.1\n")
+    data = read_wrdata(path, ["v(ref)", "v(fb)"])
+    assert set(data) == {"time", "v(ref)", "v(fb)"}
+    np.testing.assert_array_equal(data["time"], [0.0, 1e-12, 2.5e-12])
+    np.testing.assert_array_equal(data["v(ref)"], [0.0, 0.9, 1.8])
+    np.testing.assert_array_equal(data["v(fb)"], [1.8, 1.7, 0.1])
+
+
+def test_read_default_pairs(tmp_path):
+    path = write(tmp_path / "w.txt",
+                 " 0.0e+00 0.0 0.0e+00 1.8\n"
+                 " 1.0e-12 0.9 1.0e-12 1.7\n"
+                 "\n"
+                 " 2.5e-12 1.8 2.5e-12 0.1\n")
+    data = read_wrdata(path, ["v(ref)", "v(fb)"])
+    np.testing.assert_array_equal(data["time"], [0.0, 1e-12, 2.5e-12])
+    np.testing.assert_array_equal(data["v(ref)"], [0.0, 0.9, 1.8])
+    np.testing.assert_array_equal(data["v(fb)"], [1.8, 1.7, 0.1])
+
+
+def test_read_pairs_with_names(tmp_path):
+    path = write(tmp_path / "w.txt",
+                 " time v(ref) time v(fb)\n"
+                 " 0.0e+00 0.0 0.0e+00 1.8\n"
+                 " 1.0e-12 0.9 1.0e-12 1.7\n")
+    data = read_wrdata(path, ["V(REF)", "V(FB)"])
+    np.testing.assert_array_equal(data["V(FB)"], [1.8, 1.7])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    (" time v(ref) v(fb)\n", "header only"),
+    (" time v(fb) v(ref)\n 0 1 2\n 1e-12 1 2\n", "header"),
+    (" 0 1 2\n 1e-12 1 2\n 2e-12 1 x2\n", "line 3"),
+    (" 0 1 2\n 1e-12 1.0.0 2\n", "line 2"),
+    (" 0 1 2\n 1e-12 1 2\n 2e-12 1\n", "line 3 has 2 columns"),
+    (" 0 1 2\n 1e-12 1 2 3\n", "line 2 has 4 columns"),
+    (" 0 1 2 3 4\n", "5 columns"),
+    (" 0 1\n", "2 columns"),
+    (" 0 1 2\n 1e-12 nan 2\n", "non-finite"),
+    (" 0 1 2\n 1e-12 1 2\n 1e-12 1 2\n", "does not increase"),
+    (" 0 1 2\n 2e-12 1 2\n 1e-12 1 2\n", "line 3"),
+    (" 0 1 0 2\n 1e-12 1 2e-12 2\n", "time column"),
+])
+def test_read_rejects(tmp_path, text, message):
+    path = write(tmp_path / "w.txt", text)
+    with pytest.raises(ValueError, match=message):
+        read_wrdata(path, ["v(ref)", "v(fb)"])
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        read_wrdata(str(tmp_path / "absent.txt"), ["v(ref)"])
+
+
+def test_read_real_ngspice_run(tmp_path):
+    assert os.access(NGSPICE, os.X_OK), f"{NGSPICE} is required for this test"
+    deck = tmp_path / "wrdata_delay.cir"
+    shutil.copy(CASES / "wrdata_delay.cir", deck)
+    run = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    names = ["v(near)", "v(far)"]
+    single = read_wrdata(str(tmp_path / "single.txt"), names)
+    pairs = read_wrdata(str(tmp_path / "pairs.txt"), names)
+    for key in ["time"] + names:
+        np.testing.assert_array_equal(single[key], pairs[key])
+    assert single["time"][-1] == pytest.approx(7 * NS, rel=1e-6)
+    assert single["v(near)"].max() == pytest.approx(0.9, abs=1e-3)
+
+    near = edges(single["time"], single["v(near)"], 0.45)
+    far = edges(single["time"], single["v(far)"], 0.45)
+    np.testing.assert_allclose(far - near, 123 * PS, atol=0.5 * PS)
+    _, error = phase_error(near, far)
+    np.testing.assert_allclose(error, 123 * PS, atol=0.5 * PS)
+
+
+# edges
+
+def sawtooth():
+    # slow rise over 800 ps, fast fall over 200 ps, period 1 ns
+    t = np.arange(0, 3001) * PS
+    phase = (t / NS) % 1.0
+    v = np.where(phase < 0.8, phase / 0.8, (1.0 - phase) / 0.2)
+    return t, v
+
+
+def test_edges_rising_and_falling():
+    t, v = sawtooth()
+    rise = edges(t, v, 0.25, rising=True)
+    fall = edges(t, v, 0.25, rising=False)
+    np.testing.assert_allclose(rise, np.array([0.2, 1.2, 2.2]) * NS, atol=1e-3 * PS)
+    np.testing.assert_allclose(fall, np.array([0.95, 1.95, 2.95]) * NS, atol=1e-3 * PS)
+
+
+def test_edges_interpolate_between_samples():
+    t = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    v = np.array([0.0, 0.2, 1.0, 1.0])
+    assert edges(t, v, 0.6)[0] == pytest.approx(15 * PS)
+    assert edges(t, v, 0.2)[0] == pytest.approx(10 * PS)
+
+
+@pytest.mark.parametrize("t, v, rising, message", [
+    ([0, 1, 2], [0, 0.2, 0.3], True, "no rising"),
+    ([0, 1, 2], [0, 1, 1], False, "no falling"),
+    ([0, 1, 2], [0, 1], True, "equal in length"),
+    ([0, 2, 1], [0, 1, 0], True, "does not increase"),
+])
+def test_edges_rejects(t, v, rising, message):
+    with pytest.raises(ValueError, match=message):
+        edges(np.array(t, dtype=float), np.array(v, dtype=float), 0.5, rising=rising)
+
+
+# phase_error
+
+def test_phase_error_late_fb_is_positive():
+    ref = np.arange(50) * REF_PERIOD
+    t_ref, error = phase_error(ref, ref + 123 * PS)
+    np.testing.assert_allclose(error, 123 * PS, atol=1e-6 * PS)
+    # no fb edge precedes the first reference edge
+    np.testing.assert_array_equal(t_ref, ref[1:])
+
+
+def test_phase_error_early_fb_is_negative():
+    ref = np.arange(50) * REF_PERIOD
+    t_ref, error = phase_error(ref, ref - 123 * PS)
+    np.testing.assert_allclose(error, -123 * PS, atol=1e-6 * PS)
+    np.testing.assert_array_equal(t_ref, ref[:-1])
+
+
+def test_phase_error_follows_each_cycle():
+    ref = np.arange(40) * REF_PERIOD
+    wander = np.linspace(-3, 4, 40) * NS
+    t_ref, error = phase_error(ref, ref + wander)
+    expected = dict(zip(ref, wander))
+    np.testing.assert_allclose(error, [expected[t] for t in t_ref], atol=1e-6 * PS)
+    assert t_ref.size >= 36
+
+
+def test_phase_error_skips_far_edges():
+    ref = np.arange(20) * REF_PERIOD
+    fb = ref[::2] + 100 * PS
+    t_ref, error = phase_error(ref, fb)
+    np.testing.assert_array_equal(t_ref, ref[2::2])
+    np.testing.assert_allclose(error, 100 * PS, atol=1e-6 * PS)
+
+
+def test_phase_error_rejects():
+    ref = np.arange(10) * REF_PERIOD
+    with pytest.raises(ValueError):
+        phase_error(ref, np.array([1 * NS]))
+    with pytest.raises(ValueError):
+        phase_error(ref, np.array([200, 300]) * NS)
+    with pytest.raises(ValueError):
+        phase_error(ref[::-1], ref)
+
+
+# lock_cycles
+
+def staircase():
+    return np.concatenate([np.full(20, 80.0), [-300.0], np.full(40, 45.0), np.zeros(30)]) * PS
+
+
+def test_lock_cycles_takes_the_largest_count():
+    error = staircase()
+    flags = np.ones(error.size, dtype=bool)
+    # the band test fails for 31..44 cycles and passes again from 45 to 70
+    assert lock_cycles(error, flags) == 70
+    assert lock_cycles(error, flags, band=15e-12) == 30
+
+
+def test_lock_cycles_stops_at_lock_low():
+    error = staircase()
+    flags = np.ones(error.size, dtype=bool)
+    flags[-26] = False
+    assert lock_cycles(error, flags) == 25
+    flags[-1] = False
+    assert lock_cycles(error, flags) == 0
+
+
+def test_lock_cycles_sampled_voltage():
+    error = staircase()
+    volts = np.full(error.size, 1.8)
+    volts[-51] = 0.6
+    assert lock_cycles(error, volts, threshold=0.9) == 50
+
+
+def test_lock_cycles_rejects_mismatch():
+    with pytest.raises(ValueError):
+        lock_cycles(np.zeros(10), np.ones(9, dtype=bool))
+
+
+# tie_pp
+
+def test_tie_pp_of_known_sinusoid():
+    index = np.arange(-600, 601)
+    tie = 18.5 * PS * np.cos(2 * np.pi * index / 40)
+    clock = 2000 * NS + index * 1.0007 * NS + tie
+    wild = np.array([clock[0] - 5 * NS, clock[-1] + 5 * NS]) + 400 * PS
+    window = (clock[0] - 1 * PS, clock[-1] + 1 * PS)
+    assert tie_pp(np.sort(np.concatenate([clock, wild])), window) == pytest.approx(37 * PS, abs=0.01 * PS)
+
+
+def test_tie_pp_of_clean_clock_is_zero():
+    clock = 5 * NS + np.arange(1000) * 0.9 * NS
+    assert tie_pp(clock, (0, 1)) < 1e-3 * PS
+
+
+def test_tie_pp_rejects_sparse_window():
+    clock = np.arange(100) * NS
+    with pytest.raises(ValueError):
+        tie_pp(clock, (10.5 * NS, 12.5 * NS))
+    with pytest.raises(ValueError):
+        tie_pp(clock, (20 * NS, 10 * NS))
+
+
+# settle_time
+
+def step_response(sign=1.0, offset=15 * PS):
+    before = np.zeros(100)
+    ramp = 200 * PS * (1 - np.arange(51) / 50)
+    after = np.zeros(149)
+    error = np.concatenate([before, sign * ramp, after]) + offset
+    dither = 10 * PS * (-1.0) ** np.arange(error.size)
+    return error + dither
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_known_ramp(sign):
+    # the window ending 50 cycles after the step averages 18 ps off final, the one before 22 ps
+    assert settle_time(step_response(sign), 100) == 50
+
+
+def test_settle_time_measures_from_final_mean():
+    assert settle_time(step_response(offset=-40 * PS), 100) == 50
+
+
+def test_settle_time_without_disturbance_is_zero():
+    assert settle_time(step_response() * 0.0, 100) == 0
+
+
+def test_settle_time_rejects():
+    drifting = np.linspace(0, 500, 300) * PS
+    with pytest.raises(ValueError, match="does not settle"):
+        settle_time(drifting, 100)
+    late = np.concatenate([np.full(285, 200 * PS), np.zeros(15)])
+    with pytest.raises(ValueError, match="does not settle"):
+        settle_time(late, 100)
+    with pytest.raises(ValueError):
+        settle_time(np.zeros(50), 60)
+    with pytest.raises(ValueError):
+        settle_time(np.zeros(50), 40)
+
+
+# settle_error_pct
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ((50, 30), (30, 50), 200 / 3),
+    ((30, 50), (50, 30), 200 / 3),
+    ((30, 55), (30, 50), 10.0),
+    ((55, 30), (50, 30), 10.0),
+    ((45, 30), (50, 30), 10.0),
+])
+def test_settle_error_pct_takes_the_worse_step(model, transistor, expected):
+    assert settle_error_pct(model, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ((30, 50), (30,)),
+    ((), ()),
+    ((30,), (0,)),
+])
+def test_settle_error_pct_rejects(model, transistor):
+    with pytest.raises(ValueError):
+        settle_error_pct(model, transistor)
+
+
+# duty
+
+def test_duty_of_asymmetric_clock():
+    # 100 ps rise, 390 ps flat top, 20 ps fall: 450 ps above mid-rail per 1 ns
+    corner = np.array([0, 100, 490, 510, 1000]) * PS
+    level = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    t = np.arange(0, 20001) * 0.5 * PS
+    v = np.interp(t % NS, corner, level)
+    assert duty(t, v, 0.9) == pytest.approx(45.0, abs=0.01)
+
+
+def test_duty_rejects_single_cycle():
+    t = np.arange(0, 1500) * PS
+    v = np.where((t > 100 * PS) & (t < 600 * PS), 1.8, 0.0)
+    with pytest.raises(ValueError):
+        duty(t, v, 0.9)
+
+
+# first_edge_offset
+
+def test_first_edge_offset_sign():
+    ref = np.arange(100) * REF_PERIOD
+    stray = np.array([123.0, 377.7]) * NS
+    late = np.concatenate([stray, ref[52:] + 123 * PS])
+    early = np.concatenate([stray, ref[53:] - 123 * PS])
+    assert first_edge_offset(ref, late, 500 * NS) == pytest.approx(123 * PS, abs=1e-3 * PS)
+    assert first_edge_offset(ref, early, 500 * NS) == pytest.approx(-123 * PS, abs=1e-3 * PS)
+
+
+def test_first_edge_offset_rejects():
+    ref = np.arange(10) * REF_PERIOD
+    with pytest.raises(ValueError):
+        first_edge_offset(ref, ref, 200 * NS)
+    with pytest.raises(ValueError):
+        first_edge_offset(np.array([]), ref, 0.0)
