@@ -87,6 +87,10 @@ foreach freq 1.0 1.1
       let count = $fails + 1
       set fails = "$&count"
     end
+    if latency <> $ratio
+      let count = $fails + 1
+      set fails = "$&count"
+    end
     if $freq = 1.0
       let fb_period_ns = fb_period * 1e9
       echo "fb_period_ns_n$ratio = $&fb_period_ns"

@@ -39,7 +39,7 @@ def corner_name():
 def preamble(title):
     header, netlist = spice.header_and_netlist()
     return [title, f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
-            ".options method=trap reltol=1e-3 klu",
+            ".options method=trap reltol=2e-3 klu",
             "vsupply vpwr 0 {vdd}"]
 
 

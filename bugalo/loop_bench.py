@@ -15,9 +15,9 @@ RESET_RELEASE = 52e-9
 RATIO = 10
 LOCK_WINDOW = 16
 PHASE_STEP = 300e-12
-CYCLES_AFTER_RELEASE = 110
+CYCLES_AFTER_RELEASE = 100
 COSIM_DELAY = "300p"
-MAX_STEP = "100p"
+MAX_STEP = "200p"
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
 LOGIC_OUTPUTS = ([f"band{index}" for index in reversed(range(analog.BANDS))]
@@ -121,19 +121,18 @@ def calibrate(table, folder, ratio=RATIO):
 
 
 def reference_pwl(stop, step_after, step, supply, edge=50e-12):
+    """Reference clock whose rising edges after step_after come late by step."""
     points = []
-    time = 0.0
     index = 0
-    while time < stop:
+    start = 0.0
+    while start < stop:
         nominal = index * REFERENCE_PERIOD + REFERENCE_OFFSET
         start = nominal + (step if nominal > step_after else 0.0)
-        points.append(f"{start:.4e} 0")
-        points.append(f"{start + edge:.4e} {supply}")
-        points.append(f"{start + REFERENCE_PERIOD / 2:.4e} {supply}")
-        points.append(f"{start + REFERENCE_PERIOD / 2 + edge:.4e} 0")
+        for time, level in ((start, 0), (start + edge, supply),
+                            (start + REFERENCE_PERIOD / 2, supply), (start + REFERENCE_PERIOD / 2 + edge, 0)):
+            points.append(f"{time * 1e12:.1f}p {level}")
         index += 1
-        time = start
-    rows = [" ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
+    rows = [" ".join(points[first:first + 6]) for first in range(0, len(points), 6)]
     return "vreference reference_source 0 pwl(0 0\n+ " + "\n+ ".join(rows) + ")"
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "failed")
 BENIGN = ("warning", "gmin stepping", "source stepping", "no error")
+ALWAYS = ("non-increasing", "could not find a valid modelname", "unknown subckt")
 
 
 class SimulationError(RuntimeError):
@@ -38,7 +39,8 @@ def run(deck_text, folder, name="deck", timeout=3600):
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     for line in (result.stdout + result.stderr).splitlines():
         lowered = line.lower()
-        if any(word in lowered for word in FAILURES) and not any(word in lowered for word in BENIGN):
+        if any(word in lowered for word in ALWAYS) or (
+                any(word in lowered for word in FAILURES) and not any(word in lowered for word in BENIGN)):
             raise SimulationError(f"{deck}: {line.strip()}")
     return figures(result.stdout), log
 

@@ -44,12 +44,14 @@ Xp1r y2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 Xp1ck a1 ck y2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xt1 a1 ck q1 vdd vss divider_tail
 
-* stage 2, q2 inverted, reset to 0
-Xn2q a2 q1 x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xn2r x4 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xp2q y4 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xp2r y4 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xp2ck a2 ck y4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* stage 2, q2 inverted, q2 resets to 1
+* reset loads q1..q5 = 11000, one state past the q1 rise, so the first fb edge falls on ck edge N after release
+Xn2q a2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xn2r a2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* three-high pull-up, same as stage 3
+Xp2r y3 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xp2q y4 q1 y3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xp2ck a2 ck y4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xt2 a2 ck q2b vdd vss divider_tail
 
 * stage 3, reset to 0
@@ -81,7 +83,7 @@ Xp5ck a5 ck y9 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.
 Xt5 a5 ck q5 vdd vss divider_tail
 
 * first-lap mask, armed = not rst and (armed or not q1)
-* reset starts the counter on the q1 rising state, so fb must skip that first high phase
+* reset leaves q1 high, so fb must skip that first high phase
 Xnar a6 rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xnam a6 armedb x10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xnaq x10 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

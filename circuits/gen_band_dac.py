@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import sys
 from pathlib import Path
 
 BANDS = 63
@@ -46,5 +47,19 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+def main(arguments):
+    target = Path(__file__).with_name("band_dac.spice")
+    if arguments == ["--check"]:
+        if not target.is_file() or target.read_text() != netlist():
+            print(f"{target} differs from its generator; run circuits/gen_band_dac.py", file=sys.stderr)
+            return 1
+        return 0
+    if arguments:
+        print("usage: gen_band_dac.py [--check]", file=sys.stderr)
+        return 2
+    target.write_text(netlist())
+    return 0
+
+
 if __name__ == "__main__":
-    Path(__file__).with_name("band_dac.spice").write_text(netlist())
+    sys.exit(main(sys.argv[1:]))

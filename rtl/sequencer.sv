@@ -31,7 +31,7 @@ module sequencer (
     localparam logic [2:0] FAIL   = 3'd5;
 
     localparam logic [6:0] POWER_CYCLES   = 7'd100;
-    localparam logic [6:0] DCO_CYCLES     = 7'd8;
+    localparam logic [6:0] DCO_CYCLES     = 7'd3;
     localparam logic [6:0] PRESC_CYCLES   = 7'd16;
 
     logic [6:0] timer;
@@ -39,9 +39,10 @@ module sequencer (
 
     assign calibrating = (state == CAL) || (state == FAIL);
 
-    // seeding happens on the release edge itself, so the codes never pass
-    // through a stale integral
-    assign seed_presets = (state == PRESET);
+    // a start from presets seeds the codes as the bias starts, so the DACs
+    // and nbias have settled before release; the release edge seeds again
+    // with the same values
+    assign seed_presets = (state == PRESET) || (state == IDLE && use_presets);
     assign seed         = enable && !restart
                        && (seed_presets || (state == CAL && cal_finished && !cal_fail));
 

@@ -1,0 +1,105 @@
+import re
+
+import numpy as np
+import pytest
+
+from bugalo import analog, dco_bench, loop_bench, spice
+
+
+def test_figures_parse_printed_values():
+    text = "freq = 1.000000e+00\nnoise line\n  power = 3.5\nbad = 1.0.0x\n"
+    assert spice.figures(text) == {"freq": 1.0, "power": 3.5}
+
+
+def test_run_fails_on_ngspice_error(tmp_path):
+    deck = "broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path / "broken")
+
+
+def test_run_fails_on_failed_measure(tmp_path):
+    deck = "\n".join([
+        "failed measure",
+        "v1 a 0 pulse(0 1 1n 10p 10p 1n 2n)",
+        "r1 a 0 1k",
+        ".tran 10p 5n",
+        ".control",
+        "run",
+        "meas tran never when v(a)=5 rise=1",
+        ".endc",
+        ".end",
+    ])
+    with pytest.raises(spice.SimulationError, match="failed"):
+        spice.run(deck + "\n", tmp_path / "measure")
+
+
+def test_run_returns_figures(tmp_path):
+    deck = "\n".join([
+        "divider",
+        "v1 a 0 2",
+        "r1 a b 1k",
+        "r2 b 0 3k",
+        ".control",
+        "op",
+        "let half = v(b)",
+        "print half",
+        ".endc",
+        ".end",
+    ])
+    values, log = spice.run(deck + "\n", tmp_path / "op")
+    assert values["half"] == pytest.approx(1.5)
+    assert log.is_file()
+
+
+def test_codes_follow_the_dac_weights():
+    assert analog.total_code(19, 536) == 4096 + 19 * 512 + 536
+    fine = analog.fine_bits(0b1011000101)
+    assert fine[:6] == [1, 0, 1, 0, 0, 0]
+    assert fine[6:] == [1] * 11 + [0] * 4
+    assert sum(analog.band_bits(19)) == 19
+    assert analog.band_bits(19)[18] == 1 and analog.band_bits(19)[19] == 0
+
+
+def measured(points):
+    return {point: (frequency, 1.0) for point, frequency in points.items()}
+
+
+def test_table_interpolates_and_merges_equal_codes():
+    table = dco_bench.Table(measured({(10, 0): 0.8, (10, 768): 0.9, (11, 256): 0.92, (12, 0): 1.0}))
+    assert table.frequency(10, 384) == pytest.approx(0.855)
+    assert table.frequency(11, 256) == pytest.approx(0.91)
+    assert table.band_for(0.95) == 10
+
+
+def test_table_rejects_a_frequency_that_falls_with_code():
+    with pytest.raises(spice.SimulationError, match="monotonic"):
+        dco_bench.Table(measured({(0, 0): 0.5, (1, 0): 0.4}))
+
+
+@pytest.mark.parametrize("order", [(0, 19), (19, 0)])
+def test_overlap_reports_the_smallest_pair_in_either_order(order):
+    points = {
+        (0, 0): 0.40, (0, 1023): 0.50, (1, 0): 0.45, (1, 1023): 0.55,
+        (19, 0): 1.00, (19, 1023): 1.10, (20, 0): 1.09, (20, 1023): 1.19,
+    }
+    bands = tuple(band for first in order for band in (first, first + 1))
+    # 0 and 1 overlap by half a band, 19 and 20 by a tenth
+    assert dco_bench.overlap_pct(measured(points), bands) == pytest.approx(10.0)
+
+
+def pwl_points(text):
+    numbers = re.findall(r"([-0-9.]+)p ([0-9.]+)", text)
+    return np.array([[float(time) * 1e-12, float(level)] for time, level in numbers])
+
+
+def test_reference_steps_late_after_release():
+    text = loop_bench.reference_pwl(200e-9, 51e-9, 300e-12, 1.8)
+    points = pwl_points(text)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    rising = points[(points[:, 1] == 0) & (np.roll(points[:, 1], -1) == 1.8)][:, 0]
+    period = np.diff(rising)
+    assert period[:5] == pytest.approx([10e-9] * 5)
+    step = np.argmax(np.abs(period - 10e-9) > 1e-12)
+    assert period[step] == pytest.approx(10.3e-9)
+    assert rising[step + 1] > 51e-9
+    assert period[step + 1:] == pytest.approx([10e-9] * (period.size - step - 1))
