@@ -79,6 +79,7 @@ foreach freq 1.0 1.1
     let high_to = tfb2 + 3.5 * period
     meas tran low_peak max v(fb) from=$&low_from to=$&low_to
     meas tran high_dip min v(fb) from=$&high_from to=$&high_to
+    meas tran reset_peak max v(fb) from=5n to=$&trel
     if abs(fb_period / period - $ratio) > 0.01
       let count = $fails + 1
       set fails = "$&count"
@@ -99,6 +100,7 @@ foreach freq 1.0 1.1
       echo "power_uw_n$ratio = $&power"
       echo "fb_low_peak_v_n$ratio = $&low_peak"
       echo "fb_high_dip_v_n$ratio = $&high_dip"
+      echo "fb_reset_peak_v_n$ratio = $&reset_peak"
       if $ratio = 10
         echo "release_latency_cycles = $&latency"
       end
@@ -113,6 +115,57 @@ foreach freq 1.0 1.1
       echo "fb_high_dip_v_1g1_n$ratio = $&high_dip"
     end
   end
+end
+
+* release near a ck edge, inside the setup window of the reset retiming flops
+* the first fb edge may come on edge N or N+1 here, but the count must be clean
+alter vn0 dc = 0
+alter vn1 dc = $&vdd
+alter @vck[pulse] = [ 0 $&vdd 0 60p 60p 440p 1n ]
+set step = 0
+foreach tfall 20.93 20.95 20.97
+  let t1 = $tfall * 1e-9
+  let t2 = t1 + 60e-12
+  alter @vrst[pwl] = [ 0 $&vdd $&t1 $&vdd $&t2 0 ]
+  tran 20p 50n
+  let half_vdd = vdd / 2
+  let trel = -1
+  let tck1 = -1
+  let tfb1 = -1
+  let tfb2 = -1
+  let tfall1 = -1
+  meas tran trel when v(rst)=$&half_vdd fall=1
+  meas tran tck1 when v(ck)=$&half_vdd rise=1 td=$&trel
+  meas tran tfb1 when v(fb)=$&half_vdd rise=1 td=$&trel
+  meas tran tfb2 when v(fb)=$&half_vdd rise=2 td=$&trel
+  meas tran tfall1 when v(fb)=$&half_vdd fall=1 td=$&trel
+  let latency = floor((tfb1 - tck1) / 1e-9) + 1
+  let high_cycles = floor((tfall1 - tfb1) / 1e-9 + 0.5)
+  let margin_ps = (tck1 - trel) * 1e12
+  let count = $step + 1
+  set step = "$&count"
+  if tfb2 < 0
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if abs((tfb2 - tfb1) / 1e-9 - 10) > 0.01
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if high_cycles <> 5
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if latency < 10
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if latency > 11
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  echo "late_release_rst_to_ck_ps_$step = $&margin_ps"
+  echo "late_release_latency_cycles_$step = $&latency"
 end
 
 * fmax at ratio 9, which has the slowest feedback gate

@@ -10,6 +10,10 @@ BASE_CODE = 4096
 BAND_CODE = 512
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 
+# the ring's simulated frequency depends on the largest time step (1.5 % fast
+# at 200 ps, 0.1 % at 20 ps), so every deck that runs the ring uses this one
+MAX_STEP = "25p"
+
 
 def band_bits(band):
     return [1 if band > index else 0 for index in range(BANDS)]
@@ -51,8 +55,8 @@ def node_list(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
-def dco_deck(band, fine, settle_ns=20.0, window_ns=40.0):
-    step_ps = 20
+def dco_deck(band, fine, settle_ns=15.0, window_ns=25.0):
+    step_ps = 25
     stop_ns = settle_ns + window_ns
     lines = preamble(f"dco characterisation band {band} fine {fine}")
     lines += static_bits("band", band_bits(band))
@@ -70,7 +74,7 @@ def dco_deck(band, fine, settle_ns=20.0, window_ns=40.0):
         "xbuffer ck out vpwr 0 clock_buffer",
         "cload out 0 0.5p",
         "cfb fb 0 10f",
-        f".tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+        f".tran {step_ps}p {stop_ns}n 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -85,7 +89,7 @@ def dco_deck(band, fine, settle_ns=20.0, window_ns=40.0):
     return "\n".join(lines) + "\n"
 
 
-def dco_frequency(band, fine, folder, settle=20e-9):
+def dco_frequency(band, fine, folder, settle=15e-9):
     """Frequency in GHz and power in mW of the DCO at one code, with its real loads."""
     values, _ = spice.run(dco_deck(band, fine, settle_ns=settle * 1e9), folder, name=f"dco_b{band}_f{fine}")
     if "supply_current" not in values:

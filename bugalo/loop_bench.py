@@ -15,9 +15,9 @@ RESET_RELEASE = 52e-9
 RATIO = 10
 LOCK_WINDOW = 16
 PHASE_STEP = 300e-12
-CYCLES_AFTER_RELEASE = 100
+CYCLES_AFTER_RELEASE = 80
 COSIM_DELAY = "300p"
-MAX_STEP = "200p"
+POWER_WAIT = 72
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
 LOGIC_OUTPUTS = ([f"band{index}" for index in reversed(range(analog.BANDS))]
@@ -108,7 +108,9 @@ def logic_run(table, folder, name, arguments, stop):
 
 
 def preset_arguments(presets, ratio=RATIO):
-    return [f"+n={ratio}", "+mode=1", f"+lock_window={LOCK_WINDOW}", f"+preset_band={presets['cal_band']}",
+    # the bias settles within 0.7 us at every corner, so the run waits 72 cycles, not 100
+    return [f"+n={ratio}", "+mode=1", f"+lock_window={LOCK_WINDOW}", f"+power_wait={POWER_WAIT}",
+            f"+preset_band={presets['cal_band']}",
             f"+preset_fine={presets['cal_fine']}", f"+preset_kp={presets['cal_kp']}"]
 
 
@@ -172,7 +174,7 @@ def loop_deck(presets, supply, release_time, stop):
         + " ck clk_out vpwr 0 bugalo_analog",
         "clink clk_out 0 0.5p",
         ".save v(ref) v(fb) v(clk_out) v(lock) v(dec)",
-        f".tran 25p {stop:.4e} 0 {MAX_STEP}",
+        f".tran 25p {stop:.4e} 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -48,6 +48,12 @@ Offset of +24 ps with matched receivers
 Divider and prescaler
 ---------------------
 
+First fb edge a cycle late
+   After release the first fb edge was launched by ck edge N + 1, so it landed 0.5 to 1.5 ns after the next reference edge, outside the ±1 ns that keeps the detector's capture range centred. Fix: stage 2 of the divider no longer takes the reset, so the counter leaves reset one state later and the first edge comes on ck edge N.
+
+Divider stuck after a late reset release
+   A reset that fell 65 to 90 ps before a ck edge left stage 3 half charged, and the counter then ran a short loop (fb every 4 ns at N = 10) that it never left. About 3 % of release phases land in that window. Fix: the reset is retimed by a TSPC flop on ck inside the divider.
+
 Prescaler ring of the wrong polarity
    With inverting TSPC stages and no extra inversion, the loop divided by two. Fix: the chain is inverted and one static inverter closes the feedback.
 
@@ -60,8 +66,23 @@ Counter test blind to the carry hazard
 Plusargs lost and wide ports truncated in d_cosim
    ngspice's stock Verilator shim does not pass sim_args on, cannot read a port wider than 32 bits, and deletes the Verilator context when set-up returns. Fix: rtl/cosim.mk builds the library from a patched copy of the shim.
 
+Loop
+----
+
+DCO 13 % fast after release from presets
+   The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
+
+Frequency set by the time step
+   The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.1 % at 20 ps (1.0015 GHz converged at 5 ps, tt). The preset from the characterisation runs then did not match the loop run. Fix: a source with corners every 40 ps holds the step short while the ring runs, in the characterisation runs and the loop run alike, and the quiet start-up keeps 200 ps steps.
+
 Bench measurements
 ------------------
+
+Reference edges rounded to 100 ps
+   The reference source wrote its corner times with four significant digits, so edges near 1 µs were rounded to 100 ps and some came out of order. Fix: corner times in picoseconds with one decimal, and ngspice's non-increasing-time warning fails the run.
+
+Supply node renamed inside nested cells
+   With the header's parameter vdd defined, the supply node named vdd at the top of the loop deck reached every cell inside bugalo_analog as a node called {vdd}, which nothing drove, so the whole analog side sat unpowered. Fix: the benches name their supply node vpwr.
 
 Stale values after a new analysis in ngspice
    A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.

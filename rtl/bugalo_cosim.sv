@@ -44,13 +44,14 @@ module bugalo_cosim (
     localparam logic [5:0] PRESET_BAND = 6'h04;
     localparam logic [5:0] PRESET_FINE = 6'h05;
     localparam logic [5:0] PRESET_KP   = 6'h06;
+    localparam logic [5:0] POWER_WAIT  = 6'h07;
     localparam logic [5:0] STATUS      = 6'h08;
     localparam logic [5:0] BAND        = 6'h09;
     localparam logic [5:0] INTEGRAL    = 6'h0a;
     localparam logic [5:0] KP          = 6'h0b;
     localparam logic [5:0] FINE        = 6'h0c;
 
-    localparam int WRITES = 7;
+    localparam int WRITES = 8;
     localparam int READS  = 5;
 
     // plusargs
@@ -60,6 +61,7 @@ module bugalo_cosim (
     int unsigned preset_band = 19;
     int unsigned preset_fine = 512;
     int unsigned preset_kp   = 14;
+    int unsigned power_wait  = 100;
     string       mode        = "cold";
     logic        use_presets;
 
@@ -70,6 +72,7 @@ module bugalo_cosim (
         void'($value$plusargs("preset_band=%d", preset_band));
         void'($value$plusargs("preset_fine=%d", preset_fine));
         void'($value$plusargs("preset_kp=%d", preset_kp));
+        void'($value$plusargs("power_wait=%d", power_wait));
         void'($value$plusargs("mode=%s", mode));
 
         // ngspice substitutes any name after '=' on a .model line, so its decks
@@ -92,7 +95,8 @@ module bugalo_cosim (
         write_address[3] = PRESET_BAND; write_data[3] = 16'(preset_band);
         write_address[4] = PRESET_FINE; write_data[4] = 16'(preset_fine);
         write_address[5] = PRESET_KP;   write_data[5] = 16'(preset_kp);
-        write_address[6] = CONTROL;     write_data[6] = {14'd0, use_presets, 1'b1};
+        write_address[6] = POWER_WAIT;  write_data[6] = 16'(power_wait);
+        write_address[7] = CONTROL;     write_data[7] = {14'd0, use_presets, 1'b1};
         read_address[0]  = STATUS;
         read_address[1]  = BAND;
         read_address[2]  = INTEGRAL;

@@ -30,6 +30,7 @@ module bugalo_ctrl (
     logic        ratio_written;
     logic [2:0]  ki_shift;
     logic [11:0] lock_window;
+    logic [6:0]  power_wait;
     logic [5:0]  preset_band;
     logic [9:0]  preset_fine;
     logic [5:0]  preset_kp;
@@ -95,6 +96,7 @@ module bugalo_ctrl (
         .ratio_written     (ratio_written),
         .ki_shift          (ki_shift),
         .lock_window       (lock_window),
+        .power_wait        (power_wait),
         .preset_band       (preset_band),
         .preset_fine       (preset_fine),
         .preset_kp         (preset_kp),
@@ -127,6 +129,7 @@ module bugalo_ctrl (
         .cal_fail               (cal_fail),
         .selftest_start         (selftest_start),
         .counter_done           (counter_done),
+        .power_wait             (power_wait),
         .bias_en                (bias_en),
         .dco_en                 (dco_en),
         .presc_en               (presc_en),

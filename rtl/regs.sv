@@ -16,6 +16,7 @@ module regs (
     output logic        ratio_written,
     output logic [2:0]  ki_shift,
     output logic [11:0] lock_window,
+    output logic [6:0]  power_wait,
     output logic [5:0]  preset_band,
     output logic [9:0]  preset_fine,
     output logic [5:0]  preset_kp,
@@ -42,6 +43,7 @@ module regs (
     localparam logic [5:0] ADDR_RATIO       = 6'h01;
     localparam logic [5:0] ADDR_KI_SHIFT    = 6'h02;
     localparam logic [5:0] ADDR_LOCK_WINDOW = 6'h03;
+    localparam logic [5:0] ADDR_POWER_WAIT  = 6'h07;
     localparam logic [5:0] ADDR_PRESET_BAND = 6'h04;
     localparam logic [5:0] ADDR_PRESET_FINE = 6'h05;
     localparam logic [5:0] ADDR_PRESET_KP   = 6'h06;
@@ -74,6 +76,7 @@ module regs (
             ratio_written  <= 1'b0;
             ki_shift       <= 3'd5;
             lock_window    <= 12'd128;
+            power_wait     <= 7'd100;
             preset_band    <= 6'd19;
             preset_fine    <= 10'd512;
             preset_kp      <= 6'd14;
@@ -111,6 +114,8 @@ module regs (
                         ki_shift <= pwdata[2:0];
                     ADDR_LOCK_WINDOW: if (pwdata >= 16'd4 && pwdata <= 16'd4095)
                         lock_window <= pwdata[11:0];
+                    ADDR_POWER_WAIT: if (pwdata >= 16'd16 && pwdata <= 16'd127)
+                        power_wait <= pwdata[6:0];
                     ADDR_PRESET_BAND: preset_band <= pwdata[5:0];
                     ADDR_PRESET_FINE: preset_fine <= pwdata[9:0];
                     ADDR_PRESET_KP:   preset_kp   <= pwdata[5:0];
@@ -129,6 +134,7 @@ module regs (
             ADDR_RATIO:       prdata = {12'd0, ratio};
             ADDR_KI_SHIFT:    prdata = {13'd0, ki_shift};
             ADDR_LOCK_WINDOW: prdata = {4'd0, lock_window};
+            ADDR_POWER_WAIT:  prdata = {9'd0, power_wait};
             ADDR_PRESET_BAND: prdata = {10'd0, preset_band};
             ADDR_PRESET_FINE: prdata = {6'd0, preset_fine};
             ADDR_PRESET_KP:   prdata = {10'd0, preset_kp};

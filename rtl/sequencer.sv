@@ -8,6 +8,7 @@ module sequencer (
     input  logic       cal_fail,
     input  logic       selftest_start,
     input  logic       counter_done,
+    input  logic [6:0] power_wait,
     output logic       bias_en,
     output logic       dco_en,
     output logic       presc_en,
@@ -30,7 +31,6 @@ module sequencer (
     localparam logic [2:0] RUN    = 3'd4;
     localparam logic [2:0] FAIL   = 3'd5;
 
-    localparam logic [6:0] POWER_CYCLES   = 7'd100;
     localparam logic [6:0] DCO_CYCLES     = 7'd3;
     localparam logic [6:0] PRESC_CYCLES   = 7'd16;
 
@@ -100,9 +100,9 @@ module sequencer (
                     // than run at a wrong current
                     POWER: begin
                         timer <= timer + 1'b1;
-                        if (timer == POWER_CYCLES - DCO_CYCLES - 1)
+                        if (timer == power_wait - DCO_CYCLES - 1)
                             dco_en <= 1'b1;
-                        if (timer == POWER_CYCLES - 1) begin
+                        if (timer == power_wait - 1) begin
                             state     <= use_presets ? PRESET : CAL;
                             cal_start <= !use_presets;
                             presc_en  <= !use_presets;

@@ -11,6 +11,7 @@ The register block sits on an APB slave clocked by ref_clk. paddr is a register 
 | 0x04 | preset_band | rw | [5:0] | 19 | Band loaded when start_from_presets is set. |
 | 0x05 | preset_fine | rw | [9:0] | 512 | Integral code loaded when start_from_presets is set. |
 | 0x06 | preset_kp | rw | [5:0] | 14 | kp loaded when start_from_presets is set. |
+| 0x07 | power_wait | rw | [6:0] | 100 | Reference cycles from bias enable to release or calibration, 16 to 127. The ring starts 3 cycles before the end. Other values are ignored. |
 | 0x08 | status | r, w1c | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_fail, [4] selftest_done, [5] selftest_busy, [10:8] sequencer state | 0 | loss_of_lock is sticky and is cleared by writing 1 to bit 1. selftest_done clears when a new self-test starts. |
 | 0x09 | band | r | [5:0] | 0 | Band code on the band DAC. |
 | 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 6 fractional bits. |
