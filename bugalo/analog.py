@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, spice
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -95,6 +97,9 @@ def dco_frequency(band, fine, folder, settle=15e-9):
     if "supply_current" not in values:
         raise spice.SimulationError(f"dco band {band} fine {fine}: no supply current printed in {folder}")
     data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
+    swing = np.ptp(data["v(ck)"][data["time"] > settle])
+    if swing < supply() / 2:
+        raise spice.SimulationError(f"dco band {band} fine {fine}: ck swings only {swing:.3f} V, the ring does not run")
     rising = measure.edges(data["time"], data["v(ck)"], supply() / 2)
     rising = rising[rising > settle]
     if rising.size < 5:

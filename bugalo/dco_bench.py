@@ -82,6 +82,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         print(f"dco bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,7 +19,7 @@ Findings on the plan
      - With a two-cycle decision path and a running integral, the integer fine code cannot hold N times fref exactly. The limit cycle settles into half-periods of 5 and 6 cycles and spans 59 to 62 ps, over the 60 ps TIE limit.
      - Breaks tie_limit_cycle at every corner
      - The proportional path takes one cycle. Integral plus kp and integral minus kp are precomputed, dec picks one at edge k+1, and the integral follows at k+2.
-     - loop.tie_pp_ps on the transistor loop (loop bench, every corner). The model sweep over start phase, offset, kp and ki_shift is not built yet.
+     - loop.tie_pp_ps on the transistor loop (loop bench, every corner). The loop does not lock yet, so no TIE figure exists. The model sweep over start phase, offset, kp and ki_shift is not built yet.
    * - 2
      - A settling band of 35 ps sat a few ps outside the limit cycle, so one 200 ps step settled in 13 to 93 cycles depending on the limit-cycle phase. A 20 % comparison then passes or fails by chance.
      - Breaks model_agreement by chance
@@ -34,7 +34,7 @@ Findings on the plan
      - A constant-gm current goes as 1/(mu R^2), so the DCO gain per code spreads by up to 2.5 to 1 between slow-cold and fast-hot. With 32 bands the slow ramp at N = 10 runs out of bands.
      - Breaks ramp_loss_of_lock and the range claim
      - Six-bit band code (63 units), kp of at least 8 LSB, sizes taken from benches at both temperature ends.
-     - dco bench at the three corners. The crossings and the model ramp are not built yet.
+     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). The crossings and the model ramp are not built yet.
    * - 5
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
@@ -44,7 +44,7 @@ Findings on the plan
      - The detector samples the level of fb, so fb's high time sets the capture range. With fb high for one DCO cycle in ten, a start more than 1 ns early never locks.
      - Risk to lock_time
      - fb is high for 4 or 5 of N cycles, and the divider is released so that its first edge falls within 1 ns of the next reference edge.
-     - The loop bench prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The model's sweep of release phase is not built yet.
+     - The loop bench prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps): 50.0 % and +111 to +664 ps over the three corners in the sign-off run. The divider bench sweeps the release phase across a ck period. The model's sweep of release phase is not built yet.
    * - 7
      - At the slow corner, with kp normalised hot and the package cooling in 2 ms, the integral keeps up only with a 34 % up/down imbalance, so a 25 % self-test balance limit fails a loop that holds its phase.
      - False self-test failure in the field

@@ -52,7 +52,7 @@ First fb edge a cycle late
    After release the first fb edge was launched by ck edge N + 1, so it landed 0.5 to 1.5 ns after the next reference edge, outside the ±1 ns that keeps the detector's capture range centred. Fix: stage 2 of the divider no longer takes the reset, so the counter leaves reset one state later and the first edge comes on ck edge N.
 
 Divider stuck after a late reset release
-   A reset that fell 65 to 90 ps before a ck edge left stage 3 half charged, and the counter then ran a short loop (fb every 4 ns at N = 10) that it never left. About 3 % of release phases land in that window. Fix: the reset is retimed by a TSPC flop on ck inside the divider.
+   A reset that fell 65 to 90 ps before a ck edge left stage 3 half charged, and the counter then ran a short loop (fb every 4 ns at N = 10) that it never left. About 3 % of release phases land in that window. Fix: the reset is retimed by two TSPC flops on ck inside the divider, and the reset state moves two counts ahead so the first edge still comes on ck edge N. One flop left a window of about 0.3 ps in which the retimed reset reached the stages at mid-rail. The first edge now comes on ck edge N, or N + 1 when the reset falls within about 75 ps (tt) before an edge.
 
 Prescaler ring of the wrong polarity
    With inverting TSPC stages and no extra inversion, the loop divided by two. Fix: the chain is inverted and one static inverter closes the feedback.
@@ -69,11 +69,20 @@ Plusargs lost and wide ports truncated in d_cosim
 Loop
 ----
 
+Transistor loop does not lock (open)
+   In the sign-off run the tt loop pulls the 265 ps error at release through zero in 8 cycles and then drifts early by about 20 ps a cycle for the remaining 70 cycles, ending at -1.5 ns. The DCO ran 0.17 % fast of the characterised frequency at the same static code in the 25 ns before release, and the fine code's integral, which fell by about 48 LSB, moved the frequency by about a third of what the gain windows measure at codes 256 and 768. Both point at the fine DAC near the preset (the binary cells and the MSB boundary at 576) and at the difference between the characterisation deck and the loop deck, neither of which is resolved. Not fixed.
+
+Ring does not start at the lowest code at ff
+   At ff, −40 °C, band 0 and fine 0 (total code 4096), ck sits near 0.8 V and the ring does not oscillate, so the dco bench has no fmin at ff. Not fixed.
+
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
 
 Frequency set by the time step
-   The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.1 % at 20 ps (1.0015 GHz converged at 5 ps, tt). The preset from the characterisation runs then did not match the loop run. Fix: a source with corners every 40 ps holds the step short while the ring runs, in the characterisation runs and the loop run alike, and the quiet start-up keeps 200 ps steps.
+   The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.1 % at 20 ps (1.0015 GHz converged at 5 ps, tt). The preset from the characterisation runs then did not match the loop run. Fix: every deck that runs the ring uses the same 25 ps maximum step.
+
+Loop run over 30 minutes
+   With the 25 ps step, the 100-cycle power wait and 100 cycles after release took the tt run past 30 minutes. Fix: the power wait is a register (power_wait, reset value 100), which the loop run sets to 72 cycles because the bias settles within 0.7 µs at every corner, and the run ends 80 cycles after release.
 
 Bench measurements
 ------------------
