@@ -70,7 +70,7 @@ Loop
 ----
 
 Transistor loop does not lock (open)
-   In the sign-off run the tt loop pulls the 265 ps error at release through zero in 8 cycles and then drifts early by about 20 ps a cycle for the remaining 70 cycles, ending at -1.5 ns. The DCO ran 0.17 % fast of the characterised frequency at the same static code in the 25 ns before release, and the fine code's integral, which fell by about 48 LSB, moved the frequency by about a third of what the gain windows measure at codes 256 and 768. Both point at the fine DAC near the preset (the binary cells and the MSB boundary at 576) and at the difference between the characterisation deck and the loop deck, neither of which is resolved. Not fixed.
+   In the sign-off run the tt loop pulls the 265 ps error at release through zero in 8 cycles and then drifts early by about 20 ps a cycle for the remaining 70 cycles, ending at -1.5 ns. The DCO ran 0.17 % fast of the characterised frequency at the same static code in the 25 ns before release, and the fine code's integral, which fell by about 48 LSB, moved the frequency by about a third of what the gain windows measure at codes 256 and 768. Both point at the fine DAC near the preset (the binary cells and the MSB boundary at 576) and at the difference between the characterisation deck and the loop deck, neither of which is resolved. A run of the same tt loop with ki_shift = 3 instead of 5, outside CI, turned at -565 ps in cycle 36 and crossed zero in cycle 68, so the loop does acquire when its integral is fast enough for the preset's error. Not fixed.
 
 Ring does not start at the lowest code at ff
    At ff, −40 °C, band 0 and fine 0 (total code 4096), ck sits near 0.8 V and the ring does not oscillate, so the dco bench has no fmin at ff. Not fixed.
