@@ -69,7 +69,7 @@ def calibration_deck(table, arguments, stop):
         + "\n+ " + wrapped([f"band{i}" for i in reversed(range(analog.BANDS))], "_a") + " level",
         "afine " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_d")
         + "\n+ " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_a") + " level",
-        f".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
+        ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
         "aband_sum " + wrapped([f"band{i}" for i in reversed(range(analog.BANDS))], "_a") + " band_code band_sum",
         ".model band_sum summer",
         "afine_sum " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_a") + " fine_code fine_sum",
