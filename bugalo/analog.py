@@ -12,8 +12,8 @@ BASE_CODE = 4096
 BAND_CODE = 512
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 
-# the ring's simulated frequency depends on the largest time step (1.5 % fast
-# at 200 ps, 0.1 % at 20 ps), so every deck that runs the ring uses this one
+# the ring's simulated frequency depends on the largest time step (off by up
+# to 1.6 % at 200 ps, 0.1 % at 20 ps), so every deck that runs the ring uses this one
 MAX_STEP = "25p"
 
 

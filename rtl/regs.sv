@@ -43,10 +43,10 @@ module regs (
     localparam logic [5:0] ADDR_RATIO       = 6'h01;
     localparam logic [5:0] ADDR_KI_SHIFT    = 6'h02;
     localparam logic [5:0] ADDR_LOCK_WINDOW = 6'h03;
-    localparam logic [5:0] ADDR_POWER_WAIT  = 6'h07;
     localparam logic [5:0] ADDR_PRESET_BAND = 6'h04;
     localparam logic [5:0] ADDR_PRESET_FINE = 6'h05;
     localparam logic [5:0] ADDR_PRESET_KP   = 6'h06;
+    localparam logic [5:0] ADDR_POWER_WAIT  = 6'h07;
     localparam logic [5:0] ADDR_STATUS      = 6'h08;
     localparam logic [5:0] ADDR_BAND        = 6'h09;
     localparam logic [5:0] ADDR_INTEGRAL    = 6'h0a;
