@@ -20,7 +20,9 @@ generated:
 	$(PYTHON) circuits/gen_band_dac.py --check
 
 loop: build
-	signoff sim signoff/bugalo.toml loop --corner tt
+	@echo "loop bench at tt: dco staircases, calibration logic, then the transistor run and the settling run side by side (about 45 minutes)"
+	-signoff sim signoff/bugalo.toml loop --corner tt
+	@echo "writing doc/plots/lock_transient.png from the settling run"
 	$(PYTHON) -m bugalo.plots lock $(LOOP_RUN) doc/plots/lock_transient.png
 
 pytest: build

@@ -1,20 +1,23 @@
-* divider testbench, ratios 8 9 10 at 1.0 and 1.1 ghz
+* divider testbench, ratios 8 9 10 at 1.0 and 1.25 ghz, fmax, and ck parked in reset
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/divider.spice
 .temp 27
 .param vsup=1.8
+.csparam vsup={vsup}
 .options method=trap
 
 * supplies, the divider on its own source for power
 Vdut vdut 0 {vsup}
 Vaux vaux 0 {vsup}
 
-* clock through 50 ohm and two kit inverters
+* clock through 50 ohm and two kit cells, hold parks ck high
 Vck cksrc 0 pulse(0 {vsup} 0 60p 60p 440p 1n)
 Rck cksrc ck0 50
-Xck1 ck0 0 0 vaux vaux ck1 sky130_fd_sc_hd__inv_2
+Vhold holdsrc 0 pwl(0 0 1u 0)
+Rhold holdsrc hold 50
+Xck1 ck0 hold 0 0 vaux vaux ck1 sky130_fd_sc_hd__nor2_2
 Xck2 ck1 0 0 vaux vaux ck sky130_fd_sc_hd__inv_4
 
 * logic inputs through kit buffers, rst released 0.3 ns after a clock edge
@@ -32,10 +35,10 @@ Cfb fb 0 10f
 Xload fb 0 0 vaux vaux fbload sky130_fd_sc_hd__inv_1
 
 .control
-let vdd = 1.8
+let vdd = vsup
 set fails = 0
 
-foreach freq 1.0 1.1
+foreach freq 1.0 1.25
   let period = 1e-9 / $freq
   let half = period / 2 - 60e-12
   alter @vck[pulse] = [ 0 $&vdd 0 60p 60p $&half $&period ]
@@ -92,6 +95,14 @@ foreach freq 1.0 1.1
       let count = $fails + 1
       set fails = "$&count"
     end
+    if high_cycles < 4
+      let count = $fails + 1
+      set fails = "$&count"
+    end
+    if high_cycles > 5
+      let count = $fails + 1
+      set fails = "$&count"
+    end
     if $freq = 1.0
       let fb_period_ns = fb_period * 1e9
       echo "fb_period_ns_n$ratio = $&fb_period_ns"
@@ -109,10 +120,11 @@ foreach freq 1.0 1.1
       end
     else
       let fb_period_ns = fb_period * 1e9
-      echo "fb_period_ns_1g1_n$ratio = $&fb_period_ns"
-      echo "release_latency_cycles_1g1_n$ratio = $&latency"
-      echo "fb_low_peak_v_1g1_n$ratio = $&low_peak"
-      echo "fb_high_dip_v_1g1_n$ratio = $&high_dip"
+      echo "fb_period_ns_1g25_n$ratio = $&fb_period_ns"
+      echo "fb_high_cycles_1g25_n$ratio = $&high_cycles"
+      echo "release_latency_cycles_1g25_n$ratio = $&latency"
+      echo "fb_low_peak_v_1g25_n$ratio = $&low_peak"
+      echo "fb_high_dip_v_1g25_n$ratio = $&high_dip"
     end
   end
 end
@@ -168,12 +180,73 @@ foreach tfall 20.93 20.95 20.97
   echo "late_release_latency_cycles_$step = $&latency"
 end
 
+* ck stopped after 41 cycles, low or held high, for 10 us, rst raised mid-count with no ck edge after it
+* the reset clamps alone must pull every node to a rail, and vdut then carries leakage only
+* vdut is averaged over the first and the last microsecond, because trap rings on its samples at the long steps
+alter vn0 dc = 0
+alter vn1 dc = $&vdd
+alter @vck[pulse] = [ 0 $&vdd 0 60p 60p 440p 1n 41 ]
+alter @vrst[pwl] = [ 0 $&vdd 20.3n $&vdd 20.36n 0 40.3n 0 40.36n $&vdd ]
+foreach level 0 1
+  if $level = 0
+    set parked = ck_low
+    alter @vhold[pwl] = [ 0 0 1u 0 ]
+  else
+    set parked = ck_high
+    alter @vhold[pwl] = [ 0 0 40.2n 0 40.26n $&vdd ]
+  end
+  tran 20p 10.1u 0 2n
+  let worst = 0
+  set worst_node = none
+  foreach node rstb a0 run1 a8 rstq rsyncb rsync a1 q1 a2 q2b a3 q3 a4 q4b q4 a5 q5 a6 armed armedb a7 fbb fb a b nor01 xt0.b xt8.b xt1.b xt2.b xt3.b xt4.b xt5.b xt6.b xt7.b
+    meas tran top max v(xdut.$node) from=0.1u to=10.1u
+    meas tran bottom min v(xdut.$node) from=0.1u to=10.1u
+    let excursion = top
+    if vdd - bottom < top
+      let excursion = vdd - bottom
+    end
+    if excursion > worst
+      let worst = excursion
+      set worst_node = $node
+    end
+  end
+  let ck_top = 0
+  let ck_bottom = 0
+  meas tran ck_top max v(ck) from=0.1u to=10.1u
+  meas tran ck_bottom min v(ck) from=0.1u to=10.1u
+  meas tran ipark avg i(vdut) from=9.1u to=10.1u
+  meas tran iearly avg i(vdut) from=0.1u to=1.1u
+  let worst_mv = worst * 1000
+  let park_na = -ipark * 1e9
+  let early_na = -iearly * 1e9
+  let fb_v = v(fb)[length(v(fb)) - 1]
+  if worst > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if ck_top - ck_bottom > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if fb_v > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  echo "park_worst_node_$parked: $worst_node"
+  echo "park_worst_excursion_mv_$parked = $&worst_mv"
+  echo "park_fb_v_$parked = $&fb_v"
+  echo "park_supply_na_$parked = $&park_na"
+  echo "park_supply_early_na_$parked = $&early_na"
+end
+alter @vhold[pwl] = [ 0 0 1u 0 ]
+alter @vrst[pwl] = [ 0 $&vdd 20.3n $&vdd 20.36n 0 ]
+
 * fmax at ratio 9, which has the slowest feedback gate
 alter vn0 dc = $&vdd
 alter vn1 dc = 0
 set top_freq = 0
 set broken = 0
-foreach freq 1.5 2.0 2.4 2.6 2.8 3.0
+foreach freq 1.25 1.5 1.6 1.7 1.8 1.9 2.0 2.2 2.4 2.6 2.8 3.0
   let period = 1e-9 / $freq
   let half = period / 2 - 40e-12
   alter @vck[pulse] = [ 0 $&vdd 0 40p 40p $&half $&period ]

@@ -1,20 +1,23 @@
-* prescaler testbench, divide by 16 at 1.0 ghz
+* prescaler testbench, divide by 16 at 1.0 and 1.25 ghz, and ck parked with en low
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/prescaler.spice
 .temp 27
 .param vsup=1.8
+.csparam vsup={vsup}
 .options method=trap
 
 * supplies, the prescaler on its own source for power
 Vdut vdut 0 {vsup}
 Vaux vaux 0 {vsup}
 
-* clock through 50 ohm and two kit inverters
+* clock through 50 ohm and two kit cells, hold parks ck high
 Vck cksrc 0 pulse(0 {vsup} 0 60p 60p 440p 1n)
 Rck cksrc ck0 50
-Xck1 ck0 0 0 vaux vaux ck1 sky130_fd_sc_hd__inv_2
+Vhold holdsrc 0 pwl(0 0 1u 0)
+Rhold holdsrc hold 50
+Xck1 ck0 hold 0 0 vaux vaux ck1 sky130_fd_sc_hd__nor2_2
 Xck2 ck1 0 0 vaux vaux ck sky130_fd_sc_hd__inv_4
 
 * enable through a kit buffer, on at 10.3 ns and off at 62.3 ns
@@ -42,65 +45,143 @@ C6 ph6 0 2f
 C7 ph7 0 2f
 
 .control
-let vdd = 1.8
-let period = 1e-9
+let vdd = vsup
 let half_vdd = vdd / 2
-tran 20p 70n
+set fails = 0
 
-meas tran ten when v(en)=$&half_vdd rise=1
-meas tran tck1 when v(ck)=$&half_vdd rise=1 td=$&ten
-meas tran ref_rise when v(ph0)=$&half_vdd rise=2 td=$&ten
-meas tran ref_next when v(ph0)=$&half_vdd rise=3 td=$&ten
-meas tran first_rise when v(ph0)=$&half_vdd rise=1 td=$&ten
-let ph0_period_ns = (ref_next - ref_rise) * 1e9
-let en_latency = floor((first_rise - tck1) / period) + 1
+foreach freq 1.0 1.25
+  let period = 1e-9 / $freq
+  let half = period / 2 - 60e-12
+  alter @vck[pulse] = [ 0 $&vdd 0 60p 60p $&half $&period ]
+  let tstep = period / 50
+  tran $&tstep 70n
 
-* every phase rises i clocks after ph0 and falls 8 clocks after it rises
-let order_ok = 1
-foreach i 0 1 2 3 4 5 6 7
-  let trise = -1
-  let tfall = -1
-  let tnext = -1
-  meas tran trise when v(ph$i)=$&half_vdd rise=2 td=$&ten
-  meas tran tfall when v(ph$i)=$&half_vdd fall=2 td=$&ten
-  meas tran tnext when v(ph$i)=$&half_vdd rise=3 td=$&ten
-  let rise_slot = (trise - ref_rise) / period
-  let high_slots = (tfall - trise) / period
-  let ph_period = (tnext - trise) / period
-  if abs(rise_slot - $i) > 0.3
-    let order_ok = 0
+  meas tran ten when v(en)=$&half_vdd rise=1
+  meas tran tck1 when v(ck)=$&half_vdd rise=1 td=$&ten
+  meas tran ref_rise when v(ph0)=$&half_vdd rise=2 td=$&ten
+  meas tran ref_next when v(ph0)=$&half_vdd rise=3 td=$&ten
+  meas tran first_rise when v(ph0)=$&half_vdd rise=1 td=$&ten
+  let ph0_period = (ref_next - ref_rise) / period
+  let en_latency = floor((first_rise - tck1) / period) + 1
+
+  * every phase rises i clocks after ph0 and falls 8 clocks after it rises
+  let order_ok = 1
+  foreach i 0 1 2 3 4 5 6 7
+    let trise = -1
+    let tfall = -1
+    let tnext = -1
+    meas tran trise when v(ph$i)=$&half_vdd rise=2 td=$&ten
+    meas tran tfall when v(ph$i)=$&half_vdd fall=2 td=$&ten
+    meas tran tnext when v(ph$i)=$&half_vdd rise=3 td=$&ten
+    let rise_slot = (trise - ref_rise) / period
+    let high_slots = (tfall - trise) / period
+    let ph_period = (tnext - trise) / period
+    if abs(rise_slot - $i) > 0.3
+      let order_ok = 0
+    end
+    if abs(high_slots - 8) > 0.3
+      let order_ok = 0
+    end
+    if abs(ph_period - 16) > 0.01
+      let order_ok = 0
+    end
   end
-  if abs(high_slots - 8) > 0.3
-    let order_ok = 0
+
+  * all phases low with en off
+  let off_peak = 0
+  let idle_from = ten - 5e-9
+  let stop_from = 64e-9
+  foreach i 0 1 2 3 4 5 6 7
+    meas tran before max v(ph$i) from=1n to=$&idle_from
+    meas tran after max v(ph$i) from=$&stop_from to=70n
+    if before > off_peak
+      let off_peak = before
+    end
+    if after > off_peak
+      let off_peak = after
+    end
   end
-  if abs(ph_period - 16) > 0.01
-    let order_ok = 0
+
+  meas tran iavg avg i(vdut) from=$&ref_rise to=$&ref_next
+  let power_uw = -iavg * vdd * 1e6
+
+  if order_ok = 0
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if abs(ph0_period - 16) > 0.01
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if off_peak > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+
+  if $freq = 1.0
+    let ph0_period_ns = ph0_period * period * 1e9
+    echo "ph0_period_ns = $&ph0_period_ns"
+    echo "order_ok = $&order_ok"
+    echo "en_latency_cycles = $&en_latency"
+    echo "off_peak_v = $&off_peak"
+    echo "power_uw = $&power_uw"
+  else
+    echo "ph0_period_cycles_1g25 = $&ph0_period"
+    echo "order_ok_1g25 = $&order_ok"
+    echo "en_latency_cycles_1g25 = $&en_latency"
+    echo "power_uw_1g25 = $&power_uw"
   end
 end
 
-* all phases low with en off
-let off_peak = 0
-let idle_from = ten - 5e-9
-let stop_from = 64e-9
-foreach i 0 1 2 3 4 5 6 7
-  meas tran before max v(ph$i) from=1n to=$&idle_from
-  meas tran after max v(ph$i) from=$&stop_from to=70n
-  if before > off_peak
-    let off_peak = before
+* ck stopped after 41 cycles, low or held high, for 10 us, en dropped mid-count with no ck edge after it
+* the enable clamps alone must pull every node to a rail, and vdut then carries leakage only
+* vdut is averaged over the first and the last microsecond, because trap rings on its samples at the long steps
+alter @vck[pulse] = [ 0 $&vdd 0 60p 60p 440p 1n 41 ]
+alter @ven[pwl] = [ 0 0 10.3n 0 10.36n $&vdd 40.3n $&vdd 40.36n 0 ]
+foreach level 0 1
+  if $level = 0
+    set parked = ck_low
+    alter @vhold[pwl] = [ 0 0 1u 0 ]
+  else
+    set parked = ck_high
+    alter @vhold[pwl] = [ 0 0 40.2n 0 40.26n $&vdd ]
   end
-  if after > off_peak
-    let off_peak = after
+  tran 20p 10.1u 0 2n
+  let worst = 0
+  set worst_node = none
+  foreach node enb a1 q1b xs2.a q2 xs3.a q3b xs4.a q4 xs5.a q5b xs6.a q6 xs7.a q7b xs8.a q8 q8b ph0 ph1b ph1 ph2 ph3b ph3 ph4 ph5b ph5 ph6 ph7b ph7 xt1.b xs2.xt.b xs3.xt.b xs4.xt.b xs5.xt.b xs6.xt.b xs7.xt.b xs8.xt.b
+    meas tran top max v(xdut.$node) from=0.1u to=10.1u
+    meas tran bottom min v(xdut.$node) from=0.1u to=10.1u
+    let excursion = top
+    if vdd - bottom < top
+      let excursion = vdd - bottom
+    end
+    if excursion > worst
+      let worst = excursion
+      set worst_node = $node
+    end
   end
+  meas tran ck_top max v(ck) from=0.1u to=10.1u
+  meas tran ck_bottom min v(ck) from=0.1u to=10.1u
+  meas tran ipark avg i(vdut) from=9.1u to=10.1u
+  meas tran iearly avg i(vdut) from=0.1u to=1.1u
+  let worst_mv = worst * 1000
+  let park_na = -ipark * 1e9
+  let early_na = -iearly * 1e9
+  if worst > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  if ck_top - ck_bottom > 0.1 * vdd
+    let count = $fails + 1
+    set fails = "$&count"
+  end
+  echo "park_worst_node_$parked: $worst_node"
+  echo "park_worst_excursion_mv_$parked = $&worst_mv"
+  echo "park_supply_na_$parked = $&park_na"
+  echo "park_supply_early_na_$parked = $&early_na"
 end
-
-meas tran iavg avg i(vdut) from=$&ref_rise to=$&ref_next
-let power_uw = -iavg * vdd * 1e6
-
-echo "ph0_period_ns = $&ph0_period_ns"
-echo "order_ok = $&order_ok"
-echo "en_latency_cycles = $&en_latency"
-echo "off_peak_v = $&off_peak"
-echo "power_uw = $&power_uw"
+echo "fails = $fails"
 .endc
 
 .end

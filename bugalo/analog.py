@@ -7,24 +7,37 @@ from . import measure, spice
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BANDS = 63
+CELLS = 504
 FINE_BITS = 21
 BASE_CODE = 4096
 BAND_CODE = 512
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
+KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
-# the ring's simulated frequency depends on the largest time step (off by up
-# to 1.6 % at 200 ps, 0.1 % at 20 ps), so every deck that runs the ring uses this one
-MAX_STEP = "25p"
+ROOT = Path(__file__).resolve().parents[1]
+
+# the ring's simulated frequency depends on the largest time step, so every
+# deck that runs the ring uses this one
+MAX_STEP = "12.5p"
+ENABLE_TIME = 1e-9
+DCO_VECTORS = ["v(ck)", "v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 
 
-def band_bits(band):
-    return [1 if band > index else 0 for index in range(BANDS)]
+def array_index(band, fine):
+    return 8 * band + (fine >> 6)
 
 
-def fine_bits(fine):
+def cell_bits(band, fine):
+    """Array cells 0 to 503, in band_dac."""
+    top = array_index(band, fine)
+    return [1 if top > index else 0 for index in range(CELLS)]
+
+
+def fine_bits(band, fine):
+    """Binary cells of fine & 63, then array cells 504 to 518, in dco_core."""
+    top = array_index(band, fine)
     binary = [(fine >> index) & 1 for index in range(6)]
-    msb = fine >> 6
-    return binary + [1 if msb > index else 0 for index in range(15)]
+    return binary + [1 if top > CELLS + index else 0 for index in range(15)]
 
 
 def total_code(band, fine):
@@ -45,64 +58,150 @@ def corner_name():
 def preamble(title):
     header, netlist = spice.header_and_netlist()
     return [title, f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+            f".include {ROOT / 'circuits' / 'bugalo_analog.spice'}",
             ".options method=trap reltol=2e-3 klu",
             "vsupply vpwr 0 {vdd}"]
-
-
-def static_bits(prefix, bits):
-    return [f"v{prefix}{index} {prefix}{index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)]
 
 
 def node_list(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
-def dco_deck(band, fine, settle_ns=15.0, window_ns=25.0):
-    step_ps = 25
+def driven_lines():
+    """Analog inputs that the logic drives, each through one kit inverter."""
+    return ([f"cell{index}" for index in range(CELLS)] + [f"fine{index}" for index in range(FINE_BITS)]
+            + ["bias_en", "dco_en", "presc_en", "div_rst", "n0", "n1"])
+
+
+RECEIVED_LINES = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in range(8)]
+
+
+def analog_top(driven=None):
+    """The whole analog side with its kit drivers, receivers and loads, shared by every deck.
+
+    Each driven line X comes from a kit inverter whose input is X_a, and each
+    received line X goes into a kit inverter whose output is X_cell.
+    """
+    driven = driven_lines() if driven is None else driven
+    lines = [f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {KIT_INVERTER}" for node in driven]
+    lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {KIT_INVERTER}" for node in RECEIVED_LINES]
+    lines += [
+        "xanalog ref " + node_list("cell", CELLS) + " " + node_list("fine", FINE_BITS)
+        + " bias_en dco_en presc_en div_rst n0 n1 dec fb " + node_list("ph", 8)
+        + " ck clk_out vpwr 0 bugalo_analog",
+        "clink clk_out 0 0.5p",
+    ]
+    return lines
+
+
+def code_levels(band, fine, ratio=10):
+    return dict(zip(driven_lines(), cell_bits(band, fine) + fine_bits(band, fine) + [1, 1, 1, 1]
+                    + [(ratio - 8) & 1, (ratio - 8) >> 1]))
+
+
+def static_drive(band, fine, ratio=10, step=None, schedule=()):
+    """Codes with bias and prescaler on and divider in reset, and the ring started by an edge.
+
+    The code lines come straight from sources, which at DC gives the levels
+    of the kit drivers in the loop deck at a fraction of the cost. step is
+    one (band, fine, time) change; schedule is a list of (time, band, fine).
+    """
+    changes = [(step[2], step[0], step[1])] if step else list(schedule)
+    levels = [code_levels(band, fine, ratio)] + [code_levels(b, f, ratio) for _, b, f in changes]
+    lines = []
+    for node in levels[0]:
+        if node == "dco_en":
+            continue
+        if all(level[node] == levels[0][node] for level in levels):
+            lines.append(f"v{node} {node} 0 {{vdd*{levels[0][node]}}}")
+            continue
+        points = [f"0 {{vdd*{levels[0][node]}}}"]
+        for (time, _, _), before, after in zip(changes, levels, levels[1:]):
+            if before[node] != after[node]:
+                points.append(f"{time * 1e9:.3f}n {{vdd*{before[node]}}} {time * 1e9 + 0.05:.3f}n {{vdd*{after[node]}}}")
+        lines.append(f"v{node} {node} 0 pwl(" + " ".join(points) + ")")
+    lines.append(f"vdco_en_a dco_en_a 0 pwl(0 {{vdd}} {ENABLE_TIME * 1e9:.3f}n {{vdd}} "
+                 f"{ENABLE_TIME * 1e9 + 0.05:.3f}n 0)")
+    lines += ["vref_source ref_source 0 0", "rref ref_source ref 50", "vrst_n rst_n 0 {vdd}"]
+    return lines
+
+
+def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=()):
     stop_ns = settle_ns + window_ns
     lines = preamble(f"dco characterisation band {band} fine {fine}")
-    lines += static_bits("band", band_bits(band))
-    lines += static_bits("fine", fine_bits(fine))
+    lines += static_drive(band, fine, step=step, schedule=schedule)
+    lines += analog_top(driven=["dco_en"])
     lines += [
-        "ven en 0 {vdd}",
-        "vrst rst 0 0",
-        "vn0 n0 0 0",
-        "vn1 n1 0 {vdd}",
-        "xbias en nbias vpwr 0 bias",
-        f"xband {node_list('band', BANDS)} nbias iband vpwr 0 band_dac",
-        f"xdco {node_list('fine', FINE_BITS)} iband nbias en ck vpwr 0 dco_core",
-        "xdivider ck rst n0 n1 fb vpwr 0 divider",
-        "xprescaler ck 0 " + node_list("ph", 8) + " vpwr 0 prescaler",
-        "xbuffer ck out vpwr 0 clock_buffer",
-        "cload out 0 0.5p",
-        "cfb fb 0 10f",
-        f".tran {step_ps}p {stop_ns}n 0 {MAX_STEP}",
+        f".tran {max_step} {stop_ns}n 0 {max_step}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        f"meas tran supply_current avg i(vsupply) from={settle_ns}n to={stop_ns}n",
-        "print supply_current",
-        "wrdata ck.dat v(ck)",
+        "wrdata ck.dat " + " ".join(DCO_VECTORS),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def dco_frequency(band, fine, folder, settle=15e-9):
+def dco_frequency(band, fine, folder, settle=30e-9, window=20e-9):
     """Frequency in GHz and power in mW of the DCO at one code, with its real loads."""
-    values, _ = spice.run(dco_deck(band, fine, settle_ns=settle * 1e9), folder, name=f"dco_b{band}_f{fine}")
-    if "supply_current" not in values:
-        raise spice.SimulationError(f"dco band {band} fine {fine}: no supply current printed in {folder}")
-    data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
-    swing = np.ptp(data["v(ck)"][data["time"] > settle])
+    point = dco_operating_point(band, fine, folder, settle, window)
+    return point["frequency_ghz"], point["power_mw"]
+
+
+def dco_operating_point(band, fine, folder, settle=30e-9, window=20e-9):
+    """Frequency, power, nbias and iband of the DCO at one code, averaged over the window."""
+    spice.run(dco_deck(band, fine, settle_ns=settle * 1e9, window_ns=window * 1e9), folder, name=f"dco_b{band}_f{fine}")
+    return window_average(Path(folder) / "ck.dat", (settle, settle + window), f"dco band {band} fine {fine}")
+
+
+def window_average(data_path, window, label):
+    """The DCO's figures over a window of a dco deck's record."""
+    data = measure.read_wrdata(data_path, DCO_VECTORS)
+    time = data["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    swing = np.ptp(data["v(ck)"][inside])
     if swing < supply() / 2:
-        raise spice.SimulationError(f"dco band {band} fine {fine}: ck swings only {swing:.3f} V, the ring does not run")
-    rising = measure.edges(data["time"], data["v(ck)"], supply() / 2)
-    rising = rising[rising > settle]
+        raise spice.SimulationError(f"{label}: ck swings only {swing:.3f} V, the ring does not run")
+    rising = measure.edges(time, data["v(ck)"], supply() / 2)
+    rising = rising[(rising >= window[0]) & (rising <= window[1])]
     if rising.size < 5:
-        raise spice.SimulationError(f"dco band {band} fine {fine}: {rising.size} edges after start-up in {folder}")
-    frequency = (rising.size - 1) / (rising[-1] - rising[0]) / 1e9
-    return frequency, -values["supply_current"] * supply() * 1e3
+        raise spice.SimulationError(f"{label}: {rising.size} edges in the window of {data_path}")
+    return {"frequency_ghz": (rising.size - 1) / (rising[-1] - rising[0]) / 1e9,
+            "power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply() * 1e3),
+            "nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
+            "iband": float(np.mean(data["v(xanalog.iband)"][inside]))}
+
+
+def dco_step(band, fine, later_fine, step_time, stop, folder):
+    """The DCO's figures before a fine-code step at step_time, and the step's time constant."""
+    deck = dco_deck(band, fine, settle_ns=step_time * 1e9, window_ns=(stop - step_time) * 1e9,
+                    step=(band, later_fine, step_time))
+    spice.run(deck, folder, name=f"dco_step_b{band}_f{fine}_{later_fine}")
+    settled = ENABLE_TIME + 28e-9
+    before = window_average(Path(folder) / "ck.dat", (settled, step_time), f"dco band {band} fine {fine}")
+    data = measure.read_wrdata(Path(folder) / "ck.dat", DCO_VECTORS)
+    rising = measure.edges(data["time"], data["v(ck)"], supply() / 2)
+    before["tau"], _, before["stepped_ghz"] = measure.step_time_constant(rising[rising > settled], step_time)
+    before["stepped_ghz"] /= 1e9
+    return before
+
+
+def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9):
+    """The DCO's figures at each (band, fine) of codes, held one after another in one run.
+
+    The first code is held for settle + measure_last after the enable edge,
+    every later one for dwell, and each is measured over its last measure_last.
+    """
+    codes = list(codes)
+    starts = [0.0] + [settle + measure_last + index * dwell for index in range(len(codes) - 1)]
+    stop = starts[-1] + (dwell if len(codes) > 1 else settle + measure_last)
+    schedule = [(start, band, fine) for start, (band, fine) in zip(starts[1:], codes[1:])]
+    deck = dco_deck(*codes[0], settle_ns=settle * 1e9, window_ns=(stop - settle) * 1e9, schedule=schedule)
+    name = "staircase_" + "_".join(f"b{band}f{fine}" for band, fine in codes[:2])
+    spice.run(deck, folder, name=name)
+    ends = starts[1:] + [stop]
+    return {code: window_average(Path(folder) / "ck.dat", (end - measure_last, end), f"dco band {code[0]} fine {code[1]}")
+            for code, end in zip(codes, ends)}

@@ -8,7 +8,7 @@ import numpy as np
 from . import analog, spice
 
 WORKERS = 4
-EDGE_BANDS = (0, 1, 19, 20, 62, 63)
+EDGE_BANDS = (0, 1, 62, 63)
 
 
 def work_folder():
@@ -18,13 +18,26 @@ def work_folder():
         raise spice.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
 
 
-def measure(points, folder):
+def staircases(groups, folder, dwell, measure_last=10e-9):
+    """Frequency in GHz and power in mW at every code of each group, one staircase run a group, side by side."""
+    def one(item):
+        index, codes = item
+        return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=dwell, measure_last=measure_last)
+
+    measured = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for result in pool.map(one, enumerate(groups)):
+            measured.update({code: (point["frequency_ghz"], point["power_mw"]) for code, point in result.items()})
+    return measured
+
+
+def measure(points, folder, settle=30e-9, window=20e-9):
     """Frequency in GHz and power in mW of the DCO at each (band, fine)."""
     points = sorted(set(points))
 
     def one(point):
         band, fine = point
-        return point, analog.dco_frequency(band, fine, folder / f"dco_b{band}_f{fine}")
+        return point, analog.dco_frequency(band, fine, folder / f"dco_b{band}_f{fine}", settle, window)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return dict(pool.map(one, points))
@@ -69,8 +82,10 @@ def overlap_pct(measured, bands):
 
 def main():
     folder = work_folder()
-    points = [(band, fine) for band in EDGE_BANDS for fine in (0, 1023)]
-    measured = measure(points, folder)
+    # the range rows need no better than 0.1 %, so each code is held 30 ns,
+    # of which the last 20 ns hold at least five cycles at the lowest code
+    groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
+    measured = staircases(groups, folder, dwell=30e-9, measure_last=20e-9)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
     print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")

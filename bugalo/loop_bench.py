@@ -1,11 +1,12 @@
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, measure, spice
+from . import analog, dco_bench, logic_bench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "bugalo_cosim.so"
@@ -15,13 +16,33 @@ RESET_RELEASE = 52e-9
 RATIO = 10
 LOCK_WINDOW = 16
 PHASE_STEP = 300e-12
-CYCLES_AFTER_RELEASE = 80
+REFERENCE_STEP = 200e-12
+LOCK_CYCLES = 220
+STEP_CYCLES = 60
+TRANSISTOR_STEP = 100e-12
+TRANSISTOR_CYCLES = 10
+CORRECTION_CYCLES = 5
+
+# the transistor run holds the whole array and its 531 kit drivers
+TRANSISTOR_GB = 6.0
+SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
+PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"
-POWER_WAIT = 72
+HOLD_WAIT = 4
+HOLD_END = 5e-9
+DIVIDER_COUNT = 0
+RING_SETTLE = 28e-9
+
+# the settling run has no ring, so its quiet stretches may take longer steps
+SETTLING_STEP = "50p"
+
+# a 256-code step settles to 0.002 % within 20 ns, through the mirror's pole
+NEAR_DWELL = 30e-9
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
-LOGIC_OUTPUTS = ([f"band{index}" for index in reversed(range(analog.BANDS))]
-                 + [f"fine{index}" for index in reversed(range(analog.FINE_BITS))]
+# the wrapper's output vector; logic_bench.dac_stage() turns it into the DAC bits and controls
+LOGIC_OUTPUTS = ([f"row{row}" for row in reversed(range(65))] + [f"column{column}" for column in reversed(range(7))]
+                 + [f"binary{bit}" for bit in reversed(range(6))]
                  + ["bias_en", "dco_en", "presc_en", "div_rst", "n1", "n0", "lock", "fail"])
 LOGIC_INPUTS = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in reversed(range(8))]
 OBSERVED = ["lock", "fail"]
@@ -54,8 +75,20 @@ def calibration_deck(table, arguments, stop):
     control = " ".join(f"{code:.4f}" for code in [0.0, *codes])
     frequency = " ".join(f"{value:.6e}" for value in [frequencies[0], *frequencies])
     lines = ["bugalo calibration on the measured dco table"]
-    lines += ["acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_d") + " logic"]
+    lines += ["acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_cosim") + " logic"]
     lines += cosim_model("logic", arguments)
+    lines += logic_bench.dac_stage(source="_cosim", suffix="_d", delays=BRIDGE)
+
+    # array cells in groups, because an XSPICE instance of about 400 ports fails
+    array = [logic_bench.array_node(index) for index in range(519)]
+    groups = [array[first:first + 130] for first in range(0, len(array), 130)]
+    binary = [f"fine{bit}" for bit in range(6)]
+    for number, group in enumerate(groups):
+        lines.append(f"aarray{number} " + wrapped(group, "_d") + "\n+ " + wrapped(group, "_a") + " level")
+        lines.append(f"aarray_sum{number} " + wrapped(group, "_a") + f" array_count{number} array_sum")
+    lines.append("abinary " + wrapped(binary, "_d") + " " + wrapped(binary, "_a") + " level")
+    lines.append("abinary_sum " + wrapped(binary, "_a") + " binary_code binary_sum")
+    counts = " + ".join(f"v(array_count{number})" for number in range(len(groups)))
     lines += [
         "vref_control ref_control 0 0",
         "aref ref_control ref_d reference",
@@ -65,16 +98,10 @@ def calibration_deck(table, arguments, stop):
         f".model digitiser adc_bridge in_low=0.8 in_high=1.0 {BRIDGE}",
         "adec_low dec_d zero",
         ".model zero d_pulldown",
-        "aband " + wrapped([f"band{i}" for i in reversed(range(analog.BANDS))], "_d")
-        + "\n+ " + wrapped([f"band{i}" for i in reversed(range(analog.BANDS))], "_a") + " level",
-        "afine " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_d")
-        + "\n+ " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_a") + " level",
         ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
-        "aband_sum " + wrapped([f"band{i}" for i in reversed(range(analog.BANDS))], "_a") + " band_code band_sum",
-        ".model band_sum summer",
-        "afine_sum " + wrapped([f"fine{i}" for i in reversed(range(analog.FINE_BITS))], "_a") + " fine_code fine_sum",
-        ".model fine_sum summer in_gain=[" + " ".join(["64"] * 15 + ["32", "16", "8", "4", "2", "1"]) + "]",
-        f"btotal total 0 v = ({analog.BASE_CODE} + {analog.BAND_CODE} * v(band_code) + v(fine_code)) / 1000",
+        ".model array_sum summer",
+        ".model binary_sum summer in_gain=[1 2 4 8 16 32]",
+        f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({counts}) + v(binary_code)) / 1000",
         "adco total oscillator dco",
         f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 {BRIDGE}",
         "aprescaler_gate [oscillator presc_en_d] prescaler_clock gate",
@@ -107,29 +134,19 @@ def logic_run(table, folder, name, arguments, stop):
     return report
 
 
-def preset_arguments(presets, ratio=RATIO):
-    # the bias settles within 0.7 us at every corner, so the run waits 72 cycles, not 100
-    return [f"+n={ratio}", "+mode=1", f"+lock_window={LOCK_WINDOW}", f"+power_wait={POWER_WAIT}",
-            f"+preset_band={presets['cal_band']}",
-            f"+preset_fine={presets['cal_fine']}", f"+preset_kp={presets['cal_kp']}"]
-
-
 def calibrate(table, folder, ratio=RATIO):
-    """Presets from the calibration logic, then the release cycle of a start from those presets."""
-    presets = logic_run(table, folder, "calibration", [f"+n={ratio}", "+mode=0", "+lock_window=128"], 40e-6)
-    started = logic_run(table, folder, "preset_start", preset_arguments(presets, ratio), 3e-6)
-    presets["release_cycle"] = started["release_cycle"]
-    return presets
+    """Band, preset fine code and kp from the calibration logic on the measured DCO."""
+    return logic_run(table, folder, "calibration", [f"+n={ratio}", "+mode=0", "+lock_window=128"], 40e-6)
 
 
-def reference_pwl(stop, step_after, step, supply, edge=50e-12):
-    """Reference clock whose rising edges after step_after come late by step."""
+def reference_pwl(stop, steps, supply, edge=50e-12):
+    """Reference clock whose rising edges after each (time, delta) of steps move late by delta."""
     points = []
     index = 0
     start = 0.0
     while start < stop:
         nominal = index * REFERENCE_PERIOD + REFERENCE_OFFSET
-        start = nominal + (step if nominal > step_after else 0.0)
+        start = nominal + sum(delta for after, delta in steps if nominal > after)
         for time, level in ((start, 0), (start + edge, supply),
                             (start + REFERENCE_PERIOD / 2, supply), (start + REFERENCE_PERIOD / 2 + edge, 0)):
             points.append(f"{time * 1e12:.1f}p {level}")
@@ -138,49 +155,190 @@ def reference_pwl(stop, step_after, step, supply, edge=50e-12):
     return "vreference reference_source 0 pwl(0 0\n+ " + "\n+ ".join(rows) + ")"
 
 
-def loop_deck(presets, supply, release_time, stop):
-    lines = analog.preamble("bugalo transistor loop from presets")
-    lines.append(f".include {ROOT / 'circuits' / 'bugalo_analog.spice'}")
-    lines += ["acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_d") + " logic"]
-    lines += cosim_model("logic", preset_arguments(presets))
+def chunked(name, inputs, outputs, model, size=128):
+    """One bridge instance a chunk, because ngspice crashes on an instance line of about 600 nodes."""
+    return [f"a{name}{start} " + wrapped(inputs[start:start + size]) + "\n+ " + wrapped(outputs[start:start + size])
+            + f" {model}" for start in range(0, len(inputs), size)]
+
+
+def hold_arguments(presets, ratio=RATIO):
+    return [f"+n={ratio}", "+mode=2", f"+lock_window={LOCK_WINDOW}", f"+power_wait={HOLD_WAIT}",
+            f"+preset_band={presets['cal_band']}",
+            f"+preset_fine={presets['cal_fine']}", f"+preset_kp={presets['cal_kp']}"]
+
+
+def logic_stage(presets, ratio=RATIO):
+    """The logic in d_cosim and the stage that rebuilds its DAC bits and controls as NODE_d."""
+    lines = ["acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_cosim") + " logic"]
+    lines += cosim_model("logic", hold_arguments(presets, ratio))
+    lines += logic_bench.dac_stage(source="_cosim", suffix="_d", delays=BRIDGE,
+                                   hold=logic_bench.hold_bits(presets["cal_band"], presets["cal_fine"], ratio),
+                                   hold_end=HOLD_END)
+    return lines
+
+
+def interface_nodes():
+    driven = [node for node in logic_bench.STAGE_OUTPUTS if node not in OBSERVED]
+    if sorted(driven) != sorted(analog.driven_lines()) or sorted(LOGIC_INPUTS) != sorted(analog.RECEIVED_LINES):
+        raise spice.SimulationError("the cosim vectors and the analog side name different lines")
+    return driven
+
+
+def hold_release_cycle(presets, folder):
+    """Reference cycle of the divider release in a hold start, from the logic alone."""
+    lines = ["bugalo hold start timing",
+             "acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_d") + " logic"]
+    lines += cosim_model("logic", hold_arguments(presets))
     lines += [
-        reference_pwl(stop, release_time + 1e-9, PHASE_STEP, supply),
+        "vref_control ref_control 0 0",
+        "aref ref_control ref_d reference",
+        f".model reference d_osc cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 "
+        f"init_phase=0.5 {BRIDGE}",
+        "arst_high rst_n_d one",
+        ".model one d_pullup",
+        *(f"alow_{node} {node}_d zero" for node in ["dec"] + [f"ph{index}" for index in range(8)]),
+        ".model zero d_pulldown",
+        "vdummy dummy 0 0",
+        "rdummy dummy 0 1",
+        ".control",
+        f"tran 1n {(HOLD_WAIT + 8) * REFERENCE_PERIOD:.4e}",
+        ".endc",
+        ".end",
+    ]
+    _, log = spice.run("\n".join(lines) + "\n", folder, name="hold_timing")
+    report = dict((key, int(value)) for key, value in REPORT.findall(log.read_text()))
+    if "release_cycle" not in report:
+        raise spice.SimulationError(f"the hold start printed no release cycle; see {log}")
+    return report["release_cycle"]
+
+
+def loop_deck(presets, supply, release_time, stop, phase_step):
+    driven = interface_nodes()
+    lines = analog.preamble("bugalo transistor loop from presets")
+    lines += logic_stage(presets)
+    lines += [
+        reference_pwl(stop, [(release_time + 1e-9, phase_step)], supply),
         "rreference reference_source ref 50",
-        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {supply})",
+        "vreset reset_source 0 {vdd}",
         "rreset reset_source rst_n 50",
         f".model digitiser adc_bridge in_low={supply * 0.45:.3f} in_high={supply * 0.55:.3f} {BRIDGE}",
         f".model driver dac_bridge out_low=0 out_high={supply} out_undef={supply / 2} t_rise=50p t_fall=50p",
+        f".model inverter d_inverter {BRIDGE}",
     ]
 
-    # logic inputs through kit input cells, which invert
-    for node in LOGIC_INPUTS:
-        lines.append(f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {analog.KIT_INVERTER}")
+    # kit receivers invert, so the logic sees their complement
     lines.append("adigitise " + wrapped(LOGIC_INPUTS, "_cell") + "\n+ " + wrapped(LOGIC_INPUTS, "_n") + " digitiser")
     lines += [f"areceive_{node} {node}_n {node}_d inverter" for node in LOGIC_INPUTS]
 
-    # logic outputs through kit drivers; the logic drives their complement
-    driven = [node for node in LOGIC_OUTPUTS if node not in OBSERVED]
+    # kit drivers invert too, so the logic drives their input with the complement
     lines += [f"acomplement_{node} {node}_d {node}_n inverter" for node in driven]
-    lines.append("adrive " + wrapped(driven, "_n") + "\n+ " + wrapped(driven, "_a") + " driver")
-    for node in driven:
-        lines.append(f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {analog.KIT_INVERTER}")
+    lines += chunked("drive", [node + "_n" for node in driven], [node + "_a" for node in driven], "driver")
     lines.append("aobserve " + wrapped(OBSERVED, "_d") + " " + wrapped(OBSERVED) + " driver")
-    lines.append(f".model inverter d_inverter {BRIDGE}")
 
+    lines += analog.analog_top()
     lines += [
-        "xanalog ref " + " ".join(f"band{i}" for i in range(analog.BANDS))
-        + "\n+ " + " ".join(f"fine{i}" for i in range(analog.FINE_BITS))
-        + "\n+ bias_en dco_en presc_en div_rst n0 n1 dec fb " + " ".join(f"ph{i}" for i in range(8))
-        + " ck clk_out vpwr 0 bugalo_analog",
-        "clink clk_out 0 0.5p",
-        ".save v(ref) v(fb) v(clk_out) v(lock) v(dec)",
-        f".tran 25p {stop:.4e} 0 {analog.MAX_STEP}",
+        ".save " + " ".join(PROBED),
+        f".tran {analog.MAX_STEP} {stop:.4e} 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        "wrdata loop.dat v(ref) v(fb) v(clk_out) v(lock) v(dec)",
+        "wrdata transistor.dat " + " ".join(PROBED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_table(table):
+    """d_osc control and frequency arrays: total code in thousands against Hz, flat below the table."""
+    codes = [0.0, *(table.codes / 1000)]
+    frequencies = [table.frequencies[0] * 1e9, *(table.frequencies * 1e9)]
+    return " ".join(f"{code:.4f}" for code in codes), " ".join(f"{value:.6e}" for value in frequencies)
+
+
+def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
+    """The loop with the transistor detector and the logic, and a behavioural oscillator, divider and prescaler.
+
+    The oscillator follows the frequency against total code measured at this
+    corner, behind the control mirror's measured pole. fb reaches the detector
+    through a kit buffer and dec returns through a kit inverter.
+    """
+    driven = interface_nodes()
+    cells = [node for node in driven if node.startswith("cell")]
+    binary = [f"fine{index}" for index in reversed(range(6))]
+    top = [node for node in driven if node.startswith("fine") and node not in binary]
+    control, frequency = oscillator_table(table)
+    lines = analog.preamble("bugalo settling run, behavioural oscillator and dividers")
+    lines += logic_stage(presets, ratio)
+    lines += [
+        reference_pwl(stop, steps, supply),
+        "rreference reference_source ref 50",
+        "arst_high rst_n_d one",
+        ".model one d_pullup",
+        f".model digitiser adc_bridge in_low={supply * 0.45:.3f} in_high={supply * 0.55:.3f} {BRIDGE}",
+        f".model driver dac_bridge out_low=0 out_high={supply} out_undef={supply / 2} t_rise=50p t_fall=50p",
+        f".model inverter d_inverter {BRIDGE}",
+        f".model gate d_and {BRIDGE}",
+        f".model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p {BRIDGE}",
+        ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
+
+        # detector on transistors, between kit cells
+        f"xfb_buffer fb_a 0 0 vpwr vpwr fb {analog.KIT_BUFFER}",
+        "xdetector ref fb dec vpwr 0 detector",
+        "cw_fb fb 0 5f",
+        f"xin_ref ref 0 0 vpwr vpwr ref_cell {analog.KIT_INVERTER}",
+        f"xin_dec dec 0 0 vpwr vpwr dec_cell {analog.KIT_INVERTER}",
+        "adigitise [ref_cell dec_cell] [ref_n dec_n] digitiser",
+        "areceive_ref ref_n ref_d inverter",
+        "areceive_dec dec_n dec_d inverter",
+    ]
+
+    # control current from the conducting cells, behind the mirror pole
+    lines += chunked("cell_level", [node + "_d" for node in cells], [node + "_v" for node in cells], "level")
+    lines += chunked("fine_level", [node + "_d" for node in top + binary], [node + "_v" for node in top + binary],
+                     "level")
+    array = [node + "_v" for node in cells + top]
+    counts = [f"array_count{start}" for start in range(0, len(array), 128)]
+    lines += [f"acount{start} " + wrapped(array[start:start + 128]) + f" array_count{start} count"
+              for start in range(0, len(array), 128)]
+    lines += [
+        ".model count summer",
+        "abinary " + wrapped([node + "_v" for node in binary]) + " binary_code binary",
+        ".model binary summer in_gain=[32 16 8 4 2 1]",
+        f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({' + '.join(f'v({name})' for name in counts)})"
+        " + v(binary_code)) / 1000",
+        "rpole total total_pole 1k",
+        f"cpole total_pole 0 {mirror_tau / 1e3:.4e}",
+        "aoscillator total_pole oscillator dco",
+        f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 {BRIDGE}",
+        "aring [oscillator dco_en_d bias_en_d] ck_d gate",
+
+        # divider released by div_rst, first fb edge on ck edge n
+        "arelease div_rst_d div_run inverter",
+        "adivider_gate [ck_d div_run] divider_clock gate",
+        f"adivider divider_clock fb_d divider",
+        f".model divider d_fdiv div_factor={ratio} high_cycles={ratio // 2} i_count={DIVIDER_COUNT} {BRIDGE}",
+        "afb_drive [fb_d] [fb_a] driver",
+
+        # prescaler for the counter windows
+        "aprescaler_gate [ck_d presc_en_d] prescaler_clock gate",
+    ]
+    for index in range(8):
+        data = "ph7_n" if index == 0 else f"ph{index - 1}_d"
+        inverted = "ph7_n" if index == 7 else f"ph{index}_n"
+        lines.append(f"aph{index} {data} prescaler_clock null null ph{index}_d {inverted} flop")
+    lines += [
+        "aobserve [ck_d lock_d] [clk_out lock] driver",
+        ".save " + " ".join(SAVED),
+        f".tran {SETTLING_STEP} {stop:.4e} 0 {SETTLING_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "run",
+        "wrdata settling.dat " + " ".join(SAVED),
         ".endc",
         ".end",
     ]
@@ -188,34 +346,74 @@ def loop_deck(presets, supply, release_time, stop):
 
 
 def characterise(folder, target_ghz):
-    coarse = dco_bench.measure([(band, 512) for band in (0, 16, 32, 48, 63)], folder)
+    """Frequency against code around the target, from staircase runs of the dco deck."""
+    # band 0 runs near 0.33 GHz at ff, so each coarse code is measured over 20 ns
+    coarse = dco_bench.staircases([[(0, 512), (16, 512), (32, 512)], [(48, 512), (63, 512)]], folder / "coarse",
+                                  dwell=30e-9, measure_last=20e-9)
     band = dco_bench.Table(coarse).band_for(target_ghz)
+
     # one point every 256 codes from the band below to two bands above
     near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
-    fine_points = dco_bench.measure(near, folder)
+    near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
+    fine_points = dco_bench.staircases([near[:3], near[3:]], folder / "near", dwell=NEAR_DWELL)
     return dco_bench.Table({**coarse, **fine_points}), {**coarse, **fine_points}
 
 
-def evaluate(data_path, supply, release_time):
-    data = measure.read_wrdata(data_path, ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"])
-    time = data["time"]
+def phase_trace(data, supply):
     half = supply / 2
+    time = data["time"]
     ref_edges = measure.edges(time, data["v(ref)"], half)
     fb_edges = measure.edges(time, data["v(fb)"], half)
+    out_edges = measure.edges(time, data["v(clk_out)"], half)
     reference_times, error = measure.phase_error(ref_edges, fb_edges, period=REFERENCE_PERIOD)
-    lock_levels = np.interp(reference_times + 1e-9, time, data["v(lock)"])
-    cycles = measure.lock_cycles(error, lock_levels, band=30e-12, threshold=half)
-    figures = {
-        "lock_cycles": cycles,
-        "initial_error_ps": error[0] * 1e12,
+    return ref_edges, fb_edges, out_edges, reference_times, error
+
+
+def evaluate_transistor(data_path, supply, release_time):
+    """Figures of the short run on transistors alone: preset, count and correction."""
+    data = measure.read_wrdata(data_path, PROBED)
+    time = data["time"]
+    ref_edges, fb_edges, out_edges, reference_times, error = phase_trace(data, supply)
+
+    # the ring starts on dco_en a few cycles before release; its first
+    # RING_SETTLE are left out, as in the characterisation decks
+    preset_window = (out_edges[0] + RING_SETTLE, release_time)
+    inside = (time >= preset_window[0]) & (time <= preset_window[1])
+    after = fb_edges[fb_edges > release_time]
+    counts = measure.counts_between(out_edges, after)
+    return {
+        "preset_ghz": measure.mean_frequency(out_edges, preset_window) / 1e9,
+        "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
+        "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
+        "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
+        "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD),
         "first_edge_ps": measure.first_edge_offset(ref_edges, fb_edges, release_time) * 1e12,
-        "fb_duty_pct": measure.duty(time[time > release_time], data["v(fb)"][time > release_time], half),
-    }
-    if cycles >= 2:
-        window = (reference_times[-cycles], reference_times[-1])
-        out_edges = measure.edges(time, data["v(clk_out)"], half)
-        figures["tie_pp_ps"] = measure.tie_pp(out_edges, window) * 1e12
-        figures["phase_mean_ps"] = float(np.mean(error[-cycles:]) * 1e12)
+        "fb_duty_pct": measure.duty(time[time > release_time], data["v(fb)"][time > release_time], supply / 2),
+        "transistor_count_errors": int(np.count_nonzero(counts != RATIO)),
+        "transistor_initial_error_ps": error[0] * 1e12,
+        "transistor_correction_ps": measure.correction_ps(error, CORRECTION_CYCLES),
+    }, reference_times, error
+
+
+def evaluate_settling(data_path, supply, plus_time, minus_time):
+    """Lock, limit-cycle TIE and step settling of the settling run."""
+    data = measure.read_wrdata(data_path, SAVED)
+    time = data["time"]
+    _, _, out_edges, reference_times, error = phase_trace(data, supply)
+    lock_levels = np.interp(reference_times + 1e-9, time, data["v(lock)"])
+
+    before = reference_times < plus_time
+    cycles = measure.lock_cycles(error[before], lock_levels[before], band=30e-12, threshold=supply / 2)
+    figures = {"lock_cycles": cycles}
+    if cycles >= 3:
+        locked = reference_times[before][-cycles:]
+        figures["tie_pp_ps"] = measure.tie_pp(out_edges, (locked[0], locked[-1])) * 1e12
+        figures["phase_mean_ps"] = float(np.mean(error[before][-cycles:]) * 1e12)
+
+    plus = int(np.searchsorted(reference_times, plus_time))
+    minus = int(np.searchsorted(reference_times, minus_time))
+    figures["settle_plus_cycles"] = measure.settle_time(error[:minus], plus)
+    figures["settle_minus_cycles"] = measure.settle_time(error, minus)
     return figures, reference_times, error
 
 
@@ -226,20 +424,51 @@ def main():
 
     table, measured = characterise(folder / "dco", target)
     presets = calibrate(table, folder / "calibration")
+    presets["release_cycle"] = hold_release_cycle(presets, folder / "hold")
     for name in ("cal_band", "cal_fine", "cal_kp", "release_cycle"):
         print(f"{name} = {presets[name]}")
+    print(f"table_ghz = {table.frequency(presets['cal_band'], presets['cal_fine']):.6f}")
+    release_time = REFERENCE_OFFSET + presets["release_cycle"] * REFERENCE_PERIOD
 
-    release_time = RESET_RELEASE + presets["release_cycle"] * REFERENCE_PERIOD
-    stop = release_time + CYCLES_AFTER_RELEASE * REFERENCE_PERIOD
-    deck = loop_deck(presets, supply, release_time, stop)
-    spice.run(deck, folder / "loop", name="loop")
-    figures, reference_times, error = evaluate(folder / "loop" / "loop.dat", supply, release_time)
+    # ten reference cycles on transistors alone, beside the rest
+    pool = ThreadPoolExecutor(max_workers=1)
+    transistor_run = pool.submit(
+        spice.run, loop_deck(presets, supply, release_time, release_time + TRANSISTOR_CYCLES * REFERENCE_PERIOD,
+                             TRANSISTOR_STEP), folder / "transistor", name="transistor", memory_gb=TRANSISTOR_GB)
+
+    # the characterisation deck at the preset for the node comparison, then
+    # the control mirror's pole from one array cell switched on
+    band, fine = presets["cal_band"], presets["cal_fine"]
+    preset = analog.dco_step(band, fine, fine + 64, 40e-9, 60e-9, folder / "preset")
+    mirror_tau = preset.pop("tau")
+    print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
+    report({f"deck_{name}": value for name, value in preset.items()})
+
+    # settling run, behavioural oscillator and dividers
+    plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
+    minus_time = plus_time + STEP_CYCLES * REFERENCE_PERIOD
+    steps = [(release_time + 1e-9, PHASE_STEP), (plus_time, REFERENCE_STEP), (minus_time, -REFERENCE_STEP)]
+    spice.run(settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD),
+              folder / "settling", name="settling")
+    transistor_run.result()
+    pool.shutdown()
+
+    settling, reference_times, error = evaluate_settling(folder / "settling" / "settling.dat", supply,
+                                                         plus_time, minus_time)
     (folder / "lock_transient.json").write_text(json.dumps(
         {"reference_us": (reference_times * 1e6).tolist(), "error_ps": (error * 1e12).tolist(),
-         "lock_cycles": figures["lock_cycles"], "corner": analog.corner_name()}))
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+         "lock_cycles": settling["lock_cycles"], "lock_end": int(np.searchsorted(reference_times, plus_time)),
+         "corner": analog.corner_name(), "run": "settling"}))
+    report(settling)
+    transistor, _, _ = evaluate_transistor(folder / "transistor" / "transistor.dat", supply, release_time)
+    transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / preset["frequency_ghz"] - 1) * 100
+    report(transistor)
     return 0
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -302,3 +302,87 @@ def first_edge_offset(ref_edges, fb_edges, release_time):
     first = later.min()
     nearest = ref[np.argmin(np.abs(ref - first))]
     return float(first - nearest)
+
+
+def mean_frequency(rising_edges, window):
+    """Mean frequency of the whole cycles between the first and last rising edges inside window."""
+    rising = np.asarray(rising_edges, dtype=float)
+    start, stop = window
+    if stop <= start:
+        raise ValueError(f"mean_frequency: empty window {window}")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"mean_frequency: {inside.size} edges in window {window}, need at least 3")
+    if np.any(np.diff(inside) <= 0):
+        raise ValueError("mean_frequency: edge times must increase")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def frequency_error_pct(rising_edges, window, target):
+    """Mean frequency over window against target, in percent (positive = fast)."""
+    if target <= 0:
+        raise ValueError(f"frequency_error_pct: target {target} is not positive")
+    return (mean_frequency(rising_edges, window) / target - 1) * 100
+
+
+def counts_between(fast_edges, slow_edges):
+    """Number of fast edges in each interval [slow_k, slow_k+1) between consecutive slow edges."""
+    fast = np.asarray(fast_edges, dtype=float)
+    slow = np.asarray(slow_edges, dtype=float)
+    if slow.size < 2:
+        raise ValueError("counts_between: need at least two slow edges")
+    if np.any(np.diff(fast) <= 0) or np.any(np.diff(slow) <= 0):
+        raise ValueError("counts_between: edge times must increase")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise ValueError("counts_between: the fast edges do not span the slow ones")
+    index = np.searchsorted(fast, slow, side="left")
+    return np.diff(index)
+
+
+def correction_ps(error, cycles):
+    """How far the phase error moved toward zero over the first cycles, in ps (negative = away)."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size <= cycles or cycles < 1:
+        raise ValueError(f"correction_ps: need more than {cycles} cycles of phase error, got {error.size}")
+    if error[0] == 0:
+        raise ValueError("correction_ps: the first phase error is zero, so no direction is defined")
+    return float((error[0] - error[cycles]) * np.sign(error[0]) * 1e12)
+
+
+def cycle_frequencies(rising_edges):
+    """Mid-times and frequencies of each cycle between consecutive rising edges."""
+    rising = np.asarray(rising_edges, dtype=float)
+    if rising.size < 2 or np.any(np.diff(rising) <= 0):
+        raise ValueError("cycle_frequencies: need at least two increasing edges")
+    return (rising[:-1] + rising[1:]) / 2, 1 / np.diff(rising)
+
+
+def step_time_constant(rising_edges, step_time, settle_cycles=3):
+    """Time constant of a first-order frequency step that starts at step_time.
+
+    Each cycle's frequency is the mean of f1 + (f0 - f1) exp(-(t - step_time) / tau)
+    over that cycle, and f0 is taken from the cycles before the step.
+    """
+    from scipy.optimize import least_squares
+
+    rising = np.asarray(rising_edges, dtype=float)
+    before = rising[rising <= step_time]
+    after = rising[rising > step_time]
+    if before.size < settle_cycles + 1 or after.size < 8:
+        raise ValueError("step_time_constant: too few cycles on one side of the step")
+    initial = (before.size - 1) / (before[-1] - before[0])
+    starts, stops = after[:-1], after[1:]
+    measured = 1 / (stops - starts)
+
+    def model(parameters):
+        final, tau = parameters
+        decay = tau * (np.exp(-(starts - step_time) / tau) - np.exp(-(stops - step_time) / tau))
+        return final + (initial - final) * decay / (stops - starts)
+
+    guess = [measured[-1], (after[-1] - step_time) / 5]
+    fit = least_squares(lambda parameters: (model(parameters) - measured) / initial, guess,
+                        bounds=([0, 1e-12], [np.inf, after[-1] - step_time]))
+    final, tau = fit.x
+    if abs(final - initial) < 1e-6 * initial:
+        raise ValueError("step_time_constant: the frequency did not step")
+    return float(tau), float(initial), float(final)

@@ -18,13 +18,16 @@ def lock_transient(run_folder, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot(cycles, record["error_ps"], marker=".", linewidth=0.8)
     held = record["lock_cycles"]
+    end = record["lock_end"]
     if held:
-        axes.axvspan(cycles[-held], cycles[-1], color="tab:green", alpha=0.15, label=f"locked, last {held} cycles")
+        axes.axvspan(cycles[end - held], cycles[end - 1], color="tab:green", alpha=0.15,
+                     label=f"locked, {held} cycles before the steps")
         axes.legend(loc="upper right")
     axes.axhline(0, color="black", linewidth=0.5)
-    axes.set_xlabel("reference cycle after the first fb edge")
+    axes.set_xlabel("reference cycle from the first fb edge (+300 ps, then +200 and -200 ps steps)")
     axes.set_ylabel("phase error at detector (ps)")
-    axes.set_title(f"transistor loop from presets, N = 10, {record['corner']} (schematic)")
+    axes.set_title(f"settling run from presets, N = 10, {record['corner']}: transistor detector,\n"
+                   "logic RTL, oscillator and dividers fitted to the schematic", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -1,6 +1,11 @@
+import contextlib
+import fcntl
+import json
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -20,7 +25,76 @@ def header_and_netlist():
         raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
+# a deck holding the whole DAC array needs gigabytes, because ngspice gives
+# every kit device its own model, so concurrent runs share the memory by claims
+CLAIMS = Path(os.environ.get("BUGALO_CLAIMS", Path(tempfile.gettempdir()) / "bugalo-ngspice-memory"))
+RESERVE_GB = 3.0
+ARRAY_GB = 3.5
+LIGHT_GB = 0.5
+CLAIM_TRIES = 3000
+CLAIM_WAIT = 2.0
+
+
+def memory_total_gb():
+    with open("/proc/meminfo") as handle:
+        for line in handle:
+            if line.startswith("MemTotal:"):
+                return int(line.split()[1]) / 2**20
+    raise SimulationError("/proc/meminfo has no MemTotal line")
+
+
+def deck_memory_gb(deck_text):
+    """Memory a run will claim: decks with the DAC array are heavy."""
+    return ARRAY_GB if (" band_dac" in deck_text or " bugalo_analog" in deck_text) else LIGHT_GB
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+@contextlib.contextmanager
+def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT):
+    """Hold a claim on the machine's memory while a run lasts, waiting while others hold too much."""
+    budget = memory_total_gb() - RESERVE_GB if budget is None else budget
+    CLAIMS.mkdir(parents=True, exist_ok=True)
+    token = f"{os.getpid()}-{time.monotonic_ns()}"
+
+    def update(change):
+        with open(CLAIMS / "lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            path = CLAIMS / "claims.json"
+            claims = json.loads(path.read_text()) if path.is_file() and path.stat().st_size else []
+            claims = [claim for claim in claims if _alive(claim["pid"])]
+            result = change(claims)
+            path.write_text(json.dumps(claims))
+            return result
+
+    def take(claims):
+        held = sum(claim["gb"] for claim in claims)
+        if claims and held + gigabytes > budget:
+            return False
+        claims.append({"pid": os.getpid(), "token": token, "gb": gigabytes})
+        return True
+
+    for _ in range(tries):
+        if update(take):
+            break
+        time.sleep(wait)
+    else:
+        raise SimulationError(f"no {gigabytes:.1f} GB of memory came free after {tries} tries")
+    try:
+        yield
+    finally:
+        update(lambda claims: claims.__setitem__(slice(None), [c for c in claims if c["token"] != token]))
+
+
+def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -28,8 +102,9 @@ def run(deck_text, folder, name="deck", timeout=3600):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+        with memory_claim(deck_memory_gb(deck_text) if memory_gb is None else memory_gb):
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

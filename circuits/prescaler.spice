@@ -1,5 +1,5 @@
-* tspc stages 2 and 3, q follows a at the rising ck edge
-.subckt prescaler_tail a ck q vdd vss
+* tspc stages 2 and 3, q follows a at the rising ck edge, held low while en is low
+.subckt prescaler_tail_low a ck q enb en vdd vss
 * precharged stage, wide pull-down so b falls before stage 3 can dip q
 Xp2 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xn2 b a m2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -9,7 +9,28 @@ Xn3 m2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xp3 q b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 Xn4 q b m3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xn5 m3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-.ends prescaler_tail
+
+* enable clamps, minimum size, off while the prescaler runs
+Xhb b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhq q enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends prescaler_tail_low
+
+* the same stages held high while en is low, clamping the input node as well
+.subckt prescaler_tail_high a ck q en vdd vss
+* precharged stage, wide pull-down so b falls before stage 3 can dip q
+Xp2 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xn2 b a m2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn3 m2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output latch, pull-down kept narrow
+Xp3 q b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xn4 q b m3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xn5 m3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+
+* enable clamps, minimum size, off while the prescaler runs
+Xha a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhq q en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends prescaler_tail_high
 
 * gated shift stage, q = a and en at the rising ck edge, output inverted
 .subckt prescaler_nand_stage d en ck qb vdd vss
@@ -18,23 +39,24 @@ Xne x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 Xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 Xpe y en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 Xpck a ck y vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xt a ck qb vdd vss prescaler_tail
+Xt a ck qb en vdd vss prescaler_tail_high
 .ends prescaler_nand_stage
 
 * gated shift stage from an inverted input, q = not db and en
-.subckt prescaler_nor_stage db enb ck q vdd vss
+.subckt prescaler_nor_stage db enb en ck q vdd vss
 Xnd a db vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 Xne a enb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 * three-high pull-up
 Xpe y1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xpd y2 db y1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xpck a ck y2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xt a ck q vdd vss prescaler_tail
+Xt a ck q enb en vdd vss prescaler_tail_low
 .ends prescaler_nor_stage
 
 .subckt prescaler ck en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * enable inverter
+* en low also clamps every tspc stage to the all-low ring pattern, so no node floats while ck is stopped
 Xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 Xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
@@ -52,16 +74,16 @@ Xp1q2 y2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 Xp1q3 y1 q3b y2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xp1q7 y1 q7b y2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xp1ck a1 ck y1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xt1 a1 ck q1b vdd vss prescaler_tail
+Xt1 a1 ck q1b en vdd vss prescaler_tail_high
 
 * shift chain, polarity alternates
-Xs2 q1b enb ck q2 vdd vss prescaler_nor_stage
+Xs2 q1b enb en ck q2 vdd vss prescaler_nor_stage
 Xs3 q2 en ck q3b vdd vss prescaler_nand_stage
-Xs4 q3b enb ck q4 vdd vss prescaler_nor_stage
+Xs4 q3b enb en ck q4 vdd vss prescaler_nor_stage
 Xs5 q4 en ck q5b vdd vss prescaler_nand_stage
-Xs6 q5b enb ck q6 vdd vss prescaler_nor_stage
+Xs6 q5b enb en ck q6 vdd vss prescaler_nor_stage
 Xs7 q6 en ck q7b vdd vss prescaler_nand_stage
-Xs8 q7b enb ck q8 vdd vss prescaler_nor_stage
+Xs8 q7b enb en ck q8 vdd vss prescaler_nor_stage
 
 * ring return inverter
 Xpl q8b q8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1

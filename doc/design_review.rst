@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - kp is set once at start-up. Heating from -40 to 105 C doubles the constant-gm current and every DAC LSB, so the proportional step doubles while the TIE row, measured at one temperature, still passes.
      - Risks tie_limit_cycle over temperature
      - Rescale kp at each band hop in proportion to the total code, which the gain windows relate to frequency.
-     - Not built yet. The model ramp with kp and TIE at both ends is pending.
+     - cocotb kp_rescaled_at_hops (tests/test_logic.py): kp 40 seeded at band 19, fine 600 becomes 41, 42 and 43 over three hops up, equal to round(40 T/T0) from the registers. The loop model rescales kp the same way and its ramp prints kp at both ends (22, 12, 22 at N = 8 and 30, 15, 30 at N = 10, model with default parameters), but the model bench is not in the sign-off run yet.
    * - 2
      - The model's table is indexed by 512 band + fine, so a band hop is perfect in the model and unit mismatch between a band unit and eight fine MSB cells is never seen.
      - Ramp rows blind to hop error
@@ -93,10 +93,95 @@ These cases were found by reading the plan. Each held for the plan as written.
    * - 3
      - A write of N in lock changes the divide ratio while the lock flag stays high, because the decisions stay balanced at the wrong frequency.
      - Wrong clock with lock asserted
-     - A write to N clears lock and restarts the start-up sequence.
-     - cocotb test of a write to N in lock (tests/test_logic.py). The counter check of the frequency while locked is not built yet.
+     - A write to N clears lock and restarts the start-up sequence. Lock also needs every lock window's DCO count within 0.3 % of N times the window, or within one count.
+     - cocotb ratio_write_clears_lock (a write of N from 10 to 9 in lock clears lock without a loss flag, and the loop relocks at 0.9 GHz) and lock_qualified_by_counter (balanced decisions 1 % off N fref never lock, 0.2 % off lock, 0.4 % off is loss of lock within two windows), tests/test_logic.py.
    * - 4
      - Averaging the settling times of the positive and negative steps lets two large opposite errors cancel.
      - model_agreement can pass on a wrong model
      - Each step's error is computed on its own and the larger one is reported.
      - tests/test_measure.py with unequal values in both orders.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop did not lock at tt. Its netlists, logic and waveform were read, and the suspect parts were simulated on their own. Rows 25 to 28 changed the DAC cells, and the change was read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - Before release the loop deck's DCO ran 0.11 % fast of the characterised frequency at the same code, and the ring's frequency moved 0.22 % between a 25 ps and a 2.5 ps maximum step.
+     - Presets wrong by more than kp
+     - The loop decks and the characterisation decks share one analog top (every block, wire estimates, link load, kit receivers), one set of numerics (trap, 12.5 ps maximum step) and one operating state before release (bias and prescaler on, divider in reset, ring started by an enable edge). The characterisation windows start 30 ns after the enable edge.
+     - The convergence run in doc/failures.rst. The loop bench prints loop.preset_error_pct and loop.deck_agreement_pct, the transistor run's frequency before release against N fref and against the characterisation deck at the same code, with nbias, iband and the supply power of both.
+   * - 16
+     - The loop deck powered the bias up inside the transient and released the loop while nbias still settled (0.3 % slow, rising one proportional step every 7 cycles).
+     - The transistor loop cannot lock
+     - The loop decks start from the DC operating point in a hold start: the cosimulation wrapper preloads the logic's registers and states, and the deck holds the preset lines through the operating point. The power-up sequence stays with the behavioural cold start.
+     - loop.preset_error_pct at every corner; tests/test_behavioural.py hold, cold and preset starts.
+   * - 17
+     - The dco bench tied the enable high at the operating point, so at ff the ring sat at its balance point and "did not start".
+     - Range rows without ff figures
+     - Every ring deck starts the ring with an enable edge through a kit inverter and checks ck's swing before it measures.
+     - dco bench at ff (band 0, fine 0 runs at 0.326 GHz at ff in a hand run of the dco deck).
+   * - 18
+     - At ss, -40 C, 1.71 V the control diode needs 1.45 V of source-gate voltage at the top code, so the top code reaches only 1.074 GHz and kp exceeds 63 LSB near 1 GHz.
+     - cal_fail at a crossing, range short on the extracted block
+     - A control mirror on pfet_01v8_lvt was tried: at that crossing its diode needs 1.01 V against 1.49 V at the top code (DC deck). It is not in the design yet, because its frequency span at the corners has not been run.
+     - Not fixed. Pending as control_mirror_headroom.
+   * - 19
+     - The level restorer's feedback holds its input at its output's mean, so ck runs at 54 to 56.5 % duty before mismatch.
+     - Duty row at its limit before mismatch
+     - A shorted replica inverter at the trip point was tried in dco_core alone: ck came out at 40.1 % (tt), 42.1 % (ss) and 38.0 % (ff), because ring3's edges are not symmetric. A duty-correction loop is needed.
+     - Not fixed. Pending as level_restorer_duty.
+   * - 20
+     - With ck stopped, the divider's and prescaler's TSPC nodes float and drift to mid-rail at 105 C.
+     - fb floating into the detector, crowbar current while the DCO is off
+     - Static clamps: rst holds every divider stage and a low en every prescaler stage at its reset value.
+     - Park sections of benches/divider.sp and benches/prescaler.sp, ck parked low and high for 10 us at ss and at ff, 105 C, 1.71 V: worst node within 5 mV of its rail, leakage only (at most 34 nA at ss and 0.97 uA at ff).
+   * - 21
+     - dec reached the integral's adder and the lock detector's compare in the half cycle after the falling edge (-3.6 ns and -7.6 ns on the slow library).
+     - Slack rows, wrong integral on silicon
+     - The integral's next values and the DAC cells for both decisions are computed from registers, and dec only selects. The lock detector and self-test count dec registered on the rising edge.
+     - cocotb dec_selects_only and pi_latency. The slack rows wait for the flow script.
+   * - 22
+     - A write of lock_window in lock missed the window's end compare, and a false loss of lock followed about 4000 cycles later.
+     - False loss-of-lock flag
+     - A write restarts the window, and the window ends at cycles of at least lock_window - 1.
+     - cocotb lock_window_write_in_lock.
+   * - 23
+     - Calibration kept running after a disable, restart or preset start, and a stale cal_fail left fail high on a locked loop.
+     - False fail flag
+     - Calibration and its flags clear on disable, a write of N and a preset start.
+     - cocotb disable_during_band_search and fail_cleared_by_preset_start.
+   * - 24
+     - A preset at band 0 below 192 + kp, or at band 63 above 832 - kp, was accepted, and the tracker then flagged out of band.
+     - A calibration that cannot succeed passes
+     - Calibration fails there.
+     - cocotb calibration_fail_band0, calibration_fail_band63 and calibration_accepts_inner_presets.
+   * - 25
+     - Every DAC cell switched its source on and off, so each turn-on kicked iband and nbias. A +-22 LSB toggle ran the DCO 0.088 % fast on average.
+     - The loop sees errors as large as kp at every decision
+     - Current-steering cells: each cell's source feeds a tail that one switch steers into iband and another, driven by an inverter in the block, into a dump node.
+     - bugalo/dac_bench.py at tt (one transient of the whole analog top, every line through a kit inverter): toggle error +0.0022 %, step error +0.0016 % on the second reference cycle, hop error +0.0005 %. Not run at ss and ff (pending as dac_bench_corners).
+   * - 26
+     - A fine step settles through the shared control mirror with a time constant near 3 ns, and a separate fast fine path would leave a phase step at every hop.
+     - A separate path breaks the ramp rows
+     - One control mirror for band and fine. Its measured step response goes into the settling run.
+     - The loop bench measures the mirror's time constant at each corner from one array cell switched on at the preset (loop.mirror_tau_ns) and puts it in the settling run's oscillator. dac_bench at tt: 3.0 ns.
+   * - 27
+     - A hop replaced one band unit by eight fine cells, a 3-sigma error near 23 LSB, which gave 300 to 650 ps of phase error in a loop model at the lowest kp.
+     - Breaks ramp_phase_error at the low-kp corner
+     - One thermometer array of 64-LSB cells for both DACs, addressed by the total code, so a hop moves no line.
+     - tests/test_benches.py test_hop_selects_the_same_cells; the cocotb drift_hop test; dac_bench at tt: a hop moves the DCO by 0.0005 %. The model ramp with the mismatch draw is not in the sign-off run yet.
+   * - 28
+     - A dump diode sized at tt sits 0.16 V above iband at ss, -40 C, so each toggle still moves charge.
+     - Eats the TIE budget for DAC effects
+     - The dump node is regulated to iband by a native follower driven from a matched pfet pair, with 64 units always flowing into it.
+     - DC deck of bias, band_dac and dco_core: dump minus iband within 45 mV at tt, 42 mV at ss, -40 C, 1.71 V and 14 mV at ff over band 0 fine 0 to band 63 fine 1023.

@@ -57,6 +57,9 @@ Divider stuck after a late reset release
 Prescaler ring of the wrong polarity
    With inverting TSPC stages and no extra inversion, the loop divided by two. Fix: the chain is inverted and one static inverter closes the feedback.
 
+TSPC nodes float with ck stopped
+   With the DCO off, ck rests and no TSPC output or precharged node is held. Over 10 µs at 105 °C the nodes leaked to mid-rail or flipped: at ss the divider's worst node moved the full 1.71 V with ck low and with ck high, drawing 6.8 to 10.6 µA with peaks near 90 µA, and the prescaler's worst node moved 1.35 V. Fix: static clamps. rst (divider) and a low en (prescaler) hold every stage at its reset value through one minimum-size device on the precharged or input node and one on the output, so the release still comes through the retiming flops. The worst node now moves under 5 mV at ss and at ff, 105 °C, 1.71 V, with ck parked either way, and the supply draws leakage only (at most 34 nA at ss and 0.97 µA at ff).
+
 Logic and cosimulation
 ----------------------
 
@@ -69,20 +72,64 @@ Plusargs lost and wide ports truncated in d_cosim
 Loop
 ----
 
-Transistor loop does not lock (open)
-   In the sign-off run the tt loop pulls the 265 ps error at release through zero in 8 cycles and then drifts early by about 20 ps a cycle for the remaining 70 cycles, ending at -1.5 ns. The DCO ran 0.17 % fast of the characterised frequency at the same static code in the 25 ns before release, and the fine code's integral, which fell by about 48 LSB, moved the frequency by about a third of what the gain windows measure at codes 256 and 768. Both point at the fine DAC near the preset (the binary cells and the MSB boundary at 576) and at the difference between the characterisation deck and the loop deck, neither of which is resolved. A run of the same tt loop with ki_shift = 3 instead of 5, outside CI, turned at -565 ps in cycle 36 and crossed zero in cycle 68, so the loop does acquire when its integral is fast enough for the preset's error. Not fixed.
+Transistor loop does not lock
+   In the first sign-off run the tt loop pulled the 265 ps error at release through zero in 8 cycles and then drifted early by about 20 ps a cycle, ending at -1.5 ns. Cause: the deck powered the bias up inside the transient and released the loop 0.72 µs later, while nbias was still settling (0.3 % slow, rising one proportional step every 7 cycles), and its 25 ps maximum step put the ring 0.2 % off the converged frequency. Fix: the loop decks start from the DC operating point in a hold start, with the bias, the DACs and the preset codes on and the divider in reset. The ring starts from an enable edge through a kit inverter, and every ring deck uses a 12.5 ps maximum step. The settling run at tt now locks 98 reference cycles after release and holds lock to the first reference step.
 
 Ring does not start at the lowest code at ff
-   At ff, −40 °C, band 0 and fine 0 (total code 4096), ck sits near 0.8 V and the ring does not oscillate, so the dco bench has no fmin at ff. Not fixed.
+   The dco bench found ck parked near 0.8 V at ff, −40 °C, band 0 and fine 0. Cause: the deck tied the enable high at the DC operating point, so the ring sat at its balance point and grew out of numerical noise too slowly. Fix: every deck starts the ring from an enable edge through a kit inverter and checks ck's swing before it measures.
+
+DCO fast for 30 ns after its enable edge
+   In a 200 ns run at tt (band 19, fine 554) the ring ran 0.3 % fast of its final frequency in its first 10 ns, 0.036 % fast from 15 to 25 ns and within 0.005 % only after 30 ns, while nbias did not move. Cause: iband settles as the ring's switching loads the control mirror, with a time constant near 5 ns. A window from 15 to 40 ns read 0.017 % fast. Fix: the characterisation decks measure from 30 to 50 ns, and the loop deck's preset window starts 28 ns after the ring's first edge.
+
+Transistor loop over 30 minutes with the cell array
+   With one thermometer array of 519 cells, each driven by its own kit inverter, the loop deck holds about 2400 transistors and 15031 circuit equations, and at a 10 ps step it ran 6.9 s of CPU for each nanosecond at tt (the dco deck with the loop deck's drivers, 20 ns in 137 s, of which 33 s were device loading for every 8 ns; without the 531 kit inverters 66 s). Settling from a 300 ps error, two 16-cycle lock windows and 20 locked cycles take about 200 reference cycles, near 4 hours. Fix: the loop bench uses the two runs that the specification allows for a loop that would take over 30 minutes. The settling run closes the transistor detector and the logic around an oscillator, divider and prescaler fitted to the corner (the frequency against total code from the characterisation runs, the control mirror's step response, the divider's first edge on ck edge N). The transistor run starts all seven blocks and the logic from the preset and runs ten reference cycles after release, which show the divide count and a correction of the right sign, and it measures the preset error.
 
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
 
 Frequency set by the time step
-   The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.1 % at 20 ps (1.0015 GHz converged at 5 ps, tt). The preset from the characterisation runs then did not match the loop run. Fix: every deck that runs the ring uses the same 25 ps maximum step.
+   The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.2 % at 25 ps, so presets from the characterisation runs did not hold in the loop run, whose XSPICE events shorten its steps. Fix: every deck that runs the ring uses trap integration and one maximum step of 12.5 ps, chosen from the convergence run below, so the characterisation and loop decks share their numerics and their absolute error stays near 0.045 %. The 10 ps step, 0.027 % from converged, was used until the current-steering array raised every ring deck's cost by half again, and the 20 % saving of 12.5 ps keeps the sign-off run within its time.
+
+   Convergence run (schematic, tt, the dco deck at band 19 and fine 554 with the loop deck's analog top: every DAC line through a kit inverter, wire estimates, 0.5 pF link load, ring started by an enable edge; frequency over 15 to 40 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Maximum step (ps)
+        - 25
+        - 12.5
+        - 10
+        - 8
+        - 5
+        - 2.5
+      * - Frequency (GHz)
+        - 1.004217
+        - 1.005903
+        - 1.006080
+        - 1.006186
+        - 1.006299
+        - 1.006355
+      * - Against 2.5 ps (%)
+        - −0.212
+        - −0.045
+        - −0.027
+        - −0.017
+        - −0.006
+        - 0
+
+   A 10 ps step costs 1.8 times a 25 ps step in that deck.
 
 Loop run over 30 minutes
-   With the 25 ps step, the 100-cycle power wait and 100 cycles after release took the tt run past 30 minutes. Fix: the power wait is a register (power_wait, reset value 100), which the loop run sets to 72 cycles because the bias settles within 0.7 µs at every corner, and the run ends 80 cycles after release.
+   With the 25 ps step, the 100-cycle power wait and 100 cycles after release took the first tt run past 30 minutes. Fix: the hold start removes the power wait from the transistor run, which now holds 4 reference cycles before release and 10 after it.
+
+Large XSPICE instances crash ngspice
+   The behavioural deck with the 533-bit d_cosim output vector died at load with a segmentation fault or "realloc: can't allocate -2147483648 bytes". Cause: ngspice 45 fails on any XSPICE instance of about 400 ports or more, whatever its model (d_cosim with 11 inputs and 390 outputs runs and with 391 fails, adc_bridge fails at 200 + 200, dac_bridge at 299 + 299). Fix: the wrapper's output vector carries the rows and columns of the cell array (86 bits), an XSPICE stage of one d_lut a line rebuilds the 525 DAC lines with one delay, and every bridge and summer is split into groups of at most 130.
+
+d_cosim outputs are zero at the operating point
+   The first hold-start deck showed code 0, bias_en 0 and div_rst 0 at time zero, although the preloaded logic drives the presets. Cause: d_cosim sets every output to zero at its initialisation and runs its first step only after the first accepted time point. Fix: the stage holds each line at the hold start's value until 5 ns, after which the logic's own outputs, equal to them, take over. A behavioural test shows the code unchanged from time zero to 300 ns.
+
+Preset start locks later with the counter check
+   With lock qualified by a counter window, the behavioural preset start locked at 5.12 µs. Cause: the prescaler started at release, so the first window's count was wrong and lock needed a third window. Fix: the prescaler starts with the ring and runs in lock.
 
 Bench measurements
 ------------------

@@ -1,24 +1,44 @@
 module bugalo_cosim (
     input  logic [10:0] din,
-    output logic [91:0] dout
+    output logic [85:0] dout
 );
 
-    logic        ref_clk;
-    logic        rst_n;
-    logic        dec;
-    logic [7:0]  ph;
-    logic [62:0] band;
-    logic [20:0] fine;
-    logic        bias_en;
-    logic        dco_en;
-    logic        presc_en;
-    logic        div_rst;
-    logic [1:0]  div_n;
-    logic        lock;
-    logic        fail;
+    logic         ref_clk;
+    logic         rst_n;
+    logic         dec;
+    logic [7:0]   ph;
+    logic [503:0] cells;
+    logic [20:0]  fine;
+    logic         bias_en;
+    logic         dco_en;
+    logic         presc_en;
+    logic         div_rst;
+    logic [1:0]   div_n;
+    logic         lock;
+    logic         fail;
 
     assign {ref_clk, rst_n, dec, ph} = din;
-    assign dout = {band, fine, bias_en, dco_en, presc_en, div_rst, div_n, lock, fail};
+    assign dout = {rows, columns, fine[5:0], bias_en, dco_en, presc_en, div_rst, div_n, lock, fail};
+
+    // ngspice 45 fails on an XSPICE instance of about 400 ports, so the
+    // array leaves as rows and columns and the deck rebuilds each cell as
+    // rows[r] | (rows[r - 1] & columns[c]) for cell 8r + c
+    logic [518:0] array;
+    logic [64:0]  rows;
+    logic [6:0]   columns;
+
+    assign array = {fine[20:6], cells};
+
+    always_comb begin
+        for (int r = 0; r < 64; r++)
+            rows[r] = array[8 * r + 7];
+        rows[64] = array[518];
+        columns = '0;
+        for (int r = 0; r < 65; r++)
+            for (int c = 0; c < 7; c++)
+                if (!rows[r])
+                    columns[c] = columns[c] | array[8 * r + c];
+    end
 
     logic [5:0]  paddr;
     logic        psel;
@@ -32,7 +52,7 @@ module bugalo_cosim (
         .ref_clk, .rst_n,
         .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
         .dec, .ph,
-        .band, .fine, .bias_en, .dco_en, .presc_en, .div_rst, .div_n,
+        .cells, .fine, .bias_en, .dco_en, .presc_en, .div_rst, .div_n,
         .lock, .fail
     );
 
@@ -64,6 +84,7 @@ module bugalo_cosim (
     int unsigned power_wait  = 100;
     string       mode        = "cold";
     logic        use_presets;
+    logic        hold;
 
     initial begin
         void'($value$plusargs("n=%d", ratio));
@@ -76,12 +97,104 @@ module bugalo_cosim (
         void'($value$plusargs("mode=%s", mode));
 
         // ngspice substitutes any name after '=' on a .model line, so its decks
-        // give the mode as 0 (cold) or 1 (preset)
-        use_presets = (mode == "preset") || (mode == "1");
+        // give the mode as 0 (cold), 1 (preset) or 2 (hold)
+        hold        = (mode == "hold") || (mode == "2");
+        use_presets = hold || (mode == "preset") || (mode == "1");
         $display("cosim: %s start, n %0d, ki_shift %0d, lock_window %0d, preset band %0d fine %0d kp %0d",
-                 use_presets ? "preset" : "cold", ratio, ki_shift, lock_window,
+                 hold ? "hold" : (use_presets ? "preset" : "cold"), ratio, ki_shift, lock_window,
                  preset_band, preset_fine, preset_kp);
+        if (hold)
+            preload();
     end
+
+    // hold start
+    // the deck holds rst_n high from time zero, so no reset ever reaches the
+    // logic. every flop is written here with the state a preset start has
+    // one edge after enable: registers written, codes seeded and the power
+    // wait begun.
+    task automatic preload();
+        logic [9:0]   top;
+        logic [518:0] array;
+
+        top = 10'(8 * preset_band + (preset_fine >> 6));
+        for (int i = 0; i < 519; i++)
+            array[i] = (top > 10'(i));
+
+        ctrl.reset_meta  = 1'b1;
+        ctrl.reset_n     = 1'b1;
+        ctrl.dec_sampled = 1'b0;
+
+        ctrl.u_regs.enable              = 1'b1;
+        ctrl.u_regs.use_presets         = 1'b1;
+        ctrl.u_regs.freeze              = 1'b0;
+        ctrl.u_regs.selftest_start      = 1'b0;
+        ctrl.u_regs.ratio               = 4'(ratio);
+        ctrl.u_regs.ratio_written       = 1'b0;
+        ctrl.u_regs.lock_window_written = 1'b0;
+        ctrl.u_regs.ki_shift            = 3'(ki_shift);
+        ctrl.u_regs.lock_window         = 12'(lock_window);
+        ctrl.u_regs.power_wait          = 7'(power_wait);
+        ctrl.u_regs.preset_band         = 6'(preset_band);
+        ctrl.u_regs.preset_fine         = 10'(preset_fine);
+        ctrl.u_regs.preset_kp           = 6'(preset_kp);
+        ctrl.u_regs.loss_sticky         = 1'b0;
+
+        ctrl.u_sequencer.state       = 3'd1;
+        ctrl.u_sequencer.timer       = '0;
+        ctrl.u_sequencer.bias_en     = 1'b1;
+        ctrl.u_sequencer.dco_en      = 1'b0;
+        ctrl.u_sequencer.presc_en    = 1'b0;
+        ctrl.u_sequencer.div_rst     = 1'b1;
+        ctrl.u_sequencer.cal_start   = 1'b0;
+        ctrl.u_sequencer.loop_closed = 1'b0;
+
+        ctrl.u_calibration.state     = '0;
+        ctrl.u_calibration.settle    = '0;
+        ctrl.u_calibration.band_code = '0;
+        ctrl.u_calibration.fine_code = 10'd512;
+        ctrl.u_calibration.kp        = '0;
+        ctrl.u_calibration.done      = 1'b0;
+        ctrl.u_calibration.finished  = 1'b0;
+        ctrl.u_calibration.fail      = 1'b0;
+
+        ctrl.u_pi_filter.integral   = {10'(preset_fine), 6'd0};
+        ctrl.u_pi_filter.kp         = 6'(preset_kp);
+        ctrl.u_pi_filter.fine_code  = 10'(preset_fine);
+        ctrl.u_pi_filter.cells      = array[503:0];
+        ctrl.u_pi_filter.fine_cells = {array[518:504], 6'(preset_fine)};
+
+        ctrl.u_drift_tracker.band_code = 6'(preset_band);
+        ctrl.u_drift_tracker.hops_up   = '0;
+        ctrl.u_drift_tracker.hops_down = '0;
+
+        ctrl.u_kp_scaler.seed_total = 16'(4096 + 512 * preset_band + preset_fine);
+        ctrl.u_kp_scaler.seed_step  = 6'(preset_kp);
+        ctrl.u_kp_scaler.hopped     = 1'b0;
+        ctrl.u_kp_scaler.pending    = 1'b0;
+        ctrl.u_kp_scaler.load       = 1'b0;
+        ctrl.u_kp_scaler.kp         = '0;
+
+        ctrl.u_lock_detect.cycles         = '0;
+        ctrl.u_lock_detect.ups            = '0;
+        ctrl.u_lock_detect.qualified_once = 1'b0;
+        ctrl.u_lock_detect.window_start   = '0;
+        ctrl.u_lock_detect.lock           = 1'b0;
+        ctrl.u_lock_detect.loss           = 1'b0;
+
+        ctrl.u_self_test.busy    = 1'b0;
+        ctrl.u_self_test.done    = 1'b0;
+        ctrl.u_self_test.refused = 1'b0;
+        ctrl.u_self_test.pass    = 1'b0;
+
+        state        = ARMED;
+        step         = WRITES;
+        cycle        = 0;
+        psel         = 1'b0;
+        penable      = 1'b0;
+        pwrite       = 1'b0;
+        div_rst_last = 1'b1;
+        fail_last    = 1'b0;
+    endtask
 
     // host script
     logic [5:0]  write_address [WRITES];

@@ -1,24 +1,26 @@
-module bugalo_ctrl (
-    input  logic        ref_clk,
-    input  logic        rst_n,
-    input  logic [5:0]  paddr,
-    input  logic        psel,
-    input  logic        penable,
-    input  logic        pwrite,
-    input  logic [15:0] pwdata,
-    output logic [15:0] prdata,
-    output logic        pready,
-    input  logic        dec,
-    input  logic [7:0]  ph,
-    output logic [62:0] band,
-    output logic [20:0] fine,
-    output logic        bias_en,
-    output logic        dco_en,
-    output logic        presc_en,
-    output logic        div_rst,
-    output logic [1:0]  div_n,
-    output logic        lock,
-    output logic        fail
+module bugalo_ctrl #(
+    parameter int SETTLE_CYCLES = 8
+) (
+    input  logic         ref_clk,
+    input  logic         rst_n,
+    input  logic [5:0]   paddr,
+    input  logic         psel,
+    input  logic         penable,
+    input  logic         pwrite,
+    input  logic [15:0]  pwdata,
+    output logic [15:0]  prdata,
+    output logic         pready,
+    input  logic         dec,
+    input  logic [7:0]   ph,
+    output logic [503:0] cells,
+    output logic [20:0]  fine,
+    output logic         bias_en,
+    output logic         dco_en,
+    output logic         presc_en,
+    output logic         div_rst,
+    output logic [1:0]   div_n,
+    output logic         lock,
+    output logic         fail
 );
 
     // register fields
@@ -30,6 +32,7 @@ module bugalo_ctrl (
     logic        ratio_written;
     logic [2:0]  ki_shift;
     logic [11:0] lock_window;
+    logic        lock_window_written;
     logic [6:0]  power_wait;
     logic [5:0]  preset_band;
     logic [9:0]  preset_fine;
@@ -37,14 +40,26 @@ module bugalo_ctrl (
 
     // sequencer
     logic        cal_start;
+    logic        cal_clear;
     logic        calibrating;
     logic        seed;
     logic        seed_presets;
     logic        loop_closed;
+    logic [2:0]  sequencer_state;
+
+    // self-test
     logic        selftest_busy;
     logic        selftest_counter_start;
     logic        selftest_finished;
-    logic [2:0]  sequencer_state;
+    logic        selftest_done;
+    logic        selftest_refused;
+    logic        selftest_pass;
+    logic        selftest_frequency_fail;
+    logic        selftest_balance_fail;
+    logic        selftest_lock_fail;
+    logic [15:0] selftest_count;
+    logic [10:0] selftest_ups;
+    logic        running;
 
     // counter and calibration
     logic        counter_start;
@@ -68,81 +83,139 @@ module bugalo_ctrl (
     logic [15:0] integral;
     logic [5:0]  kp;
     logic [5:0]  band_code;
+    logic [5:0]  band_next;
     logic        hop_up;
     logic        hop_down;
     logic        out_of_band;
     logic [7:0]  hops_up;
     logic [7:0]  hops_down;
     logic        loss;
+    logic        kp_load;
+    logic [5:0]  kp_scaled;
 
     assign div_n = 2'(ratio - 4'd8);
-    assign fail  = cal_fail;
+    assign fail  = cal_fail || (selftest_done && !selftest_pass);
+
+    // reset synchroniser
+    logic reset_meta;
+    logic reset_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // dec settles only half a cycle before the rising edge, so the lock
+    // detector and self-test count a copy registered on that edge
+    logic dec_sampled;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            dec_sampled <= 1'b0;
+        else
+            dec_sampled <= dec;
+    end
 
     regs u_regs (
-        .clk               (ref_clk),
-        .rst_n             (rst_n),
-        .paddr             (paddr),
-        .psel              (psel),
-        .penable           (penable),
-        .pwrite            (pwrite),
-        .pwdata            (pwdata),
-        .prdata            (prdata),
-        .pready            (pready),
-        .enable            (enable),
-        .use_presets       (use_presets),
-        .freeze            (freeze),
-        .selftest_start    (selftest_start),
-        .ratio             (ratio),
-        .ratio_written     (ratio_written),
-        .ki_shift          (ki_shift),
-        .lock_window       (lock_window),
-        .power_wait        (power_wait),
-        .preset_band       (preset_band),
-        .preset_fine       (preset_fine),
-        .preset_kp         (preset_kp),
-        .lock              (lock),
-        .loss              (loss),
-        .cal_done          (cal_done),
-        .cal_fail          (cal_fail),
-        .selftest_busy     (selftest_busy),
-        .selftest_finished (selftest_finished),
-        .counter_count     (counter_count),
-        .counter_reading   (counter_reading),
-        .sequencer_state   (sequencer_state),
-        .band_code         (band_code),
-        .fine_code         (fine_code),
-        .integral          (integral),
-        .kp                (kp),
-        .hops_up           (hops_up),
-        .hops_down         (hops_down),
-        .count_low         (count_low),
-        .count_high        (count_high)
+        .clk                     (ref_clk),
+        .rst_n                   (reset_n),
+        .paddr                   (paddr),
+        .psel                    (psel),
+        .penable                 (penable),
+        .pwrite                  (pwrite),
+        .pwdata                  (pwdata),
+        .prdata                  (prdata),
+        .pready                  (pready),
+        .enable                  (enable),
+        .use_presets             (use_presets),
+        .freeze                  (freeze),
+        .selftest_start          (selftest_start),
+        .ratio                   (ratio),
+        .ratio_written           (ratio_written),
+        .ki_shift                (ki_shift),
+        .lock_window             (lock_window),
+        .lock_window_written     (lock_window_written),
+        .power_wait              (power_wait),
+        .preset_band             (preset_band),
+        .preset_fine             (preset_fine),
+        .preset_kp               (preset_kp),
+        .lock                    (lock),
+        .loss                    (loss),
+        .cal_done                (cal_done),
+        .cal_fail                (cal_fail),
+        .selftest_busy           (selftest_busy),
+        .selftest_done           (selftest_done),
+        .selftest_refused        (selftest_refused),
+        .selftest_pass           (selftest_pass),
+        .selftest_frequency_fail (selftest_frequency_fail),
+        .selftest_balance_fail   (selftest_balance_fail),
+        .selftest_lock_fail      (selftest_lock_fail),
+        .selftest_count          (selftest_count),
+        .selftest_ups            (selftest_ups),
+        .counter_reading         (counter_reading),
+        .sequencer_state         (sequencer_state),
+        .band_code               (band_code),
+        .fine_code               (fine_code),
+        .integral                (integral),
+        .kp                      (kp),
+        .hops_up                 (hops_up),
+        .hops_down               (hops_down),
+        .count_low               (count_low),
+        .count_high              (count_high)
     );
 
     sequencer u_sequencer (
         .clk                    (ref_clk),
-        .rst_n                  (rst_n),
+        .rst_n                  (reset_n),
         .enable                 (enable),
         .use_presets            (use_presets),
         .restart                (ratio_written),
         .cal_finished           (cal_finished),
         .cal_fail               (cal_fail),
-        .selftest_start         (selftest_start),
-        .counter_done           (counter_done),
         .power_wait             (power_wait),
         .bias_en                (bias_en),
         .dco_en                 (dco_en),
         .presc_en               (presc_en),
         .div_rst                (div_rst),
         .cal_start              (cal_start),
+        .cal_clear              (cal_clear),
         .calibrating            (calibrating),
         .seed                   (seed),
         .seed_presets           (seed_presets),
         .loop_closed            (loop_closed),
-        .selftest_busy          (selftest_busy),
-        .selftest_counter_start (selftest_counter_start),
-        .selftest_finished      (selftest_finished),
         .state                  (sequencer_state)
+    );
+
+    // self-test
+    assign running = (sequencer_state == 3'd4) && loop_closed;
+
+    self_test u_self_test (
+        .clk            (ref_clk),
+        .rst_n          (reset_n),
+        .clear          (!enable || ratio_written),
+        .start          (selftest_start),
+        .running        (running),
+        .lock           (lock),
+        .dec            (dec_sampled),
+        .ratio          (ratio),
+        .counter_done   (counter_done),
+        .counter_count  (counter_count),
+        .counter_start  (selftest_counter_start),
+        .busy           (selftest_busy),
+        .finished       (selftest_finished),
+        .done           (selftest_done),
+        .refused        (selftest_refused),
+        .pass           (selftest_pass),
+        .frequency_fail (selftest_frequency_fail),
+        .balance_fail   (selftest_balance_fail),
+        .lock_fail      (selftest_lock_fail),
+        .count          (selftest_count),
+        .ups            (selftest_ups)
     );
 
     // self-test and calibration share the counter
@@ -151,7 +224,7 @@ module bugalo_ctrl (
 
     freq_counter u_counter (
         .ref_clk (ref_clk),
-        .rst_n   (rst_n),
+        .rst_n   (reset_n),
         .ph      (ph),
         .start   (counter_start),
         .window  (counter_window),
@@ -160,9 +233,10 @@ module bugalo_ctrl (
         .done    (counter_done)
     );
 
-    calibration u_calibration (
+    calibration #(.SETTLE_CYCLES(SETTLE_CYCLES)) u_calibration (
         .clk            (ref_clk),
-        .rst_n          (rst_n),
+        .rst_n          (reset_n),
+        .clear          (cal_clear),
         .start          (cal_start),
         .ratio          (ratio),
         .counter_count  (counter_count),
@@ -179,9 +253,23 @@ module bugalo_ctrl (
         .fail           (cal_fail)
     );
 
+    kp_scaler u_kp_scaler (
+        .clk           (ref_clk),
+        .rst_n         (reset_n),
+        .seed          (seed),
+        .seed_band     (seed_presets ? preset_band : cal_band),
+        .seed_fine     (seed_presets ? preset_fine : cal_fine),
+        .seed_kp       (seed_presets ? preset_kp : cal_kp),
+        .hop           (hop_up || hop_down),
+        .band_code     (band_code),
+        .integral_code (integral[15:6]),
+        .load          (kp_load),
+        .kp            (kp_scaled)
+    );
+
     pi_filter u_pi_filter (
         .clk         (ref_clk),
-        .rst_n       (rst_n),
+        .rst_n       (reset_n),
         .dec         (dec),
         .closed      (loop_closed),
         .freeze      (freeze),
@@ -190,18 +278,22 @@ module bugalo_ctrl (
         .seed        (seed),
         .seed_fine   (seed_presets ? preset_fine : cal_fine),
         .seed_kp     (seed_presets ? preset_kp : cal_kp),
+        .kp_load     (kp_load),
+        .kp_scaled   (kp_scaled),
         .ki_shift    (ki_shift),
         .hop_up      (hop_up),
         .hop_down    (hop_down),
+        .band_next   (band_next),
         .fine_code   (fine_code),
-        .fine_therm  (fine),
+        .cells       (cells),
+        .fine_cells  (fine),
         .integral    (integral),
         .kp          (kp)
     );
 
     drift_tracker u_drift_tracker (
         .clk           (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (reset_n),
         .tracking      (lock && loop_closed),
         .follow        (calibrating),
         .follow_band   (cal_band),
@@ -209,7 +301,7 @@ module bugalo_ctrl (
         .seed_band     (seed_presets ? preset_band : cal_band),
         .integral_code (integral[15:6]),
         .band_code     (band_code),
-        .band_therm    (band),
+        .band_next     (band_next),
         .hop_up        (hop_up),
         .hop_down      (hop_down),
         .out_of_band   (out_of_band),
@@ -219,10 +311,13 @@ module bugalo_ctrl (
 
     lock_detect u_lock_detect (
         .clk        (ref_clk),
-        .rst_n      (rst_n),
+        .rst_n      (reset_n),
         .active     (loop_closed),
-        .dec        (dec),
+        .dec        (dec_sampled),
         .window     (lock_window),
+        .restart    (lock_window_written),
+        .ratio      (ratio),
+        .reading    (counter_reading),
         .force_loss (out_of_band),
         .lock       (lock),
         .loss       (loss)

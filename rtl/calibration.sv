@@ -1,6 +1,9 @@
-module calibration (
+module calibration #(
+    parameter int SETTLE_CYCLES = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        clear,
     input  logic        start,
     input  logic [3:0]  ratio,
     input  logic [15:0] counter_count,
@@ -23,6 +26,7 @@ module calibration (
     localparam logic [2:0] DIVIDE_KP     = 3'd3;
     localparam logic [2:0] DIVIDE_PRESET = 3'd4;
     localparam logic [2:0] ADJUST        = 3'd5;
+    localparam logic [2:0] CHECK         = 3'd6;
 
     localparam logic [1:0] SEARCH = 2'd0;
     localparam logic [1:0] LOW    = 2'd1;
@@ -34,7 +38,7 @@ module calibration (
     logic [2:0]  state;
     logic [1:0]  stage;
     logic [2:0]  search_bit;
-    logic [3:0]  settle;
+    logic [6:0]  settle;
 
     // targets for 256 and 512 cycle windows
     logic [15:0] target_search;
@@ -113,7 +117,11 @@ module calibration (
             divide_start  <= 1'b0;
             finished      <= 1'b0;
 
-            if (start) begin
+            if (clear) begin
+                state    <= IDLE;
+                done     <= 1'b0;
+                fail     <= 1'b0;
+            end else if (start) begin
                 state      <= SETTLE;
                 stage      <= SEARCH;
                 search_bit <= 3'd5;
@@ -124,9 +132,10 @@ module calibration (
                 fail       <= 1'b0;
             end else begin
                 case (state)
+                    // counting starts once the DACs and nbias have settled
                     SETTLE: begin
                         settle <= settle + 1'b1;
-                        if (settle == 4'd7) begin
+                        if (settle == 7'(SETTLE_CYCLES - 1)) begin
                             settle         <= '0;
                             counter_start  <= 1'b1;
                             counter_window <= (stage == SEARCH) ? 11'd256 : 11'd512;
@@ -173,9 +182,7 @@ module calibration (
                         state <= ADJUST;
 
                     ADJUST: begin
-                        state <= IDLE;
-                        done     <= 1'b1;
-                        finished <= 1'b1;
+                        state <= CHECK;
 
                         // move the band when the preset falls outside 256..767
                         if (kp_bad) begin
@@ -201,6 +208,17 @@ module calibration (
                         end else begin
                             fine_code <= preset[9:0];
                         end
+                    end
+
+                    // at either end band the drift tracker must not see the
+                    // preset as out of band, or lock and loss would alternate
+                    CHECK: begin
+                        state    <= IDLE;
+                        done     <= 1'b1;
+                        finished <= 1'b1;
+                        if ((band_code == 6'd63 && fine_code > 10'd832 - 10'(kp))
+                                || (band_code == 6'd0 && fine_code < 10'd192 + 10'(kp)))
+                            fail <= 1'b1;
                     end
 
                     default: ;

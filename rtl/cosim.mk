@@ -35,3 +35,21 @@ $(COSIM_LIB): $(COSIM_SOURCES) $(COSIM_DIR)/shim/verilator_shim.cpp
 	cd $(COSIM_DIR)/work && ngspice vlnggen -- $(COSIM_VERILATOR_FLAGS) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 || true
 	@test -f $(COSIM_DIR)/work/.so || { tail -40 $(COSIM_DIR)/work/vlnggen.log; echo "cosim: vlnggen failed, see $(COSIM_DIR)/work/vlnggen.log" >&2; exit 1; }
 	mv $(COSIM_DIR)/work/.so $@
+
+# the monitor bench's own library, the counter alone behind its wrapper
+MONITOR_LIB := $(COSIM_DIR)/monitor_cosim.so
+MONITOR_SOURCES := rtl/gray_register.sv rtl/freq_counter.sv rtl/monitor_cosim.sv
+
+.PHONY: monitor_cosim
+
+cosim: $(MONITOR_LIB)
+
+monitor_cosim: $(MONITOR_LIB)
+
+$(MONITOR_LIB): $(MONITOR_SOURCES) $(COSIM_DIR)/shim/verilator_shim.cpp
+	rm -rf $(COSIM_DIR)/monitor
+	mkdir -p $(COSIM_DIR)/monitor
+	printf 'set num_threads=1\nset sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_DIR)/shim) > $(COSIM_DIR)/monitor/.spiceinit
+	cd $(COSIM_DIR)/monitor && ngspice vlnggen -- --top-module monitor_cosim -Wno-fatal $(abspath $(MONITOR_SOURCES)) > vlnggen.log 2>&1 || true
+	@test -f $(COSIM_DIR)/monitor/.so || { tail -40 $(COSIM_DIR)/monitor/vlnggen.log; echo "cosim: vlnggen failed, see $(COSIM_DIR)/monitor/vlnggen.log" >&2; exit 1; }
+	mv $(COSIM_DIR)/monitor/.so $@

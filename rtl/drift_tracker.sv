@@ -8,7 +8,7 @@ module drift_tracker (
     input  logic [5:0]  seed_band,
     input  logic [9:0]  integral_code,
     output logic [5:0]  band_code,
-    output logic [62:0] band_therm,
+    output logic [5:0]  band_next,
     output logic        hop_up,
     output logic        hop_down,
     output logic        out_of_band,
@@ -28,9 +28,6 @@ module drift_tracker (
     assign hop_down    = below && (band_code != 6'd0);
     assign out_of_band = (above && band_code == 6'd63) || (below && band_code == 6'd0);
 
-    logic [5:0]  band_next;
-    logic [62:0] therm_next;
-
     always_comb begin
         if (seed)
             band_next = seed_band;
@@ -44,20 +41,13 @@ module drift_tracker (
             band_next = band_code;
     end
 
-    thermometer #(.WIDTH(6)) u_band_therm (
-        .code  (band_next),
-        .therm (therm_next)
-    );
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band_code  <= '0;
-            band_therm <= '0;
-            hops_up    <= '0;
-            hops_down  <= '0;
+            band_code <= '0;
+            hops_up   <= '0;
+            hops_down <= '0;
         end else begin
-            band_code  <= band_next;
-            band_therm <= therm_next;
+            band_code <= band_next;
 
             // hop log
             if (seed) begin

@@ -1,21 +1,25 @@
 module pi_filter (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        dec,
-    input  logic        closed,
-    input  logic        freeze,
-    input  logic        follow,
-    input  logic [9:0]  follow_code,
-    input  logic        seed,
-    input  logic [9:0]  seed_fine,
-    input  logic [5:0]  seed_kp,
-    input  logic [2:0]  ki_shift,
-    input  logic        hop_up,
-    input  logic        hop_down,
-    output logic [9:0]  fine_code,
-    output logic [20:0] fine_therm,
-    output logic [15:0] integral,
-    output logic [5:0]  kp
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         dec,
+    input  logic         closed,
+    input  logic         freeze,
+    input  logic         follow,
+    input  logic [9:0]   follow_code,
+    input  logic         seed,
+    input  logic [9:0]   seed_fine,
+    input  logic [5:0]   seed_kp,
+    input  logic         kp_load,
+    input  logic [5:0]   kp_scaled,
+    input  logic [2:0]   ki_shift,
+    input  logic         hop_up,
+    input  logic         hop_down,
+    input  logic [5:0]   band_next,
+    output logic [9:0]   fine_code,
+    output logic [503:0] cells,
+    output logic [20:0]  fine_cells,
+    output logic [15:0]  integral,
+    output logic [5:0]   kp
 );
 
     function automatic logic [9:0] clamp_code(input logic signed [12:0] value);
@@ -27,6 +31,15 @@ module pi_filter (
             return value[9:0];
     endfunction
 
+    function automatic logic [15:0] clamp_integral(input logic signed [18:0] value);
+        if (value < 0)
+            return 16'd0;
+        else if (value > 19'sd65535)
+            return 16'hffff;
+        else
+            return value[15:0];
+    endfunction
+
     // band hop offset
     logic signed [12:0] hop_offset;
     logic signed [12:0] base;
@@ -34,54 +47,66 @@ module pi_filter (
     assign hop_offset = hop_up ? -13'sd512 : (hop_down ? 13'sd512 : 13'sd0);
     assign base       = $signed({3'b000, integral[15:6]}) + hop_offset;
 
-    // dec settles only half a cycle before the edge, so both codes come from
-    // registers alone and dec drives nothing but the final select
-    logic [9:0] code_up;
-    logic [9:0] code_down;
-    logic [9:0] code_open;
-
-    assign code_up   = clamp_code(base + $signed({7'd0, kp}));
-    assign code_down = clamp_code(base - $signed({7'd0, kp}));
-    assign code_open = clamp_code(base);
-
-    // integral step of kp / 2^ki_shift with six fractional bits
-    logic [11:0]        ki_step;
-    logic signed [18:0] integral_sum;
-    logic [15:0]        integral_next;
-
-    assign ki_step = {kp, 6'd0} >> ki_shift;
-
-    always_comb begin
-        integral_sum = $signed({3'b000, integral}) + (hop_offset <<< 6);
-        if (closed && !freeze)
-            integral_sum = dec ? integral_sum + $signed({7'd0, ki_step})
-                               : integral_sum - $signed({7'd0, ki_step});
-        if (integral_sum < 0)
-            integral_next = 16'd0;
-        else if (integral_sum > 19'sd65535)
-            integral_next = 16'hffff;
-        else
-            integral_next = integral_sum[15:0];
-    end
-
-    // fine code select
-    logic [9:0]  code_next;
-    logic [14:0] msb_therm;
+    // dec settles only half a cycle before the edge, so every candidate comes
+    // from registers alone and dec drives nothing but the final selects
+    logic [9:0] code_fixed;
+    logic       use_fixed;
+    logic [9:0] code_high;
+    logic [9:0] code_low;
 
     always_comb begin
         if (seed)
-            code_next = seed_fine;
+            code_fixed = seed_fine;
         else if (follow)
-            code_next = follow_code;
-        else if (closed)
-            code_next = dec ? code_up : code_down;
+            code_fixed = follow_code;
         else
-            code_next = code_open;
+            code_fixed = clamp_code(base);
     end
 
-    thermometer #(.WIDTH(4)) u_fine_therm (
-        .code  (code_next[9:6]),
-        .therm (msb_therm)
+    assign use_fixed = seed || follow || !closed;
+    assign code_high = use_fixed ? code_fixed : clamp_code(base + $signed({7'd0, kp}));
+    assign code_low  = use_fixed ? code_fixed : clamp_code(base - $signed({7'd0, kp}));
+
+    // integral step of kp / 2^ki_shift with six fractional bits
+    logic [11:0]        ki_step;
+    logic signed [18:0] integral_base;
+    logic               stepping;
+    logic [15:0]        integral_high;
+    logic [15:0]        integral_low;
+
+    assign ki_step       = {kp, 6'd0} >> ki_shift;
+    assign integral_base = $signed({3'b000, integral}) + (hop_offset <<< 6);
+    assign stepping      = closed && !freeze;
+
+    always_comb begin
+        if (seed) begin
+            integral_high = {seed_fine, 6'd0};
+            integral_low  = {seed_fine, 6'd0};
+        end else if (stepping) begin
+            integral_high = clamp_integral(integral_base + $signed({7'd0, ki_step}));
+            integral_low  = clamp_integral(integral_base - $signed({7'd0, ki_step}));
+        end else begin
+            integral_high = clamp_integral(integral_base);
+            integral_low  = clamp_integral(integral_base);
+        end
+    end
+
+    // dac cells for both decisions
+    logic [503:0] cells_high, cells_low;
+    logic [20:0]  fine_cells_high, fine_cells_low;
+
+    thermometer u_high (
+        .band       (band_next),
+        .fine       (code_high),
+        .cells      (cells_high),
+        .fine_cells (fine_cells_high)
+    );
+
+    thermometer u_low (
+        .band       (band_next),
+        .fine       (code_low),
+        .cells      (cells_low),
+        .fine_cells (fine_cells_low)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -89,16 +114,17 @@ module pi_filter (
             integral   <= {10'd512, 6'd0};
             kp         <= '0;
             fine_code  <= 10'd512;
-            fine_therm <= {15'h00ff, 6'd0};
+            cells      <= 504'hff;
+            fine_cells <= '0;
         end else begin
-            fine_code  <= code_next;
-            fine_therm <= {msb_therm, code_next[5:0]};
-            if (seed) begin
-                integral <= {seed_fine, 6'd0};
-                kp       <= seed_kp;
-            end else begin
-                integral <= integral_next;
-            end
+            fine_code  <= dec ? code_high : code_low;
+            cells      <= dec ? cells_high : cells_low;
+            fine_cells <= dec ? fine_cells_high : fine_cells_low;
+            integral   <= dec ? integral_high : integral_low;
+            if (seed)
+                kp <= seed_kp;
+            else if (kp_load)
+                kp <= kp_scaled;
         end
     end
 

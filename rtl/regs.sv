@@ -16,6 +16,7 @@ module regs (
     output logic        ratio_written,
     output logic [2:0]  ki_shift,
     output logic [11:0] lock_window,
+    output logic        lock_window_written,
     output logic [6:0]  power_wait,
     output logic [5:0]  preset_band,
     output logic [9:0]  preset_fine,
@@ -25,8 +26,14 @@ module regs (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        selftest_busy,
-    input  logic        selftest_finished,
-    input  logic [15:0] counter_count,
+    input  logic        selftest_done,
+    input  logic        selftest_refused,
+    input  logic        selftest_pass,
+    input  logic        selftest_frequency_fail,
+    input  logic        selftest_balance_fail,
+    input  logic        selftest_lock_fail,
+    input  logic [15:0] selftest_count,
+    input  logic [10:0] selftest_ups,
     input  logic [15:0] counter_reading,
     input  logic [2:0]  sequencer_state,
     input  logic [5:0]  band_code,
@@ -57,43 +64,38 @@ module regs (
     localparam logic [5:0] ADDR_COUNT_LOW   = 6'h0f;
     localparam logic [5:0] ADDR_COUNT_HIGH  = 6'h10;
     localparam logic [5:0] ADDR_READING     = 6'h11;
+    localparam logic [5:0] ADDR_RESULT      = 6'h12;
+    localparam logic [5:0] ADDR_UPS         = 6'h13;
 
     logic        write;
     logic        loss_sticky;
-    logic        selftest_done;
-    logic [15:0] selftest_count;
 
     assign write  = psel && penable && pwrite;
     assign pready = 1'b1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable         <= 1'b0;
-            use_presets    <= 1'b0;
-            freeze         <= 1'b0;
-            selftest_start <= 1'b0;
-            ratio          <= 4'd10;
-            ratio_written  <= 1'b0;
-            ki_shift       <= 3'd5;
-            lock_window    <= 12'd128;
-            power_wait     <= 7'd100;
-            preset_band    <= 6'd19;
-            preset_fine    <= 10'd512;
-            preset_kp      <= 6'd14;
-            loss_sticky    <= 1'b0;
-            selftest_done  <= 1'b0;
-            selftest_count <= '0;
+            enable              <= 1'b0;
+            use_presets         <= 1'b0;
+            freeze              <= 1'b0;
+            selftest_start      <= 1'b0;
+            ratio               <= 4'd10;
+            ratio_written       <= 1'b0;
+            ki_shift            <= 3'd5;
+            lock_window         <= 12'd128;
+            lock_window_written <= 1'b0;
+            power_wait          <= 7'd100;
+            preset_band         <= 6'd19;
+            preset_fine         <= 10'd512;
+            preset_kp           <= 6'd14;
+            loss_sticky         <= 1'b0;
         end else begin
-            selftest_start <= 1'b0;
-            ratio_written  <= 1'b0;
+            selftest_start      <= 1'b0;
+            ratio_written       <= 1'b0;
+            lock_window_written <= 1'b0;
 
             if (loss)
                 loss_sticky <= 1'b1;
-
-            if (selftest_finished) begin
-                selftest_done  <= 1'b1;
-                selftest_count <= counter_count;
-            end
 
             // out-of-range ratio, shift and window writes are dropped
             if (write) begin
@@ -103,8 +105,6 @@ module regs (
                         use_presets    <= pwdata[1];
                         freeze         <= pwdata[2];
                         selftest_start <= pwdata[3];
-                        if (pwdata[3])
-                            selftest_done <= 1'b0;
                     end
                     ADDR_RATIO: if (pwdata >= 16'd8 && pwdata <= 16'd10) begin
                         ratio         <= pwdata[3:0];
@@ -112,8 +112,10 @@ module regs (
                     end
                     ADDR_KI_SHIFT: if (pwdata >= 16'd3 && pwdata <= 16'd7)
                         ki_shift <= pwdata[2:0];
-                    ADDR_LOCK_WINDOW: if (pwdata >= 16'd4 && pwdata <= 16'd4095)
-                        lock_window <= pwdata[11:0];
+                    ADDR_LOCK_WINDOW: if (pwdata >= 16'd4 && pwdata <= 16'd4095) begin
+                        lock_window         <= pwdata[11:0];
+                        lock_window_written <= 1'b1;
+                    end
                     ADDR_POWER_WAIT: if (pwdata >= 16'd16 && pwdata <= 16'd127)
                         power_wait <= pwdata[6:0];
                     ADDR_PRESET_BAND: preset_band <= pwdata[5:0];
@@ -138,8 +140,8 @@ module regs (
             ADDR_PRESET_BAND: prdata = {10'd0, preset_band};
             ADDR_PRESET_FINE: prdata = {6'd0, preset_fine};
             ADDR_PRESET_KP:   prdata = {10'd0, preset_kp};
-            ADDR_STATUS:      prdata = {5'd0, sequencer_state, 2'd0, selftest_busy, selftest_done,
-                                        cal_fail, cal_done, loss_sticky, lock};
+            ADDR_STATUS:      prdata = {5'd0, sequencer_state, selftest_refused, selftest_pass, selftest_busy,
+                                        selftest_done, cal_fail, cal_done, loss_sticky, lock};
             ADDR_BAND:        prdata = {10'd0, band_code};
             ADDR_INTEGRAL:    prdata = integral;
             ADDR_KP:          prdata = {10'd0, kp};
@@ -149,6 +151,9 @@ module regs (
             ADDR_COUNT_LOW:   prdata = count_low;
             ADDR_COUNT_HIGH:  prdata = count_high;
             ADDR_READING:     prdata = counter_reading;
+            ADDR_RESULT:      prdata = {12'd0, selftest_lock_fail, selftest_balance_fail,
+                                        selftest_frequency_fail, selftest_pass};
+            ADDR_UPS:         prdata = {5'd0, selftest_ups};
             default:          prdata = 16'd0;
         endcase
     end

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from bugalo import logic_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "behavioural" / "loop_behavioural.sp"
 LIBRARY = ROOT / "build" / "cosim" / "bugalo_cosim.so"
@@ -33,7 +35,7 @@ def substitute(text, old, new):
     return text.replace(old, new)
 
 
-def run_deck(folder, library, stop=None, sim_args=None):
+def run_deck(folder, library, stop=None, sim_args=None, hold=None):
     text = substitute(DECK.read_text(), 'simulation="build/cosim/bugalo_cosim.so"',
                       f'simulation="{library}"')
     if stop is not None:
@@ -41,6 +43,12 @@ def run_deck(folder, library, stop=None, sim_args=None):
     if sim_args is not None:
         text = substitute(text, 'sim_args=["+n=10" "+mode=0" "+lock_window=128"]',
                           "sim_args=[" + " ".join(f'"{arg}"' for arg in sim_args) + "]")
+    if hold is not None:
+        # rst_n high from time zero, and the stage shows the hold values
+        # until the logic's first outputs have arrived
+        text = substitute(text, "vrst rst_a 0 pwl(0 0 52n 0 52.05n 1)", "vrst rst_a 0 1")
+        stage = "\n".join(logic_bench.dac_stage(source="_cosim", suffix="")) + "\n"
+        text = substitute(text, stage, "\n".join(logic_bench.dac_stage(source="_cosim", suffix="", hold=hold)) + "\n")
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -103,10 +111,14 @@ def test_cold_start_locks(cold_start):
     assert number(found, "lock_us", output) <= 40
 
     band = number(found, "band", output)
+    kp = number(found, "kp", output)
+    integral = number(found, "integral", output)
     assert 17 <= band <= 20
-    assert number(found, "band_out", output) == band
-    assert 12 <= number(found, "kp", output) <= 16
-    assert 256 <= number(found, "integral", output) <= 767
+    assert 12 <= kp <= 16
+    assert 256 <= integral <= 767
+    # the cells carry 512 band + integral +- kp, so a wrong cell weight or a
+    # wrong row or column shows here
+    assert abs(number(found, "code_out", output) - (512 * band + integral)) <= 2 * kp
     check_phase(found, output)
 
 
@@ -123,4 +135,34 @@ def test_preset_start_locks(library, cold_start, tmp_path):
     assert number(found, "lock_us", output) <= 5
     assert number(found, "band", output) == band
     assert number(found, "kp", output) == kp
+    check_phase(found, output)
+
+
+def test_hold_start(library, tmp_path):
+    # the deck's dco runs at 1 GHz at total code 14000 with 1e9 / 14000 Hz
+    # per lsb, which is band 18, fine 688 and kp 14 (0.1 % of 14000)
+    band, integral, kp = 18, 688, 14
+    sim_args = ["+n=10", "+mode=2", "+lock_window=128", "+power_wait=40",
+                f"+preset_band={band}", f"+preset_fine={integral}", f"+preset_kp={kp}"]
+
+    hold = logic_bench.hold_bits(band, integral, 10)
+    output = run_deck(tmp_path / "hold", library, stop="6u", sim_args=sim_args, hold=hold)
+    found = figures(output)
+
+    # presets on the pins from time zero to well before release
+    code = 512 * band + integral
+    for name in ("code_start", "code_min", "code_max"):
+        assert number(found, name, output) == code, name
+    assert number(found, "bias_en_min", output) == 1
+    assert number(found, "div_rst_min", output) == 1
+    assert number(found, "dco_en_max", output) == 0
+    assert number(found, "presc_en_max", output) == 0
+
+    # released on the edge after the power wait, as a preset start is
+    assert number(found, "release_cycle", output) == 40
+    assert number(found, "cal_band", output) == band
+    assert number(found, "cal_fine", output) == integral
+    assert number(found, "cal_kp", output) == kp
+    assert number(found, "lock_us", output) <= 5
+    assert number(found, "band", output) == band
     check_phase(found, output)

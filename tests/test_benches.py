@@ -53,11 +53,24 @@ def test_run_returns_figures(tmp_path):
 
 def test_codes_follow_the_dac_weights():
     assert analog.total_code(19, 536) == 4096 + 19 * 512 + 536
-    fine = analog.fine_bits(0b1011000101)
+    fine = analog.fine_bits(19, 0b1011000101)
     assert fine[:6] == [1, 0, 1, 0, 0, 0]
-    assert fine[6:] == [1] * 11 + [0] * 4
-    assert sum(analog.band_bits(19)) == 19
-    assert analog.band_bits(19)[18] == 1 and analog.band_bits(19)[19] == 0
+    assert fine[6:] == [0] * 15
+    cells = analog.cell_bits(19, 0b1011000101)
+    assert sum(cells) == 19 * 8 + 11
+    assert cells[162] == 1 and cells[163] == 0
+
+
+def test_hop_selects_the_same_cells():
+    assert analog.cell_bits(20, 100) == analog.cell_bits(19, 612)
+    assert analog.fine_bits(20, 100) == analog.fine_bits(19, 612)
+    assert analog.total_code(20, 100) == analog.total_code(19, 612)
+
+
+def test_top_cells_sit_in_the_fine_dac():
+    assert sum(analog.cell_bits(63, 1023)) == analog.CELLS
+    assert analog.fine_bits(63, 1023) == [1] * 21
+    assert analog.fine_bits(62, 1023)[6:] == [1] * 7 + [0] * 8
 
 
 def measured(points):
@@ -93,7 +106,7 @@ def pwl_points(text):
 
 
 def test_reference_steps_late_after_release():
-    text = loop_bench.reference_pwl(200e-9, 51e-9, 300e-12, 1.8)
+    text = loop_bench.reference_pwl(200e-9, [(51e-9, 300e-12)], 1.8)
     points = pwl_points(text)
     assert np.all(np.diff(points[:, 0]) > 0)
     rising = points[(points[:, 1] == 0) & (np.roll(points[:, 1], -1) == 1.8)][:, 0]
@@ -103,3 +116,68 @@ def test_reference_steps_late_after_release():
     assert period[step] == pytest.approx(10.3e-9)
     assert rising[step + 1] > 51e-9
     assert period[step + 1:] == pytest.approx([10e-9] * (period.size - step - 1))
+
+
+def test_reference_takes_each_step_once():
+    text = loop_bench.reference_pwl(300e-9, [(51e-9, 300e-12), (151e-9, -200e-12)], 1.8)
+    points = pwl_points(text)
+    rising = points[(points[:, 1] == 0) & (np.roll(points[:, 1], -1) == 1.8)][:, 0]
+    offset = rising - (np.arange(rising.size) * 10e-9 + 1e-9)
+    assert offset[5] == pytest.approx(0, abs=1e-13)
+    assert offset[6] == pytest.approx(300e-12)
+    assert offset[15] == pytest.approx(300e-12)
+    assert offset[16] == pytest.approx(100e-12)
+    assert offset[-1] == pytest.approx(100e-12)
+
+
+# memory claims
+
+def test_memory_claim_waits_for_room(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    order = []
+    first_in = threading.Event()
+
+    def first():
+        with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+            order.append("first in")
+            first_in.set()
+            threading.Event().wait(0.3)
+            order.append("first out")
+
+    def second():
+        first_in.wait()
+        with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order == ["first in", "first out", "second in"]
+
+
+def test_memory_claim_alone_may_exceed_the_budget(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    with spice.memory_claim(5.0, budget=1.0, wait=0.01):
+        pass
+
+
+def test_memory_claim_gives_up_after_its_tries(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+        with pytest.raises(spice.SimulationError, match="after 3 tries"):
+            with spice.memory_claim(1.0, budget=1.5, tries=3, wait=0.01):
+                pass
+
+
+def test_dead_claims_are_dropped(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    (tmp_path / "claims.json").write_text('[{"pid": 999999999, "token": "gone", "gb": 100}]')
+    with spice.memory_claim(1.0, budget=1.5, tries=2, wait=0.01):
+        pass
+
+
+def test_array_decks_claim_more():
+    assert spice.deck_memory_gb("xanalog ref cell0 bugalo_analog\n") > spice.deck_memory_gb("xdetector ref fb dec vpwr 0 detector\n")

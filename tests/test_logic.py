@@ -29,7 +29,11 @@ def test_counter(build_root, testcase):
 @pytest.mark.parametrize("testcase", [
     "calibration_n8", "calibration_n9", "calibration_n10",
     "calibration_fail", "pi_latency", "ratio_write_clears_lock", "drift_hop",
-    "selftest_window", "out_of_bands",
+    "selftest_window", "out_of_bands", "dec_selects_only", "lock_window_write_in_lock",
+    "disable_during_band_search", "fail_cleared_by_preset_start", "calibration_fail_band63",
+    "calibration_fail_band0", "calibration_accepts_inner_presets", "reset_synchroniser",
+    "settle_before_count", "selftest_pass", "selftest_frequency_fail", "selftest_balance_fail",
+    "selftest_lock_fail", "selftest_refused_outside_lock", "lock_qualified_by_counter", "kp_rescaled_at_hops",
 ])
 def test_ctrl(build_root, testcase):
     run_bench(build_root / "tb_bugalo", "tb_bugalo", "ctrl_bench", testcase)

@@ -7,14 +7,19 @@ import numpy as np
 import pytest
 
 from bugalo.measure import (
+    correction_ps,
+    counts_between,
     duty,
     edges,
     first_edge_offset,
+    frequency_error_pct,
     lock_cycles,
+    mean_frequency,
     phase_error,
     read_wrdata,
     settle_error_pct,
     settle_time,
+    step_time_constant,
     tie_pp,
 )
 
@@ -351,3 +356,90 @@ def test_first_edge_offset_rejects():
         first_edge_offset(ref, ref, 200 * NS)
     with pytest.raises(ValueError):
         first_edge_offset(np.array([]), ref, 0.0)
+
+
+# mean_frequency, frequency_error_pct
+
+def test_mean_frequency_counts_whole_cycles():
+    rising = np.arange(0, 41) * 1.0004 * NS
+    assert mean_frequency(rising, (5 * NS, 30 * NS)) == pytest.approx(1 / 1.0004e-9, rel=1e-9)
+
+
+def test_frequency_error_sign_and_size():
+    fast = np.arange(0, 30) * 0.999 * NS
+    slow = np.arange(0, 30) * 1.001 * NS
+    assert frequency_error_pct(fast, (0, 29 * NS), 1e9) == pytest.approx(0.1001, abs=1e-4)
+    assert frequency_error_pct(slow, (0, 30 * NS), 1e9) == pytest.approx(-0.0999, abs=1e-4)
+
+
+@pytest.mark.parametrize("rising, window, target, message", [
+    (np.arange(5) * NS, (3 * NS, 2 * NS), 1e9, "empty window"),
+    (np.arange(5) * NS, (3.5 * NS, 4.5 * NS), 1e9, "need at least 3"),
+    (np.array([0, 2, 1, 3]) * NS, (0, 4 * NS), 1e9, "must increase"),
+    (np.arange(5) * NS, (0, 5 * NS), 0.0, "not positive"),
+])
+def test_frequency_error_rejects(rising, window, target, message):
+    with pytest.raises(ValueError, match=message):
+        frequency_error_pct(rising, window, target)
+
+
+# counts_between, correction_ps
+
+def test_counts_between_finds_a_short_period():
+    fast = np.arange(0, 60) * NS + 0.3 * NS
+    slow = np.array([0, 10, 19, 29, 39]) * NS + 0.5 * NS
+    assert list(counts_between(fast, slow)) == [10, 9, 10, 10]
+
+
+def test_counts_between_rejects():
+    with pytest.raises(ValueError, match="two slow edges"):
+        counts_between(np.arange(5) * NS, np.array([1 * NS]))
+    with pytest.raises(ValueError, match="do not span"):
+        counts_between(np.arange(5) * NS, np.array([1, 8]) * NS)
+    with pytest.raises(ValueError, match="must increase"):
+        counts_between(np.array([0, 2, 1, 3]) * NS, np.array([0.5, 2.5]) * NS)
+
+
+@pytest.mark.parametrize("error, expected", [
+    ([100, 90, 80, 70], 30.0),
+    ([-100, -90, -80, -70], 30.0),
+    ([100, 110, 120, 130], -30.0),
+    ([-60, -70, -80, -90], -30.0),
+])
+def test_correction_sign(error, expected):
+    assert correction_ps(np.array(error) * PS, 3) == pytest.approx(expected)
+
+
+def test_correction_rejects():
+    with pytest.raises(ValueError, match="need more than"):
+        correction_ps(np.array([1, 2]) * PS, 3)
+    with pytest.raises(ValueError, match="is zero"):
+        correction_ps(np.array([0, 2, 3, 4]) * PS, 2)
+
+
+# step_time_constant
+
+def exponential_edges(initial, final, tau, step_time, stop):
+    times = np.linspace(0, stop, 400001)
+    frequency = np.where(times < step_time, initial,
+                         final + (initial - final) * np.exp(-(times - step_time) / tau))
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(times))])
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, times)
+
+
+@pytest.mark.parametrize("tau, final", [(3 * NS, 1.002e9), (1.5 * NS, 0.997e9)])
+def test_step_time_constant_known_answer(tau, final):
+    edges = exponential_edges(1.0e9, final, tau, 20 * NS, 60 * NS)
+    found, initial, settled = step_time_constant(edges, 20 * NS)
+    assert found == pytest.approx(tau, rel=0.03)
+    assert initial == pytest.approx(1.0e9, rel=1e-6)
+    assert settled == pytest.approx(final, rel=1e-5)
+
+
+def test_step_time_constant_rejects():
+    edges = np.arange(0, 60) * NS
+    with pytest.raises(ValueError, match="did not step"):
+        step_time_constant(edges, 20.5 * NS)
+    with pytest.raises(ValueError, match="too few cycles"):
+        step_time_constant(edges, 1.5 * NS)

@@ -11,7 +11,7 @@ ADDR_PRESET_KP = 0x06
 ADDR_STATUS = 0x08
 
 GAIN_HZ = 1.0e9 / 14000.0
-OUTPUTS = ("prdata", "pready", "band", "fine", "bias_en", "dco_en", "presc_en",
+OUTPUTS = ("prdata", "pready", "cells", "fine", "bias_en", "dco_en", "presc_en",
            "div_rst", "div_n", "lock", "fail")
 
 
@@ -61,18 +61,13 @@ def unknown_bits(dut):
     )
 
 
-def fine_from_pins(fine):
-    bits = int(fine)
-    msb = [(bits >> (6 + i)) & 1 for i in range(15)]
-    assert msb == sorted(msb, reverse=True), f"fine msb cells not thermometer: {msb}"
-    return (bits & 63) + 64 * sum(msb)
-
-
-def band_from_pins(band):
-    bits = int(band)
-    cells = [(bits >> i) & 1 for i in range(63)]
-    assert cells == sorted(cells, reverse=True), "band cells not thermometer"
-    return sum(cells)
+def code_from_pins(dut):
+    """512 * band + fine from the DAC pins: 64 per conducting array cell plus the binary cells."""
+    cells = int(dut.cells.value)
+    fine = int(dut.fine.value)
+    array = [(cells >> i) & 1 for i in range(504)] + [(fine >> (6 + i)) & 1 for i in range(15)]
+    assert array == sorted(array, reverse=True), "array cells not thermometer"
+    return 64 * sum(array) + (fine & 63)
 
 
 def expected_calibration(ratio):
@@ -148,8 +143,7 @@ async def run_calibration(dut, ratio):
     for _ in range(2):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        assert band_from_pins(dut.band.value) == band
-        assert fine_from_pins(dut.fine.value) == preset
+        assert code_from_pins(dut) == 512 * band + preset
     assert int(dut.fail.value) == 0
     assert int(dut.div_n.value) == ratio - 8
 
@@ -217,7 +211,7 @@ async def pi_latency(dut):
         integral = clamp(integral + (ki_step if decision else -ki_step), 0, 0xFFFF)
         assert int(dut.u_ctrl.fine_code.value) == expected_fine, f"fine at decision {index}"
         assert int(dut.u_ctrl.integral.value) == integral, f"integral at decision {index}"
-        assert fine_from_pins(dut.fine.value) == expected_fine
+        assert code_from_pins(dut) == 512 * 19 + expected_fine
         fine = expected_fine
 
     # a flip moves the code by 2 kp at k+1 and the integral shows at k+2
@@ -254,6 +248,8 @@ async def drive_balanced(dut, cycles, until=None):
 
 @cocotb.test()
 async def ratio_write_clears_lock(dut):
+    # lock needs the counter at N * fref, so the dco runs at exactly 1 GHz
+    dut.u_dco.fixed_period_ps.value = 1000.0
     await start_from_presets(dut, 19, 512, 14, 5, 16)
     taken = await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1, "no lock with balanced decisions"
@@ -269,7 +265,12 @@ async def ratio_write_clears_lock(dut):
     assert int(dut.div_rst.value) == 1 or int(dut.u_ctrl.loop_closed.value) == 0
     assert int(dut.div_n.value) == 1
 
-    # the preset sequence runs again and the loop relocks
+    # balanced decisions at 1 GHz are not lock at N = 9
+    await drive_balanced(dut, 300)
+    assert int(dut.lock.value) == 0, "lock at the old frequency after a write of N"
+
+    # the preset sequence ran again, and at 0.9 GHz the loop relocks
+    dut.u_dco.fixed_period_ps.value = 10000.0 / 9
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     status = await apb_read(dut, ADDR_STATUS)
@@ -278,6 +279,7 @@ async def ratio_write_clears_lock(dut):
 
 @cocotb.test()
 async def drift_hop(dut):
+    dut.u_dco.fixed_period_ps.value = 1000.0
     await start_from_presets(dut, 19, 800, 8, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
@@ -288,9 +290,8 @@ async def drift_hop(dut):
     for index in range(600):
         await FallingEdge(dut.ref_clk)
         dut.dec.value = index % 3 != 2
-        band = band_from_pins(dut.band.value)
-        fine = fine_from_pins(dut.fine.value)
-        total = 512 * band + fine
+        band = int(dut.u_ctrl.band_code.value)
+        total = code_from_pins(dut)
         if previous is not None and band != previous[0]:
             assert band == previous[0] + 1
             assert abs(total - previous[1]) <= 2 * 8 + 1, "hop moved the total code"
@@ -343,14 +344,18 @@ async def calibration_fail(dut):
     assert int(dut.fail.value) == 1
     assert int(dut.div_rst.value) == 1
     assert int(dut.u_ctrl.loop_closed.value) == 0
-    assert band_from_pins(dut.band.value) == 63
+    assert int(dut.u_ctrl.band_code.value) == 63
+    assert code_from_pins(dut) >= 512 * 63
     status = await apb_read(dut, ADDR_STATUS)
     assert status & 0b1100 == 0b1100
 
 
 @cocotb.test()
 async def selftest_window(dut):
+    # the dco runs at N * fref at the preset code
+    dut.u_dco.gain_hz.value = 1e9 / (4096 + 512 * 19 + 512)
     await start_from_presets(dut, 19, 512, 14, 5, 16)
+    dut.u_dco.gain_hz.value = 1e9 / (4096 + 512 * 19 + 512)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     # freeze the integral so that the expected count is known
@@ -365,14 +370,21 @@ async def selftest_window(dut):
             break
     assert status & 0x10, "self-test never finished"
     count = await apb_read(dut, 0x0e)
-    expected = GAIN_HZ * (4096 + 512 * 19 + code) * 1024 / 100e6
+    gain = 1e9 / (4096 + 512 * 19 + 512)
+    expected = gain * (4096 + 512 * 19 + code) * 1024 / 100e6
     dut._log.info("self-test count %d, expected %.1f", count, expected)
-    assert abs(count - expected) <= 1024 * 14 * GAIN_HZ / 100e6 + 2
-    assert int(dut.presc_en.value) == 0
+    assert abs(count - expected) <= 1024 * 14 * gain / 100e6 + 2
+    assert status & 0x40, "a locked, balanced loop on frequency failed its self-test"
+    assert await apb_read(dut, 0x12) == 1
+    # the register reads hold dec high for a few cycles in every 38
+    assert abs(await apb_read(dut, 0x13) - 512) <= 64
+    assert int(dut.presc_en.value) == 1
+    assert int(dut.fail.value) == 0
 
 
 @cocotb.test()
 async def out_of_bands(dut):
+    dut.u_dco.fixed_period_ps.value = 1000.0
     await start_from_presets(dut, 63, 800, 8, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
@@ -382,7 +394,382 @@ async def out_of_bands(dut):
         if int(dut.lock.value) == 0:
             break
     assert int(dut.lock.value) == 0, "lock held with no band left"
-    assert band_from_pins(dut.band.value) == 63
+    assert int(dut.u_ctrl.band_code.value) == 63
     status = await apb_read(dut, ADDR_STATUS)
     assert status & 2
     assert int(dut.u_ctrl.hops_up.value) == 0
+
+
+async def wait_closed(dut, limit=400):
+    for _ in range(limit):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if int(dut.u_ctrl.loop_closed.value):
+            return
+    raise AssertionError("loop never closed")
+
+
+@cocotb.test()
+async def dec_selects_only(dut):
+    await start_from_presets(dut, 19, 600, 12, 3, 4095)
+    await wait_closed(dut)
+    pi = dut.u_ctrl.u_pi_filter
+    candidates = ("code_high", "code_low", "integral_high", "integral_low", "cells_high", "cells_low")
+    pattern = [1, 1, 0, 1, 0, 0, 0, 1] * 5
+    for index, decision in enumerate(pattern):
+        await FallingEdge(dut.ref_clk)
+
+        # every candidate stays put while dec moves in the low phase
+        seen = []
+        for level in (0, 1, 0, decision):
+            dut.dec.value = level
+            await Timer(1, "ns")
+            seen.append(tuple(int(getattr(pi, name).value) for name in candidates))
+            if index:
+                assert int(dut.u_ctrl.u_lock_detect.dec.value) == pattern[index - 1]
+        assert len(set(seen)) == 1, f"a candidate follows dec at decision {index}"
+        high_code, low_code, high_integral, low_integral = seen[0][:4]
+
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        assert int(dut.u_ctrl.fine_code.value) == (high_code if decision else low_code)
+        assert int(dut.u_ctrl.integral.value) == (high_integral if decision else low_integral)
+        assert int(dut.u_ctrl.u_lock_detect.dec.value) == decision
+
+
+async def lock_with_fixed_dco(dut, window):
+    dut.u_dco.fixed_period_ps.value = 1000.0
+    await start_from_presets(dut, 19, 512, 14, 5, window)
+    await drive_balanced(dut, 40 * window + 300, lambda: int(dut.lock.value) == 1)
+    assert int(dut.lock.value) == 1, "no lock with balanced decisions"
+
+
+@cocotb.test()
+async def lock_window_write_in_lock(dut):
+    await lock_with_fixed_dco(dut, 16)
+    detector = dut.u_ctrl.u_lock_detect
+
+    # let the window run past the new length, then shorten it
+    while True:
+        await FallingEdge(dut.ref_clk)
+        dut.dec.value = int(detector.cycles.value) % 2
+        if int(detector.cycles.value) == 12:
+            break
+    await apb_write(dut, ADDR_LOCK_WINDOW, 8)
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(detector.cycles.value) < 8, "the window did not restart on the write"
+
+    # windows keep ending and lock holds
+    ends = 0
+    for index in range(400):
+        await FallingEdge(dut.ref_clk)
+        dut.dec.value = index % 2
+        ends += int(detector.cycles.value) == 0
+        assert int(dut.lock.value) == 1, f"lock lost {index} cycles after the write"
+    assert ends >= 400 // 8 - 2
+    status = await apb_read(dut, ADDR_STATUS)
+    assert not status & 2, "loss of lock after a lock_window write"
+
+
+async def wait_calibration_state(dut, limit, condition):
+    for cycle in range(limit):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if condition():
+            return cycle
+    raise AssertionError("calibration never reached the expected state")
+
+
+@cocotb.test()
+async def disable_during_band_search(dut):
+    dut.u_dco.gain_hz.value = GAIN_HZ
+    await reset(dut)
+    await apb_write(dut, ADDR_CONTROL, 1)
+    calibration = dut.u_ctrl.u_calibration
+    await wait_calibration_state(dut, 3000, lambda: int(calibration.search_bit.value) == 3
+                                 and int(calibration.state.value) == 2)
+    await apb_write(dut, ADDR_CONTROL, 0)
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(calibration.state.value) == 0, "calibration kept running after disable"
+    for _ in range(600):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        assert int(calibration.state.value) == 0
+        assert int(calibration.done.value) == 0 and int(calibration.fail.value) == 0
+        assert int(dut.presc_en.value) == 0 and int(dut.bias_en.value) == 0
+
+
+@cocotb.test()
+async def fail_cleared_by_preset_start(dut):
+    # band 63 at fine 1023 stays below 1 GHz
+    dut.u_dco.gain_hz.value = 20000.0
+    await reset(dut)
+    await apb_write(dut, ADDR_CONTROL, 1)
+    await wait_calibration_state(dut, 4000, lambda: int(dut.fail.value) == 1)
+
+    for control in (0, 0b011):
+        await apb_write(dut, ADDR_CONTROL, control)
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        assert int(dut.fail.value) == 0, f"fail outlived control write {control:#x}"
+        status = await apb_read(dut, ADDR_STATUS)
+        assert status & 0b1100 == 0
+
+
+async def calibrate_to_end(dut, gain_hz):
+    dut.u_dco.gain_hz.value = gain_hz
+    await reset(dut)
+    await apb_write(dut, ADDR_CONTROL, 1)
+    calibration = dut.u_ctrl.u_calibration
+    await wait_calibration_state(dut, 4000, lambda: int(calibration.finished.value) == 1)
+    return (int(calibration.band_code.value), int(calibration.fine_code.value),
+            int(calibration.kp.value), int(calibration.fail.value))
+
+
+@cocotb.test()
+async def calibration_fail_band63(dut):
+    # the preset lands near 900 at band 63, inside 0..1023 but above 832 - kp
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 37252)
+    dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
+    assert band == 63 and 832 - kp < fine <= 1023
+    assert failed
+    for _ in range(20):
+        await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(dut.fail.value) == 1 and int(dut.div_rst.value) == 1
+
+
+@cocotb.test()
+async def calibration_fail_band0(dut):
+    # the preset lands near 150 at band 0, inside 0..1023 but below 192 + kp
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 4246)
+    dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
+    assert band == 0 and 0 <= fine < 192 + kp
+    assert failed
+    for _ in range(20):
+        await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(dut.fail.value) == 1 and int(dut.div_rst.value) == 1
+
+
+@cocotb.test()
+async def calibration_accepts_inner_presets(dut):
+    # just inside the thresholds at band 63: a preset near 780 with kp near 37
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 37132)
+    dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
+    assert band == 63 and fine <= 832 - kp
+    assert not failed
+
+
+@cocotb.test()
+async def reset_synchroniser(dut):
+    await start_from_presets(dut, 19, 512, 14, 5, 16)
+    await RisingEdge(dut.bias_en)
+
+    # assertion between edges reaches the outputs at once
+    await FallingEdge(dut.ref_clk)
+    await Timer(2, "ns")
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    assert int(dut.bias_en.value) == 0 and int(dut.u_ctrl.reset_n.value) == 0
+
+    # release waits for the second rising edge
+    await Timer(3, "ns")
+    dut.rst_n.value = 1
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(dut.u_ctrl.reset_n.value) == 0
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert int(dut.u_ctrl.reset_n.value) == 1
+
+
+@cocotb.test()
+async def settle_before_count(dut):
+    dut.u_dco.gain_hz.value = GAIN_HZ
+    await reset(dut)
+    await apb_write(dut, ADDR_CONTROL, 1)
+    settle = int(dut.u_ctrl.SETTLE_CYCLES.value)
+    last_change = None
+    previous = None
+    gaps = []
+    for cycle in range(4000):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        code = (int(dut.cells.value), int(dut.fine.value))
+        if code != previous:
+            last_change = cycle
+            previous = code
+        # the counter takes its start reading on the next edge
+        if int(dut.u_ctrl.u_counter.start.value):
+            gaps.append(cycle + 1 - last_change)
+        if int(dut.u_ctrl.u_calibration.finished.value):
+            break
+    dut._log.info("counter windows start %s cycles after the last code change", gaps)
+    assert len(gaps) == 8
+    assert min(gaps) >= settle
+
+
+async def selftest_run(dut, decisions):
+    """Self-test with decision decisions(index) before edge index; returns the ups in its window."""
+    await apb_write(dut, ADDR_CONTROL, 0b1011)
+    test = dut.u_ctrl.u_self_test
+    counted = 0
+    for index in range(1200):
+        await FallingEdge(dut.ref_clk)
+        dut.dec.value = decisions(index)
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if int(test.finished.value):
+            return counted
+        # the decision sampled on this edge is counted on the next one
+        if int(test.busy.value) and not int(test.counter_start.value) and not int(dut.u_ctrl.counter_done.value):
+            counted += decisions(index)
+    raise AssertionError("self-test never finished")
+
+
+async def locked_for_selftest(dut, period_ps=1000.0, window=16):
+    dut.u_dco.fixed_period_ps.value = 1000.0
+    await start_from_presets(dut, 19, 512, 14, 5, window)
+    await drive_balanced(dut, 400, lambda: int(dut.lock.value) == 1)
+    assert int(dut.lock.value) == 1
+    dut.u_dco.fixed_period_ps.value = period_ps
+
+
+@cocotb.test()
+async def selftest_pass(dut):
+    await locked_for_selftest(dut)
+    ups = await selftest_run(dut, lambda index: index % 2)
+    status = await apb_read(dut, ADDR_STATUS)
+    dut._log.info("ups %d, status %#x", ups, status)
+    assert status & 0x50 == 0x50
+    assert await apb_read(dut, 0x12) == 0b0001
+    assert await apb_read(dut, 0x13) == ups
+    assert await apb_read(dut, 0x0e) == 10240
+    assert int(dut.fail.value) == 0
+
+
+@cocotb.test()
+async def selftest_frequency_fail(dut):
+    # 0.4 % slow: one count in a 16-cycle lock window, 41 in the 1024-cycle test
+    await locked_for_selftest(dut, period_ps=1000.0 / 0.996)
+    await selftest_run(dut, lambda index: index % 2)
+    result = await apb_read(dut, 0x12)
+    count = await apb_read(dut, 0x0e)
+    dut._log.info("count %d, result %#x", count, result)
+    assert abs(count - 10199) <= 1
+    assert result == 0b0010
+    assert int(dut.lock.value) == 1
+    assert int(dut.fail.value) == 1
+
+    # exactly at 0.3 % the frequency passes
+    dut.u_dco.fixed_period_ps.value = 1000.0 / 0.99707
+    await selftest_run(dut, lambda index: index % 2)
+    assert await apb_read(dut, 0x12) == 0b0001
+    assert int(dut.fail.value) == 0
+
+
+@cocotb.test()
+async def selftest_balance_fail(dut):
+    # 4 ups in 5: imbalance 60 % fails the test but keeps lock (75 %)
+    await locked_for_selftest(dut)
+    ups = await selftest_run(dut, lambda index: int(index % 5 != 0))
+    result = await apb_read(dut, 0x12)
+    dut._log.info("ups %d, result %#x", ups, result)
+    assert await apb_read(dut, 0x13) == ups
+    assert result == 0b0100
+    assert int(dut.lock.value) == 1
+
+    # 3 ups in 4 (50 %) passes
+    await selftest_run(dut, lambda index: int(index % 4 != 0))
+    assert await apb_read(dut, 0x12) == 0b0001
+
+
+@cocotb.test()
+async def selftest_lock_fail(dut):
+    # a run of ups inside the window loses lock
+    await locked_for_selftest(dut)
+    await selftest_run(dut, lambda index: 1 if 100 <= index < 160 else index % 2)
+    result = await apb_read(dut, 0x12)
+    dut._log.info("result %#x", result)
+    assert result & 0b1001 == 0b1000
+    assert int(dut.fail.value) == 1
+
+
+@cocotb.test()
+async def selftest_refused_outside_lock(dut):
+    dut.u_dco.fixed_period_ps.value = 1000.0
+    await start_from_presets(dut, 19, 512, 14, 5, 16)
+    await apb_write(dut, ADDR_CONTROL, 0b1011)
+    for _ in range(20):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        assert int(dut.u_ctrl.u_self_test.busy.value) == 0
+    status = await apb_read(dut, ADDR_STATUS)
+    assert status & 0x80, "a start outside lock was not flagged"
+    assert not status & 0x30
+
+    # a start in lock clears the flag
+    await drive_balanced(dut, 400, lambda: int(dut.lock.value) == 1)
+    await selftest_run(dut, lambda index: index % 2)
+    status = await apb_read(dut, ADDR_STATUS)
+    assert status & 0xd0 == 0x50
+
+
+@cocotb.test()
+async def lock_qualified_by_counter(dut):
+    # balanced decisions at 1 % off N * fref are not lock
+    dut.u_dco.fixed_period_ps.value = 1000.0 / 1.01
+    await start_from_presets(dut, 19, 512, 14, 5, 128)
+    await drive_balanced(dut, 1500)
+    assert int(dut.lock.value) == 0, "lock 1 % off frequency"
+
+    dut.u_dco.fixed_period_ps.value = 1000.0 / 1.002
+    taken = await drive_balanced(dut, 1500, lambda: int(dut.lock.value) == 1)
+    assert int(dut.lock.value) == 1, "no lock 0.2 % off frequency"
+    dut._log.info("lock %d cycles after the frequency came within 0.3 %%", taken)
+
+    # a window that leaves 0.3 % is loss of lock
+    dut.u_dco.fixed_period_ps.value = 1000.0 / 1.004
+    taken = await drive_balanced(dut, 600, lambda: int(dut.lock.value) == 0)
+    assert int(dut.lock.value) == 0, "lock held 0.4 % off frequency"
+    assert taken <= 2 * 128 + 4
+    status = await apb_read(dut, ADDR_STATUS)
+    assert status & 2
+
+
+@cocotb.test()
+async def kp_rescaled_at_hops(dut):
+    kp_seed = 40
+    dut.u_dco.fixed_period_ps.value = 1000.0
+    await start_from_presets(dut, 19, 600, kp_seed, 3, 16)
+    await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
+    assert int(dut.lock.value) == 1
+    ctrl = dut.u_ctrl
+    seed_total = 4096 + 512 * 19 + 600
+
+    # two ups for every down walk the integral up through three hops
+    hops = int(ctrl.hops_up.value)
+    checked = 0
+    pending = None
+    for index in range(4000):
+        await FallingEdge(dut.ref_clk)
+        dut.dec.value = index % 3 != 2
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if int(ctrl.hops_up.value) != hops:
+            hops = int(ctrl.hops_up.value)
+            total = 4096 + 512 * int(ctrl.band_code.value) + (int(ctrl.integral.value) >> 6)
+            pending = (index, (2 * kp_seed * total + seed_total) // (2 * seed_total), total)
+        elif pending is not None and index - pending[0] == 40:
+            dut._log.info("hop to band %d: total %d, kp %d (expected %d)",
+                          int(ctrl.band_code.value), pending[2], int(ctrl.kp.value), pending[1])
+            assert int(ctrl.kp.value) == pending[1]
+            checked += 1
+            pending = None
+            if checked == 3:
+                break
+    assert checked == 3
+    assert int(ctrl.kp.value) > kp_seed

@@ -1,12 +1,12 @@
 `timescale 1ps/1ps
 
 module dco_model (
-    input  logic        enable,
-    input  logic        presc_en,
-    input  logic [62:0] band,
-    input  logic [20:0] fine,
-    output logic        ck,
-    output logic [7:0]  ph
+    input  logic         enable,
+    input  logic         presc_en,
+    input  logic [503:0] cells,
+    input  logic [20:0]  fine,
+    output logic         ck,
+    output logic [7:0]   ph
 );
 
     // fixed_period_ps above zero overrides the code-driven frequency
@@ -20,18 +20,18 @@ module dco_model (
     real next_edge;
     real period;
 
-    function automatic integer code_of(input logic [62:0] band_bits, input logic [20:0] fine_bits);
+    function automatic integer code_of(input logic [503:0] cell_bits, input logic [20:0] fine_bits);
         integer sum;
         sum = 4096 + 32'(fine_bits[5:0]);
-        for (int i = 0; i < 63; i++)
-            sum = sum + (band_bits[i] ? 512 : 0);
+        for (int i = 0; i < 504; i++)
+            sum = sum + (cell_bits[i] ? 64 : 0);
         for (int i = 6; i < 21; i++)
             sum = sum + (fine_bits[i] ? 64 : 0);
         return sum;
     endfunction
 
-    always @(band or fine)
-        total_code = code_of(band, fine);
+    always @(cells or fine)
+        total_code = code_of(cells, fine);
 
     initial total_code = 4096;
 

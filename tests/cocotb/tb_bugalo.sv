@@ -14,7 +14,7 @@ module tb_bugalo;
     logic [15:0] prdata;
     logic        pready;
     logic [7:0]  ph;
-    logic [62:0] band;
+    logic [503:0] cells;
     logic [20:0] fine;
     logic        bias_en;
     logic        dco_en;
@@ -35,7 +35,7 @@ module tb_bugalo;
     dco_model u_dco (
         .enable   (dco_en),
         .presc_en (presc_en),
-        .band     (band),
+        .cells    (cells),
         .fine     (fine),
         .ck       (ck),
         .ph       (ph)
@@ -53,7 +53,7 @@ module tb_bugalo;
         .pready   (pready),
         .dec      (dec),
         .ph       (ph),
-        .band     (band),
+        .cells    (cells),
         .fine     (fine),
         .bias_en  (bias_en),
         .dco_en   (dco_en),

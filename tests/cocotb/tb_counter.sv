@@ -25,7 +25,7 @@ module tb_counter;
     dco_model u_dco (
         .enable   (1'b1),
         .presc_en (presc_en),
-        .band     (63'd0),
+        .cells    (504'd0),
         .fine     (21'd0),
         .ck       (ck),
         .ph       (ph)

@@ -1,0 +1,225 @@
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import analog, dco_bench, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build" / "cosim" / "monitor_cosim.so"
+REFERENCE_PERIOD = 10e-9
+REFERENCE_DELAY = 1e-9
+RESET_RELEASE = 25e-9
+# enable a quarter period before a clock edge, clear of the race at every corner
+ENABLE_PERIODS = 4.75
+WINDOW = 1024
+BRIDGE = "rise_delay=10p fall_delay=10p"
+
+# the window is a count of whole cycles, so the steps are set for speed. A
+# sine through the kit inverters gives ck real edges without the breakpoints
+# of a pulse source. With these tolerances a 100 ps step moved the phase edges
+# by up to 45 ps against a 10 ps step at tt, but it converged poorly at ff.
+MAX_STEP = "50p"
+OPTIONS = ".options reltol=1e-2 trtol=20 bypass=1"
+
+# lanes and first start edge as in rtl/monitor_cosim.sv
+LANES = 4
+FIRST = 24
+
+# clock delay a rate, which puts the prescaler's wrap (ph0 rising) on the
+# reference edge that lane 0 samples, measured at tt
+RATES = {"0g8": (0.8e9, 14.144e-9), "0g9": (0.9e9, 3.772e-9), "1g0": (1.0e9, 11.445e-9)}
+
+LOGIC_INPUTS = ["ref", "rst_n"] + [f"ph{index}" for index in reversed(range(8))]
+REPORT = re.compile(r"^monitor: (start_edge|start_phase|count)(\d+) = (-?\d+)\s*$")
+
+
+def edge_time(edge):
+    """Time of reference edge `edge`, counted from 1 at the first edge after reset."""
+    first = REFERENCE_DELAY + REFERENCE_PERIOD * (int((RESET_RELEASE - REFERENCE_DELAY) / REFERENCE_PERIOD) + 1)
+    return first + (edge - 1) * REFERENCE_PERIOD
+
+
+def stop_time():
+    return edge_time(FIRST + LANES + WINDOW + 4)
+
+
+def wrapped(nodes, suffix=""):
+    return "[" + " ".join(node + suffix for node in nodes) + "]"
+
+
+def deck(frequency, delay, supply, stop):
+    period = 1 / frequency
+    enable = delay + ENABLE_PERIODS * period
+    lines = analog.preamble(f"frequency monitor at {frequency / 1e9:.2f} ghz")
+    lines += [
+        OPTIONS,
+
+        # clock through 50 ohm and two kit inverters
+        f"vclock clock_source 0 sin({{vdd / 2}} {{vdd / 2}} {frequency:.6e} {delay:.6e} 0 -90)",
+        "rclock clock_source clock_in 50",
+        "xclock1 clock_in 0 0 vpwr vpwr clock_b sky130_fd_sc_hd__inv_2",
+        "xclock2 clock_b 0 0 vpwr vpwr ck sky130_fd_sc_hd__inv_4",
+        f"venable enable_source 0 pwl(0 0 {enable * 1e12:.1f}p 0 {enable * 1e12 + 50:.1f}p {{vdd}})",
+        "xenable enable_source 0 0 vpwr vpwr en sky130_fd_sc_hd__buf_2",
+        "xprescaler ck en " + analog.node_list("ph", 8) + " vpwr 0 prescaler",
+        f"vreference reference_source 0 pulse(0 {{vdd}} {REFERENCE_DELAY * 1e12:.1f}p 50p 50p 4950p 10n)",
+        "rreference reference_source ref 50",
+        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE * 1e12:.1f}p 0 {RESET_RELEASE * 1e12 + 50:.1f}p {{vdd}})",
+        "rreset reset_source rst_n 50",
+    ]
+
+    # logic inputs through kit inverters, wire estimate on each phase
+    for node in LOGIC_INPUTS:
+        lines.append(f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {analog.KIT_INVERTER}")
+    lines += [f"cwire_ph{index} ph{index} 0 2f" for index in range(8)]
+    lines += [
+        "adigitise " + wrapped(LOGIC_INPUTS, "_cell") + " " + wrapped(LOGIC_INPUTS, "_n") + " digitiser",
+        f".model digitiser adc_bridge in_low={supply * 0.45:.3f} in_high={supply * 0.55:.3f} {BRIDGE}",
+    ]
+    lines += [f"areceive_{node} {node}_n {node}_d inverter" for node in LOGIC_INPUTS]
+    lines += [
+        f".model inverter d_inverter {BRIDGE}",
+        "acosim " + wrapped(LOGIC_INPUTS, "_d") + " [done3 done2 done1 done0] logic",
+        f".model logic d_cosim simulation=\"{COSIM}\" delay=100p queue_size=4096",
+    ]
+
+    # clock rate over the windows, and the wrap against each lane's start edge
+    half = supply / 2
+    cycles = round(WINDOW * REFERENCE_PERIOD * frequency)
+    measures = [
+        f"meas tran clock_first when v(ck)={half} rise=1 td={edge_time(FIRST - 2):.6e}",
+        f"meas tran clock_last when v(ck)={half} rise={cycles + 1} td={edge_time(FIRST - 2):.6e}",
+        f"let clock_period = (clock_last - clock_first) / {cycles}",
+        "echo \"clock_period = $&clock_period\"",
+    ]
+    for lane in range(LANES):
+        sample = edge_time(FIRST - 2 + lane)
+        measures += [
+            f"meas tran reference{lane} when v(ref_cell)={half} fall=1 td={sample - REFERENCE_PERIOD / 2:.6e}",
+            f"meas tran wrap{lane} when v(ph0_cell)={half} fall=1 td={sample - period / 2:.6e}",
+            f"let offset{lane} = wrap{lane} - reference{lane}",
+            f"echo \"wrap_offset{lane} = $&offset{lane}\"",
+        ]
+    lines += [
+        f".tran 20p {stop:.6e} 0 {MAX_STEP}",
+        ".control",
+        "run",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_report(text, lanes=LANES):
+    """Start edge, start phase and count of every lane from the logic's printout."""
+    report = {}
+    for line in text.splitlines():
+        if not line.startswith("monitor:"):
+            continue
+        match = REPORT.match(line)
+        if not match:
+            raise ValueError(f"unreadable monitor line: {line.strip()!r}")
+        key, lane, value = match.group(1), int(match.group(2)), int(match.group(3))
+        entry = report.setdefault(lane, {})
+        if key in entry:
+            raise ValueError(f"lane {lane} reported {key} twice")
+        entry[key] = value
+    for lane in range(lanes):
+        missing = {"start_edge", "start_phase", "count"} - set(report.get(lane, {}))
+        if missing:
+            raise ValueError(f"lane {lane} printed no {', '.join(sorted(missing))}")
+    extra = set(report) - set(range(lanes))
+    if extra:
+        raise ValueError(f"unexpected lanes {sorted(extra)}")
+    return report
+
+
+def true_count(clock_period, window=WINDOW, reference_period=REFERENCE_PERIOD):
+    if clock_period <= 0:
+        raise ValueError(f"clock period {clock_period} is not positive")
+    return window * reference_period / clock_period
+
+
+def error_pct(counted, true):
+    if true <= 0:
+        raise ValueError(f"true count {true} is not positive")
+    return abs(counted - true) / true * 100
+
+
+def across_carry(offset, clock_period):
+    """A window starts across the carry when ph0 rises within half a clock of its sampling edge."""
+    return abs(offset) <= clock_period / 2
+
+
+def worst(figures):
+    """Name and value of the largest figure."""
+    if not figures:
+        raise ValueError("no windows to compare")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def run_rate(name, frequency, delay, supply, folder):
+    values, log = spice.run(deck(frequency, delay, supply, stop_time()), folder, name=f"monitor_{name}")
+    for key in ["clock_period"] + [f"wrap_offset{lane}" for lane in range(LANES)]:
+        if key not in values:
+            raise spice.SimulationError(f"{name}: no {key} printed; see {log}")
+    report = parse_report(log.read_text(), LANES)
+    true = true_count(values["clock_period"])
+    windows = {}
+    for lane, entry in report.items():
+        if entry["start_edge"] != FIRST - 2 + lane:
+            raise spice.SimulationError(f"{name}: lane {lane} started on edge {entry['start_edge']}, "
+                                        f"expected {FIRST - 2 + lane}")
+        windows[lane] = {
+            "count": entry["count"],
+            "true": true,
+            "error_pct": error_pct(entry["count"], true),
+            "start_phase": entry["start_phase"],
+            "wrap_offset": values[f"wrap_offset{lane}"],
+            "carry": across_carry(values[f"wrap_offset{lane}"], values["clock_period"]),
+        }
+    return windows
+
+
+def main():
+    folder = dco_bench.work_folder()
+    supply = analog.supply()
+    if not COSIM.is_file():
+        raise spice.SimulationError(f"{COSIM} is missing; run make cosim")
+
+    # one ngspice a rate, two at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_rate, name, frequency, delay, supply, folder / name)
+                for name, (frequency, delay) in RATES.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    errors = {}
+    carries = 0
+    for name, windows in results.items():
+        for lane, window in windows.items():
+            key = f"{name}_lane{lane}"
+            errors[key] = window["error_pct"]
+            carries += window["carry"]
+            print(f"count_{key} = {window['count']}")
+            print(f"true_{key} = {window['true']:.3f}")
+            print(f"error_pct_{key} = {window['error_pct']:.4f}")
+            print(f"start_phase_{key} = {window['start_phase']}")
+            print(f"wrap_offset_ps_{key} = {window['wrap_offset'] * 1e12:.1f}")
+    if carries == 0:
+        raise spice.SimulationError("no window started across the prescaler's carry")
+    print(f"carry_windows = {carries}")
+    name, value = worst(errors)
+    print(f"worst_window: {name}")
+    print(f"error_pct = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"monitor bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+import pytest
+
+from bugalo import monitor_bench, spice
+
+REPORT = """cosim startup
+monitor: start_edge0 = 22
+monitor: start_phase0 = 15
+monitor: count0 = 10240
+monitor: start_edge1 = 23
+monitor: start_phase1 = 9
+monitor: count1 = 10241
+"""
+
+
+def test_report_gives_every_lane():
+    report = monitor_bench.parse_report(REPORT, lanes=2)
+    assert report[0] == {"start_edge": 22, "start_phase": 15, "count": 10240}
+    assert report[1]["count"] == 10241
+
+
+def test_report_with_a_lane_missing_fails():
+    with pytest.raises(ValueError, match="lane 2 printed no count, start_edge, start_phase"):
+        monitor_bench.parse_report(REPORT, lanes=3)
+
+
+def test_report_with_a_missing_count_fails():
+    text = REPORT.replace("monitor: count1 = 10241\n", "")
+    with pytest.raises(ValueError, match="lane 1 printed no count"):
+        monitor_bench.parse_report(text, lanes=2)
+
+
+def test_garbled_report_line_fails():
+    text = REPORT.replace("count1 = 10241", "count1 = 10x41")
+    with pytest.raises(ValueError, match="unreadable monitor line"):
+        monitor_bench.parse_report(text, lanes=2)
+
+
+def test_repeated_report_line_fails():
+    with pytest.raises(ValueError, match="twice"):
+        monitor_bench.parse_report(REPORT + "monitor: count0 = 10240\n", lanes=2)
+
+
+def test_true_count_follows_the_clock():
+    assert monitor_bench.true_count(1e-9) == pytest.approx(10240)
+    assert monitor_bench.true_count(1.25e-9) == pytest.approx(8192)
+    assert monitor_bench.true_count(0.5e-9) == pytest.approx(20480)
+    with pytest.raises(ValueError):
+        monitor_bench.true_count(0.0)
+
+
+def test_error_is_relative_to_the_true_count_either_side():
+    assert monitor_bench.error_pct(10256, 10240) == pytest.approx(0.15625)
+    assert monitor_bench.error_pct(10224, 10240) == pytest.approx(0.15625)
+    assert monitor_bench.error_pct(8192 + 16, 8192) == pytest.approx(0.1953125)
+    with pytest.raises(ValueError):
+        monitor_bench.error_pct(10, 0)
+
+
+def test_worst_window_in_both_orders():
+    assert monitor_bench.worst({"a": 0.01, "b": 0.2}) == ("b", 0.2)
+    assert monitor_bench.worst({"b": 0.2, "a": 0.01}) == ("b", 0.2)
+    with pytest.raises(ValueError):
+        monitor_bench.worst({})
+
+
+def test_carry_is_within_half_a_clock_of_the_sampling_edge():
+    assert monitor_bench.across_carry(0.4e-9, 1e-9)
+    assert monitor_bench.across_carry(-0.4e-9, 1e-9)
+    assert not monitor_bench.across_carry(0.6e-9, 1e-9)
+    assert not monitor_bench.across_carry(-0.7e-9, 1.25e-9)
+
+
+def test_edges_are_counted_from_the_first_after_reset():
+    assert monitor_bench.edge_time(1) == pytest.approx(31e-9)
+    assert monitor_bench.edge_time(22) == pytest.approx(241e-9)
+
+
+def test_deck_feeds_the_logic_in_wrapper_order(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    text = monitor_bench.deck(1e9, 0.0, 1.8, 1e-6)
+    assert "acosim [ref_d rst_n_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d]" in text
+    assert "xprescaler ck en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vpwr 0 prescaler" in text
+    for index in range(8):
+        assert f"xin_ph{index} ph{index} 0 0 vpwr vpwr ph{index}_cell sky130_fd_sc_hd__inv_1" in text
+    assert "rise=10241" in text
+
+
+def test_lane_on_the_wrong_edge_fails(monkeypatch, tmp_path):
+    log = tmp_path / "monitor.log"
+    log.write_text(REPORT.replace("start_edge1 = 23", "start_edge1 = 24"))
+    values = {"clock_period": 1e-9, "wrap_offset0": 0.0, "wrap_offset1": 5e-9}
+    monkeypatch.setattr(monitor_bench, "LANES", 2)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: (values, log))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    with pytest.raises(spice.SimulationError, match="lane 1 started on edge 24"):
+        monitor_bench.run_rate("1g0", 1e9, 0.0, 1.8, tmp_path)
+
+
+def test_missing_measurement_fails(monkeypatch, tmp_path):
+    log = tmp_path / "monitor.log"
+    log.write_text(REPORT)
+    monkeypatch.setattr(monitor_bench, "LANES", 2)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({"clock_period": 1e-9}, log))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    with pytest.raises(spice.SimulationError, match="no wrap_offset0"):
+        monitor_bench.run_rate("1g0", 1e9, 0.0, 1.8, tmp_path)
+
+
+def test_windows_from_a_clean_run(monkeypatch, tmp_path):
+    log = tmp_path / "monitor.log"
+    log.write_text(REPORT)
+    values = {"clock_period": 1e-9, "wrap_offset0": 0.1e-9, "wrap_offset1": 6e-9}
+    monkeypatch.setattr(monitor_bench, "LANES", 2)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: (values, log))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    windows = monitor_bench.run_rate("1g0", 1e9, 0.0, 1.8, tmp_path)
+    assert windows[0]["error_pct"] == pytest.approx(0.0)
+    assert windows[1]["error_pct"] == pytest.approx(100 / 10240)
+    assert windows[0]["carry"] and not windows[1]["carry"]

@@ -1,0 +1,420 @@
+import numpy as np
+import pytest
+
+from bugalo import analog
+from bugalo.power_bench import (
+    average,
+    cell_counts,
+    divider_ratio,
+    frequency_ghz,
+    input_power_mw,
+    input_source,
+    instance_power,
+    internal_nodes,
+    kit_ports,
+    next_code,
+    quiet_flops,
+    read_netlist,
+    read_sta,
+    read_states,
+    split_code,
+    split_top,
+    spice_subckt,
+    supply_power_mw,
+    total_mw,
+    vcd_toggles,
+)
+
+NS = 1e-9
+
+NETLIST = """
+module bugalo_ctrl(ref_clk, \\ph[0] , lock, \\cells[1] );
+  input ref_clk;
+  wire ref_clk;
+  input \\ph[0] ;
+  wire \\ph[0] ;
+  output lock;
+  wire lock;
+  output \\cells[1] ;
+  wire \\cells[1] ;
+  wire _01_;
+  wire \\u_lock.state ;
+  sky130_fd_sc_hd__dfrtp_1 _10_ (
+    .CLK(ref_clk),
+    .D(_01_),
+    .Q(\\u_lock.state ),
+    .RESET_B(\\ph[0] )
+  );
+  sky130_fd_sc_hd__inv_1 _11_ (
+    .A(\\u_lock.state ),
+    .Y(_01_)
+  );
+  sky130_fd_sc_hd__conb_1 _12_ (
+    .LO(\\cells[1] )
+  );
+  assign lock = \\u_lock.state ;
+endmodule
+"""
+
+KIT = """
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 a_1_2# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Q a_1_2# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u
++ l=150000u
+X2 a_3_4# D a_1_2# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+R0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
+"""
+
+
+# netlist conversion
+
+def test_read_netlist_ports_instances_and_aliases():
+    netlist = read_netlist(NETLIST)
+    assert netlist.ports == [("ref_clk", "input"), ("ph[0]", "input"), ("lock", "output"), ("cells[1]", "output")]
+    assert [name for _, name, _ in netlist.instances] == ["_10_", "_11_", "_12_"]
+    assert [name for _, name, _ in netlist.flops()] == ["_10_"]
+    assert netlist.net("u_lock.state") == "lock"
+
+
+def test_subckt_follows_kit_port_order():
+    text = spice_subckt(read_netlist(NETLIST), kit_ports(KIT))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bugalo_ctrl ref_clk ph_0_ lock cells_1_ vpwr vgnd"
+    assert "x_10_ ref_clk _01_ ph_0_ vgnd vgnd vpwr vpwr lock sky130_fd_sc_hd__dfrtp_1" in lines
+    assert "x_11_ lock vgnd vgnd vpwr vpwr _01_ sky130_fd_sc_hd__inv_1" in lines
+    assert "x_12_ vgnd vgnd vpwr vpwr open__12__hi cells_1_ sky130_fd_sc_hd__conb_1" in lines
+    assert lines[-1] == ".ends bugalo_ctrl"
+
+
+def test_subckt_rejects_unknown_cell_and_node_clash():
+    with pytest.raises(ValueError, match="inv_1"):
+        spice_subckt(read_netlist(NETLIST), {k: v for k, v in kit_ports(KIT).items() if "inv" not in k})
+    clash = NETLIST.replace("(_01_)", "(u_lock_state)").replace("assign lock = \\u_lock.state ;", "")
+    with pytest.raises(ValueError, match="both map"):
+        spice_subckt(read_netlist(clash), kit_ports(KIT))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module other(a); endmodule", "no module"),
+    (NETLIST.replace("assign lock = \\u_lock.state ;", "assign lock = 1'h0;"), "constant"),
+    ("module bugalo_ctrl(a);\n  input [3:0] a;\nendmodule", "scalar ports"),
+])
+def test_read_netlist_rejects(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_netlist(text)
+
+
+def test_internal_nodes():
+    assert internal_nodes(KIT, "sky130_fd_sc_hd__dfrtp_1") == ["a_1_2#", "a_3_4#"]
+    with pytest.raises(ValueError, match="nokit"):
+        internal_nodes(KIT, "nokit_dff")
+
+
+# gate-level state dump
+
+def test_read_states():
+    start, states = read_states("start 3040000\nlock 1\n_10_ 1 0\n", read_netlist(NETLIST))
+    assert start == pytest.approx(3.04e-6)
+    assert states == {"_10_": (1, 0)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("start 80000\nlock 0\n_10_ 1 0\n", "not in lock"),
+    ("lock 1\n_10_ 1 0\n", "no start"),
+    ("start 80000\nlock 1\n_10_ x 0\n", "line 3"),
+    ("start 80000\nlock 1\n", "misses 1 flops"),
+])
+def test_read_states_rejects(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_states(text, read_netlist(NETLIST))
+
+
+# averages and power
+
+def test_average_of_pulse_train():
+    # 1 mA pulses, a quarter of each 10 ns period, from 2 ns
+    time = []
+    current = []
+    for period in range(30):
+        base = period * 10 * NS
+        time += [base, base + 2 * NS, base + 2.001 * NS, base + 4.5 * NS, base + 4.501 * NS]
+        current += [0, 0, 1e-3, 1e-3, 0]
+    mean = average(time, current, 10 * NS, 210 * NS)
+    assert mean == pytest.approx(0.25e-3, rel=2e-3)
+
+
+def test_average_interpolates_window_edges():
+    # a ramp averages to its midpoint whatever the samples
+    time = np.array([0, 1, 4, 10]) * NS
+    assert average(time, time / NS, 2 * NS, 8 * NS) == pytest.approx(5.0)
+    assert average(time, time / NS, 8 * NS, 9 * NS) == pytest.approx(8.5)
+
+
+@pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "does not cover")])
+def test_average_rejects_bad_window(start, stop, message):
+    with pytest.raises(ValueError, match=message):
+        average([0, 10 * NS], [1, 1], start, stop)
+
+
+def test_supply_power_sign_and_missing_trace():
+    data = {"time": np.array([0, 10 * NS]), "i(vsupply)": np.array([-2e-3, -2e-3])}
+    assert supply_power_mw(data, "i(vsupply)", 0, 10 * NS, 1.8, sign=-1) == pytest.approx(3.6)
+    assert supply_power_mw(data, "i(vsupply)", 0, 10 * NS, 1.8) == pytest.approx(-3.6)
+    with pytest.raises(ValueError, match="i\\(vmeter_xbias\\)"):
+        supply_power_mw(data, "i(vmeter_xbias)", 0, 10 * NS, 1.8)
+
+
+def square(frequency, stop, phase=0.0, step=5e-12, supply=1.8):
+    time = np.arange(0, stop, step)
+    return time, np.where(((time * frequency + phase) % 1) < 0.5, supply, 0.0)
+
+
+def test_frequency_and_divider_ratio():
+    time, ck = square(1.02e9, 60 * NS)
+    _, fb = square(1.02e8, 60 * NS)
+    assert frequency_ghz(time, ck, 30 * NS, 1.8) == pytest.approx(1.02, rel=1e-3)
+    assert divider_ratio(time, ck, fb, 5 * NS, 1.8) == pytest.approx(10, abs=0.2)
+    _, slow = square(0.5e9, 60 * NS)
+    assert frequency_ghz(time, slow, 30 * NS, 1.8) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_frequency_rejects_stopped_ring_and_divider():
+    time, ck = square(1e9, 60 * NS)
+    with pytest.raises(ValueError, match="swings only"):
+        frequency_ghz(time, 0.9 + 0.01 * ck, 30 * NS, 1.8)
+    with pytest.raises(ValueError, match="divider does not run"):
+        divider_ratio(time, ck, np.zeros_like(ck), 5 * NS, 1.8)
+
+
+# code search
+
+def test_next_code_power_law():
+    def frequency(code):
+        return 1e-4 * code ** 0.7
+
+    first = next_code([(10000, frequency(10000))], frequency(20000))
+    assert first > 10000
+    tried = [(10000, frequency(10000)), (14000, frequency(14000))]
+    assert next_code(tried, frequency(20000)) == pytest.approx(20000, abs=1)
+    assert next_code(list(reversed(tried)), frequency(8000)) == pytest.approx(8000, abs=1)
+
+
+def test_next_code_rejects_falling_frequency():
+    with pytest.raises(ValueError, match="falls"):
+        next_code([(10000, 1.1), (12000, 1.0)], 1.0)
+    with pytest.raises(ValueError, match="no run"):
+        next_code([], 1.0)
+
+
+@pytest.mark.parametrize("code", [4096, 14336, 14337, 20000, 36000])
+def test_split_code_round_trip(code):
+    band, fine = split_code(code)
+    assert analog.total_code(band, fine) == code
+    assert 0 <= fine <= 1023 and 0 <= band <= analog.BANDS
+
+
+# analog top and stimulus
+
+TOP = """.subckt bugalo_analog ref ck clk_out supply ground
+xbias en nbias supply ground bias
+xdco_core nbias ck supply
++ ground dco_core
+cw_ck ck ground 15f
+.ends bugalo_analog
+"""
+
+
+def test_split_top_gives_each_block_a_supply():
+    text, instances = split_top(TOP)
+    assert instances == ["xbias", "xdco_core"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bugalo_analog_split ref ck clk_out supply supply_xbias supply_xdco_core ground"
+    assert "xbias en nbias supply_xbias ground bias" in lines
+    assert "xdco_core nbias ck supply_xdco_core ground dco_core" in lines
+    assert "cw_ck ck ground 15f" in lines
+    with pytest.raises(ValueError, match="no subcircuit"):
+        split_top(TOP.replace("bugalo_analog", "other"))
+
+
+def test_input_sources():
+    assert input_source("ref_clk") == "pulse(0 {vdd} 1n 0.05n 0.05n 4.95n 10n)"
+    assert input_source("dec") == "pulse(0 {vdd} 6n 0.05n 0.05n 19.95n 40n)"
+    assert input_source("ph[0]").startswith("pulse(0 {vdd} 0.5n ")
+    assert input_source("ph[7]").startswith("pulse(0 {vdd} 7.5n ")
+    assert input_source("rst_n") == "{vdd}"
+    assert input_source("pwdata[3]") == "0"
+
+
+def test_cell_counts():
+    text = """
+     7256 6.28E+04 cells
+        12  300.288   sky130_fd_sc_hd__dfrtn_1
+      1033 2.58E+04   sky130_fd_sc_hd__dfrtp_1
+        29  761.981   sky130_fd_sc_hd__dfstp_1
+      1142 4.29E+03   sky130_fd_sc_hd__nand2_1
+"""
+    counts, flops = cell_counts(text)
+    assert flops == 1074
+    assert sum(counts.values()) == 2216
+    with pytest.raises(ValueError, match="no cell counts"):
+        cell_counts("nothing here")
+
+
+# activity and Liberty power
+
+VCD = """$timescale
+\t1ps
+$end
+$scope module power_trace $end
+$scope module dut $end
+$var wire 1 ! ref_clk $end
+$var wire 1 " \\ph[0] $end
+$var wire 1 # dec $end
+$scope module _10_ $end
+$var wire 1 $ CLK $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#3040000
+$dumpvars
+0!
+0"
+1#
+0$
+$end
+#3041000
+1!
+1$
+#3045000
+0"
+#3046000
+0!
+0$
+#3240000
+"""
+
+
+def test_vcd_toggles_counts_changes_after_the_first_dump():
+    toggles, duration = vcd_toggles(VCD, ["ref_clk", "ph[0]", "dec"])
+    assert toggles == {"ref_clk": 2, "ph[0]": 1, "dec": 0}
+    assert duration == pytest.approx(200e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (VCD.replace("\t1ps", "\tone"), "timescale"),
+    (VCD.split("#3040000")[0], "no time steps"),
+    (VCD.replace("! ref_clk", "! ref"), "no signal ref_clk"),
+])
+def test_vcd_toggles_rejects(text, message):
+    with pytest.raises(ValueError, match=message):
+        vcd_toggles(text, ["ref_clk", "ph[0]", "dec"])
+
+
+STA = """Annotated 27086 pin activities.
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           4.468462e-03 6.930094e-05 1.321297e-08 4.537776e-03  85.1%
+Combinational        3.897674e-04 4.033502e-04 1.367880e-08 7.931312e-04  14.9%
+Clock                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                4.858228e-03 4.726514e-04 2.689244e-08 5.330907e-03 100.0%
+                            91.1%         8.9%         0.0%
+input ref_clk
+Net ref_clk
+ Pin capacitance: 1.790940-1.964140
+ Wire capacitance: 0.000000
+ Total capacitance: 1.790940-1.964140
+ Number of drivers: 1
+input ph[0]
+Net ph[0]
+ Pin capacitance: 0.020000
+ Wire capacitance: 0.000000
+ Total capacitance: 0.020000
+"""
+
+
+def test_read_sta():
+    groups, capacitances = read_sta(STA)
+    assert groups["Total"] == pytest.approx((4.858228e-03, 4.726514e-04, 2.689244e-08, 5.330907e-03))
+    assert groups["Sequential"][0] == pytest.approx(4.468462e-03)
+    assert capacitances == pytest.approx({"ref_clk": 1.87754, "ph[0]": 0.02})
+    with pytest.raises(ValueError, match="no power report"):
+        read_sta(STA.replace("Total ", "Sum "))
+
+
+def test_input_power():
+    # 2 pF toggled at 100 MHz is C V^2 f
+    power = input_power_mw({"ref_clk": 2.0, "dec": 0.01}, {"ref_clk": 40, "dec": 0}, 200e-9, 1.8)
+    assert power == pytest.approx(2e-12 * 1.8 ** 2 * 100e6 * 1e3)
+    with pytest.raises(ValueError, match="dec"):
+        input_power_mw({"ref_clk": 2.0}, {"ref_clk": 40, "dec": 0}, 200e-9, 1.8)
+
+
+def test_total_needs_both_parts():
+    assert total_mw({"analog_mw": 6.8}, {"logic_mw": 5.9}) == pytest.approx(12.7)
+    with pytest.raises(ValueError, match="logic part"):
+        total_mw({"analog_mw": 6.8}, {"logic_cells": 7256})
+    with pytest.raises(ValueError, match="analog part"):
+        total_mw({"dco_core_mw": 3.7}, {"logic_mw": 5.9})
+    with pytest.raises(ValueError, match="logic part"):
+        total_mw({"analog_mw": 6.8}, {"logic_mw": float("nan")})
+
+
+# clock-only flops
+
+PINS_VCD = """$timescale 1ps $end
+$scope module power_trace $end
+$scope module dut $end
+$var wire 1 ! ref_clk $end
+$scope module _10_ $end
+$var wire 1 ! CLK $end
+$var wire 1 " D $end
+$var wire 1 # Q $end
+$var wire 1 $ RESET_B $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+1"
+1#
+1$
+$end
+#1000
+1!
+#6000
+0!
+#10000
+"""
+
+
+def test_quiet_flops_finds_clock_only_flops():
+    netlist = read_netlist(NETLIST)
+    assert quiet_flops(PINS_VCD, netlist) == {"_10_": (1, "ref_clk")}
+    moving = PINS_VCD.replace("#6000\n0!", "#6000\n0!\n0#")
+    assert quiet_flops(moving, netlist) == {}
+    stopped = PINS_VCD.replace("#1000\n1!", "#1000").replace("#6000\n0!", "#6000")
+    assert quiet_flops(stopped, netlist) == {}
+    with pytest.raises(ValueError, match="_10_"):
+        quiet_flops(PINS_VCD.replace("module _10_", "module _11_"), netlist)
+
+
+def test_instance_power():
+    text = """       Internal      Switching        Leakage          Total
+          Power          Power          Power          Power (Watts)
+------------------------------------------------------------
+ 4.12445979e-06 0.00000000e+00 1.42722500e-11 4.12447389e-06 _12311_
+ 4.06722666e-06 0.00000000e+00 9.38579943e-12 4.06723620e-06 _12355_
+"""
+    assert instance_power(text) == pytest.approx({"_12311_": 4.12447389e-06, "_12355_": 4.06723620e-06})

@@ -1,26 +1,56 @@
 # bugalo registers
 
-The register block sits on an APB slave clocked by ref_clk. paddr is a register index, not a byte address, and every register is 16 bits wide. pready is always high, so every access completes without wait states. Writes take effect at the access phase (psel and penable high). Unused addresses read as zero and ignore writes.
+The register block sits on an APB slave clocked by ref_clk. paddr is a register index, not a byte address, and every register is 16 bits wide. pready is always high, so every access completes without wait states. Writes take effect at the access phase (psel and penable high). Unused addresses read as zero and ignore writes, and so do unused bits.
+
+## Register map
 
 | index | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x00 | control | rw | [0] enable, [1] start_from_presets, [2] integral_freeze, [3] selftest_start | 0 | enable starts the sequence and clearing it returns to idle. selftest_start is a write-one pulse and reads as zero. |
+| 0x00 | control | rw | [0] enable, [1] start_from_presets, [2] integral_freeze, [3] selftest_start | 0 | Setting enable starts the sequence and clearing it returns to idle. selftest_start is a write-one pulse and reads as zero. |
 | 0x01 | ratio | rw | [3:0] N | 10 | Divide ratio 8, 9 or 10, driven on div_n as N − 8. Other values are ignored. A valid write while the sequence runs clears lock and restarts calibration or the preset load. |
 | 0x02 | ki_shift | rw | [2:0] | 5 | ki = kp / 2^ki_shift, 3 to 7. Other values are ignored. |
-| 0x03 | lock_window | rw | [11:0] | 128 | Decisions per lock-detector window, 4 to 4095. Other values are ignored. |
+| 0x03 | lock_window | rw | [11:0] | 128 | Reference cycles per lock-detector window, 4 to 4095. Other values are ignored. A valid write restarts the current window. |
 | 0x04 | preset_band | rw | [5:0] | 19 | Band loaded when start_from_presets is set. |
 | 0x05 | preset_fine | rw | [9:0] | 512 | Integral code loaded when start_from_presets is set. |
 | 0x06 | preset_kp | rw | [5:0] | 14 | kp loaded when start_from_presets is set. |
 | 0x07 | power_wait | rw | [6:0] | 100 | Reference cycles from bias enable to release or calibration, 16 to 127. The ring starts 3 cycles before the end. Other values are ignored. |
-| 0x08 | status | r, w1c | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_fail, [4] selftest_done, [5] selftest_busy, [10:8] sequencer state | 0 | loss_of_lock is sticky and is cleared by writing 1 to bit 1. selftest_done clears when a new self-test starts. |
-| 0x09 | band | r | [5:0] | 0 | Band code on the band DAC. |
+| 0x08 | status | r, w1c | see below | 0 | Loop and self-test status. |
+| 0x09 | band | r | [5:0] | 0 | Band code. |
 | 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 6 fractional bits. |
 | 0x0b | kp | r | [5:0] | 0 | Active proportional step in fine LSBs. |
-| 0x0c | fine | r | [9:0] | 512 | Fine code on the fine DAC. |
+| 0x0c | fine | r | [9:0] | 512 | Fine code on the DACs. |
 | 0x0d | hops | r | [7:0] up, [15:8] down | 0 | Band hops of the drift tracker since the loop was seeded, saturating at 255. |
-| 0x0e | selftest_count | r | [15:0] | 0 | DCO cycles in the last 1024-cycle self-test window. |
+| 0x0e | selftest_count | r | [15:0] | 0 | DCO cycles in the last self-test window. |
 | 0x0f | cal_count_low | r | [15:0] | 0 | Calibration count c1 at fine code 256 (512-cycle window). |
 | 0x10 | cal_count_high | r | [15:0] | 0 | Calibration count c2 at fine code 768 (512-cycle window). |
 | 0x11 | counter_reading | r | [15:0] | 0 | Free-running DCO cycle reading of the frequency counter, modulo 2^16. |
+| 0x12 | selftest_result | r | [0] pass, [1] frequency_fail, [2] balance_fail, [3] lock_fail | 0 | Flags of the last completed self-test. |
+| 0x13 | selftest_ups | r | [10:0] | 0 | Up decisions in the last self-test window. |
 
-The sequencer state in status[10:8] is 0 idle, 1 bias and ring start, 2 calibration, 3 preset load, 4 running and 5 calibration failed.
+## Status
+
+| bit | name | meaning |
+|---|---|---|
+| 0 | lock | Loop locked. |
+| 1 | loss_of_lock | Sticky. Set when lock is lost, cleared by writing 1 to this bit. A write of N does not set it. |
+| 2 | cal_done | Calibration finished, with or without success. |
+| 3 | cal_fail | Calibration failed. The loop stays open. |
+| 4 | selftest_done | A self-test has finished since the last start. |
+| 5 | selftest_busy | A self-test window is running. |
+| 6 | selftest_pass | The last self-test passed. |
+| 7 | selftest_refused | The last selftest_start came outside lock and was ignored. |
+| 10:8 | state | Sequencer state: 0 idle, 1 bias and ring start, 2 calibration, 3 preset load, 4 running, 5 calibration failed. |
+
+A disable, a write of N or a start from presets clears cal_done, cal_fail and the self-test flags, so no flag outlives its run. The fail output is high while cal_fail is set or while the last self-test has failed.
+
+## Lock and self-test
+
+The lock detector counts the up decisions of each lock_window and, over the same window, the DCO cycles read from the frequency counter. A window qualifies when the imbalance between up and down decisions is at most a quarter of the window and the DCO count is within 0.3 % of N × lock_window, or within one count, which is the counter's resolution. Lock is declared after two qualifying windows in a row. Loss of lock follows a window whose imbalance exceeds three quarters of the window or whose count leaves that range, and a drift tracker that runs out of bands. The prescaler therefore runs whenever the loop is closed.
+
+A self-test runs one 1024-cycle counter window in lock and then sets its flags. It passes when the count is within 0.3 % of N × 1024, the imbalance between up and down decisions is at most 50 % of the window, and lock held through the window. A start while the loop is not locked is refused and sets selftest_refused.
+
+## Calibration and tracking
+
+Calibration fails when the measured gain gives kp outside 4 to 63, when the target lies outside band 0 or 63, or when the preset at band 0 is below 192 + kp or at band 63 is above 832 − kp, because the drift tracker would then report the loop out of band. Each counting window starts 8 reference cycles after the last DAC code change (the SETTLE_CYCLES parameter of bugalo_ctrl).
+
+At every band hop kp is rescaled to round(kp0 × T / T0), where T is the total code 4096 + 512 × band + integral code after the hop, and kp0 and T0 are the kp and total code that the loop was seeded with.
