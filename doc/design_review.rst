@@ -24,7 +24,7 @@ Findings on the plan
      - A settling band of 35 ps sat a few ps outside the limit cycle, so one 200 ps step settled in 13 to 93 cycles depending on the limit-cycle phase. A 20 % comparison then passes or fails by chance.
      - Breaks model_agreement by chance
      - The model starts each step from the transistor run's state. Settling is when the 10-cycle running mean last enters 20 ps of its final mean. Each step is compared on its own and the larger error is reported (case 4 below).
-     - tests/test_measure.py covers the settling measurement on traces with known answers. The comparison run (loop.settle_error_pct) is not built yet.
+     - tests/test_measure.py covers the settling measurement on traces with known answers. The loop bench prints each step's settling cycles from the settling run. In the model (bugalo/model, default parameters) a 2 % change of kp still moves the per-step figure by up to 40 % without noise and 20 % with 1 ps of noise, so the fix does not hold yet: tests/test_model.py keeps it as a listed miss, and model_agreement stays pending.
    * - 3
      - The Gray count changes a clock-to-output delay after the Johnson wrap. A reference edge in that gap reads 16 counts low, which corrupts a gain window and takes most of the monitor's error budget.
      - Breaks the gain budget, risks tie_limit_cycle and monitor_error
@@ -39,27 +39,27 @@ Findings on the plan
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
      - A power bench sums the analog blocks in lock and the logic netlist on the kit's cells.
-     - Not built yet (power bench pending).
+     - The power bench (bugalo/power_bench.py, tt): the analog blocks on transistors in lock near 1.0 GHz with a meter on each block's supply, plus the logic synthesised by Yosys onto sky130_fd_sc_hd and run through a preset start in Icarus. The logic's switching cells are priced from the kit's Liberty and its 850 clock-only flops on transistors, because the whole netlist on transistors does not fit the bench (pending as power_logic_transistors). It fails when either part is missing.
    * - 6
      - The detector samples the level of fb, so fb's high time sets the capture range. With fb high for one DCO cycle in ten, a start more than 1 ns early never locks.
      - Risk to lock_time
      - fb is high for 4 or 5 of N cycles, and the divider is released so that its first edge falls within 1 ns of the next reference edge.
-     - The loop bench prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps): 50.0 % and +111 to +664 ps over the three corners in the sign-off run. The divider bench sweeps the release phase across a ck period. The model's sweep of release phase is not built yet.
+     - The loop bench's transistor run prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The divider bench shows the first fb edge on ck edge N at tt, ss and ff. In the model with default parameters every start over a full reference period of release phase locks, in 30.5 to 35.6 us at N = 8, 9 and 10 (tests/test_model.py); the model bench is not in the sign-off run yet.
    * - 7
      - At the slow corner, with kp normalised hot and the package cooling in 2 ms, the integral keeps up only with a 34 % up/down imbalance, so a 25 % self-test balance limit fails a loop that holds its phase.
      - False self-test failure in the field
      - Balance limit 50 %, below loss of lock at 75 %.
-     - Not built yet (self-test and ramps pending).
+     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench.
    * - 8
      - With a two-cycle path, a quiet-enough ring was not budgeted and the limit cycle stops being a tone once noise acts, so 15 to 16 ps rms remain in band.
      - Breaks random_jitter
      - One-cycle path (finding 1), ring noise budget raised, tone defined once as the noiseless run's lines plus and minus one FFT bin.
-     - Not built yet (jitter estimate pending).
+     - The model integrates given noise sequences with and without the tone (bugalo/model/figures.py). The .noise extraction and the impulse sensitivity are not built, so random_jitter stays pending.
    * - 9
      - The bandwidth row had no defined stimulus, so it could be made to pass by choosing a modulation amplitude.
      - Row without an honest definition
      - Unity-gain frequency of the linearised open loop, detector gain from the in-lock phase-error distribution. A jitter-transfer sweep is plotted beside it.
-     - Not built yet (model pending).
+     - bugalo/model/figures.py computes both (8.41 MHz with default parameters and made-up 1 ps noise). The figure is not printed as the row's until the corner's noise comes from .noise.
    * - 10
      - A loop bench that re-ran every block bench and a long transistor run in one process missed CI's 30-minute aim.
      - Breaks the CI budget
@@ -89,7 +89,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - The model's table is indexed by 512 band + fine, so a band hop is perfect in the model and unit mismatch between a band unit and eight fine MSB cells is never seen.
      - Ramp rows blind to hop error
      - Index the table by band and fine separately, with unit currents from a fixed-seed mismatch run, and run the ramp with the 3-sigma hop error.
-     - Not built yet (model pending).
+     - The model sums the current of the array cells that conduct, each with its own draw (3 % sigma, fixed seed), so a hop error shows wherever the design has one. With the old design's 23 LSB hop error the model's ramp reaches 330 ps at N = 8 (tests/test_model.py), so it can fail the row. The cell array now makes a hop move no line (review row 27).
    * - 3
      - A write of N in lock changes the divide ratio while the lock flag stays high, because the decisions stay balanced at the wrong frequency.
      - Wrong clock with lock asserted

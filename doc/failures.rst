@@ -36,6 +36,15 @@ Compressed top range
 Gain per code below plan
    Frequency rises more slowly than the total code (0.40 of its 1 GHz value at code 4096 and 1.64 at code 37375), so the gain near 1 GHz is 47 kHz per LSB at tt instead of about 70. kp is therefore about 22 LSB at tt, which is inside the calibration's range of 4 to 63 and above the floor of 8.
 
+DAC cells switched their sources on and off
+   On transistors at tt a +-22 LSB toggle every 10 ns ran the DCO 0.088 % fast on average, because each turn-on recharged the empty source node from iband and coupled into nbias. Fix: current-steering cells. Each cell's source feeds a tail that one switch steers into iband and another into a dump node, which a native follower driven from a matched pfet pair holds within 45 mV of iband over every code and corner. The DAC bench at tt then gave a toggle error of +0.0022 % and a step error of +0.0016 %.
+
+Steering cells with overlapping drivers too large to simulate
+   The first steering cell drove its two switches through three inverters, two of them skewed so that both switches overlap on both edges, and band_dac grew to 4560 devices. Because ngspice gives every kit device its own copy of its model bins, the expansion of a 128-cell cut alone took 43 s, and the whole deck would have taken gigabytes before its first step. Fix: one inverter a cell (2530 devices in band_dac). On a falling line the tail is held by neither switch for about that inverter's delay, which the toggle and step errors above include.
+
+Whole-analog decks of several gigabytes
+   With the steering array, a deck of the whole analog side takes 2.4 to 3.2 GB (static lines) and 4.7 to 5.2 GB (every line through its kit inverter), and the sign-off run starts one bench a core, so the machine ran out of memory. Fix: every ngspice run claims its memory in a file shared by the machine's runs and waits while others hold too much (bugalo/spice.py), and the dco decks measure several codes in one staircase run, so each deck's parsing is paid once.
+
 Detector
 --------
 
@@ -63,6 +72,12 @@ TSPC nodes float with ck stopped
 Logic and cosimulation
 ----------------------
 
+Logic netlist on transistors too large for ngspice
+   The mapped bugalo_ctrl (7256 kit cells, about 100 000 devices) took 42 s of subcircuit expansion for its first 200 cells and 17 ms a time point on the kit's transistor cells, so a 220 ns run takes over an hour, and parsing passed 6 GB. Fix: the power bench prices the gate-level activity of an Icarus run with the kit's Liberty and simulates the clock-only flops on transistors.
+
+Liberty prices a clock-only flop at 2.4 times its transistor power
+   A dfrtp_1 holding its value at 100 MHz draws 1.75 uW on the kit's transistors at tt and is charged 4.12 uW from the tt Liberty, which put 2 mW too much into the logic's figure over its 850 clock-only flops. Fix: the power bench simulates one flop of each group on transistors and uses it for the whole group.
+
 Counter test blind to the carry hazard
    In zero-delay simulation the Gray count changes at the same instant as the Johnson phase, so a counter that selected the count that had just changed still passed. Fix: the Gray flops are a leaf module, and the test compiles a copy whose outputs carry a clock-to-output delay of 400 ps or 2 ns. With that copy, a selection of the wrong count fails at 1.0 and 0.8 GHz.
 
@@ -82,7 +97,7 @@ DCO fast for 30 ns after its enable edge
    In a 200 ns run at tt (band 19, fine 554) the ring ran 0.3 % fast of its final frequency in its first 10 ns, 0.036 % fast from 15 to 25 ns and within 0.005 % only after 30 ns, while nbias did not move. Cause: iband settles as the ring's switching loads the control mirror, with a time constant near 5 ns. A window from 15 to 40 ns read 0.017 % fast. Fix: the characterisation decks measure from 30 to 50 ns, and the loop deck's preset window starts 28 ns after the ring's first edge.
 
 Transistor loop over 30 minutes with the cell array
-   With one thermometer array of 519 cells, each driven by its own kit inverter, the loop deck holds about 2400 transistors and 15031 circuit equations, and at a 10 ps step it ran 6.9 s of CPU for each nanosecond at tt (the dco deck with the loop deck's drivers, 20 ns in 137 s, of which 33 s were device loading for every 8 ns; without the 531 kit inverters 66 s). Settling from a 300 ps error, two 16-cycle lock windows and 20 locked cycles take about 200 reference cycles, near 4 hours. Fix: the loop bench uses the two runs that the specification allows for a loop that would take over 30 minutes. The settling run closes the transistor detector and the logic around an oscillator, divider and prescaler fitted to the corner (the frequency against total code from the characterisation runs, the control mirror's step response, the divider's first edge on ck edge N). The transistor run starts all seven blocks and the logic from the preset and runs ten reference cycles after release, which show the divide count and a correction of the right sign, and it measures the preset error.
+   With one thermometer array of 519 on-off cells, each driven by its own kit inverter, the loop deck held about 2400 transistors and 15031 circuit equations, and at a 10 ps step it ran 6.9 s of CPU for each simulated nanosecond at tt (the dco deck with the loop deck's drivers, 20 ns in 137 s; without the 531 kit inverters 66 s). The steering cells add about 1500 devices more. Settling from a 300 ps error, two 16-cycle lock windows and 20 locked cycles take about 200 reference cycles, which would be near 4 hours. Fix: the loop bench uses the two runs that the specification allows for a loop that would take over 30 minutes. The settling run closes the transistor detector and the logic around an oscillator, divider and prescaler fitted to the corner (the frequency against total code from the characterisation runs, the control mirror's step response, the divider's first edge on ck edge N). The transistor run starts all seven blocks and the logic from the preset and runs ten reference cycles after release, which show the divide count and a correction of the right sign, and it measures the preset error.
 
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
