@@ -24,8 +24,9 @@ def block_preamble(title, header=None):
 def sink_lines(code, reference_current):
     """A mirror of the dac's unit device pulling iband, one unit per 8 LSBs of code.
 
-    The reference diode is one 64-LSB cell fed with a cell's current, so
-    the output runs at the dac's own current density and drain voltage.
+    The reference diode is one 64-LSB cell, fed with one cell's share of
+    the dac's base current, so the output runs at the dac's own current
+    density and drain voltage.
     """
     units = max(int(round(code / UNIT_LSB)), CELL_UNITS)
     return [
