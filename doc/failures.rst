@@ -99,6 +99,9 @@ DCO fast for 30 ns after its enable edge
 Transistor loop over 30 minutes with the cell array
    With one thermometer array of 519 on-off cells, each driven by its own kit inverter, the loop deck held about 2400 transistors and 15031 circuit equations, and at a 10 ps step it ran 6.9 s of CPU for each simulated nanosecond at tt (the dco deck with the loop deck's drivers, 20 ns in 137 s; without the 531 kit inverters 66 s). The steering cells add about 1500 devices more. Settling from a 300 ps error, two 16-cycle lock windows and 20 locked cycles take about 200 reference cycles, which would be near 4 hours. Fix: the loop bench uses the two runs that the specification allows for a loop that would take over 30 minutes. The settling run closes the transistor detector and the logic around an oscillator, divider and prescaler fitted to the corner (the frequency against total code from the characterisation runs, the control mirror's step response, the divider's first edge on ck edge N). The transistor run starts all seven blocks and the logic from the preset and runs ten reference cycles after release, which show the divide count and a correction of the right sign, and it measures the preset error.
 
+Transistor run faster than the dco deck at the same code (open)
+   In the sign-off run the transistor run's DCO ran 0.044 % (tt) and 0.062 % (ss) fast of the dco deck at the preset code over the cycles before release, while nbias and iband agreed to 0.1 mV and the supply power to 1 %. The circuit state is the same, so the likely cause is the numerics: the 12.5 ps step reads about 0.045 % slow of converged, and the transistor run's XSPICE events shorten its steps. Not fixed: a pair of runs at a 5 ps step has not been made.
+
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
 

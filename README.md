@@ -1,50 +1,73 @@
 # bugalo
 
-bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by a coarse band DAC and a fine current DAC. At start-up a frequency counter finds the band, measures the DCO gain and presets the fine code, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
+bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 64-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by six binary cells. At start-up a frequency counter finds the band, measures the DCO gain and presets the fine code, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
 
 ```
  ref_clk ──┬───────────────────────────────────────────┐
            ▼                                           ▼
-      ┌──────────┐ dec ┌──────────────────────────────────┐ band[62:0] ┌──────────┐ iband
- fb ─▶│ detector │────▶│ bugalo_ctrl on ref_clk           │───────────▶│ band_dac │──────┐
-      └──────────┘     │ sequencer, freq_counter,         │            └──────────┘      ▼
+      ┌──────────┐ dec ┌──────────────────────────────────┐ cells[503:0] ┌──────────┐ iband
+ fb ─▶│ detector │────▶│ bugalo_ctrl on ref_clk           │─────────────▶│ band_dac │──────┐
+      └──────────┘     │ sequencer, freq_counter,         │              └──────────┘      ▼
            ▲           │ calibration, pi_filter,          │ fine[20:0]  ┌──────────────────┐
-           │           │ drift_tracker, lock_detect, regs │────────────▶│ dco_core         │
-      ┌──────────┐     └──────────────────────────────────┘  bias ────▶│ fine DAC, ring,  │
-      │ divider  │◀── ck ─────────────┬───── ph[7:0] ▲                  │ level restorer   │
-      │ ÷8/9/10  │                    │    ┌──────────┴┐                └────────┬─────────┘
-      └──────────┘                    └───▶│ prescaler │◀──────── ck ───────────┤
+           │           │ drift_tracker, lock_detect,      │────────────▶│ dco_core         │
+      ┌──────────┐     │ self_test, regs                  │   bias ────▶│ fine cells, ring,│
+      │ divider  │     └──────────────────────────────────┘             │ level restorer   │
+      │ ÷8/9/10  │◀── ck ─────────────┬───── ph[7:0] ▲                  └────────┬─────────┘
+      └──────────┘                    │    ┌──────────┴┐                         │
+                                      └───▶│ prescaler │◀──────── ck ────────────┤
                                            │ ÷16       │      clk_out ◀── clock_buffer
                                            └───────────┘
 ```
 
+Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band_dac and cells 504 to 518 in dco_core (fine[20:6]), with the binary cells of fine & 63 on fine[5:0]. A band hop with its 512-code fine change therefore moves no line.
+
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet.
+Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-The figures come from one `signoff run signoff/bugalo.toml` of 2026-12-20, which took 27.5 minutes on 8 cores, on the schematic (junction areas and estimated wire loads, no layout).
+The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-20 on a clean clone (`.ci/run`, 8 cores), on the schematic. The sign-off run itself took 101 minutes, much of it with runs waiting for memory. Figures marked as hand runs come from the benches named, run outside the sign-off run, and the model's figures are the model's, with the DCO curve taken from schematic block benches at the corner and every other parameter at its default.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
-| dco.fmin_ghz, band 0 fine 0 | 0.389 | 0.358 | no value, the ring does not start | at most 0.8 | pending |
-| dco.fmax_ghz, band 63 fine 1023 | 1.617 | 1.243 | no value | at least 1.0 | pending |
-| dco.overlap_pct, bands 0, 19 and 62 | 50.5 | 50.6 | no value | at least 25 | pending |
-| detector.offset_ps, worst of mean ± 3σ over 30 samples | within ±23.6 at every corner (worst at ss) | | | ±50 | met |
-| loop calibration: band, preset fine, kp | 19, 554, 22 | 29, 459, 42 | 13, 358, 15 | kp 8 or more | |
-| loop.first_edge_ps, first fb edge after release | +265 | +664 | +111 | | |
-| loop.fb_duty_pct | 50.04 | 50.08 | 50.04 | | |
-| loop.lock_cycles | 0 | 0 | 0 | at least 20 | pending |
-| loop.tie_pp_ps | no value, no lock | no value | no value | at most 60 | pending |
+| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | no value, the bench ran out of time | at most 0.8 | pending (held on the extracted block) |
+| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.250 | no value, the bench ran out of time | at least 1.0 | pending (extracted block) |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.7 | 49.6 | no value, the bench ran out of time | at least 25 | pending (extracted block) |
+| detector.offset_ps, mean ± 3σ over 30 samples | +14.5, −12.2 | +23.6, −15.7 | +2.1, −18.1 | ±50 | met |
+| loop.cal_band, cal_fine, cal_kp, from the calibration logic | 19, 424, 20 | 28, 753, 37 | 13, 297, 14 | kp 8 to 63 | met |
+| loop.preset_error_pct (transistor run) | +0.0131 | +0.1018 | +0.0443 | within 0.05 (aim) | missed at ss |
+| loop.deck_agreement_pct (transistor run against the preset run) | +0.0439 | +0.0622 | +0.0484 | within 0.02 (aim) | missed |
+| loop.mirror_tau_ns (preset run) | 2.17 | 3.94 | 1.76 |  |  |
+| loop.first_edge_ps (transistor run, reference 100 ps late) | +199 | +381 | +62 |  |  |
+| loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
+| loop.transistor_count_errors | 0 | 0 | 0 | 0 | met |
+| loop.transistor_correction_ps, five cycles | +32 | +66 | +53 | toward zero | met |
+| loop.lock_cycles (settling run) | 107 | 139 | 123 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.tie_pp_ps (settling run) | 38.2 | 37.1 | 39.5 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 25, 24 | 24, 29 | 21, 23 | | |
+| power.total_mw (power bench): analog 8.16 mW (dco_core 3.81, clock_buffer 2.74, band_dac 1.26, the rest 0.38) and logic 3.95 mW | 12.12 | | | at most 20 | met |
 | logic.unknown_outputs after reset, Icarus | 0 | | | 0 | met |
+| monitor.error_pct, hand runs of the monitor bench | 0.0098 (1.0 GHz, earlier form) | 0.0001 (earlier form) | 0.0001 | at most 0.3 | pending (not in the sign-off run) |
+| model.lock_us, hand run of the model bench | 30.48 | 30.48 | 30.48 | at most 40 | pending |
+| model.ramp_lol, same run | 0 | 0 | 0 | 0 | pending |
+| model.ramp_phase_ps, same run | 30.7 | 28.3 | 32.5 | at most 150 | pending |
+| model.kp_step_ps, same run | 8.24 | 6.81 | 11.16 | 9 to 11 (stretch) | missed at tt and ss |
 
-The transistor loop does not lock yet. The reference steps 300 ps late after release, the loop pulls fb through zero within 8 cycles and then drifts early by about 20 ps a cycle, because the DCO runs about 0.17 % fast of the preset that the characterisation runs predict and the integral moves it too slowly. doc/plots/lock_transient.png shows the tt run. Every row not met is listed with its reason in signoff/pending, which every sign-off run prints.
+The preset error and the two decks' agreement miss their aims (0.05 % at every corner and 0.02 %): at ss the calibration put the preset next to the band's edge, and the decks differ by 0.04 to 0.06 % with equal nbias, iband and power, which points at the time step (doc/failures.rst). The DAC's dynamic errors at tt, the park runs of the divider and prescaler and the monitor's figures are in the tables below. doc/plots/lock_transient.png shows the settling run at tt.
 
-| bench | wall time a corner in that run | minutes setting |
+
+## The loop bench
+
+A closed loop of all seven blocks on transistors takes about 10 s of CPU for each simulated nanosecond, because the array's 519 cells, each behind its own kit inverter, bring the deck to about 4000 devices and 5 GB. Settling, two lock windows and 20 locked cycles would take hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released.
+
+| run | what runs | figures |
 |---|---|---|
-| dco | 1.5 to 2.3 min | 5 |
-| detector | 17 to 40 s a sample, 30 samples a corner | 3 |
-| loop | 20 to 23 min | 30 |
-| logic | 2 s, once | 2 |
+| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) in staircase runs that hold each code for 30 ns, at five coarse codes and six codes around the target | the table that the calibration and the settling run use |
+| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16 | loop.cal_band, cal_fine, cal_kp |
+| preset | the dco deck at the preset, then one array cell switched on at 40 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
+| transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the 8 ns before release), deck_agreement_pct (against the preset run), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
+| settling | the transistor detector and the logic, with an oscillator that follows the table behind the measured mirror pole, and an XSPICE divider and prescaler; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+
+loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
 ## Running
 
@@ -52,23 +75,36 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 
 | command | what it does |
 |---|---|
-| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the transistor loop at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png |
+| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ |
 
-`.ci/run` runs the second command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog, Yosys, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+`.ci/run` runs the second command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+Every ngspice run claims memory in a file under the system's temporary folder and waits while the machine's other runs hold too much, because a deck of the whole analog side takes 3 to 5 GB. The claims are counted against the machine's memory less 3 GB.
 
 ## Benches
 
-| bench | what it runs | cells |
+| bench | what it runs | corners | wall time a corner in the sign-off run |
+|---|---|---|---|
+| dco | the dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63 | tt, ss, ff | 25 to 45 min (ff ran out of time) |
+| detector | the detector between 50 ohm sources, offset found by bisection to 1 ps, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
+| loop | the runs above | tt, ss, ff | about 95 min, much of it waiting for memory |
+| power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 12 min |
+| logic | the reset test of bugalo_ctrl in Icarus | none | seconds, once |
+
+These benches are recorded outside the sign-off run:
+
+| bench | what it runs | figures |
 |---|---|---|
-| dco | bias, band_dac and dco_core with the divider, prescaler and clock buffer as loads, both ends of bands 0, 1, 19, 20, 62 and 63 | six analog cells |
-| detector | the detector between 50 ohm sources, offset found by bisection to 1 ps, 30 mismatch samples a corner | detector |
-| loop | the bands it needs at the corner, the calibration logic on the counts of that DCO, then the whole transistor loop at N = 10 from the presets with a 300 ps reference step after release | all seven |
-| logic | the reset test of bugalo_ctrl in Icarus | none |
+| bugalo/monitor_bench.py | the transistor prescaler with its real load, clocked at 0.8, 0.9 and 1.0 GHz through kit inverters, and the counter RTL in d_cosim with four 1024-cycle windows a rate, one started across the Johnson wrap | monitor.error_pct 0.0001 % at 0.8 and 0.9 GHz at tt and ff, 0.0001 % at ss in an earlier form, and 0.0098 % (one count in 10240) at 1.0 GHz at tt in an earlier form with a 100 ps step; 31 to 40 minutes a corner on two cores, which keeps it out of the sign-off run |
+| bugalo/model_bench.py | the DCO curve from dco_core alone at six control currents and a DC sweep of band_dac, at −40, 27 and 105 °C, then the model | model figures in the results table, 5 to 12 minutes a corner |
+| bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
+| benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked nodes within 5 mV of their rails |
+| benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
 
-The loop bench measures the DCO at 13 codes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. An XSPICE oscillator that follows those frequencies and an XSPICE Johnson divide-by-16 then feed the real counter and calibration RTL in d_cosim, which returns band, preset fine code and kp. The transistor run programs them through the APB registers, with lock_window at 16 and power_wait at 72 cycles, and runs 80 reference cycles past release. Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1), and every logic input is taken through one. The figures follow the plan's definitions: loop.lock_cycles is the number of final reference cycles with the lock flag high and the phase error at the detector within ±30 ps of its mean, and loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles.
+The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
-The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs one whole cold start on it (reset, band search, gain normalisation, preset, release and lock) and one start from presets.
+The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench is not in the sign-off run yet, so every model figure in this README is from its default parameters and gates nothing.
 
 ## Repository
 
@@ -76,10 +112,11 @@ The development deck benches/behavioural/loop_behavioural.sp closes the same RTL
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and bugalo_analog.spice, which wires them. band_dac.spice is generated by circuits/gen_band_dac.py |
 | benches/ | plain ngspice decks of the blocks, and benches/behavioural/ with the development loop of XSPICE stand-ins |
-| rtl/ | the logic in SystemVerilog, the d_cosim wrapper and its build (rtl/cosim.mk) |
-| bugalo/ | measurements, the bench scripts that signoff runs, and plots |
+| rtl/ | the logic in SystemVerilog, the d_cosim wrappers and their build (rtl/cosim.mk) |
+| bugalo/ | measurements, the bench scripts that signoff runs, the loop model (bugalo/model) and plots |
+| flow/ | the Yosys script that maps the logic onto sky130_fd_sc_hd for the power bench |
 | tests/ | pytest and the cocotb benches of the logic, with tests/cases/ for inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | register map, design review, failure notes and plots |
 
-The rtl/cosim.mk build patches a copy of ngspice's Verilator shim, because the stock shim passes no plusargs, reads no port wider than 32 bits and frees the Verilator context too early. All Python packages named in the specification are served by PyPI and installed into .venv.
+The rtl/cosim.mk build patches a copy of ngspice's Verilator shim, because the stock shim passes no plusargs, reads no port wider than 32 bits and frees the Verilator context too early. ngspice 45 fails on any XSPICE instance of about 400 ports, so the wrapper's output vector carries the rows and columns of the cell array, and an XSPICE stage rebuilds the 525 DAC lines. All Python packages named in the specification are served by PyPI and installed into .venv.
