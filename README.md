@@ -104,7 +104,7 @@ These benches are recorded outside the sign-off run:
 
 The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
-The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench is not in the sign-off run yet, so every model figure in this README is from its default parameters and gates nothing.
+The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench is not in the sign-off run yet, so every model figure in this README comes from a hand run of that bench, with the DCO curve from schematic block benches at the corner and the other parameters at their defaults, and gates nothing.
 
 ## Repository
 
