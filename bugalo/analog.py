@@ -145,18 +145,6 @@ def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step
     return "\n".join(lines) + "\n"
 
 
-def dco_frequency(band, fine, folder, settle=30e-9, window=20e-9):
-    """Frequency in GHz and power in mW of the DCO at one code, with its real loads."""
-    point = dco_operating_point(band, fine, folder, settle, window)
-    return point["frequency_ghz"], point["power_mw"]
-
-
-def dco_operating_point(band, fine, folder, settle=30e-9, window=20e-9):
-    """Frequency, power, nbias and iband of the DCO at one code, averaged over the window."""
-    spice.run(dco_deck(band, fine, settle_ns=settle * 1e9, window_ns=window * 1e9), folder, name=f"dco_b{band}_f{fine}")
-    return window_average(Path(folder) / "ck.dat", (settle, settle + window), f"dco band {band} fine {fine}")
-
-
 def window_average(data_path, window, label):
     """The DCO's figures over a window of a dco deck's record."""
     data = measure.read_wrdata(data_path, DCO_VECTORS)

@@ -31,18 +31,6 @@ def staircases(groups, folder, dwell, measure_last=10e-9):
     return measured
 
 
-def measure(points, folder, settle=30e-9, window=20e-9):
-    """Frequency in GHz and power in mW of the DCO at each (band, fine)."""
-    points = sorted(set(points))
-
-    def one(point):
-        band, fine = point
-        return point, analog.dco_frequency(band, fine, folder / f"dco_b{band}_f{fine}", settle, window)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return dict(pool.map(one, points))
-
-
 class Table:
     """Measured DCO frequency against total code, interpolated in between."""
 

@@ -356,7 +356,7 @@ def characterise(folder, target_ghz):
     near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
     near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
     fine_points = dco_bench.staircases([near[:3], near[3:]], folder / "near", dwell=NEAR_DWELL)
-    return dco_bench.Table({**coarse, **fine_points}), {**coarse, **fine_points}
+    return dco_bench.Table({**coarse, **fine_points})
 
 
 def phase_trace(data, supply):
@@ -422,7 +422,7 @@ def main():
     supply = analog.supply()
     target = RATIO * 0.1
 
-    table, measured = characterise(folder / "dco", target)
+    table = characterise(folder / "dco", target)
     presets = calibrate(table, folder / "calibration")
     presets["release_cycle"] = hold_release_cycle(presets, folder / "hold")
     for name in ("cal_band", "cal_fine", "cal_kp", "release_cycle"):

@@ -82,6 +82,9 @@ def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT):
         claims.append({"pid": os.getpid(), "token": token, "gb": gigabytes})
         return True
 
+    def drop(claims):
+        claims[:] = [claim for claim in claims if claim["token"] != token]
+
     for _ in range(tries):
         if update(take):
             break
@@ -91,7 +94,7 @@ def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT):
     try:
         yield
     finally:
-        update(lambda claims: claims.__setitem__(slice(None), [c for c in claims if c["token"] != token]))
+        update(drop)
 
 
 def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):
