@@ -123,16 +123,31 @@ def reset_test(folder):
     return int(found[0])
 
 
+def loop_test(folder):
+    """Failed checks of the RTL closed around the model's plant, against the model's logic copy."""
+    from bugalo import logic_loop
+
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    results = logic_loop.run_loop(folder)
+    with open(Path(folder) / "cases.log", "w") as log:
+        return logic_loop.count_failures(results, log=lambda line: print(line, file=log, flush=True))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
     print(f"unknown_outputs = {reset_test(folder / 'reset')}")
+    print(f"failures = {loop_test(folder / 'loop')}")
     return 0
 
 
-if __name__ == "__main__":
+def run():
     try:
-        sys.exit(main())
+        return main()
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run())

@@ -49,7 +49,7 @@ Findings on the plan
      - At the slow corner, with kp normalised hot and the package cooling in 2 ms, the integral keeps up only with a 34 % up/down imbalance, so a 25 % self-test balance limit fails a loop that holds its phase.
      - False self-test failure in the field
      - Balance limit 50 %, below loss of lock at 75 %.
-     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench.
+     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench. The logic bench's drift_hop case runs a self-test across a band hop during a 6 C ramp, the RTL closed around the model's plant, and passes with the RTL and the model's logic copy equal on every edge (default parameters).
    * - 8
      - With a two-cycle path, a quiet-enough ring was not budgeted and the limit cycle stops being a tone once noise acts, so 15 to 16 ps rms remain in band.
      - Breaks random_jitter
@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - kp is set once at start-up. Heating from -40 to 105 C doubles the constant-gm current and every DAC LSB, so the proportional step doubles while the TIE row, measured at one temperature, still passes.
      - Risks tie_limit_cycle over temperature
      - Rescale kp at each band hop in proportion to the total code, which the gain windows relate to frequency.
-     - cocotb kp_rescaled_at_hops (tests/test_logic.py): kp 40 seeded at band 19, fine 600 becomes 41, 42 and 43 over three hops up, equal to round(40 T/T0) from the registers. The loop model rescales kp the same way and its ramp prints kp at both ends (22, 12, 22 at N = 8 and 30, 15, 30 at N = 10, model with default parameters), but the model bench is not in the sign-off run yet.
+     - cocotb kp_rescaled_at_hops (tests/test_logic.py): kp 40 seeded at band 19, fine 600 becomes 41, 42 and 43 over three hops up, equal to round(40 T/T0) from the registers. The loop model rescales kp the same way and its ramp prints kp at both ends (22, 12, 22 at N = 8 and 30, 15, 30 at N = 10, model with default parameters), but the model bench is not in the sign-off run yet. In the logic bench (drift_hop) kp goes from 21 to 20 at a hop down, equal to the copy's round(kp T / T0) on every edge.
    * - 2
      - The model's table is indexed by 512 band + fine, so a band hop is perfect in the model and unit mismatch between a band unit and eight fine MSB cells is never seen.
      - Ramp rows blind to hop error
@@ -94,7 +94,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - A write of N in lock changes the divide ratio while the lock flag stays high, because the decisions stay balanced at the wrong frequency.
      - Wrong clock with lock asserted
      - A write to N clears lock and restarts the start-up sequence. Lock also needs every lock window's DCO count within 0.3 % of N times the window, or within one count.
-     - cocotb ratio_write_clears_lock (a write of N from 10 to 9 in lock clears lock without a loss flag, and the loop relocks at 0.9 GHz) and lock_qualified_by_counter (balanced decisions 1 % off N fref never lock, 0.2 % off lock, 0.4 % off is loss of lock within two windows), tests/test_logic.py.
+     - cocotb ratio_write_clears_lock (a write of N from 10 to 9 in lock clears lock without a loss flag, and the loop relocks at 0.9 GHz) and lock_qualified_by_counter (balanced decisions 1 % off N fref never lock, 0.2 % off lock, 0.4 % off is loss of lock within two windows), tests/test_logic.py. In the logic bench (ratio_write_in_lock) lock falls within 8 edges of a write of N from 10 to 8, and the loop recalibrates and relocks at N = 8 around the model's plant.
    * - 4
      - Averaging the settling times of the positive and negative steps lets two large opposite errors cancel.
      - model_agreement can pass on a wrong model
@@ -154,17 +154,17 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - A write of lock_window in lock missed the window's end compare, and a false loss of lock followed about 4000 cycles later.
      - False loss-of-lock flag
      - A write restarts the window, and the window ends at cycles of at least lock_window - 1.
-     - cocotb lock_window_write_in_lock.
+     - cocotb lock_window_write_in_lock, and the logic bench's case of the same name (lock_window 128 to 64 mid-window, no loss over the next 4500 edges around the model's plant).
    * - 23
      - Calibration kept running after a disable, restart or preset start, and a stale cal_fail left fail high on a locked loop.
      - False fail flag
      - Calibration and its flags clear on disable, a write of N and a preset start.
-     - cocotb disable_during_band_search and fail_cleared_by_preset_start.
+     - cocotb disable_during_band_search and fail_cleared_by_preset_start, and the logic bench's disable_during_band_search (outputs idle while disabled, then a cold start locks).
    * - 24
      - A preset at band 0 below 192 + kp, or at band 63 above 832 - kp, was accepted, and the tracker then flagged out of band.
      - A calibration that cannot succeed passes
      - Calibration fails there.
-     - cocotb calibration_fail_band0, calibration_fail_band63 and calibration_accepts_inner_presets.
+     - cocotb calibration_fail_band0, calibration_fail_band63 and calibration_accepts_inner_presets, and the logic bench's four calibration-fail cases (beyond each end band, and a preset of 917 at band 63 and 93 at band 0), each with the fail pin, state FAIL and the band register at the end band.
    * - 25
      - Every DAC cell switched its source on and off, so each turn-on kicked iband and nbias. A +-22 LSB toggle ran the DCO 0.088 % fast on average.
      - The loop sees errors as large as kp at every decision

@@ -1,8 +1,12 @@
+import json
 import os
 from pathlib import Path
 
 import pytest
+from bugalo import logic_bench, logic_loop
 from bugalo.logic_bench import run_bench
+from bugalo.model import logic, loop
+from bugalo.model.parameters import Parameters
 
 BENCH = Path(__file__).resolve().parent / "cocotb"
 
@@ -41,3 +45,109 @@ def test_ctrl(build_root, testcase):
 
 def test_reset(build_root):
     run_bench(build_root / "tb_bugalo", "tb_bugalo", "ctrl_bench", "reset_outputs_known")
+
+
+# logic bench against the model's plant
+def loop_result(case="selftest_pass", cycles=6, checks=None):
+    traces = {name: [0, 0, 1, 1, 2, 2][:cycles] for name in list(logic_loop.SIGNALS) + list(logic_loop.EXTRA)}
+    return {"case": case, "cycles": cycles, "rtl": traces,
+            "copy": {name: list(values) for name, values in traces.items()},
+            "checks": checks or {"locks": True}, "marks": {}}
+
+
+def write_result(folder, result):
+    (folder / f"{result['case']}.json").write_text(json.dumps(result))
+
+
+def test_equal_traces_give_no_failure(tmp_path):
+    write_result(tmp_path, loop_result())
+    assert logic_loop.count_failures(tmp_path, ["selftest_pass"], log=lambda line: None) == 0
+
+
+def test_a_mismatch_and_a_failed_end_condition_are_counted(tmp_path):
+    result = loop_result(checks={"locks": True, "lock_held": False})
+    result["copy"]["kp"][3] = 7
+    result["copy"]["band"][5] = 9
+    failed = logic_loop.case_failures(result)
+    assert sorted(failed) == ["band differs from edge 5 (1 edges)", "end condition lock_held",
+                              "kp differs from edge 3 (1 edges)"]
+    write_result(tmp_path, result)
+    write_result(tmp_path, loop_result("drift_hop"))
+    assert logic_loop.count_failures(tmp_path, ["selftest_pass", "drift_hop"], log=lambda line: None) == 3
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other_case", "no_checks", "short", "no_field"])
+def test_a_missing_or_garbled_result_fails(tmp_path, damage):
+    result = loop_result()
+    if damage == "other_case":
+        result["case"] = "drift_hop"
+        (tmp_path / "selftest_pass.json").write_text(json.dumps(result))
+    elif damage == "garbled":
+        (tmp_path / "selftest_pass.json").write_text(json.dumps(result)[:200])
+    elif damage != "missing":
+        if damage == "no_checks":
+            result["checks"] = {}
+        elif damage == "short":
+            result["rtl"]["fine"] = result["rtl"]["fine"][:-1]
+        else:
+            del result["rtl"]["lock"]
+            del result["copy"]["lock"]
+        write_result(tmp_path, result)
+    with pytest.raises(RuntimeError):
+        logic_loop.count_failures(tmp_path, ["selftest_pass"], log=lambda line: None)
+
+
+def test_bench_exits_non_zero_without_loop_results(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench, "reset_test", lambda folder: 0)
+    monkeypatch.setattr(logic_loop, "run_loop", lambda folder: Path(tmp_path))
+    assert logic_bench.run() == 1
+    captured = capsys.readouterr()
+    assert "failures =" not in captured.out
+    assert "no result" in captured.err
+
+
+def test_johnson_phases_and_dac_code():
+    states = [logic_loop.johnson(count) for count in range(33)]
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(states, states[1:]))
+    rises = [count for count in range(1, 33) if states[count] & 1 and not states[count - 1] & 1]
+    assert rises == [1, 17]
+    assert logic_loop.dac_code((1 << 160) - 1, 5) == 512 * 20 + 5
+    assert logic_loop.dac_code((1 << 504) - 1, (3 << 6) | 9) == 64 * 506 + 9
+    assert logic_loop.dac_code(0b101, 0) == -1
+
+
+def test_register_copy_drops_out_of_range_writes():
+    registers = logic_loop.Registers()
+    registers.write(logic_loop.ADDR_RATIO, 11)
+    registers.write(logic_loop.ADDR_LOCK_WINDOW, 3)
+    assert registers.values["ratio"] == 10 and registers.values["lock_window"] == 128
+    assert not any(registers.pulses.values())
+    registers.write(logic_loop.ADDR_RATIO, 8)
+    registers.write(logic_loop.ADDR_CONTROL, logic_loop.ENABLE | logic_loop.SELFTEST)
+    assert registers.pulses == {"restart": 1, "window_restart": 0, "selftest": 1}
+
+
+@pytest.mark.parametrize("factor, ratio, band", [(logic_loop.TOO_SLOW, 10, 63), (logic_loop.TOO_FAST, 8, 0)])
+def test_copy_keeps_the_codes_of_a_failed_calibration(factor, ratio, band):
+    # calibration.sv leaves band and fine where the gain step left them when it fails
+    run = loop.simulate(logic_loop.scaled(Parameters(), factor), ratio, 3000)
+    assert run.logic["cal_fail"] == 1 and run.logic["state"] == logic.FAIL
+    assert run.logic["band"] == band and run.logic["fine"] == 768
+    assert logic.fail_flag(run.logic) == 1
+
+
+def test_copy_refuses_a_selftest_outside_lock():
+    # self_test.sv starts only in lock and holds its result until the next request
+    presets = logic_loop.preset_codes(Parameters(), 10)
+    early = loop.simulate(Parameters(), 10, 300, selftest_every=1000, selftest_from=200, presets=presets)
+    assert early.trace["lock"][200] == 0 and early.logic["selftest_refused"] == 1
+    run = loop.simulate(Parameters(), 10, 2400, selftest_every=1000, selftest_from=200, presets=presets)
+    assert run.logic["selftest_refused"] == 0 and run.logic["selftest_done"] == 1
+    assert run.logic["selftest_pass"] == 1 and run.trace["selftest_done"].sum() == 1
+
+
+def test_loop_case_matches_the_copy(build_root):
+    # one short case of the bench end to end: the RTL and the copy agree on every edge
+    results = logic_loop.run_loop(build_root / "loop", "selftest_pass")
+    assert logic_loop.count_failures(results, ["selftest_pass"], log=lambda line: None) == 0

@@ -28,6 +28,11 @@ BALANCE_FAIL = 2
 LOCK_FAIL = 4
 
 CONFIG = np.dtype([
+    # register values as the logic sees them at the edge; restart and
+    # window_restart are the one-edge pulses after a write of N or lock_window
+    ("enable", np.int64),
+    ("restart", np.int64),
+    ("window_restart", np.int64),
     ("ratio", np.int64),
     ("ki_shift", np.int64),
     ("lock_window", np.int64),
@@ -44,7 +49,9 @@ LOGIC = np.dtype([
     # sequencer
     ("state", np.int64),
     ("timer", np.int64),
+    ("bias_en", np.int64),
     ("dco_en", np.int64),
+    ("presc_en", np.int64),
     ("div_rst", np.int64),
     ("cal_start", np.int64),
     ("loop_closed", np.int64),
@@ -91,14 +98,17 @@ LOGIC = np.dtype([
     ("qualified_once", np.int64),
     ("lock", np.int64),
     ("loss", np.int64),
+    ("loss_sticky", np.int64),
     ("out_of_band", np.int64),
     # self-test
     ("selftest_busy", np.int64),
-    ("selftest_remaining", np.int64),
-    ("selftest_reading", np.int64),
+    ("selftest_counter_start", np.int64),
     ("selftest_ups", np.int64),
     ("selftest_lost", np.int64),
+    ("selftest_finished", np.int64),
     ("selftest_done", np.int64),
+    ("selftest_refused", np.int64),
+    ("selftest_pass", np.int64),
     ("selftest_result", np.int64),
     ("selftest_count", np.int64),
 ])
@@ -106,6 +116,7 @@ LOGIC = np.dtype([
 
 def config_record(parameters, ratio, presets=None):
     record = np.zeros(1, CONFIG)[0]
+    record["enable"] = 1
     record["ratio"] = ratio
     record["ki_shift"] = parameters.ki_shift
     record["lock_window"] = parameters.lock_window
@@ -145,15 +156,34 @@ def sequencer(old, new, config):
     new.cal_start = 0
     new.loop_closed = 1 if old.state == RUN and old.div_rst == 0 else 0
 
-    if old.state == IDLE:
+    if not config.enable:
+        new.state = IDLE
+        new.timer = 0
+        new.bias_en = 0
+        new.dco_en = 0
+        new.presc_en = 0
+        new.div_rst = 1
+        new.loop_closed = 0
+
+    # a write of N recalibrates, or restarts from the presets
+    elif config.restart and old.state != IDLE and old.state != POWER:
+        new.state = PRESET if config.use_presets else CAL
+        new.cal_start = 0 if config.use_presets else 1
+        new.presc_en = 1
+        new.div_rst = 1
+        new.loop_closed = 0
+
+    elif old.state == IDLE:
         new.state = POWER
         new.timer = 0
+        new.bias_en = 1
 
     # the ring starts for the last few cycles of the bias wait
     elif old.state == POWER:
         new.timer = old.timer + 1
         if old.timer == config.power_wait - DCO_LEAD - 1:
             new.dco_en = 1
+            new.presc_en = 1
         if old.timer == config.power_wait - 1:
             if config.use_presets:
                 new.state = PRESET
@@ -165,6 +195,7 @@ def sequencer(old, new, config):
         if old.cal_finished:
             if old.cal_fail:
                 new.state = FAIL
+                new.presc_en = 0
             else:
                 new.state = RUN
                 new.div_rst = 0
@@ -177,7 +208,8 @@ def sequencer(old, new, config):
 @njit
 def seeding(old, config):
     presets = old.state == PRESET or (old.state == IDLE and config.use_presets == 1)
-    seed = presets or (old.state == CAL and old.cal_finished == 1 and old.cal_fail == 0)
+    seed = config.enable == 1 and config.restart == 0 and (
+        presets or (old.state == CAL and old.cal_finished == 1 and old.cal_fail == 0))
     return seed, presets
 
 
@@ -186,9 +218,9 @@ def counter(old, new, reading):
     """DCO cycles over a window of reference cycles, from the synchronised prescaler reading."""
     new.reading = reading
     new.counter_done = 0
-    if old.cal_counter_start:
+    if old.cal_counter_start or old.selftest_counter_start:
         new.counter_start_reading = old.reading
-        new.counter_remaining = old.cal_window
+        new.counter_remaining = SELFTEST_WINDOW if old.selftest_busy else old.cal_window
         new.counter_busy = 1
     elif old.counter_busy:
         new.counter_remaining = old.counter_remaining - 1
@@ -216,9 +248,15 @@ def divide_results(ratio, count_low, count_high):
 
 
 @njit
-def calibration(old, new, config):
+def calibration(old, new, config, clear):
     new.cal_counter_start = 0
     new.cal_finished = 0
+
+    if clear:
+        new.cal_state = CAL_IDLE
+        new.cal_done = 0
+        new.cal_fail = 0
+        return
 
     if old.cal_start:
         new.cal_state = SETTLE
@@ -272,21 +310,30 @@ def calibration(old, new, config):
     elif old.cal_state == ADJUST:
         new.cal_state = CHECK
         kp, preset, slope_bad = divide_results(config.ratio, old.count_low, old.count_high)
-        new.cal_kp = clamp(kp, 0, 63)
-        fail = slope_bad or kp < 4 or kp > 63
-        band = old.cal_band
-        fine = clamp(preset, 0, 1023)
+        new.cal_kp = kp & 63
 
-        # a preset outside 256..767 moves the band, so the loop closes between the tracker's thresholds
-        if preset > 767 and band < 63:
-            band += 1
-            fine = clamp(preset - 512, 0, 1023)
-        elif preset < 256 and band > 0:
-            band -= 1
-            fine = clamp(preset + 512, 0, 1023)
-        new.cal_band = band
-        new.cal_fine = fine
-        new.cal_fail = 1 if fail else 0
+        # a preset outside 256..767 moves the band, so the loop closes between
+        # the tracker's thresholds; a failed calibration leaves both codes
+        if slope_bad or kp < 4 or kp > 63:
+            new.cal_fail = 1
+        elif preset > 767:
+            if old.cal_band != 63:
+                new.cal_band = old.cal_band + 1
+                new.cal_fine = clamp(preset - 512, 0, 1023)
+            elif preset > 1023:
+                new.cal_fail = 1
+            else:
+                new.cal_fine = preset
+        elif preset < 256:
+            if old.cal_band != 0:
+                new.cal_band = old.cal_band - 1
+                new.cal_fine = clamp(preset + 512, 0, 1023)
+            elif preset < 0:
+                new.cal_fail = 1
+            else:
+                new.cal_fine = preset
+        else:
+            new.cal_fine = preset
 
     # at either end band a preset the tracker would see as out of band cannot lock
     elif old.cal_state == CHECK:
@@ -373,10 +420,10 @@ def drift_tracker(old, new, config, seed, presets, hop_up, hop_down):
         new.band = old.cal_band
     elif hop_up:
         new.band = old.band + 1
-        new.hops_up = old.hops_up + 1
+        new.hops_up = min(old.hops_up + 1, 255)
     elif hop_down:
         new.band = old.band - 1
-        new.hops_down = old.hops_down + 1
+        new.hops_down = min(old.hops_down + 1, 255)
 
 
 @njit
@@ -390,6 +437,8 @@ def frequency_ok(count, ratio, window):
 def lock_detect(old, new, config, dec, out_of_band):
     new.dec_registered = dec
     new.loss = 0
+    if old.loss:
+        new.loss_sticky = 1
     new.out_of_band = 1 if out_of_band else 0
     active = old.loop_closed == 1
     window = config.lock_window
@@ -402,7 +451,11 @@ def lock_detect(old, new, config, dec, out_of_band):
         new.qualified_once = 0
         new.lock = 0
         new.loss = 1 if old.lock == 1 and active else 0
-    elif old.window_cycles == window - 1:
+    elif config.window_restart:
+        new.window_cycles = 0
+        new.ups = 0
+        new.window_reading = old.reading
+    elif old.window_cycles >= window - 1:
         imbalance = abs(2 * ups - window)
         balanced = 4 * imbalance <= window
         unbalanced = 4 * imbalance > 3 * window
@@ -426,32 +479,53 @@ def lock_detect(old, new, config, dec, out_of_band):
 
 @njit
 def selftest(old, new, config, request):
-    """One 1024-cycle counter window in lock: frequency within 0.3 %, balance within 50 %, no loss."""
-    new.selftest_done = 0
-    if request and not old.selftest_busy and old.state == RUN:
-        new.selftest_busy = 1
-        new.selftest_remaining = SELFTEST_WINDOW
-        new.selftest_reading = old.reading
-        new.selftest_ups = 0
-        new.selftest_lost = 1 - old.lock
+    """One 1024-cycle window of the shared counter in lock: frequency within 0.3 %, balance within 50 %, no loss."""
+    new.selftest_counter_start = 0
+    new.selftest_finished = 0
+    running = old.state == RUN and old.loop_closed == 1
+    if not config.enable or config.restart:
+        new.selftest_busy = 0
+        new.selftest_done = 0
+        new.selftest_pass = 0
+        new.selftest_result = 0
+
+    # only a locked loop can be tested
+    elif request and not old.selftest_busy:
+        new.selftest_done = 0
+        new.selftest_pass = 0
+        new.selftest_refused = 0 if running and old.lock else 1
+        if running and old.lock:
+            new.selftest_busy = 1
+            new.selftest_counter_start = 1
+            new.selftest_lost = 0
+            new.selftest_ups = 0
+
+    # the window spans the edges after the counter's start up to its done
     elif old.selftest_busy:
-        new.selftest_ups = old.selftest_ups + old.dec_registered
-        new.selftest_lost = 1 if old.selftest_lost or old.loss or not old.lock else 0
-        new.selftest_remaining = old.selftest_remaining - 1
-        if old.selftest_remaining == 1:
-            count = old.reading - old.selftest_reading
-            ups = old.selftest_ups + old.dec_registered
+        if not old.selftest_counter_start and not old.counter_done:
+            new.selftest_ups = old.selftest_ups + old.dec_registered
+        if not old.lock:
+            new.selftest_lost = 1
+        if old.counter_done:
             result = 0
-            if not frequency_ok(count, config.ratio, SELFTEST_WINDOW):
+            if not frequency_ok(old.counter_count, config.ratio, SELFTEST_WINDOW):
                 result |= FREQUENCY_FAIL
-            if 2 * abs(2 * ups - SELFTEST_WINDOW) > SELFTEST_WINDOW:
+            if 2 * abs(2 * old.selftest_ups - SELFTEST_WINDOW) > SELFTEST_WINDOW:
                 result |= BALANCE_FAIL
-            if new.selftest_lost:
+            if old.selftest_lost or not old.lock:
                 result |= LOCK_FAIL
             new.selftest_busy = 0
+            new.selftest_finished = 1
             new.selftest_done = 1
-            new.selftest_count = count
+            new.selftest_count = old.counter_count
             new.selftest_result = result
+            new.selftest_pass = 1 if result == 0 else 0
+
+
+@njit
+def fail_flag(record):
+    """The fail pin: a failed calibration, or a finished self-test that did not pass."""
+    return 1 if record.cal_fail or (record.selftest_done and not record.selftest_pass) else 0
 
 
 @njit
@@ -463,9 +537,11 @@ def clock(state, config, dec, reading, selftest_request):
     seed, presets = seeding(old, config)
     hop_up, hop_down, out_of_band = tracker_flags(old)
 
+    clear = not config.enable or config.restart or presets
+
     sequencer(old, new, config)
     counter(old, new, reading)
-    calibration(old, new, config)
+    calibration(old, new, config, clear)
     pi_filter(old, new, config, dec, seed, presets, hop_up, hop_down)
     drift_tracker(old, new, config, seed, presets, hop_up, hop_down)
     lock_detect(old, new, config, dec, out_of_band)

@@ -72,7 +72,7 @@ def run_cycles(state, config, plant_record, dco, temperature, reference, frequen
         trace[k].lock = new.lock
         trace[k].loss = new.loss
         trace[k].state = new.state
-        trace[k].selftest_done = new.selftest_done
+        trace[k].selftest_done = new.selftest_finished
         trace[k].selftest_result = new.selftest_result
         trace[k].frequency = dco.frequency
         trace[k].current = current
