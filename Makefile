@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 
-.PHONY: all setup build generated loop test pytest signoff clean
+.PHONY: all setup build generated loop crossings test pytest signoff clean
 
 all: build
 
@@ -24,6 +24,10 @@ loop: build
 	-signoff sim signoff/bugalo.toml loop --corner tt
 	@echo "writing doc/plots/lock_transient.png from the settling run"
 	$(PYTHON) -m bugalo.plots lock $(LOOP_RUN) doc/plots/lock_transient.png
+
+crossings: generated
+	@echo "block benches at the crossings, two ngspice processes at a time (about 12 minutes)"
+	$(PYTHON) -m bugalo.crossings --folder build/crossings --page doc/crossings.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

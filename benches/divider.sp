@@ -198,9 +198,10 @@ foreach level 0 1
   tran 20p 10.1u 0 2n
   let worst = 0
   set worst_node = none
-  foreach node rstb a0 run1 a8 rstq rsyncb rsync a1 q1 a2 q2b a3 q3 a4 q4b q4 a5 q5 a6 armed armedb a7 fbb fb a b nor01 xt0.b xt8.b xt1.b xt2.b xt3.b xt4.b xt5.b xt6.b xt7.b
-    meas tran top max v(xdut.$node) from=0.1u to=10.1u
-    meas tran bottom min v(xdut.$node) from=0.1u to=10.1u
+  * ports are read on their nets, because v(xdut.PORT) does not exist
+  foreach node xdut.rstb xdut.a0 xdut.run1 xdut.a8 xdut.rstq xdut.rsyncb xdut.rsync xdut.a1 xdut.q1 xdut.a2 xdut.q2b xdut.a3 xdut.q3 xdut.a4 xdut.q4b xdut.q4 xdut.a5 xdut.q5 xdut.a6 xdut.armed xdut.armedb xdut.a7 xdut.fbb fb xdut.a xdut.b xdut.nor01 xdut.xt0.b xdut.xt8.b xdut.xt1.b xdut.xt2.b xdut.xt3.b xdut.xt4.b xdut.xt5.b xdut.xt6.b xdut.xt7.b
+    meas tran top max v($node) from=0.1u to=10.1u
+    meas tran bottom min v($node) from=0.1u to=10.1u
     let excursion = top
     if vdd - bottom < top
       let excursion = vdd - bottom

@@ -149,9 +149,10 @@ foreach level 0 1
   tran 20p 10.1u 0 2n
   let worst = 0
   set worst_node = none
-  foreach node enb a1 q1b xs2.a q2 xs3.a q3b xs4.a q4 xs5.a q5b xs6.a q6 xs7.a q7b xs8.a q8 q8b ph0 ph1b ph1 ph2 ph3b ph3 ph4 ph5b ph5 ph6 ph7b ph7 xt1.b xs2.xt.b xs3.xt.b xs4.xt.b xs5.xt.b xs6.xt.b xs7.xt.b xs8.xt.b
-    meas tran top max v(xdut.$node) from=0.1u to=10.1u
-    meas tran bottom min v(xdut.$node) from=0.1u to=10.1u
+  * ports are read on their nets, because v(xdut.PORT) does not exist
+  foreach node xdut.enb xdut.a1 xdut.q1b xdut.xs2.a xdut.q2 xdut.xs3.a xdut.q3b xdut.xs4.a xdut.q4 xdut.xs5.a xdut.q5b xdut.xs6.a xdut.q6 xdut.xs7.a xdut.q7b xdut.xs8.a xdut.q8 xdut.q8b ph0 xdut.ph1b ph1 ph2 xdut.ph3b ph3 ph4 xdut.ph5b ph5 ph6 xdut.ph7b ph7 xdut.xt1.b xdut.xs2.xt.b xdut.xs3.xt.b xdut.xs4.xt.b xdut.xs5.xt.b xdut.xs6.xt.b xdut.xs7.xt.b xdut.xs8.xt.b
+    meas tran top max v($node) from=0.1u to=10.1u
+    meas tran bottom min v($node) from=0.1u to=10.1u
     let excursion = top
     if vdd - bottom < top
       let excursion = vdd - bottom

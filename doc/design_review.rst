@@ -34,7 +34,7 @@ Findings on the plan
      - A constant-gm current goes as 1/(mu R^2), so the DCO gain per code spreads by up to 2.5 to 1 between slow-cold and fast-hot. With 32 bands the slow ramp at N = 10 runs out of bands.
      - Breaks ramp_loss_of_lock and the range claim
      - Six-bit band code (63 units), kp of at least 8 LSB, sizes taken from benches at both temperature ends.
-     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). The crossings and the model ramp are not built yet.
+     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). make crossings (doc/crossings.rst) runs dco_core at the lowest and highest code at the four crossings: 0.212 to 2.035 GHz, with the top at 1.066 GHz at ss, -40 C, 1.71 V (pending as crossing_top_range). The model ramp's bench is not in the sign-off run yet.
    * - 5
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
@@ -134,7 +134,7 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - At ss, -40 C, 1.71 V the control diode needs 1.45 V of source-gate voltage at the top code, so the top code reaches only 1.074 GHz and kp exceeds 63 LSB near 1 GHz.
      - cal_fail at a crossing, range short on the extracted block
      - A control mirror on pfet_01v8_lvt was tried: at that crossing its diode needs 1.01 V against 1.49 V at the top code (DC deck). It is not in the design yet, because its frequency span at the corners has not been run.
-     - Not fixed. Pending as control_mirror_headroom.
+     - Not fixed. Pending as control_mirror_headroom. make crossings (doc/crossings.rst): 1.451 V at ss, -40 C, 1.71 V and 1.39 to 1.49 V at every crossing, with the top at 1.066 GHz at ss, -40 C.
    * - 19
      - The level restorer's feedback holds its input at its output's mean, so ck runs at 54 to 56.5 % duty before mismatch.
      - Duty row at its limit before mismatch
@@ -144,7 +144,7 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - With ck stopped, the divider's and prescaler's TSPC nodes float and drift to mid-rail at 105 C.
      - fb floating into the detector, crowbar current while the DCO is off
      - Static clamps: rst holds every divider stage and a low en every prescaler stage at its reset value.
-     - Park sections of benches/divider.sp and benches/prescaler.sp, ck parked low and high for 10 us at ss and at ff, 105 C, 1.71 V: worst node within 5 mV of its rail, leakage only (at most 34 nA at ss and 0.97 uA at ff).
+     - Park sections of benches/divider.sp and benches/prescaler.sp, ck parked low and high for 10 us at ss and at ff, 105 C, 1.71 V: worst node within 5 mV of its rail, leakage only (at most 34 nA at ss and 0.97 uA at ff). Those sections read the block's ports (fb, ph0 to ph7) as inner nodes that do not exist, so they were not checked there; the benches now read ports on their nets. make crossings checks every park node, ports included, at the four crossings: within 5.3 mV of its rail.
    * - 21
      - dec reached the integral's adder and the lock detector's compare in the half cycle after the falling edge (-3.6 ns and -7.6 ns on the slow library).
      - Slack rows, wrong integral on silicon
