@@ -20,6 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # deck that runs the ring uses this one
 MAX_STEP = "12.5p"
 ENABLE_TIME = 1e-9
+# the prescaler's Johnson counter loads ck in a pattern of 16 cycles, so the
+# ring's period alternates by about 0.3 %; frequencies near the lock point
+# are taken over whole patterns
+PATTERN = 16
 DCO_VECTORS = ["v(ck)", "v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 
 
@@ -145,8 +149,8 @@ def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step
     return "\n".join(lines) + "\n"
 
 
-def window_average(data_path, window, label):
-    """The DCO's figures over a window of a dco deck's record."""
+def window_average(data_path, window, label, pattern=PATTERN):
+    """The DCO's figures over a window of a dco deck's record, frequency over whole patterns."""
     data = measure.read_wrdata(data_path, DCO_VECTORS)
     time = data["time"]
     inside = (time >= window[0]) & (time <= window[1])
@@ -154,30 +158,37 @@ def window_average(data_path, window, label):
     if swing < supply() / 2:
         raise spice.SimulationError(f"{label}: ck swings only {swing:.3f} V, the ring does not run")
     rising = measure.edges(time, data["v(ck)"], supply() / 2)
-    rising = rising[(rising >= window[0]) & (rising <= window[1])]
-    if rising.size < 5:
-        raise spice.SimulationError(f"{label}: {rising.size} edges in the window of {data_path}")
-    return {"frequency_ghz": (rising.size - 1) / (rising[-1] - rising[0]) / 1e9,
+    try:
+        frequency = measure.mean_frequency(rising, window, pattern)
+    except ValueError as error:
+        raise spice.SimulationError(f"{label}: {error} in {data_path}") from None
+    return {"frequency_ghz": frequency / 1e9,
             "power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply() * 1e3),
             "nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
             "iband": float(np.mean(data["v(xanalog.iband)"][inside]))}
 
 
+def first_edge(data_path):
+    data = measure.read_wrdata(data_path, DCO_VECTORS)
+    rising = measure.edges(data["time"], data["v(ck)"], supply() / 2)
+    if rising.size == 0:
+        raise spice.SimulationError(f"the ring never started in {data_path}")
+    return float(rising[0])
+
+
 def dco_step(band, fine, later_fine, step_time, stop, folder):
-    """The DCO's figures before a fine-code step at step_time, and the step's time constant."""
+    """A fine-code step at step_time: the record, the step's time constant and the frequency it settles to."""
     deck = dco_deck(band, fine, settle_ns=step_time * 1e9, window_ns=(stop - step_time) * 1e9,
                     step=(band, later_fine, step_time))
     spice.run(deck, folder, name=f"dco_step_b{band}_f{fine}_{later_fine}")
-    settled = ENABLE_TIME + 28e-9
-    before = window_average(Path(folder) / "ck.dat", (settled, step_time), f"dco band {band} fine {fine}")
-    data = measure.read_wrdata(Path(folder) / "ck.dat", DCO_VECTORS)
+    record = Path(folder) / "ck.dat"
+    data = measure.read_wrdata(record, DCO_VECTORS)
     rising = measure.edges(data["time"], data["v(ck)"], supply() / 2)
-    before["tau"], _, before["stepped_ghz"] = measure.step_time_constant(rising[rising > settled], step_time)
-    before["stepped_ghz"] /= 1e9
-    return before
+    tau, _, stepped = measure.step_time_constant(rising[rising > ENABLE_TIME + 28e-9], step_time)
+    return {"record": record, "tau": tau, "stepped_ghz": stepped / 1e9}
 
 
-def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9):
+def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN):
     """The DCO's figures at each (band, fine) of codes, held one after another in one run.
 
     The first code is held for settle + measure_last after the enable edge,
@@ -191,5 +202,6 @@ def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9):
     name = "staircase_" + "_".join(f"b{band}f{fine}" for band, fine in codes[:2])
     spice.run(deck, folder, name=name)
     ends = starts[1:] + [stop]
-    return {code: window_average(Path(folder) / "ck.dat", (end - measure_last, end), f"dco band {code[0]} fine {code[1]}")
+    return {code: window_average(Path(folder) / "ck.dat", (end - measure_last, end),
+                                 f"dco band {code[0]} fine {code[1]}", pattern)
             for code, end in zip(codes, ends)}

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import analog, spice
 
-WORKERS = 4
+WORKERS = 6
 EDGE_BANDS = (0, 1, 62, 63)
 
 
@@ -18,11 +18,12 @@ def work_folder():
         raise spice.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
 
 
-def staircases(groups, folder, dwell, measure_last=10e-9):
+def staircases(groups, folder, dwell, measure_last=10e-9, pattern=analog.PATTERN):
     """Frequency in GHz and power in mW at every code of each group, one staircase run a group, side by side."""
     def one(item):
         index, codes = item
-        return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=dwell, measure_last=measure_last)
+        return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=dwell, measure_last=measure_last,
+                                    pattern=pattern)
 
     measured = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -71,9 +72,11 @@ def overlap_pct(measured, bands):
 def main():
     folder = work_folder()
     # the range rows need no better than 0.1 %, so each code is held 30 ns,
-    # of which the last 20 ns hold at least five cycles at the lowest code
+    # of which the last 20 ns hold at least five cycles at the lowest code.
+    # that is less than one prescaler pattern at band 0, so whole cycles are
+    # counted and the pattern's ripple (up to 0.03 % over 7 cycles) stays in
     groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
-    measured = staircases(groups, folder, dwell=30e-9, measure_last=20e-9)
+    measured = staircases(groups, folder, dwell=30e-9, measure_last=20e-9, pattern=1)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
     print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")

@@ -31,13 +31,19 @@ COSIM_DELAY = "300p"
 HOLD_WAIT = 4
 HOLD_END = 5e-9
 DIVIDER_COUNT = 0
-RING_SETTLE = 28e-9
+# the ring settles to 0.01 % within 16 ns of its first edge; the preset is
+# read over the last whole prescaler pattern before release, and the dco deck
+# at the same time after its own first edge
+RING_SETTLE = 16e-9
+PRESET_STEP = 45e-9
 
 # the settling run has no ring, so its quiet stretches may take longer steps
 SETTLING_STEP = "50p"
 
-# a 256-code step settles to 0.002 % within 20 ns, through the mirror's pole
-NEAR_DWELL = 30e-9
+# a code step leaves an nbias tail of about 150 ns, which a staircase reads
+# as 0.02 to 0.04 % near the target, so each near code is a deck of its own
+# from the operating point, and its last 20 ns hold a whole prescaler pattern
+NEAR_MEASURE = 20e-9
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
 # the wrapper's output vector; logic_bench.dac_stage() turns it into the DAC bits and controls
@@ -348,14 +354,16 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
 def characterise(folder, target_ghz):
     """Frequency against code around the target, from staircase runs of the dco deck."""
     # band 0 runs near 0.33 GHz at ff, so each coarse code is measured over 20 ns
+    # and the band is all they choose, so whole cycles are counted
     coarse = dco_bench.staircases([[(0, 512), (16, 512), (32, 512)], [(48, 512), (63, 512)]], folder / "coarse",
-                                  dwell=30e-9, measure_last=20e-9)
+                                  dwell=30e-9, measure_last=20e-9, pattern=1)
     band = dco_bench.Table(coarse).band_for(target_ghz)
 
     # one point every 256 codes from the band below to two bands above
     near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
     near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
-    fine_points = dco_bench.staircases([near[:3], near[3:]], folder / "near", dwell=NEAR_DWELL)
+    fine_points = dco_bench.staircases([[point] for point in near], folder / "near", dwell=NEAR_MEASURE,
+                                       measure_last=NEAR_MEASURE)
     return dco_bench.Table({**coarse, **fine_points})
 
 
@@ -376,23 +384,35 @@ def evaluate_transistor(data_path, supply, release_time):
     ref_edges, fb_edges, out_edges, reference_times, error = phase_trace(data, supply)
 
     # the ring starts on dco_en a few cycles before release; its first
-    # RING_SETTLE are left out, as in the characterisation decks
+    # RING_SETTLE are left out
     preset_window = (out_edges[0] + RING_SETTLE, release_time)
     inside = (time >= preset_window[0]) & (time <= preset_window[1])
     after = fb_edges[fb_edges > release_time]
     counts = measure.counts_between(out_edges, after)
     return {
-        "preset_ghz": measure.mean_frequency(out_edges, preset_window) / 1e9,
+        "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
         "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
         "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
         "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
-        "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD),
+        "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD,
+                                                        analog.PATTERN),
+        "preset_window_ns": [value * 1e9 for value in preset_window],
         "first_edge_ps": measure.first_edge_offset(ref_edges, fb_edges, release_time) * 1e12,
         "fb_duty_pct": measure.duty(time[time > release_time], data["v(fb)"][time > release_time], supply / 2),
         "transistor_count_errors": int(np.count_nonzero(counts != RATIO)),
         "transistor_initial_error_ps": error[0] * 1e12,
         "transistor_correction_ps": measure.correction_ps(error, CORRECTION_CYCLES),
     }, reference_times, error
+
+
+def deck_window(record, transistor_window_ns, step_time):
+    """The dco deck's figures over the transistor run's preset window, both timed from the ring's first edge."""
+    first = analog.first_edge(record)
+    start, stop = (first + value * 1e-9 - transistor_window_ns[0] * 1e-9 + RING_SETTLE for value in transistor_window_ns)
+    if stop > step_time:
+        raise spice.SimulationError(f"the dco deck steps at {step_time * 1e9:.1f} ns, inside the compared window "
+                                    f"ending at {stop * 1e9:.1f} ns")
+    return analog.window_average(record, (start, stop), "dco deck at the preset")
 
 
 def evaluate_settling(data_path, supply, plus_time, minus_time):
@@ -439,10 +459,10 @@ def main():
     # the characterisation deck at the preset for the node comparison, then
     # the control mirror's pole from one array cell switched on
     band, fine = presets["cal_band"], presets["cal_fine"]
-    preset = analog.dco_step(band, fine, fine + 64, 40e-9, 60e-9, folder / "preset")
-    mirror_tau = preset.pop("tau")
+    preset = analog.dco_step(band, fine, fine + 64, PRESET_STEP, PRESET_STEP + 20e-9, folder / "preset")
+    mirror_tau = preset["tau"]
     print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
-    report({f"deck_{name}": value for name, value in preset.items()})
+    print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
 
     # settling run, behavioural oscillator and dividers
     plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
@@ -461,7 +481,9 @@ def main():
          "corner": analog.corner_name(), "run": "settling"}))
     report(settling)
     transistor, _, _ = evaluate_transistor(folder / "transistor" / "transistor.dat", supply, release_time)
-    transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / preset["frequency_ghz"] - 1) * 100
+    deck = deck_window(preset["record"], transistor.pop("preset_window_ns"), PRESET_STEP)
+    report({f"deck_{name}": value for name, value in deck.items()})
+    transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
     report(transistor)
     return 0
 

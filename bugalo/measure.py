@@ -304,25 +304,33 @@ def first_edge_offset(ref_edges, fb_edges, release_time):
     return float(first - nearest)
 
 
-def mean_frequency(rising_edges, window):
-    """Mean frequency of the whole cycles between the first and last rising edges inside window."""
+def mean_frequency(rising_edges, window, pattern=1):
+    """Mean frequency over the last whole multiple of pattern cycles inside window.
+
+    A DCO loaded by the prescaler repeats its period pattern every 16
+    cycles, so a window of whole patterns reads the same wherever it starts.
+    """
     rising = np.asarray(rising_edges, dtype=float)
     start, stop = window
     if stop <= start:
         raise ValueError(f"mean_frequency: empty window {window}")
+    if pattern < 1 or int(pattern) != pattern:
+        raise ValueError(f"mean_frequency: pattern {pattern} is not a whole number of cycles")
     inside = rising[(rising >= start) & (rising <= stop)]
-    if inside.size < 3:
-        raise ValueError(f"mean_frequency: {inside.size} edges in window {window}, need at least 3")
+    needed = max(int(pattern), 2) + 1
+    if inside.size < needed:
+        raise ValueError(f"mean_frequency: {inside.size} edges in window {window}, need at least {needed}")
     if np.any(np.diff(inside) <= 0):
         raise ValueError("mean_frequency: edge times must increase")
-    return float((inside.size - 1) / (inside[-1] - inside[0]))
+    cycles = (inside.size - 1) // int(pattern) * int(pattern)
+    return float(cycles / (inside[-1] - inside[-1 - cycles]))
 
 
-def frequency_error_pct(rising_edges, window, target):
+def frequency_error_pct(rising_edges, window, target, pattern=1):
     """Mean frequency over window against target, in percent (positive = fast)."""
     if target <= 0:
         raise ValueError(f"frequency_error_pct: target {target} is not positive")
-    return (mean_frequency(rising_edges, window) / target - 1) * 100
+    return (mean_frequency(rising_edges, window, pattern) / target - 1) * 100
 
 
 def counts_between(fast_edges, slow_edges):

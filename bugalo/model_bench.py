@@ -9,6 +9,7 @@ import numpy as np
 
 from . import analog, model_benches, spice
 from .model import Parameters, figures
+from .model.logic import SETTLE_CYCLES
 from .model.parameters import TEMPERATURES
 
 WORKERS = 3
@@ -44,28 +45,45 @@ def temperature_folder(folder, temperature):
     return folder / f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
 
 
-def measure_blocks(folder, temperatures=TEMPERATURES, codes=model_benches.RING_CODES):
-    """Unit sweep and ring points at each temperature, at the corner's process and supply."""
+def measure_blocks(folder, temperatures=TEMPERATURES, codes=model_benches.RING_CODES, temperature=None):
+    """Unit sweep and ring points at each temperature, and the step, detector and divider benches
+    at the corner's own temperature, all at the corner's process and supply."""
     header, _ = spice.header_and_netlist()
     corner_header = header.read_text()
+    temperature = corner_temperature() if temperature is None else temperature
+    if temperature not in temperatures:
+        raise ValueError(f"the corner's {temperature:g} C is not one of the curve's temperatures {temperatures}")
+    own = list(temperatures).index(temperature)
     headers = []
-    for temperature in temperatures:
-        local = temperature_folder(folder, temperature)
+    for value in temperatures:
+        local = temperature_folder(folder, value)
         local.mkdir(parents=True, exist_ok=True)
         shifted = local / "header.spice"
-        shifted.write_text(header_at(corner_header, temperature))
+        shifted.write_text(header_at(corner_header, value))
         headers.append((local, shifted))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the light block decks first, so they run beside the heavy sweeps
+        detector = pool.submit(model_benches.detector_sweep, folder / "detector", header=header)
+        dividers = {ratio: pool.submit(model_benches.divider_run, ratio, folder / f"divider_{ratio}", header=header)
+                    for ratio in model_benches.DIVIDER_RATIOS}
+        steps = pool.submit(model_benches.dac_steps, folder / "dac_steps", header=header)
         sweeps = list(pool.map(lambda item: model_benches.unit_sweep(item[0] / "sweep", header=item[1]), headers))
         jobs = []
         for (local, shifted), sweep in zip(headers, sweeps):
             reference = model_benches.sink_reference(sweep["codes"], sweep["current_a"])
             jobs.append([pool.submit(model_benches.ring_point, code, reference, local / f"ring_{code}",
                                      header=shifted) for code in codes])
+        reference = model_benches.sink_reference(sweeps[own]["codes"], sweeps[own]["current_a"])
+        mirror = pool.submit(model_benches.mirror_step, model_benches.MIRROR_CODE, reference, folder / "mirror_step",
+                             header=header)
         rings = [[job.result() for job in row] for row in jobs]
-    return [{"temperature": temperature, "sweep": sweep, "rings": row}
-            for temperature, sweep, row in zip(temperatures, sweeps, rings)]
+        corner = {"temperature": temperature, "mirror": mirror.result(), "dac_steps": steps.result(),
+                  "detector": detector.result(),
+                  "dividers": {ratio: job.result() for ratio, job in dividers.items()}}
+    blocks = [{"temperature": value, "sweep": sweep, "rings": row}
+              for value, sweep, row in zip(temperatures, sweeps, rings)]
+    return blocks, corner
 
 
 def curve_from(blocks, grid=CURVE_CODES):
@@ -85,13 +103,68 @@ def curve_from(blocks, grid=CURVE_CODES):
 
 
 def measure_curve(folder):
-    blocks = measure_blocks(folder)
+    blocks, corner = measure_blocks(folder)
     codes, frequencies = curve_from(blocks)
-    return codes, frequencies, blocks
+    return codes, frequencies, blocks, corner
 
 
-def parameters_from(codes, frequencies, corner, temperature, base=None):
-    """Model parameters with the measured DCO curve; every other figure stays at its default."""
+def step_code(name):
+    """Total code after one of the dac step bench's steps."""
+    index = model_benches.DAC_STEP_START
+    for step, cells, _ in model_benches.DAC_STEPS:
+        index += cells
+        if step == name:
+            return analog.BASE_CODE + 64 * index
+    raise ValueError(f"no dac step named {name}")
+
+
+def block_parameters(corner, codes, frequencies, period=model_benches.REFERENCE_PERIOD):
+    """Model parameters of the corner's step, detector and divider benches, and the settling they imply."""
+    row = list(TEMPERATURES).index(corner["temperature"])
+    mirror = corner["mirror"]
+    mirror_tau = mirror["tau"]
+
+    # nbias tail, as a share of the frequency step
+    tails = {}
+    for name, tail in corner["dac_steps"].items():
+        slope = model_benches.log_slope(step_code(name), codes, frequencies[row])
+        tails[name] = {"fraction": slope * tail["fraction"], "tau": tail["tau"], "slope": slope}
+    worst = model_benches.worst_tail(tails)
+    nbias_fraction, nbias_tau = tails[worst]["fraction"], tails[worst]["tau"]
+
+    settle = {"cell": model_benches.settle_cycles(
+        *model_benches.mirror_step_error(mirror, nbias_fraction, nbias_tau, model_benches.MIRROR_CODE + 64),
+        mirror["step_time"], period)}
+    for name, tail in corner["dac_steps"].items():
+        time, error = model_benches.dac_step_error(tail, mirror_tau, tails[name]["slope"])
+        settle[name] = model_benches.settle_cycles(time, error, tail["step_time"], period)
+
+    # detector, the model adds its offset to the skew, so it is the flip point negated
+    detector = corner["detector"]
+    window = model_benches.metastable_window(detector["tau"], detector["intercept"], period / 2)
+    # skews that never resolved while ref was high are inside the window, whatever the fit says
+    window = max(window, 2e-12 * detector.get("unresolved_ps", 0.0))
+    decision_delay = int(np.floor(detector["dec_delay"] / period)) + 1
+
+    # divider
+    dividers = corner["dividers"]
+    release_offset, release_window = model_benches.release_spread(dividers)
+    fb_high = []
+    for ratio, rows in sorted(dividers.items()):
+        highs = {row["high_cycles"] for row in rows}
+        if len(highs) != 1:
+            raise ValueError(f"fb's high time at ratio {ratio} depends on the release phase: {sorted(highs)}")
+        fb_high.append((int(ratio), highs.pop()))
+
+    changes = {"mirror_tau": mirror_tau, "nbias_fraction": nbias_fraction, "nbias_tau": nbias_tau,
+               "detector_offset": -detector["flip_ps"] * 1e-12, "metastable_window": window,
+               "decision_delay": decision_delay, "release_offset": release_offset,
+               "release_window": release_window, "fb_high": tuple(fb_high)}
+    return changes, {"settle_cycles": settle, "tails": tails, "worst_tail": worst}
+
+
+def parameters_from(codes, frequencies, corner, temperature, base=None, changes=None):
+    """Model parameters with the measured DCO curve and block figures; the rest stays at its default."""
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.shape != (len(TEMPERATURES), codes.size):
@@ -102,7 +175,8 @@ def parameters_from(codes, frequencies, corner, temperature, base=None):
     if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies, axis=1) <= 0):
         raise ValueError("the DCO frequency does not rise with code at every temperature")
     base = base or Parameters()
-    return base.with_(corner=corner, temperature=temperature, curve_current=codes, curve_frequency=frequencies)
+    return base.with_(corner=corner, temperature=temperature, curve_current=codes, curve_frequency=frequencies,
+                      **(changes or {}))
 
 
 def model_figures(parameters):
@@ -131,8 +205,11 @@ def main():
     folder = work_folder()
     corner = analog.corner_name()
     temperature = corner_temperature()
-    codes, frequencies, blocks = measure_curve(folder)
-    parameters = parameters_from(codes, frequencies, corner, temperature)
+    codes, frequencies, blocks, corner_blocks = measure_curve(folder)
+    if corner_blocks["temperature"] != temperature:
+        raise ValueError(f"the block benches ran at {corner_blocks['temperature']:g} C, the corner is at {temperature:g} C")
+    changes, settling = block_parameters(corner_blocks, codes, frequencies)
+    parameters = parameters_from(codes, frequencies, corner, temperature, changes=changes)
     values, details = model_figures(parameters)
 
     frequency_hz, transfer = figures.jitter_transfer(parameters)
@@ -143,10 +220,37 @@ def main():
     details["blocks"] = [{"temperature": block["temperature"],
                           "sweep": {key: value.tolist() for key, value in block["sweep"].items()},
                           "rings": block["rings"]} for block in blocks]
+    details["corner_blocks"] = corner_blocks
+    details["block_parameters"] = {key: (list(value) if isinstance(value, tuple) else value)
+                                   for key, value in changes.items()}
+    details["settling"] = settling
     (folder / "model.json").write_text(json.dumps(details, indent=1, default=float))
 
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    for name, cycles in settling["settle_cycles"].items():
+        print(f"settle_{name}_cycles = {cycles:.3g}")
+    print(f"settle_wait_cycles = {SETTLE_CYCLES}")
+    print(f"settle_wait_holds = {int(max(settling['settle_cycles'].values()) <= SETTLE_CYCLES)}")
+
+    # measured block parameters, printed for the record
+    print(f"mirror_tau_ns = {changes['mirror_tau'] * 1e9:.4g}")
+    print(f"nbias_fraction = {changes['nbias_fraction']:.4g}")
+    print(f"nbias_tau_ns = {changes['nbias_tau'] * 1e9:.4g}")
+    print(f"detector_offset_ps = {changes['detector_offset'] * 1e12:.4g}")
+    # the metastable window itself is far below a femtosecond, so it stays in model.json
+    print(f"detector_regeneration_ps = {corner_blocks['detector']['tau'] * 1e12:.4g}")
+    print(f"detector_hysteresis_ps = {corner_blocks['detector'].get('hysteresis_ps', 0.0):.4g}")
+    print(f"detector_unresolved = {corner_blocks['detector'].get('unresolved', 0)}")
+    print(f"detector_dec_delay_ns = {corner_blocks['detector']['dec_delay'] * 1e9:.4g}")
+    print(f"decision_delay_cycles = {changes['decision_delay']}")
+    print(f"release_offset_ns = {changes['release_offset'] * 1e9:.4g}")
+    print(f"release_window_ns = {changes['release_window'] * 1e9:.4g}")
+    for ratio, rows in sorted(corner_blocks["dividers"].items()):
+        print(f"divider_n{ratio}_count = {min(row['count'] for row in rows)}")
+        print(f"divider_n{ratio}_count_max = {max(row['count'] for row in rows)}")
+        print(f"divider_n{ratio}_latency_ns = {max(row['latency_s'] for row in rows) * 1e9:.4g}")
+        print(f"divider_n{ratio}_high_cycles = {dict(changes['fb_high'])[ratio]}")
 
     # detector noise and dco walk are still the default set, so this is no figure of the corner
     print(f"bandwidth_default_noise_mhz = {details['bandwidth_default_noise_mhz']:.4g}")

@@ -44,12 +44,12 @@ Findings on the plan
      - The detector samples the level of fb, so fb's high time sets the capture range. With fb high for one DCO cycle in ten, a start more than 1 ns early never locks.
      - Risk to lock_time
      - fb is high for 4 or 5 of N cycles, and the divider is released so that its first edge falls within 1 ns of the next reference edge.
-     - The loop bench's transistor run prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The divider bench shows the first fb edge on ck edge N at tt, ss and ff. In the model with default parameters every start over a full reference period of release phase locks, in 30.5 to 35.6 us at N = 8, 9 and 10 (tests/test_model.py); the model bench is not in the sign-off run yet.
+     - The loop bench's transistor run prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The model bench releases the divider at four ck phases for N = 8, 9 and 10 at its corner: at tt the first fb edge lands -0.85 to +0.29 ns from the next reference edge (hand run of the model bench), and the model takes the spread as its release window. The divider bench shows the first fb edge on ck edge N at tt, ss and ff. In the model with default parameters every start over a full reference period of release phase locks, in 30.5 to 35.6 us at N = 8, 9 and 10 (tests/test_model.py); the model bench is not in the sign-off run yet.
    * - 7
      - At the slow corner, with kp normalised hot and the package cooling in 2 ms, the integral keeps up only with a 34 % up/down imbalance, so a 25 % self-test balance limit fails a loop that holds its phase.
      - False self-test failure in the field
      - Balance limit 50 %, below loss of lock at 75 %.
-     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench. The logic bench's drift_hop case runs a self-test across a band hop during a 6 C ramp, the RTL closed around the model's plant, and passes with the RTL and the model's logic copy equal on every edge (default parameters).
+     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench. The logic bench's drift_hop case runs a self-test across a band hop during a 6 C ramp, the RTL closed around the model's plant, and passes with the RTL and the model's logic copy equal on every edge (default parameters). With every block parameter measured at tt (hand run of the model bench) the ramp gave no self-test failure and at most 9.0 % imbalance.
    * - 8
      - With a two-cycle path, a quiet-enough ring was not budgeted and the limit cycle stops being a tone once noise acts, so 15 to 16 ps rms remain in band.
      - Breaks random_jitter
@@ -124,7 +124,7 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - The loop deck powered the bias up inside the transient and released the loop while nbias still settled (0.3 % slow, rising one proportional step every 7 cycles).
      - The transistor loop cannot lock
      - The loop decks start from the DC operating point in a hold start: the cosimulation wrapper preloads the logic's registers and states, and the deck holds the preset lines through the operating point. The power-up sequence stays with the behavioural cold start.
-     - loop.preset_error_pct at every corner; tests/test_behavioural.py hold, cold and preset starts.
+     - loop.preset_error_pct at every corner; tests/test_behavioural.py hold, cold and preset starts. The model bench's dac step deck shows the same tail after a code step (147 ns at tt), so the gain windows wait 64 reference cycles (failure note on counting windows).
    * - 17
      - The dco bench tied the enable high at the operating point, so at ff the ring sat at its balance point and "did not start".
      - Range rows without ff figures
@@ -174,7 +174,7 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - A fine step settles through the shared control mirror with a time constant near 3 ns, and a separate fast fine path would leave a phase step at every hop.
      - A separate path breaks the ramp rows
      - One control mirror for band and fine. Its measured step response goes into the settling run.
-     - The loop bench measures the mirror's time constant at each corner from one array cell switched on at the preset (loop.mirror_tau_ns) and puts it in the settling run's oscillator. dac_bench at tt: 3.0 ns.
+     - The loop bench measures the mirror's time constant at each corner from one array cell switched on at the preset (loop.mirror_tau_ns) and puts it in the settling run's oscillator. dac_bench at tt: 3.0 ns. The model bench measures the pole at its corner from dco_core's first array cell switched on (1.88 ns at tt, hand run) and the model takes it.
    * - 27
      - A hop replaced one band unit by eight fine cells, a 3-sigma error near 23 LSB, which gave 300 to 650 ps of phase error in a loop model at the lowest kp.
      - Breaks ramp_phase_error at the low-kp corner

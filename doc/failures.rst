@@ -45,6 +45,12 @@ Steering cells with overlapping drivers too large to simulate
 Whole-analog decks of several gigabytes
    With the steering array, a deck of the whole analog side takes 2.4 to 3.2 GB (static lines) and 4.7 to 5.2 GB (every line through its kit inverter), and the sign-off run starts one bench a core, so the machine ran out of memory. Fix: every ngspice run claims its memory in a file shared by the machine's runs and waits while others hold too much (bugalo/spice.py), and the dco decks measure several codes in one staircase run, so each deck's parsing is paid once.
 
+Control diode headroom and top range at the crossings
+   At the top code the control diode needs 1.451 V of source-gate voltage at ss, -40 C, 1.71 V, 1.390 V at ff, 105 C, 1.71 V, 1.492 V at ss, 105 C with low res and cap, and 1.388 V at ff, -40 C with high res and cap (make crossings, unit sweep deck), against about 1.1 V. The worst case is slow devices with low res, where the constant-gm base current is 192 uA; there the array's full-scale current falls 5.8 % under its code ratio because iband sits at 0.218 V. At ss, -40 C the base current is 91 uA and the ring reaches only 1.066 GHz at the top code. Fix: none in the design yet (control_mirror_headroom, crossing_top_range). An earlier figure of 1.49 V at ss, -40 C came from a hand-built header with the nominal sheet-resistance file; the sign-off header's form gives 1.451 V.
+
+ck duty at the crossings
+   ck runs at 54.0 to 56.8 % duty at the lowest code at all four crossings, and at 53.3 and 54.8 % at the top code at ff, 105 C and at ss, 105 C with low res and cap (make crossings, ring deck). Fix: none yet (level_restorer_duty).
+
 Detector
 --------
 
@@ -84,6 +90,12 @@ Counter test blind to the carry hazard
 Plusargs lost and wide ports truncated in d_cosim
    ngspice's stock Verilator shim does not pass sim_args on, cannot read a port wider than 32 bits, and deletes the Verilator context when set-up returns. Fix: rtl/cosim.mk builds the library from a patched copy of the shim.
 
+Model's logic copy moved the codes of a failed calibration
+   The logic bench, which closes the RTL around the model's plant and compares it with the model's logic copy on every edge, found 6 mismatches in the calibration-fail cases. Cause: on a failed calibration the copy moved band and fine as for a good one and clamped the preset, while the RTL leaves them where the gain step left them (fine 768). Fix: the copy follows the RTL's order of checks, with a unit test. The copy's self-test was also brought to the RTL's (refused outside lock, result held until the next request).
+
+Counting windows started on a settling nbias
+   The logic waited 8 reference cycles after each code change before a counting window. The model bench's dac step deck (bias, band_dac and dco_core with the lines from sources) shows that a code step kicks nbias through the gate-drain capacitance of every array source and that the bias block restores it with a time constant of about 150 ns (147 ns at tt). The frequency settles to 0.02 % in 15 reference cycles after a 512-code step and in 57 after a 32-band step at tt, so a window that starts 8 cycles after a band step sees the DCO up to 0.5 to 0.8 % slow. Fix: the gain windows, whose counts set kp and the preset, wait 64 cycles. They follow steps of at most 768 codes (the last search decision and the move to fine 256, then 256 to 768), which settle in 16 cycles at ss, while 64 cycles also cover a 32-band step at tt (57 cycles) and ff (51), and only just at ss (63). The band-search windows keep 8, because they only tell apart bands about 2 % apart and the tail averages to about 0.04 % over a 256-cycle window. Lock in the logic bench's cold start at N = 10 moved from edge 3050 to edge 3163 (31.6 us, default model parameters).
+
 Loop
 ----
 
@@ -94,13 +106,15 @@ Ring does not start at the lowest code at ff
    The dco bench found ck parked near 0.8 V at ff, −40 °C, band 0 and fine 0. Cause: the deck tied the enable high at the DC operating point, so the ring sat at its balance point and grew out of numerical noise too slowly. Fix: every deck starts the ring from an enable edge through a kit inverter and checks ck's swing before it measures.
 
 DCO fast for 30 ns after its enable edge
-   In a 200 ns run at tt (band 19, fine 554) the ring ran 0.3 % fast of its final frequency in its first 10 ns, 0.036 % fast from 15 to 25 ns and within 0.005 % only after 30 ns, while nbias did not move. Cause: iband settles as the ring's switching loads the control mirror, with a time constant near 5 ns. A window from 15 to 40 ns read 0.017 % fast. Fix: the characterisation decks measure from 30 to 50 ns, and the loop deck's preset window starts 28 ns after the ring's first edge.
+   In a 200 ns run at tt (band 19, fine 554) the ring ran 0.3 % fast of its final frequency in its first 10 ns, 0.036 % fast from 15 to 25 ns and within 0.005 % only after 30 ns, while nbias did not move. Cause: iband settles as the ring's switching loads the control mirror, with a time constant near 5 ns. A window from 15 to 40 ns read 0.017 % fast. Fix: the characterisation decks measure from 30 ns on, and the transistor run's preset and the dco deck it is compared with are read at the same time after each ring's first edge (see the transistor run below).
 
 Transistor loop over 30 minutes with the cell array
    With one thermometer array of 519 on-off cells, each driven by its own kit inverter, the loop deck held about 2400 transistors and 15031 circuit equations, and at a 10 ps step it ran 6.9 s of CPU for each simulated nanosecond at tt (the dco deck with the loop deck's drivers, 20 ns in 137 s; without the 531 kit inverters 66 s). The steering cells add about 1500 devices more. Settling from a 300 ps error, two 16-cycle lock windows and 20 locked cycles take about 200 reference cycles, which would be near 4 hours. Fix: the loop bench uses the two runs that the specification allows for a loop that would take over 30 minutes. The settling run closes the transistor detector and the logic around an oscillator, divider and prescaler fitted to the corner (the frequency against total code from the characterisation runs, the control mirror's step response, the divider's first edge on ck edge N). The transistor run starts all seven blocks and the logic from the preset and runs ten reference cycles after release, which show the divide count and a correction of the right sign, and it measures the preset error.
 
-Transistor run faster than the dco deck at the same code (open)
-   In the sign-off run the transistor run's DCO ran 0.044 % (tt) and 0.062 % (ss) fast of the dco deck at the preset code over the cycles before release, while nbias and iband agreed to 0.1 mV and the supply power to 1 %. The circuit state is the same, so the likely cause is the numerics: the 12.5 ps step reads about 0.045 % slow of converged, and the transistor run's XSPICE events shorten its steps. Not fixed: a pair of runs at a 5 ps step has not been made.
+Transistor run faster than the dco deck at the same code
+   In the sign-off run the transistor run's DCO ran 0.044 % (tt) and 0.062 % (ss) fast of the dco deck at the preset code over the cycles before release, while nbias and iband agreed to 0.1 mV and the supply power to 1 %. The step was suspected first, but a pair of runs at tt (band 19, fine 424, both decks at 12.5 ps and again at 8 ps) moved both decks by the same 0.03 % and left the gap where it was. The cause is the measurement. The prescaler's Johnson counter loads ck in a pattern of 16 cycles, so the ring's period alternates between about 998.5 and 1000.8 ps with a slip every 8 cycles, and the ring is still settling from its enable edge with a time constant of about 6 ns. The transistor run's window held about 7 cycles ending 34.5 ns after its ring's first edge, and the dco deck's held 11 cycles ending 38.8 ns after its own. Over windows of 7 cycles the same record reads up to 0.03 % apart, and over 16 cycles it reads the same wherever the window starts. Over 16-cycle windows at the same time after each ring's first edge the two decks agree within 0.01 % from 12 ns on, at 12.5 ps and at 8 ps.
+
+   Fix: every frequency near the lock point is taken over whole 16-cycle patterns (the last ones in its window), the transistor run's preset over the last pattern before release, and the dco deck's at the same time after its ring's first edge. With the windows aligned, a run at ss read the decks 0.002 % apart, but the preset still 0.055 % fast of N fref, because the table at the preset read 0.035 % slow of the dco deck at the same code. The near codes were measured in staircases, and each code step leaves an nbias tail of about 150 ns (see the counting windows below), which a 40 ns dwell reads as a slow frequency. Each near code is now a deck of its own from the operating point, read over the last whole pattern of 30 to 50 ns. The coarse staircases and the dco bench still count whole cycles, because a pattern at band 0 takes 48 ns and they only choose the band or judge the range.
 
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
@@ -151,6 +165,9 @@ Preset start locks later with the counter check
 
 Bench measurements
 ------------------
+
+Park checks skipped the block's ports
+   The park sections of benches/divider.sp and benches/prescaler.sp measured v(xdut.fb) and v(xdut.ph0) to v(xdut.ph7), which do not exist because those nodes are ports. Each measure failed and kept the previous node's value, so fb and the eight phases were never checked in the park. Fix: ports are read on their nets. make crossings does the same.
 
 Reference edges rounded to 100 ps
    The reference source wrote its corner times with four significant digits, so edges near 1 µs were rounded to 100 ps and some came out of order. Fix: corner times in picoseconds with one decimal, and ngspice's non-increasing-time warning fails the run.

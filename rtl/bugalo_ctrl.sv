@@ -1,5 +1,6 @@
 module bugalo_ctrl #(
-    parameter int SETTLE_CYCLES = 8
+    parameter int SETTLE_CYCLES = 64,
+    parameter int SEARCH_SETTLE_CYCLES = 8
 ) (
     input  logic         ref_clk,
     input  logic         rst_n,
@@ -233,7 +234,7 @@ module bugalo_ctrl #(
         .done    (counter_done)
     );
 
-    calibration #(.SETTLE_CYCLES(SETTLE_CYCLES)) u_calibration (
+    calibration #(.SETTLE_CYCLES(SETTLE_CYCLES), .SEARCH_SETTLE_CYCLES(SEARCH_SETTLE_CYCLES)) u_calibration (
         .clk            (ref_clk),
         .rst_n          (reset_n),
         .clear          (cal_clear),

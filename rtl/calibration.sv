@@ -1,5 +1,10 @@
 module calibration #(
-    parameter int SETTLE_CYCLES = 8
+    // a code step kicks nbias through the array's drains and the bias block
+    // restores it in about 150 ns, so a gain window waits 64 reference
+    // cycles. a search window needs only to tell bands 2 % apart, and its
+    // residue averages to 0.04 % over the window, so it waits 8
+    parameter int SETTLE_CYCLES = 64,
+    parameter int SEARCH_SETTLE_CYCLES = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -135,7 +140,7 @@ module calibration #(
                     // counting starts once the DACs and nbias have settled
                     SETTLE: begin
                         settle <= settle + 1'b1;
-                        if (settle == 7'(SETTLE_CYCLES - 1)) begin
+                        if (settle == ((stage == SEARCH) ? 7'(SEARCH_SETTLE_CYCLES - 1) : 7'(SETTLE_CYCLES - 1))) begin
                             settle         <= '0;
                             counter_start  <= 1'b1;
                             counter_window <= (stage == SEARCH) ? 11'd256 : 11'd512;

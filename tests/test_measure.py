@@ -365,6 +365,46 @@ def test_mean_frequency_counts_whole_cycles():
     assert mean_frequency(rising, (5 * NS, 30 * NS)) == pytest.approx(1 / 1.0004e-9, rel=1e-9)
 
 
+def patterned_edges(count, offset=0):
+    """Rising edges whose periods repeat every 16 cycles: alternating 998 and 1002 ps, one 1006 ps slip."""
+    pattern = np.array([998.0, 1002.0] * 7 + [998.0, 1006.0]) * 1e-12
+    periods = np.resize(np.roll(pattern, offset), count - 1)
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+@pytest.mark.parametrize("offset", [0, 3, 8, 13])
+def test_mean_frequency_whole_patterns_read_alike(offset):
+    rising = patterned_edges(60, offset)
+    expected = 16 / (16 * 1000.25e-12)
+    for start in (2 * NS, 7.3 * NS, 11.9 * NS):
+        assert mean_frequency(rising, (start, start + 23 * NS), pattern=16) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mean_frequency_partial_pattern_is_biased():
+    # eleven cycles of the same record read 0.02 % away, which the pattern removes
+    rising = patterned_edges(60)
+    whole = mean_frequency(rising, (20 * NS, 45 * NS), pattern=16)
+    partial = mean_frequency(rising, (20 * NS, 31.1 * NS))
+    assert abs(partial / whole - 1) > 1e-4
+
+
+def test_mean_frequency_uses_the_last_cycles():
+    # a ring still slowing down: the later pattern sets the figure
+    periods = np.concatenate([np.full(16, 0.990e-9), np.full(16, 1.000e-9)])
+    rising = np.concatenate([[0.0], np.cumsum(periods)])
+    window = (rising[8] - 1e-12, rising[-1] + 1e-12)
+    assert mean_frequency(rising, window, pattern=16) == pytest.approx(1e9, rel=1e-9)
+    assert mean_frequency(rising, window) == pytest.approx(24 / (8 * 0.990e-9 + 16e-9), rel=1e-9)
+
+
+def test_mean_frequency_rejects_short_window_for_pattern():
+    rising = np.arange(0, 30) * NS
+    with pytest.raises(ValueError, match="need at least 17"):
+        mean_frequency(rising, (0, 15.5 * NS), pattern=16)
+    with pytest.raises(ValueError, match="not a whole number"):
+        mean_frequency(rising, (0, 25 * NS), pattern=1.5)
+
+
 def test_frequency_error_sign_and_size():
     fast = np.arange(0, 30) * 0.999 * NS
     slow = np.arange(0, 30) * 1.001 * NS

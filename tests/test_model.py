@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -193,7 +194,7 @@ def test_divide_results_round_like_the_serial_divider():
 
 def test_calibration_presets_the_loop_at_the_target():
     for ratio in (8, 9, 10):
-        run = model.simulate(DEFAULT, ratio, 3000, noise=False)
+        run = model.simulate(DEFAULT, ratio, 4000, noise=False)
         final = run.logic
         assert final.cal_done == 1 and final.cal_fail == 0
         tables = plant.dac_tables(DEFAULT)
@@ -484,12 +485,88 @@ def test_stepper_with_the_logic_copy_matches_the_loop():
         stepper.edge(64, 0, 1, 0)
 
 
+def tail_of(step_time, before, after, fraction, tau):
+    time = np.linspace(step_time - 5e-9, step_time + 200e-9, 20501)
+    current = np.where(time < step_time, before, after + (after - before) * fraction * np.exp(-(time - step_time) / tau))
+    return {"initial_a": before, "final_a": after, "fraction": fraction, "tau": tau, "step_time": step_time,
+            "time": time.tolist(), "current_a": current.tolist()}
+
+
+def synthetic_corner(temperature=27.0, flip_ps=2.0, dec_delay=5.3e-9, highs=(4, 4, 5)):
+    """Block results shaped like the corner's benches, with known answers."""
+    dividers = {}
+    for ratio, high in zip((8, 9, 10), highs):
+        dividers[ratio] = [{"count": ratio, "latency_s": 10e-9 + offset, "offset_s": offset, "high_cycles": high}
+                           for offset in (-0.6e-9, -0.35e-9, -0.1e-9, 0.15e-9)]
+    return {"temperature": temperature,
+            "mirror": {"tau": 1e-9, "initial_hz": 0.997e9, "final_hz": 1e9, "step_time": 34.025e-9},
+            "dac_steps": {"fine512": tail_of(20e-9, 4.5e-4, 4.6e-4, -0.05, 30e-9),
+                          "band32": tail_of(220e-9, 4.6e-4, 1.1e-3, -0.02, 40e-9)},
+            "detector": {"flip_ps": flip_ps, "tau": 30e-12, "intercept": 0.3e-9, "dec_delay": dec_delay},
+            "dividers": dividers}
+
+
+POWER_CODES = np.geomspace(3000.0, 42000.0, 48)
+POWER_CURVE = np.array([1e9 * (POWER_CODES * scale / 14000.0) ** 0.68 for scale in (0.8, 1.0, 1.2)])
+
+
+def test_block_parameters_from_known_benches():
+    changes, settling = model_bench.block_parameters(synthetic_corner(), POWER_CODES, POWER_CURVE)
+    assert changes["mirror_tau"] == 1e-9
+    # fb late reads late from 2 ps on, so the model adds -2 ps to every skew
+    assert changes["detector_offset"] == pytest.approx(-2e-12)
+    assert changes["decision_delay"] == 1
+    assert changes["metastable_window"] == pytest.approx(2 * 1e-12 * math.exp(-(5e-9 - 0.3e-9) / 30e-12 - math.log(1e-12)),
+                                                         rel=1e-6)
+    assert changes["fb_high"] == ((8, 4), (9, 4), (10, 5))
+    assert changes["release_offset"] == pytest.approx(-0.225e-9 - 0.0, abs=1e-12)
+    assert changes["release_window"] == pytest.approx(0.75e-9 + 0.3125e-9)
+    # the fine512 tail (5 % for 30 ns) moves the phase more than the band32 one (2 % for 40 ns)
+    assert settling["worst_tail"] == "fine512"
+    assert changes["nbias_fraction"] == pytest.approx(-0.05 * 0.68, rel=1e-3)
+    assert changes["nbias_tau"] == 30e-9
+    expected = 30e-9 * math.log(0.68 * 0.05 * 1e-5 / 4.6e-4 / 2e-4) / 10e-9
+    assert settling["settle_cycles"]["fine512"] == pytest.approx(expected, rel=0.03)
+    # the cell step's own nbias tail, -0.034 of 64 / 14400, adds to the mirror's -0.3 %
+    since = np.linspace(0.0, 100e-9, 100001)
+    error = -0.003 * np.exp(-since / 1e-9) - 0.034 * 64 / 14400 * np.exp(-since / 30e-9)
+    expected = since[np.flatnonzero(np.abs(error) > 2e-4)[-1] + 1] / 10e-9
+    assert settling["settle_cycles"]["cell"] == pytest.approx(expected, rel=0.01)
+    assert settling["settle_cycles"]["cell"] > 1e-9 * math.log(0.003 / 2e-4) / 10e-9
+    assert settling["settle_cycles"]["band32"] > settling["settle_cycles"]["fine512"]
+
+
+def test_block_parameters_with_a_slow_dec_or_unsteady_fb_high():
+    changes, _ = model_bench.block_parameters(synthetic_corner(flip_ps=-3.0, dec_delay=12e-9), POWER_CODES,
+                                              POWER_CURVE)
+    assert changes["decision_delay"] == 2 and changes["detector_offset"] == pytest.approx(3e-12)
+    corner = synthetic_corner()
+    corner["dividers"][9][2]["high_cycles"] = 5
+    with pytest.raises(ValueError, match="ratio 9"):
+        model_bench.block_parameters(corner, POWER_CODES, POWER_CURVE)
+    with pytest.raises(ValueError):
+        model_bench.block_parameters(synthetic_corner(temperature=60.0), POWER_CODES, POWER_CURVE)
+    # a skew 0.4 ps from the flip point that never resolved widens the window to 0.8 ps
+    corner = synthetic_corner()
+    corner["detector"]["unresolved_ps"] = 0.4
+    changes, _ = model_bench.block_parameters(corner, POWER_CODES, POWER_CURVE)
+    assert changes["metastable_window"] == pytest.approx(0.8e-12)
+
+
+def test_step_code_after_each_dac_step():
+    assert model_bench.step_code("fine512") == 4096 + 64 * 168
+    assert model_bench.step_code("band32") == 4096 + 64 * 424
+    with pytest.raises(ValueError, match="no dac step"):
+        model_bench.step_code("band33")
+
+
 def test_bench_prints_every_model_figure(tmp_path, monkeypatch, capsys):
     codes = model_bench.CURVE_CODES
     frequencies = np.array([np.interp(codes, DEFAULT.curve_current, row) for row in DEFAULT.curve_frequency])
     blocks = [{"temperature": 27.0, "sweep": {"codes": np.array([4096.0, 8192.0])},
                "rings": [{"frequency_hz": 1e9, "current_a": 4e-4}]}]
-    monkeypatch.setattr(model_bench, "measure_curve", lambda folder: (codes, frequencies, blocks))
+    corner = synthetic_corner()
+    monkeypatch.setattr(model_bench, "measure_curve", lambda folder: (codes, frequencies, blocks, corner))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -501,4 +578,50 @@ def test_bench_prints_every_model_figure(tmp_path, monkeypatch, capsys):
     assert "bandwidth_default_noise_mhz" in printed
     assert printed["lock_us"] < 40 and printed["ramp_lol"] == 0
     assert printed["ramp_n10_kp_turn"] < printed["ramp_n10_kp_start"]
+    assert 0 < printed["settle_cell_cycles"] < printed["settle_fine512_cycles"] < printed["settle_band32_cycles"]
+    assert printed["settle_wait_cycles"] == 64
+    assert printed["settle_wait_holds"] == int(printed["settle_band32_cycles"] <= 64)
+    assert printed["detector_offset_ps"] == pytest.approx(-2.0)
+    assert printed["divider_n9_high_cycles"] == 4 and printed["decision_delay_cycles"] == 1
     assert (tmp_path / "model.json").is_file()
+
+
+def test_bench_at_a_temperature_off_the_curve_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "measure_curve", lambda folder: (None, None, None, synthetic_corner(105.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(ValueError, match="block benches ran at 105"):
+        model_bench.main()
+
+
+def test_measure_blocks_runs_the_corner_benches_at_the_corner_temperature(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    benches = model_bench.model_benches
+    scale = {"tm40": 0.8, "tp27": 1.0, "tp105": 1.2}
+
+    def sweep(folder, header=None):
+        codes = np.array([4096.0, 36288.0])
+        return {"codes": codes, "current_a": 30e-9 * scale[Path(folder).parent.name] * codes}
+
+    seen = {}
+    monkeypatch.setattr(benches, "unit_sweep", sweep)
+    monkeypatch.setattr(benches, "ring_point", lambda code, reference, folder, header=None: {"frequency_hz": code})
+    monkeypatch.setattr(benches, "mirror_step",
+                        lambda code, reference, folder, header=None: seen.setdefault("mirror", (reference, header)))
+    monkeypatch.setattr(benches, "dac_steps", lambda folder, header=None: seen.setdefault("steps", header))
+    monkeypatch.setattr(benches, "detector_sweep", lambda folder, header=None: seen.setdefault("detector", header))
+    monkeypatch.setattr(benches, "divider_run", lambda ratio, folder, header=None: ratio)
+    blocks, corner = model_bench.measure_blocks(tmp_path)
+    assert [block["temperature"] for block in blocks] == [-40.0, 27.0, 105.0]
+    assert corner["temperature"] == 27.0
+    # the 27 C sweep sets the step bench's sink, and every corner bench runs on the corner's own header
+    assert corner["mirror"][0] == pytest.approx(64 * 30e-9)
+    assert corner["mirror"][1] == corner["dac_steps"] == corner["detector"] == header
+    assert corner["dividers"] == {8: 8, 9: 9, 10: 10}
+    monkeypatch.setenv("SIGNOFF_TEMP", "60")
+    with pytest.raises(ValueError, match="not one of the curve's temperatures"):
+        model_bench.measure_blocks(tmp_path)

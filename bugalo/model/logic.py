@@ -8,7 +8,8 @@ SETTLE, COUNT, DIVIDE, ADJUST, CHECK, CAL_IDLE = range(6)
 SEARCH, LOW, HIGH = range(3)
 
 DCO_LEAD = 3
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 64
+SEARCH_SETTLE_CYCLES = 8
 SEARCH_WINDOW = 256
 GAIN_WINDOW = 512
 # two 21-step serial divisions with their start and done handshakes
@@ -271,7 +272,8 @@ def calibration(old, new, config, clear):
 
     if old.cal_state == SETTLE:
         new.settle = old.settle + 1
-        if old.settle == SETTLE_CYCLES - 1:
+        wait = SEARCH_SETTLE_CYCLES if old.cal_stage == SEARCH else SETTLE_CYCLES
+        if old.settle == wait - 1:
             new.settle = 0
             new.cal_counter_start = 1
             new.cal_window = SEARCH_WINDOW if old.cal_stage == SEARCH else GAIN_WINDOW

@@ -592,6 +592,7 @@ async def settle_before_count(dut):
     await reset(dut)
     await apb_write(dut, ADDR_CONTROL, 1)
     settle = int(dut.u_ctrl.SETTLE_CYCLES.value)
+    search_settle = int(dut.u_ctrl.SEARCH_SETTLE_CYCLES.value)
     last_change = None
     previous = None
     gaps = []
@@ -608,8 +609,9 @@ async def settle_before_count(dut):
         if int(dut.u_ctrl.u_calibration.finished.value):
             break
     dut._log.info("counter windows start %s cycles after the last code change", gaps)
+    # six band-search windows, then the two gain windows
     assert len(gaps) == 8
-    assert min(gaps) >= settle
+    assert min(gaps[:6]) >= search_settle and min(gaps[6:]) >= settle
 
 
 async def selftest_run(dut, decisions):

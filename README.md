@@ -46,6 +46,7 @@ The figures in the first rows come from one `signoff run signoff/bugalo.toml` of
 | loop.settle_plus_cycles, settle_minus_cycles (settling run) | 25, 24 | 24, 29 | 21, 23 | | |
 | power.total_mw (power bench): analog 8.16 mW (dco_core 3.81, clock_buffer 2.74, band_dac 1.26, the rest 0.38) and logic 3.95 mW | 12.12 | | | at most 20 | met |
 | logic.unknown_outputs after reset, Icarus | 0 | | | 0 | met |
+| logic.failures, the RTL against the model's logic copy and plant over 14 cases (`signoff sim signoff/bugalo.toml logic`) | 0 | | | 0 | met |
 | monitor.error_pct, hand runs of the monitor bench | 0.0098 (1.0 GHz, earlier form) | 0.0001 (earlier form) | 0.0001 | at most 0.3 | pending (not in the sign-off run) |
 | model.lock_us, hand run of the model bench | 30.48 | 30.48 | 30.48 | at most 40 | pending |
 | model.ramp_lol, same run | 0 | 0 | 0 | 0 | pending |
@@ -61,10 +62,10 @@ A closed loop of all seven blocks on transistors takes about 10 s of CPU for eac
 
 | run | what runs | figures |
 |---|---|---|
-| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) in staircase runs that hold each code for 30 ns, at five coarse codes and six codes around the target | the table that the calibration and the settling run use |
+| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) five coarse codes in two staircase runs that hold each code 30 ns, then six codes around the target, each in a run of its own from the operating point, read over whole 16-cycle prescaler patterns from 30 to 50 ns | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16 | loop.cal_band, cal_fine, cal_kp |
-| preset | the dco deck at the preset, then one array cell switched on at 40 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
-| transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the 8 ns before release), deck_agreement_pct (against the preset run), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
+| preset | the dco deck at the preset, then one array cell switched on at 45 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
+| transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the last 16-cycle prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
 | settling | the transistor detector and the logic, with an oscillator that follows the table behind the measured mirror pole, and an XSPICE divider and prescaler; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
 
 loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
@@ -76,6 +77,7 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 | command | what it does |
 |---|---|
 | `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png |
+| `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` runs the second command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
@@ -90,21 +92,21 @@ Every ngspice run claims memory in a file under the system's temporary folder an
 | detector | the detector between 50 ohm sources, offset found by bisection to 1 ps, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
 | loop | the runs above | tt, ss, ff | about 95 min, much of it waiting for memory |
 | power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 12 min |
-| logic | the reset test of bugalo_ctrl in Icarus | none | seconds, once |
+| model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | about 8 to 10 min |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | about 1 min, once |
 
 These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/monitor_bench.py | the transistor prescaler with its real load, clocked at 0.8, 0.9 and 1.0 GHz through kit inverters, and the counter RTL in d_cosim with four 1024-cycle windows a rate, one started across the Johnson wrap | monitor.error_pct 0.0001 % at 0.8 and 0.9 GHz at tt and ff, 0.0001 % at ss in an earlier form, and 0.0098 % (one count in 10240) at 1.0 GHz at tt in an earlier form with a 100 ps step; 31 to 40 minutes a corner on two cores, which keeps it out of the sign-off run |
-| bugalo/model_bench.py | the DCO curve from dco_core alone at six control currents and a DC sweep of band_dac, at −40, 27 and 105 °C, then the model | model figures in the results table, 5 to 12 minutes a corner |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
-| benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked nodes within 5 mV of their rails |
+| benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
 
 The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
-The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench is not in the sign-off run yet, so every model figure in this README comes from a hand run of that bench, with the DCO curve from schematic block benches at the corner and the other parameters at their defaults, and gates nothing.
+The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench runs in the sign-off run at every corner and takes the DCO curve, the mirror's pole, the nbias tail, the detector's offset and decision delay and the divider's release from block benches at that corner. The cell draw (3 % sigma, fixed seed), the detector noise and the DCO's random walk are still defaults, and no noise source is extracted, so the bandwidth and jitter rows are not printed.
 
 ## Repository
 
