@@ -71,12 +71,13 @@ def overlap_pct(measured, bands):
 
 def main():
     folder = work_folder()
-    # the range rows need no better than 0.1 %, so each code is held 30 ns,
-    # of which the last 20 ns hold at least five cycles at the lowest code.
-    # that is less than one prescaler pattern at band 0, so whole cycles are
-    # counted and the pattern's ripple (up to 0.03 % over 7 cycles) stays in
+    # the range rows stand far from their limits (0.36 against 0.8 GHz, 1.25
+    # against 1.0 GHz and 50 against 25 %), so each code is held 22 ns and
+    # read over its last 12 ns, four cycles at the lowest code. that is less
+    # than one prescaler pattern, so whole cycles are counted and the
+    # pattern's ripple (up to 0.1 % over four cycles) stays in
     groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
-    measured = staircases(groups, folder, dwell=30e-9, measure_last=20e-9, pattern=1)
+    measured = staircases(groups, folder, dwell=22e-9, measure_last=12e-9, pattern=1)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
     print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")

@@ -33,6 +33,7 @@ ARRAY_GB = 3.5
 LIGHT_GB = 0.5
 CLAIM_TRIES = 3000
 CLAIM_WAIT = 2.0
+PRIORITY = False
 
 
 def memory_total_gb():
@@ -59,42 +60,69 @@ def _alive(pid):
 
 
 @contextlib.contextmanager
-def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT):
-    """Hold a claim on the machine's memory while a run lasts, waiting while others hold too much."""
+def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT, priority=None):
+    """Hold a claim on the machine's memory while a run lasts, waiting while others hold too much.
+
+    A priority claim registers while it waits. While one is registered,
+    other claims may take only the room that no further priority run could
+    use, so the loop bench's chain of runs goes first.
+    """
     budget = memory_total_gb() - RESERVE_GB if budget is None else budget
+    priority = PRIORITY if priority is None else priority
     CLAIMS.mkdir(parents=True, exist_ok=True)
     token = f"{os.getpid()}-{time.monotonic_ns()}"
 
     def update(change):
         with open(CLAIMS / "lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
-            path = CLAIMS / "claims.json"
-            claims = json.loads(path.read_text()) if path.is_file() and path.stat().st_size else []
-            claims = [claim for claim in claims if _alive(claim["pid"])]
-            result = change(claims)
-            path.write_text(json.dumps(claims))
+            state = {}
+            for name in ("claims", "waiting"):
+                path = CLAIMS / f"{name}.json"
+                entries = json.loads(path.read_text()) if path.is_file() and path.stat().st_size else []
+                state[name] = [entry for entry in entries if _alive(entry["pid"])]
+            result = change(state["claims"], state["waiting"])
+            for name in ("claims", "waiting"):
+                (CLAIMS / f"{name}.json").write_text(json.dumps(state[name]))
             return result
 
-    def take(claims):
+    def take(claims, waiting):
+        others = [entry for entry in waiting if entry["token"] != token]
         held = sum(claim["gb"] for claim in claims)
-        if claims and held + gigabytes > budget:
+        if others and not priority:
+            # only the room that no further priority run could use
+            largest = max(entry["gb"] for entry in others)
+            spare = budget - (budget // largest) * largest
+            plain = sum(claim["gb"] for claim in claims if not claim.get("priority"))
+            if plain + gigabytes > spare or held + gigabytes > budget:
+                return False
+        elif claims and held + gigabytes > budget:
+            if priority and len(others) == len(waiting):
+                waiting.append({"pid": os.getpid(), "token": token, "gb": gigabytes})
             return False
-        claims.append({"pid": os.getpid(), "token": token, "gb": gigabytes})
+        waiting[:] = others
+        claims.append({"pid": os.getpid(), "token": token, "gb": gigabytes, "priority": priority})
         return True
 
-    def drop(claims):
+    def drop(claims, waiting):
         claims[:] = [claim for claim in claims if claim["token"] != token]
+        waiting[:] = [entry for entry in waiting if entry["token"] != token]
 
-    for _ in range(tries):
-        if update(take):
-            break
-        time.sleep(wait)
-    else:
-        raise SimulationError(f"no {gigabytes:.1f} GB of memory came free after {tries} tries")
     try:
+        for _ in range(tries):
+            if update(take):
+                break
+            time.sleep(wait)
+        else:
+            raise SimulationError(f"no {gigabytes:.1f} GB of memory came free after {tries} tries")
         yield
     finally:
         update(drop)
+
+
+def set_priority(value):
+    """Claims of this process go before those of processes without priority."""
+    global PRIORITY
+    PRIORITY = bool(value)
 
 
 def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):

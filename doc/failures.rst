@@ -51,6 +51,9 @@ Control diode headroom and top range at the crossings
 ck duty at the crossings
    ck runs at 54.0 to 56.8 % duty at the lowest code at all four crossings, and at 53.3 and 54.8 % at the top code at ff, 105 C and at ss, 105 C with low res and cap (make crossings, ring deck). Fix: none yet (level_restorer_duty).
 
+Loop bench starved of memory in the sign-off run
+   In a clean-clone sign-off run the loop bench's first deck at tt waited about 37 minutes for a memory claim, while the dco, power and model benches' decks took the memory as it came free, because waiting claims polled in no order. The loop bench is the run's longest chain (coarse codes, near codes, calibration, then the transistor run), so the whole run waited on it. Fix: the loop bench's runs claim with priority, and no other claim is taken while one of them waits; the other benches run in the gaps, with longer time limits. The dco bench and the coarse codes, whose figures stand far from their limits, hold each code for a shorter time.
+
 Detector
 --------
 

@@ -172,6 +172,80 @@ def test_memory_claim_gives_up_after_its_tries(tmp_path, monkeypatch):
                 pass
 
 
+def test_priority_claim_goes_before_a_waiting_plain_claim(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    order = []
+    holder_in = threading.Event()
+    priority_waiting = threading.Event()
+    release = threading.Event()
+
+    def holder():
+        with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+            holder_in.set()
+            release.wait(5)
+        order.append("holder out")
+
+    def plain():
+        priority_waiting.wait(5)
+        with spice.memory_claim(1.0, budget=1.5, wait=0.01, priority=False):
+            order.append("plain in")
+
+    def urgent():
+        holder_in.wait(5)
+        with spice.memory_claim(1.0, budget=1.5, wait=0.01, priority=True):
+            order.append("priority in")
+            threading.Event().wait(0.2)
+        order.append("priority out")
+
+    threads = [threading.Thread(target=job) for job in (holder, plain, urgent)]
+    for thread in threads:
+        thread.start()
+    holder_in.wait(5)
+    # the priority claim registers while it waits
+    for _ in range(500):
+        if "token" in (tmp_path / "waiting.json").read_text() if (tmp_path / "waiting.json").is_file() else False:
+            break
+        threading.Event().wait(0.01)
+    priority_waiting.set()
+    threading.Event().wait(0.2)
+    release.set()
+    for thread in threads:
+        thread.join()
+    assert order.index("priority in") < order.index("plain in")
+    assert order.index("priority out") < order.index("plain in")
+    assert (tmp_path / "waiting.json").read_text() == "[]"
+
+
+def test_plain_claim_goes_ahead_when_no_priority_waits(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    with spice.memory_claim(1.0, budget=1.5, wait=0.01, priority=True):
+        with spice.memory_claim(0.4, budget=1.5, tries=3, wait=0.01, priority=False):
+            pass
+
+
+def test_plain_claim_takes_only_the_room_priority_cannot_use(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    waiter = {"pid": 1, "token": "loop", "gb": 3.5}
+    # five priority runs of 3.5 GB hold 17.5 of 20.4 GB, one more waits
+    holders = [{"pid": 1, "token": f"run{index}", "gb": 3.5, "priority": True} for index in range(5)]
+    (tmp_path / "claims.json").write_text(json.dumps(holders))
+    (tmp_path / "waiting.json").write_text(json.dumps([waiter]))
+    with spice.memory_claim(2.5, budget=20.4, tries=2, wait=0.01, priority=False):
+        pass
+    with pytest.raises(spice.SimulationError, match="after 2 tries"):
+        with spice.memory_claim(3.0, budget=20.4, tries=2, wait=0.01, priority=False):
+            pass
+    # with the waiter gone the same claim waits only for the budget
+    (tmp_path / "waiting.json").write_text("[]")
+    with pytest.raises(spice.SimulationError, match="after 2 tries"):
+        with spice.memory_claim(3.5, budget=20.4, tries=2, wait=0.01, priority=False):
+            pass
+    with spice.memory_claim(2.9, budget=20.4, tries=2, wait=0.01, priority=False):
+        pass
+
+
 def test_dead_claims_are_dropped(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CLAIMS", tmp_path)
     (tmp_path / "claims.json").write_text('[{"pid": 999999999, "token": "gone", "gb": 100}]')

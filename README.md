@@ -25,35 +25,39 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-20 on a clean clone (`.ci/run`, 8 cores), on the schematic. The sign-off run itself took 101 minutes, much of it with runs waiting for memory. Figures marked as hand runs come from the benches named, run outside the sign-off run, and the model's figures are the model's, with the DCO curve taken from schematic block benches at the corner and every other parameter at its default.
+The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-20 on a clean clone (`.ci/run`, 8 cores) of the commit that added the model bench to the sign-off run, on the schematic. The sign-off run itself took about 105 minutes, much of it with the loop bench's runs waiting for memory behind the other benches. The loop bench's runs now claim memory first, and the dco bench and the loop bench's coarse codes hold each code for a shorter time (22 and 20 ns): a `signoff sim` of the dco bench at tt in that form read 0.3916 GHz, 1.6294 GHz and 48.85 %, and no whole sign-off run has been made since. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. Figures marked as hand runs come from the benches named, run outside the sign-off run.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
-| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | no value, the bench ran out of time | at most 0.8 | pending (held on the extracted block) |
-| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.250 | no value, the bench ran out of time | at least 1.0 | pending (extracted block) |
-| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.7 | 49.6 | no value, the bench ran out of time | at least 25 | pending (extracted block) |
-| detector.offset_ps, mean ± 3σ over 30 samples | +14.5, −12.2 | +23.6, −15.7 | +2.1, −18.1 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp, from the calibration logic | 19, 424, 20 | 28, 753, 37 | 13, 297, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run) | +0.0131 | +0.1018 | +0.0443 | within 0.05 (aim) | missed at ss |
-| loop.deck_agreement_pct (transistor run against the preset run) | +0.0439 | +0.0622 | +0.0484 | within 0.02 (aim) | missed |
-| loop.mirror_tau_ns (preset run) | 2.17 | 3.94 | 1.76 |  |  |
-| loop.first_edge_ps (transistor run, reference 100 ps late) | +199 | +381 | +62 |  |  |
+| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.451 | at most 0.8 | met on the schematic; held on the extracted block once it is drawn |
+| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.250 | 2.123 | at least 1.0 | met on the schematic; held on the extracted block once it is drawn |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.7 | 49.6 | 49.2 | at least 25 | met on the schematic; held on the extracted block once it is drawn |
+| detector.offset_ps, mean ± 3σ over 30 samples | +14.5, -12.2 | +23.6, -15.7 | +2.1, -18.1 | ±50 | met |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 414, 20 | 28, 740, 36 | 13, 294, 14 | kp 8 to 63 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | -0.0588 | +0.0415 | -0.0058 | within 0.05 (aim) | missed at tt (pending) |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | -0.0074 | +0.0035 | +0.0149 | within 0.02 (aim) | met |
+| loop.mirror_tau_ns (preset run) | 2.27 | 2.87 | 1.43 |  |  |
+| loop.first_edge_ps (transistor run, reference 100 ps late) | +219 | +395 | +70 |  |  |
 | loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met |
-| loop.transistor_correction_ps, five cycles | +32 | +66 | +53 | toward zero | met |
-| loop.lock_cycles (settling run) | 107 | 139 | 123 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.tie_pp_ps (settling run) | 38.2 | 37.1 | 39.5 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 25, 24 | 24, 29 | 21, 23 | | |
-| power.total_mw (power bench): analog 8.16 mW (dco_core 3.81, clock_buffer 2.74, band_dac 1.26, the rest 0.38) and logic 3.95 mW | 12.12 | | | at most 20 | met |
-| logic.unknown_outputs after reset, Icarus | 0 | | | 0 | met |
-| logic.failures, the RTL against the model's logic copy and plant over 14 cases (`signoff sim signoff/bugalo.toml logic`) | 0 | | | 0 | met |
+| loop.transistor_correction_ps, five cycles | +11 | +50 | +42 | toward zero | met |
+| loop.lock_cycles (settling run) | 123 | 123 | 139 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.tie_pp_ps (settling run) | 39.7 | 37.1 | 40.2 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 24 | 23, 25 | 23, 23 |  |  |
+| power.total_mw (power bench) | 12.18 |  |  | at most 20 | met |
+| logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
+| logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
+| model.lock_us (model bench) | 31.60 | 31.60 | 31.60 | at most 40 | met |
+| model.ramp_lol | 0 | 0 | 0 | 0 | met |
+| model.ramp_phase_ps | 29.2 | 32.0 | 40.6 | at most 150 | met |
+| model.kp_step_ps | 8.24 | 9.31 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch) |
+| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.5, 57.2 | 15.7, 63.2 | 14.2, 51.2 | gain windows wait 64 | met (64 at ss only just) |
+| model.mirror_tau_ns (one-cell step in the ring deck) | 1.88 | 3.48 | 1.74 |  |  |
+| model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
+| model.detector_offset_ps (skew sweep, nominal devices) | -1.9 | -5.0 | +8.2 |  |  |
 | monitor.error_pct, hand runs of the monitor bench | 0.0098 (1.0 GHz, earlier form) | 0.0001 (earlier form) | 0.0001 | at most 0.3 | pending (not in the sign-off run) |
-| model.lock_us, hand run of the model bench | 30.48 | 30.48 | 30.48 | at most 40 | pending |
-| model.ramp_lol, same run | 0 | 0 | 0 | 0 | pending |
-| model.ramp_phase_ps, same run | 30.7 | 28.3 | 32.5 | at most 150 | pending |
-| model.kp_step_ps, same run | 8.24 | 6.81 | 11.16 | 9 to 11 (stretch) | missed at tt and ss |
 
-The preset error and the two decks' agreement miss their aims (0.05 % at every corner and 0.02 %): at ss the calibration put the preset next to the band's edge, and the decks differ by 0.04 to 0.06 % with equal nbias, iband and power, which points at the time step (doc/failures.rst). The DAC's dynamic errors at tt, the park runs of the divider and prescaler and the monitor's figures are in the tables below. doc/plots/lock_transient.png shows the settling run at tt.
+The two decks agree within 0.015 % at every corner once both are read over whole prescaler patterns at the same time after their rings' first edges. The preset misses its 0.05 % aim at tt (−0.059 %), where the calibration logic, counting the table's oscillator, set the preset 0.063 % slow of the table itself; the ss and ff presets are within 0.042 %.
 
 
 ## The loop bench
@@ -62,7 +66,7 @@ A closed loop of all seven blocks on transistors takes about 10 s of CPU for eac
 
 | run | what runs | figures |
 |---|---|---|
-| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) five coarse codes in two staircase runs that hold each code 30 ns, then six codes around the target, each in a run of its own from the operating point, read over whole 16-cycle prescaler patterns from 30 to 50 ns | the table that the calibration and the settling run use |
+| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read over whole 16-cycle prescaler patterns from 30 to 50 ns | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16 | loop.cal_band, cal_fine, cal_kp |
 | preset | the dco deck at the preset, then one array cell switched on at 45 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
 | transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the last 16-cycle prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
@@ -88,11 +92,11 @@ Every ngspice run claims memory in a file under the system's temporary folder an
 
 | bench | what it runs | corners | wall time a corner in the sign-off run |
 |---|---|---|---|
-| dco | the dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63 | tt, ss, ff | 25 to 45 min (ff ran out of time) |
+| dco | the dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 20 to 37 min with the longer holds |
 | detector | the detector between 50 ohm sources, offset found by bisection to 1 ps, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
-| loop | the runs above | tt, ss, ff | about 95 min, much of it waiting for memory |
-| power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 12 min |
-| model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | about 8 to 10 min |
+| loop | the runs above | tt, ss, ff | 79 to 95 min, much of it waiting for memory |
+| power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 23 min |
+| model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 10 to 21 min |
 | logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | about 1 min, once |
 
 These benches are recorded outside the sign-off run:
