@@ -75,7 +75,7 @@ def main():
     # against 1.0 GHz and 50 against 25 %), so each code is held 22 ns and
     # read over its last 12 ns, four cycles at the lowest code. that is less
     # than one prescaler pattern, so whole cycles are counted and the
-    # pattern's ripple (up to 0.1 % over four cycles) stays in
+    # pattern's ripple stays in, which those margins bear
     groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
     measured = staircases(groups, folder, dwell=22e-9, measure_last=12e-9, pattern=1)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")

@@ -400,7 +400,7 @@ def evaluate_transistor(data_path, supply, release_time):
         "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
         "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD,
                                                         analog.PATTERN),
-        "preset_window_ns": [value * 1e9 for value in preset_window],
+        "preset_window": preset_window,
         "first_edge_ps": measure.first_edge_offset(ref_edges, fb_edges, release_time) * 1e12,
         "fb_duty_pct": measure.duty(time[time > release_time], data["v(fb)"][time > release_time], supply / 2),
         "transistor_count_errors": int(np.count_nonzero(counts != RATIO)),
@@ -409,10 +409,11 @@ def evaluate_transistor(data_path, supply, release_time):
     }, reference_times, error
 
 
-def deck_window(record, transistor_window_ns, step_time):
+def deck_window(record, transistor_window, step_time):
     """The dco deck's figures over the transistor run's preset window, both timed from the ring's first edge."""
-    first = analog.first_edge(record)
-    start, stop = (first + value * 1e-9 - transistor_window_ns[0] * 1e-9 + RING_SETTLE for value in transistor_window_ns)
+    # the transistor window starts RING_SETTLE after its own ring's first edge
+    shift = analog.first_edge(record) + RING_SETTLE - transistor_window[0]
+    start, stop = (value + shift for value in transistor_window)
     if stop > step_time:
         raise spice.SimulationError(f"the dco deck steps at {step_time * 1e9:.1f} ns, inside the compared window "
                                     f"ending at {stop * 1e9:.1f} ns")
@@ -488,7 +489,7 @@ def main():
          "corner": analog.corner_name(), "run": "settling"}))
     report(settling)
     transistor, _, _ = evaluate_transistor(folder / "transistor" / "transistor.dat", supply, release_time)
-    deck = deck_window(preset["record"], transistor.pop("preset_window_ns"), PRESET_STEP)
+    deck = deck_window(preset["record"], transistor.pop("preset_window"), PRESET_STEP)
     report({f"deck_{name}": value for name, value in deck.items()})
     transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
     report(transistor)
