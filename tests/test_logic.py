@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 from bugalo import logic_bench, logic_loop
 from bugalo.logic_bench import run_bench
-from bugalo.model import logic, loop
-from bugalo.model.parameters import Parameters
+from bugalo.model import logic, loop, plant
+from bugalo.model.parameters import Parameters, power_law_curve
 
 BENCH = Path(__file__).resolve().parent / "cocotb"
 
@@ -135,6 +135,31 @@ def test_copy_keeps_the_codes_of_a_failed_calibration(factor, ratio, band):
     assert run.logic["cal_fail"] == 1 and run.logic["state"] == logic.FAIL
     assert run.logic["band"] == band and run.logic["fine"] == 768
     assert logic.fail_flag(run.logic) == 1
+
+
+def test_preset_correction_rounds_like_the_serial_divider():
+    # one count at a slope of 128 counts is 4 codes, 1024 / 128 rounded by halves
+    assert logic.code_offset(10, 5119, 128) == 4
+    assert logic.code_offset(10, 5121, 128) == -4
+    assert logic.code_offset(10, 5120, 128) == 0
+    assert logic.code_offset(8, 4090, 100) == 31
+    assert logic.code_offset(10, 1000, 128) == 2047
+
+
+@pytest.mark.parametrize("exponent", [0.3, 0.5, 0.68])
+def test_preset_within_a_count_on_a_curved_dco(exponent):
+    # a ring whose frequency goes as current to 0.3 bends enough that the
+    # chord through the gain codes alone misses by more than a count
+    current, frequency = power_law_curve(exponent=exponent)
+    parameters = Parameters().with_(curve_current=current, curve_frequency=frequency)
+    tables = plant.dac_tables(parameters)
+    for ratio in (8, 9, 10):
+        final = loop.simulate(parameters, ratio, 4000, noise=False).logic
+        assert final.cal_done == 1 and final.cal_fail == 0
+        reached, _ = plant.curve_at(plant.dac_current(int(final.cal_band), int(final.cal_fine), *tables), 27.0,
+                                    parameters.curve_current, parameters.curve_frequency)
+        count_pct = 100 / (ratio * logic.GAIN_WINDOW)
+        assert abs(reached / (ratio * 1e8) - 1) * 100 < count_pct
 
 
 def test_copy_refuses_a_selftest_outside_lock():

@@ -4,16 +4,17 @@ from numba import njit
 from .parameters import BAND_CODE, BASE_CODE
 
 IDLE, POWER, CAL, PRESET, RUN, FAIL = range(6)
-SETTLE, COUNT, DIVIDE, ADJUST, CHECK, CAL_IDLE = range(6)
-SEARCH, LOW, HIGH = range(3)
+SETTLE, COUNT, DIVIDE, ADJUST, CHECK, CAL_IDLE, DIVIDE_REFINE = range(7)
+SEARCH, LOW, HIGH, REFINE = range(4)
 
 DCO_LEAD = 3
 SETTLE_CYCLES = 64
 SEARCH_SETTLE_CYCLES = 8
-SEARCH_WINDOW = 256
+SEARCH_WINDOW = 128
 GAIN_WINDOW = 512
 # two 21-step serial divisions with their start and done handshakes
 DIVIDE_CYCLES = 46
+REFINE_DIVIDE_CYCLES = 23
 SELFTEST_WINDOW = 1024
 # the rescale's 24-step serial division and the load into the filter
 KP_RESCALE_CYCLES = 26
@@ -75,6 +76,7 @@ LOGIC = np.dtype([
     ("cal_window", np.int64),
     ("count_low", np.int64),
     ("count_high", np.int64),
+    ("count_preset", np.int64),
     ("divide_timer", np.int64),
     ("cal_finished", np.int64),
     ("cal_done", np.int64),
@@ -240,12 +242,17 @@ def divide_results(ratio, count_low, count_high):
         return 0, 512, True
     kp = ((ratio * GAIN_CONSTANT) // slope + 16) >> 5
 
+    return kp, 256 + code_offset(ratio, count_low, slope), False
+
+
+@njit
+def code_offset(ratio, count, slope):
+    """Fine codes from a window's count to the target along the measured slope."""
     # offsets beyond 2047 counts lie far outside any usable preset
-    offset = ratio * GAIN_WINDOW - count_low
+    offset = ratio * GAIN_WINDOW - count
     magnitude = min(abs(offset), 2047)
     step = min(((magnitude << 10) // slope + 1) >> 1, 2047)
-    preset = 256 - step if offset < 0 else 256 + step
-    return kp, preset, False
+    return -step if offset < 0 else step
 
 
 @njit
@@ -299,9 +306,13 @@ def calibration(old, new, config, clear):
                 new.count_low = count
                 new.cal_stage = HIGH
                 new.cal_fine = 768
-            else:
+            elif old.cal_stage == HIGH:
                 new.count_high = count
                 new.cal_state = DIVIDE
+                new.divide_timer = 0
+            else:
+                new.count_preset = count
+                new.cal_state = DIVIDE_REFINE
                 new.divide_timer = 0
 
     elif old.cal_state == DIVIDE:
@@ -310,7 +321,10 @@ def calibration(old, new, config, clear):
             new.cal_state = ADJUST
 
     elif old.cal_state == ADJUST:
-        new.cal_state = CHECK
+        # the preset is counted once more, because the chord through the two
+        # gain codes misses the curve between them
+        new.cal_state = SETTLE
+        new.cal_stage = REFINE
         kp, preset, slope_bad = divide_results(config.ratio, old.count_low, old.count_high)
         new.cal_kp = kp & 63
 
@@ -318,12 +332,14 @@ def calibration(old, new, config, clear):
         # the tracker's thresholds; a failed calibration leaves both codes
         if slope_bad or kp < 4 or kp > 63:
             new.cal_fail = 1
+            new.cal_state = CHECK
         elif preset > 767:
             if old.cal_band != 63:
                 new.cal_band = old.cal_band + 1
                 new.cal_fine = clamp(preset - 512, 0, 1023)
             elif preset > 1023:
                 new.cal_fail = 1
+                new.cal_state = CHECK
             else:
                 new.cal_fine = preset
         elif preset < 256:
@@ -332,10 +348,18 @@ def calibration(old, new, config, clear):
                 new.cal_fine = clamp(preset + 512, 0, 1023)
             elif preset < 0:
                 new.cal_fail = 1
+                new.cal_state = CHECK
             else:
                 new.cal_fine = preset
         else:
             new.cal_fine = preset
+
+    elif old.cal_state == DIVIDE_REFINE:
+        new.divide_timer = old.divide_timer + 1
+        if old.divide_timer == REFINE_DIVIDE_CYCLES - 1:
+            new.cal_state = CHECK
+            slope = old.count_high - old.count_low
+            new.cal_fine = clamp(old.cal_fine + code_offset(config.ratio, old.count_preset, slope), 0, 1023)
 
     # at either end band a preset the tracker would see as out of band cannot lock
     elif old.cal_state == CHECK:

@@ -77,7 +77,7 @@ def expected_calibration(ratio):
     band = 0
     for bit in range(5, -1, -1):
         trial = band | (1 << bit)
-        if count(trial, 512, 256) < 256 * ratio:
+        if count(trial, 512, 128) < 128 * ratio:
             band = trial
     low = count(band, 256, 512)
     high = count(band, 768, 512)
@@ -115,6 +115,7 @@ async def run_calibration(dut, ratio):
     kp = int(ctrl.u_calibration.kp.value)
     band = int(ctrl.u_calibration.band_code.value)
     preset = int(ctrl.u_calibration.fine_code.value)
+    counted = int(ctrl.u_calibration.count_preset.value)
     failed = int(ctrl.u_calibration.fail.value)
 
     ideal_band, ideal_kp, ideal_preset = expected_calibration(ratio)
@@ -123,6 +124,9 @@ async def run_calibration(dut, ratio):
     formula_kp = round(0.001 * ratio * 512 * 512 / (high - low))
     formula_band, formula_preset = move_band(
         search_band, 256 + (512 * ratio - low) * 512 / (high - low))
+
+    # the preset's own window moves it along the same slope
+    formula_preset += (512 * ratio - counted) * 512 / (high - low)
 
     dut._log.info(
         "N=%d after %d cycles: band %d (ideal %d), c1 %d c2 %d, kp %d (formula %d, ideal %.2f), "
@@ -609,8 +613,8 @@ async def settle_before_count(dut):
         if int(dut.u_ctrl.u_calibration.finished.value):
             break
     dut._log.info("counter windows start %s cycles after the last code change", gaps)
-    # six band-search windows, then the two gain windows
-    assert len(gaps) == 8
+    # six band-search windows, the two gain windows and the preset's own
+    assert len(gaps) == 9
     assert min(gaps[:6]) >= search_settle and min(gaps[6:]) >= settle
 
 
