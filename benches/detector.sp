@@ -1,6 +1,6 @@
 detector offset, clock to dec and power
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/detector.spice
 
 .param vsup={vdd}
@@ -31,8 +31,8 @@ let edge2 = 11.04n
 
 * search range in ps
 * fb is moved with alter, not alterparam, because a reset would redraw the mismatch samples
-let lo = -100
-let hi = 100
+let lo = -512
+let hi = 512
 let dec_lo = 0
 let dec_hi = 0
 

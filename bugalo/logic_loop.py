@@ -9,18 +9,12 @@ import numpy as np
 
 from bugalo.model import logic, loop, plant
 from bugalo.model.parameters import Parameters
+from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_LOCK_WINDOW, ADDR_POWER_WAIT, ADDR_PRESET_BAND,
+                              ADDR_PRESET_FINE, ADDR_PRESET_KP, ADDR_RATIO)
 
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = "LOGIC_LOOP_RESULTS"
 
-ADDR_CONTROL = 0x00
-ADDR_RATIO = 0x01
-ADDR_KI_SHIFT = 0x02
-ADDR_LOCK_WINDOW = 0x03
-ADDR_PRESET_BAND = 0x04
-ADDR_PRESET_FINE = 0x05
-ADDR_PRESET_KP = 0x06
-ADDR_POWER_WAIT = 0x07
 
 ENABLE = 1
 USE_PRESETS = 2

@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 import pytest
-from bugalo import logic_bench, logic_loop
+from bugalo import logic_bench, logic_loop, registers
 from bugalo.logic_bench import run_bench
 from bugalo.model import logic, loop, plant
 from bugalo.model.parameters import Parameters, power_law_curve
@@ -135,6 +135,20 @@ def test_copy_keeps_the_codes_of_a_failed_calibration(factor, ratio, band):
     assert run.logic["cal_fail"] == 1 and run.logic["state"] == logic.FAIL
     assert run.logic["band"] == band and run.logic["fine"] == 768
     assert logic.fail_flag(run.logic) == 1
+
+
+def test_register_map_comes_from_the_rtl():
+    found = registers.addresses()
+    assert found["ADDR_CONTROL"] == 0 and found["ADDR_RATIO"] == 1 and found["ADDR_STATUS"] == 8
+    assert registers.ADDR_POWER_WAIT == 7
+    text = "localparam logic [5:0] ADDR_A = 6'h00;\nlocalparam logic [5:0] ADDR_B = 6'h1f;\n"
+    assert registers.addresses(text) == {"ADDR_A": 0, "ADDR_B": 31}
+    with pytest.raises(ValueError, match="twice"):
+        registers.addresses(text + "localparam logic [5:0] ADDR_A = 6'h02;\n")
+    with pytest.raises(ValueError, match="share"):
+        registers.addresses(text + "localparam logic [5:0] ADDR_C = 6'h1f;\n")
+    with pytest.raises(ValueError, match="no ADDR_"):
+        registers.addresses("module regs; endmodule\n")
 
 
 def test_preset_correction_rounds_like_the_serial_divider():

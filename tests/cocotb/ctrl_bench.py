@@ -1,14 +1,9 @@
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-ADDR_CONTROL = 0x00
-ADDR_RATIO = 0x01
-ADDR_KI_SHIFT = 0x02
-ADDR_LOCK_WINDOW = 0x03
-ADDR_PRESET_BAND = 0x04
-ADDR_PRESET_FINE = 0x05
-ADDR_PRESET_KP = 0x06
-ADDR_STATUS = 0x08
+from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_LOCK_WINDOW, ADDR_PRESET_BAND, ADDR_PRESET_FINE,
+                              ADDR_PRESET_KP, ADDR_RATIO, ADDR_STATUS)
+
 
 GAIN_HZ = 1.0e9 / 14000.0
 OUTPUTS = ("prdata", "pready", "cells", "fine", "bias_en", "dco_en", "presc_en",

@@ -1,6 +1,6 @@
 # bugalo
 
-bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 64-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by six binary cells. At start-up a frequency counter finds the band, measures the DCO gain and presets the fine code, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
+bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 64-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by six binary cells. At start-up a frequency counter finds the band, measures the DCO gain, presets the fine code and counts the DCO once more at the preset to correct it, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
 
 ```
  ref_clk ──┬───────────────────────────────────────────┐
@@ -67,12 +67,13 @@ A closed loop of all seven blocks on transistors takes about 10 s of CPU for eac
 | run | what runs | figures |
 |---|---|---|
 | characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read over whole 16-cycle prescaler patterns from 30 to 50 ns | the table that the calibration and the settling run use |
-| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16 | loop.cal_band, cal_fine, cal_kp |
+| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the dco deck at the preset, then one array cell switched on at 45 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
 | transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the last 16-cycle prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
 | settling | the transistor detector and the logic, with an oscillator that follows the table behind the measured mirror pole, and an XSPICE divider and prescaler; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| model | the loop model started from the settling run's registers and phase error at the first edge of each step, with the same table and mirror pole, and the detector's offset from a skew sweep of the transistor detector at the corner (the model bench's detector sweep) | loop.model_detector_offset_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's |model − run| / run) |
 
-loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
+loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
 ## Running
 
@@ -93,11 +94,18 @@ Every ngspice run claims memory in a file under the system's temporary folder an
 | bench | what it runs | corners | wall time a corner in the sign-off run |
 |---|---|---|---|
 | dco | the dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 20 to 37 min with the longer holds |
-| detector | the detector between 50 ohm sources, offset found by bisection to 1 ps, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
+| detector | the detector between 50 ohm sources, offset found by bisection to 1 ps over ±512 ps of skew, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
 | loop | the runs above | tt, ss, ff | 79 to 95 min, much of it waiting for memory |
 | power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 23 min |
 | model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 10 to 21 min |
 | logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | about 1 min, once |
+
+Two planted faults, each a patch in tests/faults/ that the sign-off run applies to a copy of the project, must each fail a row that passes without it:
+
+| fault | slip | row it must fail |
+|---|---|---|
+| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures) |
+| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (detector.offset_ps near −300 ps at tt) |
 
 These benches are recorded outside the sign-off run:
 

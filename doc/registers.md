@@ -51,6 +51,8 @@ A self-test runs one 1024-cycle counter window in lock and then sets its flags. 
 
 ## Calibration and tracking
 
-Calibration fails when the measured gain gives kp outside 4 to 63, when the target lies outside band 0 or 63, or when the preset at band 0 is below 192 + kp or at band 63 is above 832 − kp, because the drift tracker would then report the loop out of band. Each counting window starts 8 reference cycles after the last DAC code change (the SETTLE_CYCLES parameter of bugalo_ctrl).
+Calibration searches the band over six 128-cycle windows at fine code 512, counts two 512-cycle windows at fine codes 256 and 768 (cal_count_low and cal_count_high), and divides them into kp and a preset fine code. A preset outside 256 to 767 moves the band by one and the code by 512. A third 512-cycle window then counts the DCO at the preset, and the preset moves by that count's distance from N × 512 along the slope of the first two, because the chord through codes 256 and 768 misses the curve when the preset lies outside them.
+
+Calibration fails when the measured gain gives kp outside 4 to 63, when the target lies outside band 0 or 63, or when the preset at band 0 is below 192 + kp or at band 63 is above 832 − kp, because the drift tracker would then report the loop out of band. A band-search window starts 8 reference cycles after the last DAC code change (the SEARCH_SETTLE_CYCLES parameter of bugalo_ctrl) and a gain or preset window 64 cycles after it (SETTLE_CYCLES), because nbias settles with a time constant of about 150 ns after a code step.
 
 At every band hop kp is rescaled to round(kp0 × T / T0), where T is the total code 4096 + 512 × band + integral code after the hop, and kp0 and T0 are the kp and total code that the loop was seeded with.
