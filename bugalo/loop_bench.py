@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, logic_bench, measure, spice
+from . import analog, dco_bench, logic_bench, measure, model_benches, spice
+from .model import figures as model_figures
+from .model.loop import LoopState
+from .model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "bugalo_cosim.so"
@@ -420,6 +423,105 @@ def deck_window(record, transistor_window, step_time):
     return analog.window_average(record, (start, stop), "dco deck at the preset")
 
 
+STEPS = ("plus", "minus")
+SNAPSHOT = re.compile(r"cosim:\s+(plus|minus)_(\w+) = (-?\d+)\s*$")
+SNAPSHOT_FIELDS = ("cycle", "state", "closed", "band", "fine", "fine_last", "integral", "kp", "kp_seed",
+                   "total_seed", "kp_busy", "dec", "lock")
+START_LINE = re.compile(r"cosim:\s+\w+ start, n (\d+), ki_shift (\d+),")
+RUN_STATE = 4
+
+
+def with_snapshots(deck, plus_cycle, minus_cycle):
+    """The deck with the logic printing its registers going into both step edges."""
+    marker = "+ sim_args=["
+    if deck.count(marker) != 1:
+        raise spice.SimulationError(f"the deck has {deck.count(marker)} cosim argument lines, not one")
+    return deck.replace(marker, f'{marker}"+snapshot_plus={plus_cycle}" "+snapshot_minus={minus_cycle}" ')
+
+
+def read_snapshots(text, plus_cycle, minus_cycle):
+    """The loop registers printed at each step edge, and the logic's ki_shift, from a settling run's log."""
+    values = {step: {} for step in STEPS}
+    for line in text.splitlines():
+        if not re.match(r"cosim:\s+(plus|minus)_", line):
+            continue
+        match = SNAPSHOT.match(line)
+        if not match:
+            raise ValueError(f"garbled register line in the settling log: {line!r}")
+        step, name, value = match.groups()
+        if name in values[step]:
+            raise ValueError(f"the settling log prints {step}_{name} twice")
+        values[step][name] = int(value)
+    for step, expected in zip(STEPS, (plus_cycle, minus_cycle)):
+        missing = [name for name in SNAPSHOT_FIELDS if name not in values[step]]
+        if missing:
+            raise ValueError(f"the settling log has no {', '.join(step + '_' + name for name in missing)}")
+        found = values[step]
+        if found["cycle"] != expected:
+            raise ValueError(f"the {step} registers come from cycle {found['cycle']}, not {expected}")
+        if found["state"] != RUN_STATE or not found["closed"]:
+            raise ValueError(f"the loop is not running at the {step} step (state {found['state']}, "
+                             f"closed {found['closed']})")
+
+        # a kp rescale in flight would land inside the model's run
+        if found["kp_busy"]:
+            raise ValueError(f"a kp rescale is in flight at the {step} step")
+    start = START_LINE.search(text)
+    if not start:
+        raise ValueError("the settling log has no cosim start line with ki_shift")
+    return values, int(start.group(2))
+
+
+def loop_state(registers, error):
+    return LoopState(band=registers["band"], fine=registers["fine"], fine_last=registers["fine_last"],
+                     integral=registers["integral"], kp=registers["kp"], kp_seed=registers["kp_seed"],
+                     total_seed=registers["total_seed"], dec=registers["dec"], lock=registers["lock"],
+                     error=float(error))
+
+
+def model_parameters(table, mirror_tau, detector_offset):
+    """The model's plant as the settling run's: the corner's table, its mirror pole, no mismatch and no noise."""
+    codes = np.concatenate(([0.0], table.codes.astype(float)))
+    frequencies = np.concatenate(([table.frequencies[0]], table.frequencies)) * 1e9
+    return Parameters(corner=analog.corner_name(), reference_hz=1 / REFERENCE_PERIOD,
+                      curve_current=codes, curve_frequency=np.tile(frequencies, (3, 1)), cell_sigma=0.0,
+                      mirror_tau=mirror_tau, nbias_fraction=0.0, detector_offset=detector_offset,
+                      detector_noise=0.0, dco_jitter=0.0, lock_window=LOCK_WINDOW,
+                      fb_high=((RATIO, RATIO // 2),))
+
+
+def edge_index(time):
+    return int(round((time - REFERENCE_OFFSET) / REFERENCE_PERIOD))
+
+
+def model_settling(text, parameters, reference_times, error, plus, minus, plus_cycle, minus_cycle):
+    """Model settling cycles after each step, each run from the settling run's registers at the step edge.
+
+    plus and minus index the run's error at the first edge of each step,
+    plus_cycle and minus_cycle are those edges' reference cycles.
+    """
+    registers, ki_shift = read_snapshots(text, plus_cycle, minus_cycle)
+    parameters = parameters.with_(ki_shift=ki_shift)
+    for index, cycle, step in ((plus, plus_cycle, "plus"), (minus, minus_cycle, "minus")):
+        if index >= reference_times.size or edge_index(reference_times[index]) != cycle:
+            raise ValueError(f"the run's error at the {step} step is not at reference cycle {cycle}")
+    ends = {"plus": (plus, minus), "minus": (minus, error.size)}
+    figures = {}
+    for step in STEPS:
+        first, last = ends[step]
+        start = loop_state(registers[step], error[first])
+        cycles, _ = model_figures.settling_from(parameters, start, error[:first], last - first, RATIO)
+        figures[f"model_settle_{step}_cycles"] = cycles
+    return figures
+
+
+def settle_figures(settling, model):
+    """loop.settle_error_pct, the worse step of the two."""
+    measured = [settling[f"settle_{step}_cycles"] for step in STEPS]
+    predicted = [model[f"model_settle_{step}_cycles"] for step in STEPS]
+    return {**model, "settle_error_pct": measure.settle_error_pct(predicted, measured)}
+
+
 def evaluate_settling(data_path, supply, plus_time, minus_time):
     """Lock, limit-cycle TIE and step settling of the settling run."""
     data = measure.read_wrdata(data_path, SAVED)
@@ -458,11 +560,13 @@ def main():
     print(f"table_ghz = {table.frequency(presets['cal_band'], presets['cal_fine']):.6f}")
     release_time = REFERENCE_OFFSET + presets["release_cycle"] * REFERENCE_PERIOD
 
-    # ten reference cycles on transistors alone, beside the rest
-    pool = ThreadPoolExecutor(max_workers=1)
+    # ten reference cycles on transistors alone, and the detector's flip
+    # point for the model, beside the rest
+    pool = ThreadPoolExecutor(max_workers=2)
     transistor_run = pool.submit(
         spice.run, loop_deck(presets, supply, release_time, release_time + TRANSISTOR_CYCLES * REFERENCE_PERIOD,
                              TRANSISTOR_STEP), folder / "transistor", name="transistor", memory_gb=TRANSISTOR_GB)
+    detector_run = pool.submit(model_benches.detector_sweep, folder / "detector")
 
     # the characterisation deck at the preset for the node comparison, then
     # the control mirror's pole from one array cell switched on
@@ -476,10 +580,11 @@ def main():
     plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
     minus_time = plus_time + STEP_CYCLES * REFERENCE_PERIOD
     steps = [(release_time + 1e-9, PHASE_STEP), (plus_time, REFERENCE_STEP), (minus_time, -REFERENCE_STEP)]
-    spice.run(settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD),
-              folder / "settling", name="settling")
+    plus_cycle = presets["release_cycle"] + LOCK_CYCLES
+    minus_cycle = plus_cycle + STEP_CYCLES
+    deck = settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD)
+    _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling", name="settling")
     transistor_run.result()
-    pool.shutdown()
 
     settling, reference_times, error = evaluate_settling(folder / "settling" / "settling.dat", supply,
                                                          plus_time, minus_time)
@@ -493,6 +598,25 @@ def main():
     report({f"deck_{name}": value for name, value in deck.items()})
     transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
     report(transistor)
+
+    # the model from the run's registers at each step, with the detector's
+    # offset from its skew sweep at this corner. A failure here leaves
+    # settle_error_pct unprinted, so only its own row fails
+    try:
+        detector = detector_run.result()
+        offset = -detector["flip_ps"] * 1e-12
+        parameters = model_parameters(table, mirror_tau, offset)
+        plus = int(np.searchsorted(reference_times, plus_time))
+        minus = int(np.searchsorted(reference_times, minus_time))
+        model = model_settling(settling_log.read_text(), parameters, reference_times, error, plus, minus,
+                               plus_cycle, minus_cycle)
+        compared = settle_figures(settling, model)
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"loop bench: model comparison: {failure}", file=sys.stderr)
+    else:
+        report({"model_detector_offset_ps": offset * 1e12, **compared})
+    finally:
+        pool.shutdown()
     return 0
 
 

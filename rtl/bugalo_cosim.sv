@@ -83,6 +83,8 @@ module bugalo_cosim (
     int unsigned preset_kp   = 14;
     int unsigned power_wait  = 100;
     string       mode        = "cold";
+    int          snapshot_plus  = -1;
+    int          snapshot_minus = -1;
     logic        use_presets;
     logic        hold;
 
@@ -95,6 +97,8 @@ module bugalo_cosim (
         void'($value$plusargs("preset_kp=%d", preset_kp));
         void'($value$plusargs("power_wait=%d", power_wait));
         void'($value$plusargs("mode=%s", mode));
+        void'($value$plusargs("snapshot_plus=%d", snapshot_plus));
+        void'($value$plusargs("snapshot_minus=%d", snapshot_minus));
 
         // ngspice substitutes any name after '=' on a .model line, so its decks
         // give the mode as 0 (cold), 1 (preset) or 2 (hold)
@@ -318,6 +322,35 @@ module bugalo_cosim (
             if (fail && !fail_last)
                 $display("cosim: cal_fail = 1");
         end
+    end
+
+    // loop registers for the model's start
+    // printed on the edge of the given reference cycle, so they are the values
+    // the logic holds going into it; fine_last is the code of the cycle before
+    logic [9:0] fine_last;
+
+    task automatic snapshot(string name);
+        $display("cosim: %s_cycle = %0d", name, cycle);
+        $display("cosim: %s_state = %0d", name, ctrl.sequencer_state);
+        $display("cosim: %s_closed = %0d", name, ctrl.loop_closed);
+        $display("cosim: %s_band = %0d", name, ctrl.band_code);
+        $display("cosim: %s_fine = %0d", name, ctrl.fine_code);
+        $display("cosim: %s_fine_last = %0d", name, fine_last);
+        $display("cosim: %s_integral = %0d", name, ctrl.integral);
+        $display("cosim: %s_kp = %0d", name, ctrl.kp);
+        $display("cosim: %s_kp_seed = %0d", name, ctrl.u_kp_scaler.seed_step);
+        $display("cosim: %s_total_seed = %0d", name, ctrl.u_kp_scaler.seed_total);
+        $display("cosim: %s_kp_busy = %0d", name, ctrl.u_kp_scaler.hopped || ctrl.u_kp_scaler.pending);
+        $display("cosim: %s_dec = %0d", name, dec);
+        $display("cosim: %s_lock = %0d", name, ctrl.lock);
+    endtask
+
+    always_ff @(posedge ref_clk) begin
+        fine_last <= ctrl.fine_code;
+        if (rst_n && int'(cycle) == snapshot_plus)
+            snapshot("plus");
+        if (rst_n && int'(cycle) == snapshot_minus)
+            snapshot("minus");
     end
 
 endmodule

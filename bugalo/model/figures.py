@@ -4,7 +4,7 @@ import numpy as np
 
 from .. import measure
 from . import plant
-from .loop import simulate
+from .loop import simulate, simulate_from
 
 PS = 1e-12
 RATIOS = (8, 9, 10)
@@ -161,6 +161,18 @@ def step_settling(parameters, ratio=10, step_ps=200.0, presets=None, after=400):
     away = measure.settle_time(error[step_at:step_at + after], 1)
     back = measure.settle_time(error[step_at + after:], 1)
     return away, back, run
+
+
+def settling_from(parameters, start, history, cycles, ratio=10):
+    """Settling in cycles of a model run from a loop state, counted as the loop bench counts it.
+
+    history is the phase error of the cycles before the start, so the
+    running mean at the start covers the same edges as the measured run's.
+    """
+    history = np.asarray(history, dtype=float)
+    run = simulate_from(parameters, ratio, cycles, start)
+    error = np.concatenate((history, run.trace["error"]))
+    return measure.settle_time(error, history.size), run
 
 
 def detector_gain(errors, half_width=5 * PS):

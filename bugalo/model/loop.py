@@ -27,8 +27,13 @@ TRACE = np.dtype([
 @njit
 def run_cycles(state, config, plant_record, dco, temperature, reference, frequency_noise, jitter,
                detector_noise, metastable_draws, selftest_requests, release_shift,
-               curve_current, curve_frequency, cumulative, binary_sum, band_offsets, hop_signs, trace):
-    """Reference edge by reference edge: detector, logic, DAC, then the DCO up to the next edge."""
+               curve_current, curve_frequency, cumulative, binary_sum, band_offsets, hop_signs, trace,
+               earlier_decisions, earlier_readings):
+    """Reference edge by reference edge: detector, logic, DAC, then the DCO up to the next edge.
+
+    earlier_decisions and earlier_readings hold the detector's decisions and
+    the prescaler readings of the edges before the first, oldest first.
+    """
     cycles = trace.size
     delay = plant_record.decision_delay
     decisions = np.zeros(cycles, np.int64)
@@ -39,11 +44,21 @@ def run_cycles(state, config, plant_record, dco, temperature, reference, frequen
         # detector at edge k
         error = plant.fb_error(dco, plant_record)
         decisions[k] = plant.decide(error, detector_noise[k], metastable_draws[k], plant_record)
-        dec = decisions[k - delay] if k >= delay else 0
+        if k >= delay:
+            dec = decisions[k - delay]
+        elif k - delay + earlier_decisions.size >= 0:
+            dec = earlier_decisions[k - delay + earlier_decisions.size]
+        else:
+            dec = 0
 
         # prescaler count through the two synchroniser flops
         readings[k] = int(math.floor(dco.phase))
-        reading = readings[k - 2] if k >= 2 else 0
+        if k >= 2:
+            reading = readings[k - 2]
+        elif k - 2 + earlier_readings.size >= 0:
+            reading = earlier_readings[k - 2 + earlier_readings.size]
+        else:
+            reading = 0
 
         logic.clock(state, config, dec, reading, selftest_requests[k])
         old = state[0]
@@ -152,7 +167,107 @@ def simulate(parameters, ratio, cycles, temperature=None, reference=None, freque
     run_cycles(state, config, record, dco, temperature, reference, frequency_noise, jitter,
                detector_noise, metastable_draws, requests, release_shift,
                parameters.curve_current, parameters.curve_frequency, cumulative, binary_sum,
-               band_offsets, parameters.hop_signs(), trace)
+               band_offsets, parameters.hop_signs(), trace, np.zeros(0, np.int64), np.zeros(0, np.int64))
+    return Run(parameters, ratio, trace, np.rec.array(state[:1])[0])
+
+
+@dataclass(frozen=True)
+class LoopState:
+    """The loop's registers going into a reference edge, and the phase error at that edge.
+
+    fine is the code held over the cycle before the edge and fine_last the
+    one before it, integral carries its six fractional bits, kp_seed and
+    total_seed are the kp scaler's seeds and dec is the decision the logic
+    takes at the edge.
+    """
+
+    band: int
+    fine: int
+    fine_last: int
+    integral: int
+    kp: int
+    kp_seed: int
+    total_seed: int
+    dec: int
+    lock: int
+    error: float
+
+
+def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False):
+    """Run the closed loop for `cycles` reference cycles from `start`, a LoopState.
+
+    The DCO runs on the DAC code of the cycle before the edge, its mirror
+    still one cycle's decay away from the code before that, and the divider
+    is placed so that fb meets the edge with start.error.
+    """
+    if ratio not in (8, 9, 10):
+        raise ValueError(f"divide ratio {ratio} is not 8, 9 or 10")
+    if cycles < 1:
+        raise ValueError("the run needs at least one cycle")
+    if not (0 <= start.band <= 63 and 0 <= start.fine <= 1023 and 0 <= start.fine_last <= 1023):
+        raise ValueError(f"band {start.band} or fine {start.fine}, {start.fine_last} is outside the DAC's range")
+    if not 0 <= start.integral <= 65535 or not 0 < start.kp <= 63 or start.dec not in (0, 1):
+        raise ValueError(f"integral {start.integral}, kp {start.kp} or dec {start.dec} is not a register value")
+    record = plant.plant_record(parameters, ratio)
+    if not -record["high_cycles"] * parameters.reference_period / ratio < start.error < parameters.reference_period / 2:
+        raise ValueError(f"a start error of {start.error * 1e12:.1f} ps is outside the detector's range")
+
+    # registers
+    config = logic.config_record(parameters, ratio)
+    state = logic.reset_state()
+    for copy in state:
+        copy["state"] = logic.RUN
+        copy["bias_en"] = copy["dco_en"] = copy["presc_en"] = 1
+        copy["div_rst"] = 0
+        copy["loop_closed"] = 1
+        copy["band"] = start.band
+        copy["fine"] = start.fine
+        copy["integral"] = start.integral
+        copy["kp"] = start.kp
+        copy["kp_seed"] = start.kp_seed
+        copy["total_seed"] = start.total_seed
+        copy["lock"] = copy["qualified_once"] = start.lock
+        copy["dec_registered"] = start.dec
+
+    # dco and divider
+    cumulative, binary_sum, band_offsets = plant.dac_tables(parameters)
+    dco = plant.new_dco()
+    target = plant.dac_current(start.band, start.fine, cumulative, binary_sum, band_offsets)
+    last = plant.dac_current(start.band, start.fine_last, cumulative, binary_sum, band_offsets)
+    decay = math.exp(-parameters.reference_period / parameters.mirror_tau) if parameters.mirror_tau > 0 else 0.0
+    dco.running = 1
+    dco.target = target
+    dco.mirror = target + (last - target) * decay
+    frequency, slope = plant.curve_at(target, parameters.temperature, parameters.curve_current,
+                                      parameters.curve_frequency)
+    dco.frequency = frequency + slope * (dco.mirror - target)
+    cycles_late = start.error * dco.frequency
+    position = ratio - cycles_late if start.error >= 0 else -cycles_late
+    dco.divider_running = 1
+    dco.divider_zero = 0.0
+    dco.phase = 1000.0 * ratio + position
+
+    # prescaler readings of a dco at N fref over the last two cycles
+    whole = int(math.floor(dco.phase))
+    for copy in state:
+        copy["reading"] = copy["window_reading"] = whole - 2 * ratio
+    readings = np.array([whole - 2 * ratio, whole - ratio], np.int64)
+
+    reference = np.zeros(cycles + 1) if reference is None else np.asarray(reference, dtype=np.float64)
+    if reference.shape != (cycles + 1,):
+        raise ValueError(f"reference needs {cycles + 1} edge delays, got {reference.shape}")
+    temperature = per_cycle(parameters.temperature, cycles, "temperature")
+    generator = np.random.default_rng(parameters.noise_seed)
+    walk = parameters.dco_jitter * generator.standard_normal(cycles) if noise else np.zeros(cycles)
+    drawn = parameters.detector_noise * generator.standard_normal(cycles) if noise else np.zeros(cycles)
+    metastable_draws = generator.random(cycles)
+
+    trace = np.zeros(cycles, TRACE)
+    pending = np.full(record["decision_delay"], start.dec, np.int64)
+    run_cycles(state, config, record, dco, temperature, reference, np.zeros(cycles), walk, drawn,
+               metastable_draws, np.zeros(cycles, np.int64), 0.0, parameters.curve_current,
+               parameters.curve_frequency, cumulative, binary_sum, band_offsets, parameters.hop_signs(), trace,
+               pending, readings)
     return Run(parameters, ratio, trace, np.rec.array(state[:1])[0])
 
 
