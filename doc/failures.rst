@@ -100,7 +100,7 @@ Counting windows started on a settling nbias
    The logic waited 8 reference cycles after each code change before a counting window. The model bench's dac step deck (bias, band_dac and dco_core with the lines from sources) shows that a code step kicks nbias through the gate-drain capacitance of every array source and that the bias block restores it with a time constant of about 150 ns (147 ns at tt). The frequency settles to 0.02 % in 15 reference cycles after a 512-code step and in 57 after a 32-band step at tt, so a window that starts 8 cycles after a band step sees the DCO up to 0.5 to 0.8 % slow. Fix: the gain windows, whose counts set kp and the preset, wait 64 cycles. They follow steps of at most 768 codes (the last search decision and the move to fine 256, then 256 to 768), which settle in 16 cycles at ss, while 64 cycles also cover a 32-band step at tt (57 cycles) and ff (51), and only just at ss (63). The band-search windows keep 8, because they only tell apart bands about 2 % apart and the tail averages to about 0.04 % over a 256-cycle window (0.08 % over the 128-cycle windows that replaced them, see the preset note below). Lock in the logic bench's cold start at N = 10 moved from edge 3050 to edge 3163 (31.6 us, default model parameters).
 
 Preset extrapolated past the gain codes
-   At tt the transistor run's DCO read 0.059 % slow of N fref before release, against the 0.05 % aim. Cause: the band search keeps the highest band whose fine code 512 runs below the target, so at N = 10 it stopped at band 18, whose fine code 768 still runs below 1.0 GHz. The two gain windows counted 4952 and 5080 at band 18, codes 256 and 768, and the chord through them put the target at code 928, 160 codes beyond the second window, so the preset moved to band 19, code 416. The DCO's gain per code falls as the frequency rises (119 counts a 512-code span in band 19 against 128 in band 18, dco deck at tt every 64 codes), so the chord ran ahead of the curve and the preset sat 0.049 to 0.063 % slow of the characterisation table. Fix: a third 512-cycle window, after the same 64-cycle wait, counts the DCO at the preset, and the preset moves by that count's error along the measured slope, through the same serial divider. On the tt table the preset went from code 416 (0.049 % slow) to 424 (0.014 % slow), the calibration logic in d_cosim counting the table's oscillator. The extra window costs 6.0 us of lock time, so the band-search windows were cut from 256 to 128 cycles, which still tell bands about 2 % apart with a count resolution of 0.1 % at N = 8. Model lock time with default parameters moved from 31.6 to 29.9 us, and over a full reference period of release phase from 36.7 to 35.1 us.
+   At tt the transistor run's DCO read 0.059 % slow of N fref before release, against the 0.05 % aim. Cause: the band search keeps the highest band whose fine code 512 runs below the target, so at N = 10 it stopped at band 18, whose fine code 768 still runs below 1.0 GHz. The two gain windows counted 4952 and 5080 at band 18, codes 256 and 768, and the chord through them put the target at code 928, 160 codes beyond the second window, so the preset moved to band 19, code 416. The DCO's gain per code falls as the frequency rises (119 counts a 512-code span in band 19 against 128 in band 18, dco deck at tt every 64 codes), so the chord ran ahead of the curve and the preset sat 0.049 to 0.063 % slow of the characterisation table. Fix: a third 512-cycle window, after the same 64-cycle wait, counts the DCO at the preset, and the preset moves by that count's error along the measured slope, through the same serial divider. On the tt table the preset went from code 416 (0.049 % slow) to 424 (0.014 % slow), the calibration logic in d_cosim counting the table's oscillator. In the next clean-clone sign-off run the transistor run's DCO read +0.0029, +0.0225 and +0.0100 % from N fref before release at tt, ss and ff (presets 19/428, 28/732 and 13/297). The extra window costs 6.0 us of lock time, so the band-search windows were cut from 256 to 128 cycles, which still tell bands about 2 % apart with a count resolution of 0.1 % at N = 8. Model lock time with default parameters moved from 31.6 to 29.9 us, and over a full reference period of release phase from 36.7 to 35.1 us.
 
 Loop
 ----

@@ -25,31 +25,34 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-20 on a clean clone (`.ci/run`, 8 cores) of the commit that added the model bench to the sign-off run, on the schematic. The sign-off run itself took about 105 minutes, much of it with the loop bench's runs waiting for memory behind the other benches. The loop bench's runs now claim memory first, and the dco bench and the loop bench's coarse codes hold each code for a shorter time (22 and 20 ns): a `signoff sim` of the dco bench at tt in that form read 0.3916 GHz, 1.6294 GHz and 48.85 %, and no whole sign-off run has been made since. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. Figures marked as hand runs come from the benches named, run outside the sign-off run.
+The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of the commit that took model_agreement off the pending list, on the schematic. The whole `.ci/run` took about 118 minutes: pytest 10, the sign-off's rows 99.5 (5970 s) and its faults check 11.4 (684 s, with the detector slip then planted as a second fault). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. Figures marked as hand runs come from the benches named, run outside the sign-off run.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
-| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.451 | at most 0.8 | met on the schematic; held on the extracted block once it is drawn |
-| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.250 | 2.123 | at least 1.0 | met on the schematic; held on the extracted block once it is drawn |
-| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.7 | 49.6 | 49.2 | at least 25 | met on the schematic; held on the extracted block once it is drawn |
+| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.452 | at most 0.8 | met on the schematic; held on the extracted block once it is drawn |
+| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.249 | 2.123 | at least 1.0 | met on the schematic; held on the extracted block once it is drawn |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.9 | 49.2 | 50.3 | at least 25 | met on the schematic; held on the extracted block once it is drawn |
 | detector.offset_ps, mean ± 3σ over 30 samples | +14.5, -12.2 | +23.6, -15.7 | +2.1, -18.1 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 414, 20 | 28, 740, 36 | 13, 294, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | -0.0588 | +0.0415 | -0.0058 | within 0.05 (aim) | missed at tt (pending) |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | -0.0074 | +0.0035 | +0.0149 | within 0.02 (aim) | met |
-| loop.mirror_tau_ns (preset run) | 2.27 | 2.87 | 1.43 |  |  |
-| loop.first_edge_ps (transistor run, reference 100 ps late) | +219 | +395 | +70 |  |  |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 428, 20 | 28, 732, 37 | 13, 297, 14 | kp 8 to 63 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0029 | +0.0225 | +0.0100 | within 0.05 (aim) | met |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | -0.0100 | +0.0027 | +0.0156 | within 0.02 (aim) | met |
+| loop.mirror_tau_ns (preset run) | 2.37 | 2.88 | 1.41 |  |  |
+| loop.first_edge_ps (transistor run, reference 100 ps late) | +190 | +404 | +62 |  |  |
 | loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met |
-| loop.transistor_correction_ps, five cycles | +11 | +50 | +42 | toward zero | met |
-| loop.lock_cycles (settling run) | 123 | 123 | 139 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.tie_pp_ps (settling run) | 39.7 | 37.1 | 40.2 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 24 | 23, 25 | 23, 23 |  |  |
-| power.total_mw (power bench) | 12.18 |  |  | at most 20 | met |
+| loop.transistor_correction_ps, five cycles | +42 | +42 | +53 | toward zero | met |
+| loop.lock_cycles (settling run) | 139 | 139 | 107 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.tie_pp_ps (settling run) | 39.3 | 38.2 | 41.5 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 23, 23 | 24, 24 | 22, 24 |  |  |
+| loop.model_settle_plus_cycles, model_settle_minus_cycles (model from the settling run's state at each step) | 24, 22 | 25, 22 | 22, 25 |  |  |
+| loop.model_detector_offset_ps (the loop bench's detector skew sweep) | -1.95 | -5.00 | +8.15 |  |  |
+| loop.settle_error_pct, model against settling run, worse step | 4.3 | 8.3 | 4.2 | at most 20 | met (model_agreement) |
+| power.total_mw (power bench) | 12.26 |  |  | at most 20 | met |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
 | logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
-| model.lock_us (model bench) | 31.60 | 31.60 | 31.60 | at most 40 | met |
+| model.lock_us (model bench) | 29.93 | 29.93 | 29.93 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
-| model.ramp_phase_ps | 29.2 | 32.0 | 40.6 | at most 150 | met |
+| model.ramp_phase_ps | 29.3 | 31.6 | 41.1 | at most 150 | met |
 | model.kp_step_ps | 8.24 | 9.31 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch) |
 | model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.5, 57.2 | 15.7, 63.2 | 14.2, 51.2 | gain windows wait 64 | met (64 at ss only just) |
 | model.mirror_tau_ns (one-cell step in the ring deck) | 1.88 | 3.48 | 1.74 |  |  |
@@ -57,7 +60,7 @@ The figures in the first rows come from one `signoff run signoff/bugalo.toml` of
 | model.detector_offset_ps (skew sweep, nominal devices) | -1.9 | -5.0 | +8.2 |  |  |
 | monitor.error_pct, hand runs of the monitor bench | 0.0098 (1.0 GHz, earlier form) | 0.0001 (earlier form) | 0.0001 | at most 0.3 | pending (not in the sign-off run) |
 
-The two decks agree within 0.015 % at every corner once both are read over whole prescaler patterns at the same time after their rings' first edges. The preset misses its 0.05 % aim at tt (−0.059 %), where the calibration logic, counting the table's oscillator, set the preset 0.063 % slow of the table itself; the ss and ff presets are within 0.042 %.
+The preset is within 0.023 % of N·fref at every corner since the calibration counts the DCO once more at the preset (it was −0.059 % at tt when the preset was extrapolated past the gain codes, see doc/failures.rst), and the transistor run agrees with the dco deck at the same code within 0.016 %. The model, started from the settling run's registers and phase error at each step, settles within two cycles of it after each step (4.3, 8.3 and 4.2 % at tt, ss and ff).
 
 
 ## The loop bench
@@ -100,12 +103,12 @@ Every ngspice run claims memory in a file under the system's temporary folder an
 | model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 10 to 21 min |
 | logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | about 1 min, once |
 
-Two planted faults, each a patch in tests/faults/ that the sign-off run applies to a copy of the project, must each fail a row that passes without it:
+Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
-| fault | slip | row it must fail |
-|---|---|---|
-| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures) |
-| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (detector.offset_ps near −300 ps at tt) |
+| fault | slip | row it must fail | in the sign-off run |
+|---|---|---|---|
+| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures) | yes |
+| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ −387 ps at ss) and ramp_phase_error (329 ps at tt, hand run) | no: it failed static_phase_error in the faults check of the clean-clone run below, but its 90 detector samples took 684 s and brought `.ci/run` to about 118 of its 120 minutes |
 
 These benches are recorded outside the sign-off run:
 
