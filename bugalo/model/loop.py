@@ -123,6 +123,28 @@ def per_cycle(value, cycles, name):
     return array
 
 
+def check_run(ratio, cycles):
+    if ratio not in (8, 9, 10):
+        raise ValueError(f"divide ratio {ratio} is not 8, 9 or 10")
+    if cycles < 1:
+        raise ValueError("the run needs at least one cycle")
+
+
+def reference_delays(reference, cycles):
+    reference = np.zeros(cycles + 1) if reference is None else np.asarray(reference, dtype=np.float64)
+    if reference.shape != (cycles + 1,):
+        raise ValueError(f"reference needs {cycles + 1} edge delays, got {reference.shape}")
+    return reference
+
+
+def seeded_draws(parameters, cycles, noise):
+    """The DCO's random walk, the detector's noise and the metastability draws, in that order from one seed."""
+    generator = np.random.default_rng(parameters.noise_seed)
+    walk = parameters.dco_jitter * generator.standard_normal(cycles) if noise else np.zeros(cycles)
+    drawn = parameters.detector_noise * generator.standard_normal(cycles) if noise else np.zeros(cycles)
+    return walk, drawn, generator.random(cycles)
+
+
 def simulate(parameters, ratio, cycles, temperature=None, reference=None, frequency_noise=None,
              jitter=None, detector_noise=None, selftest_every=None, selftest_from=0, release_shift=0.0,
              presets=None, noise=True):
@@ -135,11 +157,7 @@ def simulate(parameters, ratio, cycles, temperature=None, reference=None, freque
     seconds per cycle. The DCO's own random walk and the detector's noise
     are drawn from the parameters' seed as well unless noise is False.
     """
-    if ratio not in (8, 9, 10):
-        raise ValueError(f"divide ratio {ratio} is not 8, 9 or 10")
-    if cycles < 1:
-        raise ValueError("the run needs at least one cycle")
-
+    check_run(ratio, cycles)
     record = plant.plant_record(parameters, ratio)
     config = logic.config_record(parameters, ratio, presets)
     state = logic.reset_state()
@@ -147,17 +165,12 @@ def simulate(parameters, ratio, cycles, temperature=None, reference=None, freque
     cumulative, binary_sum, band_offsets = plant.dac_tables(parameters)
 
     temperature = per_cycle(parameters.temperature if temperature is None else temperature, cycles, "temperature")
-    reference = np.zeros(cycles + 1) if reference is None else np.asarray(reference, dtype=np.float64)
-    if reference.shape != (cycles + 1,):
-        raise ValueError(f"reference needs {cycles + 1} edge delays, got {reference.shape}")
+    reference = reference_delays(reference, cycles)
     frequency_noise = per_cycle(frequency_noise, cycles, "frequency_noise")
 
-    generator = np.random.default_rng(parameters.noise_seed)
-    walk = parameters.dco_jitter * generator.standard_normal(cycles) if noise else np.zeros(cycles)
+    walk, drawn, metastable_draws = seeded_draws(parameters, cycles, noise)
     jitter = walk + per_cycle(jitter, cycles, "jitter")
-    drawn = parameters.detector_noise * generator.standard_normal(cycles) if noise else np.zeros(cycles)
     detector_noise = drawn + per_cycle(detector_noise, cycles, "detector_noise")
-    metastable_draws = generator.random(cycles)
 
     requests = np.zeros(cycles, np.int64)
     if selftest_every:
@@ -200,10 +213,7 @@ def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False)
     still one cycle's decay away from the code before that, and the divider
     is placed so that fb meets the edge with start.error.
     """
-    if ratio not in (8, 9, 10):
-        raise ValueError(f"divide ratio {ratio} is not 8, 9 or 10")
-    if cycles < 1:
-        raise ValueError("the run needs at least one cycle")
+    check_run(ratio, cycles)
     if not (0 <= start.band <= 63 and 0 <= start.fine <= 1023 and 0 <= start.fine_last <= 1023):
         raise ValueError(f"band {start.band} or fine {start.fine}, {start.fine_last} is outside the DAC's range")
     if not 0 <= start.integral <= 65535 or not 0 < start.kp <= 63 or start.dec not in (0, 1):
@@ -253,14 +263,9 @@ def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False)
         copy["reading"] = copy["window_reading"] = whole - 2 * ratio
     readings = np.array([whole - 2 * ratio, whole - ratio], np.int64)
 
-    reference = np.zeros(cycles + 1) if reference is None else np.asarray(reference, dtype=np.float64)
-    if reference.shape != (cycles + 1,):
-        raise ValueError(f"reference needs {cycles + 1} edge delays, got {reference.shape}")
+    reference = reference_delays(reference, cycles)
     temperature = per_cycle(parameters.temperature, cycles, "temperature")
-    generator = np.random.default_rng(parameters.noise_seed)
-    walk = parameters.dco_jitter * generator.standard_normal(cycles) if noise else np.zeros(cycles)
-    drawn = parameters.detector_noise * generator.standard_normal(cycles) if noise else np.zeros(cycles)
-    metastable_draws = generator.random(cycles)
+    walk, drawn, metastable_draws = seeded_draws(parameters, cycles, noise)
 
     trace = np.zeros(cycles, TRACE)
     pending = np.full(record["decision_delay"], start.dec, np.int64)
