@@ -173,8 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"dac bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main("dac", main))

@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cocotb"
 RTL = [
@@ -142,11 +144,7 @@ def main():
 
 
 def run():
-    try:
-        return main()
-    except (RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        return 1
+    return spice.bench_main("logic", main, errors=(RuntimeError, subprocess.TimeoutExpired))
 
 
 if __name__ == "__main__":

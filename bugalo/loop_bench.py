@@ -626,8 +626,4 @@ def report(figures):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main("loop", main))

@@ -218,8 +218,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"monitor bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main("monitor", main))

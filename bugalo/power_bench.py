@@ -998,8 +998,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (spice.SimulationError, ValueError) as error:
-        print(f"power bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main("power", lambda: main(sys.argv[1:])))

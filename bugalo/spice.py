@@ -3,7 +3,9 @@ import fcntl
 import json
 import os
 import re
+import resource
 import subprocess
+import sys
 import tempfile
 import time
 from pathlib import Path
@@ -158,3 +160,20 @@ def figures(text):
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice and Icarus included."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def bench_main(name, main, errors=(SimulationError, ValueError)):
+    """Run a bench's main, report its failure on stderr, and print its CPU-seconds either way."""
+    try:
+        code = main()
+    except errors as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        code = 1
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    return code

@@ -255,3 +255,36 @@ def test_dead_claims_are_dropped(tmp_path, monkeypatch):
 
 def test_array_decks_claim_more():
     assert spice.deck_memory_gb("xanalog ref cell0 bugalo_analog\n") > spice.deck_memory_gb("xdetector ref fb dec vpwr 0 detector\n")
+
+
+BUSY_CHILD = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+
+def test_cpu_seconds_count_a_waited_child():
+    import subprocess
+    import sys
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", BUSY_CHILD.format(seconds=0.6)], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.6 <= spent < 1.2
+
+
+def test_bench_main_prints_cpu_seconds_on_success_and_failure(capsys):
+    assert spice.bench_main("test", lambda: 0) == 0
+    assert re.search(r"^cpu_s = \d+\.\d$", capsys.readouterr().out, re.MULTILINE)
+
+    def fails():
+        raise spice.SimulationError("no such deck")
+
+    assert spice.bench_main("test", fails) == 1
+    captured = capsys.readouterr()
+    assert "test bench: no such deck" in captured.err
+    assert re.search(r"^cpu_s = \d+\.\d$", captured.out, re.MULTILINE)
+
+
+def test_bench_main_lets_other_errors_through():
+    def broken():
+        raise KeyError("figure")
+
+    with pytest.raises(KeyError):
+        spice.bench_main("test", broken)
