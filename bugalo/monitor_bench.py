@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,17 +11,24 @@ COSIM = ROOT / "build" / "cosim" / "monitor_cosim.so"
 REFERENCE_PERIOD = 10e-9
 REFERENCE_DELAY = 1e-9
 RESET_RELEASE = 25e-9
-# enable a quarter period before a clock edge, clear of the race at every corner
-ENABLE_PERIODS = 4.75
+# enable half a period before a rising clock edge, clear of the race at every corner
+ENABLE_PERIODS = 4.5
 WINDOW = 1024
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
-# the window is a count of whole cycles, so the steps are set for speed. A
-# sine through the kit inverters gives ck real edges without the breakpoints
-# of a pulse source. With these tolerances a 100 ps step moved the phase edges
-# by up to 45 ps against a 10 ps step at tt, but it converged poorly at ff.
-MAX_STEP = "50p"
-OPTIONS = ".options reltol=1e-2 trtol=20 bypass=1"
+# the clock is a source, so its rate is exact whatever the step. The count
+# over a window only needs every ck edge to clock the prescaler, so 50 steps a
+# cycle are enough here, where a ring deck needs its 12.5 ps for frequency
+STEPS_PER_CYCLE = 50
+
+# ck from the ring near 1.0 GHz at tt rises in about 150 ps and falls in about
+# 100 ps (20 to 80 %, dco deck), so the clean clock has the same ramps
+CLOCK_RISE = 150e-12 / 0.6
+CLOCK_FALL = 100e-12 / 0.6
+CLOCK_IMPEDANCE = 50
+OPTIONS = ".options method=trap reltol=1e-2 trtol=20 klu"
+BYPASS = " bypass=1"
+SAVED = ["v(ck)", "v(ref_cell)", "v(ph0_cell)"]
 
 # lanes and first start edge as in rtl/monitor_cosim.sv
 LANES = 4
@@ -28,7 +36,7 @@ FIRST = 24
 
 # clock delay a rate, which puts the prescaler's wrap (ph0 rising) on the
 # reference edge that lane 0 samples, measured at tt
-RATES = {"0g8": (0.8e9, 14.144e-9), "0g9": (0.9e9, 3.772e-9), "1g0": (1.0e9, 11.445e-9)}
+RATES = {"0g8": (0.8e9, 14.492e-9), "0g9": (0.9e9, 4.077e-9), "1g0": (1.0e9, 11.749e-9)}
 
 LOGIC_INPUTS = ["ref", "rst_n"] + [f"ph{index}" for index in reversed(range(8))]
 REPORT = re.compile(r"^monitor: (start_edge|start_phase|count)(\d+) = (-?\d+)\s*$")
@@ -48,20 +56,25 @@ def wrapped(nodes, suffix=""):
     return "[" + " ".join(node + suffix for node in nodes) + "]"
 
 
-def deck(frequency, delay, supply, stop):
+def deck(frequency, delay, supply, stop, bypass=True):
     period = 1 / frequency
+    step = period / STEPS_PER_CYCLE
     enable = delay + ENABLE_PERIODS * period
-    lines = analog.preamble(f"frequency monitor at {frequency / 1e9:.2f} ghz")
-    lines += [
-        OPTIONS,
+    header, netlist = spice.header_and_netlist()
+    lines = [
+        f"frequency monitor at {frequency / 1e9:.2f} ghz",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {analog.KIT_CELLS}",
+        OPTIONS + (BYPASS if bypass else ""),
+        "vsupply vpwr 0 {vdd}",
 
-        # clock through 50 ohm and two kit inverters
-        f"vclock clock_source 0 sin({{vdd / 2}} {{vdd / 2}} {frequency:.6e} {delay:.6e} 0 -90)",
-        "rclock clock_source clock_in 50",
-        "xclock1 clock_in 0 0 vpwr vpwr clock_b sky130_fd_sc_hd__inv_2",
-        "xclock2 clock_b 0 0 vpwr vpwr ck sky130_fd_sc_hd__inv_4",
+        # clean clock through its source impedance
+        f"vclock clock_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {CLOCK_RISE * 1e12:.1f}p {CLOCK_FALL * 1e12:.1f}p "
+        f"{(period - CLOCK_RISE - CLOCK_FALL) / 2 * 1e12:.3f}p {period * 1e12:.3f}p)",
+        f"rclock clock_source ck {CLOCK_IMPEDANCE}",
         f"venable enable_source 0 pwl(0 0 {enable * 1e12:.1f}p 0 {enable * 1e12 + 50:.1f}p {{vdd}})",
-        "xenable enable_source 0 0 vpwr vpwr en sky130_fd_sc_hd__buf_2",
+        f"xenable enable_source 0 0 vpwr vpwr en {analog.KIT_BUFFER}",
         "xprescaler ck en " + analog.node_list("ph", 8) + " vpwr 0 prescaler",
         f"vreference reference_source 0 pulse(0 {{vdd}} {REFERENCE_DELAY * 1e12:.1f}p 50p 50p 4950p 10n)",
         "rreference reference_source ref 50",
@@ -102,7 +115,8 @@ def deck(frequency, delay, supply, stop):
             f"echo \"wrap_offset{lane} = $&offset{lane}\"",
         ]
     lines += [
-        f".tran 20p {stop:.6e} 0 {MAX_STEP}",
+        ".save " + " ".join(SAVED),
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control",
         "run",
         *measures,
@@ -161,8 +175,16 @@ def worst(figures):
     return name, figures[name]
 
 
-def run_rate(name, frequency, delay, supply, folder):
-    values, log = spice.run(deck(frequency, delay, supply, stop_time()), folder, name=f"monitor_{name}")
+def check_carries(results):
+    """Windows across the carry, which every rate must have."""
+    missing = [name for name, windows in results.items() if not any(window["carry"] for window in windows.values())]
+    if missing:
+        raise spice.SimulationError(f"no window started across the prescaler's carry at {', '.join(missing)}")
+    return sum(window["carry"] for windows in results.values() for window in windows.values())
+
+
+def run_rate(name, frequency, delay, supply, folder, bypass=True):
+    values, log = spice.run(deck(frequency, delay, supply, stop_time(), bypass), folder, name=f"monitor_{name}")
     for key in ["clock_period"] + [f"wrap_offset{lane}" for lane in range(LANES)]:
         if key not in values:
             raise spice.SimulationError(f"{name}: no {key} printed; see {log}")
@@ -184,33 +206,34 @@ def run_rate(name, frequency, delay, supply, folder):
     return windows
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="bugalo.monitor_bench")
+    parser.add_argument("--no-bypass", action="store_true",
+                        help="evaluate every device at every step, to compare the counts with the default run")
+    options = parser.parse_args(arguments)
     folder = dco_bench.work_folder()
     supply = analog.supply()
     if not COSIM.is_file():
         raise spice.SimulationError(f"{COSIM} is missing; run make cosim")
 
-    # one ngspice a rate, two at a time
+    # one ngspice a rate, two at a time, longest first
+    order = sorted(RATES, key=lambda name: -RATES[name][0])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_rate, name, frequency, delay, supply, folder / name)
-                for name, (frequency, delay) in RATES.items()}
-        results = {name: job.result() for name, job in jobs.items()}
+        jobs = {name: pool.submit(run_rate, name, *RATES[name], supply, folder / name, not options.no_bypass)
+                for name in order}
+        results = {name: jobs[name].result() for name in RATES}
 
     errors = {}
-    carries = 0
     for name, windows in results.items():
         for lane, window in windows.items():
             key = f"{name}_lane{lane}"
             errors[key] = window["error_pct"]
-            carries += window["carry"]
             print(f"count_{key} = {window['count']}")
             print(f"true_{key} = {window['true']:.3f}")
             print(f"error_pct_{key} = {window['error_pct']:.4f}")
             print(f"start_phase_{key} = {window['start_phase']}")
             print(f"wrap_offset_ps_{key} = {window['wrap_offset'] * 1e12:.1f}")
-    if carries == 0:
-        raise spice.SimulationError("no window started across the prescaler's carry")
-    print(f"carry_windows = {carries}")
+    print(f"carry_windows = {check_carries(results)}")
     name, value = worst(errors)
     print(f"worst_window: {name}")
     print(f"error_pct = {value:.4f}")

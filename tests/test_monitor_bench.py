@@ -121,3 +121,44 @@ def test_windows_from_a_clean_run(monkeypatch, tmp_path):
     assert windows[0]["error_pct"] == pytest.approx(0.0)
     assert windows[1]["error_pct"] == pytest.approx(100 / 10240)
     assert windows[0]["carry"] and not windows[1]["carry"]
+
+
+def test_deck_runs_a_clean_clock_at_fifty_steps_a_cycle(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    text = monitor_bench.deck(1e9, 2e-9, 1.8, 1e-6)
+    assert "vclock clock_source 0 pulse(0 {vdd} 2000.0p 250.0p 166.7p 291.667p 1000.000p)" in text
+    assert "rclock clock_source ck 50" in text
+    assert ".tran 2.0000e-11 1.000000e-06 0 2.0000e-11" in text
+    slow = monitor_bench.deck(0.8e9, 0.0, 1.8, 1e-6)
+    assert ".tran 2.5000e-11 1.000000e-06 0 2.5000e-11" in slow
+    assert " ck sky130_fd_sc_hd" not in text
+
+
+def test_deck_saves_only_what_it_reads(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    text = monitor_bench.deck(0.9e9, 0.0, 1.8, 1e-6)
+    saves = [line for line in text.splitlines() if line.startswith(".save")]
+    assert saves == [".save v(ck) v(ref_cell) v(ph0_cell)"]
+    read = {name for name in ("ck", "ref_cell", "ph0_cell", "ph1_cell", "en") if f"v({name})=" in text}
+    assert read == {"ck", "ref_cell", "ph0_cell"}
+
+
+def test_bypass_can_be_turned_off(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    assert "bypass=1" in monitor_bench.deck(1e9, 0.0, 1.8, 1e-6)
+    assert "bypass=" not in monitor_bench.deck(1e9, 0.0, 1.8, 1e-6, bypass=False)
+
+
+def test_every_rate_needs_a_window_across_the_carry():
+    carry = {0: {"carry": True}, 1: {"carry": False}}
+    clear = {0: {"carry": False}, 1: {"carry": False}}
+    assert monitor_bench.check_carries({"0g8": carry, "1g0": carry}) == 2
+    with pytest.raises(spice.SimulationError, match="at 1g0"):
+        monitor_bench.check_carries({"0g8": carry, "1g0": clear})
+    with pytest.raises(spice.SimulationError, match="at 0g8$"):
+        monitor_bench.check_carries({"0g8": clear, "1g0": carry})
+    with pytest.raises(spice.SimulationError, match="at 0g8, 1g0"):
+        monitor_bench.check_carries({"0g8": clear, "1g0": clear})
