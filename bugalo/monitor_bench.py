@@ -16,9 +16,9 @@ ENABLE_PERIODS = 4.5
 WINDOW = 1024
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
-# the clock is a source, so its rate is exact whatever the step. The count
-# over a window only needs every ck edge to clock the prescaler, so 50 steps a
-# cycle are enough here, where a ring deck needs its 12.5 ps for frequency
+# the clock is a source, so its rate is exact whatever the step. A window's
+# count needs every ck edge to clock the prescaler, not the 0.1 % of frequency
+# that sets a ring deck's 12.5 ps, so 50 steps a cycle are enough
 STEPS_PER_CYCLE = 50
 
 # ck from the ring near 1.0 GHz at tt rises in about 150 ps and falls in about
@@ -26,6 +26,9 @@ STEPS_PER_CYCLE = 50
 CLOCK_RISE = 150e-12 / 0.6
 CLOCK_FALL = 100e-12 / 0.6
 CLOCK_IMPEDANCE = 50
+
+# bypass moves a ring's frequency, but here it left the counts at 1.0 GHz and
+# ff unchanged against a run without it (doc/failures.rst)
 OPTIONS = ".options method=trap reltol=1e-2 trtol=20 klu"
 BYPASS = " bypass=1"
 SAVED = ["v(ck)", "v(ref_cell)", "v(ph0_cell)"]

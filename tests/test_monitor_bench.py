@@ -162,3 +162,39 @@ def test_every_rate_needs_a_window_across_the_carry():
         monitor_bench.check_carries({"0g8": clear, "1g0": carry})
     with pytest.raises(spice.SimulationError, match="at 0g8, 1g0"):
         monitor_bench.check_carries({"0g8": clear, "1g0": clear})
+
+
+def fake_rates(monkeypatch, tmp_path, errors):
+    calls = []
+
+    def run_rate(name, frequency, delay, supply, folder, bypass=True):
+        calls.append((name, bypass))
+        return {0: {"count": 1, "true": 1.0, "error_pct": errors[name], "start_phase": 0,
+                    "wrap_offset": 0.0, "carry": True}}
+
+    monkeypatch.setattr(monitor_bench, "run_rate", run_rate)
+    monkeypatch.setattr(monitor_bench, "COSIM", tmp_path / "monitor_cosim.so")
+    (tmp_path / "monitor_cosim.so").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return calls
+
+
+def test_main_prints_the_worst_rate_in_either_order(monkeypatch, tmp_path, capsys):
+    fake_rates(monkeypatch, tmp_path, {"0g8": 0.02, "0g9": 0.001, "1g0": 0.01})
+    assert monitor_bench.main([]) == 0
+    assert "error_pct = 0.0200" in capsys.readouterr().out
+    fake_rates(monkeypatch, tmp_path, {"0g8": 0.001, "0g9": 0.01, "1g0": 0.02})
+    monitor_bench.main([])
+    output = capsys.readouterr().out
+    assert "worst_window: 1g0_lane0" in output
+    assert "error_pct = 0.0200" in output
+
+
+def test_bypass_is_turned_off_for_every_rate(monkeypatch, tmp_path):
+    calls = fake_rates(monkeypatch, tmp_path, {"0g8": 0.0, "0g9": 0.0, "1g0": 0.0})
+    monitor_bench.main(["--no-bypass"])
+    assert sorted(calls) == [("0g8", False), ("0g9", False), ("1g0", False)]
+    calls.clear()
+    monitor_bench.main([])
+    assert sorted(calls) == [("0g8", True), ("0g9", True), ("1g0", True)]
