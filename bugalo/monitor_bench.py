@@ -27,8 +27,8 @@ CLOCK_RISE = 150e-12 / 0.6
 CLOCK_FALL = 100e-12 / 0.6
 CLOCK_IMPEDANCE = 50
 
-# bypass moves a ring's frequency, but here it left the counts at 1.0 GHz and
-# ff unchanged against a run without it (doc/failures.rst)
+# bypass moves a ring's frequency, but here it left the counts at 0.8 and
+# 1.0 GHz and ff unchanged against runs without it (doc/failures.rst)
 OPTIONS = ".options method=trap reltol=1e-2 trtol=20 klu"
 BYPASS = " bypass=1"
 SAVED = ["v(ck)", "v(ref_cell)", "v(ph0_cell)"]
