@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, measure, spice
+from . import analog, dco_bench, loop_bench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS_DIRECTORY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -41,17 +41,15 @@ CYCLES = 20
 SETTLE_CYCLES = 2
 RATIO = 10
 TARGET_GHZ = 1.0
-PRESET_KP = 14
+FREQUENCY_TOLERANCE = 0.01
 POWER_WAIT = 16
 LOCK_LIMIT = 20e-6
 LOCKED_BEFORE_WINDOW = 3
 
-# the logic starts from the register defaults, and so does the code search
-PRESETS = (19, 512)
-SEARCH_START = PRESETS
-SEARCH_RUNS = 4
-SEARCH_TOLERANCE = 0.01
-SEARCH_EXPONENT = 0.8
+# characterisation: the search starts at the band the calibration picked at
+# tt in the loop bench, and each wrong guess costs two more dco decks
+START_BAND = 18
+BAND_TRIES = 4
 
 # analog: the ring settles within 30 ns of its enable edge
 ANALOG_SETTLE = 30e-9
@@ -185,7 +183,7 @@ def ps(seconds):
     return int(round(seconds * 1e12))
 
 
-def trace_bench(netlist, band, fine):
+def trace_bench(netlist, band, fine, kp):
     """Gate-level testbench: reset, register writes, a preset start and the limit cycle until lock.
 
     From the first trace period boundary after lock it dumps every cell pin
@@ -218,7 +216,7 @@ def trace_bench(netlist, band, fine):
         lines.append(f"    initial begin #{delay}; forever begin ph[{index}] = 1; #{ps(PRESCALER_PERIOD / 2)}; "
                      f"ph[{index}] = 0; #{ps(PRESCALER_PERIOD / 2)}; end end")
 
-    writes = [(0x04, band), (0x05, fine), (0x06, PRESET_KP), (0x07, POWER_WAIT), (0x00, 0b11)]
+    writes = [(0x04, band), (0x05, fine), (0x06, kp), (0x07, POWER_WAIT), (0x00, 0b11)]
     lines += [
         "    task write(input [5:0] address, input [15:0] data);",
         "        begin",
@@ -436,14 +434,14 @@ def analog_deck(band, fine, top_text, settle=ANALOG_SETTLE, window=ANALOG_WINDOW
 
     meters = ["i(vsupply)"] + [f"i(vmeter_{name})" for name in instances]
     lines += [
-        ".save v(ck) v(fb) v(dec) " + " ".join(meters),
+        ".save v(ck) v(fb) " + " ".join(meters),
         f".tran {analog.MAX_STEP} {stop * 1e9:g}n 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        "wrdata analog.dat v(ck) v(fb) v(dec) " + " ".join(meters),
+        "wrdata analog.dat v(ck) v(fb) " + " ".join(meters),
         ".endc",
         ".end",
     ]
@@ -567,36 +565,11 @@ def logic_deck(header, subckt_path, netlist, states, levels, stop):
     return "\n".join(lines) + "\n"
 
 
-def split_code(code):
-    """(band, fine) of a total code, fine kept near mid-band."""
-    band = int(round((code - analog.BASE_CODE - 512) / analog.BAND_CODE))
-    band = min(max(band, 0), analog.BANDS)
-    fine = int(round(code - analog.BASE_CODE - analog.BAND_CODE * band))
-    return band, min(max(fine, 0), 1023)
-
-
-def next_code(tried, target):
-    """Total code for the target frequency from the runs so far, as a power law through the last two."""
-    if not tried:
-        raise ValueError("no run to search from")
-    if len(tried) == 1:
-        code, frequency = tried[0]
-        exponent = SEARCH_EXPONENT
-    else:
-        (code, frequency), (other_code, other_frequency) = tried[-1], tried[-2]
-        if code == other_code or frequency == other_frequency:
-            raise ValueError(f"the search cannot move from code {code} at {frequency:.4f} GHz")
-        exponent = np.log(frequency / other_frequency) / np.log(code / other_code)
-        if exponent <= 0:
-            raise ValueError(f"the frequency falls with code between {other_code} and {code}")
-    return int(round(code * (target / frequency) ** (1 / exponent)))
-
-
 def analog_run(band, fine, folder, supply, top_text):
     """Frequency, fb count check and supply powers of one analog run."""
     deck, instances, meters = analog_deck(band, fine, top_text)
     spice.run(deck, folder, name="analog")
-    data = measure.read_wrdata(Path(folder) / "analog.dat", ["v(ck)", "v(fb)", "v(dec)"] + meters)
+    data = measure.read_wrdata(Path(folder) / "analog.dat", ["v(ck)", "v(fb)"] + meters)
     start, stop = ANALOG_SETTLE, ANALOG_SETTLE + ANALOG_WINDOW
     frequency = frequency_ghz(data["time"], data["v(ck)"], start, supply)
     ratio = divider_ratio(data["time"], data["v(ck)"], data["v(fb)"], analog.ENABLE_TIME + 10e-9, supply)
@@ -623,22 +596,70 @@ def divider_ratio(time, ck, fb, start, supply):
     return inside / (fb_edges.size - 1)
 
 
-def analog_side(folder, supply):
-    """Search the code for the target frequency; the run that meets it gives the analog power."""
+def analog_side(folder, supply, band, fine):
+    """Supply power of each analog block at the calibrated presets."""
     top_text = (ROOT / "circuits" / "bugalo_analog.spice").read_text()
-    tried = []
-    band, fine = SEARCH_START
-    for attempt in range(SEARCH_RUNS):
-        frequency, powers = analog_run(band, fine, Path(folder) / f"b{band}_f{fine}", supply, top_text)
-        print(f"search: band {band} fine {fine} {frequency:.4f} GHz {powers['analog_mw']:.3f} mW", flush=True)
-        if abs(frequency / TARGET_GHZ - 1) <= SEARCH_TOLERANCE:
-            return band, fine, frequency, powers
-        tried.append((analog.total_code(band, fine), frequency))
-        band, fine = split_code(next_code(tried, TARGET_GHZ))
-        if analog.total_code(band, fine) in [code for code, _ in tried]:
-            break
-    raise spice.SimulationError(f"no code within {SEARCH_TOLERANCE:.1%} of {TARGET_GHZ} GHz after "
-                                f"{len(tried)} runs: {tried}")
+    frequency, powers = analog_run(band, fine, folder, supply, top_text)
+    if abs(frequency / TARGET_GHZ - 1) > FREQUENCY_TOLERANCE:
+        raise spice.SimulationError(f"the analog side runs at {frequency:.4f} GHz at band {band} fine {fine}, "
+                                    f"more than {FREQUENCY_TOLERANCE:.0%} from {TARGET_GHZ} GHz")
+    return frequency, powers
+
+
+def near_codes(band):
+    """The loop bench's near codes: every 256 codes from the band below to two bands above."""
+    near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
+    return [code for code in near if code not in ((band - 1, 256), (band + 2, 512))]
+
+
+def search_band(measured, band, target_ghz):
+    """The band the calibration's search keeps (the highest whose fine 512 runs below the target), or the next guess.
+
+    measured maps (band, fine) to (GHz, mW) and holds the near codes of band.
+    Returns (band, found).
+    """
+    below = measured[(band, 512)][0] < target_ghz
+    above = (band + 1, 512) not in measured or measured[(band + 1, 512)][0] >= target_ghz
+    if below and above:
+        return band, True
+    if not below:
+        if band == 0:
+            raise spice.SimulationError(f"band 0 at fine 512 runs above {target_ghz} GHz")
+        return band - 1, False
+    return band + 1, False
+
+
+def near_table(folder, codes, measured):
+    """dco deck frequencies and powers of the codes not yet in measured, two decks at a time."""
+    def one(code):
+        band, fine = code
+        point = analog.dco_staircase([code], Path(folder) / f"b{band}_f{fine}", dwell=loop_bench.NEAR_MEASURE,
+                                     measure_last=loop_bench.NEAR_MEASURE)[code]
+        return code, (point["frequency_ghz"], point["power_mw"])
+
+    wanted = [code for code in codes if code not in measured]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        measured.update(pool.map(one, wanted))
+    return measured
+
+
+def characterise(folder, target_ghz, band=START_BAND, tries=BAND_TRIES):
+    """The loop bench's near table around the calibration's band, without its coarse staircases.
+
+    The coarse codes only place the near codes. With the search band's near
+    codes measured, the calibration reads the same frequencies wherever it
+    counts near the target, and the band search's trials away from it read
+    the table's flat or rising ends, which give the same decisions.
+    """
+    measured = {}
+    for _ in range(tries):
+        near_table(folder, near_codes(band), measured)
+        dco_bench.Table(measured)
+        band, found = search_band(measured, band, target_ghz)
+        if found:
+            return dco_bench.Table({code: measured[code] for code in near_codes(band)}), band
+    raise spice.SimulationError(f"no band has fine 512 below and the next band's above {target_ghz} GHz "
+                                f"after {tries} tries: {sorted(measured.items())}")
 
 
 def vcd_toggles(text, names):
@@ -745,6 +766,7 @@ def quiet_flop_deck(header, groups, ports):
         lines += [f"vgroup{number} vgroup{number} 0 {{vdd}}", f"xflop{number} " + " ".join(pins) + f" {cell}"]
     saved = [f"i(vgroup{number})" for number in range(len(groups))] + [f"v(q{number})" for number in range(len(groups))]
     lines += [
+        ".save " + " ".join(saved),
         f".tran 5p {QUIET_WINDOW[1] * 1e9:g}n",
         ".control",
         "set wr_singlescale",
@@ -863,11 +885,11 @@ def synthesise(folder):
     return (folder / f"{TOP}.v").read_text(), (folder / "stat.txt").read_text()
 
 
-def gate_level_trace(netlist, netlist_path, folder, band, fine):
+def gate_level_trace(netlist, netlist_path, folder, band, fine, kp):
     """Run the mapped netlist through start-up to lock in Icarus; the start time and flop states."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "power_trace.v").write_text(trace_bench(netlist, band, fine))
+    (folder / "power_trace.v").write_text(trace_bench(netlist, band, fine, kp))
     models = CELLS_DIRECTORY / "verilog"
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "power_trace",
                        "-o", "trace.vvp", "power_trace.v", str(netlist_path),
@@ -904,7 +926,7 @@ def run_lean(deck_text, folder, name, timeout):
             raise spice.SimulationError(f"{folder / name}.sp: {line.strip()}")
 
 
-def logic_side(folder, supply, band, fine, transistors=False):
+def logic_side(folder, supply, synthesis, band, fine, kp, transistors=False):
     """Power of the mapped logic over CYCLES reference cycles in lock, with its cell and flop counts.
 
     By default the kit's Liberty prices the gate-level activity, except for
@@ -914,7 +936,7 @@ def logic_side(folder, supply, band, fine, transistors=False):
     than minutes.
     """
     folder = Path(folder)
-    text, statistics = synthesise(folder / "synthesis")
+    text, statistics = synthesis
     counts, flops = cell_counts(statistics)
     netlist = read_netlist(text)
     kit_text = KIT_NETLIST.read_text()
@@ -922,7 +944,7 @@ def logic_side(folder, supply, band, fine, transistors=False):
     subckt_path = folder / f"{TOP}.spice"
     subckt_path.write_text(spice_subckt(netlist, ports))
     netlist_path = folder / "synthesis" / f"{TOP}.v"
-    start, states = gate_level_trace(netlist, netlist_path, folder / "trace", band, fine)
+    start, states = gate_level_trace(netlist, netlist_path, folder / "trace", band, fine, kp)
     figures = {"logic_cells": sum(counts.values()), "logic_flops": flops, "logic_start_us": start * 1e6}
     header, _ = spice.header_and_netlist()
     if not transistors:
@@ -978,15 +1000,26 @@ def main(arguments):
     if analog.corner_name() != "tt":
         raise spice.SimulationError(f"the power row is held at tt only, not at {analog.corner_name()}")
 
-    # both sides run at once, one ngspice process each
+    # presets from the calibration logic on this bench's own dco decks,
+    # with the synthesis beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        synthesis_job = pool.submit(synthesise, folder / "logic" / "synthesis")
+        table, search = characterise(folder / "dco", TARGET_GHZ)
+        presets = loop_bench.calibrate(table, folder / "calibration", RATIO)
+        synthesis = synthesis_job.result()
+    band, fine, kp = presets["cal_band"], presets["cal_fine"], presets["cal_kp"]
+    print(f"search_band = {search}")
+    for name in ("cal_band", "cal_fine", "cal_kp"):
+        print(f"{name} = {presets[name]}")
+    print(f"table_ghz = {table.frequency(band, fine):.6f}")
+
+    # both sides at the presets, one ngspice process each
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        logic_job = pool.submit(logic_side, folder / "logic", supply, *PRESETS, transistors)
-        analog_job = pool.submit(analog_side, folder / "analog", supply)
-        band, fine, frequency, analog_powers = analog_job.result()
+        logic_job = pool.submit(logic_side, folder / "logic", supply, synthesis, band, fine, kp, transistors)
+        analog_job = pool.submit(analog_side, folder / "analog", supply, band, fine)
+        frequency, analog_powers = analog_job.result()
         logic = logic_job.result()
 
-    print(f"band = {band}")
-    print(f"fine = {fine}")
     print(f"f_ghz = {frequency:.4f}")
     for name, value in analog_powers.items():
         print(f"{name} = {value:.4f}")
@@ -994,6 +1027,11 @@ def main(arguments):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"logic_on_transistors = {int(transistors)}")
     print(f"total_mw = {total_mw(analog_powers, logic):.4f}")
+    if transistors:
+        print("power: total_mw is the analog side and the logic on transistors")
+    else:
+        print("power: total_mw is the analog side on transistors, the logic from the kit's Liberty with the "
+              "run's activity, and its clock-only flops on transistors")
     return 0
 
 

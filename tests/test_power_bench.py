@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from bugalo import analog
+from bugalo import analog, spice
 from bugalo.power_bench import (
     average,
     cell_counts,
+    characterise,
     divider_ratio,
     frequency_ghz,
     input_power_mw,
@@ -12,16 +13,17 @@ from bugalo.power_bench import (
     instance_power,
     internal_nodes,
     kit_ports,
-    next_code,
+    near_codes,
     quiet_flops,
     read_netlist,
     read_sta,
     read_states,
-    split_code,
+    search_band,
     split_top,
     spice_subckt,
     supply_power_mw,
     total_mw,
+    trace_bench,
     vcd_toggles,
 )
 
@@ -157,6 +159,24 @@ def test_average_interpolates_window_edges():
     assert average(time, time / NS, 8 * NS, 9 * NS) == pytest.approx(8.5)
 
 
+def test_average_weights_time_on_a_non_uniform_grid():
+    # 1 mA for 2 ns of every 10 ns, with 1 ps steps on the pulses and 1 ns
+    # steps between them, as a variable step would take them
+    time = []
+    current = []
+    for period in range(10):
+        base = period * 10 * NS
+        pulse = base + np.arange(2.0, 4.0, 0.001) * NS
+        time += [base, base + 1.999 * NS, *pulse, base + 4 * NS, *(base + np.arange(5.0, 10.0) * NS)]
+        current += [0, 0, *np.full(pulse.size, 1e-3), 0, *np.zeros(5)]
+    time.append(100 * NS)
+    current.append(0)
+    assert np.mean(current) > 0.9e-3
+    assert average(time, current, 0, 100 * NS) == pytest.approx(0.2e-3, rel=1e-3)
+    data = {"time": np.array(time), "i(vsupply)": -np.array(current)}
+    assert supply_power_mw(data, "i(vsupply)", 0, 100 * NS, 1.8, sign=-1) == pytest.approx(0.36, rel=1e-3)
+
+
 @pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "does not cover")])
 def test_average_rejects_bad_window(start, stop, message):
     with pytest.raises(ValueError, match=message):
@@ -193,31 +213,86 @@ def test_frequency_rejects_stopped_ring_and_divider():
         divider_ratio(time, ck, np.zeros_like(ck), 5 * NS, 1.8)
 
 
-# code search
+# characterisation
 
-def test_next_code_power_law():
-    def frequency(code):
-        return 1e-4 * code ** 0.7
-
-    first = next_code([(10000, frequency(10000))], frequency(20000))
-    assert first > 10000
-    tried = [(10000, frequency(10000)), (14000, frequency(14000))]
-    assert next_code(tried, frequency(20000)) == pytest.approx(20000, abs=1)
-    assert next_code(list(reversed(tried)), frequency(8000)) == pytest.approx(8000, abs=1)
+def test_near_codes_follow_the_loop_bench():
+    assert near_codes(18) == [(17, 512), (18, 256), (18, 512), (19, 256), (19, 512), (20, 256)]
+    assert near_codes(0) == [(0, 256), (0, 512), (1, 256), (1, 512), (2, 256)]
+    assert near_codes(63) == [(62, 512), (63, 256), (63, 512)]
 
 
-def test_next_code_rejects_falling_frequency():
-    with pytest.raises(ValueError, match="falls"):
-        next_code([(10000, 1.1), (12000, 1.0)], 1.0)
-    with pytest.raises(ValueError, match="no run"):
-        next_code([], 1.0)
+def table_of(frequencies):
+    """(band, fine) to (GHz, mW) for bands at fine 512, with the fine 256 codes in between."""
+    measured = {}
+    for band, frequency in frequencies.items():
+        measured[(band, 512)] = (frequency, 5.0)
+        measured[(band, 256)] = (frequency - 0.005, 5.0)
+    return measured
 
 
-@pytest.mark.parametrize("code", [4096, 14336, 14337, 20000, 36000])
-def test_split_code_round_trip(code):
-    band, fine = split_code(code)
-    assert analog.total_code(band, fine) == code
-    assert 0 <= fine <= 1023 and 0 <= band <= analog.BANDS
+def test_search_band_keeps_the_band_below_the_target():
+    assert search_band(table_of({17: 0.98, 18: 0.99, 19: 1.01}), 18, 1.0) == (18, True)
+    assert search_band(table_of({17: 0.97, 18: 0.98, 19: 0.99}), 18, 1.0) == (19, False)
+    assert search_band(table_of({17: 1.01, 18: 1.02, 19: 1.03}), 18, 1.0) == (17, False)
+
+
+def test_search_band_counts_the_target_itself_as_fast():
+    # the band search clears a trial bit when the count reaches the target
+    assert search_band(table_of({17: 0.99, 18: 1.0, 19: 1.01}), 18, 1.0) == (17, False)
+    assert search_band(table_of({17: 0.98, 18: 0.99, 19: 1.0}), 18, 1.0) == (18, True)
+
+
+def test_search_band_at_the_ends():
+    assert search_band(table_of({62: 0.98, 63: 0.99}), 63, 1.0) == (63, True)
+    with pytest.raises(spice.SimulationError, match="band 0"):
+        search_band(table_of({0: 1.01, 1: 1.02}), 0, 1.0)
+
+
+def linear_dco(runs, slope=2e-5):
+    """dco_staircase stand-in: 1.0 GHz at total code 14000, rising by slope a code."""
+    def staircase(codes, folder, **settings):
+        runs.append(codes[0])
+        code = analog.total_code(*codes[0])
+        return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - 14000), "power_mw": 5.0}}
+    return staircase
+
+
+def test_characterise_moves_to_the_band_below_the_target(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
+    table, band = characterise(tmp_path, 1.0, band=17, tries=4)
+
+    # code 14000 is band 18 fine 688, so band 18 runs below at fine 512 and band 19 above
+    assert band == 18
+    assert list(table.codes) == [analog.total_code(*code) for code in near_codes(18)]
+    assert table.frequency(18, 688) == pytest.approx(1.0)
+    assert len(runs) == len(set(runs)) == 8
+
+
+def test_characterise_from_above(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
+    _, band = characterise(tmp_path, 1.0, band=20, tries=4)
+    assert band == 18 and len(runs) == 10
+
+
+def test_characterise_fails_after_its_tries(tmp_path, monkeypatch):
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco([]))
+    with pytest.raises(spice.SimulationError, match="after 2 tries"):
+        characterise(tmp_path, 1.0, band=12, tries=2)
+
+
+def test_characterise_rejects_a_falling_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco([], slope=-2e-5))
+    with pytest.raises(spice.SimulationError, match="not monotonic"):
+        characterise(tmp_path, 1.0, band=18)
+
+
+def test_trace_writes_the_calibrated_presets():
+    text = trace_bench(read_netlist(NETLIST), 19, 428, 20)
+    assert "write(6'h04, 16'd19);" in text
+    assert "write(6'h05, 16'd428);" in text
+    assert "write(6'h06, 16'd20);" in text
 
 
 # analog top and stimulus
