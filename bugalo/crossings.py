@@ -223,26 +223,40 @@ def decision(levels, late):
 
 
 def nbias_gate_units(netlist_text, cells=("band_dac", "dco_core")):
-    """Gate area on nbias inside cells, counted in DAC unit devices (w=0.5, l=4)."""
-    area, inside = 0.0, None
-    for line in netlist_text.splitlines():
+    """Gate area on nbias inside cells and the subcircuits they hold, counted in DAC unit devices (w=0.5, l=4)."""
+    subcircuits, inside = {}, None
+    for line in netlist_text.replace("\n+", " ").splitlines():
         tokens = line.split()
         if not tokens:
             continue
         if tokens[0].lower() == ".subckt":
-            inside = tokens[1] if tokens[1] in cells else None
+            inside = tokens[1]
+            subcircuits[inside] = ([token for token in tokens[2:] if "=" not in token], [])
         elif tokens[0].lower() == ".ends":
             inside = None
-        elif inside and tokens[0][0] in "xX" and len(tokens) > 5 and tokens[2] == "nbias" \
-                and "fet" in tokens[5]:
+        elif inside and tokens[0][0] in "xX":
+            subcircuits[inside][1].append(line)
+
+    def area(cell, node):
+        total = 0.0
+        for line in subcircuits[cell][1]:
+            nodes = [token for token in line.split()[1:] if "=" not in token]
             parameters = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-            if "w" not in parameters or "l" not in parameters:
-                raise ValueError(f"nbias_gate_units: no w or l on {tokens[0]} in {inside}")
             # the kit's mult only restates m for the mismatch term, so m alone counts
-            area += float(parameters["w"]) * float(parameters["l"]) * float(parameters.get("m", 1))
-    if area == 0:
+            count = float(parameters.get("m", 1))
+            if nodes[-1] in subcircuits:
+                ports = subcircuits[nodes[-1]][0]
+                total += count * sum(area(nodes[-1], port) for port, pin in zip(ports, nodes[:-1]) if pin == node)
+            elif len(nodes) > 4 and nodes[1] == node and "fet" in nodes[4]:
+                if "w" not in parameters or "l" not in parameters:
+                    raise ValueError(f"nbias_gate_units: no w or l on {line.split()[0]} in {cell}")
+                total += float(parameters["w"]) * float(parameters["l"]) * count
+        return total
+
+    area_um2 = sum(area(cell, "nbias") for cell in cells if cell in subcircuits)
+    if area_um2 == 0:
         raise ValueError(f"nbias_gate_units: no device gate on nbias in {', '.join(cells)}")
-    return int(round(area / UNIT_GATE_AREA))
+    return int(round(area_um2 / UNIT_GATE_AREA))
 
 
 # decks

@@ -182,6 +182,22 @@ def test_nbias_gate_units_counts_area_on_nbias_only():
         crossings.nbias_gate_units(netlist, cells=("divider",))
 
 
+def test_nbias_gate_units_counts_the_cells_of_a_subcircuit():
+    netlist = "\n".join([
+        ".subckt unit line gate vss",
+        "Xsrc tail gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8",
+        "Xon out line tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        ".ends unit",
+        ".subckt band_dac cell0 cell1",
+        "+ nbias vss",
+        "Xcell0 cell0 nbias vss unit",
+        "Xcell1 cell1 nbias vss unit m=3",
+        "Xspare cell0 bias2 vss unit m=5",
+        ".ends band_dac",
+    ])
+    assert crossings.nbias_gate_units(netlist, cells=("band_dac",)) == 32
+
+
 # decks
 
 def test_header_names_the_crossing_files(tmp_path):
