@@ -1,5 +1,6 @@
 import os
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -80,19 +81,195 @@ def driven_lines():
 RECEIVED_LINES = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in range(8)]
 
 
-def analog_top(driven=None):
+class Group(NamedTuple):
+    """Array cells that share one line, run as one instance of band_dac's cell."""
+    line: str
+    cells: tuple
+
+
+def array_groups(keys, alone=()):
+    """band_dac's cells grouped by the waveform of their lines.
+
+    keys holds one hashable key a cell, equal where two lines carry the same
+    waveform (a level, or the levels of a schedule). Each run of neighbouring
+    cells with one key becomes one group on a line named cellsAtoB, and a
+    cell of its own keeps its line cellN. Cells in alone always stay on
+    their own.
+    """
+    keys = list(keys)
+    if len(keys) != CELLS:
+        raise ValueError(f"array_groups needs one key for each of the {CELLS} array cells, got {len(keys)}")
+    alone = set(alone)
+    if not alone <= set(range(CELLS)):
+        raise ValueError(f"array_groups: no array cell {sorted(alone - set(range(CELLS)))}")
+    runs = []
+    for index, key in enumerate(keys):
+        if index in alone or not runs or runs[-1][0] in alone or keys[runs[-1][0]] != key:
+            runs.append([index])
+        else:
+            runs[-1].append(index)
+    return [Group(f"cell{run[0]}" if len(run) == 1 else f"cells{run[0]}to{run[-1]}", tuple(run)) for run in runs]
+
+
+def grouped_lines(groups):
+    """driven_lines() with the array cells' lines replaced by the groups' lines."""
+    return [group.line for group in groups] + driven_lines()[CELLS:]
+
+
+def grouped_levels(levels, groups):
+    """A level a line, as from code_levels, moved onto the groups' lines."""
+    moved = {}
+    for group in groups:
+        values = {levels[f"cell{index}"] for index in group.cells}
+        if len(values) != 1:
+            raise ValueError(f"the cells of {group.line} are not at one level")
+        moved[group.line] = values.pop()
+    moved.update((node, level) for node, level in levels.items() if not node.startswith("cell"))
+    return moved
+
+
+def read_subcircuit(text, name):
+    """Ports and body lines of subcircuit name, continuations joined and comments dropped."""
+    header, body = None, []
+    for line in text.replace("\n+", " ").splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if header is None:
+            if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+                header = tokens[2:]
+        elif tokens[0].lower() == ".ends":
+            return header, body
+        else:
+            body.append(" ".join(tokens))
+    raise ValueError(f"no complete subcircuit {name} in the netlist")
+
+
+def instance_nodes(tokens):
+    """An instance line's nodes and model, without its name and parameters."""
+    return [token for token in tokens[1:] if "=" not in token]
+
+
+def grouped_dac(groups, netlist_text=None):
+    """Subcircuit band_dac_grouped: band_dac with one instance of its array cell a group.
+
+    band_dac's own devices and loads are read from the sign-off netlist
+    ($SIGNOFF_NETLIST) as they stand, and each group's instance is the line
+    of its first cell with that cell's line moved onto the group's and m set
+    to the group's size. Its ports are the groups' lines, then band_dac's
+    ports after the cells (nbias iband vdd vss).
+    """
+    if netlist_text is None:
+        netlist_text = spice.header_and_netlist()[1].read_text()
+    ports, body = read_subcircuit(netlist_text, "band_dac")
+    cell_ports = [f"cell{index}" for index in range(CELLS)]
+    if ports[:CELLS] != cell_ports:
+        raise ValueError(f"band_dac's first {CELLS} ports are not cell0 to cell{CELLS - 1}")
+    covered = sorted(index for group in groups for index in group.cells)
+    if covered != list(range(CELLS)):
+        raise ValueError("the groups do not hold every array cell exactly once")
+
+    # each cell must be one instance, wired like every other but for its line
+    owner = {port: index for index, port in enumerate(cell_ports)}
+    shared, cells = [], {}
+    for line in body:
+        tokens = line.split()
+        touched = {owner[node] for node in instance_nodes(tokens) if node in owner}
+        if len(touched) > 1 or touched & set(cells):
+            raise ValueError(f"band_dac: {tokens[0]} is not one cell's only line, the array cannot be grouped")
+        if touched:
+            cells[touched.pop()] = tokens
+        else:
+            shared.append(line)
+    if sorted(cells) != list(range(CELLS)):
+        raise ValueError("band_dac: some array cells have no line of their own")
+    pattern = {" ".join("LINE" if token == f"cell{index}" else token for token in tokens[1:])
+               for index, tokens in cells.items()}
+    if len(pattern) != 1:
+        raise ValueError("band_dac's array cells are not wired alike, the array cannot be grouped")
+
+    lines = [f".subckt band_dac_grouped {' '.join(group.line for group in groups)} {' '.join(ports[CELLS:])}"]
+    lines += shared
+    for group in groups:
+        tokens = cells[group.cells[0]]
+        if len(group.cells) == 1:
+            lines.append(" ".join(tokens))
+            continue
+        count = len(group.cells)
+        fields = [tokens[0][0] + group.line]
+        for token in tokens[1:]:
+            if token == f"cell{group.cells[0]}":
+                token = group.line
+            elif token.lower().startswith("m="):
+                count *= int(token[2:])
+                continue
+            fields.append(token)
+        lines.append(" ".join(fields) + f" m={count}")
+    lines.append(".ends band_dac_grouped")
+    return "\n".join(lines) + "\n"
+
+
+def grouped_top(groups, top_text=None, name="bugalo_analog", netlist_text=None):
+    """The analog top's subcircuit name with band_dac grouped, as subcircuit NAME_grouped.
+
+    top_text is the top's text, circuits/bugalo_analog.spice unless given,
+    so a rewritten top (such as one with a supply port a block) can be
+    grouped too. The top's ports that fed band_dac's cells give way to the
+    groups' lines, and everything else stays as written. Returns the text of
+    band_dac_grouped and NAME_grouped.
+    """
+    if top_text is None:
+        top_text = (ROOT / "circuits" / "bugalo_analog.spice").read_text()
+    ports, body = read_subcircuit(top_text, name)
+    dacs = [index for index, line in enumerate(body)
+            if line[0] in "xX" and instance_nodes(line.split())[-1] == "band_dac"]
+    if len(dacs) != 1:
+        raise ValueError(f"{name} holds {len(dacs)} instances of band_dac, not one")
+    tokens = body[dacs[0]].split()
+    nodes = instance_nodes(tokens)
+    fed = nodes[:CELLS]
+    if not set(fed) <= set(ports):
+        raise ValueError(f"{name}: band_dac's cell lines are not all ports")
+    for index, line in enumerate(body):
+        if index != dacs[0] and set(line.split()[1:]) & set(fed):
+            raise ValueError(f"{name}: {line.split()[0]} shares a cell line with band_dac")
+    where = min(ports.index(node) for node in fed)
+    kept = [port for port in ports if port not in fed]
+    header = kept[:where] + [group.line for group in groups] + kept[where:]
+    dac = [tokens[0]] + [group.line for group in groups] + nodes[CELLS:-1] + ["band_dac_grouped"]
+    lines = [f".subckt {name}_grouped " + " ".join(header)]
+    lines += [" ".join(dac) if index == dacs[0] else line for index, line in enumerate(body)]
+    lines.append(f".ends {name}_grouped")
+    return grouped_dac(groups, netlist_text) + "\n".join(lines) + "\n"
+
+
+def analog_top(driven=None, groups=None, define=True):
     """The whole analog side with its kit drivers, receivers and loads, shared by every deck.
 
     Each driven line X comes from a kit inverter whose input is X_a, and each
     received line X goes into a kit inverter whose output is X_cell.
+
+    With groups (from array_groups) band_dac runs grouped: the instance is of
+    bugalo_analog_grouped, the groups' lines take the place of cell0 to
+    cell503, the default driven lines follow the groups (grouped_lines), and
+    a group's kit driver carries m = its size. The grouped subcircuits are
+    defined inline unless define is False, for a caller that groups a
+    rewritten top of its own with grouped_top (the power bench's split top,
+    for example: grouped_top(groups, split_text, "bugalo_analog_split")).
     """
-    driven = driven_lines() if driven is None else driven
-    lines = [f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {KIT_INVERTER}" for node in driven]
+    sizes = {group.line: len(group.cells) for group in groups or ()}
+    if driven is None:
+        driven = driven_lines() if groups is None else grouped_lines(groups)
+    lines = grouped_top(groups).splitlines() if groups is not None and define else []
+    for node in driven:
+        scale = f" m={sizes[node]}" if sizes.get(node, 1) > 1 else ""
+        lines.append(f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {KIT_INVERTER}{scale}")
     lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {KIT_INVERTER}" for node in RECEIVED_LINES]
+    cells = node_list("cell", CELLS) if groups is None else " ".join(group.line for group in groups)
     lines += [
-        "xanalog ref " + node_list("cell", CELLS) + " " + node_list("fine", FINE_BITS)
+        "xanalog ref " + cells + " " + node_list("fine", FINE_BITS)
         + " bias_en dco_en presc_en div_rst n0 n1 dec fb " + node_list("ph", 8)
-        + " ck clk_out vpwr 0 bugalo_analog",
+        + " ck clk_out vpwr 0 " + ("bugalo_analog" if groups is None else "bugalo_analog_grouped"),
         "clink clk_out 0 0.5p",
     ]
     return lines
@@ -103,15 +280,30 @@ def code_levels(band, fine, ratio=10):
                     + [(ratio - 8) & 1, (ratio - 8) >> 1]))
 
 
-def static_drive(band, fine, ratio=10, step=None, schedule=()):
+def code_changes(band, fine, ratio=10, step=None, schedule=()):
+    """The levels of every driven line at the start and after each change, with the changes' times."""
+    changes = [(step[2], step[0], step[1])] if step else list(schedule)
+    levels = [code_levels(band, fine, ratio)] + [code_levels(b, f, ratio) for _, b, f in changes]
+    return [time for time, _, _ in changes], levels
+
+
+def schedule_groups(band, fine, step=None, schedule=()):
+    """Array groups of a dco deck: cells whose lines follow one waveform over the schedule share an instance."""
+    _, levels = code_changes(band, fine, step=step, schedule=schedule)
+    return array_groups([tuple(level[f"cell{index}"] for level in levels) for index in range(CELLS)])
+
+
+def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None):
     """Codes with bias and prescaler on and divider in reset, and the ring started by an edge.
 
     The code lines come straight from sources, which at DC gives the levels
     of the kit drivers in the loop deck at a fraction of the cost. step is
     one (band, fine, time) change; schedule is a list of (time, band, fine).
+    With groups, each group's line takes one source.
     """
-    changes = [(step[2], step[0], step[1])] if step else list(schedule)
-    levels = [code_levels(band, fine, ratio)] + [code_levels(b, f, ratio) for _, b, f in changes]
+    times, levels = code_changes(band, fine, ratio, step, schedule)
+    if groups is not None:
+        levels = [grouped_levels(level, groups) for level in levels]
     lines = []
     for node in levels[0]:
         if node == "dco_en":
@@ -120,7 +312,7 @@ def static_drive(band, fine, ratio=10, step=None, schedule=()):
             lines.append(f"v{node} {node} 0 {{vdd*{levels[0][node]}}}")
             continue
         points = [f"0 {{vdd*{levels[0][node]}}}"]
-        for (time, _, _), before, after in zip(changes, levels, levels[1:]):
+        for time, before, after in zip(times, levels, levels[1:]):
             if before[node] != after[node]:
                 points.append(f"{time * 1e9:.3f}n {{vdd*{before[node]}}} {time * 1e9 + 0.05:.3f}n {{vdd*{after[node]}}}")
         lines.append(f"v{node} {node} 0 pwl(" + " ".join(points) + ")")
@@ -130,12 +322,15 @@ def static_drive(band, fine, ratio=10, step=None, schedule=()):
     return lines
 
 
-def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=()):
+def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=(), grouped=True):
+    """The dco characterisation deck; grouped=False keeps every array cell on its own line."""
     stop_ns = settle_ns + window_ns
+    groups = schedule_groups(band, fine, step, schedule) if grouped else None
     lines = preamble(f"dco characterisation band {band} fine {fine}")
-    lines += static_drive(band, fine, step=step, schedule=schedule)
-    lines += analog_top(driven=["dco_en"])
+    lines += static_drive(band, fine, step=step, schedule=schedule, groups=groups)
+    lines += analog_top(driven=["dco_en"], groups=groups)
     lines += [
+        ".save " + " ".join(DCO_VECTORS),
         f".tran {max_step} {stop_ns}n 0 {max_step}",
         ".control",
         "set wr_singlescale",
@@ -176,10 +371,10 @@ def first_edge(data_path):
     return float(rising[0])
 
 
-def dco_step(band, fine, later_fine, step_time, stop, folder):
+def dco_step(band, fine, later_fine, step_time, stop, folder, grouped=True):
     """A fine-code step at step_time: the record, the step's time constant and the frequency it settles to."""
     deck = dco_deck(band, fine, settle_ns=step_time * 1e9, window_ns=(stop - step_time) * 1e9,
-                    step=(band, later_fine, step_time))
+                    step=(band, later_fine, step_time), grouped=grouped)
     spice.run(deck, folder, name=f"dco_step_b{band}_f{fine}_{later_fine}")
     record = Path(folder) / "ck.dat"
     data = measure.read_wrdata(record, DCO_VECTORS)
@@ -188,7 +383,7 @@ def dco_step(band, fine, later_fine, step_time, stop, folder):
     return {"record": record, "tau": tau, "stepped_ghz": stepped / 1e9}
 
 
-def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN):
+def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN, grouped=True):
     """The DCO's figures at each (band, fine) of codes, held one after another in one run.
 
     The first code is held for settle + measure_last after the enable edge,
@@ -198,7 +393,8 @@ def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, 
     starts = [0.0] + [settle + measure_last + index * dwell for index in range(len(codes) - 1)]
     stop = starts[-1] + (dwell if len(codes) > 1 else settle + measure_last)
     schedule = [(start, band, fine) for start, (band, fine) in zip(starts[1:], codes[1:])]
-    deck = dco_deck(*codes[0], settle_ns=settle * 1e9, window_ns=(stop - settle) * 1e9, schedule=schedule)
+    deck = dco_deck(*codes[0], settle_ns=settle * 1e9, window_ns=(stop - settle) * 1e9, schedule=schedule,
+                    grouped=grouped)
     name = "staircase_" + "_".join(f"b{band}f{fine}" for band, fine in codes[:2])
     spice.run(deck, folder, name=name)
     ends = starts[1:] + [stop]

@@ -73,6 +73,132 @@ def test_top_cells_sit_in_the_fine_dac():
     assert analog.fine_bits(62, 1023)[6:] == [1] * 7 + [0] * 8
 
 
+# grouped array
+
+BAND_DAC = (analog.ROOT / "circuits" / "band_dac.spice").read_text()
+
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(BAND_DAC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return path
+
+
+def instance(lines, name):
+    found = [line for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_groups_follow_runs_of_one_waveform():
+    keys = [1] * 10 + [(0, 1)] * 3 + [0] * 491
+    groups = analog.array_groups(keys)
+    assert [(group.line, len(group.cells)) for group in groups] == [
+        ("cells0to9", 10), ("cells10to12", 3), ("cells13to503", 491)]
+    alone = analog.array_groups(keys, alone=(9, 10))
+    assert [group.line for group in alone] == ["cells0to8", "cell9", "cell10", "cells11to12", "cells13to503"]
+    assert analog.array_groups([1] * 503 + [0])[-1] == analog.Group("cell503", (503,))
+
+
+def test_groups_need_a_key_for_every_cell():
+    with pytest.raises(ValueError, match="one key for each"):
+        analog.array_groups([1] * 503)
+    with pytest.raises(ValueError, match="no array cell"):
+        analog.array_groups([1] * 504, alone=(504,))
+
+
+def test_grouped_dac_keeps_the_shared_devices_and_sums_the_cells():
+    groups = analog.array_groups([1] * 158 + [(0, 1)] + [0] * 345)
+    text = analog.grouped_dac(groups, BAND_DAC)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt band_dac_grouped cells0to157 cell158 cells159to503 nbias iband vdd vss"
+    assert lines[-1] == ".ends band_dac_grouped"
+    full = analog.read_subcircuit(BAND_DAC, "band_dac")[1]
+    shared = [line for line in full if not line.startswith("Xcell")]
+    assert len(shared) == 13 and all(line in lines for line in shared)
+    assert instance(lines, "Xcells0to157") == "Xcells0to157 cells0to157 nbias iband dump vdd vss band_dac_cell m=158"
+    assert instance(lines, "Xcell158") == "Xcell158 cell158 nbias iband dump vdd vss band_dac_cell"
+    assert instance(lines, "Xcells159to503").endswith(" m=345")
+    assert len(lines) == len(shared) + 3 + 2
+
+
+def test_grouped_dac_follows_a_change_to_the_netlist():
+    changed = BAND_DAC.replace("nfet_03v3_nvt w=10 ", "nfet_03v3_nvt w=12 ")
+    assert changed != BAND_DAC
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    assert "Xfollow vdd sensedump dump vss sky130_fd_pr__nfet_03v3_nvt w=12 " in analog.grouped_dac(groups, changed)
+
+
+def test_grouped_dac_refuses_cells_that_differ_or_are_missing():
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    odd = BAND_DAC.replace("Xcell200 cell200 nbias iband dump ", "Xcell200 cell200 nbias iband spare ")
+    with pytest.raises(ValueError, match="not wired alike"):
+        analog.grouped_dac(groups, odd)
+    flat = BAND_DAC.replace("Xcell7 cell7 nbias", "Xcell7 cell7 cell8 nbias")
+    with pytest.raises(ValueError, match="only line"):
+        analog.grouped_dac(groups, flat)
+    with pytest.raises(ValueError, match="every array cell"):
+        analog.grouped_dac(groups[:1], BAND_DAC)
+    with pytest.raises(ValueError, match="no complete subcircuit band_dac"):
+        analog.grouped_dac(groups, BAND_DAC.replace(".ends band_dac\n", ""))
+
+
+def test_grouped_top_changes_only_the_array():
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    text = analog.grouped_top(groups, netlist_text=BAND_DAC)
+    ports, body = analog.read_subcircuit(text, "bugalo_analog_grouped")
+    top_ports, top_body = analog.read_subcircuit((analog.ROOT / "circuits" / "bugalo_analog.spice").read_text(),
+                                             "bugalo_analog")
+    assert ports == ["ref", "cells0to99", "cells100to503"] + top_ports[1 + analog.CELLS:]
+    assert [line for line in body if not line.startswith("xband_dac ")] == [
+        line for line in top_body if not line.startswith("xband_dac ")]
+    assert instance(body, "xband_dac") == ("xband_dac cells0to99 cells100to503 nbias iband supply ground "
+                                           "band_dac_grouped")
+    assert analog.read_subcircuit(text, "band_dac_grouped")[0][:2] == ["cells0to99", "cells100to503"]
+
+
+def test_analog_top_scales_a_groups_driver(netlist):
+    groups = analog.array_groups([1] * 100 + [(0, 1)] * 8 + [0] * 396)
+    lines = analog.analog_top(driven=["cells100to107", "dco_en"], groups=groups)
+    assert "xout_cells100to107 cells100to107_a 0 0 vpwr vpwr cells100to107 sky130_fd_sc_hd__inv_1 m=8" in lines
+    assert "xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en sky130_fd_sc_hd__inv_1" in lines
+    assert lines[-2].startswith("xanalog ref cells0to99 cells100to107 cells108to503 fine0 ")
+    assert lines[-2].endswith(" bugalo_analog_grouped")
+    drivers = [line for line in analog.analog_top(groups=groups) if line.startswith("xout_")]
+    assert len(drivers) == 3 + analog.FINE_BITS + 6
+
+
+def test_dco_deck_groups_the_array_by_schedule(netlist):
+    schedule = [(40e-9, 0, 1023), (62e-9, 1, 0), (84e-9, 1, 1023)]
+    lines = analog.dco_deck(0, 0, schedule=schedule).splitlines()
+    sources = [line.split()[0] for line in lines if line.startswith("vcell")]
+    assert sources == ["vcells0to7", "vcells8to14", "vcells15to22", "vcells23to503"]
+    assert instance(lines, "vcells8to14").count("n {vdd*") == 6
+    assert instance(lines, "vcells23to503") == "vcells23to503 cells23to503 0 {vdd*0}"
+    assert instance(lines, "Xcells8to14").endswith(" band_dac_cell m=7")
+    assert ".save " + " ".join(analog.DCO_VECTORS) in lines
+    assert lines[lines.index(".save " + " ".join(analog.DCO_VECTORS)) + 1].startswith(".tran")
+
+    full = analog.dco_deck(0, 0, schedule=schedule, grouped=False).splitlines()
+    assert len([line for line in full if line.startswith("vcell")]) == analog.CELLS
+    assert instance(full, "vcell9") == instance(lines, "vcells8to14").replace("cells8to14", "cell9")
+    assert not any("band_dac_grouped" in line for line in full)
+
+
+def test_dco_step_moves_one_cell_alone(netlist):
+    band, fine = 19, 428
+    top = analog.array_index(band, fine)
+    lines = analog.dco_deck(band, fine, step=(band, fine + 64, 45e-9)).splitlines()
+    assert [line.split()[0] for line in lines if line.startswith("vcell")] == [
+        f"vcells0to{top - 1}", f"vcell{top}", f"vcells{top + 1}to503"]
+    assert instance(lines, f"vcell{top}") == (f"vcell{top} cell{top} 0 "
+                                              "pwl(0 {vdd*0} 45.000n {vdd*0} 45.050n {vdd*1})")
+
+
 def measured(points):
     return {point: (frequency, 1.0) for point, frequency in points.items()}
 
