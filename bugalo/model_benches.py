@@ -315,33 +315,48 @@ DAC_STEP_STOP = 420e-9
 DAC_STEP_MAX = "500p"
 
 
-def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_STOP, header=None):
-    """bias, band_dac and dco_core with the ring off, array cells stepped by pwl lines."""
+def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_STOP, header=None, grouped=True):
+    """bias, band_dac and dco_core with the ring off, array cells stepped by pwl lines.
+
+    The cells of one step move together, so grouped runs each step's cells,
+    and those held on or off, as one instance of the array cell.
+    """
     # no ring runs here, and trap rings sample to sample on the source currents at long steps
     lines = block_preamble("band dac current and nbias after code steps", header, method="gear")
     lines += ["vbias_en bias_en 0 {vdd}", "vdco_en dco_en 0 0"]
     first = start
-    switched = {}
-    for _, count, time in steps:
-        for cell in range(first, first + count):
-            switched[cell] = time
+    step_of = {}
+    for index, (_, count, _) in enumerate(steps):
+        step_of.update((cell, index) for cell in range(first, first + count))
         first += count
     if first > analog.CELLS:
         raise ValueError(f"the steps need array cells up to {first - 1}, band_dac has {analog.CELLS}")
-    for cell in range(analog.CELLS):
-        if cell in switched:
-            time = switched[cell] * 1e9
-            lines.append(f"vcell{cell} cell{cell} 0 dc 0 pwl(0 0 {time:.3f}n 0 {time + 0.05:.3f}n {supply:g})")
+    keys = [("step", step_of[cell]) if cell in step_of else cell < start for cell in range(analog.CELLS)]
+    if grouped:
+        groups = analog.array_groups(keys)
+    else:
+        groups = [analog.Group(f"cell{cell}", (cell,)) for cell in range(analog.CELLS)]
+    for group in groups:
+        cell = group.cells[0]
+        if cell in step_of:
+            time = steps[step_of[cell]][2] * 1e9
+            lines.append(f"v{group.line} {group.line} 0 dc 0 pwl(0 0 {time:.3f}n 0 {time + 0.05:.3f}n {supply:g})")
         else:
-            lines.append(f"vcell{cell} cell{cell} 0 {supply if cell < start else 0:g}")
+            lines.append(f"v{group.line} {group.line} 0 {supply if cell < start else 0:g}")
     lines += [f"vfine{index} fine{index} 0 0" for index in range(analog.FINE_BITS)]
+    lines += ["xbias bias_en nbias vpwr 0 bias"]
+    if grouped:
+        lines += analog.grouped_dac(groups).splitlines()
+        lines.append("xband_dac " + " ".join(group.line for group in groups)
+                     + " nbias dac_iband vpwr 0 band_dac_grouped")
+    else:
+        lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xbias bias_en nbias vpwr 0 bias",
-        "xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
         "cw_iband iband 0 20f",
+        ".save i(vdac) v(nbias) v(iband)",
         f".tran {DAC_STEP_MAX} {stop * 1e9:.1f}n 0 {DAC_STEP_MAX}",
         ".control",
         "set wr_singlescale",
@@ -351,18 +366,16 @@ def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_S
         "wrdata dac_step.dat i(vdac) v(nbias) v(iband)",
     ]
     # each step's settled current from an operating point, because the tail outlasts the record
-    first = start
-    for index, (_, count, _) in enumerate(steps):
-        lines += [f"alter vcell{cell} dc={supply:g}" for cell in range(first, first + count)]
-        first += count
+    for index in range(len(steps)):
+        lines += [f"alter v{group.line} dc={supply:g}" for group in groups if step_of.get(group.cells[0]) == index]
         lines += ["op", f"let final_current_{index} = i(vdac)", f"print final_current_{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_steps(folder, header=None):
+def dac_steps(folder, header=None, grouped=True):
     """The dac's current into the mirror and nbias after each step of DAC_STEPS."""
-    deck = dac_step_deck(analog.supply(), header=header)
+    deck = dac_step_deck(analog.supply(), header=header, grouped=grouped)
     # 2.1 GB resident measured for the array decks
     values, _ = spice.run(deck, folder, name="dac_steps", memory_gb=ARRAY_DECK_GB)
     data = measure.read_wrdata(Path(folder) / "dac_step.dat", ["i(vdac)", "v(nbias)", "v(iband)"])

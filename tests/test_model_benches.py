@@ -16,7 +16,7 @@ def corner(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
+    netlist.write_text((analog.ROOT / "circuits" / "band_dac.spice").read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -135,7 +135,8 @@ def test_step_deck_turns_on_dco_cores_first_array_cell(corner):
 
 
 def test_dac_step_deck_steps_cells_in_order(corner):
-    deck = model_benches.dac_step_deck(1.8, start=4, steps=(("small", 2, 10e-9), ("large", 3, 50e-9)), stop=90e-9)
+    deck = model_benches.dac_step_deck(1.8, start=4, steps=(("small", 2, 10e-9), ("large", 3, 50e-9)), stop=90e-9,
+                                       grouped=False)
     lines = deck.splitlines()
     assert "vcell3 cell3 0 1.8" in lines and "vcell9 cell9 0 0" in lines
     assert "vcell4 cell4 0 dc 0 pwl(0 0 10.000n 0 10.050n 1.8)" in lines
@@ -143,6 +144,7 @@ def test_dac_step_deck_steps_cells_in_order(corner):
     assert "vcell6 cell6 0 dc 0 pwl(0 0 50.000n 0 50.050n 1.8)" in lines
     assert "vcell8 cell8 0 dc 0 pwl(0 0 50.000n 0 50.050n 1.8)" in lines
     assert "vdac iband dac_iband 0" in lines and "vdco_en dco_en 0 0" in lines
+    assert ".save i(vdac) v(nbias) v(iband)" in lines
     # settled currents from operating points after the record, the second with every stepped cell on
     ops = [index for index, line in enumerate(lines) if line == "op"]
     assert len(ops) == 2
@@ -152,6 +154,21 @@ def test_dac_step_deck_steps_cells_in_order(corner):
                    for line in lines)
     with pytest.raises(ValueError, match="band_dac has 504"):
         model_benches.dac_step_deck(1.8, start=400, steps=(("band32", 256, 1e-9),))
+
+
+def test_grouped_dac_step_deck_moves_each_step_on_one_line(corner):
+    deck = model_benches.dac_step_deck(1.8, start=4, steps=(("small", 2, 10e-9), ("large", 3, 10e-9)), stop=90e-9)
+    lines = deck.splitlines()
+    sources = [line for line in lines if line.startswith("vcell")]
+    assert sources == ["vcells0to3 cells0to3 0 1.8",
+                       "vcells4to5 cells4to5 0 dc 0 pwl(0 0 10.000n 0 10.050n 1.8)",
+                       "vcells6to8 cells6to8 0 dc 0 pwl(0 0 10.000n 0 10.050n 1.8)",
+                       "vcells9to503 cells9to503 0 0"]
+    assert "xband_dac cells0to3 cells4to5 cells6to8 cells9to503 nbias dac_iband vpwr 0 band_dac_grouped" in lines
+    assert "Xcells6to8 cells6to8 nbias iband dump vdd vss band_dac_cell m=3" in lines
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert [line for line in lines[:ops[0]] if line.startswith("alter")] == ["alter vcells4to5 dc=1.8"]
+    assert [line for line in lines[ops[0]:ops[1]] if line.startswith("alter")] == ["alter vcells6to8 dc=1.8"]
 
 
 def tail_record(fraction, tau, step=20e-9, before=1e-4, after=1.1e-4, stop=400e-9):
