@@ -81,6 +81,10 @@ def driven_lines():
 RECEIVED_LINES = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in range(8)]
 
 
+# element kinds that take an instance's m (ngspice skips V, E and H sources)
+M_DEVICES = "xXmMrRcCdD"
+
+
 class Group(NamedTuple):
     """Array cells that share one line, run as one instance of band_dac's cell."""
     line: str
@@ -187,6 +191,10 @@ def grouped_dac(groups, netlist_text=None):
                for index, tokens in cells.items()}
     if len(pattern) != 1:
         raise ValueError("band_dac's array cells are not wired alike, the array cannot be grouped")
+    model = instance_nodes(cells[0])[-1]
+    for line in read_subcircuit(netlist_text, model)[1]:
+        if line[0] not in M_DEVICES:
+            raise ValueError(f"{model}: {line.split()[0]} does not take m, the array cannot be grouped")
 
     lines = [f".subckt band_dac_grouped {' '.join(group.line for group in groups)} {' '.join(ports[CELLS:])}"]
     lines += shared

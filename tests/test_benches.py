@@ -141,6 +141,9 @@ def test_grouped_dac_refuses_cells_that_differ_or_are_missing():
     flat = BAND_DAC.replace("Xcell7 cell7 nbias", "Xcell7 cell7 cell8 nbias")
     with pytest.raises(ValueError, match="only line"):
         analog.grouped_dac(groups, flat)
+    ammeter = BAND_DAC.replace("Xsrc tail nbias", "vsense tail sensed 0\nXsrc sensed nbias")
+    with pytest.raises(ValueError, match="vsense does not take m"):
+        analog.grouped_dac(groups, ammeter)
     with pytest.raises(ValueError, match="every array cell"):
         analog.grouped_dac(groups[:1], BAND_DAC)
     with pytest.raises(ValueError, match="no complete subcircuit band_dac"):
