@@ -19,22 +19,22 @@ Findings on the plan
      - With a two-cycle decision path and a running integral, the integer fine code cannot hold N times fref exactly. The limit cycle settles into half-periods of 5 and 6 cycles and spans 59 to 62 ps, over the 60 ps TIE limit.
      - Breaks tie_limit_cycle at every corner
      - The proportional path takes one cycle. Integral plus kp and integral minus kp are precomputed, dec picks one at edge k+1, and the integral follows at k+2.
-     - loop.tie_pp_ps on the transistor loop (loop bench, every corner). The loop does not lock yet, so no TIE figure exists. The model sweep over start phase, offset, kp and ki_shift is not built yet.
+     - loop.tie_pp_ps from the loop bench's settling run at every corner in the sign-off run (figures in the README's results table). tests/test_model.py test_one_cycle_path_with_integral_stays_near_forty_ps runs the model with the integral active. The model sweep over start phase, sub-LSB offset, kp and ki_shift is not built.
    * - 2
      - A settling band of 35 ps sat a few ps outside the limit cycle, so one 200 ps step settled in 13 to 93 cycles depending on the limit-cycle phase. A 20 % comparison then passes or fails by chance.
      - Breaks model_agreement by chance
      - The model starts each step from the transistor run's state. Settling is when the 10-cycle running mean last enters 20 ps of its final mean. Each step is compared on its own and the larger error is reported (case 4 below).
-     - tests/test_measure.py covers the settling measurement on traces with known answers. The loop bench prints each step's settling cycles from the settling run. In the model (bugalo/model, default parameters) a 2 % change of kp still moves the per-step figure by up to 40 % without noise and 20 % with 1 ps of noise, so the fix does not hold yet: tests/test_model.py keeps it as a listed miss, and model_agreement stays pending.
+     - tests/test_measure.py covers the settling measurement on traces with known answers. The loop bench prints each step's settling cycles from the settling run. In the model (bugalo/model, default parameters) a 2 % change of kp still moves the per-step figure by up to 40 % without noise and 20 % with 1 ps of noise, so tests/test_model.py keeps that check as a listed miss. On the loop, the model started from the settling run's state at each step is compared step by step, and loop.settle_error_pct judges model_agreement at every corner in the sign-off run (rows 31 and 32 below say how the comparison was made honest).
    * - 3
      - The Gray count changes a clock-to-output delay after the Johnson wrap. A reference edge in that gap reads 16 counts low, which corrupts a gain window and takes most of the monitor's error budget.
      - Breaks the gain budget, risks tie_limit_cycle and monitor_error
      - Two Gray counts, clocked at Johnson states 0 and 8. The sampled phase selects the count that changed at least four DCO cycles earlier, and the phase bits pass through the same synchronisers.
-     - cocotb counter test with a modelled clock-to-output delay, the reference edge swept across each carry in 50 ps steps, every reading within one count (tests/test_logic.py). The monitor bench is not built yet.
+     - cocotb counter test with a modelled clock-to-output delay, the reference edge swept across each carry in 50 ps steps, every reading within one count (tests/test_logic.py). The monitor bench (bugalo/monitor_bench.py) starts one window a rate across the prescaler's carry.
    * - 4
      - A constant-gm current goes as 1/(mu R^2), so the DCO gain per code spreads by up to 2.5 to 1 between slow-cold and fast-hot. With 32 bands the slow ramp at N = 10 runs out of bands.
      - Breaks ramp_loss_of_lock and the range claim
      - Six-bit band code (63 units), kp of at least 8 LSB, sizes taken from benches at both temperature ends.
-     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). make crossings (doc/crossings.rst) runs dco_core at the lowest and highest code at the four crossings: 0.212 to 2.035 GHz, with the top at 1.066 GHz at ss, -40 C, 1.71 V (pending as crossing_top_range). The model ramp's bench is not in the sign-off run yet.
+     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). make crossings (doc/crossings.rst) runs dco_core at the lowest and highest code at the four crossings: 0.212 to 2.035 GHz, with the top at 1.066 GHz at ss, -40 C, 1.71 V (pending as crossing_top_range). The model bench runs the ramp at N = 8 and 10 at every corner in the sign-off run (model.ramp_lol, model.ramp_phase_ps).
    * - 5
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
@@ -44,12 +44,12 @@ Findings on the plan
      - The detector samples the level of fb, so fb's high time sets the capture range. With fb high for one DCO cycle in ten, a start more than 1 ns early never locks.
      - Risk to lock_time
      - fb is high for 4 or 5 of N cycles, and the divider is released so that its first edge falls within 1 ns of the next reference edge.
-     - The loop bench's transistor run prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The model bench releases the divider at four ck phases for N = 8, 9 and 10 at its corner: at tt the first fb edge lands -0.85 to +0.29 ns from the next reference edge (hand run of the model bench), and the model takes the spread as its release window. The divider bench shows the first fb edge on ck edge N at tt, ss and ff. In the model with default parameters every start over a full reference period of release phase locks, in 30.5 to 35.6 us at N = 8, 9 and 10 (tests/test_model.py); the model bench is not in the sign-off run yet.
+     - The loop bench's transistor run prints fb's duty and the first edge's offset from the reference (loop.fb_duty_pct, loop.first_edge_ps). The model bench releases the divider at four ck phases for N = 8, 9 and 10 at its corner: at tt the first fb edge lands -0.85 to +0.29 ns from the next reference edge (hand run of the model bench), and the model takes the spread as its release window. The divider bench shows the first fb edge on ck edge N at tt, ss and ff. In the model with default parameters every start over a full reference period of release phase locks, in 30.5 to 35.6 us at N = 8, 9 and 10 (tests/test_model.py). The model bench sweeps the release phase over a full reference period at every corner in the sign-off run (model.lock_us).
    * - 7
      - At the slow corner, with kp normalised hot and the package cooling in 2 ms, the integral keeps up only with a 34 % up/down imbalance, so a 25 % self-test balance limit fails a loop that holds its phase.
      - False self-test failure in the field
      - Balance limit 50 %, below loss of lock at 75 %.
-     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters; the slow corner's own parameters wait for the model bench. The logic bench's drift_hop case runs a self-test across a band hop during a 6 C ramp, the RTL closed around the model's plant, and passes with the RTL and the model's logic copy equal on every edge (default parameters). With every block parameter measured at tt (hand run of the model bench) the ramp gave no self-test failure and at most 9.0 % imbalance.
+     - cocotb self-test tests (pass and fail flags, a start outside lock refused). The model's ramp with a self-test every 100 us gave no failure and at most 10.2 % imbalance with default parameters. The model bench runs the same ramp with each corner's block parameters in the sign-off run. The logic bench's drift_hop case runs a self-test across a band hop during a 6 C ramp, the RTL closed around the model's plant, and passes with the RTL and the model's logic copy equal on every edge (default parameters). With every block parameter measured at tt (hand run of the model bench) the ramp gave no self-test failure and at most 9.0 % imbalance.
    * - 8
      - With a two-cycle path, a quiet-enough ring was not budgeted and the limit cycle stops being a tone once noise acts, so 15 to 16 ps rms remain in band.
      - Breaks random_jitter
@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - kp is set once at start-up. Heating from -40 to 105 C doubles the constant-gm current and every DAC LSB, so the proportional step doubles while the TIE row, measured at one temperature, still passes.
      - Risks tie_limit_cycle over temperature
      - Rescale kp at each band hop in proportion to the total code, which the gain windows relate to frequency.
-     - cocotb kp_rescaled_at_hops (tests/test_logic.py): kp 40 seeded at band 19, fine 600 becomes 41, 42 and 43 over three hops up, equal to round(40 T/T0) from the registers. The loop model rescales kp the same way and its ramp prints kp at both ends (22, 12, 22 at N = 8 and 30, 15, 30 at N = 10, model with default parameters), but the model bench is not in the sign-off run yet. In the logic bench (drift_hop) kp goes from 21 to 20 at a hop down, equal to the copy's round(kp T / T0) on every edge.
+     - cocotb kp_rescaled_at_hops (tests/test_logic.py): kp 40 seeded at band 19, fine 600 becomes 41, 42 and 43 over three hops up, equal to round(40 T/T0) from the registers. The loop model rescales kp the same way and its ramp prints kp at both ends (22, 12, 22 at N = 8 and 30, 15, 30 at N = 10, model with default parameters), and the model bench prints it with each corner's parameters in the sign-off run. In the logic bench (drift_hop) kp goes from 21 to 20 at a hop down, equal to the copy's round(kp T / T0) on every edge.
    * - 2
      - The model's table is indexed by 512 band + fine, so a band hop is perfect in the model and unit mismatch between a band unit and eight fine MSB cells is never seen.
      - Ramp rows blind to hop error
@@ -104,7 +104,7 @@ These cases were found by reading the plan. Each held for the plan as written.
 Review of the first transistor loop
 -----------------------------------
 
-The first transistor loop did not lock at tt. Its netlists, logic and waveform were read, and the suspect parts were simulated on their own. Rows 25 to 28 changed the DAC cells, and the change was read once more.
+The first transistor loop did not lock at tt. After rows 15 to 28 it locks at tt, ss and ff in the loop bench's settling run (lock_typical and lock_every_corner). Its netlists, logic and waveform were read, and the suspect parts were simulated on their own. Rows 25 to 28 changed the DAC cells, and the change was read once more.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ The first transistor loop did not lock at tt. Its netlists, logic and waveform w
      - A hop replaced one band unit by eight fine cells, a 3-sigma error near 23 LSB, which gave 300 to 650 ps of phase error in a loop model at the lowest kp.
      - Breaks ramp_phase_error at the low-kp corner
      - One thermometer array of 64-LSB cells for both DACs, addressed by the total code, so a hop moves no line.
-     - tests/test_benches.py test_hop_selects_the_same_cells; the cocotb drift_hop test; dac_bench at tt: a hop moves the DCO by 0.0005 %. The model ramp with the mismatch draw is not in the sign-off run yet.
+     - tests/test_benches.py test_hop_selects_the_same_cells; the cocotb drift_hop test; dac_bench at tt: a hop moves the DCO by 0.0005 %. The model bench's ramp with the mismatch draw runs at every corner in the sign-off run.
    * - 28
      - A dump diode sized at tt sits 0.16 V above iband at ss, -40 C, so each toggle still moves charge.
      - Eats the TIE budget for DAC effects
