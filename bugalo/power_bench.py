@@ -401,11 +401,20 @@ def split_top(text):
     return "\n".join(subckt) + "\n", instances
 
 
-def analog_deck(band, fine, top_text, settle=ANALOG_SETTLE, window=ANALOG_WINDOW):
-    """The analog side in lock: codes held, divider at N = 10, prescaler on, ref through 50 ohm."""
+def analog_deck(band, fine, top_text, settle=ANALOG_SETTLE, window=ANALOG_WINDOW, grouped=True, netlist_text=None):
+    """The analog side in lock: codes held, divider at N = 10, prescaler on, ref through 50 ohm.
+
+    With grouped, band_dac's cells that are on run as one instance and those
+    that are off as another, each behind one kit driver of that size.
+    """
     split, instances = split_top(top_text)
     levels = analog.code_levels(band, fine, RATIO)
     levels["div_rst"] = 0
+    groups = None
+    if grouped:
+        groups = analog.array_groups([levels[f"cell{index}"] for index in range(analog.CELLS)])
+        levels = analog.grouped_levels(levels, groups)
+        split = analog.grouped_top(groups, split, "bugalo_analog_split", netlist_text)
     stop = settle + window
     lines = analog.preamble(f"power of the analog side at band {band} fine {fine}")
     lines += split.splitlines()
@@ -422,15 +431,16 @@ def analog_deck(band, fine, top_text, settle=ANALOG_SETTLE, window=ANALOG_WINDOW
         "rref ref_source ref 50",
         "vrst_n rst_n 0 {vdd}",
     ]
-    top = analog.analog_top()
-    if not top[-2].endswith(" bugalo_analog"):
-        raise ValueError("analog_top() no longer ends in the bugalo_analog instance")
-    ports = top[-2][:-len(" bugalo_analog")].split()
+    top = analog.analog_top(groups=groups, define=False)
+    name = "bugalo_analog" if groups is None else "bugalo_analog_grouped"
+    if not top[-2].endswith(f" {name}"):
+        raise ValueError(f"analog_top() no longer ends in the {name} instance")
+    ports = top[-2][:-len(f" {name}")].split()
     where = ports.index("vpwr")
-    ports = ports[:where + 1] + [f"supply_{name}" for name in instances] + ports[where + 1:]
-    top[-2] = " ".join(ports) + " bugalo_analog_split"
+    ports = ports[:where + 1] + [f"supply_{instance}" for instance in instances] + ports[where + 1:]
+    top[-2] = " ".join(ports) + (" bugalo_analog_split" if groups is None else " bugalo_analog_split_grouped")
     lines += top
-    lines += [f"vmeter_{name} vpwr supply_{name} 0" for name in instances]
+    lines += [f"vmeter_{instance} vpwr supply_{instance} 0" for instance in instances]
 
     meters = ["i(vsupply)"] + [f"i(vmeter_{name})" for name in instances]
     lines += [

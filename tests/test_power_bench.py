@@ -3,6 +3,7 @@ import pytest
 
 from bugalo import analog, spice
 from bugalo.power_bench import (
+    analog_deck,
     average,
     cell_counts,
     characterise,
@@ -316,6 +317,43 @@ def test_split_top_gives_each_block_a_supply():
     assert "cw_ck ck ground 15f" in lines
     with pytest.raises(ValueError, match="no subcircuit"):
         split_top(TOP.replace("bugalo_analog", "other"))
+
+
+BAND_DAC = (analog.ROOT / "circuits" / "band_dac.spice").read_text()
+ANALOG_TOP = (analog.ROOT / "circuits" / "bugalo_analog.spice").read_text()
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+
+
+def test_analog_deck_groups_the_held_array(signoff_files):
+    deck, instances, meters = analog_deck(19, 428, ANALOG_TOP, netlist_text=BAND_DAC)
+    lines = deck.splitlines()
+    top = analog.array_index(19, 428)
+    sources = [line for line in lines if line.startswith("vcell")]
+    assert sources == [f"vcells0to{top - 1}_a cells0to{top - 1}_a 0 {{vdd*0}}",
+                       f"vcells{top}to503_a cells{top}to503_a 0 {{vdd*1}}"]
+    assert f"xout_cells0to{top - 1} cells0to{top - 1}_a 0 0 vpwr vpwr cells0to{top - 1} {analog.KIT_INVERTER} m={top}" in lines
+    analog_line = [line for line in lines if line.startswith("xanalog ")]
+    assert len(analog_line) == 1
+    assert analog_line[0].endswith(" ck clk_out vpwr " + " ".join(f"supply_{name}" for name in instances)
+                                   + " 0 bugalo_analog_split_grouped")
+    assert "xband_dac" in instances and "i(vmeter_xband_dac)" in meters
+    dac = [line for line in lines if line.startswith("xband_dac ")]
+    assert dac == [f"xband_dac cells0to{top - 1} cells{top}to503 nbias iband supply_xband_dac ground band_dac_grouped"]
+    assert lines.index(".save v(ck) v(fb) " + " ".join(meters)) < lines.index(
+        f".tran {analog.MAX_STEP} 50n 0 {analog.MAX_STEP}")
+
+
+def test_analog_deck_keeps_every_cell_ungrouped(signoff_files):
+    deck, instances, _ = analog_deck(19, 428, ANALOG_TOP, grouped=False)
+    lines = deck.splitlines()
+    assert len([line for line in lines if line.startswith("vcell")]) == analog.CELLS
+    assert not any("grouped" in line for line in lines)
+    assert [line for line in lines if line.startswith("xanalog ")][0].endswith(" bugalo_analog_split")
 
 
 def test_input_sources():
