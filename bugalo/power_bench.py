@@ -46,14 +46,17 @@ POWER_WAIT = 16
 LOCK_LIMIT = 20e-6
 LOCKED_BEFORE_WINDOW = 3
 
-# characterisation: the search starts at the band the calibration picked at
-# tt in the loop bench, and each wrong guess costs two more dco decks
+# characterisation: the search starts at the calibration's search band at
+# tt, and each wrong guess costs two more dco decks
 START_BAND = 18
 BAND_TRIES = 4
 
 # analog: the ring settles within 30 ns of its enable edge
 ANALOG_SETTLE = 30e-9
 ANALOG_WINDOW = 20e-9
+
+# the grouped analog deck peaked at 0.5 GB at tt
+ANALOG_GB = 1.0
 
 INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
@@ -578,7 +581,7 @@ def logic_deck(header, subckt_path, netlist, states, levels, stop):
 def analog_run(band, fine, folder, supply, top_text):
     """Frequency, fb count check and supply powers of one analog run."""
     deck, instances, meters = analog_deck(band, fine, top_text)
-    spice.run(deck, folder, name="analog")
+    spice.run(deck, folder, name="analog", memory_gb=ANALOG_GB)
     data = measure.read_wrdata(Path(folder) / "analog.dat", ["v(ck)", "v(fb)"] + meters)
     start, stop = ANALOG_SETTLE, ANALOG_SETTLE + ANALOG_WINDOW
     frequency = frequency_ghz(data["time"], data["v(ck)"], start, supply)
@@ -616,16 +619,15 @@ def analog_side(folder, supply, band, fine):
     return frequency, powers
 
 
-def near_codes(band):
-    """The loop bench's near codes: every 256 codes from the band below to two bands above."""
-    near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
-    return [code for code in near if code not in ((band - 1, 256), (band + 2, 512))]
+def counted_codes(band):
+    """The codes around search band band that the calibration counts: fine 256 and 512 of it and of the next band."""
+    return [(b, f) for b in (band, band + 1) for f in (256, 512) if b <= analog.BANDS]
 
 
 def search_band(measured, band, target_ghz):
     """The band the calibration's search keeps (the highest whose fine 512 runs below the target), or the next guess.
 
-    measured maps (band, fine) to (GHz, mW) and holds the near codes of band.
+    measured maps (band, fine) to (GHz, mW) and holds the counted codes of band.
     Returns (band, found).
     """
     below = measured[(band, 512)][0] < target_ghz
@@ -654,20 +656,23 @@ def near_table(folder, codes, measured):
 
 
 def characterise(folder, target_ghz, band=START_BAND, tries=BAND_TRIES):
-    """The loop bench's near table around the calibration's band, without its coarse staircases.
+    """dco deck frequencies at the codes that the calibration counts near the target.
 
-    The coarse codes only place the near codes. With the search band's near
-    codes measured, the calibration reads the same frequencies wherever it
-    counts near the target, and the band search's trials away from it read
-    the table's flat or rising ends, which give the same decisions.
+    These are the loop bench's near decks without its coarse staircases and
+    the near codes that the calibration never counts. The band search keeps
+    band b when fine 512 of b runs below the target and that of b + 1 does
+    not, so its gain codes (b, 256) and (b, 768), which is (b + 1, 256), and
+    its preset all fall inside the table. Its trials far from the target
+    read the table's flat bottom or rising top and decide as on the whole
+    curve.
     """
     measured = {}
     for _ in range(tries):
-        near_table(folder, near_codes(band), measured)
+        near_table(folder, counted_codes(band), measured)
         dco_bench.Table(measured)
         band, found = search_band(measured, band, target_ghz)
         if found:
-            return dco_bench.Table({code: measured[code] for code in near_codes(band)}), band
+            return dco_bench.Table({code: measured[code] for code in counted_codes(band)}), band
     raise spice.SimulationError(f"no band has fine 512 below and the next band's above {target_ghz} GHz "
                                 f"after {tries} tries: {sorted(measured.items())}")
 

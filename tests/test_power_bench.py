@@ -1,12 +1,13 @@
 import numpy as np
 import pytest
 
-from bugalo import analog, spice
+from bugalo import analog, loop_bench, spice
 from bugalo.power_bench import (
     analog_deck,
     average,
     cell_counts,
     characterise,
+    counted_codes,
     divider_ratio,
     frequency_ghz,
     input_power_mw,
@@ -14,7 +15,6 @@ from bugalo.power_bench import (
     instance_power,
     internal_nodes,
     kit_ports,
-    near_codes,
     quiet_flops,
     read_netlist,
     read_sta,
@@ -216,10 +216,9 @@ def test_frequency_rejects_stopped_ring_and_divider():
 
 # characterisation
 
-def test_near_codes_follow_the_loop_bench():
-    assert near_codes(18) == [(17, 512), (18, 256), (18, 512), (19, 256), (19, 512), (20, 256)]
-    assert near_codes(0) == [(0, 256), (0, 512), (1, 256), (1, 512), (2, 256)]
-    assert near_codes(63) == [(62, 512), (63, 256), (63, 512)]
+def test_counted_codes_hold_both_gain_codes_and_the_target():
+    assert counted_codes(18) == [(18, 256), (18, 512), (19, 256), (19, 512)]
+    assert counted_codes(63) == [(63, 256), (63, 512)]
 
 
 def table_of(frequencies):
@@ -252,6 +251,9 @@ def test_search_band_at_the_ends():
 def linear_dco(runs, slope=2e-5):
     """dco_staircase stand-in: 1.0 GHz at total code 14000, rising by slope a code."""
     def staircase(codes, folder, **settings):
+        # the loop bench's near deck: 30 ns to settle, then a 20 ns window
+        assert len(codes) == 1
+        assert settings == {"dwell": loop_bench.NEAR_MEASURE, "measure_last": loop_bench.NEAR_MEASURE}
         runs.append(codes[0])
         code = analog.total_code(*codes[0])
         return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - 14000), "power_mw": 5.0}}
@@ -265,16 +267,16 @@ def test_characterise_moves_to_the_band_below_the_target(tmp_path, monkeypatch):
 
     # code 14000 is band 18 fine 688, so band 18 runs below at fine 512 and band 19 above
     assert band == 18
-    assert list(table.codes) == [analog.total_code(*code) for code in near_codes(18)]
+    assert list(table.codes) == [analog.total_code(*code) for code in counted_codes(18)]
     assert table.frequency(18, 688) == pytest.approx(1.0)
-    assert len(runs) == len(set(runs)) == 8
+    assert len(runs) == len(set(runs)) == 6
 
 
 def test_characterise_from_above(tmp_path, monkeypatch):
     runs = []
     monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
     _, band = characterise(tmp_path, 1.0, band=20, tries=4)
-    assert band == 18 and len(runs) == 10
+    assert band == 18 and len(runs) == 8
 
 
 def test_characterise_fails_after_its_tries(tmp_path, monkeypatch):
