@@ -656,15 +656,15 @@ def near_table(folder, codes, measured):
 
 
 def characterise(folder, target_ghz, band=START_BAND, tries=BAND_TRIES):
-    """dco deck frequencies at the codes that the calibration counts near the target.
+    """dco deck frequencies at the codes that the calibration counts near the target, and its search band.
 
-    These are the loop bench's near decks without its coarse staircases and
-    the near codes that the calibration never counts. The band search keeps
-    band b when fine 512 of b runs below the target and that of b + 1 does
-    not, so its gain codes (b, 256) and (b, 768), which is (b + 1, 256), and
-    its preset all fall inside the table. Its trials far from the target
-    read the table's flat bottom or rising top and decide as on the whole
-    curve.
+    Each code runs the loop bench's near deck from the operating point, and
+    no coarse staircase is run. The band search keeps band b when fine 512
+    of b runs below the target and that of b + 1 does not, so both gain
+    codes, (b, 256) and (b, 768) = (b + 1, 256), lie in the table, and so
+    does the preset but for the error of the chord between them. The
+    search's trials far from the target read the table's flat bottom or
+    rising top, which decide as the whole curve would.
     """
     measured = {}
     for _ in range(tries):
