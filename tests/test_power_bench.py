@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bugalo import analog, loop_bench, spice
+from bugalo import analog, dco_bench, loop_bench, power_bench, spice
 from bugalo.power_bench import (
     analog_deck,
     average,
@@ -533,3 +533,42 @@ def test_instance_power():
  4.06722666e-06 0.00000000e+00 9.38579943e-12 4.06723620e-06 _12355_
 """
     assert instance_power(text) == pytest.approx({"_12311_": 4.12447389e-06, "_12355_": 4.06723620e-06})
+
+
+# presets
+
+def test_both_sides_run_at_the_calibrated_presets(tmp_path, monkeypatch, capsys):
+    calls = {}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    table = dco_bench.Table({(18, 256): (0.97, 5.0), (18, 512): (0.98, 5.0), (19, 256): (0.99, 5.0),
+                             (19, 512): (1.004, 5.0)})
+    monkeypatch.setattr(power_bench, "characterise", lambda folder, target: (table, 18))
+    monkeypatch.setattr(power_bench, "synthesise", lambda folder: ("netlist", "statistics"))
+    monkeypatch.setattr(loop_bench, "calibrate",
+                        lambda table, folder, ratio: {"cal_band": 19, "cal_fine": 428, "cal_kp": 21, "cal_fail": 0})
+
+    def logic_side(folder, supply, synthesis, band, fine, kp, transistors):
+        calls["logic"] = (synthesis, band, fine, kp)
+        return {"logic_mw": 3.9}
+
+    def analog_side(folder, supply, band, fine):
+        calls["analog"] = (band, fine)
+        return 0.9999, {"analog_mw": 8.1}
+
+    monkeypatch.setattr(power_bench, "logic_side", logic_side)
+    monkeypatch.setattr(power_bench, "analog_side", analog_side)
+    assert power_bench.main([]) == 0
+    assert calls == {"logic": (("netlist", "statistics"), 19, 428, 21), "analog": (19, 428)}
+    printed = capsys.readouterr().out.splitlines()
+    for line in ("search_band = 18", "cal_band = 19", "cal_fine = 428", "cal_kp = 21", "total_mw = 12.0000"):
+        assert line in printed
+
+
+def test_power_bench_holds_tt_only(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(spice.SimulationError, match="tt only"):
+        power_bench.main([])
