@@ -74,7 +74,12 @@ def grid_points(skews_ps, gridded, step=GRID_STEP):
 def sweep_deck(skews_ps, gridded, header, netlist, grid_step=GRID_STEP, max_step=MAX_STEP):
     if len(gridded) != len(skews_ps):
         raise ValueError(f"{len(gridded)} grid flags for {len(skews_ps)} cycles")
-    grid = grid_points(skews_ps, gridded, grid_step) if grid_step else ""
+    # a plain 10 ps step puts the flip about a picosecond late of a 1 ps step, which
+    # costs some thirty times more over whole cycles, so an unloaded source sets
+    # breakpoints every 10 ps only where the latch decides
+    grid = []
+    if grid_step:
+        grid = [f"vgrid grid 0 pwl({grid_points(skews_ps, gridded, grid_step)})", "rgrid grid 0 1meg"]
     stop = ref_edge(len(skews_ps)) + EDGE
     lines = [
         "detector decisions over a skew sweep",
@@ -83,20 +88,16 @@ def sweep_deck(skews_ps, gridded, header, netlist, grid_step=GRID_STEP, max_step
         f".include {analog.KIT_CELLS}",
         ".param vsup={vdd}",
         ".options method=trap",
-        "vdd vdd 0 {vsup}",
+        "vdd vpwr 0 {vsup}",
         "vload vload 0 {vsup}",
         f"vref ref_source 0 pulse(0 {{vsup}} {START * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
         f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
         "rref ref_source ref 50",
         f"vfb fb_source 0 pwl({fb_points(skews_ps)})",
         "rfb fb_source fb 50",
-        "xdut ref fb dec vdd 0 detector",
+        "xdut ref fb dec vpwr 0 detector",
         f"xload dec 0 0 vload vload dec_load {analog.KIT_BUFFER}",
-        "* the decision moves by a picosecond with a 10 ps step, and a fine step over",
-        "* every whole cycle costs several times more, so this unloaded source puts",
-        "* breakpoints only where the latch decides",
-        f"vgrid grid 0 pwl({grid})" if grid else "* no grid",
-        "rgrid grid 0 1meg",
+        *grid,
         ".save " + " ".join(VECTORS),
         ".control",
         f"tran 10p {stop * 1e9:.3f}n 0 {max_step * 1e12:g}p",
@@ -112,7 +113,7 @@ def sweep_deck(skews_ps, gridded, header, netlist, grid_step=GRID_STEP, max_step
 
 
 def read_decisions(time, dec, cycles, supply):
-    """dec late of each ref edge, 1 where fb was read as late."""
+    """dec just before each next ref edge, 1 where fb was read as late."""
     decisions = []
     for cycle in range(cycles):
         at = ref_edge(cycle) + READ_AT
@@ -193,7 +194,7 @@ def timing(data, cycle, supply):
     dec_fall = measure.edges(time[window], data["v(dec)"][window], 0.1 * supply, rising=False)
     early_rise = measure.edges(time[window], data["v(xdut.early)"][window], 0.5 * supply)
     if dec_fall.size == 0 or early_rise.size == 0:
-        raise ValueError(f"dec does not fall after the ref edge at {edge * 1e9:.2f} ns")
+        raise ValueError(f"no fall of dec or rise of the latch after the ref edge at {edge * 1e9:.2f} ns")
     middle = edge + EDGE / 2
     current = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
     return {"clk_to_dec_ns": (dec_fall[0] - middle) * 1e9, "clk_to_latch_ns": (early_rise[0] - middle) * 1e9,
