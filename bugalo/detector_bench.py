@@ -74,9 +74,9 @@ def grid_points(skews_ps, gridded, step=GRID_STEP):
 def sweep_deck(skews_ps, gridded, header, netlist, grid_step=GRID_STEP, max_step=MAX_STEP):
     if len(gridded) != len(skews_ps):
         raise ValueError(f"{len(gridded)} grid flags for {len(skews_ps)} cycles")
-    # a plain 10 ps step puts the flip about a picosecond late of a 1 ps step, which
-    # costs some thirty times more over whole cycles, so an unloaded source sets
-    # breakpoints every 10 ps only where the latch decides
+    # a plain 10 ps step can put the flip a picosecond late of a 1 ps step, which
+    # takes about fifty times the time points over whole cycles, so an unloaded
+    # source sets breakpoints every 10 ps only where the latch decides
     grid = []
     if grid_step:
         grid = [f"vgrid grid 0 pwl({grid_points(skews_ps, gridded, grid_step)})", "rgrid grid 0 1meg"]

@@ -67,7 +67,7 @@ Offset search too slow for the sign-off run
    The detector bench found each sample's offset by a bisection of 31 ns transients over ±512 ps of skew, which took 601 CPU-seconds for the 30 samples at tt, and the planted receiver slip took the faults check to 684 s. Fix: each sample runs two transients, a coarse sweep over ±512 ps and a fine sweep in 1 ps steps (one reference cycle a step) up through the flip and back down, and the offset is the mean of the two flip points. At tt the 30 samples took 280 CPU-seconds and every offset came within 0.5 ps of the bisection's.
 
 Flip point moved by the time step
-   With ngspice's default 10 ps maximum step, the decisions of samples 1 and 30 at tt flipped 1 ps later than in runs at a 1 ps step (sample 1: −7.5 and −8.5 ps after an early and a late decision, against −8.5 and −9.5 ps). A 1 ps step over every whole cycle costs about 30 times more. Fix: an unloaded source puts a breakpoint every 10 ps from 30 ps before each cycle's first input edge to 250 ps after the ref edge, with a 1 ns maximum step elsewhere. At samples 1, 15, 24 and 30 at tt this gave the same decisions as the 1 ps step on both sides of the flip.
+   With ngspice's default 10 ps maximum step, the decisions of samples 1 and 30 at tt flipped 1 ps later than in runs at a 1 ps step (sample 1: −7.5 and −8.5 ps after an early and a late decision, against −8.5 and −9.5 ps). A 1 ps step over every whole cycle takes about 50 times as many time points. Fix: an unloaded source puts a breakpoint every 10 ps from 30 ps before each cycle's first input edge to 250 ps after the ref edge, with a 1 ns maximum step elsewhere. At samples 1, 15, 24 and 30 at tt this gave the same decisions as the 1 ps step on both sides of the flip.
 
 Divider and prescaler
 ---------------------
