@@ -20,7 +20,7 @@ INNER_PS = 64
 COARSE_PS = (tuple(range(-REACH_PS, -INNER_PS, 32)) + tuple(range(-INNER_PS, INNER_PS + 1, 8))
              + tuple(range(INNER_PS + 32, REACH_PS + 1, 32)))
 FINE_STEP_PS = 1
-FINE_POINTS = 16
+FINE_POINTS = 8
 MARGIN_PS = 4
 TIMING_EARLY_PS = 20
 VECTORS = ["v(dec)", "v(xdut.early)", "i(vdd)"]
@@ -56,13 +56,17 @@ def fb_points(skews_ps):
 
 
 def grid_points(skews_ps, gridded, step=GRID_STEP):
-    """Corners every `step` from just before the cycle's first input edge until the latch has decided."""
+    """Corners every `step` from just before the cycle's first input edge until the latch has decided.
+
+    An fb edge more than INNER_PS early is not followed, because such a
+    skew is only met when the row has failed by far.
+    """
     points = []
     level = 0
     for cycle, skew in enumerate(skews_ps):
         if not gridded[cycle]:
             continue
-        time = ref_edge(cycle) + min(skew * 1e-12, 0.0) - GRID_BEFORE
+        time = ref_edge(cycle) + max(min(skew, 0.0), -INNER_PS) * 1e-12 - GRID_BEFORE
         end = ref_edge(cycle) + GRID_AFTER
         while time <= end + step / 2:
             points.append(f"{time * 1e9:.6f}n {level}m")
@@ -167,6 +171,8 @@ def bracket(skews_ps, decisions):
 
 def fine_step(low, high):
     """1 ps across the inner coarse steps, coarser across the outer ones, where the row fails anyway."""
+    if max(abs(low), abs(high)) <= INNER_PS:
+        return FINE_STEP_PS
     return max(FINE_STEP_PS, math.ceil((high - low) / FINE_POINTS))
 
 

@@ -129,8 +129,9 @@ def test_fine_window_covers_the_bracket_with_margin():
     window = bench.fine_skews(-16.0, -8.0, 1)
     assert window[0] == -16 - bench.MARGIN_PS and window[-1] == -8 + bench.MARGIN_PS
     assert np.allclose(np.diff(window), 1)
+    assert bench.fine_step(-64.0, -48.0) == 1
     step = bench.fine_step(-416.0, -384.0)
-    assert step == 2
+    assert step == 4
     window = bench.fine_skews(-416.0, -384.0, step)
     assert window[0] <= -416 - bench.MARGIN_PS and window[-1] >= -384 + bench.MARGIN_PS
 
@@ -152,6 +153,12 @@ def test_grid_covers_only_the_flagged_decisions():
     assert times[0] == pytest.approx(bench.ref_edge(1) - 20e-12 - bench.GRID_BEFORE)
     assert times[-1] >= bench.ref_edge(2) + bench.GRID_AFTER
     assert not np.any((times > bench.ref_edge(0) - 1 * NS) & (times < bench.ref_edge(1) - 1 * NS))
+
+
+def test_grid_of_a_gross_skew_starts_at_the_inner_reach():
+    points = bench.grid_points([-400.0], [True])
+    first = float(re.findall(r"([0-9.]+)n", points)[0]) * NS
+    assert first == pytest.approx(bench.ref_edge(0) - bench.INNER_PS * 1e-12 - bench.GRID_BEFORE)
 
 
 def test_deck_needs_a_grid_flag_for_every_cycle():
@@ -234,8 +241,8 @@ def test_bench_measures_a_gross_offset(ideal_bench, capsys):
     ideal_bench(-387.2)
     assert bench.main() == 0
     figures = printed(capsys)
-    assert figures["step_ps"] == 2
-    assert abs(figures["offset_ps"] + 387.2) <= 1.0
+    assert figures["step_ps"] == 4
+    assert abs(figures["offset_ps"] + 387.2) <= 2.0
 
 
 def test_bench_fails_beyond_its_reach(ideal_bench, capsys):
