@@ -187,6 +187,21 @@ def test_run_shorter_than_the_sweep_fails():
         bench.read_decisions(data["time"], data["v(dec)"], 3, SUPPLY)
 
 
+@pytest.mark.parametrize("written", [None, "time v(dec) v(xdut.early) i(vdd)\n1e-9 0.0 garbled 1e-6\n",
+                                     "time v(dec) i(vdd)\n1e-9 0.0 1e-6\n"])
+def test_missing_or_garbled_sweep_record_fails(monkeypatch, tmp_path, written):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+
+    def run(deck, folder, name):
+        if written is not None:
+            (folder / "sweep.dat").write_text(written)
+        return {}, folder / f"{name}.log"
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="sweep.dat"):
+        bench.simulate([0.0, 1.0], [True, True], tmp_path, "fine")
+
+
 def test_timing_of_the_early_cycle():
     data = waveforms([1, 0])
     figures = bench.timing(data, 1, SUPPLY)
