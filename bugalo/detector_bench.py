@@ -15,7 +15,7 @@ READ_AT = 9.5e-9
 REACH_PS = 512
 LEAD_CYCLES = 1
 # 8 ps apart near zero and 32 ps beyond, so a gross offset such as a slow
-# receiver's few hundred picoseconds still gets a fine sweep of its own
+# receiver's few hundred picoseconds is still bracketed and then measured
 INNER_PS = 64
 COARSE_PS = (tuple(range(-REACH_PS, -INNER_PS, 32)) + tuple(range(-INNER_PS, INNER_PS + 1, 8))
              + tuple(range(INNER_PS + 32, REACH_PS + 1, 32)))
