@@ -26,8 +26,7 @@ TRANSISTOR_STEP = 100e-12
 TRANSISTOR_CYCLES = 10
 CORRECTION_CYCLES = 5
 
-# the transistor run holds the whole array and its 531 kit drivers, about 3.1 GB
-TRANSISTOR_GB = 3.5
+TRANSISTOR_GB = spice.claim_gb("full top, lines through kit drivers")
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
 PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"

@@ -10,8 +10,6 @@ STEP_FINE = 6
 CELL_UNITS = 8
 RING_CODES = (4096, 6400, 9920, 15424, 24000, 37375)
 SWEEP_INDICES = tuple(range(0, 504, 64)) + (503,)
-# memory claim of the decks with band_dac but no ring, 2.1 to 2.2 GB resident measured
-ARRAY_DECK_GB = 2.5
 PRESCALER_OUTPUTS = [f"ph{index}" for index in range(8)]
 
 
@@ -166,8 +164,7 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
 
 def unit_sweep(folder, indices=SWEEP_INDICES, header=None):
     """dac current in A at total codes 4096 + 64 T, with iband and nbias voltages."""
-    values, _ = spice.run(sweep_deck(analog.supply(), indices, header), folder, name="unit_sweep",
-                          memory_gb=ARRAY_DECK_GB)
+    values, _ = spice.run(sweep_deck(analog.supply(), indices, header), folder, name="unit_sweep")
     currents, iband, nbias = [], [], []
     for step, index in enumerate(indices):
         names = (f"dac_current_{step}", f"iband_voltage_{step}", f"nbias_voltage_{step}")
@@ -376,8 +373,12 @@ def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_S
 def dac_steps(folder, header=None, grouped=True):
     """The dac's current into the mirror and nbias after each step of DAC_STEPS."""
     deck = dac_step_deck(analog.supply(), header=header, grouped=grouped)
-    # 2.1 GB resident measured for the array decks
-    values, _ = spice.run(deck, folder, name="dac_steps", memory_gb=ARRAY_DECK_GB)
+    values, _ = spice.run(deck, folder, name="dac_steps")
+    return dac_step_results(folder, values)
+
+
+def dac_step_results(folder, values):
+    """dac_steps' figures from its record in folder and the values its deck printed."""
     data = measure.read_wrdata(Path(folder) / "dac_step.dat", ["i(vdac)", "v(nbias)", "v(iband)"])
     bounds = [time for _, _, time in DAC_STEPS] + [DAC_STEP_STOP]
     results = {}

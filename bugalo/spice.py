@@ -1,6 +1,7 @@
 import contextlib
 import fcntl
 import json
+import math
 import os
 import re
 import resource
@@ -31,7 +32,22 @@ def header_and_netlist():
 # every kit device its own model, so concurrent runs share the memory by claims
 CLAIMS = Path(os.environ.get("BUGALO_CLAIMS", Path(tempfile.gettempdir()) / "bugalo-ngspice-memory"))
 RESERVE_GB = 3.0
-ARRAY_GB = 3.5
+CLAIM_MARGIN = 1.1
+
+# peak resident memory of one ngspice run of each deck kind, in GB. The full
+# transistor run (3.1), the dac bench before .save (4.7 to 5.2), the dco
+# deck at band 19 fine 428 over 50 ns (2.45 full, 0.48 grouped) and the unit
+# sweep (2.1 to 2.2) were measured at tt. The grouped dac step deck holds a
+# subset of the grouped top's devices and is given the grouped top's figure.
+MEASURED_GB = {
+    "full top, lines through kit drivers, every vector": 5.2,
+    "full top, lines through kit drivers": 3.1,
+    "full top, lines from sources": 2.45,
+    "band_dac alone": 2.2,
+    "grouped top": 0.48,
+    "grouped band_dac alone": 0.48,
+}
+# decks without the array (a block, or the logic with behavioural stand-ins)
 LIGHT_GB = 0.5
 CLAIM_TRIES = 3000
 CLAIM_WAIT = 2.0
@@ -46,9 +62,46 @@ def memory_total_gb():
     raise SimulationError("/proc/meminfo has no MemTotal line")
 
 
+def instanced(deck_text):
+    """Names of the subcircuits that the deck's own x lines instance, at any depth."""
+    names = set()
+    for line in deck_text.replace("\n+", " ").splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX":
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            if nodes:
+                names.add(nodes[-1])
+    return names
+
+
+def deck_kind(deck_text):
+    """The MEASURED_GB row of a deck, from the analog top or band_dac that it instances."""
+    names = instanced(deck_text)
+    tops = {name for name in names if name.startswith("bugalo_analog")}
+    if any(name.endswith("_grouped") for name in tops):
+        return "grouped top"
+    if tops:
+        if not re.search(r"^xout_cell0 ", deck_text, re.M):
+            return "full top, lines from sources"
+        if re.search(r"^\.save ", deck_text, re.M | re.I):
+            return "full top, lines through kit drivers"
+        return "full top, lines through kit drivers, every vector"
+    if "band_dac_grouped" in names:
+        return "grouped band_dac alone"
+    if "band_dac" in names:
+        return "band_dac alone"
+    return "light"
+
+
+def claim_gb(kind):
+    if kind == "light":
+        return LIGHT_GB
+    return math.ceil(MEASURED_GB[kind] * CLAIM_MARGIN * 20) / 20
+
+
 def deck_memory_gb(deck_text):
-    """Memory a run will claim: decks with the DAC array are heavy."""
-    return ARRAY_GB if (" band_dac" in deck_text or " bugalo_analog" in deck_text) else LIGHT_GB
+    """Memory a run will claim, its deck kind's measured peak with a margin."""
+    return claim_gb(deck_kind(deck_text))
 
 
 def _alive(pid):

@@ -386,6 +386,33 @@ def test_array_decks_claim_more():
     assert spice.deck_memory_gb("xanalog ref cell0 bugalo_analog\n") > spice.deck_memory_gb("xdetector ref fb dec vpwr 0 detector\n")
 
 
+DRIVER = "xout_cell0 cell0_a 0 0 vpwr vpwr cell0 sky130_fd_sc_hd__inv_1\n"
+
+
+@pytest.mark.parametrize("deck, kind, claim", [
+    ("xanalog ref cells0to99 cells100to503 vpwr 0 bugalo_analog_grouped\n", "grouped top", 0.55),
+    ("xanalog ref cells0to503 vpwr 0\n+ bugalo_analog_split_grouped\n", "grouped top", 0.55),
+    ("xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines from sources", 2.7),
+    (DRIVER + ".save v(fb)\nxanalog ref cell0 vpwr 0 bugalo_analog_split\n", "full top, lines through kit drivers",
+     3.45),
+    (DRIVER + "xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines through kit drivers, every vector", 5.75),
+    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.55),
+    ("xband_dac cell0 cell1 nbias iband vpwr 0 band_dac\n", "band_dac alone", 2.45),
+    ("* no bugalo_analog here\nxdetector ref fb dec vpwr 0 detector\n", "light", 0.5),
+])
+def test_deck_kinds_claim_their_measured_peak_with_a_margin(deck, kind, claim):
+    assert spice.deck_kind(deck) == kind
+    assert spice.deck_memory_gb(deck) == pytest.approx(claim)
+    if kind != "light":
+        assert spice.MEASURED_GB[kind] < claim <= spice.MEASURED_GB[kind] * 1.2
+
+
+def test_grouped_decks_claim_less_than_a_fifth_of_the_full_ones(netlist):
+    grouped = spice.deck_memory_gb(analog.dco_deck(19, 428))
+    full = spice.deck_memory_gb(analog.dco_deck(19, 428, grouped=False))
+    assert grouped < full / 4
+
+
 BUSY_CHILD = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
 
 
