@@ -25,6 +25,7 @@ STEP_CYCLES = 60
 TRANSISTOR_STEP = 100e-12
 TRANSISTOR_CYCLES = 10
 CORRECTION_CYCLES = 5
+REACH_CYCLES = 4
 
 TRANSISTOR_GB = spice.claim_gb("full top, lines through kit drivers")
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
@@ -225,8 +226,52 @@ def hold_release_cycle(presets, folder):
     return report["release_cycle"]
 
 
-def loop_deck(presets, supply, release_time, stop, phase_step):
+def reached_cells(presets, cycles):
+    """band_dac's cells that the loop can move within cycles of release from the presets, and one held each side.
+
+    Each cycle moves the fine code by at most kp on the proportional path
+    and less on the integral, so REACH_CYCLES more cycles of kp bound the
+    excursion. Returns the cells and the lines of the held outer cells,
+    which must keep their levels through a run (held_lines); an end past
+    the array has none.
+    """
+    total = analog.BAND_CODE * presets["cal_band"] + presets["cal_fine"]
+    reach = (cycles + REACH_CYCLES) * presets["cal_kp"]
+    low = (max(total - reach, 0) >> 6) - 1
+    high = (total + reach) >> 6
+    cells = range(max(low, 0), min(high, analog.CELLS - 1) + 1)
+    outer = [index for index in (low, high) if 0 <= index < analog.CELLS and index in cells]
+    return cells, [f"cell{index}" for index in outer]
+
+
+def transistor_groups(presets, cycles):
+    """Array groups of the transistor run, the held ones among them, and the outer reached lines."""
+    alone, outer = reached_cells(presets, cycles)
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    groups = analog.array_groups(levels, alone=alone)
+    held = [group for group in groups if group.cells[0] not in alone]
+    return groups, held, outer
+
+
+def held_lines(data_path, levels, supply):
+    """Fail unless the outer reached lines stayed at their preset levels for the whole run."""
+    data = measure.read_wrdata(data_path, [f"v({line})" for line in levels])
+    for line, level in levels.items():
+        values = data[f"v({line})"]
+        if np.max(np.abs(values - level * supply)) > 0.1 * supply:
+            raise spice.SimulationError(f"{line} left its preset level in {data_path}, so the loop reached held "
+                                        "array lines")
+
+
+def loop_deck(presets, supply, release_time, stop, phase_step, grouped=False):
+    """The transistor run's deck; grouped holds the array lines the loop cannot reach in one instance each."""
     driven = interface_nodes()
+    groups, held, outer = None, [], []
+    if grouped:
+        cycles = int(np.ceil((stop - release_time) / REFERENCE_PERIOD))
+        groups, held, outer = transistor_groups(presets, cycles)
+        tied = {f"cell{index}" for group in held for index in group.cells}
+        driven = [node for node in driven if node not in tied]
     lines = analog.preamble("bugalo transistor loop from presets")
     lines += logic_stage(presets)
     lines += [
@@ -248,9 +293,14 @@ def loop_deck(presets, supply, release_time, stop, phase_step):
     lines += chunked("drive", [node + "_n" for node in driven], [node + "_a" for node in driven], "driver")
     lines.append("aobserve " + wrapped(OBSERVED, "_d") + " " + wrapped(OBSERVED) + " driver")
 
-    lines += analog.analog_top()
+    # held groups drive their one kit inverter, scaled by m, from a fixed input
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    lines += [f"v{group.line}_a {group.line}_a 0 {supply * (1 - levels[group.cells[0]]):g}" for group in held]
+    lines += analog.analog_top(groups=groups)
+
+    outer_vectors = [f"v({line})" for line in outer]
     lines += [
-        ".save " + " ".join(PROBED),
+        ".save " + " ".join(PROBED + outer_vectors),
         f".tran {analog.MAX_STEP} {stop:.4e} 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -258,9 +308,10 @@ def loop_deck(presets, supply, release_time, stop, phase_step):
         "set numdgt=12",
         "run",
         "wrdata transistor.dat " + " ".join(PROBED),
-        ".endc",
-        ".end",
     ]
+    if outer:
+        lines.append("wrdata reach.dat " + " ".join(outer_vectors))
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -444,3 +444,75 @@ def test_bench_main_lets_other_errors_through():
 
     with pytest.raises(KeyError):
         spice.bench_main("test", broken)
+
+
+# grouped transistor run
+
+PRESETS = {"cal_band": 19, "cal_fine": 428, "cal_kp": 20, "release_cycle": 6}
+
+
+def test_reached_cells_span_the_loops_reach_and_one_held_cell_each_side():
+    # total code 10156, reach (10 + 4) * 20 codes, so cells 154 to 162 can move
+    assert loop_bench.reached_cells(PRESETS, 10) == (range(153, 164), ["cell153", "cell163"])
+    assert loop_bench.reached_cells(PRESETS, 0) == (range(156, 160), ["cell156", "cell159"])
+    wide = dict(PRESETS, cal_kp=40)
+    assert len(loop_bench.reached_cells(wide, 10)[0]) > len(loop_bench.reached_cells(PRESETS, 10)[0])
+
+
+def test_reached_cells_stop_at_the_array_ends():
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=0, cal_fine=10), 10) == (range(0, 5), ["cell4"])
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=62, cal_fine=600), 10) == (range(500, 504), ["cell500"])
+    # the reach lies in dco_core's cells, which always keep their own lines
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=63, cal_fine=1000), 10) == (range(514, 504), [])
+    groups, held, outer = loop_bench.transistor_groups(dict(PRESETS, cal_band=63, cal_fine=1000), 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to503", analog.CELLS)]
+
+
+def test_transistor_groups_hold_the_rest_at_their_preset_levels():
+    groups, held, outer = loop_bench.transistor_groups(PRESETS, 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to152", 153), ("cells164to503", 340)]
+    assert outer == ["cell153", "cell163"]
+    assert sum(len(group.cells) for group in groups) == analog.CELLS
+
+
+def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
+    release = 1e-9 + PRESETS["release_cycle"] * 10e-9
+    full = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12).splitlines()
+    lines = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12, grouped=True).splitlines()
+    assert instance(lines, "vcells0to152_a") == "vcells0to152_a cells0to152_a 0 0"
+    assert instance(lines, "vcells164to503_a") == "vcells164to503_a cells164to503_a 0 1.8"
+    assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1 m=340")
+    assert instance(lines, "xout_cell158") == instance(full, "xout_cell158")
+    assert instance(lines, "acomplement_cell158") == instance(full, "acomplement_cell158")
+    assert not any(line.startswith(("acomplement_cell10 ", "acomplement_cell200 ")) for line in lines)
+    assert "wrdata reach.dat v(cell153) v(cell163)" in lines
+    # the drivers' bridges are chunked, so their rows shift
+    def unchanged(deck):
+        return [line for line in deck if "cell" not in line and not line.startswith(("+", "adrive", ".save"))]
+    assert set(unchanged(full)) <= set(unchanged(lines))
+
+
+@pytest.mark.parametrize("moved, message", [(None, None), ("cell153", "cell153 left its preset level"),
+                                            ("cell163", "cell163 left its preset level")])
+def test_held_lines_catch_a_line_that_moved(tmp_path, moved, message):
+    time = np.linspace(0, 100e-9, 11)
+    high = np.full(time.size, 1.8)
+    low = np.zeros(time.size)
+    if moved == "cell153":
+        high[7] = 0.0
+    elif moved == "cell163":
+        low[5] = 1.0
+    path = tmp_path / "reach.dat"
+    path.write_text("time v(cell153) v(cell163)\n" + "".join(f"{t:.6e} {a:.4f} {b:.4f}\n"
+                                                            for t, a, b in zip(time, high, low)))
+    levels = {"cell153": 1, "cell163": 0}
+    if message is None:
+        loop_bench.held_lines(path, levels, 1.8)
+    else:
+        with pytest.raises(spice.SimulationError, match=message):
+            loop_bench.held_lines(path, levels, 1.8)
+
+
+def test_held_lines_fail_without_their_record(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        loop_bench.held_lines(tmp_path / "reach.dat", {"cell153": 1}, 1.8)
