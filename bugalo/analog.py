@@ -366,9 +366,9 @@ def window_average(data_path, window, label, pattern=PATTERN):
     except ValueError as error:
         raise spice.SimulationError(f"{label}: {error} in {data_path}") from None
     return {"frequency_ghz": frequency / 1e9,
-            "power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply() * 1e3),
-            "nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
-            "iband": float(np.mean(data["v(xanalog.iband)"][inside]))}
+            "power_mw": -measure.time_mean(time, data["i(vsupply)"], window) * supply() * 1e3,
+            "nbias": measure.time_mean(time, data["v(xanalog.nbias)"], window),
+            "iband": measure.time_mean(time, data["v(xanalog.iband)"], window)}
 
 
 def first_edge(data_path):

@@ -443,14 +443,13 @@ def evaluate_transistor(data_path, supply, release_time):
     # the ring starts on dco_en a few cycles before release; its first
     # RING_SETTLE are left out
     preset_window = (out_edges[0] + RING_SETTLE, release_time)
-    inside = (time >= preset_window[0]) & (time <= preset_window[1])
     after = fb_edges[fb_edges > release_time]
     counts = measure.counts_between(out_edges, after)
     return {
         "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
-        "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
-        "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
-        "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
+        "preset_nbias": measure.time_mean(time, data["v(xanalog.nbias)"], preset_window),
+        "preset_iband": measure.time_mean(time, data["v(xanalog.iband)"], preset_window),
+        "preset_power_mw": -measure.time_mean(time, data["i(vsupply)"], preset_window) * supply * 1e3,
         "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD,
                                                         analog.PATTERN),
         "preset_window": preset_window,

@@ -326,6 +326,31 @@ def mean_frequency(rising_edges, window, pattern=1):
     return float(cycles / (inside[-1] - inside[-1 - cycles]))
 
 
+def time_mean(t, v, window):
+    """Mean of v over window weighted by time, trapezoids with the window's ends interpolated.
+
+    ngspice places its points densely at the ring's edges, so a plain mean
+    of the samples over-weights the switching current.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = window
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time_mean: need matching time and value records of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("time_mean: the record holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time_mean: time must not decrease")
+    if not stop > start:
+        raise ValueError(f"time_mean: empty window {window}")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"time_mean: window {window} is outside the record, {t[0]} to {t[-1]}")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
 def frequency_error_pct(rising_edges, window, target, pattern=1):
     """Mean frequency over window against target, in percent (positive = fast)."""
     if target <= 0:

@@ -21,6 +21,7 @@ from bugalo.measure import (
     settle_time,
     step_time_constant,
     tie_pp,
+    time_mean,
 )
 
 NGSPICE = "/usr/local/bin/ngspice"
@@ -483,3 +484,42 @@ def test_step_time_constant_rejects():
         step_time_constant(edges, 20.5 * NS)
     with pytest.raises(ValueError, match="too few cycles"):
         step_time_constant(edges, 1.5 * NS)
+
+
+# time_mean
+
+# dense points early and sparse ones late, as ngspice places them around the ring's edges
+UNEVEN = np.concatenate((np.linspace(0, 0.5, 101), np.linspace(0.6, 2.0, 8)))
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0, 2.0])
+def test_time_mean_of_a_ramp_on_an_uneven_grid(slope):
+    values = slope * UNEVEN
+    assert time_mean(UNEVEN, values, (0.0, 2.0)) == pytest.approx(slope * 1.0, rel=1e-12)
+    # the plain mean of the samples reads about a third of it
+    assert abs(np.mean(values)) < 0.5 * abs(slope)
+
+
+def test_time_mean_interpolates_the_window_ends():
+    assert time_mean(UNEVEN, UNEVEN, (0.25, 1.75)) == pytest.approx(1.0, rel=1e-12)
+    assert time_mean(UNEVEN, UNEVEN, (0.65, 0.7)) == pytest.approx(0.675, rel=1e-12)
+
+
+def test_time_mean_weights_a_level_by_its_duration():
+    time = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 1.0, 4.0])
+    level = np.where(time <= 1.0, 1.0, 4.0)
+    # 1 for one unit, then a ramp from 1 to 4 over three units
+    assert time_mean(time, level, (0.0, 4.0)) == pytest.approx((1.0 + 7.5) / 4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("t, v, window, message", [
+    ([0.0, 1.0, 2.0], [1.0, 2.0], (0.0, 2.0), "matching"),
+    ([0.0, 1.0, 2.0], [1.0, np.nan, 2.0], (0.0, 2.0), "not finite"),
+    ([0.0, 2.0, 1.0], [1.0, 2.0, 3.0], (0.0, 1.0), "decrease"),
+    ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], (1.0, 1.0), "empty window"),
+    ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], (0.5, 2.5), "outside the record"),
+    ([0.0], [1.0], (0.0, 1.0), "matching"),
+])
+def test_time_mean_rejects(t, v, window, message):
+    with pytest.raises(ValueError, match=message):
+        time_mean(t, v, window)
