@@ -27,7 +27,7 @@ TRANSISTOR_CYCLES = 10
 CORRECTION_CYCLES = 5
 REACH_CYCLES = 4
 
-TRANSISTOR_GB = spice.claim_gb("full top, lines through kit drivers")
+TRANSISTOR_GB = spice.claim_gb("grouped top")
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
 PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"
@@ -232,7 +232,7 @@ def reached_cells(presets, cycles):
     Each cycle moves the fine code by at most kp on the proportional path
     and less on the integral, so REACH_CYCLES more cycles of kp bound the
     excursion. Returns the cells and the lines of the held outer cells,
-    which must keep their levels through a run (held_lines); an end past
+    which must keep their levels through a run (held_check); an end past
     the array has none.
     """
     total = analog.BAND_CODE * presets["cal_band"] + presets["cal_fine"]
@@ -253,17 +253,17 @@ def transistor_groups(presets, cycles):
     return groups, held, outer
 
 
-def held_lines(data_path, levels, supply):
-    """Fail unless the outer reached lines stayed at their preset levels for the whole run."""
-    data = measure.read_wrdata(data_path, [f"v({line})" for line in levels])
+def held_check(levels, supply):
+    """Control lines that fail the run when an outer reached line leaves its preset level."""
+    lines = []
     for line, level in levels.items():
-        values = data[f"v({line})"]
-        if np.max(np.abs(values - level * supply)) > 0.1 * supply:
-            raise spice.SimulationError(f"{line} left its preset level in {data_path}, so the loop reached held "
-                                        "array lines")
+        lines.append(f"if vecmin(v({line})) lt {0.9 * supply:.4g}" if level else
+                     f"if vecmax(v({line})) gt {0.1 * supply:.4g}")
+        lines += [f"echo error: {line} left its preset level, so the loop reached the held array lines", "end"]
+    return lines
 
 
-def loop_deck(presets, supply, release_time, stop, phase_step, grouped=False):
+def loop_deck(presets, supply, release_time, stop, phase_step, grouped=True):
     """The transistor run's deck; grouped holds the array lines the loop cannot reach in one instance each."""
     driven = interface_nodes()
     groups, held, outer = None, [], []
@@ -309,8 +309,7 @@ def loop_deck(presets, supply, release_time, stop, phase_step, grouped=False):
         "run",
         "wrdata transistor.dat " + " ".join(PROBED),
     ]
-    if outer:
-        lines.append("wrdata reach.dat " + " ".join(outer_vectors))
+    lines += held_check({line: levels[int(line[4:])] for line in outer}, supply)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -34,18 +34,19 @@ CLAIMS = Path(os.environ.get("BUGALO_CLAIMS", Path(tempfile.gettempdir()) / "bug
 RESERVE_GB = 3.0
 CLAIM_MARGIN = 1.1
 
-# peak resident memory of one ngspice run of each deck kind, in GB. The full
-# transistor run (3.1), the dac bench before .save (4.7 to 5.2), the dco
-# deck at band 19 fine 428 over 50 ns (2.45 full, 0.48 grouped) and the unit
-# sweep (2.1 to 2.2) were measured at tt. The grouped dac step deck holds a
-# subset of the grouped top's devices and is given the grouped top's figure.
+# peak resident memory of one ngspice run of each deck kind, in GB. make
+# equivalence measured the transistor run (3.02 full, 0.54 grouped), the
+# dco deck (2.34 full, 0.45 grouped) and the dac step deck (0.17 grouped)
+# at tt, and the dco and dac step decks at ss and ff within 0.01 GB of
+# those. The unit sweep (2.1 to 2.2) and the dac bench before .save (4.7
+# to 5.2) are earlier measurements.
 MEASURED_GB = {
     "full top, lines through kit drivers, every vector": 5.2,
-    "full top, lines through kit drivers": 3.1,
-    "full top, lines from sources": 2.45,
+    "full top, lines through kit drivers": 3.02,
+    "full top, lines from sources": 2.34,
     "band_dac alone": 2.2,
-    "grouped top": 0.48,
-    "grouped band_dac alone": 0.48,
+    "grouped top": 0.54,
+    "grouped band_dac alone": 0.17,
 }
 # decks without the array (a block, or the logic with behavioural stand-ins)
 LIGHT_GB = 0.5

@@ -390,13 +390,13 @@ DRIVER = "xout_cell0 cell0_a 0 0 vpwr vpwr cell0 sky130_fd_sc_hd__inv_1\n"
 
 
 @pytest.mark.parametrize("deck, kind, claim", [
-    ("xanalog ref cells0to99 cells100to503 vpwr 0 bugalo_analog_grouped\n", "grouped top", 0.55),
-    ("xanalog ref cells0to503 vpwr 0\n+ bugalo_analog_split_grouped\n", "grouped top", 0.55),
-    ("xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines from sources", 2.7),
+    ("xanalog ref cells0to99 cells100to503 vpwr 0 bugalo_analog_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cells0to503 vpwr 0\n+ bugalo_analog_split_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines from sources", 2.6),
     (DRIVER + ".save v(fb)\nxanalog ref cell0 vpwr 0 bugalo_analog_split\n", "full top, lines through kit drivers",
-     3.45),
+     3.35),
     (DRIVER + "xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines through kit drivers, every vector", 5.75),
-    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.55),
+    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.2),
     ("xband_dac cell0 cell1 nbias iband vpwr 0 band_dac\n", "band_dac alone", 2.45),
     ("* no bugalo_analog here\nxdetector ref fb dec vpwr 0 detector\n", "light", 0.5),
 ])
@@ -407,7 +407,7 @@ def test_deck_kinds_claim_their_measured_peak_with_a_margin(deck, kind, claim):
         assert spice.MEASURED_GB[kind] < claim <= spice.MEASURED_GB[kind] * 1.2
 
 
-def test_grouped_decks_claim_less_than_a_fifth_of_the_full_ones(netlist):
+def test_grouped_decks_claim_less_than_a_quarter_of_the_full_ones(netlist):
     grouped = spice.deck_memory_gb(analog.dco_deck(19, 428))
     full = spice.deck_memory_gb(analog.dco_deck(19, 428, grouped=False))
     assert grouped < full / 4
@@ -477,15 +477,17 @@ def test_transistor_groups_hold_the_rest_at_their_preset_levels():
 
 def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
     release = 1e-9 + PRESETS["release_cycle"] * 10e-9
-    full = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12).splitlines()
-    lines = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12, grouped=True).splitlines()
+    full = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12, grouped=False).splitlines()
+    lines = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12).splitlines()
+    assert spice.deck_kind("\n".join(full)) == "full top, lines through kit drivers"
+    assert spice.deck_memory_gb("\n".join(lines)) == loop_bench.TRANSISTOR_GB == pytest.approx(0.6)
     assert instance(lines, "vcells0to152_a") == "vcells0to152_a cells0to152_a 0 0"
     assert instance(lines, "vcells164to503_a") == "vcells164to503_a cells164to503_a 0 1.8"
     assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1 m=340")
     assert instance(lines, "xout_cell158") == instance(full, "xout_cell158")
     assert instance(lines, "acomplement_cell158") == instance(full, "acomplement_cell158")
     assert not any(line.startswith(("acomplement_cell10 ", "acomplement_cell200 ")) for line in lines)
-    assert "wrdata reach.dat v(cell153) v(cell163)" in lines
+    assert "if vecmin(v(cell153)) lt 1.62" in lines and "if vecmax(v(cell163)) gt 0.18" in lines
     # the drivers' bridges are chunked, so their rows shift
     def unchanged(deck):
         return [line for line in deck if "cell" not in line and not line.startswith(("+", "adrive", ".save"))]
@@ -494,25 +496,14 @@ def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
 
 @pytest.mark.parametrize("moved, message", [(None, None), ("cell153", "cell153 left its preset level"),
                                             ("cell163", "cell163 left its preset level")])
-def test_held_lines_catch_a_line_that_moved(tmp_path, moved, message):
-    time = np.linspace(0, 100e-9, 11)
-    high = np.full(time.size, 1.8)
-    low = np.zeros(time.size)
-    if moved == "cell153":
-        high[7] = 0.0
-    elif moved == "cell163":
-        low[5] = 1.0
-    path = tmp_path / "reach.dat"
-    path.write_text("time v(cell153) v(cell163)\n" + "".join(f"{t:.6e} {a:.4f} {b:.4f}\n"
-                                                            for t, a, b in zip(time, high, low)))
-    levels = {"cell153": 1, "cell163": 0}
+def test_held_check_fails_a_run_whose_outer_line_moved(tmp_path, moved, message):
+    high = "1.8" if moved != "cell153" else "pwl(0 1.8 5n 1.8 5.1n 0)"
+    low = "0" if moved != "cell163" else "pwl(0 0 5n 0 5.1n 1.0)"
+    deck = "\n".join(["held lines", f"vhigh cell153 0 {high}", f"vlow cell163 0 {low}", "rhigh cell153 0 1k",
+                      "rlow cell163 0 1k", ".tran 0.1n 10n", ".control", "run",
+                      *loop_bench.held_check({"cell153": 1, "cell163": 0}, 1.8), ".endc", ".end"]) + "\n"
     if message is None:
-        loop_bench.held_lines(path, levels, 1.8)
+        spice.run(deck, tmp_path / "held")
     else:
         with pytest.raises(spice.SimulationError, match=message):
-            loop_bench.held_lines(path, levels, 1.8)
-
-
-def test_held_lines_fail_without_their_record(tmp_path):
-    with pytest.raises(ValueError, match="not found"):
-        loop_bench.held_lines(tmp_path / "reach.dat", {"cell153": 1}, 1.8)
+            spice.run(deck, tmp_path / "held")
