@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 
-.PHONY: all setup build generated loop crossings test pytest signoff clean
+.PHONY: all setup build generated loop crossings equivalence test pytest signoff clean
 
 all: build
 
@@ -28,6 +28,10 @@ loop: build
 crossings: generated
 	@echo "block benches at the crossings, two ngspice processes at a time (about 12 minutes)"
 	$(PYTHON) -m bugalo.crossings --folder build/crossings --page doc/crossings.rst
+
+equivalence: build
+	@echo "full and grouped array decks side by side at tt, ss and ff, two ngspice processes at a time (about 45 minutes)"
+	$(PYTHON) -m bugalo.equivalence --folder build/equivalence --page doc/equivalence.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -272,9 +272,11 @@ def kit_root():
 
 def header_text(crossing, kit):
     rescap = f"rescap/res_{crossing.res}__cap_{crossing.cap}"
+    # the kit names its typical res and cap parameters nom
+    parameters = {"typical": "nom"}
     files = [f"continuous/parameters_fet_{crossing.process}.spice",
-             f"continuous/parameters_res_{crossing.res}.spice",
-             f"continuous/parameters_cap_{crossing.cap}.spice",
+             f"continuous/parameters_res_{parameters.get(crossing.res, crossing.res)}.spice",
+             f"continuous/parameters_cap_{parameters.get(crossing.cap, crossing.cap)}.spice",
              "continuous/models_global.spice", "continuous/models_fet.spice", "continuous/models_bjt.spice",
              "continuous/models_diodes.spice", "continuous/models_resistors.spice",
              "continuous/models_capacitors.spice",

@@ -1,0 +1,377 @@
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import analog, crossings, loop_bench, measure, model_benches, spice
+
+ROOT = analog.ROOT
+LIMITS = ROOT / "signoff" / "bugalo.limits.toml"
+WORKERS = 2
+
+# the calibration's presets at each corner, near 1.0 GHz, and the top of the range
+DCO_CODES = (("tt", 19, 428), ("ss", 28, 732), ("ff", 13, 297), ("tt", analog.BANDS, 1023))
+DCO_WINDOW = (30e-9, 50e-9)
+TRANSISTOR_CORNER = "tt"
+TRANSISTOR_PRESETS = {"cal_band": 19, "cal_fine": 428, "cal_kp": 20}
+COMPARED_CYCLES = 5
+
+FREQUENCY_PCT = 0.005
+NODE_UV = 5.0
+CURRENT_PCT = 0.005
+TAU_PCT = 1.0
+SHARE = 0.002
+EDGE_PS = 0.5
+
+
+def corners():
+    """The sign-off corners from the limits file, res and cap typical where a corner names none."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: crossings.Crossing(corner["name"], corner["process"], float(corner["vdd"]),
+                                               float(corner["temp"]), corner.get("res", "typical"),
+                                               corner.get("cap", "typical"), corner["name"])
+            for corner in table["corner"]}
+
+
+def prepare(corner, folder):
+    """A corner's header and netlist as the sign-off run writes them, and the variables its benches read."""
+    folder = Path(folder) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(crossings.header_text(corner, crossings.kit_root()))
+    netlist.write_text(crossings.netlist_text())
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": f"{corner.vdd:g}",
+            "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_TEMP": f"{corner.temp:g}"}
+
+
+def run_deck(deck, folder, name):
+    """spice.run with the run's peak resident memory, CPU-seconds and wall time.
+
+    The figures come from this process's children, so every task runs in a
+    process of its own. A folder that holds a finished run of the same deck
+    text is read again rather than run.
+    """
+    folder = Path(folder)
+    usage_path = folder / f"{name}.usage.json"
+    claim = {"kind": spice.deck_kind(deck), "claim_gb": spice.deck_memory_gb(deck)}
+    if usage_path.is_file() and (folder / f"{name}.sp").is_file() and (folder / f"{name}.sp").read_text() == deck:
+        return {**json.loads(usage_path.read_text()), **claim, "reused": True}
+    usage_path.unlink(missing_ok=True)
+    start = time.monotonic()
+    values, _ = spice.run(deck, folder, name=name)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage = {"values": values, "peak_gb": children.ru_maxrss / 2**20,
+             "cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.monotonic() - start}
+    usage_path.write_text(json.dumps(usage))
+    return {**usage, **claim, "reused": False}
+
+
+# tasks, one process each
+
+def dco_task(environment, band, fine, grouped, folder):
+    os.environ.update(environment)
+    usage = run_deck(analog.dco_deck(band, fine, grouped=grouped), folder, "dco")
+    figures = analog.window_average(Path(folder) / "ck.dat", DCO_WINDOW, f"dco band {band} fine {fine}")
+    return figures, usage
+
+
+def dac_task(environment, grouped, folder):
+    os.environ.update(environment)
+    usage = run_deck(model_benches.dac_step_deck(analog.supply(), grouped=grouped), folder, "dac_steps")
+    return model_benches.dac_step_results(folder, usage["values"]), usage
+
+
+def release_task(environment, presets, folder):
+    os.environ.update(environment)
+    return loop_bench.hold_release_cycle(presets, folder)
+
+
+def transistor_task(environment, presets, grouped, folder):
+    os.environ.update(environment)
+    folder = Path(folder)
+    supply = analog.supply()
+    release_time = loop_bench.REFERENCE_OFFSET + presets["release_cycle"] * loop_bench.REFERENCE_PERIOD
+    stop = release_time + loop_bench.TRANSISTOR_CYCLES * loop_bench.REFERENCE_PERIOD
+    deck = loop_bench.loop_deck(presets, supply, release_time, stop, loop_bench.TRANSISTOR_STEP, grouped=grouped)
+    usage = run_deck(deck, folder, "transistor")
+    if grouped:
+        _, held, _ = loop_bench.transistor_groups(presets, loop_bench.TRANSISTOR_CYCLES)
+        usage["held_cells"] = sum(len(group.cells) for group in held)
+    figures, _, _ = loop_bench.evaluate_transistor(folder / "transistor.dat", supply, release_time)
+    figures.pop("preset_window")
+    data = measure.read_wrdata(folder / "transistor.dat", loop_bench.PROBED)
+    fb_edges = measure.edges(data["time"], data["v(fb)"], supply / 2)
+    figures["fb_edges"] = fb_edges[fb_edges > release_time][:COMPARED_CYCLES].tolist()
+    return figures, usage
+
+
+# comparisons
+
+def row(case, figure, full, grouped, unit, difference, limit, shown="{:.6g}"):
+    """One compared figure; limit None records the difference without judging it."""
+    if full is None or grouped is None or difference is None or not np.isfinite(difference):
+        verdict = "miss"
+    elif limit is None:
+        verdict = "recorded"
+    else:
+        verdict = "pass" if abs(difference) <= limit else "miss"
+    return {"case": case, "figure": figure, "full": None if full is None else shown.format(full),
+            "grouped": None if grouped is None else shown.format(grouped),
+            "difference": None if difference is None else f"{difference:+.3g} {unit}".strip(),
+            "limit": "" if limit is None else f"{limit:g} {unit}".strip(), "verdict": verdict}
+
+
+def percent(full, grouped):
+    return (grouped / full - 1) * 100
+
+
+def dco_rows(case, full, grouped):
+    return [
+        row(case, "frequency (GHz)", full["frequency_ghz"], grouped["frequency_ghz"], "%",
+            percent(full["frequency_ghz"], grouped["frequency_ghz"]), FREQUENCY_PCT, "{:.9f}"),
+        row(case, "nbias (V)", full["nbias"], grouped["nbias"], "µV", (grouped["nbias"] - full["nbias"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "iband (V)", full["iband"], grouped["iband"], "µV", (grouped["iband"] - full["iband"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "power (mW)", full["power_mw"], grouped["power_mw"], "%",
+            percent(full["power_mw"], grouped["power_mw"]), None, "{:.5f}"),
+    ]
+
+
+def dac_rows(case, full, grouped):
+    rows = []
+    for name in full:
+        before, after = full[name], grouped[name]
+        label = f"{case}, {name}"
+        rows += [
+            row(label, "current before (µA)", before["initial_a"] * 1e6, after["initial_a"] * 1e6, "%",
+                percent(before["initial_a"], after["initial_a"]), CURRENT_PCT, "{:.5f}"),
+            row(label, "settled current (µA)", before["final_a"] * 1e6, after["final_a"] * 1e6, "%",
+                percent(before["final_a"], after["final_a"]), CURRENT_PCT, "{:.5f}"),
+            row(label, "tail time constant (ns)", before["tau"] * 1e9, after["tau"] * 1e9, "%",
+                percent(before["tau"], after["tau"]), TAU_PCT, "{:.2f}"),
+            row(label, "tail share of the step", before["fraction"], after["fraction"], "",
+                after["fraction"] - before["fraction"], SHARE, "{:.5f}"),
+        ]
+        nbias = np.interp(before["time"], after["time"], after["nbias"])
+        worst = float(np.max(np.abs(nbias - np.asarray(before["nbias"])))) * 1e6
+        compared = row(label, "nbias over the record, worst", 0.0, worst, "µV", worst, NODE_UV)
+        rows.append({**compared, "full": "", "grouped": ""})
+    return rows
+
+
+def transistor_rows(case, full, grouped):
+    rows = [row(case, "preset frequency (GHz)", full["preset_ghz"], grouped["preset_ghz"], "%",
+                percent(full["preset_ghz"], grouped["preset_ghz"]), FREQUENCY_PCT, "{:.9f}")]
+    for index in range(COMPARED_CYCLES):
+        first = full["fb_edges"][index] if index < len(full["fb_edges"]) else None
+        second = grouped["fb_edges"][index] if index < len(grouped["fb_edges"]) else None
+        change = None if first is None or second is None else (second - first) * 1e12
+        rows.append(row(case, f"fb edge {index + 1} after release (ns)", None if first is None else first * 1e9,
+                        None if second is None else second * 1e9, "ps", change, EDGE_PS, "{:.4f}"))
+    for key, label, unit, scale, shown in (
+            ("preset_nbias", "preset nbias (V)", "µV", 1e6, "{:.7f}"),
+            ("preset_iband", "preset iband (V)", "µV", 1e6, "{:.7f}"),
+            ("preset_error_pct", "preset error (%)", "%", 1.0, "{:+.4f}"),
+            ("first_edge_ps", "first edge (ps)", "ps", 1.0, "{:+.2f}"),
+            ("transistor_correction_ps", "correction in five cycles (ps)", "ps", 1.0, "{:+.2f}"),
+            ("transistor_count_errors", "count errors", "", 1.0, "{:g}")):
+        rows.append(row(case, label, full[key], grouped[key], unit, (grouped[key] - full[key]) * scale, None, shown))
+    return rows
+
+
+# the run
+
+def forms():
+    return (("full", False), ("grouped", True))
+
+
+def tasks(presets, folder):
+    """(case, corner, form, task, arguments) of every deck, the longest first."""
+    jobs = [(f"transistor run, band {presets['cal_band']} fine {presets['cal_fine']} kp {presets['cal_kp']}",
+             TRANSISTOR_CORNER, form, transistor_task,
+             (presets, grouped, folder / TRANSISTOR_CORNER / f"transistor_{form}")) for form, grouped in forms()]
+    for corner, band, fine in DCO_CODES:
+        jobs += [(f"band {band} fine {fine}", corner, form, dco_task,
+                  (band, fine, grouped, folder / corner / f"dco_b{band}f{fine}_{form}")) for form, grouped in forms()]
+    for corner in ("tt", "ss", "ff"):
+        jobs += [("dac steps", corner, form, dac_task, (grouped, folder / corner / f"dac_{form}"))
+                 for form, grouped in forms()]
+    return jobs
+
+
+def run_all(folder, only=("transistor", "dco", "dac")):
+    """Every deck in both forms, two at a time; returns the presets and {(case, corner, form): outcome}."""
+    folder = Path(folder).resolve()
+    environments = {name: prepare(corner, folder) for name, corner in corners().items()}
+    presets = dict(TRANSISTOR_PRESETS)
+    outcomes = {}
+    with ProcessPoolExecutor(max_workers=WORKERS, max_tasks_per_child=1) as pool:
+        presets["release_cycle"] = pool.submit(release_task, environments[TRANSISTOR_CORNER], presets,
+                                               folder / TRANSISTOR_CORNER / "hold").result()
+        futures = [(case, corner, form, pool.submit(task, environments[corner], *arguments))
+                   for case, corner, form, task, arguments in tasks(presets, folder)
+                   if task.__name__.split("_")[0] in only]
+        for case, corner, form, future in futures:
+            try:
+                outcomes[(case, corner, form)] = future.result()
+                state = "done"
+            except (spice.SimulationError, ValueError, OSError) as error:
+                outcomes[(case, corner, form)] = error
+                state = str(error)
+            print(f"{corner} {case} {form}: {state}", file=sys.stderr, flush=True)
+    return presets, outcomes
+
+
+def compared(outcomes):
+    """Rows of every pair of decks that both ran, and the pairs that did not."""
+    sections = {"dco": [], "dac": [], "transistor": []}
+    failed = []
+    for case, corner, form in outcomes:
+        if form != "full":
+            continue
+        full, grouped = outcomes[(case, corner, "full")], outcomes.get((case, corner, "grouped"))
+        if isinstance(full, Exception) or grouped is None or isinstance(grouped, Exception):
+            failed.append((case, corner, full if isinstance(full, Exception) else grouped))
+            continue
+        label = f"{corner}, {case}"
+        if case.startswith("transistor"):
+            sections["transistor"] += transistor_rows(label, full[0], grouped[0])
+        elif case.startswith("dac"):
+            sections["dac"] += dac_rows(corner, full[0], grouped[0])
+        else:
+            sections["dco"] += dco_rows(label, full[0], grouped[0])
+    return sections, failed
+
+
+def usage_rows(outcomes):
+    rows = []
+    for (case, corner, form), outcome in outcomes.items():
+        if isinstance(outcome, Exception):
+            continue
+        usage = outcome[1]
+        rows.append({"case": f"{corner}, {case}", "form": form, "cpu_s": f"{usage['cpu_s']:.1f}",
+                     "wall_s": f"{usage['wall_s']:.0f}", "peak_gb": f"{usage['peak_gb']:.2f}",
+                     "claim_gb": f"{usage['claim_gb']:.2f}", "kind": usage["kind"],
+                     "reused": usage.get("reused", False)})
+    return rows
+
+
+def list_table(name, columns, rows):
+    lines = [f".. list-table:: {name}", "   :header-rows: 1", ""]
+    for index, column in enumerate(columns):
+        lines.append(f"   {'* -' if index == 0 else '  -'} {column[0]}")
+    for item in rows:
+        for index, column in enumerate(columns):
+            value = item[column[1]]
+            lines.append(f"   {'* -' if index == 0 else '  -'} {'' if value is None else value}")
+    return lines
+
+
+COMPARED = (("Case", "case"), ("Figure", "figure"), ("Full", "full"), ("Grouped", "grouped"),
+            ("Difference", "difference"), ("Bound", "limit"), ("Verdict", "verdict"))
+COST = (("Deck", "case"), ("Form", "form"), ("CPU-s", "cpu_s"), ("Wall (s)", "wall_s"), ("Peak (GB)", "peak_gb"),
+        ("Claim (GB)", "claim_gb"), ("Kind", "kind"))
+
+
+def page(presets, outcomes):
+    sections, failed = compared(outcomes)
+    transistor = {form: outcome[1] for (case, _, form), outcome in outcomes.items()
+                  if case.startswith("transistor") and not isinstance(outcome, Exception)}
+    held = transistor.get("grouped", {}).get("held_cells")
+    full = transistor.get("full")
+    lines = [
+        "Grouped array equivalence", "=========================", "",
+        "band_dac's 504 array cells are instances of one subcircuit, band_dac_cell. A grouped deck runs the cells "
+        "whose lines hold one waveform as one instance of that cell with m set to their count, and one kit driver "
+        "scaled by the same m where the deck has kit drivers. Cells whose lines can move on their own keep their "
+        "own instance and driver. The rest of the analog side is unchanged.", "",
+        "This page compares each grouped deck against the same deck with every cell on its own line. It is "
+        "generated by ``make equivalence`` (bugalo/equivalence.py), which builds each corner's header from "
+        "signoff/bugalo.limits.toml and the PDK, runs two ngspice processes at a time outside the sign-off run and "
+        "exits non-zero when a figure misses its bound. Every figure is from that run on the schematic "
+        "netlists.", "",
+        "The bounds are 0.005 % in frequency and 5 µV in nbias and iband (nbias moves the DCO by about 0.85 % a "
+        "mV), 0.005 % in the array's current, 1 % in the nbias tail's time constant and 0.002 in its share of the "
+        "step, and 0.5 ps on each fb edge. A figure without a bound is recorded.", "",
+        "DCO deck", "--------", "",
+        f"The dco deck (analog.dco_deck) holds the code from sources, and its figures are read from "
+        f"{DCO_WINDOW[0] * 1e9:.0f} to {DCO_WINDOW[1] * 1e9:.0f} ns, frequency over whole prescaler patterns. "
+        "The codes are the calibration's presets near 1.0 GHz at each corner and the top code at tt, where every "
+        "array cell conducts and the deck has no off-group.", "",
+    ]
+    lines += list_table("dco deck", COMPARED, sections["dco"])
+    lines += ["", "DAC step deck", "-------------", "",
+              "The dac step deck (model_benches.dac_step_deck) steps 8 cells (a 512-code fine step) at 20 ns and "
+              "256 cells (a 32-band step) at 220 ns, with the ring off. Each step's cells move on one line. The "
+              "nbias difference is the largest over each step's record, the grouped record interpolated onto the "
+              "full one's time points.", ""]
+    lines += list_table("dac step deck", COMPARED, sections["dac"])
+    lines += ["", "Transistor run", "--------------", "",
+              "The loop bench's transistor run (loop_bench.loop_deck) is run at tt only, because its full form "
+              + (f"took {full['cpu_s']:.0f} CPU-seconds and {full['peak_gb']:.2f} GB here. " if full else
+                 "takes about 25 minutes. ")
+              + "The presets are those of the calibration at tt "
+              f"(band {presets['cal_band']}, fine code {presets['cal_fine']}, kp {presets['cal_kp']}, release at "
+              f"reference cycle {presets['release_cycle']}). The grouped form keeps the cells that the loop can "
+              "reach in its ten cycles on their own lines (loop_bench.reached_cells)"
+              + (f" and holds the other {held} of band_dac's cells in two groups" if held else "")
+              + ". The run fails unless the outermost reached lines held their preset levels. Edges are counted "
+              "from the divider's release.", ""]
+    lines += list_table("transistor run", COMPARED, sections["transistor"])
+    lines += ["", "Cost", "----", "",
+              "CPU-seconds and peak resident memory are those of the ngspice process, read from its resource use. "
+              "The claim is what bugalo/spice.py claims for the deck's kind.", ""]
+    cost = usage_rows(outcomes)
+    lines += list_table("cost", COST, cost)
+    total = sum(float(item["cpu_s"]) for item in cost)
+    lines += ["", f"The decks took {total:.0f} CPU-seconds in all."]
+    reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
+    if reused:
+        lines += ["", "A deck whose folder holds a finished run of the same deck text is read again rather than "
+                  "run. These records and their costs come from such an earlier run: " + "; ".join(reused) + "."]
+    misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
+    lines += ["", "Misses", "------", ""]
+    if not misses and not failed:
+        lines.append("Every compared figure is within its bound.")
+    else:
+        lines += [f"- {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}"
+                  for item in misses]
+        lines += [f"- {corner}, {case}: not run ({error})" for case, corner, error in failed]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bugalo.equivalence")
+    parser.add_argument("--folder", default="build/equivalence")
+    parser.add_argument("--page", default="doc/equivalence.rst")
+    parser.add_argument("--only", nargs="*", choices=("transistor", "dco", "dac"),
+                        default=["transistor", "dco", "dac"])
+    arguments = parser.parse_args(argv)
+    start = time.time()
+    try:
+        presets, outcomes = run_all(arguments.folder, tuple(arguments.only))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"equivalence: {error}", file=sys.stderr)
+        return 1
+    minutes = (time.time() - start) / 60
+    text = page(presets, outcomes)
+    Path(arguments.page).write_text(text)
+    sections, failed = compared(outcomes)
+    misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
+    for item in misses:
+        print(f"miss: {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}")
+    print(f"equivalence: {minutes:.1f} minutes, page {arguments.page}")
+    return 1 if misses or failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from bugalo import crossings, equivalence, spice
+
+
+def test_corners_come_from_the_limits_file():
+    corners = equivalence.corners()
+    assert sorted(corners) == ["ff", "ss", "tt"]
+    assert (corners["tt"].vdd, corners["tt"].temp, corners["tt"].res) == (1.8, 27.0, "typical")
+    assert (corners["ss"].process, corners["ss"].vdd, corners["ss"].temp, corners["ss"].cap) == ("ss", 1.71, 105.0,
+                                                                                               "high")
+
+
+def test_typical_header_uses_the_kits_nom_parameters(tmp_path):
+    kit = tmp_path / "kit"
+    names = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", "corners/tt.spice", "corners/tt/specialized_cells.spice",
+             "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
+    for name in names:
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).write_text("")
+    text = crossings.header_text(equivalence.corners()["tt"], kit)
+    assert [line for line in text.splitlines() if line.startswith(".include")] == [
+        f".include {kit / name}" for name in names]
+    assert ".param vdd=1.8" in text and ".temp 27" in text
+    (kit / names[1]).unlink()
+    with pytest.raises(spice.SimulationError, match="parameters_res_nom"):
+        crossings.header_text(equivalence.corners()["tt"], kit)
+
+
+@pytest.mark.parametrize("full, grouped, limit, verdict", [
+    (1.0, 1.00004, 0.005, "pass"),
+    (1.0, 1.00006, 0.005, "miss"),
+    (1.00006, 1.0, 0.005, "miss"),
+    (1.0, 1.2, None, "recorded"),
+    (None, 1.0, 0.005, "miss"),
+])
+def test_rows_judge_the_difference_in_either_direction(full, grouped, limit, verdict):
+    difference = None if full is None else equivalence.percent(full, grouped)
+    assert equivalence.row("case", "frequency", full, grouped, "%", difference, limit)["verdict"] == verdict
+
+
+def test_dco_rows_give_the_sign_and_size_of_each_difference():
+    full = {"frequency_ghz": 1.0, "nbias": 0.677, "iband": 0.578, "power_mw": 8.0}
+    grouped = {"frequency_ghz": 1.0002, "nbias": 0.677004, "iband": 0.577990, "power_mw": 8.0}
+    rows = {item["figure"]: item for item in equivalence.dco_rows("tt", full, grouped)}
+    assert rows["frequency (GHz)"]["difference"] == "+0.02 %"
+    assert rows["frequency (GHz)"]["verdict"] == "miss"
+    assert rows["nbias (V)"]["difference"] == "+4 µV" and rows["nbias (V)"]["verdict"] == "pass"
+    assert rows["iband (V)"]["difference"] == "-10 µV" and rows["iband (V)"]["verdict"] == "miss"
+
+
+def transistor(edges, preset=1.0):
+    return {"preset_ghz": preset, "fb_edges": edges, "preset_nbias": 0.6, "preset_iband": 0.5,
+            "preset_error_pct": 0.0, "first_edge_ps": 190.0, "transistor_correction_ps": 42.0,
+            "transistor_count_errors": 0}
+
+
+def test_transistor_rows_compare_each_edge_and_miss_a_lost_one():
+    edges = [51e-9, 61e-9, 71e-9, 81e-9, 91e-9]
+    late = edges[:3] + [81e-9 + 0.6e-12, 91e-9]
+    rows = equivalence.transistor_rows("tt", transistor(edges), transistor(late))
+    verdicts = [item["verdict"] for item in rows if item["figure"].startswith("fb edge")]
+    assert verdicts == ["pass", "pass", "pass", "miss", "pass"]
+    rows = equivalence.transistor_rows("tt", transistor(edges), transistor(edges[:4]))
+    assert [item["verdict"] for item in rows if item["figure"].startswith("fb edge")][-1] == "miss"
+
+
+def dac_tail(nbias, tau=150e-9):
+    time = np.linspace(0, 100e-9, 11)
+    return {"initial_a": 440e-6, "final_a": 455e-6, "tau": tau, "fraction": -0.026, "time": time.tolist(),
+            "nbias": (0.677 + nbias * time / 100e-9).tolist()}
+
+
+def test_dac_rows_take_the_worst_nbias_difference_over_the_record():
+    rows = equivalence.dac_rows("tt", {"fine512": dac_tail(0.0)}, {"fine512": dac_tail(4e-6, tau=153e-9)})
+    found = {item["figure"]: item for item in rows}
+    assert found["nbias over the record, worst"]["difference"] == "+4 µV"
+    assert found["nbias over the record, worst"]["verdict"] == "pass"
+    assert found["tail time constant (ns)"]["verdict"] == "miss"
+    rows = equivalence.dac_rows("tt", {"fine512": dac_tail(0.0)}, {"fine512": dac_tail(-6e-6)})
+    assert {item["figure"]: item for item in rows}["nbias over the record, worst"]["verdict"] == "miss"
+
+
+def test_a_deck_that_failed_is_listed_as_not_run():
+    outcomes = {("dac steps", "tt", "full"): ({"fine512": dac_tail(0.0)}, {}),
+                ("dac steps", "tt", "grouped"): ValueError("no record")}
+    sections, failed = equivalence.compared(outcomes)
+    assert sections["dac"] == [] and [(case, corner) for case, corner, _ in failed] == [("dac steps", "tt")]
