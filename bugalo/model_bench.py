@@ -12,7 +12,7 @@ from .model import Parameters, figures
 from .model.logic import SETTLE_CYCLES
 from .model.parameters import TEMPERATURES
 
-WORKERS = 3
+WORKERS = 2
 
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 

@@ -87,6 +87,7 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
     ]
     lines += sink_lines(code, reference_current)
     lines += [
+        ".save v(ck) i(vsink) v(iband) v(nbias)",
         f".tran {analog.MAX_STEP} {stop_ns}n 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -533,6 +534,7 @@ def detector_deck(skews_ps, header=None, high=4.5e-9):
         f"xload dec 0 0 vpwr vpwr dec_load {analog.KIT_BUFFER}",
         "* wire estimates, top level",
         "cw_fb fb 0 5f",
+        ".save " + " ".join(DETECTOR_VECTORS),
         f".tran {DETECTOR_STEP} {stop * 1e9:.3f}n 0 {DETECTOR_STEP}",
         ".control",
         "set wr_singlescale",
@@ -733,6 +735,7 @@ def divider_deck(ratio, header=None, phases=RELEASE_PHASES):
         "* wire estimates, top level",
         "cw_ck ck 0 15f",
         "cw_fb fb 0 5f",
+        ".save v(ck) v(div_rst) v(fb)",
         f".tran {step} {stop * 1e9:.3f}n 0 {step}",
         ".control",
         "set wr_singlescale",
