@@ -179,6 +179,24 @@ def parameters_from(codes, frequencies, corner, temperature, base=None, changes=
                       **(changes or {}))
 
 
+def corner_parameters(folder, base=None):
+    """Model parameters from the block benches at the corner's own temperature alone.
+
+    The ring points and the unit sweep run at that temperature only, a third
+    of measure_blocks's decks, and the curve's row there stands for all
+    three temperatures. The set therefore holds for runs at the corner's
+    temperature (a lock, a phase step) and never for a temperature ramp.
+    Returns the parameters and the settling that block_parameters gives.
+    """
+    temperature = corner_temperature()
+    blocks, corner = measure_blocks(folder, temperatures=(temperature,), temperature=temperature)
+    codes, rows = curve_from(blocks)
+    frequencies = np.repeat(rows, len(TEMPERATURES), axis=0)
+    changes, settling = block_parameters(corner, codes, frequencies)
+    parameters = parameters_from(codes, frequencies, analog.corner_name(), temperature, base=base, changes=changes)
+    return parameters, settling
+
+
 def model_figures(parameters):
     lock, starts = figures.lock_us(parameters)
     losses, phase, ramps = figures.ramp_figures(parameters)

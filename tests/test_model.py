@@ -625,3 +625,30 @@ def test_measure_blocks_runs_the_corner_benches_at_the_corner_temperature(tmp_pa
     monkeypatch.setenv("SIGNOFF_TEMP", "60")
     with pytest.raises(ValueError, match="not one of the curve's temperatures"):
         model_bench.measure_blocks(tmp_path)
+
+
+def test_corner_parameters_measure_one_temperature_and_hold_its_curve(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    codes = np.array([4096.0, 20480.0, 36288.0])
+    currents = 30e-9 * np.array(model_bench.model_benches.RING_CODES, dtype=float)
+    block = {"temperature": 105.0, "sweep": {"codes": codes, "current_a": 30e-9 * codes},
+             "rings": [{"current_a": current, "frequency_hz": 1e9 * (current / 4.2e-4) ** 0.7} for current in currents]}
+    calls = []
+
+    def measure(folder, temperatures, temperature):
+        calls.append((temperatures, temperature))
+        return [block], synthetic_corner(temperature=105.0)
+
+    monkeypatch.setattr(model_bench, "measure_blocks", measure)
+    parameters, settling = model_bench.corner_parameters(tmp_path)
+    assert calls == [((105.0,), 105.0)]
+    assert parameters.corner == "ss" and parameters.temperature == 105.0
+    assert parameters.curve_frequency.shape == (3, model_bench.CURVE_CODES.size)
+    np.testing.assert_array_equal(parameters.curve_frequency[0], parameters.curve_frequency[2])
+    # 14000 LSBs of 30 nA each give 4.2e-4 A, the power law's 1 GHz
+    index = np.searchsorted(model_bench.CURVE_CODES, 14000.0)
+    assert parameters.curve_frequency[1][index] == pytest.approx(
+        1e9 * (30e-9 * model_bench.CURVE_CODES[index] / 4.2e-4) ** 0.7, rel=1e-6)
+    assert parameters.mirror_tau == 1e-9 and parameters.detector_offset == pytest.approx(-2e-12)
+    assert "fine512" in settling["settle_cycles"]
