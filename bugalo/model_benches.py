@@ -139,15 +139,32 @@ def ring_point(code, reference_current, folder, settle=30e-9, window=None, heade
             "iband": values["iband_mean"], "nbias": values["nbias_mean"]}
 
 
-def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
-    """bias and band_dac at DC, iband held by dco_core's control mirror, one operating point per array index."""
+def sweep_groups(indices=SWEEP_INDICES):
+    """Array groups of the unit sweep: the cells that one step of the sweep turns on share an instance."""
+    keys = [next((step for step, index in enumerate(indices) if cell < index), None) for cell in range(analog.CELLS)]
+    return analog.array_groups(keys)
+
+
+def sweep_deck(supply, indices=SWEEP_INDICES, header=None, grouped=True):
+    """bias and band_dac at DC, iband held by dco_core's control mirror, one operating point per array index.
+
+    grouped=False keeps every array cell on its own line.
+    """
+    if grouped:
+        groups = sweep_groups(indices)
+    else:
+        groups = [analog.Group(f"cell{cell}", (cell,)) for cell in range(analog.CELLS)]
     lines = block_preamble("band dac operating points against array index", header)
     lines += ["vbias_en bias_en 0 {vdd}", "vdco_en dco_en 0 0"]
-    lines += [f"vcell{index} cell{index} 0 0" for index in range(analog.CELLS)]
+    lines += [f"v{group.line} {group.line} 0 0" for group in groups]
     lines += [f"vfine{index} fine{index} 0 0" for index in range(analog.FINE_BITS)]
+    lines += ["xbias bias_en nbias vpwr 0 bias"]
+    if grouped:
+        lines += analog.grouped_dac(groups).splitlines()
+        lines.append("xband_dac " + " ".join(group.line for group in groups) + " nbias dac_iband vpwr 0 band_dac_grouped")
+    else:
+        lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xbias bias_en nbias vpwr 0 bias",
-        "xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
@@ -156,8 +173,8 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
     ]
     conducting = 0
     for step, index in enumerate(indices):
-        lines += [f"alter vcell{cell} dc={supply:g}" for cell in range(conducting, index)]
-        conducting = index
+        lines += [f"alter v{group.line} dc={supply:g}" for group in groups if conducting <= group.cells[0] < index]
+        conducting = max(conducting, index)
         lines += ["op", f"let dac_current_{step} = i(vdac)", f"let iband_voltage_{step} = v(iband)",
                   f"let nbias_voltage_{step} = v(nbias)",
                   f"print dac_current_{step} iband_voltage_{step} nbias_voltage_{step}"]
@@ -165,10 +182,11 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
     return "\n".join(lines) + "\n"
 
 
-def unit_sweep(folder, indices=SWEEP_INDICES, header=None):
+def unit_sweep(folder, indices=SWEEP_INDICES, header=None, grouped=True):
     """dac current in A at total codes 4096 + 64 T, with iband and nbias voltages."""
-    values, _ = spice.run(sweep_deck(analog.supply(), indices, header), folder, name="unit_sweep",
-                          memory_gb=ARRAY_DECK_GB)
+    memory = spice.LIGHT_GB if grouped else ARRAY_DECK_GB
+    values, _ = spice.run(sweep_deck(analog.supply(), indices, header, grouped), folder, name="unit_sweep",
+                          memory_gb=memory)
     currents, iband, nbias = [], [], []
     for step, index in enumerate(indices):
         names = (f"dac_current_{step}", f"iband_voltage_{step}", f"nbias_voltage_{step}")

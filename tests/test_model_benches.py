@@ -108,7 +108,7 @@ def test_ring_deck_pulls_iband_with_kit_devices_only(corner):
 
 
 def test_sweep_deck_turns_cells_on_in_order(corner):
-    deck = model_benches.sweep_deck(1.8, indices=(0, 2, 5))
+    deck = model_benches.sweep_deck(1.8, indices=(0, 2, 5), grouped=False)
     lines = deck.splitlines()
     alters = [line for line in lines if line.startswith("alter")]
     assert alters == [f"alter vcell{cell} dc=1.8" for cell in range(5)]
@@ -116,7 +116,28 @@ def test_sweep_deck_turns_cells_on_in_order(corner):
     assert "vdac iband dac_iband 0" in lines and "vdco_en dco_en 0 0" in lines
 
 
+def test_sweep_groups_follow_the_steps():
+    groups = model_benches.sweep_groups((0, 64, 503))
+    assert [(group.line, len(group.cells)) for group in groups] == [
+        ("cells0to63", 64), ("cells64to502", 439), ("cell503", 1)]
+    assert [group.line for group in model_benches.sweep_groups((0, 1, 3))] == ["cell0", "cells1to2", "cells3to503"]
+
+
+def test_grouped_sweep_deck_turns_each_group_on_at_its_step(corner):
+    (corner / "cells.spice").write_text((analog.ROOT / "circuits" / "band_dac.spice").read_text())
+    lines = model_benches.sweep_deck(1.8, indices=(0, 64, 128, 503)).splitlines()
+    alters = [line for line in lines if line.startswith("alter") or line == "op"]
+    assert alters == ["op", "alter vcells0to63 dc=1.8", "op", "alter vcells64to127 dc=1.8", "op",
+                      "alter vcells128to502 dc=1.8", "op"]
+    assert [line.split()[0] for line in lines if line.startswith("vcell")] == [
+        "vcells0to63", "vcells64to127", "vcells128to502", "vcell503"]
+    assert "xband_dac cells0to63 cells64to127 cells128to502 cell503 nbias dac_iband vpwr 0 band_dac_grouped" in lines
+    assert any(line.startswith("Xcells128to502 ") and line.endswith(" m=375") for line in lines)
+    assert not any(line.endswith(" band_dac") for line in lines)
+
+
 def test_sweep_with_a_missing_print_fails(corner, monkeypatch):
+    (corner / "cells.spice").write_text((analog.ROOT / "circuits" / "band_dac.spice").read_text())
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, memory_gb=None: ({"dac_current_0": 1e-4}, None))
     with pytest.raises(spice.SimulationError, match="array index 0 not printed"):
         model_benches.unit_sweep(corner, indices=(0, 8))
