@@ -184,9 +184,9 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None, grouped=True):
 
 def unit_sweep(folder, indices=SWEEP_INDICES, header=None, grouped=True):
     """dac current in A at total codes 4096 + 64 T, with iband and nbias voltages."""
-    memory = spice.LIGHT_GB if grouped else ARRAY_DECK_GB
+    # 0.2 GB resident measured grouped
     values, _ = spice.run(sweep_deck(analog.supply(), indices, header, grouped), folder, name="unit_sweep",
-                          memory_gb=memory)
+                          memory_gb=spice.LIGHT_GB if grouped else ARRAY_DECK_GB)
     currents, iband, nbias = [], [], []
     for step, index in enumerate(indices):
         names = (f"dac_current_{step}", f"iband_voltage_{step}", f"nbias_voltage_{step}")
@@ -395,8 +395,8 @@ def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_S
 def dac_steps(folder, header=None, grouped=True):
     """The dac's current into the mirror and nbias after each step of DAC_STEPS."""
     deck = dac_step_deck(analog.supply(), header=header, grouped=grouped)
-    # 2.1 GB resident measured for the array decks
-    values, _ = spice.run(deck, folder, name="dac_steps", memory_gb=ARRAY_DECK_GB)
+    # 2.1 GB resident measured with every cell on its own line, 0.18 GB grouped
+    values, _ = spice.run(deck, folder, name="dac_steps", memory_gb=spice.LIGHT_GB if grouped else ARRAY_DECK_GB)
     data = measure.read_wrdata(Path(folder) / "dac_step.dat", ["i(vdac)", "v(nbias)", "v(iband)"])
     bounds = [time for _, _, time in DAC_STEPS] + [DAC_STEP_STOP]
     results = {}
