@@ -54,6 +54,9 @@ ck duty at the crossings
 Loop bench starved of memory in the sign-off run
    In a clean-clone sign-off run the loop bench's first deck at tt waited about 37 minutes for a memory claim, while the dco, power and model benches' decks took the memory as it came free, because waiting claims polled in no order. The loop bench is the run's longest chain (coarse codes, near codes, calibration, then the transistor run), so the whole run waited on it. Fix: the loop bench's runs claim with priority, and no other claim is taken while one of them waits; the other benches run in the gaps, with longer time limits. The dco bench and the coarse codes, whose figures stand far from their limits, hold each code for a shorter time.
 
+Model bench over its CPU budget
+   The model bench took 788 CPU-s at tt, against about 600 a corner, because its three unit sweeps and its dac step deck each held band_dac's 504 cells on their own lines (131 and 52 CPU-s, 2.2 GB each). Fix: both decks run band_dac grouped, the cells that switch together as one instance of the array cell. The sweep currents, iband and nbias equal those of the full deck to their printed digits, and the two decks take about 1 CPU-s each. The 18 ring points (about 460 CPU-s at tt) keep their 30 ns of settling. Read from 20 ns in the tt run's own records, the ring frequencies moved by up to 0.018 %, every band and kp stayed, and kp_step_ps still moved from 8.24 to 11.33, because the step is read about the integral code where the run ends and the binary cells carry their own mismatch draw.
+
 Detector
 --------
 
