@@ -396,7 +396,7 @@ DRIVER = "xout_cell0 cell0_a 0 0 vpwr vpwr cell0 sky130_fd_sc_hd__inv_1\n"
     (DRIVER + ".save v(fb)\nxanalog ref cell0 vpwr 0 bugalo_analog_split\n", "full top, lines through kit drivers",
      3.35),
     (DRIVER + "xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines through kit drivers, every vector", 5.75),
-    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.2),
+    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.25),
     ("xband_dac cell0 cell1 nbias iband vpwr 0 band_dac\n", "band_dac alone", 2.45),
     ("* no bugalo_analog here\nxdetector ref fb dec vpwr 0 detector\n", "light", 0.5),
 ])
@@ -404,7 +404,8 @@ def test_deck_kinds_claim_their_measured_peak_with_a_margin(deck, kind, claim):
     assert spice.deck_kind(deck) == kind
     assert spice.deck_memory_gb(deck) == pytest.approx(claim)
     if kind != "light":
-        assert spice.MEASURED_GB[kind] < claim <= spice.MEASURED_GB[kind] * 1.2
+        # the claim is rounded up to 0.05 GB
+        assert spice.MEASURED_GB[kind] * 1.1 <= claim < spice.MEASURED_GB[kind] * 1.1 + 0.05
 
 
 def test_grouped_decks_claim_less_than_a_quarter_of_the_full_ones(netlist):
