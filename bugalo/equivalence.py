@@ -1,6 +1,8 @@
 import argparse
+import hashlib
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -52,23 +54,35 @@ def prepare(corner, folder):
             "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_TEMP": f"{corner.temp:g}"}
 
 
+def inputs_digest(deck):
+    """Digest of the deck text and of every file that it includes or loads by name."""
+    digest = hashlib.sha256(deck.encode())
+    for match in re.finditer(r'^\.include (\S+)|simulation="([^"]+)"', deck, re.M):
+        digest.update(Path(match.group(1) or match.group(2)).read_bytes())
+    return digest.hexdigest()
+
+
 def run_deck(deck, folder, name):
     """spice.run with the run's peak resident memory, CPU-seconds and wall time.
 
     The figures come from this process's children, so every task runs in a
     process of its own. A folder that holds a finished run of the same deck
-    text is read again rather than run.
+    with the same header, netlist, cells and logic is read again rather than
+    run.
     """
     folder = Path(folder)
     usage_path = folder / f"{name}.usage.json"
     claim = {"kind": spice.deck_kind(deck), "claim_gb": spice.deck_memory_gb(deck)}
-    if usage_path.is_file() and (folder / f"{name}.sp").is_file() and (folder / f"{name}.sp").read_text() == deck:
-        return {**json.loads(usage_path.read_text()), **claim, "reused": True}
+    inputs = inputs_digest(deck)
+    if usage_path.is_file():
+        usage = json.loads(usage_path.read_text())
+        if usage.get("inputs") == inputs:
+            return {**usage, **claim, "reused": True}
     usage_path.unlink(missing_ok=True)
     start = time.monotonic()
     values, _ = spice.run(deck, folder, name=name)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    usage = {"values": values, "peak_gb": children.ru_maxrss / 2**20,
+    usage = {"inputs": inputs, "values": values, "peak_gb": children.ru_maxrss / 2**20,
              "cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.monotonic() - start}
     usage_path.write_text(json.dumps(usage))
     return {**usage, **claim, "reused": False}
@@ -336,8 +350,9 @@ def page(presets, outcomes):
     lines += ["", f"The decks took {total:.0f} CPU-seconds in all."]
     reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
     if reused:
-        lines += ["", "A deck whose folder holds a finished run of the same deck text is read again rather than "
-                  "run. These records and their costs come from such an earlier run: " + "; ".join(reused) + "."]
+        lines += ["", "A deck whose folder holds a finished run of the same deck, header, netlist, cells and logic "
+                  "is read again rather than run. These records and their costs come from such an earlier run: "
+                  + "; ".join(reused) + "."]
     misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
     lines += ["", "Misses", "------", ""]
     if not misses and not failed:

@@ -90,3 +90,21 @@ def test_a_deck_that_failed_is_listed_as_not_run():
                 ("dac steps", "tt", "grouped"): ValueError("no record")}
     sections, failed = equivalence.compared(outcomes)
     assert sections["dac"] == [] and [(case, corner) for case, corner, _ in failed] == [("dac steps", "tt")]
+
+
+def test_inputs_digest_follows_the_included_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt a x\nr1 x 0 1k\n.ends a\n")
+    logic = tmp_path / "logic.so"
+    logic.write_bytes(b"one")
+    deck = f'title\n.include {netlist}\n.model logic d_cosim simulation="{logic}"\n.end\n'
+    first = equivalence.inputs_digest(deck)
+    assert equivalence.inputs_digest(deck) == first
+    netlist.write_text(".subckt a x\nr1 x 0 2k\n.ends a\n")
+    second = equivalence.inputs_digest(deck)
+    assert second != first
+    logic.write_bytes(b"two")
+    assert equivalence.inputs_digest(deck) != second
+    logic.unlink()
+    with pytest.raises(FileNotFoundError):
+        equivalence.inputs_digest(deck)
