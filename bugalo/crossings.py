@@ -362,7 +362,7 @@ def run_record(text, folder, name, record, vectors):
 
 def dac_deck(supply, header):
     """The unit sweep deck with one more operating point at the top code."""
-    text = model_benches.sweep_deck(supply, model_benches.SWEEP_INDICES, header)
+    text = model_benches.sweep_deck(supply, model_benches.SWEEP_INDICES, header, grouped=False)
     if text.count(".endc") != 1:
         raise ValueError("the unit sweep deck has no single .endc")
     top = [f"alter vcell{index} dc={supply:g}" for index in range(model_benches.SWEEP_INDICES[-1], analog.CELLS)]
