@@ -386,6 +386,34 @@ def test_array_decks_claim_more():
     assert spice.deck_memory_gb("xanalog ref cell0 bugalo_analog\n") > spice.deck_memory_gb("xdetector ref fb dec vpwr 0 detector\n")
 
 
+DRIVER = "xout_cell0 cell0_a 0 0 vpwr vpwr cell0 sky130_fd_sc_hd__inv_1\n"
+
+
+@pytest.mark.parametrize("deck, kind, claim", [
+    ("xanalog ref cells0to99 cells100to503 vpwr 0 bugalo_analog_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cells0to503 vpwr 0\n+ bugalo_analog_split_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines from sources", 2.6),
+    (DRIVER + ".save v(fb)\nxanalog ref cell0 vpwr 0 bugalo_analog_split\n", "full top, lines through kit drivers",
+     3.35),
+    (DRIVER + "xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines through kit drivers, every vector", 5.75),
+    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.25),
+    ("xband_dac cell0 cell1 nbias iband vpwr 0 band_dac\n", "band_dac alone", 2.45),
+    ("* no bugalo_analog here\nxdetector ref fb dec vpwr 0 detector\n", "light", 0.5),
+])
+def test_deck_kinds_claim_their_measured_peak_with_a_margin(deck, kind, claim):
+    assert spice.deck_kind(deck) == kind
+    assert spice.deck_memory_gb(deck) == pytest.approx(claim)
+    if kind != "light":
+        # the claim is rounded up to 0.05 GB
+        assert spice.MEASURED_GB[kind] * 1.1 <= claim < spice.MEASURED_GB[kind] * 1.1 + 0.05
+
+
+def test_grouped_decks_claim_less_than_a_quarter_of_the_full_ones(netlist):
+    grouped = spice.deck_memory_gb(analog.dco_deck(19, 428))
+    full = spice.deck_memory_gb(analog.dco_deck(19, 428, grouped=False))
+    assert grouped < full / 4
+
+
 BUSY_CHILD = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
 
 
@@ -417,3 +445,66 @@ def test_bench_main_lets_other_errors_through():
 
     with pytest.raises(KeyError):
         spice.bench_main("test", broken)
+
+
+# grouped transistor run
+
+PRESETS = {"cal_band": 19, "cal_fine": 428, "cal_kp": 20, "release_cycle": 6}
+
+
+def test_reached_cells_span_the_loops_reach_and_one_held_cell_each_side():
+    # total code 10156, reach (10 + 4) * 20 codes, so cells 154 to 162 can move
+    assert loop_bench.reached_cells(PRESETS, 10) == (range(153, 164), ["cell153", "cell163"])
+    assert loop_bench.reached_cells(PRESETS, 0) == (range(156, 160), ["cell156", "cell159"])
+    wide = dict(PRESETS, cal_kp=40)
+    assert len(loop_bench.reached_cells(wide, 10)[0]) > len(loop_bench.reached_cells(PRESETS, 10)[0])
+
+
+def test_reached_cells_stop_at_the_array_ends():
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=0, cal_fine=10), 10) == (range(0, 5), ["cell4"])
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=62, cal_fine=600), 10) == (range(500, 504), ["cell500"])
+    # the reach lies in dco_core's cells, which always keep their own lines
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=63, cal_fine=1000), 10) == (range(514, 504), [])
+    groups, held, outer = loop_bench.transistor_groups(dict(PRESETS, cal_band=63, cal_fine=1000), 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to503", analog.CELLS)]
+
+
+def test_transistor_groups_hold_the_rest_at_their_preset_levels():
+    groups, held, outer = loop_bench.transistor_groups(PRESETS, 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to152", 153), ("cells164to503", 340)]
+    assert outer == ["cell153", "cell163"]
+    assert sum(len(group.cells) for group in groups) == analog.CELLS
+
+
+def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
+    release = 1e-9 + PRESETS["release_cycle"] * 10e-9
+    full = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12, grouped=False).splitlines()
+    lines = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12).splitlines()
+    assert spice.deck_kind("\n".join(full)) == "full top, lines through kit drivers"
+    assert spice.deck_memory_gb("\n".join(lines)) == loop_bench.TRANSISTOR_GB == pytest.approx(0.6)
+    assert instance(lines, "vcells0to152_a") == "vcells0to152_a cells0to152_a 0 0"
+    assert instance(lines, "vcells164to503_a") == "vcells164to503_a cells164to503_a 0 1.8"
+    assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1 m=340")
+    assert instance(lines, "xout_cell158") == instance(full, "xout_cell158")
+    assert instance(lines, "acomplement_cell158") == instance(full, "acomplement_cell158")
+    assert not any(line.startswith(("acomplement_cell10 ", "acomplement_cell200 ")) for line in lines)
+    assert "if vecmin(v(cell153)) lt 1.62" in lines and "if vecmax(v(cell163)) gt 0.18" in lines
+    # the drivers' bridges are chunked, so their rows shift
+    def unchanged(deck):
+        return [line for line in deck if "cell" not in line and not line.startswith(("+", "adrive", ".save"))]
+    assert set(unchanged(full)) <= set(unchanged(lines))
+
+
+@pytest.mark.parametrize("moved, message", [(None, None), ("cell153", "cell153 left its preset level"),
+                                            ("cell163", "cell163 left its preset level")])
+def test_held_check_fails_a_run_whose_outer_line_moved(tmp_path, moved, message):
+    high = "1.8" if moved != "cell153" else "pwl(0 1.8 5n 1.8 5.1n 0)"
+    low = "0" if moved != "cell163" else "pwl(0 0 5n 0 5.1n 1.0)"
+    deck = "\n".join(["held lines", f"vhigh cell153 0 {high}", f"vlow cell163 0 {low}", "rhigh cell153 0 1k",
+                      "rlow cell163 0 1k", ".tran 0.1n 10n", ".control", "run",
+                      *loop_bench.held_check({"cell153": 1, "cell163": 0}, 1.8), ".endc", ".end"]) + "\n"
+    if message is None:
+        spice.run(deck, tmp_path / "held")
+    else:
+        with pytest.raises(spice.SimulationError, match=message):
+            spice.run(deck, tmp_path / "held")
