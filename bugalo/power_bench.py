@@ -55,9 +55,6 @@ BAND_TRIES = 4
 ANALOG_SETTLE = 30e-9
 ANALOG_WINDOW = 20e-9
 
-# the grouped analog deck peaked at 0.5 GB at tt
-ANALOG_GB = 1.0
-
 INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
 PORT = re.compile(r"^\s*(input|output)\s+(\[\d+:\d+\]\s*)?(\\\S+|\w+)\s*;", re.MULTILINE)
@@ -461,26 +458,11 @@ def analog_deck(band, fine, top_text, settle=ANALOG_SETTLE, window=ANALOG_WINDOW
     return "\n".join(lines) + "\n", instances, meters
 
 
-def average(time, values, start, stop):
-    """Time average of a piecewise-linear trace over [start, stop]."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if stop <= start:
-        raise ValueError(f"empty window {start:.4e} to {stop:.4e} s")
-    if time.size < 2 or time[0] > start or time[-1] < stop:
-        raise ValueError(f"the trace ({time[0]:.4e} to {time[-1]:.4e} s) does not cover "
-                         f"{start:.4e} to {stop:.4e} s")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, values)
-    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
-
-
 def supply_power_mw(data, name, start, stop, supply, sign=1):
     """Average power in mW drawn through source name over the window; sign -1 for the supply itself."""
     if name not in data:
         raise ValueError(f"no {name} in the simulation output")
-    return sign * average(data["time"], data[name], start, stop) * supply * 1e3
+    return sign * measure.time_mean(data["time"], data[name], (start, stop)) * supply * 1e3
 
 
 def frequency_ghz(time, voltage, start, supply):
@@ -581,7 +563,7 @@ def logic_deck(header, subckt_path, netlist, states, levels, stop):
 def analog_run(band, fine, folder, supply, top_text):
     """Frequency, fb count check and supply powers of one analog run."""
     deck, instances, meters = analog_deck(band, fine, top_text)
-    spice.run(deck, folder, name="analog", memory_gb=ANALOG_GB)
+    spice.run(deck, folder, name="analog")
     data = measure.read_wrdata(Path(folder) / "analog.dat", ["v(ck)", "v(fb)"] + meters)
     start, stop = ANALOG_SETTLE, ANALOG_SETTLE + ANALOG_WINDOW
     frequency = frequency_ghz(data["time"], data["v(ck)"], start, supply)

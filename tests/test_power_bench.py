@@ -4,7 +4,6 @@ import pytest
 from bugalo import analog, dco_bench, loop_bench, power_bench, spice
 from bugalo.power_bench import (
     analog_deck,
-    average,
     cell_counts,
     characterise,
     counted_codes,
@@ -141,7 +140,11 @@ def test_read_states_rejects(text, message):
 
 # averages and power
 
-def test_average_of_pulse_train():
+def meter(time, current):
+    return {"time": np.asarray(time, dtype=float), "i(vmeter)": np.asarray(current, dtype=float)}
+
+
+def test_power_of_pulse_train():
     # 1 mA pulses, a quarter of each 10 ns period, from 2 ns
     time = []
     current = []
@@ -149,18 +152,19 @@ def test_average_of_pulse_train():
         base = period * 10 * NS
         time += [base, base + 2 * NS, base + 2.001 * NS, base + 4.5 * NS, base + 4.501 * NS]
         current += [0, 0, 1e-3, 1e-3, 0]
-    mean = average(time, current, 10 * NS, 210 * NS)
-    assert mean == pytest.approx(0.25e-3, rel=2e-3)
+    power = supply_power_mw(meter(time, current), "i(vmeter)", 10 * NS, 210 * NS, 1.8)
+    assert power == pytest.approx(0.25 * 1.8, rel=2e-3)
 
 
-def test_average_interpolates_window_edges():
+def test_power_interpolates_window_edges():
     # a ramp averages to its midpoint whatever the samples
     time = np.array([0, 1, 4, 10]) * NS
-    assert average(time, time / NS, 2 * NS, 8 * NS) == pytest.approx(5.0)
-    assert average(time, time / NS, 8 * NS, 9 * NS) == pytest.approx(8.5)
+    data = meter(time, time / NS * 1e-3)
+    assert supply_power_mw(data, "i(vmeter)", 2 * NS, 8 * NS, 1.0) == pytest.approx(5.0)
+    assert supply_power_mw(data, "i(vmeter)", 8 * NS, 9 * NS, 1.0) == pytest.approx(8.5)
 
 
-def test_average_weights_time_on_a_non_uniform_grid():
+def test_power_weights_time_on_a_non_uniform_grid():
     # 1 mA for 2 ns of every 10 ns, with 1 ps steps on the pulses and 1 ns
     # steps between them, as a variable step would take them
     time = []
@@ -173,15 +177,14 @@ def test_average_weights_time_on_a_non_uniform_grid():
     time.append(100 * NS)
     current.append(0)
     assert np.mean(current) > 0.9e-3
-    assert average(time, current, 0, 100 * NS) == pytest.approx(0.2e-3, rel=1e-3)
     data = {"time": np.array(time), "i(vsupply)": -np.array(current)}
     assert supply_power_mw(data, "i(vsupply)", 0, 100 * NS, 1.8, sign=-1) == pytest.approx(0.36, rel=1e-3)
 
 
-@pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "does not cover")])
-def test_average_rejects_bad_window(start, stop, message):
+@pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "outside")])
+def test_power_rejects_bad_window(start, stop, message):
     with pytest.raises(ValueError, match=message):
-        average([0, 10 * NS], [1, 1], start, stop)
+        supply_power_mw(meter([0, 10 * NS], [1e-3, 1e-3]), "i(vmeter)", start, stop, 1.8)
 
 
 def test_supply_power_sign_and_missing_trace():
