@@ -191,7 +191,10 @@ Supply node renamed inside nested cells
    With the header's parameter vdd defined, the supply node named vdd at the top of the loop deck reached every cell inside bugalo_analog as a node called {vdd}, which nothing drove, so the whole analog side sat unpowered. Fix: the benches name their supply node vpwr.
 
 Power priced at presets that no calibration gave
-   The power bench held the analog side at band 19, fine 512 and ran the logic's gate-level trace from a preset start with kp 14, while the calibration logic gives kp 21 at tt on the dco deck. kp sets the logic's activity in lock, so the Liberty part was priced on the wrong trace. Fix: the power bench measures the near codes around the calibration's search band with the dco deck, runs the calibration logic on them, and uses its band, fine code and kp for the analog deck and the gate-level trace. At tt the presets are band 19, fine 428 and kp 21, and total_mw moved from 12.26 to 12.08 mW.
+   The power bench held the analog side at band 19, fine 512 and ran the logic's gate-level trace from a preset start with kp 14, while the calibration logic gives kp 21 at tt on the dco deck. kp sets the logic's activity in lock, so the Liberty part was priced on the wrong trace. Fix: the power bench measures the four codes that the calibration counts around its search band with the dco deck, runs the calibration logic on them, and uses its band, fine code and kp for the analog deck and the gate-level trace. At tt the presets are band 19, fine 428 and kp 21, and total_mw moved from 12.26 to 12.08 mW.
+
+Gain code read from an interpolated table
+   At tt the loop bench's coarse staircases place its near codes around band 19, while the calibration's band search keeps band 18, so the first gain window (band 18, fine 256) counts a frequency interpolated between band 16 and band 18 at fine 512, 0.9671 GHz against 0.9684 GHz from the dco deck at that code. On that table the calibration gave band 19, fine 427 and kp 20 in a run of the loop bench's characterisation with the grouped array (fine 428 and kp 20 in the clean-clone sign-off run), where the measured code gives fine 428 and kp 21. The power bench measures the four codes that the calibration counts around its search band, so its presets do not rest on the interpolation. The loop bench's near codes are unchanged.
 
 Stale values after a new analysis in ngspice
    A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.
