@@ -25,9 +25,9 @@ STEP_CYCLES = 60
 TRANSISTOR_STEP = 100e-12
 TRANSISTOR_CYCLES = 10
 CORRECTION_CYCLES = 5
+REACH_CYCLES = 4
 
-# the transistor run holds the whole array and its 531 kit drivers, about 3.1 GB
-TRANSISTOR_GB = 3.5
+TRANSISTOR_GB = spice.claim_gb("grouped top")
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
 PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"
@@ -226,8 +226,52 @@ def hold_release_cycle(presets, folder):
     return report["release_cycle"]
 
 
-def loop_deck(presets, supply, release_time, stop, phase_step):
+def reached_cells(presets, cycles):
+    """band_dac's cells that the loop can move within cycles of release from the presets, and one held each side.
+
+    Each cycle moves the fine code by at most kp on the proportional path
+    and less on the integral, so REACH_CYCLES more cycles of kp bound the
+    excursion. Returns the cells and the lines of the held outer cells,
+    which must keep their levels through a run (held_check); an end past
+    the array has none.
+    """
+    total = analog.BAND_CODE * presets["cal_band"] + presets["cal_fine"]
+    reach = (cycles + REACH_CYCLES) * presets["cal_kp"]
+    low = (max(total - reach, 0) >> 6) - 1
+    high = (total + reach) >> 6
+    cells = range(max(low, 0), min(high, analog.CELLS - 1) + 1)
+    outer = [index for index in (low, high) if 0 <= index < analog.CELLS and index in cells]
+    return cells, [f"cell{index}" for index in outer]
+
+
+def transistor_groups(presets, cycles):
+    """Array groups of the transistor run, the held ones among them, and the outer reached lines."""
+    alone, outer = reached_cells(presets, cycles)
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    groups = analog.array_groups(levels, alone=alone)
+    held = [group for group in groups if group.cells[0] not in alone]
+    return groups, held, outer
+
+
+def held_check(levels, supply):
+    """Control lines that fail the run when an outer reached line leaves its preset level."""
+    lines = []
+    for line, level in levels.items():
+        lines.append(f"if vecmin(v({line})) lt {0.9 * supply:.4g}" if level else
+                     f"if vecmax(v({line})) gt {0.1 * supply:.4g}")
+        lines += [f"echo error: {line} left its preset level, so the loop reached the held array lines", "end"]
+    return lines
+
+
+def loop_deck(presets, supply, release_time, stop, phase_step, grouped=True):
+    """The transistor run's deck; grouped holds the array lines the loop cannot reach in one instance each."""
     driven = interface_nodes()
+    groups, held, outer = None, [], []
+    if grouped:
+        cycles = int(np.ceil((stop - release_time) / REFERENCE_PERIOD))
+        groups, held, outer = transistor_groups(presets, cycles)
+        tied = {f"cell{index}" for group in held for index in group.cells}
+        driven = [node for node in driven if node not in tied]
     lines = analog.preamble("bugalo transistor loop from presets")
     lines += logic_stage(presets)
     lines += [
@@ -249,9 +293,14 @@ def loop_deck(presets, supply, release_time, stop, phase_step):
     lines += chunked("drive", [node + "_n" for node in driven], [node + "_a" for node in driven], "driver")
     lines.append("aobserve " + wrapped(OBSERVED, "_d") + " " + wrapped(OBSERVED) + " driver")
 
-    lines += analog.analog_top()
+    # held groups drive their one kit inverter, scaled by m, from a fixed input
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    lines += [f"v{group.line}_a {group.line}_a 0 {supply * (1 - levels[group.cells[0]]):g}" for group in held]
+    lines += analog.analog_top(groups=groups)
+
+    outer_vectors = [f"v({line})" for line in outer]
     lines += [
-        ".save " + " ".join(PROBED),
+        ".save " + " ".join(PROBED + outer_vectors),
         f".tran {analog.MAX_STEP} {stop:.4e} 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -259,9 +308,9 @@ def loop_deck(presets, supply, release_time, stop, phase_step):
         "set numdgt=12",
         "run",
         "wrdata transistor.dat " + " ".join(PROBED),
-        ".endc",
-        ".end",
     ]
+    lines += held_check({line: levels[int(line[4:])] for line in outer}, supply)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -393,14 +442,13 @@ def evaluate_transistor(data_path, supply, release_time):
     # the ring starts on dco_en a few cycles before release; its first
     # RING_SETTLE are left out
     preset_window = (out_edges[0] + RING_SETTLE, release_time)
-    inside = (time >= preset_window[0]) & (time <= preset_window[1])
     after = fb_edges[fb_edges > release_time]
     counts = measure.counts_between(out_edges, after)
     return {
         "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
-        "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
-        "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
-        "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
+        "preset_nbias": measure.time_mean(time, data["v(xanalog.nbias)"], preset_window),
+        "preset_iband": measure.time_mean(time, data["v(xanalog.iband)"], preset_window),
+        "preset_power_mw": -measure.time_mean(time, data["i(vsupply)"], preset_window) * supply * 1e3,
         "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD,
                                                         analog.PATTERN),
         "preset_window": preset_window,

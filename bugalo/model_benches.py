@@ -10,8 +10,6 @@ STEP_FINE = 6
 CELL_UNITS = 8
 RING_CODES = (4096, 6400, 9920, 15424, 24000, 37375)
 SWEEP_INDICES = tuple(range(0, 504, 64)) + (503,)
-# memory claim of the decks with band_dac but no ring, 2.1 to 2.2 GB resident measured
-ARRAY_DECK_GB = 2.5
 PRESCALER_OUTPUTS = [f"ph{index}" for index in range(8)]
 
 
@@ -87,6 +85,7 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
     ]
     lines += sink_lines(code, reference_current)
     lines += [
+        ".save v(ck) i(vsink) v(iband) v(nbias)",
         f".tran {analog.MAX_STEP} {stop_ns}n 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -138,15 +137,32 @@ def ring_point(code, reference_current, folder, settle=30e-9, window=None, heade
             "iband": values["iband_mean"], "nbias": values["nbias_mean"]}
 
 
-def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
-    """bias and band_dac at DC, iband held by dco_core's control mirror, one operating point per array index."""
+def sweep_groups(indices=SWEEP_INDICES):
+    """Array groups of the unit sweep: the cells that one step of the sweep turns on share an instance."""
+    keys = [next((step for step, index in enumerate(indices) if cell < index), None) for cell in range(analog.CELLS)]
+    return analog.array_groups(keys)
+
+
+def sweep_deck(supply, indices=SWEEP_INDICES, header=None, grouped=True):
+    """bias and band_dac at DC, iband held by dco_core's control mirror, one operating point per array index.
+
+    grouped=False keeps every array cell on its own line.
+    """
+    if grouped:
+        groups = sweep_groups(indices)
+    else:
+        groups = [analog.Group(f"cell{cell}", (cell,)) for cell in range(analog.CELLS)]
     lines = block_preamble("band dac operating points against array index", header)
     lines += ["vbias_en bias_en 0 {vdd}", "vdco_en dco_en 0 0"]
-    lines += [f"vcell{index} cell{index} 0 0" for index in range(analog.CELLS)]
+    lines += [f"v{group.line} {group.line} 0 0" for group in groups]
     lines += [f"vfine{index} fine{index} 0 0" for index in range(analog.FINE_BITS)]
+    lines += ["xbias bias_en nbias vpwr 0 bias"]
+    if grouped:
+        lines += analog.grouped_dac(groups).splitlines()
+        lines.append("xband_dac " + " ".join(group.line for group in groups) + " nbias dac_iband vpwr 0 band_dac_grouped")
+    else:
+        lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xbias bias_en nbias vpwr 0 bias",
-        "xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
@@ -155,8 +171,8 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
     ]
     conducting = 0
     for step, index in enumerate(indices):
-        lines += [f"alter vcell{cell} dc={supply:g}" for cell in range(conducting, index)]
-        conducting = index
+        lines += [f"alter v{group.line} dc={supply:g}" for group in groups if conducting <= group.cells[0] < index]
+        conducting = max(conducting, index)
         lines += ["op", f"let dac_current_{step} = i(vdac)", f"let iband_voltage_{step} = v(iband)",
                   f"let nbias_voltage_{step} = v(nbias)",
                   f"print dac_current_{step} iband_voltage_{step} nbias_voltage_{step}"]
@@ -164,10 +180,9 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None):
     return "\n".join(lines) + "\n"
 
 
-def unit_sweep(folder, indices=SWEEP_INDICES, header=None):
+def unit_sweep(folder, indices=SWEEP_INDICES, header=None, grouped=True):
     """dac current in A at total codes 4096 + 64 T, with iband and nbias voltages."""
-    values, _ = spice.run(sweep_deck(analog.supply(), indices, header), folder, name="unit_sweep",
-                          memory_gb=ARRAY_DECK_GB)
+    values, _ = spice.run(sweep_deck(analog.supply(), indices, header, grouped), folder, name="unit_sweep")
     currents, iband, nbias = [], [], []
     for step, index in enumerate(indices):
         names = (f"dac_current_{step}", f"iband_voltage_{step}", f"nbias_voltage_{step}")
@@ -315,33 +330,48 @@ DAC_STEP_STOP = 420e-9
 DAC_STEP_MAX = "500p"
 
 
-def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_STOP, header=None):
-    """bias, band_dac and dco_core with the ring off, array cells stepped by pwl lines."""
+def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_STOP, header=None, grouped=True):
+    """bias, band_dac and dco_core with the ring off, array cells stepped by pwl lines.
+
+    The cells of one step move together, so grouped runs each step's cells,
+    and those held on or off, as one instance of the array cell.
+    """
     # no ring runs here, and trap rings sample to sample on the source currents at long steps
     lines = block_preamble("band dac current and nbias after code steps", header, method="gear")
     lines += ["vbias_en bias_en 0 {vdd}", "vdco_en dco_en 0 0"]
     first = start
-    switched = {}
-    for _, count, time in steps:
-        for cell in range(first, first + count):
-            switched[cell] = time
+    step_of = {}
+    for index, (_, count, _) in enumerate(steps):
+        step_of.update((cell, index) for cell in range(first, first + count))
         first += count
     if first > analog.CELLS:
         raise ValueError(f"the steps need array cells up to {first - 1}, band_dac has {analog.CELLS}")
-    for cell in range(analog.CELLS):
-        if cell in switched:
-            time = switched[cell] * 1e9
-            lines.append(f"vcell{cell} cell{cell} 0 dc 0 pwl(0 0 {time:.3f}n 0 {time + 0.05:.3f}n {supply:g})")
+    keys = [("step", step_of[cell]) if cell in step_of else cell < start for cell in range(analog.CELLS)]
+    if grouped:
+        groups = analog.array_groups(keys)
+    else:
+        groups = [analog.Group(f"cell{cell}", (cell,)) for cell in range(analog.CELLS)]
+    for group in groups:
+        cell = group.cells[0]
+        if cell in step_of:
+            time = steps[step_of[cell]][2] * 1e9
+            lines.append(f"v{group.line} {group.line} 0 dc 0 pwl(0 0 {time:.3f}n 0 {time + 0.05:.3f}n {supply:g})")
         else:
-            lines.append(f"vcell{cell} cell{cell} 0 {supply if cell < start else 0:g}")
+            lines.append(f"v{group.line} {group.line} 0 {supply if cell < start else 0:g}")
     lines += [f"vfine{index} fine{index} 0 0" for index in range(analog.FINE_BITS)]
+    lines += ["xbias bias_en nbias vpwr 0 bias"]
+    if grouped:
+        lines += analog.grouped_dac(groups).splitlines()
+        lines.append("xband_dac " + " ".join(group.line for group in groups)
+                     + " nbias dac_iband vpwr 0 band_dac_grouped")
+    else:
+        lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xbias bias_en nbias vpwr 0 bias",
-        "xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
         "cw_iband iband 0 20f",
+        ".save i(vdac) v(nbias) v(iband)",
         f".tran {DAC_STEP_MAX} {stop * 1e9:.1f}n 0 {DAC_STEP_MAX}",
         ".control",
         "set wr_singlescale",
@@ -351,20 +381,22 @@ def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_S
         "wrdata dac_step.dat i(vdac) v(nbias) v(iband)",
     ]
     # each step's settled current from an operating point, because the tail outlasts the record
-    first = start
-    for index, (_, count, _) in enumerate(steps):
-        lines += [f"alter vcell{cell} dc={supply:g}" for cell in range(first, first + count)]
-        first += count
+    for index in range(len(steps)):
+        lines += [f"alter v{group.line} dc={supply:g}" for group in groups if step_of.get(group.cells[0]) == index]
         lines += ["op", f"let final_current_{index} = i(vdac)", f"print final_current_{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_steps(folder, header=None):
+def dac_steps(folder, header=None, grouped=True):
     """The dac's current into the mirror and nbias after each step of DAC_STEPS."""
-    deck = dac_step_deck(analog.supply(), header=header)
-    # 2.1 GB resident measured for the array decks
-    values, _ = spice.run(deck, folder, name="dac_steps", memory_gb=ARRAY_DECK_GB)
+    deck = dac_step_deck(analog.supply(), header=header, grouped=grouped)
+    values, _ = spice.run(deck, folder, name="dac_steps")
+    return dac_step_results(folder, values)
+
+
+def dac_step_results(folder, values):
+    """dac_steps' figures from its record in folder and the values its deck printed."""
     data = measure.read_wrdata(Path(folder) / "dac_step.dat", ["i(vdac)", "v(nbias)", "v(iband)"])
     bounds = [time for _, _, time in DAC_STEPS] + [DAC_STEP_STOP]
     results = {}
@@ -533,6 +565,7 @@ def detector_deck(skews_ps, header=None, high=4.5e-9):
         f"xload dec 0 0 vpwr vpwr dec_load {analog.KIT_BUFFER}",
         "* wire estimates, top level",
         "cw_fb fb 0 5f",
+        ".save " + " ".join(DETECTOR_VECTORS),
         f".tran {DETECTOR_STEP} {stop * 1e9:.3f}n 0 {DETECTOR_STEP}",
         ".control",
         "set wr_singlescale",
@@ -733,6 +766,7 @@ def divider_deck(ratio, header=None, phases=RELEASE_PHASES):
         "* wire estimates, top level",
         "cw_ck ck 0 15f",
         "cw_fb fb 0 5f",
+        ".save v(ck) v(div_rst) v(fb)",
         f".tran {step} {stop * 1e9:.3f}n 0 {step}",
         ".control",
         "set wr_singlescale",

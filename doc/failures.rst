@@ -54,6 +54,9 @@ ck duty at the crossings
 Loop bench starved of memory in the sign-off run
    In a clean-clone sign-off run the loop bench's first deck at tt waited about 37 minutes for a memory claim, while the dco, power and model benches' decks took the memory as it came free, because waiting claims polled in no order. The loop bench is the run's longest chain (coarse codes, near codes, calibration, then the transistor run), so the whole run waited on it. Fix: the loop bench's runs claim with priority, and no other claim is taken while one of them waits; the other benches run in the gaps, with longer time limits. The dco bench and the coarse codes, whose figures stand far from their limits, hold each code for a shorter time.
 
+Model bench over its CPU budget
+   The model bench took 788 CPU-s at tt, against about 600 a corner, because its three unit sweeps and its dac step deck each held band_dac's 504 cells on their own lines (131 and 52 CPU-s, 2.2 GB each). Fix: both decks run band_dac grouped, the cells that switch together as one instance of the array cell. The sweep currents, iband and nbias equal those of the full deck to their printed digits, and the two decks take about 1 CPU-s each. The 18 ring points (about 460 CPU-s at tt) keep their 30 ns of settling. Read from 20 ns in the tt run's own records, the ring frequencies moved by up to 0.018 %, every band and kp stayed, and kp_step_ps still moved from 8.24 to 11.33, because the step is read about the integral code where the run ends and the binary cells carry their own mismatch draw.
+
 Detector
 --------
 
@@ -62,6 +65,12 @@ Slow decision with a mid-rail reference
 
 Offset of +24 ps with matched receivers
    The sense amplifier samples about 25 ps after the clock's mid-crossing. Fix: a weaker fb receiver delays fb by the same amount, which brought every corner within ±8 ps.
+
+Offset search too slow for the sign-off run
+   The detector bench found each sample's offset by a bisection of 31 ns transients over ±512 ps of skew, which took 601 CPU-seconds for the 30 samples at tt, and the planted receiver slip took the faults check to 684 s. Fix: each sample runs two transients, a coarse sweep over ±512 ps and a fine sweep in 1 ps steps (one reference cycle a step) up through the flip and back down, and the offset is the mean of the two flip points. At tt the 30 samples took 280 CPU-seconds and every offset came within 0.5 ps of the bisection's.
+
+Flip point moved by the time step
+   With ngspice's default 10 ps maximum step, the decisions of samples 1 and 30 at tt flipped 1 ps later than in runs at a 1 ps step (sample 1: −7.5 and −8.5 ps after an early and a late decision, against −8.5 and −9.5 ps). A 1 ps step over every whole cycle takes about 50 times as many time points. Fix: an unloaded source puts a breakpoint every 10 ps from 30 ps before each cycle's first input edge to 250 ps after the ref edge, with a 1 ns maximum step elsewhere. At samples 1, 15, 24 and 30 at tt this gave the same decisions as the 1 ps step on both sides of the flip.
 
 Divider and prescaler
 ---------------------
@@ -180,6 +189,12 @@ Reference edges rounded to 100 ps
 
 Supply node renamed inside nested cells
    With the header's parameter vdd defined, the supply node named vdd at the top of the loop deck reached every cell inside bugalo_analog as a node called {vdd}, which nothing drove, so the whole analog side sat unpowered. Fix: the benches name their supply node vpwr.
+
+Power priced at presets that no calibration gave
+   The power bench held the analog side at band 19, fine 512 and ran the logic's gate-level trace from a preset start with kp 14, while the calibration logic gives kp 21 at tt on the dco deck. kp sets the logic's activity in lock, so the Liberty part was priced on the wrong trace. Fix: the power bench measures the four codes that the calibration counts around its search band with the dco deck, runs the calibration logic on them, and uses its band, fine code and kp for the analog deck and the gate-level trace. At tt the presets are band 19, fine 428 and kp 21, and total_mw moved from 12.26 to 12.08 mW.
+
+Gain code read from an interpolated table
+   At tt the loop bench's coarse staircases place its near codes around band 19, while the calibration's band search keeps band 18, so the first gain window (band 18, fine 256) counts a frequency interpolated between band 16 and band 18 at fine 512, 0.9671 GHz against 0.9684 GHz from the dco deck at that code. On that table the calibration gave band 19, fine 427 and kp 20 in a run of the loop bench's characterisation with the grouped array (fine 428 and kp 20 in the clean-clone sign-off run), where the measured code gives fine 428 and kp 21. The power bench measures the four codes that the calibration counts around its search band, so its presets do not rest on the interpolation. The loop bench's near codes are unchanged.
 
 Stale values after a new analysis in ngspice
    A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.

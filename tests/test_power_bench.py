@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
-from bugalo import analog
+from bugalo import analog, dco_bench, loop_bench, power_bench, spice
 from bugalo.power_bench import (
-    average,
+    analog_deck,
     cell_counts,
+    characterise,
+    counted_codes,
     divider_ratio,
     frequency_ghz,
     input_power_mw,
@@ -12,16 +14,16 @@ from bugalo.power_bench import (
     instance_power,
     internal_nodes,
     kit_ports,
-    next_code,
     quiet_flops,
     read_netlist,
     read_sta,
     read_states,
-    split_code,
+    search_band,
     split_top,
     spice_subckt,
     supply_power_mw,
     total_mw,
+    trace_bench,
     vcd_toggles,
 )
 
@@ -138,7 +140,11 @@ def test_read_states_rejects(text, message):
 
 # averages and power
 
-def test_average_of_pulse_train():
+def meter(time, current):
+    return {"time": np.asarray(time, dtype=float), "i(vmeter)": np.asarray(current, dtype=float)}
+
+
+def test_power_of_pulse_train():
     # 1 mA pulses, a quarter of each 10 ns period, from 2 ns
     time = []
     current = []
@@ -146,21 +152,39 @@ def test_average_of_pulse_train():
         base = period * 10 * NS
         time += [base, base + 2 * NS, base + 2.001 * NS, base + 4.5 * NS, base + 4.501 * NS]
         current += [0, 0, 1e-3, 1e-3, 0]
-    mean = average(time, current, 10 * NS, 210 * NS)
-    assert mean == pytest.approx(0.25e-3, rel=2e-3)
+    power = supply_power_mw(meter(time, current), "i(vmeter)", 10 * NS, 210 * NS, 1.8)
+    assert power == pytest.approx(0.25 * 1.8, rel=2e-3)
 
 
-def test_average_interpolates_window_edges():
+def test_power_interpolates_window_edges():
     # a ramp averages to its midpoint whatever the samples
     time = np.array([0, 1, 4, 10]) * NS
-    assert average(time, time / NS, 2 * NS, 8 * NS) == pytest.approx(5.0)
-    assert average(time, time / NS, 8 * NS, 9 * NS) == pytest.approx(8.5)
+    data = meter(time, time / NS * 1e-3)
+    assert supply_power_mw(data, "i(vmeter)", 2 * NS, 8 * NS, 1.0) == pytest.approx(5.0)
+    assert supply_power_mw(data, "i(vmeter)", 8 * NS, 9 * NS, 1.0) == pytest.approx(8.5)
 
 
-@pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "does not cover")])
-def test_average_rejects_bad_window(start, stop, message):
+def test_power_weights_time_on_a_non_uniform_grid():
+    # 1 mA for 2 ns of every 10 ns, with 1 ps steps on the pulses and 1 ns
+    # steps between them, as a variable step would take them
+    time = []
+    current = []
+    for period in range(10):
+        base = period * 10 * NS
+        pulse = base + np.arange(2.0, 4.0, 0.001) * NS
+        time += [base, base + 1.999 * NS, *pulse, base + 4 * NS, *(base + np.arange(5.0, 10.0) * NS)]
+        current += [0, 0, *np.full(pulse.size, 1e-3), 0, *np.zeros(5)]
+    time.append(100 * NS)
+    current.append(0)
+    assert np.mean(current) > 0.9e-3
+    data = {"time": np.array(time), "i(vsupply)": -np.array(current)}
+    assert supply_power_mw(data, "i(vsupply)", 0, 100 * NS, 1.8, sign=-1) == pytest.approx(0.36, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop, message", [(5 * NS, 5 * NS, "empty"), (1 * NS, 20 * NS, "outside")])
+def test_power_rejects_bad_window(start, stop, message):
     with pytest.raises(ValueError, match=message):
-        average([0, 10 * NS], [1, 1], start, stop)
+        supply_power_mw(meter([0, 10 * NS], [1e-3, 1e-3]), "i(vmeter)", start, stop, 1.8)
 
 
 def test_supply_power_sign_and_missing_trace():
@@ -193,31 +217,88 @@ def test_frequency_rejects_stopped_ring_and_divider():
         divider_ratio(time, ck, np.zeros_like(ck), 5 * NS, 1.8)
 
 
-# code search
+# characterisation
 
-def test_next_code_power_law():
-    def frequency(code):
-        return 1e-4 * code ** 0.7
-
-    first = next_code([(10000, frequency(10000))], frequency(20000))
-    assert first > 10000
-    tried = [(10000, frequency(10000)), (14000, frequency(14000))]
-    assert next_code(tried, frequency(20000)) == pytest.approx(20000, abs=1)
-    assert next_code(list(reversed(tried)), frequency(8000)) == pytest.approx(8000, abs=1)
+def test_counted_codes_hold_both_gain_codes_and_the_target():
+    assert counted_codes(18) == [(18, 256), (18, 512), (19, 256), (19, 512)]
+    assert counted_codes(63) == [(63, 256), (63, 512)]
 
 
-def test_next_code_rejects_falling_frequency():
-    with pytest.raises(ValueError, match="falls"):
-        next_code([(10000, 1.1), (12000, 1.0)], 1.0)
-    with pytest.raises(ValueError, match="no run"):
-        next_code([], 1.0)
+def table_of(frequencies):
+    """(band, fine) to (GHz, mW) for bands at fine 512, with the fine 256 codes in between."""
+    measured = {}
+    for band, frequency in frequencies.items():
+        measured[(band, 512)] = (frequency, 5.0)
+        measured[(band, 256)] = (frequency - 0.005, 5.0)
+    return measured
 
 
-@pytest.mark.parametrize("code", [4096, 14336, 14337, 20000, 36000])
-def test_split_code_round_trip(code):
-    band, fine = split_code(code)
-    assert analog.total_code(band, fine) == code
-    assert 0 <= fine <= 1023 and 0 <= band <= analog.BANDS
+def test_search_band_keeps_the_band_below_the_target():
+    assert search_band(table_of({17: 0.98, 18: 0.99, 19: 1.01}), 18, 1.0) == (18, True)
+    assert search_band(table_of({17: 0.97, 18: 0.98, 19: 0.99}), 18, 1.0) == (19, False)
+    assert search_band(table_of({17: 1.01, 18: 1.02, 19: 1.03}), 18, 1.0) == (17, False)
+
+
+def test_search_band_counts_the_target_itself_as_fast():
+    # the band search clears a trial bit when the count reaches the target
+    assert search_band(table_of({17: 0.99, 18: 1.0, 19: 1.01}), 18, 1.0) == (17, False)
+    assert search_band(table_of({17: 0.98, 18: 0.99, 19: 1.0}), 18, 1.0) == (18, True)
+
+
+def test_search_band_at_the_ends():
+    assert search_band(table_of({62: 0.98, 63: 0.99}), 63, 1.0) == (63, True)
+    with pytest.raises(spice.SimulationError, match="band 0"):
+        search_band(table_of({0: 1.01, 1: 1.02}), 0, 1.0)
+
+
+def linear_dco(runs, slope=2e-5):
+    """dco_staircase stand-in: 1.0 GHz at total code 14000, rising by slope a code."""
+    def staircase(codes, folder, **settings):
+        # the loop bench's near deck: 30 ns to settle, then a 20 ns window
+        assert len(codes) == 1
+        assert settings == {"dwell": loop_bench.NEAR_MEASURE, "measure_last": loop_bench.NEAR_MEASURE}
+        runs.append(codes[0])
+        code = analog.total_code(*codes[0])
+        return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - 14000), "power_mw": 5.0}}
+    return staircase
+
+
+def test_characterise_moves_to_the_band_below_the_target(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
+    table, band = characterise(tmp_path, 1.0, band=17, tries=4)
+
+    # code 14000 is band 18 fine 688, so band 18 runs below at fine 512 and band 19 above
+    assert band == 18
+    assert list(table.codes) == [analog.total_code(*code) for code in counted_codes(18)]
+    assert table.frequency(18, 688) == pytest.approx(1.0)
+    assert len(runs) == len(set(runs)) == 6
+
+
+def test_characterise_from_above(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
+    _, band = characterise(tmp_path, 1.0, band=20, tries=4)
+    assert band == 18 and len(runs) == 8
+
+
+def test_characterise_fails_after_its_tries(tmp_path, monkeypatch):
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco([]))
+    with pytest.raises(spice.SimulationError, match="after 2 tries"):
+        characterise(tmp_path, 1.0, band=12, tries=2)
+
+
+def test_characterise_rejects_a_falling_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(analog, "dco_staircase", linear_dco([], slope=-2e-5))
+    with pytest.raises(spice.SimulationError, match="not monotonic"):
+        characterise(tmp_path, 1.0, band=18)
+
+
+def test_trace_writes_the_calibrated_presets():
+    text = trace_bench(read_netlist(NETLIST), 19, 428, 20)
+    assert "write(6'h04, 16'd19);" in text
+    assert "write(6'h05, 16'd428);" in text
+    assert "write(6'h06, 16'd20);" in text
 
 
 # analog top and stimulus
@@ -241,6 +322,43 @@ def test_split_top_gives_each_block_a_supply():
     assert "cw_ck ck ground 15f" in lines
     with pytest.raises(ValueError, match="no subcircuit"):
         split_top(TOP.replace("bugalo_analog", "other"))
+
+
+BAND_DAC = (analog.ROOT / "circuits" / "band_dac.spice").read_text()
+ANALOG_TOP = (analog.ROOT / "circuits" / "bugalo_analog.spice").read_text()
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+
+
+def test_analog_deck_groups_the_held_array(signoff_files):
+    deck, instances, meters = analog_deck(19, 428, ANALOG_TOP, netlist_text=BAND_DAC)
+    lines = deck.splitlines()
+    top = analog.array_index(19, 428)
+    sources = [line for line in lines if line.startswith("vcell")]
+    assert sources == [f"vcells0to{top - 1}_a cells0to{top - 1}_a 0 {{vdd*0}}",
+                       f"vcells{top}to503_a cells{top}to503_a 0 {{vdd*1}}"]
+    assert f"xout_cells0to{top - 1} cells0to{top - 1}_a 0 0 vpwr vpwr cells0to{top - 1} {analog.KIT_INVERTER} m={top}" in lines
+    analog_line = [line for line in lines if line.startswith("xanalog ")]
+    assert len(analog_line) == 1
+    assert analog_line[0].endswith(" ck clk_out vpwr " + " ".join(f"supply_{name}" for name in instances)
+                                   + " 0 bugalo_analog_split_grouped")
+    assert "xband_dac" in instances and "i(vmeter_xband_dac)" in meters
+    dac = [line for line in lines if line.startswith("xband_dac ")]
+    assert dac == [f"xband_dac cells0to{top - 1} cells{top}to503 nbias iband supply_xband_dac ground band_dac_grouped"]
+    assert lines.index(".save v(ck) v(fb) " + " ".join(meters)) < lines.index(
+        f".tran {analog.MAX_STEP} 50n 0 {analog.MAX_STEP}")
+
+
+def test_analog_deck_keeps_every_cell_ungrouped(signoff_files):
+    deck, instances, _ = analog_deck(19, 428, ANALOG_TOP, grouped=False)
+    lines = deck.splitlines()
+    assert len([line for line in lines if line.startswith("vcell")]) == analog.CELLS
+    assert not any("grouped" in line for line in lines)
+    assert [line for line in lines if line.startswith("xanalog ")][0].endswith(" bugalo_analog_split")
 
 
 def test_input_sources():
@@ -418,3 +536,42 @@ def test_instance_power():
  4.06722666e-06 0.00000000e+00 9.38579943e-12 4.06723620e-06 _12355_
 """
     assert instance_power(text) == pytest.approx({"_12311_": 4.12447389e-06, "_12355_": 4.06723620e-06})
+
+
+# presets
+
+def test_both_sides_run_at_the_calibrated_presets(tmp_path, monkeypatch, capsys):
+    calls = {}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    table = dco_bench.Table({(18, 256): (0.97, 5.0), (18, 512): (0.98, 5.0), (19, 256): (0.99, 5.0),
+                             (19, 512): (1.004, 5.0)})
+    monkeypatch.setattr(power_bench, "characterise", lambda folder, target: (table, 18))
+    monkeypatch.setattr(power_bench, "synthesise", lambda folder: ("netlist", "statistics"))
+    monkeypatch.setattr(loop_bench, "calibrate",
+                        lambda table, folder, ratio: {"cal_band": 19, "cal_fine": 428, "cal_kp": 21, "cal_fail": 0})
+
+    def logic_side(folder, supply, synthesis, band, fine, kp, transistors):
+        calls["logic"] = (synthesis, band, fine, kp)
+        return {"logic_mw": 3.9}
+
+    def analog_side(folder, supply, band, fine):
+        calls["analog"] = (band, fine)
+        return 0.9999, {"analog_mw": 8.1}
+
+    monkeypatch.setattr(power_bench, "logic_side", logic_side)
+    monkeypatch.setattr(power_bench, "analog_side", analog_side)
+    assert power_bench.main([]) == 0
+    assert calls == {"logic": (("netlist", "statistics"), 19, 428, 21), "analog": (19, 428)}
+    printed = capsys.readouterr().out.splitlines()
+    for line in ("search_band = 18", "cal_band = 19", "cal_fine = 428", "cal_kp = 21", "total_mw = 12.0000"):
+        assert line in printed
+
+
+def test_power_bench_holds_tt_only(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(spice.SimulationError, match="tt only"):
+        power_bench.main([])
