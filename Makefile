@@ -30,7 +30,7 @@ crossings: generated
 	$(PYTHON) -m bugalo.crossings --folder build/crossings --page doc/crossings.rst
 
 equivalence: build
-	@echo "full and grouped array decks side by side at tt, ss and ff, two ngspice processes at a time (about 45 minutes)"
+	@echo "full and grouped array decks side by side at tt, ss and ff, two ngspice processes at a time (about 32 minutes)"
 	$(PYTHON) -m bugalo.equivalence --folder build/equivalence --page doc/equivalence.rst
 
 pytest: build
@@ -39,7 +39,9 @@ pytest: build
 signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: pytest signoff
+# pytest runs beside the sign-off run, each target's output held until it ends
+test: build
+	@$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 clean:
 	rm -rf build
