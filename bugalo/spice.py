@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -36,6 +37,9 @@ LIGHT_GB = 0.5
 CLAIM_TRIES = 3000
 CLAIM_WAIT = 2.0
 PRIORITY = False
+
+# a shared machine may cap each bench's concurrent ngspice processes
+PROCESSES = threading.BoundedSemaphore(int(os.environ.get("BUGALO_PROCESSES", "64")))
 
 
 def memory_total_gb():
@@ -135,7 +139,7 @@ def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        with memory_claim(deck_memory_gb(deck_text) if memory_gb is None else memory_gb):
+        with PROCESSES, memory_claim(deck_memory_gb(deck_text) if memory_gb is None else memory_gb):
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                     text=True, timeout=timeout)
     except FileNotFoundError:
