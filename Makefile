@@ -4,6 +4,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
+N ?= 10
 
 .PHONY: all setup build generated loop crossings test pytest signoff clean
 
@@ -20,8 +21,8 @@ generated:
 	$(PYTHON) circuits/gen_band_dac.py --check
 
 loop: build
-	@echo "loop bench at tt: dco staircases, calibration logic, then the transistor run and the settling run side by side (about 45 minutes)"
-	-signoff sim signoff/bugalo.toml loop --corner tt
+	@echo "loop bench at tt and N = $(N): dco staircases, calibration logic, then the transistor run beside the block benches, the preset and settling runs (about 45 minutes)"
+	-BUGALO_RATIO=$(N) signoff sim signoff/bugalo.toml loop --corner tt
 	@echo "writing doc/plots/lock_transient.png from the settling run"
 	$(PYTHON) -m bugalo.plots lock $(LOOP_RUN) doc/plots/lock_transient.png
 

@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, logic_bench, measure, model_benches, spice
+from . import analog, dco_bench, logic_bench, measure, model_bench, model_benches, spice
 from .model import figures as model_figures
-from .model.loop import LoopState
-from .model.parameters import Parameters
+from .model.loop import LoopState, simulate_from
+from .model.parameters import TEMPERATURES
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "bugalo_cosim.so"
@@ -22,9 +23,17 @@ PHASE_STEP = 300e-12
 REFERENCE_STEP = 200e-12
 LOCK_CYCLES = 220
 STEP_CYCLES = 60
-TRANSISTOR_STEP = 100e-12
+# the hold start leaves fb late at every corner, so the reference steps
+# early to start the transistor run far from the detector's flip point
+TRANSISTOR_STEP = -100e-12
 TRANSISTOR_CYCLES = 10
 CORRECTION_CYCLES = 5
+# the loop closes one cycle after release, and fb's second edge is the first
+# one that the phase error brackets
+TRANSISTOR_START = 2
+START_STEPS = 8
+MARGIN_STEPS = 1.5
+RATIOS = (8, 9, 10)
 
 # the transistor run holds the whole array and its 531 kit drivers, about 3.1 GB
 TRANSISTOR_GB = 3.5
@@ -33,20 +42,26 @@ PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"
 HOLD_WAIT = 4
 HOLD_END = 5e-9
-DIVIDER_COUNT = 0
 # the ring settles to 0.01 % within 16 ns of its first edge; the preset is
 # read over the last whole prescaler pattern before release, and the dco deck
 # at the same time after its own first edge
 RING_SETTLE = 16e-9
 PRESET_STEP = 45e-9
 
+# ck reaches the settling run's divider through a buffer and a gate of 20 and
+# 10 ps, which its fitted delay leaves out
+GATE_DELAY = 20e-12
+DIVIDER_PATH = GATE_DELAY + 10e-12
+
 # the settling run has no ring, so its quiet stretches may take longer steps
 SETTLING_STEP = "50p"
 
 # a code step leaves an nbias tail of about 150 ns, which a staircase reads
 # as 0.02 to 0.04 % near the target, so each near code is a deck of its own
-# from the operating point, and its last 20 ns hold a whole prescaler pattern
-NEAR_MEASURE = 20e-9
+# from the operating point. Its window holds one prescaler pattern and four
+# spare cycles at the frequency the coarse codes predict, so the ring may
+# run 15 % slower than that guess
+NEAR_CYCLES = analog.PATTERN + 4
 
 # the coarse codes only have to tell bands 2 % apart, and band 0 still shows
 # four cycles in 12 ns at 0.33 GHz
@@ -61,6 +76,18 @@ LOGIC_OUTPUTS = ([f"row{row}" for row in reversed(range(65))] + [f"column{column
 LOGIC_INPUTS = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in reversed(range(8))]
 OBSERVED = ["lock", "fail"]
 REPORT = re.compile(r"cosim: (\w+) = (-?\d+)")
+
+
+def ratio_setting():
+    """The divide ratio of the run, BUGALO_RATIO or 10."""
+    text = os.environ.get("BUGALO_RATIO", str(RATIO))
+    try:
+        ratio = int(text)
+    except ValueError:
+        raise ValueError(f"BUGALO_RATIO {text!r} is not a whole number") from None
+    if ratio not in RATIOS:
+        raise ValueError(f"BUGALO_RATIO {ratio} is not one of {RATIOS}")
+    return ratio
 
 
 def wrapped(nodes, suffix="", width=8):
@@ -198,11 +225,11 @@ def interface_nodes():
     return driven
 
 
-def hold_release_cycle(presets, folder):
+def hold_release_cycle(presets, folder, ratio=RATIO):
     """Reference cycle of the divider release in a hold start, from the logic alone."""
     lines = ["bugalo hold start timing",
              "acosim " + wrapped(LOGIC_INPUTS, "_d") + "\n+ " + wrapped(LOGIC_OUTPUTS, "_d") + " logic"]
-    lines += cosim_model("logic", hold_arguments(presets))
+    lines += cosim_model("logic", hold_arguments(presets, ratio))
     lines += [
         "vref_control ref_control 0 0",
         "aref ref_control ref_d reference",
@@ -226,10 +253,10 @@ def hold_release_cycle(presets, folder):
     return report["release_cycle"]
 
 
-def loop_deck(presets, supply, release_time, stop, phase_step):
+def loop_deck(presets, supply, release_time, stop, phase_step, ratio=RATIO):
     driven = interface_nodes()
     lines = analog.preamble("bugalo transistor loop from presets")
-    lines += logic_stage(presets)
+    lines += logic_stage(presets, ratio)
     lines += [
         reference_pwl(stop, [(release_time + 1e-9, phase_step)], supply),
         "rreference reference_source ref 50",
@@ -272,12 +299,13 @@ def oscillator_table(table):
     return " ".join(f"{code:.4f}" for code in codes), " ".join(f"{value:.6e}" for value in frequencies)
 
 
-def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
+def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted):
     """The loop with the transistor detector and the logic, and a behavioural oscillator, divider and prescaler.
 
     The oscillator follows the frequency against total code measured at this
-    corner, behind the control mirror's measured pole. fb reaches the detector
-    through a kit buffer and dec returns through a kit inverter.
+    corner, behind the control mirror's measured pole and the nbias tail of
+    the dac step bench. The divider's count, delay and fb edge are the
+    divider bench's, and dec returns through a kit inverter.
     """
     driven = interface_nodes()
     cells = [node for node in driven if node.startswith("cell")]
@@ -298,10 +326,8 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
         f".model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p {BRIDGE}",
         ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
 
-        # detector on transistors, between kit cells
-        f"xfb_buffer fb_a 0 0 vpwr vpwr fb {analog.KIT_BUFFER}",
+        # detector on transistors, fb from a bridge with the divider's own edge
         "xdetector ref fb dec vpwr 0 detector",
-        "cw_fb fb 0 5f",
         f"xin_ref ref 0 0 vpwr vpwr ref_cell {analog.KIT_INVERTER}",
         f"xin_dec dec 0 0 vpwr vpwr dec_cell {analog.KIT_INVERTER}",
         "adigitise [ref_cell dec_cell] [ref_n dec_n] digitiser",
@@ -323,18 +349,36 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
         ".model binary summer in_gain=[32 16 8 4 2 1]",
         f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({' + '.join(f'v({name})' for name in counts)})"
         " + v(binary_code)) / 1000",
-        "rpole total total_pole 1k",
+        # nbias takes its share of a step slowly, a second pole weighted by that share
+        "rtail total total_slow 1k",
+        f"ctail total_slow 0 {fitted['tail_tau_ns'] * 1e-12:.4e}",
+        f"btail total_tail 0 v = v(total) + ({fitted['tail_fraction']:.6f}) * (v(total) - v(total_slow))",
+        "rpole total_tail total_pole 1k",
         f"cpole total_pole 0 {mirror_tau / 1e3:.4e}",
         "aoscillator total_pole oscillator dco",
         f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 {BRIDGE}",
         "aring [oscillator dco_en_d bias_en_d] ck_d gate",
 
-        # divider released by div_rst, first fb edge on ck edge n
-        "arelease div_rst_d div_run inverter",
-        "adivider_gate [ck_d div_run] divider_clock gate",
-        f"adivider divider_clock fb_d divider",
-        f".model divider d_fdiv div_factor={ratio} high_cycles={ratio // 2} i_count={DIVIDER_COUNT} {BRIDGE}",
-        "afb_drive [fb_d] [fb_a] driver",
+        # divider released by div_rst through a latch open while ck is low, so
+        # that the gate passes whole pulses of a slightly later ck from the
+        # first ck edge after release on. Each flop on ck's falling edge then
+        # holds off one more edge, so fb rises on the divider bench's edge
+        "arelease div_rst_d div_release inverter",
+        "ack_low ck_d ck_n inverter",
+        "arelease_latch div_release ck_n null null div_run0 div_run0_n latch",
+        f".model latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p {BRIDGE}",
+        *(f"aholdoff{stage} div_run{stage - 1} ck_n null null div_run{stage} div_run{stage}_n holdoff"
+          for stage in range(1, fitted["count"])),
+        f".model holdoff d_dff clk_delay=50p set_delay=50p reset_delay=50p {BRIDGE}",
+        "ack_late ck_d ck_late late",
+        f".model late d_buffer rise_delay={GATE_DELAY * 1e12:.0f}p fall_delay={GATE_DELAY * 1e12:.0f}p",
+        f"adivider_gate [ck_late div_run{fitted['count'] - 1}] divider_clock gate",
+        "adivider divider_clock fb_d divider",
+        f".model divider d_fdiv div_factor={ratio} high_cycles={fitted['high_cycles']} i_count=0 "
+        f"rise_delay={fitted['divider_delay_ps']:.1f}p fall_delay={fitted['divider_delay_ps']:.1f}p",
+        "afb_drive [fb_d] [fb] fb_driver",
+        f".model fb_driver dac_bridge out_low=0 out_high={supply} out_undef={supply / 2} "
+        f"t_rise={fitted['fb_rise_ps']:.1f}p t_fall={fitted['fb_rise_ps']:.1f}p",
 
         # prescaler for the counter windows
         "aprescaler_gate [ck_d presc_en_d] prescaler_clock gate",
@@ -359,19 +403,36 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio=RATIO):
     return "\n".join(lines) + "\n"
 
 
+def near_window(frequency_ghz, cycles=NEAR_CYCLES):
+    """Hold of a near code: whole prescaler patterns at its expected frequency, and spare cycles."""
+    if frequency_ghz <= 0:
+        raise ValueError(f"a near code expected at {frequency_ghz} GHz has no window")
+    return cycles / (frequency_ghz * 1e9)
+
+
 def characterise(folder, target_ghz):
     """Frequency against code around the target, from staircase runs of the dco deck."""
     # the coarse codes only choose the band, so whole cycles are counted
     coarse = dco_bench.staircases([[(0, 512), (16, 512), (32, 512)], [(48, 512), (63, 512)]], folder / "coarse",
                                   dwell=COARSE_DWELL, measure_last=COARSE_MEASURE, pattern=1)
-    band = dco_bench.Table(coarse).band_for(target_ghz)
+    rough = dco_bench.Table(coarse)
+    band = rough.band_for(target_ghz)
 
     # one point every 256 codes from the band below to two bands above
     near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
     near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
-    fine_points = dco_bench.staircases([[point] for point in near], folder / "near", dwell=NEAR_MEASURE,
-                                       measure_last=NEAR_MEASURE)
-    return dco_bench.Table({**coarse, **fine_points})
+
+    def one(item):
+        index, code = item
+        window = near_window(rough.frequency(*code))
+        return analog.dco_staircase([code], folder / "near" / f"staircase{index}", dwell=window,
+                                    measure_last=window)
+
+    measured = dict(coarse)
+    with ThreadPoolExecutor(max_workers=dco_bench.WORKERS) as pool:
+        for result in pool.map(one, enumerate(near)):
+            measured.update({code: (point["frequency_ghz"], point["power_mw"]) for code, point in result.items()})
+    return dco_bench.Table(measured)
 
 
 def phase_trace(data, supply):
@@ -384,7 +445,7 @@ def phase_trace(data, supply):
     return ref_edges, fb_edges, out_edges, reference_times, error
 
 
-def evaluate_transistor(data_path, supply, release_time):
+def evaluate_transistor(data_path, supply, release_time, ratio=RATIO):
     """Figures of the short run on transistors alone: preset, count and correction."""
     data = measure.read_wrdata(data_path, PROBED)
     time = data["time"]
@@ -401,15 +462,62 @@ def evaluate_transistor(data_path, supply, release_time):
         "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
         "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
         "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
-        "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, RATIO / REFERENCE_PERIOD,
+        "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, ratio / REFERENCE_PERIOD,
                                                         analog.PATTERN),
         "preset_window": preset_window,
-        "first_edge_ps": measure.first_edge_offset(ref_edges, fb_edges, release_time) * 1e12,
+        "fb_counts": counts,
+        "first_edge_ps": (measure.first_edge_offset(ref_edges, fb_edges, release_time) + TRANSISTOR_STEP) * 1e12,
         "fb_duty_pct": measure.duty(time[time > release_time], data["v(fb)"][time > release_time], supply / 2),
-        "transistor_count_errors": int(np.count_nonzero(counts != RATIO)),
+        "transistor_count_errors": int(np.count_nonzero(counts != ratio)),
         "transistor_initial_error_ps": error[0] * 1e12,
         "transistor_correction_ps": measure.correction_ps(error, CORRECTION_CYCLES),
     }, reference_times, error
+
+
+def proportional_step(table, band, fine, kp):
+    """Phase step in s a reference cycle of kp LSBs at a code, from the table's slope there."""
+    code = analog.total_code(band, fine)
+    high, centre, low = np.interp([code + kp, code, code - kp], table.codes, table.frequencies)
+    return REFERENCE_PERIOD * (high - low) / (2 * centre)
+
+
+def transistor_gate(error, preset_error_pct, step, flip, counts, ratio, cycles=CORRECTION_CYCLES):
+    """The correction's margin over the open-loop drift in steps, and why the run fails, if it does.
+
+    error is the phase error at each reference edge from release, flip the
+    detector's flip point, both in s, and counts the DCO cycles of each fb
+    period.
+    """
+    error = np.asarray(error, dtype=float)
+    counts = np.asarray(counts)
+    if step <= 0:
+        raise ValueError(f"the proportional step {step * 1e12:.3f} ps is not positive")
+    if counts.size == 0:
+        raise ValueError("the transistor run has no whole fb period")
+    failures = []
+    wrong = counts[counts != ratio]
+    if wrong.size:
+        failures.append(f"{wrong.size} of {counts.size} fb periods are not {ratio} DCO cycles "
+                        f"({', '.join(str(count) for count in wrong)})")
+
+    # a start inside eight steps of the flip point can see a decision flip
+    # before the window ends, which caps the correction
+    start = error[0]
+    needed = START_STEPS * step + abs(flip)
+    if abs(start - flip) < needed:
+        failures.append(f"the run starts {(start - flip) * 1e12:+.1f} ps from the detector's flip point, "
+                        f"inside {needed * 1e12:.1f} ps")
+
+    # a fast preset moves a late fb toward zero by itself
+    drift = cycles * REFERENCE_PERIOD * preset_error_pct / 100 * np.sign(start)
+    correction = measure.correction_ps(error, cycles) * 1e-12
+    margin = (correction - drift) / step
+    if margin < MARGIN_STEPS:
+        failures.append(f"the correction over {cycles} cycles is {correction * 1e12:+.1f} ps against an open-loop "
+                        f"drift of {drift * 1e12:+.1f} ps, {margin:.2f} steps of {step * 1e12:.2f} ps where "
+                        f"{MARGIN_STEPS} are needed")
+    return {"transistor_step_ps": step * 1e12, "transistor_drift_ps": drift * 1e12,
+            "transistor_margin_steps": float(margin)}, failures
 
 
 def deck_window(record, transistor_window, step_time):
@@ -479,22 +587,80 @@ def loop_state(registers, error):
                      error=float(error))
 
 
-def model_parameters(table, mirror_tau, detector_offset):
-    """The model's plant as the settling run's: the corner's table, its mirror pole, no mismatch and no noise."""
-    codes = np.concatenate(([0.0], table.codes.astype(float)))
-    frequencies = np.concatenate(([table.frequencies[0]], table.frequencies)) * 1e9
-    return Parameters(corner=analog.corner_name(), reference_hz=1 / REFERENCE_PERIOD,
-                      curve_current=codes, curve_frequency=np.tile(frequencies, (3, 1)), cell_sigma=0.0,
-                      mirror_tau=mirror_tau, nbias_fraction=0.0, detector_offset=detector_offset,
-                      detector_noise=0.0, dco_jitter=0.0, lock_window=LOCK_WINDOW,
-                      fb_high=((RATIO, RATIO // 2),))
+def corner_parameters(blocks, corner, temperature):
+    """The model bench's parameter set from its block benches at one temperature, and its worst nbias tail.
+
+    The compared runs see only the corner's own temperature, so the other
+    two rows of the model's curve repeat its row.
+    """
+    codes, frequencies = model_bench.curve_from(blocks)
+    rows = np.tile(frequencies[0], (len(TEMPERATURES), 1))
+    changes, settling = model_bench.block_parameters(corner, codes, rows)
+    parameters = model_bench.parameters_from(codes, rows, analog.corner_name(), temperature, changes=changes)
+    return parameters.with_(lock_window=LOCK_WINDOW), settling["worst_tail"]
+
+
+def block_model(folder):
+    """The model bench's block benches at the corner's own temperature, and the model's parameters from them."""
+    temperature = model_bench.corner_temperature()
+    blocks, corner = model_bench.measure_blocks(folder, temperatures=(temperature,))
+    parameters, worst = corner_parameters(blocks, corner, temperature)
+    (folder / "parameters.json").write_text(json.dumps(
+        {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+         for name, value in parameters.__dict__.items()}, indent=1, default=float))
+    return parameters, {**corner, "worst_tail": worst}
+
+
+def divider_timing(data, ratio, releases, supply):
+    """Per release of the divider bench: ck edges to fb's first edge, the last one's delay to it and fb's rise.
+
+    The rise is the 0 to 100 % ramp with fb's 20 to 80 % time.
+    """
+    rows = model_benches.divider_releases(data, ratio, releases, supply)
+    time = data["time"]
+    ck = measure.edges(time, data["v(ck)"], supply / 2)
+    resets = measure.edges(time, data["v(div_rst)"], supply / 2, rising=False)
+    fb = measure.edges(time, data["v(fb)"], supply / 2)
+    low = measure.edges(time, data["v(fb)"], 0.2 * supply)
+    high = measure.edges(time, data["v(fb)"], 0.8 * supply)
+    timing = []
+    for release, row in zip(releases, rows):
+        let_go = resets[resets > release][0]
+        first = fb[fb > let_go][0]
+        counted = ck[ck > let_go][row["count"] - 1]
+        before, after = low[low <= first], high[high >= first]
+        if before.size == 0 or after.size == 0:
+            raise ValueError(f"fb's first edge after {release * 1e9:.2f} ns does not cross 20 and 80 %")
+        timing.append({"count": row["count"], "high_cycles": row["high_cycles"], "delay_s": float(first - counted),
+                       "rise_s": float((after[0] - before[-1]) / 0.6)})
+    return timing
+
+
+def settling_fit(corner, ratio, folder):
+    """The settling run's divider and nbias tail from the block benches at this corner."""
+    data = measure.read_wrdata(Path(folder) / f"divider_{ratio}" / "divider.dat", ["v(ck)", "v(div_rst)", "v(fb)"])
+    timing = divider_timing(data, ratio, model_benches.release_times(ratio), analog.supply())
+    counts = [row["count"] for row in timing]
+    count = max(set(counts), key=counts.count)
+    highs = {row["high_cycles"] for row in timing}
+    if len(highs) != 1:
+        raise spice.SimulationError(f"fb's high time at ratio {ratio} depends on the release phase: {sorted(highs)}")
+    if not 1 <= count <= 2 * ratio:
+        raise spice.SimulationError(f"the divider bench's first fb edge comes on ck edge {count} at ratio {ratio}")
+    rise = float(np.mean([row["rise_s"] for row in timing]))
+    delay = float(np.mean([row["delay_s"] for row in timing])) - DIVIDER_PATH - rise / 2
+    if delay <= 0:
+        raise spice.SimulationError(f"the divider's delay leaves {delay * 1e12:.1f} ps for the behavioural divider")
+    tail = corner["dac_steps"][corner["worst_tail"]]
+    return {"count": count, "high_cycles": highs.pop(), "divider_delay_ps": delay * 1e12, "fb_rise_ps": rise * 1e12,
+            "tail_fraction": tail["fraction"], "tail_tau_ns": tail["tau"] * 1e9}
 
 
 def edge_index(time):
     return int(round((time - REFERENCE_OFFSET) / REFERENCE_PERIOD))
 
 
-def model_settling(text, parameters, reference_times, error, plus, minus, plus_cycle, minus_cycle):
+def model_settling(text, parameters, reference_times, error, plus, minus, plus_cycle, minus_cycle, ratio=RATIO):
     """Model settling cycles after each step, each run from the settling run's registers at the step edge.
 
     plus and minus index the run's error at the first edge of each step,
@@ -510,9 +676,26 @@ def model_settling(text, parameters, reference_times, error, plus, minus, plus_c
     for step in STEPS:
         first, last = ends[step]
         start = loop_state(registers[step], error[first])
-        cycles, _ = model_figures.settling_from(parameters, start, error[:first], last - first, RATIO)
+        cycles, _ = model_figures.settling_from(parameters, start, error[:first], last - first, ratio)
         figures[f"model_settle_{step}_cycles"] = cycles
     return figures
+
+
+def transistor_model_error(text, parameters, reference_times, error, cycle, ratio=RATIO):
+    """Largest difference in s between the model run from the transistor run's registers and that run."""
+    registers, ki_shift = read_snapshots(text, cycle, cycle + 1)
+    found = [index for index, time in enumerate(reference_times) if edge_index(time) == cycle]
+    if not found:
+        raise ValueError(f"the transistor run has no phase error at reference cycle {cycle}")
+    first = found[0]
+    if error.size - first < CORRECTION_CYCLES + 1:
+        raise ValueError(f"the transistor run has {error.size - first} phase errors from cycle {cycle}")
+    cycles = [edge_index(time) for time in reference_times[first:]]
+    if cycles != list(range(cycle, cycle + len(cycles))):
+        raise ValueError(f"the transistor run's phase errors skip reference cycles: {cycles}")
+    start = loop_state(registers["plus"], error[first])
+    run = simulate_from(parameters.with_(ki_shift=ki_shift), ratio, error.size - first, start)
+    return float(np.max(np.abs(run.trace["error"] - error[first:])))
 
 
 def settle_figures(settling, model):
@@ -522,16 +705,18 @@ def settle_figures(settling, model):
     return {**model, "settle_error_pct": measure.settle_error_pct(predicted, measured)}
 
 
-def evaluate_settling(data_path, supply, plus_time, minus_time):
+def evaluate_settling(data_path, supply, plus_time, minus_time, release_time):
     """Lock, limit-cycle TIE and step settling of the settling run."""
     data = measure.read_wrdata(data_path, SAVED)
     time = data["time"]
-    _, _, out_edges, reference_times, error = phase_trace(data, supply)
+    ref_edges, fb_edges, out_edges, reference_times, error = phase_trace(data, supply)
     lock_levels = np.interp(reference_times + 1e-9, time, data["v(lock)"])
 
     before = reference_times < plus_time
     cycles = measure.lock_cycles(error[before], lock_levels[before], band=30e-12, threshold=supply / 2)
-    figures = {"lock_cycles": cycles}
+    figures = {"settling_first_edge_ps": (measure.first_edge_offset(ref_edges, fb_edges, release_time)
+                                          + PHASE_STEP) * 1e12,
+               "lock_cycles": cycles}
     if cycles >= 3:
         locked = reference_times[before][-cycles:]
         figures["tie_pp_ps"] = measure.tie_pp(out_edges, (locked[0], locked[-1])) * 1e12
@@ -550,74 +735,94 @@ def main():
     spice.set_priority(True)
     folder = dco_bench.work_folder()
     supply = analog.supply()
-    target = RATIO * 0.1
+    ratio = ratio_setting()
+    print(f"ratio = {ratio}")
 
-    table = characterise(folder / "dco", target)
-    presets = calibrate(table, folder / "calibration")
-    presets["release_cycle"] = hold_release_cycle(presets, folder / "hold")
+    table = characterise(folder / "dco", ratio * 0.1)
+    presets = calibrate(table, folder / "calibration", ratio)
+    presets["release_cycle"] = hold_release_cycle(presets, folder / "hold", ratio)
     for name in ("cal_band", "cal_fine", "cal_kp", "release_cycle"):
         print(f"{name} = {presets[name]}")
-    print(f"table_ghz = {table.frequency(presets['cal_band'], presets['cal_fine']):.6f}")
+    band, fine, kp = presets["cal_band"], presets["cal_fine"], presets["cal_kp"]
+    print(f"table_ghz = {table.frequency(band, fine):.6f}")
     release_time = REFERENCE_OFFSET + presets["release_cycle"] * REFERENCE_PERIOD
 
-    # ten reference cycles on transistors alone, and the detector's flip
-    # point for the model, beside the rest
-    pool = ThreadPoolExecutor(max_workers=2)
-    transistor_run = pool.submit(
-        spice.run, loop_deck(presets, supply, release_time, release_time + TRANSISTOR_CYCLES * REFERENCE_PERIOD,
-                             TRANSISTOR_STEP), folder / "transistor", name="transistor", memory_gb=TRANSISTOR_GB)
-    detector_run = pool.submit(model_benches.detector_sweep, folder / "detector")
+    # ten reference cycles on transistors alone, and the model bench's block
+    # benches at this corner, beside the rest
+    start_cycle = presets["release_cycle"] + TRANSISTOR_START
+    deck = loop_deck(presets, supply, release_time, release_time + TRANSISTOR_CYCLES * REFERENCE_PERIOD,
+                     TRANSISTOR_STEP, ratio)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_run = pool.submit(spice.run, with_snapshots(deck, start_cycle, start_cycle + 1),
+                                     folder / "transistor", name="transistor", memory_gb=TRANSISTOR_GB)
+        blocks_run = pool.submit(block_model, folder / "blocks")
 
-    # the characterisation deck at the preset for the node comparison, then
-    # the control mirror's pole from one array cell switched on
-    band, fine = presets["cal_band"], presets["cal_fine"]
-    preset = analog.dco_step(band, fine, fine + 64, PRESET_STEP, PRESET_STEP + 20e-9, folder / "preset")
-    mirror_tau = preset["tau"]
-    print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
-    print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
+        # the characterisation deck at the preset for the node comparison, then
+        # the control mirror's pole from one array cell switched on
+        preset = analog.dco_step(band, fine, fine + 64, PRESET_STEP, PRESET_STEP + 20e-9, folder / "preset")
+        mirror_tau = preset["tau"]
+        print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
+        print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
 
-    # settling run, behavioural oscillator and dividers
-    plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
-    minus_time = plus_time + STEP_CYCLES * REFERENCE_PERIOD
-    steps = [(release_time + 1e-9, PHASE_STEP), (plus_time, REFERENCE_STEP), (minus_time, -REFERENCE_STEP)]
-    plus_cycle = presets["release_cycle"] + LOCK_CYCLES
-    minus_cycle = plus_cycle + STEP_CYCLES
-    deck = settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD)
-    _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling", name="settling")
-    transistor_run.result()
+        # settling run, behavioural oscillator and dividers fitted to the block benches
+        parameters, blocks = blocks_run.result()
+        fitted = settling_fit(blocks, ratio, folder / "blocks")
+        report({f"settling_{name}": value for name, value in fitted.items()})
+        plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
+        minus_time = plus_time + STEP_CYCLES * REFERENCE_PERIOD
+        steps = [(release_time + 1e-9, PHASE_STEP), (plus_time, REFERENCE_STEP), (minus_time, -REFERENCE_STEP)]
+        plus_cycle = presets["release_cycle"] + LOCK_CYCLES
+        minus_cycle = plus_cycle + STEP_CYCLES
+        deck = settling_deck(presets, table, mirror_tau, supply, steps,
+                             minus_time + STEP_CYCLES * REFERENCE_PERIOD, ratio, fitted)
+        _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling",
+                                    name="settling")
+        _, transistor_log = transistor_run.result()
 
     settling, reference_times, error = evaluate_settling(folder / "settling" / "settling.dat", supply,
-                                                         plus_time, minus_time)
+                                                         plus_time, minus_time, release_time)
     (folder / "lock_transient.json").write_text(json.dumps(
         {"reference_us": (reference_times * 1e6).tolist(), "error_ps": (error * 1e12).tolist(),
          "lock_cycles": settling["lock_cycles"], "lock_end": int(np.searchsorted(reference_times, plus_time)),
          "corner": analog.corner_name(), "run": "settling"}))
     report(settling)
-    transistor, _, _ = evaluate_transistor(folder / "transistor" / "transistor.dat", supply, release_time)
+
+    transistor, transistor_times, transistor_error = evaluate_transistor(
+        folder / "transistor" / "transistor.dat", supply, release_time, ratio)
+    counts = transistor.pop("fb_counts")
     deck = deck_window(preset["record"], transistor.pop("preset_window"), PRESET_STEP)
     report({f"deck_{name}": value for name, value in deck.items()})
     transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
     report(transistor)
 
-    # the model from the run's registers at each step, with the detector's
-    # offset from its skew sweep at this corner. A failure here leaves
-    # settle_error_pct unprinted, so only its own row fails
+    flip = -parameters.detector_offset
+    gate, failures = transistor_gate(transistor_error, transistor["preset_error_pct"],
+                                     proportional_step(table, band, fine, kp), flip, counts, ratio)
+    report({"model_detector_offset_ps": parameters.detector_offset * 1e12, **gate})
+
+    # the model bench's parameters from each run's registers. A failure here
+    # leaves its figure unprinted, so only its own row fails
     try:
-        detector = detector_run.result()
-        offset = -detector["flip_ps"] * 1e-12
-        parameters = model_parameters(table, mirror_tau, offset)
+        figure = transistor_model_error(transistor_log.read_text(), parameters, transistor_times,
+                                        transistor_error, start_cycle, ratio)
+    except ValueError as failure:
+        print(f"loop bench: model against the transistor run: {failure}", file=sys.stderr)
+    else:
+        report({"transistor_model_error_ps": figure * 1e12})
+    try:
         plus = int(np.searchsorted(reference_times, plus_time))
         minus = int(np.searchsorted(reference_times, minus_time))
         model = model_settling(settling_log.read_text(), parameters, reference_times, error, plus, minus,
-                               plus_cycle, minus_cycle)
+                               plus_cycle, minus_cycle, ratio)
         compared = settle_figures(settling, model)
-    except (spice.SimulationError, ValueError) as failure:
-        print(f"loop bench: model comparison: {failure}", file=sys.stderr)
+    except ValueError as failure:
+        print(f"loop bench: model against the settling run: {failure}", file=sys.stderr)
     else:
-        report({"model_detector_offset_ps": offset * 1e12, **compared})
-    finally:
-        pool.shutdown()
-    return 0
+        report(compared)
+
+    for failure in failures:
+        print(f"loop bench: transistor run: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def report(figures):

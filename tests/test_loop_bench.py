@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from bugalo import dco_bench, loop_bench, measure
+from bugalo import dco_bench, loop_bench, measure, model_benches, spice
 from bugalo.model import figures, logic, plant
 from bugalo.model.loop import LoopState, simulate, simulate_from
 from bugalo.model.parameters import Parameters
@@ -150,19 +152,67 @@ def test_model_settling_against_its_own_run_is_exact():
                                   plus, minus, plus, minus)
 
 
-def test_model_curve_is_the_corner_table():
-    measured = {(18, 512): (0.90, 0), (19, 256): (0.95, 0), (19, 512): (0.99, 0), (20, 512): (1.08, 0)}
-    table = dco_bench.Table(measured)
-    parameters = loop_bench.model_parameters(table, 2.5e-9, 3 * PS)
-    assert parameters.mirror_tau == 2.5e-9 and parameters.detector_offset == 3 * PS
-    assert parameters.cell_sigma == 0.0 and parameters.high_cycles(10) == 5
-    cumulative, binary_sum, offsets = plant.dac_tables(parameters)
-    for band, fine in ((19, 256), (19, 384), (19, 700)):
-        current = plant.dac_current(band, fine, cumulative, binary_sum, offsets)
-        assert current == 4096 + 512 * band + fine
-        for temperature in (-40.0, 27.0, 105.0):
-            frequency, _ = plant.curve_at(current, temperature, parameters.curve_current, parameters.curve_frequency)
-            assert frequency == pytest.approx(table.frequency(band, fine) * 1e9, rel=1e-9)
+def ring_blocks(temperature=27.0):
+    codes = np.array([4096.0, 40000.0])
+    rings = [{"current_a": 30e-9 * code, "frequency_hz": 1e9 * (code / 14000.0) ** 0.68}
+             for code in (4096.0, 6400.0, 9920.0, 15424.0, 24000.0, 37375.0)]
+    return [{"temperature": temperature, "sweep": {"codes": codes, "current_a": 30e-9 * codes}, "rings": rings}]
+
+
+def block_corner(temperature=27.0):
+    time = np.linspace(15e-9, 220e-9, 20501)
+    tail = {"initial_a": 4.5e-4, "final_a": 4.6e-4, "fraction": -0.05, "tau": 30e-9, "step_time": 20e-9,
+            "time": time.tolist(),
+            "current_a": np.where(time < 20e-9, 4.5e-4, 4.6e-4 - 1e-5 * 0.05 * np.exp(-(time - 20e-9) / 30e-9)).tolist()}
+    band = {**tail, "fraction": -0.02, "tau": 40e-9, "step_time": 220e-9, "time": (time + 200e-9).tolist()}
+    dividers = {ratio: [{"count": ratio, "offset_s": offset, "high_cycles": ratio // 2}
+                        for offset in (-0.6e-9, -0.35e-9, -0.1e-9, 0.15e-9)] for ratio in (8, 9, 10)}
+    return {"temperature": temperature,
+            "mirror": {"tau": 2e-9, "initial_hz": 0.997e9, "final_hz": 1e9, "step_time": 34e-9},
+            "dac_steps": {"fine512": tail, "band32": band},
+            "detector": {"flip_ps": 4.0, "tau": 30e-12, "intercept": 0.3e-9, "dec_delay": 5e-9},
+            "dividers": dividers}
+
+
+def test_model_takes_the_model_bench_parameters_at_the_corner_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    parameters, worst = loop_bench.corner_parameters(ring_blocks(), block_corner(), 27.0)
+    assert worst == "fine512"
+    assert parameters.mirror_tau == 2e-9 and parameters.detector_offset == pytest.approx(-4 * PS)
+    assert parameters.nbias_tau == 30e-9 and parameters.nbias_fraction < 0
+    assert parameters.cell_sigma == 0.03 and parameters.lock_window == loop_bench.LOCK_WINDOW
+    assert parameters.temperature == 27.0 and parameters.high_cycles(9) == 4
+    # every row of the curve is the corner's own, so the model's temperature cannot move it
+    rows = parameters.curve_frequency
+    assert rows.shape[0] == 3 and np.array_equal(rows[0], rows[2])
+    for temperature in (-40.0, 27.0, 105.0):
+        frequency, _ = plant.curve_at(14000.0, temperature, parameters.curve_current, rows)
+        assert frequency == pytest.approx(1e9, rel=0.01)
+
+
+def test_model_against_the_transistor_run_is_zero_on_its_own_trace():
+    parameters = quiet()
+    run = stepped_run(parameters)
+    cycle = STEP_AT
+    state = state_at(run, cycle)
+    registers = {"plus": {"cycle": cycle, "state": logic.RUN, "closed": 1, "band": state.band, "fine": state.fine,
+                          "fine_last": state.fine_last, "integral": state.integral, "kp": state.kp,
+                          "kp_seed": state.kp_seed, "total_seed": state.total_seed, "kp_busy": 0,
+                          "dec": state.dec, "lock": state.lock},
+                 "minus": {**REGISTERS["minus"], "cycle": cycle + 1}}
+    text = printout(registers)
+    error = run.trace["error"][cycle - 1:cycle + 10]
+    times = loop_bench.REFERENCE_OFFSET + np.arange(cycle - 1, cycle + 10) * loop_bench.REFERENCE_PERIOD
+    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle) == pytest.approx(0, abs=0.01 * PS)
+
+    # a trace 3 ps late from its fifth cycle shows as 3 ps
+    shifted = error + np.where(np.arange(error.size) >= 5, 3 * PS, 0.0)
+    assert loop_bench.transistor_model_error(text, parameters, times, shifted, cycle) == pytest.approx(3 * PS,
+                                                                                                    abs=0.01 * PS)
+    with pytest.raises(ValueError, match="skip"):
+        loop_bench.transistor_model_error(text, parameters, np.delete(times, 4), np.delete(error, 4), cycle)
+    with pytest.raises(ValueError, match="no phase error at reference cycle"):
+        loop_bench.transistor_model_error(text, parameters, times + 20 * loop_bench.REFERENCE_PERIOD, error, cycle)
 
 
 # figure
@@ -179,3 +229,230 @@ def test_settle_error_takes_the_worse_step(model, measured, worst):
         {"model_settle_plus_cycles": model[0], "model_settle_minus_cycles": model[1]})
     assert figures_["settle_error_pct"] == pytest.approx(worst)
     assert figures_["model_settle_plus_cycles"] == model[0]
+
+
+# transistor run gate
+
+TABLE = dco_bench.Table({(19, 0): (0.95 - 0.512 * 0.05, 0), (19, 512): (0.95, 0), (20, 512): (0.95 + 0.512 * 0.05, 0)})
+
+
+def test_proportional_step_from_the_table_slope():
+    # 50 kHz a code at 0.9756 GHz and kp 20 give 10 ns x 1 MHz / f a cycle
+    step = loop_bench.proportional_step(TABLE, 19, 500, 20)
+    assert step == pytest.approx(10e-9 * 20 * 50e3 / (0.95e9 - 12 * 50e3), rel=1e-6)
+    assert loop_bench.proportional_step(TABLE, 19, 500, 40) == pytest.approx(2 * step, rel=1e-6)
+
+
+def trace(start, per_cycle, cycles=11):
+    return start - per_cycle * np.arange(cycles)
+
+
+STEP = 10 * PS
+COUNTS = [10] * 9
+
+
+def test_open_loop_trace_fails_the_correction_gate():
+    # a preset 0.0029 % fast moves a late fb 0.29 ps a cycle toward zero on its own
+    error = trace(390 * PS, 0.29 * PS)
+    gate, failures = loop_bench.transistor_gate(error, 0.0029, STEP, -2 * PS, COUNTS, 10)
+    assert gate["transistor_drift_ps"] == pytest.approx(1.45)
+    assert gate["transistor_margin_steps"] == pytest.approx(0.0, abs=1e-6)
+    assert len(failures) == 1 and "correction" in failures[0]
+
+
+def test_correcting_trace_passes_and_prints_its_margin():
+    error = trace(390 * PS, 8.29 * PS)
+    gate, failures = loop_bench.transistor_gate(error, 0.0029, STEP, -2 * PS, COUNTS, 10)
+    assert failures == []
+    assert gate["transistor_margin_steps"] == pytest.approx(4.0)
+    assert gate["transistor_step_ps"] == pytest.approx(10.0)
+
+    # just short of 1.5 steps fails, just over passes
+    for per_cycle, failing in ((0.29 + 2.9, True), (0.29 + 3.1, False)):
+        _, failures = loop_bench.transistor_gate(trace(390 * PS, per_cycle * PS), 0.0029, STEP, 0.0, COUNTS, 10)
+        assert bool(failures) == failing
+
+
+def test_early_start_counts_drift_away_from_zero_against_the_loop():
+    # fb early and the preset fast: the drift takes fb further early, so the loop must beat it
+    error = -trace(300 * PS, 6 * PS) - 1 * PS * np.arange(11)
+    gate, failures = loop_bench.transistor_gate(error, 0.02, STEP, 3 * PS, COUNTS, 10)
+    assert gate["transistor_drift_ps"] == pytest.approx(-10.0)
+    assert gate["transistor_margin_steps"] == pytest.approx((25 + 10) / 10)
+    assert failures == []
+
+
+def test_wrong_count_fails_the_run():
+    _, failures = loop_bench.transistor_gate(trace(390 * PS, 8.29 * PS), 0.0029, STEP, 0.0, [10, 10, 11, 10], 10)
+    assert len(failures) == 1 and "1 of 4 fb periods are not 10 DCO cycles (11)" in failures[0]
+    _, failures = loop_bench.transistor_gate(trace(390 * PS, 8.29 * PS), 0.0029, STEP, 0.0, [8] * 4, 8)
+    assert failures == []
+
+
+def test_start_near_the_flip_point_fails_the_run():
+    # 62 ps with the flip point at +8 ps is inside eight 10 ps steps and 8 ps
+    _, failures = loop_bench.transistor_gate(trace(62 * PS, 8 * PS), 0.0, STEP, 8 * PS, COUNTS, 10)
+    assert any("flip point" in failure for failure in failures)
+    _, failures = loop_bench.transistor_gate(trace(97 * PS, 8 * PS), 0.0, STEP, 8 * PS, COUNTS, 10)
+    assert failures == []
+
+
+@pytest.mark.parametrize("error, step, counts, message", [
+    (trace(390 * PS, 8 * PS, cycles=5), STEP, COUNTS, "more than 5 cycles"),
+    (trace(390 * PS, 8 * PS), 0.0, COUNTS, "not positive"),
+    (trace(390 * PS, 8 * PS), STEP, [], "no whole fb period"),
+])
+def test_transistor_gate_on_missing_input_fails(error, step, counts, message):
+    with pytest.raises(ValueError, match=message):
+        loop_bench.transistor_gate(error, 0.0, step, 0.0, counts, 10)
+
+
+# characterisation windows
+
+def test_near_windows_hold_a_pattern_at_the_measured_frequency():
+    assert loop_bench.near_window(1.0) == pytest.approx(20e-9)
+    assert loop_bench.near_window(0.8) == pytest.approx(25e-9)
+    # 15 % slower than the guess still leaves a whole pattern and its closing edge
+    slow = 0.8e9 * 0.85
+    edges = np.arange(0.0, 60e-9, 1 / slow)
+    window = loop_bench.near_window(0.8)
+    assert measure.mean_frequency(edges, (50e-9 - window, 50e-9), 16) == pytest.approx(slow)
+    with pytest.raises(ValueError):
+        loop_bench.near_window(0.0)
+
+
+def test_ratio_setting(monkeypatch):
+    monkeypatch.delenv("BUGALO_RATIO", raising=False)
+    assert loop_bench.ratio_setting() == 10
+    monkeypatch.setenv("BUGALO_RATIO", "8")
+    assert loop_bench.ratio_setting() == 8
+    for text in ("11", "eight"):
+        monkeypatch.setenv("BUGALO_RATIO", text)
+        with pytest.raises(ValueError, match="BUGALO_RATIO"):
+            loop_bench.ratio_setting()
+
+
+# settling run's divider
+
+def divider_record(ratio, count, delay, rise, supply=1.8, high=None):
+    """A divider bench record whose fb rises `delay` after ck edge `count` from each release, in `rise`."""
+    high = ratio // 2 if high is None else high
+    clock = model_benches.REFERENCE_PERIOD / ratio
+    releases = model_benches.release_times(ratio)
+    stop = releases[-1] + model_benches.RUN_PERIODS * model_benches.REFERENCE_PERIOD
+    time = np.arange(0.0, stop, 1e-12)
+    ck = np.where((time % clock) < clock / 2, supply, 0.0)
+    reset = np.full(time.size, supply)
+    fb = np.zeros(time.size)
+    edge = 30e-12
+    for index, release in enumerate(releases):
+        let_go = release + 40e-12
+        hold = releases[index + 1] - model_benches.RESET_CYCLES * clock if index + 1 < len(releases) else stop
+        reset[(time >= let_go) & (time < hold)] = 0.0
+        first_ck = (np.floor(let_go / clock) + 1) * clock
+        start = first_ck + (count - 1) * clock + delay - rise / 2
+        for cycle in range(4):
+            up = start + cycle * ratio * clock
+            if up > hold:
+                break
+            ramp = np.clip((time - up) / rise, 0.0, 1.0) - np.clip((time - up - high * clock) / rise, 0.0, 1.0)
+            fb = np.maximum(fb, supply * ramp * (time < hold))
+    return {"time": time, "v(ck)": ck, "v(div_rst)": reset, "v(fb)": fb}, releases
+
+
+def test_divider_timing_reads_count_delay_and_edge():
+    data, releases = divider_record(10, 10, 240e-12, 60e-12)
+    timing = loop_bench.divider_timing(data, 10, releases, 1.8)
+    assert len(timing) == 4
+    for row in timing:
+        assert row["count"] == 10 and row["high_cycles"] == 5
+        assert row["delay_s"] == pytest.approx(240e-12, abs=2e-12)
+        assert row["rise_s"] == pytest.approx(60e-12, abs=3e-12)
+    data, releases = divider_record(8, 7, 480e-12, 120e-12)
+    timing = loop_bench.divider_timing(data, 8, releases, 1.8)
+    assert {row["count"] for row in timing} == {7}
+    assert timing[0]["delay_s"] == pytest.approx(480e-12, abs=2e-12)
+    assert timing[0]["rise_s"] == pytest.approx(120e-12, abs=3e-12)
+
+
+def test_settling_fit_from_the_divider_bench(monkeypatch):
+    data, _ = divider_record(10, 10, 240e-12, 60e-12)
+    monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path, names: data)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    corner = {**block_corner(), "worst_tail": "fine512"}
+    fitted = loop_bench.settling_fit(corner, 10, Path("blocks"))
+    assert fitted["count"] == 10 and fitted["high_cycles"] == 5
+    assert fitted["fb_rise_ps"] == pytest.approx(60, abs=3)
+    assert fitted["divider_delay_ps"] == pytest.approx(240 - 30 - 30, abs=3)
+    assert fitted["tail_fraction"] == -0.05 and fitted["tail_tau_ns"] == pytest.approx(30)
+
+    # a divider quicker than the behavioural path cannot be fitted
+    data, _ = divider_record(10, 10, 40e-12, 60e-12)
+    with pytest.raises(Exception, match="leaves"):
+        loop_bench.settling_fit(corner, 10, Path("blocks"))
+
+
+# bench exit
+
+def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
+    """The bench's main with every run replaced by a known answer."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("BUGALO_RATIO", raising=False)
+    deck = '.model logic d_cosim simulation="x.so"\n+ sim_args=["+n=10"]\n'
+    bench = loop_bench
+    monkeypatch.setattr(bench, "characterise", lambda folder, target: TABLE)
+    monkeypatch.setattr(bench, "calibrate", lambda table, folder, ratio: {"cal_band": 19, "cal_fine": 500,
+                                                                         "cal_kp": 20})
+    monkeypatch.setattr(bench, "hold_release_cycle", lambda presets, folder, ratio: 9)
+    monkeypatch.setattr(bench, "loop_deck", lambda *arguments: deck)
+    monkeypatch.setattr(bench, "settling_deck", lambda *arguments: deck)
+
+    def run(text, folder, name, memory_gb=None):
+        assert "+snapshot_plus=" in text
+        log = tmp_path / f"{name}.log"
+        log.write_text("")
+        return {}, log
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench, "block_model", lambda folder: (quiet(detector_offset=2 * PS),
+                                                              {"worst_tail": "fine512"}))
+    monkeypatch.setattr(bench, "settling_fit", lambda corner, ratio, folder: {"count": 10})
+    monkeypatch.setattr(bench.analog, "dco_step", lambda *arguments: {"tau": 2e-9, "stepped_ghz": 1.0,
+                                                                      "record": None})
+    times = loop_bench.REFERENCE_OFFSET + np.arange(11, 22) * loop_bench.REFERENCE_PERIOD
+    monkeypatch.setattr(bench, "evaluate_settling", lambda *arguments: ({"lock_cycles": 139}, times, times * 0))
+    monkeypatch.setattr(bench, "evaluate_transistor", lambda *arguments: (
+        {"preset_ghz": 1.0, "preset_error_pct": 0.0029, "preset_window": (0, 1), "fb_counts": np.array(counts)},
+        times, transistor_error))
+    monkeypatch.setattr(bench, "deck_window", lambda *arguments: {"frequency_ghz": 1.0})
+    monkeypatch.setattr(bench, "transistor_model_error", lambda *arguments: 4 * PS)
+    monkeypatch.setattr(bench, "model_settling", lambda *arguments: {"model_settle_plus_cycles": 24,
+                                                                     "model_settle_minus_cycles": 22})
+    monkeypatch.setattr(bench, "settle_figures", lambda settling, model: {"settle_error_pct": 4.3})
+    return bench.main
+
+
+def test_bench_fails_an_open_loop_transistor_run(monkeypatch, tmp_path, capsys):
+    step = loop_bench.proportional_step(TABLE, 19, 500, 20)
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 10e-9 * 0.0029e-2))
+    assert main() == 1
+    captured = capsys.readouterr()
+    printed = spice.figures(captured.out)
+    assert printed["transistor_margin_steps"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["transistor_step_ps"] == pytest.approx(step * 1e12, rel=1e-3)
+    assert printed["transistor_model_error_ps"] == pytest.approx(4.0)
+    assert printed["settle_error_pct"] == pytest.approx(4.3)
+    assert "loop bench: transistor run: the correction over 5 cycles" in captured.err
+
+
+def test_bench_passes_a_correcting_transistor_run(monkeypatch, tmp_path, capsys):
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS))
+    assert main() == 0
+    assert spice.figures(capsys.readouterr().out)["transistor_margin_steps"] > 3
+
+
+def test_bench_fails_a_wrong_count(monkeypatch, tmp_path, capsys):
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), counts=[10, 9, 10])
+    assert main() == 1
+    assert "fb periods are not 10 DCO cycles" in capsys.readouterr().err
