@@ -125,6 +125,12 @@ Transistor run faster than the dco deck at the same code
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
 
+Settling run's first fb edge on the first ck edge
+   The settling run's XSPICE divider, started with a count of 0, raised fb on the first ck edge after release, where the transistor divider raises it on about its N-th, and its 10 ps delay was not the divider's. At tt the settling run's first fb edge stood about 0.63 ns from the transistor run's once the reference offsets were removed. Cause: d_fdiv raises its output on the ck edge that takes its count to 1. Fix: the settling run releases its divider through a latch that is open while ck is low and one flop for each further ck edge that the divider bench counts before fb's first edge, and its divider takes that bench's delay and fb edge at the corner. A check deck of the release alone put fb on the third ck edge for a count of three, with the release during ck high and during ck low.
+
+Open loop passes the transistor run
+   The transistor run's count errors and correction were printed but gated nothing, and the correction test checked only its sign. A preset a little fast and fb a little late score a correction without any loop, so an open loop read +1.5, +11.3 and +5.0 ps at tt, ss and ff and would have passed. At ff the run started 54 ps from the detector's flip point, so a decision could flip inside the five cycles and cap the correction. Fix: the reference steps 100 ps early instead of late, and the loop bench fails when the run starts within eight proportional steps and the detector's offset of the flip point, when any fb period is not N DCO cycles, or when the correction over five cycles, less the drift that the measured preset error gives, is under 1.5 proportional steps of the table at the preset.
+
 Frequency set by the time step
    The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.2 % at 25 ps, so presets from the characterisation runs did not hold in the loop run, whose XSPICE events shorten its steps. Fix: every deck that runs the ring uses trap integration and one maximum step of 12.5 ps, chosen from the convergence run below, so the characterisation and loop decks share their numerics and their absolute error stays near 0.045 %. The 10 ps step, 0.027 % from converged, was used until the current-steering array raised every ring deck's cost by half again, and the 20 % saving of 12.5 ps keeps the sign-off run within its time.
 
