@@ -10,7 +10,6 @@ import numpy as np
 from . import analog, dco_bench, logic_bench, measure, model_bench, model_benches, spice
 from .model import figures as model_figures
 from .model.loop import LoopState, simulate_from
-from .model.parameters import TEMPERATURES
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "bugalo_cosim.so"
@@ -34,9 +33,9 @@ TRANSISTOR_START = 2
 START_STEPS = 8
 MARGIN_STEPS = 1.5
 RATIOS = (8, 9, 10)
+REACH_CYCLES = 4
 
-# the transistor run holds the whole array and its 531 kit drivers, about 3.1 GB
-TRANSISTOR_GB = 3.5
+TRANSISTOR_GB = spice.claim_gb("grouped top")
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(dec)"]
 PROBED = SAVED + ["v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 COSIM_DELAY = "300p"
@@ -253,8 +252,52 @@ def hold_release_cycle(presets, folder, ratio=RATIO):
     return report["release_cycle"]
 
 
-def loop_deck(presets, supply, release_time, stop, phase_step, ratio=RATIO):
+def reached_cells(presets, cycles):
+    """band_dac's cells that the loop can move within cycles of release from the presets, and one held each side.
+
+    Each cycle moves the fine code by at most kp on the proportional path
+    and less on the integral, so REACH_CYCLES more cycles of kp bound the
+    excursion. Returns the cells and the lines of the held outer cells,
+    which must keep their levels through a run (held_check); an end past
+    the array has none.
+    """
+    total = analog.BAND_CODE * presets["cal_band"] + presets["cal_fine"]
+    reach = (cycles + REACH_CYCLES) * presets["cal_kp"]
+    low = (max(total - reach, 0) >> 6) - 1
+    high = (total + reach) >> 6
+    cells = range(max(low, 0), min(high, analog.CELLS - 1) + 1)
+    outer = [index for index in (low, high) if 0 <= index < analog.CELLS and index in cells]
+    return cells, [f"cell{index}" for index in outer]
+
+
+def transistor_groups(presets, cycles):
+    """Array groups of the transistor run, the held ones among them, and the outer reached lines."""
+    alone, outer = reached_cells(presets, cycles)
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    groups = analog.array_groups(levels, alone=alone)
+    held = [group for group in groups if group.cells[0] not in alone]
+    return groups, held, outer
+
+
+def held_check(levels, supply):
+    """Control lines that fail the run when an outer reached line leaves its preset level."""
+    lines = []
+    for line, level in levels.items():
+        lines.append(f"if vecmin(v({line})) lt {0.9 * supply:.4g}" if level else
+                     f"if vecmax(v({line})) gt {0.1 * supply:.4g}")
+        lines += [f"echo error: {line} left its preset level, so the loop reached the held array lines", "end"]
+    return lines
+
+
+def loop_deck(presets, supply, release_time, stop, phase_step, ratio=RATIO, grouped=True):
+    """The transistor run's deck; grouped holds the array lines the loop cannot reach in one instance each."""
     driven = interface_nodes()
+    groups, held, outer = None, [], []
+    if grouped:
+        cycles = int(np.ceil((stop - release_time) / REFERENCE_PERIOD))
+        groups, held, outer = transistor_groups(presets, cycles)
+        tied = {f"cell{index}" for group in held for index in group.cells}
+        driven = [node for node in driven if node not in tied]
     lines = analog.preamble("bugalo transistor loop from presets")
     lines += logic_stage(presets, ratio)
     lines += [
@@ -276,9 +319,14 @@ def loop_deck(presets, supply, release_time, stop, phase_step, ratio=RATIO):
     lines += chunked("drive", [node + "_n" for node in driven], [node + "_a" for node in driven], "driver")
     lines.append("aobserve " + wrapped(OBSERVED, "_d") + " " + wrapped(OBSERVED) + " driver")
 
-    lines += analog.analog_top()
+    # held groups drive their one kit inverter, scaled by m, from a fixed input
+    levels = analog.cell_bits(presets["cal_band"], presets["cal_fine"])
+    lines += [f"v{group.line}_a {group.line}_a 0 {supply * (1 - levels[group.cells[0]]):g}" for group in held]
+    lines += analog.analog_top(groups=groups)
+
+    outer_vectors = [f"v({line})" for line in outer]
     lines += [
-        ".save " + " ".join(PROBED),
+        ".save " + " ".join(PROBED + outer_vectors),
         f".tran {analog.MAX_STEP} {stop:.4e} 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -286,9 +334,9 @@ def loop_deck(presets, supply, release_time, stop, phase_step, ratio=RATIO):
         "set numdgt=12",
         "run",
         "wrdata transistor.dat " + " ".join(PROBED),
-        ".endc",
-        ".end",
     ]
+    lines += held_check({line: levels[int(line[4:])] for line in outer}, supply)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -454,14 +502,13 @@ def evaluate_transistor(data_path, supply, release_time, ratio=RATIO):
     # the ring starts on dco_en a few cycles before release; its first
     # RING_SETTLE are left out
     preset_window = (out_edges[0] + RING_SETTLE, release_time)
-    inside = (time >= preset_window[0]) & (time <= preset_window[1])
     after = fb_edges[fb_edges > release_time]
     counts = measure.counts_between(out_edges, after)
     return {
         "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
-        "preset_nbias": float(np.mean(data["v(xanalog.nbias)"][inside])),
-        "preset_iband": float(np.mean(data["v(xanalog.iband)"][inside])),
-        "preset_power_mw": float(-np.mean(data["i(vsupply)"][inside]) * supply * 1e3),
+        "preset_nbias": measure.time_mean(time, data["v(xanalog.nbias)"], preset_window),
+        "preset_iband": measure.time_mean(time, data["v(xanalog.iband)"], preset_window),
+        "preset_power_mw": -measure.time_mean(time, data["i(vsupply)"], preset_window) * supply * 1e3,
         "preset_error_pct": measure.frequency_error_pct(out_edges, preset_window, ratio / REFERENCE_PERIOD,
                                                         analog.PATTERN),
         "preset_window": preset_window,
@@ -587,28 +634,18 @@ def loop_state(registers, error):
                      error=float(error))
 
 
-def corner_parameters(blocks, corner, temperature):
-    """The model bench's parameter set from its block benches at one temperature, and its worst nbias tail.
-
-    The compared runs see only the corner's own temperature, so the other
-    two rows of the model's curve repeat its row.
-    """
-    codes, frequencies = model_bench.curve_from(blocks)
-    rows = np.tile(frequencies[0], (len(TEMPERATURES), 1))
-    changes, settling = model_bench.block_parameters(corner, codes, rows)
-    parameters = model_bench.parameters_from(codes, rows, analog.corner_name(), temperature, changes=changes)
-    return parameters.with_(lock_window=LOCK_WINDOW), settling["worst_tail"]
-
-
 def block_model(folder):
-    """The model bench's block benches at the corner's own temperature, and the model's parameters from them."""
-    temperature = model_bench.corner_temperature()
-    blocks, corner = model_bench.measure_blocks(folder, temperatures=(temperature,))
-    parameters, worst = corner_parameters(blocks, corner, temperature)
+    """The model bench's parameters from its block benches at the corner's own temperature, and its nbias tail.
+
+    The tail is the worst step's, as a share of the dac current's step.
+    """
+    parameters, settling = model_bench.corner_parameters(folder)
     (folder / "parameters.json").write_text(json.dumps(
         {name: (value.tolist() if isinstance(value, np.ndarray) else value)
          for name, value in parameters.__dict__.items()}, indent=1, default=float))
-    return parameters, {**corner, "worst_tail": worst}
+    worst = settling["tails"][settling["worst_tail"]]
+    return parameters.with_(lock_window=LOCK_WINDOW), {"fraction": worst["fraction"] / worst["slope"],
+                                                       "tau": worst["tau"]}
 
 
 def divider_timing(data, ratio, releases, supply):
@@ -636,8 +673,8 @@ def divider_timing(data, ratio, releases, supply):
     return timing
 
 
-def settling_fit(corner, ratio, folder):
-    """The settling run's divider and nbias tail from the block benches at this corner."""
+def settling_fit(tail, ratio, folder):
+    """The settling run's divider from the divider bench at this corner, and the dac's nbias tail."""
     data = measure.read_wrdata(Path(folder) / f"divider_{ratio}" / "divider.dat", ["v(ck)", "v(div_rst)", "v(fb)"])
     timing = divider_timing(data, ratio, model_benches.release_times(ratio), analog.supply())
     counts = [row["count"] for row in timing]
@@ -651,9 +688,8 @@ def settling_fit(corner, ratio, folder):
     delay = float(np.mean([row["delay_s"] for row in timing])) - DIVIDER_PATH - rise / 2
     if delay <= 0:
         raise spice.SimulationError(f"the divider's delay leaves {delay * 1e12:.1f} ps for the behavioural divider")
-    tail = corner["dac_steps"][corner["worst_tail"]]
     return {"count": count, "high_cycles": highs.pop(), "divider_delay_ps": delay * 1e12, "fb_rise_ps": rise * 1e12,
-            "tail_fraction": tail["fraction"], "tail_tau_ns": tail["tau"] * 1e9}
+            "tail_fraction": float(tail["fraction"]), "tail_tau_ns": tail["tau"] * 1e9}
 
 
 def edge_index(time):
@@ -765,8 +801,8 @@ def main():
         print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
 
         # settling run, behavioural oscillator and dividers fitted to the block benches
-        parameters, blocks = blocks_run.result()
-        fitted = settling_fit(blocks, ratio, folder / "blocks")
+        parameters, tail = blocks_run.result()
+        fitted = settling_fit(tail, ratio, folder / "blocks")
         report({f"settling_{name}": value for name, value in fitted.items()})
         plus_time = release_time + LOCK_CYCLES * REFERENCE_PERIOD - 1e-9
         minus_time = plus_time + STEP_CYCLES * REFERENCE_PERIOD

@@ -73,6 +73,135 @@ def test_top_cells_sit_in_the_fine_dac():
     assert analog.fine_bits(62, 1023)[6:] == [1] * 7 + [0] * 8
 
 
+# grouped array
+
+BAND_DAC = (analog.ROOT / "circuits" / "band_dac.spice").read_text()
+
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(BAND_DAC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return path
+
+
+def instance(lines, name):
+    found = [line for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_groups_follow_runs_of_one_waveform():
+    keys = [1] * 10 + [(0, 1)] * 3 + [0] * 491
+    groups = analog.array_groups(keys)
+    assert [(group.line, len(group.cells)) for group in groups] == [
+        ("cells0to9", 10), ("cells10to12", 3), ("cells13to503", 491)]
+    alone = analog.array_groups(keys, alone=(9, 10))
+    assert [group.line for group in alone] == ["cells0to8", "cell9", "cell10", "cells11to12", "cells13to503"]
+    assert analog.array_groups([1] * 503 + [0])[-1] == analog.Group("cell503", (503,))
+
+
+def test_groups_need_a_key_for_every_cell():
+    with pytest.raises(ValueError, match="one key for each"):
+        analog.array_groups([1] * 503)
+    with pytest.raises(ValueError, match="no array cell"):
+        analog.array_groups([1] * 504, alone=(504,))
+
+
+def test_grouped_dac_keeps_the_shared_devices_and_sums_the_cells():
+    groups = analog.array_groups([1] * 158 + [(0, 1)] + [0] * 345)
+    text = analog.grouped_dac(groups, BAND_DAC)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt band_dac_grouped cells0to157 cell158 cells159to503 nbias iband vdd vss"
+    assert lines[-1] == ".ends band_dac_grouped"
+    full = analog.read_subcircuit(BAND_DAC, "band_dac")[1]
+    shared = [line for line in full if not line.startswith("Xcell")]
+    assert len(shared) == 13 and all(line in lines for line in shared)
+    assert instance(lines, "Xcells0to157") == "Xcells0to157 cells0to157 nbias iband dump vdd vss band_dac_cell m=158"
+    assert instance(lines, "Xcell158") == "Xcell158 cell158 nbias iband dump vdd vss band_dac_cell"
+    assert instance(lines, "Xcells159to503").endswith(" m=345")
+    assert len(lines) == len(shared) + 3 + 2
+
+
+def test_grouped_dac_follows_a_change_to_the_netlist():
+    changed = BAND_DAC.replace("nfet_03v3_nvt w=10 ", "nfet_03v3_nvt w=12 ")
+    assert changed != BAND_DAC
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    assert "Xfollow vdd sensedump dump vss sky130_fd_pr__nfet_03v3_nvt w=12 " in analog.grouped_dac(groups, changed)
+
+
+def test_grouped_dac_refuses_cells_that_differ_or_are_missing():
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    odd = BAND_DAC.replace("Xcell200 cell200 nbias iband dump ", "Xcell200 cell200 nbias iband spare ")
+    with pytest.raises(ValueError, match="not wired alike"):
+        analog.grouped_dac(groups, odd)
+    flat = BAND_DAC.replace("Xcell7 cell7 nbias", "Xcell7 cell7 cell8 nbias")
+    with pytest.raises(ValueError, match="only line"):
+        analog.grouped_dac(groups, flat)
+    ammeter = BAND_DAC.replace("Xsrc tail nbias", "vsense tail sensed 0\nXsrc sensed nbias")
+    with pytest.raises(ValueError, match="vsense does not take m"):
+        analog.grouped_dac(groups, ammeter)
+    with pytest.raises(ValueError, match="every array cell"):
+        analog.grouped_dac(groups[:1], BAND_DAC)
+    with pytest.raises(ValueError, match="no complete subcircuit band_dac"):
+        analog.grouped_dac(groups, BAND_DAC.replace(".ends band_dac\n", ""))
+
+
+def test_grouped_top_changes_only_the_array():
+    groups = analog.array_groups([1] * 100 + [0] * 404)
+    text = analog.grouped_top(groups, netlist_text=BAND_DAC)
+    ports, body = analog.read_subcircuit(text, "bugalo_analog_grouped")
+    top_ports, top_body = analog.read_subcircuit((analog.ROOT / "circuits" / "bugalo_analog.spice").read_text(),
+                                             "bugalo_analog")
+    assert ports == ["ref", "cells0to99", "cells100to503"] + top_ports[1 + analog.CELLS:]
+    assert [line for line in body if not line.startswith("xband_dac ")] == [
+        line for line in top_body if not line.startswith("xband_dac ")]
+    assert instance(body, "xband_dac") == ("xband_dac cells0to99 cells100to503 nbias iband supply ground "
+                                           "band_dac_grouped")
+    assert analog.read_subcircuit(text, "band_dac_grouped")[0][:2] == ["cells0to99", "cells100to503"]
+
+
+def test_analog_top_scales_a_groups_driver(netlist):
+    groups = analog.array_groups([1] * 100 + [(0, 1)] * 8 + [0] * 396)
+    lines = analog.analog_top(driven=["cells100to107", "dco_en"], groups=groups)
+    assert "xout_cells100to107 cells100to107_a 0 0 vpwr vpwr cells100to107 sky130_fd_sc_hd__inv_1 m=8" in lines
+    assert "xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en sky130_fd_sc_hd__inv_1" in lines
+    assert lines[-2].startswith("xanalog ref cells0to99 cells100to107 cells108to503 fine0 ")
+    assert lines[-2].endswith(" bugalo_analog_grouped")
+    drivers = [line for line in analog.analog_top(groups=groups) if line.startswith("xout_")]
+    assert len(drivers) == 3 + analog.FINE_BITS + 6
+
+
+def test_dco_deck_groups_the_array_by_schedule(netlist):
+    schedule = [(40e-9, 0, 1023), (62e-9, 1, 0), (84e-9, 1, 1023)]
+    lines = analog.dco_deck(0, 0, schedule=schedule).splitlines()
+    sources = [line.split()[0] for line in lines if line.startswith("vcell")]
+    assert sources == ["vcells0to7", "vcells8to14", "vcells15to22", "vcells23to503"]
+    assert instance(lines, "vcells8to14").count("n {vdd*") == 6
+    assert instance(lines, "vcells23to503") == "vcells23to503 cells23to503 0 {vdd*0}"
+    assert instance(lines, "Xcells8to14").endswith(" band_dac_cell m=7")
+    assert ".save " + " ".join(analog.DCO_VECTORS) in lines
+    assert lines[lines.index(".save " + " ".join(analog.DCO_VECTORS)) + 1].startswith(".tran")
+
+    full = analog.dco_deck(0, 0, schedule=schedule, grouped=False).splitlines()
+    assert len([line for line in full if line.startswith("vcell")]) == analog.CELLS
+    assert instance(full, "vcell9") == instance(lines, "vcells8to14").replace("cells8to14", "cell9")
+    assert not any("band_dac_grouped" in line for line in full)
+
+
+def test_dco_step_moves_one_cell_alone(netlist):
+    band, fine = 19, 428
+    top = analog.array_index(band, fine)
+    lines = analog.dco_deck(band, fine, step=(band, fine + 64, 45e-9)).splitlines()
+    assert [line.split()[0] for line in lines if line.startswith("vcell")] == [
+        f"vcells0to{top - 1}", f"vcell{top}", f"vcells{top + 1}to503"]
+    assert instance(lines, f"vcell{top}") == (f"vcell{top} cell{top} 0 "
+                                              "pwl(0 {vdd*0} 45.000n {vdd*0} 45.050n {vdd*1})")
+
+
 def measured(points):
     return {point: (frequency, 1.0) for point, frequency in points.items()}
 
@@ -257,6 +386,34 @@ def test_array_decks_claim_more():
     assert spice.deck_memory_gb("xanalog ref cell0 bugalo_analog\n") > spice.deck_memory_gb("xdetector ref fb dec vpwr 0 detector\n")
 
 
+DRIVER = "xout_cell0 cell0_a 0 0 vpwr vpwr cell0 sky130_fd_sc_hd__inv_1\n"
+
+
+@pytest.mark.parametrize("deck, kind, claim", [
+    ("xanalog ref cells0to99 cells100to503 vpwr 0 bugalo_analog_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cells0to503 vpwr 0\n+ bugalo_analog_split_grouped\n", "grouped top", 0.6),
+    ("xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines from sources", 2.6),
+    (DRIVER + ".save v(fb)\nxanalog ref cell0 vpwr 0 bugalo_analog_split\n", "full top, lines through kit drivers",
+     3.35),
+    (DRIVER + "xanalog ref cell0 vpwr 0 bugalo_analog\n", "full top, lines through kit drivers, every vector", 5.75),
+    ("xband_dac cells0to7 cells8to503 nbias iband vpwr 0 band_dac_grouped\n", "grouped band_dac alone", 0.25),
+    ("xband_dac cell0 cell1 nbias iband vpwr 0 band_dac\n", "band_dac alone", 2.45),
+    ("* no bugalo_analog here\nxdetector ref fb dec vpwr 0 detector\n", "light", 0.5),
+])
+def test_deck_kinds_claim_their_measured_peak_with_a_margin(deck, kind, claim):
+    assert spice.deck_kind(deck) == kind
+    assert spice.deck_memory_gb(deck) == pytest.approx(claim)
+    if kind != "light":
+        # the claim is rounded up to 0.05 GB
+        assert spice.MEASURED_GB[kind] * 1.1 <= claim < spice.MEASURED_GB[kind] * 1.1 + 0.05
+
+
+def test_grouped_decks_claim_less_than_a_quarter_of_the_full_ones(netlist):
+    grouped = spice.deck_memory_gb(analog.dco_deck(19, 428))
+    full = spice.deck_memory_gb(analog.dco_deck(19, 428, grouped=False))
+    assert grouped < full / 4
+
+
 BUSY_CHILD = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
 
 
@@ -288,3 +445,66 @@ def test_bench_main_lets_other_errors_through():
 
     with pytest.raises(KeyError):
         spice.bench_main("test", broken)
+
+
+# grouped transistor run
+
+PRESETS = {"cal_band": 19, "cal_fine": 428, "cal_kp": 20, "release_cycle": 6}
+
+
+def test_reached_cells_span_the_loops_reach_and_one_held_cell_each_side():
+    # total code 10156, reach (10 + 4) * 20 codes, so cells 154 to 162 can move
+    assert loop_bench.reached_cells(PRESETS, 10) == (range(153, 164), ["cell153", "cell163"])
+    assert loop_bench.reached_cells(PRESETS, 0) == (range(156, 160), ["cell156", "cell159"])
+    wide = dict(PRESETS, cal_kp=40)
+    assert len(loop_bench.reached_cells(wide, 10)[0]) > len(loop_bench.reached_cells(PRESETS, 10)[0])
+
+
+def test_reached_cells_stop_at_the_array_ends():
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=0, cal_fine=10), 10) == (range(0, 5), ["cell4"])
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=62, cal_fine=600), 10) == (range(500, 504), ["cell500"])
+    # the reach lies in dco_core's cells, which always keep their own lines
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=63, cal_fine=1000), 10) == (range(514, 504), [])
+    groups, held, outer = loop_bench.transistor_groups(dict(PRESETS, cal_band=63, cal_fine=1000), 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to503", analog.CELLS)]
+
+
+def test_transistor_groups_hold_the_rest_at_their_preset_levels():
+    groups, held, outer = loop_bench.transistor_groups(PRESETS, 10)
+    assert [(group.line, len(group.cells)) for group in held] == [("cells0to152", 153), ("cells164to503", 340)]
+    assert outer == ["cell153", "cell163"]
+    assert sum(len(group.cells) for group in groups) == analog.CELLS
+
+
+def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
+    release = 1e-9 + PRESETS["release_cycle"] * 10e-9
+    full = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12, grouped=False).splitlines()
+    lines = loop_bench.loop_deck(PRESETS, 1.8, release, release + 100e-9, 100e-12).splitlines()
+    assert spice.deck_kind("\n".join(full)) == "full top, lines through kit drivers"
+    assert spice.deck_memory_gb("\n".join(lines)) == loop_bench.TRANSISTOR_GB == pytest.approx(0.6)
+    assert instance(lines, "vcells0to152_a") == "vcells0to152_a cells0to152_a 0 0"
+    assert instance(lines, "vcells164to503_a") == "vcells164to503_a cells164to503_a 0 1.8"
+    assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1 m=340")
+    assert instance(lines, "xout_cell158") == instance(full, "xout_cell158")
+    assert instance(lines, "acomplement_cell158") == instance(full, "acomplement_cell158")
+    assert not any(line.startswith(("acomplement_cell10 ", "acomplement_cell200 ")) for line in lines)
+    assert "if vecmin(v(cell153)) lt 1.62" in lines and "if vecmax(v(cell163)) gt 0.18" in lines
+    # the drivers' bridges are chunked, so their rows shift
+    def unchanged(deck):
+        return [line for line in deck if "cell" not in line and not line.startswith(("+", "adrive", ".save"))]
+    assert set(unchanged(full)) <= set(unchanged(lines))
+
+
+@pytest.mark.parametrize("moved, message", [(None, None), ("cell153", "cell153 left its preset level"),
+                                            ("cell163", "cell163 left its preset level")])
+def test_held_check_fails_a_run_whose_outer_line_moved(tmp_path, moved, message):
+    high = "1.8" if moved != "cell153" else "pwl(0 1.8 5n 1.8 5.1n 0)"
+    low = "0" if moved != "cell163" else "pwl(0 0 5n 0 5.1n 1.0)"
+    deck = "\n".join(["held lines", f"vhigh cell153 0 {high}", f"vlow cell163 0 {low}", "rhigh cell153 0 1k",
+                      "rlow cell163 0 1k", ".tran 0.1n 10n", ".control", "run",
+                      *loop_bench.held_check({"cell153": 1, "cell163": 0}, 1.8), ".endc", ".end"]) + "\n"
+    if message is None:
+        spice.run(deck, tmp_path / "held")
+    else:
+        with pytest.raises(spice.SimulationError, match=message):
+            spice.run(deck, tmp_path / "held")

@@ -152,42 +152,16 @@ def test_model_settling_against_its_own_run_is_exact():
                                   plus, minus, plus, minus)
 
 
-def ring_blocks(temperature=27.0):
-    codes = np.array([4096.0, 40000.0])
-    rings = [{"current_a": 30e-9 * code, "frequency_hz": 1e9 * (code / 14000.0) ** 0.68}
-             for code in (4096.0, 6400.0, 9920.0, 15424.0, 24000.0, 37375.0)]
-    return [{"temperature": temperature, "sweep": {"codes": codes, "current_a": 30e-9 * codes}, "rings": rings}]
-
-
-def block_corner(temperature=27.0):
-    time = np.linspace(15e-9, 220e-9, 20501)
-    tail = {"initial_a": 4.5e-4, "final_a": 4.6e-4, "fraction": -0.05, "tau": 30e-9, "step_time": 20e-9,
-            "time": time.tolist(),
-            "current_a": np.where(time < 20e-9, 4.5e-4, 4.6e-4 - 1e-5 * 0.05 * np.exp(-(time - 20e-9) / 30e-9)).tolist()}
-    band = {**tail, "fraction": -0.02, "tau": 40e-9, "step_time": 220e-9, "time": (time + 200e-9).tolist()}
-    dividers = {ratio: [{"count": ratio, "offset_s": offset, "high_cycles": ratio // 2}
-                        for offset in (-0.6e-9, -0.35e-9, -0.1e-9, 0.15e-9)] for ratio in (8, 9, 10)}
-    return {"temperature": temperature,
-            "mirror": {"tau": 2e-9, "initial_hz": 0.997e9, "final_hz": 1e9, "step_time": 34e-9},
-            "dac_steps": {"fine512": tail, "band32": band},
-            "detector": {"flip_ps": 4.0, "tau": 30e-12, "intercept": 0.3e-9, "dec_delay": 5e-9},
-            "dividers": dividers}
-
-
-def test_model_takes_the_model_bench_parameters_at_the_corner_temperature(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    parameters, worst = loop_bench.corner_parameters(ring_blocks(), block_corner(), 27.0)
-    assert worst == "fine512"
-    assert parameters.mirror_tau == 2e-9 and parameters.detector_offset == pytest.approx(-4 * PS)
-    assert parameters.nbias_tau == 30e-9 and parameters.nbias_fraction < 0
-    assert parameters.cell_sigma == 0.03 and parameters.lock_window == loop_bench.LOCK_WINDOW
-    assert parameters.temperature == 27.0 and parameters.high_cycles(9) == 4
-    # every row of the curve is the corner's own, so the model's temperature cannot move it
-    rows = parameters.curve_frequency
-    assert rows.shape[0] == 3 and np.array_equal(rows[0], rows[2])
-    for temperature in (-40.0, 27.0, 105.0):
-        frequency, _ = plant.curve_at(14000.0, temperature, parameters.curve_current, rows)
-        assert frequency == pytest.approx(1e9, rel=0.01)
+def test_model_and_tail_come_from_the_model_bench(monkeypatch, tmp_path):
+    tails = {"fine512": {"fraction": -0.034, "tau": 30e-9, "slope": 0.68},
+             "band32": {"fraction": -0.0136, "tau": 40e-9, "slope": 0.68}}
+    monkeypatch.setattr(loop_bench.model_bench, "corner_parameters",
+                        lambda folder: (quiet(mirror_tau=2e-9), {"tails": tails, "worst_tail": "fine512"}))
+    parameters, tail = loop_bench.block_model(tmp_path)
+    assert parameters.mirror_tau == 2e-9 and parameters.lock_window == loop_bench.LOCK_WINDOW
+    # the settling run's oscillator takes the share of the dac current, not of the frequency
+    assert tail == {"fraction": pytest.approx(-0.05), "tau": 30e-9}
+    assert (tmp_path / "parameters.json").is_file()
 
 
 def test_model_against_the_transistor_run_is_zero_on_its_own_trace():
@@ -379,8 +353,8 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
     data, _ = divider_record(10, 10, 240e-12, 60e-12)
     monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path, names: data)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    corner = {**block_corner(), "worst_tail": "fine512"}
-    fitted = loop_bench.settling_fit(corner, 10, Path("blocks"))
+    tail = {"fraction": -0.05, "tau": 30e-9}
+    fitted = loop_bench.settling_fit(tail, 10, Path("blocks"))
     assert fitted["count"] == 10 and fitted["high_cycles"] == 5
     assert fitted["fb_rise_ps"] == pytest.approx(60, abs=3)
     assert fitted["divider_delay_ps"] == pytest.approx(240 - 30 - 30, abs=3)
@@ -389,7 +363,7 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
     # a divider quicker than the behavioural path cannot be fitted
     data, _ = divider_record(10, 10, 40e-12, 60e-12)
     with pytest.raises(Exception, match="leaves"):
-        loop_bench.settling_fit(corner, 10, Path("blocks"))
+        loop_bench.settling_fit(tail, 10, Path("blocks"))
 
 
 # bench exit
@@ -416,8 +390,8 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench, "block_model", lambda folder: (quiet(detector_offset=2 * PS),
-                                                              {"worst_tail": "fine512"}))
-    monkeypatch.setattr(bench, "settling_fit", lambda corner, ratio, folder: {"count": 10})
+                                                              {"fraction": -0.05, "tau": 30e-9}))
+    monkeypatch.setattr(bench, "settling_fit", lambda tail, ratio, folder: {"count": 10})
     monkeypatch.setattr(bench.analog, "dco_step", lambda *arguments: {"tau": 2e-9, "stepped_ghz": 1.0,
                                                                       "record": None})
     times = loop_bench.REFERENCE_OFFSET + np.arange(11, 22) * loop_bench.REFERENCE_PERIOD
