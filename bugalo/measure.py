@@ -343,8 +343,12 @@ def time_mean(t, v, window):
         raise ValueError("time_mean: time must not decrease")
     if not stop > start:
         raise ValueError(f"time_mean: empty window {window}")
-    if start < t[0] or stop > t[-1]:
+    # wrdata prints time to a fixed number of digits, so a window that ends
+    # at the run's stop time can pass the last point by that rounding
+    slack = 1e-10 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
         raise ValueError(f"time_mean: window {window} is outside the record, {t[0]} to {t[-1]}")
+    start, stop = max(start, t[0]), min(stop, t[-1])
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))

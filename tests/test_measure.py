@@ -512,6 +512,16 @@ def test_time_mean_weights_a_level_by_its_duration():
     assert time_mean(time, level, (0.0, 4.0)) == pytest.approx((1.0 + 7.5) / 4.0, rel=1e-12)
 
 
+def test_time_mean_takes_a_window_ending_at_the_printed_stop_time():
+    # a stop of 50.0047167693662685 ns as wrdata printed it in a near-code deck
+    stop = 5.0047167693662685e-08
+    time = np.array([0.0, 30e-9, 5.004716769366e-08])
+    assert time[-1] < stop
+    assert time_mean(time, np.array([0.0, 1.0, 1.0]), (30e-9, stop)) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(ValueError, match="outside the record"):
+        time_mean(time, np.array([0.0, 1.0, 1.0]), (30e-9, stop + 1e-15))
+
+
 @pytest.mark.parametrize("t, v, window, message", [
     ([0.0, 1.0, 2.0], [1.0, 2.0], (0.0, 2.0), "matching"),
     ([0.0, 1.0, 2.0], [1.0, np.nan, 2.0], (0.0, 2.0), "not finite"),
