@@ -644,8 +644,10 @@ def block_model(folder):
         {name: (value.tolist() if isinstance(value, np.ndarray) else value)
          for name, value in parameters.__dict__.items()}, indent=1, default=float))
     worst = settling["tails"][settling["worst_tail"]]
-    return parameters.with_(lock_window=LOCK_WINDOW), {"fraction": worst["fraction"] / worst["slope"],
-                                                       "tau": worst["tau"]}
+    tail = {"fraction": worst["fraction"] / worst["slope"], "tau": worst["tau"]}
+    # the compared decks run the schematic at the corner without mismatch,
+    # so the model takes no cell spread here
+    return parameters.with_(lock_window=LOCK_WINDOW, cell_sigma=0.0), tail
 
 
 def divider_timing(data, ratio, releases, supply):
@@ -692,15 +694,27 @@ def settling_fit(tail, ratio, folder):
             "tail_fraction": float(tail["fraction"]), "tail_tau_ns": tail["tau"] * 1e9}
 
 
+def table_lock(table, band, ratio):
+    """The table's fine code, with its fraction, at N fref in a band."""
+    target = ratio / REFERENCE_PERIOD / 1e9
+    if not table.frequencies[0] <= target <= table.frequencies[-1]:
+        raise ValueError(f"N fref at N = {ratio} is outside the table")
+    code = float(np.interp(target, table.frequencies, table.codes))
+    return code - analog.total_code(band, 0)
+
+
 def edge_index(time):
     return int(round((time - REFERENCE_OFFSET) / REFERENCE_PERIOD))
 
 
-def model_settling(text, parameters, reference_times, error, plus, minus, plus_cycle, minus_cycle, ratio=RATIO):
+def model_settling(text, parameters, reference_times, error, plus, minus, plus_cycle, minus_cycle, run_lock,
+                   ratio=RATIO):
     """Model settling cycles after each step, each run from the settling run's registers at the step edge.
 
     plus and minus index the run's error at the first edge of each step,
-    plus_cycle and minus_cycle are those edges' reference cycles.
+    plus_cycle and minus_cycle are those edges' reference cycles, and
+    run_lock is the run's lock fine code, from which the model's own is
+    reached.
     """
     registers, ki_shift = read_snapshots(text, plus_cycle, minus_cycle)
     parameters = parameters.with_(ki_shift=ki_shift)
@@ -711,13 +725,13 @@ def model_settling(text, parameters, reference_times, error, plus, minus, plus_c
     figures = {}
     for step in STEPS:
         first, last = ends[step]
-        start = loop_state(registers[step], error[first])
+        start = model_figures.at_model_lock(parameters, loop_state(registers[step], error[first]), ratio, run_lock)
         cycles, _ = model_figures.settling_from(parameters, start, error[:first], last - first, ratio)
         figures[f"model_settle_{step}_cycles"] = cycles
     return figures
 
 
-def transistor_model_error(text, parameters, reference_times, error, cycle, ratio=RATIO):
+def transistor_model_error(text, parameters, reference_times, error, cycle, run_lock, ratio=RATIO):
     """Largest difference in s between the model run from the transistor run's registers and that run."""
     registers, ki_shift = read_snapshots(text, cycle, cycle + 1)
     found = [index for index, time in enumerate(reference_times) if edge_index(time) == cycle]
@@ -729,7 +743,7 @@ def transistor_model_error(text, parameters, reference_times, error, cycle, rati
     cycles = [edge_index(time) for time in reference_times[first:]]
     if cycles != list(range(cycle, cycle + len(cycles))):
         raise ValueError(f"the transistor run's phase errors skip reference cycles: {cycles}")
-    start = loop_state(registers["plus"], error[first])
+    start = model_figures.at_model_lock(parameters, loop_state(registers["plus"], error[first]), ratio, run_lock)
     run = simulate_from(parameters.with_(ki_shift=ki_shift), ratio, error.size - first, start)
     return float(np.max(np.abs(run.trace["error"] - error[first:])))
 
@@ -840,7 +854,7 @@ def main():
     # leaves its figure unprinted, so only its own row fails
     try:
         figure = transistor_model_error(transistor_log.read_text(), parameters, transistor_times,
-                                        transistor_error, start_cycle, ratio)
+                                        transistor_error, start_cycle, table_lock(table, band, ratio), ratio)
     except ValueError as failure:
         print(f"loop bench: model against the transistor run: {failure}", file=sys.stderr)
     else:
@@ -849,7 +863,7 @@ def main():
         plus = int(np.searchsorted(reference_times, plus_time))
         minus = int(np.searchsorted(reference_times, minus_time))
         model = model_settling(settling_log.read_text(), parameters, reference_times, error, plus, minus,
-                               plus_cycle, minus_cycle, ratio)
+                               plus_cycle, minus_cycle, table_lock(table, band, ratio), ratio)
         compared = settle_figures(settling, model)
     except ValueError as failure:
         print(f"loop bench: model against the settling run: {failure}", file=sys.stderr)

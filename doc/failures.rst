@@ -140,6 +140,9 @@ Settling run's first fb edge on the first ck edge
 Open loop passes the transistor run
    The transistor run's count errors and correction were printed but gated nothing, and the correction test checked only its sign. A preset a little fast and fb a little late score a correction without any loop, so an open loop read +1.5, +11.3 and +5.0 ps at tt, ss and ff and would have passed. At ff the run started 54 ps from the detector's flip point, so a decision could flip inside the five cycles and cap the correction. Fix: the reference steps 100 ps early instead of late, and the loop bench fails when the run starts within eight proportional steps and the detector's offset of the flip point, when any fb period is not N DCO cycles, or when the correction over five cycles, less the drift that the measured preset error gives, is under 1.5 proportional steps of the table at the preset.
 
+Model from the block benches misses the settling run
+   With the model bench's parameters at tt (the curve of dco_core alone with its sink, the mirror's pole, the nbias tail, the detector and the divider, a 3 % cell spread), the model started from the settling run's registers settled in 20 and 38 cycles against the run's 24 and 24, a settle_error_pct of 58.3, and it stood 44.5 ps off the transistor run over its eight cycles from release. Cause: at the run's integral code the model's DCO ran 0.042 % slow of N fref, so it drifted about 4 ps a cycle, because the model's curve and its drawn cells put N fref 6.7 codes above the table's lock code (21.9 codes below it without the draw). The schematic decks also run without mismatch, while the model drew its cells with a 3 % spread. Fix: for the comparisons the model takes no cell spread, and its start is moved by the codes between the table's lock code and its own (figures.at_model_lock), so it starts the same distance from its own lock. Recomputed from the same run's records, the move alone gave 22 and 30 cycles (25.0 %), no spread alone 39 and 31 (62.5 %), and both 24 and 23 (4.2 %) with 4.1 ps against the transistor run.
+
 Frequency set by the time step
    The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.2 % at 25 ps, so presets from the characterisation runs did not hold in the loop run, whose XSPICE events shorten its steps. Fix: every deck that runs the ring uses trap integration and one maximum step of 12.5 ps, chosen from the convergence run below, so the characterisation and loop decks share their numerics and their absolute error stays near 0.045 %. The 10 ps step, 0.027 % from converged, was used until the current-steering array raised every ring deck's cost by half again, and the 20 % saving of 12.5 ps keeps the sign-off run within its time.
 
@@ -195,6 +198,9 @@ Reference edges rounded to 100 ps
 
 Supply node renamed inside nested cells
    With the header's parameter vdd defined, the supply node named vdd at the top of the loop deck reached every cell inside bugalo_analog as a node called {vdd}, which nothing drove, so the whole analog side sat unpowered. Fix: the benches name their supply node vpwr.
+
+Near-code window past the end of its record
+   The first loop bench run with near-code windows sized in prescaler patterns stopped at tt with "window (3e-08, 5.0047167693662685e-08) is outside the record, 0.0 to 5.004716769366e-08". Cause: the window ended at the deck's stop time, which wrdata printed to fewer digits, so the record's last point came out a few attoseconds early. Fix: time_mean takes a window that passes the record's ends by one part in 10^10 of its span and clips it there.
 
 Stale values after a new analysis in ngspice
    A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.

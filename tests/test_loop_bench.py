@@ -140,7 +140,8 @@ def test_model_settling_against_its_own_run_is_exact():
                            "dec": start.dec, "lock": start.lock}
     error = run.trace["error"]
     times = loop_bench.REFERENCE_OFFSET + np.arange(cycles) * loop_bench.REFERENCE_PERIOD
-    model = loop_bench.model_settling(printout(registers), parameters, times, error, plus, minus, plus, minus)
+    own = figures.lock_fine(parameters, PRESETS[0], 10)
+    model = loop_bench.model_settling(printout(registers), parameters, times, error, plus, minus, plus, minus, own)
     measured = {"settle_plus_cycles": measure.settle_time(error[:minus], plus),
                 "settle_minus_cycles": measure.settle_time(error, minus)}
     assert model == {"model_settle_plus_cycles": measured["settle_plus_cycles"],
@@ -149,7 +150,18 @@ def test_model_settling_against_its_own_run_is_exact():
 
     with pytest.raises(ValueError, match="not at reference cycle"):
         loop_bench.model_settling(printout(registers), parameters, times + loop_bench.REFERENCE_PERIOD, error,
-                                  plus, minus, plus, minus)
+                                  plus, minus, plus, minus, own)
+
+
+def test_table_lock_code_at_n_fref():
+    table = dco_bench.Table({(19, 0): (0.9744, 0), (19, 512): (1.0, 0), (20, 512): (1.0512, 0)})
+    assert loop_bench.table_lock(table, 19, 10) == pytest.approx(512)
+    assert loop_bench.table_lock(table, 20, 10) == pytest.approx(0)
+    # 0.1 MHz a code on either side
+    assert loop_bench.table_lock(dco_bench.Table({(19, 0): (0.9488, 0), (19, 512): (1.0, 0)}), 19, 10) == \
+        pytest.approx(512)
+    with pytest.raises(ValueError, match="outside the table"):
+        loop_bench.table_lock(table, 19, 9)
 
 
 def test_model_and_tail_come_from_the_model_bench(monkeypatch, tmp_path):
@@ -159,6 +171,7 @@ def test_model_and_tail_come_from_the_model_bench(monkeypatch, tmp_path):
                         lambda folder: (quiet(mirror_tau=2e-9), {"tails": tails, "worst_tail": "fine512"}))
     parameters, tail = loop_bench.block_model(tmp_path)
     assert parameters.mirror_tau == 2e-9 and parameters.lock_window == loop_bench.LOCK_WINDOW
+    assert parameters.cell_sigma == 0.0
     # the settling run's oscillator takes the share of the dac current, not of the frequency
     assert tail == {"fraction": pytest.approx(-0.05), "tau": 30e-9}
     assert (tmp_path / "parameters.json").is_file()
@@ -177,16 +190,21 @@ def test_model_against_the_transistor_run_is_zero_on_its_own_trace():
     text = printout(registers)
     error = run.trace["error"][cycle - 1:cycle + 10]
     times = loop_bench.REFERENCE_OFFSET + np.arange(cycle - 1, cycle + 10) * loop_bench.REFERENCE_PERIOD
-    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle) == pytest.approx(0, abs=0.01 * PS)
+    own = figures.lock_fine(parameters, state.band, 10)
+    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle, own) == pytest.approx(0, abs=0.01 * PS)
 
     # a trace 3 ps late from its fifth cycle shows as 3 ps
     shifted = error + np.where(np.arange(error.size) >= 5, 3 * PS, 0.0)
-    assert loop_bench.transistor_model_error(text, parameters, times, shifted, cycle) == pytest.approx(3 * PS,
+    assert loop_bench.transistor_model_error(text, parameters, times, shifted, cycle, own) == pytest.approx(3 * PS,
                                                                                                     abs=0.01 * PS)
     with pytest.raises(ValueError, match="skip"):
-        loop_bench.transistor_model_error(text, parameters, np.delete(times, 4), np.delete(error, 4), cycle)
+        loop_bench.transistor_model_error(text, parameters, np.delete(times, 4), np.delete(error, 4), cycle, own)
     with pytest.raises(ValueError, match="no phase error at reference cycle"):
-        loop_bench.transistor_model_error(text, parameters, times + 20 * loop_bench.REFERENCE_PERIOD, error, cycle)
+        loop_bench.transistor_model_error(text, parameters, times + 20 * loop_bench.REFERENCE_PERIOD, error, cycle,
+                                          own)
+
+    # a run whose lock code sits 5 codes above the model's starts the model 5 codes lower, so it no longer repeats
+    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle, own + 5) > 5 * PS
 
 
 # figure
@@ -368,6 +386,9 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
 
 # bench exit
 
+WIRED_TABLE = dco_bench.Table({(19, 0): (0.975, 0), (19, 512): (1.0, 0), (20, 512): (1.025, 0)})
+
+
 def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
     """The bench's main with every run replaced by a known answer."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -375,7 +396,7 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
     monkeypatch.delenv("BUGALO_RATIO", raising=False)
     deck = '.model logic d_cosim simulation="x.so"\n+ sim_args=["+n=10"]\n'
     bench = loop_bench
-    monkeypatch.setattr(bench, "characterise", lambda folder, target: TABLE)
+    monkeypatch.setattr(bench, "characterise", lambda folder, target: WIRED_TABLE)
     monkeypatch.setattr(bench, "calibrate", lambda table, folder, ratio: {"cal_band": 19, "cal_fine": 500,
                                                                          "cal_kp": 20})
     monkeypatch.setattr(bench, "hold_release_cycle", lambda presets, folder, ratio: 9)
@@ -408,7 +429,7 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
 
 
 def test_bench_fails_an_open_loop_transistor_run(monkeypatch, tmp_path, capsys):
-    step = loop_bench.proportional_step(TABLE, 19, 500, 20)
+    step = loop_bench.proportional_step(WIRED_TABLE, 19, 500, 20)
     main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 10e-9 * 0.0029e-2))
     assert main() == 1
     captured = capsys.readouterr()

@@ -652,3 +652,16 @@ def test_corner_parameters_measure_one_temperature_and_hold_its_curve(tmp_path, 
         1e9 * (30e-9 * model_bench.CURVE_CODES[index] / 4.2e-4) ** 0.7, rel=1e-6)
     assert parameters.mirror_tau == 1e-9 and parameters.detector_offset == pytest.approx(-2e-12)
     assert "fine512" in settling["settle_cycles"]
+
+
+def test_lock_fine_and_a_start_moved_to_it():
+    # exactly at N fref at band 19 code 584 plus 3.25 LSB
+    parameters = linear_parameters(offset_lsb=3.25)
+    assert figures.lock_fine(parameters, 19, 10) == pytest.approx(587.25, abs=1e-6)
+    with pytest.raises(ValueError, match="not N fref"):
+        figures.lock_fine(parameters, 25, 10)
+    start = model.loop.LoopState(band=19, fine=600, fine_last=590, integral=580 << 6, kp=21, kp_seed=21,
+                                 total_seed=14408, dec=1, lock=1, error=100 * PS)
+    moved = figures.at_model_lock(parameters, start, 10, 584.0)
+    assert (moved.fine, moved.fine_last, moved.integral) == (603, 593, (580 << 6) + 208)
+    assert moved.error == start.error and moved.kp == 21

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -161,6 +162,36 @@ def step_settling(parameters, ratio=10, step_ps=200.0, presets=None, after=400):
     away = measure.settle_time(error[step_at:step_at + after], 1)
     back = measure.settle_time(error[step_at + after:], 1)
     return away, back, run
+
+
+def lock_fine(parameters, band, ratio, temperature=None):
+    """Fine code, with its fraction, at which the model's DCO runs at N fref in a band."""
+    cumulative, binary_sum, band_offsets = plant.dac_tables(parameters)
+    temperature = parameters.temperature if temperature is None else temperature
+    frequency = np.array([plant.curve_at(plant.dac_current(band, fine, cumulative, binary_sum, band_offsets),
+                                         temperature, parameters.curve_current, parameters.curve_frequency)[0]
+                          for fine in range(1024)])
+    target = ratio * parameters.reference_hz
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"band {band} spans {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz, "
+                         f"not N fref at N = {ratio}")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"the model's DCO does not rise with the fine code in band {band}")
+    return float(np.interp(target, frequency, np.arange(1024)))
+
+
+def at_model_lock(parameters, start, ratio, run_lock):
+    """A run's loop state moved by the fine codes between the run's lock code and the model's own.
+
+    The model's curve and cells can put N fref a few codes away from where
+    the run finds it, and a loop started off its own lock code drifts by
+    that offset every cycle. run_lock is the run's lock fine code in the
+    start's band.
+    """
+    shift = lock_fine(parameters, start.band, ratio) - run_lock
+    codes = int(round(shift))
+    return replace(start, fine=start.fine + codes, fine_last=start.fine_last + codes,
+                   integral=start.integral + int(round(shift * 64)))
 
 
 def settling_from(parameters, start, history, cycles, ratio=10):
