@@ -141,7 +141,7 @@ Open loop passes the transistor run
    The transistor run's count errors and correction were printed but gated nothing, and the correction test checked only its sign. A preset a little fast and fb a little late score a correction without any loop, so an open loop read +1.5, +11.3 and +5.0 ps at tt, ss and ff and would have passed. At ff the run started 54 ps from the detector's flip point, so a decision could flip inside the five cycles and cap the correction. Fix: the reference steps 100 ps early instead of late, and the loop bench fails when the run starts within eight proportional steps and the detector's offset of the flip point, when any fb period is not N DCO cycles, or when the correction over five cycles, less the drift that the measured preset error gives, is under 1.5 proportional steps of the table at the preset.
 
 Model from the block benches misses the settling run
-   With the model bench's parameters at tt (the curve of dco_core alone with its sink, the mirror's pole, the nbias tail, the detector and the divider, a 3 % cell spread), the model started from the settling run's registers settled in 20 and 38 cycles against the run's 24 and 24, a settle_error_pct of 58.3, and it stood 44.5 ps off the transistor run over its eight cycles from release. Cause: at the run's integral code the model's DCO ran 0.042 % slow of N fref, so it drifted about 4 ps a cycle, because the model's curve and its drawn cells put N fref 6.7 codes above the table's lock code (21.9 codes below it without the draw). The schematic decks also run without mismatch, while the model drew its cells with a 3 % spread. Fix: for the comparisons the model takes no cell spread, and its start is moved by the codes between the table's lock code and its own (figures.at_model_lock), so it starts the same distance from its own lock. Recomputed from the same run's records, the move alone gave 22 and 30 cycles (25.0 %), no spread alone 39 and 31 (62.5 %), and both 24 and 23 (4.2 %) with 4.1 ps against the transistor run.
+   With the model bench's parameters at tt (the curve of dco_core alone with its sink, the mirror's pole, the nbias tail, the detector and the divider, a 3 % cell spread), the model started from the settling run's registers settled in 20 and 38 cycles against the run's 24 and 24, a settle_error_pct of 58.3, and it stood 44.5 ps off the transistor run over its eight cycles from release. Cause: at the run's integral code the model's DCO ran 0.042 % slow of N fref, so it drifted about 4 ps a cycle, because the model's curve and its drawn cells put N fref 6.7 codes above the table's lock code (14.9 codes below it without the draw). The schematic decks also run without mismatch, while the model drew its cells with a 3 % spread. Fix: for the comparisons the model takes no cell spread, and its start is moved by the codes between the table's lock code and its own (figures.at_model_lock), so it starts the same distance from its own lock. Recomputed from the same run's records, the move alone gave 22 and 30 cycles (25.0 %), no spread alone 39 and 31 (62.5 %), and both 24 and 23 (4.2 %) with 4.1 ps against the transistor run.
 
 Frequency set by the time step
    The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.2 % at 25 ps, so presets from the characterisation runs did not hold in the loop run, whose XSPICE events shorten its steps. Fix: every deck that runs the ring uses trap integration and one maximum step of 12.5 ps, chosen from the convergence run below, so the characterisation and loop decks share their numerics and their absolute error stays near 0.045 %. The 10 ps step, 0.027 % from converged, was used until the current-steering array raised every ring deck's cost by half again, and the 20 % saving of 12.5 ps keeps the sign-off run within its time.
