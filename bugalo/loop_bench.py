@@ -201,8 +201,21 @@ def chunked(name, inputs, outputs, model, size=128):
             + f" {model}" for start in range(0, len(inputs), size)]
 
 
+def hold_wait(ratio):
+    """Reference cycles from the ring's enable to release in a hold start."""
+    # below 1 GHz the stretch before release must still hold a whole
+    # prescaler pattern after the ring settles, so the ring starts a
+    # reference cycle earlier
+    return HOLD_WAIT if ratio == RATIO else HOLD_WAIT + 1
+
+
+def preset_step(ratio):
+    """Time of the preset deck's cell step, after the window compared with the transistor run."""
+    return PRESET_STEP + (hold_wait(ratio) - HOLD_WAIT) * REFERENCE_PERIOD
+
+
 def hold_arguments(presets, ratio=RATIO):
-    return [f"+n={ratio}", "+mode=2", f"+lock_window={LOCK_WINDOW}", f"+power_wait={HOLD_WAIT}",
+    return [f"+n={ratio}", "+mode=2", f"+lock_window={LOCK_WINDOW}", f"+power_wait={hold_wait(ratio)}",
             f"+preset_band={presets['cal_band']}",
             f"+preset_fine={presets['cal_fine']}", f"+preset_kp={presets['cal_kp']}"]
 
@@ -241,7 +254,7 @@ def hold_release_cycle(presets, folder, ratio=RATIO):
         "vdummy dummy 0 0",
         "rdummy dummy 0 1",
         ".control",
-        f"tran 1n {(HOLD_WAIT + 8) * REFERENCE_PERIOD:.4e}",
+        f"tran 1n {(hold_wait(ratio) + 8) * REFERENCE_PERIOD:.4e}",
         ".endc",
         ".end",
     ]
@@ -809,7 +822,8 @@ def main():
 
         # the characterisation deck at the preset for the node comparison, then
         # the control mirror's pole from one array cell switched on
-        preset = analog.dco_step(band, fine, fine + 64, PRESET_STEP, PRESET_STEP + 20e-9, folder / "preset")
+        step_time = preset_step(ratio)
+        preset = analog.dco_step(band, fine, fine + 64, step_time, step_time + 20e-9, folder / "preset")
         mirror_tau = preset["tau"]
         print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
         print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
@@ -840,7 +854,7 @@ def main():
     transistor, transistor_times, transistor_error = evaluate_transistor(
         folder / "transistor" / "transistor.dat", supply, release_time, ratio)
     counts = transistor.pop("fb_counts")
-    deck = deck_window(preset["record"], transistor.pop("preset_window"), PRESET_STEP)
+    deck = deck_window(preset["record"], transistor.pop("preset_window"), step_time)
     report({f"deck_{name}": value for name, value in deck.items()})
     transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
     report(transistor)

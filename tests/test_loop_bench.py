@@ -451,3 +451,14 @@ def test_bench_fails_a_wrong_count(monkeypatch, tmp_path, capsys):
     main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), counts=[10, 9, 10])
     assert main() == 1
     assert "fb periods are not 10 DCO cycles" in capsys.readouterr().err
+
+
+def test_hold_start_leaves_a_pattern_before_release_at_every_ratio():
+    assert loop_bench.hold_wait(10) == loop_bench.HOLD_WAIT
+    # the ring's first edge came 6.7 ns into the 0.8 GHz run and 16 ns settle, so 17 edges need 20 ns more
+    for ratio in (8, 9, 10):
+        window = loop_bench.hold_wait(ratio) * loop_bench.REFERENCE_PERIOD + 1e-9 - 6.7e-9 - loop_bench.RING_SETTLE
+        assert window * ratio * 1e8 >= 17
+        assert loop_bench.preset_step(ratio) - loop_bench.PRESET_STEP == pytest.approx(
+            (loop_bench.hold_wait(ratio) - loop_bench.HOLD_WAIT) * loop_bench.REFERENCE_PERIOD)
+    assert "+power_wait=5" in loop_bench.hold_arguments({"cal_band": 11, "cal_fine": 531, "cal_kp": 14}, 8)
