@@ -134,6 +134,15 @@ Transistor run faster than the dco deck at the same code
 DCO 13 % fast after release from presets
    The preset band was applied at release, so 19 band units switched on at once and their gate-drain capacitance kicked nbias up by 14 mV, which decays with a time constant of about 0.3 µs. The DCO ran 13 % fast for the whole run. Fix: a start from presets seeds the codes when the bias starts, so the DACs and nbias have settled before release.
 
+Settling run's first fb edge on the first ck edge
+   The settling run's XSPICE divider, started with a count of 0, raised fb on the first ck edge after release, where the transistor divider raises it on about its N-th, and its 10 ps delay was not the divider's. At tt the settling run's first fb edge stood about 0.63 ns from the transistor run's once the reference offsets were removed. Cause: d_fdiv raises its output on the ck edge that takes its count to 1. Fix: the settling run releases its divider through a latch that is open while ck is low and one flop for each further ck edge that the divider bench counts before fb's first edge, and its divider takes that bench's delay and fb edge at the corner. A check deck of the release alone put fb on the third ck edge for a count of three, with the release during ck high and during ck low.
+
+Open loop passes the transistor run
+   The transistor run's count errors and correction were printed but gated nothing, and the correction test checked only its sign. A preset a little fast and fb a little late score a correction without any loop, so an open loop read +1.5, +11.3 and +5.0 ps at tt, ss and ff and would have passed. At ff the run started 54 ps from the detector's flip point, so a decision could flip inside the five cycles and cap the correction. Fix: the reference steps 100 ps early instead of late, and the loop bench fails when the run starts within eight proportional steps and the detector's offset of the flip point, when any fb period is not N DCO cycles, or when the correction over five cycles, less the drift that the measured preset error gives, is under 1.5 proportional steps of the table at the preset.
+
+Model from the block benches misses the settling run
+   With the model bench's parameters at tt (the curve of dco_core alone with its sink, the mirror's pole, the nbias tail, the detector and the divider, a 3 % cell spread), the model started from the settling run's registers settled in 20 and 38 cycles against the run's 24 and 24, a settle_error_pct of 58.3, and it stood 44.5 ps off the transistor run over its eight cycles from release. Cause: at the run's integral code the model's DCO ran 0.042 % slow of N fref, so it drifted about 4 ps a cycle, because the model's curve and its drawn cells put N fref 6.7 codes above the table's lock code (14.9 codes below it without the draw). The schematic decks also run without mismatch, while the model drew its cells with a 3 % spread. Fix: for the comparisons the model takes no cell spread, and its start is moved by the codes between the table's lock code and its own (figures.at_model_lock), so it starts the same distance from its own lock. Recomputed from the same run's records, the move alone gave 22 and 30 cycles (25.0 %), no spread alone 39 and 31 (62.5 %), and both 24 and 23 (4.2 %) with 4.1 ps against the transistor run.
+
 Frequency set by the time step
    The ring's simulated frequency moved by 1.5 % with a maximum time step of 200 ps and by 0.2 % at 25 ps, so presets from the characterisation runs did not hold in the loop run, whose XSPICE events shorten its steps. Fix: every deck that runs the ring uses trap integration and one maximum step of 12.5 ps, chosen from the convergence run below, so the characterisation and loop decks share their numerics and their absolute error stays near 0.045 %. The 10 ps step, 0.027 % from converged, was used until the current-steering array raised every ring deck's cost by half again, and the 20 % saving of 12.5 ps keeps the sign-off run within its time.
 
@@ -195,6 +204,9 @@ Power priced at presets that no calibration gave
 
 Gain code read from an interpolated table
    At tt the loop bench's coarse staircases place its near codes around band 19, while the calibration's band search keeps band 18, so the first gain window (band 18, fine 256) counts a frequency interpolated between band 16 and band 18 at fine 512, 0.9671 GHz against 0.9684 GHz from the dco deck at that code. On that table the calibration gave band 19, fine 427 and kp 20 in a run of the loop bench's characterisation with the grouped array (fine 428 and kp 20 in the clean-clone sign-off run), where the measured code gives fine 428 and kp 21. The power bench measures the four codes that the calibration counts around its search band, so its presets do not rest on the interpolation. The loop bench's near codes are unchanged.
+
+Near-code window past the end of its record
+   The first loop bench run with near-code windows sized in prescaler patterns stopped at tt with "window (3e-08, 5.0047167693662685e-08) is outside the record, 0.0 to 5.004716769366e-08". Cause: the window ended at the deck's stop time, which wrdata printed to fewer digits, so the record's last point came out a few attoseconds early. Fix: time_mean takes a window that passes the record's ends by one part in 10^10 of its span and clips it there.
 
 Stale values after a new analysis in ngspice
    A vector made with let after a transient lives in that transient's plot and disappears with it, so the detector's bisection lost its end points under signoff. Fix: the vectors are created before the first analysis, in the constant plot.
