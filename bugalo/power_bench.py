@@ -625,10 +625,13 @@ def search_band(measured, band, target_ghz):
 
 def near_table(folder, codes, measured):
     """dco deck frequencies and powers of the codes not yet in measured, two decks at a time."""
+    # every counted code runs within a few percent of the target, so one window serves
+    window = loop_bench.near_window(TARGET_GHZ)
+
     def one(code):
         band, fine = code
-        point = analog.dco_staircase([code], Path(folder) / f"b{band}_f{fine}", dwell=loop_bench.NEAR_MEASURE,
-                                     measure_last=loop_bench.NEAR_MEASURE)[code]
+        point = analog.dco_staircase([code], Path(folder) / f"b{band}_f{fine}", dwell=window,
+                                     measure_last=window)[code]
         return code, (point["frequency_ghz"], point["power_mw"])
 
     wanted = [code for code in codes if code not in measured]

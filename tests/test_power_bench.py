@@ -256,7 +256,7 @@ def linear_dco(runs, slope=2e-5):
     def staircase(codes, folder, **settings):
         # the loop bench's near deck: 30 ns to settle, then a 20 ns window
         assert len(codes) == 1
-        assert settings == {"dwell": loop_bench.NEAR_MEASURE, "measure_last": loop_bench.NEAR_MEASURE}
+        assert settings == {"dwell": 20e-9, "measure_last": 20e-9}
         runs.append(codes[0])
         code = analog.total_code(*codes[0])
         return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - 14000), "power_mw": 5.0}}
