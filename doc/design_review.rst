@@ -39,7 +39,7 @@ Findings on the plan
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
      - A power bench sums the analog blocks in lock and the logic netlist on the kit's cells.
-     - The power bench (bugalo/power_bench.py, tt): the analog blocks on transistors in lock near 1.0 GHz with a meter on each block's supply, plus the logic synthesised by Yosys onto sky130_fd_sc_hd and run through a preset start in Icarus. The logic's switching cells are priced from the kit's Liberty and its 850 clock-only flops on transistors, because the whole netlist on transistors does not fit the bench (pending as power_logic_transistors). It fails when either part is missing.
+     - The power bench (bugalo/power_bench.py, tt): the analog blocks on transistors in lock near 1.0 GHz with a meter on each block's supply, plus the logic synthesised by Yosys onto sky130_fd_sc_hd and run through a preset start in Icarus. The logic's switching cells are priced from the kit's Liberty and its clock-only flops (856 at the calibrated presets) on transistors, because the whole netlist on transistors does not fit the bench (pending as power_logic_transistors). It fails when either part is missing.
    * - 6
      - The detector samples the level of fb, so fb's high time sets the capture range. With fb high for one DCO cycle in ten, a start more than 1 ns early never locks.
      - Risk to lock_time
@@ -185,3 +185,113 @@ The first transistor loop did not lock at tt. After rows 15 to 28 it locks at tt
      - Eats the TIE budget for DAC effects
      - The dump node is regulated to iband by a native follower driven from a matched pfet pair, with 64 units always flowing into it.
      - DC deck of bias, band_dac and dco_core: dump minus iband within 45 mV at tt, 42 mV at ss, -40 C, 1.71 V and 14 mV at ff over band 0 fine 0 to band 63 fine 1023.
+
+Review of the loop locked at every corner
+-----------------------------------------
+
+The landing that locked the loop at tt, ss and ff was read as a review package: the netlists, the RTL, the bench scripts and the tt loop run's records, with the figures derived again from those records. The suspect parts were then run alone: dco_core with its real loads at the crossings, the dco deck under six numerical and netlist variants, and the logic synthesised and placed on the kit's ss, tt and ff libraries with a 5 % derate. Rows 34 to 40 and 43 to 46 change the DCO's range and the logic's timing, and are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The sign-off run took about 118 of CI's 120 minutes on 8 cores. Each kit transistor instance carries its own model copy (about 0.77 MB and 5 us an evaluation), band_dac holds 2529 of a dco deck's 2883 transistors, the dco deck saved every vector, the 531 kit drivers added 30 % CPU, and the loop bench waited about 45 minutes a corner for memory claims.
+     - No further landing fits in CI
+     - circuits/gen_band_dac.py writes one array cell, band_dac_cell, which band_dac instances 504 times. Decks whose lines are static or move together run the cells as one instance a group with m set to its size (bugalo/analog.py), with kit drivers scaled the same way, and keep cells on their own only where lines move. Every deck saves only the vectors it reads. Memory claims are the measured peak of each deck kind plus 10 %. Every bench prints its CPU-seconds (cpu_s). The detector bench finds each sample's offset from a coarse and a fine skew sweep, one transient each.
+     - make equivalence (doc/equivalence.rst): the grouped dco deck against the full one within 0.0004 % in frequency and 0.2 uV in nbias and iband at tt, ss and ff, the dac step deck's tail within 0.11 %, and the transistor run's first five fb edges within 0.31 ps at tt. tests/test_benches.py covers the grouping. The README's bench table gives each bench's CPU-seconds and wall time from the clean-clone run. The monitor bench and the model-row fault do not fit the run yet (pending as monitor_error and fault_circuit_model).
+   * - 30
+     - The transistor half of the two-run fallback gated nothing. Count errors and correction were printed but nothing failed on them, and an open loop scored +1.5, +11.3 and +5.0 ps at tt, ss and ff, which a sign check passes.
+     - A loop that does not correct still passes the lock rows
+     - The loop bench exits non-zero when any fb period of the transistor run is not N DCO cycles, or when its correction over five cycles, less the open-loop drift predicted from its own preset error, is under 1.5 proportional steps of its own table. It prints the margin in steps.
+     - tests/test_loop_bench.py (an open-loop trace fails, a correcting trace passes, the bound from both sides, a wrong count, a start near the flip point). loop.transistor_margin_steps at every corner in the sign-off run. A planted open-loop patch is not built (pending as open_loop_fault).
+   * - 31
+     - model_agreement compared the model with itself. The model took the settling run's own oscillator table and mirror pole, and the model that makes lock_time and the ramp rows was never compared with the transistors.
+     - The model rows rest on an unchecked model
+     - The loop bench runs the model bench's block benches at the corner's temperature (model_bench.corner_parameters) and both comparisons use that parameter set. The model also runs from the transistor run's registers against its ten-cycle phase trace. The schematic decks hold no mismatch, so the model takes no cell spread there and starts from its own lock code (failure notes on the model's lock code).
+     - loop.settle_error_pct and loop.transistor_model_error_ps at every corner in the sign-off run; tests/test_loop_bench.py for the transistor comparison on shifted and skipped traces.
+   * - 32
+     - The settling run's divider was an XSPICE divider with a 10 ps delay, and its oscillator had no nbias tail. At tt its first fb edge sat about 0.63 ns from the transistor run's.
+     - The settling run is not fitted to its benches
+     - The settling run's divider takes its count, delay, fb edge and high time from the divider bench at the corner, and its oscillator adds the nbias tail as a second pole weighted by its measured share.
+     - loop.settling_first_edge_ps beside loop.first_edge_ps at every corner. Not closed: the XSPICE oscillator runs from time zero, so the first edges still differ by about 0.65 ns (pending as settling_first_edge).
+   * - 33
+     - power.total_mw priced the switching logic on a trace at fixed presets (band 19, fine 512, kp 14) while calibration gives kp 20 to 21, and the figure was called met on transistors.
+     - The figure does not say what it is
+     - The power bench runs the calibration logic on its own dco decks at the four codes it counts near 1.0 GHz and uses those presets for the analog deck and the gate-level trace. The figure is named as the analog side on transistors plus the logic priced from the kit's Liberty with the run's activity, clock-only flops on transistors.
+     - The power bench at tt (power.cal_band, cal_fine, cal_kp printed); tests/test_power_bench.py test_both_sides_run_at_the_calibrated_presets.
+   * - 34
+     - The logic fails timing on the kit's ss library with a 5 % derate after placement: -14.1 ns on the lock detector's frequency check (window start, reading, product with 1000, compare), -5.9 ns on the self-test's copy of it, -4.45 ns from a calibration stage to cal_fine, -2.73 ns through the kp scaler's multiply into its divider, -0.74 ns from ki_shift to the integral and -0.72 ns from the integral to the cells. dec reaches the fine register with +0.15 ns through seven gates at a fanout of 153. At tt the worst path is -2.4 ns.
+     - flow_violations and the slack rows cannot be met, and lock is wrong on silicon
+     - Counts are registered before they are compared. Products and tolerances that depend only on settings are loaded into registers when N or lock_window is written. ki_step, the scaler's dividend and calibration's preset are registered. An explicit 2:1 mux ends dec's path at the fine register's D pins. rtl/bugalo_ctrl.sdc states the half-cycle dec path, ph[0] as the prescaler's own clock and the Gray crossing's maximum delay.
+     - Not fixed yet. Planned: a `make timing` target that synthesises onto the ss and ff libraries and times with OpenSTA and that SDC at a 5 % derate, failing on negative setup or hold slack, until the flow's slack rows replace it.
+   * - 35
+     - At an end band with the integral past its threshold, lock rises and is forced off on the next edge once every two windows (23 pulses in 60 us at window 128, a fixed 1 GHz DCO at band 63, fine 900), because the out-of-band check runs only while tracking.
+     - Lock pulses on the link
+     - No lock at band 63 with the integral above 832, or at band 0 below 192, whether tracking or not.
+     - Not fixed yet. Planned: an end-band case in the logic bench.
+   * - 36
+     - Preset registers take any value: kp 0 leaves the loop without gain, kp 1 to 3 pass although calibration rejects them, and end-band presets reach row 35.
+     - A register write disables the loop silently
+     - Preset kp outside 4 to 63 is refused, and a preset start at an end band past its threshold sets cal_fail.
+     - Not fixed yet. Planned: the logic bench's preset cases.
+   * - 37
+     - The logic bench reads 5 of 20 registers and never exercises freeze, ki_shift, power_wait or an out-of-range write. Its dec and ph change 1 ns after the clock, so both count selections agree, and drift_hop only checks that kp changed.
+     - logic_bench passes wrong RTL
+     - Every register is read and compared with the copy in every case, with new cases for freeze, ki_shift, an end band, a reset mid-window and each out-of-range write.
+     - Not fixed yet. Planned: logic.failures over the added cases.
+   * - 38
+     - The ring is current-limited at its top (f about I/C), so sizing alone cannot widen its span. At ss, -40 C, 1.71 V the top code runs 1.066 to 1.078 GHz with the starving devices fully on. The bound is the DAC's dynamic range against a 2.5 to 1 gain spread, and the base current spreads 1.9 times between the cold slow and hot fast ends. Extracted rings lose 20 to 26 %.
+     - The drawn ring misses 1.0 GHz on a cold slow die
+     - More DAC dynamic range (a finer LSB with one more binary cell, kp in that LSB and the array's top raised), or a bias whose current spreads less, chosen with the model over every corner and crossing.
+     - Not fixed yet (pending as crossing_top_range and control_mirror_headroom). Planned: the dco bench and make crossings at the usable top code, with calibration's kp at each.
+   * - 39
+     - The prescaler is benched at 1.0 and 1.25 GHz only, while the band search visits bands up to 2.0 GHz at ff, 105 C, 1.71 V. A dropped count makes a fast trial band read slow.
+     - Wrong band at the fast crossing
+     - Bench the prescaler at the top code's frequency plus 10 % at every corner and crossing.
+     - Not fixed yet. Planned: the prescaler bench at the top frequency in make crossings.
+   * - 40
+     - Three comments in dco_core contradict their sizes (starving devices called narrow at 120 um a stage, a source-gate voltage of 1.2 V where 1.45 V is measured, and a reference to a code that names nothing a reader can find).
+     - A reader resizes from wrong reasons
+     - Each comment states its intent and its measured figure.
+     - Not fixed yet. Planned: reading, with the dco_core change of row 38.
+   * - 41
+     - The dco deck's window means of power, nbias and iband were plain means of the samples. The time grid is not uniform (steps of 6.25 to 12.5 ps in the dco deck and 1.2 to 12.5 ps in the transistor run), so a plain mean weighs the samples where the step shrinks.
+     - A numerics setting silently moves power and bias figures
+     - Window means are time-weighted (measure.time_mean, trapezoids with the window's ends interpolated) in the dco deck, the transistor run and the power bench.
+     - tests/test_measure.py (a ramp on an uneven grid, where a plain mean reads about a third of the answer, and bad inputs). On the grouped transistor run at tt the preset power reads 8.043 mW time-weighted against 8.226 mW plain.
+   * - 42
+     - The loop bench could not run at N = 8, because its near-code windows were 20 ns long, which holds fewer than 17 edges below 0.85 GHz.
+     - The 0.8 and 0.9 GHz modes were never run on transistors
+     - N is a setting of the loop bench (BUGALO_RATIO, make loop N=8). The near-code windows hold one prescaler pattern and four spare cycles at the frequency the coarse codes predict, and below 1 GHz the hold start enables the ring one reference cycle earlier.
+     - The loop bench at N = 8 at tt (hand run through signoff sim, figures in the README): locked, lock_cycles 107, tie_pp_ps 37.05, settle_error_pct 4.0, transistor margin 4.55 steps.
+   * - 43
+     - A 1.3 GHz schematic top loses 20 to 26 % at extraction (0.96 to 1.04 GHz), while the slow ramp reaches -40 C and must make 1.0 GHz there. The end-band rule also takes the top 190 + kp codes of band 63 out of use.
+     - ramp_loss_of_lock fails on the extracted ring at ss
+     - The schematic reaches at least 1.4 GHz at the usable top code (band 63, fine 832 - kp) at every corner and crossing.
+     - Not fixed yet. Planned: the dco bench and make crossings at the usable top.
+   * - 44
+     - kp is 6 bits (4 to 63) and the code map's constants are fixed numbers. A finer LSB doubles kp and extraction multiplies it by 1.25 to 1.35 (about 66 becomes 83 to 89 at ss, -40 C), so calibration fails or the scaler clamps.
+     - cal_fail at a sign-off corner, a clamped step on the ramp
+     - The code map's constants derive from the LSBs a band, and kp, its preset and the scaler are 8 bits wide. The ramp prints kp at both ends with the extraction factor applied.
+     - Not fixed yet. Planned: calibration at every corner and crossing, and the model ramp's kp at both ends.
+   * - 45
+     - A timing repair that loaded the kp scaler's seed on a write of N or lock_window would leave it 0 after a cold start at the default N, and the first hop would set kp to 1.
+     - A timing repair would remove the ramp's proportional gain
+     - The seed stays loaded at cal_done and at a preset start, and is registered there.
+     - The RTL seeds it from the sequencer today. Planned: a logic bench case with a cold start then a hop, kp checked against the copy.
+   * - 46
+     - The integral-to-cells path (-0.72 ns at ss) is the proportional path, and a register after its adder or decoder moves the step to edge k+2, which row 1 rejected.
+     - A timing fix breaks tie_limit_cycle
+     - The lines for integral + kp and integral - kp are decoded a cycle ahead, so dec only selects between two decoded vectors at the line registers.
+     - Not fixed yet. Planned: a latency case in the logic bench with the step at edge k+1, and loop.tie_pp_ps.
+   * - 47
+     - A gate at half of five steps beyond the drift leaves a correct loop 0.6 to 6 ps of margin, and at ff the transistor run started 54 ps from the decision point, so a decision could flip inside its five cycles. The benches as they stood added up to over 15,000 CPU-seconds.
+     - A correct loop fails the gate, and the budget cannot be met by grouping alone
+     - The transistor run starts with the reference 100 ps early of release, at least eight proportional steps plus the detector's offset from the flip point (the bench fails otherwise), and the gate is 1.5 of its own steps beyond the drift. Each bench prints cpu_s.
+     - loop.transistor_margin_steps at every corner in the sign-off run (4.4 at tt and 5.1 at ff in hand runs). The README's bench table gives the run's CPU-seconds by bench.
