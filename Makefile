@@ -21,7 +21,7 @@ generated:
 	$(PYTHON) circuits/gen_band_dac.py --check
 
 loop: build
-	@echo "loop bench at tt and N = $(N): dco staircases, calibration logic, then the transistor run beside the block benches, the preset and settling runs (about 45 minutes)"
+	@echo "loop bench at tt and N = $(N): dco staircases, calibration logic, then the transistor run beside the block benches, the preset and settling runs (about 15 minutes)"
 	-BUGALO_RATIO=$(N) signoff sim signoff/bugalo.toml loop --corner tt
 	@echo "writing doc/plots/lock_transient.png from the settling run"
 	$(PYTHON) -m bugalo.plots lock $(LOOP_RUN) doc/plots/lock_transient.png
