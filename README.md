@@ -25,58 +25,78 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-The figures in the first rows come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of the commit that took model_agreement off the pending list, on the schematic. The whole `.ci/run` took about 118 minutes: pytest 10, the sign-off's rows 99.5 (5970 s) and its faults check 11.4 (684 s, with the detector slip then planted as a second fault). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. Figures marked as hand runs come from the benches named, run outside the sign-off run.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 8e3fedf, on the schematic. That run's `.ci/run` took 25.4 minutes, with pytest (8.6 minutes) beside the sign-off run (21.3 minutes for the rows and 3.1 for the faults), and its benches printed 9328 CPU-seconds in all. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
-| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.452 | at most 0.8 | met on the schematic; held on the extracted block once it is drawn |
-| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.249 | 2.123 | at least 1.0 | met on the schematic; held on the extracted block once it is drawn |
-| dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.9 | 49.2 | 50.3 | at least 25 | met on the schematic; held on the extracted block once it is drawn |
-| detector.offset_ps, mean ± 3σ over 30 samples | +14.5, -12.2 | +23.6, -15.7 | +2.1, -18.1 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 428, 20 | 28, 732, 37 | 13, 297, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0029 | +0.0225 | +0.0100 | within 0.05 (aim) | met |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | -0.0100 | +0.0027 | +0.0156 | within 0.02 (aim) | met |
-| loop.mirror_tau_ns (preset run) | 2.37 | 2.88 | 1.41 |  |  |
-| loop.first_edge_ps (transistor run, reference 100 ps late) | +190 | +404 | +62 |  |  |
+| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.452 | at most 0.8 | met on the schematic |
+| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.249 | 2.123 | at least 1.0 | met on the schematic |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.86 | 49.24 | 50.28 | at least 25 | met on the schematic |
+| detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +1.92, −18.59 | ±50 | met |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 428, 20 | 28, 739, 37 | 13, 297, 14 | kp 8 to 63 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0034 | +0.0403 | +0.0153 | within 0.05 (aim) | met |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0094 | +0.0048 | +0.0213 | within 0.02 (aim) | missed at ff (pending as deck_agreement_ff) |
+| loop.mirror_tau_ns (preset run) | 2.37 | 2.85 | 1.40 |  |  |
+| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +290, −356 | +496, −307 | +160, −396 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
 | loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
-| loop.transistor_count_errors | 0 | 0 | 0 | 0 | met |
-| loop.transistor_correction_ps, five cycles | +42 | +42 | +53 | toward zero | met |
-| loop.lock_cycles (settling run) | 139 | 139 | 107 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.tie_pp_ps (settling run) | 39.3 | 38.2 | 41.5 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 23, 23 | 24, 24 | 22, 24 |  |  |
-| loop.model_settle_plus_cycles, model_settle_minus_cycles (model from the settling run's state at each step) | 24, 22 | 25, 22 | 22, 25 |  |  |
-| loop.model_detector_offset_ps (the loop bench's detector skew sweep) | -1.95 | -5.00 | +8.15 |  |  |
-| loop.settle_error_pct, model against settling run, worse step | 4.3 | 8.3 | 4.2 | at most 20 | met (model_agreement) |
-| power.total_mw (power bench) | 12.26 |  |  | at most 20 | met |
+| loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
+| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 391, +42.1 | 594, +51.3 | 259, +54.7 |  |  |
+| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, 1.71 | 8.79, 20.15 | 9.22, 7.65 |  |  |
+| loop.transistor_margin_steps, correction less drift in proportional steps | 4.42 | 3.54 | 5.11 | at least 1.5 | met (gates the bench) |
+| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 4.06 | 2.15 | 17.29 |  |  |
+| loop.lock_cycles (settling run) | 107 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.tie_pp_ps (settling run) | 36.2 | 36.9 | 35.5 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 24, 24 | 24, 27 | 24, 22 |  |  |
+| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 24, 23 | 25, 26 | 25, 22 |  |  |
+| loop.settle_error_pct, model against settling run, worse step | 4.17 | 4.17 | 4.17 | at most 20 | met (model_agreement) |
+| power.total_mw: the analog side on transistors at the calibrated presets, plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.08 |  |  | at most 20 | met |
+| power.analog_mw, logic_mw | 8.148, 3.932 |  |  |  |  |
+| power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 19, 428, 21 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
 | logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
 | model.lock_us (model bench) | 29.93 | 29.93 | 29.93 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
-| model.ramp_phase_ps | 29.3 | 31.6 | 41.1 | at most 150 | met |
-| model.kp_step_ps | 8.24 | 9.31 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch) |
+| model.ramp_phase_ps | 29.4 | 31.6 | 41.2 | at most 150 | met |
+| model.kp_step_ps | 8.24 | 9.31 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch; pending as kp_step_reading) |
 | model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.5, 57.2 | 15.7, 63.2 | 14.2, 51.2 | gain windows wait 64 | met (64 at ss only just) |
 | model.mirror_tau_ns (one-cell step in the ring deck) | 1.88 | 3.48 | 1.74 |  |  |
 | model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
-| model.detector_offset_ps (skew sweep, nominal devices) | -1.9 | -5.0 | +8.2 |  |  |
-| monitor.error_pct, hand runs of the monitor bench | 0.0098 (1.0 GHz, earlier form) | 0.0001 (earlier form) | 0.0001 | at most 0.3 | pending (not in the sign-off run) |
+| model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
+| monitor.error_pct, signoff sim of the monitor bench at each corner (hand runs) | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met by hand, pending (not in the sign-off run for its cost) |
 
-The preset is within 0.023 % of N·fref at every corner since the calibration counts the DCO once more at the preset (it was −0.059 % at tt when the preset was extrapolated past the gain codes, see doc/failures.rst), and the transistor run agrees with the dco deck at the same code within 0.016 %. The model, started from the settling run's registers and phase error at each step, settles within two cycles of it after each step (4.3, 8.3 and 4.2 % at tt, ss and ff).
+The loop bench also ran at N = 8 at tt, by hand through `signoff sim` with BUGALO_RATIO=8 (as `make loop N=8` does), on the schematic. It locked, with these figures:
+
+| figure | tt, N = 8 |
+|---|---|
+| loop.cal_band, cal_fine, cal_kp, release_cycle | 11, 531, 14, 5 |
+| loop.preset_error_pct, deck_agreement_pct | +0.0162, +0.0082 |
+| loop.first_edge_ps, settling_first_edge_ps | +503, −229 |
+| loop.transistor_count_errors, transistor_margin_steps | 0, 4.55 |
+| loop.transistor_model_error_ps | 8.4 |
+| loop.lock_cycles, tie_pp_ps | 107, 37.05 |
+| loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 |
+| loop.settle_error_pct | 4.00 |
+
+The preset is within 0.041 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
 
 ## The loop bench
 
-A closed loop of all seven blocks on transistors takes about 10 s of CPU for each simulated nanosecond, because the array's 519 cells, each behind its own kit inverter, bring the deck to about 4000 devices and 5 GB. Settling, two lock windows and 20 locked cycles would take hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released.
+A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run; BUGALO_RATIO sets it for a hand run.
+
+The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size and the group's kit driver scaled the same way. Cells stay on their own only where their lines move on their own. The grouped and full decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff, and the transistor run's first five fb edges within 0.31 ps at tt (`make equivalence`, doc/equivalence.rst, schematic).
 
 | run | what runs | figures |
 |---|---|---|
-| characterisation | the dco deck (every block, the lines from sources, the divider in reset, the prescaler on) five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read over whole 16-cycle prescaler patterns from 30 to 50 ns | the table that the calibration and the settling run use |
+| characterisation | the grouped dco deck (every block, the lines from sources, the divider in reset, the prescaler on): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
-| preset | the dco deck at the preset, then one array cell switched on at 45 ns | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
-| transistor | all seven blocks on transistors with the logic in d_cosim, every line through a kit inverter, four cycles before release and ten after it, the reference 100 ps late from release | loop.preset_error_pct (DCO against N·fref over the last 16-cycle prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors (fb periods that are not N DCO cycles), transistor_correction_ps (how far the phase error moved toward zero in five cycles) |
-| settling | the transistor detector and the logic, with an oscillator that follows the table behind the measured mirror pole, and an XSPICE divider and prescaler; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
-| model | the loop model started from the settling run's registers and phase error at the first edge of each step, with the same table and mirror pole, and the detector's offset from a skew sweep of the transistor detector at the corner (the model bench's detector sweep) | loop.model_detector_offset_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's |model − run| / run) |
+| preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
+| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels; the deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
+| blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core alone at six control currents, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
+| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
-loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
+The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
 ## Running
 
@@ -84,37 +104,47 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 
 | command | what it does |
 |---|---|
-| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png |
+| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png (about 15 minutes); `make loop N=8` runs it at N = 8 |
 | `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
-| `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ |
+| `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
+| `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ side by side |
 
-`.ci/run` runs the second command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+`.ci/run` runs the last command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Every ngspice run claims memory in a file under the system's temporary folder and waits while the machine's other runs hold too much, because a deck of the whole analog side takes 3 to 5 GB. The claims are counted against the machine's memory less 3 GB.
+Every ngspice run claims memory in a file under the system's temporary folder and waits while the machine's other runs hold too much. Each claim is the measured peak of its deck kind plus 10 % (0.6 GB for the grouped analog side, 2.6 GB for a full dco deck and 3.35 GB for a full transistor run), counted against the machine's memory less 3 GB.
 
 ## Benches
 
-| bench | what it runs | corners | wall time a corner in the sign-off run |
-|---|---|---|---|
-| dco | the dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 20 to 37 min with the longer holds |
-| detector | the detector between 50 ohm sources, offset found by bisection to 1 ps over ±512 ps of skew, 30 mismatch samples a corner | tt, ss, ff | 20 to 60 s a sample |
-| loop | the runs above | tt, ss, ff | 79 to 95 min, much of it waiting for memory |
-| power | the analog side on transistors near 1.0 GHz in lock with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run through a preset start in Icarus and priced over 20 locked cycles | tt | about 23 min |
-| model | block benches at the corner (a DC sweep of bias and band_dac, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 10 to 21 min |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | about 1 min, once |
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 8e3fedf named under Results, on 8 cores, with the plan's budget by bench beside them.
+
+| bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
+|---|---|---|---|---|---|---|
+| loop | the runs above | tt, ss, ff | 1367, 1316, 1476 | 16.7 to 17.9 min | 4158 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 827, 781, 875 | 13.6 to 14.1 min | 2483 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 212, 192, 236 | 2.5 to 3.2 min | 640 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 257, 260, 309 | 8 to 11 CPU-s and 0.2 to 0.3 min a sample | 825 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 418 | 8.7 min | 418 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 44 | 1.6 min, once | 44 | 120 |
+| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 45, 715 | 3.1 min for both | 760 | 2200 |
+| monitor | not in the sign-off run (see below) |  |  |  | 0 | 900 |
+| total |  |  |  |  | 9328 | 10,000 |
+
+The loop and model benches miss their shares of the budget (pending as loop_cpu_budget and model_cpu_budget), and the run's total holds only because the monitor bench and the model-row fault are out of it. The rows took 21.3 minutes of the sign-off run, most of it the loop bench's chain at one corner.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
 | fault | slip | row it must fail | in the sign-off run |
 |---|---|---|---|
-| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures) | yes |
-| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ −387 ps at ss) and ramp_phase_error (329 ps at tt, hand run) | no: it failed static_phase_error in the faults check of the clean-clone run below, but its 90 detector samples took 684 s and brought `.ci/run` to about 118 of its 120 minutes |
+| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures 116 in the clean-clone run) | yes |
+| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ bounds from −384.9 to −205.7 ps over the three corners in the clean-clone run's faults check) | yes |
+| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (252.6 ps at tt and 288.5 ps at ss in hand runs of the model bench on a patched copy) | no: it reruns the model bench at three corners, about 1900 to 2050 CPU-seconds, which would take the run past its 10,000 |
 
 These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
-| bugalo/monitor_bench.py | the transistor prescaler with its real load, clocked at 0.8, 0.9 and 1.0 GHz through kit inverters, and the counter RTL in d_cosim with four 1024-cycle windows a rate, one started across the Johnson wrap | monitor.error_pct 0.0001 % at 0.8 and 0.9 GHz at tt and ff, 0.0001 % at ss in an earlier form, and 0.0098 % (one count in 10240) at 1.0 GHz at tt in an earlier form with a 100 ps step; 31 to 40 minutes a corner on two cores, which keeps it out of the sign-off run |
+| bugalo/monitor_bench.py | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 50 time steps a cycle, and the counter RTL in d_cosim with four 1024-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, at least one a rate across the Johnson wrap | signoff sim at tt, ss and ff (hand runs, schematic): every count exact, monitor.error_pct 0.0001 % (the 0.9 GHz clock's rounded period), but 2961, 2948 and 3011 CPU-seconds and 33, 32 and 38 minutes a corner, which keeps it out of the sign-off run |
+| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt | doc/equivalence.rst; 2963 CPU-seconds |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
@@ -127,13 +157,13 @@ The loop model in bugalo/model runs per reference cycle: the DCO current summed 
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and bugalo_analog.spice, which wires them. band_dac.spice is generated by circuits/gen_band_dac.py |
+| circuits/ | one hand-written SPICE subcircuit a block, and bugalo_analog.spice, which wires them. band_dac.spice (band_dac_cell and band_dac, which instances it 504 times) is generated by circuits/gen_band_dac.py |
 | benches/ | plain ngspice decks of the blocks, and benches/behavioural/ with the development loop of XSPICE stand-ins |
 | rtl/ | the logic in SystemVerilog, the d_cosim wrappers and their build (rtl/cosim.mk) |
 | bugalo/ | measurements, the bench scripts that signoff runs, the loop model (bugalo/model) and plots |
 | flow/ | the Yosys script that maps the logic onto sky130_fd_sc_hd for the power bench |
 | tests/ | pytest and the cocotb benches of the logic, with tests/cases/ for inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | register map, design review, failure notes and plots |
+| doc/ | register map, design review, failure notes, the crossings and equivalence pages, and plots |
 
 The rtl/cosim.mk build patches a copy of ngspice's Verilator shim, because the stock shim passes no plusargs, reads no port wider than 32 bits and frees the Verilator context too early. ngspice 45 fails on any XSPICE instance of about 400 ports, so the wrapper's output vector carries the rows and columns of the cell array, and an XSPICE stage rebuilds the 525 DAC lines. All Python packages named in the specification are served by PyPI and installed into .venv.
