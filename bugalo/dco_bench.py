@@ -19,15 +19,26 @@ def work_folder():
 
 
 def staircases(groups, folder, dwell, measure_last=10e-9, pattern=analog.PATTERN):
-    """Frequency in GHz and power in mW at every code of each group, one staircase run a group, side by side."""
+    """Frequency in GHz and power in mW at every code of each group, one staircase run a group, side by side.
+
+    dwell and measure_last are one time for every group, or a sequence of one a group.
+    """
+    groups = list(groups)
+
+    def each(value):
+        values = list(value) if np.ndim(value) else [value] * len(groups)
+        if len(values) != len(groups):
+            raise ValueError(f"{len(values)} times for {len(groups)} staircase groups")
+        return values
+
     def one(item):
-        index, codes = item
-        return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=dwell, measure_last=measure_last,
+        index, (codes, hold, last) = item
+        return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=hold, measure_last=last,
                                     pattern=pattern)
 
     measured = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for result in pool.map(one, enumerate(groups)):
+        for result in pool.map(one, enumerate(zip(groups, each(dwell), each(measure_last)))):
             measured.update({code: (point["frequency_ghz"], point["power_mw"]) for code, point in result.items()})
     return measured
 

@@ -482,18 +482,10 @@ def characterise(folder, target_ghz):
     # one point every 256 codes from the band below to two bands above
     near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
     near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
-
-    def one(item):
-        index, code = item
-        window = near_window(rough.frequency(*code))
-        return analog.dco_staircase([code], folder / "near" / f"staircase{index}", dwell=window,
-                                    measure_last=window)
-
-    measured = dict(coarse)
-    with ThreadPoolExecutor(max_workers=dco_bench.WORKERS) as pool:
-        for result in pool.map(one, enumerate(near)):
-            measured.update({code: (point["frequency_ghz"], point["power_mw"]) for code, point in result.items()})
-    return dco_bench.Table(measured)
+    windows = [near_window(rough.frequency(*code)) for code in near]
+    fine_points = dco_bench.staircases([[code] for code in near], folder / "near", dwell=windows,
+                                       measure_last=windows)
+    return dco_bench.Table({**coarse, **fine_points})
 
 
 def phase_trace(data, supply):

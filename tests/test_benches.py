@@ -508,3 +508,23 @@ def test_held_check_fails_a_run_whose_outer_line_moved(tmp_path, moved, message)
     else:
         with pytest.raises(spice.SimulationError, match=message):
             spice.run(deck, tmp_path / "held")
+
+
+def test_staircases_take_one_window_a_group_or_one_for_all(tmp_path, monkeypatch):
+    held = {}
+
+    def stand_in(codes, folder, dwell, measure_last, pattern):
+        held[codes[0]] = (dwell, measure_last, folder.name)
+        return {code: {"frequency_ghz": 1.0, "power_mw": 8.0} for code in codes}
+
+    monkeypatch.setattr(analog, "dco_staircase", stand_in)
+    groups = [[(18, 256)], [(19, 512)]]
+    measured = dco_bench.staircases(groups, tmp_path, dwell=[20e-9, 25e-9], measure_last=[12e-9, 15e-9])
+    assert measured == {(18, 256): (1.0, 8.0), (19, 512): (1.0, 8.0)}
+    assert held == {(18, 256): (20e-9, 12e-9, "staircase0"), (19, 512): (25e-9, 15e-9, "staircase1")}
+
+    dco_bench.staircases(groups, tmp_path, dwell=22e-9, measure_last=12e-9)
+    assert held[(19, 512)][:2] == (22e-9, 12e-9)
+
+    with pytest.raises(ValueError, match="3 times for 2 staircase groups"):
+        dco_bench.staircases(groups, tmp_path, dwell=[1e-9, 2e-9, 3e-9])
