@@ -194,21 +194,57 @@ def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):
     deck.write_text(deck_text)
     try:
         with PROCESSES, memory_claim(deck_memory_gb(deck_text) if memory_gb is None else memory_gb):
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
+            returncode, stdout, stderr, cpu, wall = _ngspice(deck.name, folder, timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck} ran past {timeout} s") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+    log.write_text(stdout + stderr)
+    # each run's own cost, read by `python -m bugalo.spice costs FOLDER`
+    (folder / f"{name}.cost").write_text(f"cpu_s = {cpu:.2f}\nwall_s = {wall:.2f}\n")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {deck}; see {log}")
+    for line in (stdout + stderr).splitlines():
         lowered = line.lower()
         if any(word in lowered for word in ALWAYS) or (
                 any(word in lowered for word in FAILURES) and not any(word in lowered for word in BENIGN)):
             raise SimulationError(f"{deck}: {line.strip()}")
-    return figures(result.stdout), log
+    return figures(stdout), log
+
+
+def _ngspice(deck_name, folder, timeout):
+    """Exit code, output, CPU-seconds and wall seconds of one batch ngspice run."""
+    start = time.monotonic()
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=err, text=True)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise subprocess.TimeoutExpired(["ngspice", "-b", deck_name], timeout)
+            time.sleep(0.05)
+        # the Popen object must not reap the process again
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return (process.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime,
+                time.monotonic() - start)
+
+
+def run_costs(folder):
+    """CPU and wall seconds of every ngspice run under a folder, by run, from the records spice.run leaves."""
+    rows = []
+    for record in sorted(Path(folder).rglob("*.cost")):
+        values = figures(record.read_text())
+        if set(values) != {"cpu_s", "wall_s"}:
+            raise ValueError(f"{record} is not a cost record")
+        rows.append((str(record.relative_to(folder).with_suffix("")), values["cpu_s"], values["wall_s"]))
+    if not rows:
+        raise ValueError(f"no ngspice run records under {folder}")
+    return rows
 
 
 def figures(text):
@@ -235,3 +271,17 @@ def bench_main(name, main, errors=(SimulationError, ValueError)):
         code = 1
     print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
     return code
+
+
+def print_costs(folder):
+    rows = run_costs(folder)
+    width = max(len(name) for name, _, _ in rows)
+    for name, cpu, wall in rows:
+        print(f"{name:{width}s} {cpu:9.1f} CPU-s {wall:8.1f} s")
+    print(f"{'total':{width}s} {sum(cpu for _, cpu, _ in rows):9.1f} CPU-s")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] != "costs":
+        sys.exit("usage: python -m bugalo.spice costs FOLDER")
+    print_costs(sys.argv[2])

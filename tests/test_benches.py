@@ -49,6 +49,28 @@ def test_run_returns_figures(tmp_path):
     values, log = spice.run(deck + "\n", tmp_path / "op")
     assert values["half"] == pytest.approx(1.5)
     assert log.is_file()
+    [(name, cpu, wall)] = spice.run_costs(tmp_path)
+    assert name == "op/deck" and 0 < cpu < 30 and cpu <= wall + 1
+
+
+def test_run_times_out(tmp_path):
+    deck = "\n".join(["slow", "r1 a 0 1k", ".control", "shell sleep 20", ".endc", ".end"])
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run(deck + "\n", tmp_path / "slow", timeout=1)
+
+
+def test_run_costs_sums_records_and_refuses_garbled_ones(tmp_path, capsys):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "one.cost").write_text("cpu_s = 12.5\nwall_s = 20\n")
+    (tmp_path / "two.cost").write_text("cpu_s = 7.5\nwall_s = 8\n")
+    assert spice.run_costs(tmp_path) == [("a/one", 12.5, 20.0), ("two", 7.5, 8.0)]
+    spice.print_costs(tmp_path)
+    assert capsys.readouterr().out.splitlines()[-1].split()[1] == "20.0"
+    (tmp_path / "three.cost").write_text("cpu_s = many\n")
+    with pytest.raises(ValueError, match="not a cost record"):
+        spice.run_costs(tmp_path)
+    with pytest.raises(ValueError, match="no ngspice run records"):
+        spice.run_costs(tmp_path / "a" / "none")
 
 
 def test_codes_follow_the_dac_weights():
