@@ -59,6 +59,19 @@ PRIORITY = False
 PROCESSES = threading.BoundedSemaphore(int(os.environ.get("BUGALO_PROCESSES", "64")))
 
 
+def machine_cores():
+    """ngspice runs held at once on the machine, one a core.
+
+    Sixteen copies of one ring deck run at once on 8 cores took 46 CPU-seconds
+    each, eight at once 27.7 and one alone 26.1, and the sixteen ended later
+    than two rounds of eight, so runs past the core count cost CPU for
+    nothing (doc/failures.rst).
+    """
+    if "BUGALO_CORES" in os.environ:
+        return max(1, int(os.environ["BUGALO_CORES"]))
+    return len(os.sched_getaffinity(0))
+
+
 def memory_total_gb():
     with open("/proc/meminfo") as handle:
         for line in handle:
@@ -120,14 +133,17 @@ def _alive(pid):
 
 
 @contextlib.contextmanager
-def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT, priority=None):
-    """Hold a claim on the machine's memory while a run lasts, waiting while others hold too much.
+def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT, priority=None, cores=None):
+    """Hold a claim on the machine's memory and one of its cores while a run lasts.
 
-    A priority claim registers while it waits. While one is registered,
-    other claims may take only the room that no further priority run could
-    use, so the loop bench's chain of runs goes first.
+    A claim waits while others hold too much memory or every core. A
+    priority claim registers while it waits. While one is registered, other
+    claims may take only the memory that no further priority run could use,
+    and leave a core free for each waiting priority run, so the loop bench's
+    chain of runs goes first.
     """
     budget = memory_total_gb() - RESERVE_GB if budget is None else budget
+    cores = machine_cores() if cores is None else cores
     priority = PRIORITY if priority is None else priority
     CLAIMS.mkdir(parents=True, exist_ok=True)
     token = f"{os.getpid()}-{time.monotonic_ns()}"
@@ -155,7 +171,9 @@ def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT, pri
             plain = sum(claim["gb"] for claim in claims if not claim.get("priority"))
             if plain + gigabytes > spare or held + gigabytes > budget:
                 return False
-        elif claims and held + gigabytes > budget:
+            if len(claims) + 1 + len(others) > cores:
+                return False
+        elif claims and (held + gigabytes > budget or len(claims) + 1 > cores):
             if priority and len(others) == len(waiting):
                 waiting.append({"pid": os.getpid(), "token": token, "gb": gigabytes})
             return False
@@ -173,7 +191,7 @@ def memory_claim(gigabytes, budget=None, tries=CLAIM_TRIES, wait=CLAIM_WAIT, pri
                 break
             time.sleep(wait)
         else:
-            raise SimulationError(f"no {gigabytes:.1f} GB of memory came free after {tries} tries")
+            raise SimulationError(f"no {gigabytes:.1f} GB of memory and a core came free after {tries} tries")
         yield
     finally:
         update(drop)

@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -397,6 +400,62 @@ def test_plain_claim_takes_only_the_room_priority_cannot_use(tmp_path, monkeypat
         pass
 
 
+def test_claim_waits_for_a_core(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    order = []
+    first_in = threading.Event()
+
+    def first():
+        with spice.memory_claim(0.1, budget=100, wait=0.01, cores=1):
+            order.append("first in")
+            first_in.set()
+            threading.Event().wait(0.3)
+            order.append("first out")
+
+    def second():
+        first_in.wait()
+        with spice.memory_claim(0.1, budget=100, wait=0.01, cores=1):
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order == ["first in", "first out", "second in"]
+    # two cores take both at once
+    with spice.memory_claim(0.1, budget=100, wait=0.01, cores=2):
+        with spice.memory_claim(0.1, budget=100, tries=2, wait=0.01, cores=2):
+            pass
+
+
+def test_plain_claim_leaves_a_core_for_each_waiting_priority_run(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    waiter = {"pid": 1, "token": "loop", "gb": 60}
+    holders = [{"pid": 1, "token": f"run{index}", "gb": 0.5, "priority": False} for index in range(2)]
+    (tmp_path / "claims.json").write_text(json.dumps(holders))
+    (tmp_path / "waiting.json").write_text(json.dumps([waiter]))
+    with spice.memory_claim(0.5, budget=100, tries=2, wait=0.01, priority=False, cores=4):
+        pass
+    with pytest.raises(spice.SimulationError, match="after 2 tries"):
+        with spice.memory_claim(0.5, budget=100, tries=2, wait=0.01, priority=False, cores=3):
+            pass
+    # the priority run itself takes the last core
+    with spice.memory_claim(0.5, budget=100, tries=2, wait=0.01, priority=True, cores=3):
+        pass
+
+
+def test_machine_cores_from_the_affinity_or_the_setting(monkeypatch):
+    monkeypatch.delenv("BUGALO_CORES", raising=False)
+    assert spice.machine_cores() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv("BUGALO_CORES", "3")
+    assert spice.machine_cores() == 3
+    monkeypatch.setenv("BUGALO_CORES", "0")
+    assert spice.machine_cores() == 1
+
+
 def test_dead_claims_are_dropped(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CLAIMS", tmp_path)
     (tmp_path / "claims.json").write_text('[{"pid": 999999999, "token": "gone", "gb": 100}]')
@@ -550,3 +609,10 @@ def test_staircases_take_one_window_a_group_or_one_for_all(tmp_path, monkeypatch
 
     with pytest.raises(ValueError, match="3 times for 2 staircase groups"):
         dco_bench.staircases(groups, tmp_path, dwell=[1e-9, 2e-9, 3e-9])
+
+
+def test_benches_run_numpy_on_one_thread():
+    environment = {key: value for key, value in os.environ.items() if not key.endswith("_NUM_THREADS")}
+    threads = subprocess.run([sys.executable, "-c", "import bugalo, numpy, os; print(len(os.listdir('/proc/self/task')))"],
+                             env=environment, capture_output=True, text=True, check=True).stdout
+    assert threads.strip() == "1"
