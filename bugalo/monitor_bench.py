@@ -13,7 +13,16 @@ REFERENCE_DELAY = 1e-9
 RESET_RELEASE = 25e-9
 # enable half a period before a rising clock edge, clear of the race at every corner
 ENABLE_PERIODS = 4.5
-WINDOW = 1024
+# a window's count is the difference of two readings, each the Gray count and
+# the Johnson phase sampled at one reference edge, so a count can go wrong only
+# at its two ends, or where the prescaler misses a ck edge. At these rates the
+# ck phase at a reference edge repeats every 8 (1.0 GHz), 16 (0.9 GHz) and
+# 2 (0.8 GHz) edges, so the ends of a 64-cycle window meet the prescaler in
+# the same states as those of the self-test's 1024-cycle window, and a clean
+# clock runs the prescaler through the same pattern every 16 ck cycles. The
+# error is taken on the 64-cycle count, where one miscounted ck cycle weighs
+# 16 times more than in the self-test's window
+WINDOW = 64
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
 # the clock is a source, so its rate is exact whatever the step. A window's
@@ -33,9 +42,12 @@ OPTIONS = ".options method=trap reltol=1e-2 trtol=20 klu"
 BYPASS = " bypass=1"
 SAVED = ["v(ck)", "v(ref_cell)", "v(ph0_cell)"]
 
-# lanes and first start edge as in rtl/monitor_cosim.sv
+# lanes and first start edge as in rtl/monitor_cosim.sv. Edge 8 leaves five
+# reference cycles after reset for the synchronisers; it moved from 24, 16
+# edges earlier, which keeps each rate's wrap on the same sampling edge
 LANES = 4
-FIRST = 24
+FIRST = 8
+FIRST_SHIFT = 24 - FIRST
 
 # clock delay a rate, which puts the prescaler's wrap (ph0 rising) on the
 # reference edge that lane 0 samples, measured at tt
@@ -53,6 +65,25 @@ def edge_time(edge):
 
 def stop_time():
     return edge_time(FIRST + LANES + WINDOW + 4)
+
+
+def phase_period(frequency, reference_period=REFERENCE_PERIOD, pattern=16, limit=4096):
+    """Reference edges after which the ck phase at a reference edge, in the prescaler's pattern, comes back."""
+    cycles = frequency * reference_period
+    for edges in range(1, limit + 1):
+        turns = edges * cycles / pattern
+        if abs(turns - round(turns)) < 1e-6:
+            return edges
+    raise ValueError(f"the ck phase at {frequency / 1e9:.4f} GHz does not repeat within {limit} edges")
+
+
+def check_window(rates=None, window=WINDOW, shift=FIRST_SHIFT):
+    """Each rate's phase comes back over the window and over the move of the first edge."""
+    for name, (frequency, _) in (RATES if rates is None else rates).items():
+        period = phase_period(frequency)
+        if window % period or shift % period:
+            raise ValueError(f"{name}: the ck phase repeats every {period} reference edges, which does not "
+                             f"divide both the {window}-cycle window and the {shift}-edge move of its start")
 
 
 def wrapped(nodes, suffix=""):
@@ -216,6 +247,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     folder = dco_bench.work_folder()
     supply = analog.supply()
+    check_window()
     if not COSIM.is_file():
         raise spice.SimulationError(f"{COSIM} is missing; run make cosim")
 

@@ -4,8 +4,8 @@ module monitor_cosim (
 );
 
     localparam int          LANES  = 4;
-    localparam int          FIRST  = 24;
-    localparam logic [10:0] WINDOW = 11'd1024;
+    localparam int          FIRST  = 8;
+    localparam logic [10:0] WINDOW = 11'd64;
 
     logic       ref_clk;
     logic       rst_n;

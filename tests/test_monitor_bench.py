@@ -3,19 +3,19 @@ import pytest
 from bugalo import monitor_bench, spice
 
 REPORT = """cosim startup
-monitor: start_edge0 = 22
+monitor: start_edge0 = 6
 monitor: start_phase0 = 15
-monitor: count0 = 10240
-monitor: start_edge1 = 23
+monitor: count0 = 640
+monitor: start_edge1 = 7
 monitor: start_phase1 = 9
-monitor: count1 = 10241
+monitor: count1 = 641
 """
 
 
 def test_report_gives_every_lane():
     report = monitor_bench.parse_report(REPORT, lanes=2)
-    assert report[0] == {"start_edge": 22, "start_phase": 15, "count": 10240}
-    assert report[1]["count"] == 10241
+    assert report[0] == {"start_edge": 6, "start_phase": 15, "count": 640}
+    assert report[1]["count"] == 641
 
 
 def test_report_with_a_lane_missing_fails():
@@ -24,26 +24,26 @@ def test_report_with_a_lane_missing_fails():
 
 
 def test_report_with_a_missing_count_fails():
-    text = REPORT.replace("monitor: count1 = 10241\n", "")
+    text = REPORT.replace("monitor: count1 = 641\n", "")
     with pytest.raises(ValueError, match="lane 1 printed no count"):
         monitor_bench.parse_report(text, lanes=2)
 
 
 def test_garbled_report_line_fails():
-    text = REPORT.replace("count1 = 10241", "count1 = 10x41")
+    text = REPORT.replace("count1 = 641", "count1 = 6x1")
     with pytest.raises(ValueError, match="unreadable monitor line"):
         monitor_bench.parse_report(text, lanes=2)
 
 
 def test_repeated_report_line_fails():
     with pytest.raises(ValueError, match="twice"):
-        monitor_bench.parse_report(REPORT + "monitor: count0 = 10240\n", lanes=2)
+        monitor_bench.parse_report(REPORT + "monitor: count0 = 640\n", lanes=2)
 
 
 def test_true_count_follows_the_clock():
-    assert monitor_bench.true_count(1e-9) == pytest.approx(10240)
-    assert monitor_bench.true_count(1.25e-9) == pytest.approx(8192)
-    assert monitor_bench.true_count(0.5e-9) == pytest.approx(20480)
+    assert monitor_bench.true_count(1e-9) == pytest.approx(640)
+    assert monitor_bench.true_count(1.25e-9) == pytest.approx(512)
+    assert monitor_bench.true_count(0.5e-9) == pytest.approx(1280)
     with pytest.raises(ValueError):
         monitor_bench.true_count(0.0)
 
@@ -83,18 +83,18 @@ def test_deck_feeds_the_logic_in_wrapper_order(monkeypatch, tmp_path):
     assert "xprescaler ck en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vpwr 0 prescaler" in text
     for index in range(8):
         assert f"xin_ph{index} ph{index} 0 0 vpwr vpwr ph{index}_cell sky130_fd_sc_hd__inv_1" in text
-    assert "rise=10241" in text
+    assert "rise=641" in text
 
 
 def test_lane_on_the_wrong_edge_fails(monkeypatch, tmp_path):
     log = tmp_path / "monitor.log"
-    log.write_text(REPORT.replace("start_edge1 = 23", "start_edge1 = 24"))
+    log.write_text(REPORT.replace("start_edge1 = 7", "start_edge1 = 8"))
     values = {"clock_period": 1e-9, "wrap_offset0": 0.0, "wrap_offset1": 5e-9}
     monkeypatch.setattr(monitor_bench, "LANES", 2)
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: (values, log))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    with pytest.raises(spice.SimulationError, match="lane 1 started on edge 24"):
+    with pytest.raises(spice.SimulationError, match="lane 1 started on edge 8"):
         monitor_bench.run_rate("1g0", 1e9, 0.0, 1.8, tmp_path)
 
 
@@ -119,7 +119,7 @@ def test_windows_from_a_clean_run(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     windows = monitor_bench.run_rate("1g0", 1e9, 0.0, 1.8, tmp_path)
     assert windows[0]["error_pct"] == pytest.approx(0.0)
-    assert windows[1]["error_pct"] == pytest.approx(100 / 10240)
+    assert windows[1]["error_pct"] == pytest.approx(100 / 640)
     assert windows[0]["carry"] and not windows[1]["carry"]
 
 
@@ -198,3 +198,24 @@ def test_bypass_is_turned_off_for_every_rate(monkeypatch, tmp_path):
     calls.clear()
     monitor_bench.main([])
     assert sorted(calls) == [("0g8", True), ("0g9", True), ("1g0", True)]
+
+
+def test_ck_phase_at_a_reference_edge_repeats_within_the_window():
+    assert monitor_bench.phase_period(1.0e9) == 8
+    assert monitor_bench.phase_period(0.9e9) == 16
+    assert monitor_bench.phase_period(0.8e9) == 2
+    assert monitor_bench.phase_period(0.95e9) == 32
+    monitor_bench.check_window({"1g0": (1.0e9, 0.0), "0g95": (0.95e9, 0.0)}, window=64, shift=32)
+    with pytest.raises(ValueError, match="0g97"):
+        monitor_bench.check_window({"1g0": (1.0e9, 0.0), "0g97": (0.97e9, 0.0)}, window=64, shift=16)
+    with pytest.raises(ValueError, match="0g9"):
+        monitor_bench.check_window({"0g9": (0.9e9, 0.0)}, window=40, shift=16)
+    with pytest.raises(ValueError, match="0g9"):
+        monitor_bench.check_window({"0g9": (0.9e9, 0.0)}, window=64, shift=8)
+
+
+def test_bench_and_logic_wrapper_agree():
+    text = (monitor_bench.ROOT / "rtl" / "monitor_cosim.sv").read_text()
+    assert f"FIRST  = {monitor_bench.FIRST};" in text
+    assert f"WINDOW = 11'd{monitor_bench.WINDOW};" in text
+    assert f"LANES  = {monitor_bench.LANES};" in text
