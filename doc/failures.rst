@@ -215,3 +215,6 @@ Monitor bench too long for the sign-off run
    The monitor bench clocked the transistor prescaler from a sine through two kit inverters at a 50 ps maximum step (20 steps a cycle at 1.0 GHz) with every vector saved. It took 1501 CPU-seconds and 19 minutes at tt on two ngspice processes, and in a 300 ns run of the same deck ck's period moved by about 2 ps from cycle to cycle. The deck now clocks the prescaler from a pulse source through 50 ohm with the ramps of the ring's own ck near 1.0 GHz at tt (150 ps rise and 100 ps fall, 20 to 80 %), runs every rate at 50 steps a cycle and saves only the three vectors it reads. Each step costs less, but there are 2.5 times as many at 1.0 GHz and the pulse's corners add about a quarter more, so the bench took 2961 CPU-seconds and 33 minutes at tt, 2948 CPU-seconds and 32 minutes at ss and 3011 CPU-seconds and 38 minutes at ff, with every count exact. Nearly all of it is device evaluation of the prescaler's 154 devices and the 26 in the kit cells around it, at about 3.5 Newton iterations for each of up to 64 steps a nanosecond over 10.6 µs. A 300 ns run at 1.0 GHz and tt with 20 steps a cycle needed 39 % fewer iterations, so even that step would leave the bench several times over its 300 CPU-seconds a corner. Fix: none within that budget yet. The bench stays out of the sign-off run, because its three corners alone would take about 8900 of the run's 10,000 CPU-seconds and longer than the run's 30 minutes. A whole window of the transistor prescaler at every rate cannot fit, so the next form must run the prescaler on transistors only where a count can go wrong (each window's first and last reference edges and a stretch of steady division at each rate) and show against this bench that it gives the same counts. Second fix: a window's count is the difference of two readings, each sampled at one reference edge, so it can go wrong only at its two ends or where the prescaler misses a ck edge. At 0.8, 0.9 and 1.0 GHz the ck phase at a reference edge comes back every 2, 16 and 8 edges, so a 64-cycle window's ends meet the prescaler in the same states as a 1024-cycle window's, and from a clean clock the prescaler runs the same 16-cycle pattern throughout. The bench now counts four 64-cycle windows a rate, starting on edge 8 instead of 24 (16 edges earlier keeps each rate's wrap on lane 0's sampling edge), and takes the error on the 64-cycle count, where one miscounted cycle weighs 16 times more (0.156 to 0.195 %, still inside the 0.3 % limit, so the one-count quantisation of a window passes; 32 cycles would not). The bench checks that each rate's phase period divides the window and the move of its start. It took 235, 210 and 227 CPU-seconds and 2.4 minutes a corner at tt, ss and ff in signoff sim runs, with every count exact (512, 576 and 640) and one window a rate within 50 ps of the wrap, as the 1024-cycle form counted at every corner.
 
    ``bypass=1`` stays in the deck because it left the counts unchanged at ff, the corner where the earlier form's 100 ps step converged poorly. At 0.8 and 1.0 GHz every window counted 8192 and 10240 with and without it, every wrap offset moved by 0.1 ps at most, and each pair of runs took the same time steps (550079 and 679170). Without it the two rates took 1049 and 1179 CPU-seconds. The 0.9 GHz rate was not run without it.
+
+Sign-off run's CPU-seconds inflated by more runs than cores
+   The clean-clone run of 8e3fedf printed 1367 CPU-seconds for the loop bench at tt and 827 for the model bench, where signoff sim runs of the same benches on a quiet machine printed 1073 and 531 to 580. Every bench ran two ngspice processes of its own, so the sign-off run held up to about 20 on 8 cores. Copies of one 50 ns ring deck took 26.1 CPU-seconds alone, 27.7 on average with eight at once, and 46.0 with sixteen at once on 8 cores, and the sixteen ended after 92 s, later than two rounds of eight (under 33 s each). Fix: every ngspice run now claims one core as well as its memory, in the same claims file, so no more runs than cores run at once across the machine; a plain claim leaves a core free for each waiting priority run. The benches' numerical libraries run one thread. The cost records that spice.run now leaves beside each log (`python -m bugalo.spice costs FOLDER`) gave these figures.

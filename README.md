@@ -111,7 +111,7 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 
 `.ci/run` runs the last command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Every ngspice run claims memory in a file under the system's temporary folder and waits while the machine's other runs hold too much. Each claim is the measured peak of its deck kind plus 10 % (0.6 GB for the grouped analog side, 2.6 GB for a full dco deck and 3.35 GB for a full transistor run), counted against the machine's memory less 3 GB.
+Every ngspice run claims memory and one core in a file under the system's temporary folder, and waits while the machine's other runs hold too much memory or every core (the core count is the process's CPU affinity, or BUGALO_CORES). Each claim is the measured peak of its deck kind plus 10 % (0.6 GB for the grouped analog side, 2.6 GB for a full dco deck and 3.35 GB for a full transistor run), counted against the machine's memory less 3 GB.
 
 ## Benches
 
