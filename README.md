@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 8e3fedf, on the schematic. That run's `.ci/run` took 25.4 minutes, with pytest (8.6 minutes) beside the sign-off run (21.3 minutes for the rows and 3.1 for the faults), and its benches printed 9328 CPU-seconds in all. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 2fc8053, on the schematic. That run's `.ci/run` took 23.9 minutes, with pytest (12.6 minutes) beside the sign-off run (19.6 minutes for the rows and 3.2 for the faults), and its benches printed 8542 CPU-seconds in all. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | model.mirror_tau_ns (one-cell step in the ring deck) | 1.88 | 3.48 | 1.74 |  |  |
 | model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
 | model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
-| monitor.error_pct, signoff sim of the monitor bench at each corner (hand runs) | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met by hand, pending (not in the sign-off run for its cost) |
+| monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact; 0.0001 is the 0.9 GHz clock's rounded period) |
 
 The loop bench also ran at N = 8 at tt, by hand through `signoff sim` with BUGALO_RATIO=8 (as `make loop N=8` does), on the schematic. It locked, with these figures:
 
@@ -115,21 +115,21 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 8e3fedf named under Results, on 8 cores, with the plan's budget by bench beside them.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 2fc8053 named under Results, on 8 cores, with the plan's budget by bench beside them.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
-| loop | the runs above | tt, ss, ff | 1367, 1316, 1476 | 16.7 to 17.9 min | 4158 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 827, 781, 875 | 13.6 to 14.1 min | 2483 | 1800 |
-| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 212, 192, 236 | 2.5 to 3.2 min | 640 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 257, 260, 309 | 8 to 11 CPU-s and 0.2 to 0.3 min a sample | 825 | 900 |
-| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 418 | 8.7 min | 418 | 400 |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 44 | 1.6 min, once | 44 | 120 |
-| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 45, 715 | 3.1 min for both | 760 | 2200 |
-| monitor | not in the sign-off run (see below) |  |  |  | 0 | 900 |
-| total |  |  |  |  | 9328 | 10,000 |
+| loop | the runs above | tt, ss, ff | 1178, 1108, 1262 | 11.2 to 12.1 min | 3548 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 632, 588, 697 | 8.7 to 13.5 min | 1916 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 195, 182, 190 | 1.7 to 3.0 min | 566 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 251, 222, 252 | 6 to 10 CPU-s and 0.1 to 0.9 min a sample | 725 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 285 | 12.8 min | 285 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 40 | 0.8 min, once | 40 | 120 |
+| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 51, 737 | 3.2 min for both | 788 | 2200 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 50 time steps a cycle, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 213, 231, 230 | 4.4 to 9.5 min | 674 | 900 |
+| total |  |  |  |  | 8542 | 10,000 |
 
-The loop and model benches miss their shares of the budget (pending as loop_cpu_budget and model_cpu_budget), and the run's total holds only because the monitor bench and the model-row fault are out of it. The rows took 21.3 minutes of the sign-off run, most of it the loop bench's chain at one corner.
+The loop and model benches miss their shares of the budget (pending as loop_cpu_budget and model_cpu_budget), and the model-row fault is out of the run (it would add the model bench's 1916 CPU-seconds and take the total to about 10,460). The rows took 19.6 minutes of the sign-off run, most of it the loop bench's chain at one corner. Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
@@ -143,7 +143,6 @@ These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
-| bugalo/monitor_bench.py | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 50 time steps a cycle, and the counter RTL in d_cosim with four 1024-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, at least one a rate across the Johnson wrap | signoff sim at tt, ss and ff (hand runs, schematic): every count exact, monitor.error_pct 0.0001 % (the 0.9 GHz clock's rounded period), but 2961, 2948 and 3011 CPU-seconds and 33, 32 and 38 minutes a corner, which keeps it out of the sign-off run |
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt | doc/equivalence.rst; 2963 CPU-seconds |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
