@@ -108,3 +108,25 @@ def test_inputs_digest_follows_the_included_files(tmp_path):
     logic.unlink()
     with pytest.raises(FileNotFoundError):
         equivalence.inputs_digest(deck)
+
+
+def test_page_gives_the_transistor_run_at_each_corner():
+    presets = {corner: dict(preset, release_cycle=4) for corner, preset in equivalence.PRESETS.items()}
+    edges = [1e-8, 2e-8, 3e-8, 4e-8, 5e-8]
+    figures = {"preset_ghz": 1.0, "fb_edges": edges, "preset_nbias": 0.6, "preset_iband": 0.5,
+               "preset_error_pct": 0.01, "first_edge_ps": 100.0, "transistor_correction_ps": 40.0,
+               "transistor_count_errors": 0}
+    usage = {"cpu_s": 1300.0, "wall_s": 1400.0, "peak_gb": 3.02, "claim_gb": 3.35, "kind": "full top"}
+    outcomes = {}
+    for corner, preset in presets.items():
+        case = equivalence.transistor_case(preset)
+        outcomes[(case, corner, "full")] = (figures, usage)
+        outcomes[(case, corner, "grouped")] = (dict(figures, preset_ghz=1.00001), dict(usage, held_cells=493))
+    text = equivalence.page(presets, outcomes)
+    assert "ss band 28, fine code 739, kp 37, release at reference cycle 4" in text
+    assert "the reference 100 ps early from release" in text
+    assert "ff, transistor run, band 13 fine 297 kp 14" in text
+    assert "took 1300 to 1300 CPU-seconds" in text
+    assert "Every compared figure is within its bound." in text
+    outcomes[(equivalence.transistor_case(presets["ff"]), "ff", "grouped")] = ValueError("lost")
+    assert "- ff, transistor run, band 13 fine 297 kp 14: not run (lost)" in equivalence.page(presets, outcomes)
