@@ -286,14 +286,14 @@ def test_reference_takes_each_step_once():
 
 # memory claims
 
-def test_memory_claim_waits_for_room(tmp_path, monkeypatch):
+def order_of_two(claim):
+    """Order in which two threads enter and leave the same claim, the second asking once the first holds it."""
     import threading
-    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
     order = []
     first_in = threading.Event()
 
     def first():
-        with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+        with claim():
             order.append("first in")
             first_in.set()
             threading.Event().wait(0.3)
@@ -301,7 +301,7 @@ def test_memory_claim_waits_for_room(tmp_path, monkeypatch):
 
     def second():
         first_in.wait()
-        with spice.memory_claim(1.0, budget=1.5, wait=0.01):
+        with claim():
             order.append("second in")
 
     threads = [threading.Thread(target=first), threading.Thread(target=second)]
@@ -309,6 +309,18 @@ def test_memory_claim_waits_for_room(tmp_path, monkeypatch):
         thread.start()
     for thread in threads:
         thread.join()
+    return order
+
+
+def write_claims(folder, holders, waiting):
+    import json
+    (folder / "claims.json").write_text(json.dumps(holders))
+    (folder / "waiting.json").write_text(json.dumps(waiting))
+
+
+def test_memory_claim_waits_for_room(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CLAIMS", tmp_path)
+    order = order_of_two(lambda: spice.memory_claim(1.0, budget=1.5, wait=0.01))
     assert order == ["first in", "first out", "second in"]
 
 
@@ -379,13 +391,10 @@ def test_plain_claim_goes_ahead_when_no_priority_waits(tmp_path, monkeypatch):
 
 
 def test_plain_claim_takes_only_the_room_priority_cannot_use(tmp_path, monkeypatch):
-    import json
     monkeypatch.setattr(spice, "CLAIMS", tmp_path)
-    waiter = {"pid": 1, "token": "loop", "gb": 3.5}
     # five priority runs of 3.5 GB hold 17.5 of 20.4 GB, one more waits
     holders = [{"pid": 1, "token": f"run{index}", "gb": 3.5, "priority": True} for index in range(5)]
-    (tmp_path / "claims.json").write_text(json.dumps(holders))
-    (tmp_path / "waiting.json").write_text(json.dumps([waiter]))
+    write_claims(tmp_path, holders, [{"pid": 1, "token": "loop", "gb": 3.5}])
     with spice.memory_claim(2.5, budget=20.4, tries=2, wait=0.01, priority=False):
         pass
     with pytest.raises(spice.SimulationError, match="after 2 tries"):
@@ -401,28 +410,8 @@ def test_plain_claim_takes_only_the_room_priority_cannot_use(tmp_path, monkeypat
 
 
 def test_claim_waits_for_a_core(tmp_path, monkeypatch):
-    import threading
     monkeypatch.setattr(spice, "CLAIMS", tmp_path)
-    order = []
-    first_in = threading.Event()
-
-    def first():
-        with spice.memory_claim(0.1, budget=100, wait=0.01, cores=1):
-            order.append("first in")
-            first_in.set()
-            threading.Event().wait(0.3)
-            order.append("first out")
-
-    def second():
-        first_in.wait()
-        with spice.memory_claim(0.1, budget=100, wait=0.01, cores=1):
-            order.append("second in")
-
-    threads = [threading.Thread(target=first), threading.Thread(target=second)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    order = order_of_two(lambda: spice.memory_claim(0.1, budget=100, wait=0.01, cores=1))
     assert order == ["first in", "first out", "second in"]
     # two cores take both at once
     with spice.memory_claim(0.1, budget=100, wait=0.01, cores=2):
@@ -431,12 +420,9 @@ def test_claim_waits_for_a_core(tmp_path, monkeypatch):
 
 
 def test_plain_claim_leaves_a_core_for_each_waiting_priority_run(tmp_path, monkeypatch):
-    import json
     monkeypatch.setattr(spice, "CLAIMS", tmp_path)
-    waiter = {"pid": 1, "token": "loop", "gb": 60}
     holders = [{"pid": 1, "token": f"run{index}", "gb": 0.5, "priority": False} for index in range(2)]
-    (tmp_path / "claims.json").write_text(json.dumps(holders))
-    (tmp_path / "waiting.json").write_text(json.dumps([waiter]))
+    write_claims(tmp_path, holders, [{"pid": 1, "token": "loop", "gb": 60}])
     with spice.memory_claim(0.5, budget=100, tries=2, wait=0.01, priority=False, cores=4):
         pass
     with pytest.raises(spice.SimulationError, match="after 2 tries"):
