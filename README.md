@@ -64,18 +64,18 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
 | monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact; 0.0001 is the 0.9 GHz clock's rounded period) |
 
-The loop bench also ran at N = 8 at tt, by hand through `signoff sim` with BUGALO_RATIO=8 (as `make loop N=8` does), on the schematic. It locked, with these figures:
+The loop bench also ran at N = 8 and N = 9 at tt, by hand through `signoff sim` with BUGALO_RATIO set (as `make loop N=8` does), on the schematic, N = 9 on commit 7228cec. It locked at both, with these figures:
 
-| figure | tt, N = 8 |
-|---|---|
-| loop.cal_band, cal_fine, cal_kp, release_cycle | 11, 531, 14, 5 |
-| loop.preset_error_pct, deck_agreement_pct | +0.0162, +0.0082 |
-| loop.first_edge_ps, settling_first_edge_ps | +503, −229 |
-| loop.transistor_count_errors, transistor_margin_steps | 0, 4.55 |
-| loop.transistor_model_error_ps | 8.4 |
-| loop.lock_cycles, tie_pp_ps | 107, 37.05 |
-| loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 |
-| loop.settle_error_pct | 4.00 |
+| figure | tt, N = 8 | tt, N = 9 |
+|---|---|---|
+| loop.cal_band, cal_fine, cal_kp, release_cycle | 11, 531, 14, 5 | 15, 383, 16, 5 |
+| loop.preset_error_pct, deck_agreement_pct | +0.0162, +0.0082 | +0.0062, +0.0052 |
+| loop.first_edge_ps, settling_first_edge_ps | +503, −229 | +578, −294 |
+| loop.transistor_count_errors, transistor_margin_steps | 0, 4.55 | 0, 5.04 |
+| loop.transistor_model_error_ps | 8.4 | 10.4 |
+| loop.lock_cycles, tie_pp_ps | 107, 37.05 | 107, 35.61 |
+| loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 | 23, 25 and 22, 26 |
+| loop.settle_error_pct | 4.00 | 4.35 |
 
 The preset is within 0.041 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
@@ -84,7 +84,7 @@ The preset is within 0.041 % of N·fref at every corner, because the calibration
 
 A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run; BUGALO_RATIO sets it for a hand run.
 
-The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size and the group's kit driver scaled the same way. Cells stay on their own only where their lines move on their own. The grouped and full decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff, and the transistor run's first five fb edges within 0.31 ps at tt (`make equivalence`, doc/equivalence.rst, schematic).
+The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size and the group's kit driver scaled the same way. Cells stay on their own only where their lines move on their own. The grouped and full dco decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff (`make equivalence` on commit 2fc8053 with the transistor run at every corner, doc/equivalence.rst, schematic). The grouped transistor run agrees with the full one at tt (0.0005 % in preset frequency, first five fb edges within 0.34 ps), but runs 0.0012 % fast at ss and 0.0053 % fast at ff, against bounds of 0.005 % and 0.5 ps an edge, so its fb edges lead by up to 0.96 ps at ss and 3.7 ps at ff. The cause is not found (pending as equivalence_transistor_corners, doc/failures.rst).
 
 | run | what runs | figures |
 |---|---|---|
