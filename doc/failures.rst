@@ -220,4 +220,4 @@ Sign-off run's CPU-seconds inflated by more runs than cores
    The clean-clone run of 8e3fedf printed 1367 CPU-seconds for the loop bench at tt and 827 for the model bench, where signoff sim runs of the same benches on a quiet machine printed 1073 and 531 to 580. Every bench ran two ngspice processes of its own, so the sign-off run held up to about 20 on 8 cores. Copies of one 50 ns ring deck took 26.1 CPU-seconds alone, 27.7 on average with eight at once, and 46.0 with sixteen at once on 8 cores, and the sixteen ended after 92 s, later than two rounds of eight (under 33 s each). Fix: every ngspice run now claims one core as well as its memory, in the same claims file, so no more runs than cores run at once across the machine; a plain claim leaves a core free for each waiting priority run. The benches' numerical libraries run one thread. The cost records that spice.run now leaves beside each log (`python -m bugalo.spice costs FOLDER`) gave these figures.
 
 Grouped transistor run fast of the full one at ss and ff
-   make equivalence ran the loop bench's transistor run in full and grouped form at every corner for the first time (commit 2fc8053). At tt the grouped run stays within 0.0005 % in preset frequency and 0.34 ps on its first five fb edges, but at ss it runs 0.0012 % fast and at ff 0.0053 % fast, so its fb edges lead by up to 0.96 and 3.7 ps. At ff the period difference is 0.0028 % over the first 16 cycles after the enable edge and 0.0043 to 0.0055 % after that. The same pair at ff with reltol tightened from 2e-3 to 2e-4 differed by 0.0062 %, and with the maximum step halved to 6.25 ps by 0.0055 %, so the numerics do not cause it. nbias agrees within 0.02 µV on average, while the grouped run's iband sits about 4 µV low once the ring runs, which is too little to explain the difference through the control mirror. The dco decks, whose lines come from sources rather than kit drivers and the logic, agree within 0.0004 % at every corner. Fix: none yet. The difference stays below the 0.02 % that two decks must meet, but above the 0.005 % bound of the grouping, and it accounts for most of the ff miss of deck_agreement_pct.
+   make equivalence ran the loop bench's transistor run in full and grouped form at every corner for the first time (commit 71a20fb). At tt the grouped run stays within 0.0005 % in preset frequency and 0.34 ps on its first five fb edges, but at ss it runs 0.0012 % fast and at ff 0.0053 % fast, so its fb edges lead by up to 0.96 and 3.7 ps. At ff the period difference is 0.0028 % over the first 16 cycles after the enable edge and 0.0043 to 0.0055 % after that. The same pair at ff with reltol tightened from 2e-3 to 2e-4 differed by 0.0062 %, and with the maximum step halved to 6.25 ps by 0.0055 %, so the numerics do not cause it. nbias agrees within 0.02 µV on average, while the grouped run's iband sits about 4 µV low once the ring runs, which is too little to explain the difference through the control mirror. The dco decks, whose lines come from sources rather than kit drivers and the logic, agree within 0.0004 % at every corner. Fix: none yet. The difference stays below the 0.02 % that two decks must meet, but above the 0.005 % bound of the grouping, and it accounts for most of the ff miss of deck_agreement_pct.
