@@ -251,6 +251,26 @@ def grouped_top(groups, top_text=None, name="bugalo_analog", netlist_text=None):
     return grouped_dac(groups, netlist_text) + "\n".join(lines) + "\n"
 
 
+def scaled_kit_cell(name, size, library=None):
+    """A subcircuit NAME_mSIZE of SIZE kit cells in parallel, read from the kit's netlist.
+
+    An m on an instance of a kit cell leaves the cell's devices at one cell's
+    strength in ngspice 45, because the kit's device lines give only w and l
+    (an inverter instanced with m=4 drew one inverter's current at an
+    operating point), so every device line here carries m itself.
+    """
+    library = Path(KIT_CELLS if library is None else library)
+    ports, body = read_subcircuit(library.read_text(), name)
+    lines = [f".subckt {name}_m{size} " + " ".join(ports)]
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0] not in "xXmM" or any(token.lower().startswith("m=") for token in tokens):
+            raise ValueError(f"{name} holds a line that cannot be scaled by m: {line}")
+        lines.append(f"{line} m={size}")
+    lines.append(f".ends {name}_m{size}")
+    return lines
+
+
 def analog_top(driven=None, groups=None, define=True):
     """The whole analog side with its kit drivers, receivers and loads, shared by every deck.
 
@@ -260,7 +280,7 @@ def analog_top(driven=None, groups=None, define=True):
     With groups (from array_groups) band_dac runs grouped: the instance is of
     bugalo_analog_grouped, the groups' lines take the place of cell0 to
     cell503, the default driven lines follow the groups (grouped_lines), and
-    a group's kit driver carries m = its size. The grouped subcircuits are
+    a group's kit driver is scaled_kit_cell of its size. The grouped subcircuits are
     defined inline unless define is False, for a caller that groups a
     rewritten top of its own with grouped_top (the power bench's split top,
     for example: grouped_top(groups, split_text, "bugalo_analog_split")).
@@ -269,9 +289,12 @@ def analog_top(driven=None, groups=None, define=True):
     if driven is None:
         driven = driven_lines() if groups is None else grouped_lines(groups)
     lines = grouped_top(groups).splitlines() if groups is not None and define else []
+    scaled = sorted({sizes[node] for node in driven if sizes.get(node, 1) > 1})
+    for size in scaled:
+        lines += scaled_kit_cell(KIT_INVERTER, size)
     for node in driven:
-        scale = f" m={sizes[node]}" if sizes.get(node, 1) > 1 else ""
-        lines.append(f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {KIT_INVERTER}{scale}")
+        cell = f"{KIT_INVERTER}_m{sizes[node]}" if sizes.get(node, 1) > 1 else KIT_INVERTER
+        lines.append(f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {cell}")
     lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {KIT_INVERTER}" for node in RECEIVED_LINES]
     cells = node_list("cell", CELLS) if groups is None else " ".join(group.line for group in groups)
     lines += [

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -192,7 +193,8 @@ def test_grouped_top_changes_only_the_array():
 def test_analog_top_scales_a_groups_driver(netlist):
     groups = analog.array_groups([1] * 100 + [(0, 1)] * 8 + [0] * 396)
     lines = analog.analog_top(driven=["cells100to107", "dco_en"], groups=groups)
-    assert "xout_cells100to107 cells100to107_a 0 0 vpwr vpwr cells100to107 sky130_fd_sc_hd__inv_1 m=8" in lines
+    assert "xout_cells100to107 cells100to107_a 0 0 vpwr vpwr cells100to107 sky130_fd_sc_hd__inv_1_m8" in lines
+    assert ".subckt sky130_fd_sc_hd__inv_1_m8 A VGND VNB VPB VPWR Y" in lines
     assert "xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en sky130_fd_sc_hd__inv_1" in lines
     assert lines[-2].startswith("xanalog ref cells0to99 cells100to107 cells108to503 fine0 ")
     assert lines[-2].endswith(" bugalo_analog_grouped")
@@ -551,7 +553,7 @@ def test_loop_deck_grouped_ties_held_lines_and_keeps_the_rest(netlist):
     assert spice.deck_memory_gb("\n".join(lines)) == loop_bench.TRANSISTOR_GB == pytest.approx(0.6)
     assert instance(lines, "vcells0to152_a") == "vcells0to152_a cells0to152_a 0 0"
     assert instance(lines, "vcells164to503_a") == "vcells164to503_a cells164to503_a 0 1.8"
-    assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1 m=340")
+    assert instance(lines, "xout_cells164to503").endswith(" sky130_fd_sc_hd__inv_1_m340")
     assert instance(lines, "xout_cell158") == instance(full, "xout_cell158")
     assert instance(lines, "acomplement_cell158") == instance(full, "acomplement_cell158")
     assert not any(line.startswith(("acomplement_cell10 ", "acomplement_cell200 ")) for line in lines)
@@ -602,3 +604,55 @@ def test_benches_run_numpy_on_one_thread():
     threads = subprocess.run([sys.executable, "-c", "import bugalo, numpy, os; print(len(os.listdir('/proc/self/task')))"],
                              env=environment, capture_output=True, text=True, check=True).stdout
     assert threads.strip() == "1"
+
+
+def test_scaled_kit_cell_puts_m_on_every_device_line(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt kit_inv A VGND VNB VPB VPWR Y\n"
+                       "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                       "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt\n+ w=1e+06u l=150000u\n.ends\n"
+                       ".subckt kit_bad A Y\nX0 A Y n m=2\n.ends\n.subckt kit_source A Y\nV0 A Y 0\n.ends\n")
+    assert analog.scaled_kit_cell("kit_inv", 3, library) == [
+        ".subckt kit_inv_m3 A VGND VNB VPB VPWR Y",
+        "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=3",
+        "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=3",
+        ".ends kit_inv_m3"]
+    for name in ("kit_bad", "kit_source"):
+        with pytest.raises(ValueError, match="cannot be scaled"):
+            analog.scaled_kit_cell(name, 3, library)
+    with pytest.raises(ValueError, match="no complete subcircuit"):
+        analog.scaled_kit_cell("kit_none", 3, library)
+
+
+def test_grouped_instances_carry_their_size_in_ngspice(tmp_path):
+    """A scaled kit driver and a band_dac_cell instance with m draw that many cells' current."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = [
+        "grouped instances against single ones",
+        f".lib {kit} tt",
+        f".include {analog.KIT_CELLS}",
+        f".include {analog.ROOT / 'circuits' / 'band_dac.spice'}",
+        *analog.scaled_kit_cell(analog.KIT_INVERTER, 4),
+        "vpwr vpwr 0 1.8",
+        "vlow low 0 0",
+        "vone one 0 1.2",
+        "vfour four 0 1.2",
+        f"xone low 0 0 vpwr vpwr one {analog.KIT_INVERTER}",
+        f"xfour low 0 0 vpwr vpwr four {analog.KIT_INVERTER}_m4",
+        "vnbias nbias 0 0.7",
+        "vsingle single 0 1.2",
+        "vgroup group 0 1.2",
+        "vdump dump 0 1.2",
+        "xsingle vpwr nbias single dump vpwr 0 band_dac_cell",
+        "xgroup vpwr nbias group dump vpwr 0 band_dac_cell m=4",
+        ".control",
+        "op",
+        "let driver = i(vfour) / i(vone)",
+        "let cell = i(vgroup) / i(vsingle)",
+        "print driver cell",
+        ".endc",
+        ".end",
+    ]
+    values, _ = spice.run("\n".join(deck) + "\n", tmp_path / "groups")
+    assert values["driver"] == pytest.approx(4, rel=1e-6)
+    assert values["cell"] == pytest.approx(4, rel=1e-6)

@@ -341,7 +341,7 @@ def test_analog_deck_groups_the_held_array(signoff_files):
     sources = [line for line in lines if line.startswith("vcell")]
     assert sources == [f"vcells0to{top - 1}_a cells0to{top - 1}_a 0 {{vdd*0}}",
                        f"vcells{top}to503_a cells{top}to503_a 0 {{vdd*1}}"]
-    assert f"xout_cells0to{top - 1} cells0to{top - 1}_a 0 0 vpwr vpwr cells0to{top - 1} {analog.KIT_INVERTER} m={top}" in lines
+    assert f"xout_cells0to{top - 1} cells0to{top - 1}_a 0 0 vpwr vpwr cells0to{top - 1} {analog.KIT_INVERTER}_m{top}" in lines
     analog_line = [line for line in lines if line.startswith("xanalog ")]
     assert len(analog_line) == 1
     assert analog_line[0].endswith(" ck clk_out vpwr " + " ".join(f"supply_{name}" for name in instances)
