@@ -254,10 +254,10 @@ def grouped_top(groups, top_text=None, name="bugalo_analog", netlist_text=None):
 def scaled_kit_cell(name, size, library=None):
     """A subcircuit NAME_mSIZE of SIZE kit cells in parallel, read from the kit's netlist.
 
-    An m on an instance of a kit cell leaves the cell's devices at one cell's
-    strength in ngspice 45, because the kit's device lines give only w and l
-    (an inverter instanced with m=4 drew one inverter's current at an
-    operating point), so every device line here carries m itself.
+    An m on an instance of a kit cell leaves its devices at one cell's
+    strength in ngspice 45: an inverter instanced with m=4 drew one
+    inverter's current at an operating point, in a deck where band_dac_cell
+    with m=4 drew four cells'. Every device line here carries m itself.
     """
     library = Path(KIT_CELLS if library is None else library)
     ports, body = read_subcircuit(library.read_text(), name)
