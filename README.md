@@ -84,7 +84,7 @@ The preset is within 0.041 % of N·fref at every corner, because the calibration
 
 A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run; BUGALO_RATIO sets it for a hand run.
 
-The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size and the group's kit driver scaled the same way. Cells stay on their own only where their lines move on their own. The grouped and full dco decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff (`make equivalence` on commit 71a20fb with the transistor run at every corner, doc/equivalence.rst, schematic). The grouped transistor run agrees with the full one at tt (0.0005 % in preset frequency, first five fb edges within 0.34 ps), but runs 0.0012 % fast at ss and 0.0053 % fast at ff, against bounds of 0.005 % and 0.5 ps an edge, so its fb edges lead by up to 0.96 ps at ss and 3.7 ps at ff. The cause is not found (pending as equivalence_transistor_corners, doc/failures.rst).
+The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size, and with one kit driver of the same size where the deck has kit drivers. Cells stay on their own only where their lines move on their own. The grouped and full dco decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff, and the grouped transistor run agrees with the full one within 0.0014 % in preset frequency and 1.7 µV at every corner (`make equivalence`, doc/equivalence.rst, full runs on commit 71a20fb and grouped transistor runs on 6250a35, schematic). Its first five fb edges miss the run's own 0.5 ps bound at tt and ff by up to 0.44 ps (pending as equivalence_transistor_corners). A group's kit driver is the kit inverter's devices with m on each device line, because ngspice leaves a kit cell instanced with m at one cell's strength (doc/failures.rst).
 
 | run | what runs | figures |
 |---|---|---|
@@ -143,7 +143,7 @@ These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
-| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes); 6706 CPU-seconds; the grouped transistor run misses its bounds at ss and ff |
+| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
