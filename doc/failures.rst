@@ -220,4 +220,4 @@ Sign-off run's CPU-seconds inflated by more runs than cores
    The clean-clone run of 8e3fedf printed 1367 CPU-seconds for the loop bench at tt and 827 for the model bench, where signoff sim runs of the same benches on a quiet machine printed 1073 and 531 to 580. Every bench ran two ngspice processes of its own, so the sign-off run held up to about 20 on 8 cores. Copies of one 50 ns ring deck took 26.1 CPU-seconds alone, 27.7 on average with eight at once, and 46.0 with sixteen at once on 8 cores, and the sixteen ended after 92 s, later than two rounds of eight (under 33 s each). Fix: every ngspice run now claims one core as well as its memory, in the same claims file, so no more runs than cores run at once across the machine; a plain claim leaves a core free for each waiting priority run. The benches' numerical libraries run one thread. The cost records that spice.run now leaves beside each log (`python -m bugalo.spice costs FOLDER`) gave these figures.
 
 Grouped kit drivers at one inverter's strength
-   make equivalence ran the loop bench's transistor run in full and grouped form at every corner for the first time (commit 71a20fb). At tt the grouped run stayed within 0.0005 % in preset frequency, but at ss it ran 0.0012 % fast and at ff 0.0053 % fast, so its fb edges led by up to 0.96 and 3.7 ps. Tightening reltol from 2e-3 to 2e-4 (0.0062 %) or halving the maximum step to 6.25 ps (0.0055 %) left the difference at ff, and the dco decks, whose lines come from sources, agreed within 0.0004 %. A dco deck at ff with every line through a kit driver reproduced it (+0.0051 % in frequency, +0.0021 % in power). Cause: ngspice 45 does not hand an instance's m to the kit inverter's devices, so each group's driver, sky130_fd_sc_hd__inv_1 with m set to the group's size, was one inverter. An inverter instanced with m=4 drew one inverter's current at an operating point, in a deck where band_dac_cell with m=4 drew four cells'. The held lines stayed at their rails, but the ring's edges, coupled through the switches, moved them more than 504 drivers would. Fix: a group's driver is the kit inverter's two devices, read from the kit's netlist, with m on each device line (analog.scaled_kit_cell), and tests/test_benches.py checks in ngspice that it and a band_dac_cell instance draw m cells' current. The driven dco deck then agreed within 0.0009 %, and the grouped transistor runs (commit 6250a35, against the full runs of 71a20fb) within 0.0014 % in preset frequency and 1.7 µV in nbias and iband at every corner. Their fb edges still miss the equivalence run's own 0.5 ps bound at tt (0.46 to 0.85 ps) and ff (0.41 to 0.94 ps), which over 50 to 90 ns asks for 0.001 % in frequency, less than the 0.0033 % that the grouped run at ff moved when reltol alone went from 2e-3 to 2e-4.
+   make equivalence ran the loop bench's transistor run in full and grouped form at every corner for the first time (commit 71a20fb). At tt the grouped run stayed within 0.0005 % in preset frequency, but at ss it ran 0.0012 % fast and at ff 0.0053 % fast, so its fb edges led by up to 0.96 and 3.7 ps. Tightening reltol from 2e-3 to 2e-4 (0.0062 %) or halving the maximum step to 6.25 ps (0.0055 %) left the difference at ff, and the dco decks, whose lines come from sources, agreed within 0.0004 %. A dco deck at ff with every line through a kit driver reproduced it (+0.0051 % in frequency, +0.0021 % in power). Cause: ngspice 45 does not hand an instance's m to the kit inverter's devices, so each group's driver, sky130_fd_sc_hd__inv_1 with m set to the group's size, was one inverter. An inverter instanced with m=4 drew one inverter's current at an operating point, in a deck where band_dac_cell with m=4 drew four cells'. The held lines stayed at their rails, but the ring's edges, coupled through the switches, moved them more than 504 drivers would. Fix: a group's driver is the kit inverter's two devices, read from the kit's netlist, with m on each device line (analog.scaled_kit_cell), and tests/test_benches.py checks in ngspice that it and a band_dac_cell instance draw m cells' current. The driven dco deck then agreed within 0.0009 %, and the grouped transistor runs (commit 6250a35, against the full runs of 71a20fb) within 0.0014 % in preset frequency and 1.7 µV in nbias and iband at every corner. Their fb edges still miss the equivalence run's own 0.5 ps bound at tt (0.46 to 0.85 ps) and ff (0.41 to 0.94 ps), which over 50 to 90 ns asks for 0.001 % in frequency, less than the 0.0033 % that the grouped run at ff moved when reltol alone went from 2e-3 to 2e-4. The loop bench at ff (signoff sim, commit 78121e4) then read loop.deck_agreement_pct +0.0146 % instead of +0.0213 %, inside the 0.02 % that two decks sharing a circuit state must meet, and preset_error_pct +0.0086 % instead of +0.0153 %.
