@@ -119,16 +119,13 @@ def calibration_deck(table, arguments, stop):
     lines += cosim_model("logic", arguments)
     lines += logic_bench.dac_stage(source="_cosim", suffix="_d", delays=BRIDGE)
 
-    # array cells in groups, because an XSPICE instance of about 400 ports fails
-    array = [logic_bench.array_node(index) for index in range(519)]
-    groups = [array[first:first + 130] for first in range(0, len(array), 130)]
+    # array cells counted from the row and column lines, binary cells a bridge each
     binary = [f"fine{bit}" for bit in range(6)]
-    for number, group in enumerate(groups):
-        lines.append(f"aarray{number} " + wrapped(group, "_d") + "\n+ " + wrapped(group, "_a") + " level")
-        lines.append(f"aarray_sum{number} " + wrapped(group, "_a") + f" array_count{number} array_sum")
+    count_lines, count_nodes = array_count("_cosim")
+    lines += count_lines
     lines.append("abinary " + wrapped(binary, "_d") + " " + wrapped(binary, "_a") + " level")
     lines.append("abinary_sum " + wrapped(binary, "_a") + " binary_code binary_sum")
-    counts = " + ".join(f"v(array_count{number})" for number in range(len(groups)))
+    counts = " + ".join(f"v({name})" for name in count_nodes)
     lines += [
         "vref_control ref_control 0 0",
         "aref ref_control ref_d reference",
@@ -139,7 +136,6 @@ def calibration_deck(table, arguments, stop):
         "adec_low dec_d zero",
         ".model zero d_pulldown",
         ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
-        ".model array_sum summer",
         ".model binary_sum summer in_gain=[1 2 4 8 16 32]",
         f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({counts}) + v(binary_code)) / 1000",
         "adco total oscillator dco",
@@ -193,6 +189,53 @@ def reference_pwl(stop, steps, supply, edge=50e-12):
         index += 1
     rows = [" ".join(points[first:first + 6]) for first in range(0, len(points), 6)]
     return "vreference reference_source 0 pwl(0 0\n+ " + "\n+ ".join(rows) + ")"
+
+
+def array_count(source, hold=None, suffix="_d", group=16):
+    """Deck lines that give the number of conducting array cells, and the nodes whose voltages sum to it.
+
+    Cell 8 * row + column conducts when its row is full, or when the row
+    below is full and its column is on (logic_bench.dac_stage). So a row adds
+    its cell count when full, and the number of its cells whose columns are
+    on when only the row below is full. The row and column lines come from
+    the logic's outputs (NODE + source) through a 10 ps buffer each, the
+    delay of dac_stage's gates, and one bridge each. With hold (the cells'
+    hold values, from hold_bits), the count is the held one while hold + suffix
+    is high, as each cell's gate gives. One bridge a cell made the matrix
+    about 1100 nodes and took over half of a settling run's time.
+    """
+    cells = [logic_bench.array_node(index) for index in range(519)]
+    rows = [f"row{row}" for row in range(logic_bench.ROWS)]
+    columns = [f"column{column}" for column in range(logic_bench.COLUMNS)]
+    lines = [f".model count_delay d_buffer {BRIDGE}",
+             ".model count_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p"]
+    lines += [f"acount_delay_{line} {line}{source} {line}_count_d count_delay" for line in rows + columns]
+    lines += chunked("count_level", [line + "_count_d" for line in rows + columns],
+                     [line + "_count_v" for line in rows + columns], "count_level")
+    if hold is not None:
+        lines += [f"acount_hold_level [hold{suffix}] [hold_count_v] count_level"]
+
+    def level(line):
+        return f"v({line}_count_v)"
+
+    terms = []
+    for row in range(logic_bench.ROWS):
+        members = [index for index in range(len(cells)) if index // 8 == row]
+        selected = [index % 8 for index in members if index % 8 < logic_bench.COLUMNS]
+        below = "1" if row == 0 else level(f"row{row - 1}")
+        partial = " + ".join(level(f"column{column}") for column in selected) or "0"
+        terms.append(f"{len(members)} * {level(f'row{row}')} + (1 - {level(f'row{row}')}) * {below} * ({partial})")
+    nodes = []
+    for number, start in enumerate(range(0, len(terms), group)):
+        decoded = " + ".join(terms[start:start + group])
+        if hold is not None:
+            share = sum(hold[cell] for index, cell in enumerate(cells) if start <= index // 8 < start + group)
+            expression = f"v(hold_count_v) * {share} + (1 - v(hold_count_v)) * ({decoded})"
+        else:
+            expression = decoded
+        lines.append(f"barray_count{number} array_count{number} 0 v = {expression}")
+        nodes.append(f"array_count{number}")
+    return lines, nodes
 
 
 def chunked(name, inputs, outputs, model, size=128):
@@ -397,15 +440,13 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
     ]
 
     # control current from the conducting cells, behind the mirror pole
-    lines += chunked("cell_level", [node + "_d" for node in cells], [node + "_v" for node in cells], "level")
-    lines += chunked("fine_level", [node + "_d" for node in top + binary], [node + "_v" for node in top + binary],
-                     "level")
-    array = [node + "_v" for node in cells + top]
-    counts = [f"array_count{start}" for start in range(0, len(array), 128)]
-    lines += [f"acount{start} " + wrapped(array[start:start + 128]) + f" array_count{start} count"
-              for start in range(0, len(array), 128)]
+    if sorted(cells + top) != sorted(logic_bench.array_node(index) for index in range(519)):
+        raise spice.SimulationError("the settling run's array lines are not the array's 519 cells")
+    count_lines, counts = array_count("_cosim", hold=logic_bench.hold_bits(presets["cal_band"], presets["cal_fine"],
+                                                                          ratio))
+    lines += count_lines
+    lines += chunked("fine_level", [node + "_d" for node in binary], [node + "_v" for node in binary], "level")
     lines += [
-        ".model count summer",
         "abinary " + wrapped([node + "_v" for node in binary]) + " binary_code binary",
         ".model binary summer in_gain=[32 16 8 4 2 1]",
         f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({' + '.join(f'v({name})' for name in counts)})"

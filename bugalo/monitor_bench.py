@@ -27,8 +27,10 @@ BRIDGE = "rise_delay=10p fall_delay=10p"
 
 # the clock is a source, so its rate is exact whatever the step. A window's
 # count needs every ck edge to clock the prescaler, not the 0.1 % of frequency
-# that sets a ring deck's 12.5 ps, so 50 steps a cycle are enough
-STEPS_PER_CYCLE = 50
+# that sets a ring deck's 12.5 ps. At 25 steps a cycle the 1.0 GHz run at tt
+# gave the same counts as at 50 and wrap offsets within 5 ps, for 69 % of
+# the CPU time (doc/failures.rst)
+STEPS_PER_CYCLE = 25
 
 # ck from the ring near 1.0 GHz at tt rises in about 150 ps and falls in about
 # 100 ps (20 to 80 %, dco deck), so the clean clock has the same ramps
@@ -251,9 +253,9 @@ def main(arguments=None):
     if not COSIM.is_file():
         raise spice.SimulationError(f"{COSIM} is missing; run make cosim")
 
-    # one ngspice a rate, two at a time, longest first
+    # one ngspice a rate, all at once, longest first; each claims its own core
     order = sorted(RATES, key=lambda name: -RATES[name][0])
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(RATES)) as pool:
         jobs = {name: pool.submit(run_rate, name, *RATES[name], supply, folder / name, not options.no_bypass)
                 for name in order}
         results = {name: jobs[name].result() for name in RATES}

@@ -462,3 +462,61 @@ def test_hold_start_leaves_a_pattern_before_release_at_every_ratio():
         assert loop_bench.preset_step(ratio) - loop_bench.PRESET_STEP == pytest.approx(
             (loop_bench.hold_wait(ratio) - loop_bench.HOLD_WAIT) * loop_bench.REFERENCE_PERIOD)
     assert "+power_wait=5" in loop_bench.hold_arguments({"cal_band": 11, "cal_fine": 531, "cal_kp": 14}, 8)
+
+
+def count_from_lines(lines, levels, hold=0):
+    """The array count that array_count's B sources give for 0/1 line levels."""
+    import re
+
+    def level(match):
+        name = match.group(1)
+        return str(hold if name == "hold_count_v" else levels[name[:-len("_count_v")]])
+
+    return sum(eval(re.sub(r"v\(([a-z0-9_]+)\)", level, line.split(" v = ", 1)[1]))
+               for line in lines if line.startswith("barray_count"))
+
+
+def cell_decode(levels):
+    """Conducting cells, one gate a cell as logic_bench.dac_stage builds them."""
+    count = 0
+    for index in range(519):
+        row, column = divmod(index, 8)
+        below = levels[f"row{row - 1}"] if row else 1
+        selected = levels[f"column{column}"] if column < 7 else 0
+        count += int(bool(levels[f"row{row}"] or (below and selected)))
+    return count
+
+
+def thermometer(band, fine):
+    top = 8 * band + (fine >> 6)
+    levels = {f"row{row}": int(8 * row + 8 <= top) for row in range(65)}
+    levels.update({f"column{column}": int(column < top % 8) for column in range(7)})
+    return levels
+
+
+@pytest.mark.parametrize("band, fine, expected", [(0, 0, 0), (0, 64, 1), (19, 428, 158), (18, 1023, 159),
+                                                  (62, 1023, 511), (63, 448, 511), (64, 448, 519)])
+def test_array_count_gives_the_conducting_cells_of_a_code(band, fine, expected):
+    lines, nodes = loop_bench.array_count("_cosim")
+    assert count_from_lines(lines, thermometer(band, fine)) == expected == cell_decode(thermometer(band, fine))
+    assert nodes == [f"array_count{number}" for number in range(5)]
+
+
+def test_array_count_follows_each_cell_gate_off_the_thermometer():
+    lines, _ = loop_bench.array_count("_cosim")
+    rng = np.random.default_rng(7)
+    for _ in range(50):
+        levels = {f"row{row}": int(rng.integers(2)) for row in range(65)}
+        levels.update({f"column{column}": int(rng.integers(2)) for column in range(7)})
+        assert count_from_lines(lines, levels) == cell_decode(levels)
+
+
+def test_array_count_holds_the_preset_count_while_held():
+    from bugalo import logic_bench
+    lines, _ = loop_bench.array_count("_cosim", hold=logic_bench.hold_bits(19, 428, 10))
+    levels = thermometer(3, 0)
+    assert count_from_lines(lines, levels, hold=1) == 158
+    assert count_from_lines(lines, levels, hold=0) == 24
+    assert any(line.startswith("acount_hold_level [hold_d]") for line in lines)
+    unheld, _ = loop_bench.array_count("_cosim")
+    assert not any("hold" in line for line in unheld if line.startswith("barray_count"))
