@@ -123,15 +123,15 @@ def test_windows_from_a_clean_run(monkeypatch, tmp_path):
     assert windows[0]["carry"] and not windows[1]["carry"]
 
 
-def test_deck_runs_a_clean_clock_at_fifty_steps_a_cycle(monkeypatch, tmp_path):
+def test_deck_runs_a_clean_clock_at_twenty_five_steps_a_cycle(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     text = monitor_bench.deck(1e9, 2e-9, 1.8, 1e-6)
     assert "vclock clock_source 0 pulse(0 {vdd} 2000.0p 250.0p 166.7p 291.667p 1000.000p)" in text
     assert "rclock clock_source ck 50" in text
-    assert ".tran 2.0000e-11 1.000000e-06 0 2.0000e-11" in text
+    assert ".tran 4.0000e-11 1.000000e-06 0 4.0000e-11" in text
     slow = monitor_bench.deck(0.8e9, 0.0, 1.8, 1e-6)
-    assert ".tran 2.5000e-11 1.000000e-06 0 2.5000e-11" in slow
+    assert ".tran 5.0000e-11 1.000000e-06 0 5.0000e-11" in slow
     assert " ck sky130_fd_sc_hd" not in text
 
 

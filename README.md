@@ -89,11 +89,11 @@ The DAC array dominates every deck that holds it, because each kit transistor in
 | run | what runs | figures |
 |---|---|---|
 | characterisation | the grouped dco deck (every block, the lines from sources, the divider in reset, the prescaler on): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
-| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
+| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
 | transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels; the deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
 | blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core alone at six control currents, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
-| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
 | model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
 The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
@@ -126,7 +126,7 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 285 | 12.8 min | 285 | 400 |
 | logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 40 | 0.8 min, once | 40 | 120 |
 | faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 51, 737 | 3.2 min for both | 788 | 2200 |
-| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 50 time steps a cycle, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 213, 231, 230 | 4.4 to 9.5 min | 674 | 900 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 213, 231, 230 | 4.4 to 9.5 min | 674 | 900 |
 | total |  |  |  |  | 8542 | 10,000 |
 
 The loop and model benches miss their shares of the budget (pending as loop_cpu_budget and model_cpu_budget), and the model-row fault is out of the run (it would add the model bench's 1916 CPU-seconds and take the total to about 10,460). The rows took 19.6 minutes of the sign-off run, most of it the loop bench's chain at one corner. Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
