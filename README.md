@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 2fc8053, on the schematic. That run's `.ci/run` took 23.9 minutes, with pytest (12.6 minutes) beside the sign-off run (19.6 minutes for the rows and 3.2 for the faults), and its benches printed 8542 CPU-seconds in all. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -34,16 +34,16 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.86 | 49.24 | 50.28 | at least 25 | met on the schematic |
 | detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +1.92, −18.59 | ±50 | met |
 | loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 428, 20 | 28, 739, 37 | 13, 297, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0034 | +0.0403 | +0.0153 | within 0.05 (aim) | met |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0094 | +0.0048 | +0.0213 | within 0.02 (aim) | missed at ff (pending as deck_agreement_ff) |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0015 | +0.0390 | +0.0086 | within 0.05 (aim) | met |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0113 | +0.0035 | +0.0146 | within 0.02 (aim) | met |
 | loop.mirror_tau_ns (preset run) | 2.37 | 2.85 | 1.40 |  |  |
-| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +290, −356 | +496, −307 | +160, −396 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
+| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +291, −356 | +496, −307 | +163, −396 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
 | loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
-| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 391, +42.1 | 594, +51.3 | 259, +54.7 |  |  |
-| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, 1.71 | 8.79, 20.15 | 9.22, 7.65 |  |  |
-| loop.transistor_margin_steps, correction less drift in proportional steps | 4.42 | 3.54 | 5.11 | at least 1.5 | met (gates the bench) |
-| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 4.06 | 2.15 | 17.29 |  |  |
+| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 392, +41.5 | 595, +50.8 | 262, +52.4 |  |  |
+| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, 0.76 | 8.79, 19.51 | 9.22, 4.31 |  |  |
+| loop.transistor_margin_steps, correction less drift in proportional steps | 4.46 | 3.56 | 5.22 | at least 1.5 | met (gates the bench) |
+| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 4.96 | 2.05 | 13.90 |  |  |
 | loop.lock_cycles (settling run) | 107 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
 | loop.tie_pp_ps (settling run) | 36.2 | 36.9 | 35.5 | at most 60 | met |
 | loop.settle_plus_cycles, settle_minus_cycles (settling run) | 24, 24 | 24, 27 | 24, 22 |  |  |
@@ -77,7 +77,7 @@ The loop bench also ran at N = 8 and N = 9 at tt, by hand through `signoff sim` 
 | loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 | 23, 25 and 22, 26 |
 | loop.settle_error_pct | 4.00 | 4.35 |
 
-The preset is within 0.041 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
+The preset is within 0.039 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
 
 ## The loop bench
@@ -115,21 +115,21 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 2fc8053 named under Results, on 8 cores, with the plan's budget by bench beside them.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3e15f00 named under Results, on 8 cores, with the plan's budget by bench beside them.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
-| loop | the runs above | tt, ss, ff | 1178, 1108, 1262 | 11.2 to 12.1 min | 3548 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 632, 588, 697 | 8.7 to 13.5 min | 1916 | 1800 |
-| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 195, 182, 190 | 1.7 to 3.0 min | 566 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 251, 222, 252 | 6 to 10 CPU-s and 0.1 to 0.9 min a sample | 725 | 900 |
-| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 285 | 12.8 min | 285 | 400 |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 40 | 0.8 min, once | 40 | 120 |
-| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 51, 737 | 3.2 min for both | 788 | 2200 |
-| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 213, 231, 230 | 4.4 to 9.5 min | 674 | 900 |
-| total |  |  |  |  | 8542 | 10,000 |
+| loop | the runs above | tt, ss, ff | 1232, 1193, 1292 | 10 to 12 min | 3716 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 895, 830, 968 | 14 to 17 min | 2694 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 224, 207, 230 | 2.0 to 2.7 min | 661 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 266, 258, 307 | 7 to 12 CPU-s and 0.1 to 1.1 min a sample | 831 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 328 | 11 min | 328 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 51 | 1.0 min, once | 51 | 120 |
+| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 45, 633 | 2.8 min for both | 678 | 2200 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 177, 173, 177 | 2 min at ss and ff, 9 at tt while it waited for claims | 527 | 900 |
+| total |  |  |  |  | 9486 | 10,000 |
 
-The loop and model benches miss their shares of the budget (pending as loop_cpu_budget and model_cpu_budget), and the model-row fault is out of the run (it would add the model bench's 1916 CPU-seconds and take the total to about 10,460). The rows took 19.6 minutes of the sign-off run, most of it the loop bench's chain at one corner. Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+The loop, model and dco benches miss their shares of the budget (loop and model pending as loop_cpu_budget and model_cpu_budget; the dco bench's 661 against 600 came with this machine, where the earlier machine's run printed 566), and the model-row fault is out of the run (it would add the model bench's 2694 CPU-seconds and take the total to about 12,180). The rows took 20.6 minutes of the sign-off run, most of it the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell, which took them from 722 and 177 CPU-seconds at tt to about 120 and 13 (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
