@@ -201,7 +201,8 @@ def array_count(source, hold=None, suffix="_d", group=16):
     the logic's outputs (NODE + source) through a 10 ps buffer each, the
     delay of dac_stage's gates, and one bridge each. With hold (the cells'
     hold values, from hold_bits), the count is the held one while hold + suffix
-    is high, as each cell's gate gives. One bridge a cell made the matrix
+    is high, as each cell's gate gives, and the hold line takes the same
+    buffer. One bridge a cell made the matrix
     about 1100 nodes and took over half of a settling run's time.
     """
     cells = [logic_bench.array_node(index) for index in range(519)]
@@ -213,14 +214,15 @@ def array_count(source, hold=None, suffix="_d", group=16):
     lines += chunked("count_level", [line + "_count_d" for line in rows + columns],
                      [line + "_count_v" for line in rows + columns], "count_level")
     if hold is not None:
-        lines += [f"acount_hold_level [hold{suffix}] [hold_count_v] count_level"]
+        lines += [f"acount_delay_hold hold{suffix} hold_count_d count_delay",
+                  "acount_hold_level [hold_count_d] [hold_count_v] count_level"]
 
     def level(line):
         return f"v({line}_count_v)"
 
     terms = []
     for row in range(logic_bench.ROWS):
-        members = [index for index in range(len(cells)) if index // 8 == row]
+        members = range(8 * row, min(8 * row + 8, len(cells)))
         selected = [index % 8 for index in members if index % 8 < logic_bench.COLUMNS]
         below = "1" if row == 0 else level(f"row{row - 1}")
         partial = " + ".join(level(f"column{column}") for column in selected) or "0"

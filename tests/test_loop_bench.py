@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -466,7 +467,6 @@ def test_hold_start_leaves_a_pattern_before_release_at_every_ratio():
 
 def count_from_lines(lines, levels, hold=0):
     """The array count that array_count's B sources give for 0/1 line levels."""
-    import re
 
     def level(match):
         name = match.group(1)
@@ -477,13 +477,17 @@ def count_from_lines(lines, levels, hold=0):
 
 
 def cell_decode(levels):
-    """Conducting cells, one gate a cell as logic_bench.dac_stage builds them."""
+    """Conducting cells, each from its own gate's table in logic_bench.dac_stage (first input the lowest bit)."""
+    from bugalo import logic_bench
+    fixed = {"high": 1, "low": 0}
+    gate = re.compile(r"^a(\S+)_stage \[([^\]]*)\] (\S+)_d lut_([01]+)$")
     count = 0
-    for index in range(519):
-        row, column = divmod(index, 8)
-        below = levels[f"row{row - 1}"] if row else 1
-        selected = levels[f"column{column}"] if column < 7 else 0
-        count += int(bool(levels[f"row{row}"] or (below and selected)))
+    for line in logic_bench.dac_stage(source="", suffix="_d"):
+        match = gate.match(line)
+        if not match or match.group(3) not in {logic_bench.array_node(index) for index in range(519)}:
+            continue
+        inputs = [fixed[node] if node in fixed else levels[node] for node in match.group(2).split()]
+        count += int(match.group(4)[sum(bit << place for place, bit in enumerate(inputs))])
     return count
 
 
@@ -517,6 +521,7 @@ def test_array_count_holds_the_preset_count_while_held():
     levels = thermometer(3, 0)
     assert count_from_lines(lines, levels, hold=1) == 158
     assert count_from_lines(lines, levels, hold=0) == 24
-    assert any(line.startswith("acount_hold_level [hold_d]") for line in lines)
+    assert "acount_delay_hold hold_d hold_count_d count_delay" in lines
+    assert "acount_hold_level [hold_count_d] [hold_count_v] count_level" in lines
     unheld, _ = loop_bench.array_count("_cosim")
     assert not any("hold" in line for line in unheld if line.startswith("barray_count"))
