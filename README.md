@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). A second clean-clone run, of 20f38b5 (the hold line of the array count through the same 10 ps buffer, and a stricter test), printed the same loop, model, dco, detector, monitor, power and logic figures and caught both faults, ended SIGNOFF OPEN, but took 30.2 minutes and its benches printed 11,266 CPU-seconds, past both the 30 minutes and the 10,000 CPU-seconds (pending as signoff_run_budget); the same ring deck took 48.6 CPU-seconds in it. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -128,6 +128,8 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 45, 633 | 2.8 min for both | 678 | 2200 |
 | monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 177, 173, 177 | 2 min at ss and ff, 9 at tt while it waited for claims | 527 | 900 |
 | total |  |  |  |  | 9486 | 10,000 |
+
+The run of 20f38b5 printed loop 1558, 1483, 1632; model 1011, 974, 969; dco 210, 201, 235; detector 253, 278, 336; monitor 266, 225, 220; power 423; logic 60; faults 67 and 866: 11,266 CPU-seconds in all, with each bench's figures as above.
 
 The loop, model and dco benches miss their shares of the budget (loop and model pending as loop_cpu_budget and model_cpu_budget; the dco bench's 661 against 600 came with this machine, where the earlier machine's run printed 566), and the model-row fault is out of the run (it would add the model bench's 2694 CPU-seconds and take the total to about 12,180). The rows took 20.6 minutes of the sign-off run, most of it the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell, which took them from 722 and 177 CPU-seconds at tt to about 120 and 13 (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
