@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). A second clean-clone run, of 20f38b5 (the hold line of the array count through the same 10 ps buffer, and a stricter test), printed the same loop, model, dco, detector, monitor, power and logic figures and caught both faults, ended SIGNOFF OPEN, but took 30.2 minutes and its benches printed 11,266 CPU-seconds, past both the 30 minutes and the 10,000 CPU-seconds (pending as signoff_run_budget); the same ring deck took 48.6 CPU-seconds in it. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). A second clean-clone run, of 20f38b5 (the hold line of the array count through the same 10 ps buffer, and a stricter test), printed the same loop, model, dco, detector, monitor, power and logic figures and caught both faults, ended SIGNOFF OPEN, but took 30.2 minutes and its benches printed 11,266 CPU-seconds, past both the 30 minutes and the 10,000 CPU-seconds; a third, of 31f9b88 (documents only after 20f38b5), gave the same figures again in 30.8 minutes and 11,975 CPU-seconds. Every bench moved by about the same factor between the three, so the spread is the machine's, and the budget holds only on a quiet machine (pending as signoff_run_budget). It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
