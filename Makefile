@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 N ?= 10
 
-.PHONY: all setup build generated loop crossings equivalence test pytest signoff clean
+.PHONY: all setup build generated loop crossings equivalence ring-loads test pytest signoff clean
 
 all: build
 
@@ -33,6 +33,10 @@ crossings: generated
 equivalence: build
 	@echo "full and grouped array decks side by side at tt, ss and ff, two ngspice processes at a time (about 32 minutes)"
 	$(PYTHON) -m bugalo.equivalence --folder build/equivalence --page doc/equivalence.rst
+
+ring-loads: build
+	@echo "ring decks with the divider and prescaler on ck against their pins' charge, every corner and temperature, two ngspice processes at a time (about 30 minutes)"
+	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

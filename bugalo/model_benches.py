@@ -43,21 +43,45 @@ def sink_lines(code, reference_current):
     ]
 
 
-def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None):
-    """dco_core alone with its real loads, iband pulled by the sink, nbias from the bias block.
+# ck's loads in a ring deck. "blocks" are the divider (held in reset) and the
+# prescaler with a kit inverter on each phase, as in the analog top; "pins"
+# puts their ck pins' charge in their place, CK_PINS, the positive charge that
+# they drew from ck a cycle over the supply in the blocks form at tt, 27 C and
+# code 15424. The ring's frequency follows ck's load only through the output
+# stage's feedback, and the pins form runs a ring deck in about a fifth of the
+# CPU-seconds; the two forms at every corner, temperature and code are on the
+# page that `make ring-loads` writes (bugalo/ring_loads.py).
+LOADS = ("blocks", "pins")
+CK_PINS = 85e-15
+
+
+def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None,
+              loads="pins", probe=False, means_ns=None):
+    """dco_core with its ck loads, iband pulled by the sink, nbias from the bias block.
 
     With step_ns, dco_core's own first array cell (fine6) turns on at that
     time through a kit inverter, a one-cell step on the real cell and dump path.
+    With probe (blocks only), the divider's and prescaler's ck pins hang from
+    ck through an ammeter, vck_pins, which ck.dat records. The means are taken
+    from settle over means_ns, the whole window unless given.
     """
+    if loads not in LOADS:
+        raise ValueError(f"ring deck loads {loads!r} are not one of {LOADS}")
+    if probe and loads != "blocks":
+        raise ValueError("only the blocks form has ck pins to probe")
     stop_ns = settle_ns + window_ns
-    lines = block_preamble(f"dco core against control current, code {code}", header)
-    lines += [
-        "vbias_en bias_en 0 {vdd}",
-        "vpresc_en presc_en 0 {vdd}",
-        "vdiv_rst div_rst 0 {vdd}",
-        f"vn0 n0 0 {{vdd*{(ratio - 8) & 1}}}",
-        f"vn1 n1 0 {{vdd*{(ratio - 8) >> 1}}}",
-    ]
+    means_stop_ns = stop_ns if means_ns is None else settle_ns + means_ns
+    if means_stop_ns > stop_ns:
+        raise ValueError(f"the means' window ends at {means_stop_ns} ns, after the run's {stop_ns} ns")
+    lines = block_preamble(f"dco core against control current, code {code}, ck loads as {loads}", header)
+    lines += ["vbias_en bias_en 0 {vdd}"]
+    if loads == "blocks":
+        lines += [
+            "vpresc_en presc_en 0 {vdd}",
+            "vdiv_rst div_rst 0 {vdd}",
+            f"vn0 n0 0 {{vdd*{(ratio - 8) & 1}}}",
+            f"vn1 n1 0 {{vdd*{(ratio - 8) >> 1}}}",
+        ]
     stepped = STEP_FINE if step_ns is not None else None
     lines += [f"vfine{index} fine{index} 0 0" for index in range(analog.FINE_BITS) if index != stepped]
     if stepped is not None:
@@ -69,34 +93,44 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
     lines += [
         "xbias bias_en nbias vpwr 0 bias",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
-        "xdivider ck div_rst n0 n1 fb vpwr 0 divider",
-        "xprescaler ck presc_en " + " ".join(PRESCALER_OUTPUTS) + " vpwr 0 prescaler",
         "xclock_buffer ck clk_out vpwr 0 clock_buffer",
         "clink clk_out 0 0.5p",
     ]
-    lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {analog.KIT_INVERTER}" for node in PRESCALER_OUTPUTS]
+    if loads == "blocks":
+        pins = "ck_pins" if probe else "ck"
+        if probe:
+            lines.append("vck_pins ck ck_pins 0")
+        lines += [f"xdivider {pins} div_rst n0 n1 fb vpwr 0 divider",
+                  f"xprescaler {pins} presc_en " + " ".join(PRESCALER_OUTPUTS) + " vpwr 0 prescaler"]
+        lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {analog.KIT_INVERTER}" for node in PRESCALER_OUTPUTS]
+    else:
+        lines.append(f"cck_pins ck 0 {CK_PINS * 1e15:g}f")
     lines += [
         "* wire estimates, top level and the dac array's own on iband",
         "cw_ck ck 0 15f",
-        "cw_fb fb 0 5f",
+    ]
+    if loads == "blocks":
+        lines.append("cw_fb fb 0 5f")
+    lines += [
         "cw_iband iband 0 20f",
         "cw_dac_iband iband 0 200f",
         "cw_dac_nbias nbias 0 200f",
     ]
     lines += sink_lines(code, reference_current)
+    recorded = "v(ck) i(vck_pins)" if probe else "v(ck)"
     lines += [
-        ".save v(ck) i(vsink) v(iband) v(nbias)",
+        f".save {recorded} i(vsink) v(iband) v(nbias)",
         f".tran {analog.MAX_STEP} {stop_ns}n 0 {analog.MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        f"meas tran sink_current avg i(vsink) from={settle_ns}n to={stop_ns}n",
-        f"meas tran iband_mean avg v(iband) from={settle_ns}n to={stop_ns}n",
-        f"meas tran nbias_mean avg v(nbias) from={settle_ns}n to={stop_ns}n",
+        f"meas tran sink_current avg i(vsink) from={settle_ns}n to={means_stop_ns}n",
+        f"meas tran iband_mean avg v(iband) from={settle_ns}n to={means_stop_ns}n",
+        f"meas tran nbias_mean avg v(nbias) from={settle_ns}n to={means_stop_ns}n",
         "print sink_current iband_mean nbias_mean",
-        "wrdata ck.dat v(ck)",
+        f"wrdata ck.dat {recorded}",
         ".endc",
         ".end",
     ]
@@ -116,17 +150,26 @@ def ring_frequency(time, voltage, settle, supply):
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def ring_point(code, reference_current, folder, settle=30e-9, window=None, header=None):
-    """Frequency in Hz and the current in A that the sink pulls from iband."""
+def ring_window(code):
     # the lowest code runs near 0.21 GHz at ss, -40 C, so it is read over 40 ns
-    if window is None:
-        window = 40e-9 if code <= RING_CODES[0] else 20e-9
-    deck = ring_deck(code, reference_current, settle_ns=settle * 1e9, window_ns=window * 1e9, header=header)
+    return 40e-9 if code <= RING_CODES[0] else 20e-9
+
+
+def ring_point(code, reference_current, folder, settle=30e-9, window=None, header=None, loads="pins"):
+    """Frequency in Hz and the current in A that the sink pulls from iband."""
+    window = ring_window(code) if window is None else window
+    deck = ring_deck(code, reference_current, settle_ns=settle * 1e9, window_ns=window * 1e9, header=header,
+                     loads=loads)
     values, _ = spice.run(deck, folder, name=f"ring_{code}")
+    return ring_result(code, values, folder, settle)
+
+
+def ring_result(code, values, folder, settle, recorded=("v(ck)",)):
+    """ring_point's figures from a finished ring deck's printed values and its ck.dat, which holds `recorded`."""
     missing = {"sink_current", "iband_mean", "nbias_mean"} - set(values)
     if missing:
         raise spice.SimulationError(f"ring at code {code}: {sorted(missing)} not printed in {folder}")
-    data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
+    data = measure.read_wrdata(Path(folder) / "ck.dat", list(recorded))
     try:
         frequency = ring_frequency(data["time"], data["v(ck)"], settle, analog.supply())
     except spice.SimulationError as error:
@@ -267,11 +310,16 @@ MIRROR_CODE = 14336
 SETTLE_BOUND = 2e-4
 
 
-def mirror_step(code, reference_current, folder, header=None):
+def mirror_step(code, reference_current, folder, header=None, loads="pins"):
     """The ring's frequency after dco_core's first array cell turns on, and its time constant."""
     deck = ring_deck(code, reference_current, settle_ns=STEP_SETTLE * 1e9, window_ns=(STEP_STOP - STEP_SETTLE) * 1e9,
-                     header=header, step_ns=STEP_AT * 1e9)
+                     header=header, step_ns=STEP_AT * 1e9, loads=loads)
     spice.run(deck, folder, name=f"mirror_step_{code}")
+    return mirror_result(folder)
+
+
+def mirror_result(folder):
+    """mirror_step's figures from its finished deck's ck.dat."""
     data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
 
     # swing and edge count first

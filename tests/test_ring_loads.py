@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from bugalo import ring_loads
+
+PERIOD = 1e-9
+RISE = 100e-12
+FALL = 80e-12
+SUPPLY = 1.8
+CAPACITANCE = 85e-15
+
+
+def square(cycles=6, leak=0.0, step=1e-12):
+    """ck as a trapezoid from 0 to SUPPLY, and a capacitor's current on it plus a constant leak."""
+    time = np.arange(0.0, cycles * PERIOD + step / 2, step)
+    phase = np.mod(time, PERIOD)
+    slope = np.where(phase < RISE, SUPPLY / RISE, 0.0)
+    high = PERIOD / 2
+    slope = np.where((phase >= high) & (phase < high + FALL), -SUPPLY / FALL, slope)
+    current = CAPACITANCE * slope + leak
+    rising = np.arange(cycles) * PERIOD + RISE / 2
+    return time, current, rising
+
+
+def test_pin_charge_of_a_capacitor_is_its_charge_a_cycle():
+    time, current, rising = square()
+    charge = ring_loads.pin_charge(time, current, rising)
+    assert charge / SUPPLY == pytest.approx(CAPACITANCE, rel=1e-3)
+
+
+def test_pin_charge_counts_only_the_current_into_the_pins():
+    # a leak into the pins adds to every part of the cycle but the falling edge;
+    # the charge out of them would give C V less the leak over that edge instead
+    leak = 2e-6
+    time, current, rising = square(leak=leak)
+    charge = ring_loads.pin_charge(time, current, rising)
+    assert charge == pytest.approx(CAPACITANCE * SUPPLY + leak * (PERIOD - FALL), rel=2e-3)
+    out_of = ring_loads.pin_charge(time, -current, rising)
+    assert out_of == pytest.approx(CAPACITANCE * SUPPLY - leak * FALL, rel=2e-3)
+
+
+def test_pin_charge_needs_two_edges_inside_the_record():
+    time, current, rising = square()
+    with pytest.raises(ValueError, match="two rising edges"):
+        ring_loads.pin_charge(time, current, rising[:1])
+    with pytest.raises(ValueError, match="outside"):
+        ring_loads.pin_charge(time, current, np.append(rising, time[-1] + PERIOD))
+    with pytest.raises(ValueError, match="length"):
+        ring_loads.pin_charge(time, current[:-1], rising)
+
+
+def test_pins_ff_reads_the_ammeter_column(tmp_path):
+    time, current, _ = square(cycles=40)
+    phase = np.mod(time, PERIOD)
+    voltage = np.where(phase < RISE, SUPPLY * phase / RISE, SUPPLY)
+    voltage = np.where(phase >= PERIOD / 2, np.clip(SUPPLY * (1 - (phase - PERIOD / 2) / FALL), 0.0, None), voltage)
+    with open(tmp_path / "ck.dat", "w") as handle:
+        handle.write("time v(ck) i(vck_pins)\n")
+        for row in zip(time, voltage, current):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    assert ring_loads.pins_ff(tmp_path, 5e-9, SUPPLY) == pytest.approx(CAPACITANCE * 1e15, rel=2e-3)
+
+
+def test_pins_ff_fails_without_the_ammeter_or_the_file(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        ring_loads.pins_ff(tmp_path, 5e-9, SUPPLY)
+    (tmp_path / "ck.dat").write_text("time v(ck)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(ValueError):
+        ring_loads.pins_ff(tmp_path, 0.0, SUPPLY)
+
+
+def ring(frequency, current=4.7e-4, nbias=0.6774, iband=0.5647, pins=85.0):
+    return ({"frequency_hz": frequency, "current_a": current, "nbias": nbias, "iband": iband, "pins_ff": pins,
+             "period_sd_ps": 0.1},
+            {"cpu_s": 1.0, "wall_s": 1.0, "peak_gb": 0.1, "claim_gb": 0.5, "kind": "light"})
+
+
+@pytest.mark.parametrize("blocks, pins, verdict", [
+    (1.0e9, 1.00015e9, "pass"), (1.00015e9, 1.0e9, "pass"),
+    (1.0e9, 1.0003e9, "miss"), (1.0003e9, 1.0e9, "miss"),
+])
+def test_frequency_bound_holds_in_both_orders(blocks, pins, verdict):
+    outcomes = {("+27 C, code 15424", "tt", "blocks"): ring(blocks), ("+27 C, code 15424", "tt", "pins"): ring(pins)}
+    rows, charges, failed = ring_loads.compared(outcomes)
+    frequency = next(item for item in rows if item["figure"].startswith("frequency"))
+    assert frequency["verdict"] == verdict and not failed
+    assert charges == [("tt, +27 C, code 15424", 85.0)]
+
+
+def test_node_bound_in_microvolts():
+    outcomes = {("+27 C, code 15424", "tt", "blocks"): ring(1e9, nbias=0.6774),
+                ("+27 C, code 15424", "tt", "pins"): ring(1e9, nbias=0.6774 + 6e-6)}
+    rows, _, _ = ring_loads.compared(outcomes)
+    nbias = next(item for item in rows if item["figure"] == "nbias (V)")
+    assert nbias["verdict"] == "miss" and nbias["difference"].startswith("+6")
+
+
+def test_a_failed_deck_is_listed_and_not_compared():
+    outcomes = {("+27 C, code 15424", "tt", "blocks"): ring(1e9),
+                ("+27 C, code 15424", "tt", "pins"): ValueError("ck swings only 0.1 V")}
+    rows, _, failed = ring_loads.compared(outcomes)
+    assert rows == [] and failed[0][:2] == ("+27 C, code 15424", "tt")
+    text = ring_loads.page(outcomes, 1.0)
+    assert "not run (ck swings only 0.1 V)" in text and "Every compared figure" not in text
+
+
+def rippled_edges(frequency, cycles, ripple_s, start=1e-9):
+    """Rising edges of a ring whose period moves in a 16-cycle pattern around 1/frequency."""
+    pattern = ripple_s * np.sin(2 * np.pi * np.arange(16) / 16)
+    periods = 1 / frequency + np.resize(pattern, cycles)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_whole_patterns_read_the_mean_frequency_through_the_ripple():
+    edges = rippled_edges(1.0e9, 60, 2e-12)
+    assert ring_loads.whole_patterns(edges, 0.0) == pytest.approx(1.0e9, rel=1e-9)
+    # 20 cycles, a window that is not whole patterns, reads the ripple
+    window = edges[-21:]
+    assert abs((len(window) - 1) / (window[-1] - window[0]) / 1e9 - 1) > 1e-4
+
+
+def test_whole_patterns_need_one_pattern_after_the_settle():
+    edges = rippled_edges(1.0e9, 20, 0.0)
+    with pytest.raises(ValueError, match="no whole"):
+        ring_loads.whole_patterns(edges, edges[6])
+
+
+def steps(initial, final, tau, step_time, stop, start=1e-9):
+    """Rising edges of a ring whose frequency moves from initial to final with one pole at step_time."""
+    time = np.linspace(start, stop, 400001)
+    since = np.clip(time - step_time, 0.0, None)
+    frequency = final - (final - initial) * np.exp(-since / tau)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    return np.interp(np.arange(np.floor(phase[-1])), phase, time)
+
+
+def test_without_ripple_gives_back_the_step_of_a_rippled_ring():
+    from bugalo import model_benches
+    step_time, tau = 30e-9, 1.6e-9
+    smooth = steps(1.0e9, 1.003e9, tau, step_time, 50e-9)
+    ripple = np.resize(1.5e-12 * np.sin(2 * np.pi * np.arange(16) / 16), smooth.size)
+    steady = steps(1.0e9, 1.0e9, tau, step_time, 52e-9)[:smooth.size] + ripple
+    rippled = smooth + ripple
+    found, initial, final = model_benches.phase_step(ring_loads.without_ripple(rippled, steady, 20e-9, step_time),
+                                                     step_time)
+    assert found == pytest.approx(tau, rel=0.01)
+    assert final / initial - 1 == pytest.approx(0.003, rel=0.01)
+    raw, _, _ = model_benches.phase_step(rippled[rippled > 20e-9], step_time)
+    assert abs(raw / tau - 1) > 0.05
+
+
+def test_without_ripple_refuses_runs_that_differ_before_the_step():
+    edges = steps(1.0e9, 1.003e9, 1.6e-9, 30e-9, 50e-9)
+    with pytest.raises(ValueError, match="apart"):
+        ring_loads.without_ripple(edges, edges + 5e-12, 20e-9, 30e-9)

@@ -92,7 +92,7 @@ The DAC array dominates every deck that holds it, because each kit transistor in
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
 | transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels; the deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
-| blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core alone at six control currents, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
+| blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
 | settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
 | model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
@@ -106,6 +106,7 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 |---|---|
 | `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png (about 15 minutes); `make loop N=8` runs it at N = 8 |
 | `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
+| `make ring-loads` | runs the ring decks with the divider and prescaler on ck and with their pins' charge in their place, at every corner, the model's three temperatures and six codes, and the mirror step, and writes doc/ring_loads.rst, misses too (about 13 minutes at five runs at a time) |
 | `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ side by side |
 
@@ -120,7 +121,7 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
 | loop | the runs above | tt, ss, ff | 1232, 1193, 1292 | 10 to 12 min | 3716 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core alone at six control currents, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 895, 830, 968 | 14 to 17 min | 2694 | 1800 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 895, 830, 968 | 14 to 17 min | 2694 | 1800 |
 | dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 224, 207, 230 | 2.0 to 2.7 min | 661 | 600 |
 | detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 266, 258, 307 | 7 to 12 CPU-s and 0.1 to 1.1 min a sample | 831 | 900 |
 | power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 328 | 11 min | 328 | 400 |
@@ -146,6 +147,7 @@ These benches are recorded outside the sign-off run:
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes | doc/ring_loads.rst (run on the working tree of this change, five runs at a time, 12.7 minutes): pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %); sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff); 565 CPU-seconds for the pins decks against 3883 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
