@@ -251,6 +251,34 @@ def grouped_top(groups, top_text=None, name="bugalo_analog", netlist_text=None):
     return grouped_dac(groups, netlist_text) + "\n".join(lines) + "\n"
 
 
+# ck's loads in a deck's pins form: the divider's and prescaler's ck pins as
+# one capacitor, the positive charge that they drew from ck a cycle over the
+# supply at tt, 27 C (make ring-loads, doc/ring_loads.rst)
+CK_PINS = 85e-15
+LOADS = ("blocks", "pins")
+PIN_BLOCKS = ("divider", "prescaler")
+
+
+def pins_top(top_text=None, name="bugalo_analog"):
+    """The analog top as subcircuit NAME_pins: the divider and the prescaler give way to their ck pins.
+
+    ck carries CK_PINS in their place, fb is held low as the divider holds
+    it in reset, and the prescaler's phases sit at ground. Everything else
+    stays as written, so the result can be grouped with grouped_top.
+    """
+    if top_text is None:
+        top_text = (ROOT / "circuits" / "bugalo_analog.spice").read_text()
+    ports, body = read_subcircuit(top_text, name)
+    dropped = [line for line in body if line[0] in "xX" and instance_nodes(line.split())[-1] in PIN_BLOCKS]
+    if sorted(instance_nodes(line.split())[-1] for line in dropped) != sorted(PIN_BLOCKS):
+        raise ValueError(f"{name} does not hold one divider and one prescaler")
+    ground = instance_nodes(dropped[0].split())[-2]
+    kept = [line for line in body if line not in dropped]
+    kept += [f"cck_pins ck {ground} {CK_PINS * 1e15:g}f", f"vfb_pins fb {ground} 0"]
+    kept += [f"v{node}_pins {node} {ground} 0" for node in node_list("ph", 8).split()]
+    return "\n".join([f".subckt {name}_pins " + " ".join(ports)] + kept + [f".ends {name}_pins"]) + "\n"
+
+
 def scaled_kit_cell(name, size, library=None):
     """A subcircuit NAME_mSIZE of SIZE kit cells in parallel, read from the kit's netlist.
 
@@ -271,7 +299,7 @@ def scaled_kit_cell(name, size, library=None):
     return lines
 
 
-def analog_top(driven=None, groups=None, define=True):
+def analog_top(driven=None, groups=None, define=True, loads="blocks"):
     """The whole analog side with its kit drivers, receivers and loads, shared by every deck.
 
     Each driven line X comes from a kit inverter whose input is X_a, and each
@@ -284,23 +312,34 @@ def analog_top(driven=None, groups=None, define=True):
     defined inline unless define is False, for a caller that groups a
     rewritten top of its own with grouped_top (the power bench's split top,
     for example: grouped_top(groups, split_text, "bugalo_analog_split")).
+    loads="pins" instances pins_top's bugalo_analog_pins instead, defined
+    inline, and receives no prescaler phases.
     """
+    if loads not in LOADS:
+        raise ValueError(f"analog top loads {loads!r} are not one of {LOADS}")
     sizes = {group.line: len(group.cells) for group in groups or ()}
     if driven is None:
         driven = driven_lines() if groups is None else grouped_lines(groups)
-    lines = grouped_top(groups).splitlines() if groups is not None and define else []
+    name = "bugalo_analog_pins" if loads == "pins" else "bugalo_analog"
+    top_text = pins_top() if loads == "pins" else None
+    lines = []
+    if define and groups is not None:
+        lines = grouped_top(groups, top_text, name).splitlines()
+    elif loads == "pins":
+        lines = top_text.splitlines()
     scaled = sorted({sizes[node] for node in driven if sizes.get(node, 1) > 1})
     for size in scaled:
         lines += scaled_kit_cell(KIT_INVERTER, size)
     for node in driven:
         cell = f"{KIT_INVERTER}_m{sizes[node]}" if sizes.get(node, 1) > 1 else KIT_INVERTER
         lines.append(f"xout_{node} {node}_a 0 0 vpwr vpwr {node} {cell}")
-    lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {KIT_INVERTER}" for node in RECEIVED_LINES]
+    received = [node for node in RECEIVED_LINES if loads == "blocks" or not node.startswith("ph")]
+    lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {KIT_INVERTER}" for node in received]
     cells = node_list("cell", CELLS) if groups is None else " ".join(group.line for group in groups)
     lines += [
         "xanalog ref " + cells + " " + node_list("fine", FINE_BITS)
         + " bias_en dco_en presc_en div_rst n0 n1 dec fb " + node_list("ph", 8)
-        + " ck clk_out vpwr 0 " + ("bugalo_analog" if groups is None else "bugalo_analog_grouped"),
+        + " ck clk_out vpwr 0 " + (name if groups is None else f"{name}_grouped"),
         "clink clk_out 0 0.5p",
     ]
     return lines
@@ -353,13 +392,17 @@ def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None):
     return lines
 
 
-def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=(), grouped=True):
-    """The dco characterisation deck; grouped=False keeps every array cell on its own line."""
+def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=(), grouped=True,
+             loads="blocks"):
+    """The dco characterisation deck; grouped=False keeps every array cell on its own line.
+
+    loads="pins" puts the divider's and prescaler's ck pins in their place (pins_top).
+    """
     stop_ns = settle_ns + window_ns
     groups = schedule_groups(band, fine, step, schedule) if grouped else None
     lines = preamble(f"dco characterisation band {band} fine {fine}")
     lines += static_drive(band, fine, step=step, schedule=schedule, groups=groups)
-    lines += analog_top(driven=["dco_en"], groups=groups)
+    lines += analog_top(driven=["dco_en"], groups=groups, loads=loads)
     lines += [
         ".save " + " ".join(DCO_VECTORS),
         f".tran {max_step} {stop_ns}n 0 {max_step}",
@@ -414,7 +457,8 @@ def dco_step(band, fine, later_fine, step_time, stop, folder, grouped=True):
     return {"record": record, "tau": tau, "stepped_ghz": stepped / 1e9}
 
 
-def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN, grouped=True):
+def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN, grouped=True,
+                  loads="blocks"):
     """The DCO's figures at each (band, fine) of codes, held one after another in one run.
 
     The first code is held for settle + measure_last after the enable edge,
@@ -425,7 +469,7 @@ def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, 
     stop = starts[-1] + (dwell if len(codes) > 1 else settle + measure_last)
     schedule = [(start, band, fine) for start, (band, fine) in zip(starts[1:], codes[1:])]
     deck = dco_deck(*codes[0], settle_ns=settle * 1e9, window_ns=(stop - settle) * 1e9, schedule=schedule,
-                    grouped=grouped)
+                    grouped=grouped, loads=loads)
     name = "staircase_" + "_".join(f"b{band}f{fine}" for band, fine in codes[:2])
     spice.run(deck, folder, name=name)
     ends = starts[1:] + [stop]

@@ -18,10 +18,11 @@ def work_folder():
         raise spice.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
 
 
-def staircases(groups, folder, dwell, measure_last=10e-9, pattern=analog.PATTERN):
+def staircases(groups, folder, dwell, measure_last=10e-9, pattern=analog.PATTERN, loads="blocks"):
     """Frequency in GHz and power in mW at every code of each group, one staircase run a group, side by side.
 
-    dwell and measure_last are one time for every group, or a sequence of one a group.
+    dwell and measure_last are one time for every group, or a sequence of one a group. loads is the
+    dco deck's form (analog.dco_deck).
     """
     groups = list(groups)
 
@@ -34,7 +35,7 @@ def staircases(groups, folder, dwell, measure_last=10e-9, pattern=analog.PATTERN
     def one(item):
         index, (codes, hold, last) = item
         return analog.dco_staircase(codes, folder / f"staircase{index}", dwell=hold, measure_last=last,
-                                    pattern=pattern)
+                                    pattern=pattern, loads=loads)
 
     measured = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

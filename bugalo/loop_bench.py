@@ -514,11 +514,19 @@ def near_window(frequency_ghz, cycles=NEAR_CYCLES):
     return cycles / (frequency_ghz * 1e9)
 
 
+# the characterisation's dco decks put the divider's and prescaler's ck pins
+# in their place, which runs each deck in about half the CPU-seconds and the
+# ring 0.0001 to 0.011 % fast of the whole top (make ring-loads,
+# doc/ring_loads.rst); the preset run and the transistor run keep both
+CHARACTERISATION_LOADS = "pins"
+
+
 def characterise(folder, target_ghz):
     """Frequency against code around the target, from staircase runs of the dco deck."""
     # the coarse codes only choose the band, so whole cycles are counted
     coarse = dco_bench.staircases([[(0, 512), (16, 512), (32, 512)], [(48, 512), (63, 512)]], folder / "coarse",
-                                  dwell=COARSE_DWELL, measure_last=COARSE_MEASURE, pattern=1)
+                                  dwell=COARSE_DWELL, measure_last=COARSE_MEASURE, pattern=1,
+                                  loads=CHARACTERISATION_LOADS)
     rough = dco_bench.Table(coarse)
     band = rough.band_for(target_ghz)
 
@@ -527,7 +535,7 @@ def characterise(folder, target_ghz):
     near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
     windows = [near_window(rough.frequency(*code)) for code in near]
     fine_points = dco_bench.staircases([[code] for code in near], folder / "near", dwell=windows,
-                                       measure_last=windows)
+                                       measure_last=windows, loads=CHARACTERISATION_LOADS)
     return dco_bench.Table({**coarse, **fine_points})
 
 

@@ -51,8 +51,8 @@ def sink_lines(code, reference_current):
 # stage's feedback, and the pins form runs a ring deck in about a fifth of the
 # CPU-seconds; the two forms at every corner, temperature and code are on the
 # page that `make ring-loads` writes (bugalo/ring_loads.py).
-LOADS = ("blocks", "pins")
-CK_PINS = 85e-15
+LOADS = analog.LOADS
+CK_PINS = analog.CK_PINS
 
 
 def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None,

@@ -1,10 +1,11 @@
-"""ck's loads in the ring decks: the divider and prescaler against their ck pins' charge.
+"""ck's loads in the ring and dco decks: the divider and prescaler against their ck pins' charge.
 
 `make ring-loads` runs model_benches.ring_deck in both of its forms at every
 sign-off corner, at the model's three temperatures and its six ring codes,
-and the control mirror's step in both forms at each corner's own
-temperature, then writes doc/ring_loads.rst. It exits non-zero when a figure
-misses its bound or a deck fails.
+the control mirror's step in both forms at each corner's own temperature,
+and analog.dco_deck in both forms at two codes a corner, then writes
+doc/ring_loads.rst. It exits non-zero when a figure misses its bound or a
+deck fails.
 """
 import argparse
 import os
@@ -169,6 +170,29 @@ def mirror_task(environment, header, reference, loads, folder):
             "raw": model_benches.mirror_result(folder)}, usage
 
 
+# the dco deck at each corner's calibrated preset and at band 0, fine 512, held
+# for two whole prescaler patterns at the slowest frequency these codes reach
+DCO_CODES = ("preset", (0, 512))
+DCO_WINDOWS = {"preset": 40e-9, (0, 512): 100e-9}
+
+
+def dco_task(environment, band, fine, loads, window, folder):
+    """The dco deck (analog.dco_deck) in one form, read over whole prescaler patterns from 30 ns to its end."""
+    os.environ.update(environment)
+    deck = analog.dco_deck(band, fine, settle_ns=SETTLE * 1e9, window_ns=window * 1e9, loads=loads)
+    usage = equivalence.run_deck(deck, folder, "dco")
+    figures = analog.window_average(Path(folder) / "ck.dat", (SETTLE, SETTLE + window),
+                                    f"dco band {band} fine {fine}, {loads}")
+    figures["period_sd_ps"] = period_scatter(folder, SETTLE, analog.supply(), analog.DCO_VECTORS)
+    return figures, usage
+
+
+def dco_case(corner, code):
+    band, fine = (equivalence.PRESETS[corner]["cal_band"], equivalence.PRESETS[corner]["cal_fine"]) \
+        if code == "preset" else code
+    return f"dco deck, band {band} fine {fine}", band, fine
+
+
 def temperature_label(temperature):
     return f"{temperature:+.0f} C"
 
@@ -187,6 +211,13 @@ def run_all(folder, workers=WORKERS, corners=None, temperatures=TEMPERATURES, co
                                                         Path(), temperature).name)
                    for name in chosen for temperature in temperatures}
         futures = []
+        for name in chosen:
+            for code in DCO_CODES:
+                case, band, fine = dco_case(name, code)
+                for loads in model_benches.LOADS:
+                    futures.append((case, name, loads, pool.submit(
+                        dco_task, environments[name], band, fine, loads, DCO_WINDOWS[code],
+                        folder / name / f"dco_b{band}f{fine}_{loads}")))
         for (name, temperature), job in headers.items():
             header, reference = job.result()
             local = Path(header).parent
@@ -199,7 +230,7 @@ def run_all(folder, workers=WORKERS, corners=None, temperatures=TEMPERATURES, co
                     futures.append((f"{temperature_label(temperature)}, mirror step", name, loads, pool.submit(
                         mirror_task, environments[name], header, reference, loads, local / f"mirror_{loads}")))
         for case, name, loads, future in list(futures):
-            if loads != "pins" or "mirror" in case:
+            if loads != "pins" or "mirror" in case or case.startswith("dco"):
                 continue
             try:
                 frequency = future.result()[0]["frequency_hz"]
@@ -243,6 +274,22 @@ def ring_rows(case, blocks, pins):
     ]
 
 
+def dco_rows(case, blocks, pins):
+    percent = equivalence.percent
+    return [
+        row(case, "frequency (GHz)", blocks["frequency_ghz"], pins["frequency_ghz"], "%",
+            percent(blocks["frequency_ghz"], pins["frequency_ghz"]), FREQUENCY_PCT, "{:.9f}"),
+        row(case, "nbias (V)", blocks["nbias"], pins["nbias"], "µV", (pins["nbias"] - blocks["nbias"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "iband (V)", blocks["iband"], pins["iband"], "µV", (pins["iband"] - blocks["iband"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "power (mW)", blocks["power_mw"], pins["power_mw"], "%",
+            percent(blocks["power_mw"], pins["power_mw"]), None, "{:.4f}"),
+        row(case, "single periods' sd (ps)", blocks["period_sd_ps"], pins["period_sd_ps"], "ps",
+            pins["period_sd_ps"] - blocks["period_sd_ps"], None, "{:.3f}"),
+    ]
+
+
 def mirror_rows(case, blocks, pins):
     percent = equivalence.percent
     return [
@@ -270,6 +317,8 @@ def compared(outcomes):
         label = f"{corner}, {case}"
         if "mirror" in case:
             rows += mirror_rows(label, blocks[0], pins[0])
+        elif case.startswith("dco"):
+            rows += dco_rows(label, blocks[0], pins[0])
         else:
             rows += ring_rows(label, blocks[0], pins[0])
             charges.append((label, blocks[0]["pins_ff"]))
@@ -295,7 +344,8 @@ def page(outcomes, minutes):
         "This page compares the two forms. It is generated by ``make ring-loads`` (bugalo/ring_loads.py), which "
         "builds each corner's header from signoff/bugalo.limits.toml and the PDK, runs the decks outside the "
         "sign-off run, and exits non-zero when a figure misses its bound. Every figure is from that run on the "
-        f"schematic netlists; the run took {minutes:.0f} minutes.", "",
+        f"schematic netlists. The run that wrote this page took {minutes:.0f} minutes; decks that it read again "
+        "from an earlier run's folders are listed under Cost.", "",
         "Each ring deck runs at the corner's process and supply and at each of the model's temperatures. The pins "
         "form is read as the benches read it, from 30 ns over 20 ns (40 ns at the lowest code). The prescaler "
         "pulls ck's period in a pattern of 16 cycles, so the blocks form runs from 30 ns until it holds at least "
@@ -303,6 +353,13 @@ def page(outcomes, minutes):
         "whole patterns that end at its last edge. The single periods' scatter is recorded for both forms. The "
         "blocks form hangs the two blocks' ck pins from ck through a 0 V ammeter, and the capacitance below is the "
         "positive charge that they drew a ck cycle over the supply.", "",
+        "The dco deck (analog.dco_deck: the whole analog top with the array grouped, its lines from sources, "
+        "the divider in reset and the prescaler on) runs in the blocks form, as the dco bench, the power bench "
+        "and the loop bench's preset run take it, and in the pins form (analog.pins_top, where fb is held low and "
+        "the prescaler's phases sit at ground), as the loop bench's characterisation takes it. It runs at each "
+        "corner's calibrated preset (bugalo/equivalence.py's presets) and at band 0, fine 512, from 30 ns over "
+        "40 and 100 ns, and both forms are read over whole prescaler patterns; the blocks form's power includes "
+        "the two blocks'.", "",
         "The mirror step turns dco_core's first array cell on at 30 ns at the corner's own temperature, and "
         "model_benches.phase_step fits one pole to the edges' phase. The pins form is fitted as the model bench "
         "fits it. The blocks form is fitted on its edges less the pattern's ripple, read edge by edge from a "

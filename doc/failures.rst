@@ -58,7 +58,7 @@ Model bench over its CPU budget
    The model bench took 788 CPU-s at tt, against about 600 a corner, because its three unit sweeps and its dac step deck each held band_dac's 504 cells on their own lines (131 and 52 CPU-s, 2.2 GB each). Fix: both decks run band_dac grouped, the cells that switch together as one instance of the array cell. The sweep currents, iband and nbias equal those of the full deck to their printed digits, and the two decks take about 1 CPU-s each. The 18 ring points (about 460 CPU-s at tt) keep their 30 ns of settling. Read from 20 ns in the tt run's own records, the ring frequencies moved by up to 0.018 %, every band and kp stayed, and kp_step_ps still moved from 8.24 to 11.33, because the step is read about the integral code where the run ends and the binary cells carry their own mismatch draw.
 
 Ring decks spent four fifths of their time on ck's loads
-   Each of the model bench's 18 ring decks and the loop bench's 6 copies ran dco_core with the divider (held in reset), the prescaler and a kit inverter on each of its phases on ck, as in the analog top. Run alone at tt, 27 °C and code 15424, the deck took 35.4 CPU-seconds with them, 7.1 without them, 24.3 without the prescaler and 20.9 without the divider, over the same 4014 time steps and within 0.0025 % in frequency. Loading the devices took 23.1 of the deck's 30.9 seconds of analysis with the two blocks and 6.9 of 9.7 without them (ngspice's rusage). Fix: the ring decks put one capacitor in place of the two blocks' ck pins (model_benches.CK_PINS, 85 fF, the positive charge that they drew from ck a cycle over the supply at tt, 27 °C), and keep the clock buffer into its 0.5 pF. ``make ring-loads`` (bugalo/ring_loads.py, doc/ring_loads.rst) ran both forms at every corner, temperature and code. The pins form ran 0.0001 to 0.0105 % fast (0.0035 % on average) of the blocks form read over whole prescaler patterns, inside the 0.02 % that two decks sharing a circuit state must meet, with the sink's current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV; the current and iband miss the grouped array's 0.005 % and 5 µV at ff (pending as ring_loads_ff). The pins decks took 565 CPU-seconds against 3883, and the model bench at tt took 325 CPU-seconds in a signoff sim run beside other runs, against 895 in the clean-clone run of 3e15f00, with lock_us, ramp_lol, kp_step_ps and the detector and divider figures unchanged and ramp_phase_ps 29.91 against 29.4 ps. The loop bench's figures at tt were unchanged but for transistor_model_error_ps (5.12 against 4.96). The crossings keep the blocks form, because they read ck's swing and duty.
+   Each of the model bench's 18 ring decks and the loop bench's 6 copies ran dco_core with the divider (held in reset), the prescaler and a kit inverter on each of its phases on ck, as in the analog top. Run alone at tt, 27 °C and code 15424, the deck took 35.4 CPU-seconds with them, 7.1 without them, 24.3 without the prescaler and 20.9 without the divider, over the same 4014 time steps and within 0.0025 % in frequency. Loading the devices took 23.1 of the deck's 30.9 seconds of analysis with the two blocks and 6.9 of 9.7 without them (ngspice's rusage). Fix: the ring decks put one capacitor in place of the two blocks' ck pins (model_benches.CK_PINS, 85 fF, the positive charge that they drew from ck a cycle over the supply at tt, 27 °C), and keep the clock buffer into its 0.5 pF. ``make ring-loads`` (bugalo/ring_loads.py, doc/ring_loads.rst) ran both forms at every corner, temperature and code. The pins form ran 0.0001 to 0.0105 % fast (0.0035 % on average) of the blocks form read over whole prescaler patterns, inside the 0.02 % that two decks sharing a circuit state must meet, with the sink's current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV; the current and iband miss the grouped array's 0.005 % and 5 µV at ff (pending as ring_loads_ff). The pins decks took 565 CPU-seconds against 3883, and the model bench at tt took 325 CPU-seconds in a signoff sim run beside other runs, against 895 in the clean-clone run of 3e15f00, with lock_us, ramp_lol, kp_step_ps and the detector and divider figures unchanged and ramp_phase_ps 29.91 against 29.4 ps. The loop bench's figures at tt were unchanged but for transistor_model_error_ps (5.12 against 4.96). The crossings keep the blocks form, because they read ck's swing and duty. The loop bench's characterisation decks (the whole analog top in the dco deck) spent the same share on the two blocks, so they take the same pins form (analog.pins_top, fb held low as the divider holds it in reset, the prescaler's phases at ground): at each corner's preset and at band 0, fine 512 it ran 0.0003 to 0.006 % fast of the blocks form with nbias and iband within 2.2 µV, in 18 to 40 CPU-seconds against 66 to 102 (doc/ring_loads.rst). The loop bench at tt (signoff sim, beside other runs) then took 592 CPU-seconds against 1085 in the clean-clone run of b8df4e3, its characterisation 148 against 491, and the calibration gave fine 427 instead of 428 (kp 20, band 19), with lock_cycles 91, tie_pp_ps 38.2, preset_error_pct −0.0021, deck_agreement_pct −0.0104 and settle_error_pct 4.0. The dco, power and preset decks keep the blocks form: the dco bench's range rows and the power bench are the product's figures, and the preset run is the transistor run's reference.
 
 Mirror pole fitted to the prescaler's ripple
    The model bench fits the control mirror's pole to the ring's edges after dco_core's first array cell turns on, a step of about 0.3 %. With the prescaler on ck, single periods scatter by 0.9 to 1.2 ps in a 16-cycle pattern, against 0.003 to 0.2 ps without it (doc/ring_loads.rst), and the pole's lag is only about 5 ps of phase, so the fit read the ripple: 1.88, 3.48 and 1.74 ns at tt, ss and ff. Fitted on the same edges less the ripple of a steady run of the same deck, edge by edge (ring_loads.without_ripple), the blocks form gives 1.52, 1.68 and 1.44 ns, and the pins form that the model bench now runs gives 1.57, 1.67 and 1.42 ns. The two still differ by 3.6 % at tt and 1.5 % at ff against the 1 % that the grouped array's nbias tail meets (pending as ring_loads_ff). At 0.3 % a step, a tenth of a nanosecond in the pole moves the phase after a step by under a picosecond.

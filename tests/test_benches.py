@@ -229,6 +229,43 @@ def test_dco_step_moves_one_cell_alone(netlist):
                                               "pwl(0 {vdd*0} 45.000n {vdd*0} 45.050n {vdd*1})")
 
 
+def test_pins_top_puts_the_ck_pins_in_place_of_the_divider_and_prescaler():
+    text = analog.pins_top()
+    ports, body = analog.read_subcircuit(text, "bugalo_analog_pins")
+    top_ports, top_body = analog.read_subcircuit((analog.ROOT / "circuits" / "bugalo_analog.spice").read_text(),
+                                                 "bugalo_analog")
+    assert ports == top_ports
+    assert not any(line.split()[-1] in ("divider", "prescaler") for line in body)
+    assert [line for line in top_body if line.split()[-1] not in ("divider", "prescaler")] == body[:len(top_body) - 2]
+    assert "cck_pins ck ground 85f" in body and "vfb_pins fb ground 0" in body
+    assert [line for line in body if line.startswith("vph")] == [f"vph{index}_pins ph{index} ground 0"
+                                                                  for index in range(8)]
+
+
+def test_pins_top_refuses_a_top_without_both_blocks():
+    text = (analog.ROOT / "circuits" / "bugalo_analog.spice").read_text()
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("xprescaler"))
+    with pytest.raises(ValueError, match="one divider and one prescaler"):
+        analog.pins_top(without)
+
+
+def test_dco_deck_pins_form_groups_the_pins_top(netlist):
+    lines = analog.dco_deck(19, 428, loads="pins").splitlines()
+    assert lines[lines.index(".ends bugalo_analog_pins_grouped") - 1].startswith("vph7_pins ")
+    assert instance(lines, "xanalog").endswith(" bugalo_analog_pins_grouped")
+    assert not any(line.startswith("xin_ph") for line in lines)
+    assert "xin_dec dec 0 0 vpwr vpwr dec_cell sky130_fd_sc_hd__inv_1" in lines
+    blocks = analog.dco_deck(19, 428).splitlines()
+    assert instance(blocks, "xanalog").endswith(" bugalo_analog_grouped")
+    assert sum(line.startswith("xin_ph") for line in blocks) == 8
+    assert spice.deck_kind("\n".join(lines)) == "grouped top"
+    full = analog.dco_deck(19, 428, grouped=False, loads="pins").splitlines()
+    assert ".subckt bugalo_analog_pins " in "\n".join(full) and instance(full, "xanalog").endswith(
+        " bugalo_analog_pins")
+    with pytest.raises(ValueError):
+        analog.dco_deck(19, 428, loads="wires")
+
+
 def measured(points):
     return {point: (frequency, 1.0) for point, frequency in points.items()}
 
@@ -582,15 +619,18 @@ def test_held_check_fails_a_run_whose_outer_line_moved(tmp_path, moved, message)
 def test_staircases_take_one_window_a_group_or_one_for_all(tmp_path, monkeypatch):
     held = {}
 
-    def stand_in(codes, folder, dwell, measure_last, pattern):
-        held[codes[0]] = (dwell, measure_last, folder.name)
+    def stand_in(codes, folder, dwell, measure_last, pattern, loads):
+        held[codes[0]] = (dwell, measure_last, folder.name, loads)
         return {code: {"frequency_ghz": 1.0, "power_mw": 8.0} for code in codes}
 
     monkeypatch.setattr(analog, "dco_staircase", stand_in)
     groups = [[(18, 256)], [(19, 512)]]
     measured = dco_bench.staircases(groups, tmp_path, dwell=[20e-9, 25e-9], measure_last=[12e-9, 15e-9])
     assert measured == {(18, 256): (1.0, 8.0), (19, 512): (1.0, 8.0)}
-    assert held == {(18, 256): (20e-9, 12e-9, "staircase0"), (19, 512): (25e-9, 15e-9, "staircase1")}
+    assert held == {(18, 256): (20e-9, 12e-9, "staircase0", "blocks"),
+                    (19, 512): (25e-9, 15e-9, "staircase1", "blocks")}
+    dco_bench.staircases(groups, tmp_path, dwell=20e-9, loads="pins")
+    assert held[(18, 256)][3] == "pins"
 
     dco_bench.staircases(groups, tmp_path, dwell=22e-9, measure_last=12e-9)
     assert held[(19, 512)][:2] == (22e-9, 12e-9)

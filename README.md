@@ -88,7 +88,7 @@ The DAC array dominates every deck that holds it, because each kit transistor in
 
 | run | what runs | figures |
 |---|---|---|
-| characterisation | the grouped dco deck (every block, the lines from sources, the divider in reset, the prescaler on): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
+| characterisation | the grouped dco deck in its pins form (every block but the divider and the prescaler, whose ck pins are one 85 fF capacitor, with fb held low and the lines from sources): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
 | transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels; the deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
