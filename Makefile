@@ -35,7 +35,7 @@ equivalence: build
 	$(PYTHON) -m bugalo.equivalence --folder build/equivalence --page doc/equivalence.rst
 
 ring-loads: build
-	@echo "ring decks with the divider and prescaler on ck against their pins' charge, every corner and temperature, two ngspice processes at a time (about 30 minutes)"
+	@echo "ring and dco decks with the divider and prescaler on ck against their pins' charge, every corner, two ngspice processes at a time (about 45 minutes)"
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
 
 pytest: build

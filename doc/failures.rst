@@ -229,4 +229,4 @@ Grouped kit drivers at one inverter's strength
    make equivalence ran the loop bench's transistor run in full and grouped form at every corner for the first time (commit 71a20fb). At tt the grouped run stayed within 0.0005 % in preset frequency, but at ss it ran 0.0012 % fast and at ff 0.0053 % fast, so its fb edges led by up to 0.96 and 3.7 ps. Tightening reltol from 2e-3 to 2e-4 (0.0062 %) or halving the maximum step to 6.25 ps (0.0055 %) left the difference at ff, and the dco decks, whose lines come from sources, agreed within 0.0004 %. A dco deck at ff with every line through a kit driver reproduced it (+0.0051 % in frequency, +0.0021 % in power). Cause: ngspice 45 does not hand an instance's m to the kit inverter's devices, so each group's driver, sky130_fd_sc_hd__inv_1 with m set to the group's size, was one inverter. An inverter instanced with m=4 drew one inverter's current at an operating point, in a deck where band_dac_cell with m=4 drew four cells'. The held lines stayed at their rails, but the ring's edges, coupled through the switches, moved them more than 504 drivers would. Fix: a group's driver is the kit inverter's two devices, read from the kit's netlist, with m on each device line (analog.scaled_kit_cell), and tests/test_benches.py checks in ngspice that it and a band_dac_cell instance draw m cells' current. The driven dco deck then agreed within 0.0009 %, and the grouped transistor runs (commit 6250a35, against the full runs of 71a20fb) within 0.0014 % in preset frequency and 1.7 µV in nbias and iband at every corner. Their fb edges still miss the equivalence run's own 0.5 ps bound at tt (0.46 to 0.85 ps) and ff (0.41 to 0.94 ps), which over 50 to 90 ns asks for 0.001 % in frequency, less than the 0.0033 % that the grouped run at ff moved when reltol alone went from 2e-3 to 2e-4. The loop bench at ff (signoff sim, commit 78121e4) then read loop.deck_agreement_pct +0.0146 % instead of +0.0213 %, inside the 0.02 % that two decks sharing a circuit state must meet, and preset_error_pct +0.0086 % instead of +0.0153 %.
 
 Sign-off run past its time-outs on a slower machine
-   The clean-clone run of cfb7b48, on a machine whose ngspice runs took 1.5 to 1.7 times as long alone as on the machine of the 2fc8053 run (one 50 ns ring deck: 45 CPU-seconds alone, 54 with four at once, 69 with eight at once, against 26.1 alone before), took 50 minutes and ended SIGNOFF FAIL: the monitor bench at every corner passed its 10-minute time-out, the power bench its 20 minutes and the model bench at tt its 30, while it waited for core and memory claims held by the loop bench. The benches that finished printed 15,577 CPU-seconds, the loop bench 2844 to 3116 a corner. Fix: the settling and calibration runs counted the array through one analog bridge a cell, 525 bridges that made the matrix about 1100 nodes and took over half of each step; they now bridge the 65 row and 7 column lines and sum the cells in B sources (loop_bench.array_count), which gave every figure of the loop bench at tt unchanged (signoff sim) while the settling run took 103 instead of 722 CPU-seconds and the calibration run 15 instead of 177 (alone against the run under load). The monitor bench runs its three rates at once at 25 steps a cycle (at 1.0 GHz and tt, 73 CPU-seconds against 107 at 50 steps alone, with the same counts and wrap offsets within 5 ps), and the time-outs are sized from this machine's run. A counter in d_cosim was tried first: a second d_cosim instance, of the same library or a copy, crashed ngspice 45 at its start (signal 11 after "Duplicate value 1 in cm_irreversible()"), so a deck holds one d_cosim instance. The clean-clone run of 3e15f00 then took 24.3 minutes and its benches 9486 CPU-seconds, ending SIGNOFF OPEN, with the settling run at 120 and the calibration run at 13 CPU-seconds at tt. The same ring deck took 40 CPU-seconds in that run and 80 in the run of cfb7b48 (model bench, tt, code 15424), so about half of the earlier run's cost was the machine's own load, which the project does not control. A second clean-clone run, of 20f38b5, printed the same figures but took 30.2 minutes and 11,266 CPU-seconds, with that ring deck at 48.6 CPU-seconds, and a third, of 31f9b88, took 30.8 minutes and 11,975 CPU-seconds with the ring deck at 39.9, every bench about a quarter above the 3e15f00 run. One deck's time is therefore no measure of the machine's load over a run, the cut leaves no margin against that load, and the budget stays open (signoff_run_budget).
+   The clean-clone run of cfb7b48, on a machine whose ngspice runs took 1.5 to 1.7 times as long alone as on the machine of the 2fc8053 run (one 50 ns ring deck: 45 CPU-seconds alone, 54 with four at once, 69 with eight at once, against 26.1 alone before), took 50 minutes and ended SIGNOFF FAIL: the monitor bench at every corner passed its 10-minute time-out, the power bench its 20 minutes and the model bench at tt its 30, while it waited for core and memory claims held by the loop bench. The benches that finished printed 15,577 CPU-seconds, the loop bench 2844 to 3116 a corner. Fix: the settling and calibration runs counted the array through one analog bridge a cell, 525 bridges that made the matrix about 1100 nodes and took over half of each step; they now bridge the 65 row and 7 column lines and sum the cells in B sources (loop_bench.array_count), which gave every figure of the loop bench at tt unchanged (signoff sim) while the settling run took 103 instead of 722 CPU-seconds and the calibration run 15 instead of 177 (alone against the run under load). The monitor bench runs its three rates at once at 25 steps a cycle (at 1.0 GHz and tt, 73 CPU-seconds against 107 at 50 steps alone, with the same counts and wrap offsets within 5 ps), and the time-outs are sized from this machine's run. A counter in d_cosim was tried first: a second d_cosim instance, of the same library or a copy, crashed ngspice 45 at its start (signal 11 after "Duplicate value 1 in cm_irreversible()"), so a deck holds one d_cosim instance. The clean-clone run of 3e15f00 then took 24.3 minutes and its benches 9486 CPU-seconds, ending SIGNOFF OPEN, with the settling run at 120 and the calibration run at 13 CPU-seconds at tt. The same ring deck took 40 CPU-seconds in that run and 80 in the run of cfb7b48 (model bench, tt, code 15424), so about half of the earlier run's cost was the machine's own load, which the project does not control. A second clean-clone run, of 20f38b5, printed the same figures but took 30.2 minutes and 11,266 CPU-seconds, with that ring deck at 48.6 CPU-seconds, and a third, of 31f9b88, took 30.8 minutes and 11,975 CPU-seconds with the ring deck at 39.9, every bench about a quarter above the 3e15f00 run. One deck's time is therefore no measure of the machine's load over a run, the cut left no margin against that load. Second fix: the ring decks and the loop bench's characterisation decks put the divider's and prescaler's ck pins in place of the two blocks (Ring decks spent four fifths of their time on ck's loads, under DCO core). A clean-clone run of 3fe12a7 then took 19.4 minutes and its benches printed 7062 CPU-seconds, the model-row fault's 746 included; a quarter more for the machine's load would give about 8900.

@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-21 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3e15f00, on the schematic. That run's `.ci/run` took 24.3 minutes, with pytest (13.5 minutes) beside the sign-off run (20.6 minutes for the rows and 2.8 for the faults), and its benches printed 9486 CPU-seconds in all. Its machine ran ngspice about 1.5 times as slowly as the machine of the earlier runs named here (the model bench's 50 ns ring deck at code 15424 and tt: 40 CPU-seconds in this run, 26.1 alone before). A second clean-clone run, of 20f38b5 (the hold line of the array count through the same 10 ps buffer, and a stricter test), printed the same loop, model, dco, detector, monitor, power and logic figures and caught both faults, ended SIGNOFF OPEN, but took 30.2 minutes and its benches printed 11,266 CPU-seconds, past both the 30 minutes and the 10,000 CPU-seconds; a third, of 31f9b88 (documents only after 20f38b5), gave the same figures again in 30.8 minutes and 11,975 CPU-seconds. Every bench moved by about the same factor between the three, so the spread is the machine's, and the budget holds only on a quiet machine (pending as signoff_run_budget). It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -33,33 +33,33 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.249 | 2.123 | at least 1.0 | met on the schematic |
 | dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.86 | 49.24 | 50.28 | at least 25 | met on the schematic |
 | detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +1.92, −18.59 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 428, 20 | 28, 739, 37 | 13, 297, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0015 | +0.0390 | +0.0086 | within 0.05 (aim) | met |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0113 | +0.0035 | +0.0146 | within 0.02 (aim) | met |
-| loop.mirror_tau_ns (preset run) | 2.37 | 2.85 | 1.40 |  |  |
-| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +291, −356 | +496, −307 | +163, −396 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 427, 20 | 28, 739, 37 | 13, 297, 14 | kp 8 to 63 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | −0.0021 | +0.0390 | +0.0086 | within 0.05 (aim) | met |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0104 | +0.0035 | +0.0146 | within 0.02 (aim) | met |
+| loop.mirror_tau_ns (preset run) | 2.43 | 2.85 | 1.40 |  |  |
+| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +293, −355 | +496, −308 | +163, −399 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
 | loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
-| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 392, +41.5 | 595, +50.8 | 262, +52.4 |  |  |
-| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, 0.76 | 8.79, 19.51 | 9.22, 4.31 |  |  |
-| loop.transistor_margin_steps, correction less drift in proportional steps | 4.46 | 3.56 | 5.22 | at least 1.5 | met (gates the bench) |
-| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 4.96 | 2.05 | 13.90 |  |  |
-| loop.lock_cycles (settling run) | 107 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.tie_pp_ps (settling run) | 36.2 | 36.9 | 35.5 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 24, 24 | 24, 27 | 24, 22 |  |  |
-| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 24, 23 | 25, 26 | 25, 22 |  |  |
-| loop.settle_error_pct, model against settling run, worse step | 4.17 | 4.17 | 4.17 | at most 20 | met (model_agreement) |
+| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 394, +40.1 | 595, +50.8 | 262, +52.4 |  |  |
+| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, −1.06 | 8.80, 19.51 | 9.22, 4.31 |  |  |
+| loop.transistor_margin_steps, correction less drift in proportional steps | 4.51 | 3.55 | 5.22 | at least 1.5 | met (gates the bench) |
+| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 6.02 | 3.18 | 8.93 |  |  |
+| loop.lock_cycles (settling run) | 91 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.tie_pp_ps (settling run) | 38.2 | 36.6 | 37.7 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 25 | 24, 27 | 25, 25 |  |  |
+| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 21, 24 | 25, 25 | 25, 24 |  |  |
+| loop.settle_error_pct, model against settling run, worse step | 4.00 | 7.41 | 4.00 | at most 20 | met (model_agreement) |
 | power.total_mw: the analog side on transistors at the calibrated presets, plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.08 |  |  | at most 20 | met |
-| power.analog_mw, logic_mw | 8.148, 3.932 |  |  |  |  |
+| power.analog_mw, logic_mw | 8.149, 3.932 |  |  |  |  |
 | power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 19, 428, 21 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
 | logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
 | model.lock_us (model bench) | 29.93 | 29.93 | 29.93 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
-| model.ramp_phase_ps | 29.4 | 31.6 | 41.2 | at most 150 | met |
-| model.kp_step_ps | 8.24 | 9.31 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch; pending as kp_step_reading) |
-| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.5, 57.2 | 15.7, 63.2 | 14.2, 51.2 | gain windows wait 64 | met (64 at ss only just) |
-| model.mirror_tau_ns (one-cell step in the ring deck) | 1.88 | 3.48 | 1.74 |  |  |
+| model.ramp_phase_ps | 29.9 | 32.4 | 41.6 | at most 150 | met |
+| model.kp_step_ps | 8.24 | 9.32 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch; pending as kp_step_reading) |
+| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.4, 57.2 | 15.5, 63.0 | 14.1, 51.2 | gain windows wait 64 | met (64 at ss only just) |
+| model.mirror_tau_ns (one-cell step in the ring deck) | 1.57 | 1.67 | 1.42 |  |  |
 | model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
 | model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
 | monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact; 0.0001 is the 0.9 GHz clock's rounded period) |
@@ -106,7 +106,7 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 |---|---|
 | `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png (about 15 minutes); `make loop N=8` runs it at N = 8 |
 | `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
-| `make ring-loads` | runs the ring decks with the divider and prescaler on ck and with their pins' charge in their place, at every corner, the model's three temperatures and six codes, and the mirror step, and writes doc/ring_loads.rst, misses too (about 13 minutes at five runs at a time) |
+| `make ring-loads` | runs the ring decks and the dco deck with the divider and prescaler on ck and with their pins' charge in their place, at every corner (the ring decks at the model's three temperatures and six codes, with the mirror step), and writes doc/ring_loads.rst, misses too (about 45 minutes at two runs at a time, 16 at five with `python -m bugalo.ring_loads --workers 5`) |
 | `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ side by side |
 
@@ -116,23 +116,21 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3e15f00 named under Results, on 8 cores, with the plan's budget by bench beside them.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3fe12a7 named under Results, on 8 cores, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
-| loop | the runs above | tt, ss, ff | 1232, 1193, 1292 | 10 to 12 min | 3716 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 895, 830, 968 | 14 to 17 min | 2694 | 1800 |
-| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 224, 207, 230 | 2.0 to 2.7 min | 661 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 266, 258, 307 | 7 to 12 CPU-s and 0.1 to 1.1 min a sample | 831 | 900 |
-| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 328 | 11 min | 328 | 400 |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 51 | 1.0 min, once | 51 | 120 |
-| faults | the logic fault (logic bench) and the detector slip (detector bench at every corner) on patched copies | as their benches | 45, 633 | 2.8 min for both | 678 | 2200 |
-| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 177, 173, 177 | 2 min at ss and ff, 9 at tt while it waited for claims | 527 | 900 |
-| total |  |  |  |  | 9486 | 10,000 |
+| loop | the runs above | tt, ss, ff | 763, 697, 788 | 6.2 to 8.1 min | 2247 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 318, 289, 300 | 3.2 min at ff, 7.7 and 8.8 at ss and tt while it waited for claims | 907 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 220, 205, 232 | 2.1 to 2.9 min | 656 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 273, 249, 302 | 7 to 12 CPU-s and 0.1 to 1.2 min a sample | 824 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 351 | 8.9 min | 351 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 49 | 1.0 min, once | 49 | 120 |
+| faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 48, 651, 746 | 5.6 min for the three | 1445 | 2200 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 203, 188, 192 | 1.5 min at ff, 6.9 and 6.5 at ss and tt while it waited for claims | 583 | 900 |
+| total |  |  |  |  | 7062 | 10,000 |
 
-The run of 20f38b5 printed loop 1558, 1483, 1632; model 1011, 974, 969; dco 210, 201, 235; detector 253, 278, 336; monitor 266, 225, 220; power 423; logic 60; faults 67 and 866: 11,266 CPU-seconds in all, with each bench's figures as above.
-
-The loop, model and dco benches miss their shares of the budget (loop and model pending as loop_cpu_budget and model_cpu_budget; the dco bench's 661 against 600 came with this machine, where the earlier machine's run printed 566), and the model-row fault is out of the run (it would add the model bench's 2694 CPU-seconds and take the total to about 12,180). The rows took 20.6 minutes of the sign-off run, most of it the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell, which took them from 722 and 177 CPU-seconds at tt to about 120 and 13 (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+Before the ck-pins cut the run of 3e15f00 printed loop 1232, 1193, 1292; model 895, 830, 968; dco 224, 207, 230; detector 266, 258, 307; monitor 177, 173, 177; power 328; logic 51; faults 45 and 633 (9486 in all, without the model-row fault), and the runs of 20f38b5 and 31f9b88 printed 11,266 and 11,975 with the same figures, every bench about a quarter higher on a loaded machine. The cut takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault. The same quarter on this run would give about 8900. The dco bench still misses its share (656 against 600, pending as dco_cpu_budget). The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
@@ -140,14 +138,14 @@ Planted faults are patches in tests/faults/ that the sign-off run applies to a c
 |---|---|---|---|
 | band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures 116 in the clean-clone run) | yes |
 | detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ bounds from −384.9 to −205.7 ps over the three corners in the clean-clone run's faults check) | yes |
-| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (252.6 ps at tt and 288.5 ps at ss in hand runs of the model bench on a patched copy) | no: it reruns the model bench at three corners, about 1900 to 2050 CPU-seconds, which would take the run past its 10,000 |
+| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (181.1 to 288.7 ps over the three corners in the clean-clone run's faults check, 288.7 at ss) | yes (the model bench at three corners, 746 CPU-seconds) |
 
 These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
-| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes | doc/ring_loads.rst (run on the working tree of this change, five runs at a time, 12.7 minutes): pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %); sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff); 565 CPU-seconds for the pins decks against 3883 |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page written from both. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
