@@ -243,15 +243,22 @@ def run_all(folder, only=("transistor", "dco", "dac"), workers=WORKERS):
         futures = [(case, corner, form, pool.submit(task, environments[corner], *arguments))
                    for case, corner, form, task, arguments in tasks(presets, folder)
                    if task.__name__.split("_")[0] in only]
-        for case, corner, form, future in futures:
-            try:
-                outcomes[(case, corner, form)] = future.result()
-                state = "done"
-            except (spice.SimulationError, ValueError, OSError) as error:
-                outcomes[(case, corner, form)] = error
-                state = str(error)
-            print(f"{corner} {case} {form}: {state}", file=sys.stderr, flush=True)
+        outcomes.update(collect(futures))
     return presets, outcomes
+
+
+def collect(futures):
+    """{(case, corner, form): the task's result, or its error} from (case, corner, form, future), each reported."""
+    outcomes = {}
+    for case, corner, form, future in futures:
+        try:
+            outcomes[(case, corner, form)] = future.result()
+            state = "done"
+        except (spice.SimulationError, ValueError, OSError) as error:
+            outcomes[(case, corner, form)] = error
+            state = str(error)
+        print(f"{corner} {case} {form}: {state}", file=sys.stderr, flush=True)
+    return outcomes
 
 
 def compared(outcomes):
@@ -363,12 +370,22 @@ def page(presets, outcomes):
     lines += list_table("cost", COST, cost)
     total = sum(float(item["cpu_s"]) for item in cost)
     lines += ["", f"The decks took {total:.0f} CPU-seconds in all."]
+    misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
+    lines += closing_lines(cost, misses, failed, "header, netlist, cells and logic")
+    return "\n".join(lines) + "\n"
+
+
+def closing_lines(cost, misses, failed, inputs):
+    """A page's note on the records read again, then its misses and the decks that did not run.
+
+    inputs names what a deck's digest covers besides the deck itself.
+    """
+    lines = []
     reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
     if reused:
-        lines += ["", "A deck whose folder holds a finished run of the same deck, header, netlist, cells and logic "
+        lines += ["", f"A deck whose folder holds a finished run of the same deck, {inputs} "
                   "is read again rather than run. These records and their costs come from such an earlier run: "
                   + "; ".join(reused) + "."]
-    misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
     lines += ["", "Misses", "------", ""]
     if not misses and not failed:
         lines.append("Every compared figure is within its bound.")
@@ -376,7 +393,7 @@ def page(presets, outcomes):
         lines += [f"- {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}"
                   for item in misses]
         lines += [f"- {corner}, {case}: not run ({error})" for case, corner, error in failed]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main(argv=None):

@@ -242,20 +242,25 @@ def run_all(folder, workers=WORKERS, corners=None, temperatures=TEMPERATURES, co
             futures.append((case, name, "blocks", pool.submit(
                 ring_task, environments[name], header, code, reference, "blocks",
                 Path(header).parent / f"ring_{code}_blocks", frequency)))
-        for case, name, loads, future in futures:
-            try:
-                outcomes[(case, name, loads)] = future.result()
-                state = "done"
-            except (spice.SimulationError, ValueError, OSError) as error:
-                outcomes[(case, name, loads)] = error
-                state = str(error)
-            print(f"{name} {case} {loads}: {state}", file=sys.stderr, flush=True)
+        outcomes.update(equivalence.collect(futures))
     return outcomes
 
 
 def row(case, figure, blocks, pins, unit, difference, limit, shown):
     item = equivalence.row(case, figure, blocks, pins, unit, difference, limit, shown)
     return {**item, "blocks": item.pop("full"), "pins": item.pop("grouped")}
+
+
+def node_rows(case, blocks, pins):
+    """nbias, iband and the single periods' scatter, whose keys both deck kinds share."""
+    return [
+        row(case, "nbias (V)", blocks["nbias"], pins["nbias"], "µV", (pins["nbias"] - blocks["nbias"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "iband (V)", blocks["iband"], pins["iband"], "µV", (pins["iband"] - blocks["iband"]) * 1e6,
+            NODE_UV, "{:.7f}"),
+        row(case, "single periods' sd (ps)", blocks["period_sd_ps"], pins["period_sd_ps"], "ps",
+            pins["period_sd_ps"] - blocks["period_sd_ps"], None, "{:.3f}"),
+    ]
 
 
 def ring_rows(case, blocks, pins):
@@ -265,13 +270,7 @@ def ring_rows(case, blocks, pins):
             percent(blocks["frequency_hz"], pins["frequency_hz"]), FREQUENCY_PCT, "{:.9f}"),
         row(case, "sink current (µA)", blocks["current_a"] * 1e6, pins["current_a"] * 1e6, "%",
             percent(blocks["current_a"], pins["current_a"]), CURRENT_PCT, "{:.4f}"),
-        row(case, "nbias (V)", blocks["nbias"], pins["nbias"], "µV", (pins["nbias"] - blocks["nbias"]) * 1e6,
-            NODE_UV, "{:.7f}"),
-        row(case, "iband (V)", blocks["iband"], pins["iband"], "µV", (pins["iband"] - blocks["iband"]) * 1e6,
-            NODE_UV, "{:.7f}"),
-        row(case, "single periods' sd (ps)", blocks["period_sd_ps"], pins["period_sd_ps"], "ps",
-            pins["period_sd_ps"] - blocks["period_sd_ps"], None, "{:.3f}"),
-    ]
+    ] + node_rows(case, blocks, pins)
 
 
 def dco_rows(case, blocks, pins):
@@ -279,15 +278,9 @@ def dco_rows(case, blocks, pins):
     return [
         row(case, "frequency (GHz)", blocks["frequency_ghz"], pins["frequency_ghz"], "%",
             percent(blocks["frequency_ghz"], pins["frequency_ghz"]), FREQUENCY_PCT, "{:.9f}"),
-        row(case, "nbias (V)", blocks["nbias"], pins["nbias"], "µV", (pins["nbias"] - blocks["nbias"]) * 1e6,
-            NODE_UV, "{:.7f}"),
-        row(case, "iband (V)", blocks["iband"], pins["iband"], "µV", (pins["iband"] - blocks["iband"]) * 1e6,
-            NODE_UV, "{:.7f}"),
         row(case, "power (mW)", blocks["power_mw"], pins["power_mw"], "%",
             percent(blocks["power_mw"], pins["power_mw"]), None, "{:.4f}"),
-        row(case, "single periods' sd (ps)", blocks["period_sd_ps"], pins["period_sd_ps"], "ps",
-            pins["period_sd_ps"] - blocks["period_sd_ps"], None, "{:.3f}"),
-    ]
+    ] + node_rows(case, blocks, pins)
 
 
 def mirror_rows(case, blocks, pins):
@@ -385,19 +378,8 @@ def page(outcomes, minutes):
         if values:
             lines += ["", f"The {loads} form's {len(values)} decks took {sum(values):.0f} CPU-seconds "
                       f"({min(values):.1f} to {max(values):.1f} each)."]
-    reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
-    if reused:
-        lines += ["", "A deck whose folder holds a finished run of the same deck, header, netlist and cells is "
-                  "read again rather than run. These records come from such an earlier run: " + "; ".join(reused)
-                  + "."]
     misses = [item for item in rows if item["verdict"] == "miss"]
-    lines += ["", "Misses", "------", ""]
-    if not misses and not failed:
-        lines.append("Every compared figure is within its bound.")
-    else:
-        lines += [f"- {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}"
-                  for item in misses]
-        lines += [f"- {corner}, {case}: not run ({error})" for case, corner, error in failed]
+    lines += equivalence.closing_lines(cost, misses, failed, "header, netlist and cells")
     return "\n".join(lines) + "\n"
 
 
