@@ -145,7 +145,7 @@ These benches are recorded outside the sign-off run:
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
-| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page written from both. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page last written by the code of 6183764 from those records. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
