@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. A second clean-clone run, of f6bdf12 (documents and a refactor of the comparison pages' code after 3fe12a7), printed the same figures, caught the same three faults and took 19.3 minutes and 6866 CPU-seconds. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
