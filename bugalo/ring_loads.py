@@ -54,11 +54,23 @@ def pin_charge(time_s, current, rising_edges):
     return float(np.trapezoid(positive, grid)) / (rising_edges.size - 1)
 
 
+PROBED = ("v(ck)", "i(vck_pins)")
+
+
+def ck_record(folder, recorded, supply):
+    """A deck's ck.dat, which holds `recorded`, and ck's rising edges."""
+    data = measure.read_wrdata(Path(folder) / "ck.dat", list(recorded))
+    return data, measure.edges(data["time"], data["v(ck)"], supply / 2)
+
+
+def pins_capacitance_ff(data, rising, settle, supply):
+    """The ck pins' charge a cycle after settle over the supply, in fF, from a probed record and its edges."""
+    return pin_charge(data["time"], data["i(vck_pins)"], rising[rising > settle]) / supply * 1e15
+
+
 def pins_ff(folder, settle, supply):
-    data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)", "i(vck_pins)"])
-    rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
-    rising = rising[rising > settle]
-    return pin_charge(data["time"], data["i(vck_pins)"], rising) / supply * 1e15
+    data, rising = ck_record(folder, PROBED, supply)
+    return pins_capacitance_ff(data, rising, settle, supply)
 
 
 def whole_patterns(rising, settle, pattern=analog.PATTERN):
@@ -120,20 +132,18 @@ def ring_task(environment, header, code, reference, loads, folder, frequency_hz=
                                    loads=loads, probe=loads == "blocks",
                                    means_ns=model_benches.ring_window(code) * 1e9)
     usage = equivalence.run_deck(deck, folder, f"ring_{code}")
-    recorded = ("v(ck)", "i(vck_pins)") if loads == "blocks" else ("v(ck)",)
+    recorded = PROBED if loads == "blocks" else ("v(ck)",)
     figures = model_benches.ring_result(code, usage["values"], folder, SETTLE, recorded)
+    data, rising = ck_record(folder, recorded, supply)
     if loads == "blocks":
-        data = measure.read_wrdata(Path(folder) / "ck.dat", list(recorded))
-        rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
         figures["frequency_hz"] = whole_patterns(rising, SETTLE)
-        figures["pins_ff"] = pin_charge(data["time"], data["i(vck_pins)"], rising[rising > SETTLE]) / supply * 1e15
-    figures["period_sd_ps"] = period_scatter(folder, SETTLE, supply, recorded)
+        figures["pins_ff"] = pins_capacitance_ff(data, rising, SETTLE, supply)
+    figures["period_sd_ps"] = period_scatter(rising, SETTLE)
     return figures, usage
 
 
-def period_scatter(folder, settle, supply, recorded=("v(ck)",)):
-    data = measure.read_wrdata(Path(folder) / "ck.dat", list(recorded))
-    rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
+def period_scatter(rising, settle):
+    """Standard deviation of ck's single periods after settle, in ps."""
     return float(np.std(np.diff(rising[rising > settle])) * 1e12)
 
 
@@ -154,9 +164,7 @@ def mirror_task(environment, header, reference, loads, folder):
     if loads == "pins":
         return model_benches.mirror_result(folder), usage
     steady_usage = equivalence.run_deck(mirror_deck(header, reference, loads, False), folder / "steady", name)
-    supply = analog.supply()
-    edges = [measure.edges(*(lambda data: (data["time"], data["v(ck)"]))(
-        measure.read_wrdata(place / "ck.dat", ["v(ck)"])), supply / 2) for place in (folder, folder / "steady")]
+    edges = [ck_record(place, ("v(ck)",), analog.supply())[1] for place in (folder, folder / "steady")]
     start = model_benches.STEP_AT + 25e-12
     smooth = without_ripple(edges[0], edges[1], model_benches.STEP_SETTLE, start)
     try:
@@ -183,7 +191,7 @@ def dco_task(environment, band, fine, loads, window, folder):
     usage = equivalence.run_deck(deck, folder, "dco")
     figures = analog.window_average(Path(folder) / "ck.dat", (SETTLE, SETTLE + window),
                                     f"dco band {band} fine {fine}, {loads}")
-    figures["period_sd_ps"] = period_scatter(folder, SETTLE, analog.supply(), analog.DCO_VECTORS)
+    figures["period_sd_ps"] = period_scatter(ck_record(folder, analog.DCO_VECTORS, analog.supply())[1], SETTLE)
     return figures, usage
 
 
@@ -218,27 +226,27 @@ def run_all(folder, workers=WORKERS, corners=None, temperatures=TEMPERATURES, co
                     futures.append((case, name, loads, pool.submit(
                         dco_task, environments[name], band, fine, loads, DCO_WINDOWS[code],
                         folder / name / f"dco_b{band}f{fine}_{loads}")))
+        # each ring's blocks form runs at its pins form's frequency, so the pins form goes first
+        rings = []
         for (name, temperature), job in headers.items():
             header, reference = job.result()
             local = Path(header).parent
             for code in codes:
                 case = f"{temperature_label(temperature)}, code {code}"
-                futures.append((case, name, "pins", pool.submit(
-                    ring_task, environments[name], header, code, reference, "pins", local / f"ring_{code}_pins")))
+                pins = pool.submit(ring_task, environments[name], header, code, reference, "pins",
+                                   local / f"ring_{code}_pins")
+                futures.append((case, name, "pins", pins))
+                rings.append((case, name, header, code, reference, pins))
             if temperature == chosen[name].temp:
                 for loads in model_benches.LOADS:
                     futures.append((f"{temperature_label(temperature)}, mirror step", name, loads, pool.submit(
                         mirror_task, environments[name], header, reference, loads, local / f"mirror_{loads}")))
-        for case, name, loads, future in list(futures):
-            if loads != "pins" or "mirror" in case or case.startswith("dco"):
-                continue
+        for case, name, header, code, reference, pins in rings:
             try:
-                frequency = future.result()[0]["frequency_hz"]
+                frequency = pins.result()[0]["frequency_hz"]
             except (spice.SimulationError, ValueError, OSError):
+                # the pins form's failure is listed, and the blocks form is not run
                 continue
-            temperature = float(case.split(" C,")[0])
-            header, reference = headers[(name, temperature)].result()
-            code = int(case.rsplit(" ", 1)[1])
             futures.append((case, name, "blocks", pool.submit(
                 ring_task, environments[name], header, code, reference, "blocks",
                 Path(header).parent / f"ring_{code}_blocks", frequency)))
