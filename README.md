@@ -25,7 +25,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
 
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. A second clean-clone run, of f6bdf12 (documents and a refactor of the comparison pages' code after 3fe12a7), printed the same figures, caught the same three faults and took 19.3 minutes and 6866 CPU-seconds. Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
+Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. A second clean-clone run, of f6bdf12 (documents and a refactor of the comparison pages' code after 3fe12a7), printed the same figures, caught the same three faults and took 19.3 minutes and 6866 CPU-seconds. A third, of 918df07 (a refactor of the ring-loads page's code after f6bdf12), printed the same figures again, caught the three faults and took 21.6 minutes and 7719 CPU-seconds on a busier machine, with the loop bench at 2491 and the detector bench at 937 past the plan's shares of 2400 and 900 (pending as loop_cpu_budget and detector_cpu_budget). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 203, 188, 192 | 1.5 min at ff, 6.9 and 6.5 at ss and tt while it waited for claims | 583 | 900 |
 | total |  |  |  |  | 7062 | 10,000 |
 
-Before the ck-pins cut the run of 3e15f00 printed loop 1232, 1193, 1292; model 895, 830, 968; dco 224, 207, 230; detector 266, 258, 307; monitor 177, 173, 177; power 328; logic 51; faults 45 and 633 (9486 in all, without the model-row fault), and the runs of 20f38b5 and 31f9b88 printed 11,266 and 11,975 with the same figures, every bench about a quarter higher on a loaded machine. The cut takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault. The same quarter on this run would give about 8900. The dco bench still misses its share (656 against 600, pending as dco_cpu_budget). The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+Before the ck-pins cut the run of 3e15f00 printed loop 1232, 1193, 1292; model 895, 830, 968; dco 224, 207, 230; detector 266, 258, 307; monitor 177, 173, 177; power 328; logic 51; faults 45 and 633 (9486 in all, without the model-row fault), and the runs of 20f38b5 and 31f9b88 printed 11,266 and 11,975 with the same figures, every bench about a quarter higher on a loaded machine. The cut takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault. The same quarter on this run would give about 8900. The dco bench still misses its share (656 against 600, pending as dco_cpu_budget), and the run of 918df07 put the loop and detector benches past theirs. The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
@@ -145,7 +145,7 @@ These benches are recorded outside the sign-off run:
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
-| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page last written by the code of 6183764 from those records. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst, on the schematic: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page last written by the code of 918df07 from those records. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
 | benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
