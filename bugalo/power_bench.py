@@ -908,7 +908,7 @@ def run_lean(deck_text, folder, name, timeout):
     """spice.run without the HSPICE compatibility mode, which multiplies the memory of a large cell netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    spice.write_spiceinit(folder, hsa=False)
     (folder / f"{name}.sp").write_text(deck_text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,

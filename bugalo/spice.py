@@ -22,6 +22,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+# the kit's own spinit settings and signoff's, so that a run folder's start-up
+# file, which hides signoff's, changes nothing; the committed .spiceinit at the
+# root and in benches/ holds the same lines for hand runs
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue", "set numdgt=10")
+
+
+def write_spiceinit(folder, hsa=True):
+    lines = [line for line in SPICEINIT if hsa or "ngbehavior" not in line]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def header_and_netlist():
     try:
         return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
@@ -206,7 +217,7 @@ def set_priority(value):
 def run(deck_text, folder, name="deck", timeout=3600, memory_gb=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
