@@ -23,9 +23,7 @@ Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure below is schematic (junction areas and estimated wire loads).
-
-Unless a row says otherwise, the figures come from one `signoff run signoff/bugalo.toml` of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME, 8 cores) of commit 3fe12a7, on the schematic. That run's `.ci/run` took 19.4 minutes, with pytest (12.6 minutes) beside the sign-off run (13.0 minutes for the rows and 5.6 for the three faults), and its benches printed 7062 CPU-seconds in all, the faults' included. It ended SIGNOFF OPEN: every failing row is on the pending list. A second clean-clone run, of f6bdf12 (documents and a refactor of the comparison pages' code after 3fe12a7), printed the same figures, caught the same three faults and took 19.3 minutes and 6866 CPU-seconds. A third, of 918df07 (a refactor of the ring-loads page's code after f6bdf12), printed the same figures again, caught the three faults and took 21.6 minutes and 7719 CPU-seconds on a busier machine, with the loop bench at 2491 and the detector bench at 937 past the plan's shares of 2400 and 900 (pending as loop_cpu_budget and detector_cpu_budget). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ring decks of the model and loop benches and the loop bench's characterisation decks now put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (doc/failures.rst, doc/ring_loads.rst); the dco, power, preset and transistor decks keep them. Before that cut, three clean-clone runs of the same benches printed 9486 (3e15f00), 11,266 (20f38b5) and 11,975 (31f9b88) CPU-seconds in 24.3, 30.2 and 30.8 minutes with the same figures, the spread being the machine's load; a clean-clone run of b8df4e3, with the ring decks cut alone, took 19.2 minutes and 7527 CPU-seconds without the model-row fault. The loop bench's tt figures moved with the characterisation's pins form (the calibration gives fine 427 for 428), and the model's mirror pole with the ring deck's (1.57 ns for 1.88 at tt, doc/failures.rst).
+The figures below come from the clean-clone sign-off run of commit 3fe12a7 on 2026-12-22, on the schematic, which took 19.4 minutes on 8 cores and 7062 CPU-seconds and ended SIGNOFF OPEN.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -49,7 +47,7 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 25 | 24, 27 | 25, 25 |  |  |
 | loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 21, 24 | 25, 25 | 25, 24 |  |  |
 | loop.settle_error_pct, model against settling run, worse step | 4.00 | 7.41 | 4.00 | at most 20 | met (model_agreement) |
-| power.total_mw: the analog side on transistors at the calibrated presets, plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.08 |  |  | at most 20 | met |
+| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.08 |  |  | at most 20 | met |
 | power.analog_mw, logic_mw | 8.149, 3.932 |  |  |  |  |
 | power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 19, 428, 21 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
@@ -57,14 +55,18 @@ Unless a row says otherwise, the figures come from one `signoff run signoff/buga
 | model.lock_us (model bench) | 29.93 | 29.93 | 29.93 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
 | model.ramp_phase_ps | 29.9 | 32.4 | 41.6 | at most 150 | met |
-| model.kp_step_ps | 8.24 | 9.32 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch; pending as kp_step_reading) |
+| model.kp_step_ps | 8.24 | 9.32 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch, pending as kp_step_reading) |
 | model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.4, 57.2 | 15.5, 63.0 | 14.1, 51.2 | gain windows wait 64 | met (64 at ss only just) |
 | model.mirror_tau_ns (one-cell step in the ring deck) | 1.57 | 1.67 | 1.42 |  |  |
 | model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
 | model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
-| monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact; 0.0001 is the 0.9 GHz clock's rounded period) |
+| monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact, and 0.0001 is the 0.9 GHz clock's rounded period) |
 
-The loop bench also ran at N = 8 and N = 9 at tt, by hand through `signoff sim` with BUGALO_RATIO set (as `make loop N=8` does), on the schematic, N = 9 on commit 7228cec. It locked at both, with these figures:
+No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+
+The preset is within 0.039 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
+
+The loop bench also ran at N = 8 and N = 9 at tt by hand, through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic (N = 9 on commit 7228cec). It locked at both, with these figures:
 
 | figure | tt, N = 8 | tt, N = 9 |
 |---|---|---|
@@ -77,23 +79,24 @@ The loop bench also ran at N = 8 and N = 9 at tt, by hand through `signoff sim` 
 | loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 | 23, 25 and 22, 26 |
 | loop.settle_error_pct | 4.00 | 4.35 |
 
-The preset is within 0.039 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
-
+Every clean-clone run, with its cost, is listed in doc/runs.rst.
 
 ## The loop bench
 
-A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start: the d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run; BUGALO_RATIO sets it for a hand run.
+A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start. The d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run, and BUGALO_RATIO sets it for a hand run.
 
 The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size, and with one kit driver of the same size where the deck has kit drivers. Cells stay on their own only where their lines move on their own. The grouped and full dco decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff, and the grouped transistor run agrees with the full one within 0.0014 % in preset frequency and 1.7 µV at every corner (`make equivalence`, doc/equivalence.rst, full runs on commit 71a20fb and grouped transistor runs on 6250a35, schematic). Its first five fb edges miss the run's own 0.5 ps bound at tt and ff by up to 0.44 ps (pending as equivalence_transistor_corners). A group's kit driver is the kit inverter's devices with m on each device line, because ngspice leaves a kit cell instanced with m at one cell's strength (doc/failures.rst).
+
+The ring decks of the model and loop benches and the loop bench's characterisation decks put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks, which `make ring-loads` compares with the blocks themselves (doc/ring_loads.rst). The dco, power, preset and transistor decks keep the two blocks.
 
 | run | what runs | figures |
 |---|---|---|
 | characterisation | the grouped dco deck in its pins form (every block but the divider and the prescaler, whose ck pins are one 85 fF capacitor, with fb held low and the lines from sources): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
-| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels; the deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
+| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels. The deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
 | blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
-| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench; the reference 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench. The reference is 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
 | model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
 The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
@@ -104,7 +107,7 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 
 | command | what it does |
 |---|---|
-| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png (about 15 minutes); `make loop N=8` runs it at N = 8 |
+| `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png in about 15 minutes. `make loop N=8` runs it at N = 8 |
 | `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
 | `make ring-loads` | runs the ring decks and the dco deck with the divider and prescaler on ck and with their pins' charge in their place, at every corner (the ring decks at the model's three temperatures and six codes, with the mirror step), and writes doc/ring_loads.rst, misses too (about 45 minutes at two runs at a time, 16 at five with `python -m bugalo.ring_loads --workers 5`) |
 | `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
@@ -116,21 +119,21 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3fe12a7 named under Results, on 8 cores, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3fe12a7 named under Results, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
 | loop | the runs above | tt, ss, ff | 763, 697, 788 | 6.2 to 8.1 min | 2247 | 2400 |
 | model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 318, 289, 300 | 3.2 min at ff, 7.7 and 8.8 at ss and tt while it waited for claims | 907 | 1800 |
 | dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 220, 205, 232 | 2.1 to 2.9 min | 656 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer; each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 273, 249, 302 | 7 to 12 CPU-s and 0.1 to 1.2 min a sample | 824 | 900 |
+| detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 273, 249, 302 | 7 to 12 CPU-s and 0.1 to 1.2 min a sample | 824 | 900 |
 | power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 351 | 8.9 min | 351 | 400 |
 | logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 49 | 1.0 min, once | 49 | 120 |
 | faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 48, 651, 746 | 5.6 min for the three | 1445 | 2200 |
 | monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 203, 188, 192 | 1.5 min at ff, 6.9 and 6.5 at ss and tt while it waited for claims | 583 | 900 |
 | total |  |  |  |  | 7062 | 10,000 |
 
-Before the ck-pins cut the run of 3e15f00 printed loop 1232, 1193, 1292; model 895, 830, 968; dco 224, 207, 230; detector 266, 258, 307; monitor 177, 173, 177; power 328; logic 51; faults 45 and 633 (9486 in all, without the model-row fault), and the runs of 20f38b5 and 31f9b88 printed 11,266 and 11,975 with the same figures, every bench about a quarter higher on a loaded machine. The cut takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault. The same quarter on this run would give about 8900. The dco bench still misses its share (656 against 600, pending as dco_cpu_budget), and the run of 918df07 put the loop and detector benches past theirs. The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. The settling and calibration runs sum the array's code from its row and column lines instead of bridging each cell (doc/failures.rst). Each ngspice run holds one core and its memory claim, so no more runs than cores share the machine (doc/failures.rst). `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+The dco bench misses its share (pending as dco_cpu_budget). The loop and detector benches kept theirs in this run but passed them in the later run of 918df07 on a busier machine (pending as loop_cpu_budget and detector_cpu_budget, doc/runs.rst). The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
@@ -144,11 +147,11 @@ These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
-| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35); 6558 CPU-seconds; the transistor run's fb edges miss the 0.5 ps bound at tt and ff |
-| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst, on the schematic: ring decks and mirror steps run with the code of b8df4e3 (five runs at a time, 12.7 minutes), the dco decks added with the code of 3fe12a7 (3.1 minutes), the page last written by the code of 918df07 from those records. Ring decks: pins 0.0001 to 0.0105 % fast of blocks read over whole prescaler patterns (bound 0.02 %), sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff; mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). dco decks: within 0.0003 to 0.006 % and 2.2 µV. 730 CPU-seconds for the 63 pins decks against 4385 |
+| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35), 6558 CPU-seconds. The transistor run's fb edges miss the 0.5 ps bound at tt and ff |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst, on the schematic. The ring decks and mirror steps ran with the code of b8df4e3 (five runs at a time, 12.7 minutes) and the dco decks with that of 3fe12a7 (3.1 minutes), and the code of 918df07 last wrote the page from those records. In the ring decks the pins form runs 0.0001 to 0.0105 % fast of the blocks form read over whole prescaler patterns (bound 0.02 %), with the sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff, and the mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). The dco decks agree within 0.0003 to 0.006 % and 2.2 µV. The 63 pins decks took 730 CPU-seconds against 4385 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
-| benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | tt, ss, ff and ff at 105 °C, 1.71 V: no failure; parked inner nodes within 5 mV of their rails (the ports were not read in those runs; make crossings reads them, within 5.3 mV at the four crossings) |
-| benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | tt: dump within 41 mV of iband, diode source-gate voltage 1.41 V at the top code |
+| benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | No failure at tt, ss, ff and ff at 105 °C, 1.71 V, and parked inner nodes within 5 mV of their rails. The ports were not read in those runs, and make crossings reads them within 5.3 mV at the four crossings |
+| benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | At tt the dump is within 41 mV of iband, and the diode's source-gate voltage is 1.41 V at the top code |
 
 The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
