@@ -29,7 +29,7 @@ BRIDGE = "rise_delay=10p fall_delay=10p"
 # count needs every ck edge to clock the prescaler, not the 0.1 % of frequency
 # that sets a ring deck's 12.5 ps. At 25 steps a cycle the 1.0 GHz run at tt
 # gave the same counts as at 50 and wrap offsets within 5 ps, for 69 % of
-# the CPU time (doc/failures.rst)
+# the CPU time (commit b84c901)
 STEPS_PER_CYCLE = 25
 
 # ck from the ring near 1.0 GHz at tt rises in about 150 ps and falls in about

@@ -295,3 +295,53 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - A correct loop fails the gate, and the budget cannot be met by grouping alone
      - The transistor run starts with the reference 100 ps early of release, at least eight proportional steps plus the detector's offset from the flip point (the bench fails otherwise), and the gate is 1.5 of its own steps beyond the drift. Each bench prints cpu_s.
      - loop.transistor_margin_steps at every corner in the sign-off run (4.4 at tt and 5.1 at ff in hand runs). The README's bench table gives the run's CPU-seconds by bench.
+   * - 48
+     - tests/test_benches.py asked for a positive CPU time from a one-line op deck. ngspice finishes it in 4 ms on a fast machine, so the record read 0.00 and pytest failed a clean clone there three times in a row.
+     - No landing passes CI on such a machine
+     - Tests check a cost record's presence, form and counts, never that a time is positive or under a bound. The one remaining CPU check is a lower bound on a child that burns 0.6 CPU-seconds by construction.
+     - tests/test_benches.py test_run_returns_figures and test_cpu_seconds_count_a_waited_child, run in pytest on every clean clone.
+   * - 49
+     - clk_out carries the pattern of the TSPC loads on ck. At the tt preset with the code fixed, clk_out's period moved 0.02 ps rms with the prescaler and divider stopped, 1.5 ps with the prescaler running and 2.3 ps (5.8 ps of TIE) with both. The settling run's oscillator has no such pattern, so loop.tie_pp_ps left it out, and fb carried a 12.5 MHz tone.
+     - TIE understated by up to 10 ps, and a tone on the detector's input
+     - One tap buffer from the level restorer for each clock load (clock_buffer, divider, prescaler).
+     - Not fixed yet. Planned: loop.fixed_code_tie_ps from the preset run at every corner, at most 1 ps, added into loop.tie_pp_ps.
+   * - 50
+     - loop.transistor_model_error_ps is printed but gates nothing. It reads 3 to 9 ps on a correct run and 118 ps on a run whose decision was inverted in the transistor deck alone.
+     - A model that no longer predicts the transistor loop goes unseen
+     - The loop bench fails when the model's correction stands more than two proportional steps from the transistor run's.
+     - Not fixed yet. Planned: the inverted-decision run's figure and a test on a synthetic trace.
+   * - 51
+     - The settling run's first fb edge sits 0.5 to 0.9 ns from the transistor run's (-355 against +293 ps at tt), because its oscillator starts from time zero.
+     - The two runs that stand in for the closed loop start from different errors
+     - The settling oscillator's start is delayed so its first fb edge falls where the transistor run's did.
+     - Not fixed yet (pending as settling_first_edge). Planned: both first-edge figures within 20 ps at each corner.
+   * - 52
+     - In lock the inner limit-cycle states sit near 5 ps, and the integral's sub-LSB residue slides them across zero. A plain loop model of this plan gave a unity-gain frequency of 8.6 to 10.7 MHz with the one-cycle path.
+     - loop_bandwidth can miss at a corner
+     - The figure is printed at every corner with that corner's noise and over a sweep of the noise's scale from 0.5 to 2 times. The design knob is the proportional path's effective delay between one and two cycles, chosen with loop_bandwidth and tie_limit_cycle together.
+     - Not fixed yet (loop_bandwidth is pending). Planned: model.bandwidth_mhz at tt, ss and ff with the sweep in the bench's log.
+   * - 53
+     - A gate on the model's absolute phase against the transistor run's fails a correct loop when the two tables differ by the 0.02 % that the decks may, which is 20 ps over ten cycles.
+     - A correct design fails CI at a corner
+     - Corrections are compared, each trace less its own open-loop line from its own preset frequency, over the cycles before the transistor run's first decision flip.
+     - Not fixed yet. Planned: loop.transistor_model_error_ps at each corner and a test with a synthetic trace.
+   * - 54
+     - Before release the transistor run's divider is held in reset and its 35 cycles hold less than one divider-and-prescaler pattern (80 DCO cycles at N = 10).
+     - The fixed-code TIE would miss the divider's share
+     - clk_out's fixed-code TIE is read on the preset run with the divider dividing by N and the prescaler running, over two whole patterns, detrended by the fitted period.
+     - Not fixed yet. Planned: loop.fixed_code_tie_ps at each corner.
+   * - 55
+     - The noise method has no budget line. Kicks read over a few cycles each at three corners, and sixteen separate .noise processes each paying the kit's load, could cost 700 to 1800 CPU-seconds against the model bench's remaining 900.
+     - The 10,000 CPU-second budget is missed when the noise lands
+     - One impulse-sensitivity transient a corner with the kicks interleaved over the ring nodes, and every .noise point in one ngspice process stepped with alter, their cost printed and held within the model bench's 1800.
+     - Not fixed yet. Planned: the model bench's printed CPU-seconds.
+   * - 56
+     - Each bench's minutes is a time-out, and the same clean-clone run took 10 minutes on one machine and 19 to 22 on another, with claims waiting on a loaded one.
+     - CI fails on a slower machine by a time-out
+     - Each bench's minutes is at least three times its slowest recorded wall time, with that run named beside it in signoff/bugalo.toml.
+     - The comments beside each minutes value in signoff/bugalo.toml, and the README's bench table.
+   * - 57
+     - A deck run by hand missed the kit's compatibility mode: the grouped dco deck at the tt preset ran 0.4926 GHz instead of 1.0000 GHz with only num_threads set. spice.run's own start-up file hid signoff's and left out ng_nomodcheck, so ngspice clamped A2 to 1 in over a hundred ff device instances and the ff preset deck moved 0.006 %.
+     - A designer rerunning a bench by hand reads half the frequency, and every ff figure sat on clamped models
+     - One .spiceinit with the kit's settings (ngbehavior=hsa, ng_nomodcheck) and signoff's (num_threads=1, norefvalue, numdgt=10), committed at the root and in benches/, and written into every run folder by spice.run from the same list. The README says a hand run needs it.
+     - tests/test_benches.py runs benches/clock_buffer.sp by hand from benches/ and checks its delay, and checks that both committed files and every run folder hold the same lines. The ff figures in the README come from the first clean-clone run with these settings.

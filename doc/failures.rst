@@ -198,6 +198,9 @@ Grouped kit drivers at one inverter's strength
 Sign-off run past its time-outs on a slower machine
    The clean-clone run of cfb7b48 took 50 minutes and ended SIGNOFF FAIL, with three benches past their time-outs. Cause: a machine 1.5 to 1.7 times slower, and 525 bridges in the settling and calibration runs. Fix: those runs bridge 72 row and column lines (722 to 103 and 177 to 15 CPU-seconds), the monitor bench takes 25 steps a cycle (73 against 107), and the ck-pins cut followed (doc/runs.rst).
 
+A second d_cosim instance crashes ngspice
+   To count the array in the settling run, a counter was first put in a second d_cosim instance. ngspice 45 stopped at its start with signal 11 after "Duplicate value 1 in cm_irreversible()". Cause: ngspice 45 does not take two d_cosim instances in one deck. Fix: each deck holds one d_cosim instance, and the array is summed from its row and column lines in B sources (b84c901).
+
 Convergence run
 ---------------
 
