@@ -115,6 +115,8 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 
 `.ci/run` runs the last command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
+A plain deck in benches/ runs by hand from its own folder, for example `cd benches && ngspice -b clock_buffer.sp`. Such a run needs the committed .spiceinit there (or the one at the root, for a deck run from the root), which sets the kit's compatibility mode and model checks (`ngbehavior=hsa`, `ng_nomodcheck`) and one thread, as signoff does. Without hsa the grouped dco deck at the tt preset runs at half its frequency, and without ng_nomodcheck ngspice clamps a model parameter of over a hundred ff devices. The bench scripts write the same lines into every run folder.
+
 Every ngspice run claims memory and one core in a file under the system's temporary folder, and waits while the machine's other runs hold too much memory or every core (the core count is the process's CPU affinity, or BUGALO_CORES). Each claim is the measured peak of its deck kind plus 10 % (0.6 GB for the grouped analog side, 2.6 GB for a full dco deck and 3.35 GB for a full transistor run), counted against the machine's memory less 3 GB.
 
 ## Benches
