@@ -233,6 +233,33 @@ def tie_pp(edges_out, window):
     return float(residual.max() - residual.min())
 
 
+def pattern_tie_pp(rising_edges, start, cycles):
+    """Peak-to-peak TIE over the first `cycles` whole cycles from start, detrended by their fitted period.
+
+    A fixed code with the divider and prescaler running repeats its period
+    pattern every lcm(N, 16) cycles, so the window is given in cycles.
+    """
+    rising = np.asarray(rising_edges, dtype=float)
+    if cycles < 2 or int(cycles) != cycles:
+        raise ValueError(f"pattern_tie_pp: {cycles} is not a whole number of cycles above one")
+    if np.any(np.diff(rising) <= 0):
+        raise ValueError("pattern_tie_pp: edge times must increase")
+    used = rising[rising >= start][:int(cycles) + 1]
+    if used.size < cycles + 1:
+        raise ValueError(f"pattern_tie_pp: {max(used.size - 1, 0)} cycles after {start}, need {int(cycles)}")
+    return tie_pp(used, (used[0], used[-1]))
+
+
+def period_spread(rising_edges):
+    """Rms and extremes of the single periods between consecutive rising edges."""
+    periods = np.diff(np.asarray(rising_edges, dtype=float))
+    if periods.size < 2:
+        raise ValueError("period_spread: need at least three rising edges")
+    if np.any(periods <= 0):
+        raise ValueError("period_spread: edge times must increase")
+    return {"rms": float(np.std(periods)), "low": float(periods.min()), "high": float(periods.max())}
+
+
 def settle_time(error, step_index, band=20e-12, average=10, final=20):
     """Cycles from step_index to the point where the running mean of the
     error last enters +-band around the final mean.

@@ -15,6 +15,8 @@ from bugalo.measure import (
     frequency_error_pct,
     lock_cycles,
     mean_frequency,
+    pattern_tie_pp,
+    period_spread,
     phase_error,
     read_wrdata,
     settle_error_pct,
@@ -259,6 +261,66 @@ def test_tie_pp_rejects_sparse_window():
         tie_pp(clock, (10.5 * NS, 12.5 * NS))
     with pytest.raises(ValueError):
         tie_pp(clock, (20 * NS, 10 * NS))
+
+
+# pattern_tie_pp
+
+def triangle_clock(step, cycles=64, period=1.0 * NS, start=3 * NS):
+    """Edges whose periods run step long for 8 cycles and step short for 8, a TIE of 8 steps peak to peak."""
+    periods = period + step * np.where(np.arange(cycles) % 16 < 8, 1.0, -1.0)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_pattern_tie_pp_of_a_triangle_pattern():
+    clock = triangle_clock(0.25 * PS)
+    assert pattern_tie_pp(clock, clock[0], 32) == pytest.approx(2.0 * PS, rel=1e-6)
+    assert pattern_tie_pp(triangle_clock(-0.5 * PS), 0.0, 32) == pytest.approx(4.0 * PS, rel=1e-6)
+
+
+def test_pattern_tie_pp_takes_exactly_the_cycles_from_start():
+    clock = triangle_clock(0.25 * PS)
+    late = clock.copy()
+    late[34:] += 50 * PS
+    early = np.concatenate([[clock[0] - 7 * NS], clock])
+    assert pattern_tie_pp(late, clock[0], 32) == pytest.approx(2.0 * PS, rel=1e-6)
+    assert pattern_tie_pp(early, clock[0], 32) == pytest.approx(2.0 * PS, rel=1e-6)
+    assert pattern_tie_pp(late, clock[0], 34) > 20 * PS
+
+
+def test_pattern_tie_pp_detrends_the_mean_period():
+    slow = triangle_clock(0.25 * PS, period=1.003 * NS)
+    assert pattern_tie_pp(slow, slow[0], 32) == pytest.approx(2.0 * PS, rel=1e-6)
+
+
+def test_pattern_tie_pp_rejects_a_short_or_garbled_record():
+    clock = triangle_clock(0.25 * PS, cycles=20)
+    with pytest.raises(ValueError):
+        pattern_tie_pp(clock, clock[0], 32)
+    with pytest.raises(ValueError):
+        pattern_tie_pp(clock[::-1], clock[0], 16)
+    with pytest.raises(ValueError):
+        pattern_tie_pp(clock, clock[0], 12.5)
+    with pytest.raises(ValueError):
+        pattern_tie_pp(clock, clock[-1] + NS, 2)
+
+
+# period_spread
+
+@pytest.mark.parametrize("first", [1.0, 1.2])
+def test_period_spread_of_alternating_periods(first):
+    second = 2.2 - first
+    periods = np.tile([first, second], 10) * NS
+    spread = period_spread(np.concatenate([[0.0], np.cumsum(periods)]))
+    assert spread["rms"] == pytest.approx(0.1 * NS, rel=1e-9)
+    assert spread["low"] == pytest.approx(1.0 * NS, rel=1e-9)
+    assert spread["high"] == pytest.approx(1.2 * NS, rel=1e-9)
+
+
+def test_period_spread_rejects_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        period_spread([0.0, 1.0 * NS])
+    with pytest.raises(ValueError):
+        period_spread([0.0, 2.0 * NS, 1.0 * NS, 3.0 * NS])
 
 
 # settle_time
