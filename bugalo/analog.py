@@ -21,9 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # deck that runs the ring uses this one
 MAX_STEP = "12.5p"
 ENABLE_TIME = 1e-9
-# the prescaler's Johnson counter loads ck in a pattern of 16 cycles, so the
-# ring's period alternates by about 0.3 %; frequencies near the lock point
-# are taken over whole patterns
+# the prescaler's Johnson counter loads its clock tap in a pattern of 16
+# cycles, and a trace of it reaches the ring through the taps' common input,
+# so frequencies near the lock point are taken over whole patterns
 PATTERN = 16
 DCO_VECTORS = ["v(ck)", "v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 
@@ -251,20 +251,27 @@ def grouped_top(groups, top_text=None, name="bugalo_analog", netlist_text=None):
     return grouped_dac(groups, netlist_text) + "\n".join(lines) + "\n"
 
 
-# ck's loads in a deck's pins form: the divider's and prescaler's ck pins as
-# one capacitor, the positive charge that they drew from ck a cycle over the
-# supply at tt, 27 C (make ring-loads, doc/ring_loads.rst)
-CK_PINS = 85e-15
+# dco_core's clock taps: ck to the clock buffer, ck_div to the divider and
+# ck_pre to the prescaler, each with its top-level wire estimate
+TAPS = ("ck", "ck_div", "ck_pre")
+TAP_WIRE = 5e-15
+
+# a deck's pins form puts each block's ck pins on its own tap as one
+# capacitor, the positive charge that they drew a cycle over the supply in
+# the ring deck's blocks form (divider in reset, prescaler running) at tt,
+# 27 C and code 15424 (ring_loads.pins_ff)
+TAP_PINS = {"ck_div": 46.7e-15, "ck_pre": 45.2e-15}
 LOADS = ("blocks", "pins")
-PIN_BLOCKS = ("divider", "prescaler")
+PIN_BLOCKS = {"divider": "ck_div", "prescaler": "ck_pre"}
 
 
 def pins_top(top_text=None, name="bugalo_analog"):
     """The analog top as subcircuit NAME_pins: the divider and the prescaler give way to their ck pins.
 
-    ck carries CK_PINS in their place, fb is held low as the divider holds
-    it in reset, and the prescaler's phases sit at ground. Everything else
-    stays as written, so the result can be grouped with grouped_top.
+    Each tap carries its block's TAP_PINS in its place, fb is held low as the
+    divider holds it in reset, and the prescaler's phases sit at ground.
+    Everything else stays as written, so the result can be grouped with
+    grouped_top.
     """
     if top_text is None:
         top_text = (ROOT / "circuits" / "bugalo_analog.spice").read_text()
@@ -272,9 +279,14 @@ def pins_top(top_text=None, name="bugalo_analog"):
     dropped = [line for line in body if line[0] in "xX" and instance_nodes(line.split())[-1] in PIN_BLOCKS]
     if sorted(instance_nodes(line.split())[-1] for line in dropped) != sorted(PIN_BLOCKS):
         raise ValueError(f"{name} does not hold one divider and one prescaler")
+    for line in dropped:
+        nodes = instance_nodes(line.split())
+        if nodes[0] != PIN_BLOCKS[nodes[-1]]:
+            raise ValueError(f"{name}: the {nodes[-1]} is clocked from {nodes[0]}, not {PIN_BLOCKS[nodes[-1]]}")
     ground = instance_nodes(dropped[0].split())[-2]
     kept = [line for line in body if line not in dropped]
-    kept += [f"cck_pins ck {ground} {CK_PINS * 1e15:g}f", f"vfb_pins fb {ground} 0"]
+    kept += [f"c{tap}_pins {tap} {ground} {capacitance * 1e15:g}f" for tap, capacitance in TAP_PINS.items()]
+    kept += [f"vfb_pins fb {ground} 0"]
     kept += [f"v{node}_pins {node} {ground} 0" for node in node_list("ph", 8).split()]
     return "\n".join([f".subckt {name}_pins " + " ".join(ports)] + kept + [f".ends {name}_pins"]) + "\n"
 
@@ -363,20 +375,25 @@ def schedule_groups(band, fine, step=None, schedule=()):
     return array_groups([tuple(level[f"cell{index}"] for level in levels) for index in range(CELLS)])
 
 
-def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None):
+def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None, release=None):
     """Codes with bias and prescaler on and divider in reset, and the ring started by an edge.
 
     The code lines come straight from sources, which at DC gives the levels
     of the kit drivers in the loop deck at a fraction of the cost. step is
     one (band, fine, time) change; schedule is a list of (time, band, fine).
-    With groups, each group's line takes one source.
+    With groups, each group's line takes one source. With release, div_rst
+    falls at that time and the divider divides by ratio from then on.
     """
     times, levels = code_changes(band, fine, ratio, step, schedule)
     if groups is not None:
         levels = [grouped_levels(level, groups) for level in levels]
     lines = []
+    if release is not None:
+        if release <= ENABLE_TIME:
+            raise ValueError(f"the divider's release at {release * 1e9:.3f} ns comes before the ring's enable")
+        lines.append(f"vdiv_rst div_rst 0 pwl(0 {{vdd}} {release * 1e9:.3f}n {{vdd}} {release * 1e9 + 0.05:.3f}n 0)")
     for node in levels[0]:
-        if node == "dco_en":
+        if node == "dco_en" or (node == "div_rst" and release is not None):
             continue
         if all(level[node] == levels[0][node] for level in levels):
             lines.append(f"v{node} {node} 0 {{vdd*{levels[0][node]}}}")
@@ -393,25 +410,29 @@ def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None):
 
 
 def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=(), grouped=True,
-             loads="blocks"):
+             loads="blocks", ratio=10, release=None, vectors=DCO_VECTORS):
     """The dco characterisation deck; grouped=False keeps every array cell on its own line.
 
-    loads="pins" puts the divider's and prescaler's ck pins in their place (pins_top).
+    loads="pins" puts the divider's and prescaler's ck pins on their taps
+    (pins_top). With release (blocks only), the divider divides by ratio
+    from that time on (static_drive). ck.dat holds vectors.
     """
+    if release is not None and loads != "blocks":
+        raise ValueError("only the blocks form has a divider to release")
     stop_ns = settle_ns + window_ns
     groups = schedule_groups(band, fine, step, schedule) if grouped else None
     lines = preamble(f"dco characterisation band {band} fine {fine}")
-    lines += static_drive(band, fine, step=step, schedule=schedule, groups=groups)
+    lines += static_drive(band, fine, ratio, step=step, schedule=schedule, groups=groups, release=release)
     lines += analog_top(driven=["dco_en"], groups=groups, loads=loads)
     lines += [
-        ".save " + " ".join(DCO_VECTORS),
+        ".save " + " ".join(vectors),
         f".tran {max_step} {stop_ns}n 0 {max_step}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        "wrdata ck.dat " + " ".join(DCO_VECTORS),
+        "wrdata ck.dat " + " ".join(vectors),
         ".endc",
         ".end",
     ]

@@ -428,7 +428,7 @@ def check_dac(crossing, paths, folder):
 
 
 def check_ring(crossing, paths, folder, label, code, reference):
-    # ck's swing and duty are read here, so ck keeps the divider and prescaler
+    # ck's swing and duty are read here, so the taps keep the divider and prescaler
     text = model_benches.ring_deck(code, reference, settle_ns=RING_SETTLE * 1e9, window_ns=RING_WINDOW * 1e9,
                                    header=paths["header"], loads="blocks")
     data = run_record(text, folder / f"ring_{code}", f"ring_{code}", "ck.dat", ["v(ck)"])

@@ -43,16 +43,15 @@ def sink_lines(code, reference_current):
     ]
 
 
-# ck's loads in a ring deck. "blocks" are the divider (held in reset) and the
-# prescaler with a kit inverter on each phase, as in the analog top; "pins"
-# puts their ck pins' charge in their place, CK_PINS, the positive charge that
-# they drew from ck a cycle over the supply in the blocks form at tt, 27 C and
-# code 15424. The ring's frequency follows ck's load only through the output
-# stage's feedback, and the pins form runs a ring deck in about a fifth of the
-# CPU-seconds; the two forms at every corner, temperature and code are on the
-# page that `make ring-loads` writes (bugalo/ring_loads.py).
+# the clock taps' loads in a ring deck. "blocks" are the divider (held in
+# reset) on ck_div and the prescaler with a kit inverter on each phase on
+# ck_pre, as in the analog top; "pins" puts each block's ck pins' charge on its
+# own tap (analog.TAP_PINS). The ring's frequency follows the taps' loads only
+# through the output stages' feedback, and the pins form runs a ring deck in
+# about a fifth of the CPU-seconds; the two forms at every corner, temperature
+# and code are on the page that `make ring-loads` writes (bugalo/ring_loads.py).
 LOADS = analog.LOADS
-CK_PINS = analog.CK_PINS
+TAP_PINS = analog.TAP_PINS
 
 
 def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None,
@@ -62,8 +61,9 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
     With step_ns, dco_core's own first array cell (fine6) turns on at that
     time through a kit inverter, a one-cell step on the real cell and dump path.
     With probe (blocks only), the divider's and prescaler's ck pins hang from
-    ck through an ammeter, vck_pins, which ck.dat records. The means are taken
-    from settle over means_ns, the whole window unless given.
+    their taps through ammeters, vck_div_pins and vck_pre_pins, which ck.dat
+    records. The means are taken from settle over means_ns, the whole window
+    unless given.
     """
     if loads not in LOADS:
         raise ValueError(f"ring deck loads {loads!r} are not one of {LOADS}")
@@ -92,23 +92,22 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
               f"xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en {analog.KIT_INVERTER}"]
     lines += [
         "xbias bias_en nbias vpwr 0 bias",
-        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
+        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en " + " ".join(analog.TAPS)
+        + " vpwr 0 dco_core",
         "xclock_buffer ck clk_out vpwr 0 clock_buffer",
         "clink clk_out 0 0.5p",
     ]
     if loads == "blocks":
-        pins = "ck_pins" if probe else "ck"
+        pins = {tap: f"{tap}_pins" if probe else tap for tap in TAP_PINS}
         if probe:
-            lines.append("vck_pins ck ck_pins 0")
-        lines += [f"xdivider {pins} div_rst n0 n1 fb vpwr 0 divider",
-                  f"xprescaler {pins} presc_en " + " ".join(PRESCALER_OUTPUTS) + " vpwr 0 prescaler"]
+            lines += [f"v{tap}_pins {tap} {tap}_pins 0" for tap in TAP_PINS]
+        lines += [f"xdivider {pins['ck_div']} div_rst n0 n1 fb vpwr 0 divider",
+                  f"xprescaler {pins['ck_pre']} presc_en " + " ".join(PRESCALER_OUTPUTS) + " vpwr 0 prescaler"]
         lines += [f"xin_{node} {node} 0 0 vpwr vpwr {node}_cell {analog.KIT_INVERTER}" for node in PRESCALER_OUTPUTS]
     else:
-        lines.append(f"cck_pins ck 0 {CK_PINS * 1e15:g}f")
-    lines += [
-        "* wire estimates, top level and the dac array's own on iband",
-        "cw_ck ck 0 15f",
-    ]
+        lines += [f"c{tap}_pins {tap} 0 {capacitance * 1e15:g}f" for tap, capacitance in TAP_PINS.items()]
+    lines += ["* wire estimates, top level and the dac array's own on iband"]
+    lines += [f"cw_{tap} {tap} 0 {analog.TAP_WIRE * 1e15:g}f" for tap in analog.TAPS]
     if loads == "blocks":
         lines.append("cw_fb fb 0 5f")
     lines += [
@@ -117,7 +116,7 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
         "cw_dac_nbias nbias 0 200f",
     ]
     lines += sink_lines(code, reference_current)
-    recorded = "v(ck) i(vck_pins)" if probe else "v(ck)"
+    recorded = "v(ck) " + " ".join(f"i(v{tap}_pins)" for tap in TAP_PINS) if probe else "v(ck)"
     lines += [
         f".save {recorded} i(vsink) v(iband) v(nbias)",
         f".tran {analog.MAX_STEP} {stop_ns}n 0 {analog.MAX_STEP}",
@@ -206,7 +205,8 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None, grouped=True):
     else:
         lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
+        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en " + " ".join(analog.TAPS)
+        + " vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
         "cw_iband iband 0 20f",
@@ -415,7 +415,8 @@ def dac_step_deck(supply, start=DAC_STEP_START, steps=DAC_STEPS, stop=DAC_STEP_S
     else:
         lines.append("xband_dac " + analog.node_list("cell", analog.CELLS) + " nbias dac_iband vpwr 0 band_dac")
     lines += [
-        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en ck vpwr 0 dco_core",
+        "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en " + " ".join(analog.TAPS)
+        + " vpwr 0 dco_core",
         "* zero-volt ammeter between the dac and the control mirror",
         "vdac iband dac_iband 0",
         "cw_iband iband 0 20f",
@@ -812,7 +813,7 @@ def divider_deck(ratio, header=None, phases=RELEASE_PHASES):
         "vref ref 0 0",
         "xdetector ref fb dec vpwr 0 detector",
         "* wire estimates, top level",
-        "cw_ck ck 0 15f",
+        f"cw_ck ck 0 {analog.TAP_WIRE * 1e15:g}f",
         "cw_fb fb 0 5f",
         ".save v(ck) v(div_rst) v(fb)",
         f".tran {step} {stop * 1e9:.3f}n 0 {step}",

@@ -32,8 +32,10 @@ BRIDGE = "rise_delay=10p fall_delay=10p"
 # the CPU time (doc/failures.rst)
 STEPS_PER_CYCLE = 25
 
-# ck from the ring near 1.0 GHz at tt rises in about 150 ps and falls in about
-# 100 ps (20 to 80 %, dco deck), so the clean clock has the same ramps
+# the clean clock keeps the ramps of the ring's shared ck near 1.0 GHz at tt,
+# about 150 ps rising and 100 ps falling (20 to 80 %, dco deck), with which
+# RATES' delays were set. The prescaler's own tap, ck_pre, now rises in 89 ps
+# and falls in 62 ps there, so the clean clock is the slower of the two
 CLOCK_RISE = 150e-12 / 0.6
 CLOCK_FALL = 100e-12 / 0.6
 CLOCK_IMPEDANCE = 50

@@ -91,14 +91,16 @@ xband_dac cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cel
 + nbias iband supply ground band_dac
 xdco_core fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
-+ iband nbias dco_en ck supply ground dco_core
-xdivider ck div_rst n0 n1 fb supply ground divider
-xprescaler ck presc_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 supply ground prescaler
++ iband nbias dco_en ck ck_div ck_pre supply ground dco_core
+xdivider ck_div div_rst n0 n1 fb supply ground divider
+xprescaler ck_pre presc_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 supply ground prescaler
 xclock_buffer ck clk_out supply ground clock_buffer
 xdetector ref fb dec supply ground detector
 
 * wire estimates
-cw_ck ck ground 15f
+cw_ck ck ground 5f
+cw_ck_div ck_div ground 5f
+cw_ck_pre ck_pre ground 5f
 cw_fb fb ground 5f
 cw_iband iband ground 20f
 .ends bugalo_analog

@@ -1,6 +1,6 @@
 .subckt clock_buffer ck out vdd vss
 
-* first stage, gate width of one inv_2 because ck also drives the divider and prescaler
+* first stage, gate width of one inv_2, which keeps dco_core's ck tap small
 Xn1 stage1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 Xp1 stage1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 

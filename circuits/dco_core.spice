@@ -1,5 +1,5 @@
 .subckt dco_core fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
-+ fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 iband nbias en ck vdd vss
++ fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 iband nbias en ck ck_div ck_pre vdd vss
 
 * fine dac binary cells
 * current-steering cells as in band_dac, with a dump regulator of their own
@@ -173,12 +173,35 @@ Xfeedp restore_in en_b restore_out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1
 * parks the input high while disabled, so ck rests low and no current flows
 Xpark restore_in en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output buffer
-* last stage sized for about 40 fF of wire and three inv_2 inputs
-Xbuf1p ck_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbuf1n ck_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbuf2p ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbuf2n ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* clock taps
+* one buffer for each clock load, because the tspc divider and prescaler draw
+* a different charge at each edge and put their patterns on every load of a
+* shared node. At the tt preset with both running, clk_out's periods scatter by
+* 0.03 ps rms against 2.2 ps with one shared buffer. The first stages hold
+* restore_out's load to 5.2 um of gate, against 3 um before
+
+* ck to the clock buffer's 3.3 um input, rises in 54 ps and falls in 40 ps (20 to 80 %, tt, 1 ghz)
+* restore_out's edges are slow, so the first stage's ratio sets ck's duty: its
+* 0.9 um pfet gives 53.7 % at tt as the shared buffer did, and 1.05 um took
+* 1.5 points off at ss
+Xckp1 ck_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xckn1 ck_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xckp2 ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xckn2 ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ck_div to the divider's 35 um of clock gates, fanout 4 into the last stage
+* rises in 93 ps and falls in 63 ps, against 157 and 97 ps on the shared ck before
+Xdivp1 ck_div_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+Xdivn1 ck_div_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xdivp2 ck_div ck_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xdivn2 ck_div ck_div_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* ck_pre to the prescaler's 33 um of clock gates, sized as ck_div
+* rises in 89 ps and falls in 62 ps
+Xprep1 ck_pre_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+Xpren1 ck_pre_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xprep2 ck_pre ck_pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpren2 ck_pre ck_pre_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * enable inverter
 Xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -193,4 +216,6 @@ Cw_ring1 ring1 vss 2f
 Cw_ring2 ring2 vss 2f
 Cw_ring3 ring3 vss 3f
 Cw_ck ck vss 2f
+Cw_ck_div ck_div vss 2f
+Cw_ck_pre ck_pre vss 2f
 .ends dco_core

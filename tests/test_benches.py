@@ -237,7 +237,8 @@ def test_pins_top_puts_the_ck_pins_in_place_of_the_divider_and_prescaler():
     assert ports == top_ports
     assert not any(line.split()[-1] in ("divider", "prescaler") for line in body)
     assert [line for line in top_body if line.split()[-1] not in ("divider", "prescaler")] == body[:len(top_body) - 2]
-    assert "cck_pins ck ground 85f" in body and "vfb_pins fb ground 0" in body
+    assert "cck_div_pins ck_div ground 46.7f" in body and "cck_pre_pins ck_pre ground 45.2f" in body
+    assert "vfb_pins fb ground 0" in body and not any(line.split()[1] == "ck" for line in body[len(top_body) - 2:])
     assert [line for line in body if line.startswith("vph")] == [f"vph{index}_pins ph{index} ground 0"
                                                                   for index in range(8)]
 
@@ -247,6 +248,28 @@ def test_pins_top_refuses_a_top_without_both_blocks():
     without = "\n".join(line for line in text.splitlines() if not line.startswith("xprescaler"))
     with pytest.raises(ValueError, match="one divider and one prescaler"):
         analog.pins_top(without)
+
+
+@pytest.mark.parametrize("block, tap", [("xdivider", "ck_div"), ("xprescaler", "ck_pre")])
+def test_pins_top_refuses_a_block_off_its_own_tap(block, tap):
+    text = (analog.ROOT / "circuits" / "bugalo_analog.spice").read_text()
+    moved = "\n".join(line.replace(f"{block} {tap} ", f"{block} ck ") for line in text.splitlines())
+    assert moved != text
+    with pytest.raises(ValueError, match=f"clocked from ck, not {tap}"):
+        analog.pins_top(moved)
+
+
+def test_analog_top_puts_each_clock_load_on_its_own_tap():
+    _, body = analog.read_subcircuit((analog.ROOT / "circuits" / "bugalo_analog.spice").read_text(), "bugalo_analog")
+    ports, _ = analog.read_subcircuit((analog.ROOT / "circuits" / "dco_core.spice").read_text(), "dco_core")
+    assert ports == [f"fine{index}" for index in range(21)] + ["iband", "nbias", "en", "ck", "ck_div", "ck_pre",
+                                                                "vdd", "vss"]
+    clocks = {analog.instance_nodes(line.split())[-1]: analog.instance_nodes(line.split())[0] for line in body
+              if line[0] in "xX" and analog.instance_nodes(line.split())[-1] in ("divider", "prescaler",
+                                                                                "clock_buffer")}
+    assert clocks == {"divider": "ck_div", "prescaler": "ck_pre", "clock_buffer": "ck"}
+    core = next(analog.instance_nodes(line.split()) for line in body if line.startswith("xdco_core"))
+    assert core[24:27] == ["ck", "ck_div", "ck_pre"]
 
 
 def test_dco_deck_pins_form_groups_the_pins_top(netlist):

@@ -104,30 +104,33 @@ def test_ring_deck_pulls_iband_with_kit_devices_only(corner):
     assert any(line.startswith("xout_dco_en dco_en_a") and analog.KIT_INVERTER in line for line in lines)
     for block in ("bias", "dco_core", "clock_buffer"):
         assert any(line.startswith("x") and line.endswith(f" {block}") for line in lines)
-    # the pins form: the divider's and prescaler's ck pins as one capacitor
+    # the pins form: the divider's and prescaler's ck pins as a capacitor on each one's tap
     for block in ("divider", "prescaler", "band_dac"):
         assert not any(line.startswith("x") and line.endswith(f" {block}") for line in lines)
-    assert "cck_pins ck 0 85f" in lines
+    assert "cck_div_pins ck_div 0 46.7f" in lines and "cck_pre_pins ck_pre 0 45.2f" in lines
+    assert ["cw_ck ck 0 5f", "cw_ck_div ck_div 0 5f", "cw_ck_pre ck_pre 0 5f"] == [
+        line for line in lines if line.startswith("cw_ck")]
+    assert any(line.startswith("xdco_core ") and " dco_en ck ck_div ck_pre vpwr 0 dco_core" in line for line in lines)
     assert not any(line.startswith(("vdiv_rst", "vpresc_en", "cw_fb", "xin_ph")) for line in lines)
 
 
 def test_ring_deck_blocks_form_keeps_the_divider_and_prescaler(corner):
     lines = model_benches.ring_deck(14336, 1.9e-6, loads="blocks").splitlines()
-    assert "xdivider ck div_rst n0 n1 fb vpwr 0 divider" in lines
-    assert "xprescaler ck presc_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vpwr 0 prescaler" in lines
+    assert "xdivider ck_div div_rst n0 n1 fb vpwr 0 divider" in lines
+    assert "xprescaler ck_pre presc_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vpwr 0 prescaler" in lines
     assert "vdiv_rst div_rst 0 {vdd}" in lines and "vn1 n1 0 {vdd*1}" in lines and "vn0 n0 0 {vdd*0}" in lines
     assert sum(line.startswith("xin_ph") for line in lines) == 8
-    assert not any(line.startswith("cck_pins") for line in lines)
+    assert not any(line.startswith(("cck_div_pins", "cck_pre_pins")) for line in lines)
     assert "wrdata ck.dat v(ck)" in lines
 
 
 def test_ring_deck_probe_puts_an_ammeter_on_the_blocks_ck_pins(corner):
     lines = model_benches.ring_deck(14336, 1.9e-6, loads="blocks", probe=True).splitlines()
-    assert "vck_pins ck ck_pins 0" in lines
-    assert "xdivider ck_pins div_rst n0 n1 fb vpwr 0 divider" in lines
-    assert any(line.startswith("xprescaler ck_pins presc_en ") for line in lines)
+    assert "vck_div_pins ck_div ck_div_pins 0" in lines and "vck_pre_pins ck_pre ck_pre_pins 0" in lines
+    assert "xdivider ck_div_pins div_rst n0 n1 fb vpwr 0 divider" in lines
+    assert any(line.startswith("xprescaler ck_pre_pins presc_en ") for line in lines)
     assert "xclock_buffer ck clk_out vpwr 0 clock_buffer" in lines
-    assert "wrdata ck.dat v(ck) i(vck_pins)" in lines
+    assert "wrdata ck.dat v(ck) i(vck_div_pins) i(vck_pre_pins)" in lines
 
 
 @pytest.mark.parametrize("loads, probe", [("wires", False), ("pins", True)])

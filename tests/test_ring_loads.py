@@ -49,16 +49,19 @@ def test_pin_charge_needs_two_edges_inside_the_record():
         ring_loads.pin_charge(time, current[:-1], rising)
 
 
-def test_pins_ff_reads_the_ammeter_column(tmp_path):
+@pytest.mark.parametrize("divider, prescaler", [(1.0, 0.5), (0.5, 1.0)])
+def test_pins_ff_reads_each_taps_ammeter_column(tmp_path, divider, prescaler):
     time, current, _ = square(cycles=40)
     phase = np.mod(time, PERIOD)
     voltage = np.where(phase < RISE, SUPPLY * phase / RISE, SUPPLY)
     voltage = np.where(phase >= PERIOD / 2, np.clip(SUPPLY * (1 - (phase - PERIOD / 2) / FALL), 0.0, None), voltage)
     with open(tmp_path / "ck.dat", "w") as handle:
-        handle.write("time v(ck) i(vck_pins)\n")
-        for row in zip(time, voltage, current):
+        handle.write("time v(ck) i(vck_div_pins) i(vck_pre_pins)\n")
+        for row in zip(time, voltage, divider * current, prescaler * current):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    assert ring_loads.pins_ff(tmp_path, 5e-9, SUPPLY) == pytest.approx(CAPACITANCE * 1e15, rel=2e-3)
+    found = ring_loads.pins_ff(tmp_path, 5e-9, SUPPLY)
+    assert found["ck_div"] == pytest.approx(divider * CAPACITANCE * 1e15, rel=2e-3)
+    assert found["ck_pre"] == pytest.approx(prescaler * CAPACITANCE * 1e15, rel=2e-3)
 
 
 def test_pins_ff_fails_without_the_ammeter_or_the_file(tmp_path):
@@ -67,9 +70,13 @@ def test_pins_ff_fails_without_the_ammeter_or_the_file(tmp_path):
     (tmp_path / "ck.dat").write_text("time v(ck)\n0 0\n1e-9 1.8\n")
     with pytest.raises(ValueError):
         ring_loads.pins_ff(tmp_path, 0.0, SUPPLY)
+    (tmp_path / "ck.dat").write_text("time v(ck) i(vck_pins)\n0 0 0\n1e-9 1.8 0\n")
+    with pytest.raises(ValueError):
+        ring_loads.pins_ff(tmp_path, 0.0, SUPPLY)
 
 
-def ring(frequency, current=4.7e-4, nbias=0.6774, iband=0.5647, pins=85.0):
+def ring(frequency, current=4.7e-4, nbias=0.6774, iband=0.5647, pins=None):
+    pins = {"ck_div": 46.7, "ck_pre": 45.2} if pins is None else pins
     return ({"frequency_hz": frequency, "current_a": current, "nbias": nbias, "iband": iband, "pins_ff": pins,
              "period_sd_ps": 0.1},
             {"cpu_s": 1.0, "wall_s": 1.0, "peak_gb": 0.1, "claim_gb": 0.5, "kind": "light"})
@@ -84,7 +91,7 @@ def test_frequency_bound_holds_in_both_orders(blocks, pins, verdict):
     rows, charges, failed = ring_loads.compared(outcomes)
     frequency = next(item for item in rows if item["figure"].startswith("frequency"))
     assert frequency["verdict"] == verdict and not failed
-    assert charges == [("tt, +27 C, code 15424", 85.0)]
+    assert charges == [("tt, +27 C, code 15424", "ck_div", 46.7), ("tt, +27 C, code 15424", "ck_pre", 45.2)]
 
 
 def test_node_bound_in_microvolts():
@@ -93,6 +100,17 @@ def test_node_bound_in_microvolts():
     rows, _, _ = ring_loads.compared(outcomes)
     nbias = next(item for item in rows if item["figure"] == "nbias (V)")
     assert nbias["verdict"] == "miss" and nbias["difference"].startswith("+6")
+
+
+def test_page_gives_each_taps_charge_range():
+    outcomes = {}
+    for code, pins in ((15424, {"ck_div": 46.7, "ck_pre": 44.0}), (24000, {"ck_div": 48.1, "ck_pre": 45.2})):
+        outcomes[(f"+27 C, code {code}", "tt", "blocks")] = ring(1e9, pins=pins)
+        outcomes[(f"+27 C, code {code}", "tt", "pins")] = ring(1e9)
+    text = ring_loads.page(outcomes, 1.0)
+    assert ("The divider's ck pins on ck_div drew 46.7 to 48.1 fF of charge a cycle over the supply across these "
+            "cases (tt, +27 C, code 15424 and tt, +27 C, code 24000 at the ends).") in text
+    assert "The prescaler's ck pins on ck_pre drew 44.0 to 45.2 fF" in text
 
 
 def test_a_failed_deck_is_listed_and_not_compared():
