@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import sys
@@ -46,6 +47,18 @@ HOLD_END = 5e-9
 # at the same time after its own first edge
 RING_SETTLE = 16e-9
 PRESET_STEP = 45e-9
+
+# the fixed-code run holds the preset with the divider dividing by N from
+# its release and the prescaler running, and reads clk_out's TIE over whole
+# patterns of both. 16 ns after the ring's first edge its period still runs
+# 0.3 ps short and takes ten more cycles to settle (hand run at tt), so the
+# window opens 30 ns after that edge. At the ring decks' 12.5 ps step the TIE
+# reads about twice that of a 5 ps run (0.27 against 0.13 ps at tt), so the
+# figure errs high
+FIXED_RELEASE = 8e-9
+FIXED_SETTLE = 30e-9
+FIXED_PATTERNS = 2
+FIXED_VECTORS = ["v(clk_out)", "v(fb)"]
 
 # ck reaches the settling run's divider through a buffer and a gate of 20 and
 # 10 ps, which its fitted delay leaves out
@@ -515,9 +528,11 @@ def near_window(frequency_ghz, cycles=NEAR_CYCLES):
 
 
 # the characterisation's dco decks put the divider's and prescaler's ck pins
-# in their place, which runs each deck in about half the CPU-seconds and the
-# ring 0.0001 to 0.011 % fast of the whole top (make ring-loads,
-# doc/ring_loads.rst); the preset run and the transistor run keep both
+# on their taps in their place, which runs each deck in about a third of the
+# CPU-seconds. With one shared ck the ring ran 0.0001 to 0.011 % fast of the
+# whole top (make ring-loads, doc/ring_loads.rst); with the taps it ran
+# 0.0019 % fast at the tt preset (hand run). The preset run and the
+# transistor run keep both
 CHARACTERISATION_LOADS = "pins"
 
 
@@ -575,6 +590,46 @@ def evaluate_transistor(data_path, supply, release_time, ratio=RATIO):
         "transistor_initial_error_ps": error[0] * 1e12,
         "transistor_correction_ps": measure.correction_ps(error, CORRECTION_CYCLES),
     }, reference_times, error
+
+
+def fixed_code_cycles(ratio):
+    """DCO cycles of the fixed-code window: whole patterns of the divider and the prescaler together."""
+    return FIXED_PATTERNS * math.lcm(ratio, analog.PATTERN)
+
+
+def fixed_code_deck(band, fine, ratio, frequency_ghz):
+    """The dco deck at a code with the divider released, long enough for the window at frequency_ghz."""
+    if frequency_ghz <= 0:
+        raise ValueError(f"a fixed code expected at {frequency_ghz} GHz has no window")
+    # the ring may run 5 % slower than the table's frequency
+    window = 1.05 * fixed_code_cycles(ratio) / (frequency_ghz * 1e9) + 2e-9
+    return analog.dco_deck(band, fine, settle_ns=(analog.ENABLE_TIME + FIXED_SETTLE) * 1e9, window_ns=window * 1e9,
+                           ratio=ratio, release=FIXED_RELEASE, vectors=FIXED_VECTORS)
+
+
+def fixed_code_figures(data, ratio, supply):
+    """clk_out's TIE, period scatter and fb's period spread over the fixed-code window, from its record."""
+    time = data["time"]
+    out = measure.edges(time, data["v(clk_out)"], supply / 2)
+    cycles = fixed_code_cycles(ratio)
+    start = out[0] + FIXED_SETTLE
+    tie = measure.pattern_tie_pp(out, start, cycles)
+    used = out[out >= start][:cycles + 1]
+    fb = measure.edges(time, data["v(fb)"], supply / 2)
+    fb = fb[(fb >= used[0]) & (fb <= used[-1])]
+    counts = measure.counts_between(used, fb)
+    if counts.size == 0 or np.any(counts != ratio):
+        raise ValueError(f"the fixed-code run's fb periods hold {counts.tolist()} DCO cycles, not {ratio}")
+    spread = measure.period_spread(fb)
+    return {"fixed_code_tie_ps": tie * 1e12,
+            "fixed_code_period_rms_ps": measure.period_spread(used)["rms"] * 1e12,
+            "fixed_code_fb_spread_ps": (spread["high"] - spread["low"]) * 1e12}
+
+
+def fixed_code_tie(band, fine, ratio, frequency_ghz, folder):
+    spice.run(fixed_code_deck(band, fine, ratio, frequency_ghz), folder, name="fixed_code")
+    data = measure.read_wrdata(Path(folder) / "ck.dat", FIXED_VECTORS)
+    return fixed_code_figures(data, ratio, analog.supply())
 
 
 def proportional_step(table, band, fine, kp):
@@ -825,7 +880,7 @@ def evaluate_settling(data_path, supply, plus_time, minus_time, release_time):
                "lock_cycles": cycles}
     if cycles >= 3:
         locked = reference_times[before][-cycles:]
-        figures["tie_pp_ps"] = measure.tie_pp(out_edges, (locked[0], locked[-1])) * 1e12
+        figures["settling_tie_pp_ps"] = measure.tie_pp(out_edges, (locked[0], locked[-1])) * 1e12
         figures["phase_mean_ps"] = float(np.mean(error[before][-cycles:]) * 1e12)
 
     plus = int(np.searchsorted(reference_times, plus_time))
@@ -853,6 +908,8 @@ def main():
     print(f"table_ghz = {table.frequency(band, fine):.6f}")
     release_time = REFERENCE_OFFSET + presets["release_cycle"] * REFERENCE_PERIOD
 
+    failures = []
+
     # ten reference cycles on transistors alone, and the model bench's block
     # benches at this corner, beside the rest
     start_cycle = presets["release_cycle"] + TRANSISTOR_START
@@ -870,6 +927,14 @@ def main():
         mirror_tau = preset["tau"]
         print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
         print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")
+
+        # the same code with the divider and prescaler running, for the TIE their patterns leave
+        try:
+            fixed = fixed_code_tie(band, fine, ratio, table.frequency(band, fine), folder / "fixed_code")
+        except (spice.SimulationError, ValueError) as failure:
+            failures.append(f"fixed-code run: {failure}")
+            fixed = {}
+        report({name: value for name, value in fixed.items() if name != "fixed_code_tie_ps"})
 
         # settling run, behavioural oscillator and dividers fitted to the block benches
         parameters, tail = blocks_run.result()
@@ -892,7 +957,14 @@ def main():
         {"reference_us": (reference_times * 1e6).tolist(), "error_ps": (error * 1e12).tolist(),
          "lock_cycles": settling["lock_cycles"], "lock_end": int(np.searchsorted(reference_times, plus_time)),
          "corner": analog.corner_name(), "run": "settling"}))
+    settling_tie = settling.pop("settling_tie_pp_ps", None)
     report(settling)
+
+    # the limit cycle's TIE and the one that the fixed code's patterns add
+    tie = {"settling_tie_pp_ps": settling_tie, "fixed_code_tie_ps": fixed.get("fixed_code_tie_ps")}
+    if None not in tie.values():
+        tie["tie_pp_ps"] = sum(tie.values())
+    report({name: value for name, value in tie.items() if value is not None})
 
     transistor, transistor_times, transistor_error = evaluate_transistor(
         folder / "transistor" / "transistor.dat", supply, release_time, ratio)
@@ -903,8 +975,8 @@ def main():
     report(transistor)
 
     flip = -parameters.detector_offset
-    gate, failures = transistor_gate(transistor_error, transistor["preset_error_pct"],
-                                     proportional_step(table, band, fine, kp), flip, counts, ratio)
+    gate, transistor_failures = transistor_gate(transistor_error, transistor["preset_error_pct"],
+                                                proportional_step(table, band, fine, kp), flip, counts, ratio)
     report({"model_detector_offset_ps": parameters.detector_offset * 1e12, **gate})
 
     # the model bench's parameters from each run's registers. A failure here
@@ -927,8 +999,9 @@ def main():
     else:
         report(compared)
 
+    failures += [f"transistor run: {failure}" for failure in transistor_failures]
     for failure in failures:
-        print(f"loop bench: transistor run: {failure}", file=sys.stderr)
+        print(f"loop bench: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

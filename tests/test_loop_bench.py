@@ -325,6 +325,71 @@ def test_ratio_setting(monkeypatch):
             loop_bench.ratio_setting()
 
 
+# fixed-code run
+
+def square(time, rising, high=0.45e-9, supply=1.8, edge=10 * PS):
+    """A clock of the given rising edges with ramps of edge, sampled at time."""
+    points, levels = [0.0], [0.0]
+    for start in rising:
+        points += [start - edge / 2, start + edge / 2, start + high - edge / 2, start + high + edge / 2]
+        levels += [0.0, supply, supply, 0.0]
+    return np.interp(time, points, levels)
+
+
+def fixed_record(step, ratio=10, count=None, cycles=260):
+    """clk_out with a 16-cycle triangle pattern of 8 steps peak to peak, and fb on every count-th edge."""
+    count = ratio if count is None else count
+    periods = 1e-9 + step * np.where(np.arange(cycles) % 16 < 8, 1.0, -1.0)
+    rising = 2e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(0.0, rising[-1] + 1e-9, 2 * PS)
+    return {"time": time, "v(clk_out)": square(time, rising),
+            "v(fb)": square(time, rising[::count] + 300 * PS, high=count * 0.5e-9)}
+
+
+@pytest.mark.parametrize("ratio, cycles", [(10, 160), (8, 32), (9, 288)])
+def test_fixed_code_window_holds_two_patterns_of_both(ratio, cycles):
+    assert loop_bench.fixed_code_cycles(ratio) == cycles
+
+
+def test_fixed_code_figures_read_the_pattern_tie():
+    # the window opens mid-pattern, which tilts the fitted period a little
+    figures = loop_bench.fixed_code_figures(fixed_record(0.125 * PS), 10, 1.8)
+    assert figures["fixed_code_tie_ps"] == pytest.approx(1.0, rel=0.06)
+    assert figures["fixed_code_period_rms_ps"] == pytest.approx(0.125, abs=0.005)
+    # ten-cycle sums of the pattern run from 6 steps long to 6 short
+    assert figures["fixed_code_fb_spread_ps"] == pytest.approx(1.5, abs=0.02)
+    larger = loop_bench.fixed_code_figures(fixed_record(0.25 * PS), 10, 1.8)
+    assert larger["fixed_code_tie_ps"] == pytest.approx(2 * figures["fixed_code_tie_ps"], rel=1e-3)
+
+
+def test_fixed_code_figures_fail_a_wrong_count_or_a_short_record():
+    with pytest.raises(ValueError, match="not 10"):
+        loop_bench.fixed_code_figures(fixed_record(0.125 * PS, count=9), 10, 1.8)
+    with pytest.raises(ValueError, match="cycles"):
+        loop_bench.fixed_code_figures(fixed_record(0.125 * PS, cycles=150), 10, 1.8)
+    record = fixed_record(0.125 * PS)
+    record["v(clk_out)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="rising"):
+        loop_bench.fixed_code_figures(record, 10, 1.8)
+
+
+def test_fixed_code_deck_releases_the_divider_and_saves_clk_out_and_fb(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text((loop_bench.analog.ROOT / "circuits" / "band_dac.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = loop_bench.fixed_code_deck(19, 428, 10, 1.0).splitlines()
+    assert "vdiv_rst div_rst 0 pwl(0 {vdd} 8.000n {vdd} 8.050n 0)" in lines
+    assert "vn0 n0 0 {vdd*0}" in lines and "vn1 n1 0 {vdd*1}" in lines
+    assert "vpresc_en presc_en 0 {vdd*1}" in lines
+    assert "wrdata ck.dat v(clk_out) v(fb)" in lines
+    stop = next(line for line in lines if line.startswith(".tran")).split()[2]
+    assert float(stop[:-1]) == pytest.approx(31 + 1.05 * 160 + 2, abs=0.01)
+    with pytest.raises(ValueError):
+        loop_bench.fixed_code_deck(19, 428, 10, 0.0)
+
+
 # settling run's divider
 
 def divider_record(ratio, count, delay, rise, supply=1.8, high=None):
@@ -390,7 +455,12 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
 WIRED_TABLE = dco_bench.Table({(19, 0): (0.975, 0), (19, 512): (1.0, 0), (20, 512): (1.025, 0)})
 
 
-def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
+def fixed_code(band, fine, ratio, frequency_ghz, folder):
+    assert (band, fine, ratio) == (19, 500, 10)
+    return {"fixed_code_tie_ps": 0.75, "fixed_code_period_rms_ps": 0.1, "fixed_code_fb_spread_ps": 0.2}
+
+
+def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fixed_code):
     """The bench's main with every run replaced by a known answer."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -417,7 +487,9 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS):
     monkeypatch.setattr(bench.analog, "dco_step", lambda *arguments: {"tau": 2e-9, "stepped_ghz": 1.0,
                                                                       "record": None})
     times = loop_bench.REFERENCE_OFFSET + np.arange(11, 22) * loop_bench.REFERENCE_PERIOD
-    monkeypatch.setattr(bench, "evaluate_settling", lambda *arguments: ({"lock_cycles": 139}, times, times * 0))
+    monkeypatch.setattr(bench, "fixed_code_tie", fixed)
+    monkeypatch.setattr(bench, "evaluate_settling", lambda *arguments: ({"lock_cycles": 139, "settling_tie_pp_ps": 20.0},
+                                                                        times, times * 0))
     monkeypatch.setattr(bench, "evaluate_transistor", lambda *arguments: (
         {"preset_ghz": 1.0, "preset_error_pct": 0.0029, "preset_window": (0, 1), "fb_counts": np.array(counts)},
         times, transistor_error))
@@ -446,6 +518,28 @@ def test_bench_passes_a_correcting_transistor_run(monkeypatch, tmp_path, capsys)
     main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS))
     assert main() == 0
     assert spice.figures(capsys.readouterr().out)["transistor_margin_steps"] > 3
+
+
+def test_bench_adds_the_fixed_code_tie_to_the_settling_runs(monkeypatch, tmp_path, capsys):
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS))
+    assert main() == 0
+    printed = spice.figures(capsys.readouterr().out)
+    assert printed["settling_tie_pp_ps"] == pytest.approx(20.0)
+    assert printed["fixed_code_tie_ps"] == pytest.approx(0.75)
+    assert printed["tie_pp_ps"] == pytest.approx(20.75)
+
+
+def test_bench_fails_without_the_fixed_code_run(monkeypatch, tmp_path, capsys):
+    def broken(*arguments):
+        raise spice.SimulationError("ngspice exited 1")
+
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), fixed=broken)
+    assert main() == 1
+    captured = capsys.readouterr()
+    printed = spice.figures(captured.out)
+    assert "tie_pp_ps" not in printed and "fixed_code_tie_ps" not in printed
+    assert printed["settling_tie_pp_ps"] == pytest.approx(20.0)
+    assert "loop bench: fixed-code run: ngspice exited 1" in captured.err
 
 
 def test_bench_fails_a_wrong_count(monkeypatch, tmp_path, capsys):
