@@ -182,8 +182,8 @@ Xpark restore_in en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * ck to the clock buffer's 3.3 um input, rises in 54 ps and falls in 40 ps (20 to 80 %, tt, 1 ghz)
 * restore_out's edges are slow, so the first stage's ratio sets ck's duty: its
-* 0.9 um pfet gives 53.7 % at tt as the shared buffer did, and 1.05 um took
-* 1.5 points off at ss
+* 0.9 um pfet gives 53.7 % at tt as the shared buffer did, and 1.05 um gave
+* 1.5 points less than 0.84 um at ss
 Xckp1 ck_b restore_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 Xckn1 ck_b restore_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xckp2 ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
