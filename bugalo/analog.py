@@ -4,14 +4,14 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import measure, spice
+from . import code_map, measure, spice
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BANDS = 63
-CELLS = 504
-FINE_BITS = 21
-BASE_CODE = 4096
-BAND_CODE = 512
+BANDS = code_map.TOP_BAND
+CELLS = code_map.DAC_CELLS
+FINE_BITS = code_map.FINE_LINES
+BASE_CODE = code_map.BASE_CODE
+BAND_CODE = code_map.BAND_CODE
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
@@ -29,7 +29,7 @@ DCO_VECTORS = ["v(ck)", "v(xanalog.nbias)", "v(xanalog.iband)", "i(vsupply)"]
 
 
 def array_index(band, fine):
-    return 8 * band + (fine >> 6)
+    return code_map.array_index(band, fine)
 
 
 def cell_bits(band, fine):
@@ -39,14 +39,14 @@ def cell_bits(band, fine):
 
 
 def fine_bits(band, fine):
-    """Binary cells of fine & 63, then array cells 504 to 518, in dco_core."""
+    """Binary cells of the fine code's low bits, then array cells 504 to 518, in dco_core."""
     top = array_index(band, fine)
-    binary = [(fine >> index) & 1 for index in range(6)]
-    return binary + [1 if top > CELLS + index else 0 for index in range(15)]
+    binary = [(fine >> index) & 1 for index in range(code_map.BINARY_BITS)]
+    return binary + [1 if top > CELLS + index else 0 for index in range(code_map.CORE_CELLS)]
 
 
 def total_code(band, fine):
-    return BASE_CODE + BAND_CODE * band + fine
+    return code_map.total_code(band, fine)
 
 
 def supply():

@@ -5,15 +5,16 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import spice
+from . import code_map, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cocotb"
 RTL = [
     ROOT / "rtl" / f"{name}.sv"
     for name in (
-        "thermometer", "serial_divider", "gray_register", "freq_counter", "frequency_check", "calibration",
-        "sequencer", "kp_scaler", "pi_filter", "drift_tracker", "lock_detect", "self_test", "regs", "bugalo_ctrl",
+        "code_map_pkg", "thermometer", "serial_divider", "gray_register", "freq_counter", "frequency_check",
+        "calibration", "sequencer", "kp_scaler", "pi_filter", "drift_tracker", "lock_detect", "self_test", "regs",
+        "bugalo_ctrl",
     )
 ]
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.MULTILINE)
@@ -22,26 +23,28 @@ UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.MULTILINE)
 # ngspice 45 fails on an XSPICE instance of about 400 ports, so the 525 DAC
 # bits leave the logic as the rows and columns of the cell array and
 # dac_stage() rebuilds them with one gate a cell.
-ROWS = 65
+ROWS = (code_map.ARRAY_CELLS + 7) // 8
 COLUMNS = 7
 CONTROLS = ["bias_en", "dco_en", "presc_en", "div_rst", "n1", "n0", "lock", "fail"]
 COSIM_OUTPUTS = ([f"row{row}" for row in reversed(range(ROWS))]
                  + [f"column{column}" for column in reversed(range(COLUMNS))]
-                 + [f"binary{bit}" for bit in reversed(range(6))] + CONTROLS)
-DAC_NODES = [f"cell{index}" for index in reversed(range(504))] + [f"fine{index}" for index in reversed(range(21))]
+                 + [f"binary{bit}" for bit in reversed(range(code_map.BINARY_BITS))] + CONTROLS)
+DAC_NODES = ([f"cell{index}" for index in reversed(range(code_map.DAC_CELLS))]
+             + [f"fine{index}" for index in reversed(range(code_map.FINE_LINES))])
 STAGE_OUTPUTS = DAC_NODES + CONTROLS
 
 
 def array_node(index):
     """Node of array cell index: cells 0 to 503 in band_dac, then fine6 to fine20."""
-    return f"cell{index}" if index < 504 else f"fine{index - 498}"
+    dac_cells = code_map.DAC_CELLS
+    return f"cell{index}" if index < dac_cells else f"fine{index - dac_cells + code_map.BINARY_BITS}"
 
 
 def hold_bits(band, fine, ratio):
     """Logic outputs of a hold start before its first edge."""
-    top = 8 * band + (fine >> 6)
-    bits = {array_node(index): int(index < top) for index in range(519)}
-    bits.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(6)})
+    top = code_map.array_index(band, fine)
+    bits = {array_node(index): int(index < top) for index in range(code_map.ARRAY_CELLS)}
+    bits.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(code_map.BINARY_BITS)})
     bits.update({"bias_en": 1, "dco_en": 0, "presc_en": 0, "div_rst": 1,
                  "n1": ((ratio - 8) >> 1) & 1, "n0": (ratio - 8) & 1, "lock": 0, "fail": 0})
     return bits
@@ -68,12 +71,12 @@ def dac_stage(source="_cosim", suffix="_d", delays="rise_delay=10p fall_delay=10
 
     models = set()
     lines = [f"alow{suffix} low{source} low_source", f"ahigh{suffix} high{source} high_source"]
-    for index in range(519):
+    for index in range(code_map.ARRAY_CELLS):
         row, column = divmod(index, 8)
         below = f"row{row - 1}" if row else "high"
         selected = f"column{column}" if column < COLUMNS else "low"
         lines.append(lut(f"{array_node(index)}_stage", [f"row{row}", below, selected], array_node(index), "01010111"))
-    for bit in range(6):
+    for bit in range(code_map.BINARY_BITS):
         lines.append(lut(f"fine{bit}_stage", [f"binary{bit}"], f"fine{bit}", "01"))
     for name in CONTROLS:
         lines.append(lut(f"{name}_stage", [name], name, "01"))

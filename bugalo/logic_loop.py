@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bugalo import code_map
 from bugalo.model import logic, loop, plant
 from bugalo.model.parameters import Parameters
 from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_LOCK_WINDOW, ADDR_POWER_WAIT, ADDR_PRESET_BAND,
@@ -72,11 +73,11 @@ def johnson(count):
 
 
 def dac_code(cells, fine):
-    """512 * band + fine from the DAC pins, or -1 when the array is not a thermometer code."""
-    array = cells | ((fine >> 6) << 504)
+    """BAND_CODE * band + fine from the DAC pins, or -1 when the array is not a thermometer code."""
+    array = cells | ((fine >> code_map.BINARY_BITS) << code_map.DAC_CELLS)
     if array & (array + 1):
         return -1
-    return 64 * bin(array).count("1") + (fine & 63)
+    return code_map.CELL_CODE * bin(array).count("1") + (fine & (code_map.CELL_CODE - 1))
 
 
 class Registers:
@@ -84,8 +85,8 @@ class Registers:
 
     def __init__(self):
         self.values = {"enable": 0, "use_presets": 0, "freeze": 0, "ratio": 10, "ki_shift": 5,
-                       "lock_window": 128, "power_wait": 100, "preset_band": 19, "preset_fine": 512,
-                       "preset_kp": 14}
+                       "lock_window": 128, "power_wait": 100, "preset_band": 19, "preset_fine": code_map.BAND_CODE,
+                       "preset_kp": code_map.DEFAULT_PRESET_KP}
         self.pulses = {"restart": 0, "window_restart": 0, "selftest": 0}
 
     def write(self, address, data):
@@ -106,11 +107,11 @@ class Registers:
         elif address == ADDR_POWER_WAIT and 16 <= data <= 127:
             values["power_wait"] = data
         elif address == ADDR_PRESET_BAND:
-            values["preset_band"] = data & 63
+            values["preset_band"] = data & code_map.TOP_BAND
         elif address == ADDR_PRESET_FINE:
-            values["preset_fine"] = data & 1023
+            values["preset_fine"] = data & code_map.FINE_TOP
         elif address == ADDR_PRESET_KP:
-            values["preset_kp"] = data & 63
+            values["preset_kp"] = data & code_map.KP_MAX
 
     def load(self, config):
         for name, value in self.values.items():
@@ -234,7 +235,7 @@ class Loop:
             if name != "fail":
                 self.copy[name].append(int(new[name]))
         self.copy["fail"].append(int(logic.fail_flag(new)))
-        self.copy[DAC].append(512 * int(new["band"]) + int(new["fine"]))
+        self.copy[DAC].append(code_map.BAND_CODE * int(new["band"]) + int(new["fine"]))
         self.copy[RESULT].append(int(new["selftest_result"]))
         self.state[0] = self.state[1]
 
@@ -242,8 +243,8 @@ class Loop:
         if ratio != self.ratio and ratio in (8, 9, 10):
             self.ratio = ratio
             self.stepper.record = plant.plant_record(self.parameters, ratio)
-        band = min(max(rtl["band"], 0), 63)
-        fine = min(max(rtl["fine"], 0), 1023)
+        band = min(max(rtl["band"], 0), code_map.TOP_BAND)
+        fine = min(max(rtl["fine"], 0), code_map.FINE_TOP)
         decision, _, phase = self.stepper.edge(band, fine, rtl["dco_en"], rtl["div_rst"])
         before = int(math.floor(self.phases[-1]))
         after = int(math.floor(phase))
@@ -287,7 +288,7 @@ def preset_codes(parameters, ratio, cycles=4000):
     run = loop.simulate(parameters, ratio, cycles)
     if run.lock_cycle() is None:
         raise RuntimeError(f"the model does not lock at N = {ratio} for the preset start")
-    return int(run.logic["band"]), int(run.logic["integral"]) >> 6, int(run.logic["kp"])
+    return int(run.logic["band"]), int(run.logic["integral"]) >> code_map.INTEGRAL_FRACTION, int(run.logic["kp"])
 
 
 def scaled(parameters, factor):
@@ -345,8 +346,11 @@ async def calibration_fail(dut, factor, ratio, band, threshold=False):
     if threshold:
         fine = bench.last("fine")
         kp = int(dut.u_ctrl.u_calibration.kp.value)
-        past = fine > logic.UPPER_THRESHOLD - kp if band == 63 else fine < logic.LOWER_THRESHOLD + kp
-        bench.check("preset_past_threshold", past and fine != 768)
+        if band == code_map.TOP_BAND:
+            past = fine > code_map.UPPER_THRESHOLD - kp
+        else:
+            past = fine < code_map.LOWER_THRESHOLD + kp
+        bench.check("preset_past_threshold", past and fine != code_map.GAIN_HIGH_CODE)
     return bench
 
 
@@ -486,11 +490,11 @@ async def run_case(dut, case):
     if case.startswith("cold_start_n"):
         bench = await cold_start(dut, int(case[len("cold_start_n"):]))
     elif case == "calibration_fail_band63":
-        bench = await calibration_fail(dut, TOO_SLOW, 10, 63)
+        bench = await calibration_fail(dut, TOO_SLOW, 10, code_map.TOP_BAND)
     elif case == "calibration_fail_band0":
         bench = await calibration_fail(dut, TOO_FAST, 8, 0)
     elif case == "calibration_fail_threshold63":
-        bench = await calibration_fail(dut, SLOW_PAST_THRESHOLD, 10, 63, threshold=True)
+        bench = await calibration_fail(dut, SLOW_PAST_THRESHOLD, 10, code_map.TOP_BAND, threshold=True)
     elif case == "calibration_fail_threshold0":
         bench = await calibration_fail(dut, FAST_PAST_THRESHOLD, 8, 0, threshold=True)
     elif case == "selftest_pass":

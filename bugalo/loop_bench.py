@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, logic_bench, measure, model_bench, model_benches, spice
+from . import analog, code_map, dco_bench, logic_bench, measure, model_bench, model_benches, spice
 from .model import figures as model_figures
 from .model.loop import LoopState, simulate_from
 
@@ -69,8 +69,9 @@ COARSE_MEASURE = 12e-9
 BRIDGE = "rise_delay=10p fall_delay=10p"
 
 # the wrapper's output vector; logic_bench.dac_stage() turns it into the DAC bits and controls
-LOGIC_OUTPUTS = ([f"row{row}" for row in reversed(range(65))] + [f"column{column}" for column in reversed(range(7))]
-                 + [f"binary{bit}" for bit in reversed(range(6))]
+LOGIC_OUTPUTS = ([f"row{row}" for row in reversed(range(logic_bench.ROWS))]
+                 + [f"column{column}" for column in reversed(range(logic_bench.COLUMNS))]
+                 + [f"binary{bit}" for bit in reversed(range(code_map.BINARY_BITS))]
                  + ["bias_en", "dco_en", "presc_en", "div_rst", "n1", "n0", "lock", "fail"])
 LOGIC_INPUTS = ["ref", "rst_n", "dec"] + [f"ph{index}" for index in reversed(range(8))]
 OBSERVED = ["lock", "fail"]
@@ -120,7 +121,7 @@ def calibration_deck(table, arguments, stop):
     lines += logic_bench.dac_stage(source="_cosim", suffix="_d", delays=BRIDGE)
 
     # array cells counted from the row and column lines, binary cells a bridge each
-    binary = [f"fine{bit}" for bit in range(6)]
+    binary = [f"fine{bit}" for bit in range(code_map.BINARY_BITS)]
     count_lines, count_nodes = array_count("_cosim")
     lines += count_lines
     lines.append("abinary " + wrapped(binary, "_d") + " " + wrapped(binary, "_a") + " level")
@@ -136,8 +137,8 @@ def calibration_deck(table, arguments, stop):
         "adec_low dec_d zero",
         ".model zero d_pulldown",
         ".model level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
-        ".model binary_sum summer in_gain=[1 2 4 8 16 32]",
-        f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({counts}) + v(binary_code)) / 1000",
+        f".model binary_sum summer in_gain=[{' '.join(str(1 << bit) for bit in range(code_map.BINARY_BITS))}]",
+        f"btotal total 0 v = ({code_map.BASE_CODE} + {code_map.CELL_CODE} * ({counts}) + v(binary_code)) / 1000",
         "adco total oscillator dco",
         f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 {BRIDGE}",
         "aprescaler_gate [oscillator presc_en_d] prescaler_clock gate",
@@ -205,7 +206,7 @@ def array_count(source, hold=None, suffix="_d", group=16):
     buffer. One bridge a cell made the matrix
     about 1100 nodes and took over half of a settling run's time.
     """
-    cells = [logic_bench.array_node(index) for index in range(519)]
+    cells = [logic_bench.array_node(index) for index in range(code_map.ARRAY_CELLS)]
     rows = [f"row{row}" for row in range(logic_bench.ROWS)]
     columns = [f"column{column}" for column in range(logic_bench.COLUMNS)]
     lines = [f".model count_delay d_buffer {BRIDGE}",
@@ -321,8 +322,8 @@ def reached_cells(presets, cycles):
     """
     total = analog.BAND_CODE * presets["cal_band"] + presets["cal_fine"]
     reach = (cycles + REACH_CYCLES) * presets["cal_kp"]
-    low = (max(total - reach, 0) >> 6) - 1
-    high = (total + reach) >> 6
+    low = (max(total - reach, 0) >> code_map.BINARY_BITS) - 1
+    high = (total + reach) >> code_map.BINARY_BITS
     cells = range(max(low, 0), min(high, analog.CELLS - 1) + 1)
     outer = [index for index in (low, high) if 0 <= index < analog.CELLS and index in cells]
     return cells, [f"cell{index}" for index in outer]
@@ -415,7 +416,7 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
     """
     driven = interface_nodes()
     cells = [node for node in driven if node.startswith("cell")]
-    binary = [f"fine{index}" for index in reversed(range(6))]
+    binary = [f"fine{index}" for index in reversed(range(code_map.BINARY_BITS))]
     top = [node for node in driven if node.startswith("fine") and node not in binary]
     control, frequency = oscillator_table(table)
     lines = analog.preamble("bugalo settling run, behavioural oscillator and dividers")
@@ -442,17 +443,17 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
     ]
 
     # control current from the conducting cells, behind the mirror pole
-    if sorted(cells + top) != sorted(logic_bench.array_node(index) for index in range(519)):
-        raise spice.SimulationError("the settling run's array lines are not the array's 519 cells")
+    if sorted(cells + top) != sorted(logic_bench.array_node(index) for index in range(code_map.ARRAY_CELLS)):
+        raise spice.SimulationError(f"the settling run's array lines are not the array's {code_map.ARRAY_CELLS} cells")
     count_lines, counts = array_count("_cosim", hold=logic_bench.hold_bits(presets["cal_band"], presets["cal_fine"],
                                                                           ratio))
     lines += count_lines
     lines += chunked("fine_level", [node + "_d" for node in binary], [node + "_v" for node in binary], "level")
     lines += [
         "abinary " + wrapped([node + "_v" for node in binary]) + " binary_code binary",
-        ".model binary summer in_gain=[32 16 8 4 2 1]",
-        f"btotal total 0 v = ({analog.BASE_CODE} + 64 * ({' + '.join(f'v({name})' for name in counts)})"
-        " + v(binary_code)) / 1000",
+        f".model binary summer in_gain=[{' '.join(str(1 << bit) for bit in reversed(range(code_map.BINARY_BITS)))}]",
+        f"btotal total 0 v = ({code_map.BASE_CODE} + {code_map.CELL_CODE}"
+        f" * ({' + '.join(f'v({name})' for name in counts)}) + v(binary_code)) / 1000",
         # nbias takes its share of a step slowly, a second pole weighted by that share
         "rtail total total_slow 1k",
         f"ctail total_slow 0 {fitted['tail_tau_ns'] * 1e-12:.4e}",

@@ -1,42 +1,47 @@
-module bugalo_cosim (
-    input  logic [10:0] din,
-    output logic [85:0] dout
+module bugalo_cosim
+    import code_map_pkg::*;
+#(
+    localparam int ROWS    = (ARRAY_CELLS + 7) / 8,
+    localparam int COLUMNS = 7
+) (
+    input  logic [10:0]                             din,
+    output logic [ROWS+COLUMNS+BINARY_BITS+8-1:0] dout
 );
 
-    logic         ref_clk;
-    logic         rst_n;
-    logic         dec;
-    logic [7:0]   ph;
-    logic [503:0] cells;
-    logic [20:0]  fine;
-    logic         bias_en;
-    logic         dco_en;
-    logic         presc_en;
-    logic         div_rst;
-    logic [1:0]   div_n;
-    logic         lock;
-    logic         fail;
+    logic                  ref_clk;
+    logic                  rst_n;
+    logic                  dec;
+    logic [7:0]            ph;
+    logic [DAC_CELLS-1:0]  cells;
+    logic [FINE_LINES-1:0] fine;
+    logic                  bias_en;
+    logic                  dco_en;
+    logic                  presc_en;
+    logic                  div_rst;
+    logic [1:0]            div_n;
+    logic                  lock;
+    logic                  fail;
 
     assign {ref_clk, rst_n, dec, ph} = din;
-    assign dout = {rows, columns, fine[5:0], bias_en, dco_en, presc_en, div_rst, div_n, lock, fail};
+    assign dout = {rows, columns, fine[BINARY_BITS-1:0], bias_en, dco_en, presc_en, div_rst, div_n, lock, fail};
 
     // ngspice 45 fails on an XSPICE instance of about 400 ports, so the
     // array leaves as rows and columns and the deck rebuilds each cell as
     // rows[r] | (rows[r - 1] & columns[c]) for cell 8r + c
-    logic [518:0] array;
-    logic [64:0]  rows;
-    logic [6:0]   columns;
+    logic [ARRAY_CELLS-1:0] array;
+    logic [ROWS-1:0]        rows;
+    logic [COLUMNS-1:0]     columns;
 
-    assign array = {fine[20:6], cells};
+    assign array = {fine[FINE_LINES-1:BINARY_BITS], cells};
 
+    // a short last row is full when its own last cell is on
     always_comb begin
-        for (int r = 0; r < 64; r++)
-            rows[r] = array[8 * r + 7];
-        rows[64] = array[518];
+        for (int r = 0; r < ROWS; r++)
+            rows[r] = array[(8 * r + 7 < ARRAY_CELLS) ? 8 * r + 7 : ARRAY_CELLS - 1];
         columns = '0;
-        for (int r = 0; r < 65; r++)
-            for (int c = 0; c < 7; c++)
-                if (!rows[r])
+        for (int r = 0; r < ROWS; r++)
+            for (int c = 0; c < COLUMNS; c++)
+                if (!rows[r] && 8 * r + c < ARRAY_CELLS)
                     columns[c] = columns[c] | array[8 * r + c];
     end
 
@@ -79,8 +84,8 @@ module bugalo_cosim (
     int unsigned ki_shift    = 5;
     int unsigned lock_window = 128;
     int unsigned preset_band = 19;
-    int unsigned preset_fine = 512;
-    int unsigned preset_kp   = 14;
+    int unsigned preset_fine = BAND_CODE;
+    int unsigned preset_kp   = DEFAULT_PRESET_KP;
     int unsigned power_wait  = 100;
     string       mode        = "cold";
     int          snapshot_plus  = -1;
@@ -117,12 +122,12 @@ module bugalo_cosim (
     // one edge after enable: registers written, codes seeded and the power
     // wait begun.
     task automatic preload();
-        logic [9:0]   top;
-        logic [518:0] array;
+        logic [INDEX_WIDTH-1:0] top;
+        logic [ARRAY_CELLS-1:0] array;
 
-        top = 10'(8 * preset_band + (preset_fine >> 6));
-        for (int i = 0; i < 519; i++)
-            array[i] = (top > 10'(i));
+        top = INDEX_WIDTH'(BAND_CELLS * preset_band + (preset_fine >> BINARY_BITS));
+        for (int i = 0; i < ARRAY_CELLS; i++)
+            array[i] = (top > INDEX_WIDTH'(i));
 
         ctrl.reset_meta  = 1'b1;
         ctrl.reset_n     = 1'b1;
@@ -138,9 +143,9 @@ module bugalo_cosim (
         ctrl.u_regs.ki_shift            = 3'(ki_shift);
         ctrl.u_regs.lock_window         = 12'(lock_window);
         ctrl.u_regs.power_wait          = 7'(power_wait);
-        ctrl.u_regs.preset_band         = 6'(preset_band);
-        ctrl.u_regs.preset_fine         = 10'(preset_fine);
-        ctrl.u_regs.preset_kp           = 6'(preset_kp);
+        ctrl.u_regs.preset_band         = BAND_BITS'(preset_band);
+        ctrl.u_regs.preset_fine         = FINE_WIDTH'(preset_fine);
+        ctrl.u_regs.preset_kp           = KP_WIDTH'(preset_kp);
         ctrl.u_regs.loss_sticky         = 1'b0;
 
         ctrl.u_sequencer.state       = 3'd1;
@@ -155,24 +160,24 @@ module bugalo_cosim (
         ctrl.u_calibration.state     = '0;
         ctrl.u_calibration.settle    = '0;
         ctrl.u_calibration.band_code = '0;
-        ctrl.u_calibration.fine_code = 10'd512;
+        ctrl.u_calibration.fine_code = FINE_WIDTH'(BAND_CODE);
         ctrl.u_calibration.kp        = '0;
         ctrl.u_calibration.done      = 1'b0;
         ctrl.u_calibration.finished  = 1'b0;
         ctrl.u_calibration.fail      = 1'b0;
 
-        ctrl.u_pi_filter.integral   = {10'(preset_fine), 6'd0};
-        ctrl.u_pi_filter.kp         = 6'(preset_kp);
-        ctrl.u_pi_filter.fine_code  = 10'(preset_fine);
-        ctrl.u_pi_filter.cells      = array[503:0];
-        ctrl.u_pi_filter.fine_cells = {array[518:504], 6'(preset_fine)};
+        ctrl.u_pi_filter.integral   = {FINE_WIDTH'(preset_fine), INTEGRAL_FRACTION'(0)};
+        ctrl.u_pi_filter.kp         = KP_WIDTH'(preset_kp);
+        ctrl.u_pi_filter.fine_code  = FINE_WIDTH'(preset_fine);
+        ctrl.u_pi_filter.cells      = array[DAC_CELLS-1:0];
+        ctrl.u_pi_filter.fine_cells = {array[ARRAY_CELLS-1:DAC_CELLS], BINARY_BITS'(preset_fine)};
 
-        ctrl.u_drift_tracker.band_code = 6'(preset_band);
+        ctrl.u_drift_tracker.band_code = BAND_BITS'(preset_band);
         ctrl.u_drift_tracker.hops_up   = '0;
         ctrl.u_drift_tracker.hops_down = '0;
 
-        ctrl.u_kp_scaler.seed_total = 16'(4096 + 512 * preset_band + preset_fine);
-        ctrl.u_kp_scaler.seed_step  = 6'(preset_kp);
+        ctrl.u_kp_scaler.seed_total = TOTAL_WIDTH'(BASE_CODE + BAND_CODE * preset_band + preset_fine);
+        ctrl.u_kp_scaler.seed_step  = KP_WIDTH'(preset_kp);
         ctrl.u_kp_scaler.hopped     = 1'b0;
         ctrl.u_kp_scaler.pending    = 1'b0;
         ctrl.u_kp_scaler.load       = 1'b0;
@@ -288,7 +293,7 @@ module bugalo_cosim (
                 REPORT: begin
                     $display("cosim: status = 0x%04h", readback[0]);
                     $display("cosim: band = %0d", readback[1]);
-                    $display("cosim: integral = %0d", readback[2] >> 6);
+                    $display("cosim: integral = %0d", readback[2] >> INTEGRAL_FRACTION);
                     $display("cosim: kp = %0d", readback[3]);
                     $display("cosim: fine = %0d", readback[4]);
                     state <= DONE;
@@ -315,7 +320,7 @@ module bugalo_cosim (
             if (div_rst_last && !div_rst) begin
                 $display("cosim: release_cycle = %0d", cycle - 1);
                 $display("cosim: cal_band = %0d", ctrl.band_code);
-                $display("cosim: cal_fine = %0d", ctrl.integral[15:6]);
+                $display("cosim: cal_fine = %0d", ctrl.integral_code);
                 $display("cosim: cal_kp = %0d", ctrl.kp);
                 $display("cosim: cal_fail = %0d", fail);
             end
@@ -327,7 +332,7 @@ module bugalo_cosim (
     // loop registers for the model's start
     // printed on the edge of the given reference cycle, so they are the values
     // the logic holds going into it; fine_last is the code of the cycle before
-    logic [9:0] fine_last;
+    logic [FINE_WIDTH-1:0] fine_last;
 
     task automatic snapshot(string name);
         $display("cosim: %s_cycle = %0d", name, cycle);

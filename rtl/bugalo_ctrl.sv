@@ -1,43 +1,45 @@
-module bugalo_ctrl #(
+module bugalo_ctrl
+    import code_map_pkg::*;
+#(
     parameter int SETTLE_CYCLES = 64,
     parameter int SEARCH_SETTLE_CYCLES = 8
 ) (
-    input  logic         ref_clk,
-    input  logic         rst_n,
-    input  logic [5:0]   paddr,
-    input  logic         psel,
-    input  logic         penable,
-    input  logic         pwrite,
-    input  logic [15:0]  pwdata,
-    output logic [15:0]  prdata,
-    output logic         pready,
-    input  logic         dec,
-    input  logic [7:0]   ph,
-    output logic [503:0] cells,
-    output logic [20:0]  fine,
-    output logic         bias_en,
-    output logic         dco_en,
-    output logic         presc_en,
-    output logic         div_rst,
-    output logic [1:0]   div_n,
-    output logic         lock,
-    output logic         fail
+    input  logic                  ref_clk,
+    input  logic                  rst_n,
+    input  logic [5:0]            paddr,
+    input  logic                  psel,
+    input  logic                  penable,
+    input  logic                  pwrite,
+    input  logic [15:0]           pwdata,
+    output logic [15:0]           prdata,
+    output logic                  pready,
+    input  logic                  dec,
+    input  logic [7:0]            ph,
+    output logic [DAC_CELLS-1:0]  cells,
+    output logic [FINE_LINES-1:0] fine,
+    output logic                  bias_en,
+    output logic                  dco_en,
+    output logic                  presc_en,
+    output logic                  div_rst,
+    output logic [1:0]            div_n,
+    output logic                  lock,
+    output logic                  fail
 );
 
     // register fields
-    logic        enable;
-    logic        use_presets;
-    logic        freeze;
-    logic        selftest_start;
-    logic [3:0]  ratio;
-    logic        ratio_written;
-    logic [2:0]  ki_shift;
-    logic [11:0] lock_window;
-    logic        lock_window_written;
-    logic [6:0]  power_wait;
-    logic [5:0]  preset_band;
-    logic [9:0]  preset_fine;
-    logic [5:0]  preset_kp;
+    logic                  enable;
+    logic                  use_presets;
+    logic                  freeze;
+    logic                  selftest_start;
+    logic [3:0]            ratio;
+    logic                  ratio_written;
+    logic [2:0]            ki_shift;
+    logic [11:0]           lock_window;
+    logic                  lock_window_written;
+    logic [6:0]            power_wait;
+    logic [BAND_BITS-1:0]  preset_band;
+    logic [FINE_WIDTH-1:0] preset_fine;
+    logic [KP_WIDTH-1:0]   preset_kp;
 
     // sequencer
     logic        cal_start;
@@ -63,39 +65,41 @@ module bugalo_ctrl #(
     logic        running;
 
     // counter and calibration
-    logic        counter_start;
-    logic [10:0] counter_window;
-    logic [15:0] counter_reading;
-    logic [15:0] counter_count;
-    logic        counter_done;
-    logic        cal_counter_start;
-    logic [10:0] cal_counter_window;
-    logic [5:0]  cal_band;
-    logic [9:0]  cal_fine;
-    logic [5:0]  cal_kp;
-    logic [15:0] count_low;
-    logic [15:0] count_high;
-    logic        cal_done;
-    logic        cal_finished;
-    logic        cal_fail;
+    logic                  counter_start;
+    logic [10:0]           counter_window;
+    logic [15:0]           counter_reading;
+    logic [15:0]           counter_count;
+    logic                  counter_done;
+    logic                  cal_counter_start;
+    logic [10:0]           cal_counter_window;
+    logic [BAND_BITS-1:0]  cal_band;
+    logic [FINE_WIDTH-1:0] cal_fine;
+    logic [KP_WIDTH-1:0]   cal_kp;
+    logic [15:0]           count_low;
+    logic [15:0]           count_high;
+    logic                  cal_done;
+    logic                  cal_finished;
+    logic                  cal_fail;
 
     // loop
-    logic [9:0]  fine_code;
-    logic [15:0] integral;
-    logic [5:0]  kp;
-    logic [5:0]  band_code;
-    logic [5:0]  band_next;
-    logic        hop_up;
-    logic        hop_down;
-    logic        out_of_band;
-    logic [7:0]  hops_up;
-    logic [7:0]  hops_down;
-    logic        loss;
-    logic        kp_load;
-    logic [5:0]  kp_scaled;
+    logic [FINE_WIDTH-1:0]     fine_code;
+    logic [INTEGRAL_WIDTH-1:0] integral;
+    logic [KP_WIDTH-1:0]       kp;
+    logic [BAND_BITS-1:0]      band_code;
+    logic [BAND_BITS-1:0]      band_next;
+    logic                      hop_up;
+    logic                      hop_down;
+    logic                      out_of_band;
+    logic [7:0]                hops_up;
+    logic [7:0]                hops_down;
+    logic                      loss;
+    logic                      kp_load;
+    logic [FINE_WIDTH-1:0]     integral_code;
+    logic [KP_WIDTH-1:0]       kp_scaled;
 
-    assign div_n = 2'(ratio - 4'd8);
-    assign fail  = cal_fail || (selftest_done && !selftest_pass);
+    assign integral_code = integral[INTEGRAL_WIDTH-1:INTEGRAL_FRACTION];
+    assign div_n         = 2'(ratio - 4'd8);
+    assign fail          = cal_fail || (selftest_done && !selftest_pass);
 
     // reset synchroniser
     logic reset_meta;
@@ -263,7 +267,7 @@ module bugalo_ctrl #(
         .seed_kp       (seed_presets ? preset_kp : cal_kp),
         .hop           (hop_up || hop_down),
         .band_code     (band_code),
-        .integral_code (integral[15:6]),
+        .integral_code (integral_code),
         .load          (kp_load),
         .kp            (kp_scaled)
     );
@@ -300,7 +304,7 @@ module bugalo_ctrl #(
         .follow_band   (cal_band),
         .seed          (seed),
         .seed_band     (seed_presets ? preset_band : cal_band),
-        .integral_code (integral[15:6]),
+        .integral_code (integral_code),
         .band_code     (band_code),
         .band_next     (band_next),
         .hop_up        (hop_up),

@@ -1,4 +1,6 @@
-module calibration #(
+module calibration
+    import code_map_pkg::*;
+#(
     // a code step kicks nbias through the array's drains and the bias block
     // restores it in about 150 ns, so a gain window waits 64 reference
     // cycles. a search window only has to tell bands 2 % apart, far more
@@ -6,23 +8,23 @@ module calibration #(
     parameter int SETTLE_CYCLES = 64,
     parameter int SEARCH_SETTLE_CYCLES = 8
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        clear,
-    input  logic        start,
-    input  logic [3:0]  ratio,
-    input  logic [15:0] counter_count,
-    input  logic        counter_done,
-    output logic        counter_start,
-    output logic [10:0] counter_window,
-    output logic [5:0]  band_code,
-    output logic [9:0]  fine_code,
-    output logic [5:0]  kp,
-    output logic [15:0] count_low,
-    output logic [15:0] count_high,
-    output logic        done,
-    output logic        finished,
-    output logic        fail
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  clear,
+    input  logic                  start,
+    input  logic [3:0]            ratio,
+    input  logic [15:0]           counter_count,
+    input  logic                  counter_done,
+    output logic                  counter_start,
+    output logic [10:0]           counter_window,
+    output logic [BAND_BITS-1:0]  band_code,
+    output logic [FINE_WIDTH-1:0] fine_code,
+    output logic [KP_WIDTH-1:0]   kp,
+    output logic [15:0]           count_low,
+    output logic [15:0]           count_high,
+    output logic                  done,
+    output logic                  finished,
+    output logic                  fail
 );
 
     localparam logic [2:0] IDLE          = 3'd0;
@@ -39,8 +41,19 @@ module calibration #(
     localparam logic [1:0] HIGH   = 2'd2;
     localparam logic [1:0] REFINE = 2'd3;
 
-    // 0.001 * 512 * 512 with five fractional bits
-    localparam logic [13:0] GAIN_CONSTANT = 14'd8389;
+    // kp = 0.001 N 512 BAND_CODE / slope, for a 512-cycle window over the
+    // BAND_CODE codes between the gain codes, with five fractional bits
+    localparam int GAIN_CONSTANT = (512 * BAND_CODE * 32 + 500) / 1000;
+
+    // a preset offset is (counts << FINE_WIDTH) / slope halved, so the
+    // dividend holds the count limit's 11 bits and FINE_WIDTH more. offsets
+    // are cut at four bands
+    localparam int DIVIDE_WIDTH  = 11 + FINE_WIDTH;
+    localparam int OFFSET_WIDTH  = FINE_WIDTH + 2;
+    localparam int OFFSET_LIMIT  = 4 * BAND_CODE - 1;
+    localparam int PRESET_WIDTH  = FINE_WIDTH + 4;
+    localparam int REFINED_WIDTH = FINE_WIDTH + 3;
+    localparam int REACH_WIDTH   = FINE_WIDTH + 1;
 
     logic [2:0]  state;
     logic [1:0]  stage;
@@ -57,17 +70,17 @@ module calibration #(
 
     // division operands
     // offsets above 2047 counts and slopes above 4095 lie far outside any
-    // usable result, so both are cut to keep the divider at 21 by 12 bits
-    logic [16:0] slope;
-    logic [15:0] count_base;
-    logic [16:0] offset_signed;
-    logic [15:0] offset_magnitude;
-    logic [10:0] offset_clipped;
-    logic        offset_negative;
-    logic [20:0] dividend;
-    logic [20:0] quotient;
-    logic        divide_start;
-    logic        divide_done;
+    // usable result, so both are cut to keep the divisor at 12 bits
+    logic [16:0]             slope;
+    logic [15:0]             count_base;
+    logic [16:0]             offset_signed;
+    logic [15:0]             offset_magnitude;
+    logic [10:0]             offset_clipped;
+    logic                    offset_negative;
+    logic [DIVIDE_WIDTH-1:0] dividend;
+    logic [DIVIDE_WIDTH-1:0] quotient;
+    logic                    divide_start;
+    logic                    divide_done;
 
     assign slope            = {1'b0, count_high} - {1'b0, count_low};
     assign count_base       = (stage == REFINE) ? count_preset : count_low;
@@ -75,11 +88,11 @@ module calibration #(
     assign offset_negative  = offset_signed[16];
     assign offset_magnitude = offset_negative ? 16'(-offset_signed) : offset_signed[15:0];
     assign offset_clipped   = (offset_magnitude > 16'd2047) ? 11'd2047 : offset_magnitude[10:0];
-    assign dividend         = (state == DIVIDE_KP) ? 21'(ratio * GAIN_CONSTANT)
-                                                   : {offset_clipped, 10'd0};
+    assign dividend         = (state == DIVIDE_KP) ? DIVIDE_WIDTH'(ratio * GAIN_CONSTANT)
+                                                   : {offset_clipped, FINE_WIDTH'(0)};
 
     // one divider serves kp and then the preset
-    serial_divider #(.DIVIDEND_WIDTH(21), .DIVISOR_WIDTH(12)) u_divider (
+    serial_divider #(.DIVIDEND_WIDTH(DIVIDE_WIDTH), .DIVISOR_WIDTH(12)) u_divider (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (divide_start),
@@ -90,21 +103,28 @@ module calibration #(
     );
 
     // rounded results
-    logic [20:0] kp_rounded;
-    logic [20:0] offset_rounded;
-    logic [11:0] offset_final;
-    logic signed [13:0] preset;
-    logic signed [12:0] refined;
-    logic        slope_bad;
-    logic        kp_bad;
+    logic [DIVIDE_WIDTH-1:0] kp_rounded;
+    logic [DIVIDE_WIDTH-1:0] offset_rounded;
+    logic [OFFSET_WIDTH-1:0] offset_final;
+    logic signed [PRESET_WIDTH-1:0]  preset;
+    logic signed [REFINED_WIDTH-1:0] refined;
+    logic                   slope_bad;
+    logic                   kp_bad;
+    logic [REACH_WIDTH-1:0] kp_reach;
+    logic [REACH_WIDTH-1:0] fine_reach;
 
-    assign kp_rounded     = (quotient + 21'd16) >> 5;
-    assign offset_rounded = (quotient + 21'd1) >> 1;
-    assign offset_final   = (offset_rounded > 21'd2047) ? 12'd2047 : offset_rounded[11:0];
-    assign preset         = offset_negative ? 14'sd256 - $signed({2'b00, offset_final})
-                                            : 14'sd256 + $signed({2'b00, offset_final});
-    assign refined        = offset_negative ? $signed({3'b000, fine_code}) - $signed({1'b0, offset_final})
-                                            : $signed({3'b000, fine_code}) + $signed({1'b0, offset_final});
+    assign kp_rounded     = (quotient + DIVIDE_WIDTH'(16)) >> 5;
+    assign offset_rounded = (quotient + DIVIDE_WIDTH'(1)) >> 1;
+    assign offset_final   = (offset_rounded > DIVIDE_WIDTH'(OFFSET_LIMIT)) ? OFFSET_WIDTH'(OFFSET_LIMIT)
+                                                                       : offset_rounded[OFFSET_WIDTH-1:0];
+    assign preset         = offset_negative
+                          ? $signed(PRESET_WIDTH'(GAIN_LOW_CODE)) - $signed(PRESET_WIDTH'(offset_final))
+                          : $signed(PRESET_WIDTH'(GAIN_LOW_CODE)) + $signed(PRESET_WIDTH'(offset_final));
+    assign refined        = offset_negative
+                          ? $signed(REFINED_WIDTH'(fine_code)) - $signed(REFINED_WIDTH'(offset_final))
+                          : $signed(REFINED_WIDTH'(fine_code)) + $signed(REFINED_WIDTH'(offset_final));
+    assign kp_reach       = REACH_WIDTH'(kp);
+    assign fine_reach     = REACH_WIDTH'(fine_code);
     assign slope_bad      = slope[16] || (slope[15:0] == 16'd0) || (slope[15:0] > 16'd4095);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -114,7 +134,7 @@ module calibration #(
             search_bit     <= '0;
             settle         <= '0;
             band_code      <= '0;
-            fine_code      <= 10'd512;
+            fine_code      <= FINE_WIDTH'(BAND_CODE);
             kp             <= '0;
             kp_bad         <= 1'b0;
             count_low      <= '0;
@@ -138,10 +158,10 @@ module calibration #(
             end else if (start) begin
                 state      <= SETTLE;
                 stage      <= SEARCH;
-                search_bit <= 3'd5;
+                search_bit <= 3'(BAND_BITS - 1);
                 settle     <= '0;
-                band_code  <= 6'b100000;
-                fine_code  <= 10'd512;
+                band_code  <= BAND_BITS'(1 << (BAND_BITS - 1));
+                fine_code  <= FINE_WIDTH'(BAND_CODE);
                 done       <= 1'b0;
                 fail       <= 1'b0;
             end else begin
@@ -166,7 +186,7 @@ module calibration #(
                                     band_code[search_bit] <= 1'b0;
                                 if (search_bit == 3'd0) begin
                                     stage     <= LOW;
-                                    fine_code <= 10'd256;
+                                    fine_code <= FINE_WIDTH'(GAIN_LOW_CODE);
                                 end else begin
                                     band_code[search_bit - 3'd1] <= 1'b1;
                                     search_bit <= search_bit - 3'd1;
@@ -175,7 +195,7 @@ module calibration #(
                             LOW: begin
                                 count_low <= counter_count;
                                 stage     <= HIGH;
-                                fine_code <= 10'd768;
+                                fine_code <= FINE_WIDTH'(GAIN_HIGH_CODE);
                             end
                             HIGH: begin
                                 count_high   <= counter_count;
@@ -191,8 +211,9 @@ module calibration #(
                     end
 
                     DIVIDE_KP: if (divide_done) begin
-                        kp           <= kp_rounded[5:0];
-                        kp_bad       <= slope_bad || (kp_rounded < 21'd4) || (kp_rounded > 21'd63);
+                        kp           <= kp_rounded[KP_WIDTH-1:0];
+                        kp_bad       <= slope_bad || (kp_rounded < DIVIDE_WIDTH'(KP_MIN))
+                                        || (kp_rounded > DIVIDE_WIDTH'(KP_MAX));
                         divide_start <= 1'b1;
                         state        <= DIVIDE_PRESET;
                     end
@@ -202,8 +223,9 @@ module calibration #(
 
                     DIVIDE_REFINE: if (divide_done) begin
                         state     <= CHECK;
-                        fine_code <= (refined < 13'sd0) ? 10'd0
-                                   : (refined > 13'sd1023) ? 10'd1023 : refined[9:0];
+                        fine_code <= (refined < 0) ? '0
+                                   : (refined > $signed(REFINED_WIDTH'(FINE_TOP))) ? FINE_WIDTH'(FINE_TOP)
+                                   : refined[FINE_WIDTH-1:0];
                     end
 
                     // the chord through the two gain codes misses the
@@ -213,32 +235,35 @@ module calibration #(
                         state <= SETTLE;
                         stage <= REFINE;
 
-                        // move the band when the preset falls outside 256..767
+                        // move the band when the preset falls outside PRESET_LOW..PRESET_HIGH
                         if (kp_bad) begin
                             fail  <= 1'b1;
                             state <= CHECK;
-                        end else if (preset > 14'sd767) begin
-                            if (band_code != 6'd63) begin
+                        end else if (preset > $signed(PRESET_WIDTH'(PRESET_HIGH))) begin
+                            if (band_code != BAND_BITS'(TOP_BAND)) begin
                                 band_code <= band_code + 1'b1;
-                                fine_code <= (preset > 14'sd1535) ? 10'd1023 : 10'(preset - 14'sd512);
-                            end else if (preset > 14'sd1023) begin
+                                fine_code <= (preset > $signed(PRESET_WIDTH'(FINE_TOP + BAND_CODE)))
+                                           ? FINE_WIDTH'(FINE_TOP)
+                                           : FINE_WIDTH'(preset - $signed(PRESET_WIDTH'(BAND_CODE)));
+                            end else if (preset > $signed(PRESET_WIDTH'(FINE_TOP))) begin
                                 fail  <= 1'b1;
                                 state <= CHECK;
                             end else begin
-                                fine_code <= preset[9:0];
+                                fine_code <= preset[FINE_WIDTH-1:0];
                             end
-                        end else if (preset < 14'sd256) begin
-                            if (band_code != 6'd0) begin
+                        end else if (preset < $signed(PRESET_WIDTH'(PRESET_LOW))) begin
+                            if (band_code != '0) begin
                                 band_code <= band_code - 1'b1;
-                                fine_code <= (preset < -14'sd512) ? 10'd0 : 10'(preset + 14'sd512);
-                            end else if (preset < 14'sd0) begin
+                                fine_code <= (preset < -$signed(PRESET_WIDTH'(BAND_CODE))) ? '0
+                                           : FINE_WIDTH'(preset + $signed(PRESET_WIDTH'(BAND_CODE)));
+                            end else if (preset < 0) begin
                                 fail  <= 1'b1;
                                 state <= CHECK;
                             end else begin
-                                fine_code <= preset[9:0];
+                                fine_code <= preset[FINE_WIDTH-1:0];
                             end
                         end else begin
-                            fine_code <= preset[9:0];
+                            fine_code <= preset[FINE_WIDTH-1:0];
                         end
                     end
 
@@ -248,8 +273,9 @@ module calibration #(
                         state    <= IDLE;
                         done     <= 1'b1;
                         finished <= 1'b1;
-                        if ((band_code == 6'd63 && fine_code > 10'd832 - 10'(kp))
-                                || (band_code == 6'd0 && fine_code < 10'd192 + 10'(kp)))
+                        if ((band_code == BAND_BITS'(TOP_BAND)
+                                    && fine_reach + kp_reach > REACH_WIDTH'(UPPER_THRESHOLD))
+                                || (band_code == '0 && fine_reach < REACH_WIDTH'(LOWER_THRESHOLD) + kp_reach))
                             fail <= 1'b1;
                     end
 

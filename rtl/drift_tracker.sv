@@ -1,32 +1,31 @@
-module drift_tracker (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        tracking,
-    input  logic        follow,
-    input  logic [5:0]  follow_band,
-    input  logic        seed,
-    input  logic [5:0]  seed_band,
-    input  logic [9:0]  integral_code,
-    output logic [5:0]  band_code,
-    output logic [5:0]  band_next,
-    output logic        hop_up,
-    output logic        hop_down,
-    output logic        out_of_band,
-    output logic [7:0]  hops_up,
-    output logic [7:0]  hops_down
+module drift_tracker
+    import code_map_pkg::*;
+(
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  tracking,
+    input  logic                  follow,
+    input  logic [BAND_BITS-1:0]  follow_band,
+    input  logic                  seed,
+    input  logic [BAND_BITS-1:0]  seed_band,
+    input  logic [FINE_WIDTH-1:0] integral_code,
+    output logic [BAND_BITS-1:0]  band_code,
+    output logic [BAND_BITS-1:0]  band_next,
+    output logic                  hop_up,
+    output logic                  hop_down,
+    output logic                  out_of_band,
+    output logic [7:0]            hops_up,
+    output logic [7:0]            hops_down
 );
-
-    localparam logic [9:0] UPPER_THRESHOLD = 10'd832;
-    localparam logic [9:0] LOWER_THRESHOLD = 10'd192;
 
     logic above;
     logic below;
 
-    assign above       = tracking && (integral_code > UPPER_THRESHOLD);
-    assign below       = tracking && (integral_code < LOWER_THRESHOLD);
-    assign hop_up      = above && (band_code != 6'd63);
-    assign hop_down    = below && (band_code != 6'd0);
-    assign out_of_band = (above && band_code == 6'd63) || (below && band_code == 6'd0);
+    assign above       = tracking && (integral_code > FINE_WIDTH'(UPPER_THRESHOLD));
+    assign below       = tracking && (integral_code < FINE_WIDTH'(LOWER_THRESHOLD));
+    assign hop_up      = above && (band_code != BAND_BITS'(TOP_BAND));
+    assign hop_down    = below && (band_code != '0);
+    assign out_of_band = (above && band_code == BAND_BITS'(TOP_BAND)) || (below && band_code == '0);
 
     always_comb begin
         if (seed)

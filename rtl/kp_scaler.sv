@@ -1,51 +1,54 @@
-module kp_scaler (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       seed,
-    input  logic [5:0] seed_band,
-    input  logic [9:0] seed_fine,
-    input  logic [5:0] seed_kp,
-    input  logic       hop,
-    input  logic [5:0] band_code,
-    input  logic [9:0] integral_code,
-    output logic       load,
-    output logic [5:0] kp
+module kp_scaler
+    import code_map_pkg::*;
+(
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  seed,
+    input  logic [BAND_BITS-1:0]  seed_band,
+    input  logic [FINE_WIDTH-1:0] seed_fine,
+    input  logic [KP_WIDTH-1:0]   seed_kp,
+    input  logic                  hop,
+    input  logic [BAND_BITS-1:0]  band_code,
+    input  logic [FINE_WIDTH-1:0] integral_code,
+    output logic                  load,
+    output logic [KP_WIDTH-1:0]   kp
 );
 
+    localparam int DIVIDEND_WIDTH = KP_WIDTH + TOTAL_WIDTH;
+
     // the dco gain per code goes as frequency over total code, so kp follows
-    // the total code (4096 + 512 band + integral code) from its seeded value
-    logic [15:0] seed_total;
-    logic [5:0]  seed_step;
-    logic [15:0] total;
-    logic        hopped;
+    // the total code (BASE_CODE + BAND_CODE band + integral code) from its
+    // seeded value
+    logic [TOTAL_WIDTH-1:0] seed_total;
+    logic [KP_WIDTH-1:0]    seed_step;
+    logic [TOTAL_WIDTH-1:0] total;
+    logic                   hopped;
 
-    assign total = 16'd4096 + {1'b0, band_code, 9'd0} + {6'd0, integral_code};
+    assign total = TOTAL_WIDTH'(BASE_CODE) + TOTAL_WIDTH'(BAND_CODE * band_code) + TOTAL_WIDTH'(integral_code);
 
-    // round(seed_step * total / seed_total)
-    logic [21:0] product;
-    logic [23:0] dividend;
-    logic [16:0] divisor;
-    logic [23:0] quotient;
-    logic        divide_done;
-    logic        pending;
+    // round(seed_step * total / seed_total), with half the divisor added to
+    // the dividend, which rounds exactly as (2 product + divisor) / (2 divisor)
+    // in one bit less
+    logic [DIVIDEND_WIDTH-1:0] dividend;
+    logic [DIVIDEND_WIDTH-1:0] quotient;
+    logic                      divide_done;
+    logic                      pending;
 
-    assign product  = 22'(seed_step) * 22'(total);
-    assign dividend = {1'b0, product, 1'b0} + {8'd0, seed_total};
-    assign divisor  = {seed_total, 1'b0};
+    assign dividend = DIVIDEND_WIDTH'(seed_step) * DIVIDEND_WIDTH'(total) + DIVIDEND_WIDTH'(seed_total >> 1);
 
-    serial_divider #(.DIVIDEND_WIDTH(24), .DIVISOR_WIDTH(17)) u_divider (
+    serial_divider #(.DIVIDEND_WIDTH(DIVIDEND_WIDTH), .DIVISOR_WIDTH(TOTAL_WIDTH)) u_divider (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (hopped),
         .dividend (dividend),
-        .divisor  (divisor),
+        .divisor  (seed_total),
         .quotient (quotient),
         .done     (divide_done)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            seed_total <= 16'd4096;
+            seed_total <= TOTAL_WIDTH'(BASE_CODE);
             seed_step  <= '0;
             hopped     <= 1'b0;
             pending    <= 1'b0;
@@ -58,7 +61,7 @@ module kp_scaler (
 
             // a seed drops any rescale still in the divider
             if (seed) begin
-                seed_total <= 16'd4096 + {1'b0, seed_band, 9'd0} + {6'd0, seed_fine};
+                seed_total <= TOTAL_WIDTH'(BASE_CODE) + TOTAL_WIDTH'(BAND_CODE * seed_band) + TOTAL_WIDTH'(seed_fine);
                 seed_step  <= seed_kp;
                 pending    <= 1'b0;
             end else if (hopped) begin
@@ -66,12 +69,12 @@ module kp_scaler (
             end else if (divide_done && pending) begin
                 pending <= 1'b0;
                 load    <= 1'b1;
-                if (quotient > 24'd63)
-                    kp <= 6'd63;
-                else if (quotient == 24'd0)
-                    kp <= 6'd1;
+                if (quotient > DIVIDEND_WIDTH'(KP_MAX))
+                    kp <= KP_WIDTH'(KP_MAX);
+                else if (quotient == '0)
+                    kp <= KP_WIDTH'(1);
                 else
-                    kp <= quotient[5:0];
+                    kp <= quotient[KP_WIDTH-1:0];
             end
         end
     end

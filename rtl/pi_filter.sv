@@ -1,58 +1,64 @@
-module pi_filter (
-    input  logic         clk,
-    input  logic         rst_n,
-    input  logic         dec,
-    input  logic         closed,
-    input  logic         freeze,
-    input  logic         follow,
-    input  logic [9:0]   follow_code,
-    input  logic         seed,
-    input  logic [9:0]   seed_fine,
-    input  logic [5:0]   seed_kp,
-    input  logic         kp_load,
-    input  logic [5:0]   kp_scaled,
-    input  logic [2:0]   ki_shift,
-    input  logic         hop_up,
-    input  logic         hop_down,
-    input  logic [5:0]   band_next,
-    output logic [9:0]   fine_code,
-    output logic [503:0] cells,
-    output logic [20:0]  fine_cells,
-    output logic [15:0]  integral,
-    output logic [5:0]   kp
+module pi_filter
+    import code_map_pkg::*;
+(
+    input  logic                      clk,
+    input  logic                      rst_n,
+    input  logic                      dec,
+    input  logic                      closed,
+    input  logic                      freeze,
+    input  logic                      follow,
+    input  logic [FINE_WIDTH-1:0]     follow_code,
+    input  logic                      seed,
+    input  logic [FINE_WIDTH-1:0]     seed_fine,
+    input  logic [KP_WIDTH-1:0]       seed_kp,
+    input  logic                      kp_load,
+    input  logic [KP_WIDTH-1:0]       kp_scaled,
+    input  logic [2:0]                ki_shift,
+    input  logic                      hop_up,
+    input  logic                      hop_down,
+    input  logic [BAND_BITS-1:0]      band_next,
+    output logic [FINE_WIDTH-1:0]     fine_code,
+    output logic [DAC_CELLS-1:0]      cells,
+    output logic [FINE_LINES-1:0]     fine_cells,
+    output logic [INTEGRAL_WIDTH-1:0] integral,
+    output logic [KP_WIDTH-1:0]       kp
 );
 
-    function automatic logic [9:0] clamp_code(input logic signed [12:0] value);
+    // signed widths that hold a code or integral past either end by a band and kp
+    localparam int CODE_WIDTH = FINE_WIDTH + 3;
+    localparam int SUM_WIDTH  = INTEGRAL_WIDTH + 3;
+
+    function automatic logic [FINE_WIDTH-1:0] clamp_code(input logic signed [CODE_WIDTH-1:0] value);
         if (value < 0)
-            return 10'd0;
-        else if (value > 13'sd1023)
-            return 10'd1023;
+            return '0;
+        else if (value > $signed(CODE_WIDTH'(FINE_TOP)))
+            return FINE_WIDTH'(FINE_TOP);
         else
-            return value[9:0];
+            return value[FINE_WIDTH-1:0];
     endfunction
 
-    function automatic logic [15:0] clamp_integral(input logic signed [18:0] value);
+    function automatic logic [INTEGRAL_WIDTH-1:0] clamp_integral(input logic signed [SUM_WIDTH-1:0] value);
         if (value < 0)
-            return 16'd0;
-        else if (value > 19'sd65535)
-            return 16'hffff;
+            return '0;
+        else if (value > $signed(SUM_WIDTH'(INTEGRAL_TOP)))
+            return '1;
         else
-            return value[15:0];
+            return value[INTEGRAL_WIDTH-1:0];
     endfunction
 
     // band hop offset
-    logic signed [12:0] hop_offset;
-    logic signed [12:0] base;
+    logic signed [CODE_WIDTH-1:0] hop_offset;
+    logic signed [CODE_WIDTH-1:0] base;
 
-    assign hop_offset = hop_up ? -13'sd512 : (hop_down ? 13'sd512 : 13'sd0);
-    assign base       = $signed({3'b000, integral[15:6]}) + hop_offset;
+    assign hop_offset = hop_up ? -CODE_WIDTH'(BAND_CODE) : (hop_down ? CODE_WIDTH'(BAND_CODE) : '0);
+    assign base       = $signed(CODE_WIDTH'(integral >> INTEGRAL_FRACTION)) + hop_offset;
 
     // dec settles only half a cycle before the edge, so every candidate comes
     // from registers alone and dec drives nothing but the final selects
-    logic [9:0] code_fixed;
-    logic       use_fixed;
-    logic [9:0] code_high;
-    logic [9:0] code_low;
+    logic [FINE_WIDTH-1:0] code_fixed;
+    logic                  use_fixed;
+    logic [FINE_WIDTH-1:0] code_high;
+    logic [FINE_WIDTH-1:0] code_low;
 
     always_comb begin
         if (seed)
@@ -64,27 +70,27 @@ module pi_filter (
     end
 
     assign use_fixed = seed || follow || !closed;
-    assign code_high = use_fixed ? code_fixed : clamp_code(base + $signed({7'd0, kp}));
-    assign code_low  = use_fixed ? code_fixed : clamp_code(base - $signed({7'd0, kp}));
+    assign code_high = use_fixed ? code_fixed : clamp_code(base + $signed(CODE_WIDTH'(kp)));
+    assign code_low  = use_fixed ? code_fixed : clamp_code(base - $signed(CODE_WIDTH'(kp)));
 
-    // integral step of kp / 2^ki_shift with six fractional bits
-    logic [11:0]        ki_step;
-    logic signed [18:0] integral_base;
-    logic               stepping;
-    logic [15:0]        integral_high;
-    logic [15:0]        integral_low;
+    // integral step of kp / 2^ki_shift in the integral's fraction
+    logic [KP_WIDTH+INTEGRAL_FRACTION-1:0] ki_step;
+    logic signed [SUM_WIDTH-1:0]           integral_base;
+    logic                      stepping;
+    logic [INTEGRAL_WIDTH-1:0] integral_high;
+    logic [INTEGRAL_WIDTH-1:0] integral_low;
 
-    assign ki_step       = {kp, 6'd0} >> ki_shift;
-    assign integral_base = $signed({3'b000, integral}) + (hop_offset <<< 6);
+    assign ki_step       = {kp, INTEGRAL_FRACTION'(0)} >> ki_shift;
+    assign integral_base = $signed(SUM_WIDTH'(integral)) + (SUM_WIDTH'(hop_offset) <<< INTEGRAL_FRACTION);
     assign stepping      = closed && !freeze;
 
     always_comb begin
         if (seed) begin
-            integral_high = {seed_fine, 6'd0};
-            integral_low  = {seed_fine, 6'd0};
+            integral_high = {seed_fine, INTEGRAL_FRACTION'(0)};
+            integral_low  = {seed_fine, INTEGRAL_FRACTION'(0)};
         end else if (stepping) begin
-            integral_high = clamp_integral(integral_base + $signed({7'd0, ki_step}));
-            integral_low  = clamp_integral(integral_base - $signed({7'd0, ki_step}));
+            integral_high = clamp_integral(integral_base + $signed(SUM_WIDTH'(ki_step)));
+            integral_low  = clamp_integral(integral_base - $signed(SUM_WIDTH'(ki_step)));
         end else begin
             integral_high = clamp_integral(integral_base);
             integral_low  = clamp_integral(integral_base);
@@ -92,8 +98,8 @@ module pi_filter (
     end
 
     // dac cells for both decisions
-    logic [503:0] cells_high, cells_low;
-    logic [20:0]  fine_cells_high, fine_cells_low;
+    logic [DAC_CELLS-1:0]  cells_high, cells_low;
+    logic [FINE_LINES-1:0] fine_cells_high, fine_cells_low;
 
     thermometer u_high (
         .band       (band_next),
@@ -111,10 +117,10 @@ module pi_filter (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral   <= {10'd512, 6'd0};
+            integral   <= {FINE_WIDTH'(BAND_CODE), INTEGRAL_FRACTION'(0)};
             kp         <= '0;
-            fine_code  <= 10'd512;
-            cells      <= 504'hff;
+            fine_code  <= FINE_WIDTH'(BAND_CODE);
+            cells      <= DAC_CELLS'((1 << BAND_CELLS) - 1);
             fine_cells <= '0;
         end else begin
             fine_code  <= dec ? code_high : code_low;

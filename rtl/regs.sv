@@ -1,49 +1,51 @@
-module regs (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [5:0]  paddr,
-    input  logic        psel,
-    input  logic        penable,
-    input  logic        pwrite,
-    input  logic [15:0] pwdata,
-    output logic [15:0] prdata,
-    output logic        pready,
-    output logic        enable,
-    output logic        use_presets,
-    output logic        freeze,
-    output logic        selftest_start,
-    output logic [3:0]  ratio,
-    output logic        ratio_written,
-    output logic [2:0]  ki_shift,
-    output logic [11:0] lock_window,
-    output logic        lock_window_written,
-    output logic [6:0]  power_wait,
-    output logic [5:0]  preset_band,
-    output logic [9:0]  preset_fine,
-    output logic [5:0]  preset_kp,
-    input  logic        lock,
-    input  logic        loss,
-    input  logic        cal_done,
-    input  logic        cal_fail,
-    input  logic        selftest_busy,
-    input  logic        selftest_done,
-    input  logic        selftest_refused,
-    input  logic        selftest_pass,
-    input  logic        selftest_frequency_fail,
-    input  logic        selftest_balance_fail,
-    input  logic        selftest_lock_fail,
-    input  logic [15:0] selftest_count,
-    input  logic [10:0] selftest_ups,
-    input  logic [15:0] counter_reading,
-    input  logic [2:0]  sequencer_state,
-    input  logic [5:0]  band_code,
-    input  logic [9:0]  fine_code,
-    input  logic [15:0] integral,
-    input  logic [5:0]  kp,
-    input  logic [7:0]  hops_up,
-    input  logic [7:0]  hops_down,
-    input  logic [15:0] count_low,
-    input  logic [15:0] count_high
+module regs
+    import code_map_pkg::*;
+(
+    input  logic                      clk,
+    input  logic                      rst_n,
+    input  logic [5:0]                paddr,
+    input  logic                      psel,
+    input  logic                      penable,
+    input  logic                      pwrite,
+    input  logic [15:0]               pwdata,
+    output logic [15:0]               prdata,
+    output logic                      pready,
+    output logic                      enable,
+    output logic                      use_presets,
+    output logic                      freeze,
+    output logic                      selftest_start,
+    output logic [3:0]                ratio,
+    output logic                      ratio_written,
+    output logic [2:0]                ki_shift,
+    output logic [11:0]               lock_window,
+    output logic                      lock_window_written,
+    output logic [6:0]                power_wait,
+    output logic [BAND_BITS-1:0]      preset_band,
+    output logic [FINE_WIDTH-1:0]     preset_fine,
+    output logic [KP_WIDTH-1:0]       preset_kp,
+    input  logic                      lock,
+    input  logic                      loss,
+    input  logic                      cal_done,
+    input  logic                      cal_fail,
+    input  logic                      selftest_busy,
+    input  logic                      selftest_done,
+    input  logic                      selftest_refused,
+    input  logic                      selftest_pass,
+    input  logic                      selftest_frequency_fail,
+    input  logic                      selftest_balance_fail,
+    input  logic                      selftest_lock_fail,
+    input  logic [15:0]               selftest_count,
+    input  logic [10:0]               selftest_ups,
+    input  logic [15:0]               counter_reading,
+    input  logic [2:0]                sequencer_state,
+    input  logic [BAND_BITS-1:0]      band_code,
+    input  logic [FINE_WIDTH-1:0]     fine_code,
+    input  logic [INTEGRAL_WIDTH-1:0] integral,
+    input  logic [KP_WIDTH-1:0]       kp,
+    input  logic [7:0]                hops_up,
+    input  logic [7:0]                hops_down,
+    input  logic [15:0]               count_low,
+    input  logic [15:0]               count_high
 );
 
     localparam logic [5:0] ADDR_CONTROL     = 6'h00;
@@ -85,9 +87,9 @@ module regs (
             lock_window         <= 12'd128;
             lock_window_written <= 1'b0;
             power_wait          <= 7'd100;
-            preset_band         <= 6'd19;
-            preset_fine         <= 10'd512;
-            preset_kp           <= 6'd14;
+            preset_band         <= BAND_BITS'(19);
+            preset_fine         <= FINE_WIDTH'(BAND_CODE);
+            preset_kp           <= KP_WIDTH'(DEFAULT_PRESET_KP);
             loss_sticky         <= 1'b0;
         end else begin
             selftest_start      <= 1'b0;
@@ -118,9 +120,9 @@ module regs (
                     end
                     ADDR_POWER_WAIT: if (pwdata >= 16'd16 && pwdata <= 16'd127)
                         power_wait <= pwdata[6:0];
-                    ADDR_PRESET_BAND: preset_band <= pwdata[5:0];
-                    ADDR_PRESET_FINE: preset_fine <= pwdata[9:0];
-                    ADDR_PRESET_KP:   preset_kp   <= pwdata[5:0];
+                    ADDR_PRESET_BAND: preset_band <= pwdata[BAND_BITS-1:0];
+                    ADDR_PRESET_FINE: preset_fine <= pwdata[FINE_WIDTH-1:0];
+                    ADDR_PRESET_KP:   preset_kp   <= pwdata[KP_WIDTH-1:0];
                     ADDR_STATUS: if (pwdata[1] && !loss)
                         loss_sticky <= 1'b0;
                     default: ;
@@ -137,15 +139,15 @@ module regs (
             ADDR_KI_SHIFT:    prdata = {13'd0, ki_shift};
             ADDR_LOCK_WINDOW: prdata = {4'd0, lock_window};
             ADDR_POWER_WAIT:  prdata = {9'd0, power_wait};
-            ADDR_PRESET_BAND: prdata = {10'd0, preset_band};
-            ADDR_PRESET_FINE: prdata = {6'd0, preset_fine};
-            ADDR_PRESET_KP:   prdata = {10'd0, preset_kp};
+            ADDR_PRESET_BAND: prdata = 16'(preset_band);
+            ADDR_PRESET_FINE: prdata = 16'(preset_fine);
+            ADDR_PRESET_KP:   prdata = 16'(preset_kp);
             ADDR_STATUS:      prdata = {5'd0, sequencer_state, selftest_refused, selftest_pass, selftest_busy,
                                         selftest_done, cal_fail, cal_done, loss_sticky, lock};
-            ADDR_BAND:        prdata = {10'd0, band_code};
+            ADDR_BAND:        prdata = 16'(band_code);
             ADDR_INTEGRAL:    prdata = integral;
-            ADDR_KP:          prdata = {10'd0, kp};
-            ADDR_FINE:        prdata = {6'd0, fine_code};
+            ADDR_KP:          prdata = 16'(kp);
+            ADDR_FINE:        prdata = 16'(fine_code);
             ADDR_HOPS:        prdata = {hops_down, hops_up};
             ADDR_SELFTEST:    prdata = selftest_count;
             ADDR_COUNT_LOW:   prdata = count_low;

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bugalo import logic_bench
+from bugalo import code_map, logic_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "behavioural" / "loop_behavioural.sp"
@@ -33,6 +33,17 @@ def library():
 def substitute(text, old, new):
     assert text.count(old) == 1, f"deck no longer contains {old!r} exactly once"
     return text.replace(old, new)
+
+
+def test_deck_carries_the_code_map():
+    # the deck is written out, so its wrapper outputs and code weights are checked against the map
+    text = DECK.read_text().replace("\n+", " ")
+    outputs = re.search(r"^acosim \[[^\]]*\]\s*\[([^\]]*)\] logic", text, re.MULTILINE).group(1).split()
+    assert outputs == [node + "_cosim" for node in logic_bench.COSIM_OUTPUTS]
+    gains = " ".join(str(1 << bit) for bit in reversed(range(code_map.BINARY_BITS)))
+    assert f".model binary_sum summer in_gain=[{gains}]" in text
+    assert re.search(rf"^bcode code 0 v = {code_map.CELL_CODE} \* \(", text, re.MULTILINE)
+    assert f"btotal total 0 v = ({code_map.BASE_CODE} + v(code)) / 1000" in text
 
 
 def run_deck(folder, library, stop=None, sim_args=None, hold=None):
@@ -115,10 +126,10 @@ def test_cold_start_locks(cold_start):
     integral = number(found, "integral", output)
     assert 17 <= band <= 20
     assert 12 <= kp <= 16
-    assert 256 <= integral <= 767
-    # the cells carry 512 band + integral +- kp, so a wrong cell weight or a
-    # wrong row or column shows here
-    assert abs(number(found, "code_out", output) - (512 * band + integral)) <= 2 * kp
+    assert code_map.PRESET_LOW <= integral <= code_map.PRESET_HIGH
+    # the cells carry BAND_CODE band + integral +- kp, so a wrong cell weight
+    # or a wrong row or column shows here
+    assert abs(number(found, "code_out", output) - (code_map.BAND_CODE * band + integral)) <= 2 * kp
     check_phase(found, output)
 
 
@@ -150,7 +161,7 @@ def test_hold_start(library, tmp_path):
     found = figures(output)
 
     # presets on the pins from time zero to well before release
-    code = 512 * band + integral
+    code = code_map.BAND_CODE * band + integral
     for name in ("code_start", "code_min", "code_max"):
         assert number(found, name, output) == code, name
     assert number(found, "bias_en_min", output) == 1

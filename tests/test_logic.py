@@ -1,9 +1,10 @@
 import json
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
-from bugalo import logic_bench, logic_loop, registers
+from bugalo import code_map, logic_bench, logic_loop, registers
 from bugalo.logic_bench import run_bench
 from bugalo.model import logic, loop, plant
 from bugalo.model.parameters import Parameters, power_law_curve
@@ -38,6 +39,7 @@ def test_counter(build_root, testcase):
     "calibration_fail_band0", "calibration_accepts_inner_presets", "reset_synchroniser",
     "settle_before_count", "selftest_pass", "selftest_frequency_fail", "selftest_balance_fail",
     "selftest_lock_fail", "selftest_refused_outside_lock", "lock_qualified_by_counter", "kp_rescaled_at_hops",
+    "kp_rescaled_past_six_bits", "kp_preset_past_six_bits",
 ])
 def test_ctrl(build_root, testcase):
     run_bench(build_root / "tb_bugalo", "tb_bugalo", "ctrl_bench", testcase)
@@ -114,6 +116,7 @@ def test_johnson_phases_and_dac_code():
     assert rises == [1, 17]
     assert logic_loop.dac_code((1 << 160) - 1, 5) == 512 * 20 + 5
     assert logic_loop.dac_code((1 << 504) - 1, (3 << 6) | 9) == 64 * 506 + 9
+    assert logic_loop.dac_code((1 << 504) - 1, 0b110 << 6) == -1
     assert logic_loop.dac_code(0b101, 0) == -1
 
 
@@ -126,14 +129,19 @@ def test_register_copy_drops_out_of_range_writes():
     registers.write(logic_loop.ADDR_RATIO, 8)
     registers.write(logic_loop.ADDR_CONTROL, logic_loop.ENABLE | logic_loop.SELFTEST)
     assert registers.pulses == {"restart": 1, "window_restart": 0, "selftest": 1}
+    registers.write(logic_loop.ADDR_PRESET_KP, 200)
+    assert registers.values["preset_kp"] == 200
+    registers.write(logic_loop.ADDR_PRESET_KP, 300)
+    assert registers.values["preset_kp"] == 300 - 256
 
 
-@pytest.mark.parametrize("factor, ratio, band", [(logic_loop.TOO_SLOW, 10, 63), (logic_loop.TOO_FAST, 8, 0)])
+@pytest.mark.parametrize("factor, ratio, band", [(logic_loop.TOO_SLOW, 10, code_map.TOP_BAND),
+                                                 (logic_loop.TOO_FAST, 8, 0)])
 def test_copy_keeps_the_codes_of_a_failed_calibration(factor, ratio, band):
     # calibration.sv leaves band and fine where the gain step left them when it fails
     run = loop.simulate(logic_loop.scaled(Parameters(), factor), ratio, 3000)
     assert run.logic["cal_fail"] == 1 and run.logic["state"] == logic.FAIL
-    assert run.logic["band"] == band and run.logic["fine"] == 768
+    assert run.logic["band"] == band and run.logic["fine"] == code_map.GAIN_HIGH_CODE
     assert logic.fail_flag(run.logic) == 1
 
 
@@ -151,13 +159,65 @@ def test_register_map_comes_from_the_rtl():
         registers.addresses("module regs; endmodule\n")
 
 
+# code map
+TODAY = {"CELL_CODE": 64, "BAND_CODE": 512, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 21, "FINE_WIDTH": 10,
+         "FINE_TOP": 1023, "BASE_CODE": 4096, "INTEGRAL_FRACTION": 6, "LOWER_THRESHOLD": 192, "UPPER_THRESHOLD": 832,
+         "GAIN_LOW_CODE": 256, "GAIN_HIGH_CODE": 768, "PRESET_LOW": 256, "PRESET_HIGH": 767, "KP_MIN": 4,
+         "KP_MAX": 255, "DEFAULT_PRESET_KP": 14}
+FINER = {"CELL_CODE": 128, "BAND_CODE": 1024, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 22, "FINE_WIDTH": 11,
+         "FINE_TOP": 2047, "BASE_CODE": 8192, "INTEGRAL_FRACTION": 5, "LOWER_THRESHOLD": 384, "UPPER_THRESHOLD": 1664,
+         "GAIN_LOW_CODE": 512, "GAIN_HIGH_CODE": 1536, "PRESET_LOW": 512, "PRESET_HIGH": 1535, "KP_MIN": 8,
+         "KP_MAX": 255, "DEFAULT_PRESET_KP": 28}
+
+
+def package_values(folder, text):
+    """Every localparam of a code map package text as Icarus evaluates it."""
+    package = Path(folder) / "code_map_pkg.sv"
+    package.write_text(text)
+    names = list(code_map.derived(6))
+    printer = Path(folder) / "print_code_map.sv"
+    printer.write_text("module print_code_map;\n    import code_map_pkg::*;\n    initial begin\n"
+                       + "".join(f'        $display("{name} %0d", {name});\n' for name in names)
+                       + "    end\nendmodule\n")
+    program = Path(folder) / "print_code_map.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(package), str(printer)], check=True,
+                   capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    values = dict(line.split() for line in output.splitlines() if line.split() and line.split()[0] in names)
+    return {name: int(value) for name, value in values.items()}
+
+
+def test_code_map_matches_the_rtl_package(tmp_path):
+    assert code_map.BINARY_BITS == code_map.rtl_binary_bits() == 6
+    text = code_map.PACKAGE.read_text()
+    assert package_values(tmp_path, text) == code_map.derived(code_map.BINARY_BITS)
+    finer = text.replace("BINARY_BITS = 6;", "BINARY_BITS = 7;")
+    assert package_values(tmp_path, finer) == code_map.derived(7)
+
+
+def test_code_map_derivation_at_six_and_seven_binary_bits():
+    for bits, known in ((6, TODAY), (7, FINER)):
+        values = code_map.derived(bits)
+        assert {name: values[name] for name in known} == known
+    assert {name: getattr(code_map, name) for name in TODAY} == TODAY
+    assert code_map.array_index(19, 584) == 8 * 19 + 9 and code_map.total_code(63, 1023) == 37375
+
+
+def test_code_map_reading_of_the_package_fails_on_a_garbled_text():
+    assert code_map.rtl_binary_bits("localparam int BINARY_BITS = 7;") == 7
+    with pytest.raises(ValueError, match="0 times"):
+        code_map.rtl_binary_bits("package code_map_pkg; endpackage")
+    with pytest.raises(ValueError, match="2 times"):
+        code_map.rtl_binary_bits("localparam int BINARY_BITS = 6;\nlocalparam int BINARY_BITS = 7;")
+
+
 def test_preset_correction_rounds_like_the_serial_divider():
     # one count at a slope of 128 counts is 4 codes, 1024 / 128 rounded by halves
     assert logic.code_offset(10, 5119, 128) == 4
     assert logic.code_offset(10, 5121, 128) == -4
     assert logic.code_offset(10, 5120, 128) == 0
     assert logic.code_offset(8, 4090, 100) == 31
-    assert logic.code_offset(10, 1000, 128) == 2047
+    assert logic.code_offset(10, 1000, 128) == logic.OFFSET_LIMIT == 2047
 
 
 @pytest.mark.parametrize("exponent", [0.3, 0.5, 0.68])

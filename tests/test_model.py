@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bugalo import measure, model, model_bench, spice
+from bugalo import code_map, measure, model, model_bench, spice
+from bugalo.code_map import BAND_CODE, FINE_TOP, INTEGRAL_FRACTION, TOP_BAND, total_code
 from bugalo.model import figures, logic, plant
-from bugalo.model.parameters import ARRAY_CELLS
+from bugalo.model.parameters import ARRAY_CELLS, LSB_SCALE
 
 PS = 1e-12
 DEFAULT = model.Parameters()
@@ -14,7 +15,7 @@ DEFAULT = model.Parameters()
 
 def linear_parameters(ratio=10, band=19, code=584, kp=21, offset_lsb=0.0, **changes):
     """A DCO linear in current with no mismatch, exactly at N fref at (band, code) plus offset_lsb."""
-    current = 4096 + 512 * band + code
+    current = total_code(band, code)
     gain = 0.001 * ratio * DEFAULT.reference_hz / kp
     currents = np.array([current - 20000.0, current + 20000.0])
     frequencies = np.array([ratio * DEFAULT.reference_hz + gain * (currents - current - offset_lsb)] * 3)
@@ -54,9 +55,9 @@ def test_one_cycle_path_with_integral_stays_near_forty_ps():
 
 def test_hop_selects_the_same_cells():
     cumulative, binary_sum, offsets = plant.dac_tables(DEFAULT)
-    for band, fine in ((0, 512), (19, 700), (40, 1023), (62, 600)):
+    for band, fine in ((0, BAND_CODE), (19, 700), (40, FINE_TOP), (TOP_BAND - 1, 600)):
         before = plant.dac_current(band, fine, cumulative, binary_sum, offsets)
-        after = plant.dac_current(band + 1, fine - 512, cumulative, binary_sum, offsets)
+        after = plant.dac_current(band + 1, fine - BAND_CODE, cumulative, binary_sum, offsets)
         assert before == after
 
 
@@ -64,7 +65,7 @@ def test_given_hop_error_moves_the_current_at_each_hop():
     parameters = DEFAULT.with_(hop_error_lsb=23.0)
     cumulative, binary_sum, offsets = plant.dac_tables(parameters)
     steps = [plant.dac_current(band + 1, 100, cumulative, binary_sum, offsets)
-             - plant.dac_current(band, 612, cumulative, binary_sum, offsets) for band in range(10)]
+             - plant.dac_current(band, 100 + BAND_CODE, cumulative, binary_sum, offsets) for band in range(10)]
     np.testing.assert_allclose(np.abs(steps), 23.0)
     assert min(steps) < 0 < max(steps)
 
@@ -76,8 +77,8 @@ def test_mismatch_draw_is_fixed_by_its_seed():
     np.testing.assert_array_equal(first, again)
     assert not np.array_equal(first, other)
     assert first.size == ARRAY_CELLS
-    assert 0.025 < np.std(first / 64.0) < 0.035
-    np.testing.assert_allclose(first_binary, 2.0 ** np.arange(6), rtol=0.5)
+    assert 0.025 < np.std(first / code_map.CELL_CODE) < 0.035
+    np.testing.assert_allclose(first_binary, 2.0 ** np.arange(code_map.BINARY_BITS), rtol=0.5)
 
 
 def test_code_current_follows_the_interface():
@@ -85,7 +86,7 @@ def test_code_current_follows_the_interface():
     tables = plant.dac_tables(parameters)
     assert plant.dac_current(0, 0, *tables) == 4096
     assert plant.dac_current(19, 584, *tables) == 4096 + 512 * 19 + 584
-    assert plant.dac_current(63, 1023, *tables) == 4096 + 512 * 63 + 1023
+    assert plant.dac_current(TOP_BAND, FINE_TOP, *tables) == total_code(TOP_BAND, FINE_TOP) == 37375
 
 
 # dco curve and settling
@@ -101,9 +102,9 @@ def test_curve_interpolates_current_and_temperature():
 
 
 def test_default_curve_gives_the_typical_gain_near_one_ghz():
-    frequency, slope = plant.curve_at(14378.0, 27.0, DEFAULT.curve_current, DEFAULT.curve_frequency)
+    frequency, slope = plant.curve_at(14378.0 * LSB_SCALE, 27.0, DEFAULT.curve_current, DEFAULT.curve_frequency)
     assert frequency == pytest.approx(1e9, rel=0.01)
-    assert slope == pytest.approx(47e3, rel=0.05)
+    assert slope == pytest.approx(47e3 / LSB_SCALE, rel=0.05)
     assert 0.001 * frequency / slope == pytest.approx(22, abs=1.5)
 
 
@@ -112,7 +113,7 @@ def test_mirror_pole_delays_a_step_by_its_time_constant():
     record = plant.plant_record(parameters, 10)
     dco = plant.new_dco()
     dco.running = 1
-    start = 4096 + 512 * 19 + 584
+    start = total_code(19, 584)
     dco.target = dco.mirror = start
     plant.set_code(dco, start + 100.0, record)
     plant.advance(dco, 10e-9, 27.0, parameters.curve_current, parameters.curve_frequency, record, 0.0, 0.0)
@@ -127,7 +128,7 @@ def test_nbias_share_settles_with_its_own_time_constant():
     record = plant.plant_record(parameters, 10)
     dco = plant.new_dco()
     dco.running = 1
-    start = 4096 + 512 * 19 + 584
+    start = total_code(19, 584)
     dco.target = dco.mirror = start
     plant.set_code(dco, start + 1000.0, record)
     error = dco.nbias_error
@@ -201,11 +202,21 @@ def test_calibration_presets_the_loop_at_the_target():
         frequency, slope = plant.curve_at(plant.dac_current(int(final.cal_band), int(final.cal_fine), *tables),
                                           27.0, DEFAULT.curve_current, DEFAULT.curve_frequency)
         assert abs(frequency - ratio * 1e8) < 0.001 * frequency
-        assert 256 <= final.cal_fine <= 767
+        assert code_map.PRESET_LOW <= final.cal_fine <= code_map.PRESET_HIGH
         assert final.cal_kp == pytest.approx(0.001 * frequency / slope, rel=0.12)
 
 
-@pytest.mark.parametrize("scale, band", [(0.3, 63), (3.0, 0)])
+@pytest.mark.parametrize("kp, fails", [(80, False), (300, True)])
+def test_calibration_takes_kp_past_six_bits_up_to_its_width(kp, fails):
+    # a linear dco of kp LSB to 0.1 % at band 19, code 584
+    run = model.simulate(linear_parameters(kp=kp), 10, 4000, noise=False)
+    assert run.logic.cal_fail == int(fails)
+    if not fails:
+        assert abs(run.logic.cal_kp - kp) <= 2
+        assert run.lock_cycle() is not None and run.logic.kp == run.logic.cal_kp
+
+
+@pytest.mark.parametrize("scale, band", [(0.3, TOP_BAND), (3.0, 0)])
 def test_calibration_fails_when_the_target_is_out_of_reach(scale, band):
     parameters = DEFAULT.with_(curve_frequency=DEFAULT.curve_frequency * scale)
     run = model.simulate(parameters, 10, 6000)
@@ -482,7 +493,7 @@ def test_stepper_with_the_logic_copy_matches_the_loop():
     np.testing.assert_array_equal(fine, run.trace["fine"])
     assert run.lock_cycle() is not None
     with pytest.raises(ValueError, match="outside the DAC"):
-        stepper.edge(64, 0, 1, 0)
+        stepper.edge(TOP_BAND + 1, 0, 1, 0)
 
 
 def tail_of(step_time, before, after, fraction, tau):
@@ -660,8 +671,8 @@ def test_lock_fine_and_a_start_moved_to_it():
     assert figures.lock_fine(parameters, 19, 10) == pytest.approx(587.25, abs=1e-6)
     with pytest.raises(ValueError, match="not N fref"):
         figures.lock_fine(parameters, 25, 10)
-    start = model.loop.LoopState(band=19, fine=600, fine_last=590, integral=580 << 6, kp=21, kp_seed=21,
+    start = model.loop.LoopState(band=19, fine=600, fine_last=590, integral=580 << INTEGRAL_FRACTION, kp=21, kp_seed=21,
                                  total_seed=14408, dec=1, lock=1, error=100 * PS)
     moved = figures.at_model_lock(parameters, start, 10, 584.0)
-    assert (moved.fine, moved.fine_last, moved.integral) == (603, 593, (580 << 6) + 208)
+    assert (moved.fine, moved.fine_last, moved.integral) == (603, 593, (580 << INTEGRAL_FRACTION) + 208)
     assert moved.error == start.error and moved.kp == 21

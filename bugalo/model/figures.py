@@ -4,6 +4,7 @@ from dataclasses import replace
 import numpy as np
 
 from .. import measure
+from ..code_map import FINE_TOP, INTEGRAL_FRACTION
 from . import plant
 from .loop import simulate, simulate_from
 
@@ -63,7 +64,7 @@ def step_ps(parameters, band, code, kp, temperature=None):
         current = plant.dac_current(band, fine, cumulative, binary_sum, band_offsets)
         return plant.curve_at(current, temperature, parameters.curve_current, parameters.curve_frequency)[0]
 
-    high = frequency(min(code + kp, 1023))
+    high = frequency(min(code + kp, FINE_TOP))
     low = frequency(max(code - kp, 0))
     return parameters.reference_period * (high - low) / (2.0 * frequency(code)) / PS
 
@@ -74,7 +75,7 @@ def kp_step_ps(parameters, ratios=RATIOS):
     for ratio in ratios:
         run, _ = locked_run(parameters, ratio, 0)
         final = run.logic
-        steps[ratio] = step_ps(parameters, int(final.band), int(final.integral) >> 6, int(final.kp))
+        steps[ratio] = step_ps(parameters, int(final.band), int(final.integral) >> INTEGRAL_FRACTION, int(final.kp))
     return farthest(steps.values(), 10.0), steps
 
 
@@ -170,14 +171,14 @@ def lock_fine(parameters, band, ratio, temperature=None):
     temperature = parameters.temperature if temperature is None else temperature
     frequency = np.array([plant.curve_at(plant.dac_current(band, fine, cumulative, binary_sum, band_offsets),
                                          temperature, parameters.curve_current, parameters.curve_frequency)[0]
-                          for fine in range(1024)])
+                          for fine in range(FINE_TOP + 1)])
     target = ratio * parameters.reference_hz
     if not frequency[0] <= target <= frequency[-1]:
         raise ValueError(f"band {band} spans {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz, "
                          f"not N fref at N = {ratio}")
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"the model's DCO does not rise with the fine code in band {band}")
-    return float(np.interp(target, frequency, np.arange(1024)))
+    return float(np.interp(target, frequency, np.arange(FINE_TOP + 1)))
 
 
 def at_model_lock(parameters, start, ratio, run_lock):
@@ -191,7 +192,7 @@ def at_model_lock(parameters, start, ratio, run_lock):
     shift = lock_fine(parameters, start.band, ratio) - run_lock
     codes = int(round(shift))
     return replace(start, fine=start.fine + codes, fine_last=start.fine_last + codes,
-                   integral=start.integral + int(round(shift * 64)))
+                   integral=start.integral + int(round(shift * (1 << INTEGRAL_FRACTION))))
 
 
 def settling_from(parameters, start, history, cycles, ratio=10):
@@ -260,7 +261,7 @@ def bandwidth_mhz(parameters, ratio=10, cycles=20000):
     # the detector decides on the error plus its offset, so the loop centres that sum
     gain = detector_gain(trace["error"] + parameters.detector_offset)
     final = run.logic
-    step = step_ps(parameters, int(final.band), int(final.integral) >> 6, int(final.kp)) * PS
+    step = step_ps(parameters, int(final.band), int(final.integral) >> INTEGRAL_FRACTION, int(final.kp)) * PS
     frequency = np.logspace(3, math.log10(0.5 * parameters.reference_hz), 4000)
     loop_gain = open_loop(frequency, gain, step, parameters.ki_shift, parameters.reference_period,
                           parameters.mirror_tau, parameters.decision_delay)

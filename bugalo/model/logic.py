@@ -1,7 +1,9 @@
 import numpy as np
 from numba import njit
 
-from .parameters import BAND_CODE, BASE_CODE
+from ..code_map import (BAND_BITS, BAND_CODE, BASE_CODE, FINE_TOP, FINE_WIDTH, GAIN_HIGH_CODE, GAIN_LOW_CODE,
+                        INTEGRAL_FRACTION, INTEGRAL_TOP, KP_MAX, KP_MIN, KP_WIDTH, LOWER_THRESHOLD, PRESET_HIGH,
+                        PRESET_LOW, TOP_BAND, TOTAL_WIDTH, UPPER_THRESHOLD)
 
 IDLE, POWER, CAL, PRESET, RUN, FAIL = range(6)
 SETTLE, COUNT, DIVIDE, ADJUST, CHECK, CAL_IDLE, DIVIDE_REFINE = range(7)
@@ -12,17 +14,18 @@ SETTLE_CYCLES = 64
 SEARCH_SETTLE_CYCLES = 8
 SEARCH_WINDOW = 128
 GAIN_WINDOW = 512
-# two 21-step serial divisions with their start and done handshakes
-DIVIDE_CYCLES = 46
-REFINE_DIVIDE_CYCLES = 23
+# a preset offset's dividend holds the count limit's 11 bits and FINE_WIDTH more
+DIVIDE_WIDTH = 11 + FINE_WIDTH
+OFFSET_LIMIT = 4 * BAND_CODE - 1
+# two serial divisions with their start and done handshakes
+DIVIDE_CYCLES = 2 * (DIVIDE_WIDTH + 2)
+REFINE_DIVIDE_CYCLES = DIVIDE_WIDTH + 2
 SELFTEST_WINDOW = 1024
-# the rescale's 24-step serial division and the load into the filter
-KP_RESCALE_CYCLES = 26
-UPPER_THRESHOLD = 832
-LOWER_THRESHOLD = 192
+# the rescale's serial division and the load into the filter
+KP_RESCALE_CYCLES = KP_WIDTH + TOTAL_WIDTH + 2
 
-# 0.001 * 512 * 512 with five fractional bits
-GAIN_CONSTANT = 8389
+# 0.001 times the gain window times the gain codes' span, with five fractional bits
+GAIN_CONSTANT = (GAIN_WINDOW * BAND_CODE * 32 + 500) // 1000
 
 # self-test result bits
 FREQUENCY_FAIL = 1
@@ -138,9 +141,9 @@ def reset_state():
     for record in state:
         record["div_rst"] = 1
         record["cal_state"] = CAL_IDLE
-        record["cal_fine"] = 512
-        record["fine"] = 512
-        record["integral"] = 512 << 6
+        record["cal_fine"] = BAND_CODE
+        record["fine"] = BAND_CODE
+        record["integral"] = BAND_CODE << INTEGRAL_FRACTION
     return state
 
 
@@ -239,10 +242,10 @@ def divide_results(ratio, count_low, count_high):
     slope = count_high - count_low
     slope_bad = slope <= 0 or slope > 4095
     if slope_bad:
-        return 0, 512, True
+        return 0, BAND_CODE, True
     kp = ((ratio * GAIN_CONSTANT) // slope + 16) >> 5
 
-    return kp, 256 + code_offset(ratio, count_low, slope), False
+    return kp, GAIN_LOW_CODE + code_offset(ratio, count_low, slope), False
 
 
 @njit
@@ -251,7 +254,7 @@ def code_offset(ratio, count, slope):
     # offsets beyond 2047 counts lie far outside any usable preset
     offset = ratio * GAIN_WINDOW - count
     magnitude = min(abs(offset), 2047)
-    step = min(((magnitude << 10) // slope + 1) >> 1, 2047)
+    step = min(((magnitude << FINE_WIDTH) // slope + 1) >> 1, OFFSET_LIMIT)
     return -step if offset < 0 else step
 
 
@@ -269,10 +272,10 @@ def calibration(old, new, config, clear):
     if old.cal_start:
         new.cal_state = SETTLE
         new.cal_stage = SEARCH
-        new.search_bit = 5
+        new.search_bit = BAND_BITS - 1
         new.settle = 0
-        new.cal_band = 32
-        new.cal_fine = 512
+        new.cal_band = 1 << (BAND_BITS - 1)
+        new.cal_fine = BAND_CODE
         new.cal_done = 0
         new.cal_fail = 0
         return
@@ -297,7 +300,7 @@ def calibration(old, new, config, clear):
                     band &= ~(1 << old.search_bit)
                 if old.search_bit == 0:
                     new.cal_stage = LOW
-                    new.cal_fine = 256
+                    new.cal_fine = GAIN_LOW_CODE
                 else:
                     band |= 1 << (old.search_bit - 1)
                     new.search_bit = old.search_bit - 1
@@ -305,7 +308,7 @@ def calibration(old, new, config, clear):
             elif old.cal_stage == LOW:
                 new.count_low = count
                 new.cal_stage = HIGH
-                new.cal_fine = 768
+                new.cal_fine = GAIN_HIGH_CODE
             elif old.cal_stage == HIGH:
                 new.count_high = count
                 new.cal_state = DIVIDE
@@ -326,26 +329,26 @@ def calibration(old, new, config, clear):
         new.cal_state = SETTLE
         new.cal_stage = REFINE
         kp, preset, slope_bad = divide_results(config.ratio, old.count_low, old.count_high)
-        new.cal_kp = kp & 63
+        new.cal_kp = kp & KP_MAX
 
-        # a preset outside 256..767 moves the band, so the loop closes between
-        # the tracker's thresholds; a failed calibration leaves both codes
-        if slope_bad or kp < 4 or kp > 63:
+        # a preset outside the preset window moves the band, so the loop closes
+        # between the tracker's thresholds; a failed calibration leaves both codes
+        if slope_bad or kp < KP_MIN or kp > KP_MAX:
             new.cal_fail = 1
             new.cal_state = CHECK
-        elif preset > 767:
-            if old.cal_band != 63:
+        elif preset > PRESET_HIGH:
+            if old.cal_band != TOP_BAND:
                 new.cal_band = old.cal_band + 1
-                new.cal_fine = clamp(preset - 512, 0, 1023)
-            elif preset > 1023:
+                new.cal_fine = clamp(preset - BAND_CODE, 0, FINE_TOP)
+            elif preset > FINE_TOP:
                 new.cal_fail = 1
                 new.cal_state = CHECK
             else:
                 new.cal_fine = preset
-        elif preset < 256:
+        elif preset < PRESET_LOW:
             if old.cal_band != 0:
                 new.cal_band = old.cal_band - 1
-                new.cal_fine = clamp(preset + 512, 0, 1023)
+                new.cal_fine = clamp(preset + BAND_CODE, 0, FINE_TOP)
             elif preset < 0:
                 new.cal_fail = 1
                 new.cal_state = CHECK
@@ -359,7 +362,7 @@ def calibration(old, new, config, clear):
         if old.divide_timer == REFINE_DIVIDE_CYCLES - 1:
             new.cal_state = CHECK
             slope = old.count_high - old.count_low
-            new.cal_fine = clamp(old.cal_fine + code_offset(config.ratio, old.count_preset, slope), 0, 1023)
+            new.cal_fine = clamp(old.cal_fine + code_offset(config.ratio, old.count_preset, slope), 0, FINE_TOP)
 
     # at either end band a preset the tracker would see as out of band cannot lock
     elif old.cal_state == CHECK:
@@ -367,7 +370,7 @@ def calibration(old, new, config, clear):
         new.cal_done = 1
         new.cal_finished = 1
         kp = old.cal_kp
-        if (old.cal_band == 63 and old.cal_fine > UPPER_THRESHOLD - kp) or (
+        if (old.cal_band == TOP_BAND and old.cal_fine > UPPER_THRESHOLD - kp) or (
                 old.cal_band == 0 and old.cal_fine < LOWER_THRESHOLD + kp):
             new.cal_fail = 1
 
@@ -375,12 +378,12 @@ def calibration(old, new, config, clear):
 @njit
 def tracker_flags(old):
     tracking = old.lock == 1 and old.loop_closed == 1
-    code = old.integral >> 6
+    code = old.integral >> INTEGRAL_FRACTION
     above = tracking and code > UPPER_THRESHOLD
     below = tracking and code < LOWER_THRESHOLD
-    hop_up = above and old.band != 63
+    hop_up = above and old.band != TOP_BAND
     hop_down = below and old.band != 0
-    out_of_band = (above and old.band == 63) or (below and old.band == 0)
+    out_of_band = (above and old.band == TOP_BAND) or (below and old.band == 0)
     return hop_up, hop_down, out_of_band
 
 
@@ -391,22 +394,22 @@ def pi_filter(old, new, config, dec, seed, presets, hop_up, hop_down):
     Both codes and the integral's next value come from registers, so the
     decision only selects.
     """
-    hop_offset = -512 if hop_up else (512 if hop_down else 0)
-    base = (old.integral >> 6) + hop_offset
+    hop_offset = -BAND_CODE if hop_up else (BAND_CODE if hop_down else 0)
+    base = (old.integral >> INTEGRAL_FRACTION) + hop_offset
     closed = old.loop_closed == 1
-    ki_step = (old.kp << 6) >> config.ki_shift
+    ki_step = (old.kp << INTEGRAL_FRACTION) >> config.ki_shift
 
-    integral = old.integral + (hop_offset << 6)
+    integral = old.integral + (hop_offset << INTEGRAL_FRACTION)
     if closed and not config.freeze:
         integral += ki_step if dec else -ki_step
-    integral = clamp(integral, 0, 65535)
+    integral = clamp(integral, 0, INTEGRAL_TOP)
 
     if seed:
         seed_band = config.preset_band if presets else old.cal_band
         seed_fine = config.preset_fine if presets else old.cal_fine
         seed_kp = config.preset_kp if presets else old.cal_kp
         new.fine = seed_fine
-        new.integral = seed_fine << 6
+        new.integral = seed_fine << INTEGRAL_FRACTION
         new.kp = seed_kp
         new.kp_seed = seed_kp
         new.total_seed = total_code(seed_band, seed_fine)
@@ -417,18 +420,18 @@ def pi_filter(old, new, config, dec, seed, presets, hop_up, hop_down):
     if old.state == CAL or old.state == FAIL:
         new.fine = old.cal_fine
     elif closed:
-        new.fine = clamp(base + old.kp if dec else base - old.kp, 0, 1023)
+        new.fine = clamp(base + old.kp if dec else base - old.kp, 0, FINE_TOP)
     else:
-        new.fine = clamp(base, 0, 1023)
+        new.fine = clamp(base, 0, FINE_TOP)
     new.integral = integral
 
     # the dco's gain per code goes as frequency over total code, so kp follows
     # the total code, read one edge after the hop and loaded after a serial division
     new.kp_hopped = 1 if (hop_up or hop_down) and config.kp_rescale and old.total_seed > 0 else 0
     if old.kp_hopped:
-        total = total_code(old.band, old.integral >> 6)
+        total = total_code(old.band, old.integral >> INTEGRAL_FRACTION)
         quotient = (2 * old.kp_seed * total + old.total_seed) // (2 * old.total_seed)
-        new.kp_target = clamp(quotient, 1, 63)
+        new.kp_target = clamp(quotient, 1, KP_MAX)
         new.kp_wait = KP_RESCALE_CYCLES
     elif old.kp_wait > 0:
         new.kp_wait = old.kp_wait - 1

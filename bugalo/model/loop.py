@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
+from ..code_map import FINE_TOP, INTEGRAL_TOP, KP_MAX, TOP_BAND
 from . import logic, plant
 from .parameters import Parameters
 
@@ -214,9 +215,9 @@ def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False)
     is placed so that fb meets the edge with start.error.
     """
     check_run(ratio, cycles)
-    if not (0 <= start.band <= 63 and 0 <= start.fine <= 1023 and 0 <= start.fine_last <= 1023):
+    if not (0 <= start.band <= TOP_BAND and 0 <= start.fine <= FINE_TOP and 0 <= start.fine_last <= FINE_TOP):
         raise ValueError(f"band {start.band} or fine {start.fine}, {start.fine_last} is outside the DAC's range")
-    if not 0 <= start.integral <= 65535 or not 0 < start.kp <= 63 or start.dec not in (0, 1):
+    if not 0 <= start.integral <= INTEGRAL_TOP or not 0 < start.kp <= KP_MAX or start.dec not in (0, 1):
         raise ValueError(f"integral {start.integral}, kp {start.kp} or dec {start.dec} is not a register value")
     record = plant.plant_record(parameters, ratio)
     if not -record["high_cycles"] * parameters.reference_period / ratio < start.error < parameters.reference_period / 2:
@@ -299,7 +300,7 @@ class Stepper:
         self.divider_reset = True
 
     def edge(self, band, fine, dco_en, div_rst):
-        if not (0 <= band <= 63 and 0 <= fine <= 1023):
+        if not (0 <= band <= TOP_BAND and 0 <= fine <= FINE_TOP):
             raise ValueError(f"band {band} or fine {fine} is outside the DAC's range")
         parameters = self.parameters
         walk, detector, draw = self.generator.standard_normal(), self.generator.standard_normal(), self.generator.random()

@@ -2,22 +2,23 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-BASE_CODE = 4096
-BAND_CODE = 512
-CELL_CODE = 64
-ARRAY_CELLS = 519
-BANDS = 64
+from ..code_map import ARRAY_CELLS, BAND_CODE, BANDS, BINARY_BITS, CELL_CODE
+
 TEMPERATURES = (-40.0, 27.0, 105.0)
 
+# the default curve was drawn at 512 LSB a band; a finer LSB carries the same
+# current in more codes
+LSB_SCALE = BAND_CODE / 512
 
-def power_law_curve(frequency_hz=1.0e9, code=14378.0, exponent=0.68, scales=(0.7, 1.0, 1.4), points=66):
+
+def power_law_curve(frequency_hz=1.0e9, code=14378.0 * LSB_SCALE, exponent=0.68, scales=(0.7, 1.0, 1.4), points=66):
     """Frequency against control current for a ring whose frequency goes as current to `exponent`.
 
     `scales` is the unit current at -40, 27 and 105 C against 27 C, so the
     code that gives one frequency falls as the bias current rises with
     temperature.
     """
-    current = np.linspace(2048.0, 40960.0, points)
+    current = np.linspace(2048.0, 40960.0, points) * LSB_SCALE
     frequency = np.array([frequency_hz * (current * scale / code) ** exponent for scale in scales])
     return current, frequency
 
@@ -27,10 +28,10 @@ class Parameters:
     """Every figure the loop model uses, in SI units except codes and currents in fine LSBs.
 
     The default set is the typical corner near 1 GHz: 47 kHz per LSB at a
-    total code of 14378 (kp near 21), unit current rising 2 to 1 from -40
-    to 105 C, 3 % sigma per 64-LSB cell, a 3 ns control mirror and an
-    ideal detector apart from 1 ps of noise and 1 ps of metastability,
-    and a DCO random walk of 1 ps a reference cycle.
+    total code of 14378 (kp near 21) at 512 LSB a band, unit current
+    rising 2 to 1 from -40 to 105 C, 3 % sigma per array cell, a 3 ns
+    control mirror and an ideal detector apart from 1 ps of noise and 1 ps
+    of metastability, and a DCO random walk of 1 ps a reference cycle.
     A hop selects the same cells, so hop_error_lsb (a static current
     error between adjacent bands) and hop_phase (a phase kick at each hop)
     are zero until a hop bench gives them, each drawn with a seeded sign.
@@ -95,13 +96,15 @@ class Parameters:
         """Array cells and binary cells in LSBs, one fixed-seed mismatch draw."""
         generator = np.random.default_rng(self.mismatch_seed)
         array = CELL_CODE * (1.0 + self.cell_sigma * generator.standard_normal(ARRAY_CELLS))
-        weights = 2.0 ** np.arange(6)
+        weights = 2.0 ** np.arange(BINARY_BITS)
 
-        # an array cell is eight 8-LSB units; fine3 to fine5 are one, two and four
-        # units, and fine0 to fine2 one unit's width at 8, 4 and 2 times its length
+        # an array cell is eight units; the top three binary cells are one, two
+        # and four units, and each lower one a unit's width at the length that
+        # gives its weight (8, 4 and 2 units' length under 8-LSB units)
         unit_sigma = self.cell_sigma * np.sqrt(8.0)
-        areas = np.array([8.0, 4.0, 2.0, 1.0, 2.0, 4.0])
-        binary = weights * (1.0 + unit_sigma / np.sqrt(areas) * generator.standard_normal(6))
+        unit = CELL_CODE / 8
+        areas = np.maximum(weights / unit, unit / weights)
+        binary = weights * (1.0 + unit_sigma / np.sqrt(areas) * generator.standard_normal(BINARY_BITS))
         return array, binary
 
     def hop_signs(self, count=4096):

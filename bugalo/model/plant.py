@@ -3,7 +3,8 @@ import math
 import numpy as np
 from numba import njit
 
-from .parameters import BASE_CODE, TEMPERATURES
+from ..code_map import BAND_CELLS, BASE_CODE, BINARY_BITS, CELL_CODE
+from .parameters import TEMPERATURES
 
 PLANT = np.dtype([
     ("period", np.float64),
@@ -52,17 +53,18 @@ def new_dco():
 
 
 def dac_tables(parameters):
-    """Cumulative array current by array index, binary current by fine & 63, band offsets."""
+    """Cumulative array current by array index, binary current by the fine code's binary bits, band offsets."""
     array, binary = parameters.cells()
     cumulative = np.concatenate(([0.0], np.cumsum(array)))
-    binary_sum = np.array([sum(binary[bit] for bit in range(6) if (code >> bit) & 1) for code in range(64)])
+    binary_sum = np.array([sum(binary[bit] for bit in range(BINARY_BITS) if (code >> bit) & 1)
+                           for code in range(CELL_CODE)])
     return cumulative, binary_sum, parameters.band_offsets()
 
 
 @njit
 def dac_current(band, fine, cumulative, binary_sum, band_offsets):
-    index = 8 * band + (fine >> 6)
-    return BASE_CODE + cumulative[index] + binary_sum[fine & 63] + band_offsets[band]
+    index = BAND_CELLS * band + (fine >> BINARY_BITS)
+    return BASE_CODE + cumulative[index] + binary_sum[fine & (CELL_CODE - 1)] + band_offsets[band]
 
 
 @njit

@@ -1,11 +1,15 @@
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_LOCK_WINDOW, ADDR_PRESET_BAND, ADDR_PRESET_FINE,
-                              ADDR_PRESET_KP, ADDR_RATIO, ADDR_STATUS)
+from bugalo import code_map
+from bugalo.code_map import (BAND_CODE, BINARY_BITS, CELL_CODE, FINE_TOP, GAIN_HIGH_CODE, GAIN_LOW_CODE,
+                             INTEGRAL_FRACTION, LOWER_THRESHOLD, TOP_BAND, UPPER_THRESHOLD, total_code)
+from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_KP, ADDR_LOCK_WINDOW, ADDR_PRESET_BAND,
+                              ADDR_PRESET_FINE, ADDR_PRESET_KP, ADDR_RATIO, ADDR_STATUS)
 
 
-GAIN_HZ = 1.0e9 / 14000.0
+# 1 GHz at a total code of 14000 LSB of 512 a band
+GAIN_HZ = 1.0e9 / (14000.0 * BAND_CODE / 512)
 OUTPUTS = ("prdata", "pready", "cells", "fine", "bias_en", "dco_en", "presc_en",
            "div_rst", "div_n", "lock", "fail")
 
@@ -57,35 +61,36 @@ def unknown_bits(dut):
 
 
 def code_from_pins(dut):
-    """512 * band + fine from the DAC pins: 64 per conducting array cell plus the binary cells."""
+    """BAND_CODE * band + fine from the DAC pins: CELL_CODE per conducting array cell plus the binary cells."""
     cells = int(dut.cells.value)
     fine = int(dut.fine.value)
-    array = [(cells >> i) & 1 for i in range(504)] + [(fine >> (6 + i)) & 1 for i in range(15)]
+    array = ([(cells >> i) & 1 for i in range(code_map.DAC_CELLS)]
+             + [(fine >> (BINARY_BITS + i)) & 1 for i in range(code_map.CORE_CELLS)])
     assert array == sorted(array, reverse=True), "array cells not thermometer"
-    return 64 * sum(array) + (fine & 63)
+    return CELL_CODE * sum(array) + (fine & (CELL_CODE - 1))
 
 
 def expected_calibration(ratio):
     def count(band, fine, window):
-        return GAIN_HZ * (4096 + 512 * band + fine) * window / 100e6
+        return GAIN_HZ * total_code(band, fine) * window / 100e6
 
     band = 0
-    for bit in range(5, -1, -1):
+    for bit in range(code_map.BAND_BITS - 1, -1, -1):
         trial = band | (1 << bit)
-        if count(trial, 512, 128) < 128 * ratio:
+        if count(trial, BAND_CODE, 128) < 128 * ratio:
             band = trial
-    low = count(band, 256, 512)
-    high = count(band, 768, 512)
-    kp = 0.001 * ratio * 512 * 512 / (high - low)
-    preset = 256 + (512 * ratio - low) * 512 / (high - low)
+    low = count(band, GAIN_LOW_CODE, 512)
+    high = count(band, GAIN_HIGH_CODE, 512)
+    kp = 0.001 * ratio * 512 * BAND_CODE / (high - low)
+    preset = GAIN_LOW_CODE + (512 * ratio - low) * BAND_CODE / (high - low)
     return band, kp, preset
 
 
 def move_band(band, preset):
-    if preset > 767 and band < 63:
-        return band + 1, preset - 512
-    if preset < 256 and band > 0:
-        return band - 1, preset + 512
+    if preset > code_map.PRESET_HIGH and band < code_map.TOP_BAND:
+        return band + 1, preset - BAND_CODE
+    if preset < code_map.PRESET_LOW and band > 0:
+        return band - 1, preset + BAND_CODE
     return band, preset
 
 
@@ -116,12 +121,12 @@ async def run_calibration(dut, ratio):
     ideal_band, ideal_kp, ideal_preset = expected_calibration(ratio)
     search_band = ideal_band
     ideal_band, ideal_preset = move_band(ideal_band, ideal_preset)
-    formula_kp = round(0.001 * ratio * 512 * 512 / (high - low))
+    formula_kp = round(0.001 * ratio * 512 * BAND_CODE / (high - low))
     formula_band, formula_preset = move_band(
-        search_band, 256 + (512 * ratio - low) * 512 / (high - low))
+        search_band, GAIN_LOW_CODE + (512 * ratio - low) * BAND_CODE / (high - low))
 
     # the preset's own window moves it along the same slope
-    formula_preset += (512 * ratio - counted) * 512 / (high - low)
+    formula_preset += (512 * ratio - counted) * BAND_CODE / (high - low)
 
     dut._log.info(
         "N=%d after %d cycles: band %d (ideal %d), c1 %d c2 %d, kp %d (formula %d, ideal %.2f), "
@@ -129,9 +134,10 @@ async def run_calibration(dut, ratio):
         ratio, cycles, band, ideal_band, low, high, kp, formula_kp, ideal_kp,
         preset, formula_preset, ideal_preset)
 
-    # one count of a 512-cycle window is worth 512 / (c2 - c1) fine codes, so
-    # against the ideal frequency the preset also carries that quantisation
-    quantisation = 512 / (high - low)
+    # one count of a 512-cycle window is worth BAND_CODE / (c2 - c1) fine
+    # codes, so against the ideal frequency the preset also carries that
+    # quantisation
+    quantisation = BAND_CODE / (high - low)
     assert not failed
     assert band == ideal_band == formula_band
     assert abs(kp - formula_kp) <= 1 and abs(kp - ideal_kp) <= 1
@@ -142,7 +148,7 @@ async def run_calibration(dut, ratio):
     for _ in range(2):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        assert code_from_pins(dut) == 512 * band + preset
+        assert code_from_pins(dut) == BAND_CODE * band + preset
     assert int(dut.fail.value) == 0
     assert int(dut.div_n.value) == ratio - 8
 
@@ -181,7 +187,7 @@ def clamp(value, low, high):
 async def pi_latency(dut):
     kp = 12
     ki_shift = 3
-    ki_step = (kp << 6) >> ki_shift
+    ki_step = (kp << INTEGRAL_FRACTION) >> ki_shift
     await start_from_presets(dut, 19, 600, kp, ki_shift, 4095)
 
     # release: decisions before the first fb edge are ignored
@@ -205,12 +211,12 @@ async def pi_latency(dut):
         dut.dec.value = decision
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        code = integral >> 6
-        expected_fine = clamp(code + kp if decision else code - kp, 0, 1023)
-        integral = clamp(integral + (ki_step if decision else -ki_step), 0, 0xFFFF)
+        code = integral >> INTEGRAL_FRACTION
+        expected_fine = clamp(code + kp if decision else code - kp, 0, FINE_TOP)
+        integral = clamp(integral + (ki_step if decision else -ki_step), 0, code_map.INTEGRAL_TOP)
         assert int(dut.u_ctrl.fine_code.value) == expected_fine, f"fine at decision {index}"
         assert int(dut.u_ctrl.integral.value) == integral, f"integral at decision {index}"
-        assert code_from_pins(dut) == 512 * 19 + expected_fine
+        assert code_from_pins(dut) == BAND_CODE * 19 + expected_fine
         fine = expected_fine
 
     # a flip moves the code by 2 kp at k+1 and the integral shows at k+2
@@ -222,9 +228,9 @@ async def pi_latency(dut):
         codes.append((int(dut.u_ctrl.fine_code.value), int(dut.u_ctrl.integral.value)))
         dut.dec.value = decision
     before, flip, after = codes[3], codes[4], codes[5]
-    assert flip[0] == (before[1] >> 6) - kp
+    assert flip[0] == (before[1] >> INTEGRAL_FRACTION) - kp
     assert flip[1] == before[1] - ki_step
-    assert after[0] == ((before[1] - ki_step) >> 6) - kp
+    assert after[0] == ((before[1] - ki_step) >> INTEGRAL_FRACTION) - kp
 
     # integral freeze
     await apb_write(dut, ADDR_CONTROL, 0b111)
@@ -283,7 +289,7 @@ async def drift_hop(dut):
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
 
-    # two ups for every down keep lock and walk the integral past 832
+    # two ups for every down keep lock and walk the integral past the upper threshold
     previous = None
     hop_seen = False
     for index in range(600):
@@ -294,7 +300,7 @@ async def drift_hop(dut):
         if previous is not None and band != previous[0]:
             assert band == previous[0] + 1
             assert abs(total - previous[1]) <= 2 * 8 + 1, "hop moved the total code"
-            assert (int(dut.u_ctrl.integral.value) >> 6) < 832 - 512 + 8
+            assert (int(dut.u_ctrl.integral.value) >> INTEGRAL_FRACTION) < UPPER_THRESHOLD - BAND_CODE + 8
             hop_seen = True
             break
         previous = (band, total)
@@ -343,8 +349,8 @@ async def calibration_fail(dut):
     assert int(dut.fail.value) == 1
     assert int(dut.div_rst.value) == 1
     assert int(dut.u_ctrl.loop_closed.value) == 0
-    assert int(dut.u_ctrl.band_code.value) == 63
-    assert code_from_pins(dut) >= 512 * 63
+    assert int(dut.u_ctrl.band_code.value) == TOP_BAND
+    assert code_from_pins(dut) >= BAND_CODE * TOP_BAND
     status = await apb_read(dut, ADDR_STATUS)
     assert status & 0b1100 == 0b1100
 
@@ -352,14 +358,14 @@ async def calibration_fail(dut):
 @cocotb.test()
 async def selftest_window(dut):
     # the dco runs at N * fref at the preset code
-    dut.u_dco.gain_hz.value = 1e9 / (4096 + 512 * 19 + 512)
+    dut.u_dco.gain_hz.value = 1e9 / total_code(19, BAND_CODE)
     await start_from_presets(dut, 19, 512, 14, 5, 16)
-    dut.u_dco.gain_hz.value = 1e9 / (4096 + 512 * 19 + 512)
+    dut.u_dco.gain_hz.value = 1e9 / total_code(19, BAND_CODE)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     # freeze the integral so that the expected count is known
     await apb_write(dut, ADDR_CONTROL, 0b0111)
-    code = await apb_read(dut, 0x0a) >> 6
+    code = await apb_read(dut, 0x0a) >> INTEGRAL_FRACTION
     await apb_write(dut, ADDR_CONTROL, 0b1111)
     status = 0
     for _ in range(40):
@@ -369,8 +375,8 @@ async def selftest_window(dut):
             break
     assert status & 0x10, "self-test never finished"
     count = await apb_read(dut, 0x0e)
-    gain = 1e9 / (4096 + 512 * 19 + 512)
-    expected = gain * (4096 + 512 * 19 + code) * 1024 / 100e6
+    gain = 1e9 / total_code(19, BAND_CODE)
+    expected = gain * total_code(19, code) * 1024 / 100e6
     dut._log.info("self-test count %d, expected %.1f", count, expected)
     assert abs(count - expected) <= 1024 * 14 * gain / 100e6 + 2
     assert status & 0x40, "a locked, balanced loop on frequency failed its self-test"
@@ -384,7 +390,7 @@ async def selftest_window(dut):
 @cocotb.test()
 async def out_of_bands(dut):
     dut.u_dco.fixed_period_ps.value = 1000.0
-    await start_from_presets(dut, 63, 800, 8, 3, 16)
+    await start_from_presets(dut, TOP_BAND, 800, 8, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     for index in range(600):
@@ -393,7 +399,7 @@ async def out_of_bands(dut):
         if int(dut.lock.value) == 0:
             break
     assert int(dut.lock.value) == 0, "lock held with no band left"
-    assert int(dut.u_ctrl.band_code.value) == 63
+    assert int(dut.u_ctrl.band_code.value) == TOP_BAND
     status = await apb_read(dut, ADDR_STATUS)
     assert status & 2
     assert int(dut.u_ctrl.hops_up.value) == 0
@@ -530,9 +536,9 @@ async def calibrate_to_end(dut, gain_hz):
 @cocotb.test()
 async def calibration_fail_band63(dut):
     # the preset lands near 900 at band 63, inside 0..1023 but above 832 - kp
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 37252)
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 900))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
-    assert band == 63 and 832 - kp < fine <= 1023
+    assert band == TOP_BAND and UPPER_THRESHOLD - kp < fine <= FINE_TOP
     assert failed
     for _ in range(20):
         await RisingEdge(dut.ref_clk)
@@ -543,9 +549,9 @@ async def calibration_fail_band63(dut):
 @cocotb.test()
 async def calibration_fail_band0(dut):
     # the preset lands near 150 at band 0, inside 0..1023 but below 192 + kp
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 4246)
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(0, 150))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
-    assert band == 0 and 0 <= fine < 192 + kp
+    assert band == 0 and 0 <= fine < LOWER_THRESHOLD + kp
     assert failed
     for _ in range(20):
         await RisingEdge(dut.ref_clk)
@@ -556,9 +562,9 @@ async def calibration_fail_band0(dut):
 @cocotb.test()
 async def calibration_accepts_inner_presets(dut):
     # just inside the thresholds at band 63: a preset near 780 with kp near 37
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / 37132)
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 780))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
-    assert band == 63 and fine <= 832 - kp
+    assert band == TOP_BAND and fine <= UPPER_THRESHOLD - kp
     assert not failed
 
 
@@ -743,13 +749,22 @@ async def lock_qualified_by_counter(dut):
 
 @cocotb.test()
 async def kp_rescaled_at_hops(dut):
-    kp_seed = 40
+    await rescale_at_hops(dut, 40)
+
+
+@cocotb.test()
+async def kp_rescaled_past_six_bits(dut):
+    assert await rescale_at_hops(dut, 60) > 63
+
+
+async def rescale_at_hops(dut, kp_seed):
+    """kp after each of three hops up against round(kp_seed T / T0); returns the last kp."""
     dut.u_dco.fixed_period_ps.value = 1000.0
     await start_from_presets(dut, 19, 600, kp_seed, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     ctrl = dut.u_ctrl
-    seed_total = 4096 + 512 * 19 + 600
+    seed_total = total_code(19, 600)
 
     # two ups for every down walk the integral up through three hops
     hops = int(ctrl.hops_up.value)
@@ -762,7 +777,7 @@ async def kp_rescaled_at_hops(dut):
         await ReadOnly()
         if int(ctrl.hops_up.value) != hops:
             hops = int(ctrl.hops_up.value)
-            total = 4096 + 512 * int(ctrl.band_code.value) + (int(ctrl.integral.value) >> 6)
+            total = total_code(int(ctrl.band_code.value), int(ctrl.integral.value) >> INTEGRAL_FRACTION)
             pending = (index, (2 * kp_seed * total + seed_total) // (2 * seed_total), total)
         elif pending is not None and index - pending[0] == 40:
             dut._log.info("hop to band %d: total %d, kp %d (expected %d)",
@@ -774,3 +789,24 @@ async def kp_rescaled_at_hops(dut):
                 break
     assert checked == 3
     assert int(ctrl.kp.value) > kp_seed
+    return int(ctrl.kp.value)
+
+
+@cocotb.test()
+async def kp_preset_past_six_bits(dut):
+    # an 8-bit preset kp reads back whole and sets the first proportional step
+    kp = 200
+    await start_from_presets(dut, 19, 600, kp, 5, 4095)
+    assert await apb_read(dut, ADDR_PRESET_KP) == kp
+    dut.dec.value = 1
+    history = []
+    while True:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        history.append((int(dut.div_rst.value), int(dut.u_ctrl.fine_code.value)))
+        if len(history) > 3 and history[-3][0] == 0 and history[-4][0] == 1:
+            break
+        assert len(history) < 400, "divider never released"
+    assert [code for _, code in history[-3:]] == [600, 600, 600 + kp]
+    assert code_from_pins(dut) == BAND_CODE * 19 + 600 + kp
+    assert await apb_read(dut, ADDR_KP) == kp

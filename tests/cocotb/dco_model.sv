@@ -1,12 +1,14 @@
 `timescale 1ps/1ps
 
-module dco_model (
-    input  logic         enable,
-    input  logic         presc_en,
-    input  logic [503:0] cells,
-    input  logic [20:0]  fine,
-    output logic         ck,
-    output logic [7:0]   ph
+module dco_model
+    import code_map_pkg::*;
+(
+    input  logic                  enable,
+    input  logic                  presc_en,
+    input  logic [DAC_CELLS-1:0]  cells,
+    input  logic [FINE_LINES-1:0] fine,
+    output logic                  ck,
+    output logic [7:0]            ph
 );
 
     // fixed_period_ps above zero overrides the code-driven frequency
@@ -20,20 +22,20 @@ module dco_model (
     real next_edge;
     real period;
 
-    function automatic integer code_of(input logic [503:0] cell_bits, input logic [20:0] fine_bits);
+    function automatic integer code_of(input logic [DAC_CELLS-1:0] cell_bits, input logic [FINE_LINES-1:0] fine_bits);
         integer sum;
-        sum = 4096 + 32'(fine_bits[5:0]);
-        for (int i = 0; i < 504; i++)
-            sum = sum + (cell_bits[i] ? 64 : 0);
-        for (int i = 6; i < 21; i++)
-            sum = sum + (fine_bits[i] ? 64 : 0);
+        sum = BASE_CODE + 32'(fine_bits[BINARY_BITS-1:0]);
+        for (int i = 0; i < DAC_CELLS; i++)
+            sum = sum + (cell_bits[i] ? CELL_CODE : 0);
+        for (int i = BINARY_BITS; i < FINE_LINES; i++)
+            sum = sum + (fine_bits[i] ? CELL_CODE : 0);
         return sum;
     endfunction
 
     always @(cells or fine)
         total_code = code_of(cells, fine);
 
-    initial total_code = 4096;
+    initial total_code = BASE_CODE;
 
     // edges are placed on an exact real-time grid so that rounding to 1 ps
     // never accumulates into a frequency error

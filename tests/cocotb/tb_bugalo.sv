@@ -2,6 +2,8 @@
 
 module tb_bugalo;
 
+    import code_map_pkg::*;
+
     logic        ref_clk = 1'b0;
     logic        rst_n;
     logic [5:0]  paddr   = 6'd0;
@@ -11,19 +13,19 @@ module tb_bugalo;
     logic [15:0] pwdata  = 16'd0;
     logic        dec     = 1'b0;
 
-    logic [15:0] prdata;
-    logic        pready;
-    logic [7:0]  ph;
-    logic [503:0] cells;
-    logic [20:0] fine;
-    logic        bias_en;
-    logic        dco_en;
-    logic        presc_en;
-    logic        div_rst;
-    logic [1:0]  div_n;
-    logic        lock;
-    logic        fail;
-    logic        ck;
+    logic [15:0]           prdata;
+    logic                  pready;
+    logic [7:0]            ph;
+    logic [DAC_CELLS-1:0]  cells;
+    logic [FINE_LINES-1:0] fine;
+    logic                  bias_en;
+    logic                  dco_en;
+    logic                  presc_en;
+    logic                  div_rst;
+    logic [1:0]            div_n;
+    logic                  lock;
+    logic                  fail;
+    logic                  ck;
 
     integer ref_half_ps = 5000;
 

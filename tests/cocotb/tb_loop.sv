@@ -2,6 +2,8 @@
 
 module tb_loop;
 
+    import code_map_pkg::*;
+
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b0;
     logic [5:0]  paddr   = 6'd0;
@@ -12,17 +14,17 @@ module tb_loop;
     logic        dec     = 1'b0;
     logic [7:0]  ph      = 8'd0;
 
-    logic [15:0]  prdata;
-    logic         pready;
-    logic [503:0] cells;
-    logic [20:0]  fine;
-    logic         bias_en;
-    logic         dco_en;
-    logic         presc_en;
-    logic         div_rst;
-    logic [1:0]   div_n;
-    logic         lock;
-    logic         fail;
+    logic [15:0]           prdata;
+    logic                  pready;
+    logic [DAC_CELLS-1:0]  cells;
+    logic [FINE_LINES-1:0] fine;
+    logic                  bias_en;
+    logic                  dco_en;
+    logic                  presc_en;
+    logic                  div_rst;
+    logic [1:0]            div_n;
+    logic                  lock;
+    logic                  fail;
 
     // 100 MHz reference; dec and the prescaler phases come from the loop model
     initial begin
