@@ -1,10 +1,19 @@
+import os
 import re
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "code_map_pkg.sv"
+TRIAL = "BUGALO_BINARY_BITS"
+TRIAL_BITS = (6, 7)
 
-# binary cells under one array cell, as rtl/code_map_pkg.sv sets it
+# binary cells under one array cell, as rtl/code_map_pkg.sv sets it. A trial
+# of the finer LSB sets BUGALO_BINARY_BITS to 7, and logic_bench then builds
+# the RTL with a package of that count (trial_package).
 BINARY_BITS = 6
+if os.environ.get(TRIAL):
+    if os.environ[TRIAL] not in [str(bits) for bits in TRIAL_BITS]:
+        raise ValueError(f"{TRIAL}={os.environ[TRIAL]!r} is not one of {TRIAL_BITS}")
+    BINARY_BITS = int(os.environ[TRIAL])
 
 
 def derived(binary_bits):
@@ -63,6 +72,13 @@ def rtl_binary_bits(text=None):
     if len(found) != 1:
         raise ValueError(f"the package declares BINARY_BITS {len(found)} times, not once")
     return int(found[0])
+
+
+def trial_package(binary_bits, text=None):
+    """rtl/code_map_pkg.sv's text with BINARY_BITS set to binary_bits."""
+    text = PACKAGE.read_text() if text is None else text
+    rtl_binary_bits(text)
+    return re.sub(r"(localparam\s+int\s+BINARY_BITS\s*=\s*)\d+(\s*;)", rf"\g<1>{binary_bits}\g<2>", text)
 
 
 def array_index(band, fine):

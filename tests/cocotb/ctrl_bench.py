@@ -8,8 +8,9 @@ from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_KP, ADDR_LOCK_WI
                               ADDR_PRESET_FINE, ADDR_PRESET_KP, ADDR_RATIO, ADDR_STATUS)
 
 
-# 1 GHz at a total code of 14000 LSB of 512 a band
-GAIN_HZ = 1.0e9 / (14000.0 * BAND_CODE / 512)
+# codes, kp and Hz per LSB below are written at 512 LSB a band and scaled by this
+LSB_SCALE = BAND_CODE // 512
+GAIN_HZ = 1.0e9 / (14000.0 * LSB_SCALE)
 OUTPUTS = ("prdata", "pready", "cells", "fine", "bias_en", "dco_en", "presc_en",
            "div_rst", "div_n", "lock", "fail")
 
@@ -284,8 +285,9 @@ async def ratio_write_clears_lock(dut):
 
 @cocotb.test()
 async def drift_hop(dut):
+    kp = 8 * LSB_SCALE
     dut.u_dco.fixed_period_ps.value = 1000.0
-    await start_from_presets(dut, 19, 800, 8, 3, 16)
+    await start_from_presets(dut, 19, 800 * LSB_SCALE, kp, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
 
@@ -299,8 +301,8 @@ async def drift_hop(dut):
         total = code_from_pins(dut)
         if previous is not None and band != previous[0]:
             assert band == previous[0] + 1
-            assert abs(total - previous[1]) <= 2 * 8 + 1, "hop moved the total code"
-            assert (int(dut.u_ctrl.integral.value) >> INTEGRAL_FRACTION) < UPPER_THRESHOLD - BAND_CODE + 8
+            assert abs(total - previous[1]) <= 2 * kp + 1, "hop moved the total code"
+            assert (int(dut.u_ctrl.integral.value) >> INTEGRAL_FRACTION) < UPPER_THRESHOLD - BAND_CODE + kp
             hop_seen = True
             break
         previous = (band, total)
@@ -335,7 +337,7 @@ async def reset_outputs_known(dut):
 @cocotb.test()
 async def calibration_fail(dut):
     # even band 63 at fine 1023 stays below 1 GHz
-    dut.u_dco.gain_hz.value = 20000.0
+    dut.u_dco.gain_hz.value = 20000.0 / LSB_SCALE
     await reset(dut)
     await apb_write(dut, ADDR_CONTROL, 1)
     for _ in range(3200):
@@ -359,7 +361,7 @@ async def calibration_fail(dut):
 async def selftest_window(dut):
     # the dco runs at N * fref at the preset code
     dut.u_dco.gain_hz.value = 1e9 / total_code(19, BAND_CODE)
-    await start_from_presets(dut, 19, 512, 14, 5, 16)
+    await start_from_presets(dut, 19, BAND_CODE, code_map.DEFAULT_PRESET_KP, 5, 16)
     dut.u_dco.gain_hz.value = 1e9 / total_code(19, BAND_CODE)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
@@ -378,7 +380,7 @@ async def selftest_window(dut):
     gain = 1e9 / total_code(19, BAND_CODE)
     expected = gain * total_code(19, code) * 1024 / 100e6
     dut._log.info("self-test count %d, expected %.1f", count, expected)
-    assert abs(count - expected) <= 1024 * 14 * gain / 100e6 + 2
+    assert abs(count - expected) <= 1024 * code_map.DEFAULT_PRESET_KP * gain / 100e6 + 2
     assert status & 0x40, "a locked, balanced loop on frequency failed its self-test"
     assert await apb_read(dut, 0x12) == 1
     # the register reads hold dec high for a few cycles in every 38
@@ -390,7 +392,7 @@ async def selftest_window(dut):
 @cocotb.test()
 async def out_of_bands(dut):
     dut.u_dco.fixed_period_ps.value = 1000.0
-    await start_from_presets(dut, TOP_BAND, 800, 8, 3, 16)
+    await start_from_presets(dut, TOP_BAND, 800 * LSB_SCALE, 8 * LSB_SCALE, 3, 16)
     await drive_balanced(dut, 300, lambda: int(dut.lock.value) == 1)
     assert int(dut.lock.value) == 1
     for index in range(600):
@@ -509,7 +511,7 @@ async def disable_during_band_search(dut):
 @cocotb.test()
 async def fail_cleared_by_preset_start(dut):
     # band 63 at fine 1023 stays below 1 GHz
-    dut.u_dco.gain_hz.value = 20000.0
+    dut.u_dco.gain_hz.value = 20000.0 / LSB_SCALE
     await reset(dut)
     await apb_write(dut, ADDR_CONTROL, 1)
     await wait_calibration_state(dut, 4000, lambda: int(dut.fail.value) == 1)
@@ -536,7 +538,7 @@ async def calibrate_to_end(dut, gain_hz):
 @cocotb.test()
 async def calibration_fail_band63(dut):
     # the preset lands near 900 at band 63, inside 0..1023 but above 832 - kp
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 900))
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 900 * LSB_SCALE))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
     assert band == TOP_BAND and UPPER_THRESHOLD - kp < fine <= FINE_TOP
     assert failed
@@ -549,7 +551,7 @@ async def calibration_fail_band63(dut):
 @cocotb.test()
 async def calibration_fail_band0(dut):
     # the preset lands near 150 at band 0, inside 0..1023 but below 192 + kp
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(0, 150))
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(0, 150 * LSB_SCALE))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
     assert band == 0 and 0 <= fine < LOWER_THRESHOLD + kp
     assert failed
@@ -562,7 +564,7 @@ async def calibration_fail_band0(dut):
 @cocotb.test()
 async def calibration_accepts_inner_presets(dut):
     # just inside the thresholds at band 63: a preset near 780 with kp near 37
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 780))
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(TOP_BAND, 780 * LSB_SCALE))
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
     assert band == TOP_BAND and fine <= UPPER_THRESHOLD - kp
     assert not failed
