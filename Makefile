@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 N ?= 10
 
-.PHONY: all setup build generated loop crossings equivalence ring-loads test pytest signoff clean
+.PHONY: all setup build generated loop crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
 
 all: build
 
@@ -29,6 +29,14 @@ loop: build
 crossings: generated
 	@echo "block benches at the crossings, two ngspice processes at a time (about 12 minutes)"
 	$(PYTHON) -m bugalo.crossings --folder build/crossings --page doc/crossings.rst
+
+prescaler: generated
+	@echo "prescaler count at the top code's frequency plus 10 % and the park, at every corner and crossing, three ngspice processes at a time"
+	$(PYTHON) -m bugalo.prescaler_bench --folder build/prescaler
+
+prescaler-ceiling: generated
+	@echo "prescaler count from 1.0 to 6.0 GHz in 0.1 GHz steps at every corner and crossing, three ngspice processes at a time"
+	$(PYTHON) -m bugalo.prescaler_bench --folder build/prescaler --sweep 1.0 6.0 0.1
 
 equivalence: build
 	@echo "full and grouped array decks side by side at tt, ss and ff, two ngspice processes at a time (about 32 minutes)"

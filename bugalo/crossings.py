@@ -105,7 +105,9 @@ BLOCKS = {
             None, 100.0, of_vdd=True),
     ],
     "prescaler": [
-        Row("count_16", "ph0 period, worst", "ck cycles", "exactly 16", 16, 16),
+        Row("count_ghz", "ck rate of the count, the top code's frequency plus 10 %", "GHz", "recorded"),
+        Row("counted_cycles", "ck cycles counted in Johnson order, one phase edge a cycle", "ck cycles",
+            "32 (every state twice)", 32, 32),
         Row("park_low_mv", "worst node excursion, ck parked low 10 µs", "mV", "at most 0.1 vdd",
             None, 100.0, of_vdd=True),
         Row("park_high_mv", "worst node excursion, ck parked high 10 µs", "mV", "at most 0.1 vdd",
@@ -135,9 +137,11 @@ DECKS = {
     "divider": "benches/divider.sp runs at 1.0 GHz for the count, then parks ck low and high for 10 µs "
                "with rst raised mid-count. Every node of the park's list is checked, the block's ports on "
                "the nets they drive.",
-    "prescaler": "benches/prescaler.sp runs at 1.0 GHz for the count, then parks ck low and high for 10 µs "
-                 "with en dropped mid-count. Every node of the park's list is checked, the block's ports on "
-                 "the nets they drive.",
+    "prescaler": "bugalo/prescaler_bench.py counts the circuit of benches/prescaler.sp at the crossing's top code "
+                 "frequency plus 10 %, with ck from a pulse source through 50 ohm whose ramps take the ring's shares "
+                 "of the period, over 32 cycles from the first ck edge after en rises. The park then runs the bench's "
+                 "own clock path, parks ck low and high for 10 µs with en dropped mid-count and checks every node of "
+                 "its list, the block's ports on the nets they drive.",
     "clock_buffer": "benches/clock_buffer.sp drives ck at 1.0 GHz from a kit inverter, and out is measured "
                     "into 0.5 pF after the first 4 ns.",
 }
@@ -343,7 +347,9 @@ def park_vectors(circuit, nodes, cell):
     if not definition:
         raise ValueError(f"circuits/{cell}.spice does not define {cell}")
     ports = dict(zip(definition.group(1).split(), instance[0][1:-1]))
-    return [f"v({ports[node]})" if node in ports else f"v(xdut.{node})" for node in nodes]
+    # the benches' own lists name inner nodes with their instance, as ngspice reads them
+    names = [node[len("xdut."):] if node.lower().startswith("xdut.") else node for node in nodes]
+    return [f"v({ports[name]})" if name in ports else f"v(xdut.{name})" for name in names]
 
 
 def deck(title, header, netlist, circuit, control):
@@ -526,7 +532,7 @@ def check_divider(crossing, paths, folder):
     return {"divider": figures}
 
 
-def tspc_count(data, output, release, supply, ratio, before=None):
+def tspc_count(data, output, release, supply, ratio):
     """Worst number of ck cycles between rising edges of output after release; None if it never toggles."""
     ck = measure.edges(data["time"], data["v(ck)"], supply / 2)
     try:
@@ -534,28 +540,15 @@ def tspc_count(data, output, release, supply, ratio, before=None):
     except ValueError:
         return None
     out = out[(out > release) & (out < ck[-1])]
-    if before is not None:
-        out = out[out < before]
     if out.size < 2:
         return None
     return worst_count(measure.counts_between(ck, out), ratio)
 
 
 def check_prescaler(crossing, paths, folder):
-    path = ROOT / "benches" / "prescaler.sp"
-    title, circuit = bench_circuit(path, "vsup")
-    vectors = park_vectors(circuit, bench_nodes(path), "prescaler")
-    vdd = crossing.vdd
-    control = [f"alter @vck[pulse] = [ 0 {vdd:g} 0 60p 60p 440p 1n ]", "tran 20p 70n",
-               "wrdata count.dat v(ck) v(ph0) v(en)", "destroy all"]
-    control += park_control(vdd, f"alter @ven[pwl] = [ 0 0 10.3n 0 10.36n {vdd:g} 40.3n {vdd:g} 40.36n 0 ]", vectors)
-    spice.run(deck(title, paths["header"], paths["netlist"], circuit, control), folder, name="prescaler")
-    data = measure.read_wrdata(folder / "count.dat", ["v(ck)", "v(ph0)", "v(en)"])
-    enable = measure.edges(data["time"], data["v(en)"], vdd / 2)[0]
-    disable = measure.edges(data["time"], data["v(en)"], vdd / 2, rising=False)[0]
-    figures = {"count_16": tspc_count(data, "v(ph0)", enable, vdd, 16, before=disable)}
-    figures.update(park_figures(folder, vectors, vdd))
-    return {"prescaler": figures}
+    # the prescaler bench builds its decks from this module's
+    from . import prescaler_bench
+    return {"prescaler": prescaler_bench.figures(crossing, paths, folder)}
 
 
 def check_clock_buffer(crossing, paths, folder):

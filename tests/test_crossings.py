@@ -303,6 +303,15 @@ def test_park_vectors_read_ports_on_their_nets():
         crossings.park_vectors([line for line in circuit if not line.lower().startswith("xdut")], ["fb"], "divider")
 
 
+def test_park_vectors_take_the_benches_own_node_lists():
+    for cell, inner, port in (("divider", "v(xdut.rstq)", "v(fb)"), ("prescaler", "v(xdut.xs2.xt.b)", "v(ph7)")):
+        path = crossings.ROOT / "benches" / f"{cell}.sp"
+        _, circuit = crossings.bench_circuit(path, "vsup")
+        vectors = crossings.park_vectors(circuit, crossings.bench_nodes(path), cell)
+        assert inner in vectors and port in vectors
+        assert not any("xdut.xdut" in vector for vector in vectors)
+
+
 def test_dac_deck_adds_the_top_code_after_the_sweep(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* crossing\n.param vdd=1.71\n")
