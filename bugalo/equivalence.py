@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -143,7 +144,8 @@ def row(case, figure, full, grouped, unit, difference, limit, shown="{:.6g}"):
     return {"case": case, "figure": figure, "full": None if full is None else shown.format(full),
             "grouped": None if grouped is None else shown.format(grouped),
             "difference": None if difference is None else f"{difference:+.3g} {unit}".strip(),
-            "limit": "" if limit is None else f"{limit:g} {unit}".strip(), "verdict": verdict}
+            "limit": "" if limit is None else f"{limit:g} {unit}".strip(), "verdict": verdict,
+            "change": difference}
 
 
 def percent(full, grouped):
@@ -192,8 +194,9 @@ def transistor_rows(case, full, grouped):
         first = full["fb_edges"][index] if index < len(full["fb_edges"]) else None
         second = grouped["fb_edges"][index] if index < len(grouped["fb_edges"]) else None
         change = None if first is None or second is None else (second - first) * 1e12
-        rows.append(row(case, f"fb edge {index + 1} after release (ns)", None if first is None else first * 1e9,
-                        None if second is None else second * 1e9, "ps", change, EDGE_PS, "{:.4f}"))
+        edge = row(case, f"fb edge {index + 1} after release (ns)", None if first is None else first * 1e9,
+                   None if second is None else second * 1e9, "ps", change, EDGE_PS, "{:.4f}")
+        rows.append({**edge, "group": "fb edges after release", "where": f"edge {index + 1}"})
     for key, label, unit, scale, shown in (
             ("preset_nbias", "preset nbias (V)", "µV", 1e6, "{:.7f}"),
             ("preset_iband", "preset iband (V)", "µV", 1e6, "{:.7f}"),
@@ -261,8 +264,32 @@ def collect(futures):
     return outcomes
 
 
+class RecordError(ValueError):
+    """A deck's record that lacks a figure or holds one that is not a number."""
+
+
+def read_record(case, corner, reader):
+    """reader(), whose KeyError, TypeError, ValueError or IndexError on a deck's record becomes RecordError."""
+    try:
+        return reader()
+    except KeyError as error:
+        raise RecordError(f"the record of {corner}, {case} has no {error}") from None
+    except (TypeError, ValueError, IndexError) as error:
+        raise RecordError(f"the record of {corner}, {case} is garbled ({error})") from None
+
+
+def pair_rows(case, corner, where, rows_of, first, second):
+    """rows_of on the figures of two decks' outcomes, each row tagged with its corner and case for the summary.
+
+    A record that lacks a figure or holds something other than a number
+    raises RecordError, so the pair is listed as not compared.
+    """
+    rows = read_record(case, corner, lambda: rows_of(first[0], second[0]))
+    return [{"corner": corner, "where": where, "group": item["figure"], **item} for item in rows]
+
+
 def compared(outcomes):
-    """Rows of every pair of decks that both ran, and the pairs that did not."""
+    """Rows of every pair of decks that both ran, and the pairs that did not or whose records are unreadable."""
     sections = {"dco": [], "dac": [], "transistor": []}
     failed = []
     for case, corner, form in outcomes:
@@ -273,12 +300,19 @@ def compared(outcomes):
             failed.append((case, corner, full if isinstance(full, Exception) else grouped))
             continue
         label = f"{corner}, {case}"
-        if case.startswith("transistor"):
-            sections["transistor"] += transistor_rows(label, full[0], grouped[0])
-        elif case.startswith("dac"):
-            sections["dac"] += dac_rows(corner, full[0], grouped[0])
-        else:
-            sections["dco"] += dco_rows(label, full[0], grouped[0])
+        kind = "transistor" if case.startswith("transistor") else "dac" if case.startswith("dac") else "dco"
+        rows_of = {"transistor": lambda first, second: transistor_rows(label, first, second),
+                   "dac": lambda first, second: dac_rows(corner, first, second),
+                   "dco": lambda first, second: dco_rows(label, first, second)}[kind]
+        try:
+            rows = pair_rows(case, corner, case if kind == "dco" else "", rows_of, full, grouped)
+        except RecordError as error:
+            failed.append((case, corner, error))
+            continue
+        if kind == "dac":
+            # a dac row's case names its step after the corner
+            rows = [{**item, "where": item["case"].split(", ", 1)[1]} for item in rows]
+        sections[kind] += rows
     return sections, failed
 
 
@@ -306,14 +340,110 @@ def list_table(name, columns, rows):
     return lines
 
 
+def worst(rows):
+    """The row whose difference is largest in size, the first of equals.
+
+    A row without a finite difference counts as the largest, so a lost
+    figure is never hidden behind a measured one.
+    """
+    def size(item):
+        change = item["change"]
+        return math.inf if change is None or not math.isfinite(change) else abs(change)
+
+    if not rows:
+        raise ValueError("no rows to pick the worst of")
+    return max(rows, key=size)
+
+
+def summary_table(name, rows, corners):
+    """The worst difference of each figure at each corner, with the case it came from, its bound and the verdict."""
+    if not rows:
+        return [f"No pair of {name}s was compared."]
+    groups = {}
+    for item in rows:
+        groups.setdefault(item["group"], []).append(item)
+    table = []
+    for group, items in groups.items():
+        entry = {"figure": re.sub(r" \([^()]*\)$", "", group), "limit": items[0]["limit"]}
+        for corner in corners:
+            here = [item for item in items if item["corner"] == corner]
+            if not here:
+                entry[corner] = "not compared"
+                continue
+            found = worst(here)
+            shown = found["difference"] if found["change"] is not None else "missing"
+            entry[corner] = f"{shown} ({found['where']})" if found["where"] else shown
+        missed = [corner for corner in corners
+                  if any(item["verdict"] == "miss" for item in items if item["corner"] == corner)]
+        entry["verdict"] = "miss at " + ", ".join(missed) if missed else worst(items)["verdict"]
+        table.append(entry)
+    columns = ((("Figure", "figure"), ("Bound", "limit")) + tuple((corner, corner) for corner in corners)
+               + (("Verdict", "verdict"),))
+    return list_table(name, columns, table)
+
+
 COMPARED = (("Case", "case"), ("Figure", "figure"), ("Full", "full"), ("Grouped", "grouped"),
             ("Difference", "difference"), ("Bound", "limit"), ("Verdict", "verdict"))
 COST = (("Deck", "case"), ("Form", "form"), ("CPU-s", "cpu_s"), ("Wall (s)", "wall_s"), ("Peak (GB)", "peak_gb"),
         ("Claim (GB)", "claim_gb"), ("Kind", "kind"))
+SUMMARY = ("The tables give, for each figure and corner, the difference of largest size over that corner's cases "
+           "with the case it came from. A figure without a bound is recorded.")
 
 
-def page(presets, outcomes):
+def run_corners(outcomes):
+    return list(dict.fromkeys(corner for _, corner, _ in outcomes))
+
+
+def records_text(title, tables, cost, inputs):
+    """A run's raw records: every compared figure of every deck pair, each deck's cost and the decks read again.
+
+    tables holds (name, columns, rows) for list_table.
+    """
+    lines = [title, "=" * len(title), ""]
+    for name, columns, rows in tables:
+        lines += list_table(name, columns, rows) + [""]
+    lines += ["CPU-seconds and peak resident memory are those of the ngspice process, read from its resource use. "
+              "The claim is what bugalo/spice.py claims for the deck's kind.", ""]
+    lines += list_table("cost", COST, cost)
+    reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
+    if reused:
+        lines += ["", f"Read again from an earlier run's folder holding the same deck, {inputs}: "
+                  + "; ".join(reused) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def closing_lines(cost, misses, failed, inputs, records, forms):
+    """A page's note on the decks read again and on its raw records, then its misses and the pairs not compared.
+
+    inputs names what a deck's digest covers besides the deck itself, and
+    forms the two keys of a row's values.
+    """
+    lines = []
+    reused = [item for item in cost if item["reused"]]
+    if reused:
+        lines += ["", f"A deck whose folder holds a finished run of the same deck, {inputs} is read again rather "
+                  f"than run. {len(reused)} of the {len(cost)} decks and their costs come from such an earlier run."]
+    lines += ["", f"The run writes every compared figure of every deck, each deck's cost and the decks read again "
+              f"to {records}, beside the decks' folders. build/ is not committed, so these records last only until "
+              "the next run or ``make clean``."]
+    lines += ["", "Misses", "------", ""]
+    if not misses and not failed:
+        lines.append("Every compared figure is within its bound.")
+        return lines
+    for item in misses:
+        values = (f"{item[forms[0]]} {forms[0]} and {item[forms[1]]} {forms[1]}, "
+                  if item[forms[0]] and item[forms[1]] else "")
+        lines.append(f"- {item['case']}, {item['figure']}: {values}{item['difference'] or 'missing'} "
+                     f"against {item['limit']}")
+    for case, corner, error in failed:
+        lines.append(f"- {corner}, {case}: {'not compared' if isinstance(error, RecordError) else 'not run'} "
+                     f"({error})")
+    return lines
+
+
+def page(presets, outcomes, records="build/equivalence/records.rst"):
     sections, failed = compared(outcomes)
+    corners = run_corners(outcomes)
     transistor = {(corner, form): outcome[1] for (case, corner, form), outcome in outcomes.items()
                   if case.startswith("transistor") and not isinstance(outcome, Exception)}
     held = sorted({usage["held_cells"] for (_, form), usage in transistor.items() if form == "grouped"})
@@ -332,20 +462,20 @@ def page(presets, outcomes):
         "netlists.", "",
         "The bounds are 0.005 % in frequency and 5 µV in nbias and iband (nbias moves the DCO by about 0.85 % a "
         "mV), 0.005 % in the array's current, 1 % in the nbias tail's time constant and 0.002 in its share of the "
-        "step, and 0.5 ps on each fb edge. A figure without a bound is recorded.", "",
+        "step, and 0.5 ps on each fb edge. " + SUMMARY, "",
         "DCO deck", "--------", "",
         f"The dco deck (analog.dco_deck) holds the code from sources, and its figures are read from "
         f"{DCO_WINDOW[0] * 1e9:.0f} to {DCO_WINDOW[1] * 1e9:.0f} ns, frequency over whole prescaler patterns. "
         "The codes are the calibration's presets near 1.0 GHz at each corner and the top code at tt, where every "
         "array cell conducts and the deck has no off-group.", "",
     ]
-    lines += list_table("dco deck", COMPARED, sections["dco"])
+    lines += summary_table("dco deck", sections["dco"], corners)
     lines += ["", "DAC step deck", "-------------", "",
               "The dac step deck (model_benches.dac_step_deck) steps 8 cells (a 512-code fine step) at 20 ns and "
               "256 cells (a 32-band step) at 220 ns, with the ring off. Each step's cells move on one line. The "
               "nbias difference is the largest over each step's record, the grouped record interpolated onto the "
               "full one's time points.", ""]
-    lines += list_table("dac step deck", COMPARED, sections["dac"])
+    lines += summary_table("dac step deck", sections["dac"], corners)
     cost = (f"Its full form took {min(item['cpu_s'] for item in full):.0f} to "
             f"{max(item['cpu_s'] for item in full):.0f} CPU-seconds and up to "
             f"{max(item['peak_gb'] for item in full):.2f} GB a corner here. ") if full else ""
@@ -362,38 +492,23 @@ def page(presets, outcomes):
                  "groups" if held else "")
               + ". The run fails unless the outermost reached lines held their preset levels. Edges are counted "
               "from the divider's release.", ""]
-    lines += list_table("transistor run", COMPARED, sections["transistor"])
-    lines += ["", "Cost", "----", "",
-              "CPU-seconds and peak resident memory are those of the ngspice process, read from its resource use. "
-              "The claim is what bugalo/spice.py claims for the deck's kind.", ""]
+    lines += summary_table("transistor run", sections["transistor"], corners)
     cost = usage_rows(outcomes)
-    lines += list_table("cost", COST, cost)
     total = sum(float(item["cpu_s"]) for item in cost)
-    lines += ["", f"The decks took {total:.0f} CPU-seconds in all."]
+    lines += ["", "Cost", "----", "",
+              "CPU-seconds are those of the ngspice processes, read from their resource use. "
+              f"The decks took {total:.0f} CPU-seconds in all."]
     misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
-    lines += closing_lines(cost, misses, failed, "header, netlist, cells and logic")
+    lines += closing_lines(cost, misses, failed, "header, netlist, cells and logic", records, ("full", "grouped"))
     return "\n".join(lines) + "\n"
 
 
-def closing_lines(cost, misses, failed, inputs):
-    """A page's note on the records read again, then its misses and the decks that did not run.
-
-    inputs names what a deck's digest covers besides the deck itself.
-    """
-    lines = []
-    reused = [item["case"] + ", " + item["form"] for item in cost if item["reused"]]
-    if reused:
-        lines += ["", f"A deck whose folder holds a finished run of the same deck, {inputs} "
-                  "is read again rather than run. These records and their costs come from such an earlier run: "
-                  + "; ".join(reused) + "."]
-    lines += ["", "Misses", "------", ""]
-    if not misses and not failed:
-        lines.append("Every compared figure is within its bound.")
-    else:
-        lines += [f"- {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}"
-                  for item in misses]
-        lines += [f"- {corner}, {case}: not run ({error})" for case, corner, error in failed]
-    return lines
+def records(outcomes):
+    sections, _ = compared(outcomes)
+    tables = [(name, COMPARED, sections[key])
+              for name, key in (("dco deck", "dco"), ("dac step deck", "dac"), ("transistor run", "transistor"))]
+    return records_text("Grouped array equivalence, records", tables, usage_rows(outcomes),
+                        "header, netlist, cells and logic")
 
 
 def main(argv=None):
@@ -411,13 +526,16 @@ def main(argv=None):
         print(f"equivalence: {error}", file=sys.stderr)
         return 1
     minutes = (time.time() - start) / 60
-    text = page(presets, outcomes)
-    Path(arguments.page).write_text(text)
+    record = Path(arguments.folder) / "records.rst"
+    record.write_text(records(outcomes))
+    Path(arguments.page).write_text(page(presets, outcomes, record))
     sections, failed = compared(outcomes)
     misses = [item for rows in sections.values() for item in rows if item["verdict"] == "miss"]
     for item in misses:
         print(f"miss: {item['case']}, {item['figure']}: {item['difference']} against {item['limit']}")
-    print(f"equivalence: {minutes:.1f} minutes, page {arguments.page}")
+    for case, corner, error in failed:
+        print(f"failed: {corner}, {case}: {error}")
+    print(f"equivalence: {minutes:.1f} minutes, page {arguments.page}, records {record}")
     return 1 if misses or failed else 0
 
 

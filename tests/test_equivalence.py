@@ -125,8 +125,107 @@ def test_page_gives_the_transistor_run_at_each_corner():
     text = equivalence.page(presets, outcomes)
     assert "ss band 28, fine code 739, kp 37, release at reference cycle 4" in text
     assert "the reference 100 ps early from release" in text
-    assert "ff, transistor run, band 13 fine 297 kp 14" in text
     assert "took 1300 to 1300 CPU-seconds" in text
     assert "Every compared figure is within its bound." in text
+    assert "ff, transistor run, band 13 fine 297 kp 14" in equivalence.records(outcomes)
     outcomes[(equivalence.transistor_case(presets["ff"]), "ff", "grouped")] = ValueError("lost")
     assert "- ff, transistor run, band 13 fine 297 kp 14: not run (lost)" in equivalence.page(presets, outcomes)
+
+
+def ranked(change, where, corner="tt", verdict="pass"):
+    return {"change": change, "where": where, "corner": corner, "group": "frequency (GHz)", "limit": "0.005 %",
+            "difference": None if change is None else f"{change:+.3g} %", "verdict": verdict}
+
+
+@pytest.mark.parametrize("first, second", [(0.002, -0.003), (-0.003, 0.002)])
+def test_worst_takes_the_larger_difference_in_either_order(first, second):
+    rows = [ranked(first, "first"), ranked(second, "second")]
+    assert equivalence.worst(rows)["change"] == -0.003
+    assert equivalence.worst(list(reversed(rows)))["change"] == -0.003
+
+
+@pytest.mark.parametrize("lost", [None, float("nan")])
+def test_worst_takes_a_lost_difference_before_any_measured_one(lost):
+    assert equivalence.worst([ranked(0.004, "kept"), ranked(lost, "lost", verdict="miss")])["where"] == "lost"
+    assert equivalence.worst([ranked(lost, "lost", verdict="miss"), ranked(0.004, "kept")])["where"] == "lost"
+    with pytest.raises(ValueError):
+        equivalence.worst([])
+
+
+def summary_cells(rows, corners=("tt", "ss")):
+    lines = equivalence.summary_table("dco deck", rows, list(corners))
+    cells = [line.split("- ", 1)[1] if "- " in line else "" for line in lines[3:]]
+    width = 3 + len(corners)
+    return [cells[index:index + width] for index in range(0, len(cells), width)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_gives_each_corners_worst_case_and_the_corners_that_miss(order):
+    rows = [ranked(0.001, "band 19 fine 428"), ranked(-0.004, "band 63 fine 1023"),
+            ranked(0.0061, "band 28 fine 739", corner="ss", verdict="miss"),
+            ranked(0.0003, "band 0 fine 0", corner="ss")][::order]
+    header, body = summary_cells(rows)
+    assert header == ["Figure", "Bound", "tt", "ss", "Verdict"]
+    assert body == ["frequency", "0.005 %", "-0.004 % (band 63 fine 1023)", "+0.0061 % (band 28 fine 739)",
+                    "miss at ss"]
+
+
+def test_summary_marks_a_corner_without_a_compared_pair():
+    _, body = summary_cells([ranked(0.001, "band 19 fine 428")], corners=("tt", "ff"))
+    assert body[3] == "not compared" and body[4] == "pass"
+    assert equivalence.summary_table("dco deck", [], ["tt"]) == ["No pair of dco decks was compared."]
+
+
+def dco_figures(frequency=1.0, **changes):
+    return {"frequency_ghz": frequency, "nbias": 0.677, "iband": 0.578, "power_mw": 8.0, **changes}
+
+
+def dco_outcomes(grouped_tt, grouped_ss):
+    usage = {"cpu_s": 300.0, "wall_s": 310.0, "peak_gb": 1.1, "claim_gb": 1.4, "kind": "dco", "reused": False}
+    return {("band 19 fine 428", "tt", "full"): (dco_figures(), usage),
+            ("band 19 fine 428", "tt", "grouped"): (grouped_tt, usage),
+            ("band 28 fine 739", "ss", "full"): (dco_figures(), usage),
+            ("band 28 fine 739", "ss", "grouped"): (grouped_ss, usage)}
+
+
+def test_page_summarises_synthetic_records_and_lists_each_miss(tmp_path):
+    presets = {corner: dict(preset, release_cycle=4) for corner, preset in equivalence.PRESETS.items()}
+    outcomes = dco_outcomes(dco_figures(1.00002, iband=0.578003), dco_figures(1.00008))
+    text = equivalence.page(presets, outcomes, tmp_path / "records.rst")
+    assert "   * - frequency\n     - 0.005 %\n     - +0.002 % (band 19 fine 428)\n     - +0.008 % (band 28 fine 739)\n" \
+           "     - miss at ss\n" in text
+    assert "   * - iband\n     - 5 µV\n     - +3 µV (band 19 fine 428)\n     - +0 µV (band 28 fine 739)\n" \
+           "     - pass\n" in text
+    misses = text.split("Misses\n------\n\n")[1].splitlines()
+    assert misses == ["- ss, band 28 fine 739, frequency (GHz): 1.000000000 full and 1.000080000 grouped, "
+                      "+0.008 % against 0.005 %"]
+    assert f"to {tmp_path / 'records.rst'}, beside" in text and "build/ is not committed" in text
+    # the page holds no per-deck rows; the records hold all of them
+    assert "1.000020000" not in text
+    records = equivalence.records(outcomes)
+    assert "1.000020000" in records and "1.000080000" in records and "   * - tt, band 19 fine 428\n" in records
+
+
+@pytest.mark.parametrize("grouped, message", [
+    (dco_figures(nbias=None), "garbled"),
+    ({key: value for key, value in dco_figures().items() if key != "nbias"}, "has no 'nbias'"),
+    (dco_figures(frequency="1.0"), "garbled"),
+])
+def test_a_missing_or_garbled_record_is_not_compared_and_fails_the_page(grouped, message):
+    presets = {corner: dict(preset, release_cycle=4) for corner, preset in equivalence.PRESETS.items()}
+    outcomes = dco_outcomes(grouped, dco_figures())
+    sections, failed = equivalence.compared(outcomes)
+    assert [row["corner"] for row in sections["dco"]] == ["ss"] * 4
+    assert [(case, corner) for case, corner, _ in failed] == [("band 19 fine 428", "tt")]
+    assert message in str(failed[0][2]) and isinstance(failed[0][2], equivalence.RecordError)
+    text = equivalence.page(presets, outcomes)
+    assert "- tt, band 19 fine 428: not compared (the record of tt, band 19 fine 428" in text
+    assert "Every compared figure" not in text
+    assert "     - not compared\n" in text
+
+
+def test_a_record_that_is_not_a_deck_outcome_is_not_compared():
+    outcomes = dco_outcomes(dco_figures(), dco_figures())
+    outcomes[("band 19 fine 428", "tt", "grouped")] = (None, {})
+    _, failed = equivalence.compared(outcomes)
+    assert isinstance(failed[0][2], equivalence.RecordError)

@@ -113,6 +113,64 @@ def test_page_gives_each_taps_charge_range():
     assert "The prescaler's ck pins on ck_pre drew 44.0 to 45.2 fF" in text
 
 
+def dco(frequency, iband=0.578):
+    return ({"frequency_ghz": frequency, "power_mw": 8.1, "nbias": 0.677, "iband": iband, "period_sd_ps": 0.2},
+            {"cpu_s": 2.0, "wall_s": 2.0, "peak_gb": 1.0, "claim_gb": 1.5, "kind": "dco", "reused": False})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_page_summarises_synthetic_records_and_lists_each_miss(order):
+    pairs = [(("+27 C, code 15424", "tt"), ring(1.0e9), ring(1.0001e9)),
+             (("-40 C, code 6400", "tt"), ring(1.0e9), ring(0.99985e9)),
+             (("+105 C, code 24000", "ss"), ring(1.0e9), ring(1.00025e9, nbias=0.6774 + 2e-6)),
+             (("dco deck, band 19 fine 428", "tt"), dco(1.0), dco(1.00005, iband=0.578006)),
+             (("dco deck, band 28 fine 739", "ss"), dco(1.0), dco(1.0))][::order]
+    outcomes = {}
+    for (case, corner), blocks, pins in pairs:
+        outcomes[(case, corner, "blocks")] = blocks
+        outcomes[(case, corner, "pins")] = pins
+    text = ring_loads.page(outcomes, 45.0, "build/ring_loads/records.rst")
+    corners = ["tt", "ss"][::order]
+    cells = {"tt": "-0.015 % (-40 C, code 6400)", "ss": "+0.025 % (+105 C, code 24000)"}
+    assert ("   * - frequency\n     - 0.02 %\n" + "".join(f"     - {cells[corner]}\n" for corner in corners)
+            + "     - miss at ss\n") in text
+    nbias = {"tt": "+0 µV (+27 C, code 15424)" if order == 1 else "+0 µV (-40 C, code 6400)",
+             "ss": "+2 µV (+105 C, code 24000)"}
+    assert ("   * - nbias\n     - 5 µV\n" + "".join(f"     - {nbias[corner]}\n" for corner in corners)
+            + "     - pass\n") in text
+    iband = {"tt": "+6 µV (band 19 fine 428)", "ss": "+0 µV (band 28 fine 739)"}
+    assert ("   * - iband\n     - 5 µV\n" + "".join(f"     - {iband[corner]}\n" for corner in corners)
+            + "     - miss at tt\n") in text
+    misses = sorted(text.split("Misses\n------\n\n")[1].splitlines())
+    assert misses == [
+        "- ss, +105 C, code 24000, frequency (GHz): 1.000000000 blocks and 1.000250000 pins, +0.025 % against 0.02 %",
+        "- tt, dco deck, band 19 fine 428, iband (V): 0.5780000 blocks and 0.5780060 pins, +6 µV against 5 µV"]
+    assert "build/ring_loads/records.rst" in text and "build/ is not committed" in text
+    assert "0.999850000" not in text and "0.999850000" in ring_loads.records(outcomes)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"frequency_hz": 1e9, "current_a": 4.7e-4, "nbias": 0.6774, "period_sd_ps": 0.1}, "has no 'iband'"),
+    (dict(ring(1e9)[0], pins_ff={"ck_div": 46.7}), "has no 'ck_pre'"),
+    (dict(ring(1e9)[0], pins_ff={"ck_div": 46.7, "ck_pre": "45.2 fF"}), "garbled"),
+    (dict(ring(1e9)[0], current_a=None), "garbled"),
+])
+def test_a_missing_or_garbled_record_is_not_compared_and_fails_the_page(figures, message):
+    usage = ring(1e9)[1]
+    outcomes = {("+27 C, code 15424", "tt", "blocks"): (figures, usage),
+                ("+27 C, code 15424", "tt", "pins"): ring(1e9),
+                ("-40 C, code 6400", "tt", "blocks"): ring(1e9),
+                ("-40 C, code 6400", "tt", "pins"): ring(1e9)}
+    rows, charges, failed = ring_loads.compared(outcomes)
+    assert {item["case"] for item in rows} == {"tt, -40 C, code 6400"}
+    assert [label for label, _, _ in charges] == ["tt, -40 C, code 6400"] * 2
+    assert [(case, corner) for case, corner, _ in failed] == [("+27 C, code 15424", "tt")]
+    assert message in str(failed[0][2])
+    text = ring_loads.page(outcomes, 1.0)
+    assert "- tt, +27 C, code 15424: not compared (the record of tt, +27 C, code 15424" in text
+    assert "Every compared figure" not in text
+
+
 def test_a_failed_deck_is_listed_and_not_compared():
     outcomes = {("+27 C, code 15424", "tt", "blocks"): ring(1e9),
                 ("+27 C, code 15424", "tt", "pins"): ValueError("ck swings only 0.1 V")}
