@@ -4,9 +4,10 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
+DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
 N ?= 10
 
-.PHONY: all setup build generated loop crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
 
 all: build
 
@@ -25,6 +26,10 @@ loop: build
 	-BUGALO_RATIO=$(N) signoff sim signoff/bugalo.toml loop --corner tt
 	@echo "writing doc/plots/lock_transient.png from the settling run"
 	$(PYTHON) -m bugalo.plots lock $(LOOP_RUN) doc/plots/lock_transient.png
+
+tuning-curves:
+	@echo "writing doc/plots/tuning_curves.png from the dco bench's records in the last signoff run"
+	$(PYTHON) -m bugalo.plots tuning $(DCO_RUNS) doc/plots/tuning_curves.png --run "signoff run"
 
 crossings: generated
 	@echo "block benches at the crossings, two ngspice processes at a time (about 12 minutes)"

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,8 @@ from . import analog, spice
 
 WORKERS = 6
 EDGE_BANDS = (0, 1, 62, 63)
+# measured codes and frequencies, which python -m bugalo.plots tuning reads
+TUNING_RECORD = "tuning.json"
 
 
 def work_folder():
@@ -81,6 +84,12 @@ def overlap_pct(measured, bands):
     return worst
 
 
+def write_tuning(folder, corner, measured):
+    points = [{"band": band, "fine": fine, "frequency_ghz": frequency}
+              for (band, fine), (frequency, _) in sorted(measured.items())]
+    (Path(folder) / TUNING_RECORD).write_text(json.dumps({"corner": corner, "points": points}, indent=1) + "\n")
+
+
 def main():
     folder = work_folder()
     # the range rows stand far from their limits (0.36 against 0.8 GHz, 1.25
@@ -90,6 +99,7 @@ def main():
     # pattern's ripple stays in, which those margins bear
     groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
     measured = staircases(groups, folder, dwell=22e-9, measure_last=12e-9, pattern=1)
+    write_tuning(folder, os.environ.get("SIGNOFF_CORNER", ""), measured)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
     print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")

@@ -1,0 +1,86 @@
+import json
+import struct
+
+import pytest
+
+from bugalo import code_map, dco_bench, plots
+
+TOP = code_map.TOP_BAND
+# a line through every code, so the top band's interpolation has a known answer
+BASE_GHZ = 0.4
+SLOPE_GHZ = 4e-5
+
+
+def line(band, fine):
+    return BASE_GHZ + SLOPE_GHZ * (code_map.BAND_CODE * band + fine)
+
+
+def write(folder, corner="tt", points=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    if points is None:
+        points = [{"band": band, "fine": fine, "frequency_ghz": line(band, fine)}
+                  for band in dco_bench.EDGE_BANDS for fine in (0, 1023)]
+    (folder / dco_bench.TUNING_RECORD).write_text(json.dumps({"corner": corner, "points": points}))
+    return folder
+
+
+def test_the_benchs_record_reads_back(tmp_path):
+    measured = {(band, fine): (line(band, fine), 8.0) for band in dco_bench.EDGE_BANDS for fine in (1023, 0)}
+    dco_bench.write_tuning(tmp_path, "ss", measured)
+    corner, found = plots.read_tuning(tmp_path)
+    assert corner == "ss" and sorted(found) == list(dco_bench.EDGE_BANDS)
+    assert found[TOP] == [(0, line(TOP, 0)), (1023, line(TOP, 1023))]
+
+
+@pytest.mark.parametrize("kp", [14, 37])
+def test_usable_top_sits_at_the_upper_threshold_less_kp(tmp_path, kp):
+    _, measured = plots.read_tuning(write(tmp_path))
+    code, frequency = plots.usable_top(measured, kp)
+    assert code == code_map.BAND_CODE * TOP + code_map.UPPER_THRESHOLD - kp
+    assert frequency == pytest.approx(line(TOP, code_map.UPPER_THRESHOLD - kp), rel=1e-12)
+
+
+def test_usable_top_reads_between_unequal_ends_in_either_order(tmp_path):
+    ends = [{"band": TOP, "fine": 1023, "frequency_ghz": 1.6}, {"band": TOP, "fine": 0, "frequency_ghz": 1.5}]
+    for points in (ends, ends[::-1]):
+        _, measured = plots.read_tuning(write(tmp_path, points=points))
+        _, frequency = plots.usable_top(measured, 20)
+        assert frequency == pytest.approx(1.5 + 0.1 * 812 / 1023)
+
+
+def test_tuning_curves_writes_a_small_png(tmp_path):
+    folders = [write(tmp_path / corner, corner) for corner in ("tt", "ss", "ff")]
+    output = tmp_path / "tuning.png"
+    assert plots.main(["tuning", *map(str, folders), str(output), "--kp", "tt=20"]) == 0
+    header = output.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n" and struct.unpack(">II", header[16:24]) == (640, 400)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "garbled"),
+    (json.dumps({"points": []}), "garbled"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP, "fine": 0}]}), "garbled"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP, "fine": 0, "frequency_ghz": "1.6"}]}), "garbled"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP, "fine": 0, "frequency_ghz": float("nan")}]}), "garbled"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP + 1, "fine": 0, "frequency_ghz": 1.6}]}), "garbled"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP, "fine": 0, "frequency_ghz": 1.6}] * 2}), "twice"),
+    (json.dumps({"corner": "", "points": [{"band": TOP, "fine": 0, "frequency_ghz": 1.6}]}), "no corner"),
+    (json.dumps({"corner": "tt", "points": [{"band": TOP, "fine": 0, "frequency_ghz": 1.6}]}), "fewer than two"),
+])
+def test_a_garbled_record_fails(tmp_path, text, message):
+    (tmp_path / dco_bench.TUNING_RECORD).write_text(text)
+    with pytest.raises(ValueError, match=message):
+        plots.read_tuning(tmp_path)
+
+
+def test_a_missing_record_or_a_repeated_corner_fails_the_plot(tmp_path, capsys):
+    output = tmp_path / "tuning.png"
+    with pytest.raises(FileNotFoundError):
+        plots.read_tuning(tmp_path / "nothing")
+    assert plots.main(["tuning", str(write(tmp_path / "tt")), str(tmp_path / "nothing"), str(output)]) == 1
+    assert "tuning.json is missing" in capsys.readouterr().err
+    with pytest.raises(ValueError, match="repeat"):
+        plots.tuning_curves([write(tmp_path / "a"), write(tmp_path / "b")], output)
+    with pytest.raises(ValueError, match="no kp for tf"):
+        plots.tuning_curves([write(tmp_path / "c", "tf")], output)
+    assert not output.exists()
