@@ -99,7 +99,7 @@ def main():
     # pattern's ripple stays in, which those margins bear
     groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
     measured = staircases(groups, folder, dwell=22e-9, measure_last=12e-9, pattern=1)
-    write_tuning(folder, os.environ.get("SIGNOFF_CORNER", ""), measured)
+    write_tuning(folder, analog.corner_name(), measured)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
     print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")

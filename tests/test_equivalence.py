@@ -229,3 +229,17 @@ def test_a_record_that_is_not_a_deck_outcome_is_not_compared():
     outcomes[("band 19 fine 428", "tt", "grouped")] = (None, {})
     _, failed = equivalence.compared(outcomes)
     assert isinstance(failed[0][2], equivalence.RecordError)
+
+
+def test_main_writes_the_page_and_the_records_and_fails_on_a_missing_record(tmp_path, monkeypatch):
+    presets = {corner: dict(preset, release_cycle=4) for corner, preset in equivalence.PRESETS.items()}
+    outcomes = dco_outcomes({"frequency_ghz": 1.0}, dco_figures())
+    monkeypatch.setattr(equivalence, "run_all", lambda *arguments: (presets, outcomes))
+    folder, page = tmp_path / "run", tmp_path / "equivalence.rst"
+    folder.mkdir()
+    assert equivalence.main(["--folder", str(folder), "--page", str(page)]) == 1
+    assert "- tt, band 19 fine 428: not compared (the record of tt, band 19 fine 428 has no 'nbias')" \
+        in page.read_text()
+    assert "   * - ss, band 28 fine 739\n     - frequency (GHz)\n" in (folder / "records.rst").read_text()
+    outcomes[("band 19 fine 428", "tt", "grouped")] = (dco_figures(), outcomes[("band 19 fine 428", "tt", "full")][1])
+    assert equivalence.main(["--folder", str(folder), "--page", str(page)]) == 0

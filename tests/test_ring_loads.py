@@ -229,3 +229,20 @@ def test_without_ripple_refuses_runs_that_differ_before_the_step():
     edges = steps(1.0e9, 1.003e9, 1.6e-9, 30e-9, 50e-9)
     with pytest.raises(ValueError, match="apart"):
         ring_loads.without_ripple(edges, edges + 5e-12, 20e-9, 30e-9)
+
+
+def test_main_writes_the_page_and_the_records_and_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    outcomes = {("+27 C, code 15424", "tt", "blocks"): ring(1e9), ("+27 C, code 15424", "tt", "pins"): ring(1e9),
+                ("-40 C, code 6400", "tt", "blocks"): ring(1e9),
+                ("-40 C, code 6400", "tt", "pins"): ({"frequency_hz": 1e9}, ring(1e9)[1])}
+    monkeypatch.setattr(ring_loads, "run_all", lambda *arguments: outcomes)
+    folder, page = tmp_path / "run", tmp_path / "ring_loads.rst"
+    folder.mkdir()
+    assert ring_loads.main(["--folder", str(folder), "--page", str(page)]) == 1
+    text = page.read_text()
+    assert f"to {folder / 'records.rst'}, beside" in text
+    assert "- tt, -40 C, code 6400: not compared (the record of tt, -40 C, code 6400 has no 'current_a')" in text
+    assert "   * - tt, +27 C, code 15424\n     - frequency (GHz)\n" in (folder / "records.rst").read_text()
+    outcomes[("-40 C, code 6400", "tt", "pins")] = ring(1e9)
+    assert ring_loads.main(["--folder", str(folder), "--page", str(page)]) == 0
+    assert "Every compared figure is within its bound." in page.read_text()
