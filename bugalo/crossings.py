@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, measure, model_benches, spice
+from . import analog, code_map, measure, model_benches, spice
 
 ROOT = analog.ROOT
 CELLS = ["detector", "bias", "band_dac", "dco_core", "divider", "prescaler", "clock_buffer"]
@@ -19,7 +19,8 @@ KIT_MODELS = Path("sky130A/libs.tech/combined")
 WORKERS = 2
 
 LOW_CODE = analog.BASE_CODE
-TOP_CODE = analog.total_code(analog.BANDS, 1023)
+TOP_CODE = analog.total_code(code_map.TOP_BAND, code_map.FINE_TOP)
+ARRAY_CODE = analog.BASE_CODE + code_map.CELL_CODE * model_benches.SWEEP_INDICES[-1]
 UNIT_GATE_AREA = 0.5 * 4
 
 
@@ -71,12 +72,12 @@ BLOCKS = {
     "bias": [
         Row("nbias_v", "nbias at DC", "V", "recorded"),
         Row("nbias_match_pct", "start-up deck's final nbias against DC", "%", "within 1 %", -1.0, 1.0),
-        Row("base_ua", "base current, code 4096", "µA", "64 to 256 (128 by design at tt)", 64, 256),
+        Row("base_ua", f"base current, code {LOW_CODE}", "µA", "64 to 256 (128 by design at tt)", 64, 256),
         Row("start_us", "start-up to within 1 % of final nbias", "µs", "at most 1.0", None, 1.0),
     ],
     "band_dac": [
         Row("low_ua", f"current at code {LOW_CODE}", "µA", "recorded for the model"),
-        Row("array_ua", "current at code 36288 (array full, fine off)", "µA", "recorded for the model"),
+        Row("array_ua", f"current at code {ARRAY_CODE} (array full, fine off)", "µA", "recorded for the model"),
         Row("top_ua", f"band_dac's own current at code {TOP_CODE}, fine cells on", "µA", "recorded"),
         Row("falls", "swept array codes where the current does not rise", "codes", "none", 0, 0),
         Row("diode_vsg_v", f"control diode source-gate voltage at code {TOP_CODE}", "V", "at most 1.1",
@@ -390,7 +391,7 @@ def dac_sweep(crossing, paths, folder):
         nbias.append(values[names[1]])
     if any(name not in values for name in ("top_current", "top_iband")):
         raise spice.SimulationError(f"unit sweep: the top code not printed in {folder}")
-    codes = analog.BASE_CODE + 64 * np.asarray(model_benches.SWEEP_INDICES, dtype=float)
+    codes = analog.BASE_CODE + code_map.CELL_CODE * np.asarray(model_benches.SWEEP_INDICES, dtype=float)
     return {"codes": codes, "current_a": np.asarray(currents), "nbias": nbias[0],
             "top_current_a": values["top_current"], "top_iband": values["top_iband"]}
 

@@ -2,15 +2,16 @@ import sys
 
 import numpy as np
 
-from . import analog, dco_bench, measure, spice
+from . import analog, code_map, dco_bench, measure, spice
 
 REFERENCE_PERIOD = 10e-9
 EDGE = 50e-12
 
 # near 1.0 GHz at tt, with kp = 0.1 % of the total code crossing the array
-# boundary at fine 576 on every step and toggle
+# boundary at fine 9 CELL_CODE on every step and toggle (570 and 576 at 512
+# LSB a band)
 BAND = 18
-FINE = 570
+FINE = 570 * code_map.BAND_CODE // 512
 
 # the ring and its restorer settle to 0.005 % in about 30 ns after the enable edge
 START = 30e-9

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, spice
+from . import analog, code_map, spice
 
 WORKERS = 6
-EDGE_BANDS = (0, 1, 62, 63)
+EDGE_BANDS = (0, 1, code_map.TOP_BAND - 1, code_map.TOP_BAND)
 # measured codes and frequencies, which python -m bugalo.plots tuning reads
 TUNING_RECORD = "tuning.json"
 
@@ -66,7 +66,7 @@ class Table:
 
     def band_for(self, target_ghz):
         for band in range(analog.BANDS + 1):
-            if self.frequency(band, 512) > target_ghz:
+            if self.frequency(band, code_map.BAND_CODE) > target_ghz:
                 return max(band - 1, 0)
         return analog.BANDS
 
@@ -76,9 +76,9 @@ def overlap_pct(measured, bands):
     for band in bands:
         if band + 1 not in bands:
             continue
-        low_top = measured[(band, 1023)][0]
+        low_top = measured[(band, code_map.FINE_TOP)][0]
         high_bottom = measured[(band + 1, 0)][0]
-        narrower = min(low_top - measured[(band, 0)][0], measured[(band + 1, 1023)][0] - high_bottom)
+        narrower = min(low_top - measured[(band, 0)][0], measured[(band + 1, code_map.FINE_TOP)][0] - high_bottom)
         share = (low_top - high_bottom) / narrower * 100
         worst = share if worst is None else min(worst, share)
     return worst
@@ -97,11 +97,12 @@ def main():
     # read over its last 12 ns, four cycles at the lowest code. that is less
     # than one prescaler pattern, so whole cycles are counted and the
     # pattern's ripple stays in, which those margins bear
-    groups = [[(band, fine) for band in pair for fine in (0, 1023)] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
+    ends = (0, code_map.FINE_TOP)
+    groups = [[(band, fine) for band in pair for fine in ends] for pair in (EDGE_BANDS[:2], EDGE_BANDS[2:])]
     measured = staircases(groups, folder, dwell=22e-9, measure_last=12e-9, pattern=1)
     write_tuning(folder, analog.corner_name(), measured)
     print(f"fmin_ghz = {measured[(0, 0)][0]:.4f}")
-    print(f"fmax_ghz = {measured[(analog.BANDS, 1023)][0]:.4f}")
+    print(f"fmax_ghz = {measured[(code_map.TOP_BAND, code_map.FINE_TOP)][0]:.4f}")
     print(f"overlap_pct = {overlap_pct(measured, EDGE_BANDS):.2f}")
     for (band, fine), (frequency, power) in sorted(measured.items()):
         print(f"f_ghz_b{band}_f{fine} = {frequency:.4f}")

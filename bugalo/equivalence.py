@@ -13,19 +13,21 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, crossings, loop_bench, measure, model_benches, spice
+from . import analog, code_map, crossings, loop_bench, measure, model_benches, spice
 
 ROOT = analog.ROOT
 LIMITS = ROOT / "signoff" / "bugalo.limits.toml"
 WORKERS = 2
 
 # the calibration's presets at each corner near 1.0 GHz, from the loop bench
-# in the clean-clone run of 2fc8053, and the top of the range
-PRESETS = {"tt": {"cal_band": 19, "cal_fine": 428, "cal_kp": 20},
-           "ss": {"cal_band": 28, "cal_fine": 739, "cal_kp": 37},
-           "ff": {"cal_band": 13, "cal_fine": 297, "cal_kp": 14}}
+# in the clean-clone run of 2fc8053 at 512 LSB a band, with fine and kp scaled
+# to the code map's LSB, and the top of the range
+RECORDED_SCALE = code_map.BAND_CODE // 512
+PRESETS = {"tt": {"cal_band": 19, "cal_fine": 428 * RECORDED_SCALE, "cal_kp": 20 * RECORDED_SCALE},
+           "ss": {"cal_band": 28, "cal_fine": 739 * RECORDED_SCALE, "cal_kp": 37 * RECORDED_SCALE},
+           "ff": {"cal_band": 13, "cal_fine": 297 * RECORDED_SCALE, "cal_kp": 14 * RECORDED_SCALE}}
 DCO_CODES = tuple((corner, preset["cal_band"], preset["cal_fine"]) for corner, preset in PRESETS.items()) + (
-    ("tt", analog.BANDS, 1023),)
+    ("tt", code_map.TOP_BAND, code_map.FINE_TOP),)
 DCO_WINDOW = (30e-9, 50e-9)
 COMPARED_CYCLES = 5
 
@@ -447,12 +449,13 @@ def page(presets, outcomes, records="build/equivalence/records.rst"):
     transistor = {(corner, form): outcome[1] for (case, corner, form), outcome in outcomes.items()
                   if case.startswith("transistor") and not isinstance(outcome, Exception)}
     held = sorted({usage["held_cells"] for (_, form), usage in transistor.items() if form == "grouped"})
+    (_, fine_cells, _), (_, band_cells, _) = model_benches.DAC_STEPS
     full = [usage for (_, form), usage in transistor.items() if form == "full"]
     lines = [
         "Grouped array equivalence", "=========================", "",
-        "band_dac's 504 array cells are instances of one subcircuit, band_dac_cell. A grouped deck runs the cells "
-        "whose lines hold one waveform as one instance of that cell with m set to their count, and, where the deck "
-        "has kit drivers, one driver of the same size, the kit inverter's devices with m on each device line "
+        f"band_dac's {analog.CELLS} array cells are instances of one subcircuit, band_dac_cell. A grouped deck runs "
+        "the cells whose lines hold one waveform as one instance of that cell with m set to their count, and, where "
+        "the deck has kit drivers, one driver of the same size, the kit inverter's devices with m on each device line "
         "(analog.scaled_kit_cell). Cells whose lines can move on their own keep their "
         "own instance and driver. The rest of the analog side is unchanged.", "",
         "This page compares each grouped deck against the same deck with every cell on its own line. It is "
@@ -471,10 +474,11 @@ def page(presets, outcomes, records="build/equivalence/records.rst"):
     ]
     lines += summary_table("dco deck", sections["dco"], corners)
     lines += ["", "DAC step deck", "-------------", "",
-              "The dac step deck (model_benches.dac_step_deck) steps 8 cells (a 512-code fine step) at 20 ns and "
-              "256 cells (a 32-band step) at 220 ns, with the ring off. Each step's cells move on one line. The "
-              "nbias difference is the largest over each step's record, the grouped record interpolated onto the "
-              "full one's time points.", ""]
+              f"The dac step deck (model_benches.dac_step_deck) steps {fine_cells} cells (a "
+              f"{fine_cells * code_map.CELL_CODE}-code fine step) at 20 ns and {band_cells} cells (a "
+              f"{band_cells // code_map.BAND_CELLS}-band step) at 220 ns, with the ring off. Each step's cells move "
+              "on one line. The nbias difference is the largest over each step's record, the grouped record "
+              "interpolated onto the full one's time points.", ""]
     lines += summary_table("dac step deck", sections["dac"], corners)
     cost = (f"Its full form took {min(item['cpu_s'] for item in full):.0f} to "
             f"{max(item['cpu_s'] for item in full):.0f} CPU-seconds and up to "

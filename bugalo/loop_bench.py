@@ -540,15 +540,18 @@ CHARACTERISATION_LOADS = "pins"
 def characterise(folder, target_ghz):
     """Frequency against code around the target, from staircase runs of the dco deck."""
     # the coarse codes only choose the band, so whole cycles are counted
-    coarse = dco_bench.staircases([[(0, 512), (16, 512), (32, 512)], [(48, 512), (63, 512)]], folder / "coarse",
+    middle = code_map.BAND_CODE
+    coarse = dco_bench.staircases([[(0, middle), (16, middle), (32, middle)],
+                                   [(48, middle), (code_map.TOP_BAND, middle)]], folder / "coarse",
                                   dwell=COARSE_DWELL, measure_last=COARSE_MEASURE, pattern=1,
                                   loads=CHARACTERISATION_LOADS)
     rough = dco_bench.Table(coarse)
     band = rough.band_for(target_ghz)
 
-    # one point every 256 codes from the band below to two bands above
-    near = [(b, f) for b in range(band - 1, band + 3) for f in (256, 512) if 0 <= b <= analog.BANDS]
-    near = [point for point in near if point not in ((band - 1, 256), (band + 2, 512))]
+    # one point every half band from the band below to two bands above
+    half = code_map.GAIN_LOW_CODE
+    near = [(b, f) for b in range(band - 1, band + 3) for f in (half, middle) if 0 <= b <= code_map.TOP_BAND]
+    near = [point for point in near if point not in ((band - 1, half), (band + 2, middle))]
     windows = [near_window(rough.frequency(*code)) for code in near]
     fine_points = dco_bench.staircases([[code] for code in near], folder / "near", dwell=windows,
                                        measure_last=windows, loads=CHARACTERISATION_LOADS)
@@ -924,7 +927,8 @@ def main():
         # the characterisation deck at the preset for the node comparison, then
         # the control mirror's pole from one array cell switched on
         step_time = preset_step(ratio)
-        preset = analog.dco_step(band, fine, fine + 64, step_time, step_time + 20e-9, folder / "preset")
+        preset = analog.dco_step(band, fine, fine + code_map.CELL_CODE, step_time, step_time + 20e-9,
+                                 folder / "preset")
         mirror_tau = preset["tau"]
         print(f"mirror_tau_ns = {mirror_tau * 1e9:.3f}")
         print(f"deck_stepped_ghz = {preset['stepped_ghz']:.4f}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, model_benches, spice
+from . import analog, code_map, model_benches, spice
 from .model import Parameters, figures
 from .model.logic import SETTLE_CYCLES
 from .model.parameters import TEMPERATURES
@@ -17,7 +17,7 @@ WORKERS = 2
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 # common code axis of the model's curve, a little past both ends of the array
-CURVE_CODES = np.geomspace(0.9 * analog.BASE_CODE, 1.05 * analog.total_code(63, 1023), 48)
+CURVE_CODES = np.geomspace(0.9 * analog.BASE_CODE, 1.05 * analog.total_code(code_map.TOP_BAND, code_map.FINE_TOP), 48)
 
 
 def work_folder():
@@ -114,7 +114,7 @@ def step_code(name):
     for step, cells, _ in model_benches.DAC_STEPS:
         index += cells
         if step == name:
-            return analog.BASE_CODE + 64 * index
+            return analog.BASE_CODE + code_map.CELL_CODE * index
     raise ValueError(f"no dac step named {name}")
 
 
@@ -132,9 +132,9 @@ def block_parameters(corner, codes, frequencies, period=model_benches.REFERENCE_
     worst = model_benches.worst_tail(tails)
     nbias_fraction, nbias_tau = tails[worst]["fraction"], tails[worst]["tau"]
 
+    stepped = model_benches.MIRROR_CODE + code_map.CELL_CODE
     settle = {"cell": model_benches.settle_cycles(
-        *model_benches.mirror_step_error(mirror, nbias_fraction, nbias_tau, model_benches.MIRROR_CODE + 64),
-        mirror["step_time"], period)}
+        *model_benches.mirror_step_error(mirror, nbias_fraction, nbias_tau, stepped), mirror["step_time"], period)}
     for name, tail in corner["dac_steps"].items():
         time, error = model_benches.dac_step_error(tail, mirror_tau, tails[name]["slope"])
         settle[name] = model_benches.settle_cycles(time, error, tail["step_time"], period)

@@ -3,13 +3,16 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import analog, measure, spice
+from . import analog, code_map, measure, spice
 
-UNIT_LSB = 8
-STEP_FINE = 6
 CELL_UNITS = 8
-RING_CODES = (4096, 6400, 9920, 15424, 24000, 37375)
-SWEEP_INDICES = tuple(range(0, 504, 64)) + (503,)
+UNIT_LSB = code_map.CELL_CODE // CELL_UNITS
+# dco_core's first array cell
+STEP_FINE = code_map.BINARY_BITS
+# the ring codes as array cells over the base, then the top code
+RING_CODES = tuple(code_map.BASE_CODE + code_map.CELL_CODE * cells for cells in (0, 36, 91, 177, 311)) + (
+    analog.total_code(code_map.TOP_BAND, code_map.FINE_TOP),)
+SWEEP_INDICES = tuple(range(0, code_map.DAC_CELLS, 8 * code_map.BAND_CELLS)) + (code_map.DAC_CELLS - 1,)
 PRESCALER_OUTPUTS = [f"ph{index}" for index in range(8)]
 
 
@@ -23,9 +26,9 @@ def block_preamble(title, header=None, method="trap"):
 
 
 def sink_lines(code, reference_current):
-    """A mirror of the dac's unit device pulling iband, one unit per 8 LSBs of code.
+    """A mirror of the dac's unit device pulling iband, one unit per UNIT_LSB of code.
 
-    The reference diode is one 64-LSB cell, fed with one cell's share of
+    The reference diode is one array cell, fed with one cell's share of
     the dac's base current, so the output runs at the dac's own current
     density and drain voltage.
     """
@@ -58,7 +61,7 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
               loads="pins", probe=False, means_ns=None):
     """dco_core with its ck loads, iband pulled by the sink, nbias from the bias block.
 
-    With step_ns, dco_core's own first array cell (fine6) turns on at that
+    With step_ns, dco_core's own first array cell (STEP_FINE) turns on at that
     time through a kit inverter, a one-cell step on the real cell and dump path.
     With probe (blocks only), the divider's and prescaler's ck pins hang from
     their taps through ammeters, vck_div_pins and vck_pre_pins, which ck.dat
@@ -224,7 +227,7 @@ def sweep_deck(supply, indices=SWEEP_INDICES, header=None, grouped=True):
 
 
 def unit_sweep(folder, indices=SWEEP_INDICES, header=None, grouped=True):
-    """dac current in A at total codes 4096 + 64 T, with iband and nbias voltages."""
+    """dac current in A at total codes BASE_CODE + CELL_CODE T, with iband and nbias voltages."""
     values, _ = spice.run(sweep_deck(analog.supply(), indices, header, grouped), folder, name="unit_sweep")
     currents, iband, nbias = [], [], []
     for step, index in enumerate(indices):
@@ -234,7 +237,7 @@ def unit_sweep(folder, indices=SWEEP_INDICES, header=None, grouped=True):
         currents.append(values[names[0]])
         iband.append(values[names[1]])
         nbias.append(values[names[2]])
-    codes = analog.BASE_CODE + 64 * np.asarray(indices, dtype=float)
+    codes = analog.BASE_CODE + code_map.CELL_CODE * np.asarray(indices, dtype=float)
     return {"codes": codes, "current_a": np.asarray(currents), "iband": np.asarray(iband),
             "nbias": np.asarray(nbias)}
 
@@ -250,9 +253,9 @@ def check_sweep(codes, current):
 
 
 def cell_current(codes, current):
-    """Mean current of one 64-LSB cell over the sweep, in A."""
+    """Mean current of one array cell over the sweep, in A."""
     codes, current = check_sweep(codes, current)
-    return 64.0 * (current[-1] - current[0]) / (codes[-1] - codes[0])
+    return code_map.CELL_CODE * (current[-1] - current[0]) / (codes[-1] - codes[0])
 
 
 def sink_reference(codes, current):
@@ -264,7 +267,7 @@ def sink_reference(codes, current):
     because iband falls as cells turn on.
     """
     codes, current = check_sweep(codes, current)
-    return 64.0 * current[0] / codes[0]
+    return code_map.CELL_CODE * current[0] / codes[0]
 
 
 def code_of_current(current, codes, sweep_current):
@@ -306,7 +309,7 @@ def resample_curve(codes, frequencies, grid):
 STEP_AT = 30e-9
 STEP_SETTLE = 20e-9
 STEP_STOP = 50e-9
-MIRROR_CODE = 14336
+MIRROR_CODE = code_map.BASE_CODE + code_map.CELL_CODE * 160
 SETTLE_BOUND = 2e-4
 
 
@@ -373,7 +376,9 @@ def phase_step(rising, step_time):
 
 
 DAC_STEP_START = 160
-DAC_STEPS = (("fine512", 8, 20e-9), ("band32", 256, 220e-9))
+# a fine step of one band and a step of 32 bands. The names, which the figures
+# carry, count 512 LSB a band
+DAC_STEPS = (("fine512", code_map.BAND_CELLS, 20e-9), ("band32", 32 * code_map.BAND_CELLS, 220e-9))
 DAC_STEP_STOP = 420e-9
 DAC_STEP_MAX = "500p"
 
@@ -573,7 +578,7 @@ def mirror_step_error(step, nbias_fraction, nbias_tau, code, points=20000):
     span = max(20 * step["tau"], 10 * nbias_tau)
     since = np.linspace(0.0, span, points)
     error = (step["initial_hz"] / step["final_hz"] - 1.0) * np.exp(-since / step["tau"])
-    error += nbias_fraction * 64.0 / code * np.exp(-since / nbias_tau)
+    error += nbias_fraction * code_map.CELL_CODE / code * np.exp(-since / nbias_tau)
     return step["step_time"] + since, error
 
 

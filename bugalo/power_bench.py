@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, dco_bench, loop_bench, measure, spice
+from . import analog, code_map, dco_bench, loop_bench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS_DIRECTORY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -602,23 +602,25 @@ def analog_side(folder, supply, band, fine):
 
 
 def counted_codes(band):
-    """The codes around search band band that the calibration counts: fine 256 and 512 of it and of the next band."""
-    return [(b, f) for b in (band, band + 1) for f in (256, 512) if b <= analog.BANDS]
+    """The codes around search band band that the calibration counts: fine GAIN_LOW_CODE and BAND_CODE of both bands."""
+    fines = (code_map.GAIN_LOW_CODE, code_map.BAND_CODE)
+    return [(b, f) for b in (band, band + 1) for f in fines if b <= analog.BANDS]
 
 
 def search_band(measured, band, target_ghz):
-    """The band the calibration's search keeps (the highest whose fine 512 runs below the target), or the next guess.
+    """The band the calibration's search keeps (the highest whose fine BAND_CODE runs below target), or the next guess.
 
     measured maps (band, fine) to (GHz, mW) and holds the counted codes of band.
     Returns (band, found).
     """
-    below = measured[(band, 512)][0] < target_ghz
-    above = (band + 1, 512) not in measured or measured[(band + 1, 512)][0] >= target_ghz
+    middle = code_map.BAND_CODE
+    below = measured[(band, middle)][0] < target_ghz
+    above = (band + 1, middle) not in measured or measured[(band + 1, middle)][0] >= target_ghz
     if below and above:
         return band, True
     if not below:
         if band == 0:
-            raise spice.SimulationError(f"band 0 at fine 512 runs above {target_ghz} GHz")
+            raise spice.SimulationError(f"band 0 at fine {middle} runs above {target_ghz} GHz")
         return band - 1, False
     return band + 1, False
 
@@ -644,10 +646,11 @@ def characterise(folder, target_ghz, band=START_BAND, tries=BAND_TRIES):
     """dco deck frequencies at the codes that the calibration counts near the target, and its search band.
 
     Each code runs the loop bench's near deck from the operating point, and
-    no coarse staircase is run. The band search keeps band b when fine 512
-    of b runs below the target and that of b + 1 does not, so both gain
-    codes, (b, 256) and (b, 768) = (b + 1, 256), lie in the table, and so
-    does the preset but for the error of the chord between them. The
+    no coarse staircase is run. The band search keeps band b when fine
+    BAND_CODE of b runs below the target and that of b + 1 does not, so
+    both gain codes, (b, GAIN_LOW_CODE) and (b, GAIN_HIGH_CODE) =
+    (b + 1, GAIN_LOW_CODE), lie in the table, and so does the preset but
+    for the error of the chord between them. The
     search's trials far from the target read the table's flat bottom or
     rising top, which decide as the whole curve would.
     """
@@ -658,8 +661,8 @@ def characterise(folder, target_ghz, band=START_BAND, tries=BAND_TRIES):
         band, found = search_band(measured, band, target_ghz)
         if found:
             return dco_bench.Table({code: measured[code] for code in counted_codes(band)}), band
-    raise spice.SimulationError(f"no band has fine 512 below and the next band's above {target_ghz} GHz "
-                                f"after {tries} tries: {sorted(measured.items())}")
+    raise spice.SimulationError(f"no band has fine {code_map.BAND_CODE} below and the next band's above "
+                                f"{target_ghz} GHz after {tries} tries: {sorted(measured.items())}")
 
 
 def vcd_toggles(text, names):

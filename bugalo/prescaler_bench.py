@@ -13,7 +13,7 @@ from . import crossings, equivalence, measure, spice
 ROOT = crossings.ROOT
 BENCH = ROOT / "benches" / "prescaler.sp"
 
-# frequency of the top code (band 63, fine 1023) on the schematic, the
+# frequency of the top code (band TOP_BAND, fine FINE_TOP) on the schematic, the
 # fastest the band search can send the prescaler. The count runs 10 % above
 # it, so this table changes with the DCO's range
 TOP_GHZ = {

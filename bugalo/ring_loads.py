@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, equivalence, measure, model_bench, model_benches, spice
+from . import analog, code_map, equivalence, measure, model_bench, model_benches, spice
 from .model.parameters import TEMPERATURES
 
 WORKERS = 2
@@ -184,10 +184,10 @@ def mirror_task(environment, header, reference, loads, folder):
             "raw": model_benches.mirror_result(folder)}, usage
 
 
-# the dco deck at each corner's calibrated preset and at band 0, fine 512, held
-# for two whole prescaler patterns at the slowest frequency these codes reach
-DCO_CODES = ("preset", (0, 512))
-DCO_WINDOWS = {"preset": 40e-9, (0, 512): 100e-9}
+# the dco deck at each corner's calibrated preset and at band 0, fine BAND_CODE,
+# held for two whole prescaler patterns at the slowest frequency these codes reach
+DCO_CODES = ("preset", (0, code_map.BAND_CODE))
+DCO_WINDOWS = {"preset": 40e-9, (0, code_map.BAND_CODE): 100e-9}
 
 
 def dco_task(environment, band, fine, loads, window, folder):
@@ -383,9 +383,9 @@ def page(outcomes, minutes, records="build/ring_loads/records.rst"):
         "the divider in reset and the prescaler on) runs in the blocks form, as the dco bench, the power bench "
         "and the loop bench's preset run take it, and in the pins form (analog.pins_top, where fb is held low and "
         "the prescaler's phases sit at ground), as the loop bench's characterisation takes it. It runs at each "
-        "corner's calibrated preset (bugalo/equivalence.py's presets) and at band 0, fine 512, from 30 ns over "
-        "40 and 100 ns, and both forms are read over whole prescaler patterns; the blocks form's power includes "
-        "the two blocks'.", "",
+        f"corner's calibrated preset (bugalo/equivalence.py's presets) and at band 0, fine {code_map.BAND_CODE}, "
+        "from 30 ns over 40 and 100 ns, and both forms are read over whole prescaler patterns; the blocks form's "
+        "power includes the two blocks'.", "",
         "The mirror step turns dco_core's first array cell on at 30 ns at the corner's own temperature, and "
         "model_benches.phase_step fits one pole to the edges' phase. The pins form is fitted as the model bench "
         "fits it. The blocks form is fitted on its edges less the pattern's ripple, read edge by edge from a "

@@ -46,6 +46,27 @@ def test_deck_carries_the_code_map():
     assert f"btotal total 0 v = ({code_map.BASE_CODE} + v(code)) / 1000" in text
 
 
+def instance_nodes(text, prefix):
+    """Input and output node lists of the instances named prefix0, prefix1 and so on, joined in order."""
+    found = re.findall(rf"^{prefix}\d* \[([^\]]*)\]\s*\[?([^\]\n]*)\]?", text, re.MULTILINE)
+    assert found, f"the deck has no {prefix} instance"
+    return [node for inputs, _ in found for node in inputs.split()], [node for _, outputs in found
+                                                                      for node in outputs.split()]
+
+
+def test_deck_code_dacs_follow_the_code_map():
+    # the stage, the code bridges and the sums name every array and binary line of the map, most significant first
+    raw = DECK.read_text()
+    assert "\n".join(logic_bench.dac_stage(source="_cosim", suffix="")) + "\n" in raw
+    text = raw.replace("\n+", " ")
+    array = [logic_bench.array_node(index) for index in reversed(range(code_map.ARRAY_CELLS))]
+    binary = [f"fine{bit}" for bit in reversed(range(code_map.BINARY_BITS))]
+    assert instance_nodes(text, "aarray_dac") == (array, [node + "_a" for node in array])
+    assert instance_nodes(text, "abinary_dac") == (binary, [node + "_a" for node in binary])
+    assert instance_nodes(text, "aarray_sum")[0] == [node + "_a" for node in array]
+    assert instance_nodes(text, "abinary_sum")[0] == [node + "_a" for node in binary]
+
+
 def run_deck(folder, library, stop=None, sim_args=None, hold=None):
     text = substitute(DECK.read_text(), 'simulation="build/cosim/bugalo_cosim.so"',
                       f'simulation="{library}"')

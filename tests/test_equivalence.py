@@ -243,3 +243,9 @@ def test_main_writes_the_page_and_the_records_and_fails_on_a_missing_record(tmp_
     assert "   * - ss, band 28 fine 739\n     - frequency (GHz)\n" in (folder / "records.rst").read_text()
     outcomes[("band 19 fine 428", "tt", "grouped")] = (dco_figures(), outcomes[("band 19 fine 428", "tt", "full")][1])
     assert equivalence.main(["--folder", str(folder), "--page", str(page)]) == 0
+
+
+def test_presets_and_codes_at_six_binary_bits():
+    assert equivalence.PRESETS["tt"] == {"cal_band": 19, "cal_fine": 428, "cal_kp": 20}
+    assert equivalence.DCO_CODES[-1] == ("tt", 63, 1023)
+    assert crossings.TOP_CODE == 37375 and crossings.ARRAY_CODE == 36288

@@ -501,3 +501,11 @@ def test_detector_decisions_read_late_and_unresolved_cycles():
     assert rows[1]["decision"] == 1 and rows[1]["resolve_s"] is None
     with pytest.raises(spice.SimulationError, match="dec reads 0"):
         model_benches.detector_decisions(detector_record([1.8], [0]), [3.0], 1.8)
+
+
+def test_code_constants_from_the_code_map_at_six_binary_bits():
+    assert model_benches.RING_CODES == (4096, 6400, 9920, 15424, 24000, 37375)
+    assert model_benches.SWEEP_INDICES == (0, 64, 128, 192, 256, 320, 384, 448, 503)
+    assert (model_benches.UNIT_LSB, model_benches.STEP_FINE, model_benches.MIRROR_CODE) == (8, 6, 14336)
+    assert model_benches.DAC_STEPS == (("fine512", 8, 20e-9), ("band32", 256, 220e-9))
+    assert model_bench.CURVE_CODES[-1] == pytest.approx(1.05 * 37375)
