@@ -14,6 +14,10 @@ from .model.parameters import TEMPERATURES
 
 WORKERS = 2
 
+# an extracted ring needs 1.25 to 1.35 times the schematic's kp (open designs
+# lose 20 to 26 % of their frequency), and the kp register must still hold it
+EXTRACTION_KP = 1.35
+
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 # common code axis of the model's curve, a little past both ends of the array
@@ -197,6 +201,13 @@ def corner_parameters(folder, base=None):
     return parameters, settling
 
 
+def ramp_kp_extracted(kps):
+    """The ramp's largest kp once the ring is extracted, rounded up."""
+    if not kps:
+        raise ValueError("the ramp recorded no kp")
+    return int(np.ceil(max(kps) * EXTRACTION_KP))
+
+
 def model_figures(parameters):
     lock, starts = figures.lock_us(parameters)
     losses, phase, ramps = figures.ramp_figures(parameters)
@@ -277,6 +288,10 @@ def main():
         for place, kp, tie in zip(("start", "turn", "end"), item["kp"], item["tie_ps"]):
             print(f"ramp_n{ratio}_kp_{place} = {kp}")
             print(f"ramp_n{ratio}_tie_{place}_ps = {tie:.4g}")
+        extracted = ramp_kp_extracted(item["kp"])
+        print(f"ramp_n{ratio}_kp_least = {min(item['kp'])}")
+        print(f"ramp_n{ratio}_kp_extracted_max = {extracted}")
+        print(f"ramp_n{ratio}_kp_extracted_fits = {int(extracted <= code_map.KP_MAX)}")
         print(f"ramp_n{ratio}_selftest_failures = {item['selftest_failures']}")
         print(f"ramp_n{ratio}_imbalance_pct = {item['imbalance_pct']:.4g}")
     return 0

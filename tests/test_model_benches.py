@@ -509,3 +509,12 @@ def test_code_constants_from_the_code_map_at_six_binary_bits():
     assert (model_benches.UNIT_LSB, model_benches.STEP_FINE, model_benches.MIRROR_CODE) == (8, 6, 14336)
     assert model_benches.DAC_STEPS == (("fine512", 8, 20e-9), ("band32", 256, 220e-9))
     assert model_bench.CURVE_CODES[-1] == pytest.approx(1.05 * 37375)
+
+
+def test_ramp_kp_extracted_takes_the_largest_end_in_either_order():
+    # 62 at one end and 30 at the other: 62 * 1.35 = 83.7, rounded up
+    assert model_bench.ramp_kp_extracted((62, 30, 61)) == 84
+    assert model_bench.ramp_kp_extracted((30, 62, 29)) == 84
+    assert model_bench.ramp_kp_extracted((20,)) == 27
+    with pytest.raises(ValueError):
+        model_bench.ramp_kp_extracted(())
