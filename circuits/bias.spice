@@ -8,8 +8,8 @@ Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * l=2 for output resistance, about 8 ua per core branch
 Xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four times the core current into the output diode
-Xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5.75 times the core current into the output diode, for 0.36 ua units at tt
+Xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=46 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * beta multiplier core
 * core runs at 4x the current of a 2 ua core so that pgate settles in about 0.3 us under the output mirror load
@@ -17,19 +17,19 @@ Xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 ad=0.58 as=0.58 pd
 Xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * k=4
 Xmn2 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* one fold of high-po, about 8.9k, trimmed for 0.25 ua units at tt
+* one fold of high-po, about 8.9k
 Xr1 rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
 
 * output diode
-* 128 units at 0.25 ua each, 32 ua sets the final settling time constant on the dac gate load
+* 128 units at 0.36 ua each, 46 ua sets the final settling time constant on the dac gate load
 Xmn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 3.2 pf
 Xcf nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * start-up boost
-* the replica sinks 10 units of nbias current against 9 units of core current, so the boost pfets source
-* 50x the shortfall while nbias is below 90 % of target and are fully off once it passes
-Xrep sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the replica sinks 7 units of nbias current against 9 units of core current, so the boost pfets source
+* 50x the shortfall while nbias is below 89 % of target and are fully off once it passes
+Xrep sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xsen sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcmp boostg sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref boostg ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=9 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -42,7 +42,7 @@
 + cell480 cell481 cell482 cell483 cell484 cell485 cell486 cell487 cell488 cell489 cell490 cell491
 + cell492 cell493 cell494 cell495 cell496 cell497 cell498 cell499 cell500 cell501 cell502 cell503
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21
 + bias_en dco_en presc_en div_rst n0 n1 dec fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck clk_out supply ground
 
 xbias bias_en nbias supply ground bias
@@ -90,7 +90,7 @@ xband_dac cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cel
 + cell492 cell493 cell494 cell495 cell496 cell497 cell498 cell499 cell500 cell501 cell502 cell503
 + nbias iband supply ground band_dac
 xdco_core fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21
 + iband nbias dco_en ck supply ground dco_core
 xdivider ck div_rst n0 n1 fb supply ground divider
 xprescaler ck presc_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 supply ground prescaler

@@ -1,47 +1,50 @@
 .subckt dco_core fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
-+ fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 iband nbias en ck vdd vss
++ fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 iband nbias en ck vdd vss
 
 * fine dac binary cells
 * current-steering cells as in band_dac, with a dump regulator of their own
-* the kit models stop at l=20, so the l=32 source of fine0 is two l=16 in series
+* the kit models stop at l=20, so the l=64 source of fine0 is four l=16 in series and the l=32 source of fine1 two
 Xsrc0 tail0 nbias stack0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsrc0b stack0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc0b stack0 nbias stack0b vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc0c stack0b nbias stack0c vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc0d stack0c nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon0 iband fine0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump0 dump off0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp0 off0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn0 off0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsrc1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc1 tail1 nbias stack1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc1b stack1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon1 iband fine1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump1 dump off1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp1 off1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn1 off1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsrc2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon2 iband fine2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump2 dump off2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp2 off2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn2 off2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsrc3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrc3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon3 iband fine3 tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump3 dump off3 tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp3 off3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn3 off3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsrc4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+Xsrc4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon4 iband fine4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump4 dump off4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp4 off4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn4 off4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsrc5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+Xsrc5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 Xon5 iband fine5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump5 dump off5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp5 off5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn5 off5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* array cells 504 to 518, 64 lsb each
-Xsrc6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-Xon6 iband fine6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdump6 dump off6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsrc6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+Xon6 iband fine6 tail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump6 dump off6 tail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoffp6 off6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn6 off6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* array cells 504 to 518, 128 lsb each
 Xsrc7 tail7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 Xon7 iband fine7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdump7 dump off7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,6 +115,11 @@ Xon20 iband fine20 tail20 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 Xdump20 dump off20 tail20 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoffp20 off20 fine20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xoffn20 off20 fine20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc21 tail21 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+Xon21 iband fine21 tail21 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump21 dump off21 tail21 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffp21 off21 fine21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xoffn21 off21 fine21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump regulator
 * a native follower holds dump at iband's voltage, so a steered unit source keeps its drain voltage.
@@ -126,41 +134,43 @@ Xcomp sensedump vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 Xfollow vdd sensedump dump vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * control mirror
-* 40 um at 2x min length for flicker, vsg about 1.2 v at 1 ghz
-Xdiode iband iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* low-vt devices keep iband's headroom for the dac: the standard pfet needed 1.45 v at the top code at
+* ss, -40 c. at the top code this diode reads 0.81 to 0.99 v, and 1.13 v at ss with low res and cap
+Xdiode iband iband vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * replica runs at half the diode current to save power
-Xreplica nmirror iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xreplica nmirror iband vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnmirror nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* starving devices, M = 3
-* keep these narrow, because a large phead or nfoot capacitance bypasses the
-* starving device and lets the ring fall into a small-swing mode at low codes
-Xpstarve1 phead1 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpstarve2 phead2 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpstarve3 phead3 iband vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnstarve1 nfoot1 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnstarve2 nfoot2 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnstarve3 nfoot3 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* starving devices, 2.4 times the diode current on the p side and 2.5 times on the n side
+* keep these narrow, because a large phead or nfoot capacitance bypasses the starving device and
+* lets the ring fall into a small-swing mode at low codes. at 170 um the bottom code at ff, 105 c
+* ran 2.1 ghz in that mode, at 120 um the mode starts below 0.75 of the bottom code's current
+Xpstarve1 phead1 iband vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpstarve2 phead2 iband vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpstarve3 phead3 iband vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve1 nfoot1 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve2 nfoot2 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnstarve3 nfoot3 nmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ring stage 1, gated by en
-* min length, 2x length here caps the top frequency at the slow corner
-Xp1 ring1 ring3 phead1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn1 ring1 ring3 ngate1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* min length, 1.6 times the first cut's width so that the top code runs 1.46 ghz at ss, -40 c
+Xp1 ring1 ring3 phead1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn1 ring1 ring3 ngate1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * twice the inverter width so the series gate costs little delay
-Xgate1 ngate1 en nfoot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xgate1 ngate1 en nfoot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xhold1 ring1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ring stages 2 and 3
-Xp2 ring2 ring1 phead2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn2 ring2 ring1 nfoot2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xp3 ring3 ring2 phead3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn3 ring3 ring2 nfoot3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp2 ring2 ring1 phead2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn2 ring2 ring1 nfoot2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp3 ring3 ring2 phead3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn3 ring3 ring2 nfoot3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ring load
-* linear 128 fF per node, sets 1 ghz near T = 14000
-Xload1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-Xload2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-Xload3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* linear 64 ff per node. with 128 ff the ring's own delay held the top code to 1.07 ghz at ss, -40 c
+Xload1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+Xload2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+Xload3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
 
 * level restorer
 * ac coupled and self biased at its own trip point, which keeps the duty near 50 %

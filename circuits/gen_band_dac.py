@@ -4,7 +4,7 @@ from pathlib import Path
 
 CELLS = 504
 UNITS_PER_CELL = 8
-BASE_UNITS = 512
+BASE_UNITS = 256
 KEEP_UNITS = 64
 
 SOURCE = "sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58"
