@@ -1,19 +1,9 @@
-import os
 import re
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "code_map_pkg.sv"
-TRIAL = "BUGALO_BINARY_BITS"
-TRIAL_BITS = (6, 7)
-
-# binary cells under one array cell, as rtl/code_map_pkg.sv sets it. A trial
-# of the finer LSB sets BUGALO_BINARY_BITS to 7, and logic_bench then builds
-# the RTL with a package of that count (trial_package).
-BINARY_BITS = 6
-if os.environ.get(TRIAL):
-    if os.environ[TRIAL] not in [str(bits) for bits in TRIAL_BITS]:
-        raise ValueError(f"{TRIAL}={os.environ[TRIAL]!r} is not one of {TRIAL_BITS}")
-    BINARY_BITS = int(os.environ[TRIAL])
+# binary cells under one array cell, as rtl/code_map_pkg.sv sets it
+BINARY_BITS = 7
 
 
 def derived(binary_bits):
@@ -43,7 +33,7 @@ def derived(binary_bits):
         "INDEX_WIDTH": array_cells.bit_length(),
         "FINE_WIDTH": fine_width,
         "FINE_TOP": 2 * band_code - 1,
-        "BASE_CODE": 8 * band_code,
+        "BASE_CODE": 256 * cell_code // 8,
         "TOTAL_WIDTH": band_bits + fine_width,
         "INTEGRAL_WIDTH": integral_width,
         "INTEGRAL_FRACTION": integral_width - fine_width,

@@ -94,14 +94,7 @@ def dac_stage(source="_cosim", suffix="_d", delays="rise_delay=10p fall_delay=10
 def run_bench(build_dir, toplevel, module, testcase=None, replace=None):
     from cocotb_tools.runner import get_runner
 
-    # a trial binary cell count builds the RTL with a package of its own
     replace = dict(replace or {})
-    if code_map.BINARY_BITS != code_map.rtl_binary_bits():
-        package = Path(build_dir) / "code_map_pkg.sv"
-        package.parent.mkdir(parents=True, exist_ok=True)
-        package.write_text(code_map.trial_package(code_map.BINARY_BITS))
-        replace.setdefault("code_map_pkg", package)
-
     runner = get_runner("icarus")
     sources = [replace.get(path.stem, path) for path in RTL]
     runner.build(
@@ -147,9 +140,6 @@ def loop_test(folder):
 
 
 def main():
-    if code_map.BINARY_BITS != code_map.rtl_binary_bits():
-        print(f"logic bench at the trial's {code_map.BINARY_BITS} binary bits, not the RTL's "
-              f"{code_map.rtl_binary_bits()} ({code_map.TRIAL} is set)", file=sys.stderr)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
     print(f"unknown_outputs = {reset_test(folder / 'reset')}")

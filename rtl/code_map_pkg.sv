@@ -2,7 +2,7 @@ package code_map_pkg;
 
     // binary cells under one array cell, so an array cell is 2^BINARY_BITS
     // LSB and every other constant of the code map follows from it
-    localparam int BINARY_BITS = 6;
+    localparam int BINARY_BITS = 7;
 
     // array
     localparam int CELL_CODE   = 1 << BINARY_BITS;
@@ -21,7 +21,8 @@ package code_map_pkg;
     // the fine code spans two bands, so a hop leaves the total code where it was
     localparam int FINE_WIDTH  = BINARY_BITS + 4;
     localparam int FINE_TOP    = 2 * BAND_CODE - 1;
-    localparam int BASE_CODE   = 8 * BAND_CODE;
+    // band_dac's 256 base units, each an eighth of an array cell
+    localparam int BASE_CODE   = 256 * CELL_CODE / 8;
     localparam int TOTAL_WIDTH = BAND_BITS + FINE_WIDTH;
 
     // the integral keeps 16 bits, so its fraction shrinks as the fine code widens

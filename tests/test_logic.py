@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from bugalo import code_map, logic_bench, logic_loop, lsb_trial, registers
+from bugalo import code_map, logic_bench, logic_loop, registers
 from bugalo.logic_bench import run_bench
 from bugalo.model import logic, loop, plant
 from bugalo.model.parameters import Parameters, power_law_curve
@@ -264,40 +264,3 @@ def test_trial_package_sets_only_the_binary_cell_count():
         code_map.trial_package(7, "package code_map_pkg; endpackage")
 
 
-@pytest.mark.parametrize("value", ["8", "six"])
-def test_a_trial_count_outside_six_and_seven_fails(value):
-    environment = dict(os.environ, BUGALO_BINARY_BITS=value)
-    run = subprocess.run([sys.executable, "-c", "import bugalo.code_map"], env=environment,
-                         capture_output=True, text=True)
-    assert run.returncode != 0 and "is not one of (6, 7)" in run.stderr
-
-
-def test_trial_reads_the_logic_bench_and_fails_without_its_figures(tmp_path):
-    assert lsb_trial.bench_figures("unknown_outputs = 0\nfailures = 3\ncpu_s = 20.1\n", tmp_path) == {
-        "unknown_outputs": 0, "failures": 3}
-    with pytest.raises(RuntimeError, match="no failures"):
-        lsb_trial.bench_figures("unknown_outputs = 0\n", tmp_path)
-    with pytest.raises(ValueError):
-        lsb_trial.bench_figures("unknown_outputs = 0\nfailures = x\n", tmp_path)
-
-
-def test_trial_cold_start_at_this_count():
-    found = lsb_trial.cold_start(lsb_trial.plant("ideal"), 10)
-    assert (found["band"], found["kp"]) == (19, 21)
-    assert 9.0 < found["step_ps"] < 11.0 and found["lock_us"] < 40.0
-    failed = lsb_trial.cold_start(logic_loop.scaled(lsb_trial.plant("ideal"), logic_loop.TOO_SLOW), 10)
-    assert failed == dict.fromkeys(lsb_trial.FIELDS)
-    with pytest.raises(ValueError, match="not one of"):
-        lsb_trial.plant("silicon")
-
-
-def test_trial_report_puts_both_counts_on_one_line():
-    rows = {"cold": {name: {str(ratio): dict.fromkeys(lsb_trial.FIELDS, 1) for ratio in lsb_trial.RATIOS}
-                     for name in lsb_trial.PLANTS},
-            "ramp": {name: {str(ratio): dict.fromkeys(lsb_trial.RAMP_FIELDS) for ratio in lsb_trial.RAMP_RATIOS}
-                     for name in lsb_trial.PLANTS}}
-    lines = []
-    lsb_trial.report([dict(rows, binary_bits=6), dict(rows, binary_bits=7)], {7: {"failures": 0}}, log=lines.append)
-    assert lines[0] == "figure bits_6 bits_7"
-    assert "cold_ideal_n10_kp 1 1" in lines and "ramp_default_n8_hops none none" in lines
-    assert lines[-1] == "logic_bench_7_failures 0"
