@@ -46,7 +46,19 @@ Whole-analog decks of several gigabytes
    A deck of the whole analog side took 2.4 to 3.2 GB with static lines and 4.7 to 5.2 GB with every line through its kit inverter, and the sign-off run, starting one bench a core, ran the machine out of memory. Fix: every ngspice run claims its memory in a file shared by the machine's runs and waits while others hold too much (bugalo/spice.py), and the dco decks measure several codes a run.
 
 Control diode headroom and top range at the crossings
-   At the top code the control diode needs 1.388 to 1.492 V of source-gate voltage at the four crossings, against about 1.1 V (make crossings, doc/crossings.rst). With slow devices and low res the base current is 192 µA and iband sits at 0.218 V, so full-scale current falls 5.8 % short. At ss, −40 °C the ring reaches only 1.066 GHz. Fix: none yet (control_mirror_headroom, crossing_top_range).
+   At the top code the control diode needed 1.39 to 1.49 V of source-gate voltage at the four crossings, against about 1.1 V, and the ring reached only 1.066 GHz at ss, −40 °C (make crossings). Fix: the redesign in the notes below, which leaves the diode 27 mV over at ss with low res and cap (design study decks, 25a74c9).
+
+Ring load halved with the first-cut mirror
+   With 64 fF a ring node the top code at ss, −40 °C, 1.71 V rose from 1.07 to 1.57 GHz, but the lowest code at ff, 105 °C, 1.71 V rose from 0.63 to 1.22 GHz. Cause: the gain per LSB doubled with the same base current. Kept in the redesign only with half the base current and a finer LSB (design study decks, 25a74c9).
+
+Low-Vt control mirror alone
+   Moving the diode, replica and p-side starving devices to the low-Vt pfet cut the diode's source-gate voltage at the top code at ss, −40 °C from 1.45 to 0.97 V, but left the span where it was (top 1.05 GHz, lowest code at ff, 105 °C 0.75 GHz). Kept as part of the redesign (design study decks, 25a74c9).
+
+Ring sizing without a finer LSB
+   Thirty-six ring variants (24 to 64 fF, inverters 0.6 to 2 times, starving ratio 1.5 to 3) left at best 2 % of span margin, and fast rings fell into the small-swing mode or stopped at low codes at ff. Cause: the span needs the cold slow top for twice the hot fast bottom, and clean rings gave 1.36 to 1.7 times. Fix: a finer LSB and half the base (design study decks, 25a74c9).
+
+Starving width against diode headroom
+   Starving devices of 170 µm brought the diode to 1.00 V, but the lowest code at ff, 105 °C ran 2.12 GHz in the small-swing mode. A starving ratio of 1.7 gave 1.00 V with a 1.16 GHz top at ss, −40 °C. Fix: 120 µm, which leaves the diode at 1.127 V at ss with low res and cap (control_mirror_headroom; design study decks, 25a74c9).
 
 ck duty at the crossings
    ck runs at 54.0 to 56.8 % duty at the lowest code at all four crossings, and at 53.3 and 54.8 % at the top code at ff, 105 °C and at ss, 105 °C with low res and cap (make crossings, ring deck). Fix: none yet (level_restorer_duty).
