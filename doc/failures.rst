@@ -55,7 +55,7 @@ Low-Vt control mirror alone
    Moving the diode, replica and p-side starving devices to the low-Vt pfet cut the diode's source-gate voltage at the top code at ss, −40 °C from 1.45 to 0.97 V, but left the span where it was (top 1.05 GHz, lowest code at ff, 105 °C 0.75 GHz). Kept as part of the redesign (design study decks, 25a74c9).
 
 Ring sizing without a finer LSB
-   Thirty-six ring variants (24 to 64 fF, inverters 0.6 to 2 times, starving ratio 1.5 to 3) left at best 2 % of span margin, and fast rings fell into the small-swing mode or stopped at low codes at ff. Cause: the span needs the cold slow top for twice the hot fast bottom, and clean rings gave 1.36 to 1.7 times. Fix: a finer LSB and half the base (design study decks, 25a74c9).
+   Thirty-six variants (24 to 64 fF, inverters 0.6 to 2 times, starving ratio 1.5 to 3) left at best 2 % of span margin, and fast rings fell into the small-swing mode or stopped at low codes at ff. Cause: the cold slow top must reach twice the hot fast bottom, and clean rings gave 1.36 to 1.7 times. Fix: a finer LSB and half the base (design study decks, 25a74c9).
 
 Starving width against diode headroom
    Starving devices of 170 µm brought the diode to 1.00 V, but the lowest code at ff, 105 °C ran 2.12 GHz in the small-swing mode. A starving ratio of 1.7 gave 1.00 V with a 1.16 GHz top at ss, −40 °C. Fix: 120 µm, which leaves the diode at 1.127 V at ss with low res and cap (control_mirror_headroom; design study decks, 25a74c9).
