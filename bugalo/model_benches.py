@@ -469,6 +469,11 @@ def dac_step_results(folder, values):
     return results
 
 
+# a tail under a thousandth of its step after the skip moves a 1024-code step
+# by about one LSB, a twentieth of the smallest kp
+NEGLIGIBLE_SHARE = 1e-3
+
+
 def step_tail(time, current, step_time, end, final, skip=10e-9, before=5e-9, floor=0.05):
     """Slow tail of a current step as one pole, share = fraction exp(-(t - step) / tau) of the step.
 
@@ -495,6 +500,13 @@ def step_tail(time, current, step_time, end, final, skip=10e-9, before=5e-9, flo
     share = (current[late] - final) / change
     deepest = int(np.argmax(np.abs(share)))
     sign = np.sign(share[deepest])
+    if abs(share[deepest]) < NEGLIGIBLE_SHARE:
+        # nothing left to fit once the first nanoseconds have passed, so the
+        # tail takes no share and the skip as its pole, and every term it
+        # feeds vanishes
+        return {"initial_a": initial, "final_a": float(final), "fraction": 0.0, "tau": skip,
+                "step_time": step_time, "end_share": float(share[-1]), "deepest_share": float(share[deepest]),
+                "deepest_s": float(since[deepest])}
     recovery = share[deepest:] * sign
     kept = np.flatnonzero(recovery < floor * recovery[0])
     stop = kept[0] if kept.size else recovery.size

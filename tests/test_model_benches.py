@@ -240,6 +240,20 @@ def test_step_tail_recovers_share_sign_and_time_constant(fraction, tau):
     assert tail["initial_a"] == pytest.approx(1e-4, rel=1e-9)
 
 
+@pytest.mark.parametrize("offset", [1.3e-4, -1.3e-4])
+def test_step_tail_under_a_thousandth_takes_no_share(offset):
+    # a flat residue of 0.013 % of the step, as the bias leaves at ss, in either sign
+    time, current = tail_record(0.0, 50e-9)
+    current = np.where(time < 20e-9, current, current + offset * 1e-5)
+    tail = model_benches.step_tail(time, current, 20e-9, 400e-9, final=1.1e-4)
+    assert tail["fraction"] == 0.0 and tail["tau"] == pytest.approx(10e-9)
+    assert tail["deepest_share"] == pytest.approx(offset, rel=1e-6)
+    # twice the threshold is a tail again, and is fitted
+    time, current = tail_record(-2e-3, 50e-9)
+    tail = model_benches.step_tail(time, current, 20e-9, 400e-9, final=1.1e-4)
+    assert tail["fraction"] == pytest.approx(-2e-3, rel=1e-3) and tail["tau"] == pytest.approx(50e-9, rel=1e-3)
+
+
 def test_step_tail_without_a_step_or_with_garbage_fails():
     time, current = tail_record(0.0, 50e-9, after=1e-4)
     with pytest.raises(ValueError, match="did not step"):
