@@ -1,6 +1,6 @@
 # bugalo
 
-bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 64-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by six binary cells. At start-up a frequency counter finds the band, measures the DCO gain, presets the fine code and counts the DCO once more at the preset to correct it, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
+bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 128-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by seven binary cells. Its schematic spans at most 0.7 GHz at the lowest code and at least 1.4 GHz at the highest usable code at every corner and crossing, so that a drawn ring that loses a quarter of its speed still reaches 1.0 GHz cold on a slow die. At start-up a frequency counter finds the band, measures the DCO gain, presets the fine code and counts the DCO once more at the preset to correct it, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
 
 ```
  ref_clk ──┬───────────────────────────────────────────┐
@@ -8,18 +8,18 @@ bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz 
       ┌──────────┐ dec ┌──────────────────────────────────┐ cells[503:0] ┌──────────┐ iband
  fb ─▶│ detector │────▶│ bugalo_ctrl on ref_clk           │─────────────▶│ band_dac │──────┐
       └──────────┘     │ sequencer, freq_counter,         │              └──────────┘      ▼
-           ▲           │ calibration, pi_filter,          │ fine[20:0]  ┌──────────────────┐
-           │           │ drift_tracker, lock_detect,      │────────────▶│ dco_core         │
-      ┌──────────┐     │ self_test, regs                  │   bias ────▶│ fine cells, ring,│
-      │ divider  │     └──────────────────────────────────┘             │ level restorer   │
-      │ ÷8/9/10  │◀── ck ─────────────┬───── ph[7:0] ▲                  └────────┬─────────┘
-      └──────────┘                    │    ┌──────────┴┐                         │
-                                      └───▶│ prescaler │◀──────── ck ────────────┤
-                                           │ ÷16       │      clk_out ◀── clock_buffer
-                                           └───────────┘
+           ▲           │ calibration, pi_filter,          │ fine[21:0]  ┌───────────────────┐
+           │           │ drift_tracker, lock_detect,      │────────────▶│ dco_core          │
+           │           │ self_test, regs                  │   bias ────▶│ fine cells, ring, │
+           │           └──────────────────────────────────┘             │ level restorer,   │
+           │                             ▲ ph[7:0]                      │ three clock taps  │
+           │                        ┌────┴──────┐                       └──┬──────┬──────┬──┘
+      ┌──────────┐                  │ prescaler │◀─────── ck_pre ──────────┘      │      │
+      │ divider  │◀─────────────────┼───────────┼──────── ck_div ─────────────────┘      │ ck
+      │ ÷8/9/10  │                  │ ÷16       │                                        ▼
+      └──────────┘                  └───────────┘                    clk_out ◀── clock_buffer
 ```
-
-Array cell i conducts when i < 8·band + (fine >> 6). Cells 0 to 503 sit in band_dac and cells 504 to 518 in dco_core (fine[20:6]), with the binary cells of fine & 63 on fine[5:0]. A band hop with its 512-code fine change therefore moves no line.
+Array cell i conducts when i < 8·band + (fine >> 7). Cells 0 to 503 sit in band_dac and cells 504 to 518 in dco_core (fine[21:7]), with the binary cells of fine & 127 on fine[6:0]. The total code is 4096 + 1024·band + fine, the base being 256 units of 16 LSB. A band hop with its 1024-code fine change therefore moves no line. Every constant of this code map derives from the number of binary cells in rtl/code_map_pkg.sv, and bugalo/code_map.py derives the same in Python. The level restorer drives one tap buffer for each clock load (ck to the clock buffer, ck_div to the divider, ck_pre to the prescaler), so the TSPC loads' patterns stay off clk_out.
 
 ## Results
 
