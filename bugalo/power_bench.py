@@ -48,7 +48,7 @@ LOCKED_BEFORE_WINDOW = 3
 
 # characterisation: the search starts at the calibration's search band at
 # tt, and each wrong guess costs two more dco decks
-START_BAND = 18
+START_BAND = 11
 BAND_TRIES = 4
 
 # analog: the ring settles within 30 ns of its enable edge
