@@ -60,8 +60,9 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
-def preamble(title):
-    header, netlist = spice.header_and_netlist()
+def preamble(title, header=None):
+    corner_header, netlist = spice.header_and_netlist()
+    header = header or corner_header
     return [title, f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
             f".include {ROOT / 'circuits' / 'bugalo_analog.spice'}",
             ".options method=trap reltol=2e-3 klu",
@@ -410,18 +411,19 @@ def static_drive(band, fine, ratio=10, step=None, schedule=(), groups=None, rele
 
 
 def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step=None, schedule=(), grouped=True,
-             loads="blocks", ratio=10, release=None, vectors=DCO_VECTORS):
+             loads="blocks", ratio=10, release=None, vectors=DCO_VECTORS, header=None):
     """The dco characterisation deck; grouped=False keeps every array cell on its own line.
 
     loads="pins" puts the divider's and prescaler's ck pins on their taps
     (pins_top). With release (blocks only), the divider divides by ratio
-    from that time on (static_drive). ck.dat holds vectors.
+    from that time on (static_drive). ck.dat holds vectors. header replaces
+    the corner's ($SIGNOFF_HEADER), as at a crossing.
     """
     if release is not None and loads != "blocks":
         raise ValueError("only the blocks form has a divider to release")
     stop_ns = settle_ns + window_ns
     groups = schedule_groups(band, fine, step, schedule) if grouped else None
-    lines = preamble(f"dco characterisation band {band} fine {fine}")
+    lines = preamble(f"dco characterisation band {band} fine {fine}", header)
     lines += static_drive(band, fine, ratio, step=step, schedule=schedule, groups=groups, release=release)
     lines += analog_top(driven=["dco_en"], groups=groups, loads=loads)
     lines += [
@@ -439,21 +441,25 @@ def dco_deck(band, fine, settle_ns=30.0, window_ns=20.0, max_step=MAX_STEP, step
     return "\n".join(lines) + "\n"
 
 
-def window_average(data_path, window, label, pattern=PATTERN):
-    """The DCO's figures over a window of a dco deck's record, frequency over whole patterns."""
+def window_average(data_path, window, label, pattern=PATTERN, vdd=None):
+    """The DCO's figures over a window of a dco deck's record, frequency over whole patterns.
+
+    vdd replaces the corner's supply ($SIGNOFF_VDD), as at a crossing.
+    """
+    vdd = supply() if vdd is None else vdd
     data = measure.read_wrdata(data_path, DCO_VECTORS)
     time = data["time"]
     inside = (time >= window[0]) & (time <= window[1])
     swing = np.ptp(data["v(ck)"][inside])
-    if swing < supply() / 2:
+    if swing < vdd / 2:
         raise spice.SimulationError(f"{label}: ck swings only {swing:.3f} V, the ring does not run")
-    rising = measure.edges(time, data["v(ck)"], supply() / 2)
+    rising = measure.edges(time, data["v(ck)"], vdd / 2)
     try:
         frequency = measure.mean_frequency(rising, window, pattern)
     except ValueError as error:
         raise spice.SimulationError(f"{label}: {error} in {data_path}") from None
     return {"frequency_ghz": frequency / 1e9,
-            "power_mw": -measure.time_mean(time, data["i(vsupply)"], window) * supply() * 1e3,
+            "power_mw": -measure.time_mean(time, data["i(vsupply)"], window) * vdd * 1e3,
             "nbias": measure.time_mean(time, data["v(xanalog.nbias)"], window),
             "iband": measure.time_mean(time, data["v(xanalog.iband)"], window)}
 
@@ -479,21 +485,22 @@ def dco_step(band, fine, later_fine, step_time, stop, folder, grouped=True):
 
 
 def dco_staircase(codes, folder, settle=30e-9, dwell=25e-9, measure_last=10e-9, pattern=PATTERN, grouped=True,
-                  loads="blocks"):
+                  loads="blocks", header=None, vdd=None):
     """The DCO's figures at each (band, fine) of codes, held one after another in one run.
 
     The first code is held for settle + measure_last after the enable edge,
     every later one for dwell, and each is measured over its last measure_last.
+    header and vdd replace the corner's, as at a crossing.
     """
     codes = list(codes)
     starts = [0.0] + [settle + measure_last + index * dwell for index in range(len(codes) - 1)]
     stop = starts[-1] + (dwell if len(codes) > 1 else settle + measure_last)
     schedule = [(start, band, fine) for start, (band, fine) in zip(starts[1:], codes[1:])]
     deck = dco_deck(*codes[0], settle_ns=settle * 1e9, window_ns=(stop - settle) * 1e9, schedule=schedule,
-                    grouped=grouped, loads=loads)
+                    grouped=grouped, loads=loads, header=header)
     name = "staircase_" + "_".join(f"b{band}f{fine}" for band, fine in codes[:2])
     spice.run(deck, folder, name=name)
     ends = starts[1:] + [stop]
     return {code: window_average(Path(folder) / "ck.dat", (end - measure_last, end),
-                                 f"dco band {code[0]} fine {code[1]}", pattern)
+                                 f"dco band {code[0]} fine {code[1]}", pattern, vdd)
             for code, end in zip(codes, ends)}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, code_map, measure, model_benches, spice
+from . import analog, code_map, dco_bench, measure, model_benches, spice
 
 ROOT = analog.ROOT
 CELLS = ["detector", "bias", "band_dac", "dco_core", "divider", "prescaler", "clock_buffer"]
@@ -22,6 +22,12 @@ LOW_CODE = analog.BASE_CODE
 TOP_CODE = analog.total_code(code_map.TOP_BAND, code_map.FINE_TOP)
 ARRAY_CODE = analog.BASE_CODE + code_map.CELL_CODE * model_benches.SWEEP_INDICES[-1]
 UNIT_GATE_AREA = 0.5 * 4
+
+REFERENCE_HZ = 100e6
+RATIOS = (8, 10)
+KP_LEAST = max(8, code_map.KP_MIN)
+USABLE_TOP_LEAST_GHZ = 1.4
+PRESCALER_MARGIN = 0.10
 
 
 @dataclass(frozen=True)
@@ -91,6 +97,14 @@ BLOCKS = {
         Row("low_duty", f"ck duty at code {LOW_CODE}", "%", "48 to 52", 48, 52, pending="level_restorer_duty"),
         Row("top_duty", f"ck duty at code {TOP_CODE}", "%", "48 to 52", 48, 52, pending="level_restorer_duty"),
     ],
+    "dco": [
+        Row("low_ghz", f"ck frequency at code {LOW_CODE} (band 0, fine 0)", "GHz", "at most 0.7", None, 0.7),
+        Row("usable_top_ghz", f"ck frequency at band {code_map.TOP_BAND}, fine {code_map.UPPER_THRESHOLD} "
+            "less the larger kp", "GHz", f"at least {USABLE_TOP_LEAST_GHZ:g}", USABLE_TOP_LEAST_GHZ),
+        *(Row(f"kp_{ratio}", f"kp at N = {ratio}", "codes", f"{KP_LEAST} to {code_map.KP_MAX}",
+              KP_LEAST, code_map.KP_MAX) for ratio in RATIOS),
+        Row("prescaler_ghz", f"ck frequency at code {TOP_CODE} plus 10 %, for the prescaler", "GHz", "recorded"),
+    ],
     "detector": [
         Row("early_v", "dec with fb 20 ps early, higher of two decisions", "V", "low, under vdd/2",
             None, 0.5, of_vdd=True),
@@ -133,6 +147,17 @@ DECKS = {
                 "iband there.",
     "dco_core": "The ring deck runs dco_core with its real loads and a kit-device sink on iband, set from "
                 "the same crossing's unit sweep, and measures ck over 30 to 50 ns after the enable edge.",
+    "dco": "The whole analog side runs as the grouped dco deck in its pins form, in which the divider's and "
+           "prescaler's ck pins are capacitors on their taps, with the code lines from sources, trap "
+           f"integration and a {analog.MAX_STEP[:-1]} ps maximum step. Codes are held one after another, each "
+           "for 25 ns and read over its last 15 ns, and the first for 45 ns from the operating point. A first staircase holds the lowest "
+           "code, the middle code (fine 1024) of every sixth band and of band 63, and the top code. Later ones hold "
+           "the codes that the calibration counts for N·100 MHz at N = 8 and 10, which are the middle codes of the "
+           "band its search keeps and of the band above, and that band's gain codes (fine "
+           f"{code_map.GAIN_LOW_CODE} and {code_map.GAIN_HIGH_CODE}). kp is 0.001·N·100 MHz over the gain per "
+           "LSB between the gain codes, rounded. The usable top is the highest preset that the calibration "
+           f"accepts in band {code_map.TOP_BAND}, the tracker's upper threshold (fine "
+           f"{code_map.UPPER_THRESHOLD}) less kp, taken with the larger kp of N = 8 and 10.",
     "detector": "benches/detector.sp runs at nominal devices with fb 20 ps early and 20 ps late of ref, "
                 "and dec is read after the decisions on the reference edges at 11 and 21 ns.",
     "divider": "benches/divider.sp runs at 1.0 GHz for the count, then parks ck low and high for 10 µs "
@@ -262,6 +287,60 @@ def nbias_gate_units(netlist_text, cells=("band_dac", "dco_core")):
     if area_um2 == 0:
         raise ValueError(f"nbias_gate_units: no device gate on nbias in {', '.join(cells)}")
     return int(round(area_um2 / UNIT_GATE_AREA))
+
+
+def search_band(frequencies, target_ghz, start):
+    """The band that the calibration's search keeps for target_ghz, walked from start.
+
+    frequencies maps total codes to GHz. The search keeps the highest band
+    whose middle code runs below the target, or band 0. Returns the band, or
+    None and the codes still to measure around the band where the walk stopped.
+    """
+    if not 0 <= start <= code_map.TOP_BAND:
+        raise ValueError(f"search_band: no band {start}")
+    # the walk never turns back, because it steps down only past a fast middle code and up only past a slow one
+    band = start
+    while True:
+        wanted = [(band, code_map.BAND_CODE)] + ([(band + 1, code_map.BAND_CODE)] if band < code_map.TOP_BAND else [])
+        missing = [code for code in wanted if code_map.total_code(*code) not in frequencies]
+        if missing:
+            # the band's gain codes go along, for the usual case that the walk stops here
+            return None, missing + [code for code in gain_codes(band)
+                                    if code_map.total_code(*code) not in frequencies]
+        here = frequencies[code_map.total_code(band, code_map.BAND_CODE)]
+        if here >= target_ghz:
+            if band == 0:
+                return 0, []
+            band -= 1
+            continue
+        if band == code_map.TOP_BAND or frequencies[code_map.total_code(band + 1, code_map.BAND_CODE)] >= target_ghz:
+            return band, []
+        band += 1
+
+
+def gain_codes(band):
+    return [(band, code_map.GAIN_LOW_CODE), (band, code_map.GAIN_HIGH_CODE)]
+
+
+def proportional_gain(low_ghz, high_ghz, ratio):
+    """kp before rounding: 0.001 of N times the reference over the gain per LSB between the gain codes."""
+    if not (np.isfinite(low_ghz) and np.isfinite(high_ghz)):
+        raise ValueError("proportional_gain: a gain code's frequency is not a number")
+    per_code = (high_ghz - low_ghz) * 1e9 / (code_map.GAIN_HIGH_CODE - code_map.GAIN_LOW_CODE)
+    if per_code <= 0:
+        raise ValueError(f"proportional_gain: the gain codes run {low_ghz} and {high_ghz} GHz, which do not rise")
+    return 0.001 * ratio * REFERENCE_HZ / per_code
+
+
+def usable_top_code(kps):
+    """Band TOP_BAND at the upper threshold less the larger kp, and the ratio that kp belongs to."""
+    if not kps:
+        raise ValueError("usable_top_code: no kp")
+    ratio = max(kps, key=lambda key: (kps[key], key))
+    fine = code_map.UPPER_THRESHOLD - kps[ratio]
+    if not 0 <= fine <= code_map.FINE_TOP:
+        raise ValueError(f"usable_top_code: kp {kps[ratio]} leaves no fine code below the threshold")
+    return (code_map.TOP_BAND, fine), ratio
 
 
 # decks
@@ -444,6 +523,71 @@ def check_ring(crossing, paths, folder, label, code, reference):
                          f"{label}_duty": figures["duty"]}}
 
 
+DCO_SETTLE = 30e-9
+DCO_DWELL = 25e-9
+DCO_READ = 15e-9
+DCO_LOADS = "pins"
+# coarse middle codes, which only guess the searched bands
+COARSE_BANDS = tuple(range(0, code_map.TOP_BAND, 6)) + (code_map.TOP_BAND,)
+DCO_ROUNDS = 4
+
+
+def dco_codes_next(frequencies, guesses):
+    """Codes still to measure for the search bands, their gain codes and the usable top, and the figures so far.
+
+    frequencies maps total codes to GHz and guesses each ratio to a starting band.
+    """
+    need, found, kps = {}, {}, {}
+    for ratio, guess in guesses.items():
+        band, missing = search_band(frequencies, ratio * REFERENCE_HZ / 1e9, guess)
+        if band is not None:
+            missing = [code for code in gain_codes(band) if code_map.total_code(*code) not in frequencies]
+        if missing:
+            need.update((code_map.total_code(*code), code) for code in missing)
+            continue
+        low, high = (frequencies[code_map.total_code(*code)] for code in gain_codes(band))
+        exact = proportional_gain(low, high, ratio)
+        kps[ratio] = int(round(exact))
+        found.update({f"band_{ratio}": band, f"kp_{ratio}_exact": exact, f"kp_{ratio}": kps[ratio]})
+    if need or len(kps) < len(guesses):
+        return [need[code] for code in sorted(need)], found
+    top, ratio = usable_top_code(kps)
+    found.update({"usable_top_fine": top[1], "usable_top_ratio": ratio})
+    if code_map.total_code(*top) not in frequencies:
+        return [top], found
+    found["usable_top_ghz"] = frequencies[code_map.total_code(*top)]
+    return [], found
+
+
+def check_dco(crossing, paths, folder):
+    """The DCO's span, kp at N = 8 and 10 and the usable top, from staircases of the grouped dco deck."""
+    frequencies = {}
+
+    def staircase(codes, index):
+        measured = analog.dco_staircase(codes, Path(folder) / f"staircase{index}", settle=DCO_SETTLE,
+                                        dwell=DCO_DWELL, measure_last=DCO_READ, pattern=1, loads=DCO_LOADS,
+                                        header=paths["header"], vdd=crossing.vdd)
+        frequencies.update({code_map.total_code(*code): point["frequency_ghz"] for code, point in measured.items()})
+        return measured
+
+    lowest, top = (0, 0), (code_map.TOP_BAND, code_map.FINE_TOP)
+    coarse = staircase([lowest] + [(band, code_map.BAND_CODE) for band in COARSE_BANDS] + [top], 0)
+    rough = dco_bench.Table({code: (point["frequency_ghz"], 0.0) for code, point in coarse.items()})
+    guesses = {ratio: min(rough.band_for(ratio * REFERENCE_HZ / 1e9), code_map.TOP_BAND) for ratio in RATIOS}
+    for index in range(1, DCO_ROUNDS + 2):
+        codes, found = dco_codes_next(frequencies, guesses)
+        if not codes:
+            break
+        if index > DCO_ROUNDS:
+            raise spice.SimulationError(f"{crossing.name}: the dco codes still missed {codes} after "
+                                        f"{DCO_ROUNDS} more staircases")
+        staircase(codes, index)
+    top_ghz = frequencies[code_map.total_code(*top)]
+    found.update({"low_ghz": frequencies[code_map.total_code(*lowest)], "top_ghz": top_ghz,
+                  "prescaler_ghz": top_ghz * (1 + PRESCALER_MARGIN)})
+    return {"dco": found}
+
+
 def check_bias_start(crossing, paths, folder):
     units = nbias_gate_units(Path(paths["netlist"]).read_text())
     enable = 10e-9
@@ -565,6 +709,7 @@ def check_clock_buffer(crossing, paths, folder):
 
 CHECKS = {
     "dac_and_ring": (check_dac, ("bias", "band_dac", "dco_core")),
+    "dco": (check_dco, ("dco",)),
     "bias_start": (check_bias_start, ("bias",)),
     "detector": (check_detector, ("detector",)),
     "divider": (check_divider, ("divider",)),
@@ -592,7 +737,8 @@ def finish_bias(figures):
 
 
 def prepare(crossing, folder):
-    folder = Path(folder) / crossing.name
+    # ngspice runs inside each check's folder, so the decks include these by absolute path
+    folder = Path(folder).resolve() / crossing.name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
@@ -658,7 +804,7 @@ def run_all(folder, crossings=CROSSINGS, checks=tuple(CHECKS)):
     The unit sweeps run one at a time for their memory, and each sweep's
     two ring decks follow it on whichever worker is free.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     paths = {crossing.name: prepare(crossing, folder) for crossing in crossings}
     # model_benches reads the netlist from signoff's variable; every deck gets its header explicitly
     os.environ["SIGNOFF_NETLIST"] = str(paths[crossings[0].name]["netlist"])

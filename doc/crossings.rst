@@ -39,7 +39,7 @@ The sign-off run judges the blocks at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, h
 
 A figure with a limit reads pass or miss, and one without is recorded for the model. A block that gave no output where one was due, such as a ring that does not oscillate, is a miss. A check whose simulation could not run reads not run, and the run then exits non-zero.
 
-The run took 12 minutes with 2 ngspice processes at a time.
+The run took 9 minutes with 2 ngspice processes at a time.
 
 bias
 ----
@@ -59,10 +59,10 @@ nbias and the base current come from the unit sweep deck at DC. The start-up dec
    * - nbias at DC
      - V
      - recorded
-     - 0.720
-     - 0.641
-     - 0.711
-     - 0.664
+     - 0.744
+     - 0.678
+     - 0.753
+     - 0.686
    * - start-up deck's final nbias against DC
      - %
      - within 1 %
@@ -73,17 +73,17 @@ nbias and the base current come from the unit sweep deck at DC. The start-up dec
    * - base current, code 4096
      - µA
      - 64 to 256 (128 by design at tt)
-     - 91.32 pass
-     - 172.57 pass
-     - 191.64 pass
-     - 89.08 pass
+     - 67.07 pass
+     - 124.74 pass
+     - 138.43 pass
+     - 65.33 pass
    * - start-up to within 1 % of final nbias
      - µs
      - at most 1.0
-     - 0.466 pass
-     - 0.396 pass
-     - 0.503 pass
-     - 0.306 pass
+     - 0.453 pass
+     - 0.423 pass
+     - 0.553 pass
+     - 0.281 pass
 
 band_dac
 --------
@@ -103,24 +103,24 @@ The unit sweep deck holds bias and band_dac at DC with iband taken by dco_core's
    * - current at code 4096
      - µA
      - recorded for the model
-     - 91.32
-     - 172.57
-     - 191.64
-     - 89.08
-   * - current at code 36288 (array full, fine off)
+     - 67.07
+     - 124.74
+     - 138.43
+     - 65.33
+   * - current at code 68480 (array full, fine off)
      - µA
      - recorded for the model
-     - 784.44
-     - 1481.74
-     - 1598.91
-     - 770.59
-   * - band_dac's own current at code 37375, fine cells on
+     - 1114.80
+     - 2069.87
+     - 2283.89
+     - 1088.86
+   * - band_dac's own current at code 70655, fine cells on
      - µA
      - recorded
-     - 785.10
-     - 1482.48
-     - 1591.47
-     - 771.51
+     - 1116.40
+     - 2072.68
+     - 2286.52
+     - 1090.77
    * - swept array codes where the current does not rise
      - codes
      - none
@@ -128,13 +128,13 @@ The unit sweep deck holds bias and band_dac at DC with iband taken by dco_core's
      - 0 pass
      - 0 pass
      - 0 pass
-   * - control diode source-gate voltage at code 37375
+   * - control diode source-gate voltage at code 70655
      - V
      - at most 1.1
-     - 1.451 miss
-     - 1.390 miss
-     - 1.492 miss
-     - 1.388 miss
+     - 0.986 pass
+     - 0.924 pass
+     - 1.127 miss
+     - 0.809 pass
 
 dco_core
 --------
@@ -154,45 +154,96 @@ The ring deck runs dco_core with its real loads and a kit-device sink on iband, 
    * - ck frequency at code 4096
      - GHz
      - at most 0.7
-     - 0.212 pass
-     - 0.637 pass
-     - 0.603 pass
-     - 0.247 pass
-   * - ck frequency at code 37375
+     - 0.207 pass
+     - 0.608 pass
+     - 0.528 pass
+     - 0.328 pass
+   * - ck frequency at code 70655
      - GHz
      - at least 1.25
-     - 1.066 miss
-     - 2.035 pass
-     - 1.585 pass
-     - 1.468 pass
+     - 1.472 pass
+     - 2.743 pass
+     - 2.155 pass
+     - 2.129 pass
    * - ck swing at code 4096
      - V
      - at least 0.9 vdd
-     - 1.755 pass
-     - 1.740 pass
-     - 1.749 pass
-     - 1.923 pass
-   * - ck swing at code 37375
+     - 1.804 pass
+     - 1.762 pass
+     - 1.779 pass
+     - 1.950 pass
+   * - ck swing at code 70655
      - V
      - at least 0.9 vdd
-     - 1.742 pass
-     - 1.498 miss
-     - 1.554 pass
-     - 1.913 pass
+     - 1.821 pass
+     - 1.757 pass
+     - 1.765 pass
+     - 1.974 pass
    * - ck duty at code 4096
      - %
      - 48 to 52
-     - 53.98 miss
-     - 56.82 miss
-     - 56.01 miss
-     - 55.87 miss
-   * - ck duty at code 37375
+     - 56.11 miss
+     - 58.24 miss
+     - 56.95 miss
+     - 57.94 miss
+   * - ck duty at code 70655
      - %
      - 48 to 52
-     - 50.04 pass
-     - 53.28 miss
-     - 54.76 miss
-     - 51.60 pass
+     - 51.14 pass
+     - 54.86 miss
+     - 52.17 miss
+     - 54.42 miss
+
+dco
+---
+
+The whole analog side runs as the grouped dco deck in its pins form, in which the divider's and prescaler's ck pins are capacitors on their taps, with the code lines from sources, trap integration and a 12.5 ps maximum step. Codes are held one after another, each for 25 ns and read over its last 15 ns, and the first for 45 ns from the operating point. A first staircase holds the lowest code, the middle code (fine 1024) of every sixth band and of band 63, and the top code. Later ones hold the codes that the calibration counts for N·100 MHz at N = 8 and 10, which are the middle codes of the band its search keeps and of the band above, and that band's gain codes (fine 512 and 1536). kp is 0.001·N·100 MHz over the gain per LSB between the gain codes, rounded. The usable top is the highest preset that the calibration accepts in band 63, the tracker's upper threshold (fine 1664) less kp, taken with the larger kp of N = 8 and 10.
+
+.. list-table:: dco
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Limit or expectation
+     - ss_cold
+     - ff_hot
+     - ss_low_rc
+     - ff_high_rc
+   * - ck frequency at code 4096 (band 0, fine 0)
+     - GHz
+     - at most 0.7
+     - 0.207 pass
+     - 0.603 pass
+     - 0.527 pass
+     - 0.322 pass
+   * - ck frequency at band 63, fine 1664 less the larger kp
+     - GHz
+     - at least 1.4
+     - 1.464 pass
+     - 2.732 pass
+     - 2.151 pass
+     - 2.087 pass
+   * - kp at N = 8
+     - codes
+     - 8 to 255
+     - 39 pass
+     - 9 pass
+     - 12 pass
+     - 23 pass
+   * - kp at N = 10
+     - codes
+     - 8 to 255
+     - 56 pass
+     - 13 pass
+     - 18 pass
+     - 33 pass
+   * - ck frequency at code 70655 plus 10 %, for the prescaler
+     - GHz
+     - recorded
+     - 1.612
+     - 3.005
+     - 2.365
+     - 2.301
 
 detector
 --------
@@ -264,14 +315,14 @@ benches/divider.sp runs at 1.0 GHz for the count, then parks ck low and high for
      - mV
      - at most 0.1 vdd
      - 0.07 pass
-     - 0.12 pass
+     - 0.11 pass
      - 0.77 pass
      - 0.01 pass
 
 prescaler
 ---------
 
-benches/prescaler.sp runs at 1.0 GHz for the count, then parks ck low and high for 10 µs with en dropped mid-count. Every node of the park's list is checked, the block's ports on the nets they drive.
+bugalo/prescaler_bench.py counts the circuit of benches/prescaler.sp at the crossing's top code frequency plus 10 %, with ck from a pulse source through 50 ohm whose ramps take the ring's shares of the period, over 32 cycles from the first ck edge after en rises. The park then runs the bench's own clock path, parks ck low and high for 10 µs with en dropped mid-count and checks every node of its list, the block's ports on the nets they drive.
 
 .. list-table:: prescaler
    :header-rows: 1
@@ -283,13 +334,20 @@ benches/prescaler.sp runs at 1.0 GHz for the count, then parks ck low and high f
      - ff_hot
      - ss_low_rc
      - ff_high_rc
-   * - ph0 period, worst
+   * - ck rate of the count, the top code's frequency plus 10 %
+     - GHz
+     - recorded
+     - 1.173
+     - 2.239
+     - 1.744
+     - 1.615
+   * - ck cycles counted in Johnson order, one phase edge a cycle
      - ck cycles
-     - exactly 16
-     - 16 pass
-     - 16 pass
-     - 16 pass
-     - 16 pass
+     - 32 (every state twice)
+     - 32 pass
+     - 32 pass
+     - 32 pass
+     - 32 pass
    * - worst node excursion, ck parked low 10 µs
      - mV
      - at most 0.1 vdd
@@ -301,7 +359,7 @@ benches/prescaler.sp runs at 1.0 GHz for the count, then parks ck low and high f
      - mV
      - at most 0.1 vdd
      - 0.07 pass
-     - 0.13 pass
+     - 0.12 pass
      - 0.01 pass
      - 0.04 pass
 
@@ -324,16 +382,16 @@ benches/clock_buffer.sp drives ck at 1.0 GHz from a kit inverter, and out is mea
      - %
      - 48 to 52
      - 48.22 pass
-     - 50.71 pass
+     - 50.69 pass
      - 49.79 pass
-     - 49.98 pass
+     - 49.95 pass
    * - out rise 20 to 80 %, slowest
      - ps
      - at most 100
      - 71.1 pass
-     - 55.6 pass
+     - 55.4 pass
      - 66.6 pass
-     - 46.4 pass
+     - 46.2 pass
    * - out fall 80 to 20 %, slowest
      - ps
      - at most 100
@@ -347,15 +405,11 @@ Misses
 
 These figures missed their limit or expectation, or were not run:
 
-- band_dac at ss_cold: control diode source-gate voltage at code 37375 is 1.451 V against at most 1.1, listed in signoff/pending as control_mirror_headroom.
-- band_dac at ff_hot: control diode source-gate voltage at code 37375 is 1.390 V against at most 1.1, listed in signoff/pending as control_mirror_headroom.
-- band_dac at ss_low_rc: control diode source-gate voltage at code 37375 is 1.492 V against at most 1.1, listed in signoff/pending as control_mirror_headroom.
-- band_dac at ff_high_rc: control diode source-gate voltage at code 37375 is 1.388 V against at most 1.1, listed in signoff/pending as control_mirror_headroom.
-- dco_core at ss_cold: ck frequency at code 37375 is 1.066 GHz against at least 1.25.
-- dco_core at ff_hot: ck swing at code 37375 is 1.498 V against at least 0.9 vdd.
-- dco_core at ss_cold: ck duty at code 4096 is 53.98 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
-- dco_core at ff_hot: ck duty at code 4096 is 56.82 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
-- dco_core at ss_low_rc: ck duty at code 4096 is 56.01 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
-- dco_core at ff_high_rc: ck duty at code 4096 is 55.87 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
-- dco_core at ff_hot: ck duty at code 37375 is 53.28 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
-- dco_core at ss_low_rc: ck duty at code 37375 is 54.76 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- band_dac at ss_low_rc: control diode source-gate voltage at code 70655 is 1.127 V against at most 1.1, listed in signoff/pending as control_mirror_headroom.
+- dco_core at ss_cold: ck duty at code 4096 is 56.11 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ff_hot: ck duty at code 4096 is 58.24 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ss_low_rc: ck duty at code 4096 is 56.95 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ff_high_rc: ck duty at code 4096 is 57.94 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ff_hot: ck duty at code 70655 is 54.86 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ss_low_rc: ck duty at code 70655 is 52.17 % against 48 to 52, listed in signoff/pending as level_restorer_duty.
+- dco_core at ff_high_rc: ck duty at code 70655 is 54.42 % against 48 to 52, listed in signoff/pending as level_restorer_duty.

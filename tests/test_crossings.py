@@ -378,3 +378,106 @@ def test_run_jobs_runs_followups_and_one_heavy_job_at_a_time():
     assert state["most"] == 1
     assert set(outcomes) == {"first", "second", "third", "first_ring", "second_ring", "third_ring", "broken", "light"}
     assert isinstance(outcomes["broken"], spice.SimulationError)
+
+
+# dco span and kp
+
+def linear_dco(low_ghz=0.2, per_band_ghz=0.02):
+    """Frequencies of a DCO that rises evenly by per_band_ghz a band, by total code."""
+    codes = range(crossings.code_map.BASE_CODE, crossings.TOP_CODE + 1)
+    return {code: low_ghz + per_band_ghz * (code - crossings.code_map.BASE_CODE) / crossings.code_map.BAND_CODE
+            for code in codes}
+
+
+def test_search_band_keeps_the_highest_band_below_the_target_from_either_side():
+    frequencies = linear_dco()
+    # band b's middle code runs 0.2 + 0.02 (b + 1) GHz, so 0.81 GHz sits between bands 29 and 30
+    for start in (0, 29, 30, 63):
+        assert crossings.search_band(frequencies, 0.81, start) == (29, [])
+    assert crossings.search_band(frequencies, 0.1, 30) == (0, [])
+    assert crossings.search_band(frequencies, 5.0, 30) == (63, [])
+
+
+def test_search_band_asks_for_missing_codes():
+    code = crossings.code_map.total_code
+    frequencies = linear_dco()
+    del frequencies[code(29, 1024)]
+    assert crossings.search_band(frequencies, 0.81, 20) == (None, [(29, 1024)])
+    del frequencies[code(29, 512)]
+    assert crossings.search_band(frequencies, 0.81, 30) == (None, [(29, 1024), (29, 512)])
+    with pytest.raises(ValueError, match="no band"):
+        crossings.search_band(frequencies, 0.8, 64)
+
+
+def test_proportional_gain_of_a_known_slope():
+    # 20.48 MHz over 1024 codes is 20 kHz a code, and 0.8 MHz over that is 40
+    assert crossings.proportional_gain(0.80, 0.82048, 8) == pytest.approx(40.0)
+    assert crossings.proportional_gain(0.80, 0.82048, 10) == pytest.approx(50.0)
+    with pytest.raises(ValueError, match="do not rise"):
+        crossings.proportional_gain(0.82048, 0.80, 8)
+    with pytest.raises(ValueError, match="not a number"):
+        crossings.proportional_gain(float("nan"), 0.80, 8)
+
+
+def test_usable_top_takes_the_larger_kp_in_either_order():
+    threshold = crossings.code_map.UPPER_THRESHOLD
+    for kps in ({8: 40, 10: 57}, {10: 57, 8: 40}):
+        assert crossings.usable_top_code(kps) == ((63, threshold - 57), 10)
+    assert crossings.usable_top_code({8: 60, 10: 57}) == ((63, threshold - 60), 8)
+    with pytest.raises(ValueError, match="no kp"):
+        crossings.usable_top_code({})
+
+
+def test_dco_codes_next_walks_to_the_usable_top():
+    code = crossings.code_map.total_code
+    # 20.48 MHz a band is 20 kHz a code
+    curve = linear_dco(per_band_ghz=0.02048)
+    frequencies = {code(0, 0): curve[code(0, 0)]}
+    guesses = {8: 27, 10: 39}
+    rounds = 0
+    while True:
+        needed, found = crossings.dco_codes_next(frequencies, guesses)
+        if not needed:
+            break
+        frequencies.update({code(*point): curve[code(*point)] for point in needed})
+        rounds += 1
+    # one round for the bands from a guess one band low, one for the top
+    assert rounds == 3
+    assert found["band_8"] == 28 and found["band_10"] == 38
+    # 20 kHz a code: kp 40 at N = 8 and 50 at N = 10, which sets the top
+    assert (found["kp_8"], found["kp_10"]) == (40, 50)
+    assert found["usable_top_fine"] == crossings.code_map.UPPER_THRESHOLD - 50
+    assert found["usable_top_ghz"] == pytest.approx(0.2 + 0.02048 * (63 + (1664 - 50) / 1024))
+
+
+def test_dco_rows_judge_the_limits():
+    rows = {row.key: row for row in crossings.BLOCKS["dco"]}
+    assert rows["low_ghz"].judge(0.69, 1.71) == "pass" and rows["low_ghz"].judge(0.71, 1.71) == "miss"
+    assert rows["usable_top_ghz"].judge(1.39, 1.71) == "miss" and rows["usable_top_ghz"].judge(1.41, 1.71) == "pass"
+    assert rows["kp_8"].judge(7, 1.71) == "miss" and rows["kp_10"].judge(8, 1.71) == "pass"
+    assert rows["kp_10"].judge(256, 1.71) == "miss"
+    assert rows["prescaler_ghz"].judge(2.5, 1.71) == "recorded"
+
+
+def test_dac_deck_turns_every_line_on_at_the_top_code(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* crossing\n.param vdd=1.71\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    map_ = crossings.code_map
+    assert crossings.TOP_CODE == map_.total_code(map_.TOP_BAND, map_.FINE_TOP)
+    assert all(crossings.analog.cell_bits(map_.TOP_BAND, map_.FINE_TOP))
+    assert all(crossings.analog.fine_bits(map_.TOP_BAND, map_.FINE_TOP))
+    text = crossings.dac_deck(1.71, header)
+    top = text[text.rindex("\nop\n", 0, text.rindex("\nop\n")):]
+    for index in range(map_.FINE_LINES):
+        assert f"alter vfine{index} dc=1.71" in top
+
+
+def test_prepare_gives_absolute_paths_from_a_relative_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(crossings, "kit_root", lambda: tmp_path / "kit")
+    monkeypatch.setattr(crossings, "header_text", lambda crossing, kit: f"* {crossing.name}\n")
+    paths = crossings.prepare(crossings.CROSSINGS[0], "build/crossings")
+    assert paths["header"] == tmp_path / "build" / "crossings" / "ss_cold" / "header.spice"
+    assert paths["header"].is_absolute() and paths["netlist"].is_file()
