@@ -22,10 +22,11 @@ WORKERS = 2
 # the calibration's presets at each corner near 1.0 GHz, from the loop bench
 # in the clean-clone run of 2fc8053 at 512 LSB a band, with fine and kp scaled
 # to the code map's LSB, and the top of the range
-RECORDED_SCALE = code_map.BAND_CODE // 512
-PRESETS = {"tt": {"cal_band": 19, "cal_fine": 428 * RECORDED_SCALE, "cal_kp": 20 * RECORDED_SCALE},
-           "ss": {"cal_band": 28, "cal_fine": 739 * RECORDED_SCALE, "cal_kp": 37 * RECORDED_SCALE},
-           "ff": {"cal_band": 13, "cal_fine": 297 * RECORDED_SCALE, "cal_kp": 14 * RECORDED_SCALE}}
+# the calibration's presets at each corner, from the loop bench's calibration
+# on the seven-bit DCO (signoff sim of the loop bench, commit 1b76849)
+PRESETS = {"tt": {"cal_band": 11, "cal_fine": 1074, "cal_kp": 25},
+           "ss": {"cal_band": 15, "cal_fine": 926, "cal_kp": 29},
+           "ff": {"cal_band": 7, "cal_fine": 1158, "cal_kp": 18}}
 DCO_CODES = tuple((corner, preset["cal_band"], preset["cal_fine"]) for corner, preset in PRESETS.items()) + (
     ("tt", code_map.TOP_BAND, code_map.FINE_TOP),)
 DCO_WINDOW = (30e-9, 50e-9)
