@@ -9,7 +9,7 @@ import numpy as np
 
 from bugalo import code_map
 from bugalo.model import logic, loop, plant
-from bugalo.model.parameters import Parameters
+from bugalo.model.parameters import Parameters, power_law_curve
 from bugalo.registers import (ADDR_CONTROL, ADDR_KI_SHIFT, ADDR_LOCK_WINDOW, ADDR_POWER_WAIT, ADDR_PRESET_BAND,
                               ADDR_PRESET_FINE, ADDR_PRESET_KP, ADDR_RATIO)
 
@@ -59,11 +59,19 @@ CASES = (
 )
 
 # plant curves that no band can bring to N times the reference, and two
-# whose preset lands past the drift tracker's threshold at an end band
+# whose preset lands past the drift tracker's threshold at an end band. The
+# base code is 4096 of 28756 at 1 GHz on the default curve, so band 0 runs
+# at 0.31 GHz at fine 1024 before scaling
 TOO_SLOW = 0.45
-TOO_FAST = 2.3
-SLOW_PAST_THRESHOLD = 0.5236
-FAST_PAST_THRESHOLD = 1.85
+TOO_FAST = 3.43
+SLOW_PAST_THRESHOLD = 0.5442
+
+# kp goes as the total code over the curve's exponent, so on the default curve
+# a preset low in band 0 comes with kp under KP_MIN and calibration fails on
+# kp first. A flatter curve keeps kp in range there, and its preset lands at
+# fine 221 (642 at 1.65, and band 0 is too fast at 1.78)
+FAST_PAST_THRESHOLD = 1.71
+FAST_PAST_EXPONENT = 0.4
 
 
 def johnson(count):
@@ -333,8 +341,12 @@ async def cold_start(dut, ratio):
     return bench
 
 
-async def calibration_fail(dut, factor, ratio, band, threshold=False):
-    bench = Loop(dut, scaled(Parameters(), factor))
+async def calibration_fail(dut, factor, ratio, band, threshold=False, exponent=None):
+    parameters = Parameters()
+    if exponent is not None:
+        current, frequency = power_law_curve(exponent=exponent)
+        parameters = parameters.with_(curve_current=current, curve_frequency=frequency)
+    bench = Loop(dut, scaled(parameters, factor))
     await start(bench, ratio)
     finished = await bench.run(4000, until=lambda rtl: rtl["cal_done"] == 1)
     bench.marks["finished"] = finished
@@ -496,7 +508,7 @@ async def run_case(dut, case):
     elif case == "calibration_fail_threshold63":
         bench = await calibration_fail(dut, SLOW_PAST_THRESHOLD, 10, code_map.TOP_BAND, threshold=True)
     elif case == "calibration_fail_threshold0":
-        bench = await calibration_fail(dut, FAST_PAST_THRESHOLD, 8, 0, threshold=True)
+        bench = await calibration_fail(dut, FAST_PAST_THRESHOLD, 8, 0, threshold=True, exponent=FAST_PAST_EXPONENT)
     elif case == "selftest_pass":
         bench = await selftest(dut, 0.0)
     elif case == "selftest_fail":
