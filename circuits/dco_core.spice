@@ -186,8 +186,8 @@ Xpark restore_in en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * clock taps
 * one buffer for each clock load, because the tspc divider and prescaler draw
 * a different charge at each edge and put their patterns on every load of a
-* shared node. At the tt preset with both running, clk_out's periods scatter by
-* 0.03 ps rms against 2.2 ps with one shared buffer. The first stages hold
+* shared node. at the tt preset with both running, clk_out's periods scatter by
+* 0.03 ps rms against 2.2 ps with one shared buffer. the first stages hold
 * restore_out's load to 5.2 um of gate, against 3 um before
 
 * ck to the clock buffer's 3.3 um input, rises in 54 ps and falls in 40 ps (20 to 80 %, tt, 1 ghz)
