@@ -249,17 +249,17 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - The ring is current-limited at its top (f about I/C), so sizing alone cannot widen its span. At ss, -40 C, 1.71 V the top code runs 1.066 to 1.078 GHz with the starving devices fully on. The bound is the DAC's dynamic range against a 2.5 to 1 gain spread, and the base current spreads 1.9 times between the cold slow and hot fast ends. Extracted rings lose 20 to 26 %.
      - The drawn ring misses 1.0 GHz on a cold slow die
      - More DAC dynamic range (a finer LSB with one more binary cell, kp in that LSB and the array's top raised), or a bias whose current spreads less, chosen with the model over every corner and crossing.
-     - Not fixed yet (pending as crossing_top_range and control_mirror_headroom). Planned: the dco bench and make crossings at the usable top code, with calibration's kp at each.
+     - make crossings (doc/crossings.rst) and the dco bench on the redesigned DCO: a finer LSB (seven binary cells, kp in that LSB, 1024 codes a band), half the base current, a 64 fF ring with wider inverters and a low-Vt control mirror. At the four crossings the lowest code runs 0.207 to 0.603 GHz and the usable top 1.464 to 2.732 GHz, kp is 9 to 39 at N = 8 and 13 to 56 at N = 10, and the diode needs 0.81 to 0.99 V but 1.127 V at ss with low res and cap (pending as control_mirror_headroom). The options tried are in doc/failures.rst.
    * - 39
      - The prescaler is benched at 1.0 and 1.25 GHz only, while the band search visits bands up to 2.0 GHz at ff, 105 C, 1.71 V. A dropped count makes a fast trial band read slow.
      - Wrong band at the fast crossing
      - Bench the prescaler at the top code's frequency plus 10 % at every corner and crossing.
-     - Not fixed yet. Planned: the prescaler bench at the top frequency in make crossings.
+     - bugalo/prescaler_bench.py (make prescaler) counts the prescaler at the top code's frequency plus 10 % at tt, ss, ff and the four crossings, and make prescaler-ceiling finds its highest counting rate: 3.0 GHz at ss, -40 C, 4.1 at tt and 5.3 at ff, on the schematic. make crossings records the top code plus 10 % at each crossing (1.61 to 3.01 GHz).
    * - 40
      - Three comments in dco_core contradict their sizes (starving devices called narrow at 120 um a stage, a source-gate voltage of 1.2 V where 1.45 V is measured, and a reference to a code that names nothing a reader can find).
      - A reader resizes from wrong reasons
      - Each comment states its intent and its measured figure.
-     - Not fixed yet. Planned: reading, with the dco_core change of row 38.
+     - Reading of circuits/dco_core.spice after the redesign: the starving devices' comment gives the small-swing figures that bound their width, the diode's comment its measured source-gate voltage, and the ring load's comment the top frequency that set it.
    * - 41
      - The dco deck's window means of power, nbias and iband were plain means of the samples. The time grid is not uniform (steps of 6.25 to 12.5 ps in the dco deck and 1.2 to 12.5 ps in the transistor run), so a plain mean weighs the samples where the step shrinks.
      - A numerics setting silently moves power and bias figures
@@ -274,12 +274,12 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - A 1.3 GHz schematic top loses 20 to 26 % at extraction (0.96 to 1.04 GHz), while the slow ramp reaches -40 C and must make 1.0 GHz there. The end-band rule also takes the top 190 + kp codes of band 63 out of use.
      - ramp_loss_of_lock fails on the extracted ring at ss
      - The schematic reaches at least 1.4 GHz at the usable top code (band 63, fine 832 - kp) at every corner and crossing.
-     - Not fixed yet. Planned: the dco bench and make crossings at the usable top.
+     - make crossings at the usable top code (band 63, fine 1664 - kp): 1.464 GHz at ss, -40 C, 1.71 V and 2.087 to 2.732 GHz at the other crossings, on the schematic.
    * - 44
      - kp is 6 bits (4 to 63) and the code map's constants are fixed numbers. A finer LSB doubles kp and extraction multiplies it by 1.25 to 1.35 (about 66 becomes 83 to 89 at ss, -40 C), so calibration fails or the scaler clamps.
      - cal_fail at a sign-off corner, a clamped step on the ramp
      - The code map's constants derive from the LSBs a band, and kp, its preset and the scaler are 8 bits wide. The ramp prints kp at both ends with the extraction factor applied.
-     - Not fixed yet. Planned: calibration at every corner and crossing, and the model ramp's kp at both ends.
+     - rtl/code_map_pkg.sv derives every code-map constant from the binary cell count, and bugalo/code_map.py the same (a test compares the two). kp, preset_kp and the kp scaler are 8 bits, and calibration accepts 8 to 255. The model bench prints the ramp's least kp and its largest kp times 1.35 with a flag that the register holds it; make crossings prints kp at N = 8 and 10 at each crossing.
    * - 45
      - A timing repair that loaded the kp scaler's seed on a write of N or lock_window would leave it 0 after a cold start at the default N, and the first hop would set kp to 1.
      - A timing repair would remove the ramp's proportional gain
@@ -304,7 +304,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - clk_out carries the pattern of the TSPC loads on ck. At the tt preset with the code fixed, clk_out's period moved 0.02 ps rms with the prescaler and divider stopped, 1.5 ps with the prescaler running and 2.3 ps (5.8 ps of TIE) with both. The settling run's oscillator has no such pattern, so loop.tie_pp_ps left it out, and fb carried a 12.5 MHz tone.
      - TIE understated by up to 10 ps, and a tone on the detector's input
      - One tap buffer from the level restorer for each clock load (clock_buffer, divider, prescaler).
-     - Not fixed yet. Planned: loop.fixed_code_tie_ps from the preset run at every corner, at most 1 ps, added into loop.tie_pp_ps.
+     - dco_core drives ck, ck_div and ck_pre from three tap buffers. At the tt preset with the divider and prescaler running, clk_out's period scatter fell from 2.2 to 0.03 ps rms (dco deck, schematic). loop.fixed_code_tie_ps is printed at every corner and loop.tie_pp_ps includes it; at ss it reads above the plan's 1 ps (pending as fixed_code_tie_ss).
    * - 50
      - loop.transistor_model_error_ps is printed but gates nothing. It reads 3 to 9 ps on a correct run and 118 ps on a run whose decision was inverted in the transistor deck alone.
      - A model that no longer predicts the transistor loop goes unseen
@@ -329,7 +329,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - Before release the transistor run's divider is held in reset and its 35 cycles hold less than one divider-and-prescaler pattern (80 DCO cycles at N = 10).
      - The fixed-code TIE would miss the divider's share
      - clk_out's fixed-code TIE is read on the preset run with the divider dividing by N and the prescaler running, over two whole patterns, detrended by the fitted period.
-     - Not fixed yet. Planned: loop.fixed_code_tie_ps at each corner.
+     - The loop bench's fixed-code run: the preset code with the divider dividing by N and the prescaler running, two whole patterns (160 DCO cycles at N = 10), detrended by the fitted period, at every corner in the sign-off run.
    * - 55
      - The noise method has no budget line. Kicks read over a few cycles each at three corners, and sixteen separate .noise processes each paying the kit's load, could cost 700 to 1800 CPU-seconds against the model bench's remaining 900.
      - The 10,000 CPU-second budget is missed when the noise lands
