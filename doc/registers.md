@@ -2,7 +2,7 @@
 
 The register block sits on an APB slave clocked by ref_clk. paddr is a register index, not a byte address, and every register is 16 bits wide. pready is always high, so every access completes without wait states. Writes take effect at the access phase (psel and penable high). Unused addresses read as zero and ignore writes, and so do unused bits.
 
-Codes, widths and limits on this page are those of six binary cells under each 64-LSB array cell, 512 LSB a band. Every one of them is derived from BINARY_BITS in rtl/code_map_pkg.sv, and bugalo/code_map.py derives the same values for the model and the benches.
+Codes, widths and limits on this page are those of seven binary cells under each 128-LSB array cell, 1024 LSB a band. Every one of them is derived from BINARY_BITS in rtl/code_map_pkg.sv, and bugalo/code_map.py derives the same values for the model and the benches.
 
 ## Register map
 
@@ -13,18 +13,18 @@ Codes, widths and limits on this page are those of six binary cells under each 6
 | 0x02 | ki_shift | rw | [2:0] | 5 | ki = kp / 2^ki_shift, 3 to 7. Other values are ignored. |
 | 0x03 | lock_window | rw | [11:0] | 128 | Reference cycles per lock-detector window, 4 to 4095. Other values are ignored. A valid write restarts the current window. |
 | 0x04 | preset_band | rw | [5:0] | 19 | Band loaded when start_from_presets is set. |
-| 0x05 | preset_fine | rw | [9:0] | 512 | Integral code loaded when start_from_presets is set. |
-| 0x06 | preset_kp | rw | [7:0] | 14 | kp loaded when start_from_presets is set. |
+| 0x05 | preset_fine | rw | [10:0] | 1024 | Integral code loaded when start_from_presets is set. |
+| 0x06 | preset_kp | rw | [7:0] | 28 | kp loaded when start_from_presets is set. |
 | 0x07 | power_wait | rw | [6:0] | 100 | Reference cycles from bias enable to release or calibration, 16 to 127. The ring starts 3 cycles before the end. Other values are ignored. |
 | 0x08 | status | r, w1c | see below | 0 | Loop and self-test status. |
 | 0x09 | band | r | [5:0] | 0 | Band code. |
 | 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 6 fractional bits. |
 | 0x0b | kp | r | [7:0] | 0 | Active proportional step in fine LSBs. |
-| 0x0c | fine | r | [9:0] | 512 | Fine code on the DACs. |
+| 0x0c | fine | r | [10:0] | 1024 | Fine code on the DACs. |
 | 0x0d | hops | r | [7:0] up, [15:8] down | 0 | Band hops of the drift tracker since the loop was seeded, saturating at 255. |
 | 0x0e | selftest_count | r | [15:0] | 0 | DCO cycles in the last self-test window. |
-| 0x0f | cal_count_low | r | [15:0] | 0 | Calibration count c1 at fine code 256 (512-cycle window). |
-| 0x10 | cal_count_high | r | [15:0] | 0 | Calibration count c2 at fine code 768 (512-cycle window). |
+| 0x0f | cal_count_low | r | [15:0] | 0 | Calibration count c1 at fine code 512 (512-cycle window). |
+| 0x10 | cal_count_high | r | [15:0] | 0 | Calibration count c2 at fine code 1536 (512-cycle window). |
 | 0x11 | counter_reading | r | [15:0] | 0 | Free-running DCO cycle reading of the frequency counter, modulo 2^16. |
 | 0x12 | selftest_result | r | [0] pass, [1] frequency_fail, [2] balance_fail, [3] lock_fail | 0 | Flags of the last completed self-test. |
 | 0x13 | selftest_ups | r | [10:0] | 0 | Up decisions in the last self-test window. |
@@ -53,10 +53,10 @@ A self-test runs one 1024-cycle counter window in lock and then sets its flags. 
 
 ## Calibration and tracking
 
-Calibration searches the band over six 128-cycle windows at fine code 512, counts two 512-cycle windows at fine codes 256 and 768 (cal_count_low and cal_count_high), and divides them into kp and a preset fine code. A preset outside 256 to 767 moves the band by one and the code by 512. A third 512-cycle window then counts the DCO at the preset, and the preset moves by that count's distance from N × 512 along the slope of the first two, because the chord through codes 256 and 768 misses the curve when the preset lies outside them.
+Calibration searches the band over six 128-cycle windows at fine code 1024, counts two 512-cycle windows at fine codes 512 and 1536 (cal_count_low and cal_count_high), and divides them into kp and a preset fine code. A preset outside 512 to 1535 moves the band by one and the code by 1024. A third 512-cycle window then counts the DCO at the preset, and the preset moves by that count's distance from N × 512 along the slope of the first two, because the chord through codes 512 and 1536 misses the curve when the preset lies outside them.
 
-Calibration fails when the measured gain gives kp outside 4 to 255, when the target lies outside band 0 or 63, or when the preset at band 0 is below 192 + kp or at band 63 is above 832 − kp, because the drift tracker would then report the loop out of band. A band-search window starts 8 reference cycles after the last DAC code change (the SEARCH_SETTLE_CYCLES parameter of bugalo_ctrl) and a gain or preset window 64 cycles after it (SETTLE_CYCLES), because nbias settles with a time constant of about 150 ns after a code step.
+Calibration fails when the measured gain gives kp outside 8 to 255, when the target lies outside band 0 or 63, or when the preset at band 0 is below 384 + kp or at band 63 is above 1664 − kp, because the drift tracker would then report the loop out of band. A band-search window starts 8 reference cycles after the last DAC code change (the SEARCH_SETTLE_CYCLES parameter of bugalo_ctrl) and a gain or preset window 64 cycles after it (SETTLE_CYCLES), because nbias settles with a time constant of about 150 ns after a code step.
 
-At every band hop kp is rescaled to round(kp0 × T / T0), where T is the total code 4096 + 512 × band + integral code after the hop, and kp0 and T0 are the kp and total code that the loop was seeded with. The result is held to 1 to 255.
+At every band hop kp is rescaled to round(kp0 × T / T0), where T is the total code 4096 + 1024 × band + integral code after the hop, and kp0 and T0 are the kp and total code that the loop was seeded with. The result is held to 1 to 255.
 
-The lower kp limit is 4 LSB at 512 LSB a band and scales with the LSB (KP_MIN = 4 × BAND_CODE / 512), so a finer LSB with 1024 LSB a band raises it to 8. The upper limit of 255 is the width of kp, its preset and the rescaled value. The reset values of preset_kp and preset_fine scale the same way (14 and 512 today).
+The lower kp limit scales with the LSB (KP_MIN = 4 × BAND_CODE / 512, which is 8 at 1024 LSB a band). The upper limit of 255 is the width of kp, its preset and the rescaled value. The reset values of preset_kp and preset_fine scale the same way (28 and 1024).
