@@ -18,7 +18,7 @@ Codes, widths and limits on this page are those of seven binary cells under each
 | 0x07 | power_wait | rw | [6:0] | 100 | Reference cycles from bias enable to release or calibration, 16 to 127. The ring starts 3 cycles before the end. Other values are ignored. |
 | 0x08 | status | r, w1c | see below | 0 | Loop and self-test status. |
 | 0x09 | band | r | [5:0] | 0 | Band code. |
-| 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 6 fractional bits. |
+| 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 5 fractional bits. |
 | 0x0b | kp | r | [7:0] | 0 | Active proportional step in fine LSBs. |
 | 0x0c | fine | r | [10:0] | 1024 | Fine code on the DACs. |
 | 0x0d | hops | r | [7:0] up, [15:8] down | 0 | Band hops of the drift tracker since the loop was seeded, saturating at 255. |
