@@ -146,7 +146,9 @@ def test_cold_start_locks(cold_start):
     kp = number(found, "kp", output)
     integral = number(found, "integral", output)
     assert 17 <= band <= 20
-    assert 12 <= kp <= 16
+    # kp is 0.1 % of the deck's total code at 1 GHz (23904), held to within
+    # an eighth as 12 to 16 held the 14 of the 64-lsb map within a seventh
+    assert 21 <= kp <= 27
     assert code_map.PRESET_LOW <= integral <= code_map.PRESET_HIGH
     # the cells carry BAND_CODE band + integral +- kp, so a wrong cell weight
     # or a wrong row or column shows here
@@ -171,9 +173,10 @@ def test_preset_start_locks(library, cold_start, tmp_path):
 
 
 def test_hold_start(library, tmp_path):
-    # the deck's dco runs at 1 GHz at total code 14000 with 1e9 / 14000 Hz
-    # per lsb, which is band 18, fine 688 and kp 14 (0.1 % of 14000)
-    band, integral, kp = 18, 688, 14
+    # the deck's dco runs at 1 GHz at total code 23904 with 1e9 / 23904 Hz
+    # per lsb, which is band 18, fine 1376 and kp 24 (0.1 % of 23904)
+    band, integral, kp = 18, 1376, 24
+    assert code_map.total_code(band, integral) == 23904
     sim_args = ["+n=10", "+mode=2", "+lock_window=128", "+power_wait=40",
                 f"+preset_band={band}", f"+preset_fine={integral}", f"+preset_kp={kp}"]
 
