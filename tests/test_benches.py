@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bugalo import analog, dco_bench, loop_bench, spice
+from bugalo import analog, code_map, dco_bench, loop_bench, spice
 
 
 def test_figures_parse_printed_values():
@@ -108,25 +108,26 @@ def test_run_costs_sums_records_and_refuses_garbled_ones(tmp_path, capsys):
 
 
 def test_codes_follow_the_dac_weights():
-    assert analog.total_code(19, 536) == 4096 + 19 * 512 + 536
-    fine = analog.fine_bits(19, 0b1011000101)
-    assert fine[:6] == [1, 0, 1, 0, 0, 0]
-    assert fine[6:] == [0] * 15
-    cells = analog.cell_bits(19, 0b1011000101)
+    assert analog.total_code(19, 536) == code_map.BASE_CODE + 19 * code_map.BAND_CODE + 536
+    code = 0b1011 << code_map.BINARY_BITS | 0b101
+    fine = analog.fine_bits(19, code)
+    assert fine[:code_map.BINARY_BITS] == [1, 0, 1] + [0] * (code_map.BINARY_BITS - 3)
+    assert fine[code_map.BINARY_BITS:] == [0] * 15
+    cells = analog.cell_bits(19, code)
     assert sum(cells) == 19 * 8 + 11
     assert cells[162] == 1 and cells[163] == 0
 
 
 def test_hop_selects_the_same_cells():
-    assert analog.cell_bits(20, 100) == analog.cell_bits(19, 612)
-    assert analog.fine_bits(20, 100) == analog.fine_bits(19, 612)
-    assert analog.total_code(20, 100) == analog.total_code(19, 612)
+    assert analog.cell_bits(20, 100) == analog.cell_bits(19, 100 + code_map.BAND_CODE)
+    assert analog.fine_bits(20, 100) == analog.fine_bits(19, 100 + code_map.BAND_CODE)
+    assert analog.total_code(20, 100) == analog.total_code(19, 100 + code_map.BAND_CODE)
 
 
 def test_top_cells_sit_in_the_fine_dac():
-    assert sum(analog.cell_bits(63, 1023)) == analog.CELLS
-    assert analog.fine_bits(63, 1023) == [1] * 21
-    assert analog.fine_bits(62, 1023)[6:] == [1] * 7 + [0] * 8
+    assert sum(analog.cell_bits(63, code_map.FINE_TOP)) == analog.CELLS
+    assert analog.fine_bits(63, code_map.FINE_TOP) == [1] * code_map.FINE_LINES
+    assert analog.fine_bits(62, code_map.FINE_TOP)[code_map.BINARY_BITS:] == [1] * 7 + [0] * 8
 
 
 # grouped array
@@ -233,7 +234,7 @@ def test_analog_top_scales_a_groups_driver(netlist):
 
 
 def test_dco_deck_groups_the_array_by_schedule(netlist):
-    schedule = [(40e-9, 0, 1023), (62e-9, 1, 0), (84e-9, 1, 1023)]
+    schedule = [(40e-9, 0, code_map.FINE_TOP), (62e-9, 1, 0), (84e-9, 1, code_map.FINE_TOP)]
     lines = analog.dco_deck(0, 0, schedule=schedule).splitlines()
     sources = [line.split()[0] for line in lines if line.startswith("vcell")]
     assert sources == ["vcells0to7", "vcells8to14", "vcells15to22", "vcells23to503"]
@@ -252,7 +253,7 @@ def test_dco_deck_groups_the_array_by_schedule(netlist):
 def test_dco_step_moves_one_cell_alone(netlist):
     band, fine = 19, 428
     top = analog.array_index(band, fine)
-    lines = analog.dco_deck(band, fine, step=(band, fine + 64, 45e-9)).splitlines()
+    lines = analog.dco_deck(band, fine, step=(band, fine + code_map.CELL_CODE, 45e-9)).splitlines()
     assert [line.split()[0] for line in lines if line.startswith("vcell")] == [
         f"vcells0to{top - 1}", f"vcell{top}", f"vcells{top + 1}to503"]
     assert instance(lines, f"vcell{top}") == (f"vcell{top} cell{top} 0 "
@@ -292,14 +293,14 @@ def test_pins_top_refuses_a_block_off_its_own_tap(block, tap):
 def test_analog_top_puts_each_clock_load_on_its_own_tap():
     _, body = analog.read_subcircuit((analog.ROOT / "circuits" / "bugalo_analog.spice").read_text(), "bugalo_analog")
     ports, _ = analog.read_subcircuit((analog.ROOT / "circuits" / "dco_core.spice").read_text(), "dco_core")
-    assert ports == [f"fine{index}" for index in range(21)] + ["iband", "nbias", "en", "ck", "ck_div", "ck_pre",
-                                                                "vdd", "vss"]
+    assert ports == [f"fine{index}" for index in range(code_map.FINE_LINES)] + [
+        "iband", "nbias", "en", "ck", "ck_div", "ck_pre", "vdd", "vss"]
     clocks = {analog.instance_nodes(line.split())[-1]: analog.instance_nodes(line.split())[0] for line in body
               if line[0] in "xX" and analog.instance_nodes(line.split())[-1] in ("divider", "prescaler",
                                                                                 "clock_buffer")}
     assert clocks == {"divider": "ck_div", "prescaler": "ck_pre", "clock_buffer": "ck"}
     core = next(analog.instance_nodes(line.split()) for line in body if line.startswith("xdco_core"))
-    assert core[24:27] == ["ck", "ck_div", "ck_pre"]
+    assert core[code_map.FINE_LINES + 3:code_map.FINE_LINES + 6] == ["ck", "ck_div", "ck_pre"]
 
 
 def test_dco_deck_pins_form_groups_the_pins_top(netlist):
@@ -324,8 +325,10 @@ def measured(points):
 
 
 def test_table_interpolates_and_merges_equal_codes():
-    table = dco_bench.Table(measured({(10, 0): 0.8, (10, 768): 0.9, (11, 256): 0.92, (12, 0): 1.0}))
-    assert table.frequency(10, 384) == pytest.approx(0.855)
+    # band 10 fine BAND_CODE + 256 is band 11 fine 256, so the two merge to 0.91
+    table = dco_bench.Table(measured({(10, 0): 0.8, (10, code_map.BAND_CODE + 256): 0.9, (11, 256): 0.92,
+                                      (12, 0): 1.0}))
+    assert table.frequency(10, (code_map.BAND_CODE + 256) // 2) == pytest.approx(0.855)
     assert table.frequency(11, 256) == pytest.approx(0.91)
     assert table.band_for(0.95) == 10
 
@@ -338,8 +341,8 @@ def test_table_rejects_a_frequency_that_falls_with_code():
 @pytest.mark.parametrize("order", [(0, 19), (19, 0)])
 def test_overlap_reports_the_smallest_pair_in_either_order(order):
     points = {
-        (0, 0): 0.40, (0, 1023): 0.50, (1, 0): 0.45, (1, 1023): 0.55,
-        (19, 0): 1.00, (19, 1023): 1.10, (20, 0): 1.09, (20, 1023): 1.19,
+        (0, 0): 0.40, (0, code_map.FINE_TOP): 0.50, (1, 0): 0.45, (1, code_map.FINE_TOP): 0.55,
+        (19, 0): 1.00, (19, code_map.FINE_TOP): 1.10, (20, 0): 1.09, (20, code_map.FINE_TOP): 1.19,
     }
     bands = tuple(band for first in order for band in (first, first + 1))
     # 0 and 1 overlap by half a band, 19 and 20 by a tenth
@@ -609,23 +612,27 @@ def test_bench_main_lets_other_errors_through():
 
 # grouped transistor run
 
-PRESETS = {"cal_band": 19, "cal_fine": 428, "cal_kp": 20, "release_cycle": 6}
+# fine codes and kp as at 512 codes a band, scaled to the map, so the same cells are reached
+SCALE = code_map.BAND_CODE // 512
+PRESETS = {"cal_band": 19, "cal_fine": 428 * SCALE, "cal_kp": 20 * SCALE, "release_cycle": 6}
 
 
 def test_reached_cells_span_the_loops_reach_and_one_held_cell_each_side():
-    # total code 10156, reach (10 + 4) * 20 codes, so cells 154 to 162 can move
+    # band and fine make 10156 SCALE codes and the reach is (10 + 4) 20 SCALE codes, so cells
+    # 154 to 162 can move
     assert loop_bench.reached_cells(PRESETS, 10) == (range(153, 164), ["cell153", "cell163"])
     assert loop_bench.reached_cells(PRESETS, 0) == (range(156, 160), ["cell156", "cell159"])
-    wide = dict(PRESETS, cal_kp=40)
+    wide = dict(PRESETS, cal_kp=2 * PRESETS["cal_kp"])
     assert len(loop_bench.reached_cells(wide, 10)[0]) > len(loop_bench.reached_cells(PRESETS, 10)[0])
 
 
 def test_reached_cells_stop_at_the_array_ends():
     assert loop_bench.reached_cells(dict(PRESETS, cal_band=0, cal_fine=10), 10) == (range(0, 5), ["cell4"])
-    assert loop_bench.reached_cells(dict(PRESETS, cal_band=62, cal_fine=600), 10) == (range(500, 504), ["cell500"])
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=62, cal_fine=600 * SCALE), 10) == (
+        range(500, 504), ["cell500"])
     # the reach lies in dco_core's cells, which always keep their own lines
-    assert loop_bench.reached_cells(dict(PRESETS, cal_band=63, cal_fine=1000), 10) == (range(514, 504), [])
-    groups, held, outer = loop_bench.transistor_groups(dict(PRESETS, cal_band=63, cal_fine=1000), 10)
+    assert loop_bench.reached_cells(dict(PRESETS, cal_band=63, cal_fine=1000 * SCALE), 10) == (range(514, 504), [])
+    groups, held, outer = loop_bench.transistor_groups(dict(PRESETS, cal_band=63, cal_fine=1000 * SCALE), 10)
     assert [(group.line, len(group.cells)) for group in held] == [("cells0to503", analog.CELLS)]
 
 

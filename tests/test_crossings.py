@@ -288,8 +288,8 @@ def test_page_marks_misses_and_checks_that_did_not_run():
     text = crossings.page(pair, results, minutes=12.0)
     assert "1.490 miss" in text and "1.020 pass" in text
     assert "120.00" in text
-    assert ("band_dac at ss_cold: control diode source-gate voltage at code 37375 is 1.490 V against at most 1.1, "
-            "listed in signoff/pending as control_mirror_headroom.") in text
+    assert (f"band_dac at ss_cold: control diode source-gate voltage at code {crossings.TOP_CODE} is 1.490 V "
+            "against at most 1.1, listed in signoff/pending as control_mirror_headroom.") in text
     assert "band_dac at ff_hot: control diode" not in text
     assert "detector at ff_hot: dec with fb 20 ps late, lower of two decisions was not run." in text
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bugalo import analog, dac_bench, measure
+from bugalo import analog, code_map, dac_bench, measure
 
 NS = 1e-9
 GHZ = 1e9
@@ -45,32 +45,38 @@ def ideal_dco(events, gain, tau=0.0, toggle_offset=0.0):
 
 # schedule and drive
 
+# fine 1140 and 1168 (570 and 584 at 512 codes a band)
+FINE = 570 * code_map.BAND_CODE // 512
+LATER = 584 * code_map.BAND_CODE // 512
+
+
 def test_schedule_steps_toggles_and_hops_around_the_held_code():
-    events, kp = dac_bench.schedule(18, 570)
-    assert kp == round(0.001 * analog.total_code(18, 570)) == 14
+    events, kp = dac_bench.schedule(18, FINE)
+    # 0.1 % of 4096 + 18 1024 + 1140 = 23668
+    assert kp == round(0.001 * analog.total_code(18, FINE)) == 24
     times = [time for time, _, _ in events]
     assert times == sorted(times)
-    assert events[1][1:] == (18, 570 + kp)
-    toggles = [fine - 570 for time, band, fine in events
+    assert events[1][1:] == (18, FINE + kp)
+    toggles = [fine - FINE for time, band, fine in events
                if dac_bench.TOGGLE_TIME <= time < dac_bench.TOGGLE_END]
     assert toggles == [-kp, kp] * dac_bench.TOGGLE_PERIODS
-    assert events[-2][1:] == (18, 570)
-    assert events[-1][1:] == (19, 570 - 512)
+    assert events[-2][1:] == (18, FINE)
+    assert events[-1][1:] == (19, FINE - code_map.BAND_CODE)
 
 
 def test_hop_moves_no_line():
-    assert dac_bench.line_levels(18, 570) == dac_bench.line_levels(19, 58)
-    assert dac_bench.line_levels(18, 570) != dac_bench.line_levels(18, 584)
+    assert dac_bench.line_levels(18, FINE) == dac_bench.line_levels(19, FINE - code_map.BAND_CODE)
+    assert dac_bench.line_levels(18, FINE) != dac_bench.line_levels(18, LATER)
 
 
 def test_drive_gives_edges_only_to_moving_lines_and_inverts_for_the_kit_inverter():
-    events = [(0.0, 18, 570), (25 * NS, 18, 584)]
+    events = [(0.0, 18, FINE), (25 * NS, 18, LATER)]
     lines = {line.split()[0]: line for line in dac_bench.drive(events)}
-    # fine 570 -> 584 turns array cell 152 on and binary bits 1, 4 and 5 off, and keeps bit 3 on
+    # fine 1140 -> 1168 turns array cell 152 on and binary bits 2, 5 and 6 off, and keeps bit 4 on
     assert lines["vcell152_a"] == "vcell152_a cell152_a 0 pwl(0 {vdd*1} 25.000n {vdd*1} 25.050n {vdd*0})"
-    for bit in (1, 4, 5):
+    for bit in (2, 5, 6):
         assert lines[f"vfine{bit}_a"].endswith("pwl(0 {vdd*0} 25.000n {vdd*0} 25.050n {vdd*1})")
-    assert lines["vfine3_a"] == "vfine3_a fine3_a 0 {vdd*0}"
+    assert lines["vfine4_a"] == "vfine4_a fine4_a 0 {vdd*0}"
     assert lines["vcell0_a"] == "vcell0_a cell0_a 0 {vdd*0}"
     assert lines["vcell153_a"] == "vcell153_a cell153_a 0 {vdd*1}"
     assert "pwl" in lines["vdco_en_a"]

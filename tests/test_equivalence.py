@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bugalo import crossings, equivalence, spice
+from bugalo import code_map, crossings, equivalence, spice
 
 
 def test_corners_come_from_the_limits_file():
@@ -123,13 +123,16 @@ def test_page_gives_the_transistor_run_at_each_corner():
         outcomes[(case, corner, "full")] = (figures, usage)
         outcomes[(case, corner, "grouped")] = (dict(figures, preset_ghz=1.00001), dict(usage, held_cells=493))
     text = equivalence.page(presets, outcomes)
-    assert "ss band 28, fine code 739, kp 37, release at reference cycle 4" in text
+    # the presets were recorded at 512 codes a band and are scaled to the map
+    scale = equivalence.RECORDED_SCALE
+    assert f"ss band 28, fine code {739 * scale}, kp {37 * scale}, release at reference cycle 4" in text
     assert "the reference 100 ps early from release" in text
     assert "took 1300 to 1300 CPU-seconds" in text
     assert "Every compared figure is within its bound." in text
-    assert "ff, transistor run, band 13 fine 297 kp 14" in equivalence.records(outcomes)
+    assert f"ff, transistor run, band 13 fine {297 * scale} kp {14 * scale}" in equivalence.records(outcomes)
     outcomes[(equivalence.transistor_case(presets["ff"]), "ff", "grouped")] = ValueError("lost")
-    assert "- ff, transistor run, band 13 fine 297 kp 14: not run (lost)" in equivalence.page(presets, outcomes)
+    assert f"- ff, transistor run, band 13 fine {297 * scale} kp {14 * scale}: not run (lost)" in equivalence.page(
+        presets, outcomes)
 
 
 def ranked(change, where, corner="tt", verdict="pass"):
@@ -245,7 +248,11 @@ def test_main_writes_the_page_and_the_records_and_fails_on_a_missing_record(tmp_
     assert equivalence.main(["--folder", str(folder), "--page", str(page)]) == 0
 
 
-def test_presets_and_codes_at_six_binary_bits():
-    assert equivalence.PRESETS["tt"] == {"cal_band": 19, "cal_fine": 428, "cal_kp": 20}
-    assert equivalence.DCO_CODES[-1] == ("tt", 63, 1023)
-    assert crossings.TOP_CODE == 37375 and crossings.ARRAY_CODE == 36288
+def test_presets_and_codes_follow_the_code_map():
+    assert equivalence.RECORDED_SCALE * 512 == code_map.BAND_CODE
+    assert equivalence.PRESETS["tt"] == {"cal_band": 19, "cal_fine": 428 * code_map.BAND_CODE // 512,
+                                         "cal_kp": 20 * code_map.BAND_CODE // 512}
+    assert equivalence.DCO_CODES[-1] == ("tt", code_map.TOP_BAND, code_map.FINE_TOP)
+    # every array cell on with the binary cells full, then every band_dac cell but the last
+    assert crossings.TOP_CODE == code_map.BASE_CODE + code_map.CELL_CODE * (code_map.ARRAY_CELLS + 1) - 1
+    assert crossings.ARRAY_CODE == code_map.BASE_CODE + code_map.CELL_CODE * (code_map.DAC_CELLS - 1)

@@ -115,9 +115,9 @@ def test_johnson_phases_and_dac_code():
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(states, states[1:]))
     rises = [count for count in range(1, 33) if states[count] & 1 and not states[count - 1] & 1]
     assert rises == [1, 17]
-    assert logic_loop.dac_code((1 << 160) - 1, 5) == 512 * 20 + 5
-    assert logic_loop.dac_code((1 << 504) - 1, (3 << 6) | 9) == 64 * 506 + 9
-    assert logic_loop.dac_code((1 << 504) - 1, 0b110 << 6) == -1
+    assert logic_loop.dac_code((1 << 160) - 1, 5) == code_map.BAND_CODE * 20 + 5
+    assert logic_loop.dac_code((1 << 504) - 1, (3 << code_map.BINARY_BITS) | 9) == code_map.CELL_CODE * 506 + 9
+    assert logic_loop.dac_code((1 << 504) - 1, 0b110 << code_map.BINARY_BITS) == -1
     assert logic_loop.dac_code(0b101, 0) == -1
 
 
@@ -161,12 +161,13 @@ def test_register_map_comes_from_the_rtl():
 
 
 # code map
-TODAY = {"CELL_CODE": 64, "BAND_CODE": 512, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 21, "FINE_WIDTH": 10,
-         "FINE_TOP": 1023, "BASE_CODE": 4096, "INTEGRAL_FRACTION": 6, "LOWER_THRESHOLD": 192, "UPPER_THRESHOLD": 832,
-         "GAIN_LOW_CODE": 256, "GAIN_HIGH_CODE": 768, "PRESET_LOW": 256, "PRESET_HIGH": 767, "KP_MIN": 4,
-         "KP_MAX": 255, "DEFAULT_PRESET_KP": 14}
-FINER = {"CELL_CODE": 128, "BAND_CODE": 1024, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 22, "FINE_WIDTH": 11,
-         "FINE_TOP": 2047, "BASE_CODE": 8192, "INTEGRAL_FRACTION": 5, "LOWER_THRESHOLD": 384, "UPPER_THRESHOLD": 1664,
+# the base is 256 units of an eighth of a cell, so 2048 codes at six binary bits and 4096 at seven
+COARSER = {"CELL_CODE": 64, "BAND_CODE": 512, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 21,
+           "FINE_WIDTH": 10, "FINE_TOP": 1023, "BASE_CODE": 2048, "INTEGRAL_FRACTION": 6, "LOWER_THRESHOLD": 192,
+           "UPPER_THRESHOLD": 832, "GAIN_LOW_CODE": 256, "GAIN_HIGH_CODE": 768, "PRESET_LOW": 256,
+           "PRESET_HIGH": 767, "KP_MIN": 4, "KP_MAX": 255, "DEFAULT_PRESET_KP": 14}
+TODAY = {"CELL_CODE": 128, "BAND_CODE": 1024, "DAC_CELLS": 504, "ARRAY_CELLS": 519, "FINE_LINES": 22, "FINE_WIDTH": 11,
+         "FINE_TOP": 2047, "BASE_CODE": 4096, "INTEGRAL_FRACTION": 5, "LOWER_THRESHOLD": 384, "UPPER_THRESHOLD": 1664,
          "GAIN_LOW_CODE": 512, "GAIN_HIGH_CODE": 1536, "PRESET_LOW": 512, "PRESET_HIGH": 1535, "KP_MIN": 8,
          "KP_MAX": 255, "DEFAULT_PRESET_KP": 28}
 
@@ -189,19 +190,19 @@ def package_values(folder, text):
 
 
 def test_code_map_matches_the_rtl_package(tmp_path):
-    assert code_map.BINARY_BITS == code_map.rtl_binary_bits() == 6
+    assert code_map.BINARY_BITS == code_map.rtl_binary_bits() == 7
     text = code_map.PACKAGE.read_text()
     assert package_values(tmp_path, text) == code_map.derived(code_map.BINARY_BITS)
-    finer = text.replace("BINARY_BITS = 6;", "BINARY_BITS = 7;")
-    assert package_values(tmp_path, finer) == code_map.derived(7)
+    coarser = text.replace("BINARY_BITS = 7;", "BINARY_BITS = 6;")
+    assert package_values(tmp_path, coarser) == code_map.derived(6)
 
 
 def test_code_map_derivation_at_six_and_seven_binary_bits():
-    for bits, known in ((6, TODAY), (7, FINER)):
+    for bits, known in ((6, COARSER), (7, TODAY)):
         values = code_map.derived(bits)
         assert {name: values[name] for name in known} == known
     assert {name: getattr(code_map, name) for name in TODAY} == TODAY
-    assert code_map.array_index(19, 584) == 8 * 19 + 9 and code_map.total_code(63, 1023) == 37375
+    assert code_map.array_index(19, 1168) == 8 * 19 + 9 and code_map.total_code(63, 2047) == 70655
 
 
 def test_code_map_reading_of_the_package_fails_on_a_garbled_text():
@@ -213,12 +214,13 @@ def test_code_map_reading_of_the_package_fails_on_a_garbled_text():
 
 
 def test_preset_correction_rounds_like_the_serial_divider():
-    # one count at a slope of 128 counts is 4 codes, 1024 / 128 rounded by halves
-    assert logic.code_offset(10, 5119, 128) == 4
-    assert logic.code_offset(10, 5121, 128) == -4
+    # one count at a slope of 128 counts is BAND_CODE / 128 codes, rounded by halves, and six
+    # counts at a slope of 100 are 61.44 codes
+    assert logic.code_offset(10, 5119, 128) == code_map.BAND_CODE // 128 == 8
+    assert logic.code_offset(10, 5121, 128) == -code_map.BAND_CODE // 128
     assert logic.code_offset(10, 5120, 128) == 0
-    assert logic.code_offset(8, 4090, 100) == 31
-    assert logic.code_offset(10, 1000, 128) == logic.OFFSET_LIMIT == 2047
+    assert logic.code_offset(8, 4090, 100) == 61
+    assert logic.code_offset(10, 1000, 128) == logic.OFFSET_LIMIT == 4 * code_map.BAND_CODE - 1
 
 
 @pytest.mark.parametrize("exponent", [0.3, 0.5, 0.68])
@@ -253,14 +255,14 @@ def test_loop_case_matches_the_copy(build_root):
     assert logic_loop.count_failures(results, ["selftest_pass"], log=lambda line: None) == 0
 
 
-# finer LSB trial
+# package at another cell count
 def test_trial_package_sets_only_the_binary_cell_count():
     text = code_map.PACKAGE.read_text()
-    finer = code_map.trial_package(7, text)
-    assert code_map.rtl_binary_bits(finer) == 7
-    assert [line for line in finer.splitlines() if line not in text.splitlines()] == [
-        "    localparam int BINARY_BITS = 7;"]
+    coarser = code_map.trial_package(6, text)
+    assert code_map.rtl_binary_bits(coarser) == 6
+    assert [line for line in coarser.splitlines() if line not in text.splitlines()] == [
+        "    localparam int BINARY_BITS = 6;"]
     with pytest.raises(ValueError, match="0 times"):
-        code_map.trial_package(7, "package code_map_pkg; endpackage")
+        code_map.trial_package(6, "package code_map_pkg; endpackage")
 
 

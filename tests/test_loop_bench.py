@@ -4,13 +4,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bugalo import dco_bench, loop_bench, measure, model_benches, spice
+from bugalo import code_map, dco_bench, loop_bench, measure, model_benches, spice
 from bugalo.model import figures, logic, plant
 from bugalo.model.loop import LoopState, simulate, simulate_from
 from bugalo.model.parameters import Parameters
 
 PS = 1e-12
-PRESETS = (19, 584, 21)
+# the default curve locks at N = 10 near band 23 fine 1110, and the start sits 1.4 kp above it
+# as (19, 584, 21) did at 64 LSB a cell
+PRESETS = (23, 1168, 42)
 STEP_AT = 400
 
 REGISTERS = {
@@ -119,7 +121,7 @@ def test_model_from_a_state_follows_the_step_sign():
 def test_model_state_outside_the_registers_fails():
     parameters = quiet()
     start = state_at(stepped_run(parameters), STEP_AT)
-    for change, message in (({"fine": 1024}, "outside the DAC"), ({"kp": 0}, "register"),
+    for change, message in (({"fine": code_map.FINE_TOP + 1}, "outside the DAC"), ({"kp": 0}, "register"),
                             ({"error": 6e-9}, "detector's range")):
         with pytest.raises(ValueError, match=message):
             simulate_from(parameters, 10, 30, LoopState(**{**start.__dict__, **change}))
@@ -155,12 +157,15 @@ def test_model_settling_against_its_own_run_is_exact():
 
 
 def test_table_lock_code_at_n_fref():
-    table = dco_bench.Table({(19, 0): (0.9744, 0), (19, 512): (1.0, 0), (20, 512): (1.0512, 0)})
-    assert loop_bench.table_lock(table, 19, 10) == pytest.approx(512)
+    # 50 kHz a code below band 19 fine BAND_CODE, which is band 20 fine 0, and 0.1 MHz a code above
+    band = code_map.BAND_CODE
+    table = dco_bench.Table({(19, 0): (1.0 - band * 50e-6, 0), (19, band): (1.0, 0),
+                             (20, band): (1.0 + band * 1e-4, 0)})
+    assert loop_bench.table_lock(table, 19, 10) == pytest.approx(band)
     assert loop_bench.table_lock(table, 20, 10) == pytest.approx(0)
     # 0.1 MHz a code on either side
-    assert loop_bench.table_lock(dco_bench.Table({(19, 0): (0.9488, 0), (19, 512): (1.0, 0)}), 19, 10) == \
-        pytest.approx(512)
+    assert loop_bench.table_lock(dco_bench.Table({(19, 0): (1.0 - band * 1e-4, 0), (19, band): (1.0, 0)}), 19, 10) == \
+        pytest.approx(band)
     with pytest.raises(ValueError, match="outside the table"):
         loop_bench.table_lock(table, 19, 9)
 
@@ -226,14 +231,16 @@ def test_settle_error_takes_the_worse_step(model, measured, worst):
 
 # transistor run gate
 
-TABLE = dco_bench.Table({(19, 0): (0.95 - 0.512 * 0.05, 0), (19, 512): (0.95, 0), (20, 512): (0.95 + 0.512 * 0.05, 0)})
+BAND = code_map.BAND_CODE
+TABLE = dco_bench.Table({(19, 0): (0.95 - BAND * 50e-6, 0), (19, BAND): (0.95, 0),
+                         (20, BAND): (0.95 + BAND * 50e-6, 0)})
 
 
 def test_proportional_step_from_the_table_slope():
-    # 50 kHz a code at 0.9756 GHz and kp 20 give 10 ns x 1 MHz / f a cycle
-    step = loop_bench.proportional_step(TABLE, 19, 500, 20)
+    # 50 kHz a code 12 codes below 0.95 GHz and kp 20 give 10 ns x 1 MHz / f a cycle
+    step = loop_bench.proportional_step(TABLE, 19, BAND - 12, 20)
     assert step == pytest.approx(10e-9 * 20 * 50e3 / (0.95e9 - 12 * 50e3), rel=1e-6)
-    assert loop_bench.proportional_step(TABLE, 19, 500, 40) == pytest.approx(2 * step, rel=1e-6)
+    assert loop_bench.proportional_step(TABLE, 19, BAND - 12, 40) == pytest.approx(2 * step, rel=1e-6)
 
 
 def trace(start, per_cycle, cycles=11):
@@ -586,14 +593,18 @@ def cell_decode(levels):
 
 
 def thermometer(band, fine):
-    top = 8 * band + (fine >> 6)
+    top = 8 * band + (fine >> code_map.BINARY_BITS)
     levels = {f"row{row}": int(8 * row + 8 <= top) for row in range(65)}
     levels.update({f"column{column}": int(column < top % 8) for column in range(7)})
     return levels
 
 
-@pytest.mark.parametrize("band, fine, expected", [(0, 0, 0), (0, 64, 1), (19, 428, 158), (18, 1023, 159),
-                                                  (62, 1023, 511), (63, 448, 511), (64, 448, 519)])
+CELL = code_map.CELL_CODE
+
+
+@pytest.mark.parametrize("band, fine, expected", [(0, 0, 0), (0, CELL, 1), (19, 6 * CELL + 44, 158),
+                                                  (18, code_map.FINE_TOP, 159), (62, code_map.FINE_TOP, 511),
+                                                  (63, 7 * CELL, 511), (64, 7 * CELL, 519)])
 def test_array_count_gives_the_conducting_cells_of_a_code(band, fine, expected):
     lines, nodes = loop_bench.array_count("_cosim")
     assert count_from_lines(lines, thermometer(band, fine)) == expected == cell_decode(thermometer(band, fine))
@@ -611,7 +622,7 @@ def test_array_count_follows_each_cell_gate_off_the_thermometer():
 
 def test_array_count_holds_the_preset_count_while_held():
     from bugalo import logic_bench
-    lines, _ = loop_bench.array_count("_cosim", hold=logic_bench.hold_bits(19, 428, 10))
+    lines, _ = loop_bench.array_count("_cosim", hold=logic_bench.hold_bits(19, 6 * code_map.CELL_CODE + 44, 10))
     levels = thermometer(3, 0)
     assert count_from_lines(lines, levels, hold=1) == 158
     assert count_from_lines(lines, levels, hold=0) == 24

@@ -84,9 +84,11 @@ def test_mismatch_draw_is_fixed_by_its_seed():
 def test_code_current_follows_the_interface():
     parameters = DEFAULT.with_(cell_sigma=0.0)
     tables = plant.dac_tables(parameters)
-    assert plant.dac_current(0, 0, *tables) == 4096
-    assert plant.dac_current(19, 584, *tables) == 4096 + 512 * 19 + 584
-    assert plant.dac_current(TOP_BAND, FINE_TOP, *tables) == total_code(TOP_BAND, FINE_TOP) == 37375
+    assert plant.dac_current(0, 0, *tables) == code_map.BASE_CODE
+    assert plant.dac_current(19, 584, *tables) == code_map.BASE_CODE + BAND_CODE * 19 + 584
+    # every array cell on and the binary cells full
+    assert plant.dac_current(TOP_BAND, FINE_TOP, *tables) == total_code(TOP_BAND, FINE_TOP) == (
+        code_map.BASE_CODE + code_map.CELL_CODE * (ARRAY_CELLS + 1) - 1)
 
 
 # dco curve and settling
@@ -105,7 +107,8 @@ def test_default_curve_gives_the_typical_gain_near_one_ghz():
     frequency, slope = plant.curve_at(14378.0 * LSB_SCALE, 27.0, DEFAULT.curve_current, DEFAULT.curve_frequency)
     assert frequency == pytest.approx(1e9, rel=0.01)
     assert slope == pytest.approx(47e3 / LSB_SCALE, rel=0.05)
-    assert 0.001 * frequency / slope == pytest.approx(22, abs=1.5)
+    # kp counts LSBs, so it scales with them
+    assert 0.001 * frequency / slope == pytest.approx(22 * LSB_SCALE, abs=1.5 * LSB_SCALE)
 
 
 def test_mirror_pole_delays_a_step_by_its_time_constant():
@@ -186,9 +189,12 @@ def test_fb_high_time_for_each_ratio():
 # calibration
 
 def test_divide_results_round_like_the_serial_divider():
-    assert logic.divide_results(10, 5000, 5128) == (20, 736, False)
-    assert logic.divide_results(10, 5200, 5328) == (20, -64, False)
-    assert logic.divide_results(8, 4000, 4136) == (15, 617, False)
+    # kp is 0.001 N 512 BAND_CODE / slope and the preset GAIN_LOW_CODE plus the count
+    # offset times BAND_CODE / slope, each rounded by halves: 40.96 and 512 + 960,
+    # 40.96 and 512 - 640, 30.84 and 512 + 722.8
+    assert logic.divide_results(10, 5000, 5128) == (41, 1472, False)
+    assert logic.divide_results(10, 5200, 5328) == (41, -128, False)
+    assert logic.divide_results(8, 4000, 4136) == (31, 1235, False)
     assert logic.divide_results(10, 5000, 5000)[2]
     assert logic.divide_results(10, 5100, 5000)[2]
 
@@ -216,7 +222,9 @@ def test_calibration_takes_kp_past_six_bits_up_to_its_width(kp, fails):
         assert run.lock_cycle() is not None and run.logic.kp == run.logic.cal_kp
 
 
-@pytest.mark.parametrize("scale, band", [(0.3, TOP_BAND), (3.0, 0)])
+# band 0's lowest usable code (LOWER_THRESHOLD + kp) runs at 0.283 GHz on the default curve, so 4.7
+# puts 1 GHz below it by the margin that 3.0 had at 64 LSB a cell (0.440 GHz)
+@pytest.mark.parametrize("scale, band", [(0.3, TOP_BAND), (4.7, 0)])
 def test_calibration_fails_when_the_target_is_out_of_reach(scale, band):
     parameters = DEFAULT.with_(curve_frequency=DEFAULT.curve_frequency * scale)
     run = model.simulate(parameters, 10, 6000)
@@ -276,7 +284,8 @@ def test_ramp_without_kp_rescale_widens_the_hot_limit_cycle():
 
 
 def test_ramp_can_fail_on_a_separate_band_unit_hop_error():
-    result = model.ramp(DEFAULT.with_(hop_error_lsb=23.0), 8)
+    # 23 LSB of the 64-LSB map, so the same current
+    result = model.ramp(DEFAULT.with_(hop_error_lsb=23.0 * LSB_SCALE), 8)
     assert result["phase_ps"] > 150.0
 
 
@@ -538,9 +547,11 @@ def test_block_parameters_from_known_benches():
     assert changes["nbias_tau"] == 30e-9
     expected = 30e-9 * math.log(0.68 * 0.05 * 1e-5 / 4.6e-4 / 2e-4) / 10e-9
     assert settling["settle_cycles"]["fine512"] == pytest.approx(expected, rel=0.03)
-    # the cell step's own nbias tail, -0.034 of 64 / 14400, adds to the mirror's -0.3 %
+    # the cell step's own nbias tail, -0.034 of one cell over the code of 161 cells, adds to the
+    # mirror's -0.3 %
     since = np.linspace(0.0, 100e-9, 100001)
-    error = -0.003 * np.exp(-since / 1e-9) - 0.034 * 64 / 14400 * np.exp(-since / 30e-9)
+    share = code_map.CELL_CODE / (code_map.BASE_CODE + code_map.CELL_CODE * 161)
+    error = -0.003 * np.exp(-since / 1e-9) - 0.034 * share * np.exp(-since / 30e-9)
     expected = since[np.flatnonzero(np.abs(error) > 2e-4)[-1] + 1] / 10e-9
     assert settling["settle_cycles"]["cell"] == pytest.approx(expected, rel=0.01)
     assert settling["settle_cycles"]["cell"] > 1e-9 * math.log(0.003 / 2e-4) / 10e-9
@@ -565,15 +576,18 @@ def test_block_parameters_with_a_slow_dec_or_unsteady_fb_high():
 
 
 def test_step_code_after_each_dac_step():
-    assert model_bench.step_code("fine512") == 4096 + 64 * 168
-    assert model_bench.step_code("band32") == 4096 + 64 * 424
+    assert model_bench.step_code("fine512") == code_map.BASE_CODE + code_map.CELL_CODE * 168
+    assert model_bench.step_code("band32") == code_map.BASE_CODE + code_map.CELL_CODE * 424
     with pytest.raises(ValueError, match="no dac step"):
         model_bench.step_code("band33")
 
 
 def test_bench_prints_every_model_figure(tmp_path, monkeypatch, capsys):
+    # the default power law on the bench's grid, which starts below the default curve's first point
     codes = model_bench.CURVE_CODES
-    frequencies = np.array([np.interp(codes, DEFAULT.curve_current, row) for row in DEFAULT.curve_frequency])
+    frequencies = np.array([1e9 * (codes * scale / (14378.0 * LSB_SCALE)) ** 0.68 for scale in (0.7, 1.0, 1.4)])
+    assert np.allclose([np.interp(codes[-1], DEFAULT.curve_current, row) for row in DEFAULT.curve_frequency],
+                       frequencies[:, -1])
     blocks = [{"temperature": 27.0, "sweep": {"codes": np.array([4096.0, 8192.0])},
                "rings": [{"frequency_hz": 1e9, "current_a": 4e-4}]}]
     corner = synthetic_corner()
@@ -615,7 +629,7 @@ def test_measure_blocks_runs_the_corner_benches_at_the_corner_temperature(tmp_pa
     scale = {"tm40": 0.8, "tp27": 1.0, "tp105": 1.2}
 
     def sweep(folder, header=None):
-        codes = np.array([4096.0, 36288.0])
+        codes = np.array([code_map.BASE_CODE, code_map.BASE_CODE + code_map.CELL_CODE * 503], dtype=float)
         return {"codes": codes, "current_a": 30e-9 * scale[Path(folder).parent.name] * codes}
 
     seen = {}
@@ -630,7 +644,7 @@ def test_measure_blocks_runs_the_corner_benches_at_the_corner_temperature(tmp_pa
     assert [block["temperature"] for block in blocks] == [-40.0, 27.0, 105.0]
     assert corner["temperature"] == 27.0
     # the 27 C sweep sets the step bench's sink, and every corner bench runs on the corner's own header
-    assert corner["mirror"][0] == pytest.approx(64 * 30e-9)
+    assert corner["mirror"][0] == pytest.approx(code_map.CELL_CODE * 30e-9)
     assert corner["mirror"][1] == corner["dac_steps"] == corner["detector"] == header
     assert corner["dividers"] == {8: 8, 9: 9, 10: 10}
     monkeypatch.setenv("SIGNOFF_TEMP", "60")
@@ -674,5 +688,6 @@ def test_lock_fine_and_a_start_moved_to_it():
     start = model.loop.LoopState(band=19, fine=600, fine_last=590, integral=580 << INTEGRAL_FRACTION, kp=21, kp_seed=21,
                                  total_seed=14408, dec=1, lock=1, error=100 * PS)
     moved = figures.at_model_lock(parameters, start, 10, 584.0)
-    assert (moved.fine, moved.fine_last, moved.integral) == (603, 593, (580 << INTEGRAL_FRACTION) + 208)
+    assert (moved.fine, moved.fine_last, moved.integral) == (603, 593, (580 << INTEGRAL_FRACTION)
+                                                             + int(3.25 * (1 << INTEGRAL_FRACTION)))
     assert moved.error == start.error and moved.kp == 21

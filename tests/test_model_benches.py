@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bugalo import analog, model_bench, model_benches, spice
+from bugalo import analog, code_map, model_bench, model_benches, spice
 
 
 def square(frequency, stop=50e-9, step=1e-12, low=0.0, high=1.8):
@@ -50,8 +50,8 @@ def test_code_of_current_inverts_the_sweep_and_extends_it():
     assert model_benches.code_of_current(2.9e-4 + 0.45e-4, codes, current) == pytest.approx(12288.0 + 2048.0)
     assert model_benches.code_of_current(0.5e-4, codes, current) == pytest.approx(2048.0)
     assert model_benches.current_of_code(10240.0, codes, current) == pytest.approx(2.45e-4)
-    assert model_benches.cell_current(codes, current) == pytest.approx(64 * 1.9e-4 / 8192)
-    assert model_benches.sink_reference(codes, current) == pytest.approx(64 * 1.0e-4 / 4096)
+    assert model_benches.cell_current(codes, current) == pytest.approx(code_map.CELL_CODE * 1.9e-4 / 8192)
+    assert model_benches.sink_reference(codes, current) == pytest.approx(code_map.CELL_CODE * 1.0e-4 / 4096)
 
 
 def test_garbled_sweep_fails():
@@ -98,7 +98,9 @@ def test_ring_deck_pulls_iband_with_kit_devices_only(corner):
     sources = [line for line in lines if line[:1].lower() in "iv" and " iband " in f" {line} "]
     assert sources == ["vsink iband sink_tail 0"]
     assert "iref vpwr sink_gate 1.900000e-06" in lines
-    assert any(line.startswith("xsink sink_source sink_gate 0 0") and "m=1792" in line for line in lines)
+    # one sink unit an eighth of a cell
+    units = 14336 * 8 // code_map.CELL_CODE
+    assert any(line.startswith("xsink sink_source sink_gate 0 0") and f"m={units}" in line for line in lines)
     assert ".options method=trap reltol=2e-3 klu" in lines
     assert f".tran {analog.MAX_STEP} 50.0n 0 {analog.MAX_STEP}" in lines
     assert any(line.startswith("xout_dco_en dco_en_a") and analog.KIT_INVERTER in line for line in lines)
@@ -180,10 +182,11 @@ def test_sweep_with_a_missing_print_fails(corner, monkeypatch):
 def test_step_deck_turns_on_dco_cores_first_array_cell(corner):
     deck = model_benches.ring_deck(14336, 1.9e-6, settle_ns=20.0, window_ns=36.0, step_ns=34.0)
     lines = deck.splitlines()
-    assert not any(line.startswith("vfine6 ") for line in lines)
-    assert "vfine5 fine5 0 0" in lines and "vfine7 fine7 0 0" in lines
-    assert "vfine6_a fine6_a 0 pwl(0 {vdd} 34.000n {vdd} 34.050n 0)" in lines
-    assert any(line.startswith("xout_fine6 fine6_a 0 0 vpwr vpwr fine6 ") for line in lines)
+    first = code_map.BINARY_BITS
+    assert not any(line.startswith(f"vfine{first} ") for line in lines)
+    assert f"vfine{first - 1} fine{first - 1} 0 0" in lines and f"vfine{first + 1} fine{first + 1} 0 0" in lines
+    assert f"vfine{first}_a fine{first}_a 0 pwl(0 {{vdd}} 34.000n {{vdd}} 34.050n 0)" in lines
+    assert any(line.startswith(f"xout_fine{first} fine{first}_a 0 0 vpwr vpwr fine{first} ") for line in lines)
     assert f".tran {analog.MAX_STEP} 56.0n 0 {analog.MAX_STEP}" in lines
 
 
@@ -316,9 +319,10 @@ def test_mirror_step_error_adds_the_nbias_tail():
     assert error[0] == pytest.approx(-0.01)
     assert model_benches.settle_cycles(time, error, 34e-9, 10e-9) == pytest.approx(
         1e-9 * math.log(50) / 10e-9, rel=1e-2)
-    # a -0.7 share of a 64/14400 step leaves -0.31 % decaying with 100 ns
-    time, error = model_benches.mirror_step_error(step, -0.7, 100e-9, 14400)
-    expected = 100e-9 * math.log(0.7 * 64 / 14400 / 2e-4) / 10e-9
+    # a -0.7 share of a one-cell step onto 161 cells leaves -0.36 % decaying with 100 ns
+    code = code_map.BASE_CODE + code_map.CELL_CODE * 161
+    time, error = model_benches.mirror_step_error(step, -0.7, 100e-9, code)
+    expected = 100e-9 * math.log(0.7 * code_map.CELL_CODE / code / 2e-4) / 10e-9
     assert model_benches.settle_cycles(time, error, 34e-9, 10e-9) == pytest.approx(expected, rel=1e-2)
 
 
@@ -503,12 +507,16 @@ def test_detector_decisions_read_late_and_unresolved_cycles():
         model_benches.detector_decisions(detector_record([1.8], [0]), [3.0], 1.8)
 
 
-def test_code_constants_from_the_code_map_at_six_binary_bits():
-    assert model_benches.RING_CODES == (4096, 6400, 9920, 15424, 24000, 37375)
+def test_code_constants_follow_the_code_map():
+    base, cell = code_map.BASE_CODE, code_map.CELL_CODE
+    top = code_map.total_code(code_map.TOP_BAND, code_map.FINE_TOP)
+    assert model_benches.RING_CODES == (base, base + 36 * cell, base + 91 * cell, base + 177 * cell,
+                                        base + 311 * cell, top)
     assert model_benches.SWEEP_INDICES == (0, 64, 128, 192, 256, 320, 384, 448, 503)
-    assert (model_benches.UNIT_LSB, model_benches.STEP_FINE, model_benches.MIRROR_CODE) == (8, 6, 14336)
+    assert (model_benches.UNIT_LSB, model_benches.STEP_FINE, model_benches.MIRROR_CODE) == (
+        cell // 8, code_map.BINARY_BITS, base + 160 * cell)
     assert model_benches.DAC_STEPS == (("fine512", 8, 20e-9), ("band32", 256, 220e-9))
-    assert model_bench.CURVE_CODES[-1] == pytest.approx(1.05 * 37375)
+    assert model_bench.CURVE_CODES[-1] == pytest.approx(1.05 * top)
 
 
 def test_ramp_kp_extracted_takes_the_largest_end_in_either_order():

@@ -6,6 +6,7 @@ import pytest
 from bugalo import code_map, dco_bench, plots
 
 TOP = code_map.TOP_BAND
+FINE_TOP = code_map.FINE_TOP
 # a line through every code, so the top band's interpolation has a known answer
 BASE_GHZ = 0.4
 SLOPE_GHZ = 4e-5
@@ -19,17 +20,17 @@ def write(folder, corner="tt", points=None):
     folder.mkdir(parents=True, exist_ok=True)
     if points is None:
         points = [{"band": band, "fine": fine, "frequency_ghz": line(band, fine)}
-                  for band in dco_bench.EDGE_BANDS for fine in (0, 1023)]
+                  for band in dco_bench.EDGE_BANDS for fine in (0, FINE_TOP)]
     (folder / dco_bench.TUNING_RECORD).write_text(json.dumps({"corner": corner, "points": points}))
     return folder
 
 
 def test_the_benchs_record_reads_back(tmp_path):
-    measured = {(band, fine): (line(band, fine), 8.0) for band in dco_bench.EDGE_BANDS for fine in (1023, 0)}
+    measured = {(band, fine): (line(band, fine), 8.0) for band in dco_bench.EDGE_BANDS for fine in (FINE_TOP, 0)}
     dco_bench.write_tuning(tmp_path, "ss", measured)
     corner, found = plots.read_tuning(tmp_path)
     assert corner == "ss" and sorted(found) == list(dco_bench.EDGE_BANDS)
-    assert found[TOP] == [(0, line(TOP, 0)), (1023, line(TOP, 1023))]
+    assert found[TOP] == [(0, line(TOP, 0)), (FINE_TOP, line(TOP, FINE_TOP))]
 
 
 @pytest.mark.parametrize("kp", [14, 37])
@@ -41,11 +42,11 @@ def test_usable_top_sits_at_the_upper_threshold_less_kp(tmp_path, kp):
 
 
 def test_usable_top_reads_between_unequal_ends_in_either_order(tmp_path):
-    ends = [{"band": TOP, "fine": 1023, "frequency_ghz": 1.6}, {"band": TOP, "fine": 0, "frequency_ghz": 1.5}]
+    ends = [{"band": TOP, "fine": FINE_TOP, "frequency_ghz": 1.6}, {"band": TOP, "fine": 0, "frequency_ghz": 1.5}]
     for points in (ends, ends[::-1]):
         _, measured = plots.read_tuning(write(tmp_path, points=points))
         _, frequency = plots.usable_top(measured, 20)
-        assert frequency == pytest.approx(1.5 + 0.1 * 812 / 1023)
+        assert frequency == pytest.approx(1.5 + 0.1 * (code_map.UPPER_THRESHOLD - 20) / FINE_TOP)
 
 
 def test_tuning_curves_writes_a_small_png(tmp_path):

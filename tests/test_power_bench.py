@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bugalo import analog, dco_bench, loop_bench, power_bench, spice
+from bugalo import analog, code_map, dco_bench, loop_bench, power_bench, spice
 from bugalo.power_bench import (
     analog_deck,
     cell_counts,
@@ -220,16 +220,17 @@ def test_frequency_rejects_stopped_ring_and_divider():
 # characterisation
 
 def test_counted_codes_hold_both_gain_codes_and_the_target():
-    assert counted_codes(18) == [(18, 256), (18, 512), (19, 256), (19, 512)]
-    assert counted_codes(63) == [(63, 256), (63, 512)]
+    low, middle = code_map.GAIN_LOW_CODE, code_map.BAND_CODE
+    assert counted_codes(18) == [(18, low), (18, middle), (19, low), (19, middle)]
+    assert counted_codes(63) == [(63, low), (63, middle)]
 
 
 def table_of(frequencies):
-    """(band, fine) to (GHz, mW) for bands at fine 512, with the fine 256 codes in between."""
+    """(band, fine) to (GHz, mW) for bands at fine BAND_CODE, with the fine GAIN_LOW_CODE codes in between."""
     measured = {}
     for band, frequency in frequencies.items():
-        measured[(band, 512)] = (frequency, 5.0)
-        measured[(band, 256)] = (frequency - 0.005, 5.0)
+        measured[(band, code_map.BAND_CODE)] = (frequency, 5.0)
+        measured[(band, code_map.GAIN_LOW_CODE)] = (frequency - 0.005, 5.0)
     return measured
 
 
@@ -251,15 +252,18 @@ def test_search_band_at_the_ends():
         search_band(table_of({0: 1.01, 1: 1.02}), 0, 1.0)
 
 
-def linear_dco(runs, slope=2e-5):
-    """dco_staircase stand-in: 1.0 GHz at total code 14000, rising by slope a code."""
+LOCK_CODE = code_map.total_code(18, 1376)
+
+
+def linear_dco(runs, slope=1e-5):
+    """dco_staircase stand-in: 1.0 GHz at band 18 fine 1376, rising by slope a code."""
     def staircase(codes, folder, **settings):
         # the loop bench's near deck: 30 ns to settle, then a 20 ns window
         assert len(codes) == 1
         assert settings == {"dwell": 20e-9, "measure_last": 20e-9}
         runs.append(codes[0])
         code = analog.total_code(*codes[0])
-        return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - 14000), "power_mw": 5.0}}
+        return {codes[0]: {"frequency_ghz": 1.0 + slope * (code - LOCK_CODE), "power_mw": 5.0}}
     return staircase
 
 
@@ -268,10 +272,10 @@ def test_characterise_moves_to_the_band_below_the_target(tmp_path, monkeypatch):
     monkeypatch.setattr(analog, "dco_staircase", linear_dco(runs))
     table, band = characterise(tmp_path, 1.0, band=17, tries=4)
 
-    # code 14000 is band 18 fine 688, so band 18 runs below at fine 512 and band 19 above
+    # band 18 runs below at fine BAND_CODE and band 19 above
     assert band == 18
     assert list(table.codes) == [analog.total_code(*code) for code in counted_codes(18)]
-    assert table.frequency(18, 688) == pytest.approx(1.0)
+    assert table.frequency(18, 1376) == pytest.approx(1.0)
     assert len(runs) == len(set(runs)) == 6
 
 
