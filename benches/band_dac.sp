@@ -60,7 +60,7 @@ xdac cell0
 + cell493 cell494 cell495 cell496 cell497 cell498 cell499 cell500 cell501 cell502 cell503
 + nbias iband vpwr 0 band_dac
 xdco fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
-+ fine15 fine16 fine17 fine18 fine19 fine20 iband nbias dco_en ck ck_div ck_pre vpwr 0 dco_core
++ fine15 fine16 fine17 fine18 fine19 fine20 fine21 iband nbias dco_en ck ck_div ck_pre vpwr 0 dco_core
 
 * fine code 0
 vfine0 fine0 0 0
@@ -84,6 +84,7 @@ vfine17 fine17 0 0
 vfine18 fine18 0 0
 vfine19 fine19 0 0
 vfine20 fine20 0 0
+vfine21 fine21 0 0
 
 * array cells, all off
 vcell0 cell0 0 0
