@@ -16,14 +16,15 @@ BENCH = ROOT / "benches" / "prescaler.sp"
 # frequency of the top code (band TOP_BAND, fine FINE_TOP) on the schematic, the
 # fastest the band search can send the prescaler. The count runs 10 % above
 # it, so this table changes with the DCO's range
+TOP_SOURCE = "grouped dco deck at band 63, fine 2047, ck loads in the pins form, schematic, run of 25a74c9"
 TOP_GHZ = {
-    "tt": (1.629, "dco bench dco.fmax_ghz, clean-clone sign-off run of 3fe12a7"),
-    "ss": (1.249, "dco bench dco.fmax_ghz, clean-clone sign-off run of 3fe12a7"),
-    "ff": (2.123, "dco bench dco.fmax_ghz, clean-clone sign-off run of 3fe12a7"),
-    "ss_cold": (1.066, "make crossings ring deck at code 37375, run of b816ca7"),
-    "ff_hot": (2.035, "make crossings ring deck at code 37375, run of b816ca7"),
-    "ss_low_rc": (1.585, "make crossings ring deck at code 37375, run of b816ca7"),
-    "ff_high_rc": (1.468, "make crossings ring deck at code 37375, run of b816ca7"),
+    "tt": (2.235, TOP_SOURCE),
+    "ss": (1.770, TOP_SOURCE),
+    "ff": (2.842, TOP_SOURCE),
+    "ss_cold": (1.468, TOP_SOURCE),
+    "ff_hot": (2.735, TOP_SOURCE),
+    "ss_low_rc": (2.152, TOP_SOURCE),
+    "ff_high_rc": (2.095, TOP_SOURCE),
 }
 MARGIN = 0.10
 
@@ -249,7 +250,8 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a ck cycle")
     parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
+    # the decks include their header and netlist by this path from their own run folders
+    folder = Path(arguments.folder).resolve()
     chosen = [place for place in places() if place.name in arguments.place]
     table = rates()
 

@@ -153,14 +153,28 @@ def test_sweep_frequencies_hold_both_ends():
 def test_every_place_has_its_rate_with_the_margin():
     table = prescaler_bench.rates()
     assert {place.name for place in prescaler_bench.places()} <= set(table)
-    assert table["tt"].count_ghz == pytest.approx(1.629 * 1.1)
-    assert table["ff_hot"].count_ghz == pytest.approx(2.035 * 1.1)
+    assert table["tt"].count_ghz == pytest.approx(2.235 * 1.1)
+    assert table["ff_hot"].count_ghz == pytest.approx(2.735 * 1.1)
     short = dict(prescaler_bench.TOP_GHZ)
     short.pop("ss_low_rc")
     with pytest.raises(ValueError, match="ss_low_rc"):
         prescaler_bench.rates(short)
     with pytest.raises(ValueError, match="source"):
-        prescaler_bench.rates({**prescaler_bench.TOP_GHZ, "tt": (1.629, " ")})
+        prescaler_bench.rates({**prescaler_bench.TOP_GHZ, "tt": (2.235, " ")})
+
+
+def test_main_gives_the_decks_an_absolute_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    seen = []
+
+    def prepare(place, folder):
+        seen.append(folder)
+        raise OSError("stopped here")
+
+    monkeypatch.setattr(prescaler_bench.crossings, "prepare", prepare)
+    assert prescaler_bench.main(["--folder", "relative", "--place", "tt"]) == 1
+    assert seen == [tmp_path / "relative"]
+    assert "tt: not run: stopped here" in capsys.readouterr().out
 
 
 def test_clock_source_is_high_half_the_period():
