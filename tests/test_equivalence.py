@@ -123,15 +123,13 @@ def test_page_gives_the_transistor_run_at_each_corner():
         outcomes[(case, corner, "full")] = (figures, usage)
         outcomes[(case, corner, "grouped")] = (dict(figures, preset_ghz=1.00001), dict(usage, held_cells=493))
     text = equivalence.page(presets, outcomes)
-    # the presets were recorded at 512 codes a band and are scaled to the map
-    scale = equivalence.RECORDED_SCALE
-    assert f"ss band 28, fine code {739 * scale}, kp {37 * scale}, release at reference cycle 4" in text
+    assert "ss band 15, fine code 926, kp 29, release at reference cycle 4" in text
     assert "the reference 100 ps early from release" in text
     assert "took 1300 to 1300 CPU-seconds" in text
     assert "Every compared figure is within its bound." in text
-    assert f"ff, transistor run, band 13 fine {297 * scale} kp {14 * scale}" in equivalence.records(outcomes)
+    assert "ff, transistor run, band 7 fine 1158 kp 18" in equivalence.records(outcomes)
     outcomes[(equivalence.transistor_case(presets["ff"]), "ff", "grouped")] = ValueError("lost")
-    assert f"- ff, transistor run, band 13 fine {297 * scale} kp {14 * scale}: not run (lost)" in equivalence.page(
+    assert "- ff, transistor run, band 7 fine 1158 kp 18: not run (lost)" in equivalence.page(
         presets, outcomes)
 
 
@@ -249,9 +247,10 @@ def test_main_writes_the_page_and_the_records_and_fails_on_a_missing_record(tmp_
 
 
 def test_presets_and_codes_follow_the_code_map():
-    assert equivalence.RECORDED_SCALE * 512 == code_map.BAND_CODE
-    assert equivalence.PRESETS["tt"] == {"cal_band": 19, "cal_fine": 428 * code_map.BAND_CODE // 512,
-                                         "cal_kp": 20 * code_map.BAND_CODE // 512}
+    # the loop bench's calibration at tt, inside the preset window
+    assert equivalence.PRESETS["tt"] == {"cal_band": 11, "cal_fine": 1074, "cal_kp": 25}
+    assert all(code_map.PRESET_LOW <= preset["cal_fine"] <= code_map.PRESET_HIGH
+               and code_map.KP_MIN <= preset["cal_kp"] <= code_map.KP_MAX for preset in equivalence.PRESETS.values())
     assert equivalence.DCO_CODES[-1] == ("tt", code_map.TOP_BAND, code_map.FINE_TOP)
     # every array cell on with the binary cells full, then every band_dac cell but the last
     assert crossings.TOP_CODE == code_map.BASE_CODE + code_map.CELL_CODE * (code_map.ARRAY_CELLS + 1) - 1

@@ -525,8 +525,9 @@ async def fail_cleared_by_preset_start(dut):
         assert status & 0b1100 == 0
 
 
-async def calibrate_to_end(dut, gain_hz):
+async def calibrate_to_end(dut, gain_hz, offset=0):
     dut.u_dco.gain_hz.value = gain_hz
+    dut.u_dco.offset_code.value = offset
     await reset(dut)
     await apb_write(dut, ADDR_CONTROL, 1)
     calibration = dut.u_ctrl.u_calibration
@@ -550,8 +551,11 @@ async def calibration_fail_band63(dut):
 
 @cocotb.test()
 async def calibration_fail_band0(dut):
-    # the preset lands near 150 at band 0, inside 0..1023 but below 192 + kp
-    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / total_code(0, 150 * LSB_SCALE))
+    # the preset lands near 300 at band 0, inside the band but below 384 + kp. kp
+    # goes as the code over the curve's slope, and a curve through zero gives
+    # kp near 4 at band 0, under KP_MIN, so the model's curve carries an offset
+    offset = 6000
+    band, fine, kp, failed = await calibrate_to_end(dut, 1e9 / (total_code(0, 150 * LSB_SCALE) + offset), offset)
     dut._log.info("band %d fine %d kp %d fail %d", band, fine, kp, failed)
     assert band == 0 and 0 <= fine < LOWER_THRESHOLD + kp
     assert failed

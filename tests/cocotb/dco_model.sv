@@ -14,6 +14,8 @@ module dco_model
     // fixed_period_ps above zero overrides the code-driven frequency
     real    fixed_period_ps = 0.0;
     real    gain_hz         = 1.0e9 / 14000.0;
+    // a code offset flattens the curve, so kp at band 0 can reach KP_MIN
+    integer offset_code     = 0;
     integer ph_delay_ps     = 150;
     integer presc_force     = 0;
     integer ph_changes      = 0;
@@ -45,7 +47,7 @@ module dco_model
         forever begin
             if (enable) begin
                 period = (fixed_period_ps > 0.0) ? fixed_period_ps
-                                                 : 1.0e12 / (gain_hz * total_code);
+                                                 : 1.0e12 / (gain_hz * (total_code + offset_code));
                 next_edge = next_edge + period / 2.0;
                 #(next_edge - $realtime) ck = ~ck;
             end else begin
