@@ -108,7 +108,10 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 | command | what it does |
 |---|---|
 | `make setup loop` | installs the Debian and Python packages, builds the logic for d_cosim, runs the loop bench at tt through `signoff sim`, prints its figures and writes doc/plots/lock_transient.png in about 15 minutes. `make loop N=8` runs it at N = 8 |
-| `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner) and writes doc/crossings.rst, misses too (about 12 minutes) |
+| `make crossings` | runs each block's shortest bench at the four crossings (ss at −40 °C and ff at 105 °C, both at 1.71 V, and each process against the other res and cap corner), with the DCO's lowest code, usable top, kp at N = 8 and 10 and the control diode's headroom, and writes doc/crossings.rst, misses too (about 10 minutes) |
+| `make prescaler` | counts the transistor prescaler at the DCO's top code frequency plus 10 % and parks it, at tt, ss, ff and the four crossings (about 3 minutes) |
+| `make prescaler-ceiling` | sweeps the prescaler's count from 1.0 to 6.0 GHz in 0.1 GHz steps at the same seven places and gives the highest rate it counts exactly (about 1400 CPU-seconds) |
+| `make tuning-curves` | draws doc/plots/tuning_curves.png from the dco bench's records of the last `signoff run` |
 | `make ring-loads` | runs the ring decks and the dco deck with the divider and prescaler on ck and with their pins' charge in their place, at every corner (the ring decks at the model's three temperatures and six codes, with the mirror step), and writes doc/ring_loads.rst, misses too (about 45 minutes at two runs at a time, 16 at five with `python -m bugalo.ring_loads --workers 5`) |
 | `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ side by side |
