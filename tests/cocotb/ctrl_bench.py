@@ -193,14 +193,7 @@ async def pi_latency(dut):
 
     # release: decisions before the first fb edge are ignored
     dut.dec.value = 1
-    history = []
-    while True:
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        history.append((int(dut.div_rst.value), int(dut.u_ctrl.fine_code.value)))
-        if len(history) > 3 and history[-3][0] == 0 and history[-4][0] == 1:
-            break
-        assert len(history) < 400, "divider never released"
+    history = await codes_until_release(dut)
     assert [code for _, code in history[-3:]] == [600, 600, 600 + kp]
 
     # independent model of the filter against a decision pattern
@@ -525,6 +518,18 @@ async def fail_cleared_by_preset_start(dut):
         assert status & 0b1100 == 0
 
 
+async def codes_until_release(dut):
+    """(div_rst, fine code) at each reference edge until two edges after the divider's release."""
+    history = []
+    while True:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        history.append((int(dut.div_rst.value), int(dut.u_ctrl.fine_code.value)))
+        if len(history) > 3 and history[-3][0] == 0 and history[-4][0] == 1:
+            return history
+        assert len(history) < 400, "divider never released"
+
+
 async def calibrate_to_end(dut, gain_hz, offset=0):
     dut.u_dco.gain_hz.value = gain_hz
     dut.u_dco.offset_code.value = offset
@@ -805,14 +810,7 @@ async def kp_preset_past_six_bits(dut):
     await start_from_presets(dut, 19, 600, kp, 5, 4095)
     assert await apb_read(dut, ADDR_PRESET_KP) == kp
     dut.dec.value = 1
-    history = []
-    while True:
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        history.append((int(dut.div_rst.value), int(dut.u_ctrl.fine_code.value)))
-        if len(history) > 3 and history[-3][0] == 0 and history[-4][0] == 1:
-            break
-        assert len(history) < 400, "divider never released"
+    history = await codes_until_release(dut)
     assert [code for _, code in history[-3:]] == [600, 600, 600 + kp]
     assert code_from_pins(dut) == BAND_CODE * 19 + 600 + kp
     assert await apb_read(dut, ADDR_KP) == kp
