@@ -153,10 +153,11 @@ These benches are recorded outside the sign-off run:
 | bench | what it runs | figures |
 |---|---|---|
 | bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35), 6558 CPU-seconds. The transistor run's fb edges miss the 0.5 ps bound at tt and ff |
-| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on ck (blocks) and with their ck pins as 85 fF (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 512 | doc/ring_loads.rst, on the schematic. The ring decks and mirror steps ran with the code of b8df4e3 (five runs at a time, 12.7 minutes) and the dco decks with that of 3fe12a7 (3.1 minutes), and the code of 918df07 last wrote the page from those records. In the ring decks the pins form runs 0.0001 to 0.0105 % fast of the blocks form read over whole prescaler patterns (bound 0.02 %), with the sink current within 0.0058 %, nbias within 0.1 µV and iband within 7.1 µV, which miss 0.005 % and 5 µV at ff, and the mirror pole within 3.6 % of the blocks form less its ripple (pending as ring_loads_ff). The dco decks agree within 0.0003 to 0.006 % and 2.2 µV. The 63 pins decks took 730 CPU-seconds against 4385 |
-| bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary at fine 576, and a band hop, at band 18 | tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. The committed bench measures from 30 ns on and has not been run in that form. |
+| bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on their taps (blocks) and with their ck pins as one capacitor on each tap (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 1024 | doc/ring_loads.rst, on the schematic, run on the new DCO with the code of 1b76849 (three runs at a time, 15.2 minutes). The pins form runs within 0.009 % in frequency and 0.0016 % in sink current of the blocks form, but iband differs by up to 13 µV against 5 µV and the mirror pole by up to 3.1 % against 1 % (pending as ring_loads_pins). The dco decks agree within 0.0026 % and 2.9 µV. The 63 pins decks took 519 CPU-seconds against 2045 |
+| bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary, and a band hop | on the six-binary-cell DCO before its redesign, at tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. It has not been run on the new DCO, nor in its committed form, which measures from 30 ns on |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | No failure at tt, ss, ff and ff at 105 °C, 1.71 V, and parked inner nodes within 5 mV of their rails. The ports were not read in those runs, and make crossings reads them within 5.3 mV at the four crossings |
-| benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | At tt the dump is within 41 mV of iband, and the diode's source-gate voltage is 1.41 V at the top code |
+| benches/band_dac.sp | bias and band_dac with dco_core's control mirror as load, over codes | At tt on the new DCO (commit e612ec0) the dump is within 36.8 mV of iband, and the diode's source-gate voltage is 0.930 V at the top code |
+| bugalo/prescaler_bench.py (`make prescaler`, `make prescaler-ceiling`) | the transistor prescaler from a 50 ohm pulse clock with the ring's edge shares, 32 cycles counted from the first ck edge, and the park | On the schematic with the code of 512dba2, every place counts 32 of 32 cycles at the new DCO's top code plus 10 % (1.61 GHz at ss, −40 °C to 3.13 GHz at ff), parked nodes within 0.2 mV of their rails. The ceiling sweep (d904003, the prescaler unchanged since) counts up to 3.0 GHz at ss, −40 °C, 3.1 at ss, 4.1 at tt, 4.5 at ff, 105 °C, 1.71 V and 5.3 at ff |
 
 The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
