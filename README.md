@@ -152,7 +152,7 @@ These benches are recorded outside the sign-off run:
 
 | bench | what it runs | figures |
 |---|---|---|
-| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst (commit 71a20fb, four runs at a time, 29 minutes, and the grouped transistor runs again on 6250a35), 6558 CPU-seconds. The transistor run's fb edges miss the 0.5 ps bound at tt and ff |
+| bugalo/equivalence.py (`make equivalence`) | the full and grouped dco decks at tt, ss and ff and at the top code, the dac step deck at every corner, and the transistor run at tt, ss and ff | doc/equivalence.rst, on the schematic, run on the new DCO with the code of 1b76849 (three runs at a time, 25.7 minutes). Frequency, nbias and iband agree within their bounds in every deck, but the transistor run's first five fb edges miss the 0.5 ps bound at every corner, by up to 1.64 ps at ff (pending as equivalence_transistor_corners) |
 | bugalo/ring_loads.py (`make ring-loads`) | the ring decks and the mirror step with the divider and prescaler on their taps (blocks) and with their ck pins as one capacitor on each tap (pins, as the model and loop benches run them), at tt, ss and ff, −40, 27 and 105 °C and the six ring codes, and the dco deck in both forms at each corner's preset and at band 0, fine 1024 | doc/ring_loads.rst, on the schematic, run on the new DCO with the code of 1b76849 (three runs at a time, 15.2 minutes). The pins form runs within 0.009 % in frequency and 0.0016 % in sink current of the blocks form, but iband differs by up to 13 µV against 5 µV and the mirror pole by up to 3.1 % against 1 % (pending as ring_loads_pins). The dco decks agree within 0.0026 % and 2.9 µV. The 63 pins decks took 519 CPU-seconds against 2045 |
 | bugalo/dac_bench.py | the whole analog side with every line through a kit inverter: a +kp step, a ±kp toggle every 10 ns across the array boundary, and a band hop | on the six-binary-cell DCO before its redesign, at tt only, 10 ps step, re-analysed from 30 ns on: step error +0.0016 %, toggle error +0.0022 % (0.22 ps a reference cycle), hop error +0.0005 %, mirror time constant 3.0 ns. It has not been run on the new DCO, nor in its committed form, which measures from 30 ns on |
 | benches/divider.sp, benches/prescaler.sp | division at 1.0 and 1.25 GHz, fb high time, release, and ck parked low and high for 10 us | No failure at tt, ss, ff and ff at 105 °C, 1.71 V, and parked inner nodes within 5 mV of their rails. The ports were not read in those runs, and make crossings reads them within 5.3 mV at the four crossings |
