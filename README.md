@@ -85,21 +85,21 @@ Every clean-clone run, with its cost, is listed in doc/runs.rst.
 
 A closed loop of all seven blocks on transistors would need settling, two lock windows and 20 locked cycles, which runs for hours, so the loop bench runs the two runs that the specification allows in its place. Both start from the DC operating point in a hold start. The d_cosim wrapper preloads the logic's registers and states at the preset, the deck holds the preset lines through the operating point, and the ring starts from an enable edge through a kit inverter four reference cycles before the divider is released (five below 1 GHz). N is 10 in the sign-off run, and BUGALO_RATIO sets it for a hand run.
 
-The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size, and with one kit driver of the same size where the deck has kit drivers. Cells stay on their own only where their lines move on their own. The grouped and full dco decks agree within 0.0004 % in frequency and 0.2 µV in nbias and iband at tt, ss and ff, and the grouped transistor run agrees with the full one within 0.0014 % in preset frequency and 1.7 µV at every corner (`make equivalence`, doc/equivalence.rst, full runs on commit 71a20fb and grouped transistor runs on 6250a35, schematic). Its first five fb edges miss the run's own 0.5 ps bound at tt and ff by up to 0.44 ps (pending as equivalence_transistor_corners). A group's kit driver is the kit inverter's devices with m on each device line, because ngspice leaves a kit cell instanced with m at one cell's strength (doc/failures.rst).
+The DAC array dominates every deck that holds it, because each kit transistor instance carries its own model (about 0.77 MB and 5 µs an evaluation) and band_dac holds 2529 of the analog side's 2883 transistors. band_dac is therefore built from one cell subcircuit, band_dac_cell, and every deck whose lines are static or move together runs the cells as one instance a group, with m set to the group's size, and with one kit driver of the same size where the deck has kit drivers. Cells stay on their own only where their lines move on their own. On the new DCO the grouped and full dco decks agree within 0.0003 % in frequency and 0.15 µV in nbias and iband at tt, ss and ff, and the grouped transistor run agrees with the full one within 0.0036 % in preset frequency and 2.3 µV at every corner (`make equivalence`, doc/equivalence.rst, code of 1b76849, schematic). Its first five fb edges miss the run's own 0.5 ps bound at every corner, by up to 1.64 ps at ff (pending as equivalence_transistor_corners). A group's kit driver is the kit inverter's devices with m on each device line, because ngspice leaves a kit cell instanced with m at one cell's strength (doc/failures.rst).
 
-The ring decks of the model and loop benches and the loop bench's characterisation decks put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks, which `make ring-loads` compares with the blocks themselves (doc/ring_loads.rst). The dco, power, preset and transistor decks keep the two blocks.
+The ring decks of the model and loop benches and the loop bench's characterisation decks put the divider's ck pins as one 46.7 fF capacitor on ck_div and the prescaler's as one 45.2 fF capacitor on ck_pre, the charge each drew a cycle at tt, in place of the two blocks. `make ring-loads` compares that form with the blocks themselves (doc/ring_loads.rst). The dco, power, preset and transistor decks keep the two blocks.
 
 | run | what runs | figures |
 |---|---|---|
-| characterisation | the grouped dco deck in its pins form (every block but the divider and the prescaler, whose ck pins are one 85 fF capacitor, with fb held low and the lines from sources): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
-| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 256 and 768, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
-| preset | the grouped dco deck at the preset, then one array cell switched on | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns |
-| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary (cells 153 to 163 at tt) and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels. The deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
-| blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
-| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench. The reference is 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| characterisation | the grouped dco deck in its pins form (every block but the divider and the prescaler, whose ck pins are one capacitor on each tap, with fb held low and the lines from sources): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
+| calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 512 and 1536, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
+| preset | the grouped dco deck at the preset, then one array cell switched on, and the dco deck at the preset with the divider dividing by N and the prescaler running for two whole divider-and-prescaler patterns (160 DCO cycles at N = 10) | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns, fixed_code_tie_ps (clk_out's TIE over those patterns, detrended by the fitted period) |
+| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels. The deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
+| blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
+| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench. The reference is 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_first_edge_ps, lock_cycles, settling_tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
 | model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps, model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
-The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
+The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.settling_tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles, and loop.tie_pp_ps adds fixed_code_tie_ps to it, because the settling run's oscillator carries no clock-load pattern. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
 ## Running
 
@@ -129,7 +129,7 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
 | loop | the runs above | tt, ss, ff | 763, 697, 788 | 6.2 to 8.1 min | 2247 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one 85 fF capacitor, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 318, 289, 300 | 3.2 min at ff, 7.7 and 8.8 at ss and tt while it waited for claims | 907 | 1800 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 318, 289, 300 | 3.2 min at ff, 7.7 and 8.8 at ss and tt while it waited for claims | 907 | 1800 |
 | dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 220, 205, 232 | 2.1 to 2.9 min | 656 | 600 |
 | detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 273, 249, 302 | 7 to 12 CPU-s and 0.1 to 1.2 min a sample | 824 | 900 |
 | power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 351 | 8.9 min | 351 | 400 |
