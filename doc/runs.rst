@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME, which runs pytest and ``signoff run signoff/bugalo.toml`` side by side on the schematic. The README's results come from the run of 3fe12a7. Where the record does not name a run's commit, its notes name the commit that recorded it.
+A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME, which runs pytest and ``signoff run signoff/bugalo.toml`` side by side on the schematic. The README's results come from the run of 7a050dc. Where the record does not name a run's commit, its notes name the commit that recorded it.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,21 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 7719
      -
      - The same figures, and the three faults caught, on a busier machine. The loop and detector benches passed the plan's shares of 2400 and 900 (pending as loop_cpu_budget and detector_cpu_budget).
+   * - 7a050dc
+     - 2026-12-22
+     - the DCO redesigned for its span (seven binary cells, 64 fF ring, low-Vt control mirror, half base), a tap buffer for each clock load, the code map derived from one constant, one .spiceinit for hand runs and run folders
+     - 8
+     - 16.0
+     - 5227
+     - SIGNOFF OPEN
+     - spec 15 of 20, the five failing rows pending. The three faults caught (logic 116, detector slip −384.9 ps, clock fault 290.8 ps). pytest 624 passed and 1 xfailed in 8.8 minutes.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
 CPU-seconds by bench
 --------------------
 
-The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of 3fe12a7 is in the README's bench table.
+The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of 7a050dc is in the README's bench table. The faults row of 3fe12a7 and 7a050dc leaves out the detector clock fault, 746 and 682 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +152,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 20f38b5
      - f6bdf12
      - 918df07
+     - 3fe12a7
+     - 7a050dc
    * - loop
      - 1367, 1316, 1476 (4158)
      - 1178, 1108, 1262 (3548)
@@ -151,6 +161,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 1558, 1483, 1632
      - 1996
      - 841, 799, 850 (2491)
+     - 763, 697, 788 (2247)
+     - 566, 521, 590 (1677)
    * - model
      - 827, 781, 875 (2483)
      - 632, 588, 697 (1916)
@@ -158,6 +170,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 1011, 974, 969
      -
      -
+     - 318, 289, 300 (907)
+     - 187, 177, 207 (570)
    * - dco
      - 212, 192, 236 (640)
      - 195, 182, 190 (566)
@@ -165,6 +179,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 210, 201, 235
      - 697
      - 727
+     - 220, 205, 232 (656)
+     - 128, 124, 136 (387)
    * - detector
      - 257, 260, 309 (825)
      - 251, 222, 252 (725)
@@ -172,6 +188,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 253, 278, 336
      - 897
      - 298, 293, 347 (937)
+     - 273, 249, 302 (824)
+     - 191, 201, 250 (642)
    * - monitor
      - not in the run
      - 213, 231, 230 (674)
@@ -179,6 +197,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 266, 225, 220
      -
      -
+     - 203, 188, 192 (583)
+     - 115, 103, 106 (325)
    * - power
      - 418
      - 285
@@ -186,6 +206,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 423
      -
      -
+     - 351
+     - 240
    * - logic
      - 44
      - 40
@@ -193,6 +215,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 60
      -
      -
+     - 49
+     - 28
    * - faults (logic fault, detector slip)
      - 45, 715 (760)
      - 51, 737 (788)
@@ -200,6 +224,8 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 67, 866
      -
      -
+     - 48, 651
+     - 38, 638
    * - total
      - 9328
      - 8542
@@ -207,5 +233,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 11,266
      - 6866
      - 7719
+     - 7062
+     - 5227
 
 In the run of cfb7b48 the loop bench took 2844 to 3116 CPU-seconds a corner. The runs of 20f38b5 and 31f9b88 printed every bench about a quarter higher than the run of 3e15f00 with the same figures, on a loaded machine, and the same quarter on the run of 3fe12a7 would give about 8900. The ck-pins cut of b8df4e3 and 3fe12a7 takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault.

@@ -23,48 +23,53 @@ Array cell i conducts when i < 8·band + (fine >> 7). Cells 0 to 503 sit in band
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of commit 3fe12a7 on 2026-12-22, on the schematic, which took 19.4 minutes on 8 cores and 7062 CPU-seconds and ended SIGNOFF OPEN.
+The figures below come from the clean-clone sign-off run of commit 7a050dc on 2026-12-22, on the schematic, which took 16.0 minutes on 8 cores and 5227 CPU-seconds, the three faults' included, and ended SIGNOFF OPEN.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
-| dco.fmin_ghz, band 0 fine 0 | 0.392 | 0.359 | 0.452 | at most 0.8 | met on the schematic |
-| dco.fmax_ghz, band 63 fine 1023 | 1.629 | 1.249 | 2.123 | at least 1.0 | met on the schematic |
-| dco.overlap_pct, bands 0 and 1, 62 and 63 | 48.86 | 49.24 | 50.28 | at least 25 | met on the schematic |
-| detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +1.92, −18.59 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp (calibration logic) | 19, 427, 20 | 28, 739, 37 | 13, 297, 14 | kp 8 to 63 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | −0.0021 | +0.0390 | +0.0086 | within 0.05 (aim) | met |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | −0.0104 | +0.0035 | +0.0146 | within 0.02 (aim) | met |
-| loop.mirror_tau_ns (preset run) | 2.43 | 2.85 | 1.40 |  |  |
-| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +293, −355 | +496, −308 | +163, −399 |  | apart by 0.5 to 0.8 ns (pending as settling_first_edge) |
-| loop.fb_duty_pct (transistor run) | 50.03 | 50.05 | 50.03 |  |  |
+| dco.fmin_ghz, band 0 fine 0 | 0.401 | 0.346 | 0.501 | at most 0.8 | met on the schematic |
+| dco.fmax_ghz, band 63 fine 2047 | 2.236 | 1.771 | 2.839 | at least 1.0 | met on the schematic |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.94 | 50.43 | 49.73 | at least 25 | met on the schematic |
+| detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +2.47, −18.20 | ±50 | met |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 11, 1074, 25 | 15, 926, 29 | 7, 1158, 18 | kp 8 to 255 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | −0.0026 | −0.0019 | +0.0014 | within 0.05 (aim) | met |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | +0.0020 | −0.0029 | −0.0086 | within 0.02 (aim) | met |
+| loop.mirror_tau_ns (preset run) | 1.16 | 1.27 | 1.21 |  |  |
+| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +434, −356 | +637, −298 | +352, −406 |  | apart by 0.76 to 0.94 ns (pending as settling_first_edge) |
+| loop.fb_duty_pct (transistor run) | 50.08 | 50.10 | 50.09 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
-| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 394, +40.1 | 595, +50.8 | 262, +52.4 |  |  |
-| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.13, −1.06 | 8.80, 19.51 | 9.22, 4.31 |  |  |
-| loop.transistor_margin_steps, correction less drift in proportional steps | 4.51 | 3.55 | 5.22 | at least 1.5 | met (gates the bench) |
-| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 6.02 | 3.18 | 8.93 |  |  |
-| loop.lock_cycles (settling run) | 91 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.tie_pp_ps (settling run) | 38.2 | 36.6 | 37.7 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 25 | 24, 27 | 25, 25 |  |  |
-| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 21, 24 | 25, 25 | 25, 24 |  |  |
-| loop.settle_error_pct, model against settling run, worse step | 4.00 | 7.41 | 4.00 | at most 20 | met (model_agreement) |
-| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.08 |  |  | at most 20 | met |
-| power.analog_mw, logic_mw | 8.149, 3.932 |  |  |  |  |
-| power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 19, 428, 21 |  |  |  |  |
+| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 534, +45.9 | 741, +25.7 | 452, +49.3 |  |  |
+| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.77, −1.31 | 8.44, −0.94 | 9.31, +0.72 |  |  |
+| loop.transistor_margin_steps, correction less drift in proportional steps | 4.83 | 3.16 | 5.22 | at least 1.5 | met (gates the bench) |
+| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 2.44 | 7.68 | 1.69 |  |  |
+| loop.lock_cycles (settling run) | 107 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.settling_tie_pp_ps (settling run) | 39.61 | 35.96 | 37.41 |  |  |
+| loop.fixed_code_tie_ps (preset code, divider dividing and prescaler running, 160 cycles) | 0.35 | 1.31 | 0.11 | 1 (plan's budget) | over at ss (pending as fixed_code_tie_ss) |
+| loop.tie_pp_ps, the two above added | 39.96 | 37.27 | 37.53 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 20, 23 | 25, 25 | 23, 24 |  |  |
+| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 21, 23 | 26, 24 | 23, 23 |  |  |
+| loop.settle_error_pct, model against settling run, worse step | 5.00 | 4.00 | 4.17 | at most 20 | met (model_agreement) |
+| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.50 |  |  | at most 20 | met |
+| power.analog_mw, logic_mw | 8.804, 3.694 |  |  |  |  |
+| power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 11, 1081, 25 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
 | logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
-| model.lock_us (model bench) | 29.93 | 29.93 | 29.93 | at most 40 | met |
+| model.lock_us (model bench) | 29.96 | 29.96 | 29.96 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
-| model.ramp_phase_ps | 29.9 | 32.4 | 41.6 | at most 150 | met |
-| model.kp_step_ps | 8.24 | 9.32 | 8.50 | 9 to 11 (stretch) | missed at tt and ff (stretch, pending as kp_step_reading) |
-| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, to 0.02 %) | 15.4, 57.2 | 15.5, 63.0 | 14.1, 51.2 | gain windows wait 64 | met (64 at ss only just) |
-| model.mirror_tau_ns (one-cell step in the ring deck) | 1.57 | 1.67 | 1.42 |  |  |
-| model.nbias_tau_ns (dac step deck) | 147 | 173 | 124 |  |  |
-| model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +8.15 |  |  |
+| model.ramp_phase_ps | 30.9 | 33.5 | 40.5 | at most 150 | met |
+| model.ramp_n8_kp_least, ramp_n10_kp_extracted_max (the ramp's least kp at N = 8, its largest at N = 10 times 1.35) | 14, 45 | 21, 76 | 10, 26 | 8 to 255 | met |
+| model.kp_step_ps | 10.83 | 11.10 | 11.25 | 9 to 11 (stretch) | missed at ss and ff (stretch, pending as kp_step_reading) |
+| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, a 1024-code and a 32-band step, to 0.02 %) | 0.51, 24.7 | 0.61, 33.0 | 0.48, 18.7 | gain windows wait 64 | met |
+| model.mirror_tau_ns (one-cell step in the ring deck) | 0.975 | 1.074 | 0.838 |  |  |
+| model.nbias_tau_ns (dac step deck) | 109 | 138 | 91 |  |  |
+| model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +7.40 |  |  |
 | monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact, and 0.0001 is the 0.9 GHz clock's rounded period) |
 
-No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner.
+No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ff figures moved slightly from earlier runs because every run folder now sets ng_nomodcheck, which keeps the kit's ff model parameters unclamped (the detector's ff bound went from −18.59 to −18.20 ps).
 
-The preset is within 0.039 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The model bench's parameter set runs the DCO 0.042 % slow of the settling run's table at tt when its 3 % cell draw is kept, and the schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
+At the four crossings the schematic DCO spans 0.207 to 0.603 GHz at its lowest code and 1.464 to 2.732 GHz at its usable top, with kp of 9 to 39 at N = 8 and 13 to 56 at N = 10 (make crossings, doc/crossings.rst). doc/plots/tuning_curves.png draws the dco bench's measured codes at tt, ss and ff from the run above.
+
+The preset is within 0.003 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
 The loop bench also ran at N = 8 and N = 9 at tt by hand, through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic (N = 9 on commit 7228cec). It locked at both, with these figures:
 
@@ -124,29 +129,29 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 3fe12a7 named under Results, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 7a050dc named under Results, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims, and its time-out in signoff/bugalo.toml is at least three times its slowest recorded wall time, with that run named beside it.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
-| loop | the runs above | tt, ss, ff | 763, 697, 788 | 6.2 to 8.1 min | 2247 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 512-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 318, 289, 300 | 3.2 min at ff, 7.7 and 8.8 at ss and tt while it waited for claims | 907 | 1800 |
-| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 220, 205, 232 | 2.1 to 2.9 min | 656 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 273, 249, 302 | 7 to 12 CPU-s and 0.1 to 1.2 min a sample | 824 | 900 |
-| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 351 | 8.9 min | 351 | 400 |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 49 | 1.0 min, once | 49 | 120 |
-| faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 48, 651, 746 | 5.6 min for the three | 1445 | 2200 |
-| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 203, 188, 192 | 1.5 min at ff, 6.9 and 6.5 at ss and tt while it waited for claims | 583 | 900 |
-| total |  |  |  |  | 7062 | 10,000 |
+| loop | the runs above | tt, ss, ff | 566, 521, 590 | 5.4 to 6.7 min | 1677 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 1024-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 187, 177, 207 | 4.3 to 5.1 min | 570 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 128, 124, 136 | 1.3 to 2.0 min | 387 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 191, 201, 250 | 5 to 11 CPU-s and at most 1.0 min a sample | 642 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 240 | 7.2 min | 240 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 28 | 0.5 min, once | 28 | 120 |
+| faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 38, 638, 682 | 5.5 min for the three | 1358 | 2200 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 115, 103, 106 | 0.9 to 1.7 min | 325 | 900 |
+| total |  |  |  |  | 5227 | 10,000 |
 
-The dco bench misses its share (pending as dco_cpu_budget). The loop and detector benches kept theirs in this run but passed them in the later run of 918df07 on a busier machine (pending as loop_cpu_budget and detector_cpu_budget, doc/runs.rst). The rows took 13.0 minutes of the sign-off run, the longest the model bench at tt, which waited for claims held by the loop bench. `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+Every bench kept its share in this run. The new DCO's smaller ring took the loop, model and dco benches from 2247, 907 and 656 CPU-seconds in the run of 3fe12a7 to 1677, 570 and 387. The rows took 9.7 minutes of the sign-off run and the faults 5.5, beside 8.8 minutes of pytest. `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
 | fault | slip | row it must fail | in the sign-off run |
 |---|---|---|---|
 | band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures 116 in the clean-clone run) | yes |
-| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ bounds from −384.9 to −205.7 ps over the three corners in the clean-clone run's faults check) | yes |
-| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (181.1 to 288.7 ps over the three corners in the clean-clone run's faults check, 288.7 at ss) | yes (the model bench at three corners, 746 CPU-seconds) |
+| detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ bounds from −384.9 to −204.8 ps over the three corners in the clean-clone run's faults check) | yes |
+| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (182.4 to 290.8 ps over the three corners in the clean-clone run's faults check, 290.8 at ss) | yes (the model bench at three corners, 682 CPU-seconds) |
 
 These benches are recorded outside the sign-off run:
 
