@@ -71,18 +71,21 @@ At the four crossings the schematic DCO spans 0.207 to 0.603 GHz at its lowest c
 
 The preset is within 0.003 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
-The loop bench also ran at N = 8 and N = 9 at tt by hand, through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic (N = 9 on commit 7228cec). It locked at both, with these figures:
+The loop bench also ran at N = 8 at tt on the new DCO, by hand through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic with the code of efe9d66. It locked, with these figures:
 
-| figure | tt, N = 8 | tt, N = 9 |
-|---|---|---|
-| loop.cal_band, cal_fine, cal_kp, release_cycle | 11, 531, 14, 5 | 15, 383, 16, 5 |
-| loop.preset_error_pct, deck_agreement_pct | +0.0162, +0.0082 | +0.0062, +0.0052 |
-| loop.first_edge_ps, settling_first_edge_ps | +503, −229 | +578, −294 |
-| loop.transistor_count_errors, transistor_margin_steps | 0, 4.55 | 0, 5.04 |
-| loop.transistor_model_error_ps | 8.4 | 10.4 |
-| loop.lock_cycles, tie_pp_ps | 107, 37.05 | 107, 35.61 |
-| loop.settle_plus_cycles, settle_minus_cycles, model's | 22, 25 and 22, 24 | 23, 25 and 22, 26 |
-| loop.settle_error_pct | 4.00 | 4.35 |
+| figure | tt, N = 8 |
+|---|---|
+| loop.cal_band, cal_fine, cal_kp, release_cycle | 6, 1447, 17, 5 |
+| loop.preset_error_pct, deck_agreement_pct | −0.0133, −0.0099 |
+| loop.first_edge_ps, settling_first_edge_ps | −548, −228 |
+| loop.transistor_count_errors, transistor_margin_steps | 0, 4.29 |
+| loop.transistor_model_error_ps | 2.96 |
+| loop.lock_cycles, settling_tie_pp_ps, fixed_code_tie_ps, tie_pp_ps | 107, 37.71, 0.10, 37.80 |
+| loop.settle_plus_cycles, settle_minus_cycles, model's | 21, 24 and 22, 24 |
+| loop.settle_error_pct | 4.76 |
+| loop.mirror_tau_ns (preset run) | 0.002, a fit at its lower bound (pending as mirror_fit_n8) |
+
+The preset run's one-cell step at N = 8 shows a pole near 0.6 ns in its single periods, but the fit settled at its lower bound, so this settling run ran its XSPICE oscillator without the mirror's pole. The runs at N = 9 were made on the six-binary-cell DCO (commit 7228cec) and have not been repeated on the new one.
 
 Every clean-clone run, with its cost, is listed in doc/runs.rst.
 
