@@ -71,7 +71,7 @@ At the four crossings the schematic DCO spans 0.207 to 0.603 GHz at its lowest c
 
 The preset is within 0.003 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
-The loop bench also ran at N = 8 at tt on the new DCO, by hand through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic with the code of efe9d66. It locked, with these figures:
+The loop bench also ran at N = 8 at tt on the new DCO, by hand through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic with the code of 7a050dc. It locked, with these figures:
 
 | figure | tt, N = 8 |
 |---|---|
