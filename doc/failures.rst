@@ -129,6 +129,9 @@ Counting windows started on a settling nbias
 Preset extrapolated past the gain codes
    At tt the transistor run's DCO read 0.059 % slow of N·fref, against the 0.05 % aim. Cause: the chord through the gain windows at band 18 put the preset 160 codes past them, where the gain per code has fallen. Fix: a third 512-cycle window counts the preset and moves it along the slope, and band-search windows shrink to 128 cycles. The next clean-clone run read +0.0029 to +0.0225 %.
 
+Failing-calibration plants lost with the halved base
+   After the move to seven binary cells the logic bench failed 8 checks: its too-fast plant calibrated at band 1 with kp 8, and the band-0 threshold plant failed on kp first. Cause: the base fell to 4096 of 28756 codes at 1 GHz on the default curve, and kp at band 0 goes as the code over the curve's exponent. Fix: rescaled plants, and a flatter curve (exponent 0.4) for the band-0 threshold case (logic bench, commit 1b76849 and after).
+
 Loop
 ----
 
@@ -212,6 +215,12 @@ Sign-off run past its time-outs on a slower machine
 
 A second d_cosim instance crashes ngspice
    To count the array in the settling run, a counter was first put in a second d_cosim instance. ngspice 45 stopped at its start with signal 11 after "Duplicate value 1 in cm_irreversible()". Cause: ngspice 45 does not take two d_cosim instances in one deck. Fix: each deck holds one d_cosim instance, and the array is summed from its row and column lines in B sources (b84c901).
+
+Nbias tail with nothing to fit at ss
+   On the new bias the model and loop benches stopped at ss with "the tail after 20.0 ns is too short to fit". The 1024-code step settles within 5 ns there, leaving a flat residue of 0.013 % of the step. Fix: a tail under a thousandth of its step takes no share (model_benches.step_tail, 25d3e43), and the benches ran at ss.
+
+Mirror pole fitted at its bound at N = 8
+   The loop bench's preset run at N = 8 at tt read a mirror pole of 0.002 ns, the fit's lower bound, while its single periods settle over about 0.6 ns (1248.5, 1243.4, 1241.5 ps against 1241.2). Cause: not yet found; the fit starts from one guess. Fix: none yet (mirror_fit_n8; hand run on 7a050dc).
 
 Convergence run
 ---------------
