@@ -130,7 +130,7 @@ Preset extrapolated past the gain codes
    At tt the transistor run's DCO read 0.059 % slow of N·fref, against the 0.05 % aim. Cause: the chord through the gain windows at band 18 put the preset 160 codes past them, where the gain per code has fallen. Fix: a third 512-cycle window counts the preset and moves it along the slope, and band-search windows shrink to 128 cycles. The next clean-clone run read +0.0029 to +0.0225 %.
 
 Failing-calibration plants lost with the halved base
-   At seven binary cells the logic bench failed 8 checks: the too-fast plant calibrated at band 1, and the band-0 threshold plant failed on kp first. Cause: the base fell to 4096 of 28756 codes at 1 GHz on the default curve, and kp at band 0 goes as the code over the curve's exponent. Fix: rescaled plants, and a curve of exponent 0.4 for the band-0 threshold case (logic bench, commit 1b76849 and after).
+   At seven binary cells the logic bench failed 8 checks: the too-fast plant calibrated, and the band-0 threshold plant failed on kp first. Cause: the base fell to 4096 of the 28756 codes that give 1 GHz, and kp at band 0 goes as the code over the curve's exponent. Fix: rescaled plants, and a curve of exponent 0.4 for the band-0 threshold case (logic bench, commit 1b76849 and after).
 
 Loop
 ----
