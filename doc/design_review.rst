@@ -34,7 +34,7 @@ Findings on the plan
      - A constant-gm current goes as 1/(mu R^2), so the DCO gain per code spreads by up to 2.5 to 1 between slow-cold and fast-hot. With 32 bands the slow ramp at N = 10 runs out of bands.
      - Breaks ramp_loss_of_lock and the range claim
      - Six-bit band code (63 units), kp of at least 8 LSB, sizes taken from benches at both temperature ends.
-     - dco bench at the three corners (kp 22 at tt, 42 at ss, 15 at ff from the loop bench's calibration). make crossings (doc/crossings.rst) runs dco_core at the lowest and highest code at the four crossings: 0.212 to 2.035 GHz, with the top at 1.066 GHz at ss, -40 C, 1.71 V (pending as crossing_top_range). The model bench runs the ramp at N = 8 and 10 at every corner in the sign-off run (model.ramp_lol, model.ramp_phase_ps).
+     - dco bench at the three corners in the sign-off run (kp 25 at tt, 29 at ss, 18 at ff from the loop bench's calibration in the clean-clone run of 7a050dc). make crossings (doc/crossings.rst) gives the lowest code, the usable top and kp at N = 8 and 10 at the four crossings (0.207 to 0.603 GHz, 1.464 to 2.732 GHz, kp 9 to 56). The model bench runs the ramp at N = 8 and 10 at every corner in the sign-off run (model.ramp_lol, model.ramp_phase_ps) and prints its least kp and its largest kp with the extraction factor.
    * - 5
      - A loop power figure taken from the transistor loop leaves out the logic, which runs in Verilator and draws no current.
      - Binding power row judged on an incomplete figure
@@ -204,7 +204,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - The sign-off run took about 118 of CI's 120 minutes on 8 cores. Each kit transistor instance carries its own model copy (about 0.77 MB and 5 us an evaluation), band_dac holds 2529 of a dco deck's 2883 transistors, the dco deck saved every vector, the 531 kit drivers added 30 % CPU, and the loop bench waited about 45 minutes a corner for memory claims.
      - No further landing fits in CI
      - circuits/gen_band_dac.py writes one array cell, band_dac_cell, which band_dac instances 504 times. Decks whose lines are static or move together run the cells as one instance a group with m set to its size (bugalo/analog.py), with each group's kit driver the kit inverter's devices with m on every device line, and keep cells on their own only where lines move. Every deck saves only the vectors it reads. Memory claims are the measured peak of each deck kind plus 10 %. Every bench prints its CPU-seconds (cpu_s). The detector bench finds each sample's offset from a coarse and a fine skew sweep, one transient each. The ring decks of the model and loop benches and the loop bench's characterisation decks put the divider's and prescaler's ck pins as one 85 fF capacitor in place of the two blocks (analog.pins_top, model_benches.ring_deck).
-     - make equivalence (doc/equivalence.rst): the grouped dco deck against the full one within 0.0004 % in frequency and 0.2 uV in nbias and iband at tt, ss and ff, the dac step deck's tail within 0.11 %, and the transistor run within 0.0014 % in preset frequency and 1.7 µV at tt, ss and ff once each group's kit driver carried m on its device lines (doc/failures.rst); its first five fb edges miss the run's own 0.5 ps bound at tt and ff by up to 0.44 ps (pending as equivalence_transistor_corners). tests/test_benches.py covers the grouping. The README's bench table gives each bench's CPU-seconds and wall time from the clean-clone run. The monitor bench counts 64-cycle windows whose ends meet the prescaler in the same states as the self-test's 1024-cycle windows and runs in the sign-off run at every corner. Every ngspice run claims a core as well as memory, since runs past the core count cost up to 1.8 times the CPU (doc/failures.rst). The model-row fault (tests/faults/detector_clock_length.patch) runs in the sign-off run as a [[fault]] on ramp_phase_error since 3fe12a7. The clean-clone run of 2fc8053 took 23.9 minutes on 8 cores, and its benches printed 8542 CPU-seconds, the monitor bench's 674 included. The run of cfb7b48, on a slower and loaded machine, took 50 minutes and passed four benches' time-outs (doc/failures.rst); after the settling and calibration runs' array count moved to the row and column lines, the clean-clone run of 3e15f00 took 24.3 minutes on 8 cores, its benches printed 9486 CPU-seconds, the monitor bench's 527 included, and it ended SIGNOFF OPEN. Clean-clone runs of 20f38b5 and 31f9b88 gave the same figures but took 30.2 and 30.8 minutes and 11,266 and 11,975 CPU-seconds, so that budget held only on a quiet machine. make ring-loads (doc/ring_loads.rst) shows the pins form within 0.0105 % of the blocks in frequency at every corner, temperature and code, and within 0.006 % in the dco deck; its misses in the sink current, iband and the mirror's pole at ff are pending as ring_loads_ff. With that cut and the model-row fault in the run, the clean-clone run of 3fe12a7 took 19.4 minutes on 8 cores and its benches printed 7062 CPU-seconds, faults included, ending SIGNOFF OPEN.
+     - make equivalence (doc/equivalence.rst), last run on the redesigned DCO with the code of 1b76849: the grouped dco deck against the full one within 0.0003 % in frequency and 0.15 uV in nbias and iband at tt, ss and ff, the dac step deck's tail within 0.002 %, and the transistor run within 0.0036 % in preset frequency and 2.3 uV at tt, ss and ff; its first five fb edges miss the run's own 0.5 ps bound at every corner, by up to 1.64 ps (pending as equivalence_transistor_corners). tests/test_benches.py covers the grouping. make ring-loads (doc/ring_loads.rst) shows the ring decks' pins form within 0.009 % of the blocks in frequency at every corner, temperature and code, and within 0.003 % in the dco deck; its misses in iband and the mirror's pole are pending as ring_loads_pins. Every ngspice run claims a core as well as memory (doc/failures.rst). The README's bench table gives each bench's CPU-seconds and wall time from the clean-clone run of 7a050dc (16.0 minutes on 8 cores, 5227 CPU-seconds with the three faults, SIGNOFF OPEN), and doc/runs.rst lists every earlier run.
    * - 30
      - The transistor half of the two-run fallback gated nothing. Count errors and correction were printed but nothing failed on them, and an open loop scored +1.5, +11.3 and +5.0 ps at tt, ss and ff, which a sign check passes.
      - A loop that does not correct still passes the lock rows

@@ -73,7 +73,7 @@ Ring decks spent four fifths of their time on ck's loads
    A ring deck at tt, 27 °C and code 15424 took 35.4 CPU-seconds with the divider and prescaler on ck and 7.1 without, mostly loading their devices. Fix: one 85 fF capacitor for their ck pins in the ring and characterisation decks (b8df4e3, 3fe12a7), within 0.0105 % in frequency (doc/ring_loads.rst). The model bench at tt took 325 CPU-seconds in signoff sim, against 895 in the run of 3e15f00.
 
 Mirror pole fitted to the prescaler's ripple
-   The model bench fits the mirror's pole to the ring's edges after a 0.3 % step, and the prescaler on ck scatters periods by 0.9 to 1.2 ps, so the fit read the ripple (1.88, 3.48 and 1.74 ns at tt, ss and ff). Fix: the pole is fitted less a steady run's ripple, giving 1.57, 1.67 and 1.42 ns. The blocks form differs by up to 3.6 % (doc/ring_loads.rst, ring_loads_ff).
+   The model bench fits the mirror's pole to the ring's edges after a 0.3 % step, and the prescaler on ck scatters periods by 0.9 to 1.2 ps, so the fit read the ripple (1.88, 3.48 and 1.74 ns at tt, ss and ff). Fix: the pole is fitted less a steady run's ripple, giving 1.57, 1.67 and 1.42 ns. The blocks form differed by up to 3.6 % (doc/ring_loads.rst of 3fe12a7).
 
 Detector
 --------
