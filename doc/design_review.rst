@@ -134,7 +134,7 @@ The first transistor loop did not lock at tt. After rows 15 to 28 it locks at tt
      - At ss, -40 C, 1.71 V the control diode needs 1.45 V of source-gate voltage at the top code, so the top code reaches only 1.074 GHz and kp exceeds 63 LSB near 1 GHz.
      - cal_fail at a crossing, range short on the extracted block
      - A control mirror on pfet_01v8_lvt was tried: at that crossing its diode needs 1.01 V against 1.49 V at the top code (DC deck). It is not in the design yet, because its frequency span at the corners has not been run.
-     - Not fixed. Pending as control_mirror_headroom. make crossings (doc/crossings.rst): 1.451 V at ss, -40 C, 1.71 V and 1.39 to 1.49 V at every crossing, with the top at 1.066 GHz at ss, -40 C.
+     - Partly fixed by the low-Vt control mirror of the redesigned DCO. make crossings (doc/crossings.rst): 0.81 to 0.99 V at three crossings and 1.127 V at ss, 105 C, 1.71 V with low res and cap, pending as control_mirror_headroom. The top code runs 1.47 GHz at ss, -40 C.
    * - 19
      - The level restorer's feedback holds its input at its output's mean, so ck runs at 54 to 56.5 % duty before mismatch.
      - Duty row at its limit before mismatch
@@ -178,13 +178,13 @@ The first transistor loop did not lock at tt. After rows 15 to 28 it locks at tt
    * - 27
      - A hop replaced one band unit by eight fine cells, a 3-sigma error near 23 LSB, which gave 300 to 650 ps of phase error in a loop model at the lowest kp.
      - Breaks ramp_phase_error at the low-kp corner
-     - One thermometer array of 64-LSB cells for both DACs, addressed by the total code, so a hop moves no line.
+     - One thermometer array of cells for both DACs (128 LSB each at seven binary cells), addressed by the total code, so a hop moves no line.
      - tests/test_benches.py test_hop_selects_the_same_cells; the cocotb drift_hop test; dac_bench at tt: a hop moves the DCO by 0.0005 %. The model bench's ramp with the mismatch draw runs at every corner in the sign-off run.
    * - 28
      - A dump diode sized at tt sits 0.16 V above iband at ss, -40 C, so each toggle still moves charge.
      - Eats the TIE budget for DAC effects
      - The dump node is regulated to iband by a native follower driven from a matched pfet pair, with 64 units always flowing into it.
-     - DC deck of bias, band_dac and dco_core: dump minus iband within 45 mV at tt, 42 mV at ss, -40 C, 1.71 V and 14 mV at ff over band 0 fine 0 to band 63 fine 1023.
+     - DC deck of bias, band_dac and dco_core: dump minus iband within 45 mV at tt, 42 mV at ss, -40 C, 1.71 V and 14 mV at ff over band 0 fine 0 to band 63 fine 1023, on the six-binary-cell DCO before its redesign. benches/band_dac.sp on the new DCO at tt: within 36.8 mV.
 
 Review of the loop locked at every corner
 -----------------------------------------
@@ -238,7 +238,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
    * - 36
      - Preset registers take any value: kp 0 leaves the loop without gain, kp 1 to 3 pass although calibration rejects them, and end-band presets reach row 35.
      - A register write disables the loop silently
-     - Preset kp outside 4 to 63 is refused, and a preset start at an end band past its threshold sets cal_fail.
+     - Preset kp outside the calibration's accepted range (8 to 255 at seven binary cells) is refused, and a preset start at an end band past its threshold sets cal_fail.
      - Not fixed yet. Planned: the logic bench's preset cases.
    * - 37
      - The logic bench reads 5 of 20 registers and never exercises freeze, ki_shift, power_wait or an out-of-range write. Its dec and ph change 1 ns after the clock, so both count selections agree, and drift_hop only checks that kp changed.
