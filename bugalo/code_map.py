@@ -64,13 +64,6 @@ def rtl_binary_bits(text=None):
     return int(found[0])
 
 
-def trial_package(binary_bits, text=None):
-    """rtl/code_map_pkg.sv's text with BINARY_BITS set to binary_bits."""
-    text = PACKAGE.read_text() if text is None else text
-    rtl_binary_bits(text)
-    return re.sub(r"(localparam\s+int\s+BINARY_BITS\s*=\s*)\d+(\s*;)", rf"\g<1>{binary_bits}\g<2>", text)
-
-
 def array_index(band, fine):
     """Array cells on at a band and fine code."""
     return BAND_CELLS * band + (fine >> BINARY_BITS)

@@ -253,16 +253,3 @@ def test_loop_case_matches_the_copy(build_root):
     # one short case of the bench end to end: the RTL and the copy agree on every edge
     results = logic_loop.run_loop(build_root / "loop", "selftest_pass")
     assert logic_loop.count_failures(results, ["selftest_pass"], log=lambda line: None) == 0
-
-
-# package at another cell count
-def test_trial_package_sets_only_the_binary_cell_count():
-    text = code_map.PACKAGE.read_text()
-    coarser = code_map.trial_package(6, text)
-    assert code_map.rtl_binary_bits(coarser) == 6
-    assert [line for line in coarser.splitlines() if line not in text.splitlines()] == [
-        "    localparam int BINARY_BITS = 6;"]
-    with pytest.raises(ValueError, match="0 times"):
-        code_map.trial_package(6, "package code_map_pkg; endpackage")
-
-
