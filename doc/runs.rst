@@ -134,6 +134,14 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 5227
      - SIGNOFF OPEN
      - spec 15 of 20, the five failing rows pending. The three faults caught (logic 116, detector slip −384.9 ps, clock fault 290.8 ps). pytest 624 passed and 1 xfailed in 8.8 minutes.
+   * - e2d7ad6
+     - 2026-12-22
+     - documents, and code_map.trial_package removed
+     - 8
+     - 14.3
+     - 4872
+     - SIGNOFF OPEN
+     - The same figures as 7a050dc, and the three faults caught. pytest 623 passed and 1 xfailed.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 

@@ -23,7 +23,7 @@ Array cell i conducts when i < 8·band + (fine >> 7). Cells 0 to 503 sit in band
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of commit 7a050dc on 2026-12-22, on the schematic, which took 16.0 minutes on 8 cores and 5227 CPU-seconds, the three faults' included, and ended SIGNOFF OPEN.
+The figures below come from the clean-clone sign-off run of commit 7a050dc on 2026-12-22, on the schematic, which took 16.0 minutes on 8 cores and 5227 CPU-seconds, the three faults' included, and ended SIGNOFF OPEN. A second clean-clone run, of e2d7ad6 (documents and a dead helper removed after 7a050dc), printed the same figures in 14.3 minutes and 4872 CPU-seconds.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
