@@ -33,7 +33,8 @@ def state_shares(errors, step):
 # limit cycle
 
 def test_frozen_integral_two_cycle_delay_limit_cycle():
-    parameters = linear_parameters(mirror_tau=0.0, decision_delay=2, freeze=True, release_offset=3 * PS)
+    parameters = linear_parameters(mirror_tau=0.0, decision_delay=2, line_delay=0.0, freeze=True,
+                                   release_offset=3 * PS)
     run = model.simulate(parameters, 10, 2000, presets=(19, 584, 21), noise=False)
     errors = run.trace["error"][-1000:]
     np.testing.assert_allclose(state_shares(errors, 10 * PS), [0.1, 0.2, 0.2, 0.2, 0.2, 0.1])
@@ -41,14 +42,52 @@ def test_frozen_integral_two_cycle_delay_limit_cycle():
     np.testing.assert_allclose(errors[10:], errors[:-10], atol=0.1 * PS)
 
 
-def test_one_cycle_path_with_integral_stays_near_forty_ps():
+def limit_cycle_ps(**changes):
     worst = 0.0
     for offset in (0.0, 0.25, 0.5, 0.75):
         for release in (0.0, 4 * PS):
-            parameters = linear_parameters(offset_lsb=offset, release_offset=release)
+            parameters = linear_parameters(offset_lsb=offset, release_offset=release, **changes)
             run = model.simulate(parameters, 10, 8000, presets=(19, 584, 21), noise=False)
             worst = max(worst, np.ptp(run.trace["error"][-2000:]) / PS)
-    assert 25.0 < worst <= 45.0
+    return worst
+
+
+def test_one_cycle_path_with_integral_stays_near_forty_ps():
+    assert 25.0 < limit_cycle_ps(line_delay=0.0) <= 45.0
+
+
+def test_falling_edge_lines_widen_the_limit_cycle_short_of_two_cycles():
+    one = limit_cycle_ps(line_delay=0.0)
+    half = limit_cycle_ps()
+    assert one + 2.0 < half <= 55.0
+
+
+def test_line_delay_holds_the_old_code_for_its_share_of_the_cycle():
+    parameters = linear_parameters(mirror_tau=0.0)
+    record = plant.plant_record(parameters, 10)
+    start = total_code(19, 584)
+    gain = 0.001 * 1e9 / 21
+    phases = []
+    for lag in (0.0, 0.5, 0.25):
+        record["line_delay"] = lag
+        dco = plant.new_dco()
+        dco.running = 1
+        dco.target = dco.mirror = start
+        plant.run_code(dco, start + 100.0, 1, 10e-9, 27.0, parameters.curve_current,
+                       parameters.curve_frequency, record, 0.0, 0.0)
+        phases.append(dco.phase)
+    assert phases[0] == pytest.approx((1e9 + 100.0 * gain) * 10e-9, abs=1e-6)
+    assert phases[1] == pytest.approx(1e9 * 10e-9 + 100.0 * gain * 5e-9, abs=1e-6)
+    assert phases[2] == pytest.approx(1e9 * 10e-9 + 100.0 * gain * 7.5e-9, abs=1e-6)
+
+
+def test_stopped_dco_takes_its_code_at_once():
+    parameters = linear_parameters(mirror_tau=0.0)
+    record = plant.plant_record(parameters, 10)
+    dco = plant.new_dco()
+    plant.run_code(dco, total_code(19, 584), 1, 10e-9, 27.0, parameters.curve_current,
+                   parameters.curve_frequency, record, 0.0, 0.0)
+    assert dco.running == 1 and dco.phase == pytest.approx(10.0, abs=1e-6)
 
 
 # dac

@@ -220,18 +220,20 @@ def detector_gain(errors, half_width=5 * PS):
     return 2.0 * share / (2.0 * half_width)
 
 
-def open_loop(frequency_hz, detector_per_s, step_s, ki_shift, period, mirror_tau, delay=1):
+def open_loop(frequency_hz, detector_per_s, step_s, ki_shift, period, mirror_tau, delay=1, line_delay=0.0):
     """Linearised open loop from phase error at the detector back to itself.
 
     A decision moves the phase by step_s a cycle through the proportional
-    path after `delay` cycles, the integral adds step_s / 2^ki_shift a
-    cycle one cycle later, and the mirror's pole spreads each step over
-    the following cycles.
+    path after `delay` cycles and line_delay of a cycle more, the integral
+    adds step_s / 2^ki_shift a cycle one cycle later, and the mirror's pole
+    spreads each step over the following cycles.
     """
     z = np.exp(2j * np.pi * np.asarray(frequency_hz) * period)
     inverse = 1.0 / z
     accumulate = 1.0 / (1.0 - inverse)
     filter_ = step_s * inverse ** delay * (1.0 + 2.0 ** -ki_shift * inverse * accumulate)
+    # a code that lands line_delay into the cycle moves that cycle's phase by the rest of it
+    filter_ = filter_ * ((1.0 - line_delay) + line_delay * inverse)
     if mirror_tau > 0:
         decay = math.exp(-period / mirror_tau)
         spill = mirror_tau / period * (1.0 - decay)
@@ -264,7 +266,7 @@ def bandwidth_mhz(parameters, ratio=10, cycles=20000):
     step = step_ps(parameters, int(final.band), int(final.integral) >> INTEGRAL_FRACTION, int(final.kp)) * PS
     frequency = np.logspace(3, math.log10(0.5 * parameters.reference_hz), 4000)
     loop_gain = open_loop(frequency, gain, step, parameters.ki_shift, parameters.reference_period,
-                          parameters.mirror_tau, parameters.decision_delay)
+                          parameters.mirror_tau, parameters.decision_delay, parameters.line_delay)
     return unity_gain_hz(loop_gain, frequency) / 1e6, {"detector_per_ps": gain * PS, "step_ps": step / PS}
 
 

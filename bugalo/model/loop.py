@@ -67,12 +67,9 @@ def run_cycles(state, config, plant_record, dco, temperature, reference, frequen
 
         # dac and dco up to edge k + 1
         current = plant.dac_current(new.band, new.fine, cumulative, binary_sum, band_offsets)
-        plant.set_code(dco, current, plant_record)
-        if new.dco_en:
-            dco.running = 1
         interval = plant_record.period + reference[k + 1] - reference[k]
-        plant.advance(dco, interval, temperature[k], curve_current, curve_frequency, plant_record,
-                      frequency_noise[k], jitter[k])
+        plant.run_code(dco, current, new.dco_en, interval, temperature[k], curve_current, curve_frequency,
+                       plant_record, frequency_noise[k], jitter[k])
         if old.div_rst == 1 and new.div_rst == 0:
             plant.release_divider(dco, plant_record.release_offset + release_shift)
         if old.loop_closed == 1 and new.band != old.band:
@@ -245,7 +242,9 @@ def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False)
     dco = plant.new_dco()
     target = plant.dac_current(start.band, start.fine, cumulative, binary_sum, band_offsets)
     last = plant.dac_current(start.band, start.fine_last, cumulative, binary_sum, band_offsets)
-    decay = math.exp(-parameters.reference_period / parameters.mirror_tau) if parameters.mirror_tau > 0 else 0.0
+    # fine took over from fine_last when the line registers clocked, line_delay into the cycle before
+    held = (1.0 - parameters.line_delay) * parameters.reference_period
+    decay = math.exp(-held / parameters.mirror_tau) if parameters.mirror_tau > 0 else 0.0
     dco.running = 1
     dco.target = target
     dco.mirror = target + (last - target) * decay
@@ -311,11 +310,9 @@ class Stepper:
         dec = plant.decide(error, parameters.detector_noise * detector, draw, self.record)
 
         current = plant.dac_current(band, fine, *self.tables)
-        plant.set_code(self.dco, current, self.record)
-        if dco_en:
-            self.dco.running = 1
-        plant.advance(self.dco, parameters.reference_period, self.temperature, parameters.curve_current,
-                      parameters.curve_frequency, self.record, 0.0, parameters.dco_jitter * walk)
+        plant.run_code(self.dco, current, dco_en, parameters.reference_period, self.temperature,
+                       parameters.curve_current, parameters.curve_frequency, self.record, 0.0,
+                       parameters.dco_jitter * walk)
         if self.divider_reset and not div_rst:
             plant.release_divider(self.dco, parameters.release_offset)
         self.divider_reset = bool(div_rst)

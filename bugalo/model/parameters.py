@@ -76,6 +76,8 @@ class Parameters:
     lock_window: int = 128
     ki_shift: int = 5
     decision_delay: int = 1
+    # the line registers clock on the falling edge, half a period after the pi filter
+    line_delay: float = 0.5
     kp_rescale: bool = True
     freeze: bool = False
 

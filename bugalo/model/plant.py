@@ -18,6 +18,7 @@ PLANT = np.dtype([
     ("high_cycles", np.int64),
     ("decision_delay", np.int64),
     ("hop_phase", np.float64),
+    ("line_delay", np.float64),
 ])
 
 DCO = np.dtype([
@@ -45,6 +46,7 @@ def plant_record(parameters, ratio):
     record["high_cycles"] = parameters.high_cycles(ratio)
     record["decision_delay"] = parameters.decision_delay
     record["hop_phase"] = parameters.hop_phase
+    record["line_delay"] = parameters.line_delay
     return record
 
 
@@ -130,6 +132,27 @@ def advance(dco, interval, temperature, curve_current, curve_frequency, plant, f
     dco.phase += (target_frequency * (interval * (1.0 + frequency_noise) + nbias_area)
                   + slope * mirror_area + target_frequency * jitter)
     dco.frequency = (target_frequency + slope * (dco.mirror - dco.target)) * (1.0 + dco.nbias_error)
+
+
+@njit
+def run_code(dco, current, enable, interval, temperature, curve_current, curve_frequency, plant, frequency_noise,
+             jitter):
+    """The DCO over one reference interval, the new code reaching the DAC line_delay of a period in.
+
+    The line registers clock on the falling reference edge, so the old
+    code holds for the first part of the interval. A stopped DCO takes
+    its code at once.
+    """
+    lag = plant.line_delay * plant.period if dco.running else 0.0
+    lag = min(lag, interval)
+    if lag > 0.0:
+        advance(dco, lag, temperature, curve_current, curve_frequency, plant, frequency_noise,
+                jitter * lag / interval)
+    set_code(dco, current, plant)
+    if enable:
+        dco.running = 1
+    advance(dco, interval - lag, temperature, curve_current, curve_frequency, plant, frequency_noise,
+            jitter * (interval - lag) / interval)
 
 
 @njit
