@@ -44,10 +44,13 @@ SIGNALS = {
     "hops_up": "hops_up",
     "hops_down": "hops_down",
 }
+# the lines after the falling edge carry the code registered on the rising
+# edge, and before it the code of the edge before
 DAC = "dac_code"
+HELD = "dac_held"
 RESULT = "selftest_result"
 RESULT_FLAGS = ("selftest_frequency_fail", "selftest_balance_fail", "selftest_lock_fail")
-EXTRA = (DAC, RESULT)
+EXTRA = (DAC, HELD, RESULT)
 
 CASES = (
     "cold_start_n8", "cold_start_n9", "cold_start_n10",
@@ -55,7 +58,7 @@ CASES = (
     "calibration_fail_threshold63", "calibration_fail_threshold0",
     "ratio_write_in_lock", "lock_window_write_in_lock",
     "loss_and_relock", "drift_hop", "selftest_pass", "selftest_fail",
-    "disable_during_band_search",
+    "disable_during_band_search", "line_latency",
 )
 
 # plant curves that no band can bring to N times the reference, and two
@@ -141,6 +144,12 @@ class Loop:
     drives the prescaler phases (ph) as an ideal Johnson counter. The
     copy sees the same decisions and readings, so every compared field
     must match edge by edge.
+
+    The plant is given the pi filter's registers rather than the DAC
+    lines, because it holds each new code for line_delay of the period
+    itself. The lines are compared with the copy's code after the
+    falling edge and with the copy's code of the edge before just after
+    the rising edge. force, when set, replaces the plant's decisions.
     """
 
     def __init__(self, dut, parameters):
@@ -157,6 +166,8 @@ class Loop:
         self.div_n = dut.div_n
         self.phases = [0.0]
         self.decision = 0
+        self.force = None
+        self.edge_times = []
         self.write_queue = []
         self.write_step = 0
         self.result_flags = [getattr(dut.u_ctrl, name) for name in RESULT_FLAGS]
@@ -219,17 +230,20 @@ class Loop:
             self.write_queue.pop(0)
             self.write_step = 0
 
+    def lines(self):
+        return dac_code(int(self.cells.value), int(self.fine_pins.value))
+
     async def edge(self):
-        from cocotb.triggers import ReadOnly, RisingEdge, Timer
+        from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+        from cocotb.utils import get_sim_time
         await RisingEdge(self.dut.ref_clk)
+        self.edge_times.append(get_sim_time("ps"))
         await ReadOnly()
 
         # rtl after this edge
         rtl = {name: int(handle.value) for name, handle in self.handles.items()}
-        rtl[DAC] = dac_code(int(self.cells.value), int(self.fine_pins.value))
+        rtl[HELD] = self.lines()
         rtl[RESULT] = sum(int(flag.value) << bit for bit, flag in enumerate(self.result_flags))
-        for name, value in rtl.items():
-            self.rtl[name].append(value)
         ratio = int(self.div_n.value) + 8
 
         # logic copy from the same decision and reading
@@ -237,6 +251,8 @@ class Loop:
         self.registers.clear_pulses()
         k = self.cycle
         reading = int(math.floor(self.phases[k - 2])) if k >= 2 else 0
+        old = self.state[0]
+        self.copy[HELD].append(code_map.BAND_CODE * int(old["band"]) + int(old["fine"]))
         logic.clock(self.state, self.config, self.decision, reading, request)
         new = self.state[1]
         for name in SIGNALS:
@@ -257,11 +273,11 @@ class Loop:
         before = int(math.floor(self.phases[-1]))
         after = int(math.floor(phase))
         self.phases.append(phase)
-        self.decision = decision
+        self.decision = decision if self.force is None else self.force
 
         # inputs for the next edge, each ph[0] edge on its own
         await Timer(1, "ns")
-        self.dut.dec.value = decision
+        self.dut.dec.value = self.decision
         self._drive_write()
         for count in range(before + 1, after):
             if count % 8 == 1:
@@ -269,6 +285,13 @@ class Loop:
                 await Timer(100, "ps")
         if after != before:
             self.dut.ph.value = johnson(after)
+
+        # lines after the falling edge
+        await FallingEdge(self.dut.ref_clk)
+        await ReadOnly()
+        rtl[DAC] = self.lines()
+        for name, value in rtl.items():
+            self.rtl[name].append(value)
         return rtl
 
     async def run(self, cycles, until=None):
@@ -498,6 +521,53 @@ async def disable_during_band_search(dut):
     return bench
 
 
+async def watch_lines(bench, changes):
+    """(time in ps, code) at every change of the DAC lines."""
+    from cocotb.triggers import First, ReadOnly, ValueChange
+    from cocotb.utils import get_sim_time
+    while True:
+        await First(ValueChange(bench.cells), ValueChange(bench.fine_pins))
+        await ReadOnly()
+        changes.append((get_sim_time("ps"), bench.lines()))
+
+
+async def line_latency(dut):
+    import cocotb
+    bench, locked = await preset_lock(dut, 10)
+    bench.check("preset_start_locks", locked is not None)
+    await bench.run(100)
+
+    # ups on every edge but one
+    changes = []
+    watcher = cocotb.start_soon(watch_lines(bench, changes))
+    bench.force = 1
+    await bench.run(6)
+    bench.force = 0
+    flip = bench.cycle
+    await bench.edge()
+    bench.force = 1
+    await bench.run(6)
+    bench.force = None
+    watcher.cancel()
+
+    # the flip taken at the detector's edge registers a rising edge later and
+    # reaches the lines on the falling edge after that
+    period = round(bench.parameters.reference_period * 1e12)
+    detected = bench.edge_times[flip]
+    registered = flip + 1
+    kp = bench.rtl["kp"][registered]
+    fine = bench.rtl["fine"]
+    bench.marks.update({"flip": flip, "detected_ps": detected, "kp": kp})
+    bench.check("registered_step", fine[registered] - fine[registered - 1] in (-2 * kp, -2 * kp + 1))
+    arrival = [time for time, code in changes if time > detected and code == bench.copy[DAC][registered]]
+    bench.marks["arrival_ps"] = arrival[0] if arrival else None
+    bench.check("step_on_lines_one_and_a_half_cycles_after_detection",
+                bool(arrival) and arrival[0] - detected == 3 * period // 2)
+    falling = {time + period // 2 for time in bench.edge_times}
+    bench.check("lines_move_on_falling_edges_only", bool(changes) and all(time in falling for time, _ in changes))
+    return bench
+
+
 async def run_case(dut, case):
     if case.startswith("cold_start_n"):
         bench = await cold_start(dut, int(case[len("cold_start_n"):]))
@@ -526,6 +596,7 @@ CASE_FUNCTIONS = {
     "loss_and_relock": loss_and_relock,
     "drift_hop": drift_hop,
     "disable_during_band_search": disable_during_band_search,
+    "line_latency": line_latency,
 }
 
 

@@ -171,6 +171,8 @@ module bugalo_cosim
         ctrl.u_pi_filter.fine_code  = FINE_WIDTH'(preset_fine);
         ctrl.u_pi_filter.cells      = array[DAC_CELLS-1:0];
         ctrl.u_pi_filter.fine_cells = {array[ARRAY_CELLS-1:DAC_CELLS], BINARY_BITS'(preset_fine)};
+        ctrl.cells                  = array[DAC_CELLS-1:0];
+        ctrl.fine                   = {array[ARRAY_CELLS-1:DAC_CELLS], BINARY_BITS'(preset_fine)};
 
         ctrl.u_drift_tracker.band_code = BAND_BITS'(preset_band);
         ctrl.u_drift_tracker.hops_up   = '0;
@@ -330,8 +332,9 @@ module bugalo_cosim
     end
 
     // loop registers for the model's start
-    // printed on the edge of the given reference cycle, so they are the values
-    // the logic holds going into it; fine_last is the code of the cycle before
+    // printed on the rising edge of the given reference cycle, so they are the
+    // values the logic holds going into it. The dac lines took fine on the
+    // falling edge before and held fine_last until then.
     logic [FINE_WIDTH-1:0] fine_last;
 
     task automatic snapshot(string name);

@@ -96,6 +96,8 @@ module bugalo_ctrl
     logic                      kp_load;
     logic [FINE_WIDTH-1:0]     integral_code;
     logic [KP_WIDTH-1:0]       kp_scaled;
+    logic [DAC_CELLS-1:0]      cells_next;
+    logic [FINE_LINES-1:0]     fine_next;
 
     assign integral_code = integral[INTEGRAL_WIDTH-1:INTEGRAL_FRACTION];
     assign div_n         = 2'(ratio - 4'd8);
@@ -290,11 +292,25 @@ module bugalo_ctrl
         .hop_down    (hop_down),
         .band_next   (band_next),
         .fine_code   (fine_code),
-        .cells       (cells),
-        .fine_cells  (fine),
+        .cells       (cells_next),
+        .fine_cells  (fine_next),
         .integral    (integral),
         .kp          (kp)
     );
+
+    // dac lines
+    // the lines take the pi filter's registers on the falling edge, half a
+    // reference period later, because that much more delay in the
+    // proportional path keeps the loop bandwidth under 10 MHz
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cells <= DAC_CELLS'((1 << BAND_CELLS) - 1);
+            fine  <= '0;
+        end else begin
+            cells <= cells_next;
+            fine  <= fine_next;
+        end
+    end
 
     drift_tracker u_drift_tracker (
         .clk           (ref_clk),

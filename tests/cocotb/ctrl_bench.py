@@ -1,5 +1,6 @@
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from bugalo import code_map
 from bugalo.code_map import (BAND_CODE, BINARY_BITS, CELL_CODE, FINE_TOP, GAIN_HIGH_CODE, GAIN_LOW_CODE,
@@ -202,6 +203,8 @@ async def pi_latency(dut):
     pattern = [1] * 20 + [0] * 30 + [1, 0] * 20 + [1, 1, 0] * 20 + [0, 0, 1] * 20
     for index, decision in enumerate(pattern):
         await FallingEdge(dut.ref_clk)
+        await Timer(1, "ns")
+        assert code_from_pins(dut) == BAND_CODE * 19 + fine, f"lines after the falling edge at decision {index}"
         dut.dec.value = decision
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
@@ -210,7 +213,9 @@ async def pi_latency(dut):
         integral = clamp(integral + (ki_step if decision else -ki_step), 0, code_map.INTEGRAL_TOP)
         assert int(dut.u_ctrl.fine_code.value) == expected_fine, f"fine at decision {index}"
         assert int(dut.u_ctrl.integral.value) == integral, f"integral at decision {index}"
-        assert code_from_pins(dut) == BAND_CODE * 19 + expected_fine
+
+        # the lines keep the last code until the falling edge
+        assert code_from_pins(dut) == BAND_CODE * 19 + fine, f"lines moved on the rising edge at decision {index}"
         fine = expected_fine
 
     # a flip moves the code by 2 kp at k+1 and the integral shows at k+2
@@ -609,25 +614,31 @@ async def settle_before_count(dut):
     await apb_write(dut, ADDR_CONTROL, 1)
     settle = int(dut.u_ctrl.SETTLE_CYCLES.value)
     search_settle = int(dut.u_ctrl.SEARCH_SETTLE_CYCLES.value)
+    period = 10.0
     last_change = None
     previous = None
     gaps = []
-    for cycle in range(4000):
-        await RisingEdge(dut.ref_clk)
+    for _ in range(4000):
+        await FallingEdge(dut.ref_clk)
         await ReadOnly()
         code = (int(dut.cells.value), int(dut.fine.value))
         if code != previous:
-            last_change = cycle
+            last_change = get_sim_time("ns")
             previous = code
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
         # the counter takes its start reading on the next edge
         if int(dut.u_ctrl.u_counter.start.value):
-            gaps.append(cycle + 1 - last_change)
+            gaps.append((get_sim_time("ns") + period - last_change) / period)
         if int(dut.u_ctrl.u_calibration.finished.value):
             break
-    dut._log.info("counter windows start %s cycles after the last code change", gaps)
-    # six band-search windows, the two gain windows and the preset's own
+    dut._log.info("counter windows start %s cycles after the lines last moved", gaps)
+
+    # six band-search windows, the two gain windows and the preset's own. The
+    # settle counts start at the code registers, and the lines follow on the
+    # falling edge, so the lines settle half a cycle less.
     assert len(gaps) == 9
-    assert min(gaps[:6]) >= search_settle and min(gaps[6:]) >= settle
+    assert min(gaps[:6]) >= search_settle - 0.5 and min(gaps[6:]) >= settle - 0.5
 
 
 async def selftest_run(dut, decisions):
@@ -812,5 +823,7 @@ async def kp_preset_past_six_bits(dut):
     dut.dec.value = 1
     history = await codes_until_release(dut)
     assert [code for _, code in history[-3:]] == [600, 600, 600 + kp]
+    await FallingEdge(dut.ref_clk)
+    await ReadOnly()
     assert code_from_pins(dut) == BAND_CODE * 19 + 600 + kp
     assert await apb_read(dut, ADDR_KP) == kp

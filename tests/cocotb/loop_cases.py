@@ -71,3 +71,8 @@ async def selftest_fail(dut):
 @cocotb.test()
 async def disable_during_band_search(dut):
     await run_case(dut, "disable_during_band_search")
+
+
+@cocotb.test()
+async def line_latency(dut):
+    await run_case(dut, "line_latency")
