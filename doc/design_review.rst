@@ -18,7 +18,7 @@ Findings on the plan
    * - 1
      - With a two-cycle decision path and a running integral, the integer fine code cannot hold N times fref exactly. The limit cycle settles into half-periods of 5 and 6 cycles and spans 59 to 62 ps, over the 60 ps TIE limit.
      - Breaks tie_limit_cycle at every corner
-     - The proportional path takes one cycle. Integral plus kp and integral minus kp are precomputed, dec picks one at edge k+1, and the integral follows at k+2.
+     - The proportional path takes one cycle. Integral plus kp and integral minus kp are precomputed, dec picks one at edge k+1, and the integral follows at k+2. Row 52 later added half a cycle: the DAC lines take the code on the falling edge after k+1.
      - loop.tie_pp_ps from the loop bench's settling run at every corner in the sign-off run (figures in the README's results table). tests/test_model.py test_one_cycle_path_with_integral_stays_near_forty_ps runs the model with the integral active. The model sweep over start phase, sub-LSB offset, kp and ki_shift is not built.
    * - 2
      - A settling band of 35 ps sat a few ps outside the limit cycle, so one 200 ps step settled in 13 to 93 cycles depending on the limit-cycle phase. A 20 % comparison then passes or fails by chance.
@@ -289,7 +289,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - The integral-to-cells path (-0.72 ns at ss) is the proportional path, and a register after its adder or decoder moves the step to edge k+2, which row 1 rejected.
      - A timing fix breaks tie_limit_cycle
      - The lines for integral + kp and integral - kp are decoded a cycle ahead, so dec only selects between two decoded vectors at the line registers.
-     - Not fixed yet. Planned: a latency case in the logic bench with the step at edge k+1, and loop.tie_pp_ps.
+     - The logic bench's line_latency case (bugalo/logic_loop.py) flips one decision and checks the step on the lines 1.5 cycles after the detector's edge, and that the lines move on falling edges only. loop.tie_pp_ps in the loop bench.
    * - 47
      - A gate at half of five steps beyond the drift leaves a correct loop 0.6 to 6 ps of margin, and at ff the transistor run started 54 ps from the decision point, so a decision could flip inside its five cycles. The benches as they stood added up to over 15,000 CPU-seconds.
      - A correct loop fails the gate, and the budget cannot be met by grouping alone

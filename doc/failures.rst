@@ -177,6 +177,9 @@ d_cosim outputs are zero at the operating point
 Preset start locks later with the counter check
    With lock qualified by a counter window, the behavioural preset start locked at 5.12 µs. Cause: the prescaler started at release, so the first window's count was wrong and lock needed a third window. Fix: the prescaler starts with the ring and runs in lock.
 
+Loop bandwidth at its limit
+   The model of the one-cycle path, with default noise and the measured 1.2 ns mirror pole, gave a bandwidth of 9.4 to 10.4 MHz against a limit under 10 MHz (scratch run on 1fa836f). Cause: the inner limit-cycle states sit near ±5 ps, so 2·pdf(0) is high. Fix: the DAC lines register on the falling reference edge, half a cycle later, which gave 7.0 to 8.0 MHz at a noiseless TIE of about 49 ps.
+
 Bench measurements
 ------------------
 

@@ -1,6 +1,6 @@
 # bugalo
 
-bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 128-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by seven binary cells. Its schematic spans at most 0.7 GHz at the lowest code and at least 1.4 GHz at the highest usable code at every corner and crossing, so that a drawn ring that loses a quarter of its speed still reaches 1.0 GHz cold on a slow die. At start-up a frequency counter finds the band, measures the DCO gain, presets the fine code and counts the DCO once more at the preset to correct it, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral with a one-cycle proportional path.
+bugalo is a bang-bang digital PLL for SKY130 that makes the 0.8, 0.9 or 1.0 GHz forwarded clock of a die-to-die chiplet link from a 100 MHz reference. It runs from 1.8 V ±5 % between −40 and 105 °C. A three-stage current-starved ring is tuned by one thermometer array of 128-LSB current-steering cells, addressed by the total code of a coarse band and a fine code, and by seven binary cells. Its schematic spans at most 0.7 GHz at the lowest code and at least 1.4 GHz at the highest usable code at every corner and crossing, so that a drawn ring that loses a quarter of its speed still reaches 1.0 GHz cold on a slow die. At start-up a frequency counter finds the band, measures the DCO gain, presets the fine code and counts the DCO once more at the preset to correct it, so that the proportional step is 0.1 % of the output frequency at every rate and corner. The detector is a sense-amplifier flop with a retiming flop, and the filter is proportional-integral, its proportional step reaching the DAC lines on the falling reference edge, 1.5 reference cycles after the detector's edge.
 
 ```
  ref_clk ──┬───────────────────────────────────────────┐

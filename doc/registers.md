@@ -20,7 +20,7 @@ Codes, widths and limits on this page are those of seven binary cells under each
 | 0x09 | band | r | [5:0] | 0 | Band code. |
 | 0x0a | integral | r | [15:0] | 0x8000 | Integral code with 5 fractional bits. |
 | 0x0b | kp | r | [7:0] | 0 | Active proportional step in fine LSBs. |
-| 0x0c | fine | r | [10:0] | 1024 | Fine code on the DACs. |
+| 0x0c | fine | r | [10:0] | 1024 | Fine code registered by the pi filter, which the DAC lines take half a cycle later. |
 | 0x0d | hops | r | [7:0] up, [15:8] down | 0 | Band hops of the drift tracker since the loop was seeded, saturating at 255. |
 | 0x0e | selftest_count | r | [15:0] | 0 | DCO cycles in the last self-test window. |
 | 0x0f | cal_count_low | r | [15:0] | 0 | Calibration count c1 at fine code 512 (512-cycle window). |
@@ -45,6 +45,10 @@ Codes, widths and limits on this page are those of seven binary cells under each
 
 A disable, a write of N or a start from presets clears cal_done, cal_fail and the self-test flags, so no flag outlives its run. The fail output is high while cal_fail is set or while the last self-test has failed.
 
+## DAC lines
+
+The pi filter registers its codes on the rising edge of ref_clk, and the DAC lines (cells and fine) take them from a register bank on the following falling edge. dec settles from the detector's decision at one reference edge and is registered on the next rising edge, so a decision reaches the lines 1.5 reference cycles after the detector's edge. The extra half cycle keeps the loop bandwidth under 10 MHz. Calibration codes, presets and band hops reach the lines the same way, and the lines reset to the registers' reset code (band 0, fine 1024).
+
 ## Lock and self-test
 
 The lock detector counts the up decisions of each lock_window and, over the same window, the DCO cycles read from the frequency counter. A window qualifies when the imbalance between up and down decisions is at most a quarter of the window and the DCO count is within 0.3 % of N × lock_window, or within one count, which is the counter's resolution. Lock is declared after two qualifying windows in a row. Loss of lock follows a window whose imbalance exceeds three quarters of the window or whose count leaves that range, and a drift tracker that runs out of bands. The prescaler therefore runs whenever the loop is closed.
@@ -55,7 +59,7 @@ A self-test runs one 1024-cycle counter window in lock and then sets its flags. 
 
 Calibration searches the band over six 128-cycle windows at fine code 1024, counts two 512-cycle windows at fine codes 512 and 1536 (cal_count_low and cal_count_high), and divides them into kp and a preset fine code. A preset outside 512 to 1535 moves the band by one and the code by 1024. A third 512-cycle window then counts the DCO at the preset, and the preset moves by that count's distance from N × 512 along the slope of the first two, because the chord through codes 512 and 1536 misses the curve when the preset lies outside them.
 
-Calibration fails when the measured gain gives kp outside 8 to 255, when the target lies outside band 0 or 63, or when the preset at band 0 is below 384 + kp or at band 63 is above 1664 − kp, because the drift tracker would then report the loop out of band. A band-search window starts 8 reference cycles after the last DAC code change (the SEARCH_SETTLE_CYCLES parameter of bugalo_ctrl) and a gain or preset window 64 cycles after it (SETTLE_CYCLES), because nbias settles with a time constant of about 150 ns after a code step.
+Calibration fails when the measured gain gives kp outside 8 to 255, when the target lies outside band 0 or 63, or when the preset at band 0 is below 384 + kp or at band 63 is above 1664 − kp, because the drift tracker would then report the loop out of band. A band-search window starts 8 reference cycles after the last code change in the pi filter's registers (the SEARCH_SETTLE_CYCLES parameter of bugalo_ctrl) and a gain or preset window 64 cycles after it (SETTLE_CYCLES), because nbias settles with a time constant of about 150 ns after a code step. The lines move half a cycle after the registers, so the DAC settles for 7.5 and 63.5 cycles.
 
 At every band hop kp is rescaled to round(kp0 × T / T0), where T is the total code 4096 + 1024 × band + integral code after the hop, and kp0 and T0 are the kp and total code that the loop was seeded with. The result is held to 1 to 255.
 
