@@ -660,19 +660,24 @@ def count_failures(folder, cases=CASES, log=print):
     return total
 
 
-def run_loop(folder, testcase=None, timeout=1800):
-    """Every case (or one) in one Icarus run; the results land in folder/results."""
+def run_loop(folder, testcase=None, timeout=1800, replace=None):
+    """Every case (or one) in one Icarus run; the results land in folder/results.
+
+    replace maps an RTL file's stem to a file that stands in for it.
+    """
     folder = Path(folder)
     results = folder / "results"
     results.mkdir(parents=True, exist_ok=True)
     for stale in results.glob("*.json"):
         stale.unlink()
-    script = ("import sys; from pathlib import Path; from bugalo.logic_bench import run_bench; "
-              "run_bench(Path(sys.argv[1]), 'tb_loop', 'loop_cases', sys.argv[2] or None)")
+    script = ("import json, sys; from pathlib import Path; from bugalo.logic_bench import run_bench; "
+              "run_bench(Path(sys.argv[1]), 'tb_loop', 'loop_cases', sys.argv[2] or None, "
+              "{stem: Path(path) for stem, path in json.loads(sys.argv[3]).items()})")
     # the simulator's python must import this tree's bench, not an installed one
     path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     environment = dict(os.environ, **{RESULTS: str(results), "PYTHONPATH": path})
-    completed = subprocess.run([sys.executable, "-c", script, str(folder / "build"), testcase or ""], cwd=ROOT,
-                               env=environment, capture_output=True, text=True, timeout=timeout)
+    stand_ins = json.dumps({stem: str(file) for stem, file in (replace or {}).items()})
+    completed = subprocess.run([sys.executable, "-c", script, str(folder / "build"), testcase or "", stand_ins],
+                               cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)
     (folder / "loop.log").write_text(completed.stdout + completed.stderr)
     return results

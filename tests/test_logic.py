@@ -249,7 +249,22 @@ def test_copy_refuses_a_selftest_outside_lock():
     assert run.logic["selftest_pass"] == 1 and run.trace["selftest_done"].sum() == 1
 
 
-def test_loop_case_matches_the_copy(build_root):
-    # one short case of the bench end to end: the RTL and the copy agree on every edge
-    results = logic_loop.run_loop(build_root / "loop", "selftest_pass")
-    assert logic_loop.count_failures(results, ["selftest_pass"], log=lambda line: None) == 0
+@pytest.mark.parametrize("case", ["selftest_pass", "line_latency"])
+def test_loop_case_matches_the_copy(build_root, case):
+    # short cases of the bench end to end: the RTL and the copy agree on every edge
+    results = logic_loop.run_loop(build_root / "loop" / case, case)
+    assert logic_loop.count_failures(results, [case], log=lambda line: None) == 0
+
+
+def test_latency_case_fails_lines_on_the_rising_edge(tmp_path):
+    text = (BENCH.parents[1] / "rtl" / "bugalo_ctrl.sv").read_text()
+    bank = "always_ff @(negedge ref_clk or negedge reset_n)"
+    assert text.count(bank) == 1
+    rising = tmp_path / "bugalo_ctrl.sv"
+    rising.write_text(text.replace(bank, bank.replace("negedge ref_clk", "posedge ref_clk")))
+    results = logic_loop.run_loop(tmp_path / "loop", "line_latency", replace={"bugalo_ctrl": rising})
+    failed = logic_loop.case_failures(logic_loop.load_result(results, "line_latency"))
+    assert "end condition step_on_lines_one_and_a_half_cycles_after_detection" in failed
+    assert "end condition lines_move_on_falling_edges_only" in failed
+    assert any(item.startswith("dac_code differs") for item in failed)
+    assert not any(item.startswith("dac_held differs") for item in failed)
