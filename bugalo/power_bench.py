@@ -739,7 +739,10 @@ def quiet_flops(text, netlist):
         clock = "CLK_N" if "CLK_N" in pins else "CLK"
         if (name, "Q") not in initial:
             raise ValueError(f"the dump has no pins of flop {name}")
-        if {pin for instance, pin in moved if instance == name} == {clock} and initial[(name, "Q")] in "01":
+        # the kit's cell models dump internal nets too, and a falling-edge
+        # flop's inverted clock moves with its clock, so only ports count
+        ports = {pin for instance, pin in moved if instance == name and pin in pins}
+        if ports == {clock} and initial[(name, "Q")] in "01":
             quiet[name] = (int(initial[(name, "Q")]), netlist.net(pins[clock]))
     return quiet
 

@@ -532,6 +532,18 @@ def test_quiet_flops_finds_clock_only_flops():
         quiet_flops(PINS_VCD.replace("module _10_", "module _11_"), netlist)
 
 
+def test_quiet_flops_skip_the_cell_models_internal_nets():
+    # a falling-edge flop's model dumps its inverted clock, which moves with CLK_N
+    netlist = read_netlist(NETLIST.replace("dfrtp_1 _10_ (\n    .CLK(", "dfrtn_1 _10_ (\n    .CLK_N("))
+    falling = (PINS_VCD.replace("1 ! CLK $end", "1 ! CLK_N $end\n$var wire 1 % intclk $end")
+               .replace("1$\n$end", "1$\n1%\n$end").replace("#1000\n1!", "#1000\n1!\n0%")
+               .replace("#6000\n0!", "#6000\n0!\n1%"))
+    assert falling.count("%") == 4
+    assert quiet_flops(falling, netlist) == {"_10_": (1, "ref_clk")}
+    assert quiet_flops(falling.replace("#6000\n0!", "#6000\n0!\n0#"), netlist) == {}
+    assert quiet_flops(falling.replace("1 ! CLK_N $end", "1 & CLK_N $end"), netlist) == {}
+
+
 def test_instance_power():
     text = """       Internal      Switching        Leakage          Total
           Power          Power          Power          Power (Watts)
