@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import analog, code_map, dco_bench, logic_bench, measure, model_bench, model_benches, spice
-from .model import figures as model_figures
+from .model import figures as model_figures, plant
 from .model.loop import LoopState, simulate_from
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,6 +33,8 @@ CORRECTION_CYCLES = 5
 TRANSISTOR_START = 2
 START_STEPS = 8
 MARGIN_STEPS = 1.5
+# the model's correction from the transistor run's registers
+MODEL_STEPS = 2
 RATIOS = (8, 9, 10)
 REACH_CYCLES = 4
 
@@ -67,6 +69,13 @@ DIVIDER_PATH = GATE_DELAY + 10e-12
 
 # the settling run has no ring, so its quiet stretches may take longer steps
 SETTLING_STEP = "50p"
+
+# the settling run's oscillator is started at the phase that puts fb's first
+# edge on the transistor run's, read from a first run of the settling deck up
+# to that edge with the oscillator free from time zero
+START_CYCLES = 3
+START_PERIODS = 4
+FIRST_EDGE_LIMIT = 20e-12
 
 # a code step leaves an nbias tail of about 150 ns, which a staircase reads
 # as 0.02 to 0.04 % near the target, so each near code is a deck of its own
@@ -419,7 +428,7 @@ def oscillator_table(table):
     return " ".join(f"{code:.4f}" for code in codes), " ".join(f"{value:.6e}" for value in frequencies)
 
 
-def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted):
+def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted, init_phase=0.0):
     """The loop with the transistor detector and the logic, and a behavioural oscillator, divider and prescaler.
 
     The oscillator follows the frequency against total code measured at this
@@ -474,7 +483,8 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
         "rpole total_tail total_pole 1k",
         f"cpole total_pole 0 {mirror_tau / 1e3:.4e}",
         "aoscillator total_pole oscillator dco",
-        f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0 {BRIDGE}",
+        f".model dco d_osc cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 "
+        f"init_phase={init_phase:.4f} {BRIDGE}",
         "aring [oscillator dco_en_d bias_en_d] ck_d gate",
 
         # divider released by div_rst through a latch open while ck is low, so
@@ -519,6 +529,24 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def start_phase(delay, period):
+    """d_osc's init_phase in degrees that moves its edges later by delay, taken modulo its period."""
+    if not (period > 0 and np.isfinite(delay)):
+        raise ValueError(f"no start phase for a delay of {delay} s at a period of {period} s")
+    phase = -360.0 * ((delay / period) % 1.0)
+    return phase + 360.0 if phase < -180.0 else phase
+
+
+def start_edges(data, supply, release_time, periods=START_PERIODS):
+    """fb's first edge after release from the reference grid, and ck's mean period over the periods before release."""
+    ref_edges, fb_edges, out_edges, _, _ = phase_trace(data, supply)
+    before = out_edges[out_edges < release_time]
+    if before.size < periods + 1:
+        raise ValueError(f"the settling run's ck has {before.size} edges before release, not {periods + 1}")
+    return {"first_edge": measure.first_edge_offset(ref_edges, fb_edges, release_time) + PHASE_STEP,
+            "period": float((before[-1] - before[-1 - periods]) / periods)}
 
 
 def near_window(frequency_ghz, cycles=NEAR_CYCLES):
@@ -846,8 +874,8 @@ def model_settling(text, parameters, reference_times, error, plus, minus, plus_c
     return figures
 
 
-def transistor_model_error(text, parameters, reference_times, error, cycle, run_lock, ratio=RATIO):
-    """Largest difference in s between the model run from the transistor run's registers and that run."""
+def model_from_registers(text, parameters, reference_times, error, cycle, run_lock, ratio=RATIO):
+    """Model and run phase errors from the transistor run's registers at cycle, and the model's code shift."""
     registers, ki_shift = read_snapshots(text, cycle, cycle + 1)
     found = [index for index, time in enumerate(reference_times) if edge_index(time) == cycle]
     if not found:
@@ -860,7 +888,58 @@ def transistor_model_error(text, parameters, reference_times, error, cycle, run_
         raise ValueError(f"the transistor run's phase errors skip reference cycles: {cycles}")
     start = model_figures.at_model_lock(parameters, loop_state(registers["plus"], error[first]), ratio, run_lock)
     run = simulate_from(parameters.with_(ki_shift=ki_shift), ratio, error.size - first, start)
-    return float(np.max(np.abs(run.trace["error"] - error[first:])))
+    return run.trace["error"], np.asarray(error[first:], dtype=float), start.fine - registers["plus"]["fine"]
+
+
+def model_frequency(parameters, band, fine):
+    """The model's DCO frequency in Hz at a code, its mirror settled."""
+    cumulative, binary_sum, band_offsets = plant.dac_tables(parameters)
+    current = plant.dac_current(band, fine, cumulative, binary_sum, band_offsets)
+    return float(plant.curve_at(current, parameters.temperature, parameters.curve_current,
+                                parameters.curve_frequency)[0])
+
+
+def open_loop_line(error, frequency_hz, ratio, period=REFERENCE_PERIOD):
+    """Phase error at each edge of a loop that holds its preset frequency from the first edge on."""
+    return error[0] + np.arange(error.size) * (ratio / frequency_hz - period)
+
+
+def model_gate(model_error, run_error, model_hz, run_hz, flip, step, ratio, period=REFERENCE_PERIOD):
+    """How far the model's correction stands from the transistor run's, and why the run fails, if it does.
+
+    Each trace is taken less its own open-loop line from its own preset
+    frequency, so a table that differs from the deck by the 0.02 % they may
+    differ leaves no drift in the figure. The edges compared end at the
+    transistor run's first decision flip, whose error its earlier decisions
+    still set.
+    """
+    model_error = np.asarray(model_error, dtype=float)
+    run_error = np.asarray(run_error, dtype=float)
+    if model_error.ndim != 1 or model_error.shape != run_error.shape:
+        raise ValueError(f"the model's trace {model_error.shape} and the run's {run_error.shape} do not pair up")
+    if run_error.size < 2:
+        raise ValueError(f"the transistor run has {run_error.size} phase errors to compare, not two or more")
+    if not (np.all(np.isfinite(model_error)) and np.all(np.isfinite(run_error))):
+        raise ValueError("a compared phase error is not finite")
+    if not (model_hz > 0 and run_hz > 0 and step > 0):
+        raise ValueError(f"preset frequencies {model_hz} and {run_hz} Hz and a step of {step} s must be positive")
+
+    # edges up to and including the first one past the flip point
+    side = np.sign(run_error - flip)
+    if side[0] == 0:
+        raise ValueError("the transistor run starts on the detector's flip point")
+    flipped = np.flatnonzero(side != side[0])
+    edges = int(flipped[0]) + 1 if flipped.size else run_error.size
+
+    model_correction = model_error[:edges] - open_loop_line(model_error[:edges], model_hz, ratio, period)
+    run_correction = run_error[:edges] - open_loop_line(run_error[:edges], run_hz, ratio, period)
+    gap = float(np.max(np.abs(model_correction - run_correction)))
+    failures = []
+    if gap > MODEL_STEPS * step:
+        failures.append(f"the model's correction from the run's registers stands {gap * 1e12:.1f} ps from the "
+                        f"run's over {edges} edges, more than {MODEL_STEPS} steps of {step * 1e12:.2f} ps")
+    return {"transistor_model_error_ps": gap * 1e12, "transistor_model_edges": edges,
+            "transistor_model_phase_ps": float(np.max(np.abs(model_error - run_error))) * 1e12}, failures
 
 
 def settle_figures(settling, model):
@@ -941,7 +1020,8 @@ def main():
             fixed = {}
         report({name: value for name, value in fixed.items() if name != "fixed_code_tie_ps"})
 
-        # settling run, behavioural oscillator and dividers fitted to the block benches
+        # settling run, behavioural oscillator and dividers fitted to the block benches, first
+        # up to fb's first edge with the oscillator free from time zero
         parameters, tail = blocks_run.result()
         fitted = settling_fit(tail, ratio, folder / "blocks")
         report({f"settling_{name}": value for name, value in fitted.items()})
@@ -950,11 +1030,27 @@ def main():
         steps = [(release_time + 1e-9, PHASE_STEP), (plus_time, REFERENCE_STEP), (minus_time, -REFERENCE_STEP)]
         plus_cycle = presets["release_cycle"] + LOCK_CYCLES
         minus_cycle = plus_cycle + STEP_CYCLES
-        deck = settling_deck(presets, table, mirror_tau, supply, steps,
-                             minus_time + STEP_CYCLES * REFERENCE_PERIOD, ratio, fitted)
-        _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling",
-                                    name="settling")
+        spice.run(settling_deck(presets, table, mirror_tau, supply, steps,
+                                release_time + START_CYCLES * REFERENCE_PERIOD, ratio, fitted),
+                  folder / "settling_start", name="settling")
+        free = start_edges(measure.read_wrdata(folder / "settling_start" / "settling.dat", SAVED), supply,
+                           release_time)
         _, transistor_log = transistor_run.result()
+
+    transistor, transistor_times, transistor_error = evaluate_transistor(
+        folder / "transistor" / "transistor.dat", supply, release_time, ratio)
+    counts = transistor.pop("fb_counts")
+    window = deck_window(preset["record"], transistor.pop("preset_window"), step_time)
+    report({f"deck_{name}": value for name, value in window.items()})
+    transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / window["frequency_ghz"] - 1) * 100
+    report(transistor)
+
+    # the settling run with its oscillator moved so that fb's first edge falls on the transistor run's
+    phase = start_phase(transistor["first_edge_ps"] * 1e-12 - free["first_edge"], free["period"])
+    report({"settling_free_first_edge_ps": free["first_edge"] * 1e12, "settling_start_phase_deg": phase})
+    deck = settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD,
+                         ratio, fitted, init_phase=phase)
+    _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling", name="settling")
 
     settling, reference_times, error = evaluate_settling(folder / "settling" / "settling.dat", supply,
                                                          plus_time, minus_time, release_time)
@@ -964,6 +1060,11 @@ def main():
          "corner": analog.corner_name(), "run": "settling"}))
     settling_tie = settling.pop("settling_tie_pp_ps", None)
     report(settling)
+    gap = settling["settling_first_edge_ps"] - transistor["first_edge_ps"]
+    report({"first_edge_gap_ps": gap})
+    if abs(gap) > FIRST_EDGE_LIMIT * 1e12:
+        failures.append(f"settling run: fb's first edge lands {gap:+.1f} ps from the transistor run's, "
+                        f"outside {FIRST_EDGE_LIMIT * 1e12:.0f} ps")
 
     # the limit cycle's TIE and the one that the fixed code's patterns add
     tie = {"settling_tie_pp_ps": settling_tie, "fixed_code_tie_ps": fixed.get("fixed_code_tie_ps")}
@@ -971,28 +1072,27 @@ def main():
         tie["tie_pp_ps"] = sum(tie.values())
     report({name: value for name, value in tie.items() if value is not None})
 
-    transistor, transistor_times, transistor_error = evaluate_transistor(
-        folder / "transistor" / "transistor.dat", supply, release_time, ratio)
-    counts = transistor.pop("fb_counts")
-    deck = deck_window(preset["record"], transistor.pop("preset_window"), step_time)
-    report({f"deck_{name}": value for name, value in deck.items()})
-    transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / deck["frequency_ghz"] - 1) * 100
-    report(transistor)
-
+    step = proportional_step(table, band, fine, kp)
     flip = -parameters.detector_offset
-    gate, transistor_failures = transistor_gate(transistor_error, transistor["preset_error_pct"],
-                                                proportional_step(table, band, fine, kp), flip, counts, ratio)
+    gate, transistor_failures = transistor_gate(transistor_error, transistor["preset_error_pct"], step, flip,
+                                                counts, ratio)
     report({"model_detector_offset_ps": parameters.detector_offset * 1e12, **gate})
+    failures += [f"transistor run: {failure}" for failure in transistor_failures]
 
-    # the model bench's parameters from each run's registers. A failure here
-    # leaves its figure unprinted, so only its own row fails
+    # the model bench's parameters from each run's registers
     try:
-        figure = transistor_model_error(transistor_log.read_text(), parameters, transistor_times,
-                                        transistor_error, start_cycle, table_lock(table, band, ratio), ratio)
+        model_error, run_error, shift = model_from_registers(transistor_log.read_text(), parameters,
+                                                             transistor_times, transistor_error, start_cycle,
+                                                             table_lock(table, band, ratio), ratio)
+        compared, model_failures = model_gate(model_error, run_error, model_frequency(parameters, band, fine + shift),
+                                              transistor["preset_ghz"] * 1e9, flip, step, ratio)
     except ValueError as failure:
-        print(f"loop bench: model against the transistor run: {failure}", file=sys.stderr)
+        failures.append(f"model against the transistor run: {failure}")
     else:
-        report({"transistor_model_error_ps": figure * 1e12})
+        report(compared)
+        failures += [f"model against the transistor run: {failure}" for failure in model_failures]
+
+    # a failure here leaves its figure unprinted, so only its own row fails
     try:
         plus = int(np.searchsorted(reference_times, plus_time))
         minus = int(np.searchsorted(reference_times, minus_time))
@@ -1004,7 +1104,6 @@ def main():
     else:
         report(compared)
 
-    failures += [f"transistor run: {failure}" for failure in transistor_failures]
     for failure in failures:
         print(f"loop bench: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -183,7 +183,7 @@ def test_model_and_tail_come_from_the_model_bench(monkeypatch, tmp_path):
     assert (tmp_path / "parameters.json").is_file()
 
 
-def test_model_against_the_transistor_run_is_zero_on_its_own_trace():
+def test_model_from_the_transistor_registers_repeats_its_own_trace():
     parameters = quiet()
     run = stepped_run(parameters)
     cycle = STEP_AT
@@ -197,20 +197,116 @@ def test_model_against_the_transistor_run_is_zero_on_its_own_trace():
     error = run.trace["error"][cycle - 1:cycle + 10]
     times = loop_bench.REFERENCE_OFFSET + np.arange(cycle - 1, cycle + 10) * loop_bench.REFERENCE_PERIOD
     own = figures.lock_fine(parameters, state.band, 10)
-    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle, own) == pytest.approx(0, abs=0.01 * PS)
+    model, measured, shift = loop_bench.model_from_registers(text, parameters, times, error, cycle, own)
+    assert shift == 0
+    np.testing.assert_allclose(measured, error[1:])
+    np.testing.assert_allclose(model, error[1:], atol=0.01 * PS)
 
-    # a trace 3 ps late from its fifth cycle shows as 3 ps
-    shifted = error + np.where(np.arange(error.size) >= 5, 3 * PS, 0.0)
-    assert loop_bench.transistor_model_error(text, parameters, times, shifted, cycle, own) == pytest.approx(3 * PS,
-                                                                                                    abs=0.01 * PS)
     with pytest.raises(ValueError, match="skip"):
-        loop_bench.transistor_model_error(text, parameters, np.delete(times, 4), np.delete(error, 4), cycle, own)
+        loop_bench.model_from_registers(text, parameters, np.delete(times, 4), np.delete(error, 4), cycle, own)
     with pytest.raises(ValueError, match="no phase error at reference cycle"):
-        loop_bench.transistor_model_error(text, parameters, times + 20 * loop_bench.REFERENCE_PERIOD, error, cycle,
-                                          own)
+        loop_bench.model_from_registers(text, parameters, times + 20 * loop_bench.REFERENCE_PERIOD, error, cycle, own)
+    with pytest.raises(ValueError, match="phase errors from cycle"):
+        loop_bench.model_from_registers(text, parameters, times[:5], error[:5], cycle, own)
 
-    # a run whose lock code sits 5 codes above the model's starts the model 5 codes lower, so it no longer repeats
-    assert loop_bench.transistor_model_error(text, parameters, times, error, cycle, own + 5) > 5 * PS
+    # a run whose lock code sits 5 codes above the model's starts the model 5 codes lower
+    model, _, shift = loop_bench.model_from_registers(text, parameters, times, error, cycle, own + 5)
+    assert shift == -5
+    assert np.max(np.abs(model - error[1:])) > 5 * PS
+
+
+def test_model_frequency_at_its_own_lock_code_is_n_fref():
+    parameters = quiet()
+    own = figures.lock_fine(parameters, PRESETS[0], 10)
+    below = loop_bench.model_frequency(parameters, PRESETS[0], int(np.floor(own)))
+    above = loop_bench.model_frequency(parameters, PRESETS[0], int(np.floor(own)) + 1)
+    assert below <= 10 * parameters.reference_hz <= above
+    assert above / below - 1 < 1e-3
+
+
+# model against the transistor run
+
+MODEL_STEP = 8 * PS
+FAST = 1.0003e9
+SLOWER = 1.0001e9
+
+
+def corrected(start, frequency_hz, sense=1, gain=1.0, edges=10, ratio=10):
+    """A phase trace that drifts on its preset frequency and is pulled toward zero by steps and their integral."""
+    cycles = np.arange(edges)
+    pull = gain * MODEL_STEP * (cycles + 0.1 * cycles * (cycles - 1) / 2)
+    return start + cycles * (ratio / frequency_hz - loop_bench.REFERENCE_PERIOD) - sense * np.sign(start) * pull
+
+
+@pytest.mark.parametrize("start", [300 * PS, -300 * PS])
+def test_a_correct_loop_on_a_table_0_02_pct_off_passes(start):
+    run = corrected(start, FAST)
+    model = corrected(start, SLOWER)
+    # the absolute phases part by 18 ps, more than two steps
+    assert np.max(np.abs(model - run)) > 2 * MODEL_STEP
+    gate, failures = loop_bench.model_gate(model, run, SLOWER, FAST, -2 * PS, MODEL_STEP, 10)
+    assert failures == []
+    assert gate["transistor_model_error_ps"] == pytest.approx(0, abs=1e-6)
+    assert gate["transistor_model_phase_ps"] == pytest.approx(np.max(np.abs(model - run)) * 1e12)
+    assert gate["transistor_model_edges"] == 10
+
+
+@pytest.mark.parametrize("start", [300 * PS, -300 * PS])
+def test_an_inverted_decision_fails(start):
+    run = corrected(start, FAST, sense=-1)
+    model = corrected(start, SLOWER)
+    gate, failures = loop_bench.model_gate(model, run, SLOWER, FAST, -2 * PS, MODEL_STEP, 10)
+    assert len(failures) == 1 and "more than 2 steps of 8.00 ps" in failures[0]
+    # twice the pull at the last edge, 9 + 3.6 steps each
+    assert gate["transistor_model_error_ps"] == pytest.approx(2 * 12.6 * 8, rel=1e-6)
+    assert gate["transistor_model_edges"] == 10
+
+
+@pytest.mark.parametrize("gain, failing", [(0.85, False), (0.8, True), (1.15, False), (1.2, True)])
+def test_a_model_gain_apart_fails_past_two_steps(gain, failing):
+    # the pull reaches 12.6 steps at the last edge, so a gain 16 % apart stands about two steps off
+    run = corrected(300 * PS, FAST)
+    model = corrected(300 * PS, SLOWER, gain=gain)
+    gate, failures = loop_bench.model_gate(model, run, SLOWER, FAST, 0.0, MODEL_STEP, 10)
+    assert gate["transistor_model_error_ps"] == pytest.approx(abs(1 - gain) * 12.6 * 8, rel=1e-6)
+    assert bool(failures) == failing
+
+
+def test_equal_lines_with_an_offset_pass():
+    run = corrected(300 * PS, FAST)
+    for offset in (40 * PS, -40 * PS):
+        gate, failures = loop_bench.model_gate(run + offset, run, FAST, FAST, 0.0, MODEL_STEP, 10)
+        assert failures == [] and gate["transistor_model_error_ps"] == pytest.approx(0, abs=1e-6)
+        assert gate["transistor_model_phase_ps"] == pytest.approx(40)
+
+
+def test_a_flip_early_in_the_window_limits_the_span():
+    # the run passes the flip point at +2 ps on its fourth edge and turns back, the model goes on
+    model = corrected(30 * PS, FAST)
+    run = model.copy()
+    run[4:] = run[3] + 2 * MODEL_STEP * np.arange(1, 7)
+    assert run[2] > 2 * PS > run[3]
+    gate, failures = loop_bench.model_gate(model, run, FAST, FAST, 2 * PS, MODEL_STEP, 10)
+    assert gate["transistor_model_edges"] == 4
+    assert failures == [] and gate["transistor_model_error_ps"] == pytest.approx(0, abs=1e-6)
+
+    # with the flip point below the whole run every edge counts
+    gate, failures = loop_bench.model_gate(model, run, FAST, FAST, -500 * PS, MODEL_STEP, 10)
+    assert gate["transistor_model_edges"] == 10 and failures
+
+
+@pytest.mark.parametrize("model, run, frequencies, message", [
+    (corrected(300 * PS, FAST)[:9], corrected(300 * PS, FAST), (FAST, FAST), "pair up"),
+    (corrected(300 * PS, FAST)[:1], corrected(300 * PS, FAST)[:1], (FAST, FAST), "not two"),
+    (np.full(10, np.nan), corrected(300 * PS, FAST), (FAST, FAST), "finite"),
+    (corrected(300 * PS, FAST), corrected(300 * PS, FAST), (0.0, FAST), "positive"),
+    (corrected(300 * PS, FAST), corrected(300 * PS, FAST), (FAST, np.nan), "positive"),
+    (corrected(300 * PS, FAST), np.concatenate(([0.0], corrected(300 * PS, FAST)[1:])), (FAST, FAST), "flip point"),
+    (corrected(300 * PS, FAST).reshape(2, 5), corrected(300 * PS, FAST).reshape(2, 5), (FAST, FAST), "pair up"),
+])
+def test_model_gate_on_garbled_or_short_input_fails(model, run, frequencies, message):
+    with pytest.raises(ValueError, match=message):
+        loop_bench.model_gate(model, run, *frequencies, 0.0, MODEL_STEP, 10)
 
 
 # figure
@@ -457,6 +553,70 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
         loop_bench.settling_fit(tail, 10, Path("blocks"))
 
 
+# settling run's start
+
+@pytest.mark.parametrize("delay, phase", [(0.0, 0.0), (0.25e-9, -90.0), (0.75e-9, 90.0), (-0.25e-9, 90.0),
+                                          (1.1e-9, -36.0), (-0.6e-9, -144.0), (0.5e-9, -180.0)])
+def test_start_phase_delays_the_oscillator_modulo_its_period(delay, phase):
+    assert loop_bench.start_phase(delay, 1e-9) == pytest.approx(phase)
+    assert -180.0 <= loop_bench.start_phase(delay, 1e-9) < 180.0
+
+
+def test_start_phase_follows_the_period():
+    assert loop_bench.start_phase(0.25e-9, 1.25e-9) == pytest.approx(-72.0)
+    for period, delay in ((0.0, 1e-10), (-1e-9, 1e-10), (1e-9, np.nan)):
+        with pytest.raises(ValueError, match="start phase"):
+            loop_bench.start_phase(delay, period)
+
+
+def start_record(first_fb, period=1.02e-9, release=41e-9, supply=1.8):
+    """ck from time zero, the stepped reference, and fb rising first at first_fb."""
+    time = np.arange(0.0, release + 30e-9, 2 * PS)
+    ck = 0.3e-9 + period * np.arange(int((time[-1] - 0.3e-9) / period))
+    nominal = loop_bench.REFERENCE_OFFSET + loop_bench.REFERENCE_PERIOD * np.arange(7)
+    ref = nominal + np.where(nominal > release + 1e-9, loop_bench.PHASE_STEP, 0.0)
+    fb = first_fb + loop_bench.REFERENCE_PERIOD * np.arange(2)
+    return {"time": time, "v(ref)": square(time, ref, high=5e-9, supply=supply),
+            "v(fb)": square(time, fb, high=5e-9, supply=supply),
+            "v(clk_out)": square(time, ck, high=period / 2, supply=supply)}
+
+
+@pytest.mark.parametrize("offset", [-356 * PS, 434 * PS])
+def test_start_edges_read_the_first_edge_against_the_unstepped_reference(offset):
+    first = loop_bench.REFERENCE_OFFSET + 5 * loop_bench.REFERENCE_PERIOD + offset
+    edges = loop_bench.start_edges(start_record(first), 1.8, 41e-9)
+    assert edges["first_edge"] == pytest.approx(offset, abs=0.01 * PS)
+    assert edges["period"] == pytest.approx(1.02e-9, rel=1e-6)
+
+
+def test_start_edges_fail_without_ck_or_fb():
+    record = start_record(52e-9)
+    with pytest.raises(ValueError, match="edges before release"):
+        loop_bench.start_edges(record, 1.8, 2e-9)
+    record["v(fb)"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError):
+        loop_bench.start_edges(record, 1.8, 41e-9)
+
+
+def test_settling_deck_takes_the_start_phase(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    presets = {"cal_band": 19, "cal_fine": 500, "cal_kp": 20}
+    fitted = {"count": 10, "high_cycles": 5, "divider_delay_ps": 180.0, "fb_rise_ps": 60.0,
+              "tail_fraction": -0.05, "tail_tau_ns": 30.0}
+    deck = loop_bench.settling_deck(presets, WIRED_TABLE, 1.5e-9, 1.8, [(41e-9, loop_bench.PHASE_STEP)], 80e-9, 10,
+                                    fitted, init_phase=-123.5)
+    (line,) = [line for line in deck.splitlines() if line.startswith(".model dco d_osc")]
+    assert "init_phase=-123.5000" in line
+    default = loop_bench.settling_deck(presets, WIRED_TABLE, 1.5e-9, 1.8, [(41e-9, loop_bench.PHASE_STEP)], 80e-9,
+                                       10, fitted)
+    assert "init_phase=0.0000" in default
+
+
 # bench exit
 
 WIRED_TABLE = dco_bench.Table({(19, 0): (0.975, 0), (19, 512): (1.0, 0), (20, 512): (1.025, 0)})
@@ -467,8 +627,13 @@ def fixed_code(band, fine, ratio, frequency_ghz, folder):
     return {"fixed_code_tie_ps": 0.75, "fixed_code_period_rms_ps": 0.1, "fixed_code_fb_spread_ps": 0.2}
 
 
-def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fixed_code):
-    """The bench's main with every run replaced by a known answer."""
+def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fixed_code, model_error=None,
+                settling_edge=430.0, phases=None):
+    """The bench's main with every run replaced by a known answer.
+
+    The transistor run's first fb edge is +434 ps and the free settling
+    oscillator's -356 ps; phases collects the settling decks' start phases.
+    """
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.delenv("BUGALO_RATIO", raising=False)
@@ -479,15 +644,25 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
                                                                          "cal_kp": 20})
     monkeypatch.setattr(bench, "hold_release_cycle", lambda presets, folder, ratio: 9)
     monkeypatch.setattr(bench, "loop_deck", lambda *arguments: deck)
-    monkeypatch.setattr(bench, "settling_deck", lambda *arguments: deck)
+    phases = [] if phases is None else phases
+
+    def settling_deck(*arguments, init_phase=0.0):
+        phases.append(init_phase)
+        return deck
+
+    monkeypatch.setattr(bench, "settling_deck", settling_deck)
 
     def run(text, folder, name, memory_gb=None):
-        assert "+snapshot_plus=" in text
+        # only the free start runs without the register printout
+        assert ("+snapshot_plus=" in text) == (Path(folder).name != "settling_start")
         log = tmp_path / f"{name}.log"
         log.write_text("")
         return {}, log
 
     monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path, names: {})
+    monkeypatch.setattr(bench, "start_edges", lambda data, supply, release: {"first_edge": -356 * PS,
+                                                                             "period": 1e-9})
     monkeypatch.setattr(bench, "block_model", lambda folder: (quiet(detector_offset=2 * PS),
                                                               {"fraction": -0.05, "tau": 30e-9}))
     monkeypatch.setattr(bench, "settling_fit", lambda tail, ratio, folder: {"count": 10})
@@ -495,13 +670,23 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
                                                                       "record": None})
     times = loop_bench.REFERENCE_OFFSET + np.arange(11, 22) * loop_bench.REFERENCE_PERIOD
     monkeypatch.setattr(bench, "fixed_code_tie", fixed)
-    monkeypatch.setattr(bench, "evaluate_settling", lambda *arguments: ({"lock_cycles": 139, "settling_tie_pp_ps": 20.0},
-                                                                        times, times * 0))
+    monkeypatch.setattr(bench, "evaluate_settling", lambda *arguments: (
+        {"lock_cycles": 139, "settling_tie_pp_ps": 20.0, "settling_first_edge_ps": settling_edge}, times, times * 0))
     monkeypatch.setattr(bench, "evaluate_transistor", lambda *arguments: (
-        {"preset_ghz": 1.0, "preset_error_pct": 0.0029, "preset_window": (0, 1), "fb_counts": np.array(counts)},
-        times, transistor_error))
+        {"preset_ghz": 1.0, "preset_error_pct": 0.0029, "preset_window": (0, 1), "fb_counts": np.array(counts),
+         "first_edge_ps": 434.0}, times, transistor_error))
     monkeypatch.setattr(bench, "deck_window", lambda *arguments: {"frequency_ghz": 1.0})
-    monkeypatch.setattr(bench, "transistor_model_error", lambda *arguments: 4 * PS)
+
+    # the model from the registers at the run's third edge, on the run's own preset frequency
+    model = transistor_error if model_error is None else model_error
+
+    def from_registers(*arguments):
+        if isinstance(model, Exception):
+            raise model
+        return np.asarray(model[2:]), np.asarray(transistor_error[2:]), 0
+
+    monkeypatch.setattr(bench, "model_from_registers", from_registers)
+    monkeypatch.setattr(bench, "model_frequency", lambda parameters, band, fine: 1.0e9)
     monkeypatch.setattr(bench, "model_settling", lambda *arguments: {"model_settle_plus_cycles": 24,
                                                                      "model_settle_minus_cycles": 22})
     monkeypatch.setattr(bench, "settle_figures", lambda settling, model: {"settle_error_pct": 4.3})
@@ -516,9 +701,53 @@ def test_bench_fails_an_open_loop_transistor_run(monkeypatch, tmp_path, capsys):
     printed = spice.figures(captured.out)
     assert printed["transistor_margin_steps"] == pytest.approx(0.0, abs=1e-6)
     assert printed["transistor_step_ps"] == pytest.approx(step * 1e12, rel=1e-3)
-    assert printed["transistor_model_error_ps"] == pytest.approx(4.0)
+    assert printed["transistor_model_error_ps"] == pytest.approx(0.0, abs=1e-6)
     assert printed["settle_error_pct"] == pytest.approx(4.3)
     assert "loop bench: transistor run: the correction over 5 cycles" in captured.err
+
+
+def test_bench_fails_a_model_that_corrects_the_other_way(monkeypatch, tmp_path, capsys):
+    run = trace(390 * PS, 8 * PS)
+    main = wired_bench(monkeypatch, tmp_path, run, model_error=2 * run[0] - run)
+    assert main() == 1
+    captured = capsys.readouterr()
+    printed = spice.figures(captured.out)
+    # 16 ps a cycle apart over the nine edges from the third
+    assert printed["transistor_model_error_ps"] == pytest.approx(16 * 8, rel=1e-3)
+    assert printed["transistor_model_edges"] == 9
+    assert printed["transistor_margin_steps"] > 3
+    assert "loop bench: model against the transistor run: the model's correction" in captured.err
+
+
+def test_bench_fails_when_the_model_cannot_run(monkeypatch, tmp_path, capsys):
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS),
+                       model_error=ValueError("the settling log has no plus_fine"))
+    assert main() == 1
+    captured = capsys.readouterr()
+    assert "transistor_model_error_ps" not in spice.figures(captured.out)
+    assert "loop bench: model against the transistor run: the settling log has no plus_fine" in captured.err
+
+
+def test_bench_starts_the_settling_oscillator_on_the_transistor_runs_first_edge(monkeypatch, tmp_path, capsys):
+    phases = []
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), phases=phases)
+    assert main() == 0
+    printed = spice.figures(capsys.readouterr().out)
+    # 790 ps later at 1 ns a ck cycle
+    assert phases == [0.0, pytest.approx(-360 * 0.79 + 360)]
+    assert printed["settling_start_phase_deg"] == pytest.approx(75.6)
+    assert printed["settling_free_first_edge_ps"] == pytest.approx(-356)
+    assert printed["first_edge_ps"] == pytest.approx(434)
+    assert printed["first_edge_gap_ps"] == pytest.approx(-4)
+
+
+@pytest.mark.parametrize("edge, failing", [(454.5, True), (453.5, False), (413.5, True), (414.5, False)])
+def test_bench_fails_first_edges_apart_by_more_than_20_ps(monkeypatch, tmp_path, capsys, edge, failing):
+    main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), settling_edge=edge)
+    assert main() == int(failing)
+    captured = capsys.readouterr()
+    assert spice.figures(captured.out)["first_edge_gap_ps"] == pytest.approx(edge - 434)
+    assert ("fb's first edge lands" in captured.err) == failing
 
 
 def test_bench_passes_a_correcting_transistor_run(monkeypatch, tmp_path, capsys):
