@@ -70,11 +70,11 @@ DIVIDER_PATH = GATE_DELAY + 10e-12
 # the settling run has no ring, so its quiet stretches may take longer steps
 SETTLING_STEP = "50p"
 
-# the settling run's oscillator is started at the phase that puts fb's first
-# edge on the transistor run's, read from a first run of the settling deck up
-# to that edge with the oscillator free from time zero
+# the settling run's oscillator and divider release are placed from a first
+# run of the settling deck up to fb's first edge, free from time zero
 START_CYCLES = 3
 START_PERIODS = 4
+START_VECTORS = SAVED + ["v(div_rst_probe)", "v(ck_probe)"]
 FIRST_EDGE_LIMIT = 20e-12
 
 # a code step leaves an nbias tail of about 150 ns, which a staircase reads
@@ -428,13 +428,17 @@ def oscillator_table(table):
     return " ".join(f"{code:.4f}" for code in codes), " ".join(f"{value:.6e}" for value in frequencies)
 
 
-def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted, init_phase=0.0):
+def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted, init_phase=0.0, release_delay=0.0,
+                  vectors=SAVED):
     """The loop with the transistor detector and the logic, and a behavioural oscillator, divider and prescaler.
 
     The oscillator follows the frequency against total code measured at this
     corner, behind the control mirror's measured pole and the nbias tail of
     the dac step bench. The divider's count, delay and fb edge are the
-    divider bench's, and dec returns through a kit inverter.
+    divider bench's, and dec returns through a kit inverter. init_phase
+    and release_delay place the oscillator's edges and the divider's
+    release (settling_start), and vectors beyond SAVED may name the probes
+    of both.
     """
     driven = interface_nodes()
     cells = [node for node in driven if node.startswith("cell")]
@@ -491,7 +495,9 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
         # that the gate passes whole pulses of a slightly later ck from the
         # first ck edge after release on. Each flop on ck's falling edge then
         # holds off one more edge, so fb rises on the divider bench's edge
-        "arelease div_rst_d div_release inverter",
+        "arelease div_rst_d div_release release_inverter",
+        f".model release_inverter d_inverter rise_delay={10 + release_delay * 1e12:.2f}p "
+        f"fall_delay={10 + release_delay * 1e12:.2f}p",
         "ack_low ck_d ck_n inverter",
         "arelease_latch div_release ck_n null null div_run0 div_run0_n latch",
         f".model latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p {BRIDGE}",
@@ -517,14 +523,15 @@ def settling_deck(presets, table, mirror_tau, supply, steps, stop, ratio, fitted
         lines.append(f"aph{index} {data} prescaler_clock null null ph{index}_d {inverted} flop")
     lines += [
         "aobserve [ck_d lock_d] [clk_out lock] driver",
-        ".save " + " ".join(SAVED),
+        "aprobe [div_rst_d ck_d] [div_rst_probe ck_probe] level",
+        ".save " + " ".join(vectors),
         f".tran {SETTLING_STEP} {stop:.4e} 0 {SETTLING_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        "wrdata settling.dat " + " ".join(SAVED),
+        "wrdata settling.dat " + " ".join(vectors),
         ".endc",
         ".end",
     ]
@@ -540,13 +547,49 @@ def start_phase(delay, period):
 
 
 def start_edges(data, supply, release_time, periods=START_PERIODS):
-    """fb's first edge after release from the reference grid, and ck's mean period over the periods before release."""
-    ref_edges, fb_edges, out_edges, _, _ = phase_trace(data, supply)
-    before = out_edges[out_edges < release_time]
-    if before.size < periods + 1:
-        raise ValueError(f"the settling run's ck has {before.size} edges before release, not {periods + 1}")
-    return {"first_edge": measure.first_edge_offset(ref_edges, fb_edges, release_time) + PHASE_STEP,
+    """fb's first edge after release, the divider's release and the ck edge after it, and ck's period, in s.
+
+    first_edge is fb's edge against the reference grid before its step,
+    fb the same edge in time. ck's period is the mean over the periods
+    before release. The data must hold START_VECTORS.
+    """
+    ref_edges, fb_edges, _, _, _ = phase_trace(data, supply)
+    first_edge = measure.first_edge_offset(ref_edges, fb_edges, release_time) + PHASE_STEP
+    fb = float(fb_edges[fb_edges > release_time].min())
+    ck = measure.edges(data["time"], data["v(ck_probe)"], 0.5)
+    releases = measure.edges(data["time"], data["v(div_rst_probe)"], 0.5, rising=False)
+    releases = releases[releases < fb]
+    if releases.size == 0:
+        raise ValueError("the settling run's divider is not released before fb's first edge")
+    release = float(releases[-1])
+    before = ck[ck < release]
+    after = ck[(ck > release) & (ck < fb)]
+    if before.size < periods + 1 or after.size == 0:
+        raise ValueError(f"the settling run's ck has {before.size} edges before release and {after.size} from "
+                         f"there to fb's first edge")
+    return {"first_edge": first_edge, "fb": fb, "release": release, "ck": float(after[0]),
             "period": float((before[-1] - before[-1 - periods]) / periods)}
+
+
+def settling_start(free, first_edge):
+    """init_phase and the divider's release delay that put the settling run's first fb edge at first_edge.
+
+    free holds start_edges of the settling deck with neither. The oscillator
+    is moved by the difference of the two first edges, modulo its period,
+    and the release is delayed so that the ck edge that raises fb's first
+    edge then follows it by half a period. Which ck edge a release close to
+    one catches turns on a few ps that the settling divider's latch does not
+    share with the transistor divider.
+    """
+    period = free["period"]
+    if not free["release"] < free["ck"] < free["fb"]:
+        raise ValueError("the free settling run's release, ck edge and fb edge are out of order")
+    delay = first_edge - free["first_edge"]
+    counted = free["ck"] + delay - free["release"]
+    if counted <= 0:
+        raise ValueError(f"fb's first edge at {first_edge * 1e12:+.1f} ps needs a ck edge "
+                         f"{-counted * 1e12:.1f} ps before the settling divider's release")
+    return {"init_phase": start_phase(delay, period), "release_delay": max(counted - period / 2, 0.0)}
 
 
 def near_window(frequency_ghz, cycles=NEAR_CYCLES):
@@ -607,8 +650,12 @@ def evaluate_transistor(data_path, supply, release_time, ratio=RATIO):
     preset_window = (out_edges[0] + RING_SETTLE, release_time)
     after = fb_edges[fb_edges > release_time]
     counts = measure.counts_between(out_edges, after)
+
+    # the preset code with the divider running, up to the first code change
+    open_loop = (release_time, release_time + TRANSISTOR_START * REFERENCE_PERIOD + min(TRANSISTOR_STEP, 0.0))
     return {
         "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
+        "open_loop_ghz": measure.mean_frequency(out_edges, open_loop, analog.PATTERN) / 1e9,
         "preset_nbias": measure.time_mean(time, data["v(xanalog.nbias)"], preset_window),
         "preset_iband": measure.time_mean(time, data["v(xanalog.iband)"], preset_window),
         "preset_power_mw": -measure.time_mean(time, data["i(vsupply)"], preset_window) * supply * 1e3,
@@ -1031,9 +1078,10 @@ def main():
         plus_cycle = presets["release_cycle"] + LOCK_CYCLES
         minus_cycle = plus_cycle + STEP_CYCLES
         spice.run(settling_deck(presets, table, mirror_tau, supply, steps,
-                                release_time + START_CYCLES * REFERENCE_PERIOD, ratio, fitted),
+                                release_time + START_CYCLES * REFERENCE_PERIOD, ratio, fitted,
+                                vectors=START_VECTORS),
                   folder / "settling_start", name="settling")
-        free = start_edges(measure.read_wrdata(folder / "settling_start" / "settling.dat", SAVED), supply,
+        free = start_edges(measure.read_wrdata(folder / "settling_start" / "settling.dat", START_VECTORS), supply,
                            release_time)
         _, transistor_log = transistor_run.result()
 
@@ -1045,11 +1093,12 @@ def main():
     transistor["deck_agreement_pct"] = (transistor["preset_ghz"] / window["frequency_ghz"] - 1) * 100
     report(transistor)
 
-    # the settling run with its oscillator moved so that fb's first edge falls on the transistor run's
-    phase = start_phase(transistor["first_edge_ps"] * 1e-12 - free["first_edge"], free["period"])
-    report({"settling_free_first_edge_ps": free["first_edge"] * 1e12, "settling_start_phase_deg": phase})
+    # the settling run with fb's first edge on the transistor run's
+    start = settling_start(free, transistor["first_edge_ps"] * 1e-12)
+    report({"settling_free_first_edge_ps": free["first_edge"] * 1e12, "settling_start_phase_deg": start["init_phase"],
+            "settling_release_delay_ps": start["release_delay"] * 1e12})
     deck = settling_deck(presets, table, mirror_tau, supply, steps, minus_time + STEP_CYCLES * REFERENCE_PERIOD,
-                         ratio, fitted, init_phase=phase)
+                         ratio, fitted, **start)
     _, settling_log = spice.run(with_snapshots(deck, plus_cycle, minus_cycle), folder / "settling", name="settling")
 
     settling, reference_times, error = evaluate_settling(folder / "settling" / "settling.dat", supply,
@@ -1079,13 +1128,16 @@ def main():
     report({"model_detector_offset_ps": parameters.detector_offset * 1e12, **gate})
     failures += [f"transistor run: {failure}" for failure in transistor_failures]
 
-    # the model bench's parameters from each run's registers
+    # the model bench's parameters from each run's registers. The model's preset
+    # is the run's, moved by the codes that moved its start to its own lock code.
+    # The transistor run's own is read after release, because its ring still
+    # runs 0.03 % fast of that in the window before release at ss
     try:
         model_error, run_error, shift = model_from_registers(transistor_log.read_text(), parameters,
                                                              transistor_times, transistor_error, start_cycle,
                                                              table_lock(table, band, ratio), ratio)
         compared, model_failures = model_gate(model_error, run_error, model_frequency(parameters, band, fine + shift),
-                                              transistor["preset_ghz"] * 1e9, flip, step, ratio)
+                                              transistor["open_loop_ghz"] * 1e9, flip, step, ratio)
     except ValueError as failure:
         failures.append(f"model against the transistor run: {failure}")
     else:

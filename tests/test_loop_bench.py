@@ -553,6 +553,39 @@ def test_settling_fit_from_the_divider_bench(monkeypatch):
         loop_bench.settling_fit(tail, 10, Path("blocks"))
 
 
+# transistor run's figures
+
+def transistor_record(path, preset_period=1000.0 * PS, open_period=1000.3 * PS, supply=1.8):
+    """A transistor run's record: the ring from 7 ns at one period, slower from release, and fb every tenth edge."""
+    release = loop_bench.REFERENCE_OFFSET + 4 * loop_bench.REFERENCE_PERIOD
+    time = np.arange(0.0, 150e-9, 2 * PS)
+    before = np.arange(7e-9, release, preset_period)
+    after = before[-1] + np.cumsum(np.full(int((time[-1] - before[-1]) / open_period) - 1, open_period))
+    ck = np.concatenate((before, after))
+    nominal = loop_bench.REFERENCE_OFFSET + loop_bench.REFERENCE_PERIOD * np.arange(16)
+    ref = nominal + np.where(nominal > release + 1e-9, loop_bench.TRANSISTOR_STEP, 0.0)
+    fb = ck[ck > release][9::10] + 100 * PS
+    fb = fb[fb < ck[-1] - 1e-9]
+    columns = [time, square(time, ref, high=5e-9, supply=supply), square(time, fb, high=5e-9, supply=supply),
+               square(time, ck, high=0.5e-9, supply=supply), np.zeros_like(time), np.zeros_like(time),
+               np.full(time.size, 0.7), np.full(time.size, 1.2), np.full(time.size, -5e-3)]
+    header = " ".join(["time"] + loop_bench.PROBED)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
+    return release
+
+
+def test_transistor_open_loop_frequency_comes_after_release(tmp_path):
+    # a ring 0.03 % slower from release on than in the window before it
+    release = transistor_record(tmp_path / "transistor.dat")
+    figures_, times, error = loop_bench.evaluate_transistor(tmp_path / "transistor.dat", 1.8, release)
+    assert figures_["preset_ghz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures_["open_loop_ghz"] == pytest.approx(1 / 1.0003, rel=1e-6)
+    assert figures_["transistor_count_errors"] == 0
+    release = transistor_record(tmp_path / "faster.dat", open_period=999.7 * PS)
+    figures_, _, _ = loop_bench.evaluate_transistor(tmp_path / "faster.dat", 1.8, release)
+    assert figures_["open_loop_ghz"] == pytest.approx(1 / 0.9997, rel=1e-6)
+
+
 # settling run's start
 
 @pytest.mark.parametrize("delay, phase", [(0.0, 0.0), (0.25e-9, -90.0), (0.75e-9, 90.0), (-0.25e-9, 90.0),
@@ -569,16 +602,18 @@ def test_start_phase_follows_the_period():
             loop_bench.start_phase(delay, period)
 
 
-def start_record(first_fb, period=1.02e-9, release=41e-9, supply=1.8):
-    """ck from time zero, the stepped reference, and fb rising first at first_fb."""
-    time = np.arange(0.0, release + 30e-9, 2 * PS)
+def start_record(first_fb, period=1.02e-9, release=41.37e-9, supply=1.8):
+    """ck from time zero, the stepped reference, the divider's release and fb rising first at first_fb."""
+    time = np.arange(0.0, 71e-9, 2 * PS)
     ck = 0.3e-9 + period * np.arange(int((time[-1] - 0.3e-9) / period))
     nominal = loop_bench.REFERENCE_OFFSET + loop_bench.REFERENCE_PERIOD * np.arange(7)
-    ref = nominal + np.where(nominal > release + 1e-9, loop_bench.PHASE_STEP, 0.0)
+    ref = nominal + np.where(nominal > 42e-9, loop_bench.PHASE_STEP, 0.0)
     fb = first_fb + loop_bench.REFERENCE_PERIOD * np.arange(2)
     return {"time": time, "v(ref)": square(time, ref, high=5e-9, supply=supply),
             "v(fb)": square(time, fb, high=5e-9, supply=supply),
-            "v(clk_out)": square(time, ck, high=period / 2, supply=supply)}
+            "v(clk_out)": square(time, ck + 25 * PS, high=period / 2, supply=supply),
+            "v(div_rst_probe)": np.interp(time, [0.0, release - 5 * PS, release + 5 * PS], [1.0, 1.0, 0.0]),
+            "v(ck_probe)": square(time, ck, high=period / 2, supply=1.0)}
 
 
 @pytest.mark.parametrize("offset", [-356 * PS, 434 * PS])
@@ -586,19 +621,74 @@ def test_start_edges_read_the_first_edge_against_the_unstepped_reference(offset)
     first = loop_bench.REFERENCE_OFFSET + 5 * loop_bench.REFERENCE_PERIOD + offset
     edges = loop_bench.start_edges(start_record(first), 1.8, 41e-9)
     assert edges["first_edge"] == pytest.approx(offset, abs=0.01 * PS)
+    assert edges["fb"] == pytest.approx(first, abs=0.01 * PS)
+    assert edges["release"] == pytest.approx(41.37e-9, abs=0.01 * PS)
+    # ck edges at 0.3 ns + k 1.02 ns, the first after release is the 42nd
+    assert edges["ck"] == pytest.approx(0.3e-9 + 41 * 1.02e-9, abs=0.01 * PS)
     assert edges["period"] == pytest.approx(1.02e-9, rel=1e-6)
 
 
-def test_start_edges_fail_without_ck_or_fb():
-    record = start_record(52e-9)
+def test_start_edges_fail_without_a_release_ck_or_fb():
+    first = loop_bench.REFERENCE_OFFSET + 5 * loop_bench.REFERENCE_PERIOD
+    record = start_record(first, release=1.1e-9)
     with pytest.raises(ValueError, match="edges before release"):
-        loop_bench.start_edges(record, 1.8, 2e-9)
+        loop_bench.start_edges(record, 1.8, 41e-9)
+    record = start_record(first)
+    record["v(div_rst_probe)"] = np.ones_like(record["time"])
+    with pytest.raises(ValueError):
+        loop_bench.start_edges(record, 1.8, 41e-9)
+    record = start_record(first)
     record["v(fb)"] = np.zeros_like(record["time"])
     with pytest.raises(ValueError):
         loop_bench.start_edges(record, 1.8, 41e-9)
 
 
-def test_settling_deck_takes_the_start_phase(monkeypatch, tmp_path):
+def placed_divider(shift, release_delay, period, first_ck=0.337e-9, release=41.374e-9, latency=9.149e-9):
+    """fb's first edge of a divider that counts from the first ck edge after its release, ck moved by shift."""
+    ck = first_ck + shift % period + period * np.arange(80)
+    counted = ck[ck > release + release_delay][0]
+    return counted + latency, counted
+
+
+@pytest.mark.parametrize("period", [1.0001e-9, 0.8e-9])
+@pytest.mark.parametrize("target", [-356 * PS, 352 * PS, 434 * PS, 637 * PS, 1.9e-9])
+def test_settling_start_lands_fb_on_the_target(period, target):
+    nominal = loop_bench.REFERENCE_OFFSET + 5 * loop_bench.REFERENCE_PERIOD
+    fb, counted = placed_divider(0.0, 0.0, period)
+    free = {"first_edge": fb - nominal, "fb": fb, "release": 41.374e-9, "ck": counted, "period": period}
+    start = loop_bench.settling_start(free, target)
+    assert -180.0 <= start["init_phase"] < 180.0
+    shift = -start["init_phase"] / 360 * period
+    fb, counted = placed_divider(shift, start["release_delay"], period)
+    assert fb - nominal == pytest.approx(target, abs=1e-3 * PS)
+
+    # half a period from the delayed release where the edge comes late enough
+    after = counted - 41.374e-9
+    if after >= period / 2:
+        assert after - start["release_delay"] == pytest.approx(period / 2, abs=1e-3 * PS)
+    else:
+        assert start["release_delay"] == 0.0
+
+
+def test_settling_start_fails_a_target_before_the_release():
+    # the free run's first ck edge after release comes 963 ps after it at 1 ns a period
+    nominal = loop_bench.REFERENCE_OFFSET + 5 * loop_bench.REFERENCE_PERIOD
+    fb, counted = placed_divider(0.0, 0.0, 1e-9)
+    free = {"first_edge": fb - nominal, "fb": fb, "release": 41.374e-9, "ck": counted, "period": 1e-9}
+    assert counted - 41.374e-9 == pytest.approx(963 * PS, abs=0.01 * PS)
+    start = loop_bench.settling_start(free, free["first_edge"] - 962 * PS)
+    assert start["release_delay"] == 0.0
+    with pytest.raises(ValueError, match="before the settling divider's release"):
+        loop_bench.settling_start(free, free["first_edge"] - 964 * PS)
+
+
+def test_settling_start_fails_edges_out_of_order():
+    free = {"first_edge": -356 * PS, "fb": 50.67e-9, "release": 41.6e-9, "ck": 41.52e-9, "period": 1e-9}
+    with pytest.raises(ValueError, match="out of order"):
+        loop_bench.settling_start(free, 434 * PS)
+
+
+def test_settling_deck_takes_the_start_phase_and_release_delay(monkeypatch, tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("")
     netlist.write_text("")
@@ -608,13 +698,19 @@ def test_settling_deck_takes_the_start_phase(monkeypatch, tmp_path):
     presets = {"cal_band": 19, "cal_fine": 500, "cal_kp": 20}
     fitted = {"count": 10, "high_cycles": 5, "divider_delay_ps": 180.0, "fb_rise_ps": 60.0,
               "tail_fraction": -0.05, "tail_tau_ns": 30.0}
-    deck = loop_bench.settling_deck(presets, WIRED_TABLE, 1.5e-9, 1.8, [(41e-9, loop_bench.PHASE_STEP)], 80e-9, 10,
-                                    fitted, init_phase=-123.5)
-    (line,) = [line for line in deck.splitlines() if line.startswith(".model dco d_osc")]
-    assert "init_phase=-123.5000" in line
-    default = loop_bench.settling_deck(presets, WIRED_TABLE, 1.5e-9, 1.8, [(41e-9, loop_bench.PHASE_STEP)], 80e-9,
-                                       10, fitted)
-    assert "init_phase=0.0000" in default
+    arguments = (presets, WIRED_TABLE, 1.5e-9, 1.8, [(41e-9, loop_bench.PHASE_STEP)], 80e-9, 10, fitted)
+    lines = loop_bench.settling_deck(*arguments, init_phase=-123.5, release_delay=435e-12,
+                                     vectors=loop_bench.START_VECTORS).splitlines()
+    (oscillator,) = [line for line in lines if line.startswith(".model dco d_osc")]
+    assert "init_phase=-123.5000" in oscillator
+    assert "arelease div_rst_d div_release release_inverter" in lines
+    assert ".model release_inverter d_inverter rise_delay=445.00p fall_delay=445.00p" in lines
+    assert "wrdata settling.dat " + " ".join(loop_bench.START_VECTORS) in lines
+
+    lines = loop_bench.settling_deck(*arguments).splitlines()
+    assert any(line.startswith(".model dco d_osc") and "init_phase=0.0000" in line for line in lines)
+    assert ".model release_inverter d_inverter rise_delay=10.00p fall_delay=10.00p" in lines
+    assert "wrdata settling.dat " + " ".join(loop_bench.SAVED) in lines
 
 
 # bench exit
@@ -632,7 +728,8 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
     """The bench's main with every run replaced by a known answer.
 
     The transistor run's first fb edge is +434 ps and the free settling
-    oscillator's -356 ps; phases collects the settling decks' start phases.
+    run's -356 ps; phases collects the settling decks' start phases, release
+    delays and vectors.
     """
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -646,8 +743,8 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
     monkeypatch.setattr(bench, "loop_deck", lambda *arguments: deck)
     phases = [] if phases is None else phases
 
-    def settling_deck(*arguments, init_phase=0.0):
-        phases.append(init_phase)
+    def settling_deck(*arguments, init_phase=0.0, release_delay=0.0, vectors=loop_bench.SAVED):
+        phases.append((init_phase, release_delay, vectors))
         return deck
 
     monkeypatch.setattr(bench, "settling_deck", settling_deck)
@@ -661,8 +758,8 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.measure, "read_wrdata", lambda path, names: {})
-    monkeypatch.setattr(bench, "start_edges", lambda data, supply, release: {"first_edge": -356 * PS,
-                                                                             "period": 1e-9})
+    monkeypatch.setattr(bench, "start_edges", lambda data, supply, release: {
+        "first_edge": -356 * PS, "fb": 50.644e-9, "release": 41.374e-9, "ck": 41.495e-9, "period": 1e-9})
     monkeypatch.setattr(bench, "block_model", lambda folder: (quiet(detector_offset=2 * PS),
                                                               {"fraction": -0.05, "tau": 30e-9}))
     monkeypatch.setattr(bench, "settling_fit", lambda tail, ratio, folder: {"count": 10})
@@ -674,7 +771,7 @@ def wired_bench(monkeypatch, tmp_path, transistor_error, counts=COUNTS, fixed=fi
         {"lock_cycles": 139, "settling_tie_pp_ps": 20.0, "settling_first_edge_ps": settling_edge}, times, times * 0))
     monkeypatch.setattr(bench, "evaluate_transistor", lambda *arguments: (
         {"preset_ghz": 1.0, "preset_error_pct": 0.0029, "preset_window": (0, 1), "fb_counts": np.array(counts),
-         "first_edge_ps": 434.0}, times, transistor_error))
+         "first_edge_ps": 434.0, "open_loop_ghz": 1.0}, times, transistor_error))
     monkeypatch.setattr(bench, "deck_window", lambda *arguments: {"frequency_ghz": 1.0})
 
     # the model from the registers at the run's third edge, on the run's own preset frequency
@@ -733,9 +830,11 @@ def test_bench_starts_the_settling_oscillator_on_the_transistor_runs_first_edge(
     main = wired_bench(monkeypatch, tmp_path, trace(390 * PS, 8 * PS), phases=phases)
     assert main() == 0
     printed = spice.figures(capsys.readouterr().out)
-    # 790 ps later at 1 ns a ck cycle
-    assert phases == [0.0, pytest.approx(-360 * 0.79 + 360)]
+    # 790 ps later at 1 ns a ck cycle, and the ck edge that then raises fb half a cycle after the release
+    assert phases == [(0.0, 0.0, loop_bench.START_VECTORS),
+                      (pytest.approx(-360 * 0.79 + 360), pytest.approx(0.411e-9), loop_bench.SAVED)]
     assert printed["settling_start_phase_deg"] == pytest.approx(75.6)
+    assert printed["settling_release_delay_ps"] == pytest.approx(411)
     assert printed["settling_free_first_edge_ps"] == pytest.approx(-356)
     assert printed["first_edge_ps"] == pytest.approx(434)
     assert printed["first_edge_gap_ps"] == pytest.approx(-4)
