@@ -656,6 +656,8 @@ def evaluate_transistor(data_path, supply, release_time, ratio=RATIO):
     return {
         "preset_ghz": measure.mean_frequency(out_edges, preset_window, analog.PATTERN) / 1e9,
         "open_loop_ghz": measure.mean_frequency(out_edges, open_loop, analog.PATTERN) / 1e9,
+        "open_loop_error_pct": measure.frequency_error_pct(out_edges, open_loop, ratio / REFERENCE_PERIOD,
+                                                           analog.PATTERN),
         "preset_nbias": measure.time_mean(time, data["v(xanalog.nbias)"], preset_window),
         "preset_iband": measure.time_mean(time, data["v(xanalog.iband)"], preset_window),
         "preset_power_mw": -measure.time_mean(time, data["i(vsupply)"], preset_window) * supply * 1e3,

@@ -580,6 +580,8 @@ def test_transistor_open_loop_frequency_comes_after_release(tmp_path):
     figures_, times, error = loop_bench.evaluate_transistor(tmp_path / "transistor.dat", 1.8, release)
     assert figures_["preset_ghz"] == pytest.approx(1.0, rel=1e-6)
     assert figures_["open_loop_ghz"] == pytest.approx(1 / 1.0003, rel=1e-6)
+    assert figures_["open_loop_error_pct"] == pytest.approx((1 / 1.0003 - 1) * 100, rel=1e-4)
+    assert figures_["preset_error_pct"] == pytest.approx(0.0, abs=1e-4)
     assert figures_["transistor_count_errors"] == 0
     release = transistor_record(tmp_path / "faster.dat", open_period=999.7 * PS)
     figures_, _, _ = loop_bench.evaluate_transistor(tmp_path / "faster.dat", 1.8, release)

@@ -102,12 +102,12 @@ The ring decks of the model and loop benches and the loop bench's characterisati
 | characterisation | the grouped dco deck in its pins form (every block but the divider and the prescaler, whose ck pins are one capacitor on each tap, with fb held low and the lines from sources): five coarse codes in two staircase runs that hold each code 20 ns, then six codes around the target, each in a run of its own from the operating point, read 30 ns after the enable edge over one 16-cycle prescaler pattern and four spare cycles at the frequency the coarse codes predict | the table that the calibration and the settling run use |
 | calibration | the counter and calibration RTL in d_cosim, counting an XSPICE oscillator that follows that table (its code summed from the logic's row and column lines, as each array cell's gate decodes them) through an XSPICE Johnson divide-by-16: six 128-cycle band-search windows, two 512-cycle gain windows at fine codes 512 and 1536, and a 512-cycle window at the preset that moves it along the measured slope | loop.cal_band, cal_fine, cal_kp |
 | preset | the grouped dco deck at the preset, then one array cell switched on, and the dco deck at the preset with the divider dividing by N and the prescaler running for two whole divider-and-prescaler patterns (160 DCO cycles at N = 10) | loop.deck_frequency_ghz, deck_nbias, deck_iband, deck_power_mw, mirror_tau_ns, fixed_code_tie_ps (clk_out's TIE over those patterns, detrended by the fitted period) |
-| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels. The deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
+| transistor | all seven blocks on transistors with the logic in d_cosim, four cycles before release and ten after it, the reference 100 ps early from release. The array cells within (cycles + 4)·kp codes of the preset's boundary and the binary cells keep their own lines and kit drivers, and the other cells run as two groups held at their preset levels. The deck stops with an error if an outer reached cell moves | loop.preset_error_pct (DCO against N·fref over the last prescaler pattern before release), deck_agreement_pct (against the preset run over the same cycles after its ring's first edge), open_loop_ghz and open_loop_error_pct (the preset code with the divider running, over the prescaler pattern between release and the first code change), first_edge_ps, fb_duty_pct, transistor_count_errors, transistor_correction_ps, transistor_step_ps, transistor_drift_ps, transistor_margin_steps |
 | blocks | the model bench's block benches at the corner's own temperature (model_bench.corner_parameters): dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, the unit sweep, the control mirror's step, the nbias tail, the detector's skew sweep and the divider's releases | the model's parameter set, the divider's timing and the nbias tail for the settling run |
-| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench. The oscillator starts at the phase that puts fb's first edge where the transistor run's fell, read from a short first run of the same deck with the oscillator free from time zero. The reference is 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_free_first_edge_ps (the first run), settling_start_phase_deg, settling_first_edge_ps, first_edge_gap_ps (against the transistor run), lock_cycles, settling_tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
-| model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps (the largest difference of the two corrections, each trace less its own open-loop line from its own preset frequency, over the edges up to the transistor run's first decision flip), transistor_model_edges (those edges), transistor_model_phase_ps (the largest difference of the phases themselves), model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
+| settling | the transistor detector and the logic, with an XSPICE oscillator that follows the table (its code summed from the row and column lines as in the calibration run) behind the measured mirror pole and the nbias tail as a second pole, and an XSPICE divider and prescaler whose count, delay, fb edge and high time come from the divider bench. A short first run of the same deck, with the oscillator free from time zero, places the full run: its oscillator starts at the phase that puts fb's first edge where the transistor run's fell, and its divider's release is delayed so that the ck edge that raises that fb edge comes half a ck period after the release. Which ck edge a release close to one catches turns on a few ps that the behavioural latch does not share with the transistor divider. The reference is 300 ps late from release, 200 ps later again after 220 cycles and back after 60 more | loop.settling_free_first_edge_ps (the first run), settling_start_phase_deg, settling_release_delay_ps, settling_first_edge_ps, first_edge_gap_ps (against the transistor run), lock_cycles, settling_tie_pp_ps, phase_mean_ps, settle_plus_cycles, settle_minus_cycles |
+| model | the loop model with the blocks' parameter set (no cell spread, because the schematic decks hold none), started from the settling run's registers at each step and from the transistor run's registers after release | loop.model_detector_offset_ps, transistor_model_error_ps (the largest difference of the two corrections, each trace less its own open-loop line, over the edges up to the transistor run's first decision flip; the model's line comes from its DCO at the preset code moved as its start was, the transistor run's from open_loop_ghz), transistor_model_edges (those edges), transistor_model_phase_ps (the largest difference of the phases themselves), model_settle_plus_cycles, model_settle_minus_cycles, settle_error_pct (the worse step's abs(model − run) / run) |
 
-The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. The bench also fails when the model's correction from the transistor run's registers stands more than two proportional steps from the run's own, or when the two runs' first fb edges lie more than 20 ps apart. The model's correction is not compared as an absolute phase, because the table and the transistor deck may differ by 0.02 %, which is 20 ps over ten cycles. loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.settling_tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles, and loop.tie_pp_ps adds fixed_code_tie_ps to it, because the settling run's oscillator carries no clock-load pattern. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
+The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. The bench also fails when the model's correction from the transistor run's registers stands more than two proportional steps from the run's own, or when the two runs' first fb edges lie more than 20 ps apart. The model's correction is not compared as an absolute phase, because the table and the transistor deck may differ by 0.02 %, which is 20 ps over ten cycles. The transistor run's line is read after release, because in the window before release its ring is still settling, and at ss it ran 0.03 % fast of its rate after release (fixed-code and transistor runs at ss, code of ecd73a8). loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.settling_tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles, and loop.tie_pp_ps adds fixed_code_tie_ps to it, because the settling run's oscillator carries no clock-load pattern. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
 ## Running
 
