@@ -214,12 +214,12 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - model_agreement compared the model with itself. The model took the settling run's own oscillator table and mirror pole, and the model that makes lock_time and the ramp rows was never compared with the transistors.
      - The model rows rest on an unchecked model
      - The loop bench runs the model bench's block benches at the corner's temperature (model_bench.corner_parameters) and both comparisons use that parameter set. The model also runs from the transistor run's registers against its ten-cycle phase trace. The schematic decks hold no mismatch, so the model takes no cell spread there and starts from its own lock code (failure notes on the model's lock code).
-     - loop.settle_error_pct and loop.transistor_model_error_ps at every corner in the sign-off run; tests/test_loop_bench.py for the transistor comparison on shifted and skipped traces.
+     - loop.settle_error_pct and loop.transistor_model_error_ps at every corner in the sign-off run (rows 50 and 53 below for the latter's gate); tests/test_loop_bench.py for the model from the transistor run's registers on its own and on skipped traces.
    * - 32
      - The settling run's divider was an XSPICE divider with a 10 ps delay, and its oscillator had no nbias tail. At tt its first fb edge sat about 0.63 ns from the transistor run's.
      - The settling run is not fitted to its benches
      - The settling run's divider takes its count, delay, fb edge and high time from the divider bench at the corner, and its oscillator adds the nbias tail as a second pole weighted by its measured share.
-     - loop.settling_first_edge_ps beside loop.first_edge_ps at every corner. Not closed: the XSPICE oscillator runs from time zero, so the first edges still differ by about 0.65 ns (pending as settling_first_edge).
+     - loop.settling_first_edge_ps beside loop.first_edge_ps at every corner, which row 51 below brings together.
    * - 33
      - power.total_mw priced the switching logic on a trace at fixed presets (band 19, fine 512, kp 14) while calibration gives kp 20 to 21, and the figure was called met on transistors.
      - The figure does not say what it is
@@ -308,13 +308,13 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
    * - 50
      - loop.transistor_model_error_ps is printed but gates nothing. It reads 3 to 9 ps on a correct run and 118 ps on a run whose decision was inverted in the transistor deck alone.
      - A model that no longer predicts the transistor loop goes unseen
-     - The loop bench fails when the model's correction stands more than two proportional steps from the transistor run's.
-     - Not fixed yet. Planned: the inverted-decision run's figure and a test on a synthetic trace.
+     - The loop bench fails when the model's correction stands more than two proportional steps from the transistor run's (loop_bench.model_gate, compared as in row 53).
+     - Loop bench at tt, ss and ff (signoff sim, schematic): loop.transistor_model_error_ps reads 1.64, 4.38 and 0.53 ps against two steps of 19.5, 16.9 and 18.6 ps (code of 58a0ea6 at tt and ff, fce2310 at ss). With dec taken through a buffer instead of an inverter in the transistor deck alone (hand run at tt, code of 58a0ea6 with that change) it reads 122.7 ps over the same eight edges, and the bench fails on it as well as on the transistor run's margin (-5.65 steps). tests/test_loop_bench.py: a correct loop on a table 0.02 % off passes, an inverted decision fails from either side, a gain apart fails past two steps in both directions, and a missing or garbled trace fails.
    * - 51
      - The settling run's first fb edge sits 0.5 to 0.9 ns from the transistor run's (-355 against +293 ps at tt), because its oscillator starts from time zero.
      - The two runs that stand in for the closed loop start from different errors
-     - The settling oscillator's start is delayed so its first fb edge falls where the transistor run's did.
-     - Not fixed yet (pending as settling_first_edge). Planned: both first-edge figures within 20 ps at each corner.
+     - A short first run of the settling deck, free from time zero, gives its first fb edge. The full run's oscillator then starts at the phase that moves that edge onto the transistor run's, and its divider's release is delayed so that the ck edge that raises it comes half a ck period after the release. At ss the transistor run's edge lay about 70 ps beyond any that the settling divider's latch could reach with its release undelayed, so a phase alone landed it one ck period early. The bench fails when the two first edges part by more than 20 ps.
+     - Loop bench at tt, ss and ff (signoff sim, schematic): loop.first_edge_gap_ps reads +0.010, +0.020 and +0.002 ps, with first edges of +433.8, +637.5 and +352.3 ps and release delays of 435, 575 and 394 ps (code of 58a0ea6 at tt and ff, fce2310 at ss). tests/test_loop_bench.py covers the phase, the release delay, the edges read from the first run and the bench's 20 ps bound.
    * - 52
      - In lock the inner limit-cycle states sit near 5 ps, and the integral's sub-LSB residue slides them across zero. A plain loop model of this plan gave a unity-gain frequency of 8.6 to 10.7 MHz with the one-cycle path.
      - loop_bandwidth can miss at a corner
@@ -323,8 +323,8 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
    * - 53
      - A gate on the model's absolute phase against the transistor run's fails a correct loop when the two tables differ by the 0.02 % that the decks may, which is 20 ps over ten cycles.
      - A correct design fails CI at a corner
-     - Corrections are compared, each trace less its own open-loop line from its own preset frequency, over the cycles before the transistor run's first decision flip.
-     - Not fixed yet. Planned: loop.transistor_model_error_ps at each corner and a test with a synthetic trace.
+     - Corrections are compared, each trace less its own open-loop line from its own preset frequency, over the cycles up to the transistor run's first decision flip. The model's line comes from its DCO at the preset code moved as its start was moved to its own lock code. The transistor run's comes from its preset code over the prescaler pattern between release and its first code change (loop.open_loop_ghz), because in the window before release its ring is still settling: at ss that window ran 0.029 % fast of the rate after release, which the fixed-code run at ss confirms, and the line from it put the figure at 24.2 ps.
+     - loop.transistor_model_error_ps at tt, ss and ff as in row 50, with transistor_model_phase_ps (the absolute difference) at 2.44, 7.68 and 1.69 ps. tests/test_loop_bench.py: equal lines with an offset pass, a flip early in the window limits the edges compared, and the open-loop frequency is read after release.
    * - 54
      - Before release the transistor run's divider is held in reset and its 35 cycles hold less than one divider-and-prescaler pattern (80 DCO cycles at N = 10).
      - The fixed-code TIE would miss the divider's share

@@ -222,6 +222,12 @@ Nbias tail with nothing to fit at ss
 Mirror pole fitted at its bound at N = 8
    The loop bench's preset run at N = 8 at tt read a mirror pole of 0.002 ns, the fit's lower bound, while its single periods settle over about 0.6 ns (1248.5, 1243.4, 1241.5 ps against 1241.2). Cause: not yet found; the fit starts from one guess. Fix: none yet (mirror_fit_n8; hand run on 7a050dc).
 
+Settling run's first fb edge one ck period early at ss
+   With its oscillator started at the phase that moved the free run's first fb edge onto the transistor run's, the settling run's edge landed at -362.8 ps against +637.5 ps at ss (ecd73a8). Cause: the transistor run's counted ck edge lay about 70 ps beyond any that the settling divider's latch could catch, because that latch takes div_rst straight from the logic while the transistor divider sees it through a kit driver and its own reset timing. Fix: the settling divider's release is delayed so that the ck edge that raises the wanted fb edge comes half a ck period after it (fce2310). The edges then agree within 0.02 ps at tt, ss and ff.
+
+Model against the transistor run from the preset window
+   The model's correction from the transistor run's registers stood 24.2 ps from the run's at ss, 2.9 proportional steps, while the absolute phases stood 7.7 ps apart (ecd73a8). Cause: the run's open-loop line came from its window before release, where its ring is still settling and ran 0.029 % fast of its rate after release with the divider running. Fix: the line comes from the preset code over the prescaler pattern between release and the first code change (loop.open_loop_ghz), which gave 4.38 ps at ss (fce2310). The gate's drift still uses the earlier window (preset_window_settling).
+
 Convergence run
 ---------------
 

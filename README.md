@@ -35,7 +35,7 @@ The figures below come from the clean-clone sign-off run of commit 7a050dc on 20
 | loop.preset_error_pct (transistor run, last prescaler pattern before release) | −0.0026 | −0.0019 | +0.0014 | within 0.05 (aim) | met |
 | loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | +0.0020 | −0.0029 | −0.0086 | within 0.02 (aim) | met |
 | loop.mirror_tau_ns (preset run) | 1.16 | 1.27 | 1.21 |  |  |
-| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +434, −356 | +637, −298 | +352, −406 |  | apart by 0.76 to 0.94 ns (pending as settling_first_edge) |
+| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +434, −356 | +637, −298 | +352, −406 |  | apart by 0.76 to 0.94 ns in that run; the settling run now starts on the transistor run's edge (design review row 51) |
 | loop.fb_duty_pct (transistor run) | 50.08 | 50.10 | 50.09 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
 | loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 534, +45.9 | 741, +25.7 | 452, +49.3 |  |  |
