@@ -186,8 +186,8 @@ def simulate(parameters, ratio, cycles, temperature=None, reference=None, freque
 class LoopState:
     """The loop's registers going into a reference edge, and the phase error at that edge.
 
-    fine is the code held over the cycle before the edge and fine_last the
-    one before it, integral carries its six fractional bits, kp_seed and
+    fine is the code that reached the DAC lines line_delay into the cycle
+    before the edge and fine_last the one it replaced there, integral carries its six fractional bits, kp_seed and
     total_seed are the kp scaler's seeds and dec is the decision the logic
     takes at the edge.
     """
@@ -208,7 +208,8 @@ def simulate_from(parameters, ratio, cycles, start, reference=None, noise=False)
     """Run the closed loop for `cycles` reference cycles from `start`, a LoopState.
 
     The DCO runs on the DAC code of the cycle before the edge, its mirror
-    still one cycle's decay away from the code before that, and the divider
+    still (1 - line_delay) of a cycle's decay away from the code before
+    that, and the divider
     is placed so that fb meets the edge with start.error.
     """
     check_run(ratio, cycles)
