@@ -5,13 +5,21 @@ import numpy as np
 
 from .. import measure
 from ..code_map import FINE_TOP, INTEGRAL_FRACTION
-from . import plant
+from . import noise, plant
 from .loop import simulate, simulate_from
+from .noise import NoiseSources
 
 PS = 1e-12
 RATIOS = (8, 9, 10)
 START_CYCLES = 6000
 SETTLED = 1000
+# in-lock cycles of a noise run, 191 Hz bins at 100 MHz. Any noise spreads the limit cycle's
+# lines over many bins, so a shorter record's +-1 bin notch takes away more of that hump and
+# rj without the tone falls with the record; from here on it holds within a few percent.
+NOISE_RECORD = 1 << 19
+MIN_IN_LOCK = 100000
+NOISE_SCALES = (0.5, 2.0)
+LINE_DELAYS = (0.0, 0.25, 0.5, 0.75)
 
 
 def farthest(values, target):
@@ -255,19 +263,45 @@ def unity_gain_hz(loop_gain, frequency_hz):
     return float(np.exp(x0 + (0.0 - y0) * (x1 - x0) / (y1 - y0)))
 
 
-def bandwidth_mhz(parameters, ratio=10, cycles=20000):
-    """Unity-gain frequency of the linearised open loop in lock, with the detector gain from the run."""
-    run, settled = locked_run(parameters, ratio, cycles)
-    trace = run.trace[settled:]
+def in_lock_bandwidth(parameters, run, settled, detector_noise=None):
+    """Unity-gain frequency in MHz of the linearised open loop, the detector gain from a run's in-lock errors.
 
+    detector_noise, when given, is the detector's input noise of every
+    cycle of the run, which the decisions saw on top of the error.
+    """
     # the detector decides on the error plus its offset, so the loop centres that sum
-    gain = detector_gain(trace["error"] + parameters.detector_offset)
+    seen = run.trace["error"][settled:] + parameters.detector_offset
+    if detector_noise is not None:
+        seen = seen + np.asarray(detector_noise)[settled:]
+    gain = detector_gain(seen)
     final = run.logic
     step = step_ps(parameters, int(final.band), int(final.integral) >> INTEGRAL_FRACTION, int(final.kp)) * PS
     frequency = np.logspace(3, math.log10(0.5 * parameters.reference_hz), 4000)
     loop_gain = open_loop(frequency, gain, step, parameters.ki_shift, parameters.reference_period,
                           parameters.mirror_tau, parameters.decision_delay, parameters.line_delay)
-    return unity_gain_hz(loop_gain, frequency) / 1e6, {"detector_per_ps": gain * PS, "step_ps": step / PS}
+    loop = {"detector_per_ps": gain * PS, "step_ps": step / PS, "ki_shift": parameters.ki_shift,
+            "reference_hz": parameters.reference_hz, "mirror_tau_s": parameters.mirror_tau,
+            "decision_delay": parameters.decision_delay, "line_delay": parameters.line_delay,
+            "in_lock_cycles": int(seen.size)}
+    return unity_gain_hz(loop_gain, frequency) / 1e6, loop
+
+
+def bandwidth_mhz(parameters, ratio=10, cycles=None, sources=None, scale=1.0, seed=None):
+    """Unity-gain frequency of the linearised open loop in lock, with the detector gain from the run.
+
+    Without sources the run carries the parameters' own DCO walk and
+    detector noise over 20000 cycles. With sources it carries their drawn
+    sequences instead, at `scale` times their power and from `seed` (the
+    parameters' noise seed by default), over NOISE_RECORD cycles or
+    `cycles`, at least MIN_IN_LOCK, so that flicker has moved the integral.
+    """
+    if sources is None:
+        run, settled = locked_run(parameters, ratio, 20000 if cycles is None else cycles)
+        return in_lock_bandwidth(parameters, run, settled)
+    record = NOISE_RECORD if cycles is None else cycles
+    drawn = draw_for(parameters, sources, record, scale, seed)
+    run = noisy_run(parameters, ratio, record, drawn)
+    return in_lock_bandwidth(parameters, run, START_CYCLES + SETTLED, drawn["detector_noise"])
 
 
 def tone(samples, frequency_hz, rate_hz):
@@ -343,6 +377,34 @@ def integrated_rms(frequency, density, low_hz, high_hz, exclude=None):
     return math.sqrt(float(np.sum(density[band])) * step)
 
 
+def check_sequences(cycles, **sequences):
+    for name, sequence in sequences.items():
+        if sequence is not None and np.shape(sequence) != (cycles,):
+            raise ValueError(f"{name} needs {cycles} values, got {np.shape(sequence)}")
+
+
+def noisy_run(parameters, ratio, record, sequences):
+    """A cold start carrying the given noise sequences alone, settled in lock for its last `record` cycles."""
+    cycles = START_CYCLES + SETTLED + record
+    check_sequences(cycles, **sequences)
+    run = simulate(parameters, ratio, cycles, noise=False, **sequences)
+    if run.lock_cycle() is None or run.lock_cycle() + SETTLED > START_CYCLES:
+        raise ValueError(f"the noisy run does not lock at N = {ratio}")
+    if run.logic.cal_fail:
+        raise ValueError(f"calibration fails at N = {ratio}")
+    return run
+
+
+def jitter_of(parameters, clean, loud, record, low_hz=10e3, high_hz=50e6):
+    """Integrated jitter of the last `record` errors of a noisy run without and with the noiseless run's lines."""
+    rate = parameters.reference_hz
+    frequency, clean_density = spectrum(clean.trace["error"][-record:], rate)
+    _, density = spectrum(loud.trace["error"][-record:], rate)
+    notch = tone_bins(clean_density)
+    return (integrated_rms(frequency, density, low_hz, high_hz, notch) / PS,
+            integrated_rms(frequency, density, low_hz, high_hz) / PS)
+
+
 def rj_ps(parameters, jitter, frequency_noise=None, detector_noise=None, ratio=10, record=1 << 16,
           low_hz=10e3, high_hz=50e6):
     """Integrated jitter at the fb edges with and without the limit-cycle tone, in ps rms.
@@ -353,18 +415,59 @@ def rj_ps(parameters, jitter, frequency_noise=None, detector_noise=None, ratio=1
     whole run (START_CYCLES + SETTLED + record). The tone is the noiseless
     run's spectral lines, one FFT bin either side.
     """
-    cycles = START_CYCLES + SETTLED + record
-    for name, sequence in (("jitter", jitter), ("frequency_noise", frequency_noise), ("detector_noise", detector_noise)):
-        if sequence is not None and np.shape(sequence) != (cycles,):
-            raise ValueError(f"{name} needs {cycles} values, got {np.shape(sequence)}")
+    check_sequences(START_CYCLES + SETTLED + record, jitter=jitter, frequency_noise=frequency_noise,
+                    detector_noise=detector_noise)
     clean, _ = locked_run(parameters, ratio, SETTLED + record, noise=False)
-    loud = simulate(parameters, ratio, cycles, jitter=jitter, frequency_noise=frequency_noise,
-                    detector_noise=detector_noise, noise=False)
-    if loud.lock_cycle() is None or loud.lock_cycle() + SETTLED > START_CYCLES:
-        raise ValueError(f"the noisy run does not lock at N = {ratio}")
-    rate = parameters.reference_hz
-    frequency, clean_density = spectrum(clean.trace["error"][-record:], rate)
-    _, density = spectrum(loud.trace["error"][-record:], rate)
-    notch = tone_bins(clean_density)
-    return (integrated_rms(frequency, density, low_hz, high_hz, notch) / PS,
-            integrated_rms(frequency, density, low_hz, high_hz) / PS)
+    loud = noisy_run(parameters, ratio, record, {"jitter": jitter, "frequency_noise": frequency_noise,
+                                                 "detector_noise": detector_noise})
+    return jitter_of(parameters, clean, loud, record, low_hz, high_hz)
+
+
+def draw_for(parameters, sources, record, scale=1.0, seed=None):
+    """The sources' sequences for a cold start and `record` cycles in lock."""
+    if record < MIN_IN_LOCK:
+        raise ValueError(f"{record} cycles in lock are fewer than {MIN_IN_LOCK}")
+    seed = parameters.noise_seed if seed is None else seed
+    return noise.draw(sources, START_CYCLES + SETTLED + record, parameters.reference_period, seed, scale)
+
+
+def noise_point(parameters, ratio, record, drawn):
+    """Bandwidth, rj with and without the tone and the noiseless TIE at one parameter set."""
+    clean, _ = locked_run(parameters, ratio, SETTLED + record, noise=False)
+    loud = noisy_run(parameters, ratio, record, drawn)
+    rj, rj_tone = jitter_of(parameters, clean, loud, record)
+    bandwidth, loop = in_lock_bandwidth(parameters, loud, START_CYCLES + SETTLED, drawn["detector_noise"])
+    return {"line_delay": parameters.line_delay, "bandwidth_mhz": bandwidth, "rj_ps": rj, "rj_tone_ps": rj_tone,
+            "tie_pp_ps": tie_pp_ps(clean.trace["error"][-record:]), "loop": loop}
+
+
+def noise_figures(parameters, sources, ratio=10, record=NOISE_RECORD, seed=None, line_delays=LINE_DELAYS,
+                  scales=NOISE_SCALES):
+    """rj, rj with the tone and the bandwidth with the sources' drawn noise, and the same at other
+    noise powers and line delays.
+
+    Returns the figures and a record of the sources, the seed, the
+    bandwidth at each scale of the noise power and one row a line delay
+    with its bandwidth, rj and noiseless TIE peak to peak.
+    """
+    if not isinstance(sources, NoiseSources):
+        raise ValueError(f"sources is {type(sources).__name__}, not NoiseSources")
+    seed = parameters.noise_seed if seed is None else seed
+    drawn = draw_for(parameters, sources, record, 1.0, seed)
+    own = noise_point(parameters, ratio, record, drawn)
+
+    scaled = []
+    for scale in scales:
+        bandwidth, loop = bandwidth_mhz(parameters, ratio, record, sources, scale, seed)
+        scaled.append({"scale": scale, "bandwidth_mhz": bandwidth, "loop": loop})
+
+    rows = []
+    for delay in line_delays:
+        point = own if delay == parameters.line_delay else noise_point(parameters.with_(line_delay=delay), ratio,
+                                                                       record, drawn)
+        rows.append(point)
+
+    values = {"rj_ps": own["rj_ps"], "rj_tone_ps": own["rj_tone_ps"], "bandwidth_mhz": own["bandwidth_mhz"]}
+    details = {**sources.to_record(), "seed": seed, "ratio": ratio, "in_lock_cycles": record, **values,
+               "tie_pp_ps": own["tie_pp_ps"], "loop": own["loop"], "scaled": scaled, "line_delays": rows}
+    return values, details
