@@ -5,9 +5,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
+MODEL_RECORD := build/signoff/bugalo/spec/model/ss/model.json
 N ?= 10
 
-.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves phase-noise jitter-transfer crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
 
 all: build
 
@@ -30,6 +31,14 @@ loop: build
 tuning-curves:
 	@echo "writing doc/plots/tuning_curves.png from the dco bench's records in the last signoff run"
 	$(PYTHON) -m bugalo.plots tuning $(DCO_RUNS) doc/plots/tuning_curves.png --run "signoff run"
+
+phase-noise:
+	@echo "writing doc/plots/phase_noise.png from the model bench's record at ss in the last signoff run"
+	$(PYTHON) -m bugalo.plots phase-noise $(MODEL_RECORD) doc/plots/phase_noise.png
+
+jitter-transfer:
+	@echo "writing doc/plots/jitter_transfer.png from the model bench's record at ss in the last signoff run"
+	$(PYTHON) -m bugalo.plots jitter-transfer $(MODEL_RECORD) doc/plots/jitter_transfer.png
 
 crossings: generated
 	@echo "block benches at the crossings, two ngspice processes at a time (about 12 minutes)"

@@ -8,10 +8,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 from . import code_map, dco_bench
+from .model import figures, noise
 
 TARGETS_GHZ = (0.8, 0.9, 1.0)
+PS = 1e-12
+LOOP_KEYS = ("detector_per_ps", "step_ps", "ki_shift", "reference_hz", "mirror_tau_s", "decision_delay", "line_delay")
 
 
 def lock_transient(run_folder, output):
@@ -134,6 +138,105 @@ def tuning_curves(folders, output, kp=None, run=None):
     plt.close(figure)
 
 
+def read_model(path):
+    """The model bench's model.json as a dictionary."""
+    source = Path(path)
+    if not source.is_file():
+        raise FileNotFoundError(f"{source} is missing; run the model bench first")
+    try:
+        record = json.loads(source.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{source} is garbled: {error}") from None
+    if not isinstance(record, dict):
+        raise ValueError(f"{source} is garbled: it holds no entries")
+    return record
+
+
+def phase_noise_curves(record, offsets_hz):
+    """Free-running L(f) of each group and the total from a model.json's noise entry, and the carrier."""
+    try:
+        entry = record["noise"]
+        frequency_hz, groups = noise.checked_groups(entry["frequency_hz"], entry["groups"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"the model record's noise entry is garbled: {error!r}") from None
+    return frequency_hz, noise.group_phase_noise_dbc(frequency_hz, groups, offsets_hz)
+
+
+def phase_noise(model_record, output):
+    offsets = np.logspace(4, 8, 400)
+    frequency_hz, curves = phase_noise_curves(read_model(model_record), offsets)
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, curve in curves.items():
+        if name == "total":
+            axes.semilogx(offsets, curve, color="black", linewidth=1.8, label="total")
+        else:
+            axes.semilogx(offsets, curve, linewidth=1.0, label=name)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"free-running DCO phase noise at {frequency_hz / 1e9:.3f} GHz by device group,\n"
+                   "white and flicker FM from the ring's noise analysis", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def read_transfer(record):
+    """The measured |H| in dB by amplitude and its frequencies, and the loop's linearised figures."""
+    try:
+        measured = record["jitter_transfer"]
+        frequency_hz = np.asarray(measured["frequency_hz"], dtype=float)
+        gains = {float(amplitude): np.asarray(row, dtype=float) for amplitude, row in measured["gain_db"].items()}
+        loop = {key: float(record["loop"][key]) for key in LOOP_KEYS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"the model record's jitter transfer or loop entry is garbled: {error!r}") from None
+    if frequency_hz.ndim != 1 or frequency_hz.size < 2 or not np.all(np.isfinite(frequency_hz) & (frequency_hz > 0)):
+        raise ValueError("the jitter transfer's frequencies are not positive values")
+    if not gains:
+        raise ValueError("the jitter transfer holds no amplitude")
+    for amplitude, row in gains.items():
+        if row.shape != frequency_hz.shape or not np.all(np.isfinite(row)):
+            raise ValueError(f"the jitter transfer at {amplitude:g} ps does not hold one finite gain a frequency")
+    if not all(math.isfinite(value) for value in loop.values()):
+        raise ValueError("the loop entry holds a value that is not finite")
+    return frequency_hz, gains, loop
+
+
+def predicted_transfer_db(loop, frequency_hz):
+    """G / (1 + G) of the linearised loop in dB, from the loop entry's detector gain and step."""
+    gain = figures.open_loop(frequency_hz, loop["detector_per_ps"] / PS, loop["step_ps"] * PS, int(loop["ki_shift"]),
+                             1.0 / loop["reference_hz"], loop["mirror_tau_s"], int(loop["decision_delay"]),
+                             loop["line_delay"])
+    return 20.0 * np.log10(np.abs(gain / (1.0 + gain)))
+
+
+def jitter_transfer(model_record, output):
+    frequency_hz, gains, loop = read_transfer(read_model(model_record))
+    sweep = np.logspace(5, math.log10(0.4 * loop["reference_hz"]), 400)
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for amplitude, row in sorted(gains.items()):
+        axes.semilogx(frequency_hz, row, marker="o", linewidth=0.8, label=f"model run, {amplitude:g} ps")
+    axes.semilogx(sweep, predicted_transfer_db(loop, sweep), color="black", linewidth=1.4,
+                  label=f"linearised G/(1+G), {loop['detector_per_ps']:.3f}/ps, {loop['step_ps']:.1f} ps step")
+    axes.axhline(0, color="black", linewidth=0.5)
+    # a line delay of half a cycle puts a zero at half the reference rate, so the axis stops short of it
+    lowest = min(float(row.min()) for row in gains.values())
+    highest = max(float(row.max()) for row in gains.values())
+    axes.set_ylim(min(-30.0, lowest - 5.0), max(10.0, highest + 3.0))
+    axes.set_xlabel("reference phase modulation frequency (Hz)")
+    axes.set_ylabel("|H| (dB)")
+    axes.set_title("jitter transfer, fb phase over reference phase at N = 10\n"
+                   "detector gain from the in-lock phase error of the bandwidth run", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def corner_kp(text):
     corner, _, value = text.partition("=")
     if not corner or not value.isdigit():
@@ -153,12 +256,21 @@ def main(arguments):
     tuning.add_argument("--kp", nargs="*", type=corner_kp, default=[],
                         help="CORNER=KP in place of the calibration presets' kp")
     tuning.add_argument("--run", help="the run that the folders hold, for the title")
+    for name, about in (("phase-noise", "the DCO's free-running phase noise by device group"),
+                        ("jitter-transfer", "the model's jitter transfer beside the linearised loop")):
+        plot = plots.add_parser(name, help=about)
+        plot.add_argument("record", help="the model bench's model.json")
+        plot.add_argument("output")
     options = parser.parse_args(arguments)
     try:
         if options.plot == "lock":
             lock_transient(options.folder, options.output)
-        else:
+        elif options.plot == "tuning":
             tuning_curves(options.folders, options.output, dict(options.kp), options.run)
+        elif options.plot == "phase-noise":
+            phase_noise(options.record, options.output)
+        else:
+            jitter_transfer(options.record, options.output)
     except (FileNotFoundError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
