@@ -1,6 +1,8 @@
 import json
+import math
 import struct
 
+import numpy as np
 import pytest
 
 from bugalo import code_map, dco_bench, plots
@@ -85,3 +87,66 @@ def test_a_missing_record_or_a_repeated_corner_fails_the_plot(tmp_path, capsys):
     with pytest.raises(ValueError, match="no kp for tf"):
         plots.tuning_curves([write(tmp_path / "c", "tf")], output)
     assert not output.exists()
+
+
+# model record
+
+LOOP = {"detector_per_ps": 0.05, "step_ps": 10.0, "ki_shift": 30, "reference_hz": 100e6, "mirror_tau_s": 0.0,
+        "decision_delay": 1, "line_delay": 0.0}
+
+
+def model_record(path, **changes):
+    record = {"noise": {"frequency_hz": 1e9, "groups": {"ring": {"h0": 2e-17, "hm1": 1e-12},
+                                                        "mirror": {"h0": 1e-18, "hm1": 0.0}}},
+              "loop": dict(LOOP),
+              "jitter_transfer": {"frequency_hz": [1e6, 5e6, 20e6], "gain_db": {"5": [0.5, 3.0, -12.0],
+                                                                               "50": [0.2, -2.0, -15.0]}}}
+    record.update(changes)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_phase_noise_curves_from_the_model_record(tmp_path):
+    frequency_hz, curves = plots.phase_noise_curves(json.loads(model_record(tmp_path / "model.json").read_text()),
+                                                    [1e6])
+    assert frequency_hz == 1e9 and set(curves) == {"ring", "mirror", "total"}
+    # 1e18 (2e-17 + 1e-12 / 1e6) / (2 1e12)
+    assert curves["ring"][0] == pytest.approx(10 * math.log10(1.05e-11), abs=1e-9)
+    assert curves["total"][0] == pytest.approx(10 * math.log10(1.1e-11), abs=1e-9)
+
+
+def test_predicted_transfer_of_a_proportional_loop():
+    frequency = np.array([1e3, 10e6])
+    # 0.5 z^-2 / (1 - z^-1) with the integral too slow to count
+    z = np.exp(2j * np.pi * frequency * 10e-9)
+    gain = 0.5 / z ** 2 / (1 - 1 / z)
+    expected = 20 * np.log10(np.abs(gain / (1 + gain)))
+    np.testing.assert_allclose(plots.predicted_transfer_db(LOOP, frequency), expected, atol=1e-3)
+    # flat at 1 kHz and peaking at 10 MHz
+    assert abs(expected[0]) < 0.01 and expected[1] > 1.0
+
+
+def test_model_plots_write_small_pngs(tmp_path):
+    record = model_record(tmp_path / "model.json")
+    for plot in ("phase-noise", "jitter-transfer"):
+        output = tmp_path / f"{plot}.png"
+        assert plots.main([plot, str(record), str(output)]) == 0
+        header = output.read_bytes()[:24]
+        assert header[:8] == b"\x89PNG\r\n\x1a\n" and struct.unpack(">II", header[16:24]) == (640, 400)
+
+
+@pytest.mark.parametrize("plot, changes, message", [
+    ("phase-noise", {"noise": {"groups": {"ring": {"h0": 1e-17, "hm1": 0.0}}}}, "garbled"),
+    ("phase-noise", {"noise": {"frequency_hz": 1e9, "groups": {"ring": {"h0": -1e-17, "hm1": 0.0}}}}, "ring h0"),
+    ("jitter-transfer", {"loop": {key: value for key, value in LOOP.items() if key != "line_delay"}}, "garbled"),
+    ("jitter-transfer", {"jitter_transfer": {"frequency_hz": [1e6, 5e6], "gain_db": {"5": [0.5]}}}, "one finite gain"),
+    ("jitter-transfer", {"jitter_transfer": {"frequency_hz": [1e6, 5e6], "gain_db": {}}}, "no amplitude"),
+    ("jitter-transfer", {"loop": {**LOOP, "step_ps": float("nan")}}, "not finite"),
+])
+def test_a_garbled_model_record_fails_its_plot(tmp_path, capsys, plot, changes, message):
+    output = tmp_path / "plot.png"
+    assert plots.main([plot, str(model_record(tmp_path / "model.json", **changes)), str(output)]) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+    assert plots.main([plot, str(tmp_path / "missing.json"), str(output)]) == 1
+    assert "missing.json is missing" in capsys.readouterr().err
