@@ -13,28 +13,28 @@ own edge. The band runs from LOW_FREQUENCY up to 1 / (2 t), with t the time
 the stage's output edge takes across the supply at its slope at half the
 supply. Holding a whole receiver at its trip point instead would pass the
 first stage's flicker noise through the chain's DC gain of about a thousand,
-which the moving edge never has (it gave 14 ps for fb at tt).
+which the moving edge never has.
 
 fb's third inverter makes fb_neg from fb_pos. Its shift of fb_neg moves the
 crossing of fb_pos - fb_neg by the share of fb_neg's slope in the sum of
 both slopes at that crossing.
 
 The sense amp is held with clock high, fb_pos and fb_neg at their common
-level where they cross, and early_n and late_n at their common level
-averaged over the integration window, and the pair's drains likewise. The window runs from clock's
-rising crossing of half the supply until the outputs' common level has
-fallen by a quarter of the supply, about where the cross-coupled pmos turn
-on. The drains are held as well because with them free the regeneration
+level where they cross, early_n and late_n at their common level averaged
+over the integration window, and the pair's drains likewise. The window
+runs from clock's rising crossing of half the supply until the outputs'
+common level has fallen by a quarter of the supply, about where the
+cross-coupled pmos turn on. The drains are held as well because with them free the regeneration
 nmos starve the pair into triode at DC. The noise of the differential drain
 current is referred to the input by the pair's transconductance from .op,
 integrated up to 1 / (2 t_int), and divided by the slope of fb_pos - fb_neg
 at its crossing.
 
-Left out: the noise of the latch and the flop after the sense amp, which
-act only once the decision has been made; the change of each device's
-noise along its edge, since each is taken at one bias point; noise that
-arrives faster than a stage's edge, which the band only cuts; and the
-sense amp's offset, which is static.
+Left out are noise below LOW_FREQUENCY (1 kHz), which is drift, the latch
+and the flop after the sense amp, which act only once the decision is made,
+the change of each device's noise along its edge, since each stage is taken
+at one bias point, and the sense amp's offset, which is static. Noise faster
+than a stage's edge is cut at the band's edge rather than weighted by it.
 """
 
 import math
