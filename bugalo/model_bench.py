@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analog, code_map, model_benches, spice
+from . import analog, code_map, detector_noise, model_benches, ring_noise, spice
 from .model import Parameters, figures
+from .model.noise import NoiseSources, phase_noise_dbc
 from .model.logic import SETTLE_CYCLES
 from .model.parameters import TEMPERATURES
 
@@ -17,6 +18,10 @@ WORKERS = 2
 # an extracted ring needs 1.25 to 1.35 times the schematic's kp (open designs
 # lose 20 to 26 % of their frequency), and the kp register must still hold it
 EXTRACTION_KP = 1.35
+
+# the noise figures are taken at N = 10 and 1.0 GHz
+NOISE_RATIO = 10
+PHASE_NOISE_OFFSET = 1e6
 
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
@@ -230,6 +235,23 @@ def model_figures(parameters):
     return values, details
 
 
+def noise_sources(folder, codes, frequencies, blocks, temperature):
+    """The ring's and the detector's noise at the code where the corner's ring runs 1.0 GHz."""
+    own = [block for block in blocks if block["temperature"] == temperature]
+    if len(own) != 1:
+        raise ValueError(f"no block record at the corner's {temperature:g} C")
+    sweep = own[0]["sweep"]
+    reference = model_benches.sink_reference(sweep["codes"], sweep["current_a"])
+    row = list(TEMPERATURES).index(temperature)
+    code = ring_noise.lock_code(codes, frequencies[row], NOISE_RATIO / model_benches.REFERENCE_PERIOD)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ring = pool.submit(ring_noise.measure, folder / "ring_noise", code, reference)
+        detector = pool.submit(detector_noise.measure, folder / "detector_noise")
+        ring, detector = ring.result(), detector.result()
+    groups = {name: (group["h0"], group["hm1"]) for name, group in ring["groups"].items()}
+    return NoiseSources(ring["frequency_hz"], groups, detector["sigma_s"]), ring, detector
+
+
 def main():
     folder = work_folder()
     corner = analog.corner_name()
@@ -240,6 +262,17 @@ def main():
     changes, settling = block_parameters(corner_blocks, codes, frequencies)
     parameters = parameters_from(codes, frequencies, corner, temperature, changes=changes)
     values, details = model_figures(parameters)
+
+    sources, ring, detector = noise_sources(folder, codes, frequencies, blocks, temperature)
+    noise_values, noise_details = figures.noise_figures(parameters, sources, ratio=NOISE_RATIO)
+    values.update(noise_values)
+    pn = phase_noise_dbc(sources, [PHASE_NOISE_OFFSET])
+    values["pn_1mhz_dbc"] = float(pn["total"][0])
+    details["noise"] = noise_details
+    details["ring_noise"] = ring
+    details["detector_noise"] = detector
+    # the jitter transfer's prediction takes the loop as the corner's own noise left it
+    details["loop"] = noise_details["loop"]
 
     frequency_hz, transfer = figures.jitter_transfer(parameters)
     details["jitter_transfer"] = {"frequency_hz": frequency_hz.tolist(),
@@ -281,7 +314,27 @@ def main():
         print(f"divider_n{ratio}_latency_ns = {max(row['latency_s'] for row in rows) * 1e9:.4g}")
         print(f"divider_n{ratio}_high_cycles = {dict(changes['fb_high'])[ratio]}")
 
-    # detector noise and dco walk are still the default set, so this is no figure of the corner
+    # noise by source and the figures at other noise powers and line delays, for the record
+    for name, curve in pn.items():
+        if name != "total":
+            print(f"pn_1mhz_{name}_dbc = {curve[0]:.4g}")
+    for name, (h0, hm1) in sources.groups.items():
+        print(f"noise_{name}_h0 = {h0:.4g}")
+        print(f"noise_{name}_hm1 = {hm1:.4g}")
+    print(f"noise_frequency_ghz = {sources.frequency_hz / 1e9:.5g}")
+    print(f"noise_lock_code = {ring['code']}")
+    print(f"detector_noise_ps = {sources.detector_s * 1e12:.4g}")
+    print(f"noise_tie_pp_ps = {noise_details['tie_pp_ps']:.4g}")
+    print(f"noise_detector_per_ps = {noise_details['loop']['detector_per_ps']:.4g}")
+    for row in noise_details["scaled"]:
+        print(f"bandwidth_noise_x{row['scale']:g}_mhz = {row['bandwidth_mhz']:.4g}")
+    for row in noise_details["line_delays"]:
+        label = f"{row['line_delay']:.2f}".replace(".", "p")
+        for key in ("bandwidth_mhz", "rj_ps", "rj_tone_ps", "tie_pp_ps"):
+            print(f"line_delay_{label}_{key} = {row[key]:.4g}")
+    print(f"ring_noise_cpu_s = {ring['cpu_s']:.1f}")
+    print(f"detector_noise_cpu_s = {detector['cpu_s']:.1f}")
+    # the model's own default walk and detector noise, for comparison with earlier runs
     print(f"bandwidth_default_noise_mhz = {details['bandwidth_default_noise_mhz']:.4g}")
     for item in details["ramps"]:
         ratio = item["ratio"]

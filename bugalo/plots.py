@@ -157,9 +157,10 @@ def phase_noise_curves(record, offsets_hz):
     try:
         entry = record["noise"]
         frequency_hz, groups = noise.checked_groups(entry["frequency_hz"], entry["groups"])
-    except (KeyError, TypeError) as error:
+        spectra = noise.checked_spectra(entry.get("spectra"))
+    except (KeyError, TypeError, AttributeError) as error:
         raise ValueError(f"the model record's noise entry is garbled: {error!r}") from None
-    return frequency_hz, noise.group_phase_noise_dbc(frequency_hz, groups, offsets_hz)
+    return frequency_hz, noise.group_phase_noise_dbc(frequency_hz, groups, offsets_hz, spectra)
 
 
 def phase_noise(model_record, output):

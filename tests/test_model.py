@@ -7,6 +7,7 @@ import pytest
 from bugalo import code_map, measure, model, model_bench, spice
 from bugalo.code_map import BAND_CODE, FINE_TOP, INTEGRAL_FRACTION, TOP_BAND, total_code
 from bugalo.model import figures, logic, plant
+from bugalo.model.noise import NoiseSources
 from bugalo.model.parameters import ARRAY_CELLS, LSB_SCALE
 
 PS = 1e-12
@@ -631,15 +632,24 @@ def test_bench_prints_every_model_figure(tmp_path, monkeypatch, capsys):
                "rings": [{"frequency_hz": 1e9, "current_a": 4e-4}]}]
     corner = synthetic_corner()
     monkeypatch.setattr(model_bench, "measure_curve", lambda folder: (codes, frequencies, blocks, corner))
+    # white fm of -110 dbc/hz at 1 mhz and a 0.5 ps detector
+    sources = NoiseSources(1e9, {"ring": (2e-17, 0.0), "mirror": (0.0, 1e-13)}, 0.5 * PS)
+    ring = {"code": 14000, "cpu_s": 1.0}
+    detector = {"sigma_s": 0.5 * PS, "cpu_s": 1.0}
+    monkeypatch.setattr(model_bench, "noise_sources", lambda *arguments: (sources, ring, detector))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert model_bench.main() == 0
     printed = spice.figures(capsys.readouterr().out)
-    for name in ("lock_us", "ramp_lol", "ramp_phase_ps", "kp_step_ps"):
+    for name in ("lock_us", "ramp_lol", "ramp_phase_ps", "kp_step_ps", "rj_ps", "rj_tone_ps", "bandwidth_mhz",
+                 "bandwidth_default_noise_mhz", "bandwidth_noise_x0.5_mhz", "bandwidth_noise_x2_mhz",
+                 "line_delay_0p00_bandwidth_mhz", "line_delay_0p75_rj_ps"):
         assert name in printed
-    assert "bandwidth_mhz" not in printed and "rj_ps" not in printed
-    assert "bandwidth_default_noise_mhz" in printed
+    assert printed["pn_1mhz_ring_dbc"] == pytest.approx(-110.0, abs=0.01)
+    assert printed["pn_1mhz_dbc"] > printed["pn_1mhz_ring_dbc"]
+    assert printed["rj_ps"] <= printed["rj_tone_ps"]
+    assert printed["detector_noise_ps"] == pytest.approx(0.5)
     assert printed["lock_us"] < 40 and printed["ramp_lol"] == 0
     assert printed["ramp_n10_kp_turn"] < printed["ramp_n10_kp_start"]
     assert 0 < printed["settle_cell_cycles"] < printed["settle_fine512_cycles"] < printed["settle_band32_cycles"]

@@ -177,3 +177,64 @@ def test_noise_runs_need_enough_cycles_in_lock():
         model.bandwidth_mhz(DEFAULT, sources=PLACEHOLDER, cycles=50000)
     with pytest.raises(ValueError, match="not NoiseSources"):
         model.noise_figures(DEFAULT, PLACEHOLDER.to_record())
+
+
+# tabulated spectra
+
+LOWPASS = ([1e3, 1e5, 1e6, 1e7, 1e8], [1e-14, 1e-14, 5e-15, 1e-16, 1e-18])
+
+
+def test_tabulated_spectrum_is_read_log_log_and_extended_past_its_ends():
+    table = noise.checked_spectra({"dac": LOWPASS})["dac"]
+    assert noise.spectrum_at(table, [1e5])[0] == pytest.approx(1e-14)
+    # halfway in log between 1e6 and 1e7 is the geometric mean
+    assert noise.spectrum_at(table, [10 ** 6.5])[0] == pytest.approx(math.sqrt(5e-15 * 1e-16))
+    assert noise.spectrum_at(table, [1e2])[0] == pytest.approx(1e-13)
+    assert noise.spectrum_at(table, [1e9])[0] == pytest.approx(1e-20)
+
+
+def test_drawn_tabulated_spectrum_has_its_density():
+    flat = noise.NoiseSources(1e9, {"ring": (0.0, 0.0)}, 0.0, {"dac": ([1e3, 1e8], [4e-17, 4e-17])})
+    drawn = noise.draw(flat, 1 << 17, PERIOD, 3)
+    # a flat one-sided density up to half the rate has variance density times half the rate
+    assert np.var(drawn["frequency_noise"]) / (4e-17 * 0.5 / PERIOD) == pytest.approx(1.0, rel=0.03)
+    doubled = noise.draw(flat, 1 << 17, PERIOD, 3, scale=2.0)
+    assert np.var(doubled["frequency_noise"]) / np.var(drawn["frequency_noise"]) == pytest.approx(2.0, rel=1e-9)
+
+    falling = noise.NoiseSources(1e9, {"ring": (0.0, 0.0)}, 0.0, {"dac": LOWPASS})
+    frequency, density = figures.spectrum(noise.draw(falling, 1 << 18, PERIOD, 5)["frequency_noise"], 1 / PERIOD)
+    low = (frequency > 2e4) & (frequency < 8e4)
+    high = (frequency > 1e7) & (frequency < 1.5e7)
+    assert np.mean(density[low]) / 1e-14 == pytest.approx(1.0, rel=0.2)
+    expected = noise.spectrum_at(noise.checked_spectra({"dac": LOWPASS})["dac"], frequency[high])
+    assert np.mean(density[high]) / np.mean(expected) == pytest.approx(1.0, rel=0.2)
+    assert np.mean(density[high]) < 1e-2 * np.mean(density[low])
+
+
+def test_phase_noise_of_a_tabulated_spectrum_and_the_total():
+    sources = noise.NoiseSources(1e9, {"ring": (2e-17, 0.0)}, 0.0, {"dac": LOWPASS})
+    curves = noise.phase_noise_dbc(sources, [1e5, 1e6])
+    # 1e18 1e-14 / (2 1e10) is 5e-7
+    assert curves["dac"][0] == pytest.approx(10 * math.log10(5e-7), abs=1e-9)
+    assert curves["total"][1] == pytest.approx(10 * math.log10(1e-11 + 1e18 * 5e-15 / 2e12), abs=1e-9)
+    record = sources.to_record()
+    again = noise.NoiseSources.from_record(record)
+    np.testing.assert_array_equal(again.spectra["dac"][1], LOWPASS[1])
+
+
+@pytest.mark.parametrize("table", [
+    ([1e3], [1e-14]),
+    ([1e5, 1e3], [1e-14, 1e-14]),
+    ([1e3, 1e5], [1e-14, -1e-14]),
+    ([1e3, 1e5], [1e-14, float("nan")]),
+    {"frequency_hz": [1e3, 1e5]},
+    "flat",
+])
+def test_garbled_spectrum_raises(table):
+    with pytest.raises(ValueError):
+        noise.NoiseSources(1e9, {"ring": (0.0, 0.0)}, 0.0, {"dac": table})
+
+
+def test_a_name_cannot_be_both_a_group_and_a_spectrum():
+    with pytest.raises(ValueError, match="both"):
+        noise.NoiseSources(1e9, {"dac": (0.0, 0.0)}, 0.0, {"dac": LOWPASS})

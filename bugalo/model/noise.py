@@ -39,6 +39,44 @@ def checked_groups(frequency_hz, groups):
     return frequency_hz, checked
 
 
+def checked_spectra(spectra):
+    """{name: (frequencies, densities)} of tabulated S_y as float arrays, or ValueError."""
+    checked = {}
+    for name, table in (spectra or {}).items():
+        if not isinstance(name, str) or not name or name == "total":
+            raise ValueError(f"spectrum name {name!r} is not a name")
+        if isinstance(table, dict):
+            if set(table) != {"frequency_hz", "density"}:
+                raise ValueError(f"spectrum {name} holds {sorted(table)}, not frequency_hz and density")
+            table = (table["frequency_hz"], table["density"])
+        try:
+            frequency, density = (np.asarray(column, dtype=float) for column in table)
+        except (TypeError, ValueError):
+            raise ValueError(f"spectrum {name} is not two columns of numbers") from None
+        if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+            raise ValueError(f"spectrum {name} needs two equal columns of at least two values")
+        if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+            raise ValueError(f"spectrum {name}'s frequencies must be positive and rising")
+        if not np.all(np.isfinite(density)) or np.any(density <= 0):
+            raise ValueError(f"spectrum {name}'s densities must be finite and above zero")
+        checked[name] = (frequency, density)
+    return checked
+
+
+def spectrum_at(table, offsets_hz):
+    """A tabulated S_y at other frequencies, log-log between its points.
+
+    Below the table it falls as 1/f from its first point, as flicker does,
+    and above it as 1/f^2 from its last, as a source behind a pole does.
+    """
+    frequency, density = table
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    inside = np.exp(np.interp(np.log(offsets_hz), np.log(frequency), np.log(density)))
+    below = density[0] * frequency[0] / offsets_hz
+    above = density[-1] * (frequency[-1] / offsets_hz) ** 2
+    return np.where(offsets_hz < frequency[0], below, np.where(offsets_hz > frequency[-1], above, inside))
+
+
 @dataclass(frozen=True)
 class NoiseSources:
     """The DCO's fractional frequency noise by group and the detector's input noise.
@@ -51,24 +89,32 @@ class NoiseSources:
     frequency_hz: float
     groups: dict
     detector_s: float
+    spectra: dict = None
 
     def __post_init__(self):
         frequency_hz, groups = checked_groups(self.frequency_hz, self.groups)
+        spectra = checked_spectra(self.spectra)
+        if set(spectra) & set(groups):
+            raise ValueError(f"{sorted(set(spectra) & set(groups))} are both a group and a spectrum")
         object.__setattr__(self, "frequency_hz", frequency_hz)
         object.__setattr__(self, "groups", MappingProxyType(groups))
+        object.__setattr__(self, "spectra", MappingProxyType(spectra))
         object.__setattr__(self, "detector_s", finite_at_least_zero(self.detector_s, "detector_s"))
 
     @classmethod
     def from_record(cls, record):
-        """From {"frequency_hz", "groups": {name: {"h0", "hm1"}}, "detector_s"}."""
+        """From {"frequency_hz", "groups": {name: {"h0", "hm1"}}, "detector_s"} and an optional
+        "spectra": {name: {"frequency_hz", "density"}}."""
         try:
-            return cls(record["frequency_hz"], record["groups"], record["detector_s"])
-        except (KeyError, TypeError) as error:
+            return cls(record["frequency_hz"], record["groups"], record["detector_s"], record.get("spectra"))
+        except (KeyError, TypeError, AttributeError) as error:
             raise ValueError(f"noise record is garbled: {error!r}") from None
 
     def to_record(self):
         return {"frequency_hz": self.frequency_hz,
                 "groups": {name: {"h0": h0, "hm1": hm1} for name, (h0, hm1) in self.groups.items()},
+                "spectra": {name: {"frequency_hz": frequency.tolist(), "density": density.tolist()}
+                            for name, (frequency, density) in self.spectra.items()},
                 "detector_s": self.detector_s}
 
 
@@ -90,6 +136,19 @@ def flicker(generator, hm1, cycles, rate_hz):
     bins = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
     bins *= amplitude
     # the nyquist bin of an even record is real
+    if cycles % 2 == 0:
+        bins[-1] = bins[-1].real * math.sqrt(2)
+    return np.fft.irfft(bins, cycles)
+
+
+def shaped(generator, table, cycles, rate_hz):
+    """Fractional frequency a cycle with a tabulated one-sided PSD, from rate_hz / cycles to rate_hz / 2."""
+    frequency = np.fft.rfftfreq(cycles, 1.0 / rate_hz)
+    density = np.zeros(frequency.size)
+    density[1:] = spectrum_at(table, frequency[1:])
+    amplitude = np.sqrt(density * rate_hz * cycles / 2.0)
+    bins = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
+    bins *= amplitude
     if cycles % 2 == 0:
         bins[-1] = bins[-1].real * math.sqrt(2)
     return np.fft.irfft(bins, cycles)
@@ -118,6 +177,9 @@ def draw(sources, cycles, reference_period, seed, scale=1.0):
         generator = group_generator(seed, name)
         jitter += math.sqrt(scale * h0 * reference_period / 2.0) * generator.standard_normal(cycles)
         frequency_noise += flicker(generator, scale * hm1, cycles, rate)
+    for name, (frequency, density) in sources.spectra.items():
+        generator = group_generator(seed, name)
+        frequency_noise += shaped(generator, (frequency, scale * density), cycles, rate)
 
     detector = np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(DETECTOR_KEY,)))
     detector_noise = math.sqrt(scale) * sources.detector_s * detector.standard_normal(cycles)
@@ -134,15 +196,22 @@ def free_running_dbc(frequency_hz, h0, hm1, offsets_hz):
         return 10.0 * np.log10(density)
 
 
-def group_phase_noise_dbc(frequency_hz, groups, offsets_hz):
-    """L(f) of each group and their total, dBc/Hz, free-running."""
+def group_phase_noise_dbc(frequency_hz, groups, offsets_hz, spectra=None):
+    """L(f) of each group and tabulated spectrum and their total, dBc/Hz, free-running."""
     frequency_hz, groups = checked_groups(frequency_hz, groups)
+    spectra = checked_spectra(spectra)
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
     curves = {name: free_running_dbc(frequency_hz, h0, hm1, offsets_hz) for name, (h0, hm1) in groups.items()}
-    curves["total"] = free_running_dbc(frequency_hz, sum(h0 for h0, _ in groups.values()),
-                                       sum(hm1 for _, hm1 in groups.values()), offsets_hz)
+    total = sum(10.0 ** (curve / 10.0) for curve in curves.values())
+    for name, table in spectra.items():
+        density = frequency_hz ** 2 * spectrum_at(table, offsets_hz) / (2.0 * offsets_hz ** 2)
+        curves[name] = 10.0 * np.log10(density)
+        total = total + density
+    with np.errstate(divide="ignore"):
+        curves["total"] = 10.0 * np.log10(total)
     return curves
 
 
 def phase_noise_dbc(sources, offsets_hz):
-    """L(f) of each group of the sources and their total, dBc/Hz, free-running."""
-    return group_phase_noise_dbc(sources.frequency_hz, dict(sources.groups), offsets_hz)
+    """L(f) of each group and spectrum of the sources and their total, dBc/Hz, free-running."""
+    return group_phase_noise_dbc(sources.frequency_hz, dict(sources.groups), offsets_hz, dict(sources.spectra))
