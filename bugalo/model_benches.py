@@ -57,26 +57,22 @@ LOADS = analog.LOADS
 TAP_PINS = analog.TAP_PINS
 
 
-def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None,
-              loads="pins", probe=False, means_ns=None):
-    """dco_core with its ck loads, iband pulled by the sink, nbias from the bias block.
+def ring_circuit(code, reference_current, header=None, step_ns=None, loads="pins", probe=False, ratio=10,
+                 title=None, options=None, enabled=False):
+    """ring_deck's circuit without its analysis: dco_core with its ck loads, the sink and the bias block.
 
-    With step_ns, dco_core's own first array cell (STEP_FINE) turns on at that
-    time through a kit inverter, a one-cell step on the real cell and dump path.
-    With probe (blocks only), the divider's and prescaler's ck pins hang from
-    their taps through ammeters, vck_div_pins and vck_pre_pins, which ck.dat
-    records. The means are taken from settle over means_ns, the whole window
-    unless given.
+    options replaces the preamble's options line. With enabled, dco_en is
+    high from the start, for decks that solve an operating point with the
+    ring held.
     """
     if loads not in LOADS:
         raise ValueError(f"ring deck loads {loads!r} are not one of {LOADS}")
     if probe and loads != "blocks":
         raise ValueError("only the blocks form has ck pins to probe")
-    stop_ns = settle_ns + window_ns
-    means_stop_ns = stop_ns if means_ns is None else settle_ns + means_ns
-    if means_stop_ns > stop_ns:
-        raise ValueError(f"the means' window ends at {means_stop_ns} ns, after the run's {stop_ns} ns")
-    lines = block_preamble(f"dco core against control current, code {code}, ck loads as {loads}", header)
+    title = title or f"dco core against control current, code {code}, ck loads as {loads}"
+    lines = block_preamble(title, header)
+    if options is not None:
+        lines = [options if line.startswith(".options") else line for line in lines]
     lines += ["vbias_en bias_en 0 {vdd}"]
     if loads == "blocks":
         lines += [
@@ -90,9 +86,12 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
     if stepped is not None:
         lines += [f"vfine{stepped}_a fine{stepped}_a 0 pwl(0 {{vdd}} {step_ns:.3f}n {{vdd}} {step_ns + 0.05:.3f}n 0)",
                   f"xout_fine{stepped} fine{stepped}_a 0 0 vpwr vpwr fine{stepped} {analog.KIT_INVERTER}"]
-    lines += [f"vdco_en_a dco_en_a 0 pwl(0 {{vdd}} {analog.ENABLE_TIME * 1e9:.3f}n {{vdd}} "
-              f"{analog.ENABLE_TIME * 1e9 + 0.05:.3f}n 0)",
-              f"xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en {analog.KIT_INVERTER}"]
+    if enabled:
+        lines += ["vdco_en_a dco_en_a 0 0"]
+    else:
+        lines += [f"vdco_en_a dco_en_a 0 pwl(0 {{vdd}} {analog.ENABLE_TIME * 1e9:.3f}n {{vdd}} "
+                  f"{analog.ENABLE_TIME * 1e9 + 0.05:.3f}n 0)"]
+    lines += [f"xout_dco_en dco_en_a 0 0 vpwr vpwr dco_en {analog.KIT_INVERTER}"]
     lines += [
         "xbias bias_en nbias vpwr 0 bias",
         "xdco_core " + analog.node_list("fine", analog.FINE_BITS) + " iband nbias dco_en " + " ".join(analog.TAPS)
@@ -119,6 +118,26 @@ def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10,
         "cw_dac_nbias nbias 0 200f",
     ]
     lines += sink_lines(code, reference_current)
+    return lines
+
+
+def ring_deck(code, reference_current, settle_ns=30.0, window_ns=20.0, ratio=10, header=None, step_ns=None,
+              loads="pins", probe=False, means_ns=None):
+    """dco_core with its ck loads, iband pulled by the sink, nbias from the bias block.
+
+    With step_ns, dco_core's own first array cell (STEP_FINE) turns on at that
+    time through a kit inverter, a one-cell step on the real cell and dump path.
+    With probe (blocks only), the divider's and prescaler's ck pins hang from
+    their taps through ammeters, vck_div_pins and vck_pre_pins, which ck.dat
+    records. The means are taken from settle over means_ns, the whole window
+    unless given.
+    """
+    stop_ns = settle_ns + window_ns
+    means_stop_ns = stop_ns if means_ns is None else settle_ns + means_ns
+    if means_stop_ns > stop_ns:
+        raise ValueError(f"the means' window ends at {means_stop_ns} ns, after the run's {stop_ns} ns")
+    lines = ring_circuit(code, reference_current, header=header, step_ns=step_ns, loads=loads, probe=probe,
+                         ratio=ratio)
     recorded = "v(ck) " + " ".join(f"i(v{tap}_pins)" for tap in TAP_PINS) if probe else "v(ck)"
     lines += [
         f".save {recorded} i(vsink) v(iband) v(nbias)",
