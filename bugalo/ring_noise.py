@@ -1,0 +1,451 @@
+import math
+import re
+import struct
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import analog, measure, model_benches, spice
+
+NODES = ("ring1", "ring2", "ring3")
+SETTLE = 30e-9
+NOMINAL_PERIOD = 1e-9
+TARGET_HZ = 1.0e9
+
+# kicks
+KICKS = 36
+KICK_CYCLES = 6
+GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+KICK_WIDTH = 20e-12
+KICK_CHARGE = 4e-15
+ISF_STEP = analog.MAX_STEP
+# a kick still moves the edges of the cycles right after it, while the ring's swing recovers
+SKIP_CYCLES = 3
+BEFORE_EDGES = 2
+
+# noise
+POINTS = 24
+NOISE_HZ = 1e6
+NOISE_OPTIONS = ".options method=trap reltol=2e-3"
+FLICKER = "1overf"
+RING_VECTORS = ["v(ck)"] + [f"v(xdco_core.{node})" for node in NODES]
+
+GROUPS = ("ring", "starving", "mirror", "dac", "other")
+GROUP_DEVICES = {
+    "ring": ("xp1", "xp2", "xp3", "xn1", "xn2", "xn3", "xgate1", "xhold1"),
+    "starving": ("xpstarve1", "xpstarve2", "xpstarve3", "xnstarve1", "xnstarve2", "xnstarve3"),
+    "mirror": ("xdiode", "xreplica", "xnmirror"),
+    "dac": ("xsrckeep", "xdumpkeep", "xsenseref", "xsensedump", "xmirref", "xmirdump", "xfollow"),
+}
+DAC_PREFIXES = ("xsrc", "xon", "xdump", "xoffp", "xoffn")
+
+
+def kick_times(kicks=KICKS, period=NOMINAL_PERIOD, settle=SETTLE, cycles=KICK_CYCLES):
+    """Centres of the kicks, each one golden-ratio step of a period later in phase than the last."""
+    spacing = (cycles + GOLDEN) * period
+    return [settle + (index + 1) * spacing for index in range(kicks)]
+
+
+def kick_source(node, times, charge, width=KICK_WIDTH):
+    """A current source that puts a triangle of charge into a ring node at each time."""
+    peak = 2.0 * charge / width
+    points = ["0 0"]
+    for time in times:
+        start, top, end = time - width / 2, time, time + width / 2
+        points += [f"{start * 1e9:.6f}n 0", f"{top * 1e9:.6f}n {peak:.6e}", f"{end * 1e9:.6f}n 0"]
+    return f"ikick_{node} 0 xdco_core.{node} pwl(" + " ".join(points) + ")"
+
+
+def isf_deck(code, reference_current, charge=KICK_CHARGE, kicks=KICKS, max_step=ISF_STEP, header=None,
+             period=NOMINAL_PERIOD):
+    """ring_deck's circuit with charge kicks into the three ring nodes in turn after the ring settles."""
+    times = kick_times(kicks, period)
+    stop = times[-1] + (KICK_CYCLES + GOLDEN) * period
+    lines = model_benches.ring_circuit(code, reference_current, header=header,
+                                       title=f"ring impulse sensitivity, code {code}, {charge * 1e15:g} fC kicks")
+    for index, node in enumerate(NODES):
+        lines.append(kick_source(node, times[index::len(NODES)], charge))
+    recorded = " ".join(RING_VECTORS)
+    lines += [
+        f".save {recorded}",
+        f".tran {max_step} {stop * 1e9:.3f}n 0 {max_step}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "run",
+        f"wrdata ring.dat {recorded}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def kick_shifts(rising, times, skip=SKIP_CYCLES, before=BEFORE_EDGES):
+    """Per kick: its phase from the rising edge before it, the edges' shift and the free-running period.
+
+    The edges from the last kick's settled ones up to this kick, and from
+    `skip` cycles after it up to the next kick, are fitted with one period
+    and an offset on each side. The shift is the second offset less the
+    first, positive for later edges.
+    """
+    rising = np.asarray(rising, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if rising.ndim != 1 or rising.size < 4 or np.any(np.diff(rising) <= 0):
+        raise ValueError("the rising edges must be an increasing list of at least four times")
+    if times.size == 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("the kick times must be an increasing, non-empty list")
+    rows = []
+    for index, kick in enumerate(times):
+        start = times[index - 1] if index else -np.inf
+        end = times[index + 1] if index + 1 < times.size else np.inf
+        earlier = np.nonzero((rising > start) & (rising < kick))[0]
+        if index:
+            earlier = earlier[skip:]
+        later = np.nonzero((rising > kick) & (rising < end))[0][skip:]
+        if earlier.size < before or later.size < 2:
+            raise ValueError(f"kick {index} at {kick * 1e9:.3f} ns has {earlier.size} settled edges before it and "
+                             f"{later.size} after, it needs {before} and 2")
+        count = np.concatenate([earlier, later]).astype(float)
+        side = np.concatenate([np.zeros(earlier.size), np.ones(later.size)])
+        basis = np.column_stack([count, 1.0 - side, side])
+        (period, offset_before, offset_after), *_ = np.linalg.lstsq(basis, rising[np.concatenate([earlier,
+                                                                                                   later])],
+                                                                    rcond=None)
+        if period <= 0:
+            raise ValueError(f"kick {index}: the fitted period is not positive")
+        last = offset_before + period * earlier[-1]
+        phase = ((kick - last) / period) % 1.0
+        rows.append({"time": float(kick), "phase": float(phase), "shift": float(offset_after - offset_before),
+                     "period": float(period)})
+    return rows
+
+
+def isf_from_shifts(rows, charge, nodes=NODES):
+    """The isf dict from kick_shifts rows, the kicks taken by the nodes in turn.
+
+    Every kick's phase is on the common axis, and each node's sensitivity
+    there is interpolated over the period between its own kicks.
+    """
+    if charge <= 0:
+        raise ValueError("the kick charge must be positive")
+    if len(rows) < 2 * len(nodes):
+        raise ValueError(f"{len(rows)} kicks are too few for {len(nodes)} nodes")
+    period = float(np.median([row["period"] for row in rows]))
+    phase = sorted(row["phase"] for row in rows)
+    result = {"frequency_hz": 1.0 / period, "period_s": period, "phase": phase}
+    for offset, node in enumerate(nodes):
+        mine = sorted(rows[offset::len(nodes)], key=lambda row: row["phase"])
+        own = [row["phase"] for row in mine]
+        if len(set(own)) < len(own):
+            raise ValueError(f"two kicks into {node} share a phase")
+        result[node] = [float(value) for value in np.interp(phase, own, [row["shift"] / charge for row in mine],
+                                                            period=1.0)]
+    result["charge_c"] = float(charge)
+    return result
+
+
+def bias_points(data, first_kick, points=POINTS, supply=None):
+    """Ring node voltages at `points` phases of the last whole cycle of ck before the first kick."""
+    supply = analog.supply() if supply is None else supply
+    time = data["time"]
+    rising = measure.edges(time, data["v(ck)"], supply / 2)
+    rising = rising[rising < first_kick]
+    if rising.size < 3:
+        raise ValueError(f"only {rising.size} rising ck edges before the first kick")
+    start, end = rising[-2], rising[-1]
+    rows = []
+    for index in range(points):
+        phase = index / points
+        at = start + phase * (end - start)
+        row = {"phase": phase}
+        for node in NODES:
+            row[node] = float(np.interp(at, time, data[f"v(xdco_core.{node})"]))
+        rows.append(row)
+    return rows
+
+
+def isf_at(isf, phase):
+    """Each node's sensitivity at a phase, interpolated over the period."""
+    return {node: float(np.interp(phase, isf["phase"], isf[node], period=1.0)) for node in NODES}
+
+
+def run_isf(folder, code, reference_current, charge=KICK_CHARGE, max_step=ISF_STEP, header=None, kicks=KICKS):
+    """The isf dict, the ring's bias points and the run's CPU-seconds."""
+    folder = Path(folder)
+    spice.run(isf_deck(code, reference_current, charge, kicks, max_step, header), folder, name="isf")
+    data = measure.read_wrdata(folder / "ring.dat", RING_VECTORS)
+    supply = analog.supply()
+    times = kick_times(kicks)
+    try:
+        model_benches.ring_frequency(data["time"], data["v(ck)"], SETTLE, supply)
+        rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
+        rows = kick_shifts(rising[rising > SETTLE], times)
+        points = bias_points(data, times[0], supply=supply)
+    except ValueError as error:
+        raise spice.SimulationError(f"isf deck in {folder}: {error}") from None
+    isf = isf_from_shifts(rows, charge)
+    return {"isf": isf, "kicks": rows, "points": points, "cpu_s": cost(folder, "isf")}
+
+
+def cost(folder, name):
+    values = spice.figures((Path(folder) / f"{name}.cost").read_text())
+    if "cpu_s" not in values:
+        raise spice.SimulationError(f"{folder}/{name}.cost holds no cpu_s")
+    return values["cpu_s"]
+
+
+def noise_deck(code, reference_current, points, weights, header=None):
+    """The ring's circuit with its nodes held at each bias point, and the noise of the weighted node currents.
+
+    Each node is held by a source through a zero-volt ammeter, and sense
+    reads the sum of each ammeter's current times its weight, which alter
+    sets at each point with the node voltages. One noise analysis a point
+    writes its spectra to point<j>.raw. The sink's reference is an ideal
+    current source, so the noise of the dac's bias line enters here only
+    through the sink's mirror devices and not through a band dac's own
+    reference.
+    """
+    if not points or len(points) != len(weights):
+        raise ValueError("the noise deck needs one set of weights for each of at least one bias point")
+    lines = model_benches.ring_circuit(code, reference_current, header=header, options=NOISE_OPTIONS, enabled=True,
+                                       title=f"ring noise at held bias points, code {code}")
+    for node in NODES:
+        lines += [f"vset_{node} hold_{node} 0 dc {points[0][node]:.9g}",
+                  f"vhold_{node} xdco_core.{node} hold_{node} 0",
+                  f"vweight_{node} weight_{node} 0 dc {weights[0][node]:.9g}"]
+    lines += [
+        "bsense sense 0 v=" + "+".join(f"v(weight_{node})*i(vhold_{node})" for node in NODES),
+        "* the noise command needs an input with an ac value, and this one reaches nothing",
+        "vnoise_input noise_input 0 dc 0 ac 1",
+        ".control",
+    ]
+    for index, (point, weight) in enumerate(zip(points, weights)):
+        for node in NODES:
+            lines += [f"alter vset_{node} dc={point[node]:.9g}", f"alter vweight_{node} dc={weight[node]:.9g}"]
+        lines += ["noise v(sense) vnoise_input dec 5 1k 1e8 1",
+                  f"setplot noise{2 * index + 1}",
+                  f"write point{index}.raw"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file with real data, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: raw file not found")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            tokens = line.split()
+            if len(tokens) < 3 or not tokens[0].isdigit() or int(tokens[0]) != len(names):
+                raise ValueError(f"{path}: garbled variable line {line!r}")
+            names.append(tokens[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        variables = int(fields["No. Variables"])
+        count = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header") from None
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {fields.get('Flags')!r}, expected real")
+    if len(names) != variables:
+        raise ValueError(f"{path}: {len(names)} variables listed, the header says {variables}")
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * variables * count:
+        raise ValueError(f"{path}: {len(data)} bytes of data for {count} points of {variables} variables")
+    values = np.frombuffer(data, dtype="<f8").reshape(count, variables)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: non-finite values")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def at_frequency(vectors, frequency=NOISE_HZ):
+    """Each noise vector's value at one frequency of the sweep."""
+    scale = vectors.get("frequency")
+    if scale is None:
+        raise ValueError("the noise plot has no frequency vector")
+    index = int(np.argmin(np.abs(scale / frequency - 1.0)))
+    if abs(scale[index] / frequency - 1.0) > 1e-6:
+        raise ValueError(f"the noise sweep holds no point at {frequency:g} Hz")
+    return {name: float(vector[index]) for name, vector in vectors.items() if name != "frequency"}
+
+
+def device_name(raw):
+    """Instance path of a noise vector's device: no element letter in front, no kit model behind."""
+    tokens = raw.split(".")
+    if len(tokens[0]) == 1:
+        tokens = tokens[1:]
+    if len(tokens) > 1 and tokens[-1].lstrip("m").startswith("sky130"):
+        tokens = tokens[:-1]
+    return ".".join(tokens)
+
+
+def device_parts(values):
+    """Thermal and flicker density of v(sense) for each device, in 1/Hz, from the noise vectors at one frequency.
+
+    ngspice writes densities in V/sqrt(Hz), one vector a device and one a
+    part of it (onoise.<device>.<part> or onoise_<device>_<part>). The
+    1overf part is flicker and every other part thermal; a device without
+    parts is thermal. The parts must add up to their devices, and the
+    devices to onoise_spectrum.
+    """
+    names = {}
+    for name, value in values.items():
+        if name in ("onoise_spectrum", "inoise_spectrum"):
+            continue
+        if not name.startswith("onoise") or len(name) < 8 or name[6] not in "._":
+            raise ValueError(f"unexpected noise vector {name!r}")
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"noise vector {name!r} holds {value}")
+        names[name[7:]] = value
+    if "onoise_spectrum" not in values:
+        raise ValueError("no onoise_spectrum among the noise vectors")
+    if not names:
+        raise ValueError("no device noise vectors")
+
+    parts = {}
+    owned = set()
+    for name in names:
+        for separator in "._":
+            cut = name.rfind(separator)
+            if cut > 0 and name[:cut] in names:
+                parts.setdefault(name[:cut], {})[name[cut + 1:]] = names[name]
+                owned.add(name)
+                break
+    totals = [name for name in names if name not in owned]
+    result = {}
+    for raw in totals:
+        own = parts.get(raw, {})
+        total = names[raw] ** 2
+        flicker = own.get(FLICKER, 0.0) ** 2
+        thermal = sum(value ** 2 for part, value in own.items() if part != FLICKER) if own else total
+        if own and not math.isclose(thermal + flicker, total, rel_tol=1e-3, abs_tol=1e-12 * max(total, 1e-300)):
+            raise ValueError(f"the noise parts of {raw} add to {thermal + flicker:.4e}, its total is {total:.4e}")
+        name = device_name(raw)
+        if name in result:
+            raise ValueError(f"two noise devices read as {name}")
+        result[name] = {"thermal": thermal, "flicker": flicker}
+    spectrum = values["onoise_spectrum"] ** 2
+    summed = sum(row["thermal"] + row["flicker"] for row in result.values())
+    if not math.isclose(summed, spectrum, rel_tol=1e-3):
+        raise ValueError(f"the devices' noise adds to {summed:.4e}, onoise_spectrum is {spectrum:.4e}")
+    return result
+
+
+def combine(point_parts, frequency=NOISE_HZ):
+    """h0 and hm1 of each device from its thermal and flicker densities at each bias point.
+
+    h0 is the mean thermal density over the cycle, hm1 the square of the
+    mean root of the flicker coefficient (density times frequency), as if
+    the flicker source kept one sign over the cycle.
+    """
+    if not point_parts:
+        raise ValueError("no bias points to combine")
+    devices = set(point_parts[0])
+    if not devices:
+        raise ValueError("no devices at the first bias point")
+    for index, parts in enumerate(point_parts):
+        if set(parts) != devices:
+            raise ValueError(f"bias point {index} has devices {sorted(set(parts) ^ devices)} that another lacks")
+    result = {}
+    for device in sorted(devices):
+        thermal = np.array([parts[device]["thermal"] for parts in point_parts], dtype=float)
+        flicker = np.array([parts[device]["flicker"] for parts in point_parts], dtype=float) * frequency
+        if not (np.all(np.isfinite(thermal)) and np.all(np.isfinite(flicker))) or np.any(thermal < 0) or np.any(
+                flicker < 0):
+            raise ValueError(f"device {device} has a negative or non-finite density")
+        result[device] = {"group": group_of(device), "h0": float(thermal.mean()),
+                          "hm1": float(np.mean(np.sqrt(flicker)) ** 2)}
+    return result
+
+
+def group_of(device):
+    """The noise group of a device by its instance path."""
+    tokens = device.split(".")
+    if tokens[0] in ("xsink", "xsink_ref", "xsink_switch", "xbias"):
+        return "dac"
+    if tokens[0] != "xdco_core" or len(tokens) < 2:
+        return "other"
+    instance = tokens[1]
+    for group, names in GROUP_DEVICES.items():
+        if instance in names:
+            return group
+    if re.fullmatch(r"(xsrc|xon|xdump|xoffp|xoffn)\d+[bcd]?", instance):
+        return "dac"
+    return "other"
+
+
+def group_sums(devices):
+    sums = {group: {"h0": 0.0, "hm1": 0.0} for group in GROUPS}
+    for row in devices.values():
+        sums[row["group"]]["h0"] += row["h0"]
+        sums[row["group"]]["hm1"] += row["hm1"]
+    return sums
+
+
+def run_noise(folder, code, reference_current, points, weights, header=None):
+    """Per-device h0 and hm1 from the noise deck, and its CPU-seconds."""
+    folder = Path(folder)
+    spice.run(noise_deck(code, reference_current, points, weights, header), folder, name="noise")
+    point_parts = []
+    for index in range(len(points)):
+        try:
+            point_parts.append(device_parts(at_frequency(read_raw(folder / f"point{index}.raw"))))
+        except ValueError as error:
+            raise spice.SimulationError(f"noise deck in {folder}, point {index}: {error}") from None
+    return combine(point_parts), cost(folder, "noise")
+
+
+def lock_code(codes, frequencies, target_hz=TARGET_HZ):
+    """The code on a curve's axis at which the ring runs target_hz, interpolated between its points."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < 2:
+        raise ValueError("the curve needs at least two codes with one frequency each")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("the curve holds a non-finite value")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the curve's codes and frequencies must both rise")
+    if not frequencies[0] <= target_hz <= frequencies[-1]:
+        raise ValueError(f"{target_hz / 1e9:g} GHz is outside the curve's {frequencies[0] / 1e9:.3f} to "
+                         f"{frequencies[-1] / 1e9:.3f} GHz")
+    return int(round(float(np.interp(target_hz, frequencies, codes))))
+
+
+def measure(folder, code, reference_current, header=None):
+    """The ring's impulse sensitivity, then its noise at bias points over the cycle, weighted by it.
+
+    code sets the sink as in model_benches.ring_deck, whose reference is an
+    ideal current source, so the reference adds no noise of its own.
+    """
+    folder = Path(folder)
+    impulse = run_isf(folder / "isf", code, reference_current, header=header)
+    isf = impulse["isf"]
+    points = impulse["points"]
+    weights = [isf_at(isf, point["phase"]) for point in points]
+    devices, noise_cpu = run_noise(folder / "noise", code, reference_current, points, weights, header)
+    rows = [{"phase": point["phase"], "voltage": {node: point[node] for node in NODES}, "weight": weight}
+            for point, weight in zip(points, weights)]
+    return {"isf": isf, "kicks": impulse["kicks"], "points": rows, "devices": devices,
+            "groups": group_sums(devices), "frequency_hz": isf["frequency_hz"],
+            "cpu_s": impulse["cpu_s"] + noise_cpu, "deck_cpu_s": {"isf": impulse["cpu_s"], "noise": noise_cpu}}
+
+
+def phase_noise(frequency_hz, h0, hm1, offset=1e6):
+    """Free-running phase noise in dBc/Hz at an offset from the fractional frequency noise."""
+    return 10.0 * math.log10(frequency_hz ** 2 * (h0 + hm1 / offset) / (2.0 * offset ** 2))
