@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
 N ?= 10
 
-.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads isf-check test pytest signoff clean
 
 all: build
 
@@ -50,6 +50,10 @@ equivalence: build
 ring-loads: build
 	@echo "ring and dco decks with the divider and prescaler on ck against their pins' charge, every corner, two ngspice processes at a time (about 45 minutes)"
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
+
+isf-check: build
+	@echo "ring impulse sensitivity at ss with two kick charges and two max steps, two ngspice processes at a time (about 6 minutes)"
+	$(PYTHON) -m bugalo.ring_noise --folder build/isf_check --page doc/isf_check.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

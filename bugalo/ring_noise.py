@@ -1,13 +1,14 @@
 import math
+import os
 import re
-import struct
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import analog, measure, model_benches, spice
+from . import analog, model_benches, spice
+from .measure import edges, read_wrdata
 
 NODES = ("ring1", "ring2", "ring3")
 SETTLE = 30e-9
@@ -24,6 +25,7 @@ ISF_STEP = analog.MAX_STEP
 # a kick still moves the edges of the cycles right after it, while the ring's swing recovers
 SKIP_CYCLES = 3
 BEFORE_EDGES = 2
+AFTER_EDGES = 2
 
 # noise
 POINTS = 24
@@ -58,12 +60,11 @@ def kick_source(node, times, charge, width=KICK_WIDTH):
     return f"ikick_{node} 0 xdco_core.{node} pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(code, reference_current, charge=KICK_CHARGE, kicks=KICKS, max_step=ISF_STEP, header=None,
-             period=NOMINAL_PERIOD):
+def isf_deck(code, reference_current, charge=KICK_CHARGE, kicks=KICKS, max_step=ISF_STEP, header=None, options=None):
     """ring_deck's circuit with charge kicks into the three ring nodes in turn after the ring settles."""
-    times = kick_times(kicks, period)
-    stop = times[-1] + (KICK_CYCLES + GOLDEN) * period
-    lines = model_benches.ring_circuit(code, reference_current, header=header,
+    times = kick_times(kicks)
+    stop = times[-1] + (KICK_CYCLES + GOLDEN) * NOMINAL_PERIOD
+    lines = model_benches.ring_circuit(code, reference_current, header=header, options=options,
                                        title=f"ring impulse sensitivity, code {code}, {charge * 1e15:g} fC kicks")
     for index, node in enumerate(NODES):
         lines.append(kick_source(node, times[index::len(NODES)], charge))
@@ -87,9 +88,12 @@ def kick_shifts(rising, times, skip=SKIP_CYCLES, before=BEFORE_EDGES):
     """Per kick: its phase from the rising edge before it, the edges' shift and the free-running period.
 
     The edges from the last kick's settled ones up to this kick, and from
-    `skip` cycles after it up to the next kick, are fitted with one period
-    and an offset on each side. The shift is the second offset less the
-    first, positive for later edges.
+    `skip` cycles after it up to the next kick, are fitted with one period,
+    one drift of the period and an offset on each side. The shift is the
+    second offset less the first, positive for later edges. The ring's bias
+    still settles after 30 ns and moves the period by about 0.02 ps a
+    cycle, which a fit without the drift term reads as shifts of a few
+    tenths of a picosecond.
     """
     rising = np.asarray(rising, dtype=float)
     times = np.asarray(times, dtype=float)
@@ -105,19 +109,17 @@ def kick_shifts(rising, times, skip=SKIP_CYCLES, before=BEFORE_EDGES):
         if index:
             earlier = earlier[skip:]
         later = np.nonzero((rising > kick) & (rising < end))[0][skip:]
-        if earlier.size < before or later.size < 2:
+        if earlier.size < before or later.size < AFTER_EDGES or earlier.size + later.size < 5:
             raise ValueError(f"kick {index} at {kick * 1e9:.3f} ns has {earlier.size} settled edges before it and "
-                             f"{later.size} after, it needs {before} and 2")
-        count = np.concatenate([earlier, later]).astype(float)
+                             f"{later.size} after, it needs {before} and {AFTER_EDGES}, five in all")
+        used = np.concatenate([earlier, later])
+        count = (used - earlier[-1]).astype(float)
         side = np.concatenate([np.zeros(earlier.size), np.ones(later.size)])
-        basis = np.column_stack([count, 1.0 - side, side])
-        (period, offset_before, offset_after), *_ = np.linalg.lstsq(basis, rising[np.concatenate([earlier,
-                                                                                                   later])],
-                                                                    rcond=None)
+        basis = np.column_stack([count, count ** 2, 1.0 - side, side])
+        (period, drift, offset_before, offset_after), *_ = np.linalg.lstsq(basis, rising[used], rcond=None)
         if period <= 0:
             raise ValueError(f"kick {index}: the fitted period is not positive")
-        last = offset_before + period * earlier[-1]
-        phase = ((kick - last) / period) % 1.0
+        phase = ((kick - offset_before) / period) % 1.0
         rows.append({"time": float(kick), "phase": float(phase), "shift": float(offset_after - offset_before),
                      "period": float(period)})
     return rows
@@ -151,7 +153,7 @@ def bias_points(data, first_kick, points=POINTS, supply=None):
     """Ring node voltages at `points` phases of the last whole cycle of ck before the first kick."""
     supply = analog.supply() if supply is None else supply
     time = data["time"]
-    rising = measure.edges(time, data["v(ck)"], supply / 2)
+    rising = edges(time, data["v(ck)"], supply / 2)
     rising = rising[rising < first_kick]
     if rising.size < 3:
         raise ValueError(f"only {rising.size} rising ck edges before the first kick")
@@ -172,16 +174,23 @@ def isf_at(isf, phase):
     return {node: float(np.interp(phase, isf["phase"], isf[node], period=1.0)) for node in NODES}
 
 
-def run_isf(folder, code, reference_current, charge=KICK_CHARGE, max_step=ISF_STEP, header=None, kicks=KICKS):
+def run_isf(folder, code, reference_current, charge=KICK_CHARGE, max_step=ISF_STEP, header=None, kicks=KICKS,
+            options=None):
     """The isf dict, the ring's bias points and the run's CPU-seconds."""
     folder = Path(folder)
-    spice.run(isf_deck(code, reference_current, charge, kicks, max_step, header), folder, name="isf")
-    data = measure.read_wrdata(folder / "ring.dat", RING_VECTORS)
+    spice.run(isf_deck(code, reference_current, charge, kicks, max_step, header, options), folder, name="isf")
+    return isf_result(folder, charge, kicks)
+
+
+def isf_result(folder, charge=KICK_CHARGE, kicks=KICKS):
+    """run_isf's figures from its finished deck's ring.dat."""
+    folder = Path(folder)
+    data = read_wrdata(folder / "ring.dat", RING_VECTORS)
     supply = analog.supply()
     times = kick_times(kicks)
     try:
         model_benches.ring_frequency(data["time"], data["v(ck)"], SETTLE, supply)
-        rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
+        rising = edges(data["time"], data["v(ck)"], supply / 2)
         rows = kick_shifts(rising[rising > SETTLE], times)
         points = bias_points(data, times[0], supply=supply)
     except ValueError as error:
@@ -449,3 +458,196 @@ def measure(folder, code, reference_current, header=None):
 def phase_noise(frequency_hz, h0, hm1, offset=1e6):
     """Free-running phase noise in dBc/Hz at an offset from the fractional frequency noise."""
     return 10.0 * math.log10(frequency_hz ** 2 * (h0 + hm1 / offset) / (2.0 * offset ** 2))
+
+
+# convergence check
+CHECK_HARMONICS = 3
+CHECK_AGREEMENT = 0.05
+CHECK_STRONG = 0.5
+CHECK_CORNER = "ss"
+
+
+def smooth_isf(kicks, charge, node, harmonics=CHECK_HARMONICS):
+    """A node's sensitivity as a Fourier series fitted to its own kicks, and the fit's rms residual in s/C."""
+    rows = kicks[NODES.index(node)::len(NODES)]
+    phase = np.array([row["phase"] for row in rows])
+    value = np.array([row["shift"] for row in rows]) / charge
+    if phase.size <= 2 * harmonics + 1:
+        raise ValueError(f"{phase.size} kicks into {node} are too few for {harmonics} harmonics")
+
+    def basis(at):
+        at = np.asarray(at, dtype=float)
+        return np.column_stack([np.ones_like(at)] + [wave(2 * np.pi * order * at) for order in range(1, harmonics + 1)
+                                                     for wave in (np.cos, np.sin)])
+
+    weights, *_ = np.linalg.lstsq(basis(phase), value, rcond=None)
+    residual = float(np.sqrt(np.mean((value - basis(phase) @ weights) ** 2)))
+    return (lambda at: basis(at) @ weights), residual
+
+
+def agreement(first, second, node, strong=CHECK_STRONG):
+    """Largest difference of two runs' fitted sensitivities of a node.
+
+    Returns the largest relative difference where the second run's
+    sensitivity exceeds `strong` of its peak, and the largest difference
+    anywhere over that peak.
+    """
+    grid = np.linspace(0.0, 1.0, 400, endpoint=False)
+    fitted_first, _ = smooth_isf(first["kicks"], first["isf"]["charge_c"], node)
+    fitted_second, _ = smooth_isf(second["kicks"], second["isf"]["charge_c"], node)
+    one, two = fitted_first(grid), fitted_second(grid)
+    peak = np.max(np.abs(two))
+    if peak <= 0:
+        raise ValueError(f"{node} shows no sensitivity")
+    large = np.abs(two) >= strong * peak
+    return float(np.max(np.abs(one - two)[large] / np.abs(two[large]))), float(np.max(np.abs(one - two)) / peak)
+
+
+def check_runs(charge=KICK_CHARGE, step=ISF_STEP):
+    """The check's runs as (name, charge, max step): the chosen pair, twice the charge and a finer step."""
+    value = float(step.rstrip("p"))
+    return (("chosen", charge, step), ("double_charge", 2 * charge, step), ("fine_step", charge, f"{value / 2:g}p"))
+
+
+def isf_check(folder, code, reference_current, header=None, workers=2):
+    """The isf deck with two kick charges and two max steps, and how far apart their sensitivities lie."""
+    folder = Path(folder)
+    runs = check_runs()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {name: pool.submit(run_isf, folder / name, code, reference_current, charge, step, header)
+                for name, charge, step in runs}
+        results = {name: job.result() for name, job in jobs.items()}
+    rows = []
+    for name, charge, step in runs:
+        result = results[name]
+        residuals = {node: smooth_isf(result["kicks"], charge, node)[1] for node in NODES}
+        rows.append({"name": name, "charge_c": charge, "step": step, "frequency_hz": result["isf"]["frequency_hz"],
+                     "cpu_s": result["cpu_s"], "residual": residuals,
+                     "peak": {node: float(np.max(np.abs(result["isf"][node]))) for node in NODES}})
+    comparisons = []
+    for first, second, what in (("double_charge", "chosen", "kick charge"), ("fine_step", "chosen", "max step")):
+        for node in NODES:
+            strong, anywhere = agreement(results[first], results[second], node)
+            comparisons.append({"first": first, "second": second, "what": what, "node": node, "strong": strong,
+                                "anywhere": anywhere, "agrees": strong <= CHECK_AGREEMENT})
+    return {"code": code, "reference_current": reference_current, "runs": rows, "comparisons": comparisons}
+
+
+def check_page(check, corner=CHECK_CORNER):
+    """doc/isf_check.rst from isf_check's figures."""
+    chosen = next(row for row in check["runs"] if row["name"] == "chosen")
+    lines = [
+        "Ring impulse sensitivity check",
+        "==============================",
+        "",
+        f"The ring's impulse sensitivity comes from one transient a corner with {KICKS} charge kicks into the three "
+        f"ring nodes in turn, {chosen['charge_c'] * 1e15:g} fC each, with a max step of {chosen['step']}. "
+        f"This page repeats that run at {corner} with twice the charge and with half the max step, "
+        f"at code {check['code']} with the sink's reference at {check['reference_current'] * 1e6:.4f} uA. "
+        "Each run's kicks into a node are fitted with a Fourier series of "
+        f"{CHECK_HARMONICS} harmonics, because the runs' kicks fall at slightly different phases, and the fits "
+        "are compared over the cycle.",
+        "",
+        "Runs",
+        "----",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Run",
+        "     - Charge (fC)",
+        "     - Max step",
+        "     - Frequency (GHz)",
+        "     - Peak h, ring1 / ring2 / ring3 (s/C)",
+        "     - Fit residual, rms (% of peak)",
+        "     - CPU-seconds",
+    ]
+    for row in check["runs"]:
+        peaks = " / ".join(f"{row['peak'][node]:.0f}" for node in NODES)
+        residuals = " / ".join(f"{100 * row['residual'][node] / row['peak'][node]:.1f}" for node in NODES)
+        lines += [f"   * - {row['name'].replace('_', ' ')}", f"     - {row['charge_c'] * 1e15:g}", f"     - {row['step']}",
+                  f"     - {row['frequency_hz'] / 1e9:.5f}", f"     - {peaks}", f"     - {residuals}",
+                  f"     - {row['cpu_s']:.1f}"]
+    lines += [
+        "",
+        "Agreement",
+        "---------",
+        "",
+        f"Where a node's sensitivity is above {CHECK_STRONG:.0%} of its peak, two runs should agree within "
+        f"{CHECK_AGREEMENT:.0%}. The last column gives the largest difference anywhere in the cycle, over the peak.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Change",
+        "     - Node",
+        f"     - Largest difference above {CHECK_STRONG:.0%} of peak",
+        "     - Largest difference over peak",
+        "     - Result",
+    ]
+    for row in check["comparisons"]:
+        lines += [f"   * - {row['what']}", f"     - {row['node']}", f"     - {100 * row['strong']:.1f} %",
+                  f"     - {100 * row['anywhere']:.1f} %", f"     - {'agrees' if row['agrees'] else 'miss'}"]
+    misses = [row for row in check["comparisons"] if not row["agrees"]]
+    lines += [""]
+    if misses:
+        lines += ["Misses", "------", ""]
+        lines += [f"* With the {row['what']} changed, {row['node']} differs by {100 * row['strong']:.1f} % where its "
+                  f"sensitivity is large, more than the {CHECK_AGREEMENT:.0%} allowed." for row in misses]
+    else:
+        lines += [f"Every node agrees within {CHECK_AGREEMENT:.0%} for both changes."]
+    return "\n".join(lines) + "\n"
+
+
+def lock_point(folder, header=None, target_hz=TARGET_HZ, workers=2):
+    """The sink's reference current and the code at which the ring runs target_hz, from ring points."""
+    folder = Path(folder)
+    sweep = model_benches.unit_sweep(folder / "sweep", header=header)
+    reference = model_benches.sink_reference(sweep["codes"], sweep["current_a"])
+    points = {}
+
+    def run_points(codes):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            found = pool.map(lambda code: model_benches.ring_point(code, reference, folder / f"ring_{code}",
+                                                                   header=header), codes)
+            points.update(zip(codes, (point["frequency_hz"] for point in found)))
+
+    run_points(model_benches.RING_CODES[1:4])
+    for _ in range(2):
+        codes = sorted(points)
+        code = lock_code(codes, [points[code] for code in codes], target_hz)
+        code = int(round(code / model_benches.UNIT_LSB)) * model_benches.UNIT_LSB
+        run_points([code for code in (code, code + 4 * model_benches.UNIT_LSB) if code not in points])
+    codes = sorted(points)
+    return reference, lock_code(codes, [points[code] for code in codes], target_hz)
+
+
+def main(argv=None):
+    import argparse
+
+    from . import equivalence
+
+    parser = argparse.ArgumentParser(prog="python -m bugalo.ring_noise")
+    parser.add_argument("--folder", default="build/isf_check")
+    parser.add_argument("--page", default="doc/isf_check.rst")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    corner = equivalence.corners()[CHECK_CORNER]
+    environment = equivalence.prepare(corner, folder)
+    os.environ.update(environment)
+    try:
+        reference, code = lock_point(folder / "lock")
+        print(f"{CHECK_CORNER}: reference {reference * 1e6:.4f} uA, code {code} for {TARGET_HZ / 1e9:g} GHz", flush=True)
+        check = isf_check(folder / "runs", code, reference)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"isf check: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.page).write_text(check_page(check))
+    for row in check["comparisons"]:
+        print(f"{row['what']:12s} {row['node']} {100 * row['strong']:5.1f} % {'agrees' if row['agrees'] else 'miss'}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
