@@ -21,7 +21,10 @@ KICK_CYCLES = 6
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
 KICK_WIDTH = 20e-12
 KICK_CHARGE = 4e-15
-ISF_STEP = analog.MAX_STEP
+# at the ring decks' 12.5 ps the kicks' shifts scatter by about 4 % of the
+# peak and the sensitivity moves by 10 to 16 % against a 2.5 ps run, at 5 ps
+# by about 1.3 % and 5 to 6 %, in twice the CPU-seconds (ss, 1 GHz)
+ISF_STEP = "5p"
 # a kick still moves the edges of the cycles right after it, while the ring's swing recovers
 SKIP_CYCLES = 3
 BEFORE_EDGES = 2
@@ -504,9 +507,9 @@ def agreement(first, second, node, strong=CHECK_STRONG):
 
 
 def check_runs(charge=KICK_CHARGE, step=ISF_STEP):
-    """The check's runs as (name, charge, max step): the chosen pair, twice the charge and a finer step."""
+    """The check's runs as (name, charge, max step): the chosen pair, half the charge and half the step."""
     value = float(step.rstrip("p"))
-    return (("chosen", charge, step), ("double_charge", 2 * charge, step), ("fine_step", charge, f"{value / 2:g}p"))
+    return (("chosen", charge, step), ("half_charge", charge / 2, step), ("fine_step", charge, f"{value / 2:g}p"))
 
 
 def isf_check(folder, code, reference_current, header=None, workers=2):
@@ -525,7 +528,7 @@ def isf_check(folder, code, reference_current, header=None, workers=2):
                      "cpu_s": result["cpu_s"], "residual": residuals,
                      "peak": {node: float(np.max(np.abs(result["isf"][node]))) for node in NODES}})
     comparisons = []
-    for first, second, what in (("double_charge", "chosen", "kick charge"), ("fine_step", "chosen", "max step")):
+    for first, second, what in (("half_charge", "chosen", "kick charge"), ("fine_step", "chosen", "max step")):
         for node in NODES:
             strong, anywhere = agreement(results[first], results[second], node)
             comparisons.append({"first": first, "second": second, "what": what, "node": node, "strong": strong,
@@ -542,7 +545,7 @@ def check_page(check, corner=CHECK_CORNER):
         "",
         f"The ring's impulse sensitivity comes from one transient a corner with {KICKS} charge kicks into the three "
         f"ring nodes in turn, {chosen['charge_c'] * 1e15:g} fC each, with a max step of {chosen['step']}. "
-        f"This page repeats that run at {corner} with twice the charge and with half the max step, "
+        f"This page repeats that run at {corner} with half the charge and with half the max step, "
         f"at code {check['code']} with the sink's reference at {check['reference_current'] * 1e6:.4f} uA. "
         "Each run's kicks into a node are fitted with a Fourier series of "
         f"{CHECK_HARMONICS} harmonics, because the runs' kicks fall at slightly different phases, and the fits "
@@ -631,7 +634,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/isf_check")
     parser.add_argument("--page", default="doc/isf_check.rst")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
+    folder = Path(arguments.folder).resolve()
     corner = equivalence.corners()[CHECK_CORNER]
     environment = equivalence.prepare(corner, folder)
     os.environ.update(environment)
