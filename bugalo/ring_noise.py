@@ -23,7 +23,7 @@ KICK_WIDTH = 20e-12
 KICK_CHARGE = 4e-15
 # at the ring decks' 12.5 ps the kicks' shifts scatter by about 4 % of the
 # peak and the sensitivity moves by 10 to 16 % against a 2.5 ps run, at 5 ps
-# by about 1.3 % and 5 to 6 %, in twice the CPU-seconds (ss, 1 GHz)
+# by about 1.3 % and 4 to 6 %, in 2.4 times the CPU-seconds (ss, 1 GHz)
 ISF_STEP = "5p"
 # a kick still moves the edges of the cycles right after it, while the ring's swing recovers
 SKIP_CYCLES = 3
@@ -44,7 +44,6 @@ GROUP_DEVICES = {
     "mirror": ("xdiode", "xreplica", "xnmirror"),
     "dac": ("xsrckeep", "xdumpkeep", "xsenseref", "xsensedump", "xmirref", "xmirdump", "xfollow"),
 }
-DAC_PREFIXES = ("xsrc", "xon", "xdump", "xoffp", "xoffn")
 
 
 def kick_times(kicks=KICKS, period=NOMINAL_PERIOD, settle=SETTLE, cycles=KICK_CYCLES):
@@ -214,11 +213,15 @@ def noise_deck(code, reference_current, points, weights, header=None):
 
     Each node is held by a source through a zero-volt ammeter, and sense
     reads the sum of each ammeter's current times its weight, which alter
-    sets at each point with the node voltages. One noise analysis a point
-    writes its spectra to point<j>.raw. The sink's reference is an ideal
-    current source, so the noise of the dac's bias line enters here only
-    through the sink's mirror devices and not through a band dac's own
-    reference.
+    sets at each point with the node voltages. points hold each node's
+    voltage by its name, weights each node's weight in s/C. One noise
+    analysis a point writes its spectra to point<j>.raw.
+
+    The sink's reference is an ideal current source and adds no noise, so
+    the dac group holds the sink's reference diode and mirror devices, not
+    a band dac's own bias chain. The diode's gate node carries the whole
+    mirror's gates, so its noise rolls off from a few hundred kHz (about
+    0.3 MHz at ss) and is no longer white at the 1 MHz reading.
     """
     if not points or len(points) != len(weights):
         raise ValueError("the noise deck needs one set of weights for each of at least one bias point")
@@ -451,8 +454,7 @@ def measure(folder, code, reference_current, header=None):
     points = impulse["points"]
     weights = [isf_at(isf, point["phase"]) for point in points]
     devices, noise_cpu = run_noise(folder / "noise", code, reference_current, points, weights, header)
-    rows = [{"phase": point["phase"], "voltage": {node: point[node] for node in NODES}, "weight": weight}
-            for point, weight in zip(points, weights)]
+    rows = [dict(point, weight=weight) for point, weight in zip(points, weights)]
     return {"isf": isf, "kicks": impulse["kicks"], "points": rows, "devices": devices,
             "groups": group_sums(devices), "frequency_hz": isf["frequency_hz"],
             "cpu_s": impulse["cpu_s"] + noise_cpu, "deck_cpu_s": {"isf": impulse["cpu_s"], "noise": noise_cpu}}
