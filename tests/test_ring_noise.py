@@ -200,3 +200,26 @@ def test_noise_deck(monkeypatch):
     assert lines.index("write point1.raw") > lines.index("alter vweight_ring3 dc=-1000")
     with pytest.raises(ValueError):
         ring_noise.noise_deck(20208, 2.9e-6, points, weights[:1])
+
+
+def sinusoid_run(scale, charge=4e-15, kicks=36):
+    rows = []
+    for index in range(kicks):
+        phase = (index * ring_noise.GOLDEN) % 1.0
+        node = index % 3
+        value = scale * 1e3 * math.sin(2 * math.pi * (phase - node / 3))
+        rows.append({"time": index, "phase": phase, "shift": value * charge, "period": PERIOD})
+    return {"kicks": rows, "isf": {"charge_c": charge}}
+
+
+def test_check_agreement_reads_a_known_scale():
+    chosen = sinusoid_run(1.0)
+    fitted, residual = ring_noise.smooth_isf(chosen["kicks"], 4e-15, "ring2")
+    assert residual == pytest.approx(0.0, abs=1e-6)
+    assert fitted([1 / 3 + 0.25])[0] == pytest.approx(1e3)
+    assert ring_noise.agreement(chosen, chosen, "ring1") == pytest.approx((0.0, 0.0), abs=1e-9)
+    strong, anywhere = ring_noise.agreement(sinusoid_run(1.1, charge=2e-15), chosen, "ring3")
+    assert strong == pytest.approx(0.1)
+    assert anywhere == pytest.approx(0.1, rel=1e-3)
+    with pytest.raises(ValueError):
+        ring_noise.smooth_isf(chosen["kicks"][:18], 4e-15, "ring1")
