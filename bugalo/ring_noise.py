@@ -46,9 +46,16 @@ GROUP_DEVICES = {
 }
 
 
-def kick_times(kicks=KICKS, period=NOMINAL_PERIOD, settle=SETTLE, cycles=KICK_CYCLES):
-    """Centres of the kicks, each one golden-ratio step of a period later in phase than the last."""
-    spacing = (cycles + GOLDEN) * period
+def kick_times(kicks=KICKS, period=NOMINAL_PERIOD, settle=SETTLE, cycles=KICK_CYCLES, nodes=len(NODES)):
+    """Centres of the kicks, the nodes taking them in turn.
+
+    Each node's kicks move by a golden-ratio step of the period from one
+    to the next, so every node's phases spread over the cycle. With one
+    golden step from kick to kick instead, each node would step by three
+    of them, near 0.854 of a period, and its twelve kicks would fall in
+    pairs at seven phases.
+    """
+    spacing = (cycles + GOLDEN / nodes) * period
     return [settle + (index + 1) * spacing for index in range(kicks)]
 
 
@@ -65,7 +72,7 @@ def kick_source(node, times, charge, width=KICK_WIDTH):
 def isf_deck(code, reference_current, charge=KICK_CHARGE, kicks=KICKS, max_step=ISF_STEP, header=None, options=None):
     """ring_deck's circuit with charge kicks into the three ring nodes in turn after the ring settles."""
     times = kick_times(kicks)
-    stop = times[-1] + (KICK_CYCLES + GOLDEN) * NOMINAL_PERIOD
+    stop = times[-1] + (KICK_CYCLES + 1) * NOMINAL_PERIOD
     lines = model_benches.ring_circuit(code, reference_current, header=header, options=options,
                                        title=f"ring impulse sensitivity, code {code}, {charge * 1e15:g} fC kicks")
     for index, node in enumerate(NODES):
@@ -466,46 +473,44 @@ def phase_noise(frequency_hz, h0, hm1, offset=1e6):
 
 
 # convergence check
-CHECK_HARMONICS = 3
 CHECK_AGREEMENT = 0.05
 CHECK_STRONG = 0.5
 CHECK_CORNER = "ss"
 
 
-def smooth_isf(kicks, charge, node, harmonics=CHECK_HARMONICS):
-    """A node's sensitivity as a Fourier series fitted to its own kicks, and the fit's rms residual in s/C."""
-    rows = kicks[NODES.index(node)::len(NODES)]
-    phase = np.array([row["phase"] for row in rows])
-    value = np.array([row["shift"] for row in rows]) / charge
-    if phase.size <= 2 * harmonics + 1:
-        raise ValueError(f"{phase.size} kicks into {node} are too few for {harmonics} harmonics")
-
-    def basis(at):
-        at = np.asarray(at, dtype=float)
-        return np.column_stack([np.ones_like(at)] + [wave(2 * np.pi * order * at) for order in range(1, harmonics + 1)
-                                                     for wave in (np.cos, np.sin)])
-
-    weights, *_ = np.linalg.lstsq(basis(phase), value, rcond=None)
-    residual = float(np.sqrt(np.mean((value - basis(phase) @ weights) ** 2)))
-    return (lambda at: basis(at) @ weights), residual
-
-
 def agreement(first, second, node, strong=CHECK_STRONG):
-    """Largest difference of two runs' fitted sensitivities of a node.
+    """Largest difference of two runs' sensitivities of a node, kick by kick.
 
-    Returns the largest relative difference where the second run's
-    sensitivity exceeds `strong` of its peak, and the largest difference
-    anywhere over that peak.
+    The runs share their kick times, and a kick's phase differs between
+    them by the runs' small difference in period, so the second run's value
+    is moved to the first run's phase along its own slope there. Returns
+    the largest relative difference where the second run's sensitivity
+    exceeds `strong` of its peak, and the largest difference anywhere over
+    that peak.
     """
-    grid = np.linspace(0.0, 1.0, 400, endpoint=False)
-    fitted_first, _ = smooth_isf(first["kicks"], first["isf"]["charge_c"], node)
-    fitted_second, _ = smooth_isf(second["kicks"], second["isf"]["charge_c"], node)
-    one, two = fitted_first(grid), fitted_second(grid)
-    peak = np.max(np.abs(two))
+    index = NODES.index(node)
+    one = first["kicks"][index::len(NODES)]
+    two = second["kicks"][index::len(NODES)]
+    if len(one) != len(two) or len(two) < 3:
+        raise ValueError(f"the runs hold {len(one)} and {len(two)} kicks into {node}")
+    phase = np.array([row["phase"] for row in two])
+    value = np.array([row["shift"] for row in two]) / second["isf"]["charge_c"]
+    order = np.argsort(phase)
+    moved = np.array([row["phase"] for row in one])
+    step = 0.02
+    slope = (np.interp(phase + step, phase[order], value[order], period=1.0)
+             - np.interp(phase - step, phase[order], value[order], period=1.0)) / (2 * step)
+    distance = (moved - phase + 0.5) % 1.0 - 0.5
+    if np.max(np.abs(distance)) > 0.05:
+        raise ValueError(f"a kick into {node} lies {np.max(np.abs(distance)):.3f} of a period apart in the two runs")
+    expected = value + slope * distance
+    measured = np.array([row["shift"] for row in one]) / first["isf"]["charge_c"]
+    peak = np.max(np.abs(value))
     if peak <= 0:
         raise ValueError(f"{node} shows no sensitivity")
-    large = np.abs(two) >= strong * peak
-    return float(np.max(np.abs(one - two)[large] / np.abs(two[large]))), float(np.max(np.abs(one - two)) / peak)
+    large = np.abs(expected) >= strong * peak
+    difference = np.abs(measured - expected)
+    return float(np.max(difference[large] / np.abs(expected[large]))), float(np.max(difference) / peak)
 
 
 def check_runs(charge=KICK_CHARGE, step=ISF_STEP):
@@ -525,9 +530,8 @@ def isf_check(folder, code, reference_current, header=None, workers=2):
     rows = []
     for name, charge, step in runs:
         result = results[name]
-        residuals = {node: smooth_isf(result["kicks"], charge, node)[1] for node in NODES}
         rows.append({"name": name, "charge_c": charge, "step": step, "frequency_hz": result["isf"]["frequency_hz"],
-                     "cpu_s": result["cpu_s"], "residual": residuals,
+                     "cpu_s": result["cpu_s"],
                      "peak": {node: float(np.max(np.abs(result["isf"][node]))) for node in NODES}})
     comparisons = []
     for first, second, what in (("half_charge", "chosen", "kick charge"), ("fine_step", "chosen", "max step")):
@@ -549,9 +553,9 @@ def check_page(check, corner=CHECK_CORNER):
         f"ring nodes in turn, {chosen['charge_c'] * 1e15:g} fC each, with a max step of {chosen['step']}. "
         f"This page repeats that run at {corner} with half the charge and with half the max step, "
         f"at code {check['code']} with the sink's reference at {check['reference_current'] * 1e6:.4f} uA. "
-        "Each run's kicks into a node are fitted with a Fourier series of "
-        f"{CHECK_HARMONICS} harmonics, because the runs' kicks fall at slightly different phases, and the fits "
-        "are compared over the cycle.",
+        "The runs share their kick times, and each kick is compared with the same kick of the chosen run. "
+        "A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other "
+        "run's phase along its own slope first.",
         "",
         "Runs",
         "----",
@@ -564,14 +568,12 @@ def check_page(check, corner=CHECK_CORNER):
         "     - Max step",
         "     - Frequency (GHz)",
         "     - Peak h, ring1 / ring2 / ring3 (s/C)",
-        "     - Fit residual, rms (% of peak)",
         "     - CPU-seconds",
     ]
     for row in check["runs"]:
         peaks = " / ".join(f"{row['peak'][node]:.0f}" for node in NODES)
-        residuals = " / ".join(f"{100 * row['residual'][node] / row['peak'][node]:.1f}" for node in NODES)
         lines += [f"   * - {row['name'].replace('_', ' ')}", f"     - {row['charge_c'] * 1e15:g}", f"     - {row['step']}",
-                  f"     - {row['frequency_hz'] / 1e9:.5f}", f"     - {peaks}", f"     - {residuals}",
+                  f"     - {row['frequency_hz'] / 1e9:.5f}", f"     - {peaks}",
                   f"     - {row['cpu_s']:.1f}"]
     lines += [
         "",

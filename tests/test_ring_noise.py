@@ -202,10 +202,10 @@ def test_noise_deck(monkeypatch):
         ring_noise.noise_deck(20208, 2.9e-6, points, weights[:1])
 
 
-def sinusoid_run(scale, charge=4e-15, kicks=36):
+def sinusoid_run(scale, charge=4e-15, kicks=36, slip=0.0):
     rows = []
     for index in range(kicks):
-        phase = (index * ring_noise.GOLDEN) % 1.0
+        phase = (index * ring_noise.GOLDEN / 3 + slip * index) % 1.0
         node = index % 3
         value = scale * 1e3 * math.sin(2 * math.pi * (phase - node / 3))
         rows.append({"time": index, "phase": phase, "shift": value * charge, "period": PERIOD})
@@ -214,12 +214,23 @@ def sinusoid_run(scale, charge=4e-15, kicks=36):
 
 def test_check_agreement_reads_a_known_scale():
     chosen = sinusoid_run(1.0)
-    fitted, residual = ring_noise.smooth_isf(chosen["kicks"], 4e-15, "ring2")
-    assert residual == pytest.approx(0.0, abs=1e-6)
-    assert fitted([1 / 3 + 0.25])[0] == pytest.approx(1e3)
     assert ring_noise.agreement(chosen, chosen, "ring1") == pytest.approx((0.0, 0.0), abs=1e-9)
     strong, anywhere = ring_noise.agreement(sinusoid_run(1.1, charge=2e-15), chosen, "ring3")
     assert strong == pytest.approx(0.1)
-    assert anywhere == pytest.approx(0.1, rel=1e-3)
+    assert anywhere == pytest.approx(0.1, rel=0.02)
+    # the same curve sampled a little later in phase agrees once moved along the slope
+    strong, _ = ring_noise.agreement(sinusoid_run(1.0, slip=1e-4), chosen, "ring2")
+    assert strong < 0.01
     with pytest.raises(ValueError):
-        ring_noise.smooth_isf(chosen["kicks"][:18], 4e-15, "ring1")
+        ring_noise.agreement(sinusoid_run(1.0, slip=0.01), chosen, "ring2")
+    with pytest.raises(ValueError):
+        ring_noise.agreement({"kicks": chosen["kicks"][:18], "isf": chosen["isf"]}, chosen, "ring1")
+
+
+def test_kick_phases_spread_for_every_node():
+    times = np.array(ring_noise.kick_times())
+    for node in range(3):
+        phases = np.sort((times[node::3] / PERIOD) % 1.0)
+        gaps = np.diff(np.concatenate([phases, phases[:1] + 1.0]))
+        assert gaps.min() > 0.03
+        assert gaps.max() < 0.15
