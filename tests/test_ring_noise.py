@@ -9,9 +9,13 @@ from bugalo import ring_noise
 PERIOD = 1e-9
 
 
-def kicked_edges(kicks, count=200, start=0.37e-9, period=PERIOD):
-    """Rising edges of a ring with a step of each (time, shift) pair, and a wobble in the cycles right after it."""
-    edges = start + period * np.arange(count)
+def kicked_edges(kicks, count=200, start=0.37e-9, period=PERIOD, drift=0.0):
+    """Rising edges of a ring with a step of each (time, shift) pair, and a wobble in the cycles right after it.
+
+    drift lengthens the period by that much a cycle.
+    """
+    cycle = np.arange(count)
+    edges = start + period * cycle + 0.5 * drift * cycle ** 2
     for time, shift in kicks:
         later = edges > time
         edges[later] += shift
@@ -27,6 +31,12 @@ def test_shift_reader_finds_a_known_shift_and_its_sign():
     # the earlier kicks moved the edges by +2 ps and then -3 ps in all
     assert [row["phase"] for row in rows] == pytest.approx([0.3, 0.798, 0.553], abs=1e-6)
     assert [row["period"] for row in rows] == pytest.approx([PERIOD] * 3, rel=1e-9)
+
+
+def test_shift_reader_ignores_a_drifting_period():
+    kicks = [(20.37e-9 + 0.3 * PERIOD, 2e-12), (26.57e-9 + 0.5 * PERIOD, -1e-12), (32.78e-9 + 0.7 * PERIOD, 3e-12)]
+    rows = ring_noise.kick_shifts(kicked_edges(kicks, drift=0.02e-12), [time for time, _ in kicks])
+    assert [row["shift"] for row in rows] == pytest.approx([2e-12, -1e-12, 3e-12], abs=1e-16)
 
 
 def test_kick_phase_is_taken_after_the_earlier_shifts():
