@@ -1,7 +1,7 @@
 Ring impulse sensitivity check
 ==============================
 
-The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. Each run's kicks into a node are fitted with a Fourier series of 3 harmonics, because the runs' kicks fall at slightly different phases, and the fits are compared over the cycle.
+The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. The runs share their kick times, and each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other run's phase along its own slope first.
 
 Runs
 ----
@@ -14,29 +14,25 @@ Runs
      - Max step
      - Frequency (GHz)
      - Peak h, ring1 / ring2 / ring3 (s/C)
-     - Fit residual, rms (% of peak)
      - CPU-seconds
    * - chosen
      - 4
      - 5p
-     - 1.00052
-     - 1109 / 1153 / 1079
-     - 3.8 / 3.2 / 3.4
-     - 65.6
+     - 1.00053
+     - 1099 / 1084 / 1084
+     - 57.2
    * - half charge
      - 2
      - 5p
      - 1.00053
-     - 1107 / 1143 / 1081
-     - 3.7 / 3.2 / 2.8
-     - 56.3
+     - 1096 / 1098 / 1079
+     - 58.1
    * - fine step
      - 4
      - 2.5p
      - 1.00059
-     - 1101 / 1149 / 1078
-     - 3.9 / 2.6 / 3.9
-     - 112.5
+     - 1093 / 1142 / 1080
+     - 113.3
 
 Agreement
 ---------
@@ -53,37 +49,37 @@ Where a node's sensitivity is above 50% of its peak, two runs should agree withi
      - Result
    * - kick charge
      - ring1
-     - 6.1 %
-     - 3.6 %
-     - miss
+     - 2.2 %
+     - 1.8 %
+     - agrees
    * - kick charge
      - ring2
-     - 5.1 %
-     - 3.3 %
-     - miss
+     - 1.2 %
+     - 1.4 %
+     - agrees
    * - kick charge
      - ring3
-     - 3.5 %
-     - 2.0 %
+     - 1.1 %
+     - 1.7 %
      - agrees
    * - max step
      - ring1
-     - 4.0 %
-     - 2.0 %
-     - agrees
+     - 9.0 %
+     - 6.8 %
+     - miss
    * - max step
      - ring2
-     - 2.7 %
-     - 1.4 %
+     - 1.8 %
+     - 2.1 %
      - agrees
    * - max step
      - ring3
-     - 3.2 %
-     - 1.8 %
-     - agrees
+     - 7.7 %
+     - 5.3 %
+     - miss
 
 Misses
 ------
 
-* With the kick charge changed, ring1 differs by 6.1 % where its sensitivity is large, more than the 5% allowed.
-* With the kick charge changed, ring2 differs by 5.1 % where its sensitivity is large, more than the 5% allowed.
+* With the max step changed, ring1 differs by 9.0 % where its sensitivity is large, more than the 5% allowed.
+* With the max step changed, ring3 differs by 7.7 % where its sensitivity is large, more than the 5% allowed.
