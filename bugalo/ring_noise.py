@@ -69,9 +69,9 @@ def kick_source(node, times, charge, width=KICK_WIDTH):
     return f"ikick_{node} 0 xdco_core.{node} pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(code, reference_current, charge=KICK_CHARGE, kicks=KICKS, max_step=ISF_STEP, header=None, options=None):
+def isf_deck(code, reference_current, charge=KICK_CHARGE, times=None, max_step=ISF_STEP, header=None, options=None):
     """ring_deck's circuit with charge kicks into the three ring nodes in turn after the ring settles."""
-    times = kick_times(kicks)
+    times = kick_times() if times is None else times
     stop = times[-1] + (KICK_CYCLES + 1) * NOMINAL_PERIOD
     lines = model_benches.ring_circuit(code, reference_current, header=header, options=options,
                                        title=f"ring impulse sensitivity, code {code}, {charge * 1e15:g} fC kicks")
@@ -183,20 +183,21 @@ def isf_at(isf, phase):
     return {node: float(np.interp(phase, isf["phase"], isf[node], period=1.0)) for node in NODES}
 
 
-def run_isf(folder, code, reference_current, charge=KICK_CHARGE, max_step=ISF_STEP, header=None, kicks=KICKS,
+def run_isf(folder, code, reference_current, charge=KICK_CHARGE, max_step=ISF_STEP, header=None, times=None,
             options=None):
     """The isf dict, the ring's bias points and the run's CPU-seconds."""
     folder = Path(folder)
-    spice.run(isf_deck(code, reference_current, charge, kicks, max_step, header, options), folder, name="isf")
-    return isf_result(folder, charge, kicks)
+    times = kick_times() if times is None else times
+    spice.run(isf_deck(code, reference_current, charge, times, max_step, header, options), folder, name="isf")
+    return isf_result(folder, charge, times)
 
 
-def isf_result(folder, charge=KICK_CHARGE, kicks=KICKS):
+def isf_result(folder, charge=KICK_CHARGE, times=None):
     """run_isf's figures from its finished deck's ring.dat."""
     folder = Path(folder)
     data = read_wrdata(folder / "ring.dat", RING_VECTORS)
     supply = analog.supply()
-    times = kick_times(kicks)
+    times = kick_times() if times is None else times
     try:
         model_benches.ring_frequency(data["time"], data["v(ck)"], SETTLE, supply)
         rising = edges(data["time"], data["v(ck)"], supply / 2)
@@ -485,8 +486,8 @@ def agreement(first, second, node, strong=CHECK_STRONG):
     them by the runs' small difference in period, so the second run's value
     is moved to the first run's phase along its own slope there. Returns
     the largest relative difference where the second run's sensitivity
-    exceeds `strong` of its peak, and the largest difference anywhere over
-    that peak.
+    exceeds `strong` of its peak, the largest difference anywhere over
+    that peak, and the largest phase distance between the runs' kicks.
     """
     index = NODES.index(node)
     one = first["kicks"][index::len(NODES)]
@@ -510,7 +511,8 @@ def agreement(first, second, node, strong=CHECK_STRONG):
         raise ValueError(f"{node} shows no sensitivity")
     large = np.abs(expected) >= strong * peak
     difference = np.abs(measured - expected)
-    return float(np.max(difference[large] / np.abs(expected[large]))), float(np.max(difference) / peak)
+    return (float(np.max(difference[large] / np.abs(expected[large]))), float(np.max(difference) / peak),
+            float(np.max(np.abs(distance))))
 
 
 def check_runs(charge=KICK_CHARGE, step=ISF_STEP):
@@ -519,14 +521,40 @@ def check_runs(charge=KICK_CHARGE, step=ISF_STEP):
     return (("chosen", charge, step), ("half_charge", charge / 2, step), ("fine_step", charge, f"{value / 2:g}p"))
 
 
+def aligned_times(first, second, times):
+    """Kick times for a rerun of the second run whose kicks land at the first run's phases.
+
+    A run with another max step runs at a period some 1e-4 apart, and its
+    kicks slip against the first run's by up to 0.016 of a period over the
+    transient, which on the sensitivity's steep flanks is worth 10 %. The
+    slip is fitted as a line in time and taken off each kick.
+    """
+    times = np.asarray(times, dtype=float)
+    slip = np.array([(two["phase"] - one["phase"] + 0.5) % 1.0 - 0.5 for one, two in zip(first["kicks"],
+                                                                                         second["kicks"])])
+    if slip.size != times.size:
+        raise ValueError(f"{slip.size} kicks in the runs against {times.size} kick times")
+    slope, offset = np.polyfit(times, slip, 1)
+    return list(times - (offset + slope * times) * second["isf"]["period_s"])
+
+
 def isf_check(folder, code, reference_current, header=None, workers=2):
-    """The isf deck with two kick charges and two max steps, and how far apart their sensitivities lie."""
+    """The isf deck with two kick charges and two max steps, and how far apart their sensitivities lie.
+
+    The finer step runs twice, the second time with its kicks moved onto
+    the chosen run's phases.
+    """
     folder = Path(folder)
     runs = check_runs()
+    times = kick_times()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {name: pool.submit(run_isf, folder / name, code, reference_current, charge, step, header)
+        jobs = {name: pool.submit(run_isf, folder / name, code, reference_current, charge, step, header, times)
                 for name, charge, step in runs}
         results = {name: job.result() for name, job in jobs.items()}
+    _, charge, step = runs[2]
+    first_slip = agreement(results["fine_step"], results["chosen"], NODES[0])[2]
+    results["fine_step"] = run_isf(folder / "fine_step_aligned", code, reference_current, charge, step, header,
+                                   aligned_times(results["chosen"], results["fine_step"], times))
     rows = []
     for name, charge, step in runs:
         result = results[name]
@@ -536,10 +564,11 @@ def isf_check(folder, code, reference_current, header=None, workers=2):
     comparisons = []
     for first, second, what in (("half_charge", "chosen", "kick charge"), ("fine_step", "chosen", "max step")):
         for node in NODES:
-            strong, anywhere = agreement(results[first], results[second], node)
+            strong, anywhere, slip = agreement(results[first], results[second], node)
             comparisons.append({"first": first, "second": second, "what": what, "node": node, "strong": strong,
-                                "anywhere": anywhere, "agrees": strong <= CHECK_AGREEMENT})
-    return {"code": code, "reference_current": reference_current, "runs": rows, "comparisons": comparisons}
+                                "anywhere": anywhere, "slip": slip, "agrees": strong <= CHECK_AGREEMENT})
+    return {"code": code, "reference_current": reference_current, "runs": rows, "comparisons": comparisons,
+            "first_slip": first_slip}
 
 
 def check_page(check, corner=CHECK_CORNER):
@@ -553,9 +582,11 @@ def check_page(check, corner=CHECK_CORNER):
         f"ring nodes in turn, {chosen['charge_c'] * 1e15:g} fC each, with a max step of {chosen['step']}. "
         f"This page repeats that run at {corner} with half the charge and with half the max step, "
         f"at code {check['code']} with the sink's reference at {check['reference_current'] * 1e6:.4f} uA. "
-        "The runs share their kick times, and each kick is compared with the same kick of the chosen run. "
-        "A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other "
-        "run's phase along its own slope first.",
+        "Each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the "
+        "run's period, so the chosen run's value is moved to the other run's phase along its own slope first. "
+        f"With the finer step the kicks slipped by up to {check['first_slip']:.3f} of a period against the "
+        "chosen run's, too far for that, so the finer step ran again with its kicks moved onto the chosen "
+        "run's phases, and the table holds that second run.",
         "",
         "Runs",
         "----",
@@ -590,11 +621,13 @@ def check_page(check, corner=CHECK_CORNER):
         "     - Node",
         f"     - Largest difference above {CHECK_STRONG:.0%} of peak",
         "     - Largest difference over peak",
+        "     - Largest phase distance",
         "     - Result",
     ]
     for row in check["comparisons"]:
         lines += [f"   * - {row['what']}", f"     - {row['node']}", f"     - {100 * row['strong']:.1f} %",
-                  f"     - {100 * row['anywhere']:.1f} %", f"     - {'agrees' if row['agrees'] else 'miss'}"]
+                  f"     - {100 * row['anywhere']:.1f} %", f"     - {row['slip']:.4f}",
+                  f"     - {'agrees' if row['agrees'] else 'miss'}"]
     misses = [row for row in check["comparisons"] if not row["agrees"]]
     lines += [""]
     if misses:

@@ -224,13 +224,15 @@ def sinusoid_run(scale, charge=4e-15, kicks=36, slip=0.0):
 
 def test_check_agreement_reads_a_known_scale():
     chosen = sinusoid_run(1.0)
-    assert ring_noise.agreement(chosen, chosen, "ring1") == pytest.approx((0.0, 0.0), abs=1e-9)
-    strong, anywhere = ring_noise.agreement(sinusoid_run(1.1, charge=2e-15), chosen, "ring3")
+    assert ring_noise.agreement(chosen, chosen, "ring1") == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+    strong, anywhere, _ = ring_noise.agreement(sinusoid_run(1.1, charge=2e-15), chosen, "ring3")
     assert strong == pytest.approx(0.1)
     assert anywhere == pytest.approx(0.1, rel=0.02)
     # the same curve sampled a little later in phase agrees once moved along the slope
-    strong, _ = ring_noise.agreement(sinusoid_run(1.0, slip=1e-4), chosen, "ring2")
+    strong, _, slip = ring_noise.agreement(sinusoid_run(1.0, slip=1e-4), chosen, "ring2")
     assert strong < 0.01
+    # ring2 takes kicks 1, 4 and on to 34
+    assert slip == pytest.approx(34e-4)
     with pytest.raises(ValueError):
         ring_noise.agreement(sinusoid_run(1.0, slip=0.01), chosen, "ring2")
     with pytest.raises(ValueError):
@@ -244,3 +246,16 @@ def test_kick_phases_spread_for_every_node():
         gaps = np.diff(np.concatenate([phases, phases[:1] + 1.0]))
         assert gaps.min() > 0.03
         assert gaps.max() < 0.15
+
+
+def test_aligned_times_take_off_a_linear_slip():
+    times = ring_noise.kick_times()
+    chosen = sinusoid_run(1.0)
+    later = sinusoid_run(1.0, slip=1e-4)
+    later["isf"]["period_s"] = PERIOD
+    moved = np.array(ring_noise.aligned_times(chosen, later, times))
+    # kick i slipped by i 1e-4 of a period, and the slip is a line in time
+    expected = np.array(times) - 1e-4 * np.arange(len(times)) * PERIOD
+    assert moved == pytest.approx(expected, abs=1e-16)
+    with pytest.raises(ValueError):
+        ring_noise.aligned_times(chosen, later, times[:10])
