@@ -640,7 +640,12 @@ def check_page(check, corner=CHECK_CORNER):
 
 
 def lock_point(folder, header=None, target_hz=TARGET_HZ, workers=2):
-    """The sink's reference current and the code at which the ring runs target_hz, from ring points."""
+    """The sink's reference current and the code at which the ring runs target_hz, from ring points.
+
+    The code is the ring deck's own, which sets the sink's units, rather
+    than the model's axis, where the same current reads some 0.8 % higher
+    at ss.
+    """
     folder = Path(folder)
     sweep = model_benches.unit_sweep(folder / "sweep", header=header)
     reference = model_benches.sink_reference(sweep["codes"], sweep["current_a"])
@@ -686,7 +691,11 @@ def main(argv=None):
     for row in check["comparisons"]:
         print(f"{row['what']:12s} {row['node']} {100 * row['strong']:5.1f} % {'agrees' if row['agrees'] else 'miss'}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    return 0
+    misses = sum(not row["agrees"] for row in check["comparisons"])
+    if misses:
+        print(f"isf check: {misses} of {len(check['comparisons'])} comparisons miss, see {arguments.page}",
+              file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
