@@ -52,7 +52,7 @@ ring-loads: build
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
 
 isf-check: build
-	@echo "ring impulse sensitivity at ss with two kick charges and two max steps, two ngspice processes at a time (about 6 minutes)"
+	@echo "ring impulse sensitivity at ss with two kick charges and two max steps, two ngspice processes at a time (about 7 minutes)"
 	$(PYTHON) -m bugalo.ring_noise --folder build/isf_check --page doc/isf_check.rst
 
 pytest: build

@@ -1,7 +1,7 @@
 Ring impulse sensitivity check
 ==============================
 
-The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. The runs share their kick times, and each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other run's phase along its own slope first.
+The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. Each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other run's phase along its own slope first. With the finer step the kicks slipped by up to 0.014 of a period against the chosen run's, too far for that, so the finer step ran again with its kicks moved onto the chosen run's phases, and the table holds that second run.
 
 Runs
 ----
@@ -20,19 +20,19 @@ Runs
      - 5p
      - 1.00053
      - 1099 / 1084 / 1084
-     - 57.2
+     - 55.4
    * - half charge
      - 2
      - 5p
      - 1.00053
      - 1096 / 1098 / 1079
-     - 58.1
+     - 54.5
    * - fine step
      - 4
      - 2.5p
      - 1.00059
-     - 1093 / 1142 / 1080
-     - 113.3
+     - 1094 / 1092 / 1084
+     - 116.0
 
 Agreement
 ---------
@@ -46,40 +46,43 @@ Where a node's sensitivity is above 50% of its peak, two runs should agree withi
      - Node
      - Largest difference above 50% of peak
      - Largest difference over peak
+     - Largest phase distance
      - Result
    * - kick charge
      - ring1
      - 2.2 %
      - 1.8 %
+     - 0.0019
      - agrees
    * - kick charge
      - ring2
      - 1.2 %
      - 1.4 %
+     - 0.0022
      - agrees
    * - kick charge
      - ring3
      - 1.1 %
      - 1.7 %
+     - 0.0017
      - agrees
    * - max step
      - ring1
-     - 9.0 %
-     - 6.8 %
-     - miss
+     - 0.8 %
+     - 1.0 %
+     - 0.0001
+     - agrees
    * - max step
      - ring2
-     - 1.8 %
-     - 2.1 %
+     - 0.7 %
+     - 0.9 %
+     - 0.0001
      - agrees
    * - max step
      - ring3
-     - 7.7 %
-     - 5.3 %
-     - miss
+     - 0.8 %
+     - 0.8 %
+     - 0.0001
+     - agrees
 
-Misses
-------
-
-* With the max step changed, ring1 differs by 9.0 % where its sensitivity is large, more than the 5% allowed.
-* With the max step changed, ring3 differs by 7.7 % where its sensitivity is large, more than the 5% allowed.
+Every node agrees within 5% for both changes.
