@@ -612,7 +612,8 @@ def check_page(check, corner=CHECK_CORNER):
         "---------",
         "",
         f"Where a node's sensitivity is above {CHECK_STRONG:.0%} of its peak, two runs should agree within "
-        f"{CHECK_AGREEMENT:.0%}. The last column gives the largest difference anywhere in the cycle, over the peak.",
+        f"{CHECK_AGREEMENT:.0%}. The fourth column gives the largest difference anywhere in the cycle over the peak, "
+        "and the fifth the largest distance in phase, as a fraction of the period, between the two runs' kicks.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

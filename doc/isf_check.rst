@@ -37,7 +37,7 @@ Runs
 Agreement
 ---------
 
-Where a node's sensitivity is above 50% of its peak, two runs should agree within 5%. The last column gives the largest difference anywhere in the cycle, over the peak.
+Where a node's sensitivity is above 50% of its peak, two runs should agree within 5%. The fourth column gives the largest difference anywhere in the cycle over the peak, and the fifth the largest distance in phase, as a fraction of the period, between the two runs' kicks.
 
 .. list-table::
    :header-rows: 1
