@@ -249,7 +249,7 @@ def noise_sources(folder, codes, frequencies, blocks, temperature):
         detector = pool.submit(detector_noise.measure, folder / "detector_noise")
         ring, detector = ring.result(), detector.result()
     groups = {name: (group["h0"], group["hm1"]) for name, group in ring["groups"].items()}
-    return NoiseSources(ring["frequency_hz"], groups, detector["sigma_s"]), ring, detector
+    return NoiseSources(ring["frequency_hz"], groups, detector["sigma_s"], ring["spectra"]), ring, detector
 
 
 def main():

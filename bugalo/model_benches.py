@@ -46,6 +46,33 @@ def sink_lines(code, reference_current):
     ]
 
 
+# band_dac's unit devices on nbias: the base and eight a cell
+DAC_UNITS = code_map.BASE_CODE // UNIT_LSB + CELL_UNITS * code_map.DAC_CELLS
+
+
+def bias_sink_lines(code):
+    """The dac's unit devices pulling iband, their gates on the bias block's nbias as band_dac's are.
+
+    One unit conducts for each UNIT_LSB of code, and the rest of the
+    array's units hang their gates on nbias with their drains on the
+    supply, so nbias carries the array's whole gate load and its noise.
+    """
+    units = max(int(round(code / UNIT_LSB)), CELL_UNITS)
+    if units > DAC_UNITS:
+        raise ValueError(f"code {code} needs {units} units, band_dac has {DAC_UNITS}")
+    lines = [
+        f"xsink_switch sink_tail vpwr sink_source 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={units // CELL_UNITS} "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xsink sink_source nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={units} "
+        "ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "vsink iband sink_tail 0",
+    ]
+    if units < DAC_UNITS:
+        lines.append(f"xsink_off vpwr nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={DAC_UNITS - units} "
+                     "ad=0.145 as=0.145 pd=1.58 ps=1.58")
+    return lines
+
+
 # the clock taps' loads in a ring deck. "blocks" are the divider (held in
 # reset) on ck_div and the prescaler with a kit inverter on each phase on
 # ck_pre, as in the analog top; "pins" puts each block's ck pins' charge on its
@@ -63,7 +90,8 @@ def ring_circuit(code, reference_current, header=None, step_ns=None, loads="pins
 
     options replaces the preamble's options line. With enabled, dco_en is
     high from the start, for decks that solve an operating point with the
-    ring held.
+    ring held. Without a reference_current the sink's gates hang on the
+    bias block's nbias (bias_sink_lines).
     """
     if loads not in LOADS:
         raise ValueError(f"ring deck loads {loads!r} are not one of {LOADS}")
@@ -117,7 +145,7 @@ def ring_circuit(code, reference_current, header=None, step_ns=None, loads="pins
         "cw_dac_iband iband 0 200f",
         "cw_dac_nbias nbias 0 200f",
     ]
-    lines += sink_lines(code, reference_current)
+    lines += sink_lines(code, reference_current) if reference_current is not None else bias_sink_lines(code)
     return lines
 
 

@@ -38,6 +38,9 @@ FLICKER = "1overf"
 RING_VECTORS = ["v(ck)"] + [f"v(xdco_core.{node})" for node in NODES]
 
 GROUPS = ("ring", "starving", "mirror", "dac", "other")
+# the control path reaches the ring through nodes whose poles sit far below
+# the ring's frequency, so its noise is slow over a cycle and keeps its shape
+SPECTRUM_GROUPS = ("mirror", "dac")
 GROUP_DEVICES = {
     "ring": ("xp1", "xp2", "xp3", "xn1", "xn2", "xn3", "xgate1", "xhold1"),
     "starving": ("xpstarve1", "xpstarve2", "xpstarve3", "xnstarve1", "xnstarve2", "xnstarve3"),
@@ -225,11 +228,12 @@ def noise_deck(code, reference_current, points, weights, header=None):
     voltage by its name, weights each node's weight in s/C. One noise
     analysis a point writes its spectra to point<j>.raw.
 
-    The sink's reference is an ideal current source and adds no noise, so
-    the dac group holds the sink's reference diode and mirror devices, not
-    a band dac's own bias chain. The diode's gate node carries the whole
-    mirror's gates, so its noise rolls off from a few hundred kHz (about
-    0.3 MHz at ss) and is no longer white at the 1 MHz reading.
+    Without a reference_current the sink's units take their gates from the
+    bias block's nbias with the rest of the array's gates on it, as
+    band_dac's do, so the dac group holds the bias block and the units.
+    With one, the sink's reference is an ideal current source into an
+    eight-unit diode mirrored to the whole code, whose noise stands for no
+    part of the design.
     """
     if not points or len(points) != len(weights):
         raise ValueError("the noise deck needs one set of weights for each of at least one bias point")
@@ -397,10 +401,34 @@ def combine(point_parts, frequency=NOISE_HZ):
     return result
 
 
+def coherent_spectra(point_spectra):
+    """Each device's density of v(sense) against frequency, as if its noise held one value over the cycle.
+
+    point_spectra holds, for each bias point, each device's total density
+    (thermal and flicker) on the sweep's frequencies. A source much slower
+    than the ring moves every point of a cycle together, so its density is
+    the square of the mean root over the points, with one sign taken for
+    the whole cycle, an upper bound.
+    """
+    if not point_spectra:
+        raise ValueError("no bias points to combine")
+    devices = set(point_spectra[0])
+    for index, spectra in enumerate(point_spectra):
+        if set(spectra) != devices:
+            raise ValueError(f"bias point {index} has devices {sorted(set(spectra) ^ devices)} that another lacks")
+    result = {}
+    for device in sorted(devices):
+        rows = np.array([spectra[device] for spectra in point_spectra], dtype=float)
+        if rows.ndim != 2 or not np.all(np.isfinite(rows)) or np.any(rows < 0):
+            raise ValueError(f"device {device} has a negative, non-finite or ragged spectrum")
+        result[device] = np.mean(np.sqrt(rows), axis=0) ** 2
+    return result
+
+
 def group_of(device):
     """The noise group of a device by its instance path."""
     tokens = device.split(".")
-    if tokens[0] in ("xsink", "xsink_ref", "xsink_switch", "xbias"):
+    if tokens[0] in ("xsink", "xsink_ref", "xsink_switch", "xsink_off", "xbias"):
         return "dac"
     if tokens[0] != "xdco_core" or len(tokens) < 2:
         return "other"
@@ -421,17 +449,51 @@ def group_sums(devices):
     return sums
 
 
+def group_spectra(devices, frequencies, groups=SPECTRUM_GROUPS):
+    """The summed coherent spectrum of each control-path group, {group: {"frequency_hz", "density"}}."""
+    sums = {group: np.zeros(len(frequencies)) for group in groups}
+    for row in devices.values():
+        if row["group"] in sums:
+            sums[row["group"]] += np.asarray(row["spectrum"], dtype=float)
+    return {group: {"frequency_hz": [float(value) for value in frequencies], "density": density.tolist()}
+            for group, density in sums.items()}
+
+
+def point_spectra(vectors):
+    """Each device's total density on the sweep's frequencies at one bias point, and the frequencies."""
+    frequencies = vectors.get("frequency")
+    if frequencies is None:
+        raise ValueError("the noise plot has no frequency vector")
+    columns = [device_parts({name: float(vector[index]) for name, vector in vectors.items() if name != "frequency"})
+               for index in range(frequencies.size)]
+    devices = columns[0].keys()
+    return {device: np.array([column[device]["thermal"] + column[device]["flicker"] for column in columns])
+            for device in devices}, frequencies
+
+
 def run_noise(folder, code, reference_current, points, weights, header=None):
-    """Per-device h0 and hm1 from the noise deck, and its CPU-seconds."""
+    """Per-device h0 and hm1 at NOISE_HZ and coherent spectrum from the noise deck, the sweep's
+    frequencies and the deck's CPU-seconds."""
     folder = Path(folder)
     spice.run(noise_deck(code, reference_current, points, weights, header), folder, name="noise")
     point_parts = []
+    spectra = []
+    frequencies = None
     for index in range(len(points)):
         try:
-            point_parts.append(device_parts(at_frequency(read_raw(folder / f"point{index}.raw"))))
+            vectors = read_raw(folder / f"point{index}.raw")
+            point_parts.append(device_parts(at_frequency(vectors)))
+            spectrum, sweep = point_spectra(vectors)
         except ValueError as error:
             raise spice.SimulationError(f"noise deck in {folder}, point {index}: {error}") from None
-    return combine(point_parts), cost(folder, "noise")
+        if frequencies is not None and not np.array_equal(sweep, frequencies):
+            raise spice.SimulationError(f"noise deck in {folder}: point {index} swept other frequencies")
+        frequencies = sweep
+        spectra.append(spectrum)
+    devices = combine(point_parts)
+    for device, spectrum in coherent_spectra(spectra).items():
+        devices[device]["spectrum"] = spectrum.tolist()
+    return devices, frequencies, cost(folder, "noise")
 
 
 def lock_code(codes, frequencies, target_hz=TARGET_HZ):
@@ -453,18 +515,24 @@ def lock_code(codes, frequencies, target_hz=TARGET_HZ):
 def measure(folder, code, reference_current, header=None):
     """The ring's impulse sensitivity, then its noise at bias points over the cycle, weighted by it.
 
-    code sets the sink as in model_benches.ring_deck, whose reference is an
-    ideal current source, so the reference adds no noise of its own.
+    code sets the sink as in model_benches.ring_deck. The impulse deck's
+    sink has an ideal reference, reference_current. The noise deck's sink
+    takes its gates from the bias block's nbias as band_dac does, so the
+    bias block's and the units' noise reach iband as they do in the IP.
+    The ring, starving and other groups give white and flicker FM at
+    NOISE_HZ (the held nodes pass their thermal noise far above the ring's
+    frequency); the control path's groups give their whole spectra.
     """
     folder = Path(folder)
     impulse = run_isf(folder / "isf", code, reference_current, header=header)
     isf = impulse["isf"]
     points = impulse["points"]
     weights = [isf_at(isf, point["phase"]) for point in points]
-    devices, noise_cpu = run_noise(folder / "noise", code, reference_current, points, weights, header)
+    devices, frequencies, noise_cpu = run_noise(folder / "noise", code, None, points, weights, header)
     rows = [dict(point, weight=weight) for point, weight in zip(points, weights)]
-    return {"isf": isf, "kicks": impulse["kicks"], "points": rows, "devices": devices,
-            "groups": group_sums(devices), "frequency_hz": isf["frequency_hz"],
+    groups = {name: sums for name, sums in group_sums(devices).items() if name not in SPECTRUM_GROUPS}
+    return {"isf": isf, "kicks": impulse["kicks"], "points": rows, "devices": devices, "code": code,
+            "groups": groups, "spectra": group_spectra(devices, frequencies), "frequency_hz": isf["frequency_hz"],
             "cpu_s": impulse["cpu_s"] + noise_cpu, "deck_cpu_s": {"isf": impulse["cpu_s"], "noise": noise_cpu}}
 
 

@@ -540,3 +540,17 @@ def test_ramp_kp_extracted_takes_the_largest_end_in_either_order():
     assert model_bench.ramp_kp_extracted((20,)) == 27
     with pytest.raises(ValueError):
         model_bench.ramp_kp_extracted(())
+
+
+def test_bias_sink_hangs_every_dac_unit_on_nbias(corner):
+    code = code_map.BASE_CODE + code_map.CELL_CODE * 100
+    lines = model_benches.bias_sink_lines(code)
+    units = code // model_benches.UNIT_LSB
+    assert any(line.startswith("xsink sink_source nbias") and f"m={units} " in line for line in lines)
+    assert any(line.startswith("xsink_off vpwr nbias") and f"m={model_benches.DAC_UNITS - units} " in line
+               for line in lines)
+    assert not any("iref" in line for line in lines)
+    with pytest.raises(ValueError):
+        model_benches.bias_sink_lines(model_benches.UNIT_LSB * (model_benches.DAC_UNITS + 8))
+    circuit = model_benches.ring_circuit(code, None)
+    assert "vsink iband sink_tail 0" in circuit and not any(line.startswith("iref") for line in circuit)

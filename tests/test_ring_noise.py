@@ -259,3 +259,42 @@ def test_aligned_times_take_off_a_linear_slip():
     assert moved == pytest.approx(expected, abs=1e-16)
     with pytest.raises(ValueError):
         ring_noise.aligned_times(chosen, later, times[:10])
+
+
+def test_coherent_spectrum_is_the_square_of_the_mean_root():
+    points = [{"a": np.array([4.0, 1.0]), "b": np.array([1.0, 0.0])},
+              {"a": np.array([0.0, 1.0]), "b": np.array([1.0, 0.0])}]
+    spectra = ring_noise.coherent_spectra(points)
+    # a is 2 and 0 in root at the first frequency, so its mean root is 1; b is steady
+    np.testing.assert_allclose(spectra["a"], [1.0, 1.0])
+    np.testing.assert_allclose(spectra["b"], [1.0, 0.0])
+    with pytest.raises(ValueError):
+        ring_noise.coherent_spectra([])
+    with pytest.raises(ValueError):
+        ring_noise.coherent_spectra([{"a": np.array([1.0])}, {"b": np.array([1.0])}])
+    with pytest.raises(ValueError):
+        ring_noise.coherent_spectra([{"a": np.array([-1.0])}])
+
+
+def test_control_groups_sum_their_spectra():
+    devices = {"xbias.xmn1": {"group": "dac", "spectrum": [1.0, 2.0]},
+               "xsink": {"group": "dac", "spectrum": [0.5, 0.5]},
+               "xdco_core.xdiode": {"group": "mirror", "spectrum": [3.0, 1.0]},
+               "xdco_core.xp1": {"group": "ring", "spectrum": [9.0, 9.0]}}
+    spectra = ring_noise.group_spectra(devices, [1e3, 1e4])
+    assert set(spectra) == {"mirror", "dac"}
+    assert spectra["dac"]["density"] == [1.5, 2.5]
+    assert spectra["mirror"] == {"frequency_hz": [1e3, 1e4], "density": [3.0, 1.0]}
+    assert ring_noise.group_of("xsink_off") == "dac" and ring_noise.group_of("xbias.xr1a.x0.rbody") == "dac"
+
+
+def test_point_spectra_read_every_frequency():
+    vectors = {"frequency": np.array([1e3, 1e6]), "onoise_spectrum": np.array([2.0, 1.0]),
+               "onoise_m.xdco_core.xp1.msky130_fd_pr__pfet_01v8": np.array([2.0, 1.0]),
+               "onoise_m.xdco_core.xp1.msky130_fd_pr__pfet_01v8_id": np.array([0.0, 1.0]),
+               "onoise_m.xdco_core.xp1.msky130_fd_pr__pfet_01v8_1overf": np.array([2.0, 0.0])}
+    spectra, frequencies = ring_noise.point_spectra(vectors)
+    np.testing.assert_array_equal(frequencies, [1e3, 1e6])
+    np.testing.assert_allclose(spectra["xdco_core.xp1"], [4.0, 1.0])
+    with pytest.raises(ValueError, match="frequency"):
+        ring_noise.point_spectra({"onoise_spectrum": np.array([1.0])})
