@@ -5,20 +5,28 @@ Xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pmos mirror
-* l=2 for output resistance, about 8 ua per core branch
-Xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 5.75 times the core current into the output diode, for 0.36 ua units at tt
+* l=2 for output resistance, about 64 ua per core branch
+Xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.72 times the core current into the output diode, for 0.36 ua units at tt
 Xmp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=46 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * beta multiplier core
-* core runs at 4x the current of a 2 ua core so that pgate settles in about 0.3 us under the output mirror load
+* core runs at 64 ua a branch, eight times the first cut, because at 8 ua its current noise, mirrored onto
+* every dac unit, put the dco at -74 dbc/hz at 1 mhz and the model's random jitter at 17.5 ps at ss
 * dac unit device so that i_u follows the core over corners
-Xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * k=4
-Xmn2 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* one fold of high-po, about 8.9k
-Xr1 rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xmn2 pgate ngate rtop vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=1024 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* eight folds of high-po in parallel, about 1.1k, because the kit's resistor ignores m and mult
+Xr1a rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1b rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1c rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1d rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1e rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1f rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1g rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
+Xr1h rtop vss vss sky130_fd_pr__res_high_po_0p69 l=17.8
 
 * output diode
 * 128 units at 0.36 ua each, 46 ua sets the final settling time constant on the dac gate load
@@ -45,8 +53,9 @@ Xsup1 pullup enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 
 Xsup2 kick enb pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 ua, far above the pull-up so kick stays low at every corner
 Xsun kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* l=4 softens the kick. with l=1 the core overshoots and the boost follows it to 2x the final current
-Xsus pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=4 softens the kick. with l=1 the core overshoots and the boost follows it to 2x the final current.
+* m=8 for the eight-fold pgate, which a single device left 59 % short 1 us after enable at ss
+Xsus pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down clamps
 Xoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
