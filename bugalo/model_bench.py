@@ -274,7 +274,7 @@ def main():
     # the jitter transfer's prediction takes the loop as the corner's own noise left it
     details["loop"] = noise_details["loop"]
 
-    frequency_hz, transfer = figures.jitter_transfer(parameters)
+    frequency_hz, transfer = figures.jitter_transfer(parameters, sources=sources)
     details["jitter_transfer"] = {"frequency_hz": frequency_hz.tolist(),
                                   "gain_db": {str(amplitude): row.tolist() for amplitude, row in transfer.items()}}
     details["curve"] = {"codes": codes.tolist(), "temperatures": list(TEMPERATURES),

@@ -176,7 +176,8 @@ def phase_noise(model_record, output):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"free-running DCO phase noise at {frequency_hz / 1e9:.3f} GHz by device group,\n"
-                   "white and flicker FM from the ring's noise analysis", fontsize=9)
+                   "device noise at bias points over the cycle, weighted by the ring's impulse sensitivity",
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
@@ -229,7 +230,7 @@ def jitter_transfer(model_record, output):
     axes.set_ylim(min(-30.0, lowest - 5.0), max(10.0, highest + 3.0))
     axes.set_xlabel("reference phase modulation frequency (Hz)")
     axes.set_ylabel("|H| (dB)")
-    axes.set_title("jitter transfer, fb phase over reference phase at N = 10\n"
+    axes.set_title("jitter transfer, fb phase over reference phase at N = 10, the corner's noise\n"
                    "detector gain from the in-lock phase error of the bandwidth run", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=7)

@@ -238,3 +238,10 @@ def test_garbled_spectrum_raises(table):
 def test_a_name_cannot_be_both_a_group_and_a_spectrum():
     with pytest.raises(ValueError, match="both"):
         noise.NoiseSources(1e9, {"dac": (0.0, 0.0)}, 0.0, {"dac": LOWPASS})
+
+
+def test_jitter_transfer_with_drawn_noise_passes_slow_modulation():
+    frequencies, transfer = figures.jitter_transfer(DEFAULT, amplitudes_ps=(50,), frequencies_hz=(1e6, 20e6),
+                                                    sources=PLACEHOLDER)
+    assert abs(transfer[50][0]) < 1.5
+    assert transfer[50][1] < -3.0

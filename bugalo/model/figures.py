@@ -311,8 +311,12 @@ def tone(samples, frequency_hz, rate_hz):
 
 
 def jitter_transfer(parameters, ratio=10, amplitudes_ps=(5, 20, 50),
-                    frequencies_hz=(1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), periods=40):
-    """Output over reference phase modulation, |H| in dB, for each amplitude and frequency."""
+                    frequencies_hz=(1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), periods=40, sources=None, seed=None):
+    """Output over reference phase modulation, |H| in dB, for each amplitude and frequency.
+
+    Each run carries the parameters' own walk and detector noise, or the
+    sources' drawn sequences in their place when given.
+    """
     rate = parameters.reference_hz
     result = {}
     for amplitude in amplitudes_ps:
@@ -326,7 +330,12 @@ def jitter_transfer(parameters, ratio=10, amplitudes_ps=(5, 20, 50),
             index = np.arange(cycles + 1)
             begin = START_CYCLES
             reference[begin:] = amplitude * PS * np.sin(2 * np.pi * frequency / rate * (index[begin:] - begin))
-            run = simulate(parameters, ratio, cycles, reference=reference)
+            if sources is None:
+                run = simulate(parameters, ratio, cycles, reference=reference)
+            else:
+                drawn = noise.draw(sources, cycles, parameters.reference_period,
+                                   parameters.noise_seed if seed is None else seed)
+                run = simulate(parameters, ratio, cycles, reference=reference, noise=False, **drawn)
             if run.lock_cycle() is None or run.lock_cycle() > begin:
                 raise ValueError(f"no lock before the modulation at N = {ratio}")
             measured = slice(cycles - length, cycles)
