@@ -243,7 +243,10 @@ def noise_sources(folder, codes, frequencies, blocks, temperature):
     sweep = own[0]["sweep"]
     reference = model_benches.sink_reference(sweep["codes"], sweep["current_a"])
     row = list(TEMPERATURES).index(temperature)
-    code = ring_noise.lock_code(codes, frequencies[row], NOISE_RATIO / model_benches.REFERENCE_PERIOD)
+    lock = ring_noise.lock_code(codes, frequencies[row], NOISE_RATIO / model_benches.REFERENCE_PERIOD)
+    # the ring deck's sink counts its code at the base's current a code, not the dac's
+    current = model_benches.current_of_code(lock, sweep["codes"], sweep["current_a"])
+    code = model_benches.ring_code(current, reference)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ring = pool.submit(ring_noise.measure, folder / "ring_noise", code, reference)
         detector = pool.submit(detector_noise.measure, folder / "detector_noise")

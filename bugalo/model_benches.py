@@ -317,6 +317,18 @@ def sink_reference(codes, current):
     return code_map.CELL_CODE * current[0] / codes[0]
 
 
+def ring_code(current, reference_current):
+    """The ring deck's code whose sink carries `current` from a given reference.
+
+    The sink carries reference_current over CELL_CODE a code, so its code
+    is not the dac's code for the same current, which reads higher where
+    iband has fallen with the cells that conduct.
+    """
+    if not reference_current > 0 or not current > 0:
+        raise ValueError(f"a current of {current} A from a reference of {reference_current} A sets no code")
+    return int(round(current * code_map.CELL_CODE / reference_current))
+
+
 def code_of_current(current, codes, sweep_current):
     """Equivalent total code of a control current, linear beyond the swept ends."""
     codes, sweep_current = check_sweep(codes, sweep_current)

@@ -633,7 +633,7 @@ def test_bench_prints_every_model_figure(tmp_path, monkeypatch, capsys):
     corner = synthetic_corner()
     monkeypatch.setattr(model_bench, "measure_curve", lambda folder: (codes, frequencies, blocks, corner))
     # white fm of -110 dbc/hz at 1 mhz and a 0.5 ps detector
-    sources = NoiseSources(1e9, {"ring": (2e-17, 0.0), "mirror": (0.0, 1e-13)}, 0.5 * PS)
+    sources = NoiseSources(1e9, {"ring": (2e-17, 0.0), "mirror": (0.0, 1e-11)}, 0.5 * PS)
     ring = {"code": 14000, "cpu_s": 1.0}
     detector = {"sigma_s": 0.5 * PS, "cpu_s": 1.0}
     monkeypatch.setattr(model_bench, "noise_sources", lambda *arguments: (sources, ring, detector))

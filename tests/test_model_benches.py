@@ -554,3 +554,14 @@ def test_bias_sink_hangs_every_dac_unit_on_nbias(corner):
         model_benches.bias_sink_lines(model_benches.UNIT_LSB * (model_benches.DAC_UNITS + 8))
     circuit = model_benches.ring_circuit(code, None)
     assert "vsink iband sink_tail 0" in circuit and not any(line.startswith("iref") for line in circuit)
+
+
+def test_ring_code_carries_the_current_through_the_sink():
+    reference = 2.9e-6
+    code = model_benches.ring_code(0.46e-3, reference)
+    units = round(code / model_benches.UNIT_LSB)
+    # each unit of the sink carries an eighth of the reference
+    assert units * reference / model_benches.CELL_UNITS == pytest.approx(0.46e-3, rel=2e-3)
+    assert model_benches.ring_code(0.92e-3, reference) == pytest.approx(2 * code, abs=1)
+    with pytest.raises(ValueError):
+        model_benches.ring_code(0.46e-3, 0.0)
