@@ -319,7 +319,7 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - In lock the inner limit-cycle states sit near 5 ps, and the integral's sub-LSB residue slides them across zero. A plain loop model of this plan gave a unity-gain frequency of 8.6 to 10.7 MHz with the one-cycle path.
      - loop_bandwidth can miss at a corner
      - The figure is printed at every corner with that corner's noise and over a sweep of the noise's scale from 0.5 to 2 times. The design knob is the proportional path's effective delay between one and two cycles, chosen with loop_bandwidth and tie_limit_cycle together.
-     - The model bench prints model.bandwidth_mhz at every corner with that corner's noise, the same at 0.5 and 2 times the noise power, and a line-delay record (bandwidth, rj and noiseless TIE at 0, 0.25, 0.5 and 0.75 of a cycle more). Hand runs (signoff sim, schematic block benches, code of 344b250 and 756c2bb) read 6.46, 6.80 and 6.55 MHz at tt, ss and ff, 6.4 to 7.3 MHz over the noise sweep, and 8.5 to 9.2 MHz with the one-cycle path. tests/test_model_noise.py checks that the bandwidth falls as the line delay rises.
+     - The model bench prints model.bandwidth_mhz at every corner with that corner's noise, the same at 0.5 and 2 times the noise power, and a line-delay record (bandwidth, rj and noiseless TIE at 0, 0.25, 0.5 and 0.75 of a cycle more). Hand runs (signoff sim, schematic block benches, code of 344b250 and 756c2bb) read 6.46, 6.80 and 6.55 MHz at tt, ss and ff, 5.2 to 7.3 MHz over the noise sweep, and 8.5 to 9.2 MHz with the one-cycle path. tests/test_model_noise.py checks that the bandwidth falls as the line delay rises.
    * - 53
      - A gate on the model's absolute phase against the transistor run's fails a correct loop when the two tables differ by the 0.02 % that the decks may, which is 20 ps over ten cycles.
      - A correct design fails CI at a corner
