@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
 N ?= 10
 
-.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads noise-check test pytest signoff clean
 
 all: build
 
@@ -50,6 +50,10 @@ equivalence: build
 ring-loads: build
 	@echo "ring and dco decks with the divider and prescaler on ck against their pins' charge, every corner, two ngspice processes at a time (about 45 minutes)"
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
+
+noise-check: build
+	@echo "ring transient at ss with seeded noise in the ring nodes against the impulse sensitivity, two ngspice processes at a time (about 15 minutes)"
+	$(PYTHON) -m bugalo.noise_check --folder build/noise_check --page doc/noise_check.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
