@@ -59,8 +59,8 @@ def accumulated_jitter(edges, counts):
         raise ValueError("the edges do not increase")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
     # a skipped or doubled edge shows as a period far from the mean
-    if np.any(np.abs(periods / period - 1.0) > 0.5):
-        raise ValueError("an edge is missing or doubled: a period strays more than half the mean")
+    if np.any(np.abs(periods / period - 1.0) > 0.25):
+        raise ValueError("an edge is missing or doubled: a period strays more than a quarter from the mean")
     result = []
     for count in counts:
         spread = edges[count:] - edges[:-count] - count * period
