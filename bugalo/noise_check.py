@@ -350,7 +350,8 @@ def page(result):
 
 
 def run(folder, seed=SEED):
-    folder = Path(folder)
+    # decks include the corner files by this path from their own folders
+    folder = Path(folder).resolve()
     corner = equivalence.corners()[CORNER]
     os.environ.update(equivalence.prepare(corner, folder / "corner"))
     sweep = model_benches.unit_sweep(folder / "sweep")
