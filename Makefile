@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/bugalo.sim.loop/spec/loop/tt
 DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
 N ?= 10
 
-.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads noise-check test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves crossings prescaler prescaler-ceiling equivalence ring-loads isf-check noise-check test pytest signoff clean
 
 all: build
 
@@ -54,6 +54,10 @@ ring-loads: build
 noise-check: build
 	@echo "ring transient at ss with seeded noise in the ring nodes against the impulse sensitivity, two ngspice processes at a time (about 15 minutes)"
 	$(PYTHON) -m bugalo.noise_check --folder build/noise_check --page doc/noise_check.rst
+
+isf-check: build
+	@echo "ring impulse sensitivity at ss with two kick charges and two max steps, two ngspice processes at a time (about 6 minutes)"
+	$(PYTHON) -m bugalo.ring_noise --folder build/isf_check --page doc/isf_check.rst
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
