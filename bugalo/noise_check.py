@@ -35,6 +35,7 @@ SCALE = 1000.0
 COUNTS = (1, 10, 100)
 SETTLE = 30e-9
 WINDOW = 3.2e-6
+MAX_STEP = ring_noise.ISF_STEP
 WHITE_STEP = 12.5e-12
 FLICKER_STEP = 1e-9
 # the ratio may stray by three standard errors of the estimate, never less than this
@@ -183,6 +184,11 @@ def transient_deck(code, reference, seed, densities=None, scale=SCALE, header=No
     lines = deck.splitlines()
     # the first seed option in a deck wins, and the corner header sets one
     lines.insert(1, f".option seed={seed}")
+    # the ISF's max step, since a coarser step moves the ring's response to a charge
+    at = next((index for index, line in enumerate(lines) if line.startswith(".tran ")), None)
+    if at is None:
+        raise ValueError("the ring deck has no .tran line")
+    lines[at] = lines[at].replace(analog.MAX_STEP, MAX_STEP)
     flicker = None
     if densities is not None:
         added, flicker = noise_lines(seed, densities, scale, SETTLE + WINDOW)
@@ -295,8 +301,8 @@ def page(result):
         f"The ring deck of the model bench (model_benches.ring_deck, ck loads as pins) runs at {CORNER} and "
         f"{result['temperature']:g} C at code {result['code']}, where a unit sweep and "
         f"{len(result['search'])} ring points put it at {result['search'][result['code']] / 1e9:.4f} GHz. "
-        f"It runs {WINDOW * 1e6:g} µs after {SETTLE * 1e9:g} ns of settling, at a maximum step of "
-        f"{analog.MAX_STEP}s as every ring deck does.", "",
+        f"It runs {WINDOW * 1e6:g} µs after {SETTLE * 1e9:g} ns of settling, at the ISF deck's maximum step of "
+        f"{MAX_STEP}s rather than the ring decks' {analog.MAX_STEP}s.", "",
         "A current source into each ring node, xdco_core.ring1 to ring3, carries white and flicker noise. The "
         f"white part is a trrandom source that holds a Gaussian value for {WHITE_STEP * 1e12:g} ps, seeded by the "
         f"deck's seed option. The flicker part is a PWL line every {FLICKER_STEP * 1e9:g} ns of a 1/f sequence "
