@@ -28,10 +28,10 @@ FREQUENCY_TOLERANCE = 2e-3
 SEARCH_RUNS = 6
 
 SEED = 20261
-# source power over the .noise densities. The real densities give about 0.02
-# ps a cycle, below the simulator's own edge scatter, so the check runs them
-# this much stronger and scales the prediction the same way
-SCALE = 1000.0
+# source power over the densities. The run without sources scatters by
+# about 0.01 ps a cycle against about 2 ps from the real densities at ss, so
+# none is needed; 1000 puts 0.45 mA rms into each node and 60 ps a cycle
+SCALE = 1.0
 COUNTS = (1, 10, 100)
 SETTLE = 30e-9
 WINDOW = 3.2e-6
@@ -225,8 +225,8 @@ def find_code(reference, folder, target=TARGET_HZ):
     return best, runs
 
 
-def run_transient(code, reference, seed, densities, folder, name):
-    deck, flicker = transient_deck(code, reference, seed, densities)
+def run_transient(code, reference, seed, densities, folder, name, scale=SCALE):
+    deck, flicker = transient_deck(code, reference, seed, densities, scale)
     values, _ = spice.run(deck, folder, name=name, timeout=4 * 3600)
     supply = analog.supply()
     data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
@@ -309,10 +309,10 @@ def page(result):
         "drawn in Python from the same seed. Each node's densities are the means over ring_noise's "
         f"{result['points']} bias points of the cycle of its own current noise, the thermal density at "
         f"{ring_noise.NOISE_HZ / 1e6:g} MHz and the flicker coefficient, from ring_noise's noise deck with that "
-        "node's weight 1 and the others 0. Real "
-        f"densities leave the edges within the simulator's own scatter, so the sources carry {SCALE:g} times "
-        "their power and the prediction is scaled the same way. The unscaled figures are the scaled ones over "
-        f"the square root of {SCALE:g}.", "",
+        f"node's weight 1 and the others 0. The sources carry {result['scale']:g} times that power and the "
+        "prediction is scaled the same way. The unscaled figures are the scaled ones over its square root. The "
+        "real densities already stand far above the run's numerical scatter (the floor below), and a larger "
+        "scale would drive the ring beyond the small charges that the ISF is measured with.", "",
         "The accumulated jitter sigma(n) is the rms of t(k + n) - t(k) - n T over ck's rising edges after the "
         "settling, T the record's mean period. The same deck without the noise sources gives the numerical "
         "floor, which is taken off in power. The prediction is sigma^2(n) = n T sum_k mean(h_k^2 S_k / 2) for the "
@@ -332,7 +332,7 @@ def page(result):
     lines += ["", f"The ISF is ring_noise.run_isf's at this code, from {result['kicks']} charge kicks, with the ring at "
               f"{result['isf_frequency'] / 1e9:.4f} GHz.", "",
               "Results", "-------", "",
-              f"Seed {result['seed']}, scale {SCALE:g}, {result['edges']} rising edges. Times are in ps.", "",
+              f"Seed {result['seed']}, scale {result['scale']:g}, {result['edges']} rising edges. Times are in ps.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     heads = ["cycles", "with noise", "floor", "less floor", "white", "flicker", "predicted", "ratio", "bound",
              "unscaled, measured", "unscaled, predicted", "verdict"]
@@ -355,7 +355,7 @@ def page(result):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, seed=SEED):
+def run(folder, seed=SEED, scale=SCALE):
     # decks include the corner files by this path from their own folders
     folder = Path(folder).resolve()
     corner = equivalence.corners()[CORNER]
@@ -367,15 +367,15 @@ def run(folder, seed=SEED):
     isf = impulse["isf"]
     densities = node_densities(folder / "noise", code, reference, impulse["points"])
     with ThreadPoolExecutor(2) as pool:
-        noisy = pool.submit(run_transient, code, reference, seed, densities, folder / "noisy", "noisy")
+        noisy = pool.submit(run_transient, code, reference, seed, densities, folder / "noisy", "noisy", scale)
         floor = pool.submit(run_transient, code, reference, seed, None, folder / "floor", "floor")
         noisy, floor = noisy.result(), floor.result()
-    rows = compare(noisy, floor, isf, densities, seed)
+    rows = compare(noisy, floor, isf, densities, seed, scale)
     costs = {"run with noise": noisy["cpu_s"], "run without noise": floor["cpu_s"], "ISF deck": impulse["cpu_s"],
              "three noise decks": sum(densities[node]["cpu_s"] for node in NODES),
              "unit sweep and ring points": sum(cpu for name, cpu, _ in spice.run_costs(folder)
                                                if name.startswith(("sweep", "search")))}
-    return {"rows": rows, "code": code, "search": search, "temperature": corner.temp, "seed": seed,
+    return {"rows": rows, "code": code, "search": search, "temperature": corner.temp, "seed": seed, "scale": scale,
             "densities": densities, "means": isf_means(isf), "points": len(impulse["points"]),
             "isf_frequency": float(isf["frequency_hz"]), "kicks": len(impulse["kicks"]),
             "edges": int(noisy["edges"].size), "costs": costs}
@@ -386,10 +386,11 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/noise_check")
     parser.add_argument("--page", default="doc/noise_check.rst")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--scale", type=float, default=SCALE, help="source power over the densities")
     arguments = parser.parse_args(argv)
     start = time.time()
     try:
-        result = run(arguments.folder, arguments.seed)
+        result = run(arguments.folder, arguments.seed, arguments.scale)
     except (spice.SimulationError, ValueError) as error:
         print(f"noise check: {error}", file=sys.stderr)
         return 1
