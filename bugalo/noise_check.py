@@ -70,8 +70,15 @@ def accumulated_jitter(edges, counts):
 
 
 def standard_error(count, edges):
-    """Relative standard error of sigma(count) from overlapping windows over a record of `edges` edges."""
-    return math.sqrt(count / (2.0 * max(edges - count, 1)))
+    """Relative standard error of sigma(count) of a random walk from overlapping windows over `edges` edges.
+
+    Overlapping windows cut the error of one-cycle windows' by the root of
+    two thirds from a few cycles on; 400 synthetic walks of 3200 edges
+    scattered by 1.25, 3.3 and 10 % at 1, 10 and 100 cycles.
+    """
+    if edges <= count:
+        raise ValueError(f"{edges} edges hold no window of {count} cycles")
+    return math.sqrt(count / (2.0 * edges)) if count == 1 else math.sqrt(count / (3.0 * edges))
 
 
 def flicker_sequence(count, step, coefficient, generator):
@@ -334,14 +341,18 @@ def page(result):
               "Results", "-------", "",
               f"Seed {result['seed']}, scale {result['scale']:g}, {result['edges']} rising edges. Times are in ps.", "",
               ".. list-table::", "   :header-rows: 1", ""]
-    heads = ["cycles", "with noise", "floor", "less floor", "white", "flicker", "predicted", "ratio", "bound",
-             "unscaled, measured", "unscaled, predicted", "verdict"]
+    scaled = result["scale"] != 1
+    heads = ["cycles", "with noise", "floor", "less floor", "white", "flicker", "predicted", "ratio", "bound"]
+    heads += ["unscaled, measured", "unscaled, predicted"] if scaled else []
+    heads.append("verdict")
     lines += [f"   {'*' if index == 0 else ' '} - {head}" for index, head in enumerate(heads)]
     for row in rows:
         cells = [str(row["cycles"])] + [f"{row[key] * 1e12:.3f}" for key in
                                         ("measured", "floor", "corrected", "white", "flicker", "predicted")]
-        cells += [f"{row['ratio']:.3f}", f"±{row['bound']:.2f}", f"{row['unscaled_measured'] * 1e12:.4f}",
-                  f"{row['unscaled_predicted'] * 1e12:.4f}", row["verdict"]]
+        cells += [f"{row['ratio']:.3f}", f"±{row['bound']:.2f}"]
+        if scaled:
+            cells += [f"{row['unscaled_measured'] * 1e12:.4f}", f"{row['unscaled_predicted'] * 1e12:.4f}"]
+        cells.append(row["verdict"])
         lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
     lines += ["", "Cost", "----", "",
               "CPU-seconds are those of the ngspice processes, read from their resource use. "

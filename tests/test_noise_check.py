@@ -146,3 +146,12 @@ def test_noise_lines_scale_the_white_source_power():
     assert again == lines
     assert set(flicker) == set(noise_check.NODES)
     assert not np.allclose(flicker["ring1"], flicker["ring2"])
+
+
+def test_standard_error_matches_synthetic_walks():
+    generator = np.random.default_rng(8)
+    ratios = [noise_check.accumulated_jitter(PERIOD * np.arange(3200) + np.cumsum(generator.normal(0, 1e-12, 3200)),
+                                             (10,))[0] / (1e-12 * math.sqrt(10)) for _ in range(200)]
+    assert np.std(ratios) == pytest.approx(noise_check.standard_error(10, 3200), rel=0.25)
+    with pytest.raises(ValueError):
+        noise_check.standard_error(100, 100)
