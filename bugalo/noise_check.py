@@ -406,6 +406,9 @@ def main(argv=None):
         print(f"noise check: {error}", file=sys.stderr)
         return 1
     Path(arguments.page).write_text(page(result))
+    record = {key: value for key, value in result.items() if key != "search"}
+    record["search"] = {str(code): frequency for code, frequency in result["search"].items()}
+    (Path(arguments.folder) / "result.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     for row in result["rows"]:
         print(f"{row['cycles']:4d} cycles: {row['corrected'] * 1e12:8.3f} ps measured less floor, "
               f"{row['predicted'] * 1e12:8.3f} ps predicted, ratio {row['ratio']:.3f}, {row['verdict']}")
