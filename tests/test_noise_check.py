@@ -155,3 +155,26 @@ def test_standard_error_matches_synthetic_walks():
     assert np.std(ratios) == pytest.approx(noise_check.standard_error(10, 3200), rel=0.25)
     with pytest.raises(ValueError):
         noise_check.standard_error(100, 100)
+
+
+def synthetic_runs(step_sigma, scale, count=20000):
+    densities = {node: {"thermal": 1e-21, "flicker": 0.0} for node in noise_check.NODES}
+    flicker = {node: np.zeros(count + 10) for node in noise_check.NODES}
+    generator = np.random.default_rng(9)
+    floor = {"edges": PERIOD * np.arange(count) + generator.normal(0.0, 1e-14, count)}
+    noisy = {"edges": walk_edges(step_sigma * math.sqrt(scale), count), "flicker": flicker}
+    return noisy, floor, densities
+
+
+def test_compare_passes_the_predicted_walk_and_misses_twice_it():
+    # h = +-1000 s/C on three nodes at 1e-21 A^2/Hz: 1.5e-24 s^2 a cycle
+    predicted = math.sqrt(PERIOD * 3 * 1e6 * 1e-21 / 2)
+    shape = isf([1000.0, -1000.0] * 4)
+    noisy, floor, densities = synthetic_runs(predicted, 10.0)
+    rows = noise_check.compare(noisy, floor, shape, densities, scale=10.0)
+    assert [row["verdict"] for row in rows] == ["pass"] * 3
+    assert rows[0]["unscaled_predicted"] == pytest.approx(predicted)
+    assert rows[0]["unscaled_measured"] == pytest.approx(predicted, rel=0.05)
+    noisy, floor, densities = synthetic_runs(2 * predicted, 10.0)
+    rows = noise_check.compare(noisy, floor, shape, densities, scale=10.0)
+    assert all(row["verdict"] == "miss" and row["ratio"] > 1.5 for row in rows)
