@@ -322,10 +322,14 @@ def page(result):
         "scale would drive the ring beyond the small charges that the ISF is measured with.", "",
         "The accumulated jitter sigma(n) is the rms of t(k + n) - t(k) - n T over ck's rising edges after the "
         "settling, T the record's mean period. The same deck without the noise sources gives the numerical "
-        "floor, which is taken off in power. The prediction is sigma^2(n) = n T sum_k mean(h_k^2 S_k / 2) for the "
-        "white part, S_k the node's one-sided density, plus the flicker part: the drawn flicker charge into each "
-        "node times the cycle mean of its h_k, read at the run's edges by the same estimator. The bound on the "
-        f"ratio is three standard errors of the estimate or {RATIO_FLOOR:.0%}, whichever is wider.", "",
+        "floor, which is taken off in power. The white part of the prediction is sigma^2(n) = n T sum_k "
+        "mean(h_k^2 S_k / 2), with S_k the node's one-sided density. For the flicker part, the drawn flicker charge "
+        "into each node times the cycle mean of its h_k shifts each edge of the run, and the same estimator reads "
+        "sigma(n) from those shifts. The bound on the ratio is three standard errors of the estimate or "
+        f"{RATIO_FLOOR:.0%}, whichever is wider.", "",
+        "The injected sources are stationary, each at its node's density averaged over the cycle, so the check "
+        "tests the ISF and the step from it to jitter. It does not test the weighting of a density that moves over "
+        "the cycle, which ring_noise's noise deck does at its bias points.", "",
         "Inputs", "------", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - node", "     - white density (A²/Hz)", "     - flicker coefficient (A²)",
@@ -392,13 +396,30 @@ def run(folder, seed=SEED, scale=SCALE):
             "edges": int(noisy["edges"].size), "costs": costs}
 
 
+def read_record(path):
+    """A run's result from its result.json, as run returns it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no run record")
+    record = json.loads(path.read_text())
+    missing = {"rows", "code", "search", "seed", "scale", "densities", "means", "costs"} - set(record)
+    if missing:
+        raise ValueError(f"{path} lacks {sorted(missing)}")
+    record["search"] = {int(code): frequency for code, frequency in record["search"].items()}
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bugalo.noise_check")
     parser.add_argument("--folder", default="build/noise_check")
     parser.add_argument("--page", default="doc/noise_check.rst")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--scale", type=float, default=SCALE, help="source power over the densities")
+    parser.add_argument("--rewrite", action="store_true", help="write the page again from the folder's result.json")
     arguments = parser.parse_args(argv)
+    if arguments.rewrite:
+        Path(arguments.page).write_text(page(read_record(Path(arguments.folder) / "result.json")))
+        return 0
     start = time.time()
     try:
         result = run(arguments.folder, arguments.seed, arguments.scale)
