@@ -36,8 +36,13 @@ COUNTS = (1, 10, 100)
 SETTLE = 30e-9
 WINDOW = 3.2e-6
 MAX_STEP = ring_noise.ISF_STEP
-WHITE_STEP = 12.5e-12
-FLICKER_STEP = 1e-9
+# trrandom draws a new value only at its own breakpoints, and its chain of
+# them ends where another source's breakpoint lands within a few femtoseconds
+# of one. The step misses the enable edge's breakpoints by 3.7 ps and more,
+# and the flicker points sit half a step off the chain
+WHITE_STEP = 12.3e-12
+FLICKER_SPAN = 80
+FLICKER_STEP = FLICKER_SPAN * WHITE_STEP
 # the ratio may stray by three standard errors of the estimate, never less than this
 RATIO_FLOOR = 0.15
 
@@ -145,7 +150,12 @@ def white_variance(counts, period, means, densities, scale=1.0):
     return scale * period * np.asarray(counts, dtype=float) * total
 
 
-def flicker_variance(counts, period, means, flicker, step, edges):
+def flicker_times(count):
+    """Times of the flicker sources' PWL points, half a white step off the white sources' breakpoints."""
+    return WHITE_STEP * (FLICKER_SPAN * np.arange(count) + FLICKER_SPAN / 2 + 0.5)
+
+
+def flicker_variance(counts, period, means, flicker, edges):
     """sigma^2(n) of the timing that the drawn flicker currents leave through the ISF's cycle means.
 
     The currents' charge since the first sample times each node's mean h is
@@ -156,29 +166,30 @@ def flicker_variance(counts, period, means, flicker, step, edges):
     shift = np.zeros_like(edges)
     for node in NODES:
         current = np.asarray(flicker[node], dtype=float)
-        times = np.arange(current.size) * step
+        times = flicker_times(current.size)
+        step = FLICKER_STEP
         charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2.0 * step)])
         shift += means[node]["mean"] * np.interp(edges, times, charge)
     ideal = edges[0] + period * np.arange(edges.size)
     return accumulated_jitter(ideal + shift, counts) ** 2
 
 
-def noise_lines(seed, densities, scale, stop, flicker_step=FLICKER_STEP):
+def noise_lines(seed, densities, scale, stop):
     """Seeded white and flicker current sources into the ring nodes, and the flicker currents drawn.
 
     trrandom holds a Gaussian value for WHITE_STEP, whose one-sided density
     at low frequency is 2 sigma^2 WHITE_STEP. Its delay argument is left at
-    zero, because ngspice 45 gives a trrandom with a delay zero throughout.
+    zero, because a delay off the chain of breakpoints leaves it at zero.
     """
     lines, flicker = ["* seeded noise into the ring nodes"], {}
-    count = int(math.ceil(stop / flicker_step)) + 2
+    count = int(math.ceil(stop / FLICKER_STEP)) + 2
     for index, node in enumerate(NODES):
         white = math.sqrt(scale * densities[node]["thermal"] / (2.0 * WHITE_STEP))
-        lines.append(f"iwhite_{node} 0 xdco_core.{node} trrandom(2 {WHITE_STEP:.4g} 0 {white:.6e} 0)")
+        lines.append(f"iwhite_{node} 0 xdco_core.{node} trrandom(2 {WHITE_STEP!r} 0 {white:.6e} 0)")
         generator = np.random.default_rng([seed, index])
-        current = flicker_sequence(count, flicker_step, scale * densities[node]["flicker"], generator)
+        current = flicker_sequence(count, FLICKER_STEP, scale * densities[node]["flicker"], generator)
         flicker[node] = current
-        points = [f"{step * flicker_step:.6e} {value:.6e}" for step, value in enumerate(current)]
+        points = [f"{time:.12e} {value:.6e}" for time, value in zip(flicker_times(count), current)]
         lines.append(f"iflicker_{node} 0 xdco_core.{node} pwl(")
         lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
         lines.append("+ )")
@@ -203,7 +214,30 @@ def transient_deck(code, reference, seed, densities=None, scale=SCALE, header=No
         if at is None:
             raise ValueError("the ring deck has no .save line to put the noise sources before")
         lines[at:at] = added
+        # the white sources' currents beside ck, to show that each drew its values
+        sources = " ".join(white_vectors())
+        lines = [line.replace(".save v(ck) ", f".save v(ck) {sources} ").replace("wrdata ck.dat v(ck)",
+                                                                                   f"wrdata ck.dat v(ck) {sources}")
+                 for line in lines]
     return "\n".join(lines) + "\n", flicker
+
+
+def white_vectors():
+    return [f"@iwhite_{node}[current]" for node in NODES]
+
+
+def check_white(data, densities, scale, stop):
+    """Each white source's values changed once a step and carry their rms, or the run fails."""
+    for node, name in zip(NODES, white_vectors()):
+        current = data[name]
+        changes = np.count_nonzero(np.diff(current))
+        expected = stop / WHITE_STEP
+        sigma = math.sqrt(scale * densities[node]["thermal"] / (2.0 * WHITE_STEP))
+        if changes < 0.95 * expected:
+            raise spice.SimulationError(f"the white source into {node} drew {changes} values, not {expected:.0f}")
+        held = current[1:][np.diff(current) != 0]
+        if abs(held.std() / sigma - 1) > 0.1:
+            raise spice.SimulationError(f"the white source into {node} has {held.std():.3e} A rms, not {sigma:.3e}")
 
 
 def find_code(reference, folder, target=TARGET_HZ):
@@ -236,7 +270,9 @@ def run_transient(code, reference, seed, densities, folder, name, scale=SCALE):
     deck, flicker = transient_deck(code, reference, seed, densities, scale)
     values, _ = spice.run(deck, folder, name=name, timeout=4 * 3600)
     supply = analog.supply()
-    data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"])
+    data = measure.read_wrdata(Path(folder) / "ck.dat", ["v(ck)"] + (white_vectors() if densities else []))
+    if densities:
+        check_white(data, densities, scale, SETTLE + WINDOW)
     ring = model_benches.ring_frequency(data["time"], data["v(ck)"], SETTLE, supply)
     rising = measure.edges(data["time"], data["v(ck)"], supply / 2)
     cost = spice.figures((Path(folder) / f"{name}.cost").read_text())["cpu_s"]
@@ -251,7 +287,7 @@ def compare(noisy, floor, isf, densities, seed=SEED, scale=SCALE, counts=COUNTS)
     measured = accumulated_jitter(edges, counts)
     numerical = accumulated_jitter(floor["edges"], counts)
     white = white_variance(counts, period, means, densities, scale)
-    flicker = flicker_variance(counts, period, means, noisy["flicker"], FLICKER_STEP, edges)
+    flicker = flicker_variance(counts, period, means, noisy["flicker"], edges)
     predicted = np.sqrt(white + flicker)
     # the run's own numerical scatter adds to the noise's in power
     corrected = np.sqrt(np.clip(measured ** 2 - numerical ** 2, 0.0, None))
@@ -312,7 +348,7 @@ def page(result):
         f"{MAX_STEP}s rather than the ring decks' {analog.MAX_STEP}s.", "",
         "A current source into each ring node, xdco_core.ring1 to ring3, carries white and flicker noise. The "
         f"white part is a trrandom source that holds a Gaussian value for {WHITE_STEP * 1e12:g} ps, seeded by the "
-        f"deck's seed option. The flicker part is a PWL line every {FLICKER_STEP * 1e9:g} ns of a 1/f sequence "
+        f"deck's seed option. The flicker part is a PWL line every {FLICKER_STEP * 1e9:.3g} ns of a 1/f sequence "
         "drawn in Python from the same seed. Each node's densities are the means over ring_noise's "
         f"{result['points']} bias points of the cycle of its own current noise, the thermal density at "
         f"{ring_noise.NOISE_HZ / 1e6:g} MHz and the flicker coefficient, from ring_noise's noise deck with that "

@@ -129,8 +129,8 @@ def test_flicker_variance_follows_the_mean_isf():
     step = 1e-9
     current = {node: noise_check.flicker_sequence(4096, step, 1e-12, generator) for node in noise_check.NODES}
     edges = PERIOD * np.arange(3000)
-    one = noise_check.flicker_variance([10], PERIOD, noise_check.isf_means(isf([100.0] * 8)), current, step, edges)
-    two = noise_check.flicker_variance([10], PERIOD, noise_check.isf_means(isf([200.0] * 8)), current, step, edges)
+    one = noise_check.flicker_variance([10], PERIOD, noise_check.isf_means(isf([100.0] * 8)), current, edges)
+    two = noise_check.flicker_variance([10], PERIOD, noise_check.isf_means(isf([200.0] * 8)), current, edges)
     assert two == pytest.approx(4 * one)
     assert one[0] > 0
 
