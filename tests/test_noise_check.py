@@ -178,3 +178,27 @@ def test_compare_passes_the_predicted_walk_and_misses_twice_it():
     noisy, floor, densities = synthetic_runs(2 * predicted, 10.0)
     rows = noise_check.compare(noisy, floor, shape, densities, scale=10.0)
     assert all(row["verdict"] == "miss" and row["ratio"] > 1.5 for row in rows)
+
+
+def white_record(sigma, draws, stop):
+    generator = np.random.default_rng(12)
+    steps = int(stop / noise_check.WHITE_STEP)
+    values = np.repeat(generator.normal(0.0, sigma, draws), int(np.ceil(4 * steps / draws)))[:4 * steps]
+    return {name: values for name in noise_check.white_vectors()}
+
+
+def test_white_sources_that_stopped_drawing_fail():
+    densities = {node: {"thermal": 1e-21, "flicker": 0.0} for node in noise_check.NODES}
+    stop = 20e-9
+    sigma = math.sqrt(1e-21 / (2 * noise_check.WHITE_STEP))
+    steps = int(stop / noise_check.WHITE_STEP)
+    noise_check.check_white(white_record(sigma, steps, stop), densities, 1.0, stop)
+    with pytest.raises(noise_check.spice.SimulationError):
+        noise_check.check_white(white_record(sigma, 7, stop), densities, 1.0, stop)
+    with pytest.raises(noise_check.spice.SimulationError):
+        noise_check.check_white(white_record(2 * sigma, steps, stop), densities, 1.0, stop)
+
+
+def test_flicker_points_fall_between_white_breakpoints():
+    times = noise_check.flicker_times(100) / noise_check.WHITE_STEP
+    assert np.allclose(times - np.floor(times), 0.5)
