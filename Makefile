@@ -52,7 +52,7 @@ ring-loads: build
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
 
 noise-check: build
-	@echo "ring transient at ss with seeded noise in the ring nodes against the impulse sensitivity, two ngspice processes at a time (about 15 minutes)"
+	@echo "ring transient at ss with seeded noise in the ring nodes against the impulse sensitivity, two ngspice processes at a time (about 25 minutes)"
 	$(PYTHON) -m bugalo.noise_check --folder build/noise_check --page doc/noise_check.rst
 
 isf-check: build

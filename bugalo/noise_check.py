@@ -345,17 +345,21 @@ def page(result):
         f"{result['temperature']:g} C at code {result['code']}, where a unit sweep and "
         f"{len(result['search'])} ring points put it at {result['search'][result['code']] / 1e9:.4f} GHz. "
         f"It runs {WINDOW * 1e6:g} µs after {SETTLE * 1e9:g} ns of settling, at the ISF deck's maximum step of "
-        f"{MAX_STEP}s rather than the ring decks' {analog.MAX_STEP}s.", "",
+        f"{MAX_STEP.rstrip('p')} ps rather than the ring decks' {analog.MAX_STEP.rstrip('p')} ps.", "",
         "A current source into each ring node, xdco_core.ring1 to ring3, carries white and flicker noise. The "
         f"white part is a trrandom source that holds a Gaussian value for {WHITE_STEP * 1e12:g} ps, seeded by the "
         f"deck's seed option. The flicker part is a PWL line every {FLICKER_STEP * 1e9:.3g} ns of a 1/f sequence "
         "drawn in Python from the same seed. Each node's densities are the means over ring_noise's "
         f"{result['points']} bias points of the cycle of its own current noise, the thermal density at "
         f"{ring_noise.NOISE_HZ / 1e6:g} MHz and the flicker coefficient, from ring_noise's noise deck with that "
-        f"node's weight 1 and the others 0. The sources carry {result['scale']:g} times that power and the "
-        "prediction is scaled the same way. The unscaled figures are the scaled ones over its square root. The "
-        "real densities already stand far above the run's numerical scatter (the floor below), and a larger "
-        "scale would drive the ring beyond the small charges that the ISF is measured with.", "",
+        "node's weight 1 and the others 0. trrandom draws a new value only at its own breakpoints, and its chain "
+        "of them stops where another source's breakpoint lands on one, so the white step misses the enable "
+        "edge and the flicker points.", "",
+        (f"The sources carry {result['scale']:g} times that power and the prediction is scaled the same way. The "
+         "unscaled figures are the scaled ones over its square root." if result["scale"] != 1 else
+         "The sources carry the real densities, unscaled. They leave the edges far above the run's numerical "
+         "scatter (the floor below), and a larger power would drive the ring beyond the small charges that the "
+         "ISF is measured with."), "",
         "The accumulated jitter sigma(n) is the rms of t(k + n) - t(k) - n T over ck's rising edges after the "
         "settling, T the record's mean period. The same deck without the noise sources gives the numerical "
         "floor, which is taken off in power. The white part of the prediction is sigma^2(n) = n T sum_k "
@@ -379,7 +383,13 @@ def page(result):
     lines += ["", f"The ISF is ring_noise.run_isf's at this code, from {result['kicks']} charge kicks, with the ring at "
               f"{result['isf_frequency'] / 1e9:.4f} GHz.", "",
               "Results", "-------", "",
-              f"Seed {result['seed']}, scale {result['scale']:g}, {result['edges']} rising edges. Times are in ps.", "",
+              f"Seed {result['seed']}, scale {result['scale']:g}, {result['edges']} rising edges. "
+              + " ".join(f"At {row['cycles']} cycle{'s' if row['cycles'] != 1 else ''} the run gives {row['corrected'] * 1e12:.3g} ps against "
+                         f"{row['predicted'] * 1e12:.3g} ps predicted, a ratio of {row['ratio']:.3f}."
+                         for row in rows)
+              + f" The run without sources scatters by {rows[0]['floor'] * 1e15:.0f} fs at {rows[0]['cycles']} "
+              f"cycle and {rows[-1]['floor'] * 1e15:.0f} fs at {rows[-1]['cycles']}. The table gives times in ps.",
+              "",
               ".. list-table::", "   :header-rows: 1", ""]
     scaled = result["scale"] != 1
     heads = ["cycles", "with noise", "floor", "less floor", "white", "flicker", "predicted", "ratio", "bound"]
@@ -396,7 +406,7 @@ def page(result):
         lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
     lines += ["", "Cost", "----", "",
               "CPU-seconds are those of the ngspice processes, read from their resource use. "
-              + " ".join(f"The {name} took {cost:.0f}." for name, cost in result["costs"].items()), ""]
+              + " ".join(f"The {name} took {cost:.0f} CPU-seconds." for name, cost in result["costs"].items()), ""]
     lines += ["Misses", "------", ""]
     if misses:
         lines += [f"- {row['cycles']} cycles: ratio {row['ratio']:.3f}, outside 1 ± {row['bound']:.2f}"
