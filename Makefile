@@ -8,7 +8,7 @@ DCO_RUNS := $(addprefix build/signoff/bugalo/spec/dco/,tt ss ff)
 MODEL_RECORD := build/signoff/bugalo/spec/model/ss/model.json
 N ?= 10
 
-.PHONY: all setup build generated loop tuning-curves phase-noise jitter-transfer crossings prescaler prescaler-ceiling equivalence ring-loads isf-check test pytest signoff clean
+.PHONY: all setup build generated loop tuning-curves phase-noise jitter-transfer crossings prescaler prescaler-ceiling equivalence ring-loads isf-check noise-check test pytest signoff clean
 
 all: build
 
@@ -59,6 +59,10 @@ equivalence: build
 ring-loads: build
 	@echo "ring and dco decks with the divider and prescaler on ck against their pins' charge, every corner, two ngspice processes at a time (about 45 minutes)"
 	$(PYTHON) -m bugalo.ring_loads --folder build/ring_loads --page doc/ring_loads.rst
+
+noise-check: build
+	@echo "ring transient at ss with seeded noise in the ring nodes against the impulse sensitivity, two ngspice processes at a time (about 25 minutes)"
+	$(PYTHON) -m bugalo.noise_check --folder build/noise_check --page doc/noise_check.rst
 
 isf-check: build
 	@echo "ring impulse sensitivity at ss with two kick charges and two max steps, two ngspice processes at a time (about 7 minutes)"
