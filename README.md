@@ -109,6 +109,18 @@ The ring decks of the model and loop benches and the loop bench's characterisati
 
 The transistor run gates the bench. It fails when any fb period is not N DCO cycles, when it starts within eight proportional steps plus the detector's offset of the detector's flip point, or when its correction over five cycles, less the open-loop drift that its own preset error predicts, is under 1.5 proportional steps of its own table. The bench also fails when the model's correction from the transistor run's registers stands more than two proportional steps from the run's own, or when the two runs' first fb edges lie more than 20 ps apart. The model's correction is not compared as an absolute phase, because the table and the transistor deck may differ by 0.02 %, which is 20 ps over ten cycles. The transistor run's line is read after release, because in the window before release its ring is still settling, and at ss it ran 0.03 % fast of its rate after release (fixed-code and transistor runs at ss, code of ecd73a8). loop.lock_cycles is the number of reference cycles before the first 200 ps step with the lock flag high and the phase error at the detector within ±30 ps of its mean. loop.settling_tie_pp_ps is the peak-to-peak residual of clk_out's edges from a straight line over those cycles, and loop.tie_pp_ps adds fixed_code_tie_ps to it, because the settling run's oscillator carries no clock-load pattern. Settling is counted from each step to where the 10-cycle running mean of the phase error last enters ±20 ps of its final mean. The settling run's logic prints its registers (band, fine code, the integral with its fractional bits, kp and its rescale seeds, dec and lock) going into the first edge of each step, and the model runs from there over the same edges, so each step is compared on its own. Window means of power, nbias and iband are time-weighted. Every deck that runs the ring uses trap integration and a 12.5 ps maximum step, chosen from the convergence run in doc/failures.rst. doc/plots/lock_transient.png shows the settling run at tt.
 
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter and phase noise are estimates from simulated sensitivities and device noise. The model bench makes them at each corner in three steps, at the code where its DCO curve puts the ring at 1.0 GHz (the decks read 1.005 GHz there at ss, because the curve interpolates between six ring codes).
+
+The ring's impulse sensitivity comes from one transient of the ring deck with 36 charge kicks of 4 fC, 12 into each ring node in turn, a little over six cycles apart, so that each node's kicks step through the cycle by a golden-ratio fraction of it. Each kick's shift is read from ck's rising edges a few cycles later against a fit of the edges before it, and divided by its charge. The deck runs at a 5 ps maximum step, because at the ring decks' 12.5 ps the sensitivity moved by 10 to 16 %. `make isf-check` repeats the run at ss with half the charge and half the step, and the three agree within 2.2 % (doc/isf_check.rst).
+
+The noise sources come from one ngspice process that holds the three ring nodes at their voltages at 24 points of one cycle, through zero-volt ammeters, and runs a noise analysis at each point, stepped with alter. The output is the sum of the three node currents, each weighted by its node's impulse sensitivity at that point, so each device's part of it is that device's share of the rate at which the ring's edges move. Devices whose noise reaches a ring node directly (the ring's inverters, the starving devices, the level restorer and clock taps) give white FM from their thermal density at 1 MHz, averaged over the points, and flicker FM from their flicker density. The control path (the control mirror, the bias block and the DAC's unit sources) reaches the ring through nodes whose poles sit far below the ring's frequency, so its noise holds over a cycle, and each of its devices gives its whole spectrum from 1 kHz to 100 MHz. In this deck the sink that stands for band_dac takes its gates from the bias block's nbias, with the array's other units' gates on it, as band_dac does. Flicker and the control path are combined over the points with one sign for the whole cycle, which is an upper bound. The detector's input-referred noise comes from its own noise analyses: each receiver inverter held at its trip point, over its input slope, and the sense amplifier's pair over the differential slope at sampling. It reads 0.08 to 0.12 ps rms.
+
+The loop model draws each source as a seeded sequence, one value a reference cycle (white FM as a timing step, flicker FM and the control path's spectra as fractional frequency, the detector as noise on its decisions). The reference is ideal. It runs in lock at N = 10 for 2^19 cycles and integrates the phase of clk_out at the fb edges from 10 kHz to 50 MHz. The limit-cycle tone is the spectral lines of the same run without noise, one FFT bin either side. model.rj_ps leaves them out and model.rj_tone_ps keeps them. Any noise breaks up the limit cycle, so the notch removes little, and the noiseless limit cycle's own 10.7 ps rms at ss stays in model.rj_ps. model.bandwidth_mhz is the unity-gain frequency of the linearised open loop, with the detector gain 2·pdf(0) of the phase error plus detector noise over the same run, and the bench also prints it at 0.5 and 2 times the noise power. A line-delay record gives bandwidth, rj and the noiseless TIE with the DAC lines taking the code 0, 0.25, 0.5 and 0.75 of a cycle after the filter. doc/plots/phase_noise.png draws the free-running DCO's phase noise by group at ss, and doc/plots/jitter_transfer.png the model's jitter transfer at 5, 20 and 50 ps of reference modulation beside the linearised loop's.
+
+`make noise-check` checks the method once, outside the sign-off run: the ring deck at ss with seeded white (trrandom) and flicker (seeded PWL) current sources in the ring nodes, sized from the same noise analysis, against the impulse-sensitivity estimate of the accumulated jitter over 1 to 100 cycles (doc/noise_check.rst).
+
 ## Running
 
 The set-up, the main job and the tests each take one command on a fresh machine, from the repository's root:
@@ -122,6 +134,9 @@ The set-up, the main job and the tests each take one command on a fresh machine,
 | `make tuning-curves` | draws doc/plots/tuning_curves.png from the dco bench's records of the last `signoff run` |
 | `make ring-loads` | runs the ring decks and the dco deck with the divider and prescaler on ck and with their pins' charge in their place, at every corner (the ring decks at the model's three temperatures and six codes, with the mirror step), and writes doc/ring_loads.rst, misses too (about 45 minutes at two runs at a time, 16 at five with `python -m bugalo.ring_loads --workers 5`) |
 | `make equivalence` | runs the full and the grouped array decks side by side (the dco deck at tt, ss and ff and at the top code, the dac step deck, and the transistor run at tt) and writes doc/equivalence.rst, misses too (about 32 minutes) |
+| `make isf-check` | repeats the ring's impulse-sensitivity run at ss with half the kick charge and with half the maximum step, and writes doc/isf_check.rst, misses too (about 7 minutes) |
+| `make noise-check` | runs the ring deck at ss with seeded noise sources in the ring nodes and compares its accumulated jitter with the impulse-sensitivity estimate, and writes doc/noise_check.rst, misses too |
+| `make phase-noise jitter-transfer` | draws doc/plots/phase_noise.png and doc/plots/jitter_transfer.png from the model bench's record at ss in the last `signoff run` |
 | `make setup test` | installs as above, then runs pytest and `signoff run` on every configuration in signoff/ side by side |
 
 `.ci/run` runs the last command. The project needs these tools on PATH: ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenSTA (sta), and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification against signoff/bugalo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
@@ -169,7 +184,7 @@ These benches are recorded outside the sign-off run:
 
 The development deck benches/behavioural/loop_behavioural.sp closes the same RTL around XSPICE stand-ins for every analog block. It serves no row. pytest runs a cold start, a preset start and a hold start on it.
 
-The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench runs in the sign-off run at every corner and takes the DCO curve, the mirror's pole, the nbias tail, the detector's offset and decision delay and the divider's release from block benches at that corner. The cell draw (3 % sigma, fixed seed), the detector noise and the DCO's random walk are still defaults, and no noise source is extracted, so the bandwidth and jitter rows are not printed.
+The loop model in bugalo/model runs per reference cycle: the DCO current summed from the array cells that conduct, each with its own fixed-seed draw, a frequency curve over −40, 27 and 105 °C, the control mirror's pole, the divider's release, the detector, and a Python copy of the logic. Its bench runs in the sign-off run at every corner and takes the DCO curve, the mirror's pole, the nbias tail, the detector's offset and decision delay and the divider's release from block benches at that corner. The cell draw (3 % sigma, fixed seed) is still a default. The noise figures come from the corner's own noise decks (see Noise), and bandwidth_default_noise_mhz, with the model's default 1 ps walk and 1 ps detector noise, is printed beside them for comparison with earlier runs.
 
 ## Repository
 
