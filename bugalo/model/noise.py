@@ -1,6 +1,7 @@
 import math
 import zlib
 from dataclasses import dataclass
+from functools import partial
 from types import MappingProxyType
 
 import numpy as np
@@ -123,15 +124,15 @@ def group_generator(seed, name):
     return np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(GROUP_KEY, zlib.crc32(name.encode()))))
 
 
-def flicker(generator, hm1, cycles, rate_hz):
-    """Fractional frequency a cycle with one-sided PSD hm1 / f from rate_hz / cycles to rate_hz / 2.
+def shaped(generator, density_at, cycles, rate_hz):
+    """Fractional frequency a cycle with the one-sided PSD density_at(f), from rate_hz / cycles to rate_hz / 2.
 
     Each FFT bin gets a complex Gaussian whose power gives the density over
     the bin, and the mean is left at zero.
     """
     frequency = np.fft.rfftfreq(cycles, 1.0 / rate_hz)
     density = np.zeros(frequency.size)
-    density[1:] = hm1 / frequency[1:]
+    density[1:] = density_at(frequency[1:])
     amplitude = np.sqrt(density * rate_hz * cycles / 2.0)
     bins = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
     bins *= amplitude
@@ -141,17 +142,9 @@ def flicker(generator, hm1, cycles, rate_hz):
     return np.fft.irfft(bins, cycles)
 
 
-def shaped(generator, table, cycles, rate_hz):
-    """Fractional frequency a cycle with a tabulated one-sided PSD, from rate_hz / cycles to rate_hz / 2."""
-    frequency = np.fft.rfftfreq(cycles, 1.0 / rate_hz)
-    density = np.zeros(frequency.size)
-    density[1:] = spectrum_at(table, frequency[1:])
-    amplitude = np.sqrt(density * rate_hz * cycles / 2.0)
-    bins = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
-    bins *= amplitude
-    if cycles % 2 == 0:
-        bins[-1] = bins[-1].real * math.sqrt(2)
-    return np.fft.irfft(bins, cycles)
+def flicker(generator, hm1, cycles, rate_hz):
+    """Fractional frequency a cycle with one-sided PSD hm1 / f."""
+    return shaped(generator, lambda frequency: hm1 / frequency, cycles, rate_hz)
 
 
 def draw(sources, cycles, reference_period, seed, scale=1.0):
@@ -179,7 +172,7 @@ def draw(sources, cycles, reference_period, seed, scale=1.0):
         frequency_noise += flicker(generator, scale * hm1, cycles, rate)
     for name, (frequency, density) in sources.spectra.items():
         generator = group_generator(seed, name)
-        frequency_noise += shaped(generator, (frequency, scale * density), cycles, rate)
+        frequency_noise += shaped(generator, partial(spectrum_at, (frequency, scale * density)), cycles, rate)
 
     detector = np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(DETECTOR_KEY,)))
     detector_noise = math.sqrt(scale) * sources.detector_s * detector.standard_normal(cycles)
