@@ -152,7 +152,7 @@ Each bench prints its own CPU-seconds (cpu_s, its processes and their children).
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
 | loop | the runs above | tt, ss, ff | 566, 521, 590 | 5.4 to 6.7 min | 1677 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 1024-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), then the loop model | tt, ss, ff | 187, 177, 207 | 4.3 to 5.1 min | 570 | 1800 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 1024-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), the ring's impulse-sensitivity transient and its noise analyses at 24 bias points in one process at the 1.0 GHz code, and the detector's noise analyses, then the loop model | tt, ss, ff | 187, 177, 207 | 4.3 to 5.1 min | 570 | 1800 |
 | dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 128, 124, 136 | 1.3 to 2.0 min | 387 | 600 |
 | detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 191, 201, 250 | 5 to 11 CPU-s and at most 1.0 min a sample | 642 | 900 |
 | power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 240 | 7.2 min | 240 | 400 |
