@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME, which runs pytest and ``signoff run signoff/bugalo.toml`` side by side on the schematic. The README's results come from the run of 7a050dc. Where the record does not name a run's commit, its notes name the commit that recorded it.
+A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME, which runs pytest and ``signoff run signoff/bugalo.toml`` side by side on the schematic. The README's results come from the run of f08c7ec. Where the record does not name a run's commit, its notes name the commit that recorded it.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +142,29 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 4872
      - SIGNOFF OPEN
      - The same figures as 7a050dc, and the three faults caught. pytest 623 passed and 1 xfailed.
+   * - 3d46ce9
+     - 2026-12-22
+     - the falling-edge DAC line bank, the loop bench's gate on the model's correction and the settling run's first edge
+     -
+     - 11.8
+     -
+     -
+     - Run when the commit landed. Its figures were not read.
+   * - f08c7ec
+     - 2026-12-22
+     - the noise path (the ring's impulse sensitivity and noise analyses, the detector's noise, the model's noise sequences), the bias core at eight times its current
+     - 8
+     - 20.0
+     - 5842
+     - SIGNOFF OPEN
+     - spec 16 of 20, the four failing rows pending (random_jitter at 14.01 ps at ss). The three faults caught (logic 125, detector slip −384.9 ps, clock fault 293.5 ps). pytest 784 passed and 1 xfailed in 9.2 minutes.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
 CPU-seconds by bench
 --------------------
 
-The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of 7a050dc is in the README's bench table. The faults row of 3fe12a7 and 7a050dc leaves out the detector clock fault, 746 and 682 CPU-seconds.
+The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of f08c7ec is in the README's bench table. The faults row of 3fe12a7, 7a050dc and f08c7ec leaves out the detector clock fault, 746, 682 and 936 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +178,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 918df07
      - 3fe12a7
      - 7a050dc
+     - f08c7ec
    * - loop
      - 1367, 1316, 1476 (4158)
      - 1178, 1108, 1262 (3548)
@@ -171,6 +188,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 841, 799, 850 (2491)
      - 763, 697, 788 (2247)
      - 566, 521, 590 (1677)
+     - 549, 536, 598 (1683)
    * - model
      - 827, 781, 875 (2483)
      - 632, 588, 697 (1916)
@@ -180,6 +198,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      -
      - 318, 289, 300 (907)
      - 187, 177, 207 (570)
+     - 344, 307, 342 (993)
    * - dco
      - 212, 192, 236 (640)
      - 195, 182, 190 (566)
@@ -189,6 +208,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 727
      - 220, 205, 232 (656)
      - 128, 124, 136 (387)
+     - 107, 93, 120 (320)
    * - detector
      - 257, 260, 309 (825)
      - 251, 222, 252 (725)
@@ -198,6 +218,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 298, 293, 347 (937)
      - 273, 249, 302 (824)
      - 191, 201, 250 (642)
+     - 170, 152, 210 (533)
    * - monitor
      - not in the run
      - 213, 231, 230 (674)
@@ -207,6 +228,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      -
      - 203, 188, 192 (583)
      - 115, 103, 106 (325)
+     - 118, 109, 115 (343)
    * - power
      - 418
      - 285
@@ -216,6 +238,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      -
      - 351
      - 240
+     - 336
    * - logic
      - 44
      - 40
@@ -225,6 +248,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      -
      - 49
      - 28
+     - 31
    * - faults (logic fault, detector slip)
      - 45, 715 (760)
      - 51, 737 (788)
@@ -234,6 +258,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      -
      - 48, 651
      - 38, 638
+     - 46, 622 (668)
    * - total
      - 9328
      - 8542
@@ -243,5 +268,6 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 7719
      - 7062
      - 5227
+     - 5842
 
 In the run of cfb7b48 the loop bench took 2844 to 3116 CPU-seconds a corner. The runs of 20f38b5 and 31f9b88 printed every bench about a quarter higher than the run of 3e15f00 with the same figures, on a loaded machine, and the same quarter on the run of 3fe12a7 would give about 8900. The ck-pins cut of b8df4e3 and 3fe12a7 takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault.

@@ -23,53 +23,65 @@ Array cell i conducts when i < 8·band + (fine >> 7). Cells 0 to 503 sit in band
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of commit 7a050dc on 2026-12-22, on the schematic, which took 16.0 minutes on 8 cores and 5227 CPU-seconds, the three faults' included, and ended SIGNOFF OPEN. A second clean-clone run, of e2d7ad6 (documents and a dead helper removed after 7a050dc), printed the same figures in 14.3 minutes and 4872 CPU-seconds.
+The figures below come from the clean-clone sign-off run of commit f08c7ec on 2026-12-22, on the schematic, which took 20.0 minutes on 8 cores and 5842 CPU-seconds in its benches, the three faults' included, and ended SIGNOFF OPEN.
 
 | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
 | dco.fmin_ghz, band 0 fine 0 | 0.401 | 0.346 | 0.501 | at most 0.8 | met on the schematic |
 | dco.fmax_ghz, band 63 fine 2047 | 2.236 | 1.771 | 2.839 | at least 1.0 | met on the schematic |
-| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.94 | 50.43 | 49.73 | at least 25 | met on the schematic |
+| dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.94 | 50.47 | 49.77 | at least 25 | met on the schematic |
 | detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +2.47, −18.20 | ±50 | met |
-| loop.cal_band, cal_fine, cal_kp (calibration logic) | 11, 1074, 25 | 15, 926, 29 | 7, 1158, 18 | kp 8 to 255 | met |
-| loop.preset_error_pct (transistor run, last prescaler pattern before release) | −0.0026 | −0.0019 | +0.0014 | within 0.05 (aim) | met |
-| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | +0.0020 | −0.0029 | −0.0086 | within 0.02 (aim) | met |
-| loop.mirror_tau_ns (preset run) | 1.16 | 1.27 | 1.21 |  |  |
-| loop.first_edge_ps (transistor run) and loop.settling_first_edge_ps (settling run), first fb edge against the reference before its step | +434, −356 | +637, −298 | +352, −406 |  | apart by 0.76 to 0.94 ns in that run; the settling run now starts on the transistor run's edge (design review row 51) |
+| loop.cal_band, cal_fine, cal_kp (calibration logic) | 11, 1079, 25 | 15, 925, 29 | 7, 1158, 18 | kp 8 to 255 | met |
+| loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0185 | −0.0036 | +0.0017 | within 0.05 (aim) | met |
+| loop.open_loop_error_pct (transistor run, preset code after release) | +0.0116 | −0.0320 | +0.0020 |  |  |
+| loop.deck_agreement_pct (transistor run against the preset run, same cycles after each ring's first edge) | +0.0022 | −0.0035 | −0.0084 | within 0.02 (aim) | met |
+| loop.mirror_tau_ns (preset run) | 1.32 | 1.33 | 1.21 |  |  |
+| loop.first_edge_ps, settling_first_edge_ps | +424.27, +424.25 | +638.05, +638.07 | +352.32, +352.32 | within 20 ps of each other | met (first_edge_gap_ps −0.016, +0.021, +0.002; gates the bench) |
 | loop.fb_duty_pct (transistor run) | 50.08 | 50.10 | 50.09 |  |  |
 | loop.transistor_count_errors | 0 | 0 | 0 | 0 | met (gates the bench) |
-| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 534, +45.9 | 741, +25.7 | 452, +49.3 |  |  |
-| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.77, −1.31 | 8.44, −0.94 | 9.31, +0.72 |  |  |
-| loop.transistor_margin_steps, correction less drift in proportional steps | 4.83 | 3.16 | 5.22 | at least 1.5 | met (gates the bench) |
-| loop.transistor_model_error_ps, model from the transistor run's registers against its ten-cycle trace | 2.44 | 7.68 | 1.69 |  |  |
-| loop.lock_cycles (settling run) | 107 | 107 | 91 | at least 20 | met (lock_typical at tt, lock_every_corner) |
-| loop.settling_tie_pp_ps (settling run) | 39.61 | 35.96 | 37.41 |  |  |
-| loop.fixed_code_tie_ps (preset code, divider dividing and prescaler running, 160 cycles) | 0.35 | 1.31 | 0.11 | 1 (plan's budget) | over at ss (pending as fixed_code_tie_ss) |
-| loop.tie_pp_ps, the two above added | 39.96 | 37.27 | 37.53 | at most 60 | met |
-| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 20, 23 | 25, 25 | 23, 24 |  |  |
-| loop.model_settle_plus_cycles, model_settle_minus_cycles (model with the model bench's parameters at the corner, from the settling run's state at each step) | 21, 23 | 26, 24 | 23, 23 |  |  |
-| loop.settle_error_pct, model against settling run, worse step | 5.00 | 4.00 | 4.17 | at most 20 | met (model_agreement) |
-| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 12.50 |  |  | at most 20 | met |
-| power.analog_mw, logic_mw | 8.804, 3.694 |  |  |  |  |
-| power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 11, 1081, 25 |  |  |  |  |
+| loop.transistor_initial_error_ps, transistor_correction_ps over five cycles | 523, +50.1 | 741, +20.5 | 452, +43.5 |  |  |
+| loop.transistor_step_ps, transistor_drift_ps (open-loop drift over five cycles from preset_error_pct) | 9.77, +9.26 | 8.44, −1.81 | 9.31, +0.84 |  |  |
+| loop.transistor_margin_steps, correction less drift in proportional steps | 4.18 | 2.65 | 4.59 | at least 1.5 | met (gates the bench) |
+| loop.transistor_model_error_ps, the model's correction from the transistor run's registers against the run's own, each less its own open-loop line | 0.87 | 4.56 | 0.91 | two proportional steps | met (gates the bench) |
+| loop.transistor_model_phase_ps, the same as absolute phases | 2.73 | 8.25 | 2.52 |  |  |
+| loop.lock_cycles (settling run) | 155 | 123 | 171 | at least 20 | met (lock_typical at tt, lock_every_corner) |
+| loop.settling_tie_pp_ps (settling run) | 51.80 | 43.24 | 49.53 |  |  |
+| loop.fixed_code_tie_ps (preset code, divider dividing and prescaler running, 160 cycles) | 0.35 | 1.37 | 0.14 | 1 (plan's budget) | over at ss (pending as fixed_code_tie_ss) |
+| loop.tie_pp_ps, the two above added | 52.15 | 44.61 | 49.67 | at most 60 | met |
+| loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 25 | 25, 27 | 23, 22 |  |  |
+| loop.model_settle_plus_cycles, model_settle_minus_cycles (model from the settling run's state at each step) | 22, 25 | 26, 25 | 23, 22 |  |  |
+| loop.settle_error_pct, model against settling run, worse step | 4.76 | 7.41 | 0.00 | at most 20 | met (model_agreement) |
+| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 13.88 |  |  | at most 20 | met |
+| power.analog_mw (bias_mw), logic_mw | 9.003 (0.320), 4.876 |  |  |  |  |
+| power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 11, 1079, 25 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
-| logic.failures, the RTL against the model's logic copy and plant over 14 cases | 0 |  |  | 0 | met |
+| logic.failures, the RTL against the model's logic copy and plant | 0 |  |  | 0 | met |
 | model.lock_us (model bench) | 29.96 | 29.96 | 29.96 | at most 40 | met |
 | model.ramp_lol | 0 | 0 | 0 | 0 | met |
-| model.ramp_phase_ps | 30.9 | 33.5 | 40.5 | at most 150 | met |
+| model.ramp_phase_ps | 36.4 | 37.9 | 44.7 | at most 150 | met |
+| model.rj_ps, rj_tone_ps (the corner's noise, N = 10, 10 kHz to 50 MHz, ideal reference) | 15.19, 15.22 | 14.01, 14.03 | 18.64, 18.66 | at most 12 at ss | missed (pending as random_jitter) |
+| model.bandwidth_mhz (the corner's noise) | 6.42 | 6.80 | 6.55 | under 10 | met |
+| model.bandwidth_noise_x0.5_mhz, bandwidth_noise_x2_mhz (half and twice the noise power) | 6.60, 6.85 | 7.24, 6.37 | 7.00, 5.23 |  |  |
+| model.line_delay_0p00_bandwidth_mhz, line_delay_0p00_rj_ps (the one-cycle proportional path, same noise) | 8.62, 12.22 | 9.18, 11.06 | 8.53, 15.20 |  | not built (the RTL takes the lines on the falling edge) |
+| model.pn_1mhz_dbc, free-running DCO at 1 MHz | −78.0 | −79.7 | −75.8 |  |  |
+| model.pn_1mhz by group: ring, starving, mirror, dac (bias block and units) | −101.6, −92.8, −81.9, −80.5 | −101.9, −96.9, −86.5, −80.9 | −98.4, −89.1, −78.3, −79.9 |  |  |
+| model.detector_noise_ps (detector's input-referred noise) | 0.092 | 0.119 | 0.081 |  |  |
+| model.noise_frequency_ghz (where the noise decks ran) | 1.0094 | 1.0047 | 1.0142 | 1.0 | off by up to 1.4 % (pending as noise_code_frequency) |
 | model.ramp_n8_kp_least, ramp_n10_kp_extracted_max (the ramp's least kp at N = 8, its largest at N = 10 times 1.35) | 14, 45 | 21, 76 | 10, 26 | 8 to 255 | met |
 | model.kp_step_ps | 10.83 | 11.10 | 11.25 | 9 to 11 (stretch) | missed at ss and ff (stretch, pending as kp_step_reading) |
-| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, a 1024-code and a 32-band step, to 0.02 %) | 0.51, 24.7 | 0.61, 33.0 | 0.48, 18.7 | gain windows wait 64 | met |
-| model.mirror_tau_ns (one-cell step in the ring deck) | 0.975 | 1.074 | 0.838 |  |  |
-| model.nbias_tau_ns (dac step deck) | 109 | 138 | 91 |  |  |
+| model.settle_fine512_cycles, settle_band32_cycles (dac step deck, a 1024-code and a 32-band step, to 0.02 %) | 0.51, 24.6 | 0.61, 33.0 | 0.48, 18.7 | gain windows wait 64 | met |
+| model.mirror_tau_ns (one-cell step in the ring deck) | 0.974 | 1.077 | 0.821 |  |  |
+| model.nbias_tau_ns (dac step deck) | 109 | 138 | 90 |  |  |
 | model.detector_offset_ps (skew sweep, nominal devices) | −1.95 | −5.00 | +7.40 |  |  |
 | monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact, and 0.0001 is the 0.9 GHz clock's rounded period) |
 
 No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ff figures moved slightly from earlier runs because every run folder now sets ng_nomodcheck, which keeps the kit's ff model parameters unclamped (the detector's ff bound went from −18.59 to −18.20 ps).
 
+Since the run of 7a050dc the DAC lines take the code on the falling reference edge, 1.5 cycles after the detector's edge, which keeps model.bandwidth_mhz near 6.5 MHz with the corners' own noise and put loop.tie_pp_ps at 44.6 to 52.1 ps against 37.3 to 40.0 before. The bias block's core now runs at eight times its current, which cut the model's random jitter at ss from 17.5 to 14.0 ps and added about 0.2 mW (power.total_mw 13.68 in a hand run at tt before the change). model.rj_ps still misses its limit at ss. Any noise breaks up the limit cycle, so its 10.7 ps rms at ss stays in the figure, and the one-cycle proportional path, which the model's line-delay record puts at 11.1 ps at ss, would take the bandwidth to 9.2 MHz (doc/failures.rst). doc/plots/phase_noise.png draws the free-running DCO's phase noise by device group and doc/plots/jitter_transfer.png the model's jitter transfer, both at ss from the run above. The Noise section says how these figures are estimated.
+
 At the four crossings the schematic DCO spans 0.207 to 0.603 GHz at its lowest code and 1.464 to 2.732 GHz at its usable top, with kp of 9 to 39 at N = 8 and 13 to 56 at N = 10 (make crossings, doc/crossings.rst). doc/plots/tuning_curves.png draws the dco bench's measured codes at tt, ss and ff from the run above.
 
-The preset is within 0.003 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
+The preset is within 0.02 % of N·fref at every corner, because the calibration counts the DCO once more at the preset. The schematic decks hold no mismatch, so the loop bench's comparisons take no cell spread and start the model from its own lock code (doc/failures.rst).
 
 The loop bench also ran at N = 8 at tt on the new DCO, by hand through `signoff sim` with BUGALO_RATIO set as `make loop N=8` does, on the schematic with the code of 7a050dc. It locked, with these figures:
 
@@ -119,7 +131,7 @@ The noise sources come from one ngspice process that holds the three ring nodes 
 
 The loop model draws each source as a seeded sequence, one value a reference cycle (white FM as a timing step, flicker FM and the control path's spectra as fractional frequency, the detector as noise on its decisions). The reference is ideal. It runs in lock at N = 10 for 2^19 cycles and integrates the phase of clk_out at the fb edges from 10 kHz to 50 MHz. The limit-cycle tone is the spectral lines of the same run without noise, one FFT bin either side. model.rj_ps leaves them out and model.rj_tone_ps keeps them. Any noise breaks up the limit cycle, so the notch removes little, and the noiseless limit cycle's own 10.7 ps rms at ss stays in model.rj_ps. model.bandwidth_mhz is the unity-gain frequency of the linearised open loop, with the detector gain 2·pdf(0) of the phase error plus detector noise over the same run, and the bench also prints it at 0.5 and 2 times the noise power. A line-delay record gives bandwidth, rj and the noiseless TIE with the DAC lines taking the code 0, 0.25, 0.5 and 0.75 of a cycle after the filter. doc/plots/phase_noise.png draws the free-running DCO's phase noise by group at ss, and doc/plots/jitter_transfer.png the model's jitter transfer at 5, 20 and 50 ps of reference modulation beside the linearised loop's.
 
-`make noise-check` checks the method once, outside the sign-off run: the ring deck at ss with seeded white (trrandom) and flicker (seeded PWL) current sources in the ring nodes, sized from the same noise analysis, against the impulse-sensitivity estimate of the accumulated jitter over 1 to 100 cycles (doc/noise_check.rst).
+`make noise-check` checks the method once, outside the sign-off run: the ring deck at ss with seeded white (trrandom) and flicker (seeded PWL) current sources in the ring nodes, sized from the same noise analysis, against the impulse-sensitivity estimate of the accumulated jitter over 1 to 100 cycles (doc/noise_check.rst). On the code of 787ffd0 the run read 1.007, 1.019 and 0.963 times the estimate at 1, 10 and 100 cycles. Its sources are stationary at each node's mean density over the cycle, so it checks the sensitivity and the step from it to jitter, not the weighting of a density that moves over the cycle.
 
 ## Running
 
@@ -147,29 +159,29 @@ Every ngspice run claims memory and one core in a file under the system's tempor
 
 ## Benches
 
-Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit 7a050dc named under Results, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims, and its time-out in signoff/bugalo.toml is at least three times its slowest recorded wall time, with that run named beside it.
+Each bench prints its own CPU-seconds (cpu_s, its processes and their children). The figures below come from the clean-clone run of commit f08c7ec named under Results, with the plan's budget by bench beside them. A bench's wall time includes its waits for core and memory claims, and its time-out in signoff/bugalo.toml is at least three times its slowest recorded wall time, with that run named beside it.
 
 | bench | what it runs | corners | CPU-seconds tt, ss, ff | wall time a corner | CPU-seconds in all | budget |
 |---|---|---|---|---|---|---|
-| loop | the runs above | tt, ss, ff | 566, 521, 590 | 5.4 to 6.7 min | 1677 | 2400 |
-| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 1024-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), the ring's impulse-sensitivity transient and its noise analyses at 24 bias points in one process at the 1.0 GHz code, and the detector's noise analyses, then the loop model | tt, ss, ff | 187, 177, 207 | 4.3 to 5.1 min | 570 | 1800 |
-| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 128, 124, 136 | 1.3 to 2.0 min | 387 | 600 |
-| detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 191, 201, 250 | 5 to 11 CPU-s and at most 1.0 min a sample | 642 | 900 |
-| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 240 | 7.2 min | 240 | 400 |
-| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 28 | 0.5 min, once | 28 | 120 |
-| faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 38, 638, 682 | 5.5 min for the three | 1358 | 2200 |
-| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 115, 103, 106 | 0.9 to 1.7 min | 325 | 900 |
-| total |  |  |  |  | 5227 | 10,000 |
+| loop | the runs above | tt, ss, ff | 549, 536, 598 | 5.7 to 7.5 min | 1683 | 2400 |
+| model | block benches at the corner (a DC sweep of bias and band_dac grouped by sweep step, dco_core at six control currents with the clock buffer on ck and the divider's and prescaler's ck pins as one capacitor on each tap, all at −40, 27 and 105 °C, the control mirror's step, the nbias tail after a 1024-code and a 32-band step with the array grouped, a detector skew sweep and divider releases at N = 8, 9 and 10), the ring's impulse-sensitivity transient and its noise analyses at 24 bias points in one process at the 1.0 GHz code, and the detector's noise analyses, then the loop model | tt, ss, ff | 344, 307, 342 | 4.7 to 5.1 min | 993 | 1800 |
+| dco | the grouped dco deck in two staircase runs, both ends of bands 0, 1, 62 and 63, each code held 22 ns | tt, ss, ff | 107, 93, 120 | 1.1 to 2.3 min | 320 | 600 |
+| detector | the detector between 50 ohm sources into a kit buffer, with each sample's offset from a coarse skew sweep over ±512 ps and a fine sweep in 1 ps steps up and down through the flip point, one reference cycle a step, 30 mismatch samples a corner | tt, ss, ff | 170, 152, 210 | at most 4.8 min a sample, waits included | 533 | 900 |
+| power | the grouped dco deck at the four codes that the calibration counts near 1.0 GHz, the calibration logic on them, the grouped analog side at those presets with a meter on each block, and the logic synthesised onto sky130_fd_sc_hd, run from a preset start at the same presets in Icarus and priced over 20 locked cycles | tt | 336 | 9.4 min | 336 | 400 |
+| logic | the reset test of bugalo_ctrl in Icarus, then bugalo_ctrl closed around the model's plant in Icarus and compared with the model's logic copy on every reference edge over 14 cases | none | 31 | 0.7 min, once | 31 | 120 |
+| faults | the logic fault (logic bench), the detector slip (detector bench at every corner) and the detector's clock fault (model bench at every corner) on patched copies | as their benches | 46, 622, 936 | 6.7 min for the three | 1604 | 2200 |
+| monitor | the transistor prescaler and its phase receivers, clocked from a 50 ohm pulse source with the ring's own ramps (150 ps rise, 100 ps fall) at 25 time steps a cycle, the three rates at once, and the counter RTL in d_cosim with four 64-cycle windows a rate at 0.8, 0.9 and 1.0 GHz, each starting one reference edge after the last, one a rate across the Johnson wrap | tt, ss, ff | 118, 109, 115 | 4.9 to 5.7 min, waits included | 343 | 900 |
+| total |  |  |  |  | 5842 | 10,000 |
 
-Every bench kept its share in this run. The new DCO's smaller ring took the loop, model and dco benches from 2247, 907 and 656 CPU-seconds in the run of 3fe12a7 to 1677, 570 and 387. The rows took 9.7 minutes of the sign-off run and the faults 5.5, beside 8.8 minutes of pytest. `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
+Every bench kept its share in this run. The noise decks took the model bench from 570 CPU-seconds in the run of 7a050dc to 993 (ring_noise_cpu_s 73 to 88 and detector_noise_cpu_s 4 to 6 a corner), and the faults check's model bench at three corners from 682 to 936. The rows took 12.5 minutes of the sign-off run and the faults 6.7, beside 9.2 minutes of pytest. `python -m bugalo.spice costs FOLDER` lists each ngspice run's own CPU-seconds under a bench's folder.
 
 Planted faults are patches in tests/faults/ that the sign-off run applies to a copy of the project. Each must fail a row that passes without it:
 
 | fault | slip | row it must fail | in the sign-off run |
 |---|---|---|---|
-| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures 116 in the clean-clone run) | yes |
+| band_search_comparison.patch | the band search's comparison inverted in rtl/calibration.sv | logic_bench (logic.failures 125 in the clean-clone run) | yes |
 | detector_receiver_length.patch | the pull-up of the detector's second fb receiver drawn at l=0.7 instead of 0.15 | static_phase_error (3σ bounds from −384.9 to −204.8 ps over the three corners in the clean-clone run's faults check) | yes |
-| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (182.4 to 290.8 ps over the three corners in the clean-clone run's faults check, 290.8 at ss) | yes (the model bench at three corners, 682 CPU-seconds) |
+| detector_clock_length.patch | the pull-up of the detector's second ref receiver stage, which drives the sense amplifier's clock, drawn at l=0.7 instead of 0.15 | ramp_phase_error (187.2 to 293.5 ps over the three corners in the clean-clone run's faults check, 293.5 at ss) | yes (the model bench at three corners, 936 CPU-seconds) |
 
 These benches are recorded outside the sign-off run:
 
