@@ -654,7 +654,8 @@ def check_page(check, corner=CHECK_CORNER):
         "run's period, so the chosen run's value is moved to the other run's phase along its own slope first. "
         f"With the finer step the kicks slipped by up to {check['first_slip']:.3f} of a period against the "
         "chosen run's, too far for that, so the finer step ran again with its kicks moved onto the chosen "
-        "run's phases, and the table holds that second run.",
+        "run's phases, and the table holds that second run. ``make isf-check`` (bugalo/ring_noise.py) writes "
+        "this page, outside the sign-off run.",
         "",
         "Runs",
         "----",

@@ -22,7 +22,7 @@ Core current noise on every DAC unit
    The model put random jitter at 17.5 ps at ss and the DCO at −73.6 dBc/Hz at 1 MHz (model bench hand runs on the new noise path, commit 969573f). Cause: the 8 µA core's current noise reaches every unit through nbias, below the node's pole near 2 MHz. Fix: the core runs eight times wider at eight times the current, with eight resistor folds, which gave 13.8 ps and −79.8 dBc/Hz (commit 344b250).
 
 Start-up slowed by the wider core
-   With the core eight times wider, nbias stood 59 % short 1 µs after enable at ss. Cause: the single kick device pulled down eight times the pgate load. Fix: kick device at m = 8. nbias now settles to 0.1 % in 0.39 to 0.65 µs at tt, ss and ff, at ss at −40 °C, ff at 105 °C and tt at both ends, against 0.41 to 0.78 µs before (hand transients of the bias alone on the DAC's gate load).
+   With the core eight times wider, nbias stood 59 % short 1 µs after enable at ss. Cause: the single kick device pulled down eight times the pgate load. Fix: kick device at m = 8. nbias settles to 0.1 % in 0.39 to 0.65 µs at tt, ss, ff, ss at −40 °C, ff at 105 °C and tt at both ends, against 0.41 to 0.78 µs before (hand transients of the bias on the DAC's gate load).
 
 Kick overshoot copied into nbias
    A strong kick made the core overshoot, and the boost followed it to twice the final current. Fix: a weaker kick device (l = 4).
@@ -187,7 +187,7 @@ Loop bandwidth at its limit
    The model of the one-cycle path, with default noise and the measured 1.2 ns mirror pole, gave a bandwidth of 9.4 to 10.4 MHz against a limit under 10 MHz (scratch run on 1fa836f). Cause: the inner limit-cycle states sit near ±5 ps, so 2·pdf(0) is high. Fix: the DAC lines register on the falling reference edge, half a cycle later, which gave 7.0 to 8.0 MHz at a noiseless TIE of about 49 ps.
 
 Random jitter above its limit with the limit cycle counted
-   model.rj_ps read 17.5 ps at ss, then 13.8 ps with the quieter bias core, against at most 12 (model bench hand runs, commits 969573f and 344b250). Cause: noise breaks up the limit cycle, so ±1 bin of the noiseless run's lines removes little of its 10.7 ps rms. A one-cycle proportional path gave 11.4 ps but a 9.2 MHz bandwidth. Not fixed.
+   model.rj_ps read 17.5 ps at ss, then 13.8 ps with the quieter bias core (model bench hand runs, 969573f and 344b250), and 14.0 ps in the clean-clone run of f08c7ec, against at most 12. Cause: noise breaks up the limit cycle, so ±1 bin of the noiseless run's lines removes little of its 10.7 ps rms. The one-cycle proportional path read 11.1 ps there but a 9.2 MHz bandwidth. Not fixed.
 
 Bench measurements
 ------------------

@@ -1,7 +1,7 @@
 Ring impulse sensitivity check
 ==============================
 
-The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. Each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other run's phase along its own slope first. With the finer step the kicks slipped by up to 0.014 of a period against the chosen run's, too far for that, so the finer step ran again with its kicks moved onto the chosen run's phases, and the table holds that second run.
+The ring's impulse sensitivity comes from one transient a corner with 36 charge kicks into the three ring nodes in turn, 4 fC each, with a max step of 5p. This page repeats that run at ss with half the charge and with half the max step, at code 20221 with the sink's reference at 2.9114 uA. Each kick is compared with the same kick of the chosen run. A kick's phase moves a little with the run's period, so the chosen run's value is moved to the other run's phase along its own slope first. With the finer step the kicks slipped by up to 0.014 of a period against the chosen run's, too far for that, so the finer step ran again with its kicks moved onto the chosen run's phases, and the table holds that second run. ``make isf-check`` (bugalo/ring_noise.py) writes this page, outside the sign-off run.
 
 Runs
 ----
