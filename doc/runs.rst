@@ -158,6 +158,14 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 5842
      - SIGNOFF OPEN
      - spec 16 of 20, the four failing rows pending (random_jitter at 14.01 ps at ss). The three faults caught (logic 125, detector slip −384.9 ps, clock fault 293.5 ps). pytest 784 passed and 1 xfailed in 9.2 minutes.
+   * - 4c9b7f1
+     - 2026-12-22
+     - documents, one FFT shaping for the model's noise draws, the detector bench's time-out from its slowest sample
+     - 8
+     - 15.4
+     - 4931
+     - SIGNOFF OPEN
+     - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 7.8 minutes.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
