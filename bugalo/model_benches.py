@@ -25,6 +25,19 @@ def block_preamble(title, header=None, method="trap"):
             "vsupply vpwr 0 {vdd}"]
 
 
+def sink_units(code, gate):
+    """The sink's switch and unit devices on `gate`, one unit per UNIT_LSB of code, and their count."""
+    units = max(int(round(code / UNIT_LSB)), CELL_UNITS)
+    return units, [
+        f"xsink_switch sink_tail vpwr sink_source 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={units // CELL_UNITS} "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xsink sink_source {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={units} "
+        "ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        # zero-volt ammeter, it forces nothing on iband
+        "vsink iband sink_tail 0",
+    ]
+
+
 def sink_lines(code, reference_current):
     """A mirror of the dac's unit device pulling iband, one unit per UNIT_LSB of code.
 
@@ -32,18 +45,12 @@ def sink_lines(code, reference_current):
     the dac's base current, so the output runs at the dac's own current
     density and drain voltage.
     """
-    units = max(int(round(code / UNIT_LSB)), CELL_UNITS)
+    _, units = sink_units(code, "sink_gate")
     return [
         f"iref vpwr sink_gate {reference_current:.6e}",
         f"xsink_ref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={CELL_UNITS} "
         "ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        f"xsink_switch sink_tail vpwr sink_source 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={units // CELL_UNITS} "
-        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xsink sink_source sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={units} "
-        "ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        # zero-volt ammeter, it forces nothing on iband
-        "vsink iband sink_tail 0",
-    ]
+    ] + units
 
 
 # band_dac's unit devices on nbias: the base and eight a cell
@@ -57,16 +64,9 @@ def bias_sink_lines(code):
     array's units hang their gates on nbias with their drains on the
     supply, so nbias carries the array's whole gate load and its noise.
     """
-    units = max(int(round(code / UNIT_LSB)), CELL_UNITS)
+    units, lines = sink_units(code, "nbias")
     if units > DAC_UNITS:
         raise ValueError(f"code {code} needs {units} units, band_dac has {DAC_UNITS}")
-    lines = [
-        f"xsink_switch sink_tail vpwr sink_source 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={units // CELL_UNITS} "
-        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xsink sink_source nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={units} "
-        "ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        "vsink iband sink_tail 0",
-    ]
     if units < DAC_UNITS:
         lines.append(f"xsink_off vpwr nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={DAC_UNITS - units} "
                      "ad=0.145 as=0.145 pd=1.58 ps=1.58")
