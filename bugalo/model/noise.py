@@ -179,29 +179,40 @@ def draw(sources, cycles, reference_period, seed, scale=1.0):
     return {"jitter": jitter, "frequency_noise": frequency_noise, "detector_noise": detector_noise}
 
 
-def free_running_dbc(frequency_hz, h0, hm1, offsets_hz):
-    """L(f) of a free-running oscillator, dBc/Hz, from S_y(f) = h0 + hm1 / f."""
+def checked_offsets(offsets_hz):
     offsets_hz = np.asarray(offsets_hz, dtype=float)
     if offsets_hz.size == 0 or not np.all(np.isfinite(offsets_hz)) or np.any(offsets_hz <= 0):
         raise ValueError("offsets must be finite and above zero")
-    density = frequency_hz ** 2 * (h0 + hm1 / offsets_hz) / (2.0 * offsets_hz ** 2)
+    return offsets_hz
+
+
+def phase_density(frequency_hz, s_y, offsets_hz):
+    """Free-running single-sideband phase noise, linear in 1/Hz, from S_y at the offsets."""
+    return frequency_hz ** 2 * s_y / (2.0 * offsets_hz ** 2)
+
+
+def dbc(density):
     with np.errstate(divide="ignore"):
         return 10.0 * np.log10(density)
+
+
+def free_running_dbc(frequency_hz, h0, hm1, offsets_hz):
+    """L(f) of a free-running oscillator, dBc/Hz, from S_y(f) = h0 + hm1 / f."""
+    offsets_hz = checked_offsets(offsets_hz)
+    return dbc(phase_density(frequency_hz, h0 + hm1 / offsets_hz, offsets_hz))
 
 
 def group_phase_noise_dbc(frequency_hz, groups, offsets_hz, spectra=None):
     """L(f) of each group and tabulated spectrum and their total, dBc/Hz, free-running."""
     frequency_hz, groups = checked_groups(frequency_hz, groups)
     spectra = checked_spectra(spectra)
-    offsets_hz = np.asarray(offsets_hz, dtype=float)
-    curves = {name: free_running_dbc(frequency_hz, h0, hm1, offsets_hz) for name, (h0, hm1) in groups.items()}
-    total = sum(10.0 ** (curve / 10.0) for curve in curves.values())
-    for name, table in spectra.items():
-        density = frequency_hz ** 2 * spectrum_at(table, offsets_hz) / (2.0 * offsets_hz ** 2)
-        curves[name] = 10.0 * np.log10(density)
-        total = total + density
-    with np.errstate(divide="ignore"):
-        curves["total"] = 10.0 * np.log10(total)
+    offsets_hz = checked_offsets(offsets_hz)
+    densities = {name: phase_density(frequency_hz, h0 + hm1 / offsets_hz, offsets_hz)
+                 for name, (h0, hm1) in groups.items()}
+    densities.update({name: phase_density(frequency_hz, spectrum_at(table, offsets_hz), offsets_hz)
+                      for name, table in spectra.items()})
+    curves = {name: dbc(density) for name, density in densities.items()}
+    curves["total"] = dbc(sum(densities.values()))
     return curves
 
 
