@@ -77,7 +77,7 @@ The figures below come from the clean-clone sign-off run of commit f08c7ec on 20
 
 No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ff figures moved slightly from earlier runs because every run folder now sets ng_nomodcheck, which keeps the kit's ff model parameters unclamped (the detector's ff bound went from −18.59 to −18.20 ps).
 
-Since the run of 7a050dc the DAC lines take the code on the falling reference edge, 1.5 cycles after the detector's edge, which keeps model.bandwidth_mhz near 6.5 MHz with the corners' own noise and put loop.tie_pp_ps at 44.6 to 52.1 ps against 37.3 to 40.0 before. The bias block's core now runs at eight times its current, which cut the model's random jitter at ss from 17.5 to 14.0 ps and added about 0.2 mW (power.total_mw 13.68 in a hand run at tt before the change). model.rj_ps still misses its limit at ss. Any noise breaks up the limit cycle, so its 10.7 ps rms at ss stays in the figure, and the one-cycle proportional path, which the model's line-delay record puts at 11.1 ps at ss, would take the bandwidth to 9.2 MHz (doc/failures.rst). doc/plots/phase_noise.png draws the free-running DCO's phase noise by device group and doc/plots/jitter_transfer.png the model's jitter transfer, both at ss from the run above. The Noise section says how these figures are estimated.
+Since the run of 7a050dc the DAC lines take the code on the falling reference edge, 1.5 cycles after the detector's edge, which keeps model.bandwidth_mhz near 6.5 MHz with the corners' own noise and put loop.tie_pp_ps at 44.6 to 52.1 ps against 37.3 to 40.0 before. The bias block's core now runs at eight times its current, which cut the model's random jitter at ss from 17.5 ps (model bench hand run of 969573f, schematic block benches) to 14.0 ps and added about 0.2 mW (power.total_mw 13.68 in a power bench hand run at tt on the falling-edge line bank before the change, schematic). model.rj_ps still misses its limit at ss. Any noise breaks up the limit cycle, so its 10.7 ps rms at ss stays in the figure, and the one-cycle proportional path, which the model's line-delay record puts at 11.1 ps at ss, would take the bandwidth to 9.2 MHz (doc/failures.rst). doc/plots/phase_noise.png draws the free-running DCO's phase noise by device group and doc/plots/jitter_transfer.png the model's jitter transfer, both at ss from the run above. The Noise section says how these figures are estimated.
 
 At the four crossings the schematic DCO spans 0.207 to 0.603 GHz at its lowest code and 1.464 to 2.732 GHz at its usable top, with kp of 9 to 39 at N = 8 and 13 to 56 at N = 10 (make crossings, doc/crossings.rst). doc/plots/tuning_curves.png draws the dco bench's measured codes at tt, ss and ff from the run above.
 
@@ -123,11 +123,11 @@ The transistor run gates the bench. It fails when any fb period is not N DCO cyc
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter and phase noise are estimates from simulated sensitivities and device noise. The model bench makes them at each corner in three steps, at the code where its DCO curve puts the ring at 1.0 GHz (the decks read 1.005 GHz there at ss, because the curve interpolates between six ring codes).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter and phase noise are estimates from simulated sensitivities and device noise. The model bench makes them at each corner in three steps, at the code where its DCO curve puts the ring at 1.0 GHz (in the clean-clone run of f08c7ec the decks read 1.0094, 1.0047 and 1.0142 GHz there at tt, ss and ff, because the curve interpolates between six ring codes).
 
-The ring's impulse sensitivity comes from one transient of the ring deck with 36 charge kicks of 4 fC, 12 into each ring node in turn, a little over six cycles apart, so that each node's kicks step through the cycle by a golden-ratio fraction of it. Each kick's shift is read from ck's rising edges a few cycles later against a fit of the edges before it, and divided by its charge. The deck runs at a 5 ps maximum step, because at the ring decks' 12.5 ps the sensitivity moved by 10 to 16 %. `make isf-check` repeats the run at ss with half the charge and half the step, and the three agree within 2.2 % (doc/isf_check.rst).
+The ring's impulse sensitivity comes from one transient of the ring deck with 36 charge kicks of 4 fC, 12 into each ring node in turn, a little over six cycles apart, so that each node's kicks step through the cycle by a golden-ratio fraction of it. Each kick's shift is read from ck's rising edges a few cycles later against a fit of the edges before it, and divided by its charge. The deck runs at a 5 ps maximum step, because at the ring decks' 12.5 ps the sensitivity moved by 10 to 16 %. `make isf-check` repeats the run at ss with half the charge and half the step, and the three agree within 2.2 % (doc/isf_check.rst, schematic, code of 3d71beb).
 
-The noise sources come from one ngspice process that holds the three ring nodes at their voltages at 24 points of one cycle, through zero-volt ammeters, and runs a noise analysis at each point, stepped with alter. The output is the sum of the three node currents, each weighted by its node's impulse sensitivity at that point, so each device's part of it is that device's share of the rate at which the ring's edges move. Devices whose noise reaches a ring node directly (the ring's inverters, the starving devices, the level restorer and clock taps) give white FM from their thermal density at 1 MHz, averaged over the points, and flicker FM from their flicker density. The control path (the control mirror, the bias block and the DAC's unit sources) reaches the ring through nodes whose poles sit far below the ring's frequency, so its noise holds over a cycle, and each of its devices gives its whole spectrum from 1 kHz to 100 MHz. In this deck the sink that stands for band_dac takes its gates from the bias block's nbias, with the array's other units' gates on it, as band_dac does. Flicker and the control path are combined over the points with one sign for the whole cycle, which is an upper bound. The detector's input-referred noise comes from its own noise analyses: each receiver inverter held at its trip point, over its input slope, and the sense amplifier's pair over the differential slope at sampling. It reads 0.08 to 0.12 ps rms.
+The noise sources come from one ngspice process that holds the three ring nodes at their voltages at 24 points of one cycle, through zero-volt ammeters, and runs a noise analysis at each point, stepped with alter. The output is the sum of the three node currents, each weighted by its node's impulse sensitivity at that point, so each device's part of it is that device's share of the rate at which the ring's edges move. Devices whose noise reaches a ring node directly (the ring's inverters, the starving devices, the level restorer and clock taps) give white FM from their thermal density at 1 MHz, averaged over the points, and flicker FM from their flicker density. The control path (the control mirror, the bias block and the DAC's unit sources) reaches the ring through nodes whose poles sit far below the ring's frequency, so its noise holds over a cycle, and each of its devices gives its whole spectrum from 1 kHz to 100 MHz. In this deck the sink that stands for band_dac takes its gates from the bias block's nbias, with the array's other units' gates on it, as band_dac does. Flicker and the control path are combined over the points with one sign for the whole cycle, which is an upper bound. The detector's input-referred noise comes from its own noise analyses: each receiver inverter held at its trip point, over its input slope, and the sense amplifier's pair over the differential slope at sampling. It reads 0.08 to 0.12 ps rms at the three corners in the clean-clone run of f08c7ec (schematic).
 
 The loop model draws each source as a seeded sequence, one value a reference cycle (white FM as a timing step, flicker FM and the control path's spectra as fractional frequency, the detector as noise on its decisions). The reference is ideal. It runs in lock at N = 10 for 2^19 cycles and integrates the phase of clk_out at the fb edges from 10 kHz to 50 MHz. The limit-cycle tone is the spectral lines of the same run without noise, one FFT bin either side. model.rj_ps leaves them out and model.rj_tone_ps keeps them. Any noise breaks up the limit cycle, so the notch removes little, and the noiseless limit cycle's own 10.7 ps rms at ss stays in model.rj_ps. model.bandwidth_mhz is the unity-gain frequency of the linearised open loop, with the detector gain 2·pdf(0) of the phase error plus detector noise over the same run, and the bench also prints it at 0.5 and 2 times the noise power. A line-delay record gives bandwidth, rj and the noiseless TIE with the DAC lines taking the code 0, 0.25, 0.5 and 0.75 of a cycle after the filter. doc/plots/phase_noise.png draws the free-running DCO's phase noise by group at ss, and doc/plots/jitter_transfer.png the model's jitter transfer at 5, 20 and 50 ps of reference modulation beside the linearised loop's.
 
