@@ -345,3 +345,8 @@ The landing that locked the loop at tt, ss and ff was read as a review package: 
      - A designer rerunning a bench by hand reads half the frequency, and every ff figure sat on clamped models
      - One .spiceinit with the kit's settings (ngbehavior=hsa, ng_nomodcheck) and signoff's (num_threads=1, norefvalue, numdgt=10), committed at the root and in benches/, and written into every run folder by spice.run from the same list. The README says a hand run needs it.
      - tests/test_benches.py runs benches/clock_buffer.sp by hand from benches/ and checks its delay, and checks that both committed files and every run folder hold the same lines. The ff figures in the README come from the first clean-clone run with these settings.
+   * - 58
+     - The README named neither the ref drive behind detector.offset_ps nor that power.total_mw prices clock-only flops without layout parasitics or a clock tree.
+     - A team drives ref too slowly or under-budgets supply
+     - Both rows say so.
+     - No test; documents only.

@@ -30,7 +30,7 @@ The figures below come from the clean-clone sign-off run of commit f08c7ec on 20
 | dco.fmin_ghz, band 0 fine 0 | 0.401 | 0.346 | 0.501 | at most 0.8 | met on the schematic |
 | dco.fmax_ghz, band 63 fine 2047 | 2.236 | 1.771 | 2.839 | at least 1.0 | met on the schematic |
 | dco.overlap_pct, bands 0 and 1, 62 and 63 | 49.94 | 50.47 | 49.77 | at least 25 | met on the schematic |
-| detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples | +14.96, −12.33 | +24.06, −15.23 | +2.47, −18.20 | ±50 | met |
+| detector.offset_ps, mean + 3σ and mean − 3σ over 30 samples, ref and fb from 50 Ω sources with 80 ps edges (0 to 100 %) | +14.96, −12.33 | +24.06, −15.23 | +2.47, −18.20 | ±50 | met |
 | loop.cal_band, cal_fine, cal_kp (calibration logic) | 11, 1079, 25 | 15, 925, 29 | 7, 1158, 18 | kp 8 to 255 | met |
 | loop.preset_error_pct (transistor run, last prescaler pattern before release) | +0.0185 | −0.0036 | +0.0017 | within 0.05 (aim) | met |
 | loop.open_loop_error_pct (transistor run, preset code after release) | +0.0116 | −0.0320 | +0.0020 |  |  |
@@ -51,7 +51,7 @@ The figures below come from the clean-clone sign-off run of commit f08c7ec on 20
 | loop.settle_plus_cycles, settle_minus_cycles (settling run) | 21, 25 | 25, 27 | 23, 22 |  |  |
 | loop.model_settle_plus_cycles, model_settle_minus_cycles (model from the settling run's state at each step) | 22, 25 | 26, 25 | 23, 22 |  |  |
 | loop.settle_error_pct, model against settling run, worse step | 4.76 | 7.41 | 0.00 | at most 20 | met (model_agreement) |
-| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops on transistors | 13.88 |  |  | at most 20 | met |
+| power.total_mw, the analog side on transistors at the calibrated presets plus the logic priced from the kit's tt Liberty with the activity of an Icarus run at the same presets, its clock-only flops simulated on the kit's schematic cell netlists, which carry no layout parasitics and which the kit's Liberty prices at over twice their power there; no clock tree, because the logic is not placed | 13.88 |  |  | at most 20 | met |
 | power.analog_mw (bias_mw), logic_mw | 9.003 (0.320), 4.876 |  |  |  |  |
 | power.cal_band, cal_fine, cal_kp (calibration logic on the power bench's own dco decks) | 11, 1079, 25 |  |  |  |  |
 | logic.unknown_outputs after reset, Icarus | 0 |  |  | 0 | met |
@@ -76,6 +76,8 @@ The figures below come from the clean-clone sign-off run of commit f08c7ec on 20
 | monitor.error_pct, worst of four 64-cycle windows at each of 0.8, 0.9 and 1.0 GHz, one a rate across the prescaler's wrap | 0.0001 | 0.0001 | 0.0001 | at most 0.3 | met (every count exact, and 0.0001 is the 0.9 GHz clock's rounded period) |
 
 No block is drawn yet, so every figure is schematic (junction areas and estimated wire loads). Model figures come from the model bench in the same run, with its parameters from schematic block benches at the corner. The ff figures moved slightly from earlier runs because every run folder now sets ng_nomodcheck, which keeps the kit's ff model parameters unclamped (the detector's ff bound went from −18.59 to −18.20 ps).
+
+The static phase error holds for a ref edge at the detector's pin of 80 ps (0 to 100 %) or faster. A slower edge delays the ref receiver more than the fb path and moves the offset positive, and ref driven by a kit clkbuf_1 fails the limit at ss.
 
 Since the run of 7a050dc the DAC lines take the code on the falling reference edge, 1.5 cycles after the detector's edge, which keeps model.bandwidth_mhz near 6.5 MHz with the corners' own noise and put loop.tie_pp_ps at 44.6 to 52.1 ps against 37.3 to 40.0 before. The bias block's core now runs at eight times its current, which cut the model's random jitter at ss from 17.5 ps (model bench hand run of 969573f, schematic block benches) to 14.0 ps and added about 0.2 mW (power.total_mw 13.68 in a power bench hand run at tt on the falling-edge line bank before the change, schematic). model.rj_ps still misses its limit at ss. Any noise breaks up the limit cycle, so its 10.7 ps rms at ss stays in the figure, and the one-cycle proportional path, which the model's line-delay record puts at 11.1 ps at ss, would take the bandwidth to 9.2 MHz (doc/failures.rst). doc/plots/phase_noise.png draws the free-running DCO's phase noise by device group and doc/plots/jitter_transfer.png the model's jitter transfer, both at ss from the run above. The Noise section says how these figures are estimated.
 
