@@ -166,13 +166,29 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 4931
      - SIGNOFF OPEN
      - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 7.8 minutes.
+   * - e798d32
+     - 2026-12-23
+     - documents: the detector row's ref drive and what power.total_mw leaves out
+     - 8
+     - 27.6
+     -
+     - SIGNOFF OPEN
+     - Run under env -i with TERM=dumb. pytest failed test_preset_start_locks on ngspice's signal 11 (pending as behavioural_deck_crash), with 783 passed and 1 xfailed in 5.6 minutes, so ``.ci/run`` failed. The CPU-seconds were not read before the clone was removed.
+   * - 089c27d
+     - 2026-12-23
+     - the pending entry behavioural_deck_crash
+     - 8
+     - 31.0
+     - 10,263
+     - SIGNOFF OPEN
+     - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 15.9 minutes. Every bench printed 1.3 to 2.6 times its CPU-seconds of the run of f08c7ec, summed over its corners, on a machine of eight 2.0 GHz Xeon cores, with no bench's code changed, so the run passed both the 30 minutes and the 10,000 CPU-seconds.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
 CPU-seconds by bench
 --------------------
 
-The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of f08c7ec is in the README's bench table. The faults row of 3fe12a7, 7a050dc and f08c7ec leaves out the detector clock fault, 746, 682 and 936 CPU-seconds.
+The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of f08c7ec is in the README's bench table. The faults row of 3fe12a7, 7a050dc, f08c7ec and 089c27d leaves out the detector clock fault, 746, 682, 936 and 1502 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +203,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 3fe12a7
      - 7a050dc
      - f08c7ec
+     - 089c27d
    * - loop
      - 1367, 1316, 1476 (4158)
      - 1178, 1108, 1262 (3548)
@@ -197,6 +214,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 763, 697, 788 (2247)
      - 566, 521, 590 (1677)
      - 549, 536, 598 (1683)
+     - 1076, 1033, 1138 (3247)
    * - model
      - 827, 781, 875 (2483)
      - 632, 588, 697 (1916)
@@ -207,6 +225,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 318, 289, 300 (907)
      - 187, 177, 207 (570)
      - 344, 307, 342 (993)
+     - 534, 527, 552 (1612)
    * - dco
      - 212, 192, 236 (640)
      - 195, 182, 190 (566)
@@ -217,6 +236,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 220, 205, 232 (656)
      - 128, 124, 136 (387)
      - 107, 93, 120 (320)
+     - 259, 255, 302 (816)
    * - detector
      - 257, 260, 309 (825)
      - 251, 222, 252 (725)
@@ -227,6 +247,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 273, 249, 302 (824)
      - 191, 201, 250 (642)
      - 170, 152, 210 (533)
+     - 320, 310, 338 (968)
    * - monitor
      - not in the run
      - 213, 231, 230 (674)
@@ -237,6 +258,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 203, 188, 192 (583)
      - 115, 103, 106 (325)
      - 118, 109, 115 (343)
+     - 202, 187, 221 (610)
    * - power
      - 418
      - 285
@@ -247,6 +269,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 351
      - 240
      - 336
+     - 591
    * - logic
      - 44
      - 40
@@ -257,6 +280,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 49
      - 28
      - 31
+     - 44
    * - faults (logic fault, detector slip)
      - 45, 715 (760)
      - 51, 737 (788)
@@ -267,6 +291,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 48, 651
      - 38, 638
      - 46, 622 (668)
+     - 61, 814 (875)
    * - total
      - 9328
      - 8542
@@ -277,5 +302,6 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 7062
      - 5227
      - 5842
+     - 10,263
 
 In the run of cfb7b48 the loop bench took 2844 to 3116 CPU-seconds a corner. The runs of 20f38b5 and 31f9b88 printed every bench about a quarter higher than the run of 3e15f00 with the same figures, on a loaded machine, and the same quarter on the run of 3fe12a7 would give about 8900. The ck-pins cut of b8df4e3 and 3fe12a7 takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault.
