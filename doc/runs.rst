@@ -181,7 +181,7 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 31.0
      - 10,263
      - SIGNOFF OPEN
-     - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 15.9 minutes. Every bench printed 1.3 to 2.6 times its CPU-seconds of the run of f08c7ec, summed over its corners, on a machine of eight 2.0 GHz Xeon cores, with no bench's code changed, so the run passed both the 30 minutes and the 10,000 CPU-seconds.
+     - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 15.9 minutes. Every bench printed 1.3 to 2.6 times its CPU-seconds of the run of f08c7ec, summed over its corners, on a machine of eight 2.0 GHz Xeon cores, with no bench's code changed, so the run went over both the 30 minutes and the 10,000 CPU-seconds.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
