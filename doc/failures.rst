@@ -228,6 +228,9 @@ Sign-off run past its time-outs on a slower machine
 A second d_cosim instance crashes ngspice
    To count the array in the settling run, a counter was first put in a second d_cosim instance. ngspice 45 stopped at its start with signal 11 after "Duplicate value 1 in cm_irreversible()". Cause: ngspice 45 does not take two d_cosim instances in one deck. Fix: each deck holds one d_cosim instance, and the array is summed from its row and column lines in B sources (b84c901).
 
+The behavioural deck crashes ngspice under TERM=dumb
+   In the clean-clone run of e798d32 under env -i with TERM=dumb, test_preset_start_locks failed: ngspice stopped with signal 11 and no output, and does so every time with TERM=dumb. Cause: the deck's let before its first analysis makes ngspice 45 look the name up through a circuit block that it freed while loading (valgrind's invalid read, where gdb stops the crash). Fix: none yet; a scratch copy with the let after the tran read clean (behavioural_deck_crash).
+
 Nbias tail with nothing to fit at ss
    On the new bias the model and loop benches stopped at ss with "the tail after 20.0 ns is too short to fit". The 1024-code step settles within 5 ns there, leaving a flat residue of 0.013 % of the step. Fix: a tail under a thousandth of its step takes no share (model_benches.step_tail, 25d3e43), and the benches ran at ss.
 
