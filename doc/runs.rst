@@ -190,13 +190,21 @@ A whole sign-off run is made by ``.ci/run`` on a clean clone with an empty HOME,
      - 11,711
      - SIGNOFF OPEN
      - The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 19.0 minutes. Every bench printed 1.5 to 2.6 times its CPU-seconds of the run of f08c7ec, summed over its corners, on the machine of 089c27d with nothing else running, so the run went over both the 30 minutes and the 10,000 CPU-seconds. The power bench took 16.4 minutes and the monitor bench 9.9 at ff, read from the run folders' file times, and the power bench's time-out was raised to 50 minutes from this run.
+   * - 4b56489
+     - 2026-12-23
+     - documents and the power bench's time-out
+     - 8
+     - 41.2
+     - 13,257
+     - SIGNOFF OPEN
+     - Run in a clone beside the project, so the lock check ran and passed. The same figures as f08c7ec, and the three faults caught. pytest 784 passed and 1 xfailed in 20.5 minutes. Every bench printed 1.6 to 2.9 times its CPU-seconds of the run of f08c7ec, summed over its corners, on the machine of 089c27d with nothing else running, so the run went over both the 30 minutes and the 10,000 CPU-seconds (pending as signoff_budget). The power bench took 18.6 minutes and the monitor bench 10.5 at ff, read from the run folders' file times, and their time-outs were raised to 60 and 35 minutes from this run.
 
 The minutes are the wall time of ``.ci/run`` unless the row says otherwise, and the CPU-seconds are the sum that the benches printed. An empty cell means that the record does not give the figure.
 
 CPU-seconds by bench
 --------------------
 
-The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of f08c7ec is in the README's bench table. The faults row of 3fe12a7, 7a050dc, f08c7ec, 089c27d and 31161ba leaves out the detector clock fault, 746, 682, 936, 1502 and 1838 CPU-seconds.
+The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the runs that recorded them by bench. The run of f08c7ec is in the README's bench table. The faults row of 3fe12a7, 7a050dc, f08c7ec, 089c27d, 31161ba and 4b56489 leaves out the detector clock fault, 746, 682, 936, 1502, 1838 and 2001 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +221,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - f08c7ec
      - 089c27d
      - 31161ba
+     - 4b56489
    * - loop
      - 1367, 1316, 1476 (4158)
      - 1178, 1108, 1262 (3548)
@@ -225,6 +234,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 549, 536, 598 (1683)
      - 1076, 1033, 1138 (3247)
      - 1182, 1138, 1262 (3582)
+     - 1420, 1292, 1441 (4153)
    * - model
      - 827, 781, 875 (2483)
      - 632, 588, 697 (1916)
@@ -237,6 +247,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 344, 307, 342 (993)
      - 534, 527, 552 (1612)
      - 618, 597, 665 (1880)
+     - 721, 677, 736 (2134)
    * - dco
      - 212, 192, 236 (640)
      - 195, 182, 190 (566)
@@ -249,6 +260,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 107, 93, 120 (320)
      - 259, 255, 302 (816)
      - 274, 257, 292 (823)
+     - 302, 288, 344 (934)
    * - detector
      - 257, 260, 309 (825)
      - 251, 222, 252 (725)
@@ -261,6 +273,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 170, 152, 210 (533)
      - 320, 310, 338 (968)
      - 325, 344, 367 (1036)
+     - 365, 375, 464 (1204)
    * - monitor
      - not in the run
      - 213, 231, 230 (674)
@@ -273,6 +286,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 118, 109, 115 (343)
      - 202, 187, 221 (610)
      - 219, 243, 253 (715)
+     - 298, 290, 289 (877)
    * - power
      - 418
      - 285
@@ -285,6 +299,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 336
      - 591
      - 693
+     - 757
    * - logic
      - 44
      - 40
@@ -297,6 +312,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 31
      - 44
      - 62
+     - 73
    * - faults (logic fault, detector slip)
      - 45, 715 (760)
      - 51, 737 (788)
@@ -309,6 +325,7 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 46, 622 (668)
      - 61, 814 (875)
      - 67, 1013 (1080)
+     - 75, 1050 (1125)
    * - total
      - 9328
      - 8542
@@ -321,5 +338,6 @@ The benches printed these CPU-seconds at tt, ss and ff, with their sum, in the r
      - 5842
      - 10,263
      - 11,711
+     - 13,257
 
 In the run of cfb7b48 the loop bench took 2844 to 3116 CPU-seconds a corner. The runs of 20f38b5 and 31f9b88 printed every bench about a quarter higher than the run of 3e15f00 with the same figures, on a loaded machine, and the same quarter on the run of 3fe12a7 would give about 8900. The ck-pins cut of b8df4e3 and 3fe12a7 takes the ring decks from about 35 to 8 to 15 CPU-seconds each and the loop bench's eight characterisation decks from about 45 to 14 to 27 (signoff sim and make ring-loads), which made room for the model-row fault.
